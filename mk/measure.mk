@@ -1,0 +1,29 @@
+# MEASUREMENT TOOL
+MEASURE_FLAGS := -O2 -std=c++17 -Wall -Wextra
+MEASURE_SOURCES := $(wildcard tools/measure/*.cpp)
+MEASURE_LIBRARY := $(filter-out tools/measure/main.cpp,$(MEASURE_SOURCES))
+MEASURE_HEADERS := $(wildcard tools/measure/*.hpp)
+
+.PHONY: measure measure-test
+
+measure: build/bin/caiven_measure
+
+build/bin/caiven_measure: $(MEASURE_SOURCES) $(MEASURE_HEADERS)
+	@mkdir -p $(@D)
+	g++ $(MEASURE_FLAGS) -o $@ $(MEASURE_SOURCES)
+
+build/bin/measure_test: tests/measure/test_measure.cpp $(MEASURE_LIBRARY) $(MEASURE_HEADERS)
+	@mkdir -p $(@D)
+	g++ $(MEASURE_FLAGS) -Itools/measure -o $@ tests/measure/test_measure.cpp $(MEASURE_LIBRARY)
+
+# Both suites run even when the first fails, and the last line sums them.
+measure-test: build/bin/caiven_measure build/bin/measure_test
+	@mkdir -p build/test
+	@status=0; \
+	build/bin/measure_test tests/cases/measure build/bin/caiven_measure > build/test/measure.out 2>&1 || status=1; \
+	cat build/test/measure.out; \
+	python3 tests/measure/test_spicerun.py > build/test/spicerun.out 2>&1 || status=1; \
+	cat build/test/spicerun.out; \
+	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
+	     END { if (n < 2) f += 2 - n; print p " passed, " f " failed" }' build/test/measure.out build/test/spicerun.out; \
+	exit $$status
