@@ -231,8 +231,10 @@ def check_log(text, may_fail=()):
             name = next(part for part in match.groups() if part).lower()
             if name not in allowed and name not in failed:
                 failed.append(name)
-    lines = [line.strip() for line in text.splitlines() if ABORT.search(line) and not FAILED_MEASURE.match(line)
-             and not re.match(r"(?i)\s*undefined parameter \[(\w+)\]", line)]
+    # A failed measure is followed by an undefined parameter of the same name, which is no separate fault.
+    follow_on = {f"undefined parameter [{name}]" for name in failed} | {f"undefined parameter [{name}]" for name in allowed}
+    lines = [line.strip() for line in text.splitlines()
+             if ABORT.search(line) and not FAILED_MEASURE.match(line) and line.strip().lower() not in follow_on]
     if lines:
         raise BenchError(f"ngspice failed: {lines[0][:200]}")
     if failed:
