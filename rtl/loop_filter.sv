@@ -1,0 +1,118 @@
+// Dual-path loop filter: proportional loads and the integral weight word.
+module loop_filter #(
+  parameter int A_PPM = 72000,          // proportional gain a, parts per million
+  parameter int F_REF_KHZ = 250000,
+  parameter int K_NOMINAL_KHZ = 2000,   // integral LSB the gain g refers to
+  parameter int UNIT_NOMINAL_KHZ = 1000,// proportional unit the gain g refers to
+  parameter int I_MIN = 0,              // lowest integral code
+  parameter int I_MAX = 127             // highest integral code
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,           // loop closed on this edge
+  input  logic               acquire,          // a x2, r x4
+  input  logic signed [13:0] phase_error,      // steps, 4 fractional bits
+  input  logic [7:0]         gain,             // g, 2 integer and 6 fractional bits
+  input  logic [1:0]         range,            // units x1, x3, x9 (3 as 2)
+  input  logic [18:0]        integral_preset,  // 7 integer and 12 fractional bits
+  output logic [18:0]        integral,         // I word
+  output logic [6:0]         integral_code,    // dithered I
+  output logic signed [3:0]  units,            // dithered proportional code, -7..+7
+  output logic               rail,
+  output logic               clamp
+);
+
+  // COEFFICIENTS
+  // The proportional product carries 4 + 6 + 8 fractional bits and the
+  // integral product 4 + 6 + 18 against the 2^-12 LSB of I.
+  localparam longint A2_F_OVER_K = longint'(A_PPM) * longint'(A_PPM)
+                                   * longint'(F_REF_KHZ) / longint'(K_NOMINAL_KHZ);
+  localparam longint RATIO_SCALE = 64'd144_000_000_000_000;  // 8 * 18 * 10^12
+  localparam int INTEGRAL_COEFFICIENT =
+    int'((A2_F_OVER_K * 64'd262144 + RATIO_SCALE / 2) / RATIO_SCALE);
+  localparam int PROPORTIONAL_COEFFICIENT =
+    int'((longint'(A_PPM) * longint'(F_REF_KHZ) * 64'd256 + 64'd9 * longint'(UNIT_NOMINAL_KHZ) * 64'd1_000_000)
+         / (64'd18 * longint'(UNIT_NOMINAL_KHZ) * 64'd1_000_000));
+  localparam int WORD_MIN = I_MIN * 4096;
+  localparam int WORD_MAX = I_MAX * 4096 + 4095;
+
+  logic signed [47:0] proportional_product;
+  logic signed [47:0] integral_product;
+  logic signed [47:0] proportional_rounded;
+  logic signed [31:0] integral_step;
+  logic signed [7:0]  proportional_value;   // units, 3 fractional bits
+  logic signed [31:0] integral_sum;
+  logic [18:0]        integral_next;
+  logic signed [4:0]  unit_multiplier;
+
+  // PROPORTIONAL PATH
+  always_comb begin
+    unique case (range)
+      2'd0:    unit_multiplier = 5'sd1;
+      2'd1:    unit_multiplier = 5'sd3;
+      default: unit_multiplier = 5'sd9;
+    endcase
+    proportional_product = 48'(phase_error) * 48'(signed'({1'b0, gain}))
+                         * 48'(PROPORTIONAL_COEFFICIENT) * 48'(unit_multiplier);
+    if (acquire)
+      proportional_product = proportional_product <<< 1;
+    proportional_rounded = (proportional_product + 48'sd16384) >>> 15;
+    if (proportional_rounded > 48'sd56)
+      proportional_value = 8'sd56;
+    else if (proportional_rounded < -48'sd56)
+      proportional_value = -8'sd56;
+    else
+      proportional_value = 8'(proportional_rounded);
+  end
+
+  // INTEGRAL PATH
+  always_comb begin
+    integral_product = 48'(phase_error) * 48'(signed'({1'b0, gain}))
+                     * 48'(INTEGRAL_COEFFICIENT);
+    if (acquire)
+      integral_product = integral_product <<< 2;
+    integral_step = 32'((integral_product + 48'sd32768) >>> 16);
+    integral_sum = 32'(signed'({1'b0, integral})) + integral_step;
+    if (integral_sum > WORD_MAX)
+      integral_next = 19'(WORD_MAX);
+    else if (integral_sum < WORD_MIN)
+      integral_next = 19'(WORD_MIN);
+    else
+      integral_next = 19'(integral_sum);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      integral <= '0;
+    else if (enable)
+      integral <= integral_next;
+    else
+      integral <= integral_preset;
+
+  assign clamp = (integral == 19'(WORD_MIN)) || (integral == 19'(WORD_MAX));
+
+  // DITHER
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic signed [7:0] integral_dithered;   // never negative
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  sigma_delta #(
+    .WIDTH(8), .FRACTION(3), .OUT_WIDTH(4), .MINIMUM(-7), .MAXIMUM(7)
+  ) proportional_dither (
+    .clk(clk), .rst_n(rst_n), .enable(enable),
+    .value(proportional_value), .code(units),
+    /* verilator lint_off PINCONNECTEMPTY */
+    .rail()
+    /* verilator lint_on PINCONNECTEMPTY */
+  );
+
+  sigma_delta #(
+    .WIDTH(20), .FRACTION(12), .OUT_WIDTH(8), .MINIMUM(I_MIN), .MAXIMUM(I_MAX)
+  ) integral_dither (
+    .clk(clk), .rst_n(rst_n), .enable(enable),
+    .value(signed'({1'b0, integral_next})), .code(integral_dithered), .rail(rail)
+  );
+
+  assign integral_code = 7'(integral_dithered);
+
+endmodule

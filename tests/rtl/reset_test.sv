@@ -1,0 +1,99 @@
+// Reset test of the cosim wrapper: no unknown output after reset.
+`timescale 1ps / 1ps
+module reset_test;
+
+  localparam int BAND = 21;
+  localparam int INTEGRAL_PRESET = 90 * 4096 + 1234;
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [8:0]  state = 'x;
+  logic [4:0]  count = 'x;
+  logic [56:0] outputs;
+  int          unknown = 0;
+  int          failed = 0;
+  int          cycles = 0;
+  int          released = 0;
+
+  always #2000 clk_ref = !clk_ref;
+
+  caiven_cosim #(.BAND(BAND), .INTEGRAL_PRESET(INTEGRAL_PRESET), .FCW(10)) dut (
+    .inputs({clk_ref, rst_n, state, count}), .outputs(outputs)
+  );
+
+  logic        ring_en;
+  logic [6:0]  wint;
+  logic [6:0]  wmain;
+  logic [14:0] prop;
+
+  assign ring_en = !outputs[56];
+  assign wint    = ~outputs[47:41];
+  assign wmain   = ~outputs[40:34];
+  assign prop    = ~outputs[33:19];
+
+  // UNKNOWN CHECK
+  // Every output is checked on both clock edges from the first reset onwards.
+  logic checking = 1'b0;
+
+  always @(clk_ref)
+    if (checking && $isunknown(outputs)) begin
+      unknown++;
+      if (unknown <= 3)
+        $display("FAIL unknown output at %0t ps: %b", $time, outputs);
+    end
+
+  task automatic expect_held(string name);
+    if (ring_en !== 1'b0 || wint !== 7'(INTEGRAL_PRESET / 4096)
+        || wmain !== 7'(127 - INTEGRAL_PRESET / 4096) || prop !== 15'h007f) begin
+      failed++;
+      $display("FAIL %s: ring_en %b wint %0d wmain %0d prop %b", name,
+               ring_en, wint, wmain, prop);
+    end
+  endtask
+
+  // Sampler and counter stay unknown while the ring is held and for the
+  // three cycles the loop ignores, then run with random words.
+  task automatic run(int count_cycles);
+    repeat (count_cycles) begin
+      @(posedge clk_ref);
+      cycles++;
+      #500;
+      if (ring_en === 1'b1)
+        released++;
+      if (released > 3) begin
+        state = 9'($urandom);
+        count = 5'($urandom);
+      end
+    end
+  endtask
+
+  initial begin
+    #1000 rst_n = 1'b0;
+    #10 checking = 1'b1;
+    expect_held("in reset");
+    run(3);
+    expect_held("reset held");
+
+    rst_n = 1'b1;
+    run(200);
+    if (ring_en !== 1'b1) begin
+      failed++;
+      $display("FAIL ring not released after reset");
+    end
+
+    // Reset again in the middle of the run.
+    #700 rst_n = 1'b0;
+    #10 expect_held("second reset");
+    state = 'x;
+    count = 'x;
+    released = 0;
+    run(2);
+    rst_n = 1'b1;
+    run(100);
+
+    if (unknown == 0 && failed == 0)
+      $display("PASS reset (%0d cycles checked)", cycles);
+    $finish;
+  end
+
+endmodule
