@@ -392,6 +392,42 @@ void testTool()
 
 }  // namespace
 
+
+// Bits of a 5-bit word with 2 fractional bits, constant over each 1 ns clock cycle: -2.75 (10101b = -11 / 4)
+// and then +3.5 (01110b = 14 / 4), so a reversed bit order or a lost sign gives other values.
+void testWord()
+{
+    const std::vector<long long> words = {0b10101, 0b01110};
+    std::vector<Edges> signals(6);
+    signals[0] = clock(0.5e-9, 1e-9, 0.5, 3);
+    for (int bit = 0; bit < 5; ++bit) {
+        bool previous = false;
+        for (std::size_t k = 0; k < words.size(); ++k) {
+            bool level = (words[k] >> bit) & 1;
+            double change = 0.2e-9 + k * 1e-9;
+            if (level && !previous)
+                signals[bit + 1].rising.push_back(change);
+            if (!level && previous)
+                signals[bit + 1].falling.push_back(change);
+            previous = level;
+        }
+    }
+    std::string path = write("word.txt", signals, 2.2e-9, false);
+    int status = 0;
+    auto values = run("word " + path + " 1 mid 0 2.2e-9 2 2 3 4 5 6", status);
+    check(status == 0 && values["samples"] == 2, "word samples at falling clock edges");
+    near(values["word_1"], -2.75, 1e-12, "word negative value");
+    near(values["word_2"], 3.5, 1e-12, "word positive value");
+    near(values["word_min"], -2.75, 1e-12, "word minimum");
+    near(values["word_max"], 3.5, 1e-12, "word maximum");
+    values = run("word " + path + " 1 mid 0 2.2e-9 2 6 5 4 3 2", status);
+    check(status == 0 && values["word_1"] != -2.75, "word bit order matters");
+    run("word " + path + " 1 mid 0 2.2e-9 2 2 3 4 5 9", status);
+    check(status == 1, "word missing bit column fails");
+    run("word " + path + " 1 mid 3e-9 4e-9 2 2 3 4 5 6", status);
+    check(status == 1, "word with no clock edge fails");
+}
+
 int main(int count, char** values)
 {
     cases = count > 1 ? values[1] : "tests/cases/measure";
@@ -408,6 +444,7 @@ int main(int count, char** values)
     testPeriodAndDuty();
     testPhase();
     testDnl();
+    testWord();
     testBadFiles();
     testTool();
 

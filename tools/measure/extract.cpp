@@ -166,4 +166,48 @@ DnlFigures dnlFigures(std::vector<double> transitions, double period)
     return figures;
 }
 
+// BUS WORDS
+
+double levelAt(const Trace& trace, double time)
+{
+    const std::vector<double>& t = *trace.time;
+    const std::vector<double>& v = *trace.value;
+    if (t.empty() || time < t.front() || time > t.back())
+        throw MeasureError(trace.name + " has no sample at " + std::to_string(time) + " s");
+    auto after = std::lower_bound(t.begin(), t.end(), time);
+    std::size_t i = static_cast<std::size_t>(after - t.begin());
+    if (i == 0 || t[i] == time)
+        return v[i];
+    return v[i - 1] + (time - t[i - 1]) * (v[i] - v[i - 1]) / (t[i] - t[i - 1]);
+}
+
+// Bit 0 first. The word is two's complement over all bits, scaled by 2^-fractionBits.
+WordFigures wordFigures(const std::vector<Trace>& bits, double threshold, int fractionBits,
+                        const std::vector<double>& samplingTimes)
+{
+    if (bits.empty() || bits.size() > 62)
+        throw MeasureError("a word needs 1 to 62 bits");
+    if (samplingTimes.empty())
+        throw MeasureError("no sampling edge inside the window");
+    WordFigures figures;
+    double sum = 0;
+    for (double time : samplingTimes) {
+        long long word = 0;
+        for (std::size_t bit = 0; bit < bits.size(); ++bit)
+            if (levelAt(bits[bit], time) > threshold)
+                word |= 1LL << bit;
+        if (word >= 1LL << (bits.size() - 1))
+            word -= 1LL << bits.size();
+        double value = std::ldexp(static_cast<double>(word), -fractionBits);
+        figures.times.push_back(time);
+        figures.values.push_back(value);
+        sum += value;
+    }
+    figures.samples = static_cast<int>(figures.values.size());
+    figures.minimum = *std::min_element(figures.values.begin(), figures.values.end());
+    figures.maximum = *std::max_element(figures.values.begin(), figures.values.end());
+    figures.mean = sum / figures.samples;
+    return figures;
+}
+
 }  // namespace caiven

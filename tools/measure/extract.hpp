@@ -39,6 +39,15 @@ struct PhaseFigures {
     std::vector<double> errors;  // s, one per reference edge
 };
 
+struct WordFigures {
+    int samples = 0;
+    double minimum = 0;          // word value, scaled by its fractional bits
+    double maximum = 0;
+    double mean = 0;
+    std::vector<double> times;   // sampling instants (falling clock edges)
+    std::vector<double> values;
+};
+
 struct DnlFigures {
     int steps = 0;
     double lsb = 0;              // s
@@ -57,6 +66,9 @@ ClockFigures clockFigures(const std::vector<double>& rising);
 DutyFigures dutyFigures(const std::vector<double>& rising, const std::vector<double>& falling);
 PhaseFigures phaseFigures(const std::vector<double>& referenceRising, const std::vector<double>& clockRising,
                           const Window& window);
+double levelAt(const Trace& trace, double time);
+WordFigures wordFigures(const std::vector<Trace>& bits, double threshold, int fractionBits,
+                        const std::vector<double>& samplingTimes);
 DnlFigures dnlFigures(std::vector<double> transitions, double period);
 
 }  // namespace caiven

@@ -22,6 +22,7 @@ const char* usage =
     "  phase FILE REFCOL CLKCOL THRESHOLD FROM TO\n"
     "  phase-cycles FILE REFCOL CLKCOL THRESHOLD FROM TO\n"
     "  dnl FILE PERIOD\n"
+    "  word FILE CLOCK THRESHOLD FROM TO FRACTION BIT0 [BIT1 ...]\n"
     "FILE is ngspice wrdata output, paired or single scale. COLUMN is a signal index from 1 or a\n"
     "wr_vecnames name. THRESHOLD is in volts, or mid. Times are in seconds.\n";
 
@@ -168,6 +169,35 @@ int dnl(const std::vector<std::string>& arguments)
     return 0;
 }
 
+// A two's-complement bus, sampled at each falling edge of CLOCK in the window, where the logic's
+// outputs (updated on the rising edge) are stable.
+int word(const std::vector<std::string>& arguments)
+{
+    if (arguments.size() < 8)
+        throw UsageError("wrong number of arguments for word");
+    Waveform waveform = Waveform::read(arguments[1]);
+    Trace clock = waveform.column(arguments[2]);
+    Window span = window(arguments[4], arguments[5]);
+    double threshold = resolveThreshold(arguments[3], clock, span);
+    double fraction = number(arguments[6], "FRACTION");
+    if (fraction < 0 || fraction > 30 || fraction != static_cast<int>(fraction))
+        throw UsageError("FRACTION must be a whole number of bits from 0 to 30");
+    std::vector<Trace> bits;
+    for (std::size_t k = 7; k < arguments.size(); ++k)
+        bits.push_back(waveform.column(arguments[k]));
+    WordFigures figures = wordFigures(bits, threshold, static_cast<int>(fraction),
+                                      inWindow(crossings(clock, threshold, Slope::falling), span));
+    print("samples", figures.samples);
+    print("word_min", figures.minimum);
+    print("word_max", figures.maximum);
+    print("word_mean", figures.mean);
+    for (std::size_t k = 0; k < figures.values.size(); ++k) {
+        print("time_" + std::to_string(k + 1), figures.times[k]);
+        print("word_" + std::to_string(k + 1), figures.values[k]);
+    }
+    return 0;
+}
+
 }  // namespace
 
 int main(int count, char** values)
@@ -193,6 +223,8 @@ int main(int count, char** values)
             return phase(arguments, true);
         if (command == "dnl")
             return dnl(arguments);
+        if (command == "word")
+            return word(arguments);
         throw UsageError("unknown command " + command);
     } catch (const UsageError& error) {
         std::cerr << "caiven_measure: " << error.what() << "\n" << usage;
