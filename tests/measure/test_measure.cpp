@@ -393,11 +393,11 @@ void testTool()
 }  // namespace
 
 
-// Bits of a 5-bit word with 2 fractional bits, constant over each 1 ns clock cycle: -2.75 (10101b = -11 / 4)
+// Bits of a 5-bit word with 2 fractional bits, constant over each 1 ns clock cycle: -3.25 (10011b = -13 / 4)
 // and then +3.5 (01110b = 14 / 4), so a reversed bit order or a lost sign gives other values.
 void testWord()
 {
-    const std::vector<long long> words = {0b10101, 0b01110};
+    const std::vector<long long> words = {0b10011, 0b01110};
     std::vector<Edges> signals(6);
     signals[0] = clock(0.5e-9, 1e-9, 0.5, 3);
     for (int bit = 0; bit < 5; ++bit) {
@@ -416,12 +416,12 @@ void testWord()
     int status = 0;
     auto values = run("word " + path + " 1 mid 0 2.2e-9 2 2 3 4 5 6", status);
     check(status == 0 && values["samples"] == 2, "word samples at falling clock edges");
-    near(values["word_1"], -2.75, 1e-12, "word negative value");
+    near(values["word_1"], -3.25, 1e-12, "word negative value");
     near(values["word_2"], 3.5, 1e-12, "word positive value");
-    near(values["word_min"], -2.75, 1e-12, "word minimum");
+    near(values["word_min"], -3.25, 1e-12, "word minimum");
     near(values["word_max"], 3.5, 1e-12, "word maximum");
     values = run("word " + path + " 1 mid 0 2.2e-9 2 6 5 4 3 2", status);
-    check(status == 0 && values["word_1"] != -2.75, "word bit order matters");
+    check(status == 0 && values["word_1"] != -3.25, "word bit order matters");
     run("word " + path + " 1 mid 0 2.2e-9 2 2 3 4 5 9", status);
     check(status == 1, "word missing bit column fails");
     run("word " + path + " 1 mid 3e-9 4e-9 2 2 3 4 5 6", status);
