@@ -195,11 +195,11 @@ module caiven_core #(
 
   band_table table_lookup (.band(band), .cap(cap_preset));
 
-  always_comb begin
-    integral_next_code = filter_active ? integral_code : integral_preset[18:12];
-    loads = filter_active ? 4'(4'sd7 - units) : 4'd7;
-    for (int j = 0; j < 15; j++)
-      prop_next[j] = (j < int'(loads));
+  assign integral_next_code = filter_active ? integral_code : integral_preset[18:12];
+  assign loads = filter_active ? 4'(4'sd7 - units) : 4'd7;
+
+  for (genvar j = 0; j < 15; j++) begin : thermometer
+    assign prop_next[j] = (j < int'(loads));
   end
 
   always_ff @(posedge clk_ref or negedge reset_n)

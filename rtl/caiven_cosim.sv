@@ -10,7 +10,8 @@ module caiven_cosim #(
   parameter int EDGE_ROTATE = 0
 ) (
   input  logic [15:0] inputs,
-  output logic [56:0] outputs
+  output logic [31:0] outputs_high,
+  output logic [31:0] outputs_low
 );
 
   logic               clk_ref;
@@ -47,7 +48,9 @@ module caiven_cosim #(
   // OUTPUT VECTOR
   // Each code reaches its block through one inverter in the analog top, so
   // the codes leave here inverted. Status and P are for the bench only.
-  assign outputs = {~ring_en, ~cap, ~wint, ~wmain, ~prop,
+  // The vector is split into two 32-bit ports because ivlng drops or hangs
+  // on any port wider than 32 bits.
+  assign {outputs_high, outputs_low} = {7'b0000000, ~ring_en, ~cap, ~wint, ~wmain, ~prop,
                     bubble, clamp, rail, locked, fcw_error, phase_error};
 
 endmodule

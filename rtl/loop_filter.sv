@@ -36,7 +36,9 @@ module loop_filter #(
   localparam int WORD_MIN = I_MIN * 4096;
   localparam int WORD_MAX = I_MAX * 4096 + 4095;
 
+  logic signed [47:0] proportional_base;
   logic signed [47:0] proportional_product;
+  logic signed [47:0] integral_base;
   logic signed [47:0] integral_product;
   logic signed [47:0] proportional_rounded;
   logic signed [31:0] integral_step;
@@ -46,40 +48,30 @@ module loop_filter #(
   logic signed [4:0]  unit_multiplier;
 
   // PROPORTIONAL PATH
-  always_comb begin
+  always_comb
     unique case (range)
       2'd0:    unit_multiplier = 5'sd1;
       2'd1:    unit_multiplier = 5'sd3;
       default: unit_multiplier = 5'sd9;
     endcase
-    proportional_product = 48'(phase_error) * 48'(signed'({1'b0, gain}))
-                         * 48'(PROPORTIONAL_COEFFICIENT) * 48'(unit_multiplier);
-    if (acquire)
-      proportional_product = proportional_product <<< 1;
-    proportional_rounded = (proportional_product + 48'sd16384) >>> 15;
-    if (proportional_rounded > 48'sd56)
-      proportional_value = 8'sd56;
-    else if (proportional_rounded < -48'sd56)
-      proportional_value = -8'sd56;
-    else
-      proportional_value = 8'(proportional_rounded);
-  end
+
+  assign proportional_base = 48'(phase_error) * 48'(signed'({1'b0, gain}))
+                           * 48'(PROPORTIONAL_COEFFICIENT) * 48'(unit_multiplier);
+  assign proportional_product = acquire ? proportional_base <<< 1 : proportional_base;
+  assign proportional_rounded = (proportional_product + 48'sd16384) >>> 15;
+  assign proportional_value = (proportional_rounded > 48'sd56) ? 8'sd56
+                            : (proportional_rounded < -48'sd56) ? -8'sd56
+                            : 8'(proportional_rounded);
 
   // INTEGRAL PATH
-  always_comb begin
-    integral_product = 48'(phase_error) * 48'(signed'({1'b0, gain}))
-                     * 48'(INTEGRAL_COEFFICIENT);
-    if (acquire)
-      integral_product = integral_product <<< 2;
-    integral_step = 32'((integral_product + 48'sd32768) >>> 16);
-    integral_sum = 32'(signed'({1'b0, integral})) + integral_step;
-    if (integral_sum > WORD_MAX)
-      integral_next = 19'(WORD_MAX);
-    else if (integral_sum < WORD_MIN)
-      integral_next = 19'(WORD_MIN);
-    else
-      integral_next = 19'(integral_sum);
-  end
+  assign integral_base = 48'(phase_error) * 48'(signed'({1'b0, gain}))
+                       * 48'(INTEGRAL_COEFFICIENT);
+  assign integral_product = acquire ? integral_base <<< 2 : integral_base;
+  assign integral_step = 32'((integral_product + 48'sd32768) >>> 16);
+  assign integral_sum = 32'(signed'({1'b0, integral})) + integral_step;
+  assign integral_next = (integral_sum > WORD_MAX) ? 19'(WORD_MAX)
+                       : (integral_sum < WORD_MIN) ? 19'(WORD_MIN)
+                       : 19'(integral_sum);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)

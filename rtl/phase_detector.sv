@@ -17,69 +17,65 @@ module phase_detector #(
   // the span of the 5-bit counter.
   localparam int MODULUS = 576 * 16;
   localparam int CYCLE = 18 * 16;
+  localparam int ROTATE = EDGE_ROTATE % 18;
 
-  logic [13:0] reference_phase;                 // R_R
-  int          reference_next;
-  int          variable_phase;                  // R_V
-  int          edge_steps;
-  int          tracking_error;
-  int          seed_error;
-  int          seed_phase;
+  logic [13:0]        reference_phase;          // R_R
+  int                 reference_sum;
+  int                 reference_next;
+  int                 edge_sum;
+  int                 edge_steps;
+  int                 variable_steps;
+  int                 variable_phase;           // R_V
+  int                 difference;
+  logic signed [13:0] tracking_error;
+  int                 seed_error;
+  int                 seed_sum;
+  logic [13:0]        seed_phase;
+
+  function automatic int nearest_cycle(int value);
+    if (value >= CYCLE / 2)
+      return value - CYCLE;
+    else if (value < -CYCLE / 2)
+      return value + CYCLE;
+    return value;
+  endfunction
 
   // VARIABLE PHASE
   // R_V = 18 * count - e, which is the sum of 18 times each count difference
   // modulo 32 less each change of e.
-  always_comb begin
-    edge_steps = int'(e) + EDGE_ROTATE % 18;
-    if (edge_steps >= 18)
-      edge_steps = edge_steps - 18;
-    variable_phase = 16 * (18 * int'(count) - edge_steps);
-    if (variable_phase < 0)
-      variable_phase = variable_phase + MODULUS;
-  end
+  assign edge_sum       = int'(e) + ROTATE;
+  assign edge_steps     = (edge_sum >= 18) ? edge_sum - 18 : edge_sum;
+  assign variable_steps = 16 * (18 * int'(count) - edge_steps);
+  assign variable_phase = (variable_steps < 0) ? variable_steps + MODULUS : variable_steps;
 
   // REFERENCE PHASE
-  always_comb begin
-    reference_next = int'(reference_phase) + CYCLE * int'(fcw);
-    if (reference_next >= MODULUS)
-      reference_next = reference_next - MODULUS;
-  end
+  assign reference_sum  = int'(reference_phase) + CYCLE * int'(fcw);
+  assign reference_next = (reference_sum >= MODULUS) ? reference_sum - MODULUS : reference_sum;
 
   // TRACKING ERROR
-  always_comb begin
-    tracking_error = reference_next - variable_phase;
-    if (tracking_error >= MODULUS / 2)
-      tracking_error = tracking_error - MODULUS;
-    else if (tracking_error < -MODULUS / 2)
-      tracking_error = tracking_error + MODULUS;
-  end
+  assign difference     = reference_next - variable_phase;
+  assign tracking_error = 14'((difference >= MODULUS / 2) ? difference - MODULUS
+                            : (difference < -MODULUS / 2) ? difference + MODULUS
+                            : difference);
 
   // SEED
   // Only whole cycles are taken from R_V. The first error is the offset plus
   // e, wrapped to the nearest cycle (-9 to +9 steps).
-  always_comb begin
-    seed_error = int'(phase_offset) + 16 * edge_steps;
-    for (int i = 0; i < 3; i++) begin
-      if (seed_error >= CYCLE / 2)
-        seed_error = seed_error - CYCLE;
-      else if (seed_error < -CYCLE / 2)
-        seed_error = seed_error + CYCLE;
-    end
-    seed_phase = variable_phase + seed_error;
-    if (seed_phase < 0)
-      seed_phase = seed_phase + MODULUS;
-    else if (seed_phase >= MODULUS)
-      seed_phase = seed_phase - MODULUS;
-  end
+  assign seed_error = nearest_cycle(nearest_cycle(nearest_cycle(
+                        int'(phase_offset) + 16 * edge_steps)));
+  assign seed_sum   = variable_phase + seed_error;
+  assign seed_phase = 14'((seed_sum < 0) ? seed_sum + MODULUS
+                        : (seed_sum >= MODULUS) ? seed_sum - MODULUS
+                        : seed_sum);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       reference_phase <= '0;
     else if (seed)
-      reference_phase <= 14'(seed_phase);
+      reference_phase <= seed_phase;
     else if (run)
       reference_phase <= 14'(reference_next);
 
-  assign phase_error = seed ? 14'(seed_error) : 14'(tracking_error);
+  assign phase_error = seed ? 14'(seed_error) : tracking_error;
 
 endmodule

@@ -26,15 +26,13 @@ module sigma_delta #(
   // QUANTISER
   // The residue keeps only the fraction, so a clipped output never winds the
   // error up and the code holds at the limit instead of wrapping.
-  always_comb begin
-    total   = WIDE'(value) + WIDE'({1'b0, residue});
-    whole   = total >>> FRACTION;
-    over    = whole > WIDE'(MAXIMUM);
-    under   = whole < WIDE'(MINIMUM);
-    clipped = over  ? OUT_WIDTH'(MAXIMUM)
-            : under ? OUT_WIDTH'(MINIMUM)
-            : OUT_WIDTH'(whole);
-  end
+  assign total   = WIDE'(value) + WIDE'({1'b0, residue});
+  assign whole   = total >>> FRACTION;
+  assign over    = whole > WIDE'(MAXIMUM);
+  assign under   = whole < WIDE'(MINIMUM);
+  assign clipped = over  ? OUT_WIDTH'(MAXIMUM)
+                 : under ? OUT_WIDTH'(MINIMUM)
+                 : OUT_WIDTH'(whole);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

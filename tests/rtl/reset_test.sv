@@ -9,7 +9,7 @@ module reset_test;
   logic        rst_n = 1'b1;
   logic [8:0]  state = 'x;
   logic [4:0]  count = 'x;
-  logic [56:0] outputs;
+  logic [63:0] outputs;
   int          unknown = 0;
   int          failed = 0;
   int          cycles = 0;
@@ -18,7 +18,8 @@ module reset_test;
   always #2000 clk_ref = !clk_ref;
 
   caiven_cosim #(.BAND(BAND), .INTEGRAL_PRESET(INTEGRAL_PRESET), .FCW(10)) dut (
-    .inputs({clk_ref, rst_n, state, count}), .outputs(outputs)
+    .inputs({clk_ref, rst_n, state, count}),
+    .outputs_high(outputs[63:32]), .outputs_low(outputs[31:0])
   );
 
   logic        ring_en;
