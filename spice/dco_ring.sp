@@ -1,0 +1,376 @@
+.subckt dco_ring n0 n1 n2 n3 n4 n5 n6 n7 n8 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11 prop12 prop13 prop14 ring_en vbp vw_main vw_int vdd vss
+.param cap_unit=1.1f prop_unit=0.19f
+
+* MAIN STAGES
+* Stages 0 and 4 have no interpolating gate and take in_int from their own main input.
+xstage0 n8 n8 n0 vbp vw_main vw_int vdd vss nor_stage
+xstage1 n0 int1 n1 vbp vw_main vw_int vdd vss nor_stage
+xstage2 n1 int2 n2 vbp vw_main vw_int vdd vss nor_stage
+xstage3 n2 int3 n3 vbp vw_main vw_int vdd vss nor_stage
+xstage4 n3 n3 n4 vbp vw_main vw_int vdd vss nor_stage
+xstage5 n4 int5 n5 vbp vw_main vw_int vdd vss nor_stage
+xstage6 n5 int6 n6 vbp vw_main vw_int vdd vss nor_stage
+xstage7 n6 int7 n7 vbp vw_main vw_int vdd vss nor_stage
+xstage8 n7 int8 n8 vbp vw_main vw_int vdd vss nor_stage
+
+* INTERPOLATING GATES
+xinterp1 n6 int1 vbp vdd vss nor_interp
+xinterp2 n7 int2 vbp vdd vss nor_interp
+xinterp3 n8 int3 vbp vdd vss nor_interp
+xinterp5 n1 int5 vbp vdd vss nor_interp
+xinterp6 n2 int6 vbp vdd vss nor_interp
+xinterp7 n3 int7 vbp vdd vss nor_interp
+xinterp8 n4 int8 vbp vdd vss nor_interp
+* Nodes 5 and 0 feed no interpolating gate, so they carry a dummy of its input.
+Ndummy_interp5 vss n5 vss vss nmos_lvt l=40n nfin=24
+Ndummy_interp0 vss n0 vss vss nmos_lvt l=40n nfin=24
+
+* RING WIRES
+Cwire0 n0 vss {wire_cap*wire_scale}
+Cwire1 n1 vss {wire_cap*wire_scale}
+Cwire2 n2 vss {wire_cap*wire_scale}
+Cwire3 n3 vss {wire_cap*wire_scale}
+Cwire4 n4 vss {wire_cap*wire_scale}
+Cwire5 n5 vss {wire_cap*wire_scale}
+Cwire6 n6 vss {wire_cap*wire_scale}
+Cwire7 n7 vss {wire_cap*wire_scale}
+Cwire8 n8 vss {wire_cap*wire_scale}
+Cwire_int1 int1 vss {wire_cap*wire_scale}
+Cwire_int2 int2 vss {wire_cap*wire_scale}
+Cwire_int3 int3 vss {wire_cap*wire_scale}
+Cwire_int5 int5 vss {wire_cap*wire_scale}
+Cwire_int6 int6 vss {wire_cap*wire_scale}
+Cwire_int7 int7 vss {wire_cap*wire_scale}
+Cwire_int8 int8 vss {wire_cap*wire_scale}
+
+* CAPACITOR BANK
+* The switch sits on the ring node, so an off capacitor is never pushed below ground by the node swing.
+* Switch fins grow with the capacitor up to bit 6, for an RC of about 13 ps. Bit 7 keeps 32 fins (26 ps),
+* because only bands slower than 2 GHz use it, and a wider switch would add off-state load to every band.
+Nbank0_0 n0 cap0 bank0_0 vss nmos_lvt l=20n nfin=1
+Cbank0_0 bank0_0 vss {1*cap_unit*cap_scale}
+Cwire_bank0_0 bank0_0 vss {wire_cap}
+Nbank0_1 n0 cap1 bank0_1 vss nmos_lvt l=20n nfin=1
+Cbank0_1 bank0_1 vss {2*cap_unit*cap_scale}
+Cwire_bank0_1 bank0_1 vss {wire_cap}
+Nbank0_2 n0 cap2 bank0_2 vss nmos_lvt l=20n nfin=2
+Cbank0_2 bank0_2 vss {4*cap_unit*cap_scale}
+Cwire_bank0_2 bank0_2 vss {wire_cap}
+Nbank0_3 n0 cap3 bank0_3 vss nmos_lvt l=20n nfin=4
+Cbank0_3 bank0_3 vss {8*cap_unit*cap_scale}
+Cwire_bank0_3 bank0_3 vss {wire_cap}
+Nbank0_4 n0 cap4 bank0_4 vss nmos_lvt l=20n nfin=8
+Cbank0_4 bank0_4 vss {16*cap_unit*cap_scale}
+Cwire_bank0_4 bank0_4 vss {wire_cap}
+Nbank0_5 n0 cap5 bank0_5 vss nmos_lvt l=20n nfin=16
+Cbank0_5 bank0_5 vss {32*cap_unit*cap_scale}
+Cwire_bank0_5 bank0_5 vss {wire_cap}
+Nbank0_6 n0 cap6 bank0_6 vss nmos_lvt l=20n nfin=32
+Cbank0_6 bank0_6 vss {64*cap_unit*cap_scale}
+Cwire_bank0_6 bank0_6 vss {wire_cap}
+Nbank0_7 n0 cap7 bank0_7 vss nmos_lvt l=20n nfin=32
+Cbank0_7 bank0_7 vss {128*cap_unit*cap_scale}
+Cwire_bank0_7 bank0_7 vss {wire_cap}
+Nbank1_0 n1 cap0 bank1_0 vss nmos_lvt l=20n nfin=1
+Cbank1_0 bank1_0 vss {1*cap_unit*cap_scale}
+Cwire_bank1_0 bank1_0 vss {wire_cap}
+Nbank1_1 n1 cap1 bank1_1 vss nmos_lvt l=20n nfin=1
+Cbank1_1 bank1_1 vss {2*cap_unit*cap_scale}
+Cwire_bank1_1 bank1_1 vss {wire_cap}
+Nbank1_2 n1 cap2 bank1_2 vss nmos_lvt l=20n nfin=2
+Cbank1_2 bank1_2 vss {4*cap_unit*cap_scale}
+Cwire_bank1_2 bank1_2 vss {wire_cap}
+Nbank1_3 n1 cap3 bank1_3 vss nmos_lvt l=20n nfin=4
+Cbank1_3 bank1_3 vss {8*cap_unit*cap_scale}
+Cwire_bank1_3 bank1_3 vss {wire_cap}
+Nbank1_4 n1 cap4 bank1_4 vss nmos_lvt l=20n nfin=8
+Cbank1_4 bank1_4 vss {16*cap_unit*cap_scale}
+Cwire_bank1_4 bank1_4 vss {wire_cap}
+Nbank1_5 n1 cap5 bank1_5 vss nmos_lvt l=20n nfin=16
+Cbank1_5 bank1_5 vss {32*cap_unit*cap_scale}
+Cwire_bank1_5 bank1_5 vss {wire_cap}
+Nbank1_6 n1 cap6 bank1_6 vss nmos_lvt l=20n nfin=32
+Cbank1_6 bank1_6 vss {64*cap_unit*cap_scale}
+Cwire_bank1_6 bank1_6 vss {wire_cap}
+Nbank1_7 n1 cap7 bank1_7 vss nmos_lvt l=20n nfin=32
+Cbank1_7 bank1_7 vss {128*cap_unit*cap_scale}
+Cwire_bank1_7 bank1_7 vss {wire_cap}
+Nbank2_0 n2 cap0 bank2_0 vss nmos_lvt l=20n nfin=1
+Cbank2_0 bank2_0 vss {1*cap_unit*cap_scale}
+Cwire_bank2_0 bank2_0 vss {wire_cap}
+Nbank2_1 n2 cap1 bank2_1 vss nmos_lvt l=20n nfin=1
+Cbank2_1 bank2_1 vss {2*cap_unit*cap_scale}
+Cwire_bank2_1 bank2_1 vss {wire_cap}
+Nbank2_2 n2 cap2 bank2_2 vss nmos_lvt l=20n nfin=2
+Cbank2_2 bank2_2 vss {4*cap_unit*cap_scale}
+Cwire_bank2_2 bank2_2 vss {wire_cap}
+Nbank2_3 n2 cap3 bank2_3 vss nmos_lvt l=20n nfin=4
+Cbank2_3 bank2_3 vss {8*cap_unit*cap_scale}
+Cwire_bank2_3 bank2_3 vss {wire_cap}
+Nbank2_4 n2 cap4 bank2_4 vss nmos_lvt l=20n nfin=8
+Cbank2_4 bank2_4 vss {16*cap_unit*cap_scale}
+Cwire_bank2_4 bank2_4 vss {wire_cap}
+Nbank2_5 n2 cap5 bank2_5 vss nmos_lvt l=20n nfin=16
+Cbank2_5 bank2_5 vss {32*cap_unit*cap_scale}
+Cwire_bank2_5 bank2_5 vss {wire_cap}
+Nbank2_6 n2 cap6 bank2_6 vss nmos_lvt l=20n nfin=32
+Cbank2_6 bank2_6 vss {64*cap_unit*cap_scale}
+Cwire_bank2_6 bank2_6 vss {wire_cap}
+Nbank2_7 n2 cap7 bank2_7 vss nmos_lvt l=20n nfin=32
+Cbank2_7 bank2_7 vss {128*cap_unit*cap_scale}
+Cwire_bank2_7 bank2_7 vss {wire_cap}
+Nbank3_0 n3 cap0 bank3_0 vss nmos_lvt l=20n nfin=1
+Cbank3_0 bank3_0 vss {1*cap_unit*cap_scale}
+Cwire_bank3_0 bank3_0 vss {wire_cap}
+Nbank3_1 n3 cap1 bank3_1 vss nmos_lvt l=20n nfin=1
+Cbank3_1 bank3_1 vss {2*cap_unit*cap_scale}
+Cwire_bank3_1 bank3_1 vss {wire_cap}
+Nbank3_2 n3 cap2 bank3_2 vss nmos_lvt l=20n nfin=2
+Cbank3_2 bank3_2 vss {4*cap_unit*cap_scale}
+Cwire_bank3_2 bank3_2 vss {wire_cap}
+Nbank3_3 n3 cap3 bank3_3 vss nmos_lvt l=20n nfin=4
+Cbank3_3 bank3_3 vss {8*cap_unit*cap_scale}
+Cwire_bank3_3 bank3_3 vss {wire_cap}
+Nbank3_4 n3 cap4 bank3_4 vss nmos_lvt l=20n nfin=8
+Cbank3_4 bank3_4 vss {16*cap_unit*cap_scale}
+Cwire_bank3_4 bank3_4 vss {wire_cap}
+Nbank3_5 n3 cap5 bank3_5 vss nmos_lvt l=20n nfin=16
+Cbank3_5 bank3_5 vss {32*cap_unit*cap_scale}
+Cwire_bank3_5 bank3_5 vss {wire_cap}
+Nbank3_6 n3 cap6 bank3_6 vss nmos_lvt l=20n nfin=32
+Cbank3_6 bank3_6 vss {64*cap_unit*cap_scale}
+Cwire_bank3_6 bank3_6 vss {wire_cap}
+Nbank3_7 n3 cap7 bank3_7 vss nmos_lvt l=20n nfin=32
+Cbank3_7 bank3_7 vss {128*cap_unit*cap_scale}
+Cwire_bank3_7 bank3_7 vss {wire_cap}
+Nbank4_0 n4 cap0 bank4_0 vss nmos_lvt l=20n nfin=1
+Cbank4_0 bank4_0 vss {1*cap_unit*cap_scale}
+Cwire_bank4_0 bank4_0 vss {wire_cap}
+Nbank4_1 n4 cap1 bank4_1 vss nmos_lvt l=20n nfin=1
+Cbank4_1 bank4_1 vss {2*cap_unit*cap_scale}
+Cwire_bank4_1 bank4_1 vss {wire_cap}
+Nbank4_2 n4 cap2 bank4_2 vss nmos_lvt l=20n nfin=2
+Cbank4_2 bank4_2 vss {4*cap_unit*cap_scale}
+Cwire_bank4_2 bank4_2 vss {wire_cap}
+Nbank4_3 n4 cap3 bank4_3 vss nmos_lvt l=20n nfin=4
+Cbank4_3 bank4_3 vss {8*cap_unit*cap_scale}
+Cwire_bank4_3 bank4_3 vss {wire_cap}
+Nbank4_4 n4 cap4 bank4_4 vss nmos_lvt l=20n nfin=8
+Cbank4_4 bank4_4 vss {16*cap_unit*cap_scale}
+Cwire_bank4_4 bank4_4 vss {wire_cap}
+Nbank4_5 n4 cap5 bank4_5 vss nmos_lvt l=20n nfin=16
+Cbank4_5 bank4_5 vss {32*cap_unit*cap_scale}
+Cwire_bank4_5 bank4_5 vss {wire_cap}
+Nbank4_6 n4 cap6 bank4_6 vss nmos_lvt l=20n nfin=32
+Cbank4_6 bank4_6 vss {64*cap_unit*cap_scale}
+Cwire_bank4_6 bank4_6 vss {wire_cap}
+Nbank4_7 n4 cap7 bank4_7 vss nmos_lvt l=20n nfin=32
+Cbank4_7 bank4_7 vss {128*cap_unit*cap_scale}
+Cwire_bank4_7 bank4_7 vss {wire_cap}
+Nbank5_0 n5 cap0 bank5_0 vss nmos_lvt l=20n nfin=1
+Cbank5_0 bank5_0 vss {1*cap_unit*cap_scale}
+Cwire_bank5_0 bank5_0 vss {wire_cap}
+Nbank5_1 n5 cap1 bank5_1 vss nmos_lvt l=20n nfin=1
+Cbank5_1 bank5_1 vss {2*cap_unit*cap_scale}
+Cwire_bank5_1 bank5_1 vss {wire_cap}
+Nbank5_2 n5 cap2 bank5_2 vss nmos_lvt l=20n nfin=2
+Cbank5_2 bank5_2 vss {4*cap_unit*cap_scale}
+Cwire_bank5_2 bank5_2 vss {wire_cap}
+Nbank5_3 n5 cap3 bank5_3 vss nmos_lvt l=20n nfin=4
+Cbank5_3 bank5_3 vss {8*cap_unit*cap_scale}
+Cwire_bank5_3 bank5_3 vss {wire_cap}
+Nbank5_4 n5 cap4 bank5_4 vss nmos_lvt l=20n nfin=8
+Cbank5_4 bank5_4 vss {16*cap_unit*cap_scale}
+Cwire_bank5_4 bank5_4 vss {wire_cap}
+Nbank5_5 n5 cap5 bank5_5 vss nmos_lvt l=20n nfin=16
+Cbank5_5 bank5_5 vss {32*cap_unit*cap_scale}
+Cwire_bank5_5 bank5_5 vss {wire_cap}
+Nbank5_6 n5 cap6 bank5_6 vss nmos_lvt l=20n nfin=32
+Cbank5_6 bank5_6 vss {64*cap_unit*cap_scale}
+Cwire_bank5_6 bank5_6 vss {wire_cap}
+Nbank5_7 n5 cap7 bank5_7 vss nmos_lvt l=20n nfin=32
+Cbank5_7 bank5_7 vss {128*cap_unit*cap_scale}
+Cwire_bank5_7 bank5_7 vss {wire_cap}
+Nbank6_0 n6 cap0 bank6_0 vss nmos_lvt l=20n nfin=1
+Cbank6_0 bank6_0 vss {1*cap_unit*cap_scale}
+Cwire_bank6_0 bank6_0 vss {wire_cap}
+Nbank6_1 n6 cap1 bank6_1 vss nmos_lvt l=20n nfin=1
+Cbank6_1 bank6_1 vss {2*cap_unit*cap_scale}
+Cwire_bank6_1 bank6_1 vss {wire_cap}
+Nbank6_2 n6 cap2 bank6_2 vss nmos_lvt l=20n nfin=2
+Cbank6_2 bank6_2 vss {4*cap_unit*cap_scale}
+Cwire_bank6_2 bank6_2 vss {wire_cap}
+Nbank6_3 n6 cap3 bank6_3 vss nmos_lvt l=20n nfin=4
+Cbank6_3 bank6_3 vss {8*cap_unit*cap_scale}
+Cwire_bank6_3 bank6_3 vss {wire_cap}
+Nbank6_4 n6 cap4 bank6_4 vss nmos_lvt l=20n nfin=8
+Cbank6_4 bank6_4 vss {16*cap_unit*cap_scale}
+Cwire_bank6_4 bank6_4 vss {wire_cap}
+Nbank6_5 n6 cap5 bank6_5 vss nmos_lvt l=20n nfin=16
+Cbank6_5 bank6_5 vss {32*cap_unit*cap_scale}
+Cwire_bank6_5 bank6_5 vss {wire_cap}
+Nbank6_6 n6 cap6 bank6_6 vss nmos_lvt l=20n nfin=32
+Cbank6_6 bank6_6 vss {64*cap_unit*cap_scale}
+Cwire_bank6_6 bank6_6 vss {wire_cap}
+Nbank6_7 n6 cap7 bank6_7 vss nmos_lvt l=20n nfin=32
+Cbank6_7 bank6_7 vss {128*cap_unit*cap_scale}
+Cwire_bank6_7 bank6_7 vss {wire_cap}
+Nbank7_0 n7 cap0 bank7_0 vss nmos_lvt l=20n nfin=1
+Cbank7_0 bank7_0 vss {1*cap_unit*cap_scale}
+Cwire_bank7_0 bank7_0 vss {wire_cap}
+Nbank7_1 n7 cap1 bank7_1 vss nmos_lvt l=20n nfin=1
+Cbank7_1 bank7_1 vss {2*cap_unit*cap_scale}
+Cwire_bank7_1 bank7_1 vss {wire_cap}
+Nbank7_2 n7 cap2 bank7_2 vss nmos_lvt l=20n nfin=2
+Cbank7_2 bank7_2 vss {4*cap_unit*cap_scale}
+Cwire_bank7_2 bank7_2 vss {wire_cap}
+Nbank7_3 n7 cap3 bank7_3 vss nmos_lvt l=20n nfin=4
+Cbank7_3 bank7_3 vss {8*cap_unit*cap_scale}
+Cwire_bank7_3 bank7_3 vss {wire_cap}
+Nbank7_4 n7 cap4 bank7_4 vss nmos_lvt l=20n nfin=8
+Cbank7_4 bank7_4 vss {16*cap_unit*cap_scale}
+Cwire_bank7_4 bank7_4 vss {wire_cap}
+Nbank7_5 n7 cap5 bank7_5 vss nmos_lvt l=20n nfin=16
+Cbank7_5 bank7_5 vss {32*cap_unit*cap_scale}
+Cwire_bank7_5 bank7_5 vss {wire_cap}
+Nbank7_6 n7 cap6 bank7_6 vss nmos_lvt l=20n nfin=32
+Cbank7_6 bank7_6 vss {64*cap_unit*cap_scale}
+Cwire_bank7_6 bank7_6 vss {wire_cap}
+Nbank7_7 n7 cap7 bank7_7 vss nmos_lvt l=20n nfin=32
+Cbank7_7 bank7_7 vss {128*cap_unit*cap_scale}
+Cwire_bank7_7 bank7_7 vss {wire_cap}
+Nbank8_0 n8 cap0 bank8_0 vss nmos_lvt l=20n nfin=1
+Cbank8_0 bank8_0 vss {1*cap_unit*cap_scale}
+Cwire_bank8_0 bank8_0 vss {wire_cap}
+Nbank8_1 n8 cap1 bank8_1 vss nmos_lvt l=20n nfin=1
+Cbank8_1 bank8_1 vss {2*cap_unit*cap_scale}
+Cwire_bank8_1 bank8_1 vss {wire_cap}
+Nbank8_2 n8 cap2 bank8_2 vss nmos_lvt l=20n nfin=2
+Cbank8_2 bank8_2 vss {4*cap_unit*cap_scale}
+Cwire_bank8_2 bank8_2 vss {wire_cap}
+Nbank8_3 n8 cap3 bank8_3 vss nmos_lvt l=20n nfin=4
+Cbank8_3 bank8_3 vss {8*cap_unit*cap_scale}
+Cwire_bank8_3 bank8_3 vss {wire_cap}
+Nbank8_4 n8 cap4 bank8_4 vss nmos_lvt l=20n nfin=8
+Cbank8_4 bank8_4 vss {16*cap_unit*cap_scale}
+Cwire_bank8_4 bank8_4 vss {wire_cap}
+Nbank8_5 n8 cap5 bank8_5 vss nmos_lvt l=20n nfin=16
+Cbank8_5 bank8_5 vss {32*cap_unit*cap_scale}
+Cwire_bank8_5 bank8_5 vss {wire_cap}
+Nbank8_6 n8 cap6 bank8_6 vss nmos_lvt l=20n nfin=32
+Cbank8_6 bank8_6 vss {64*cap_unit*cap_scale}
+Cwire_bank8_6 bank8_6 vss {wire_cap}
+Nbank8_7 n8 cap7 bank8_7 vss nmos_lvt l=20n nfin=32
+Cbank8_7 bank8_7 vss {128*cap_unit*cap_scale}
+Cwire_bank8_7 bank8_7 vss {wire_cap}
+
+* PROPORTIONAL LOADS
+* Units go round the ring in the order 0 5 1 6 2 7 3 8 4, so a thermometer code spreads them.
+* Nodes 6, 7 and 8 get a dummy unit, which gives every node two.
+Nprop0 n0 prop0 prop_load0 vss nmos_lvt l=20n nfin=1
+Cprop0 prop_load0 vss {prop_unit*cap_scale}
+Cwire_prop0 prop_load0 vss {wire_cap}
+Nprop9 n0 prop9 prop_load9 vss nmos_lvt l=20n nfin=1
+Cprop9 prop_load9 vss {prop_unit*cap_scale}
+Cwire_prop9 prop_load9 vss {wire_cap}
+Nprop2 n1 prop2 prop_load2 vss nmos_lvt l=20n nfin=1
+Cprop2 prop_load2 vss {prop_unit*cap_scale}
+Cwire_prop2 prop_load2 vss {wire_cap}
+Nprop11 n1 prop11 prop_load11 vss nmos_lvt l=20n nfin=1
+Cprop11 prop_load11 vss {prop_unit*cap_scale}
+Cwire_prop11 prop_load11 vss {wire_cap}
+Nprop4 n2 prop4 prop_load4 vss nmos_lvt l=20n nfin=1
+Cprop4 prop_load4 vss {prop_unit*cap_scale}
+Cwire_prop4 prop_load4 vss {wire_cap}
+Nprop13 n2 prop13 prop_load13 vss nmos_lvt l=20n nfin=1
+Cprop13 prop_load13 vss {prop_unit*cap_scale}
+Cwire_prop13 prop_load13 vss {wire_cap}
+Nprop6 n3 prop6 prop_load6 vss nmos_lvt l=20n nfin=1
+Cprop6 prop_load6 vss {prop_unit*cap_scale}
+Cwire_prop6 prop_load6 vss {wire_cap}
+Nprop_dummy3 n3 vss prop_dummy3 vss nmos_lvt l=20n nfin=1
+Cprop_dummy3 prop_dummy3 vss {prop_unit*cap_scale}
+Cwire_prop_dummy3 prop_dummy3 vss {wire_cap}
+Nprop8 n4 prop8 prop_load8 vss nmos_lvt l=20n nfin=1
+Cprop8 prop_load8 vss {prop_unit*cap_scale}
+Cwire_prop8 prop_load8 vss {wire_cap}
+Nprop_dummy4 n4 vss prop_dummy4 vss nmos_lvt l=20n nfin=1
+Cprop_dummy4 prop_dummy4 vss {prop_unit*cap_scale}
+Cwire_prop_dummy4 prop_dummy4 vss {wire_cap}
+Nprop1 n5 prop1 prop_load1 vss nmos_lvt l=20n nfin=1
+Cprop1 prop_load1 vss {prop_unit*cap_scale}
+Cwire_prop1 prop_load1 vss {wire_cap}
+Nprop10 n5 prop10 prop_load10 vss nmos_lvt l=20n nfin=1
+Cprop10 prop_load10 vss {prop_unit*cap_scale}
+Cwire_prop10 prop_load10 vss {wire_cap}
+Nprop3 n6 prop3 prop_load3 vss nmos_lvt l=20n nfin=1
+Cprop3 prop_load3 vss {prop_unit*cap_scale}
+Cwire_prop3 prop_load3 vss {wire_cap}
+Nprop12 n6 prop12 prop_load12 vss nmos_lvt l=20n nfin=1
+Cprop12 prop_load12 vss {prop_unit*cap_scale}
+Cwire_prop12 prop_load12 vss {wire_cap}
+Nprop5 n7 prop5 prop_load5 vss nmos_lvt l=20n nfin=1
+Cprop5 prop_load5 vss {prop_unit*cap_scale}
+Cwire_prop5 prop_load5 vss {wire_cap}
+Nprop14 n7 prop14 prop_load14 vss nmos_lvt l=20n nfin=1
+Cprop14 prop_load14 vss {prop_unit*cap_scale}
+Cwire_prop14 prop_load14 vss {wire_cap}
+Nprop7 n8 prop7 prop_load7 vss nmos_lvt l=20n nfin=1
+Cprop7 prop_load7 vss {prop_unit*cap_scale}
+Cwire_prop7 prop_load7 vss {wire_cap}
+Nprop_dummy8 n8 vss prop_dummy8 vss nmos_lvt l=20n nfin=1
+Cprop_dummy8 prop_dummy8 vss {prop_unit*cap_scale}
+Cwire_prop_dummy8 prop_dummy8 vss {wire_cap}
+
+* HOLD
+* The hold pulls n8 low against its load. The main input always decides a stage, because the
+* interpolating branch alone is weaker than the load, so one held node stops the ring at every code.
+Nhold_p hold ring_en vdd vdd pmos_lvt l=20n nfin=2
+Nhold_n hold ring_en vss vss nmos_lvt l=20n nfin=2
+Cwire_hold hold vss {wire_cap}
+Nhold0 n0 vss vss vss nmos_lvt l=20n nfin=16
+Nhold1 n1 vss vss vss nmos_lvt l=20n nfin=16
+Nhold2 n2 vss vss vss nmos_lvt l=20n nfin=16
+Nhold3 n3 vss vss vss nmos_lvt l=20n nfin=16
+Nhold4 n4 vss vss vss nmos_lvt l=20n nfin=16
+Nhold5 n5 vss vss vss nmos_lvt l=20n nfin=16
+Nhold6 n6 vss vss vss nmos_lvt l=20n nfin=16
+Nhold7 n7 vss vss vss nmos_lvt l=20n nfin=16
+Nhold8 n8 hold vss vss nmos_lvt l=20n nfin=16 $ 16 fins hold the node at 0.14 to 0.40 V against the 48-fin load, which is static at every code
+
+* OUTPUT BUFFER DUMMIES
+* n0 drives the real out_buffer outside the ring. Each dummy output carries a gate load like the
+* buffer's second inverter, so it switches at a realistic rate and not in a fraction of a picosecond.
+Nbuffer_p1 buffer1 n1 vdd vdd pmos_lvt l=20n nfin=2
+Nbuffer_n1 buffer1 n1 vss vss nmos_lvt l=20n nfin=2
+Nbuffer_load1 vss buffer1 vss vss nmos_lvt l=20n nfin=8
+Cwire_buffer1 buffer1 vss {wire_cap}
+Nbuffer_p2 buffer2 n2 vdd vdd pmos_lvt l=20n nfin=2
+Nbuffer_n2 buffer2 n2 vss vss nmos_lvt l=20n nfin=2
+Nbuffer_load2 vss buffer2 vss vss nmos_lvt l=20n nfin=8
+Cwire_buffer2 buffer2 vss {wire_cap}
+Nbuffer_p3 buffer3 n3 vdd vdd pmos_lvt l=20n nfin=2
+Nbuffer_n3 buffer3 n3 vss vss nmos_lvt l=20n nfin=2
+Nbuffer_load3 vss buffer3 vss vss nmos_lvt l=20n nfin=8
+Cwire_buffer3 buffer3 vss {wire_cap}
+Nbuffer_p4 buffer4 n4 vdd vdd pmos_lvt l=20n nfin=2
+Nbuffer_n4 buffer4 n4 vss vss nmos_lvt l=20n nfin=2
+Nbuffer_load4 vss buffer4 vss vss nmos_lvt l=20n nfin=8
+Cwire_buffer4 buffer4 vss {wire_cap}
+Nbuffer_p5 buffer5 n5 vdd vdd pmos_lvt l=20n nfin=2
+Nbuffer_n5 buffer5 n5 vss vss nmos_lvt l=20n nfin=2
+Nbuffer_load5 vss buffer5 vss vss nmos_lvt l=20n nfin=8
+Cwire_buffer5 buffer5 vss {wire_cap}
+Nbuffer_p6 buffer6 n6 vdd vdd pmos_lvt l=20n nfin=2
+Nbuffer_n6 buffer6 n6 vss vss nmos_lvt l=20n nfin=2
+Nbuffer_load6 vss buffer6 vss vss nmos_lvt l=20n nfin=8
+Cwire_buffer6 buffer6 vss {wire_cap}
+Nbuffer_p7 buffer7 n7 vdd vdd pmos_lvt l=20n nfin=2
+Nbuffer_n7 buffer7 n7 vss vss nmos_lvt l=20n nfin=2
+Nbuffer_load7 vss buffer7 vss vss nmos_lvt l=20n nfin=8
+Cwire_buffer7 buffer7 vss {wire_cap}
+Nbuffer_p8 buffer8 n8 vdd vdd pmos_lvt l=20n nfin=2
+Nbuffer_n8 buffer8 n8 vss vss nmos_lvt l=20n nfin=2
+Nbuffer_load8 vss buffer8 vss vss nmos_lvt l=20n nfin=8
+Cwire_buffer8 buffer8 vss {wire_cap}
+.ends
