@@ -1,1 +1,27 @@
 -include mk/*.mk
+
+.PHONY: all test unit-test signoff loop loop-behavioural plots
+
+all: measure rtl
+
+# The unit suites all run, their closing lines are summed, and signoff always runs last,
+# so its verdict is the final line.
+unit-test: measure rtl
+	@mkdir -p build/test
+	@status=0; \
+	$(MAKE) --no-print-directory measure-test > build/test/unit_measure.out 2>&1 || status=1; \
+	cat build/test/unit_measure.out; \
+	$(MAKE) --no-print-directory rtl-test > build/test/unit_rtl.out 2>&1 || status=1; \
+	cat build/test/unit_rtl.out; \
+	tail -n 1 build/test/unit_measure.out build/test/unit_rtl.out | \
+	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
+	     END { if (n < 2) f += 2 - n; print "unit: " p " passed, " f " failed" }'; \
+	exit $$status
+
+test: all
+	@status=0; $(MAKE) --no-print-directory unit-test || status=1; \
+	signoff run signoff/caiven.toml || status=1; \
+	exit $$status
+
+signoff: all
+	signoff run signoff/caiven.toml

@@ -18,6 +18,7 @@ module phase_detector #(
   localparam int MODULUS = 576 * 16;
   localparam int CYCLE = 18 * 16;
   localparam int ROTATE = EDGE_ROTATE % 18;
+  localparam int WRAP_WINDOW = 3;              // steps each side of the e wrap
 
   logic [13:0]        reference_phase;          // R_R
   int                 reference_sum;
@@ -25,7 +26,16 @@ module phase_detector #(
   int                 edge_sum;
   int                 edge_steps;
   int                 variable_steps;
-  int                 variable_phase;           // R_V
+  int                 measured_phase;           // 18 * count - e
+  logic [13:0]        measured_previous;
+  logic [13:0]        variable_phase;           // R_V
+  int                 increment_previous;
+  int                 increment_raw;
+  int                 increment;
+  logic [4:0]         edge_previous;
+  logic               near_wrap;
+  int                 variable_sum;
+  int                 variable_next;
   int                 difference;
   logic signed [13:0] tracking_error;
   int                 seed_error;
@@ -40,20 +50,40 @@ module phase_detector #(
     return value;
   endfunction
 
-  // VARIABLE PHASE
-  // R_V = 18 * count - e, which is the sum of 18 times each count difference
-  // modulo 32 less each change of e.
+  function automatic int nearest_turn(int value);
+    if (value >= MODULUS / 2)
+      return value - MODULUS;
+    else if (value < -MODULUS / 2)
+      return value + MODULUS;
+    return value;
+  endfunction
+
+  // MEASURED PHASE
   assign edge_sum       = int'(e) + ROTATE;
   assign edge_steps     = (edge_sum >= 18) ? edge_sum - 18 : edge_sum;
   assign variable_steps = 16 * (18 * int'(count) - edge_steps);
-  assign variable_phase = (variable_steps < 0) ? variable_steps + MODULUS : variable_steps;
+  assign measured_phase = (variable_steps < 0) ? variable_steps + MODULUS : variable_steps;
+
+  // VARIABLE PHASE
+  // R_V sums the increments of the measured phase. Near the retime decision point, where e wraps, the
+  // count can already hold a DCO edge that the TDC still reports ahead, which reads as a jump of a
+  // whole cycle. There, and only there, an increment more than half a cycle from the one before is
+  // moved by one cycle, so the count slip never reaches P while a real frequency offset still does.
+  assign near_wrap        = (edge_steps <= WRAP_WINDOW) || (edge_steps >= 18 - WRAP_WINDOW)
+                          || (edge_previous <= 5'(WRAP_WINDOW)) || (edge_previous >= 5'(18 - WRAP_WINDOW));
+  assign increment_raw    = nearest_turn(measured_phase - int'(measured_previous));
+  assign increment        = near_wrap ? increment_previous + nearest_cycle(increment_raw - increment_previous)
+                          : increment_raw;
+  assign variable_sum     = int'(variable_phase) + increment;
+  assign variable_next    = (variable_sum >= MODULUS) ? variable_sum - MODULUS
+                          : (variable_sum < 0) ? variable_sum + MODULUS : variable_sum;
 
   // REFERENCE PHASE
   assign reference_sum  = int'(reference_phase) + CYCLE * int'(fcw);
   assign reference_next = (reference_sum >= MODULUS) ? reference_sum - MODULUS : reference_sum;
 
   // TRACKING ERROR
-  assign difference     = reference_next - variable_phase;
+  assign difference     = reference_next - variable_next;
   assign tracking_error = 14'((difference >= MODULUS / 2) ? difference - MODULUS
                             : (difference < -MODULUS / 2) ? difference + MODULUS
                             : difference);
@@ -63,18 +93,31 @@ module phase_detector #(
   // e, wrapped to the nearest cycle (-9 to +9 steps).
   assign seed_error = nearest_cycle(nearest_cycle(nearest_cycle(
                         int'(phase_offset) + 16 * edge_steps)));
-  assign seed_sum   = variable_phase + seed_error;
+  assign seed_sum   = measured_phase + seed_error;
   assign seed_phase = 14'((seed_sum < 0) ? seed_sum + MODULUS
                         : (seed_sum >= MODULUS) ? seed_sum - MODULUS
                         : seed_sum);
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      reference_phase <= '0;
-    else if (seed)
-      reference_phase <= seed_phase;
-    else if (run)
-      reference_phase <= 14'(reference_next);
+    if (!rst_n) begin
+      reference_phase    <= '0;
+      variable_phase     <= '0;
+      measured_previous  <= '0;
+      increment_previous <= 0;
+      edge_previous      <= '0;
+    end else if (seed) begin
+      reference_phase    <= seed_phase;
+      variable_phase     <= 14'(measured_phase);
+      measured_previous  <= 14'(measured_phase);
+      increment_previous <= CYCLE * int'(fcw);
+      edge_previous      <= 5'(edge_steps);
+    end else if (run) begin
+      reference_phase    <= 14'(reference_next);
+      variable_phase     <= 14'(variable_next);
+      measured_previous  <= 14'(measured_phase);
+      increment_previous <= increment;
+      edge_previous      <= 5'(edge_steps);
+    end
 
   assign phase_error = seed ? 14'(seed_error) : tracking_error;
 

@@ -21,10 +21,11 @@ module fcw_test;
 
   always #2 clk_ref = !clk_ref;
 
-  // State and count stay fixed, so P advances by exactly 18 * FCW steps a cycle.
+  // State and count stay fixed, so P advances by exactly 18 * FCW steps a cycle. The state puts e at 9,
+  // away from the wrap where the phase detector takes out count slips.
   caiven_core core (
     .clk_ref(clk_ref), .rst_n(rst_n),
-    .state(9'b101010101), .count(5'd0),
+    .state(9'b010101010), .count(5'd0),
     .band(5'd16), .integral_preset(19'(64 * 4096)), .gain(8'd64), .range(2'd0),
     .fcw(fcw), .phase_offset(10'sd0),
     .cap(cap), .wint(wint), .wmain(wmain), .prop(prop), .ring_en(ring_en),
