@@ -22,8 +22,8 @@ RELEASE_S = 20e-12
 # Frequency estimate for the run length only, 1/f = INTRINSIC + PER_LSB * word (tt schematic).
 INTRINSIC_S = 0.055e-9
 PER_LSB_S = 5.5e-12
-CORNER_SPEED = {"tt": 1.0, "ss": 0.75, "ff": 1.3}
-LENGTH_MARGIN = 1.25
+CORNER_SPEED = {"tt": 1.0, "ss": 0.8, "ff": 1.1}
+LENGTH_MARGIN = 1.15
 
 # Weight and load bias used only while spice/bias_mirror.sp or spice/weight_dac.sp has not the
 # interface's ports. Every such run says so on stderr.
@@ -53,31 +53,13 @@ def weights(context):
         step = (vtop - vfloor) / CODES
         return vbp, [(vfloor + code * step, vfloor + (CODES - 1 - code) * step) for code in range(CODES)]
 
-    # Both DACs hang on the one bias_mirror, as in the top, so the string currents load it.
-    vdd = context.vdd
-    lines = ["Vdd vdd 0 {vdd}", "xbias vbp vtop vfloor vdd 0 bias_mirror"]
-    int_codes = " ".join(f"int_code{bit}" for bit in range(7))
-    main_codes = " ".join(f"main_code{bit}" for bit in range(7))
-    lines.append(f"xdac_int {int_codes} vtop vfloor vw_int vdd 0 weight_dac")
-    lines.append(f"xdac_main {main_codes} vtop vfloor vw_main vdd 0 weight_dac")
-    for bit in range(7):
-        lines.append(f"Vint_code{bit} int_code{bit} 0 0")
-        lines.append(f"Vmain_code{bit} main_code{bit} 0 0")
-    control = [".control", "set noaskquit"]
-    for code in range(CODES):
-        for bit in range(7):
-            control.append(f"alter Vint_code{bit} dc={vdd if code >> bit & 1 else 0}")
-            control.append(f"alter Vmain_code{bit} dc={vdd if (CODES - 1 - code) >> bit & 1 else 0}")
-        control += ["op", "let weight_int = v(vw_int)", "let weight_main = v(vw_main)", "let load_bias = v(vbp)",
-                    "print weight_int weight_main load_bias", "destroy all"]
-    control.append(".endc")
-    deck = context.write_deck("dco_weights", "\n".join(lines + control))
-    result = context.run_ngspice(deck, minutes=10)
-    every = result.every
-    for name in ("weight_int", "weight_main", "load_bias"):
-        if len(every.get(name, [])) != CODES:
-            raise BenchError(f"weight deck gave {len(every.get(name, []))} values of {name}, expected {CODES}")
-    return every["load_bias"][0], list(zip(every["weight_int"], every["weight_main"]))
+    # The DAC bench drives both strings from the one bias_mirror through the logic drivers, as in the top.
+    import bench_dac
+
+    table, bias = bench_dac.dac_voltages(context.folder, context.header, context.netlist, context)
+    if len(table) != CODES:
+        raise BenchError(f"the weight DACs gave {len(table)} codes, expected {CODES}")
+    return bias["vbp"], table
 
 
 # RING TRANSIENTS
@@ -111,7 +93,7 @@ def ring_body(context, word, props, vbp, runs):
         lines.append(f"Nsample_plus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin=2")
         lines.append(f"Nsample_minus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin=2")
     lines += ["Nbuffer_p buffer n0 vdd vdd pmos_lvt l=20n nfin=2", "Nbuffer_n buffer n0 0 0 nmos_lvt l=20n nfin=2",
-              "Nbuffer_load 0 buffer 0 0 nmos_lvt l=20n nfin=8", "Cbuffer buffer 0 {wire_cap}"]
+              "Nbuffer_load 0 buffer 0 0 nmos_lvt l=20n nfin=12", "Cbuffer buffer 0 {wire_cap}"]
 
     # Each transient starts from the held state, its operating point, and releases ring_en, so the ring
     # starts at full swing. The shunt gives the nodes behind off switches a DC path for that point.
@@ -119,7 +101,7 @@ def ring_body(context, word, props, vbp, runs):
 
     control = [".control", "set noaskquit", "set wr_singlescale"]
     for tag, vw_int, vw_main, period in runs:
-        stop = RELEASE_S + (SETTLE_CYCLES + MEASURE_CYCLES) * period * LENGTH_MARGIN
+        stop = RELEASE_S + (SETTLE_CYCLES + MEASURE_CYCLES + 1) * period * LENGTH_MARGIN
         # BSIM-CMG through OSDI has no voltage limiting, and steps over about 10 ps stop the run with
         # "Timestep too small" whenever an inverter output swings within one step, so the step is capped.
         step = min(period / STEPS_PER_CYCLE, LONGEST_STEP_S)
@@ -136,25 +118,40 @@ def period_guess(context, word, typical_hz=None):
     return (INTRINSIC_S + PER_LSB_S * word * context.param("cap_scale")) / speed
 
 
-def run_word(context, word, codes, bias, props=0, typical_hz=None):
-    """Frequencies (Hz) of one cap word at the listed integral codes."""
+def _frequencies(context, word, codes, bias, props, period, name):
+    """One deck of transients; returns {code: Hz} and the codes that gave fewer than three cycles."""
     vbp, table = bias
-    period = period_guess(context, word, typical_hz)
-    name = f"dco_w{word}_p{props}"
     runs = [(f"{name}_i{code}", table[code][0], table[code][1], period) for code in codes]
     deck = context.write_deck(name, ring_body(context, word, props, vbp, runs), include=("dco_ring.sp",))
     context.run_ngspice(deck, minutes=15)
-    result = {}
+    result, short = {}, []
     for (tag, _, _, _), code in zip(runs, codes):
         wave = context.path(f"{tag}.txt")
         if not wave.is_file():
             raise BenchError(f"{wave.name} was not written: the transient of word {word}, code {code} failed")
         start = RELEASE_S + SETTLE_CYCLES * period
-        stop = RELEASE_S + (SETTLE_CYCLES + MEASURE_CYCLES) * period * LENGTH_MARGIN
+        stop = RELEASE_S + (SETTLE_CYCLES + MEASURE_CYCLES + 1) * period * LENGTH_MARGIN
+        edges = spicerun.measure("edges", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}", "rise")
+        if edges.get("count", 0) < 4:
+            short.append(code)
+            continue
         figures = spicerun.measure("freq", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}")
-        if figures.get("cycles", 0) < 3:
-            raise BenchError(f"word {word}, code {code}: only {figures.get('cycles', 0):g} cycles after start-up")
         result[code] = figures["frequency_hz"]
+    return result, short
+
+
+def run_word(context, word, codes, bias, props=0, typical_hz=None):
+    """Frequencies (Hz) of one cap word at the listed integral codes."""
+    period = period_guess(context, word, typical_hz)
+    name = f"dco_w{word}_p{props}"
+    result, short = _frequencies(context, word, codes, bias, props, period, name)
+    if short:
+        # The corner is slower than the run-length estimate: once more at twice the length.
+        note(f"word {word}: codes {short} gave under three cycles, run again twice as long")
+        again, still = _frequencies(context, word, short, bias, props, 2 * period, f"{name}_long")
+        if still:
+            raise BenchError(f"word {word}, codes {still}: fewer than three cycles after start-up")
+        result.update(again)
     return result
 
 

@@ -7,7 +7,7 @@
 .option method=trap
 .param vdd=0.665 wire_cap=0.15f wire_scale=1.0 cap_scale=1.2 res_scale=1.2
 .param vbp_bias=0.09 vtop=0.62 vfloor=0.47
-.param word=21 cap_unit=1.1f prop_unit=0.19f
+.param word=41 cap_unit=1.1f prop_unit=0.19f
 
 * SUPPLIES AND WEIGHTS
 * Fastest setting: interpolating weight at vtop, main weight at vfloor (I = 127).
@@ -32,7 +32,7 @@ Nsample_p vss node vss vss nmos_lvt l=20n nfin=2
 Nsample_n vss node vss vss nmos_lvt l=20n nfin=2
 Nbuffer_p buffer node vdd vdd pmos_lvt l=20n nfin=2
 Nbuffer_n buffer node vss vss nmos_lvt l=20n nfin=2
-Nbuffer_load vss buffer vss vss nmos_lvt l=20n nfin=8
+Nbuffer_load vss buffer vss vss nmos_lvt l=20n nfin=12
 Cbuffer buffer vss {wire_cap}
 Nhold node vss vss vss nmos_lvt l=20n nfin=16
 Cprop0 node prop0 {prop_unit*cap_scale}
@@ -83,7 +83,7 @@ xbank node cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 vss bank
 
 * STAGES
 * Two shaping stages give the measured stages ring-like slews. Inputs are shorted as in a plain stage.
-Vin in 0 pulse(0 {vdd} 20p 10p 10p 190p 400p)
+Vin in 0 pulse(0 {vdd} 20p 10p 10p 390p 800p)
 xshape0 in in shape0 vbp vw_main vw_int vdd 0 nor_stage
 xshape1 shape0 shape0 a vbp vw_main vw_int vdd 0 nor_stage
 xstage1 a a b vbp vw_main vw_int vdd 0 nor_stage
@@ -98,8 +98,8 @@ xload_d d vbp cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 vdd 0 node_load
 * A 20 ps ramp on a copy of the node gives its charge. The total counts the driving stage's output,
 * the next stage's gates and every load; the fixed part counts wire, sampler, dummies and off switches.
 * The copy of the driving stage has its load turned off, so no static current reaches the charge.
-Vramp_total total_drive 0 pwl(0 0 1n 0 1.02n {vdd})
-Vramp_fixed fixed_drive 0 pwl(0 0 1n 0 1.02n {vdd})
+Vramp_total total_drive 0 pwl(0 0 2.2n 0 2.22n {vdd})
+Vramp_fixed fixed_drive 0 pwl(0 0 2.2n 0 2.22n {vdd})
 Vsense_total total_drive total 0
 Vsense_fixed fixed_drive fixed 0
 xdrive_total 0 0 total vdd vw_main vw_int vdd 0 nor_stage
@@ -112,14 +112,14 @@ xbank_only fixed cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 0 bank_off
 xbank node vss vss vss vss vss vss vss vss vss bank
 .ends
 
-.tran 0.25p 1.2n
+.tran 0.25p 2.4n
 .control
 run
 meas tran fall trig v(b) val=0.3325 rise=2 targ v(c) val=0.3325 fall=2
 meas tran rise trig v(b) val=0.3325 fall=2 targ v(c) val=0.3325 rise=2
-meas tran low_level min v(c) from=400p to=800p
-meas tran charge_total integ i(Vsense_total) from=0.99n to=1.2n
-meas tran charge_fixed integ i(Vsense_fixed) from=0.99n to=1.2n
+meas tran low_level min v(c) from=800p to=1.6n
+meas tran charge_total integ i(Vsense_total) from=2.19n to=2.4n
+meas tran charge_fixed integ i(Vsense_fixed) from=2.19n to=2.4n
 let stage_delay_ps = (fall + rise) / 2 * 1e12
 let node_total_ff = charge_total / 0.665 * 1e15
 let node_fixed_ff = charge_fixed / 0.665 * 1e15

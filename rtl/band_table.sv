@@ -20,7 +20,7 @@ module band_table (
       5'd12: cap = 8'd102;  // 1.883 GHz
       5'd13: cap = 8'd97;  // 2.000 GHz
       5'd14: cap = 8'd92;  // 2.124 GHz
-      5'd15: cap = 8'd130;  // 2.249 GHz
+      5'd15: cap = 8'd87;  // 2.270 GHz
       5'd16: cap = 8'd83;  // 2.399 GHz
       5'd17: cap = 8'd79;  // 2.544 GHz
       5'd18: cap = 8'd75;  // 2.703 GHz

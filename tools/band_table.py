@@ -54,6 +54,10 @@ def choose(sweep, fastest=FASTEST_HZ, step=STEP, widest=WIDEST_STEP, bands=BANDS
     spacings' worth. Each band therefore takes the word whose step below the band above is nearest to
     step without passing widest, which keeps every pair inside the fine range.
     """
+    # Bit 7 sits behind a slower switch, so words just above 128 run faster than 127 and their f(I) is
+    # irregular. A word with bit 7 set is used only below the slowest word without it.
+    floor = min(hz for word, hz in sweep.items() if word < 128)
+    sweep = {word: hz for word, hz in sweep.items() if word < 128 or hz < floor}
     word = min(sweep, key=lambda candidate: abs(math.log(sweep[candidate] / fastest)))
     words = [word]
     for band in range(bands - 2, -1, -1):

@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FormatStrFormatter, NullFormatter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,6 +37,9 @@ def main():
         axes.plot(codes, ghz, marker="." if len(points) > 3 else None, linewidth=0.8, color=plt.cm.viridis(band / 31))
     axes.axhspan(1.5, 3.0, color="0.9", zorder=0)
     axes.set_yscale("log")
+    axes.set_yticks([0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0])
+    axes.yaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("integral code I")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title("DCO bands at tt (schematic, dco bench)")
