@@ -1,8 +1,6 @@
 """Debugging loop: behavioural oscillator, sampler and counter around the real logic. Not a signoff bench."""
-import subprocess
-
 import loop_deck
-from spicerun import BenchError, emit
+from spicerun import emit
 
 FCW = 12
 PHASE_STEP_STEPS = 9        # reference phase step after the seed, in TDC steps
@@ -42,7 +40,7 @@ def main(context):
         "rfref ref_in fref_s 1",
         "cfref fref_s 0 1f",
         "cclock clk_ref 0 1f",
-        oscillator_lines(band_word(context, PRESETS["BAND"])),
+        oscillator_lines(loop_deck.band_word(context, PRESETS["BAND"])),
         loop_deck.logic_lines(logic, inputs="d_clk_ref d_rst_n d_fref d_ckv"),
         "aadc_fref [fref_s] [d_fref] to_logic",
         "adac_ckv [d_ckv] [clk_out] to_analog",
@@ -57,18 +55,3 @@ def main(context):
     emit("phase_error_ps", phase_ps)
     emit("frequency_error_pct", frequency_error)
     emit("worst_phase_steps", worst)
-
-
-def band_word(context, band):
-    """The cap word of a band, read from the generated table by a one-line Icarus run."""
-    source = context.path("band_word.sv")
-    source.write_text("module band_word; logic [7:0] cap;\n"
-                      f"band_table table_lookup (.band(5'd{band}), .cap(cap));\n"
-                      "initial #1 $display(\"%0d\", cap);\nendmodule\n")
-    image = context.path("band_word.vvp")
-    table = context.root / "rtl" / "band_table.sv"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(table), str(source)], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise BenchError(f"cannot read the band table: {done.stderr.strip()[:300]}")
-    shown = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    return int(shown.stdout.split()[0])

@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 from spicerun import BenchError, measure, note
@@ -46,6 +47,24 @@ def compile_logic(context, presets, top="caiven_cosim", extra=()):
     return image
 
 
+def band_word(context, band):
+    """The cap word of a band, read from the generated table by a one-line Icarus run."""
+    source = context.path("band_word.sv")
+    source.write_text("module band_word; logic [7:0] cap;\n"
+                      f"band_table table_lookup (.band(5'd{band}), .cap(cap));\n"
+                      "initial #1 $display(\"%0d\", cap);\nendmodule\n")
+    image = context.path("band_word.vvp")
+    table = context.root / "rtl" / "band_table.sv"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(table), str(source)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"cannot read the band table: {done.stderr.strip()[:300]}")
+    shown = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    words = shown.stdout.split()
+    if shown.returncode != 0 or not words or not words[0].isdigit():
+        raise BenchError(f"the band table gave no word for band {band}")
+    return int(words[0])
+
+
 def logic_lines(image, clock="clk_ref", inputs=None, extra_outputs=""):
     """d_cosim with its bridges. Codes leave the logic inverted and pass one kit inverter in the analog top."""
     inputs = inputs or "d_clk_ref d_rst_n " + bus("d_state", 9, True) + " " + bus("d_count", 5, True)
@@ -87,7 +106,7 @@ def source_lines(step=0.0):
         points += [f"{start:.6e} {{vdd}}", f"{start + edge:.6e} 0", f"{middle:.6e} 0", f"{middle + edge:.6e} {{vdd}}"]
     return f"""
 * SUPPLY AND REFERENCE
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 pwl(0 0 0.5n {{vdd}})
 vreference ref_source 0 pwl({" ".join(points)})
 rreference ref_source ref_drive 100
 xreference_driver ref_drive ref_in vdd 0 logic_driver
@@ -104,8 +123,17 @@ option numdgt=9
 run
 wrdata {name} {" ".join(signals)}
 rusage totiter traniter tranpoints
+listing e
 .endc
 """
+
+
+def device_count(log):
+    """Kit transistors in the expanded listing that the deck prints after its run."""
+    found = re.findall(r"(?m)^\s*\d+ : n\S* .*\b[np]mos_lvt\b", log.read_text(errors="replace"))
+    if not found:
+        raise BenchError(f"{log} lists no transistor")
+    return len(found)
 
 
 # RESULTS

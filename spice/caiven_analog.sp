@@ -1,4 +1,4 @@
-.subckt caiven_analog ref_in clk_out state0 state1 state2 state3 state4 state5 state6 state7 state8 count0 count1 count2 count3 count4 clk_ref cap_b0 cap_b1 cap_b2 cap_b3 cap_b4 cap_b5 cap_b6 cap_b7 wint_b0 wint_b1 wint_b2 wint_b3 wint_b4 wint_b5 wint_b6 wmain_b0 wmain_b1 wmain_b2 wmain_b3 wmain_b4 wmain_b5 wmain_b6 prop_b0 prop_b1 prop_b2 prop_b3 prop_b4 prop_b5 prop_b6 prop_b7 prop_b8 prop_b9 prop_b10 prop_b11 prop_b12 prop_b13 prop_b14 ring_en_b vdd vss
+.subckt caiven_analog ref_in clk_out fref_s state0 state1 state2 state3 state4 state5 state6 state7 state8 count0 count1 count2 count3 count4 clk_ref cap_b0 cap_b1 cap_b2 cap_b3 cap_b4 cap_b5 cap_b6 cap_b7 wint_b0 wint_b1 wint_b2 wint_b3 wint_b4 wint_b5 wint_b6 wmain_b0 wmain_b1 wmain_b2 wmain_b3 wmain_b4 wmain_b5 wmain_b6 prop_b0 prop_b1 prop_b2 prop_b3 prop_b4 prop_b5 prop_b6 prop_b7 prop_b8 prop_b9 prop_b10 prop_b11 prop_b12 prop_b13 prop_b14 ring_en_b vdd vss
 
 * LOGIC DRIVERS
 xdrive_cap0 cap_b0 cap0 vdd vss logic_driver

@@ -94,6 +94,7 @@ module reset_test;
 
     if (unknown == 0 && failed == 0)
       $display("PASS reset (%0d cycles checked)", cycles);
+    $display("unknown_outputs = %0d", unknown);
     $finish;
   end
 

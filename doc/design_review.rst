@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed from the specification and the plan alone, before any circuit existed, and
+corrected for every finding below. A second review of the corrected plan added the cases in the second
+table. We keep here the failing case, its severity, the fix and the test or run that covers it. A row
+whose test is not built yet names the bench that will cover it and stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The fastest band misses 3.0 GHz at ss once the real node load (about 1.3 fF) is counted.
+     - blocks band_high
+     - Stage sized from a loaded three-stage bench at ss before the band plan, fixed node loads kept
+       small, the top band taken with the interpolating path near full weight.
+     - ``benches/nor3.sp`` (run first), dco bench row band_high at every corner.
+   * - 2
+     - Complementary weights from a string down to vss turn the two plain stages off at high codes, so
+       f(I) turns over and the loop runs to the rail.
+     - blocks the loop
+     - Strings end at vfloor, well above the weight threshold. The two plain stages take their
+       interpolating input from their main input. I is clamped to the monotonic span.
+     - dco bench monotonic check of every eighth code in three bands, at every corner.
+   * - 3
+     - A plain binary bank gives band steps from 19% down to 2.8%, with holes at ss.
+     - blocks band_overlap
+     - 8-bit bank on every node, decoded from band[4:0] by a 32-entry table of about 6.4% steps,
+       generated from the typical dco bench by ``tools/band_table.py``.
+     - dco bench row band_overlap over every adjacent pair, at every corner.
+   * - 4
+     - a = 0.1 with two cycles of latency gives 6.2 MHz.
+     - blocks bandwidth_high
+     - a = 0.072, r = a²/8.
+     - ``tests/rtl/loop_test.cpp``: z-domain bandwidth and peaking, and the RTL step response against
+       the z-domain model. The model's bandwidth rows are pending.
+   * - 5
+     - With 5 fractional bits the integral path rounds to zero near lock and the proportional path
+       holds a standing phase error.
+     - blocks static_phase_error
+     - 12 fractional bits in the integral word, dithered by a first-order sigma-delta.
+     - ``tests/rtl/loop_test.cpp`` frequency-offset cases; static_phase_error from the loop bench.
+   * - 6
+     - The proportional unit spreads 13:1 over bands and corners.
+     - degrades cold start
+     - 3 fractional bits with a sigma-delta, and a range code (×1, ×3, ×9) in the logic.
+     - Range code built in ``rtl/loop_filter.sv``. Its choice at calibration and the model rows
+       (bandwidth, cold_start) are pending.
+   * - 7
+     - Seeding R_R with the fraction of R_V leaves the output at a random phase.
+     - blocks static_phase_error
+     - Only whole cycles are seeded, plus the buffer-delay offset.
+     - ``rtl/phase_detector.sv`` seed; loop bench at tt. Cold start in the model is pending.
+   * - 8
+     - Mode changes ignore the two-cycle code latency.
+     - blocks relock
+     - The loop ignores latency plus one cycle after a code change.
+     - Built for the release of the ring. The level change and its logic bench case are pending.
+   * - 9
+     - 40 cycles of the transistor loop can not show 32 cycles of lock, and the run is long.
+     - blocks lock_typical
+     - 48 cycles, judged over the last 16; run time measured at tt.
+     - Loop bench at tt, with its device count and CPU time in ``doc/loop.md``.
+   * - 10
+     - The out_buffer input and the hold device load one node only, and a single-ended sampler has
+       too much offset.
+     - blocks tdc_dnl
+     - Dummies of both on every other node, and samplers that compare adjacent nodes.
+     - Built into ``spice/dco_ring.sp`` and ``spice/tdc_sampler.sp``. The tdc bench is pending.
+   * - 11
+     - In open loop one reference edge beside a DCO edge can slip a count.
+     - degrades calibration
+     - Each per-cycle difference is unwrapped against the one before.
+     - Calibration is not built yet and its logic bench case is pending. The closed-loop form of the
+       same slip is the second review's case 1.
+
+Lesser findings:
+
+- The integral sigma-delta saturates at 127 and never wraps (``tests/rtl/sigma_delta_test.sv``).
+- R_V uses -e, since e falls as the DCO phase advances (``tests/rtl/tdc_decode_test.sv`` on the 18
+  states of Table 3.4 of Portable design of ADPLL for TV applications).
+- The held node is chosen so that the held state is static at every weight code (hold run in
+  ``doc/ring.md``).
+- The buffer-delay offset carries four fractional bits (``phase_offset`` of caiven_core).
+- The ring is sized for about 3 mW, the DCO's share of the jitter budget (power bench; the jitter row
+  is pending).
+- cap_scale 0.8 lifts the lowest band at ff (dco bench, band_low at ff).
+- The CI time is over the specification's aim while the loop bench runs over 25 minutes
+  (``doc/loop.md``).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - 1
+     - The count and the TDC fraction disagree by a whole DCO cycle near the retime decision point,
+       so P jumps by 18 steps and the loop can hover.
+     - fixed
+     - The logic unwraps each R_V increment against the one before, within three steps of the e
+       wrap and by one cycle at most, so a slip never reaches P while a real frequency offset does.
+       The retime bench measured the window (a ckv edge from -1.5 to about +40 ps after fref_s).
+     - ``tests/rtl/count_slip_test.sv`` (one-cycle slips both ways, and a lasting slip); the
+       behavioural loop showed the 18-step jump before the fix. The sweep of the starting phase over a
+       DCO period is pending with the model.
+   * - 2
+     - One miscount at the start of a frequency measurement shifts the whole result by 250 MHz.
+     - not built yet
+     - The calibration will start its unwrapping from the median of the first five differences.
+     - Pending: a logic bench case that forces a miscount on each of the first samples.
+   * - 3
+     - The proportional path is normalised with the integral path's gain, so the bandwidth misses at
+       low FCW.
+     - not built yet
+     - The calibration will store a proportional gain factor of its own for each level.
+     - Pending: bandwidth and peaking in the model at FCW 6 and 12, worst reported.
+   * - 4
+     - A multi-bit level request can be synchronised into a level nobody asked for.
+     - not built yet
+     - A request and acknowledge handshake: only the request bit is synchronised, and the tile holds
+       the level bus until the acknowledge.
+     - Pending: a logic test with skewed bits and a request during a level change.
+   * - 5
+     - A signed mean lets an early clock of any size pass the static phase error row.
+     - fixed
+     - Each edge's error is wrapped to within half a period, averaged, and reported as a magnitude.
+     - ``tests/measure/test_measure.cpp``: leading and lagging clocks of unequal size.

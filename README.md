@@ -1,0 +1,59 @@
+# Caiven
+
+Caiven is an open clock generator IP for the compute tiles of a many-tile accelerator on ASAP7. It is an
+all-digital PLL that multiplies a shared 250 MHz reference by an integer FCW from 6 to 12, so each tile
+gets its own 1.5 to 3.0 GHz clock. The oscillator is an interpolative ring of nine main NOR stages and seven
+interpolating NOR gates, after Portable design of ADPLL for TV applications (W. Altabban, 2009). Its
+sampled state is the TDC, with a step of 1/18 of the period (18.5 ps at 3.0 GHz).
+
+```
+ ref_in ──► ref_retime ──fref_s──► tdc_sampler ──state[8:0]──┐
+ 250 MHz        │  └──ckr──► phase_counter ──count[4:0]──────┤
+                │                 ▲ ckv                      ▼
+                └──clk_ref──────────────────────────► caiven_core (SystemVerilog, clk_ref)
+                                  │                          │ cap[7:0] wint/wmain[6:0] prop ring_en
+   bias_mirror ──vbp, vtop, vfloor──► weight_dac ×2 ──vw_int, vw_main─┤
+                                  │                          ▼
+                                  └────────────── dco_ring (9 main + 7 interpolating NOR) ──► out_buffer ──► clk_out
+```
+
+Every analog block is a hand-written SPICE subcircuit on the kit's low-threshold FinFETs (`spice/`), the
+loop logic is synthesisable SystemVerilog (`rtl/`), and the benches are plain ngspice decks driven by
+`benches/run.py`. The logic runs inside the transistor benches through ngspice's d_cosim with Icarus.
+
+## Results
+
+RESULTS_TABLE
+
+Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
+which CI prints.
+
+## Set-up
+
+The project needs the machine's ASAP7 kit under `PDK_ROOT`, ngspice 45 with d_cosim and Icarus support,
+Icarus Verilog, Verilator, Yosys, g++, make, Python 3, and `signoff`, the sign-off command of this
+machine. signoff judges every row of the specification from the benches' figures. Its last line is the
+verdict, and only SIGNOFF PASS is signed off.
+
+Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make loop` | builds the tools, runs the typical transistor loop and writes `doc/lock_tt.png` |
+| `make test` | builds everything, runs the unit tests and then `signoff run signoff/caiven.toml` |
+
+`.ci/run` installs the packages it needs and runs `make test`. `make loop-behavioural` closes the loop on a
+behavioural oscillator, sampler and counter around the real logic, for debugging; it is no signoff bench.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/ring.md` | the NOR ring, its bands and the dco bench |
+| `doc/bias_dac.md` | the bias mirror, the weight DACs and the logic drivers |
+| `doc/tdc_counter.md` | the sampler, counter, retiming and output buffer |
+| `doc/logic.md` | the loop logic, its formats and the cosim vector |
+| `doc/loop.md` | the closed loop on transistors |
+| `doc/measurement.md` | the waveform measurements |
+| `doc/design_review.rst` | the review findings and what covers them |
+| `doc/failures/` | one note for each design failure met, with its cause and fix |
