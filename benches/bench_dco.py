@@ -12,6 +12,7 @@ import band_table  # noqa: E402
 
 CODES = 128
 MONOTONIC_STEP = 8
+WIDEST_FINE_RANGE = 1.4
 SETTLE_CYCLES = 1.0
 MEASURE_CYCLES = 3.0
 STEPS_PER_CYCLE = 50
@@ -159,6 +160,12 @@ def run_word(context, word, codes, bias, props=0, typical_hz=None):
 
 def check_monotonic(band, word, frequencies):
     codes = sorted(frequencies)
+    # A fine range far above the design's means the interpolating branch switches stages on its own and
+    # the ring has jumped to another mode, which still rises with I.
+    ratio = frequencies[codes[-1]] / frequencies[codes[0]]
+    if ratio > WIDEST_FINE_RANGE:
+        raise BenchError(f"band {band} (cap word {word}): f(I = {codes[-1]}) / f(I = {codes[0]}) is {ratio:.2f}, "
+                         "so the ring has left the interpolating mode")
     for low, high in zip(codes, codes[1:]):
         if frequencies[high] <= frequencies[low]:
             raise BenchError(f"band {band} (cap word {word}): f falls from {frequencies[low] / 1e9:.4f} GHz at I = {low} "
