@@ -25,3 +25,15 @@ test: all
 
 signoff: all
 	signoff run signoff/caiven.toml
+
+# TYPICAL LOOP
+loop: all
+	python3 benches/run.py loop --corner tt
+	python3 tools/plot_lock.py build/bench/loop/tt/loop.txt doc/lock_tt.png
+
+loop-behavioural: all
+	python3 benches/run.py loop_behavioural --corner tt
+
+plots: measure
+	python3 tools/plot_tuning.py
+	python3 tools/plot_lock.py build/bench/loop/tt/loop.txt doc/lock_tt.png
