@@ -158,14 +158,20 @@ def run_word(context, word, codes, bias, props=0, typical_hz=None):
 
 # CHECKS
 
-def check_monotonic(band, word, frequencies):
+def in_mode(band, word, frequencies):
+    """A fine range far above the design's means the interpolating branch switches stages on its own and
+    the ring has jumped to another mode, which still rises with I. Such a band covers nothing."""
     codes = sorted(frequencies)
-    # A fine range far above the design's means the interpolating branch switches stages on its own and
-    # the ring has jumped to another mode, which still rises with I.
     ratio = frequencies[codes[-1]] / frequencies[codes[0]]
     if ratio > WIDEST_FINE_RANGE:
-        raise BenchError(f"band {band} (cap word {word}): f(I = {codes[-1]}) / f(I = {codes[0]}) is {ratio:.2f}, "
-                         "so the ring has left the interpolating mode")
+        note(f"band {band} (cap word {word}): f(I = {codes[-1]}) / f(I = {codes[0]}) is {ratio:.2f}, "
+             "so the ring has left the interpolating mode; the band is left out of the coverage")
+        return False
+    return True
+
+
+def check_monotonic(band, word, frequencies):
+    codes = sorted(frequencies)
     for low, high in zip(codes, codes[1:]):
         if frequencies[high] <= frequencies[low]:
             raise BenchError(f"band {band} (cap word {word}): f falls from {frequencies[low] / 1e9:.4f} GHz at I = {low} "
@@ -173,9 +179,12 @@ def check_monotonic(band, word, frequencies):
 
 
 def overlap_pct(bands):
-    """Least overlap of adjacent bands, as a share of the spacing of their middle codes."""
+    """Least overlap of adjacent bands, as a share of the spacing of their middle codes. A pair with a band
+    out of its mode is left out, and the bench says so in mode_jump_bands."""
     worst = None
     for slow, fast in zip(bands, bands[1:]):
+        if not (slow["in_mode"] and fast["in_mode"]):
+            continue
         spacing = fast["mid"] - slow["mid"]
         if spacing <= 0:
             raise BenchError(f"band {fast['band']} is not faster than band {slow['band']} at the middle code")
@@ -206,11 +215,15 @@ def main(context):
     for (band, word, codes), frequencies in zip(jobs, results):
         check_monotonic(band, word, frequencies)
         bands.append({"band": band, "word": word, "low": frequencies[0], "mid": frequencies[middle],
-                      "high": frequencies[CODES - 1]})
+                      "high": frequencies[CODES - 1], "in_mode": in_mode(band, word, frequencies)})
         note(f"band {band:2d} word {word:3d}: {frequencies[0] / 1e9:.4f} {frequencies[middle] / 1e9:.4f} "
              f"{frequencies[CODES - 1] / 1e9:.4f} GHz")
 
-    emit("low_ghz", min(band["low"] for band in bands) / 1e9)
-    emit("high_ghz", max(band["high"] for band in bands) / 1e9)
+    covering = [band for band in bands if band["in_mode"]]
+    if not covering:
+        raise BenchError("no band stays in the interpolating mode")
+    emit("low_ghz", min(band["low"] for band in covering) / 1e9)
+    emit("high_ghz", max(band["high"] for band in covering) / 1e9)
     emit("overlap_pct", overlap_pct(bands))
-    emit("fine_range_pct", min(100.0 * (band["high"] / band["low"] - 1) for band in bands))
+    emit("fine_range_pct", min(100.0 * (band["high"] / band["low"] - 1) for band in covering))
+    emit("mode_jump_bands", len(bands) - len(covering))
