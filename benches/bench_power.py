@@ -36,7 +36,7 @@ ctile clk_out 0 {loop_deck.TILE_LOAD:g}
         "\n".join(f"cstate{bit} state{bit} 0 1f" for bit in range(9)),
         "\n".join(f"ccount{bit} count{bit} 0 1f" for bit in range(5)),
         "cclk_ref clk_ref 0 1f",
-        f".tran 2p {stop:g} 0 2p uic",
+        f".tran 2p {stop:g} 0 3p uic",
         f".meas tran supply_current avg i(vsupply) from={SETTLE:g} to={stop:g}",
         f""".control
 set wr_singlescale

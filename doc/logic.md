@@ -60,7 +60,8 @@ After reset the sequence is:
 
 Phases are held in sixteenths of a TDC step modulo 32 DCO cycles (576 steps), the span of the 5-bit counter.
 
-- R_V = 18·count - e, which equals the running sum of 18 times each count difference modulo 32 less each change of e. R_V uses -e because e falls as the DCO phase advances.
+- The measured phase is 18·count - e. R_V is the running sum of its increments, each taken modulo 32 cycles. R_V uses -e because e falls as the DCO phase advances.
+- Within three steps of the e wrap, an increment more than half a cycle away from the one before is moved by one cycle. Near the retime decision point the count can already hold a DCO edge that the TDC still reports ahead, and this takes that one-cycle slip out of R_V. Elsewhere, and for a real frequency offset, the increment passes unchanged (tests/rtl/count_slip_test.sv).
 - R_R advances by 18·FCW steps a cycle.
 - P = R_R - R_V, wrapped to ±288 steps.
 - On seeding, only whole cycles are taken from R_V: R_R is set so that the first P is the phase offset plus e, wrapped to the nearest cycle (-9 to +9 steps). The loop therefore pulls the output onto the reference phase plus the offset, and never onto the phase it happened to have.

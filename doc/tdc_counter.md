@@ -25,7 +25,7 @@ ref_retime buffers ref_in twice to fref_s (eight fins, for nine sampler clocks) 
 
 The retime bench sweeps the ckv phase across one period in 20 ps steps and then in 2 ps steps near the jump. A ckv rising edge is taken by the retime flop when it comes later than 1.5 ps (within 1 ps) before the fref_s rise at 0.35 V. ckr then rises 196 ps after that edge at 3.0 GHz. The captured count moves by exactly one whenever ckr moves to the other ckv edge, at every point of the sweep.
 
-The counter includes every ckv rise up to and including the one that made ckr. The ring edge that makes a given ckv edge reaches n0 one buffer delay (30 ps) earlier, and the samplers see the ring state 4 to 12 ps after the fref_s edge. So when a ckv edge lands from 1.5 ps before fref_s to about 35 to 44 ps after it, the count already includes that edge while the TDC still reports it ahead. That is about two TDC steps at 3.0 GHz, and the loop logic must subtract one from the count in that range.
+The counter includes every ckv rise up to and including the one that made ckr. The ring edge that makes a given ckv edge reaches n0 one buffer delay (30 ps) earlier, and the samplers see the ring state 4 to 12 ps after the fref_s edge. So when a ckv edge lands from 1.5 ps before fref_s to about 35 to 44 ps after it, the count already includes that edge while the TDC still reports it ahead. That is about two TDC steps at 3.0 GHz. The phase detector takes the resulting one-cycle jump out of R_V (doc/logic.md).
 
 ## Phase counter
 
