@@ -159,3 +159,11 @@ The `delay` must be given, because d_cosim otherwise delays every output by 1 ns
 | bandwidth | Verilator | z-domain model and RTL loop, -3 dB at 4.0 ± 0.3 MHz, peaking |
 
 The Verilator tests close the loop around an ideal DCO (1 MHz per proportional unit, 2 MHz per integral LSB, g = 1) and an ideal TDC that sets the state word from Table 3.4. Without noise the loop parks anywhere inside one TDC step, so the step-response test adds 0.3 step rms of sampling jitter and averages 256 runs from random start phases. In that run the RTL step response stays within 0.010 of the step from the z-domain model, and the RTL loop has 4.01 MHz and 0.81 dB against 4.02 MHz and 0.79 dB for the model. These figures are from the behavioural loop in tests/rtl/loop_test.cpp, not from the schematic.
+
+## Rules for the parts still to come
+
+These come from the second review of the plan and bind the sequencer, the calibrations and the level registers when they are built.
+
+- The frequency count of band search and gain normalisation starts its unwrapping from the median of the first five raw differences, so one miscount on an early sample can not shift the whole result by a cycle. A logic case forces a miscount on each of the first samples.
+- Gain normalisation measures the proportional unit on its own, and stores a proportional gain factor beside g and the range code for each level. Bandwidth and peaking are taken at FCW 6 and 12, and the worst is reported.
+- The level request is a request and acknowledge handshake. Only the request bit is synchronised, and the tile holds the level bus stable until the acknowledge. A logic test skews the bits and raises a request during a level change.
