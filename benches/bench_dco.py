@@ -74,7 +74,7 @@ def _drive(name, level, edge_at=None):
     return [f"V{name}_source {name}_source 0 {source}", f"R{name}_source {name}_source {name} {DRIVE_OHMS}"]
 
 
-def ring_body(context, word, props, vbp, runs):
+def ring_body(context, word, props, vbp, runs, longest=LONGEST_STEP_S):
     """One deck for one cap word: a transient for each (tag, vw_int, vw_main, period guess) in runs."""
     vdd = context.vdd
     lines = ["Vdd vdd 0 {vdd}", f"Vbp vbp 0 {vbp:.6g}", "Vw_int vw_int 0 0.5", "Vw_main vw_main 0 0.5"]
@@ -105,7 +105,7 @@ def ring_body(context, word, props, vbp, runs):
         stop = RELEASE_S + (SETTLE_CYCLES + MEASURE_CYCLES + 1) * period * LENGTH_MARGIN
         # BSIM-CMG through OSDI has no voltage limiting, and steps over about 10 ps stop the run with
         # "Timestep too small" whenever an inverter output swings within one step, so the step is capped.
-        step = min(period / STEPS_PER_CYCLE, LONGEST_STEP_S)
+        step = min(period / STEPS_PER_CYCLE, longest)
         control += [f"alter Vw_int dc={vw_int:.6g}", f"alter Vw_main dc={vw_main:.6g}",
                     f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {tag}.txt v(n0)", "destroy all"]
     control.append(".endc")
@@ -124,7 +124,16 @@ def _frequencies(context, word, codes, bias, props, period, name):
     vbp, table = bias
     runs = [(f"{name}_i{code}", table[code][0], table[code][1], period) for code in codes]
     deck = context.write_deck(name, ring_body(context, word, props, vbp, runs), include=("dco_ring.sp",))
-    context.run_ngspice(deck, minutes=15)
+    try:
+        context.run_ngspice(deck, minutes=15)
+    except BenchError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        # Some words stop even at the capped step. Once more at a quarter of it; a second stop fails the bench.
+        note(f"word {word}: {error}; run again with steps of at most {LONGEST_STEP_S / 4:.2g} s")
+        deck = context.write_deck(f"{name}_fine", ring_body(context, word, props, vbp, runs, LONGEST_STEP_S / 4),
+                                  include=("dco_ring.sp",))
+        context.run_ngspice(deck, minutes=30)
     result, short = {}, []
     for (tag, _, _, _), code in zip(runs, codes):
         wave = context.path(f"{tag}.txt")
@@ -179,8 +188,8 @@ def check_monotonic(band, word, frequencies):
 
 
 def overlap_pct(bands):
-    """Least overlap of adjacent bands, as a share of the spacing of their middle codes. A pair with a band
-    out of its mode is left out, and the bench says so in mode_jump_bands."""
+    """Least overlap of adjacent bands, as a share of the spacing of their middle codes, over the pairs whose
+    bands both stay in their mode."""
     worst = None
     for slow, fast in zip(bands, bands[1:]):
         if not (slow["in_mode"] and fast["in_mode"]):
@@ -224,6 +233,12 @@ def main(context):
         raise BenchError("no band stays in the interpolating mode")
     emit("low_ghz", min(band["low"] for band in covering) / 1e9)
     emit("high_ghz", max(band["high"] for band in covering) / 1e9)
-    emit("overlap_pct", overlap_pct(bands))
+    # A band out of its mode has no usable range, so the overlap of its pairs can not be measured and no
+    # overlap figure is given: the row then fails as not measured, never as met.
+    if len(covering) == len(bands):
+        emit("overlap_pct", overlap_pct(bands))
+    else:
+        note(f"overlap_pct is not given: {len(bands) - len(covering)} bands are out of the interpolating mode; "
+             f"the least overlap of the other pairs is {overlap_pct(bands):.1f}%")
     emit("fine_range_pct", min(100.0 * (band["high"] / band["low"] - 1) for band in covering))
     emit("mode_jump_bands", len(bands) - len(covering))
