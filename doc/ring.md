@@ -80,14 +80,14 @@ benches/bench_dco.py takes vbp and the 128 pairs of weight voltages from the bia
 | Corner | low_ghz | high_ghz | overlap_pct | least fine range | CPU (ngspice) |
 |---|---|---|---|---|---|
 | tt | 0.781 | 5.491 | 47.6 | 10.5% | 811 s |
-| ss | 0.469 | 8.408 (mode jump) | 65.0 | 11.8% | 2078 s |
-| ff | not run | | | | |
+| ss | 0.469 | 2.753 | none given (65.0 over the pairs in mode) | 11.8% | 2163 s |
+| ff | 1.288 | 6.703 | 4.3 | 8.3% | 1467 s |
 
-All figures are from the schematic, in the dco bench run through signoff at each corner. At tt the DAC run gave vbp = 0.208 V and weights from 0.470 to 0.619 V. At ss it gave vbp = 0.188 V and weights from 0.446 to 0.588 V. The ss row was taken before the bench refused a band whose f(127)/f(0) exceeds 1.4, and it would now fail (see below). f rises at every step of eight codes in bands 0, 16 and 31 at tt, with slopes of 0.59 to 0.71 MHz per LSB in band 0, 2.0 to 2.3 in band 16 and 7.4 to 8.6 in band 31. doc/tuning_tt.png shows every band at tt. The ring with its dummies and sampler loads draws 2.88 mW at 3.03 GHz at tt (cap word 63, both weights at 0.5445 V, vbp = 0.208 V), from one transient with the dco bench's deck (schematic, 5 s CPU).
+All figures are from the schematic. The tt row comes from the dco bench run through signoff at commit 88cf0b6, the ss row from a standalone run at 53a33e7 and the ff row from one at 93aa084. At tt the DAC run gave vbp = 0.208 V and weights from 0.470 to 0.619 V. At ss it gave vbp = 0.188 V and weights from 0.446 to 0.588 V. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode (see below). The bench leaves it out of low_ghz and high_ghz, counts it in mode_jump_bands, and gives no overlap figure while any band is out of its mode, so band_overlap then fails as not measured. At ss bands 22 to 31 are out of their mode. At ff the least overlap, 4.3%, is between bands 8 and 9, where the table leaves bit 7, with a fine range of 8.3%. A word that stops with "Timestep too small" at the 8 ps step limit is run once more at 2 ps, which several words at ff needed. f rises at every step of eight codes in bands 0, 16 and 31 at tt, with slopes of 0.59 to 0.71 MHz per LSB in band 0, 2.0 to 2.3 in band 16 and 7.4 to 8.6 in band 31. doc/tuning_tt.png shows every band at tt. The ring with its dummies and sampler loads draws 2.88 mW at 3.03 GHz at tt (cap word 63, both weights at 0.5445 V, vbp = 0.208 V), from one transient with the dco bench's deck (schematic, 5 s CPU).
 
 ## Open points
 
-- At ss the bias mirror gives vbp = 0.188 V where the ring wants about 0.09 V, so the load current is about a third lower than at tt. The interpolating branch at vtop then outruns the load and switches the fast stages on its own: bands 22 to 31 reach 7.2 to 8.4 GHz at I = 127 (band 31 runs from 4.17 to 7.58 GHz over I), and band_high at ss is met only in that mode. Either the load current must track over corners, or the interpolating branch must be cut further (8 fins instead of 16) so that it stays below the load with margin. The dco bench now fails on any band whose f(127)/f(0) exceeds 1.4.
+- At ss the bias mirror gives vbp = 0.188 V where the ring wants about 0.09 V, so the load current is about a third lower than at tt. The interpolating branch at vtop then outruns the load and switches the fast stages on its own: bands 22 to 31 reach 7.2 to 8.4 GHz at I = 127 (band 31 runs from 4.17 to 7.58 GHz over I), and band_high at ss would be met only in that mode. Either the load current must track over corners, or the interpolating branch must be cut further (8 fins instead of 16) so that it stays below the load with margin.
 - The fine range grows with frequency, from 10.5% in band 0 to 22% in band 31 at tt. Near 3 GHz (bands 20 and 21) it is about 16%, an average of 3.2 to 3.5 MHz per LSB, above the 3 MHz aimed at for the integral LSB. A narrower vtop - vfloor in the fast bands would bring it down, at the cost of overlap in the slow bands.
 - The two plain stages and the interpolated stages do not see the same input timing, so the nine node phases spread as vw_int rises. The TDC DNL bench must take this ring as it is.
 - The dco bench takes about 13.5 CPU minutes at tt, mostly in the slow bands, where the 8 ps step limit sets the step count.
