@@ -23,7 +23,21 @@ loop logic is synthesisable SystemVerilog (`rtl/`), and the benches are plain ng
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no block is drawn), from the bench, corner and commit named. A
+row marked open stands in `signoff/pending` with its reason.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| band_low | at most 1.5 GHz | 0.781 | 0.469 | 1.288 | dco bench; tt at 88cf0b6, ss at 53a33e7, ff at 93aa084 |
+| band_high | at least 3.0 GHz | 5.491 | 2.753, open | 6.703 | as above; at ss bands 22 to 31 leave the interpolating mode |
+| band_overlap | at least 20% | 47.6 | none given, open | 4.3, open | as above |
+| power | at most 30 mW at tt | 3.23 at 2.997 GHz | | | power bench, tt, ab727da |
+| lock_typical | locked | LOCK_RESULT | | | loop bench, tt |
+| static_phase_error | at most 20 ps | PHASE_RESULT | not run | not run | loop bench, tt |
+| logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
+
+The loop bench at tt holds DEVICES kit transistors and took CPU_MINUTES CPU minutes (doc/loop.md). The
+rows of the TDC, duty, model, logic bench and flow have no bench yet.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
