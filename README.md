@@ -32,11 +32,12 @@ row marked open stands in `signoff/pending` with its reason.
 | band_high | at least 3.0 GHz | 5.491 | 2.753, open | 6.703 | as above; at ss bands 22 to 31 leave the interpolating mode |
 | band_overlap | at least 20% | 47.6 | none given, open | 4.3, open | as above |
 | power | at most 30 mW at tt | 3.23 at 2.997 GHz | | | power bench, tt, ab727da |
-| lock_typical | locked | LOCK_RESULT | | | loop bench, tt |
-| static_phase_error | at most 20 ps | PHASE_RESULT | not run | not run | loop bench, tt |
+| lock_typical | locked | 1 (\|P\| within 1.5 steps, f within 0.013%) | | | loop bench, tt, ab727da |
+| static_phase_error | at most 20 ps | 152, open | not run | not run | loop bench, tt, ab727da |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
 
-The loop bench at tt holds DEVICES kit transistors and took CPU_MINUTES CPU minutes (doc/loop.md). The
+The loop bench at tt holds 1,149 kit transistors and took 108 CPU minutes (doc/loop.md), and
+doc/lock_tt.png shows its lock transient. The
 rows of the TDC, duty, model, logic bench and flow have no bench yet.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,

@@ -32,3 +32,41 @@ The presets come from 24 ns runs of the same deck with the codes held (schematic
 The phase offset of 2.5 steps places clk_out near fref_s, since the inverting buffer adds about 30 ps
 after the n0 edge that the TDC sees.
 
+
+## Result at tt
+
+The loop locks on transistors at tt (loop bench, tt, commit ab727da, schematic, standalone run of
+`python3 benches/run.py loop --corner tt`).
+
+| Figure | Value |
+|---|---|
+| locked | 1 |
+| P when the loop closed | +5.5 steps, then -4.5 steps after the reference phase step |
+| worst \|P\| over the last 16 cycles | 1.5 steps |
+| frequency over the last 16 cycles | 3.00040 GHz, 0.013% from 12 × 250 MHz |
+| phase_error_ps | 152 (clk_out leads fref_s), against 20 |
+| devices | 1,149 kit transistors |
+| CPU | 6,487 s (108 minutes), one thread, maximum step 3 ps |
+
+doc/lock_tt.png shows P and the time from fref_s to clk_out in every cycle. P settles within 2 steps
+about 10 cycles after the phase step and then dithers between -0.5 and +1.5 steps, the two TDC states
+around the lock point with the fractional offset between them.
+
+The static phase error misses its limit. The buffer-delay offset of 2.5 steps was a first estimate, and
+the loop locks clk_out 152 ps (8.2 steps) ahead of fref_s, close to half a period. The next run takes an
+offset of -5.7 steps (PHASE_OFFSET = -91), which moves the lock point by those 8.2 steps.
+
+## Run time
+
+The run takes 108 CPU minutes at tt, against the 30 minutes that the specification aims at, and sets
+the length of CI (about 110 minutes on eight cores, under its limit of 120). Most of the time goes into
+the two weight DACs (536 devices) and the sampler and counter (301), which are evaluated at every step
+though they switch once a reference cycle or at the DCO edges only. Steps longer than 3 ps stop the run
+at a reference edge with "Timestep too small" (doc/failures/loop_timestep.md), so the step count is
+fixed by the ring.
+
+The slow and fast corners will use the specification's two-run scheme: a settling run of at least 80
+cycles with the behavioural oscillator of `make loop-behavioural`, fitted to the dco bench at that corner,
+and ten reference cycles on transistors alone, started in lock, which show the right count and a
+correction of the right sign. The loop bench has presets for tt only, so it fails at ss and ff, and the
+row lock stands in signoff/pending until then.
