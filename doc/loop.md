@@ -59,9 +59,9 @@ offset of -5.7 steps (PHASE_OFFSET = -91), which moves the lock point by those 8
 ## Run time
 
 The run takes 108 CPU minutes at tt, against the 30 minutes that the specification aims at, and sets
-the length of CI (about 110 minutes on eight cores, under its limit of 120). Most of the time goes into
-the two weight DACs (536 devices) and the sampler and counter (301), which are evaluated at every step
-though they switch once a reference cycle or at the DCO edges only. Steps longer than 3 ps stop the run
+the length of CI, which we estimate at about 110 minutes on eight cores against its limit of 120. The
+two weight DACs hold 536 of the 1,149 devices and the sampler and counter 301. ngspice evaluates every
+device at every step, though the DACs switch once a reference cycle at most. Steps longer than 3 ps stop the run
 at a reference edge with "Timestep too small" (doc/failures/loop_timestep.md), so the step count is
 fixed by the ring.
 
