@@ -21,7 +21,8 @@ def bus(name, width, high_first=False):
 
 
 def stop_time():
-    return REFERENCE_DELAY + (CLOSE_CYCLES + CYCLES + 1) * REFERENCE_PERIOD
+    """The end of the judged window and one more nanosecond, for the clk_out edge after its last fref_s edge."""
+    return window()[1] + 1e-9
 
 
 def window():
@@ -115,7 +116,10 @@ vreset reset_n 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 20e-12:g} {{vdd}})
 
 
 def write_lines(signals, name="loop.txt"):
+    """Only the written signals are kept, which holds the loop run's memory to a few megabytes."""
+    saved = " ".join(f"v({signal})" for signal in signals)
     return f"""
+.save {saved}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -46,7 +46,7 @@ The loop locks on transistors at tt (loop bench, tt, commit ab727da, schematic, 
 | frequency over the last 16 cycles | 3.00040 GHz, 0.013% from 12 × 250 MHz |
 | phase_error_ps | 152 (clk_out leads fref_s), against 20 |
 | devices | 1,149 kit transistors |
-| CPU | 6,487 s (108 minutes), one thread, maximum step 3 ps |
+| CPU | 6,487 s (108 minutes), one thread, maximum step 3 ps, default sparse solver |
 
 doc/lock_tt.png shows P and the time from fref_s to clk_out in every cycle. P settles within 2 steps
 about 10 cycles after the phase step and then dithers between -0.5 and +1.5 steps, the two TDC states
@@ -58,8 +58,10 @@ offset of -5.7 steps (PHASE_OFFSET = -91), which moves the lock point by those 8
 
 ## Run time
 
-The run takes 108 CPU minutes at tt, against the 30 minutes that the specification aims at, and sets
-the length of CI, which we estimate at about 110 minutes on eight cores against its limit of 120. The
+The run took 108 CPU minutes at tt, against the 30 minutes that the specification aims at. The bench
+has since moved to the KLU solver, which took 17% less CPU than the default solver on the first 24 ns
+of the same deck with the same iteration count, so we expect about 90 minutes; the whole run with KLU
+has not been timed yet. The loop bench sets the length of CI. The
 two weight DACs hold 536 of the 1,149 devices and the sampler and counter 301. ngspice evaluates every
 device at every step, though the DACs switch once a reference cycle at most. Steps longer than 3 ps stop the run
 at a reference edge with "Timestep too small" (doc/failures/loop_timestep.md), so the step count is
