@@ -21,6 +21,7 @@ Every figure uses a window [FROM, TO] in seconds. An edge counts when its interp
 | duty cycle | Sum of high times over the sum of periods, for each cycle from one rising edge in the window to the next. The high time runs from the rising edge to the first falling edge after it. A cycle without a falling edge is an error |
 | phase error, one cycle | For a reference rising edge in the window, the time to the next rising edge of the clock, less one local clock period when that exceeds half of it. The local period is the spacing of the two clock edges around the reference edge |
 | static phase error | Magnitude of the mean of the per-cycle phase errors |
+| bus word | At each falling edge of a clock in the window, the bits (bit 0 first) read against the clock's threshold as a two's-complement word, scaled by 2^-FRACTION. The logic's outputs change on the rising edge, so they are stable there |
 | DNL | For N transition times folded into one period T, the width of each step (the last step wraps to the first transition) over T/N, minus 1 |
 
 The per-cycle phase error therefore lies within half a clock period of zero. It is positive when the clock edge follows the reference edge and negative when a clock edge just before the reference edge is nearer. A reference edge without a clock edge on both sides is skipped. The static phase error is printed as a magnitude because the limit is a lone maximum, so a leading clock can not pass as a negative figure. The signed mean is printed beside it for the loop bench, which checks the sign of the correction.
@@ -40,6 +41,7 @@ Every command prints `name = value` lines on stdout in SI units (percent where t
 | phase | FILE REFCOL CLKCOL THRESHOLD FROM TO | cycles, phase_error_s, phase_signed_s, phase_worst_s |
 | phase-cycles | as phase | as phase, then time_K and error_K for each used reference edge |
 | dnl | FILE PERIOD | steps, lsb_s, dnl_min_lsb, dnl_max_lsb, dnl_worst_lsb, dnl_K_lsb |
+| word | FILE CLOCK THRESHOLD FROM TO FRACTION BIT0 [BIT1 ...] | samples, word_min, word_max, word_mean, then time_K and word_K |
 
 duty_error_pct is |duty_pct - 50|. phase_worst_s is the largest per-cycle magnitude. The dnl command reads whitespace-separated transition times in seconds, in any order and from any period.
 
