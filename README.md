@@ -36,9 +36,9 @@ row marked open stands in `signoff/pending` with its reason.
 | static_phase_error | at most 20 ps | 152, open | not run | not run | loop bench, tt, ab727da |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
 
-The loop bench at tt holds 1,149 kit transistors and took 108 CPU minutes (doc/loop.md), and
-doc/lock_tt.png shows its lock transient. The
-rows of the TDC, duty, model, logic bench and flow have no bench yet.
+The loop bench at tt holds 1,149 kit transistors and took 108 CPU minutes with ngspice's default
+solver. It now runs with KLU, whose whole run has not been timed yet (doc/loop.md). doc/lock_tt.png
+shows its lock transient. The rows of the TDC, duty, model, logic bench and flow have no bench yet.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
