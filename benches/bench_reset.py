@@ -2,14 +2,14 @@
 import re
 import subprocess
 
+import loop_deck
 from spicerun import BenchError, emit, note
 
 
 def main(context):
     root = context.root
     image = context.path("reset_test.vvp")
-    sources = [root / "tests/rtl/reset_test.sv", root / "rtl/caiven_cosim.sv"]
-    sources += sorted(path for path in (root / "rtl").glob("*.sv") if path.name != "caiven_cosim.sv")
+    sources = [root / "tests/rtl/reset_test.sv", *loop_deck.rtl_sources(root)]
     built = subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image), *map(str, sources)],
                            capture_output=True, text=True)
     if built.returncode != 0:

@@ -33,13 +33,16 @@ def window():
 
 # LOGIC
 
+def rtl_sources(root):
+    """The logic's files, caiven_cosim.sv first: its timescale must reach every module after it."""
+    rtl = root / "rtl"
+    return [rtl / "caiven_cosim.sv"] + sorted(path for path in rtl.glob("*.sv") if path.name != "caiven_cosim.sv")
+
+
 def compile_logic(context, presets, top="caiven_cosim", extra=()):
     """Build the cosim image of the logic with the bench's presets as parameters."""
     image = context.path(f"{top}.vvp")
-    # caiven_cosim.sv comes first: its timescale must reach every module after it.
-    rtl = context.root / "rtl"
-    sources = [str(rtl / "caiven_cosim.sv")] + sorted(str(path) for path in rtl.glob("*.sv") if path.name != "caiven_cosim.sv")
-    sources += [str(path) for path in extra]
+    sources = [str(path) for path in (*rtl_sources(context.root), *extra)]
     command = ["iverilog", "-g2012", "-o", str(image), "-s", top]
     command += [f"-P{top}.{name}={value}" for name, value in presets.items()]
     done = subprocess.run(command + sources, capture_output=True, text=True)

@@ -84,9 +84,7 @@ module phase_detector #(
 
   // TRACKING ERROR
   assign difference     = reference_next - variable_next;
-  assign tracking_error = 14'((difference >= MODULUS / 2) ? difference - MODULUS
-                            : (difference < -MODULUS / 2) ? difference + MODULUS
-                            : difference);
+  assign tracking_error = 14'(nearest_turn(difference));
 
   // SEED
   // Only whole cycles are taken from R_V. The first error is the offset plus
