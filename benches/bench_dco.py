@@ -16,7 +16,10 @@ WIDEST_FINE_RANGE = 1.4
 SETTLE_CYCLES = 1.0
 MEASURE_CYCLES = 3.0
 STEPS_PER_CYCLE = 50
-LONGEST_STEP_S = 8e-12
+# Longest step a corner's ring runs take. At ff an 8 ps cap (and 5.5 ps at 3.5 GHz) stopped twelve words
+# with "Timestep too small" at the cap bank's node, and all of them ran at 2 ps (dco bench, ff, signoff run
+# of commit 8fd890d). No word stopped at tt or ss at 8 ps.
+LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
 DRIVE_OHMS = 1000
 RELEASE_S = 20e-12
 
@@ -74,7 +77,7 @@ def _drive(name, level, edge_at=None):
     return [f"V{name}_source {name}_source 0 {source}", f"R{name}_source {name}_source {name} {DRIVE_OHMS}"]
 
 
-def ring_body(context, word, props, vbp, runs, longest=LONGEST_STEP_S):
+def ring_body(context, word, props, vbp, runs):
     """One deck for one cap word: a transient for each (tag, vw_int, vw_main, period guess) in runs."""
     vdd = context.vdd
     lines = ["Vdd vdd 0 {vdd}", f"Vbp vbp 0 {vbp:.6g}", "Vw_int vw_int 0 0.5", "Vw_main vw_main 0 0.5"]
@@ -105,11 +108,17 @@ def ring_body(context, word, props, vbp, runs, longest=LONGEST_STEP_S):
         stop = RELEASE_S + (SETTLE_CYCLES + MEASURE_CYCLES + 1) * period * LENGTH_MARGIN
         # BSIM-CMG through OSDI has no voltage limiting, and steps over about 10 ps stop the run with
         # "Timestep too small" whenever an inverter output swings within one step, so the step is capped.
-        step = min(period / STEPS_PER_CYCLE, longest)
+        step = min(period / STEPS_PER_CYCLE, longest_step(context))
         control += [f"alter Vw_int dc={vw_int:.6g}", f"alter Vw_main dc={vw_main:.6g}",
                     f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {tag}.txt v(n0)", "destroy all"]
     control.append(".endc")
     return "\n".join(lines + control)
+
+
+def longest_step(context):
+    if context.corner not in LONGEST_STEP_S:
+        raise BenchError(f"no step limit for corner {context.corner}")
+    return LONGEST_STEP_S[context.corner]
 
 
 def period_guess(context, word, typical_hz=None):
@@ -124,16 +133,8 @@ def _frequencies(context, word, codes, bias, props, period, name):
     vbp, table = bias
     runs = [(f"{name}_i{code}", table[code][0], table[code][1], period) for code in codes]
     deck = context.write_deck(name, ring_body(context, word, props, vbp, runs), include=("dco_ring.sp",))
-    try:
-        context.run_ngspice(deck, minutes=15)
-    except BenchError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        # Some words stop even at the capped step. Once more at a quarter of it; a second stop fails the bench.
-        note(f"word {word}: {error}; run again with steps of at most {LONGEST_STEP_S / 4:.2g} s")
-        deck = context.write_deck(f"{name}_fine", ring_body(context, word, props, vbp, runs, LONGEST_STEP_S / 4),
-                                  include=("dco_ring.sp",))
-        context.run_ngspice(deck, minutes=30)
+    # A run that stops fails the bench: its figures are never taken from a second, finer run.
+    context.run_ngspice(deck, minutes=30)
     result, short = {}, []
     for (tag, _, _, _), code in zip(runs, codes):
         wave = context.path(f"{tag}.txt")
