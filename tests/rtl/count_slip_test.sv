@@ -1,5 +1,13 @@
-// Count slips at the retime decision point must not reach the phase error.
-module count_slip_test;
+// Count slips at the retime decision point must not reach the phase error, and the window that
+// holds them back moves with EDGE_ROTATE. Run once for each case of run_tests.sh:
+//   ROTATE 0,  STATE e = 17 (rotated 17): inside the wrap window, every slip is held back;
+//   ROTATE 12, STATE e = 6  (rotated 0):  inside the wrap window, every slip is held back;
+//   ROTATE 12, STATE e = 17 (rotated 11): away from the window, a one-cycle slip reaches P.
+module count_slip_test #(
+  parameter int         ROTATE = 0,
+  parameter logic [8:0] STATE = 9'b101010100,  // e = 17 (Table 3.4, Portable design of ADPLL for TV applications)
+  parameter bit         HELD = 1'b1           // 1: P must stay within 1 step; 0: P must move by over half a cycle
+);
 
   logic               clk_ref = 1'b0;
   logic               rst_n = 1'b0;
@@ -23,7 +31,7 @@ module count_slip_test;
 
   always #2 clk_ref = !clk_ref;
 
-  caiven_core core (
+  caiven_core #(.EDGE_ROTATE(ROTATE)) core (
     .clk_ref(clk_ref), .rst_n(rst_n), .state(state), .count(count + slip),
     .band(5'd16), .integral_preset(19'(64 * 4096)), .gain(8'd64), .range(2'd0),
     .fcw(4'd12), .phase_offset(10'sd0),
@@ -32,33 +40,43 @@ module count_slip_test;
     .bubble(bubble), .integral(integral), .phase_error(phase_error)
   );
 
-  // DCO AT EXACTLY FCW 12
-  // e stays at 1 step (Table 3.4, Portable design of ADPLL for TV applications), inside the wrap window.
-  assign state = 9'b101010100;
+  // DCO AT EXACTLY FCW 12, with e held at the case's state
+  assign state = STATE;
   always @(posedge clk_ref)
     count <= count + 5'd12;
 
-  // Takes P, applies a count slip for some cycles (0 = for good), and checks that P stays within 1 step.
+  // Takes P and applies a count slip for some cycles (0 = for good). Held: P stays within 1 step in
+  // each of the next six cycles. Not held: P moves by more than half a cycle in one of them.
   task automatic check_slip(string name, logic [4:0] amount, int cycles);
     int reference;
-    logic good = 1'b1;
+    int largest = 0;
+    logic good;
+    string mode;
     @(posedge clk_ref);
     #1 reference = int'(phase_error);
     @(negedge clk_ref) slip = amount;
     repeat (6) begin
       @(posedge clk_ref);
       #1;
-      if (int'(phase_error) - reference > 16 || reference - int'(phase_error) > 16)
-        good = 1'b0;
+      if (int'(phase_error) - reference > largest)
+        largest = int'(phase_error) - reference;
+      if (reference - int'(phase_error) > largest)
+        largest = reference - int'(phase_error);
       if (cycles > 0 && --cycles == 0)
         @(negedge clk_ref) slip = 5'd0;
     end
+    good = HELD ? largest <= 16 : largest > 9 * 16;
+    if (HELD)
+      mode = "held";
+    else
+      mode = "reaches P";
+    name = $sformatf("%s (rotate %0d, e word %b, %s)", name, ROTATE, STATE, mode);
     if (good) begin
       passed++;
       $display("PASS count slip: %s", name);
     end else begin
       failed++;
-      $display("FAIL count slip: %s (P %0d sixteenths, from %0d)", name, int'(phase_error), reference);
+      $display("FAIL count slip: %s (P moved by up to %0d sixteenths)", name, largest);
     end
   endtask
 
@@ -68,7 +86,8 @@ module count_slip_test;
     repeat (3) @(posedge clk_ref);
     check_slip("one cycle, count high", 5'd1, 1);
     check_slip("one cycle, count low", 5'd31, 1);
-    check_slip("lasting slip", 5'd1, 0);
+    if (HELD)
+      check_slip("lasting slip", 5'd1, 0);
     $finish;
   end
 

@@ -48,6 +48,10 @@ icarus tdc_decode tests/rtl/tdc_decode_test.sv rtl/tdc_decode.sv
 icarus sigma_delta tests/rtl/sigma_delta_test.sv rtl/sigma_delta.sv
 icarus fcw tests/rtl/fcw_test.sv "${core[@]}"
 icarus count_slip tests/rtl/count_slip_test.sv "${core[@]}"
+icarus count_slip_rotated -Pcount_slip_test.ROTATE=12 -Pcount_slip_test.STATE=9\'b010101101 \
+  tests/rtl/count_slip_test.sv "${core[@]}"
+icarus count_slip_away -Pcount_slip_test.ROTATE=12 -Pcount_slip_test.HELD=0 \
+  tests/rtl/count_slip_test.sv "${core[@]}"
 icarus reset tests/rtl/reset_test.sv rtl/caiven_cosim.sv "${core[@]}"
 
 # D_COSIM SMOKE TEST

@@ -58,10 +58,9 @@ offset of -5.7 steps (PHASE_OFFSET = -91), which moves the lock point by those 8
 
 ## Run time
 
-The run took 108 CPU minutes at tt, against the 30 minutes that the specification aims at. The bench
-has since moved to the KLU solver, which took 17% less CPU than the default solver on the first 24 ns
-of the same deck with the same iteration count, so we expect about 90 minutes; the whole run with KLU
-has not been timed yet. The loop bench sets the length of CI. The
+The first run took 108 CPU minutes at tt with the default sparse solver, against the 30 minutes that the
+specification aims at. With KLU the same deck took 4,129 s (69 minutes) of CPU in the signoff run of
+commit 8fd890d (loop bench, tt, schematic), with the same figures as above. The loop bench sets the length of CI. The
 two weight DACs hold 536 of the 1,149 devices and the sampler and counter 301. ngspice evaluates every
 device at every step, though the DACs switch once a reference cycle at most. Steps longer than 3 ps stop the run
 at a reference edge with "Timestep too small" (doc/failures/loop_timestep.md), so the step count is
