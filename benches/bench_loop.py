@@ -11,6 +11,9 @@ MAX_STEP = 3e-12                # at 4 ps ngspice stops with a time step too sma
 # 2.6 format, PHASE_OFFSET is the buffer-delay offset in sixteenths of a step.
 # tt: band 21 runs at 2.917, 3.028 and 3.139 GHz at I = 32, 64 and 96 in the transistor loop with the
 # presets held (24 ns runs), so 3.0 GHz is at I = 55.85 and K is 3.49 MHz per LSB, g = 2.0 / 3.49.
+# The offset of 2.5 steps with EDGE_ROTATE 0 locks clk_out 152 ps ahead of fref_s, away from the retime
+# flop's decision point. EDGE_ROTATE 12 and an offset of 5 sixteenths align clk_out with fref_s, but put
+# the lock point on that decision point; they wait for the retiming on both ckv edges (doc/loop.md).
 PRESETS = {
     "tt": {"BAND": 21, "INTEGRAL_PRESET": 228762, "GAIN": 37, "RANGE": 0, "PHASE_OFFSET": 40},
 }

@@ -112,13 +112,18 @@ Cases of the second review
    * - 1
      - The count and the TDC fraction disagree by a whole DCO cycle near the retime decision point,
        so P jumps by 18 steps and the loop can hover.
-     - fixed
+     - still open (listed as retime_both_edges)
      - The logic unwraps each R_V increment against the one before, within three steps of the e
-       wrap and by one cycle at most, so a slip never reaches P while a real frequency offset does.
-       The retime bench measured the window (a ckv edge from -1.5 to about +40 ps after fref_s).
-     - ``tests/rtl/count_slip_test.sv`` (one-cycle slips both ways, and a lasting slip); the
-       behavioural loop showed the 18-step jump before the fix. The sweep of the starting phase over a
-       DCO period is pending with the model.
+       wrap and by one cycle at most, so a slip there never reaches P while a real frequency offset
+       does. On transistors the e wrap must be rotated onto the count's step (EDGE_ROTATE 12 at tt):
+       with it the loop ran through that point, and without it the loop lost lock there
+       (``doc/failures/lock_point_at_retime.md``). The lock point that meets the static phase error is
+       the retime flop's decision point itself, so fref_s must still be retimed on both ckv edges
+       with the TDC state choosing the count, as the case suggests.
+     - ``tests/rtl/count_slip_test.sv`` (one-cycle slips both ways and a lasting slip, at the wrap with
+       EDGE_ROTATE 0 and 12, and a slip away from the rotated wrap that must reach P); loop bench
+       attempts 2 and 3 at tt (``doc/loop.md``). The sweep of the starting phase over a DCO period is
+       pending with the model.
    * - 2
      - One miscount at the start of a frequency measurement shifts the whole result by 250 MHz.
      - not built yet

@@ -33,12 +33,12 @@ row marked open stands in `signoff/pending` with its reason.
 | band_overlap | at least 20% | 47.6 | none given, open | 0.58, open | as above |
 | power | at most 30 mW at tt | 3.23 at 2.997 GHz | | | power bench, tt, ab727da |
 | lock_typical | locked | 1 (\|P\| within 1.5 steps, f within 0.013%) | | | loop bench, tt, ab727da |
-| static_phase_error | at most 20 ps | 152, open | not run | not run | loop bench, tt, ab727da |
+| static_phase_error | at most 20 ps | 152, open | not run | not run | loop bench, tt, ab727da; 1.9 over 16 cycles in a run that stopped early (doc/loop.md) |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
 
-The loop bench at tt holds 1,149 kit transistors and took 108 CPU minutes with ngspice's default
-solver. It now runs with KLU, whose whole run has not been timed yet (doc/loop.md). doc/lock_tt.png
-shows its lock transient. The rows of the TDC, duty, model, logic bench and flow have no bench yet.
+The loop bench at tt holds 1,149 kit transistors and took 69 CPU minutes with KLU in the signoff run
+of commit 8fd890d (108 with ngspice's default solver). doc/lock_tt.png shows its lock transient. The
+rows of the TDC, duty, model, logic bench and flow have no bench yet.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.

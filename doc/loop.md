@@ -52,9 +52,35 @@ doc/lock_tt.png shows P and the time from fref_s to clk_out in every cycle. P se
 about 10 cycles after the phase step and then dithers between -0.5 and +1.5 steps, the two TDC states
 around the lock point with the fractional offset between them.
 
-The static phase error misses its limit. The buffer-delay offset of 2.5 steps was a first estimate, and
-the loop locks clk_out 152 ps (8.2 steps) ahead of fref_s, close to half a period. The next run takes an
-offset of -5.7 steps (PHASE_OFFSET = -91), which moves the lock point by those 8.2 steps.
+## Static phase error
+
+The static phase error misses its limit at tt. Three presets have been run (loop bench, tt, schematic).
+Below, φ is the time from an fref_s rise to the next n0 rise, in TDC steps of 18.5 ps; clk_out follows
+n0 by about 33 ps (1.8 steps) through the inverting buffer, so clk_out meets fref_s at φ ≈ 16.2.
+
+| Attempt | EDGE_ROTATE | Buffer-delay offset | Result |
+|---|---|---|---|
+| 1 (commit ab727da, and the signoff run of 8fd890d) | 0 | 2.5 steps (40) | locked at φ ≈ 8; clk_out 152 ps ahead of fref_s |
+| 2 (standalone, 8fd890d with the preset changed) | 0 | -5.7 steps (-91) | not locked: P jumped by 20 steps at φ ≈ 16, f 0.24% off, worst \|P\| 17.3 steps |
+| 3 (standalone, 8fd890d with both presets changed) | 12 | 0.31 steps (5) | held \|P\| within 1.31 steps and φ ≈ 16.2; over the 16 cycles from 129 to 193 ns f = 3.00044 GHz and the phase error 1.9 ps; ngspice then stopped with "Timestep too small" at the fref_s edge at 197 ns, before the bench's window |
+
+Attempt 2 showed where the count steps. A per-cycle reading of φ and P, with P one cycle behind φ,
+gives e ≈ φ + 7.6 steps (modulo 18) on both runs. With EDGE_ROTATE = 0 the e wrap sits at φ ≈ 9.5, but
+the count loses a DCO edge at φ ≈ 16, between the cycles at φ = 15.5 and 16.7, where e goes from 5 to
+7. Between those two points the measured phase reads one cycle off. The count slip correction acts
+only near the e wrap, so it took out the jump at φ ≈ 9.5 and left the one at φ ≈ 16, where attempt 2
+locks, and P jumped by a whole cycle (doc/failures/lock_point_at_retime.md). With EDGE_ROTATE = 12 the
+e wrap falls where e goes from 5 to 6, on the count's step, and attempt 3 ran through that point
+without a jump.
+
+Attempt 3 meets the row over the cycles it ran, but the lock point that aligns clk_out with fref_s is
+the retime flop's decision point: the count steps there because ckv and fref_s arrive together. The
+run stopped at such an edge; that the near-tie in the flop caused the stop is our reading, and was not
+shown. The loop bench keeps the presets of attempt 1, which lock away from that point, until fref_s is
+retimed on both ckv edges with a count captured on each and the TDC state choosing the one taken away
+from its decision point, so that the lock point is half a DCO period from any flop's decision. That
+change, with EDGE_ROTATE = 12 and the offset of attempt 3, is listed in signoff/pending as
+retime_both_edges.
 
 ## Run time
 
