@@ -16,9 +16,9 @@ WIDEST_FINE_RANGE = 1.4
 SETTLE_CYCLES = 1.0
 MEASURE_CYCLES = 3.0
 STEPS_PER_CYCLE = 50
-# Longest step a corner's ring runs take. At ff an 8 ps cap (and 5.5 ps at 3.5 GHz) stopped twelve words
-# with "Timestep too small" at the cap bank's node, and all of them ran at 2 ps (dco bench, ff, signoff run
-# of commit 8fd890d). No word stopped at tt or ss at 8 ps.
+# Longest step a corner's ring runs take. At ff an 8 ps cap (and about 5.5 ps near 3.5 GHz) stopped twelve
+# ring runs with "Timestep too small" at the cap bank's node, and all of them ran at 2 ps (dco bench, ff,
+# signoff run of commit 8fd890d). No run stopped at tt or ss at 8 ps.
 LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
 DRIVE_OHMS = 1000
 RELEASE_S = 20e-12

@@ -83,7 +83,7 @@ benches/bench_dco.py takes vbp and the 128 pairs of weight voltages from the bia
 | ss | 0.469 | 2.753 | none given (65.0 over the pairs in mode) | 11.8% | 2163 s |
 | ff | 1.290 | 6.721 | 0.58 | 8.3% | 1616 s |
 
-All figures are from the schematic. The tt row comes from the dco bench run through signoff at commit 88cf0b6, the ss row from a standalone run at 53a33e7 and the ff row from a standalone run at a8c052d, the first with a 2 ps step at ff. At tt the DAC run gave vbp = 0.208 V and weights from 0.470 to 0.619 V. At ss it gave vbp = 0.188 V and weights from 0.446 to 0.588 V. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode (see below). The bench leaves it out of low_ghz and high_ghz, counts it in mode_jump_bands, and gives no overlap figure while any band is out of its mode, so band_overlap then fails as not measured. At ss bands 22 to 31 are out of their mode. At ff the least overlap, 0.58%, is between bands 8 and 9, where the table leaves bit 7 (2.192 GHz at the top of band 8 against 2.191 at the bottom of band 9), with a fine range of 8.3%. The earlier ff run, with most words at 8 ps, gave 4.3% there; the step alone moved band 9 by 0.3% and band 21 by 0.6%, so figures taken at 8 ps at tt and ss carry an error of that order. The ring runs take steps of at most 8 ps at tt and ss and 2 ps at ff, where twelve words stopped with "Timestep too small" at 8 ps (doc/failures/ff_timestep_rerun.md); a run that stops fails the bench. f rises at every step of eight codes in bands 0, 16 and 31 at tt, with slopes of 0.59 to 0.71 MHz per LSB in band 0, 2.0 to 2.3 in band 16 and 7.4 to 8.6 in band 31. doc/tuning_tt.png shows every band at tt. The ring with its dummies and sampler loads draws 2.88 mW at 3.03 GHz at tt (cap word 63, both weights at 0.5445 V, vbp = 0.208 V), from one transient with the dco bench's deck (schematic, 5 s CPU).
+All figures are from the schematic. The tt row comes from the dco bench run through signoff at commit 88cf0b6, the ss row from a standalone run at 53a33e7 and the ff row from a standalone run at a8c052d, the first with a 2 ps step at ff. At tt the DAC run gave vbp = 0.208 V and weights from 0.470 to 0.619 V. At ss it gave vbp = 0.188 V and weights from 0.446 to 0.588 V. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode (see below). The bench leaves it out of low_ghz and high_ghz, counts it in mode_jump_bands, and gives no overlap figure while any band is out of its mode, so band_overlap then fails as not measured. At ss bands 22 to 31 are out of their mode. At ff the least overlap, 0.58%, is between bands 8 and 9, where the table leaves bit 7 (2.192 GHz at the top of band 8 against 2.191 at the bottom of band 9), with a fine range of 8.3%. The earlier ff run, with most words at 8 ps, gave 4.3% there; the step alone moved band 9 by 0.3% and band 21 by 0.6%, so figures taken at 8 ps at tt and ss carry an error of that order. The ring runs take steps of at most 8 ps at tt and ss and 2 ps at ff, where twelve ring runs stopped with "Timestep too small" at 8 ps (doc/failures/ff_timestep_rerun.md); a run that stops fails the bench. f rises at every step of eight codes in bands 0, 16 and 31 at tt, with slopes of 0.59 to 0.71 MHz per LSB in band 0, 2.0 to 2.3 in band 16 and 7.4 to 8.6 in band 31. doc/tuning_tt.png shows every band at tt. The ring with its dummies and sampler loads draws 2.88 mW at 3.03 GHz at tt (cap word 63, both weights at 0.5445 V, vbp = 0.208 V), from one transient with the dco bench's deck (schematic, 5 s CPU).
 
 ## Open points
 
