@@ -146,3 +146,111 @@ Cases of the second review
      - fixed
      - Each edge's error is wrapped to within half a period, averaged, and reported as a magnitude.
      - ``tests/measure/test_measure.cpp``: leading and lagging clocks of unequal size.
+
+Findings of the review of the typical loop
+------------------------------------------
+
+The landed typical loop was reviewed by reading every block, bench and the logic, with two findings
+(A1, A3) checked by simulation. A row names the bench or test that covers it, or stands in
+``signoff/pending`` until that bench is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Lopsided ring edges make the TDC steps alternate (13.2 to 15.4 ps against 20.0 to 25.5 ps at
+       tt, 3.045 GHz, DNL -0.28 to +0.40 before mismatch).
+     - blocks tdc_dnl
+     - Edge slopes matched at the crossing, dummies of the in_int gate on every node, and a sampler
+       whose decision instant does not move with the common mode.
+     - Pending: the tdc bench.
+   * - A2
+     - 2-fin sampler pairs against the ring's real slope give about 0.28 step worst over 8 seeds.
+     - blocks tdc_dnl
+     - Input pairs sized for the ring's slope, with the node budget rechecked.
+     - Pending: the tdc bench under 8 mismatch seeds.
+   * - A3
+     - Bias noise reaches all sixteen loads unfiltered (about 9.8 ps from vbp alone).
+     - blocks jitter
+     - A quiet reference and an RC on vbp with its pole well below 100 kHz.
+     - Pending: the noise run of bias_mirror and the jitter estimate.
+   * - A4
+     - The load current follows vdd and a resistor, so at ss bands 22 to 31 leave their mode and no
+       band reaches 3.0 GHz.
+     - blocks band_high at ss
+     - A bias that holds the load against the pull-down over corners, and a band plan overlapping by
+       20% with the worst corner's fine range.
+     - Pending: the dco bench at ss and ff.
+   * - A5
+     - The range code is a digital gain, so at FCW 6 the proportional path clamps within 1.3 to 1.75
+       steps.
+     - blocks bandwidth_low
+     - A range input on dco_ring (1, 3 or 9 unit capacitors behind each switch).
+     - Pending: the model's bandwidth at FCW 6 and 12.
+   * - L1
+     - The count-slip correction keeps a wrong cycle at an FCW change (\|P\| 134 steps at 0.5 µs).
+     - blocks relock
+     - The previous increment is primed with the new FCW and the correction skipped once, with a true
+       modulo fold.
+     - Pending: the logic tests of FCW changes.
+   * - L2
+     - An invalid TDC word decodes as e = 0.
+     - breaks lock hold
+     - An invalid word advances R_V by the previous increment and counts towards loss of lock.
+     - Pending: the logic test with one invalid word.
+   * - L3
+     - The phase offset is in TDC steps and applied only at the seed.
+     - blocks relock_phase
+     - An offset held in time per level and subtracted from P every cycle.
+     - Pending: the model's relock after a level change.
+   * - B1
+     - The dco bench feeds the ring from ideal sources.
+     - band rows not from the IP's blocks
+     - The dco bench runs the real bias, DACs, drivers, samplers and buffer.
+     - Pending: the dco bench.
+   * - B2
+     - Power is not held to 3.0 GHz, and the logic's inputs carry no gate or wire.
+     - power and static phase error on the wrong load
+     - The power bench fails off 3.0 GHz, and every logic input carries its gate and wire.
+     - Pending: the power and loop benches.
+   * - B3
+     - The transistor loop takes 64 to 71 CPU minutes, and make loop fails on a new machine.
+     - CI time
+     - A cheaper loop deck or the two-run scheme, and .ci/run installs what the plots import.
+     - Pending: the loop bench and .ci/run.
+   * - B4
+     - The lock point is the retime flop's decision point.
+     - blocks static_phase_error
+     - The retiming decided half a DCO period from the lock point.
+     - Pending: the loop bench.
+   * - R1
+     - A transistor run started from a behavioural fit is not in lock.
+     - blocks lock
+     - The whole loop on transistors first; any fit from the same deck, with the logic preloaded.
+     - Pending: the loop bench at every corner.
+   * - R2
+     - Ten cycles can not judge the model against the transistors.
+     - model_agreement
+     - clk_out edge times against fref_s compared, never P alone.
+     - Pending: the loop bench's model_agreement.
+   * - R3
+     - One stored phase offset can not serve every corner.
+     - static_phase_error at ss and ff
+     - A phase-alignment calibration through one more sample_flop.
+     - Pending: the sequencer and the loop bench.
+   * - R4
+     - A slow vbp filter is still settling when calibration ends.
+     - cold_start
+     - A bypass switch across the filter resistor and a counted wait.
+     - Pending: bias_mirror, the sequencer and the model.
+   * - R5
+     - The run-time budgets do not close.
+     - CI time
+     - Each bench fits only what it uses, and fewer devices in the weight DACs.
+     - Pending: CI time.
