@@ -7,15 +7,18 @@ PHASE_STEP_STEPS = 7            # reference phase step after the seed, in TDC st
 INITIAL_STEPS = 5               # least phase error the run must start from
 MAX_STEP = 3e-12                # at 4 ps ngspice stops with a time step too small at a reference edge
 
-# Presets for 3.0 GHz at each corner, from the dco bench at that corner (schematic). GAIN is g in
-# 2.6 format, PHASE_OFFSET is the buffer-delay offset in sixteenths of a step.
+# Presets for 3.0 GHz at each corner, from the dco bench at that corner (schematic). GAIN_I and GAIN_P
+# are g_I and g_P in 2.6 format, PHASE_OFFSET is the buffer-delay offset in units of T_ref/4608, taken
+# off P (a sixteenth of a step at FCW 16, 0.87 ps).
 # tt: band 21 runs at 2.917, 3.028 and 3.139 GHz at I = 32, 64 and 96 in the transistor loop with the
-# presets held (24 ns runs), so 3.0 GHz is at I = 55.85 and K is 3.49 MHz per LSB, g = 2.0 / 3.49.
-# The offset of 2.5 steps with EDGE_ROTATE 0 locks clk_out 152 ps ahead of fref_s, away from the retime
-# flop's decision point. EDGE_ROTATE 12 and an offset of 5 sixteenths align clk_out with fref_s, but put
-# the lock point on that decision point; they wait for the retiming on both ckv edges (doc/loop.md).
+# presets held (24 ns runs), so 3.0 GHz is at I = 55.85 and K is 3.49 MHz per LSB, g = 2.0 / 3.49. Both
+# paths keep that one g until the range input reaches the ring.
+# The offset of -53 units (-2.5 steps at FCW 12) with EDGE_ROTATE 0 locks clk_out 152 ps ahead of fref_s,
+# away from the retime flop's decision point. EDGE_ROTATE 12 and an offset of 0.31 steps align clk_out
+# with fref_s, but put the lock point on that decision point; they wait for the retiming on both ckv edges
+# (doc/loop.md).
 PRESETS = {
-    "tt": {"BAND": 21, "INTEGRAL_PRESET": 228762, "GAIN": 37, "RANGE": 0, "PHASE_OFFSET": 40},
+    "tt": {"BAND": 21, "INTEGRAL_PRESET": 228762, "GAIN_I": 37, "GAIN_P": 37, "RANGE": 0, "PHASE_OFFSET": -53},
 }
 
 

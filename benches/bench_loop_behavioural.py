@@ -8,7 +8,8 @@ F_PRESET = 2.999e9          # at the preset codes, seven loads on
 CAP_OFFSET = 100            # fixed node capacitance in cap-word units
 K_INTEGRAL = 2.0e6          # Hz per integral LSB
 K_PROPORTIONAL = 1.0e6      # Hz per unit load
-PRESETS = {"BAND": 16, "INTEGRAL_PRESET": 64 * 4096, "GAIN": 64, "RANGE": 0, "FCW": FCW, "PHASE_OFFSET": 0}
+PRESETS = {"BAND": 16, "INTEGRAL_PRESET": 64 * 4096, "GAIN_I": 64, "GAIN_P": 64, "RANGE": 0, "FCW": FCW,
+           "PHASE_OFFSET": 0}
 
 
 def weighted(name, width):

@@ -70,12 +70,16 @@ def band_word(context, band):
 
 
 def logic_lines(image, clock="clk_ref", inputs=None, extra_outputs=""):
-    """d_cosim with its bridges. Codes leave the logic inverted and pass one kit inverter in the analog top."""
-    inputs = inputs or "d_clk_ref d_rst_n " + bus("d_state", 9, True) + " " + bus("d_count", 5, True)
-    # Two 32-bit output ports, because ivlng fails on a wider one. Bits 63 to 57 are spare, and a bench
+    """d_cosim with its bridges. Codes leave the logic inverted and pass one kit inverter in the analog top.
+
+    Until the analog top has its alignment flop, align is held low from ground, and bias_bypass and range
+    end on digital nets that drive nothing."""
+    inputs = inputs or "d_clk_ref d_rst_n d_align " + bus("d_state", 9, True) + " " + bus("d_count", 5, True)
+    # Two 32-bit output ports, because ivlng fails on a wider one. Bits 63 to 60 are spare, and a bench
     # model may use bit 63.
-    spares = [extra_outputs or "d_spare6"] + [f"d_spare{bit}" for bit in range(5, -1, -1)]
-    outputs = spares + ["ring_en_b"] + [bus(f"{name}_b", width, True) for name, width in WIDTHS]
+    spares = [extra_outputs or "d_spare3"] + [f"d_spare{bit}" for bit in range(2, -1, -1)]
+    outputs = spares + ["d_bias_bypass_b", "d_range_b1", "d_range_b0", "ring_en_b"]
+    outputs += [bus(f"{name}_b", width, True) for name, width in WIDTHS]
     outputs += [f"d_{name}" for name in STATUS] + [bus("d_p", 14, True)]
     analog_codes = " ".join(["ring_en_b"] + [bus(f"{name}_b", width) for name, width in WIDTHS])
     digital_codes = " ".join(["d_ring_en_b"] + [bus(f"d_{name}_b", width) for name, width in WIDTHS])
@@ -89,6 +93,7 @@ def logic_lines(image, clock="clk_ref", inputs=None, extra_outputs=""):
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p input_load=1e-18
 {"" if "d_state" not in inputs else f"aadc_state [{bus('state', 9)}] [{bus('d_state', 9)}] to_logic"}
 {"" if "d_count" not in inputs else f"aadc_count [{bus('count', 5)}] [{bus('d_count', 5)}] to_logic"}
+{"" if "d_align" not in inputs else "aadc_align [0] [d_align] to_logic"}
 aadc_clock [{clock} reset_n] [d_clk_ref d_rst_n] to_logic
 acore [{inputs}] [{outputs}] logic_core
 adac_codes [{digital_codes}] [{analog_codes}] to_analog

@@ -1,7 +1,8 @@
 RTL_BUILD ?= build/rtl
 BAND_TABLE ?= rtl/band_table.sv
 RTL_SOURCES = rtl/caiven_cosim.sv rtl/caiven_core.sv rtl/tdc_decode.sv \
-	rtl/phase_detector.sv rtl/loop_filter.sv rtl/sigma_delta.sv $(BAND_TABLE)
+	rtl/phase_detector.sv rtl/loop_filter.sv rtl/sigma_delta.sv rtl/frequency_counter.sv \
+	rtl/lock_detect.sv rtl/level_regs.sv rtl/sequencer.sv $(BAND_TABLE)
 
 .PHONY: rtl-test rtl-cosim
 

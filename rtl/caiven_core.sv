@@ -10,30 +10,53 @@ module caiven_core #(
   parameter int LATENCY = 2,            // fref_s edge to new codes, cycles
   parameter int ACQUIRE_CYCLES = 32,
   parameter int LOCK_CYCLES = 32,
-  parameter int LOCK_WINDOW = 2 * 16    // |P| limit, sixteenths of a step
+  parameter int LOCK_WINDOW = 2 * 16,   // |P| limit, sixteenths of a step
+  parameter int LOSS_CYCLES = 4,
+  parameter int LOSS_WINDOW = 6 * 16,
+  parameter int HOLD_CYCLES = 16,
+  parameter int BIAS_WAIT_CYCLES = 256,
+  parameter int REACH = 13,             // band search limit, 1/256 of the target
+  parameter int LOCK_TIMEOUT = 2048,
+  parameter int ALIGN_SETTLE = 64,
+  parameter int ALIGN_WINDOW = 32,
+  parameter int ALIGN_STEP = 64         // time units of T_ref / 4608
 ) (
   input  logic               clk_ref,
   input  logic               rst_n,
   input  logic [8:0]         state,
   input  logic [4:0]         count,
-  input  logic [4:0]         band,
-  input  logic [18:0]        integral_preset,  // 7 integer and 12 fractional bits
-  input  logic [7:0]         gain,             // 2 integer and 6 fractional bits
-  input  logic [1:0]         range,
-  input  logic [3:0]         fcw,
-  input  logic signed [9:0]  phase_offset,     // steps, 4 fractional bits
+  input  logic               align,            // clk_out sampled at fref_s
   output logic [7:0]         cap,
   output logic [6:0]         wint,
   output logic [6:0]         wmain,
   output logic [14:0]        prop,             // high = load connected
+  output logic [1:0]         range,            // thermometer: 00 x1, 01 x3, 11 x9
   output logic               ring_en,
-  output logic               fcw_error,
+  output logic               bias_bypass,
+  input  logic               level_request,
+  input  logic [2:0]         level,
+  output logic               level_ack,
+  input  logic               config_write,
+  input  logic [2:0]         config_level,
+  input  logic [3:0]         config_fcw,
   output logic               locked,
+  output logic               cal_fail,
+  output logic               fcw_error,
   output logic               rail,
   output logic               clamp,
   output logic               bubble,           // TDC word repaired or invalid
   output logic [18:0]        integral,         // I word
-  output logic signed [13:0] phase_error       // steps, 4 fractional bits
+  output logic signed [13:0] phase_error,      // steps, 4 fractional bits
+  input  logic               override_enable,
+  input  logic [4:0]         override_band,
+  input  logic [18:0]        override_integral,        // 7 integer and 12 fractional bits
+  input  logic [7:0]         override_gain_integral,   // 2 integer and 6 fractional bits
+  input  logic [7:0]         override_gain_proportional,
+  input  logic [1:0]         override_range,           // 0 x1, 1 x3, 2 x9
+  input  logic [3:0]         override_fcw,
+  input  logic signed [10:0] override_phase_offset,    // time units of T_ref / 4608
+  input  logic               override_tracking,
+  input  logic [8:0]         override_reference_fraction  // sixteenths of a step
 );
 
   // RESET
@@ -50,86 +73,164 @@ module caiven_core #(
   assign reset_n = reset_sync[1];
 
   // CAPTURE
-  // Timing exception: state and count are captured on the falling clk_ref
-  // edge, 2 ns after fref_s, where the sampler and counter outputs are stable.
+  // Timing exception: state, count and align are captured on the falling
+  // clk_ref edge, 2 ns after fref_s, where the flop outputs are stable.
   logic [8:0] state_captured;
   logic [4:0] count_captured;
+  logic       align_captured;
 
   always_ff @(negedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       state_captured <= '0;
       count_captured <= '0;
+      align_captured <= 1'b0;
     end else begin
       state_captured <= state;
       count_captured <= count;
+      align_captured <= align;
     end
 
-  // FCW
-  logic [3:0] fcw_accepted;
+  // LEVELS
+  logic               take;
+  logic               request_pending;
+  logic [2:0]         current_level;
+  logic               store;
+  logic               invalidate;
+  logic [3:0]         stored_fcw;
+  logic [4:0]         stored_band;
+  logic [18:0]        stored_integral;
+  logic [7:0]         stored_gain_integral;
+  logic [7:0]         stored_gain_proportional;
+  logic [1:0]         stored_range;
+  logic signed [10:0] stored_phase_offset;
+  logic               stored_valid;
+  logic               config_error;
 
-  always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n) begin
-      fcw_accepted <= 4'd12;
-      fcw_error    <= 1'b0;
-    end else if (fcw >= 4'd6 && fcw <= 4'd12) begin
-      fcw_accepted <= fcw;
-      fcw_error    <= 1'b0;
-    end else
-      fcw_error    <= 1'b1;
+  logic [4:0]         band_code;
+  logic [1:0]         range_code;
+  logic [7:0]         gain_integral;
+  logic [7:0]         gain_proportional;
+  logic [3:0]         fcw_code;
+  logic signed [10:0] offset_code;
 
-  // SEQUENCE
-  // The ring is released on the first edge. The loop then ignores the code
-  // latency plus one cycle of measurements before R_R is seeded.
-  typedef enum logic [1:0] {HOLD, SETTLE, CLOSED} mode_t;
-  mode_t      sequence_state;
-  logic [5:0] cycle_count;
-  logic       seed;
-  logic       closed;
-  logic       acquire;
+  level_regs levels (
+    .clk(clk_ref), .rst_n(reset_n),
+    .level_request(level_request), .level_ack(level_ack),
+    .request_pending(request_pending), .take(take),
+    .config_write(config_write), .config_level(config_level), .config_fcw(config_fcw),
+    .fcw_error(config_error),
+    .store(store), .invalidate(invalidate), .write_level(current_level),
+    .store_fcw(fcw_code), .store_band(band_code), .store_integral(integral),
+    .store_gain_integral(gain_integral), .store_gain_proportional(gain_proportional),
+    .store_range(range_code), .store_phase_offset(offset_code),
+    .read_level(current_level),
+    .fcw(stored_fcw), .band(stored_band), .integral(stored_integral),
+    .gain_integral(stored_gain_integral), .gain_proportional(stored_gain_proportional),
+    .range_code(stored_range), .phase_offset(stored_phase_offset), .valid(stored_valid)
+  );
 
-  assign seed   = (sequence_state == SETTLE) && (cycle_count == 6'(LATENCY + 1));
-  assign closed = (sequence_state == CLOSED);
+  assign fcw_error = config_error
+                   || (override_enable && (override_fcw < 4'd6 || override_fcw > 4'd12));
 
-  always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n) begin
-      sequence_state <= HOLD;
-      cycle_count    <= '0;
-    end else begin
-      unique case (sequence_state)
-        HOLD: begin
-          sequence_state <= SETTLE;
-          cycle_count    <= '0;
-        end
-        SETTLE: begin
-          cycle_count <= cycle_count + 6'd1;
-          if (seed) begin
-            sequence_state <= CLOSED;
-            cycle_count    <= 6'd1;
-          end
-        end
-        default:
-          if (cycle_count < 6'(ACQUIRE_CYCLES))
-            cycle_count <= cycle_count + 6'd1;
-      endcase
-    end
-
-  assign ring_en = (sequence_state != HOLD);
-  assign acquire = seed || (closed && cycle_count < 6'(ACQUIRE_CYCLES));
-
-  // PHASE
-  logic [4:0]         edge_steps;
-  logic               repaired;
-  logic signed [13:0] phase_now;
+  // TDC
+  logic [4:0] edge_steps;
+  logic       repaired;
+  logic       word_invalid;
 
   tdc_decode decode (
-    .state(state_captured), .e(edge_steps), .bubble(repaired)
+    .state(state_captured), .e(edge_steps), .bubble(repaired), .invalid(word_invalid)
   );
+
+  // SEQUENCE
+  logic [3:0]  loads_open;
+  logic [18:0] integral_word;
+  logic        integral_load;
+  logic        closed;
+  logic        seed;
+  logic        filter_run;
+  logic        acquire;
+  logic        fcw_change;
+  logic        running;
+  logic        counter_start;
+  logic        counter_long;
+  logic        counter_done;
+  logic [17:0] counter_total;
+  logic        lock_flag;
+  logic        lock_lost;
+  logic        lock_clear;
+  logic        lock_fill;
+
+  sequencer #(
+    .LATENCY(LATENCY), .HOLD_CYCLES(HOLD_CYCLES), .BIAS_WAIT_CYCLES(BIAS_WAIT_CYCLES),
+    .REACH(REACH), .LOCK_TIMEOUT(LOCK_TIMEOUT), .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
+    .ALIGN_SETTLE(ALIGN_SETTLE), .ALIGN_WINDOW(ALIGN_WINDOW), .ALIGN_STEP(ALIGN_STEP),
+    .F_REF_KHZ(F_REF_KHZ), .K_NOMINAL_KHZ(K_NOMINAL_KHZ), .UNIT_NOMINAL_KHZ(UNIT_NOMINAL_KHZ)
+  ) control (
+    .clk(clk_ref), .rst_n(reset_n),
+    .override_enable(override_enable), .override_band(override_band),
+    .override_integral(override_integral), .override_gain_integral(override_gain_integral),
+    .override_gain_proportional(override_gain_proportional), .override_range(override_range),
+    .override_fcw(override_fcw), .override_phase_offset(override_phase_offset),
+    .override_tracking(override_tracking),
+    .request_pending(request_pending), .level(level), .take(take), .current_level(current_level),
+    .stored_fcw(stored_fcw), .stored_band(stored_band), .stored_integral(stored_integral),
+    .stored_gain_integral(stored_gain_integral), .stored_gain_proportional(stored_gain_proportional),
+    .stored_range(stored_range), .stored_phase_offset(stored_phase_offset),
+    .stored_valid(stored_valid), .store(store), .invalidate(invalidate),
+    .word_invalid(word_invalid), .align(align_captured),
+    .counter_done(counter_done), .counter_total(counter_total),
+    .counter_start(counter_start), .counter_long(counter_long),
+    .lock_flag(lock_flag), .lock_lost(lock_lost), .lock_clear(lock_clear), .lock_fill(lock_fill),
+    .ring_en(ring_en), .bias_bypass(bias_bypass), .band(band_code), .range_code(range_code),
+    .loads(loads_open), .integral_word(integral_word), .integral_load(integral_load),
+    .closed(closed), .seed(seed), .filter_run(filter_run), .acquire(acquire),
+    .gain_integral(gain_integral), .gain_proportional(gain_proportional),
+    .fcw(fcw_code), .fcw_change(fcw_change), .phase_offset(offset_code),
+    .running(running), .cal_fail(cal_fail)
+  );
+
+  // PHASE
+  // FCW and offset follow the codes through the latency, so the detector
+  // switches on the first interval that the new codes drive.
+  logic [3:0]         fcw_pipe [LATENCY + 1];
+  logic signed [10:0] offset_pipe [LATENCY + 1];
+  logic               switch_pipe [LATENCY + 1];
+  logic signed [14:0] offset_product;
+  logic signed [13:0] offset_steps;
+  logic [8:0]         fraction;
+  logic [9:0]         measured;
+  logic signed [13:0] phase_now;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n)
+      for (int i = 0; i <= LATENCY; i++) begin
+        fcw_pipe[i]    <= 4'd6;
+        offset_pipe[i] <= '0;
+        switch_pipe[i] <= 1'b0;
+      end
+    else begin
+      fcw_pipe[0]    <= fcw_code;
+      offset_pipe[0] <= offset_code;
+      switch_pipe[0] <= fcw_change;
+      for (int i = 1; i <= LATENCY; i++) begin
+        fcw_pipe[i]    <= fcw_pipe[i-1];
+        offset_pipe[i] <= offset_pipe[i-1];
+        switch_pipe[i] <= switch_pipe[i-1];
+      end
+    end
+
+  // The offset is held in units of T_ref / 4608, a sixteenth of a step at
+  // FCW 16, so it becomes sixteenths of a step at any FCW by FCW / 16.
+  assign offset_product = 15'(offset_pipe[LATENCY]) * 15'(signed'({1'b0, fcw_pipe[LATENCY]}));
+  assign offset_steps   = 14'((offset_product + 15'sd8) >>> 4);
+  assign fraction       = override_enable ? override_reference_fraction : 9'd0;
 
   phase_detector #(.EDGE_ROTATE(EDGE_ROTATE)) detector (
     .clk(clk_ref), .rst_n(reset_n),
-    .count(count_captured), .e(edge_steps), .fcw(fcw_accepted),
-    .phase_offset(phase_offset), .seed(seed), .run(closed),
-    .phase_error(phase_now)
+    .count(count_captured), .e(edge_steps), .invalid(word_invalid),
+    .fcw(fcw_pipe[LATENCY]), .fcw_switch(switch_pipe[LATENCY]),
+    .phase_offset(offset_steps), .reference_fraction(fraction),
+    .seed(seed), .run(closed), .measured(measured), .phase_error(phase_now)
   );
 
   always_ff @(posedge clk_ref or negedge reset_n)
@@ -141,62 +242,69 @@ module caiven_core #(
       bubble      <= repaired;
     end
 
+  // COUNT
+  frequency_counter counter (
+    .clk(clk_ref), .rst_n(reset_n),
+    .start(counter_start), .long_window(counter_long),
+    .phase(measured), .invalid(word_invalid),
+    .done(counter_done), .total(counter_total)
+  );
+
   // FILTER
   logic [6:0]        integral_code;
   logic signed [3:0] units;
-  logic              filter_active;
 
   loop_filter #(
     .A_PPM(A_PPM), .F_REF_KHZ(F_REF_KHZ), .K_NOMINAL_KHZ(K_NOMINAL_KHZ),
     .UNIT_NOMINAL_KHZ(UNIT_NOMINAL_KHZ), .I_MIN(I_MIN), .I_MAX(I_MAX)
   ) filter (
     .clk(clk_ref), .rst_n(reset_n),
-    .enable(seed || closed), .acquire(acquire),
-    .phase_error(phase_now), .gain(gain), .range(range),
-    .integral_preset(integral_preset), .integral(integral),
+    .run(filter_run), .dither(seed || closed), .acquire(acquire),
+    .load(integral_load || (!closed && !seed)), .load_value(integral_word),
+    .phase_error(phase_now),
+    .gain_integral(gain_integral), .gain_proportional(gain_proportional),
+    .integral(integral),
     .integral_code(integral_code), .units(units), .rail(rail), .clamp(clamp)
   );
 
-  always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n)
-      filter_active <= 1'b0;
-    else if (seed)
-      filter_active <= 1'b1;
-
   // LOCK
-  localparam logic signed [13:0] WINDOW = 14'(LOCK_WINDOW);
+  lock_detect #(
+    .LOCK_CYCLES(LOCK_CYCLES), .LOCK_WINDOW(LOCK_WINDOW),
+    .LOSS_CYCLES(LOSS_CYCLES), .LOSS_WINDOW(LOSS_WINDOW)
+  ) lock (
+    .clk(clk_ref), .rst_n(reset_n),
+    .clear(lock_clear), .fill(lock_fill), .compare(filter_run),
+    .phase_error(phase_now), .invalid(word_invalid), .clamp(clamp),
+    .locked(lock_flag), .lost(lock_lost)
+  );
 
-  logic [5:0] lock_count;
-  logic       in_window;
-
-  assign in_window = (phase_error <= WINDOW) && (phase_error >= -WINDOW);
-
-  always_ff @(posedge clk_ref or negedge reset_n)
-    if (!reset_n)
-      lock_count <= '0;
-    else if (!closed || !in_window)
-      lock_count <= '0;
-    else if (lock_count < 6'(LOCK_CYCLES))
-      lock_count <= lock_count + 6'd1;
-
-  assign locked = (lock_count == 6'(LOCK_CYCLES));
+  assign locked = lock_flag && running;
 
   // CODES
-  // Registered once more after the filter, so new codes reach the DCO two
-  // cycles after the fref_s edge they answer. Presets drive the outputs
-  // while the ring is held.
-  logic [7:0]  cap_preset;
-  logic [6:0]  integral_next_code;
-  logic [3:0]  loads;
+  // Sequencer codes pass one register before the output registers, and the
+  // integral word one filter update, so every code reaches the DCO LATENCY
+  // edges after the decision. While the ring is held the outputs show the
+  // held codes directly.
+  logic [4:0]  band_applied;
+  logic [1:0]  range_applied;
+  logic [3:0]  loads_applied;
+  logic [7:0]  cap_held;
+  logic [7:0]  cap_applied;
   logic [7:0]  cap_code;
   logic [6:0]  integral_out;
   logic [14:0] prop_code;
   logic [14:0] prop_next;
+  logic [1:0]  range_out;
+  logic [1:0]  range_held;
+  logic [1:0]  range_next;
+  logic [3:0]  loads;
 
-  band_table table_lookup (.band(band), .cap(cap_preset));
+  band_table held_lookup (.band(band_code), .cap(cap_held));
+  band_table applied_lookup (.band(band_applied), .cap(cap_applied));
 
-  assign integral_next_code = filter_active ? integral_code : integral_preset[18:12];
-  assign loads = filter_active ? 4'(4'sd7 - units) : 4'd7;
+  assign range_held = {range_code == 2'd2 || range_code == 2'd3, range_code != 2'd0};
+  assign range_next = {range_applied == 2'd2 || range_applied == 2'd3, range_applied != 2'd0};
+  assign loads      = !ring_en ? 4'd7 : closed ? 4'(4'sd7 - units) : loads_applied;
 
   for (genvar j = 0; j < 15; j++) begin : thermometer
     assign prop_next[j] = (j < int'(loads));
@@ -204,18 +312,27 @@ module caiven_core #(
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      cap_code     <= '0;
-      integral_out <= '0;
-      prop_code    <= '0;
+      band_applied  <= '0;
+      range_applied <= '0;
+      loads_applied <= 4'd7;
+      cap_code      <= '0;
+      integral_out  <= '0;
+      prop_code     <= '0;
+      range_out     <= '0;
     end else begin
-      cap_code     <= cap_preset;
-      integral_out <= integral_next_code;
-      prop_code    <= prop_next;
+      band_applied  <= band_code;
+      range_applied <= range_code;
+      loads_applied <= loads_open;
+      cap_code      <= ring_en ? cap_applied : cap_held;
+      integral_out  <= !ring_en ? integral_word[18:12] : closed ? integral_code : integral[18:12];
+      prop_code     <= prop_next;
+      range_out     <= ring_en ? range_next : range_held;
     end
 
-  assign cap   = ring_en ? cap_code : cap_preset;
-  assign wint  = ring_en ? integral_out : integral_preset[18:12];
-  assign wmain = 7'd127 - wint;
-  assign prop  = ring_en ? prop_code : 15'b000_0000_0111_1111;
+  assign cap         = ring_en ? cap_code : cap_held;
+  assign wint        = ring_en ? integral_out : integral_word[18:12];
+  assign wmain       = 7'd127 - wint;
+  assign prop        = ring_en ? prop_code : 15'b000_0000_0111_1111;
+  assign range       = ring_en ? range_out : range_held;
 
 endmodule

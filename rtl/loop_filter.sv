@@ -2,19 +2,21 @@
 module loop_filter #(
   parameter int A_PPM = 72000,          // proportional gain a, parts per million
   parameter int F_REF_KHZ = 250000,
-  parameter int K_NOMINAL_KHZ = 2000,   // integral LSB the gain g refers to
-  parameter int UNIT_NOMINAL_KHZ = 1000,// proportional unit the gain g refers to
+  parameter int K_NOMINAL_KHZ = 2000,   // integral LSB that g_I refers to
+  parameter int UNIT_NOMINAL_KHZ = 1000,// proportional unit that g_P refers to
   parameter int I_MIN = 0,              // lowest integral code
   parameter int I_MAX = 127             // highest integral code
 ) (
   input  logic               clk,
   input  logic               rst_n,
-  input  logic               enable,           // loop closed on this edge
+  input  logic               run,              // P drives both paths on this edge
+  input  logic               dither,           // sigma-deltas clocked on this edge
   input  logic               acquire,          // a x2, r x4
+  input  logic               load,             // integral word loaded on this edge
+  input  logic [18:0]        load_value,       // 7 integer and 12 fractional bits
   input  logic signed [13:0] phase_error,      // steps, 4 fractional bits
-  input  logic [7:0]         gain,             // g, 2 integer and 6 fractional bits
-  input  logic [1:0]         range,            // units x1, x3, x9 (3 as 2)
-  input  logic [18:0]        integral_preset,  // 7 integer and 12 fractional bits
+  input  logic [7:0]         gain_integral,    // g_I, 2 integer and 6 fractional bits
+  input  logic [7:0]         gain_proportional,  // g_P, same format
   output logic [18:0]        integral,         // I word
   output logic [6:0]         integral_code,    // dithered I
   output logic signed [3:0]  units,            // dithered proportional code, -7..+7
@@ -44,42 +46,37 @@ module loop_filter #(
   logic signed [31:0] integral_step;
   logic signed [7:0]  proportional_value;   // units, 3 fractional bits
   logic signed [31:0] integral_sum;
+  logic [18:0]        integral_sum_clamped;
   logic [18:0]        integral_next;
-  logic signed [4:0]  unit_multiplier;
 
   // PROPORTIONAL PATH
-  always_comb
-    unique case (range)
-      2'd0:    unit_multiplier = 5'sd1;
-      2'd1:    unit_multiplier = 5'sd3;
-      default: unit_multiplier = 5'sd9;
-    endcase
-
-  assign proportional_base = 48'(phase_error) * 48'(signed'({1'b0, gain}))
-                           * 48'(PROPORTIONAL_COEFFICIENT) * 48'(unit_multiplier);
+  // The unit size is set in the ring by the range code, so there is no
+  // digital multiplier here.
+  assign proportional_base = 48'(phase_error) * 48'(signed'({1'b0, gain_proportional}))
+                           * 48'(PROPORTIONAL_COEFFICIENT);
   assign proportional_product = acquire ? proportional_base <<< 1 : proportional_base;
   assign proportional_rounded = (proportional_product + 48'sd16384) >>> 15;
-  assign proportional_value = (proportional_rounded > 48'sd56) ? 8'sd56
+  assign proportional_value = !run ? 8'sd0
+                            : (proportional_rounded > 48'sd56) ? 8'sd56
                             : (proportional_rounded < -48'sd56) ? -8'sd56
                             : 8'(proportional_rounded);
 
   // INTEGRAL PATH
-  assign integral_base = 48'(phase_error) * 48'(signed'({1'b0, gain}))
+  assign integral_base = 48'(phase_error) * 48'(signed'({1'b0, gain_integral}))
                        * 48'(INTEGRAL_COEFFICIENT);
   assign integral_product = acquire ? integral_base <<< 2 : integral_base;
   assign integral_step = 32'((integral_product + 48'sd32768) >>> 16);
   assign integral_sum = 32'(signed'({1'b0, integral})) + integral_step;
-  assign integral_next = (integral_sum > WORD_MAX) ? 19'(WORD_MAX)
-                       : (integral_sum < WORD_MIN) ? 19'(WORD_MIN)
-                       : 19'(integral_sum);
+  assign integral_sum_clamped = (integral_sum > WORD_MAX) ? 19'(WORD_MAX)
+                              : (integral_sum < WORD_MIN) ? 19'(WORD_MIN)
+                              : 19'(integral_sum);
+  assign integral_next = load ? load_value : run ? integral_sum_clamped : integral;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       integral <= '0;
-    else if (enable)
-      integral <= integral_next;
     else
-      integral <= integral_preset;
+      integral <= integral_next;
 
   assign clamp = (integral == 19'(WORD_MIN)) || (integral == 19'(WORD_MAX));
 
@@ -91,7 +88,7 @@ module loop_filter #(
   sigma_delta #(
     .WIDTH(8), .FRACTION(3), .OUT_WIDTH(4), .MINIMUM(-7), .MAXIMUM(7)
   ) proportional_dither (
-    .clk(clk), .rst_n(rst_n), .enable(enable),
+    .clk(clk), .rst_n(rst_n), .enable(dither),
     .value(proportional_value), .code(units),
     /* verilator lint_off PINCONNECTEMPTY */
     .rail()
@@ -101,7 +98,7 @@ module loop_filter #(
   sigma_delta #(
     .WIDTH(20), .FRACTION(12), .OUT_WIDTH(8), .MINIMUM(I_MIN), .MAXIMUM(I_MAX)
   ) integral_dither (
-    .clk(clk), .rst_n(rst_n), .enable(enable),
+    .clk(clk), .rst_n(rst_n), .enable(dither),
     .value(signed'({1'b0, integral_next})), .code(integral_dithered), .rail(rail)
   );
 

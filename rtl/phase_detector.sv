@@ -6,11 +6,15 @@ module phase_detector #(
   input  logic               rst_n,
   input  logic [4:0]         count,            // captured counter
   input  logic [4:0]         e,                // decoded TDC
-  input  logic [3:0]         fcw,              // accepted FCW
-  input  logic signed [9:0]  phase_offset,     // steps, 4 fractional bits
+  input  logic               invalid,          // word not one of the 18 states
+  input  logic [3:0]         fcw,              // FCW of the interval just measured
+  input  logic               fcw_switch,       // first interval at a new FCW
+  input  logic signed [13:0] phase_offset,     // sixteenths of a step at fcw
+  input  logic [8:0]         reference_fraction,  // R_R fraction at the seed, sixteenths
   input  logic               seed,             // load R_R on this edge
   input  logic               run,              // advance R_R on this edge
-  output logic signed [13:0] phase_error       // P, steps, 4 fractional bits
+  output logic [9:0]         measured,         // 18 * count - e, steps modulo 576
+  output logic signed [13:0] phase_error       // P, sixteenths of a step
 );
 
   // Phases are kept in sixteenths of a step modulo 32 DCO cycles (576 steps),
@@ -20,34 +24,42 @@ module phase_detector #(
   localparam int ROTATE = EDGE_ROTATE % 18;
   localparam int WRAP_WINDOW = 3;              // steps each side of the e wrap
 
-  logic [13:0]        reference_phase;          // R_R
-  int                 reference_sum;
-  int                 reference_next;
-  int                 edge_sum;
-  int                 edge_steps;
-  int                 variable_steps;
-  int                 measured_phase;           // 18 * count - e
-  logic [13:0]        measured_previous;
-  logic [13:0]        variable_phase;           // R_V
-  int                 increment_previous;
-  int                 increment_raw;
-  int                 increment;
-  logic [4:0]         edge_previous;
-  logic               near_wrap;
-  int                 variable_sum;
-  int                 variable_next;
-  int                 difference;
-  logic signed [13:0] tracking_error;
-  int                 seed_error;
-  int                 seed_sum;
-  logic [13:0]        seed_phase;
+  logic [13:0] reference_phase;                // R_R
+  logic [13:0] variable_phase;                 // R_V
+  logic [13:0] measured_previous;
+  logic [4:0]  edge_previous;
+  int          increment_previous;
 
+  int          edge_sum;
+  int          edge_steps;
+  int          measured_steps;
+  int          measured_phase;
+  int          predicted_increment;
+  int          predicted_phase;
+  int          increment_raw;
+  int          increment;
+  int          variable_next;
+  int          reference_next;
+  int          offset;
+  int          seed_error;
+  logic [13:0] seed_phase;
+  logic        near_wrap;
+
+  // True modulo of a cycle, into -144..143 sixteenths, for |value| up to 48
+  // cycles. The division by 18 is a multiply by 3641/2^16, which is exact
+  // over this span.
   function automatic int nearest_cycle(int value);
-    if (value >= CYCLE / 2)
-      return value - CYCLE;
-    else if (value < -CYCLE / 2)
-      return value + CYCLE;
-    return value;
+    logic [14:0] shifted;
+    logic [10:0] steps;
+    logic [6:0]  quotient;
+    logic [3:0]  fraction;
+    logic [10:0] remainder;
+    shifted   = 15'(value + CYCLE / 2 + 48 * CYCLE);
+    steps     = 11'(shifted >> 4);
+    fraction  = 4'(shifted);
+    quotient  = 7'((23'(steps) * 23'd3641) >> 16);
+    remainder = steps - 11'(18 * quotient);
+    return 16 * int'(remainder) + int'(fraction) - CYCLE / 2;
   endfunction
 
   function automatic int nearest_turn(int value);
@@ -58,43 +70,54 @@ module phase_detector #(
     return value;
   endfunction
 
+  function automatic int modulo_turn(int value);
+    if (value >= MODULUS)
+      return value - MODULUS;
+    else if (value < 0)
+      return value + MODULUS;
+    return value;
+  endfunction
+
   // MEASURED PHASE
   assign edge_sum       = int'(e) + ROTATE;
   assign edge_steps     = (edge_sum >= 18) ? edge_sum - 18 : edge_sum;
-  assign variable_steps = 16 * (18 * int'(count) - edge_steps);
-  assign measured_phase = (variable_steps < 0) ? variable_steps + MODULUS : variable_steps;
+  assign measured_steps = 18 * int'(count) - edge_steps;
+  assign measured       = 10'((measured_steps < 0) ? measured_steps + 576 : measured_steps);
+  assign measured_phase = 16 * int'(measured);
 
   // VARIABLE PHASE
-  // R_V sums the increments of the measured phase. Near the retime decision point, where e wraps, the
-  // count can already hold a DCO edge that the TDC still reports ahead, which reads as a jump of a
-  // whole cycle. There, and only there, an increment more than half a cycle from the one before is
-  // moved by one cycle, so the count slip never reaches P while a real frequency offset still does.
-  assign near_wrap        = (edge_steps <= WRAP_WINDOW) || (edge_steps >= 18 - WRAP_WINDOW)
-                          || (edge_previous <= 5'(WRAP_WINDOW)) || (edge_previous >= 5'(18 - WRAP_WINDOW));
-  assign increment_raw    = nearest_turn(measured_phase - int'(measured_previous));
-  assign increment        = near_wrap ? increment_previous + nearest_cycle(increment_raw - increment_previous)
-                          : increment_raw;
-  assign variable_sum     = int'(variable_phase) + increment;
-  assign variable_next    = (variable_sum >= MODULUS) ? variable_sum - MODULUS
-                          : (variable_sum < 0) ? variable_sum + MODULUS : variable_sum;
+  // Near the retime decision point, where e wraps, the count can already hold a DCO edge that the
+  // TDC still reports ahead. There, and only there, an increment more than half a cycle from the
+  // one before is moved by whole cycles. On the first interval at a new FCW the correction is
+  // skipped, because the previous increment belongs to the old FCW. An invalid word repeats the
+  // previous increment, or takes the new FCW's on a switch.
+  assign near_wrap       = (edge_steps <= WRAP_WINDOW) || (edge_steps >= 18 - WRAP_WINDOW)
+                         || (edge_previous <= 5'(WRAP_WINDOW)) || (edge_previous >= 5'(18 - WRAP_WINDOW));
+  assign predicted_increment = fcw_switch ? CYCLE * int'(fcw) : increment_previous;
+  assign predicted_phase = modulo_turn(int'(measured_previous) + predicted_increment);
+  assign increment_raw   = nearest_turn(measured_phase - int'(measured_previous));
 
-  // REFERENCE PHASE
-  assign reference_sum  = int'(reference_phase) + CYCLE * int'(fcw);
-  assign reference_next = (reference_sum >= MODULUS) ? reference_sum - MODULUS : reference_sum;
+  always_comb
+    if (invalid)
+      increment = predicted_increment;
+    else if (fcw_switch || !near_wrap)
+      increment = increment_raw;
+    else
+      increment = increment_previous + nearest_cycle(increment_raw - increment_previous);
 
-  // TRACKING ERROR
-  assign difference     = reference_next - variable_next;
-  assign tracking_error = 14'(nearest_turn(difference));
+  assign variable_next = modulo_turn(int'(variable_phase) + increment);
+
+  // REFERENCE PHASE AND ERROR
+  // The offset stands for delays fixed in time, so it is taken off P every
+  // cycle and never folded into R_R.
+  assign offset         = int'(phase_offset);
+  assign reference_next = modulo_turn(int'(reference_phase) + CYCLE * int'(fcw));
 
   // SEED
-  // Only whole cycles are taken from R_V. The first error is the offset plus
-  // e, wrapped to the nearest cycle (-9 to +9 steps).
-  assign seed_error = nearest_cycle(nearest_cycle(nearest_cycle(
-                        int'(phase_offset) + 16 * edge_steps)));
-  assign seed_sum   = measured_phase + seed_error;
-  assign seed_phase = 14'((seed_sum < 0) ? seed_sum + MODULUS
-                        : (seed_sum >= MODULUS) ? seed_sum - MODULUS
-                        : seed_sum);
+  // R_R takes its whole cycles from R_V and its fraction from the preload, so
+  // the first error lies within half a cycle.
+  assign seed_error = nearest_cycle(int'(reference_fraction) + 16 * edge_steps - offset);
+  assign seed_phase = 14'(modulo_turn(measured_phase + offset + seed_error));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -112,11 +135,13 @@ module phase_detector #(
     end else if (run) begin
       reference_phase    <= 14'(reference_next);
       variable_phase     <= 14'(variable_next);
-      measured_previous  <= 14'(measured_phase);
-      increment_previous <= increment;
-      edge_previous      <= 5'(edge_steps);
+      measured_previous  <= 14'(invalid ? predicted_phase : measured_phase);
+      increment_previous <= fcw_switch ? predicted_increment : increment;
+      if (!invalid)
+        edge_previous    <= 5'(edge_steps);
     end
 
-  assign phase_error = seed ? 14'(seed_error) : tracking_error;
+  assign phase_error = seed ? 14'(seed_error)
+                     : 14'(nearest_turn(reference_next - variable_next - offset));
 
 endmodule

@@ -2,7 +2,8 @@
 module tdc_decode (
   input  logic [8:0] state,   // state[i] = n[i] > n[i+1 mod 9]
   output logic [4:0] e,       // steps from fref_s to the next edge, 0..17
-  output logic       bubble   // word outside the 18 ring states
+  output logic       bubble,  // word repaired or outside the 18 ring states
+  output logic       invalid  // still outside the 18 ring states after repair
 );
 
   logic [8:0] equal;
@@ -21,7 +22,8 @@ module tdc_decode (
 
   // RING STATES
   // Rows read [0] to [8] as in Table 3.4 of Portable design of ADPLL for TV
-  // applications. A word that is still invalid after repair decodes to 0.
+  // applications. A word that is still invalid after repair gives e = 0 and
+  // must not be used as a phase.
   logic [5:0] lookup;
 
   always_comb
@@ -48,6 +50,7 @@ module tdc_decode (
     endcase
 
   assign {valid, e} = lookup;
-  assign bubble = !valid || (repaired != state);
+  assign bubble  = !valid || (repaired != state);
+  assign invalid = !valid;
 
 endmodule

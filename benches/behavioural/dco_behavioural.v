@@ -4,7 +4,8 @@ module dco_behavioural (
     input              fref,
     input              ckv,          // rises where n0 falls
     output logic [8:0] state,
-    output logic [4:0] count
+    output logic [4:0] count,
+    output logic       align         // ckv sampled at fref
 );
     realtime    rise_last = 0.0;
     realtime    period = 1.0e9;
@@ -23,7 +24,9 @@ module dco_behavioural (
     endfunction
 
     initial state = 9'd0;
+    initial align = 1'b0;
     always @(posedge fref) begin
+        align <= ckv;
         phase_now = 0.5 + ($realtime - rise_last) / period;
         for (int index = 0; index < 9; index++)
             state[index] <= node(phase_now - 1.0 / 36.0, index);

@@ -18,7 +18,11 @@ module count_slip_test #(
   logic [6:0]         wint;
   logic [6:0]         wmain;
   logic [14:0]        prop;
+  logic [1:0]         range;
   logic               ring_en;
+  logic               bias_bypass;
+  logic               level_ack;
+  logic               cal_fail;
   logic               fcw_error;
   logic               locked;
   logic               rail;
@@ -32,12 +36,17 @@ module count_slip_test #(
   always #2 clk_ref = !clk_ref;
 
   caiven_core #(.EDGE_ROTATE(ROTATE)) core (
-    .clk_ref(clk_ref), .rst_n(rst_n), .state(state), .count(count + slip),
-    .band(5'd16), .integral_preset(19'(64 * 4096)), .gain(8'd64), .range(2'd0),
-    .fcw(4'd12), .phase_offset(10'sd0),
-    .cap(cap), .wint(wint), .wmain(wmain), .prop(prop), .ring_en(ring_en),
-    .fcw_error(fcw_error), .locked(locked), .rail(rail), .clamp(clamp),
-    .bubble(bubble), .integral(integral), .phase_error(phase_error)
+    .clk_ref(clk_ref), .rst_n(rst_n), .state(state), .count(count + slip), .align(1'b0),
+    .cap(cap), .wint(wint), .wmain(wmain), .prop(prop), .range(range),
+    .ring_en(ring_en), .bias_bypass(bias_bypass),
+    .level_request(1'b0), .level(3'd0), .level_ack(level_ack),
+    .config_write(1'b0), .config_level(3'd0), .config_fcw(4'd6),
+    .locked(locked), .cal_fail(cal_fail), .fcw_error(fcw_error), .rail(rail), .clamp(clamp),
+    .bubble(bubble), .integral(integral), .phase_error(phase_error),
+    .override_enable(1'b1), .override_band(5'd16), .override_integral(19'(64 * 4096)),
+    .override_gain_integral(8'd64), .override_gain_proportional(8'd64), .override_range(2'd0),
+    .override_fcw(4'd12), .override_phase_offset(11'sd0), .override_tracking(1'b0),
+    .override_reference_fraction(9'd0)
   );
 
   // DCO AT EXACTLY FCW 12, with e held at the case's state
@@ -82,7 +91,7 @@ module count_slip_test #(
 
   initial begin
     #5 rst_n = 1'b1;
-    wait (core.sequence_state == core.CLOSED);
+    wait (core.closed);
     repeat (3) @(posedge clk_ref);
     check_slip("one cycle, count high", 5'd1, 1);
     check_slip("one cycle, count low", 5'd31, 1);

@@ -7,8 +7,9 @@ mkdir -p "$build"
 log="$build/results.txt"
 : > "$log"
 
-core=(rtl/caiven_core.sv rtl/tdc_decode.sv rtl/phase_detector.sv
-      rtl/loop_filter.sv rtl/sigma_delta.sv "$band_table")
+core=(rtl/caiven_core.sv rtl/tdc_decode.sv rtl/phase_detector.sv rtl/loop_filter.sv
+      rtl/sigma_delta.sv rtl/frequency_counter.sv rtl/lock_detect.sv rtl/level_regs.sv
+      rtl/sequencer.sv "$band_table")
 
 fail() { echo "FAIL $1" | tee -a "$log"; }
 
@@ -46,6 +47,7 @@ fi
 # ICARUS TESTS
 icarus tdc_decode tests/rtl/tdc_decode_test.sv rtl/tdc_decode.sv
 icarus sigma_delta tests/rtl/sigma_delta_test.sv rtl/sigma_delta.sv
+icarus frequency_counter tests/rtl/frequency_counter_test.sv rtl/frequency_counter.sv
 icarus fcw tests/rtl/fcw_test.sv "${core[@]}"
 icarus count_slip tests/rtl/count_slip_test.sv "${core[@]}"
 icarus count_slip_rotated -Pcount_slip_test.ROTATE=12 -Pcount_slip_test.STATE=9\'b010101101 \
@@ -55,17 +57,18 @@ icarus count_slip_away -Pcount_slip_test.ROTATE=12 -Pcount_slip_test.HELD=0 \
 icarus reset tests/rtl/reset_test.sv rtl/caiven_cosim.sv "${core[@]}"
 
 # D_COSIM SMOKE TEST
-# Preset I = 90 (wint 1011010), so every expected level below is the
-# inverted code: 0.7 V for a logic 0.
+# Preset I = 90 (wint 1011010) and range x3 (01), so every expected level
+# below is the inverted code: 0.7 V for a logic 0.
 smoke="$build/smoke"
 mkdir -p "$smoke"
 printf 'set num_threads=1\nset ng_nomodcheck\n' > "$smoke/.spiceinit"
-if iverilog -g2012 -s caiven_cosim -P caiven_cosim.INTEGRAL_PRESET=368640 \
+if iverilog -g2012 -s caiven_cosim -P caiven_cosim.INTEGRAL_PRESET=368640 -P caiven_cosim.RANGE=1 \
      -o "$smoke/caiven_cosim.vvp" rtl/caiven_cosim.sv "${core[@]}" > "$smoke/build.log" 2>&1; then
   (cd "$smoke" && SPICE_USERINIT_DIR=. timeout 120 ngspice -b "$OLDPWD/tests/rtl/cosim_smoke.cir") \
     > "$smoke/ngspice.log" 2>&1
   expected="ring_held=0.7 ring_released=0 wint6=0 wint5=0.7 wint4=0 wint3=0 wint2=0.7
-            wint1=0 wint0=0.7 wmain0=0 prop7=0.7 prop6=0 fcw_error=0"
+            wint1=0 wint0=0.7 wmain0=0 prop7=0.7 prop6=0 fcw_error=0 bypass_held=0
+            bypass_open=0.7 range1=0.7 range0=0"
   bad=""
   for pair in $expected; do
     name=${pair%=*}

@@ -4,10 +4,11 @@ module tdc_decode_test;
   logic [8:0] state;
   logic [4:0] e;
   logic       bubble;
+  logic       invalid;
   int         passed = 0;
   int         failed = 0;
 
-  tdc_decode decode (.state(state), .e(e), .bubble(bubble));
+  tdc_decode decode (.state(state), .e(e), .bubble(bubble), .invalid(invalid));
 
   // Table 3.4 of Portable design of ADPLL for TV applications, rows written
   // [0] to [8]. The rows the table elides (e = 3..7 and 10..14) follow its
@@ -33,15 +34,16 @@ module tdc_decode_test;
     return row;
   endfunction
 
-  task automatic check(string name, logic [8:0] value, int expected_e, logic expected_bubble);
+  task automatic check(string name, logic [8:0] value, int expected_e, logic expected_bubble,
+                       logic expected_invalid = 1'b0);
     state = value;
     #1;
-    if (e === 5'(expected_e) && bubble === expected_bubble)
+    if (e === 5'(expected_e) && bubble === expected_bubble && invalid === expected_invalid)
       passed++;
     else begin
       failed++;
-      $display("FAIL %s: state[0:8]=%s e=%0d bubble=%b, expected e=%0d bubble=%b",
-               name, text(value), e, bubble, expected_e, expected_bubble);
+      $display("FAIL %s: state[0:8]=%s e=%0d bubble=%b invalid=%b, expected e=%0d bubble=%b invalid=%b",
+               name, text(value), e, bubble, invalid, expected_e, expected_bubble, expected_invalid);
     end
   endtask
 
@@ -70,10 +72,10 @@ module tdc_decode_test;
     check("bubble at node 5, e=9", word("010100010"), 9, 1'b1);
     check("bubble at node 1, e=12", word("000101101"), 12, 1'b1);
 
-    // Unrepairable words decode to 0 and are flagged.
-    check("all low", 9'b000000000, 0, 1'b1);
-    check("all high", 9'b111111111, 0, 1'b1);
-    check("three edges", word("100100100"), 0, 1'b1);
+    // Unrepairable words are flagged invalid.
+    check("all low", 9'b000000000, 0, 1'b1, 1'b1);
+    check("all high", 9'b111111111, 0, 1'b1, 1'b1);
+    check("three edges", word("100100100"), 0, 1'b1, 1'b1);
 
     if (failed == 0)
       $display("PASS tdc_decode (%0d checks)", passed);

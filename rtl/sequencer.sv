@@ -1,0 +1,511 @@
+// Start-up sequencer, calibrations and level changes.
+module sequencer #(
+  parameter int LATENCY = 2,             // decision edge to codes at the DCO, cycles
+  parameter int HOLD_CYCLES = 16,        // ring held, bias filter bypassed
+  parameter int BIAS_WAIT_CYCLES = 256,  // bypass open before band search
+  parameter int INTEGRAL_STEP = 16,      // integral code step for g_I, LSB
+  parameter int REACH = 13,              // band search limit, 1/256 of the target
+  parameter int LOCK_TIMEOUT = 2048,
+  parameter int ACQUIRE_CYCLES = 32,
+  parameter int ALIGN_SETTLE = 64,
+  parameter int ALIGN_WINDOW = 32,
+  parameter int ALIGN_STEP = 64,         // first phase offset step, time units
+  parameter int ALIGN_LIMIT = 48,        // offset steps before alignment gives up
+  parameter int F_REF_KHZ = 250000,
+  parameter int K_NOMINAL_KHZ = 2000,
+  parameter int UNIT_NOMINAL_KHZ = 1000
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+
+  // OVERRIDE START
+  input  logic               override_enable,
+  input  logic [4:0]         override_band,
+  input  logic [18:0]        override_integral,
+  input  logic [7:0]         override_gain_integral,
+  input  logic [7:0]         override_gain_proportional,
+  input  logic [1:0]         override_range,
+  input  logic [3:0]         override_fcw,
+  input  logic signed [10:0] override_phase_offset,
+  input  logic               override_tracking,
+
+  // LEVELS
+  input  logic               request_pending,
+  input  logic [2:0]         level,
+  output logic               take,
+  output logic [2:0]         current_level,
+  input  logic [3:0]         stored_fcw,
+  input  logic [4:0]         stored_band,
+  input  logic [18:0]        stored_integral,
+  input  logic [7:0]         stored_gain_integral,
+  input  logic [7:0]         stored_gain_proportional,
+  input  logic [1:0]         stored_range,
+  input  logic signed [10:0] stored_phase_offset,
+  input  logic               stored_valid,
+  output logic               store,
+  output logic               invalidate,
+
+  // MEASUREMENTS
+  input  logic               word_invalid,
+  input  logic               align,
+  input  logic               counter_done,
+  input  logic [17:0]        counter_total,
+  output logic               counter_start,
+  output logic               counter_long,
+  input  logic               lock_flag,
+  input  logic               lock_lost,
+  output logic               lock_clear,
+  output logic               lock_fill,
+
+  // CODES AND LOOP
+  output logic               ring_en,
+  output logic               bias_bypass,
+  output logic [4:0]         band,
+  output logic [1:0]         range_code,
+  output logic [3:0]         loads,            // proportional loads while the loop is open
+  output logic [18:0]        integral_word,    // integral word while the loop is open
+  output logic               integral_load,    // integral word loaded into the closed loop
+  output logic               closed,
+  output logic               seed,
+  output logic               filter_run,
+  output logic               acquire,
+  output logic [7:0]         gain_integral,
+  output logic [7:0]         gain_proportional,
+  output logic [3:0]         fcw,
+  output logic               fcw_change,
+  output logic signed [10:0] phase_offset,
+  output logic               running,
+  output logic               cal_fail
+);
+
+  // COUNT TARGETS
+  // Steps counted over 256 cycles for the nominal integral step (2 x 16 LSB)
+  // and for 14 nominal units, and g = nominal / measured in 2.6 format.
+  localparam longint STEPS_256 = 256 * 18;
+  localparam longint REFERENCE = longint'(F_REF_KHZ);
+  localparam longint INTEGRAL_NUMERATOR =
+    (64 * 2 * INTEGRAL_STEP * STEPS_256 * longint'(K_NOMINAL_KHZ) + REFERENCE / 2) / REFERENCE;
+  localparam longint UNIT_NUMERATOR =
+    (64 * 14 * STEPS_256 * longint'(UNIT_NOMINAL_KHZ) + REFERENCE / 2) / REFERENCE;
+  // Range limits on the x1 count, at 1/sqrt(3) and 1/(3 sqrt(3)) of nominal, so
+  // that the chosen range leaves g_P between 0.58 and 1.73.
+  localparam longint UNIT_STEPS_X1000 = 14 * STEPS_256 * longint'(UNIT_NOMINAL_KHZ) * 1000;
+  localparam int RANGE_LIMIT_1 = int'((UNIT_STEPS_X1000 + F_REF_KHZ * 866) / (F_REF_KHZ * 1732));
+  localparam int RANGE_LIMIT_3 = int'((UNIT_STEPS_X1000 + F_REF_KHZ * 2598) / (F_REF_KHZ * 5196));
+  localparam logic [18:0] MID_WORD = 19'(64 * 4096);
+
+  typedef enum logic [3:0] {
+    HOLD, BIAS_WAIT, CODE_WAIT, COUNT, DIVIDE, CLOSE_WAIT, LOCK_WAIT,
+    ALIGN_WAIT, ALIGN_COUNT, STORE, RUN, SELECT, FAIL
+  } state_t;
+
+  typedef enum logic [2:0] {
+    SEARCH, SEARCH_ZERO, INTEGRAL_HIGH, INTEGRAL_LOW, UNIT_FAST, UNIT_SLOW
+  } step_t;
+
+  state_t             state;
+  step_t              step;
+  logic [11:0]        cycle;
+  logic [4:0]         band_register;
+  logic [1:0]         range_register;
+  logic [3:0]         loads_register;
+  logic [18:0]        word_register;
+  logic [2:0]         hold_count;
+  logic [5:0]         acquire_count;
+  logic               tracking;
+
+  // band search
+  logic [2:0]         bit_index;
+  logic [4:0]         accepted;
+  logic [4:0]         best_band;
+  logic [17:0]        best_error;
+  logic signed [19:0] search_error;
+  logic [17:0]        search_magnitude;
+  logic [17:0]        best_error_next;
+  logic [4:0]         best_band_next;
+  logic [4:0]         accepted_next;
+  logic [15:0]        target;
+  logic               out_of_reach;
+
+  // gain normalisation
+  logic [17:0]        count_high;
+  logic signed [18:0] count_change;
+  logic               range_trial;
+  logic               divide_unit;
+  logic [27:0]        remainder;
+  logic [17:0]        divisor;
+  logic [8:0]         quotient;
+  logic [3:0]         divide_bit;
+  logic [1:0]         range_choice;
+  logic [27:0]        shifted_divisor;
+  logic [7:0]         gain_result;
+
+  // phase alignment
+  logic [5:0]         ones;
+  logic [5:0]         ones_total;
+  logic [6:0]         align_step;
+  logic [6:0]         align_step_next;
+  logic               later;
+  logic               later_previous;
+  logic               align_started;
+  logic [5:0]         align_count;
+  logic               centred;
+  logic               reversed;
+  logic signed [11:0] offset_next;
+
+  logic               override_good;
+
+  assign override_good = (override_fcw >= 4'd6) && (override_fcw <= 4'd12);
+
+  // HELD CODES
+  // While the ring is held the outputs show the preset codes, or band 0 at I = 64 after a failed search.
+  assign ring_en       = (state != HOLD) && (state != FAIL);
+  assign bias_bypass   = !ring_en;
+  assign band          = (state == FAIL) ? 5'd0
+                       : (state == HOLD) ? (override_enable ? override_band : 5'd16)
+                       : band_register;
+  assign range_code    = (state == FAIL) ? 2'd0
+                       : (state == HOLD) ? (override_enable ? override_range : 2'd0)
+                       : range_register;
+  assign loads         = ring_en ? loads_register : 4'd7;
+  assign integral_word = (state == FAIL) ? MID_WORD
+                       : (state == HOLD) ? (override_enable ? override_integral : MID_WORD)
+                       : word_register;
+
+  // LOOP CONTROL
+  // After any change of codes the loop and the counts ignore the latency plus
+  // one cycle: a count or seed takes its first sample LATENCY + 2 edges after
+  // the decision, and a level load holds the filter for as many updates.
+  assign seed          = (state == CLOSE_WAIT) && (cycle >= 12'(LATENCY + 1)) && !word_invalid;
+  assign counter_start = (state == CODE_WAIT) && (cycle >= 12'(LATENCY + 1));
+  assign counter_long  = (step != SEARCH) && (step != SEARCH_ZERO);
+  assign filter_run    = seed || (closed && hold_count == 3'd0);
+  assign acquire       = (seed && !tracking) || (acquire_count != 6'd0);
+  assign lock_clear    = (seed && !tracking) || integral_load;
+  assign lock_fill     = seed && tracking;
+  assign running       = (state == RUN) && (hold_count == 3'd0);
+
+  // SEARCH ARITHMETIC
+  assign target           = 16'(1152 * int'(fcw));
+  assign search_error     = 20'(counter_total) - 20'(target);
+  assign search_magnitude = 18'((search_error < 0) ? -search_error : search_error);
+  assign best_band_next   = (search_magnitude < best_error) ? band_register : best_band;
+  assign best_error_next  = (search_magnitude < best_error) ? search_magnitude : best_error;
+  assign accepted_next    = (step == SEARCH && counter_total <= 18'(target)) ? band_register : accepted;
+  assign out_of_reach     = 28'(best_error_next) * 28'd256 > 28'(REACH) * 28'(target);
+
+  // GAIN ARITHMETIC
+  assign count_change    = 19'(count_high) - 19'(counter_total);
+  assign range_choice    = (count_change >= 19'(RANGE_LIMIT_1)) ? 2'd0
+                         : (count_change >= 19'(RANGE_LIMIT_3)) ? 2'd1 : 2'd2;
+  assign shifted_divisor = 28'(divisor) << divide_bit;
+  assign gain_result     = (quotient > 9'd255) ? 8'd255 : (quotient == 9'd0) ? 8'd1 : quotient[7:0];
+
+  // ALIGNMENT ARITHMETIC
+  // Ones mean clk_out rose before fref_s, so the offset grows and the output moves later. The step
+  // halves at each reversal, which settles on the rising edge of clk_out.
+  assign ones_total      = ones + 6'(align);
+  assign centred         = (7'(ones_total) * 7'd2 >= 7'(ALIGN_WINDOW - ALIGN_WINDOW / 4))
+                        && (7'(ones_total) * 7'd2 <= 7'(ALIGN_WINDOW + ALIGN_WINDOW / 4));
+  assign later           = 7'(ones_total) * 7'd2 > 7'(ALIGN_WINDOW);
+  assign reversed        = align_started && (later != later_previous);
+  assign align_step_next = reversed ? align_step >> 1 : align_step;
+  assign offset_next     = later ? 12'(phase_offset) + 12'(align_step_next)
+                                 : 12'(phase_offset) - 12'(align_step_next);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state             <= HOLD;
+      step              <= SEARCH;
+      cycle             <= '0;
+      current_level     <= '0;
+      band_register     <= 5'd16;
+      range_register    <= '0;
+      loads_register    <= 4'd7;
+      word_register     <= MID_WORD;
+      integral_load     <= 1'b0;
+      closed            <= 1'b0;
+      hold_count        <= '0;
+      acquire_count     <= '0;
+      tracking          <= 1'b0;
+      gain_integral     <= 8'd64;
+      gain_proportional <= 8'd64;
+      fcw               <= 4'd6;
+      fcw_change        <= 1'b0;
+      phase_offset      <= '0;
+      cal_fail          <= 1'b0;
+      take              <= 1'b0;
+      store             <= 1'b0;
+      invalidate        <= 1'b0;
+      bit_index         <= '0;
+      accepted          <= '0;
+      best_band         <= '0;
+      best_error        <= '1;
+      count_high        <= '0;
+      range_trial       <= 1'b0;
+      divide_unit       <= 1'b0;
+      remainder         <= '0;
+      divisor           <= '0;
+      quotient          <= '0;
+      divide_bit        <= '0;
+      ones              <= '0;
+      align_step        <= '0;
+      later_previous    <= 1'b0;
+      align_started     <= 1'b0;
+      align_count       <= '0;
+    end else begin
+      take          <= 1'b0;
+      store         <= 1'b0;
+      invalidate    <= 1'b0;
+      integral_load <= 1'b0;
+      fcw_change    <= 1'b0;
+      cycle         <= cycle + 12'd1;
+
+      if (hold_count != 3'd0)
+        hold_count <= hold_count - 3'd1;
+      if (filter_run && !seed && acquire_count != 6'd0)
+        acquire_count <= acquire_count - 6'd1;
+
+      unique case (state)
+
+        // START
+        HOLD: begin
+          band_register     <= band;
+          range_register    <= range_code;
+          word_register     <= integral_word;
+          loads_register    <= 4'd7;
+          closed            <= 1'b0;
+          if (override_enable) begin
+            gain_integral     <= override_gain_integral;
+            gain_proportional <= override_gain_proportional;
+            fcw               <= override_good ? override_fcw : 4'd6;
+            phase_offset      <= override_phase_offset;
+            tracking          <= override_tracking;
+            state             <= CLOSE_WAIT;
+            cycle             <= '0;
+          end else if (cycle >= 12'(HOLD_CYCLES - 1)) begin
+            tracking <= 1'b0;
+            state    <= BIAS_WAIT;
+            cycle    <= '0;
+          end
+        end
+
+        BIAS_WAIT:
+          if (cycle >= 12'(BIAS_WAIT_CYCLES - 1))
+            calibrate();
+
+        // COUNTS
+        CODE_WAIT:
+          if (counter_start)
+            state <= COUNT;
+
+        COUNT:
+          if (counter_done)
+            unique case (step)
+              SEARCH, SEARCH_ZERO: begin
+                best_band  <= best_band_next;
+                best_error <= best_error_next;
+                accepted   <= accepted_next;
+                if (step == SEARCH && bit_index != 3'd0) begin
+                  bit_index <= bit_index - 3'd1;
+                  measure(accepted_next | (5'd1 << (bit_index - 3'd1)), word_register, 4'd7, 2'd0, SEARCH);
+                end else if (step == SEARCH && accepted_next == 5'd0)
+                  measure(5'd0, word_register, 4'd7, 2'd0, SEARCH_ZERO);
+                else if (out_of_reach) begin
+                  cal_fail <= 1'b1;
+                  closed   <= 1'b0;
+                  state    <= FAIL;
+                end else
+                  measure(best_band_next, MID_WORD + 19'(INTEGRAL_STEP * 4096), 4'd7, 2'd0, INTEGRAL_HIGH);
+              end
+              INTEGRAL_HIGH: begin
+                count_high <= counter_total;
+                measure(band_register, MID_WORD - 19'(INTEGRAL_STEP * 4096), 4'd7, 2'd0, INTEGRAL_LOW);
+              end
+              INTEGRAL_LOW:
+                divide(1'b0);
+              UNIT_FAST: begin
+                count_high <= counter_total;
+                measure(band_register, MID_WORD, 4'd14, range_register, UNIT_SLOW);
+              end
+              default:
+                if (range_trial && range_choice != 2'd0) begin
+                  range_trial <= 1'b0;
+                  measure(band_register, MID_WORD, 4'd0, range_choice, UNIT_FAST);
+                end else
+                  divide(1'b1);
+            endcase
+
+        // RESTORING DIVISION
+        // Nine quotient bits, one a cycle, then g is clipped to 1..255.
+        DIVIDE:
+          if (divide_bit == 4'd15) begin
+            if (!divide_unit) begin
+              gain_integral <= gain_result;
+              range_trial   <= 1'b1;
+              measure(band_register, MID_WORD, 4'd0, 2'd0, UNIT_FAST);
+            end else begin
+              gain_proportional <= gain_result;
+              word_register     <= MID_WORD;
+              loads_register    <= 4'd7;
+              state             <= CLOSE_WAIT;
+              cycle             <= '0;
+            end
+          end else begin
+            if (shifted_divisor <= remainder) begin
+              remainder            <= remainder - shifted_divisor;
+              quotient[divide_bit] <= 1'b1;
+            end
+            divide_bit <= (divide_bit == 4'd0) ? 4'd15 : divide_bit - 4'd1;
+          end
+
+        // CLOSED LOOP
+        CLOSE_WAIT:
+          if (seed) begin
+            closed        <= 1'b1;
+            acquire_count <= tracking ? 6'd0 : 6'(ACQUIRE_CYCLES - 1);
+            cycle         <= '0;
+            if (override_enable)
+              state <= RUN;
+            else
+              state <= LOCK_WAIT;
+          end
+
+        LOCK_WAIT:
+          if (lock_lost || cycle >= 12'(LOCK_TIMEOUT - 1))
+            calibrate();
+          else if (lock_flag) begin
+            align_step    <= 7'(ALIGN_STEP);
+            align_started <= 1'b0;
+            align_count   <= '0;
+            state         <= ALIGN_WAIT;
+            cycle         <= '0;
+          end
+
+        // PHASE ALIGNMENT
+        ALIGN_WAIT:
+          if (lock_lost)
+            calibrate();
+          else if (cycle >= 12'(ALIGN_SETTLE - 1)) begin
+            ones  <= '0;
+            state <= ALIGN_COUNT;
+            cycle <= '0;
+          end
+
+        ALIGN_COUNT:
+          if (lock_lost)
+            calibrate();
+          else begin
+            ones <= ones_total;
+            if (cycle >= 12'(ALIGN_WINDOW - 1)) begin
+              if (centred || (reversed && align_step == 7'd1) || align_count == 6'(ALIGN_LIMIT - 1))
+                state <= STORE;
+              else begin
+                phase_offset   <= (offset_next > 12'sd1023) ? 11'sd1023
+                                : (offset_next < -12'sd1024) ? -11'sd1024 : 11'(offset_next);
+                align_step     <= align_step_next;
+                later_previous <= later;
+                align_started  <= 1'b1;
+                align_count    <= align_count + 6'd1;
+                state          <= ALIGN_WAIT;
+              end
+              cycle <= '0;
+            end
+          end
+
+        STORE: begin
+          store <= 1'b1;
+          state <= RUN;
+          cycle <= '0;
+        end
+
+        // RUNNING
+        // A level is taken only once the previous change has settled. Loss of lock, or no lock for
+        // LOCK_TIMEOUT cycles, recalibrates the level, except in an override start.
+        RUN: begin
+          if (lock_flag || hold_count != 3'd0)
+            cycle <= '0;
+          if (!override_enable && (lock_lost || cycle >= 12'(LOCK_TIMEOUT - 1))) begin
+            invalidate <= 1'b1;
+            calibrate();
+          end else if (!override_enable && request_pending && hold_count == 3'd0) begin
+            take          <= 1'b1;
+            current_level <= level;
+            state         <= SELECT;
+          end
+        end
+
+        // LEVEL CHANGE
+        // Stored codes are loaded through their own strobe while the loop stays closed and R_R runs
+        // on. The phase detector takes the new FCW and offset on the first interval at the new codes.
+        SELECT:
+          if (stored_valid) begin
+            band_register     <= stored_band;
+            range_register    <= stored_range;
+            word_register     <= stored_integral;
+            gain_integral     <= stored_gain_integral;
+            gain_proportional <= stored_gain_proportional;
+            phase_offset      <= stored_phase_offset;
+            fcw               <= stored_fcw;
+            fcw_change        <= 1'b1;
+            integral_load     <= 1'b1;
+            hold_count        <= 3'(LATENCY + 2);
+            acquire_count     <= 6'(ACQUIRE_CYCLES);
+            state             <= RUN;
+            cycle             <= '0;
+          end else
+            calibrate();
+
+        FAIL:
+          if (request_pending) begin
+            take          <= 1'b1;
+            current_level <= level;
+            cal_fail      <= 1'b0;
+            state         <= HOLD;
+            cycle         <= '0;
+          end
+
+        default:
+          state <= HOLD;
+
+      endcase
+    end
+
+  // Codes for one count, applied on this edge.
+  task automatic measure(input logic [4:0] band_value, input logic [18:0] word_value,
+                         input logic [3:0] loads_value, input logic [1:0] range_value,
+                         input step_t step_value);
+    band_register  <= band_value;
+    word_register  <= word_value;
+    loads_register <= loads_value;
+    range_register <= range_value;
+    step           <= step_value;
+    state          <= CODE_WAIT;
+    cycle          <= '0;
+  endtask
+
+  task automatic divide(input logic unit);
+    divide_unit <= unit;
+    divisor     <= (count_change > 19'sd0) ? 18'(count_change) : 18'd0;
+    remainder   <= 28'(unit ? UNIT_NUMERATOR : INTEGRAL_NUMERATOR)
+                 + ((count_change > 19'sd0) ? 28'(count_change >>> 1) : 28'd0);
+    quotient    <= (count_change > 19'sd0) ? 9'd0 : 9'd511;
+    divide_bit  <= (count_change > 19'sd0) ? 4'd8 : 4'd15;
+    state       <= DIVIDE;
+  endtask
+
+  // Steps 2 to 6 for the current level, from band search with the loop open.
+  task automatic calibrate();
+    closed        <= 1'b0;
+    fcw           <= stored_fcw;
+    phase_offset  <= '0;
+    bit_index     <= 3'd4;
+    accepted      <= '0;
+    best_band     <= 5'd16;
+    best_error    <= '1;
+    range_trial   <= 1'b0;
+    acquire_count <= '0;
+    measure(5'd16, MID_WORD, 4'd7, 2'd0, SEARCH);
+  endtask
+
+endmodule
