@@ -48,13 +48,14 @@ module lock_detect #(
       lost <= losing;
 
       // LOCK COUNT
+      // Once locked, only the loss conditions clear the count.
       if (fill)
         lock_count <= 6'(LOCK_CYCLES);
       else if (clear || losing)
         lock_count <= '0;
-      else if (compare && !in_window)
+      else if (compare && !in_window && !locked)
         lock_count <= '0;
-      else if (compare && lock_count < 6'(LOCK_CYCLES))
+      else if (compare && !locked)
         lock_count <= lock_count + 6'd1;
 
       // LOSS COUNTS

@@ -126,6 +126,7 @@ module sequencer #(
   logic [4:0]         accepted_next;
   logic [15:0]        target;
   logic               out_of_reach;
+  logic               out_of_tuning;
 
   // gain normalisation
   logic [17:0]        count_high;
@@ -199,6 +200,10 @@ module sequencer #(
   assign range_choice    = (count_change >= 19'(RANGE_LIMIT_1)) ? 2'd0
                          : (count_change >= 19'(RANGE_LIMIT_3)) ? 2'd1 : 2'd2;
   assign shifted_divisor = 28'(divisor) << divide_bit;
+  // The nearest band must lie within 60 integral LSB of the target, with the
+  // LSB from the 32-LSB step just counted (a quarter of it per 64 cycles).
+  assign out_of_tuning   = (count_change <= 19'sd0)
+                        || (32'(best_error) * 32'd128 > 32'(unsigned'(count_change)) * 32'd60);
   assign gain_result     = (quotient > 9'd255) ? 8'd255 : (quotient == 9'd0) ? 8'd1 : quotient[7:0];
 
   // ALIGNMENT ARITHMETIC
@@ -323,7 +328,11 @@ module sequencer #(
                 measure(band_register, MID_WORD - 19'(INTEGRAL_STEP * 4096), 4'd7, 2'd0, INTEGRAL_LOW);
               end
               INTEGRAL_LOW:
-                divide(1'b0);
+                if (out_of_tuning) begin
+                  cal_fail <= 1'b1;
+                  state    <= FAIL;
+                end else
+                  divide(1'b0);
               UNIT_FAST: begin
                 count_high <= counter_total;
                 measure(band_register, MID_WORD, 4'd14, range_register, UNIT_SLOW);

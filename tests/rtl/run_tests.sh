@@ -102,6 +102,20 @@ else
   fail "loop test: does not build (see $build/loop.build.log)"
 fi
 
+# VERILATOR SEQUENCER TEST
+# Cold starts, calibration failures, level changes, the handshake and loss of lock, around a
+# behavioural ring, once for each edge rotation.
+for rotate in 0 12; do
+  if verilator --cc --exe --build -O2 -j 2 --public-flat-rw --top-module caiven_core \
+       -GEDGE_ROTATE=$rotate -Mdir "$build/sequencer$rotate" \
+       -CFLAGS "-O2 -std=c++17 -DEDGE_ROTATE=$rotate" -o sequencer_test \
+       tests/rtl/sequencer_test.cpp "${core[@]}" > "$build/sequencer$rotate.build.log" 2>&1; then
+    "$build/sequencer$rotate/sequencer_test" "$band_table" | grep -E '^(PASS|FAIL)' | tee -a "$log"
+  else
+    fail "sequencer test, rotate $rotate: does not build (see $build/sequencer$rotate.build.log)"
+  fi
+done
+
 passed=$(grep -c '^PASS' "$log")
 failed=$(grep -c '^FAIL' "$log")
 echo "$passed passed, $failed failed"

@@ -1,0 +1,542 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <random>
+#include <regex>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "Vcaiven_core.h"
+#include "Vcaiven_core___024root.h"
+#include "verilated.h"
+
+namespace {
+
+constexpr double reference_hz = 250e6;
+constexpr double integral_nominal_hz = 2.0e6;
+constexpr double unit_nominal_hz = 1.0e6;
+
+#ifndef EDGE_ROTATE
+#define EDGE_ROTATE 0
+#endif
+constexpr int rotate = EDGE_ROTATE;
+
+int passed = 0;
+int failed = 0;
+
+void report(bool good, const std::string &name, const std::string &detail) {
+  std::printf("%s %s (rotate %d): %s\n", good ? "PASS" : "FAIL", name.c_str(), rotate,
+              detail.c_str());
+  ++(good ? passed : failed);
+}
+
+std::string format(const char *pattern, double x = 0, double y = 0, double z = 0, double w = 0) {
+  char text[256];
+  std::snprintf(text, sizeof text, pattern, x, y, z, w);
+  return text;
+}
+
+// BAND TABLE
+// Cap word and typical frequency of each band, read from the generated table.
+struct Band {
+  int cap;
+  double hz;
+};
+
+std::vector<Band> read_bands(const std::string &path) {
+  std::ifstream file(path);
+  std::stringstream text;
+  text << file.rdbuf();
+  std::regex row(R"(5'd(\d+): cap = 8'd(\d+);\s*//\s*([0-9.]+) GHz)");
+  std::vector<Band> bands(32, {-1, 0.0});
+  std::string all = text.str();
+  for (std::sregex_iterator it(all.begin(), all.end(), row), end; it != end; ++it)
+    bands[std::stoi((*it)[1])] = {std::stoi((*it)[2]), std::stod((*it)[3]) * 1e9};
+  return bands;
+}
+
+std::vector<Band> bands;
+
+// RING STATES
+// Word for each e, bit i = node i (Table 3.4 of Portable design of ADPLL for TV applications).
+std::vector<unsigned> ring_states() {
+  std::vector<unsigned> words(18);
+  unsigned word = 0x155;
+  words[0] = word;
+  for (int k = 1; k < 18; ++k) {
+    word ^= 1u << ((k - 1) % 9);
+    words[(18 - k) % 18] = word;
+  }
+  return words;
+}
+
+// BEHAVIOURAL DCO, SAMPLER, COUNTER AND ALIGNMENT FLOP
+// f = scale * f_band * (1 + k (I - 64)) * (1 - u * capacitors * loads), with 1, 3 or 9
+// capacitors behind each load by the range code. The sampled phase carries a little jitter so
+// that the loop does not park inside one TDC step.
+struct Dco {
+  double scale = 1.0;
+  double k_integral = 6e-4;     // relative change per integral LSB
+  double unit = 1.1e-4;         // relative change per unit capacitor
+  double delay_s = 30e-12;      // clk_out behind the ring edge
+  double offset = 0.0;          // relative frequency offset
+  double skew_steps = 0.0;      // sampler and counter ahead of clk_out, TDC steps
+};
+
+struct Pll {
+  std::unique_ptr<VerilatedContext> context;
+  std::unique_ptr<Vcaiven_core> core;
+  std::vector<unsigned> words = ring_states();
+  Dco dco;
+  double phase = 0.37;          // DCO cycles
+  double frequency_hz = 0.0;
+  double step = 0.0;            // reference phase step, DCO cycles of the moment
+  double jitter = 0.15 / 18.0;  // rms, DCO cycles
+  double sampled = 0.0;
+  std::mt19937 random{3};
+  std::normal_distribution<double> normal{0.0, 1.0};
+  std::map<int, int> cap_to_band;
+  long cycle = 0;
+  int count_error = 0;          // added to the next count only
+  bool invalid_word = false;    // next word forced to 000000000
+  std::vector<int> taken;       // levels read by the core
+
+  explicit Pll(const Dco &model) : dco(model) {
+    context = std::make_unique<VerilatedContext>();
+    core = std::make_unique<Vcaiven_core>(context.get());
+    for (int band = 0; band < 32; ++band) cap_to_band[bands[band].cap] = band;
+    core->override_enable = 0;
+    core->clk_ref = 0;
+    core->rst_n = 0;
+    core->eval();
+    for (int k = 0; k < 2; ++k) tick();
+    core->rst_n = 1;
+    core->eval();
+    for (int k = 0; k < 2; ++k) tick();
+  }
+
+  int band() const {
+    auto found = cap_to_band.find(core->cap);
+    return found == cap_to_band.end() ? -1 : found->second;
+  }
+
+  double code_frequency() const {
+    if (!core->ring_en || band() < 0) return 0.0;
+    int loads = __builtin_popcount(core->prop & 0x7fff);
+    int capacitors = core->range == 0 ? 1 : core->range == 1 ? 3 : 9;
+    return dco.scale * bands[band()].hz * (1.0 + dco.offset)
+           * (1.0 + dco.k_integral * (core->wint - 64)) * (1.0 - dco.unit * capacitors * loads);
+  }
+
+  // One reference cycle: sample at the rising edge, then the codes change.
+  void tick() {
+    phase += frequency_hz / reference_hz;
+    sampled = phase - step + jitter * normal(random);
+    double seen = sampled + dco.skew_steps / 18.0;
+    double shift = ((18 - rotate) % 18) / 18.0;
+    long whole = static_cast<long>(std::floor(seen + shift)) + count_error;
+    int slot = static_cast<int>(std::floor(18.0 * (seen - std::floor(seen))));
+    double edge = sampled - dco.delay_s * frequency_hz;
+    core->count = static_cast<unsigned>(whole & 31);
+    core->state = invalid_word ? 0u : words[17 - slot];
+    core->align = (edge - std::floor(edge)) < 0.5;
+    count_error = 0;
+    invalid_word = false;
+    core->clk_ref = 1;
+    core->eval();
+    frequency_hz = code_frequency();
+    if (core->rootp->caiven_core__DOT__take) taken.push_back(core->level);
+    core->clk_ref = 0;
+    core->eval();
+    ++cycle;
+  }
+
+  void run(long cycles) {
+    for (long k = 0; k < cycles; ++k) tick();
+  }
+
+  // Runs until locked is raised, cal_fail is raised or the limit passes.
+  bool run_to_lock(long limit) {
+    for (long k = 0; k < limit; ++k) {
+      tick();
+      if (core->locked) return true;
+      if (core->cal_fail) return false;
+    }
+    return false;
+  }
+
+  double phase_error_steps() const {
+    return static_cast<int16_t>(core->phase_error << 2) / 4 / 16.0;
+  }
+
+  // Signed distance of the clk_out rising edge from the reference edge, seconds.
+  double edge_error_s() const {
+    double edge = sampled + jitter * 0.0 - dco.delay_s * frequency_hz;
+    double fraction = edge - std::round(edge);
+    return -fraction / frequency_hz;
+  }
+
+  double frequency_error() const { return frequency_hz / (fcw() * reference_hz) - 1.0; }
+
+  int fcw() const { return core->rootp->caiven_core__DOT__fcw_code; }
+  int state() const { return core->rootp->caiven_core__DOT__control__DOT__state; }
+  bool compared() const { return core->rootp->caiven_core__DOT__filter_run; }
+
+  void configure(int level, int fcw_word) {
+    core->config_write = 1;
+    core->config_level = level;
+    core->config_fcw = fcw_word;
+    tick();
+    core->config_write = 0;
+  }
+
+  // Full handshake with the level bus set before the request.
+  bool request(int level, long limit = 20000) {
+    core->level = level;
+    core->level_request = 1;
+    long k = 0;
+    for (; k < limit && !core->level_ack; ++k) tick();
+    core->level_request = 0;
+    for (; k < limit && core->level_ack; ++k) tick();
+    return k < limit;
+  }
+};
+
+// Expected gains from the model: the counts of the sequencer, taken on the model itself.
+struct Expected {
+  int band;
+  double gain_integral;
+  int range;
+  double gain_proportional;
+};
+
+Expected expect(const Dco &dco, int fcw) {
+  Expected result{0, 0, 0, 0};
+  double target = fcw * reference_hz;
+  double best = 1e30;
+  auto frequency = [&](int band, int integral, int loads, int capacitors) {
+    return dco.scale * bands[band].hz * (1.0 + dco.offset) * (1.0 + dco.k_integral * (integral - 64))
+           * (1.0 - dco.unit * capacitors * loads);
+  };
+  for (int band = 0; band < 32; ++band) {
+    double error = std::fabs(frequency(band, 64, 7, 1) - target);
+    if (error < best) best = error, result.band = band;
+  }
+  double k = (frequency(result.band, 80, 7, 1) - frequency(result.band, 48, 7, 1)) / 32.0;
+  result.gain_integral = integral_nominal_hz / k;
+  double unit = (frequency(result.band, 64, 0, 1) - frequency(result.band, 64, 14, 1)) / 14.0;
+  result.range = unit >= unit_nominal_hz / std::sqrt(3.0) ? 0
+                 : unit >= unit_nominal_hz / (3.0 * std::sqrt(3.0)) ? 1 : 2;
+  int capacitors = result.range == 0 ? 1 : result.range == 1 ? 3 : 9;
+  unit = (frequency(result.band, 64, 0, capacitors) - frequency(result.band, 64, 14, capacitors)) / 14.0;
+  result.gain_proportional = unit_nominal_hz / unit;
+  return result;
+}
+
+// COLD START
+// Band search, both gain normalisations, lock and phase alignment of level 0.
+void cold_start_case(const std::string &name, const Dco &dco, int fcw) {
+  Pll pll(dco);
+  if (fcw != 6) pll.configure(0, fcw);
+  bool locked = pll.run_to_lock(20000);
+  long lock_cycle = pll.cycle;
+  pll.run(256);
+  Expected want = expect(dco, fcw);
+  int band = pll.core->rootp->caiven_core__DOT__band_code;
+  double gain_integral = pll.core->rootp->caiven_core__DOT__gain_integral / 64.0;
+  double gain_proportional = pll.core->rootp->caiven_core__DOT__gain_proportional / 64.0;
+  int range = pll.core->rootp->caiven_core__DOT__range_code;
+  int thermometer = pll.core->range;
+  int expected_thermometer = want.range == 0 ? 0 : want.range == 1 ? 1 : 3;
+  double edge_ps = 0.0;
+  double worst_p = 0.0;
+  for (int k = 0; k < 64; ++k) {
+    pll.tick();
+    edge_ps += pll.edge_error_s() * 1e12 / 64;
+    worst_p = std::max(worst_p, std::fabs(pll.phase_error_steps()));
+  }
+  double step_ps = 1e12 / (18.0 * fcw * reference_hz);
+  bool good = locked && !pll.core->cal_fail && band == want.band
+              && std::fabs(gain_integral / want.gain_integral - 1) < 0.03
+              && range == want.range && thermometer == expected_thermometer
+              && std::fabs(gain_proportional / want.gain_proportional - 1) < 0.04
+              && std::fabs(pll.frequency_error()) < 1e-3 && worst_p <= 2.0
+              && std::fabs(edge_ps) <= step_ps && pll.core->locked;
+  report(good, "cold start " + name,
+         format("locked at cycle %.0f, band %.0f (want %.0f), ", lock_cycle, band, want.band)
+             + format("g_I %.3f (want %.3f), g_P %.3f (want %.3f), ", gain_integral,
+                      want.gain_integral, gain_proportional, want.gain_proportional)
+             + format("range %.0f (want %.0f), f error %.4f%%, ", range, want.range,
+                      pll.frequency_error() * 100)
+             + format("|P| %.2f steps, clk_out edge %.1f ps (step %.1f ps)", worst_p, edge_ps,
+                      step_ps));
+}
+
+// CALIBRATION FAILURE
+// No band reaches the target: cal_fail, ring held at band 0.
+void fail_case(const std::string &name, const Dco &dco, int fcw) {
+  Pll pll(dco);
+  if (fcw != 6) pll.configure(0, fcw);
+  bool locked = pll.run_to_lock(20000);
+  pll.run(100);
+  bool good = !locked && pll.core->cal_fail && !pll.core->ring_en && pll.core->bias_bypass
+              && pll.core->cap == static_cast<unsigned>(bands[0].cap) && pll.core->wint == 64
+              && !pll.core->locked;
+  report(good, "band search out of reach, " + name,
+         format("cal_fail %.0f, ring_en %.0f, cap %.0f (band 0 is %.0f)", pll.core->cal_fail,
+                pll.core->ring_en, pll.core->cap, bands[0].cap));
+}
+
+// LEVEL CHANGES
+// Levels 0, 1 and 2 at FCW 12, 6 and 11 are calibrated, then changed between from stored codes,
+// with the sampler skewed against clk_out by 0 to 15 steps so that some changes fall inside the
+// count-slip window at the e wrap. On the first compared cycle after a change P must read within
+// one whole TDC step (P is whole steps less the fraction of the level's offset), and 0.5 us after
+// it the frequency must be within 0.1%, |P| within 2 steps and the clk_out edge within one step of
+// the reference edge.
+// The buffer delay is 10 ps here. A delay d fixed in time puts clk_out d * f_DCO * 18 steps behind
+// the ring edge, so a change from FCW 6 to 12 has to move the ring by d * 1.5 GHz * 18 steps (0.27
+// step at 10 ps) whatever the logic does.
+struct ChangeResult {
+  int from = 0;
+  int to = 0;
+  double first = 0.0;
+  double frequency = 0.0;
+  double worst = 0.0;
+  double edge_ps = 0.0;
+  double step_ps = 0.0;
+  int near_wrap = 0;
+  bool good = true;
+};
+
+void level_cases() {
+  const int targets[] = {0, 1, 0, 2};
+  ChangeResult results[4];
+  bool ready_all = true;
+  for (int skew = 0; skew < 18; skew += 3) {
+    Dco dco;
+    dco.unit = 1.6e-4;
+    dco.delay_s = 10e-12;
+    dco.skew_steps = skew;
+    Pll pll(dco);
+    pll.configure(0, 12);
+    pll.configure(1, 6);
+    pll.configure(2, 11);
+    bool ready = pll.run_to_lock(20000);
+    ready = ready && pll.request(1) && pll.run_to_lock(20000);
+    ready = ready && pll.request(2) && pll.run_to_lock(20000);
+    pll.run(200);
+    ready_all = ready_all && ready;
+    if (!ready) continue;
+
+    for (int index = 0; index < 4; ++index) {
+      ChangeResult &result = results[index];
+      pll.run(300);
+      int from_fcw = pll.fcw();
+      pll.core->level = targets[index];
+      pll.core->level_request = 1;
+      while (!pll.core->level_ack) pll.tick();
+      long start = pll.cycle;
+      while (pll.compared()) pll.tick();
+      int edge = pll.core->rootp->caiven_core__DOT__detector__DOT__edge_previous;
+      result.near_wrap += (edge <= 3 || edge >= 15);
+      while (!pll.compared()) pll.tick();
+      pll.core->level_request = 0;
+      double first = pll.phase_error_steps();
+      while (pll.cycle < start + 125) pll.tick();
+      double frequency = pll.frequency_error();
+      double worst = 0.0;
+      double edge_after = 0.0;
+      for (int k = 0; k < 16; ++k) {
+        pll.tick();
+        worst = std::max(worst, std::fabs(pll.phase_error_steps()));
+        edge_after += pll.edge_error_s() * 1e12 / 16;
+      }
+      double step_ps = 1e12 / (18.0 * pll.fcw() * reference_hz);
+      result.from = from_fcw;
+      result.to = pll.fcw();
+      if (std::fabs(first) > std::fabs(result.first)) result.first = first;
+      if (std::fabs(frequency) > std::fabs(result.frequency)) result.frequency = frequency;
+      result.worst = std::max(result.worst, worst);
+      if (std::fabs(edge_after) > std::fabs(result.edge_ps)) result.edge_ps = edge_after;
+      result.step_ps = step_ps;
+      result.good = result.good && std::fabs(std::round(first)) <= 1.0 && std::fabs(frequency) < 1e-3
+                    && worst <= 2.0 && std::fabs(edge_after) <= step_ps && pll.fcw() != from_fcw;
+    }
+  }
+  report(ready_all, "three levels calibrated at six sampler skews", ready_all ? "ready" : "not ready");
+  for (const ChangeResult &result : results)
+    report(result.good && ready_all, format("FCW %.0f to %.0f", result.from, result.to),
+           format("worst over six skews (%.0f inside the wrap window): first compared P %.2f steps, ",
+                  result.near_wrap, result.first)
+               + format("at 0.5 us f error %.4f%%, |P| %.2f steps, clk_out edge %.1f ps", result.frequency * 100,
+                        result.worst, result.edge_ps));
+}
+
+// HANDSHAKE
+// The level bits change one at a time around the request, within the synchroniser's two cycles,
+// and a second request arrives while the first level is still being calibrated. Only the final
+// words may be read, and the second request waits for its acknowledge until the change is done.
+void handshake_cases() {
+  Dco dco;
+  Pll pll(dco);
+  pll.configure(5, 12);
+  bool ready = pll.run_to_lock(20000);
+  pll.run(100);
+
+  // 0 -> 5 with bit 0 and the request together, bit 2 one cycle later
+  pll.taken.clear();
+  pll.core->level = 1;
+  pll.core->level_request = 1;
+  pll.tick();
+  pll.core->level = 5;
+  long waited = 0;
+  while (!pll.core->level_ack && waited < 50) pll.tick(), ++waited;
+  bool skew_good = pll.taken.size() == 1 && pll.taken[0] == 5
+                   && pll.core->rootp->caiven_core__DOT__current_level == 5;
+  pll.core->level_request = 0;
+  pll.tick();
+  pll.tick();
+
+  // second request during the calibration of level 5
+  pll.core->level = 0;
+  pll.core->level_request = 1;
+  long acknowledged = -1;
+  long locked_at = -1;
+  for (long k = 0; k < 20000 && acknowledged < 0; ++k) {
+    pll.tick();
+    if (pll.core->locked && locked_at < 0) locked_at = k;
+    if (pll.core->level_ack) acknowledged = k;
+  }
+  pll.core->level_request = 0;
+  bool level5_valid = pll.core->rootp->caiven_core__DOT__levels__DOT__valid_bits & (1 << 5);
+  bool back = pll.run_to_lock(4000);
+  pll.run(50);
+  bool request_good = ready && locked_at >= 0 && acknowledged > locked_at && level5_valid && back
+                      && pll.fcw() == 6 && pll.taken.size() == 2 && pll.taken[1] == 0;
+  report(skew_good, "skewed level bits",
+         format("levels read: %.0f, first %.0f", pll.taken.size(), pll.taken.empty() ? -1 : pll.taken[0]));
+  report(request_good, "request during a level change",
+         format("level 5 locked %.0f cycles after the request, acknowledged at %.0f, FCW %.0f", locked_at,
+                acknowledged, pll.fcw()));
+}
+
+// INVALID WORDS AND LOSS OF LOCK
+void lock_cases() {
+  Dco dco;
+  Pll pll(dco);
+  pll.configure(0, 12);
+  bool ready = pll.run_to_lock(20000);
+  pll.run(300);
+  int run_state = pll.state();
+
+  // one invalid word
+  // Read as e = 0 it would move P by up to 17 steps, and through the count-slip correction by a
+  // whole cycle.
+  double worst_before = 0.0;
+  for (int k = 0; k < 40; ++k) {
+    pll.tick();
+    worst_before = std::max(worst_before, std::fabs(pll.phase_error_steps()));
+  }
+  pll.invalid_word = true;
+  double worst = 0.0;
+  bool stayed = true;
+  for (int k = 0; k < 40; ++k) {
+    pll.tick();
+    worst = std::max(worst, std::fabs(pll.phase_error_steps()));
+    stayed = stayed && pll.core->locked && pll.state() == run_state;
+  }
+  report(ready && worst <= std::max(1.0, worst_before) && stayed, "one invalid word in a locked run",
+         format("|P| up to %.2f steps after it, %.2f before, ", worst, worst_before)
+             + (stayed ? "locked" : "lock lost"));
+
+  // three invalid words
+  for (int k = 0; k < 3; ++k) {
+    pll.invalid_word = true;
+    pll.tick();
+  }
+  bool lost = false;
+  for (int k = 0; k < 4; ++k) {
+    pll.tick();
+    lost = lost || (!pll.core->locked && pll.state() != run_state);
+  }
+  bool relocked = pll.run_to_lock(20000);
+  report(lost && relocked, "repeated invalid words lose lock and recalibrate",
+         lost ? "lost, relocked" : "lock held");
+
+  // reference phase step of 8 steps
+  // Beyond 9 steps the count-slip correction can not tell a step from a slip of the other sign.
+  pll.run(300);
+  pll.step += 8.0 / 18.0;
+  bool dropped = false;
+  for (int k = 0; k < 20 && !dropped; ++k) {
+    pll.tick();
+    dropped = !pll.core->locked;
+  }
+  pll.tick();
+  bool recalibrating = pll.state() != run_state;
+  relocked = pll.run_to_lock(20000);
+  report(dropped && recalibrating && relocked, "phase step of 8 steps loses lock and recalibrates",
+         format("lost %.0f, recalibrated %.0f, relocked %.0f", dropped, recalibrating, relocked));
+
+  // slow frequency drift, 10 kHz a cycle, until the integral word clamps
+  pll.run(300);
+  long clamped = -1;
+  for (int k = 0; k < 30000 && clamped < 0; ++k) {
+    pll.dco.offset -= 10e3 / 3e9;
+    pll.tick();
+    if (pll.core->clamp) clamped = k;
+  }
+  pll.run(8);
+  recalibrating = pll.state() != run_state;
+  relocked = pll.run_to_lock(20000);
+  pll.run(64);
+  report(clamped >= 0 && recalibrating && relocked && std::fabs(pll.frequency_error()) < 1e-3,
+         "integral clamp loses lock and recalibrates",
+         format("clamped at cycle %.0f, relocked with f error %.4f%%", clamped, pll.frequency_error() * 100));
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  Verilated::commandArgs(argc, argv);
+  std::setvbuf(stdout, nullptr, _IOLBF, 0);
+  bands = read_bands(argc > 1 ? argv[1] : "rtl/band_table.sv");
+  for (const Band &band : bands)
+    if (band.cap < 0) {
+      std::printf("FAIL sequencer test: band table unreadable\n");
+      return 1;
+    }
+
+  Dco slow_unit;
+  cold_start_case("FCW 6, x9", slow_unit, 6);
+  Dco middle_unit;
+  middle_unit.unit = 0.8e-4;
+  middle_unit.k_integral = 8e-4;
+  cold_start_case("FCW 12, x3", middle_unit, 12);
+  Dco large_unit;
+  large_unit.unit = 2.2e-4;
+  large_unit.scale = 0.8;
+  large_unit.delay_s = 45e-12;
+  cold_start_case("FCW 12, x1, slow ring", large_unit, 12);
+
+  Dco too_slow;
+  too_slow.scale = 0.3;
+  fail_case("ring too slow for FCW 12", too_slow, 12);
+  Dco too_fast;
+  too_fast.scale = 2.5;
+  fail_case("ring too fast for FCW 6", too_fast, 6);
+  Dco narrow;
+  narrow.k_integral = 3e-4;
+  narrow.unit = 0.8e-4;
+  fail_case("integral range narrower than the gap to the nearest band", narrow, 12);
+
+  level_cases();
+  handshake_cases();
+  lock_cases();
+  std::printf("sequencer_test: %d passed, %d failed\n", passed, failed);
+  return failed == 0 ? 0 : 1;
+}
