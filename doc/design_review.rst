@@ -52,19 +52,23 @@ Findings of the first review
    * - 6
      - The proportional unit spreads 13:1 over bands and corners.
      - degrades cold start
-     - 3 fractional bits with a sigma-delta, and a range code (×1, ×3, ×9) in the logic.
-     - Range code built in ``rtl/loop_filter.sv``. Its choice at calibration and the model rows
+     - 3 fractional bits with a sigma-delta, and a range code (×1, ×3, ×9) that sets the unit size
+       in the ring, chosen at gain normalisation and stored per level.
+     - ``tests/rtl/sequencer_test.cpp`` cold starts that choose x1, x3 and x9. The model rows
        (bandwidth, cold_start) are pending.
    * - 7
      - Seeding R_R with the fraction of R_V leaves the output at a random phase.
      - blocks static_phase_error
      - Only whole cycles are seeded, plus the buffer-delay offset.
-     - ``rtl/phase_detector.sv`` seed; loop bench at tt. Cold start in the model is pending.
+     - ``rtl/phase_detector.sv`` seed, ``tests/rtl/loop_test.cpp`` seed case; loop bench at tt. Cold
+       start in the model is pending.
    * - 8
      - Mode changes ignore the two-cycle code latency.
      - blocks relock
-     - The loop ignores latency plus one cycle after a code change.
-     - Built for the release of the ring. The level change and its logic bench case are pending.
+     - The loop and the counts ignore latency plus one cycle after a code change, and R_R takes the
+       new FCW on the first interval driven by the new codes.
+     - ``tests/rtl/sequencer_test.cpp`` FCW changes 11 to 12, 12 to 6, 6 to 12 and 12 to 11: the
+       first compared P within one step. The model's relock rows are pending.
    * - 9
      - 40 cycles of the transistor loop can not show 32 cycles of lock, and the run is long.
      - blocks lock_typical
@@ -80,8 +84,9 @@ Findings of the first review
      - In open loop one reference edge beside a DCO edge can slip a count.
      - degrades calibration
      - Each per-cycle difference is unwrapped against the one before.
-     - Calibration is not built yet and its logic bench case is pending. The closed-loop form of the
-       same slip is the second review's case 1.
+     - ``tests/rtl/frequency_counter_test.sv``: slips of either sign on any sample, over a run and
+       alternating, leave the count unchanged. The closed-loop form of the same slip is the second
+       review's case 1.
 
 Lesser findings:
 
@@ -126,21 +131,28 @@ Cases of the second review
        pending with the model.
    * - 2
      - One miscount at the start of a frequency measurement shifts the whole result by 250 MHz.
-     - not built yet
-     - The calibration will start its unwrapping from the median of the first five differences.
-     - Pending: a logic bench case that forces a miscount on each of the first samples.
+     - fixed
+     - The frequency count unwraps its first difference against the median of the first five, and
+       each later one against the one before.
+     - ``tests/rtl/frequency_counter_test.sv``: a slip of either sign on each of samples 0 to 5 and
+       on two early samples leaves the total unchanged (a copy that starts from the first difference
+       instead is off by 1,152 steps).
    * - 3
      - The proportional path is normalised with the integral path's gain, so the bandwidth misses at
        low FCW.
-     - not built yet
-     - The calibration will store a proportional gain factor of its own for each level.
-     - Pending: bandwidth and peaking in the model at FCW 6 and 12, worst reported.
+     - fixed in the logic
+     - Gain normalisation measures the proportional unit on its own and stores g_P and the range
+       beside g_I for each level.
+     - ``tests/rtl/sequencer_test.cpp`` cold starts: g_P from 0.69 to 1.48 and g_I from 0.81 to 2.27
+       against the ring's own values, x1, x3 and x9. Bandwidth and peaking in the model at FCW 6 and
+       12 are pending.
    * - 4
      - A multi-bit level request can be synchronised into a level nobody asked for.
-     - not built yet
+     - fixed
      - A request and acknowledge handshake: only the request bit is synchronised, and the tile holds
        the level bus until the acknowledge.
-     - Pending: a logic test with skewed bits and a request during a level change.
+     - ``tests/rtl/sequencer_test.cpp``: skewed level bits (only the final level is read) and a
+       request during a level change (acknowledged only after the change).
    * - 5
      - A signed mean lets an early clock of any size pass the static phase error row.
      - fixed
@@ -198,17 +210,21 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - blocks relock
      - The previous increment is primed with the new FCW and the correction skipped once, with a true
        modulo fold.
-     - Pending: the logic tests of FCW changes.
+     - ``tests/rtl/sequencer_test.cpp`` FCW changes 12 to 6, 6 to 12, 12 to 11 and 11 to 12 at
+       EDGE_ROTATE 0 and 12 and six sampler skews: the first compared P within one step. A copy
+       without the skip and priming gives 18 to 131 steps.
    * - L2
      - An invalid TDC word decodes as e = 0.
      - breaks lock hold
      - An invalid word advances R_V by the previous increment and counts towards loss of lock.
-     - Pending: the logic test with one invalid word.
+     - ``tests/rtl/sequencer_test.cpp``: one invalid word in a locked run leaves |P| and lock as they
+       were at EDGE_ROTATE 0 and 12, and three lose lock and recalibrate.
    * - L3
      - The phase offset is in TDC steps and applied only at the seed.
      - blocks relock_phase
      - An offset held in time per level and subtracted from P every cycle.
-     - Pending: the model's relock after a level change.
+     - ``tests/rtl/sequencer_test.cpp`` FCW changes: clk_out within one step of the reference edge
+       0.5 µs after each change. The model's relock after a level change is pending.
    * - B1
      - The dco bench feeds the ring from ideal sources.
      - band rows not from the IP's blocks
@@ -243,12 +259,15 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - One stored phase offset can not serve every corner.
      - static_phase_error at ss and ff
      - A phase-alignment calibration through one more sample_flop.
-     - Pending: the sequencer and the loop bench.
+     - Sequencer built: ``tests/rtl/sequencer_test.cpp`` cold starts align clk_out within one step
+       with buffer delays of 30 and 45 ps. The flop in the analog top and the loop bench are
+       pending.
    * - R4
      - A slow vbp filter is still settling when calibration ends.
      - cold_start
      - A bypass switch across the filter resistor and a counted wait.
-     - Pending: bias_mirror, the sequencer and the model.
+     - Sequencer built (``bias_bypass`` closed while held, BIAS_WAIT before band search;
+       ``tests/rtl/reset_test.sv``). bias_mirror and the model are pending.
    * - R5
      - The run-time budgets do not close.
      - CI time

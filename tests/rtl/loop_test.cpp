@@ -67,7 +67,8 @@ struct Pll {
   std::normal_distribution<double> normal{0.0, 1.0};
   long cycle = 0;
 
-  Pll(int fcw_word, double offset, double phase, double integral_preset) {
+  Pll(int fcw_word, double offset, double phase, double integral_preset, bool tracking = false,
+      int reference_fraction = 0) {
     context = std::make_unique<VerilatedContext>();
     core = std::make_unique<Vcaiven_core>(context.get());
     fcw = fcw_word;
@@ -81,8 +82,8 @@ struct Pll {
     core->override_range = 0;
     core->override_fcw = fcw;
     core->override_phase_offset = 0;
-    core->override_tracking = 0;
-    core->override_reference_fraction = 0;
+    core->override_tracking = tracking;
+    core->override_reference_fraction = reference_fraction;
     core->state = words[0];
     core->count = 0;
     core->clk_ref = 0;
@@ -204,6 +205,30 @@ void seed_case() {
                 worst_change));
 }
 
+// SETTLED START
+// A start in the tracking gear is locked from the seed, and the R_R fraction moves the first P by
+// exactly the fraction.
+void tracking_case() {
+  double worst_shift = 0.0;
+  bool locked_from_seed = true;
+  for (int fraction : {0, 5, 100, 287}) {
+    Pll plain(12, 0.0, 0.42, 64.0);
+    Pll settled(12, 0.0, 0.42, 64.0, true, fraction);
+    for (int k = 0; k < 8; ++k) {
+      plain.tick();
+      settled.tick();
+    }
+    double shift = settled.phase_error_steps() - plain.phase_error_steps();
+    double expected = fraction / 16.0;
+    if (expected >= 9.0) expected -= 18.0;
+    worst_shift = std::max(worst_shift, std::fabs(shift - expected));
+    locked_from_seed = locked_from_seed && settled.core->locked && !plain.core->locked;
+  }
+  report(worst_shift < 1e-9 && locked_from_seed, "tracking start from a settled state",
+         format("first P off the fraction by up to %.3f steps, ", worst_shift)
+             + (locked_from_seed ? "locked from the seed" : "not locked from the seed"));
+}
+
 // STEP RESPONSE
 // A reference phase step after lock against the z-domain step response.
 // Without noise the loop parks anywhere inside one TDC step, so the sampling
@@ -270,6 +295,7 @@ void step_case() {
 int main(int argc, char **argv) {
   Verilated::commandArgs(argc, argv);
   seed_case();
+  tracking_case();
   offset_case(0.15e6);
   offset_case(-2.5e6);
   step_case();
