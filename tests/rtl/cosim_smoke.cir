@@ -8,8 +8,8 @@ vrst rst_n 0 pwl(0 0 9n 0 9.01n 0.7)
 vlow low 0 0
 vhigh high 0 0.7
 
-* align = 0, state = 101010101 (e = 0), count = 0
-aadc [clk_ref rst_n low high low high low high low high low high low low low low low]
+* align = 0 from ground as in benches/loop_deck.py, state = 101010101 (e = 0), count = 0
+aadc [clk_ref rst_n 0 high low high low high low high low high low low low low low]
 + [d_clk d_rst d_align s8 s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0] to_digital
 
 alogic [d_clk d_rst d_align s8 s7 s6 s5 s4 s3 s2 s1 s0 c4 c3 c2 c1 c0]
