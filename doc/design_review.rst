@@ -136,7 +136,8 @@ Cases of the second review
        each later one against the one before.
      - ``tests/rtl/frequency_counter_test.sv``: a slip of either sign on each of samples 0 to 5 and
        on two early samples leaves the total unchanged (a copy that starts from the first difference
-       instead is off by 1,152 steps).
+       instead is off by 1,152 steps). ``tests/rtl/sequencer_test.cpp``: the same on each of the
+       first five samples of the first band-search count of a cold start.
    * - 3
      - The proportional path is normalised with the integral path's gain, so the bandwidth misses at
        low FCW.

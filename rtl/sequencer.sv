@@ -503,7 +503,7 @@ module sequencer #(
     state       <= DIVIDE;
   endtask
 
-  // Steps 2 to 6 for the current level, from band search with the loop open.
+  // Calibration of the current level, from band search with the loop open.
   task automatic calibrate();
     closed        <= 1'b0;
     fcw           <= stored_fcw;

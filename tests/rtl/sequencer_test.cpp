@@ -275,6 +275,41 @@ void cold_start_case(const std::string &name, const Dco &dco, int fcw) {
                       step_ps));
 }
 
+// MISCOUNT AT START
+// The first band-search count of a cold start, with the count one high or one low on one of its
+// first five samples, must give the same total as the clean count. The counter is armed on the
+// edge after counter_start and takes its first sample from the word captured in that cycle.
+long first_count(long inject_tick, int error, long &start_tick) {
+  Dco dco;
+  Pll pll(dco);
+  start_tick = -1;
+  for (long k = 0; k < 2000; ++k) {
+    if (pll.cycle == inject_tick) pll.count_error = error;
+    pll.tick();
+    if (start_tick < 0 && pll.core->rootp->caiven_core__DOT__counter_start) start_tick = pll.cycle;
+    if (pll.core->rootp->caiven_core__DOT__counter_done) return pll.core->rootp->caiven_core__DOT__counter_total;
+  }
+  return -1;
+}
+
+void miscount_cases() {
+  long start = -1;
+  long clean = first_count(-1, 0, start);
+  int good = 0;
+  std::string bad;
+  for (int sample = 0; sample < 5; ++sample)
+    for (int error : {1, -1}) {
+      long ignored;
+      long total = first_count(start + sample, error, ignored);
+      if (total == clean && clean > 0)
+        ++good;
+      else
+        bad += format(" sample %.0f count %+.0f gave %.0f;", sample, error, total);
+    }
+  report(good == 10, "miscount on each of the first five samples of a count",
+         format("clean total %.0f steps, %.0f of 10 faulted counts equal", clean, good) + bad);
+}
+
 // CALIBRATION FAILURE
 // No band reaches the target: cal_fail, ring held at band 0.
 void fail_case(const std::string &name, const Dco &dco, int fcw) {
@@ -522,6 +557,8 @@ int main(int argc, char **argv) {
   large_unit.scale = 0.8;
   large_unit.delay_s = 45e-12;
   cold_start_case("FCW 12, x1, slow ring", large_unit, 12);
+
+  miscount_cases();
 
   Dco too_slow;
   too_slow.scale = 0.3;

@@ -264,13 +264,14 @@ The `delay` must be given, because d_cosim otherwise delays every output by 1 ns
 | count_slip | Icarus | one-cycle and lasting slips at the wrap with EDGE_ROTATE 0 and 12, and a slip away from the wrap that must reach P |
 | reset | Icarus | no unknown output from the first reset on, for an override start and a cold start on the same inputs; held codes, bypass and range while held; a second reset |
 | cosim smoke | ngspice d_cosim with Icarus | port order, inversion, presets, range, bypass, ring release edge |
-| loop | Verilator | seed within half a cycle, frequency offsets, step response and bandwidth against the z-domain model |
+| loop | Verilator | seed within half a cycle, a tracking start from a settled state (locked from the seed, first P moved by exactly the R_R fraction), frequency offsets, step response and bandwidth against the z-domain model |
 | sequencer | Verilator, EDGE_ROTATE 0 and 12 | the cases below |
 
 The sequencer test closes the loop around a behavioural ring whose frequency follows the band table, the integral code and the loads, with 1, 3 or 9 unit capacitors behind each load. The sampled phase carries 0.15 step rms of jitter, and clk_out lags the ring edge by a fixed delay.
 
 | Case | Passes when |
 |---|---|
+| miscount at start | the first band-search count with the count one high or one low on each of its first five samples gives the clean total |
 | cold start at FCW 6 (x9), at FCW 12 (x3) and at FCW 12 on a ring 20% slow (x1) | locked, nearest band, g_I within 3% and g_P within 4% of the ring's own values (g_I 0.81 to 2.27, g_P 0.69 to 1.48), the expected range and thermometer, f within 0.1%, |P| within 2 steps, clk_out within one step of the reference edge |
 | ring too slow for FCW 12, too fast for FCW 6, integral range narrower than the gap to the nearest band | `cal_fail`, ring held, bypass closed, band 0, I = 64, never locked |
 | FCW 11 to 12, 12 to 6, 6 to 12, 12 to 11 from stored codes, at six sampler skews | the first compared P reads within one whole step, and at 0.5 µs f within 0.1%, |P| within 2 steps and clk_out within one step of the reference edge |
