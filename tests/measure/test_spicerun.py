@@ -224,6 +224,68 @@ for key in environment:
 raises(lambda: spicerun.standalone("fake", "xx"), "unknown standalone corner", "unknown corner")
 raises(lambda: spicerun.standalone("fake", "tt", {"wire_size": 2}), "unknown override", "not a corner parameter")
 
+# DAC MEASUREMENTS
+
+import bench_dac  # noqa: E402
+
+lsb = 0.15 / 128
+ideal = [0.47 + code * lsb for code in range(128)]
+dnl, inl = bench_dac.linearity(ideal, 0.47, 0.62)
+check(max(abs(value) for value in dnl + inl) < 1e-9, "linearity of an ideal string")
+dnl, inl = bench_dac.linearity([0.47 + 2 * code * lsb for code in range(128)], 0.47, 0.62)
+check(all(abs(value - 1) < 1e-9 for value in dnl) and abs(inl[127] - 127) < 1e-6, "linearity at twice the LSB")
+raised = [level + (0.3 * lsb if code >= 20 else 0) - (0.6 * lsb if code >= 100 else 0) for code, level in enumerate(ideal)]
+dnl, inl = bench_dac.linearity(raised, 0.47, 0.62)
+check(abs(dnl[19] - 0.3) < 1e-9 and abs(dnl[99] + 0.6) < 1e-9 and abs(min(dnl) + 0.6) < 1e-9 and abs(max(dnl) - 0.3) < 1e-9,
+      "linearity finds a high step low and a low step high")
+dnl, inl = bench_dac.linearity([level + (0.6 * lsb if code >= 20 else 0) - (0.3 * lsb if code >= 100 else 0)
+                                for code, level in enumerate(ideal)], 0.47, 0.62)
+check(abs(dnl[19] - 0.6) < 1e-9 and abs(dnl[99] + 0.3) < 1e-9 and abs(inl[50] - 0.6) < 1e-9, "linearity in the other order")
+raises(lambda: bench_dac.linearity(ideal[:127], 0.47, 0.62), "linearity with a code missing", "128 levels")
+raises(lambda: bench_dac.linearity(ideal[:60] + [math.nan] + ideal[61:], 0.47, 0.62), "linearity with a NaN", "finite")
+raises(lambda: bench_dac.linearity(ideal, 0.62, 0.47), "linearity with the ends swapped", "above floor")
+
+
+def wave(tau, ripple=0.0, period=0.3e-9, sign=1.0, step=2e-12, end=6e-9):
+    times = [index * step for index in range(int(end / step) + 1)]
+    values = []
+    for time in times:
+        level = 0.0 if time < 1e-9 else sign * (1 - math.exp(-(time - 1e-9) / tau))
+        values.append(0.5 + level + ripple * math.sin(2 * math.pi * time / period))
+    return times, values
+
+
+expected = 0.2e-9 * math.log(100)
+times, values = wave(0.2e-9)
+settle = bench_dac.settling(times, values, 1e-9, 6e-9, 0.01, 0.02e-9)
+check(abs(settle - expected) < 0.02 * expected, f"settling of a 0.2 ns exponential ({settle:.4g} s)")
+times, values = wave(0.4e-9)
+settle = bench_dac.settling(times, values, 1e-9, 6e-9, 0.01, 0.02e-9)
+check(abs(settle - 2 * expected) < 0.04 * expected, f"settling of a 0.4 ns exponential ({settle:.4g} s)")
+times, values = wave(0.2e-9, sign=-1.0)
+settle = bench_dac.settling(times, values, 1e-9, 6e-9, 0.01, 0.02e-9)
+check(abs(settle - expected) < 0.02 * expected, f"settling of a falling exponential ({settle:.4g} s)")
+times, values = wave(0.2e-9, ripple=0.1)
+settle = bench_dac.settling(times, values, 1e-9, 6e-9, 0.01, 0.3e-9)
+check(abs(settle - expected) < 0.1 * expected, f"settling through ripple of one window ({settle:.4g} s)")
+settle = bench_dac.settling(times, values, 1e-9, 6e-9, 0.01, 0.02e-9)
+check(settle > 4e-9, "ripple not averaged is never settled")
+raises(lambda: bench_dac.settling(times[::-1], values, 1e-9, 6e-9, 0.01, 0.3e-9), "settling with falling times", "rising")
+raises(lambda: bench_dac.settling(times, values[:-1], 1e-9, 6e-9, 0.01, 0.3e-9), "settling with a short list", "equal")
+raises(lambda: bench_dac.settling(times, values[:5] + [math.inf] + values[6:], 1e-9, 6e-9, 0.01, 0.3e-9),
+       "settling with an infinite sample", "finite")
+raises(lambda: bench_dac.settling(times, values, 1e-9, 6e-9, 0.01, 2e-9), "settling window too long", "does not fit")
+
+columns_file = scratch / "columns.txt"
+columns_file.write_text(" time n0 vw_int\n 0.0 0.1 0.5\n 1e-12 0.2 0.6\n")
+columns = bench_dac.read_columns(columns_file)
+check(columns == {"time": [0.0, 1e-12], "n0": [0.1, 0.2], "vw_int": [0.5, 0.6]}, "wrdata columns by name")
+columns_file.write_text(" time n0 vw_int\n 0.0 0.1 0.5\n 1e-12 0.2\n")
+raises(lambda: bench_dac.read_columns(columns_file), "wrdata with a short row", "fields")
+columns_file.write_text(" time n0 vw_int\n 0.0 0.1 x\n")
+raises(lambda: bench_dac.read_columns(columns_file), "wrdata with a word", "not numeric")
+raises(lambda: bench_dac.read_columns(scratch / "absent.txt"), "wrdata missing", "missing")
+
 os.system(f"rm -rf '{scratch}'")
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
