@@ -48,12 +48,25 @@ module loop_filter #(
   logic signed [31:0] integral_sum;
   logic [18:0]        integral_sum_clamped;
   logic [18:0]        integral_next;
+  logic [23:0]        proportional_scale;   // g_P times its coefficient
+  logic [23:0]        integral_scale;       // g_I times its coefficient
+
+  // GAIN SCALES
+  // Registered so that P meets one multiplier only. A gain takes effect one
+  // cycle after it changes, within the cycles the loop ignores after a code change.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      proportional_scale <= '0;
+      integral_scale     <= '0;
+    end else begin
+      proportional_scale <= 24'(gain_proportional) * 24'(PROPORTIONAL_COEFFICIENT);
+      integral_scale     <= 24'(gain_integral) * 24'(INTEGRAL_COEFFICIENT);
+    end
 
   // PROPORTIONAL PATH
   // The unit size is set in the ring by the range code, so there is no
   // digital multiplier here.
-  assign proportional_base = 48'(phase_error) * 48'(signed'({1'b0, gain_proportional}))
-                           * 48'(PROPORTIONAL_COEFFICIENT);
+  assign proportional_base = 48'(phase_error) * 48'(signed'({1'b0, proportional_scale}));
   assign proportional_product = acquire ? proportional_base <<< 1 : proportional_base;
   assign proportional_rounded = (proportional_product + 48'sd16384) >>> 15;
   assign proportional_value = !run ? 8'sd0
@@ -62,8 +75,7 @@ module loop_filter #(
                             : 8'(proportional_rounded);
 
   // INTEGRAL PATH
-  assign integral_base = 48'(phase_error) * 48'(signed'({1'b0, gain_integral}))
-                       * 48'(INTEGRAL_COEFFICIENT);
+  assign integral_base = 48'(phase_error) * 48'(signed'({1'b0, integral_scale}));
   assign integral_product = acquire ? integral_base <<< 2 : integral_base;
   assign integral_step = 32'((integral_product + 48'sd32768) >>> 16);
   assign integral_sum = 32'(signed'({1'b0, integral})) + integral_step;

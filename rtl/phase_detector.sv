@@ -19,58 +19,65 @@ module phase_detector #(
 
   // Phases are kept in sixteenths of a step modulo 32 DCO cycles (576 steps),
   // the span of the 5-bit counter.
-  localparam int MODULUS = 576 * 16;
-  localparam int CYCLE = 18 * 16;
-  localparam int ROTATE = EDGE_ROTATE % 18;
-  localparam int WRAP_WINDOW = 3;              // steps each side of the e wrap
+  // Every phase below fits 16 signed bits, which keeps the adders short.
+  typedef logic signed [15:0] phase_t;
+
+  localparam phase_t MODULUS = 576 * 16;
+  localparam phase_t CYCLE = 18 * 16;
+  localparam phase_t HALF_TURN = 288 * 16;
+  localparam phase_t HALF_CYCLE = 9 * 16;
+  localparam phase_t ROTATE = phase_t'(EDGE_ROTATE % 18);
+  localparam phase_t STEPS = 18;
+  localparam phase_t SIXTEENTHS = 16;
+  localparam phase_t WRAP_WINDOW = 3;          // steps each side of the e wrap
 
   logic [13:0] reference_phase;                // R_R
   logic [13:0] variable_phase;                 // R_V
   logic [13:0] measured_previous;
   logic [4:0]  edge_previous;
-  int          increment_previous;
+  phase_t      increment_previous;
 
-  int          edge_sum;
-  int          edge_steps;
-  int          measured_steps;
-  int          measured_phase;
-  int          predicted_increment;
-  int          predicted_phase;
-  int          increment_raw;
-  int          increment;
-  int          variable_next;
-  int          reference_next;
-  int          offset;
-  int          seed_error;
+  phase_t      edge_sum;
+  phase_t      edge_steps;
+  phase_t      measured_steps;
+  phase_t      measured_phase;
+  phase_t      predicted_increment;
+  phase_t      predicted_phase;
+  phase_t      increment_raw;
+  phase_t      increment;
+  phase_t      variable_next;
+  phase_t      reference_next;
+  phase_t      offset;
+  phase_t      seed_error;
   logic [13:0] seed_phase;
   logic        near_wrap;
 
   // True modulo of a cycle, into -144..143 sixteenths, for |value| up to 48
   // cycles. The division by 18 is a multiply by 3641/2^16, which is exact
   // over this span.
-  function automatic int nearest_cycle(int value);
+  function automatic phase_t nearest_cycle(phase_t value);
     logic [14:0] shifted;
     logic [10:0] steps;
     logic [6:0]  quotient;
     logic [3:0]  fraction;
     logic [10:0] remainder;
-    shifted   = 15'(value + CYCLE / 2 + 48 * CYCLE);
+    shifted   = 15'(value + HALF_CYCLE + 16'sd13824);
     steps     = 11'(shifted >> 4);
     fraction  = 4'(shifted);
     quotient  = 7'((23'(steps) * 23'd3641) >> 16);
     remainder = steps - 11'(18 * quotient);
-    return 16 * int'(remainder) + int'(fraction) - CYCLE / 2;
+    return SIXTEENTHS * phase_t'(remainder) + phase_t'(fraction) - HALF_CYCLE;
   endfunction
 
-  function automatic int nearest_turn(int value);
-    if (value >= MODULUS / 2)
+  function automatic phase_t nearest_turn(phase_t value);
+    if (value >= HALF_TURN)
       return value - MODULUS;
-    else if (value < -MODULUS / 2)
+    else if (value < -HALF_TURN)
       return value + MODULUS;
     return value;
   endfunction
 
-  function automatic int modulo_turn(int value);
+  function automatic phase_t modulo_turn(phase_t value);
     if (value >= MODULUS)
       return value - MODULUS;
     else if (value < 0)
@@ -79,11 +86,11 @@ module phase_detector #(
   endfunction
 
   // MEASURED PHASE
-  assign edge_sum       = int'(e) + ROTATE;
+  assign edge_sum       = phase_t'(e) + ROTATE;
   assign edge_steps     = (edge_sum >= 18) ? edge_sum - 18 : edge_sum;
-  assign measured_steps = 18 * int'(count) - edge_steps;
-  assign measured       = 10'((measured_steps < 0) ? measured_steps + 576 : measured_steps);
-  assign measured_phase = 16 * int'(measured);
+  assign measured_steps = STEPS * phase_t'(count) - edge_steps;
+  assign measured       = 10'((measured_steps < 0) ? measured_steps + 16'sd576 : measured_steps);
+  assign measured_phase = SIXTEENTHS * phase_t'(measured);
 
   // VARIABLE PHASE
   // Near the retime decision point, where e wraps, the count can already hold a DCO edge that the
@@ -91,11 +98,11 @@ module phase_detector #(
   // one before is moved by whole cycles. On the first interval at a new FCW the correction is
   // skipped, because the previous increment belongs to the old FCW. An invalid word repeats the
   // previous increment, or takes the new FCW's on a switch.
-  assign near_wrap       = (edge_steps <= WRAP_WINDOW) || (edge_steps >= 18 - WRAP_WINDOW)
+  assign near_wrap       = (edge_steps <= WRAP_WINDOW) || (edge_steps >= STEPS - WRAP_WINDOW)
                          || (edge_previous <= 5'(WRAP_WINDOW)) || (edge_previous >= 5'(18 - WRAP_WINDOW));
-  assign predicted_increment = fcw_switch ? CYCLE * int'(fcw) : increment_previous;
-  assign predicted_phase = modulo_turn(int'(measured_previous) + predicted_increment);
-  assign increment_raw   = nearest_turn(measured_phase - int'(measured_previous));
+  assign predicted_increment = fcw_switch ? CYCLE * phase_t'(fcw) : increment_previous;
+  assign predicted_phase = modulo_turn(phase_t'(measured_previous) + predicted_increment);
+  assign increment_raw   = nearest_turn(measured_phase - phase_t'(measured_previous));
 
   always_comb
     if (invalid)
@@ -105,18 +112,18 @@ module phase_detector #(
     else
       increment = increment_previous + nearest_cycle(increment_raw - increment_previous);
 
-  assign variable_next = modulo_turn(int'(variable_phase) + increment);
+  assign variable_next = modulo_turn(phase_t'(variable_phase) + increment);
 
   // REFERENCE PHASE AND ERROR
   // The offset stands for delays fixed in time, so it is taken off P every
   // cycle and never folded into R_R.
-  assign offset         = int'(phase_offset);
-  assign reference_next = modulo_turn(int'(reference_phase) + CYCLE * int'(fcw));
+  assign offset         = phase_t'(phase_offset);
+  assign reference_next = modulo_turn(phase_t'(reference_phase) + CYCLE * phase_t'(fcw));
 
   // SEED
   // R_R takes its whole cycles from R_V and its fraction from the preload, so
   // the first error lies within half a cycle.
-  assign seed_error = nearest_cycle(int'(reference_fraction) + 16 * edge_steps - offset);
+  assign seed_error = nearest_cycle(phase_t'(reference_fraction) + SIXTEENTHS * edge_steps - offset);
   assign seed_phase = 14'(modulo_turn(measured_phase + offset + seed_error));
 
   always_ff @(posedge clk or negedge rst_n)
@@ -130,7 +137,7 @@ module phase_detector #(
       reference_phase    <= seed_phase;
       variable_phase     <= 14'(measured_phase);
       measured_previous  <= 14'(measured_phase);
-      increment_previous <= CYCLE * int'(fcw);
+      increment_previous <= CYCLE * phase_t'(fcw);
       edge_previous      <= 5'(edge_steps);
     end else if (run) begin
       reference_phase    <= 14'(reference_next);
