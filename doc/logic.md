@@ -67,6 +67,10 @@ Parameters, with their defaults: `A_PPM` (72000), `F_REF_KHZ` (250000), `K_NOMIN
 
 in TDC steps. With a = 0.072 and r = a^2/8 its closed loop has a -3 dB bandwidth of 4.02 MHz and 0.79 dB of peaking (z-domain model in tests/rtl/loop_test.cpp).
 
+The gains enter the filter as g_I and g_P times their coefficients, registered, so a new gain takes effect one cycle after it changes. That cycle always falls within the cycles the loop ignores after a code change.
+
+The datapath does not meet 250 MHz yet. ABC's estimate of the longest path at the kit's SS RVT library is 6.9 ns against the 2 ns of the half cycle (yosys synth and abc map without wires, commit 32ad20e), and the item stands in signoff/pending as logic_timing.
+
 A code chosen by the sequencer on edge D passes one register (the filter's integral word, or the applied band, range and loads) and the output registers, so it reaches the DCO on edge D + 2, the same latency as the loop. After any change of codes the loop and the counts ignore the latency plus one cycle:
 
 - a count or a seed takes its first sample from fref_s edge D + 3, on edge D + 4;
@@ -118,6 +122,8 @@ With the loop locked, the sequencer steps the phase offset of the level, startin
 The tile sets `level`, then raises `level_request`. Only the request is synchronised, and the sequencer reads the level bus when it takes the request, two cycles after the request at the earliest, and raises `level_ack`. The tile may change the bus again once it sees the acknowledge, and `level_ack` falls after the request has fallen. A request is taken only in RUN or FAIL, once any earlier load has settled, so a request made during a calibration waits for it.
 
 A level with stored codes is loaded through its own strobe: band, range, g_I, g_P, phase offset and FCW are set, and the integral word is loaded into the running filter, whose sigma-deltas keep running. The loop stays closed and R_R keeps running. The lock count restarts and the acquisition gear runs for 32 updates. A level without stored codes opens the loop and runs band search at its own FCW.
+
+A new FCW written to the level that is running takes effect at the next request of that level, which then calibrates.
 
 Loss of lock in RUN clears the level's valid bit and calibrates the level again from band search. In an override start loss of lock only clears `locked`, and requests are not taken.
 
