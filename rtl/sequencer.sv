@@ -175,8 +175,8 @@ module sequencer #(
 
   // LOOP CONTROL
   // After any change of codes the loop and the counts ignore the latency plus
-  // one cycle: a count or seed takes its first sample LATENCY + 2 edges after
-  // the decision, and a level load holds the filter for as many updates.
+  // one cycle: a seed takes its sample LATENCY + 2 edges after the decision, a
+  // count one edge later, and a level load holds the filter for LATENCY + 2 updates.
   assign seed          = (state == CLOSE_WAIT) && (cycle >= 12'(LATENCY + 1)) && !word_invalid;
   assign counter_start = (state == CODE_WAIT) && (cycle >= 12'(LATENCY + 1));
   assign counter_long  = (step != SEARCH) && (step != SEARCH_ZERO);

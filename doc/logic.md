@@ -73,7 +73,7 @@ The datapath does not meet 250 MHz yet. ABC's estimate of the longest path at th
 
 A code chosen by the sequencer on edge D passes one register (the filter's integral word, or the applied band, range and loads) and the output registers, so it reaches the DCO on edge D + 2, the same latency as the loop. After any change of codes the loop and the counts ignore the latency plus one cycle:
 
-- a count or a seed takes its first sample from fref_s edge D + 3, on edge D + 4;
+- a seed takes its sample from fref_s edge D + 3, on edge D + 4, and a count, whose counter is armed on that edge, takes its first sample from fref_s edge D + 4;
 - a level load holds the filter and the lock count for the updates on edges D + 1 to D + 4, so the first compared update is on edge D + 5;
 - the FCW and phase offset of the phase detector pass a pipeline of LATENCY + 1 registers, so R_R takes the new FCW on edge D + 4, which measures the first interval driven by the new codes.
 
