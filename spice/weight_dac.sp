@@ -1,7 +1,7 @@
 .subckt weight_dac code0 code1 code2 code3 code4 code5 code6 vtop vfloor vout vdd vss
-* The fine string spans the selected coarse segment. Its unit must equal the coarse unit plus the two
-* switch paths in series with it, so that 16 fine steps make one coarse step: switch_path is both paths
-* at tt in mid range (bench_dac level run). Rtop trims the string back to 2 kohm in all.
+* The fine string spans the selected coarse segment. Each fine segment equals the coarse segment plus both
+* switch paths in series with the string, so that 16 fine steps make exactly one coarse step. switch_path is
+* their sum at tt in mid range, and Rtop trims the string back to 2 kohm.
 .param coarse=250 switch_path=164 fine={coarse+switch_path}
 .param fine_string={switch_path+15*fine} loaded={coarse*fine_string/(coarse+fine_string)}
 
@@ -93,8 +93,8 @@ Cwire_fine14 fine14 vss {wire_cap}
 Cwire_fine15 fine15 vss {wire_cap}
 
 * The two coarse trees carry the fine string current, so their on-resistance enters the fine step.
-* They are wide enough that its spread over corners and taps (about 0.6 to 1.8 of switch_path) moves a
-* coarse boundary by under 0.4 LSB. Wider ones kick the bias harder at a carry.
+* They are wide enough that its spread over corners and taps (0.55 to 1.8 times switch_path) moves a
+* coarse boundary by under 0.4 LSB at the three corners. Wider ones kick the bias harder at a carry.
 * BOTTOM TREE, CODE4
 Nbottom0_0 vfloor code4_t bottom0_0 vdd pmos_lvt l=20n nfin=256 $ widths rise towards the root, where fewer switches share the fins
 Nbottom0_1 coarse1 code4_b bottom0_0 vdd pmos_lvt l=20n nfin=256
@@ -148,7 +148,7 @@ Ntop2_0 top1_0 code6_t fine15 vdd pmos_lvt l=20n nfin=512
 Ntop2_1 top1_1 code6_b fine15 vdd pmos_lvt l=20n nfin=512
 
 * The fine tree carries no DC. Its widths rise towards vout, which holds the ring's gates and the
-* decoupling, so that the output settles in about 1.5 ns at the mid-string tap.
+* decoupling, so that an LSB step at the mid-string tap settles in about 1.5 ns at tt.
 * BRANCH TREE, CODE0
 Nbranch0_0 fine0 code0 branch0_0 vdd pmos_lvt l=20n nfin=48
 Nbranch0_1 fine1 code0_b branch0_0 vdd pmos_lvt l=20n nfin=48
