@@ -68,7 +68,7 @@ All figures are from the schematic, from the dac bench (`python3 benches/run.py 
 
 About 0.23 LSB of the INL is an offset common to every code, the drop across the bottom switch path. The largest DNL sits at the coarse boundaries and comes from the spread of S and from settling after a carry. At ss the bottom of the string is where the PMOS switches are weakest. With ss transistors and res_scale = 0.8, a crossing of the passive spread against the transistors (standalone, `--at res_scale=0.8`), the DNL reaches +0.46 LSB and the DACs stay monotonic. The ring left its mode in the step run of that crossing (n0 at 9.2 GHz), so no settling figure is taken from it.
 
-Settling of a carry or an LSB step takes at most 2.2 ns (vw_main at ss), about half of a reference cycle. A jump of 8 LSB at the middle of the fine string takes up to 4.3 ns (ss), a little over one cycle, because the tap impedance (up to about 1.6 kohm) and the tree drive 330 fF on vw_main. The loop moves the integral word by one LSB a cycle in tracking, and the codes that jump further (calibration steps, level loads) are followed by the latency plus one ignored cycle. The kick on vtop and vfloor at a carry decays within about 0.5 ns through the bias decoupling.
+Settling of a carry or an LSB step takes at most 2.2 ns (vw_main at ss), about half of a reference cycle. A jump of 8 LSB at the middle of the fine string takes up to 4.3 ns (ss), a little over one cycle, because the tap impedance (up to about 1.6 kohm) and the tree drive 330 fF on vw_main. The loop moves the integral word by one LSB a cycle in tracking, and the codes that jump further (calibration steps, level loads) are followed by the latency plus one ignored cycle. The kick on vtop and vfloor at a carry is a spike of under 0.2 ns, and the ends are back within 0.5 mV 0.5 ns after the carry at every corner (dac bench step run, means over 0.2 ns).
 
 The power bench at tt runs with these DACs in caiven_analog: 3.225 mW at 2.996 GHz (power bench, tt, standalone with the weight_dac of 594465a, schematic, 221 s CPU).
 
