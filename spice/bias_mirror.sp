@@ -1,17 +1,25 @@
-.subckt bias_mirror vbp vtop vfloor vdd vss
+.subckt bias_mirror vbp vtop vfloor bypass vdd vss
 
-* REFERENCE CURRENT
-Rreference vdd reference {11k*res_scale}
-Nreference reference reference vss vss nmos_lvt l=40n nfin=2 $ about 23 uA at tt with 0.25 V across the resistor
-Cwire_reference reference vss {wire_cap}
+* MAIN BRANCH REPLICA
+* The replica carries the ring's main pull-down at a fifth of its size, so the load current follows the
+* pull-down over process, supply and temperature and the interpolating branch stays below the load.
+Nreplica_in replica vdd replica_mid vss nmos_lvt l=40n nfin=8 $ a fifth of the stage's main input
+Nreplica_weight replica_mid vtop vss vss nmos_lvt l=40n nfin=32 $ 4x the input as in the stage, gate at vtop
+Nmaster replica replica vdd vdd pmos_lvt l=40n nfin=16 $ each 48-fin load carries 3x the replica current, about 150 uA
+Cwire_replica replica vss {wire_cap}
+Cwire_replica_mid replica_mid vss {wire_cap}
 
-* LOAD GATE BIAS
-Nmirror vbp reference vss vss nmos_lvt l=40n nfin=24 $ x12 of the reference
-Nmaster vbp vbp vdd vdd pmos_lvt l=40n nfin=24 $ same length as the ring loads, which mirror it 25:1 (600 fins)
-Cdecouple_vbp vbp vss {500f*cap_scale} $ holds vbp against the ring's drain kicks
+* VBP FILTER
+* The pole sits near 3 kHz, so the replica's noise and the resistor's own noise are cut well before
+* 100 kHz. The capacitor goes to vdd so that the loads' source-gate voltage follows supply steps.
+Rfilter replica vbp {1meg*res_scale} $ 600 fins of load gate leak about 0.5 nA, a drop of 0.5 mV
+Cfilter vbp vdd {50p*cap_scale}
+Nbypass replica bypass vbp vss nmos_lvt l=20n nfin=8 $ shorts the resistor while the ring is held, a time constant near 0.1 us
+Cwire_bypass bypass vss {wire_cap}
 
 * STRING ENDS
-* Both weight strings (1 kohm together) form the middle of this divider, so vtop and vfloor hold their ratio to vdd.
+* Both weight strings (2 kohm each, 1 kohm together) form the middle leg of this divider, so vtop and
+* vfloor hold their ratio to vdd and res_scale drops out.
 Rtop vdd vtop {533*res_scale}
 Rfloor vfloor vss {3.13k*res_scale}
 Cdecouple_vtop vtop vss {500f*cap_scale} $ absorbs the switch tree's charge at a code change

@@ -41,12 +41,12 @@ xdrive_prop14 prop_b14 prop14 vdd vss logic_driver
 xdrive_ring_en ring_en_b ring_en vdd vss logic_driver
 
 * BIAS AND WEIGHTS
-xbias vbp vtop vfloor vdd vss bias_mirror
+xbias vbp vtop vfloor vdd vdd vss bias_mirror
 xdac_int wint0 wint1 wint2 wint3 wint4 wint5 wint6 vtop vfloor vw_int vdd vss weight_dac
 xdac_main wmain0 wmain1 wmain2 wmain3 wmain4 wmain5 wmain6 vtop vfloor vw_main vdd vss weight_dac
 
 * RING AND SAMPLER
-xring n0 n1 n2 n3 n4 n5 n6 n7 n8 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11 prop12 prop13 prop14 ring_en vbp vw_main vw_int vdd vss dco_ring
+xring n0 n1 n2 n3 n4 n5 n6 n7 n8 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11 prop12 prop13 prop14 vss vss ring_en vbp vw_main vw_int vdd vss dco_ring
 xsampler n0 n1 n2 n3 n4 n5 n6 n7 n8 fref_s state0 state1 state2 state3 state4 state5 state6 state7 state8 vdd vss tdc_sampler
 
 * CLOCK PATH

@@ -8,10 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rtl" / "band_table.sv"
 BANDS = 32
-STEP = 1.064
-WIDEST_STEP = 1.072
-FASTEST_HZ = 5.5e9
-SLOWEST_HZ = 0.8e9
+# The fastest band must reach 3.2 GHz at ss at I = 127 with room for a larger sampler, and the slowest must
+# start under 1.45 GHz at ff at I = 0, from runs of the dco bench's decks at ss and ff.
+FASTEST_WORD = 46
+SLOWEST_WORD = 236
+SWEEP_WORDS = [24, 28, 32, 36, 40, 48, 56, 64, 80, 96, 112, 128, 144, 160, 192, 224, 255]
 
 
 def read_table(path=TABLE):
@@ -47,26 +48,22 @@ def write_table(words, frequencies=None, path=TABLE):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def choose(sweep, fastest=FASTEST_HZ, step=STEP, widest=WIDEST_STEP, bands=BANDS):
-    """Band words from the fastest down, band 0 slowest. sweep maps word to frequency.
+def choose(frequencies, fastest=FASTEST_WORD, slowest=SLOWEST_WORD, bands=BANDS):
+    """Band words from the slowest up, band 0 slowest. frequencies maps every word to its typical frequency.
 
-    Near the fast end one LSB moves f by 2 to 3%, so nearest-to-target words can leave a gap of two
-    spacings' worth. Each band therefore takes the word whose step below the band above is nearest to
-    step without passing widest, which keeps every pair inside the fine range.
+    The transmission-gate bank makes 1/f linear in the word, so targets in even geometric steps between the
+    two end words are met to within half a word, which is under 1% at the fast end.
     """
-    # Bit 7 sits behind a slower switch, so words just above 128 run faster than 127 and their f(I) is
-    # irregular. A word with bit 7 set is used only below the slowest word without it.
-    floor = min(hz for word, hz in sweep.items() if word < 128)
-    sweep = {word: hz for word, hz in sweep.items() if word < 128 or hz < floor}
-    word = min(sweep, key=lambda candidate: abs(math.log(sweep[candidate] / fastest)))
-    words = [word]
-    for band in range(bands - 2, -1, -1):
-        above = sweep[words[-1]]
-        candidates = [candidate for candidate in sweep if 1.0 < above / sweep[candidate] <= widest]
-        if not candidates:
-            raise ValueError(f"band {band}: no word between {above / widest / 1e9:.3f} and {above / 1e9:.3f} GHz")
-        words.append(min(candidates, key=lambda candidate: abs(above / sweep[candidate] - step)))
-    return words[::-1]
+    top, bottom = frequencies[fastest], frequencies[slowest]
+    ratio = (top / bottom) ** (1.0 / (bands - 1))
+    words = []
+    for band in range(bands):
+        target = bottom * ratio ** band
+        word = min(frequencies, key=lambda candidate: abs(math.log(frequencies[candidate] / target)))
+        if words and word >= words[-1]:
+            raise ValueError(f"band {band}: word {word} is not faster than band {band - 1}")
+        words.append(word)
+    return words
 
 
 def sweep(words, code=64):
@@ -76,14 +73,21 @@ def sweep(words, code=64):
     import spicerun
 
     context = spicerun.standalone("dco", "tt")
-    bias = bench_dco.weights(context)
-    results = spicerun.parallel(lambda word: bench_dco.run_word(context, word, [code], bias), words, workers=2)
+    # Run length only: 1/f of the sizing runs at tt, with room for a slower ring.
+    periods = {word: 1.3 * (0.1e-9 + 4e-12 * word) for word in words}
+    parts = [words[:6], words[6:12], words[12:]]
+
+    def run(part):
+        windows = [(word, code, periods[word]) for word in part]
+        return bench_dco.run_windows(context, f"table_w{part[0]}", windows)
+
+    results = spicerun.parallel(run, parts, workers=3)
     spicerun.note(f"sweep of {len(words)} words: {context.cpu_seconds:.0f} s CPU in ngspice")
-    return {word: result[code] for word, result in zip(words, results)}
+    return {word: hz for part, found in zip(parts, results) for word, hz in zip(part, found)}
 
 
 def interpolate(swept):
-    """Every word from the lowest swept to 255, with 1/f linear between swept words."""
+    """Every word between the lowest and highest swept, with 1/f linear between swept words."""
     words = sorted(swept)
     result = {}
     for low, high in zip(words, words[1:]):
@@ -95,7 +99,6 @@ def interpolate(swept):
 
 def main():
     parser = argparse.ArgumentParser(description="Choose the 32 band words from a typical sweep of the cap word.")
-    parser.add_argument("--first", type=int, default=8, help="lowest cap word swept")
     parser.add_argument("--csv", default=str(ROOT / "build" / "band_sweep_tt.csv"), help="sweep results")
     parser.add_argument("--from-csv", action="store_true", help="choose from the sweep results already in --csv")
     arguments = parser.parse_args()
@@ -104,9 +107,7 @@ def main():
         with open(arguments.csv) as stream:
             swept = {int(word): float(hz) for word, hz in (line.strip().split(",") for line in stream.readlines()[1:])}
     else:
-        # Every word where bands are a few LSB apart, every fourth word in the slow half.
-        words = sorted(set(range(arguments.first, 64)) | set(range(64, 256, 4)) | {255})
-        swept = sweep(words)
+        swept = sweep(SWEEP_WORDS)
         Path(arguments.csv).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.csv).write_text("word,frequency_hz\n" + "".join(f"{word},{hz:.6e}\n" for word, hz in sorted(swept.items())))
     frequencies = interpolate(swept)
