@@ -12,7 +12,7 @@ import band_table  # noqa: E402
 
 CODES = 128
 BITS = 7
-DETAIL_CODES = [0, 42, 85, 127]
+DETAIL_CODES = [0, 64, 127]
 WIDEST_FINE_RANGE = 1.4
 TARGET_HZ = 3.0e9
 # The first rising edge of n0 comes about 0.6 of a period after the release, and the first period after it
@@ -22,8 +22,9 @@ MEASURE_CYCLES = 2.0
 FIRST_EDGE_CYCLES = 0.6
 STEPS_PER_CYCLE = 40
 # Longest step of a ring run. At ff an 8 ps cap stopped ring runs with "Timestep too small" at the bank
-# node (doc/failures/ff_timestep_rerun.md), so ff keeps 2 ps.
-LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
+# node (doc/failures/ff_timestep_rerun.md). With the bank nodes held when off, 4 ps holds at ff, while
+# 16 ps at ss still stopped.
+LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
 RELEASE_S = 20e-12
 EDGE_S = 10e-12
 TILE_LOAD_F = 20e-15
@@ -85,8 +86,9 @@ def deck_body(context, runs, step):
               "xbuffer n0 clk_out vdd 0 out_buffer",
               f"Ctile clk_out 0 {TILE_LOAD_F:g}"]
     lines += [f"Cwire_state{bit} state{bit} 0 {{wire_cap}}" for bit in range(9)]
-    # Nodes behind off switches need a DC path for the operating point.
-    lines.append(".option rshunt=1e10")
+    # Nodes behind off switches need a DC path for the operating point. Source stepping finds it in about
+    # 140 iterations where gmin stepping took 750.
+    lines.append(".option rshunt=1e10 gminsteps=0")
 
     control = [".control", "set noaskquit", "set wr_singlescale"]
     for tag, word, code, stop in runs:

@@ -85,6 +85,8 @@ Cwire_cap_b7 cap_b7 vss {wire_cap}
 * at every corner. With an NMOS alone the capacitor dropped out above vdd - Vth, which moved with the
 * corner and with the low level, and gave fine ranges from 4% to 29% over the words at ss.
 * Fins double with the capacitor for an RC near 13 ps on every bit, so the binary steps stay even.
+* An off capacitor is held at ground by a 1-fin NMOS. Floating bank nodes stopped ring runs with
+* "Timestep too small" at ff with 4 ps steps.
 Nbank0_0 n0 cap0 bank0_0 vss nmos_lvt l=20n nfin=1
 Nbank_p0_0 n0 cap_b0 bank0_0 vdd pmos_lvt l=20n nfin=1
 Nbank_rest0_0 bank0_0 cap_b0 vss vss nmos_lvt l=20n nfin=1

@@ -12,7 +12,9 @@ BANDS = 32
 # start under 1.45 GHz at ff at I = 0, from runs of the dco bench's decks at ss and ff.
 FASTEST_WORD = 46
 SLOWEST_WORD = 236
-SWEEP_WORDS = [24, 28, 32, 36, 40, 48, 56, 64, 80, 96, 112, 128, 144, 160, 192, 224, 255]
+# Words that set each bit in several neighbours, for the fit of 1/f to the bits.
+MAX_FIT_ERROR = 0.015
+SWEEP_WORDS = [46, 47, 48, 49, 50, 52, 56, 62, 64, 72, 80, 96, 112, 128, 144, 160, 192, 224, 240, 255]
 
 
 def read_table(path=TABLE):
@@ -51,8 +53,8 @@ def write_table(words, frequencies=None, path=TABLE):
 def choose(frequencies, fastest=FASTEST_WORD, slowest=SLOWEST_WORD, bands=BANDS):
     """Band words from the slowest up, band 0 slowest. frequencies maps every word to its typical frequency.
 
-    The transmission-gate bank makes 1/f linear in the word, so targets in even geometric steps between the
-    two end words are met to within half a word, which is under 1% at the fast end.
+    Targets in even geometric steps between the two end words are met by the nearest word of the fit, which
+    is within 1% at the fast end.
     """
     top, bottom = frequencies[fastest], frequencies[slowest]
     ratio = (top / bottom) ** (1.0 / (bands - 1))
@@ -60,7 +62,7 @@ def choose(frequencies, fastest=FASTEST_WORD, slowest=SLOWEST_WORD, bands=BANDS)
     for band in range(bands):
         target = bottom * ratio ** band
         word = min(frequencies, key=lambda candidate: abs(math.log(frequencies[candidate] / target)))
-        if words and word >= words[-1]:
+        if words and frequencies[word] <= frequencies[words[-1]]:
             raise ValueError(f"band {band}: word {word} is not faster than band {band - 1}")
         words.append(word)
     return words
@@ -75,7 +77,7 @@ def sweep(words, code=64):
     context = spicerun.standalone("dco", "tt")
     # Run length only: 1/f of the sizing runs at tt, with room for a slower ring.
     periods = {word: 1.3 * (0.1e-9 + 4e-12 * word) for word in words}
-    parts = [words[:6], words[6:12], words[12:]]
+    parts = [words[:8], words[8:14], words[14:]]
 
     def run(part):
         windows = [(word, code, periods[word]) for word in part]
@@ -86,14 +88,47 @@ def sweep(words, code=64):
     return {word: hz for part, found in zip(parts, results) for word, hz in zip(part, found)}
 
 
-def interpolate(swept):
-    """Every word between the lowest and highest swept, with 1/f linear between swept words."""
-    words = sorted(swept)
+def _least_squares(rows, values):
+    size = len(rows[0])
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * value for row, value in zip(rows, values)) for i in range(size)]
+    for pivot in range(size):
+        best = max(range(pivot, size), key=lambda row: abs(normal[row][pivot]))
+        if abs(normal[best][pivot]) < 1e-30:
+            raise ValueError(f"the swept words do not set bit {pivot - 1} independently")
+        normal[pivot], normal[best] = normal[best], normal[pivot]
+        right[pivot], right[best] = right[best], right[pivot]
+        for row in range(size):
+            if row != pivot:
+                factor = normal[row][pivot] / normal[pivot][pivot]
+                normal[row] = [a - factor * b for a, b in zip(normal[row], normal[pivot])]
+                right[row] -= factor * right[pivot]
+    return [right[i] / normal[i][i] for i in range(size)]
+
+
+def fit(swept):
+    """Frequency of every word from the lowest swept to 255, from a fit of the period to the bank bits.
+
+    Each bank bit adds a fixed load, but the low bits are far from binary because each carries the
+    parasitics of a one-fin gate, so f(word) is not monotonic and can not be interpolated. The period to a
+    power near 0.9 is close to linear in the bits, and the power is chosen by the fit.
+    """
+    rows = [[1.0] + [float(word >> bit & 1) for bit in range(8)] for word in swept]
+    best = None
+    for step in range(21):
+        power = 0.8 + 0.01 * step
+        weights = _least_squares(rows, [swept[word] ** -power for word in swept])
+        errors = [abs(sum(w * x for w, x in zip(weights, row)) ** (-1 / power) / swept[word] - 1) for row, word in zip(rows, swept)]
+        if best is None or max(errors) < best[0]:
+            best = (max(errors), power, weights)
+    worst, power, weights = best
+    print(f"fit of the period^{power:.2f} to the bits: worst error {100 * worst:.2f}% over {len(swept)} words", file=sys.stderr)
+    if worst > MAX_FIT_ERROR:
+        raise ValueError(f"the fit misses a swept word by {100 * worst:.2f}%, over {100 * MAX_FIT_ERROR:.1f}%")
     result = {}
-    for low, high in zip(words, words[1:]):
-        for word in range(low, high + 1):
-            share = (word - low) / (high - low)
-            result[word] = 1.0 / ((1 - share) / swept[low] + share / swept[high])
+    for word in range(min(swept), 256):
+        value = weights[0] + sum(weights[bit + 1] for bit in range(8) if word >> bit & 1)
+        result[word] = value ** (-1 / power)
     return result
 
 
@@ -110,7 +145,7 @@ def main():
         swept = sweep(SWEEP_WORDS)
         Path(arguments.csv).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.csv).write_text("word,frequency_hz\n" + "".join(f"{word},{hz:.6e}\n" for word, hz in sorted(swept.items())))
-    frequencies = interpolate(swept)
+    frequencies = fit(swept)
     words = choose(frequencies)
     write_table(words, frequencies)
     for band, word in enumerate(words):
