@@ -36,6 +36,7 @@ module phase_detector #(
   logic [13:0] measured_previous;
   logic [4:0]  edge_previous;
   phase_t      increment_previous;
+  phase_t      offset_previous;
 
   phase_t      edge_sum;
   phase_t      edge_steps;
@@ -48,6 +49,8 @@ module phase_detector #(
   phase_t      variable_next;
   phase_t      reference_next;
   phase_t      offset;
+  phase_t      offset_change;
+  phase_t      offset_cycles;
   phase_t      seed_error;
   logic [13:0] seed_phase;
   logic        near_wrap;
@@ -117,8 +120,13 @@ module phase_detector #(
   // REFERENCE PHASE AND ERROR
   // The offset stands for delays fixed in time, so it is taken off P every
   // cycle and never folded into R_R.
+  // Alignment can leave a level's offset beyond half a DCO cycle, on the same
+  // clk_out edge one cycle away. On a switch R_R therefore takes the whole cycles
+  // of the offset change, so the loop never slews a cycle to reach the new level.
   assign offset         = phase_t'(phase_offset);
-  assign reference_next = modulo_turn(phase_t'(reference_phase) + CYCLE * phase_t'(fcw));
+  assign offset_change  = offset - offset_previous;
+  assign offset_cycles  = fcw_switch ? offset_change - nearest_cycle(offset_change) : '0;
+  assign reference_next = modulo_turn(phase_t'(reference_phase) + CYCLE * phase_t'(fcw) + offset_cycles);
 
   // SEED
   // R_R takes its whole cycles from R_V and its fraction from the preload, so
@@ -132,18 +140,21 @@ module phase_detector #(
       variable_phase     <= '0;
       measured_previous  <= '0;
       increment_previous <= 0;
+      offset_previous    <= 0;
       edge_previous      <= '0;
     end else if (seed) begin
       reference_phase    <= seed_phase;
       variable_phase     <= 14'(measured_phase);
       measured_previous  <= 14'(measured_phase);
       increment_previous <= CYCLE * phase_t'(fcw);
+      offset_previous    <= offset;
       edge_previous      <= 5'(edge_steps);
     end else if (run) begin
       reference_phase    <= 14'(reference_next);
       variable_phase     <= 14'(variable_next);
       measured_previous  <= 14'(invalid ? predicted_phase : measured_phase);
       increment_previous <= fcw_switch ? predicted_increment : increment;
+      offset_previous    <= offset;
       if (!invalid)
         edge_previous    <= 5'(edge_steps);
     end

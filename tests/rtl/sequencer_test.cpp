@@ -77,14 +77,32 @@ std::vector<unsigned> ring_states() {
 // f = scale * f_band * (1 + k (I - 64)) * (1 - u * capacitors * loads), with 1, 3 or 9
 // capacitors behind each load by the range code. The sampled phase carries a little jitter so
 // that the loop does not park inside one TDC step.
+// The nominal k follows the ring's fine range over I = 0 to 127 at tt, as the DCO ring note gives
+// it: 10.5% in band 0, about 16% near 3 GHz and 22% in band 31. Between these it is taken as
+// linear in log f at the band table's frequencies.
 struct Dco {
   double scale = 1.0;
-  double k_integral = 6e-4;     // relative change per integral LSB
+  double fine_slowest = 0.105;  // fine range of band 0, relative
+  double fine_middle = 0.16;    // fine range at 3 GHz
+  double fine_fastest = 0.22;   // fine range of band 31
   double unit = 1.1e-4;         // relative change per unit capacitor
   double delay_s = 30e-12;      // clk_out behind the ring edge
   double offset = 0.0;          // relative frequency offset
   double skew_steps = 0.0;      // sampler and counter ahead of clk_out, TDC steps
+
+  double k_integral(int band) const;
+
+  void fixed_lsb(double k) { fine_slowest = fine_middle = fine_fastest = 127.0 * k; }
 };
+
+double Dco::k_integral(int band) const {
+  double middle_hz = 3.0e9;
+  double position = std::log(bands[band].hz / middle_hz);
+  double fine = position < 0
+                    ? fine_middle + (fine_middle - fine_slowest) * position / std::log(middle_hz / bands[0].hz)
+                    : fine_middle + (fine_fastest - fine_middle) * position / std::log(bands[31].hz / middle_hz);
+  return fine / 127.0;
+}
 
 struct Pll {
   std::unique_ptr<VerilatedContext> context;
@@ -128,7 +146,7 @@ struct Pll {
     int loads = __builtin_popcount(core->prop & 0x7fff);
     int capacitors = core->range == 0 ? 1 : core->range == 1 ? 3 : 9;
     return dco.scale * bands[band()].hz * (1.0 + dco.offset)
-           * (1.0 + dco.k_integral * (core->wint - 64)) * (1.0 - dco.unit * capacitors * loads);
+           * (1.0 + dco.k_integral(band()) * (core->wint - 64)) * (1.0 - dco.unit * capacitors * loads);
   }
 
   // One reference cycle: sample at the rising edge, then the codes change.
@@ -218,7 +236,7 @@ Expected expect(const Dco &dco, int fcw) {
   double target = fcw * reference_hz;
   double best = 1e30;
   auto frequency = [&](int band, int integral, int loads, int capacitors) {
-    return dco.scale * bands[band].hz * (1.0 + dco.offset) * (1.0 + dco.k_integral * (integral - 64))
+    return dco.scale * bands[band].hz * (1.0 + dco.offset) * (1.0 + dco.k_integral(band) * (integral - 64))
            * (1.0 - dco.unit * capacitors * loads);
   };
   for (int band = 0; band < 32; ++band) {
@@ -323,6 +341,20 @@ void fail_case(const std::string &name, const Dco &dco, int fcw) {
   report(good, "band search out of reach, " + name,
          format("cal_fail %.0f, ring_en %.0f, cap %.0f (band 0 is %.0f)", pll.core->cal_fail,
                 pll.core->ring_en, pll.core->cap, bands[0].cap));
+}
+
+// Ring whose integral range can not reach the nearest band, for any band table. The target is
+// placed midway between the two bands around it, and 64 LSB span half of that gap.
+Dco narrow_dco(int fcw) {
+  Dco dco;
+  dco.unit = 0.8e-4;
+  double needed = fcw * reference_hz / (1.0 - 7.0 * dco.unit);
+  int upper = 1;
+  while (upper < 31 && bands[upper].hz < needed) ++upper;
+  double ratio = std::sqrt(bands[upper].hz / bands[upper - 1].hz);
+  dco.scale = needed / (bands[upper - 1].hz * ratio);
+  dco.fixed_lsb((ratio - 1.0) / 128.0);
+  return dco;
 }
 
 // LEVEL CHANGES
@@ -550,7 +582,7 @@ int main(int argc, char **argv) {
   cold_start_case("FCW 6, x9", slow_unit, 6);
   Dco middle_unit;
   middle_unit.unit = 0.8e-4;
-  middle_unit.k_integral = 8e-4;
+  middle_unit.fixed_lsb(8e-4);
   cold_start_case("FCW 12, x3", middle_unit, 12);
   Dco large_unit;
   large_unit.unit = 2.2e-4;
@@ -566,10 +598,7 @@ int main(int argc, char **argv) {
   Dco too_fast;
   too_fast.scale = 2.5;
   fail_case("ring too fast for FCW 6", too_fast, 6);
-  Dco narrow;
-  narrow.k_integral = 3e-4;
-  narrow.unit = 0.8e-4;
-  fail_case("integral range narrower than the gap to the nearest band", narrow, 12);
+  fail_case("integral range narrower than the gap to the nearest band", narrow_dco(12), 12);
 
   level_cases();
   handshake_cases();
