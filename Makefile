@@ -13,9 +13,11 @@ unit-test: measure rtl
 	cat build/test/unit_measure.out; \
 	$(MAKE) --no-print-directory rtl-test > build/test/unit_rtl.out 2>&1 || status=1; \
 	cat build/test/unit_rtl.out; \
-	tail -n 1 build/test/unit_measure.out build/test/unit_rtl.out | \
+	$(MAKE) --no-print-directory model-test > build/test/unit_model.out 2>&1 || status=1; \
+	cat build/test/unit_model.out; \
+	tail -n 1 build/test/unit_measure.out build/test/unit_rtl.out build/test/unit_model.out | \
 	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
-	     END { if (n < 2) f += 2 - n; print "unit: " p " passed, " f " failed" }'; \
+	     END { if (n < 3) f += 3 - n; print "unit: " p " passed, " f " failed" }'; \
 	exit $$status
 
 test: all

@@ -1,0 +1,46 @@
+# LOOP MODEL
+MODEL_BUILD := build/model
+MODEL_CORE := $(MODEL_BUILD)/core
+MODEL_RTL = $(filter-out rtl/caiven_cosim.sv,$(wildcard rtl/*.sv))
+MODEL_SOURCES := $(filter-out model/main.cpp model/logic_bench.cpp,$(wildcard model/*.cpp))
+MODEL_HEADERS := $(wildcard model/*.hpp)
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+MODEL_FLAGS = -O2 -std=c++17 -Wall -Wextra -Imodel -isystem $(MODEL_CORE) \
+	-isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
+MODEL_LIBRARIES = $(MODEL_CORE)/Vcaiven_core__ALL.a $(MODEL_CORE)/libverilated.a -pthread
+
+# The edge rotation is the one the transistor loop runs with.
+MODEL_EDGE_ROTATE ?= 12
+
+.PHONY: model model-test
+
+all: model
+
+model: build/bin/caiven_model
+
+$(MODEL_CORE)/Vcaiven_core__ALL.a: $(MODEL_RTL)
+	@mkdir -p $(MODEL_CORE)
+	verilator --cc -O2 -Wno-fatal --top-module caiven_core -GEDGE_ROTATE=$(MODEL_EDGE_ROTATE) \
+		-Mdir $(MODEL_CORE) --build -j 1 -CFLAGS "-O2 -std=c++17" $(MODEL_RTL) > $(MODEL_BUILD)/verilator.log 2>&1 \
+		|| { tail -n 20 $(MODEL_BUILD)/verilator.log; exit 1; }
+
+$(MODEL_BUILD)/%.o: model/%.cpp $(MODEL_HEADERS) $(MODEL_CORE)/Vcaiven_core__ALL.a
+	@mkdir -p $(@D)
+	g++ $(MODEL_FLAGS) -c -o $@ $<
+
+MODEL_OBJECTS = $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_SOURCES))
+
+build/bin/caiven_model: $(MODEL_BUILD)/main.o $(MODEL_OBJECTS)
+	@mkdir -p $(@D)
+	g++ -o $@ $^ $(MODEL_LIBRARIES)
+
+build/bin/caiven_logic_bench: $(MODEL_BUILD)/logic_bench.o $(MODEL_OBJECTS)
+	@mkdir -p $(@D)
+	g++ -o $@ $^ $(MODEL_LIBRARIES)
+
+build/bin/model_test: tests/model/test_model.cpp $(MODEL_OBJECTS) $(MODEL_HEADERS)
+	@mkdir -p $(@D)
+	g++ $(MODEL_FLAGS) -o $@ tests/model/test_model.cpp $(MODEL_OBJECTS) $(MODEL_LIBRARIES)
+
+model-test: build/bin/model_test
+	@build/bin/model_test

@@ -1,0 +1,264 @@
+#include "experiments.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "analysis.hpp"
+
+namespace caiven {
+
+namespace {
+
+double fraction(double x) { return x - std::floor(x); }
+
+double ring_frequency(const Parameters &parameters, int band, double code, int range) {
+  Dco dco(parameters);
+  RingCodes codes;
+  codes.band = band;
+  codes.range = range;
+  codes.running = true;
+  codes.loads = 7;
+  // The tuning curve is piecewise linear, so the fraction of I is interpolated by hand.
+  double low = std::floor(code);
+  codes.wint = static_cast<int>(low);
+  double f_low = dco.frequency(codes);
+  codes.wint = static_cast<int>(low) + 1;
+  double f_high = dco.frequency(codes);
+  return f_low + (code - low) * (f_high - f_low);
+}
+
+double solve_code(const Parameters &parameters, int band, int range, double target) {
+  double low = -128.0;
+  double high = 255.0;
+  for (int k = 0; k < 60; ++k) {
+    double middle = 0.5 * (low + high);
+    (ring_frequency(parameters, band, middle, range) < target ? low : high) = middle;
+  }
+  return 0.5 * (low + high);
+}
+
+}  // namespace
+
+// START STATE
+
+StartState settled_start(const Parameters &parameters, int fcw) {
+  const double target = fcw * parameters.reference_hz;
+  const int multipliers[kRanges] = {1, 3, 9};
+  StartState start;
+  start.fcw = fcw;
+
+  // Band nearest the target at mid code, as band search picks it
+  int best_band = -1;
+  double best_distance = 1e9;
+  for (int band = 0; band < kBands; ++band) {
+    double code = solve_code(parameters, band, 0, target);
+    if (code < 0.0 || code > 127.0) continue;
+    if (std::fabs(code - 64.0) < best_distance) {
+      best_distance = std::fabs(code - 64.0);
+      best_band = band;
+    }
+  }
+  if (best_band < 0) throw std::runtime_error("no band reaches " + std::to_string(target / 1e9) + " GHz");
+  start.band = best_band;
+
+  // Trims
+  double code = solve_code(parameters, best_band, 0, target);
+  double lsb = ring_frequency(parameters, best_band, code + 0.5, 0) - ring_frequency(parameters, best_band, code - 0.5, 0);
+  start.gain_integral = std::min(kIntegralNominalHz / lsb, 255.0 / 64.0);
+  double scale = (target / parameters.unit_at_hz) * (target / parameters.unit_at_hz);
+
+  int best_range = 0;
+  double best_error = 1e9;
+  for (int range = 0; range < kRanges; ++range) {
+    double unit = Core::ring_range() ? scale * parameters.unit_hz[range]
+                                     : scale * parameters.unit_hz[0] * multipliers[range] * start.gain_integral;
+    double error = std::fabs(std::log(unit / kUnitNominalHz));
+    if (error < best_error) {
+      best_error = error;
+      best_range = range;
+    }
+  }
+  start.range = best_range;
+  start.gain_proportional = Core::ring_range() ? std::min(kUnitNominalHz / (scale * parameters.unit_hz[best_range]), 255.0 / 64.0)
+                                               : start.gain_integral;
+  start.integral = solve_code(parameters, best_band, Core::ring_range() ? best_range : 0, target);
+  return start;
+}
+
+// SESSION
+
+Session::Session(const Parameters &parameters, const StartState &start, double phase_steps)
+    : loop(parameters, core) {
+  core.override_start(start);
+  core.set_reset(true);
+  loop.before_cycle = [this, &parameters, phase_steps](long cycle) {
+    if (cycle == kResetCycles) core.set_reset(false);
+    if (released_at_ < 0 && loop.dco.codes().running) {
+      // Place clk_out phase_steps after this fref_s rise, as a different held state would.
+      double edge = loop.fref(cycle);
+      loop.dco.advance(edge);
+      double hz = loop.dco.frequency_now();
+      double wanted = -phase_steps / 18.0 + hz * parameters.buffer_delay;
+      double shift = fraction(wanted - loop.dco.phase_at(edge));
+      loop.dco.shift_phase(shift);
+      released_at_ = cycle;
+    }
+  };
+}
+
+// BANDWIDTH
+// The reference is phase modulated a few TDC steps deep, one tone after another, and the output phase
+// is compared with it over whole periods of each tone.
+Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps) {
+  constexpr long kSettle = 1500;
+  constexpr long kTone = 300;
+  constexpr long kWindow = 2000;       // 125 kHz apart, so every tone has whole periods in it
+  constexpr int kTones = 40;
+
+  StartState start = settled_start(parameters, fcw);
+  Session session(parameters, start, 0.0);
+  double period = 1.0 / (fcw * parameters.reference_hz);
+  double depth = depth_steps * period / 18.0;
+  double tone_hz = 0.0;
+  long tone_start = 0;
+  session.loop.reference_offset = [&](long cycle) {
+    if (tone_hz == 0.0 || cycle < tone_start) return 0.0;
+    return depth * std::sin(2.0 * M_PI * tone_hz * (cycle - tone_start) / parameters.reference_hz);
+  };
+  session.run(kSettle);
+
+  Bandwidth result;
+  for (int m = 1; m <= kTones; ++m) {
+    tone_hz = 2 * m * parameters.reference_hz / kWindow;
+    tone_start = static_cast<long>(session.loop.records.size()) + 1;
+    session.run(kTone);
+    std::size_t first = session.loop.records.size();
+    session.run(kWindow);
+    std::vector<double> input;
+    std::vector<double> output;
+    for (std::size_t k = first; k < session.loop.records.size(); ++k) {
+      const CycleRecord &record = session.loop.records[k];
+      double offset = session.loop.reference_offset(record.cycle);
+      double nominal_phase = record.phase - fcw * parameters.reference_hz * offset;
+      input.push_back(offset);
+      output.push_back(-(nominal_phase - fcw * static_cast<double>(record.cycle)) * period);
+    }
+    double cycles_per_sample = tone_hz / parameters.reference_hz;
+    std::complex<double> gain = tone(output, cycles_per_sample) / tone(input, cycles_per_sample);
+    result.hz.push_back(tone_hz);
+    result.gain_db.push_back(20.0 * std::log10(std::abs(gain)));
+  }
+  Response summary = response(result.hz, result.gain_db);
+  result.bandwidth_hz = summary.bandwidth_hz;
+  result.peaking_db = summary.peaking_db;
+  return result;
+}
+
+// START PHASE SWEEP
+// A start fails when it never locks, or when P jumps by half a cycle or more from one cycle to the
+// next, which only a slipped count can do.
+Sweep sweep_start_phase(const Parameters &parameters, int fcw, int points, long cycles) {
+  StartState start = settled_start(parameters, fcw);
+  Sweep result;
+  result.points = points;
+  for (int point = 0; point < points; ++point) {
+    Session session(parameters, start, 18.0 * point / points);
+    session.run(cycles);
+    bool locked = false;
+    bool slipped = false;
+    double worst = 0.0;
+    double previous = 0.0;
+    bool closed = false;
+    for (const CycleRecord &record : session.loop.records) {
+      double error = record.status.phase_error;
+      if (closed && std::fabs(error - previous) >= 9.0) slipped = true;
+      closed = closed || (session.released_at() >= 0 && record.cycle > session.released_at() + kLatency + 2);
+      previous = error;
+      locked = locked || record.status.locked;
+      if (locked) worst = std::max(worst, std::fabs(error));
+    }
+    bool good = locked && !slipped && session.loop.records.back().status.locked;
+    if (!good) ++result.failures;
+    result.worst_steps = std::max(result.worst_steps, locked ? worst : 1e3);
+  }
+  return result;
+}
+
+// COLD START AND RELOCK
+
+ColdStart cold_start(const Parameters &parameters, int fcw, long limit) {
+  if (!Core::has_sequencer()) throw std::runtime_error("the core has no sequencer, so no cold start");
+  Core core;
+  Loop loop(parameters, core);
+  core.cold_start(fcw);
+  core.set_reset(true);
+  loop.before_cycle = [&](long cycle) {
+    if (cycle == kResetCycles) core.set_reset(false);
+  };
+  ColdStart result;
+  for (long cycle = 0; cycle < limit; ++cycle) {
+    loop.run(1);
+    const Status &status = loop.records.back().status;
+    if (status.cal_fail) {
+      result.cal_fail = true;
+      result.cycles = cycle;
+      return result;
+    }
+    if (status.locked) {
+      result.locked = true;
+      result.cycles = cycle;
+      return result;
+    }
+  }
+  result.cycles = limit;
+  return result;
+}
+
+Relock relock(const Parameters &, int, int) {
+  if (!Core::has_levels()) throw std::runtime_error("the core has no level registers, so no relock");
+  throw std::runtime_error("relock is not written for this core");
+}
+
+// STEP RUN
+
+Edges step_run(const Parameters &parameters, const StartState &start, double phase_steps,
+               double step_steps, long step_cycle, long cycles) {
+  Session session(parameters, start, phase_steps);
+  double period = 1.0 / (start.fcw * parameters.reference_hz);
+  session.loop.keep_edges = true;
+  session.loop.reference_offset = [=](long cycle) {
+    return cycle >= step_cycle ? step_steps * period / 18.0 : 0.0;
+  };
+  session.run(cycles);
+  Edges edges;
+  for (const CycleRecord &record : session.loop.records) {
+    edges.fref.push_back(record.fref);
+    edges.phase_error.push_back(record.status.phase_error);
+  }
+  edges.clk_out = session.loop.clk_out_edges;
+  return edges;
+}
+
+Window window(const std::vector<double> &fref, const std::vector<double> &clk_out, std::size_t first,
+              std::size_t last) {
+  if (first > last || last >= fref.size()) throw std::out_of_range("window outside the reference edges");
+  auto begin = std::lower_bound(clk_out.begin(), clk_out.end(), fref[first]);
+  auto end = std::upper_bound(clk_out.begin(), clk_out.end(), fref[last]);
+  if (end - begin < 2) throw std::runtime_error("fewer than two clk_out rises in the window");
+  Window result;
+  double period = (*(end - 1) - *begin) / static_cast<double>(end - begin - 1);
+  result.frequency_hz = 1.0 / period;
+  double sum = 0.0;
+  for (std::size_t k = first; k <= last; ++k) {
+    auto next = std::lower_bound(clk_out.begin(), clk_out.end(), fref[k]);
+    if (next == clk_out.end()) throw std::runtime_error("no clk_out rise after a reference edge");
+    double offset = *next - fref[k];
+    if (offset > 0.5 * period) offset -= period;
+    sum += offset;
+  }
+  result.phase_s = sum / static_cast<double>(last - first + 1);
+  return result;
+}
+
+}  // namespace caiven

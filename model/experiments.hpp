@@ -1,0 +1,82 @@
+#pragma once
+
+#include <ostream>
+#include <vector>
+
+#include "core.hpp"
+#include "loop.hpp"
+
+namespace caiven {
+
+// Design values of the core that the model needs to place a start
+constexpr double kIntegralNominalHz = 2.0e6;       // K_nominal, g_I = K_nominal / K
+constexpr double kUnitNominalHz = 1.0e6;           // U_nominal, g_P = U_nominal / U
+constexpr double kProportionalGain = 0.072;        // a
+constexpr int kLatency = 2;                        // fref_s edge to new codes, cycles
+constexpr int kResetCycles = 2;
+
+// Band, code and trims that calibration would give for an FCW, from the block figures.
+StartState settled_start(const Parameters &parameters, int fcw);
+
+// A loop through reset, with clk_out placed phase_steps TDC steps after fref_s on the first reference
+// edge after the ring starts.
+class Session {
+ public:
+  Session(const Parameters &parameters, const StartState &start, double phase_steps);
+  void run(long cycles) { loop.run(cycles); }
+  long released_at() const { return released_at_; }
+
+  Core core;
+  Loop loop;
+
+ private:
+  long released_at_ = -1;
+};
+
+struct Bandwidth {
+  double bandwidth_hz = 0.0;
+  double peaking_db = 0.0;
+  std::vector<double> hz;
+  std::vector<double> gain_db;
+};
+Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps);
+
+struct Sweep {
+  int points = 0;
+  int failures = 0;
+  double worst_steps = 0.0;   // largest |P| once locked, over every start
+};
+Sweep sweep_start_phase(const Parameters &parameters, int fcw, int points, long cycles);
+
+struct ColdStart {
+  bool locked = false;
+  bool cal_fail = false;
+  long cycles = 0;
+};
+ColdStart cold_start(const Parameters &parameters, int fcw, long limit);
+
+struct Relock {
+  double frequency_error_pct = 0.0;
+  double phase_error_ps = 0.0;
+};
+Relock relock(const Parameters &parameters, int from, int to);
+
+// clk_out rises against fref_s rises from a given start, with a reference phase step.
+struct Edges {
+  std::vector<double> fref;
+  std::vector<double> clk_out;
+  std::vector<double> phase_error;
+};
+Edges step_run(const Parameters &parameters, const StartState &start, double phase_steps,
+               double step_steps, long step_cycle, long cycles);
+
+// Mean time from each fref_s rise to the next clk_out rise, each wrapped to half a period, and the
+// mean clk_out frequency, over the fref_s rises from first to last.
+struct Window {
+  double phase_s = 0.0;
+  double frequency_hz = 0.0;
+};
+Window window(const std::vector<double> &fref, const std::vector<double> &clk_out, std::size_t first,
+              std::size_t last);
+
+}  // namespace caiven

@@ -1,0 +1,165 @@
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+#include "experiments.hpp"
+#include "verilated.h"
+
+using namespace caiven;
+
+namespace {
+
+const char *kUsage =
+    "usage: caiven_model PARAMETERS COMMAND [NAME=VALUE ...]\n"
+    "  PARAMETERS  a file written by the model bench, or 'nominal'\n"
+    "  settled     fcw\n"
+    "  bandwidth   fcw [depth=4]\n"
+    "  sweep       fcw [points=36] [cycles=600]\n"
+    "  cold-start  fcw [limit=40000]\n"
+    "  relock      from to\n"
+    "  step        fcw [band integral gain_i gain_p range offset tracking fraction]\n"
+    "              [phase=0] [step=0] [step_cycle=20] [cycles=60]\n";
+
+class Options {
+ public:
+  Options(int argc, char **argv, int first) {
+    for (int k = first; k < argc; ++k) {
+      std::string item = argv[k];
+      auto equal = item.find('=');
+      if (equal == std::string::npos || equal == 0) throw std::runtime_error("expected NAME=VALUE, got " + item);
+      values_[item.substr(0, equal)] = item.substr(equal + 1);
+    }
+  }
+
+  double number(const std::string &name, double fallback) {
+    auto it = values_.find(name);
+    if (it == values_.end()) return fallback;
+    used_[name] = true;
+    std::size_t end = 0;
+    double value = std::stod(it->second, &end);
+    if (end != it->second.size()) throw std::runtime_error(name + "=" + it->second + " is not a number");
+    return value;
+  }
+
+  double required(const std::string &name) {
+    if (!values_.count(name)) throw std::runtime_error(name + " is required");
+    return number(name, 0.0);
+  }
+
+  void finish() const {
+    for (const auto &item : values_)
+      if (!used_.count(item.first)) throw std::runtime_error("unknown option " + item.first);
+  }
+
+ private:
+  std::map<std::string, std::string> values_;
+  std::map<std::string, bool> used_;
+};
+
+void print(const char *name, double value) {
+  if (!std::isfinite(value)) throw std::runtime_error(std::string(name) + " is not finite");
+  std::printf("%s = %.9g\n", name, value);
+}
+
+int fcw_of(Options &options, const char *name = "fcw") {
+  double fcw = options.required(name);
+  if (fcw != std::floor(fcw) || fcw < 6 || fcw > 12) throw std::runtime_error("FCW must be an integer from 6 to 12");
+  return static_cast<int>(fcw);
+}
+
+void print_start(const StartState &start) {
+  print("band", start.band);
+  print("integral", start.integral);
+  print("gain_i", start.gain_integral);
+  print("gain_p", start.gain_proportional);
+  print("range", start.range);
+  print("fcw", start.fcw);
+}
+
+int run(int argc, char **argv) {
+  if (argc < 3) throw std::invalid_argument(kUsage);
+  std::string source = argv[1];
+  std::string command = argv[2];
+  Parameters parameters = source == "nominal" ? nominal_parameters() : read_parameters_file(source);
+  Options options(argc, argv, 3);
+
+  if (command == "settled") {
+    StartState start = settled_start(parameters, fcw_of(options));
+    options.finish();
+    print_start(start);
+  } else if (command == "bandwidth") {
+    int fcw = fcw_of(options);
+    double depth = options.number("depth", 4.0);
+    options.finish();
+    Bandwidth result = measure_bandwidth(parameters, fcw, depth);
+    for (std::size_t k = 0; k < result.hz.size(); ++k)
+      std::fprintf(stderr, "# %.4f MHz %+.3f dB\n", result.hz[k] / 1e6, result.gain_db[k]);
+    print("bandwidth_mhz", result.bandwidth_hz / 1e6);
+    print("peaking_db", result.peaking_db);
+  } else if (command == "sweep") {
+    int fcw = fcw_of(options);
+    int points = static_cast<int>(options.number("points", 36));
+    long cycles = static_cast<long>(options.number("cycles", 600));
+    options.finish();
+    Sweep result = sweep_start_phase(parameters, fcw, points, cycles);
+    print("start_phase_points", result.points);
+    print("start_phase_failures", result.failures);
+    print("start_phase_worst_steps", result.worst_steps);
+  } else if (command == "cold-start") {
+    int fcw = fcw_of(options);
+    long limit = static_cast<long>(options.number("limit", 40000));
+    options.finish();
+    ColdStart result = cold_start(parameters, fcw, limit);
+    print("locked", result.locked);
+    print("cal_fail", result.cal_fail);
+    print("cycles", result.cycles);
+  } else if (command == "relock") {
+    int from = fcw_of(options, "from");
+    int to = fcw_of(options, "to");
+    options.finish();
+    Relock result = relock(parameters, from, to);
+    print("relock_freq_error_pct", result.frequency_error_pct);
+    print("relock_phase_error_ps", result.phase_error_ps);
+  } else if (command == "step") {
+    StartState start = settled_start(parameters, fcw_of(options));
+    start.band = static_cast<int>(options.number("band", start.band));
+    start.integral = options.number("integral", start.integral);
+    start.gain_integral = options.number("gain_i", start.gain_integral);
+    start.gain_proportional = options.number("gain_p", start.gain_proportional);
+    start.range = static_cast<int>(options.number("range", start.range));
+    start.phase_offset = options.number("offset", start.phase_offset);
+    start.tracking = options.number("tracking", 1) != 0.0;
+    start.reference_fraction = options.number("fraction", 0.0);
+    double phase = options.number("phase", 0.0);
+    double step = options.number("step", 0.0);
+    long step_cycle = static_cast<long>(options.number("step_cycle", 20));
+    long cycles = static_cast<long>(options.number("cycles", 60));
+    options.finish();
+    Edges edges = step_run(parameters, start, phase, step, step_cycle, cycles);
+    std::printf("edge,time_s,phase_error_steps\n");
+    for (std::size_t k = 0; k < edges.fref.size(); ++k)
+      std::printf("fref_s,%.6e,%.4f\n", edges.fref[k], edges.phase_error[k]);
+    for (double time : edges.clk_out) std::printf("clk_out,%.6e,\n", time);
+  } else {
+    throw std::invalid_argument("unknown command " + command + "\n" + kUsage);
+  }
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  std::clock_t begin = std::clock();
+  int status = 0;
+  try {
+    status = run(argc, argv);
+  } catch (const std::exception &error) {
+    std::fprintf(stderr, "error: %s\n", error.what());
+    status = 1;
+  }
+  std::fprintf(stderr, "# caiven_model: %.2f s CPU\n", double(std::clock() - begin) / CLOCKS_PER_SEC);
+  return status;
+}

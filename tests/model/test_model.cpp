@@ -1,0 +1,315 @@
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "analysis.hpp"
+#include "dco.hpp"
+#include "experiments.hpp"
+#include "parameters.hpp"
+
+using namespace caiven;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool good, const std::string &name, const std::string &detail = "") {
+  (good ? passed : failed)++;
+  std::printf("%s %s%s%s\n", good ? "PASS" : "FAIL", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
+}
+
+bool throws(const std::function<void()> &action) {
+  try {
+    action();
+  } catch (const std::exception &) {
+    return true;
+  }
+  return false;
+}
+
+std::string text(const char *pattern, double x, double y = 0.0) {
+  char buffer[200];
+  std::snprintf(buffer, sizeof buffer, pattern, x, y);
+  return buffer;
+}
+
+// Z-DOMAIN TRANSFER
+// Known cases of the loop equations: a = 0.072 gives 4.02 MHz and 0.79 dB, and a = 0.1 gives 6.2 MHz.
+void z_domain() {
+  for (double a : {0.072, 0.1}) {
+    std::vector<double> hz;
+    std::vector<double> db;
+    for (double f = 10e3; f <= 20e6; f += 10e3) {
+      hz.push_back(f);
+      db.push_back(20.0 * std::log10(std::abs(closed_loop(f, 250e6, a, a * a / 8.0, 2))));
+    }
+    Response result = response(hz, db);
+    double expected = a == 0.072 ? 4.02e6 : 6.2e6;
+    check(std::fabs(result.bandwidth_hz - expected) < 0.06e6, text("z-domain bandwidth at a = %.3f", a),
+          text("%.3f MHz", result.bandwidth_hz / 1e6));
+    if (a == 0.072)
+      check(std::fabs(result.peaking_db - 0.79) < 0.05, "z-domain peaking", text("%.3f dB", result.peaking_db));
+  }
+  check(std::abs(closed_loop(1e3, 250e6, 0.072, 0.072 * 0.072 / 8, 2) - 1.0) < 1e-3, "unity gain far below the corner");
+}
+
+// TONE AND RESPONSE
+
+void tone_fit() {
+  std::vector<double> x(1000);
+  for (std::size_t k = 0; k < x.size(); ++k) x[k] = 3.0 + 2.0 * std::cos(2 * M_PI * 0.01 * k - 0.4);
+  std::complex<double> value = tone(x, 0.01);
+  check(std::fabs(std::abs(value) - 2.0) < 1e-9 && std::fabs(std::arg(value) + 0.4) < 1e-9, "tone amplitude and phase",
+        text("%.6f at %.6f rad", std::abs(value), std::arg(value)));
+  check(throws([] { tone({}, 0.1); }), "tone of no samples fails");
+}
+
+void response_summary() {
+  Response falling = response({1e6, 2e6, 3e6, 4e6}, {0.5, -1.0, -2.0, -4.0});
+  check(std::fabs(falling.bandwidth_hz - (3e6 + 1.0103 / 2.0 * 1e6)) < 1e3 && falling.peaking_db == 0.5, "corner and peak, peak first",
+        text("%.4f MHz, %.2f dB", falling.bandwidth_hz / 1e6, falling.peaking_db));
+  Response late_peak = response({1e6, 2e6, 3e6, 4e6}, {0.0, 1.5, 0.2, -6.0});
+  check(std::fabs(late_peak.peaking_db - 1.5) < 1e-12 &&
+            std::fabs(late_peak.bandwidth_hz - (3e6 + (0.2 + 3.0103) / 6.2 * 1e6)) < 2e3,
+        "corner and peak, peak later", text("%.4f MHz, %.2f dB", late_peak.bandwidth_hz / 1e6, late_peak.peaking_db));
+  check(response({1e6, 2e6}, {-1.0, -4.0}).peaking_db == 0.0, "no peaking reads 0 dB");
+  check(throws([] { response({1e6, 2e6}, {0.0, -1.0}); }), "a gain that never reaches -3 dB fails");
+  check(throws([] { response({2e6, 1e6}, {0.0, -6.0}); }), "falling frequencies fail");
+  check(throws([] { response({1e6}, {0.0, -6.0}); }), "ragged input fails");
+}
+
+// RING STATE
+// The 18 states of Table 3.4 of Portable design of ADPLL for TV applications, as tdc_decode reads them
+// (bit i is state[i]), with e = 9 - s modulo 18 at n0 phase s/18.
+void ring_states() {
+  const char *rows[18] = {"101010101", "101010100", "101010110", "101010010", "101011010", "101001010",
+                          "101101010", "100101010", "110101010", "010101010", "010101011", "010101001",
+                          "010101101", "010100101", "010110101", "010010101", "011010101", "001010101"};
+  int wrong = 0;
+  int changes = 0;
+  unsigned previous = ring_word(17.0 / 18.0);
+  for (int s = 0; s < 18; ++s) {
+    unsigned word = ring_word(s / 18.0);
+    int e = (9 - s + 18) % 18;
+    unsigned expected = 0;
+    for (int i = 0; i < 9; ++i)
+      if (rows[e][i] == '1') expected |= 1u << i;
+    wrong += word != expected;
+    changes += __builtin_popcount(word ^ previous) == 1;
+    previous = word;
+  }
+  check(wrong == 0, "ring words follow Table 3.4", text("%.0f wrong of 18", wrong));
+  check(changes == 18, "one comparison changes a step", text("%.0f of 18", changes));
+  check(ring_word(4.3 / 18.0) == ring_word(4.3 / 18.0 + 7.0), "word repeats every cycle");
+}
+
+// DCO
+
+Parameters simple() {
+  Parameters parameters = nominal_parameters();
+  for (int band = 0; band < kBands; ++band)
+    parameters.bands[band] = {{0, 1.0e9 + band * 1e8}, {100, 1.2e9 + band * 1e8}};
+  parameters.bands[5] = {{0, 2.0e9}, {64, 3.0e9}, {127, 3.1e9}};
+  parameters.unit_at_hz = 2.0e9;
+  parameters.unit_hz = {1e6, 3e6, 9e6};
+  parameters.vbp_step = 0.0;
+  return parameters;
+}
+
+void dco_law() {
+  Parameters parameters = simple();
+  Dco dco(parameters);
+  RingCodes codes;
+  codes.band = 5;
+  codes.wint = 32;
+  codes.loads = 7;
+  codes.running = true;
+  check(std::fabs(dco.frequency(codes) - 2.5e9) < 1, "tuning interpolates between codes", text("%.6g Hz", dco.frequency(codes)));
+  codes.wint = 96;
+  double expected = 3.0e9 + 0.1e9 * 32.0 / 63.0;
+  check(std::fabs(dco.frequency(codes) - expected) < 1, "tuning on the upper segment", text("%.6g Hz", dco.frequency(codes)));
+
+  codes.wint = 32;
+  codes.loads = 3;
+  double scale = (2.5 / 2.0) * (2.5 / 2.0);
+  check(std::fabs(dco.frequency(codes) - (2.5e9 + scale * 4e6)) < 1, "loads scale with f squared",
+        text("%.1f Hz", dco.frequency(codes) - 2.5e9));
+  codes.range = 2;
+  codes.loads = 7;
+  check(std::fabs(dco.frequency(codes) - (2.5e9 + scale * (7e6 - 63e6))) < 1, "range x9 unit",
+        text("%.1f Hz", dco.frequency(codes) - 2.5e9));
+  codes.running = false;
+  check(dco.frequency(codes) == 0.0, "held ring stands still");
+  check(throws([&] { parameters.band_of_word(3); }), "a cap word outside the table fails");
+}
+
+void dco_phase() {
+  Parameters parameters = simple();
+  Dco dco(parameters);
+  RingCodes codes;
+  codes.band = 5;
+  codes.wint = 64;
+  codes.running = true;
+  codes.loads = 7;
+  dco.apply(1e-9, codes);
+  dco.advance(3e-9);
+  check(std::fabs(dco.phase_at(2e-9) - 3.0) < 1e-9 && std::fabs(dco.phase_at(0.5e-9)) < 1e-12, "phase advances at f",
+        text("%.6f cycles", dco.phase_at(2e-9)));
+
+  // Bias error: a 1% step decaying with 1 us gives 0.01 f tau (1 - exp(-t/tau)) cycles more.
+  Parameters biased = simple();
+  biased.vbp_step = 0.01;
+  biased.vbp_time_constant = 1e-6;
+  Dco settling(biased);
+  codes.bypass = true;
+  settling.apply(0.0, codes);
+  codes.bypass = false;
+  settling.apply(1e-9, codes);
+  settling.advance(2.001e-6);
+  double extra = settling.phase_at(2.001e-6) - 3.0e9 * 2.001e-6;
+  double expected = 0.01 * 3.0e9 * 1e-6 * (1.0 - std::exp(-2.0));
+  check(std::fabs(extra - expected) < 1e-6 * expected, "vbp settling after the bypass opens",
+        text("%.4f against %.4f cycles", extra, expected));
+  check(throws([&] { settling.advance(1e-6); }), "time running backwards fails");
+}
+
+// DECISION INSTANTS
+
+void decisions() {
+  Parameters parameters = simple();
+  parameters.buffer_delay = 30e-12;
+  parameters.retime = -1.5e-12;
+  Dco dco(parameters);
+  RingCodes codes;
+  codes.band = 5;
+  codes.wint = 64;
+  codes.loads = 7;
+  codes.running = true;
+  dco.apply(0.0, codes);
+  dco.advance(20e-9);
+
+  // n0 rises at every multiple of 1/3 ns, and clk_out 30 ps later. An fref_s rise placed so that
+  // a clk_out rise falls just after the retime decision counts it, and one just before does not.
+  double edge = 10.0 / 3.0 * 1e-9 + 30e-12;          // the tenth clk_out rise
+  unsigned after = sample_count(dco, parameters, edge + 1.5e-12 - 0.1e-12);
+  unsigned before = sample_count(dco, parameters, edge + 1.5e-12 + 0.1e-12);
+  check(after == 10 && before == 11, "retime decision takes its own instant",
+        text("%.0f and %.0f", after, before));
+  unsigned wrapped = sample_count(dco, parameters, edge + 32.0 / 3.0 * 1e-9 + 1.5e-12 - 0.1e-12);
+  check(wrapped == 42 % 32, "count wraps at 32", text("%.0f", wrapped));
+
+  // With every sampler at 10 ps, the word is the ring word 10 ps after fref_s.
+  parameters.sampler_rising.fill(10e-12);
+  parameters.sampler_falling.fill(10e-12);
+  int wrong = 0;
+  for (int k = 0; k < 50; ++k) {
+    double fref = 4e-9 + k * 7.3e-12;
+    wrong += sample_state(dco, parameters, fref) != ring_word(dco.phase_at(fref + 10e-12));
+  }
+  check(wrong == 0, "sampler word at its decision instant", text("%.0f wrong of 50", wrong));
+
+  // A late decision on one crossing kind moves only the bits that cross that way.
+  parameters.sampler_rising.fill(0.0);
+  parameters.sampler_falling.fill(0.0);
+  parameters.sampler_falling[3] = 20e-12;
+  double crossing = (12.0 / 18.0 + 1.0 / 36.0 + 0.5) * 1e-9 / 3.0 + 4e-9;   // n3 falls, bit 3 drops
+  unsigned late = sample_state(dco, parameters, crossing - 10e-12);
+  unsigned plain = ring_word(dco.phase_at(crossing - 10e-12));
+  unsigned early = sample_state(dco, parameters, crossing - 30e-12);
+  check(((late >> 3) & 1) == 0 && ((plain >> 3) & 1) == 1 && (late | 8u) == plain && ((early >> 3) & 1) == 1,
+        "falling decision of one sampler", text("word %.0f against %.0f", late, plain));
+
+  parameters.align = 5e-12;
+  double rise = 11.0 / 3.0 * 1e-9 + 30e-12;
+  check(sample_align(dco, parameters, rise - 5e-12 + 1e-12) && !sample_align(dco, parameters, rise - 5e-12 - 1e-12),
+        "alignment flop sees clk_out at its instant");
+}
+
+// WINDOW
+
+void phase_window() {
+  std::vector<double> fref;
+  std::vector<double> late;
+  std::vector<double> early;
+  for (int k = 0; k < 20; ++k) fref.push_back(4e-9 * (k + 1));
+  for (int n = 0; n < 12 * 22; ++n) {
+    late.push_back(n / 3e9 + 7e-12);
+    early.push_back(n / 3e9 - 11e-12);
+  }
+  Window lagging = window(fref, late, 2, 17);
+  Window leading = window(fref, early, 2, 17);
+  check(std::fabs(lagging.phase_s - 7e-12) < 1e-15 && std::fabs(leading.phase_s + 11e-12) < 1e-15,
+        "phase of a lagging and a leading clock", text("%.2f ps and %.2f ps", lagging.phase_s * 1e12, leading.phase_s * 1e12));
+  check(std::fabs(lagging.frequency_hz - 3e9) < 1.0, "window frequency", text("%.3f Hz off", lagging.frequency_hz - 3e9));
+  check(throws([&] { window(fref, {}, 2, 17); }), "a window without clk_out fails");
+  check(throws([&] { window(fref, late, 17, 2); }), "a reversed window fails");
+}
+
+// PARAMETER FILE
+
+void parameter_file() {
+  std::ostringstream good;
+  for (int band = 0; band < kBands; ++band) {
+    good << "band " << band << " 0 " << 1e9 + band * 1e8 << "\nband " << band << " 127 " << 1.1e9 + band * 1e8 << "\n";
+    good << "word " << band << " " << 200 - band << "\n";
+  }
+  good << "unit 0 1e6\nunit 1 3e6\nunit 2 9e6\nunit_at_hz 3e9\nbuffer_delay 30e-12\nclock_delay 40e-12\n"
+       << "code_delay 0.5e-9\nretime -1.5e-12\n";
+  for (int node = 0; node < kNodes; ++node) good << "sampler " << node << " 4e-12 12e-12\n";
+  std::istringstream stream(good.str());
+  Parameters parameters = read_parameters(stream);
+  check(parameters.band_of_word(190) == 10 && parameters.sampler_falling[8] == 12e-12, "parameter file reads back");
+
+  std::istringstream garbled(good.str() + "band 3 x y\n");
+  check(throws([&] { read_parameters(garbled); }), "a garbled line fails");
+  std::istringstream unknown(good.str() + "gain 3\n");
+  check(throws([&] { read_parameters(unknown); }), "an unknown key fails");
+  std::string text_without_unit = good.str();
+  text_without_unit.replace(text_without_unit.find("unit 2 9e6"), 10, "");
+  std::istringstream missing(text_without_unit);
+  check(throws([&] { read_parameters(missing); }), "a missing unit fails");
+  std::istringstream falling(good.str() + "band 4 64 0.5e9\n");
+  check(throws([&] { read_parameters(falling); }), "a falling tuning curve fails");
+}
+
+// LOOP
+// A reference phase step through the whole model: the loop follows with the right sign and settles.
+void loop_step() {
+  Parameters parameters = nominal_parameters();
+  StartState start = settled_start(parameters, 12);
+  Edges edges = step_run(parameters, start, 0.0, 6.0, 300, 700);
+  Window before = window(edges.fref, edges.clk_out, 250, 295);
+  Window jump = window(edges.fref, edges.clk_out, 300, 301);
+  Window after = window(edges.fref, edges.clk_out, 640, 695);
+  double steps = 3e9 * 18.0;
+  double first = edges.phase_error[303];
+  check(std::fabs((jump.phase_s - before.phase_s) * steps + 6.0) < 1.0, "clk_out is 6 steps early at the step",
+        text("%.2f steps", (jump.phase_s - before.phase_s) * steps));
+  check(std::fabs((after.phase_s - before.phase_s) * steps) < 1.0, "clk_out back on the reference",
+        text("%.2f steps", (after.phase_s - before.phase_s) * steps));
+  check(first < -4.0, "the step shows as a negative P", text("P %.2f steps", first));
+}
+
+}  // namespace
+
+int main() {
+  std::setvbuf(stdout, nullptr, _IOLBF, 0);
+  z_domain();
+  tone_fit();
+  response_summary();
+  ring_states();
+  dco_law();
+  dco_phase();
+  decisions();
+  phase_window();
+  parameter_file();
+  loop_step();
+  std::printf("%d passed, %d failed\n", passed, failed);
+  return failed == 0 ? 0 : 1;
+}
