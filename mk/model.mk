@@ -16,7 +16,7 @@ MODEL_EDGE_ROTATE ?= 12
 
 all: model
 
-model: build/bin/caiven_model
+model: build/bin/caiven_model build/bin/caiven_logic_bench
 
 $(MODEL_CORE)/Vcaiven_core__ALL.a: $(MODEL_RTL)
 	@mkdir -p $(MODEL_CORE)

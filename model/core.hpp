@@ -46,6 +46,7 @@ class Core {
   void override_start(const StartState &start);
   void cold_start(int fcw);
   void write_level(int level, int fcw);
+  void end_write();
   void request_level(int level, bool request);
 
   void set_reset(bool asserted);

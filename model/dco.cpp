@@ -12,12 +12,12 @@ constexpr double kHistory = 40e-9;   // kept for decisions taken up to a few ns 
 
 double fraction(double x) { return x - std::floor(x); }
 
-// n[i] rises at i/18 of the period for even i and (i + 9)/18 for odd i, since the edge passes every
-// stage twice a period and each stage inverts.
-double rise_phase(int node) { return ((node % 2 == 0) ? node : node + 9) / 18.0; }
-
-// Sampler i compares n[i] with n[i+1]. Their difference crosses half a stage delay after n[i] switches.
-double comparison_phase(int node) { return rise_phase(node) + 1.0 / 36.0; }
+// Sampler i reads high from the rising crossing of n[i] - n[i+1] to its falling crossing.
+bool compared(const Parameters &parameters, int node, double phase) {
+  double from = parameters.crossing_rising[node];
+  double width = fraction(parameters.crossing_falling[node] - from);
+  return fraction(phase - from) < width;
+}
 
 }  // namespace
 
@@ -30,11 +30,11 @@ double Dco::frequency(const RingCodes &codes) const {
   double base = parameters_.band_hz(codes.band, codes.wint);
 
   // Proportional loads
-  // The bands are measured with 7 loads of range x1, and a load moves f by C/C_node, so its effect
-  // scales with f squared from where the unit was measured.
-  double scale = (base / parameters_.unit_at_hz) * (base / parameters_.unit_at_hz);
+  // The bands are measured with 7 loads of range x1. A load moves f by about f C/C_node, so its effect
+  // scales with about f squared from where the unit was measured.
+  double scale = std::pow(base / parameters_.unit_at_hz, parameters_.unit_exponent);
   double shift = parameters_.unit_hz[0] * 7 - parameters_.unit_hz[codes.range] * codes.loads;
-  return base + scale * shift;
+  return (base + scale * shift) * (1.0 + disturbance_);
 }
 
 double Dco::frequency_now() const {
@@ -89,16 +89,22 @@ void Dco::apply(double time, const RingCodes &codes) {
   current.hz = frequency(codes);
 }
 
+void Dco::disturb(double time, double fraction) {
+  advance(time);
+  disturbance_ = fraction;
+  segments_.back().hz = frequency(codes_);
+}
+
 void Dco::shift_phase(double cycles) {
   for (auto &segment : segments_) segment.phase += cycles;
 }
 
 // SAMPLING
 
-unsigned ring_word(double phase) {
+unsigned ring_word(const Parameters &parameters, double phase) {
   unsigned word = 0;
   for (int node = 0; node < kNodes; ++node)
-    if (fraction(phase - comparison_phase(node)) < 0.5) word |= 1u << node;
+    if (compared(parameters, node, phase)) word |= 1u << node;
   return word;
 }
 
@@ -108,9 +114,11 @@ unsigned sample_state(const Dco &dco, const Parameters &parameters, double fref)
     // The crossing nearest the sampling edge sets which decision instant applies.
     double rising = parameters.sampler_rising[node];
     double falling = parameters.sampler_falling[node];
-    double position = fraction(dco.phase_at(fref + 0.5 * (rising + falling)) - comparison_phase(node));
-    double instant = (std::fabs(position - 0.5) < 0.25) ? falling : rising;
-    if (fraction(dco.phase_at(fref + instant) - comparison_phase(node)) < 0.5) word |= 1u << node;
+    double phase = dco.phase_at(fref + 0.5 * (rising + falling));
+    double to_rising = std::fabs(fraction(phase - parameters.crossing_rising[node] + 0.5) - 0.5);
+    double to_falling = std::fabs(fraction(phase - parameters.crossing_falling[node] + 0.5) - 0.5);
+    double instant = to_falling < to_rising ? falling : rising;
+    if (compared(parameters, node, dco.phase_at(fref + instant))) word |= 1u << node;
   }
   return word;
 }

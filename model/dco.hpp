@@ -30,6 +30,7 @@ class Dco {
   double now() const { return segments_.back().start; }
   const RingCodes &codes() const { return codes_; }
   void shift_phase(double cycles);           // the held phase at release, for start-phase sweeps
+  void disturb(double time, double fraction); // frequency error from outside the loop, as a supply step
 
  private:
   struct Segment {
@@ -44,6 +45,7 @@ class Dco {
 
   const Parameters &parameters_;
   RingCodes codes_;
+  double disturbance_ = 0.0;
   std::deque<Segment> segments_;
 };
 
@@ -53,6 +55,6 @@ unsigned sample_count(const Dco &dco, const Parameters &parameters, double fref)
 bool sample_align(const Dco &dco, const Parameters &parameters, double fref);
 
 // Word of the nine adjacent-node comparisons at n0 phase x (cycles), all taken at one instant.
-unsigned ring_word(double phase);
+unsigned ring_word(const Parameters &parameters, double phase);
 
 }  // namespace caiven

@@ -52,6 +52,7 @@ StartState settled_start(const Parameters &parameters, int fcw) {
   int best_band = -1;
   double best_distance = 1e9;
   for (int band = 0; band < kBands; ++band) {
+    if (parameters.bands[band].empty()) continue;
     double code = solve_code(parameters, band, 0, target);
     if (code < 0.0 || code > 127.0) continue;
     if (std::fabs(code - 64.0) < best_distance) {
@@ -86,11 +87,9 @@ StartState settled_start(const Parameters &parameters, int fcw) {
   return start;
 }
 
-// SESSION
+// TILE
 
-Session::Session(const Parameters &parameters, const StartState &start, double phase_steps)
-    : loop(parameters, core) {
-  core.override_start(start);
+Tile::Tile(const Parameters &parameters, double phase_steps) : loop(parameters, core) {
   core.set_reset(true);
   loop.before_cycle = [this, &parameters, phase_steps](long cycle) {
     if (cycle == kResetCycles) core.set_reset(false);
@@ -100,11 +99,51 @@ Session::Session(const Parameters &parameters, const StartState &start, double p
       loop.dco.advance(edge);
       double hz = loop.dco.frequency_now();
       double wanted = -phase_steps / 18.0 + hz * parameters.buffer_delay;
-      double shift = fraction(wanted - loop.dco.phase_at(edge));
-      loop.dco.shift_phase(shift);
+      loop.dco.shift_phase(fraction(wanted - loop.dco.phase_at(edge)));
       released_at_ = cycle;
     }
   };
+}
+
+void Tile::configure(int level, int fcw) {
+  core.write_level(level, fcw);
+  loop.run(1);
+  core.end_write();
+}
+
+void Tile::request(int level) {
+  constexpr long kPatience = 64;
+  core.request_level(level, true);
+  long waited = 0;
+  while (!core.status().level_ack) {
+    if (++waited > kPatience) throw std::runtime_error("level request never acknowledged");
+    loop.run(1);
+  }
+  core.request_level(level, false);
+  while (core.status().level_ack) {
+    if (++waited > 2 * kPatience) throw std::runtime_error("level acknowledge never dropped");
+    loop.run(1);
+  }
+}
+
+long Tile::run_until_locked(long limit) {
+  for (long cycle = 0; cycle < limit; ++cycle) {
+    loop.run(1);
+    Status now = core.status();
+    if (now.cal_fail) return -1;
+    if (now.locked) return cycle;
+  }
+  return -2;
+}
+
+Session::Session(const Parameters &parameters, const StartState &start, double phase_steps)
+    : Tile(parameters, phase_steps) {
+  core.override_start(start);
+}
+
+ColdTile::ColdTile(const Parameters &parameters, int fcw, double phase_steps) : Tile(parameters, phase_steps) {
+  if (!Core::has_sequencer()) throw std::runtime_error("the core has no sequencer, so no cold start");
+  core.cold_start(fcw);
 }
 
 // BANDWIDTH
@@ -113,8 +152,7 @@ Session::Session(const Parameters &parameters, const StartState &start, double p
 Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps) {
   constexpr long kSettle = 1500;
   constexpr long kTone = 300;
-  constexpr long kWindow = 2000;       // 125 kHz apart, so every tone has whole periods in it
-  constexpr int kTones = 40;
+  constexpr long kWindow = 2000;       // whole periods of every tone on a 125 kHz grid
 
   StartState start = settled_start(parameters, fcw);
   Session session(parameters, start, 0.0);
@@ -128,9 +166,14 @@ Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_
   };
   session.run(kSettle);
 
+  // Tones every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz
+  std::vector<double> tones;
+  for (int m = 2; m <= 80; m += 2) tones.push_back(m * parameters.reference_hz / kWindow);
+  for (int m = 88; m <= 320; m += 8) tones.push_back(m * parameters.reference_hz / kWindow);
+
   Bandwidth result;
-  for (int m = 1; m <= kTones; ++m) {
-    tone_hz = 2 * m * parameters.reference_hz / kWindow;
+  for (double hz : tones) {
+    tone_hz = hz;
     tone_start = static_cast<long>(session.loop.records.size()) + 1;
     session.run(kTone);
     std::size_t first = session.loop.records.size();
@@ -188,36 +231,48 @@ Sweep sweep_start_phase(const Parameters &parameters, int fcw, int points, long 
 // COLD START AND RELOCK
 
 ColdStart cold_start(const Parameters &parameters, int fcw, long limit) {
-  if (!Core::has_sequencer()) throw std::runtime_error("the core has no sequencer, so no cold start");
-  Core core;
-  Loop loop(parameters, core);
-  core.cold_start(fcw);
-  core.set_reset(true);
-  loop.before_cycle = [&](long cycle) {
-    if (cycle == kResetCycles) core.set_reset(false);
-  };
+  ColdTile tile(parameters, fcw, 0.0);
+  long cycles = tile.run_until_locked(limit);
   ColdStart result;
-  for (long cycle = 0; cycle < limit; ++cycle) {
-    loop.run(1);
-    const Status &status = loop.records.back().status;
-    if (status.cal_fail) {
-      result.cal_fail = true;
-      result.cycles = cycle;
-      return result;
-    }
-    if (status.locked) {
-      result.locked = true;
-      result.cycles = cycle;
-      return result;
-    }
-  }
-  result.cycles = limit;
+  result.locked = cycles >= 0;
+  result.cal_fail = tile.status().cal_fail;
+  result.cycles = cycles >= 0 ? cycles : limit;
   return result;
 }
 
-Relock relock(const Parameters &, int, int) {
+// Both levels are calibrated and locked once, the loop sits at the first level, and the switch is timed
+// from the tile's request. The window is the 16 reference cycles that end 0.5 us after it.
+Relock relock(const Parameters &parameters, int from, int to) {
   if (!Core::has_levels()) throw std::runtime_error("the core has no level registers, so no relock");
-  throw std::runtime_error("relock is not written for this core");
+  constexpr long kLimit = 40000;
+  constexpr long kSettle = 2000;
+  ColdTile tile(parameters, from, 0.0);
+  if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the first level");
+  tile.configure(1, to);
+  tile.request(1);
+  if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the second level");
+  tile.run(kSettle);
+  tile.request(0);
+  tile.run(kSettle);
+
+  tile.loop.keep_edges = true;
+  long start = tile.cycle();
+  double asked = tile.loop.fref(start);
+  tile.core.request_level(1, true);
+  long length = static_cast<long>(std::ceil(0.5e-6 * parameters.reference_hz)) + 2;
+  tile.run(length);
+  tile.core.request_level(1, false);
+  tile.run(4);
+
+  std::vector<double> fref;
+  for (const CycleRecord &record : tile.loop.records) fref.push_back(record.fref);
+  std::size_t last = static_cast<std::size_t>(start);
+  while (last + 1 < fref.size() && fref[last + 1] <= asked + 0.5e-6) ++last;
+  Window measured = window(fref, tile.loop.clk_out_edges, last - 15, last);
+  Relock result;
+  result.frequency_error_pct = std::fabs(measured.frequency_hz / (to * parameters.reference_hz) - 1.0) * 100.0;
+  result.phase_error_ps = std::fabs(measured.phase_s) * 1e12;
+  return result;
 }
 
 // STEP RUN

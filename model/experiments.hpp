@@ -18,12 +18,17 @@ constexpr int kResetCycles = 2;
 // Band, code and trims that calibration would give for an FCW, from the block figures.
 StartState settled_start(const Parameters &parameters, int fcw);
 
-// A loop through reset, with clk_out placed phase_steps TDC steps after fref_s on the first reference
-// edge after the ring starts.
-class Session {
+// A loop driven as the tile drives it: through reset, then configuration writes and level requests.
+// clk_out is placed phase_steps TDC steps after fref_s on the first reference edge after the ring starts.
+class Tile {
  public:
-  Session(const Parameters &parameters, const StartState &start, double phase_steps);
+  Tile(const Parameters &parameters, double phase_steps);
   void run(long cycles) { loop.run(cycles); }
+  void configure(int level, int fcw);
+  void request(int level);                   // request and acknowledge, throws when never acknowledged
+  long run_until_locked(long limit);         // cycles taken, negative on cal_fail or time-out
+  Status status() const { return core.status(); }
+  long cycle() const { return static_cast<long>(loop.records.size()); }
   long released_at() const { return released_at_; }
 
   Core core;
@@ -31,6 +36,18 @@ class Session {
 
  private:
   long released_at_ = -1;
+};
+
+// A tile started from given codes through the override group.
+class Session : public Tile {
+ public:
+  Session(const Parameters &parameters, const StartState &start, double phase_steps);
+};
+
+// A tile through a cold start at an FCW: reset, band search, both gain calibrations, phase alignment.
+class ColdTile : public Tile {
+ public:
+  ColdTile(const Parameters &parameters, int fcw, double phase_steps);
 };
 
 struct Bandwidth {

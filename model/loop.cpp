@@ -63,8 +63,9 @@ void Loop::handle(const Event &event) {
     case Kind::ClockFall: {
       dco.advance(event.time);
       double edge = fref(event.cycle);
-      core.set_samples(sample_state(dco, parameters_, edge), sample_count(dco, parameters_, edge),
-                       sample_align(dco, parameters_, edge));
+      unsigned state = sample_state(dco, parameters_, edge);
+      if (sampled) state = sampled(event.cycle, state);
+      core.set_samples(state, sample_count(dco, parameters_, edge), sample_align(dco, parameters_, edge));
       core.set_clock(false);
       break;
     }

@@ -25,6 +25,7 @@ class Loop {
 
   std::function<double(long)> reference_offset;   // s added to fref_s rise k
   std::function<void(long)> before_cycle;          // called at each fref_s rise, before anything else
+  std::function<unsigned(long, unsigned)> sampled; // may replace the sampler word of a cycle
   bool keep_edges = false;                         // collect clk_out rises
 
   void run(long cycles);

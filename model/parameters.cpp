@@ -25,7 +25,7 @@ double Parameters::band_hz(int band, double code) const {
 
 int Parameters::band_of_word(int cap) const {
   for (int band = 0; band < kBands; ++band)
-    if (cap_word[band] == cap) return band;
+    if (!bands[band].empty() && cap_word[band] == cap) return band;
   throw std::runtime_error("cap word " + std::to_string(cap) + " is not in the band table");
 }
 
@@ -34,21 +34,31 @@ void Parameters::check() const {
     if (!good) throw std::runtime_error("parameters: " + what);
   };
   need(reference_hz > 0.0, "reference_hz must be positive");
+  // A bench that uses one band measures that band only, so a band may have no points.
+  int measured = 0;
   for (int band = 0; band < kBands; ++band) {
     const auto &points = bands[band];
+    if (points.empty()) continue;
+    ++measured;
     need(points.size() >= 2, "band " + std::to_string(band) + " needs at least two codes");
     for (std::size_t k = 1; k < points.size(); ++k) {
       need(points[k].code > points[k - 1].code, "band " + std::to_string(band) + " codes must rise");
       need(points[k].hz > points[k - 1].hz, "band " + std::to_string(band) + " is not monotonic");
     }
-  }
-  for (int band = 0; band < kBands; ++band)
     for (int other = 0; other < band; ++other)
-      need(cap_word[band] != cap_word[other], "bands " + std::to_string(other) + " and " +
-                                                  std::to_string(band) + " share a cap word");
+      need(bands[other].empty() || cap_word[band] != cap_word[other],
+           "bands " + std::to_string(other) + " and " + std::to_string(band) + " share a cap word");
+  }
+  need(measured > 0, "no band is measured");
   for (int range = 0; range < kRanges; ++range)
     need(unit_hz[range] > 0.0, "unit of range " + std::to_string(range) + " is missing");
   need(unit_at_hz > 0.0, "unit_at_hz is missing");
+  need(unit_exponent > 0.0 && unit_exponent < 4.0, "unit_exponent out of range");
+  for (int node = 0; node < kNodes; ++node) {
+    double width = crossing_falling[node] - crossing_rising[node];
+    need(width - std::floor(width) > 0.3 && width - std::floor(width) < 0.7,
+         "crossings of sampler " + std::to_string(node) + " are not about half a period apart");
+  }
   need(buffer_delay > 0.0 && buffer_delay < 1e-9, "buffer_delay out of range");
   need(clock_delay >= 0.0 && clock_delay < 1e-9, "clock_delay out of range");
   need(code_delay > 0.0 && code_delay < 1.5e-9, "code_delay out of range");
@@ -65,13 +75,24 @@ void Parameters::check() const {
 //   word BAND CAP
 //   unit RANGE HZ          (range 0, 1, 2 for x1, x3, x9)
 //   sampler NODE RISING FALLING
+//   crossing NODE RISING FALLING  (cycles after the n0 rise)
 //   source GROUP TEXT
 // and the scalars by their member names.
+void ideal_crossings(Parameters &parameters) {
+  for (int node = 0; node < kNodes; ++node) {
+    double rise = ((node % 2 == 0) ? node : node + 9) / 18.0;
+    parameters.crossing_rising[node] = rise + 1.0 / 36.0;
+    parameters.crossing_falling[node] = rise + 1.0 / 36.0 + 0.5;
+  }
+}
+
 Parameters read_parameters(std::istream &stream) {
   Parameters parameters;
+  ideal_crossings(parameters);
   std::map<std::string, double *> scalars = {
       {"reference_hz", &parameters.reference_hz},
       {"unit_at_hz", &parameters.unit_at_hz},
+      {"unit_exponent", &parameters.unit_exponent},
       {"retime", &parameters.retime},
       {"align", &parameters.align},
       {"buffer_delay", &parameters.buffer_delay},
@@ -112,6 +133,12 @@ Parameters read_parameters(std::istream &stream) {
       if (!(words >> node >> rising >> falling) || node < 0 || node >= kNodes) fail("bad sampler line");
       parameters.sampler_rising[node] = rising;
       parameters.sampler_falling[node] = falling;
+    } else if (key == "crossing") {
+      int node;
+      double rising, falling;
+      if (!(words >> node >> rising >> falling) || node < 0 || node >= kNodes) fail("bad crossing line");
+      parameters.crossing_rising[node] = rising;
+      parameters.crossing_falling[node] = falling;
     } else if (key == "source") {
       std::string group, text;
       if (!(words >> group)) fail("bad source line");
@@ -140,6 +167,7 @@ Parameters read_parameters_file(const std::string &path) {
 
 Parameters nominal_parameters() {
   Parameters parameters;
+  ideal_crossings(parameters);
 
   // BAND PLAN
   // Middle of each band from the generated band table (tt), with a fine range that grows from 10.5% in

@@ -25,6 +25,9 @@ struct Parameters {
   std::array<int, kBands> cap_word{};                      // band table
   std::array<double, kRanges> unit_hz{};                   // one load, ranges x1, x3, x9
   double unit_at_hz = 0.0;                                 // frequency where unit_hz was taken
+  double unit_exponent = 2.0;                              // unit_hz scales as f^unit_exponent
+  std::array<double, kNodes> crossing_rising{};            // n[i] - n[i+1] rises, cycles after n0 rises
+  std::array<double, kNodes> crossing_falling{};           // and falls
   std::array<double, kNodes> sampler_rising{};             // decision of sampler i, n[i] rising
   std::array<double, kNodes> sampler_falling{};            // decision of sampler i, n[i] falling
   double retime = 0.0;      // a clk_out rise at or after this instant makes ckr
@@ -40,6 +43,10 @@ struct Parameters {
   int band_of_word(int cap) const;   // throws on a word outside the table
   void check() const;       // throws on a missing or impossible figure
 };
+
+// Crossings of an even ring: n[i] switches i/18 of a period after n0 (odd nodes half a period later),
+// and its comparison with n[i+1] crosses half a stage after that.
+void ideal_crossings(Parameters &parameters);
 
 Parameters read_parameters(std::istream &stream);
 Parameters read_parameters_file(const std::string &path);

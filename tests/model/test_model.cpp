@@ -88,14 +88,15 @@ void response_summary() {
 // The 18 states of Table 3.4 of Portable design of ADPLL for TV applications, as tdc_decode reads them
 // (bit i is state[i]), with e = 9 - s modulo 18 at n0 phase s/18.
 void ring_states() {
+  Parameters parameters = nominal_parameters();
   const char *rows[18] = {"101010101", "101010100", "101010110", "101010010", "101011010", "101001010",
                           "101101010", "100101010", "110101010", "010101010", "010101011", "010101001",
                           "010101101", "010100101", "010110101", "010010101", "011010101", "001010101"};
   int wrong = 0;
   int changes = 0;
-  unsigned previous = ring_word(17.0 / 18.0);
+  unsigned previous = ring_word(parameters, 17.0 / 18.0);
   for (int s = 0; s < 18; ++s) {
-    unsigned word = ring_word(s / 18.0);
+    unsigned word = ring_word(parameters, s / 18.0);
     int e = (9 - s + 18) % 18;
     unsigned expected = 0;
     for (int i = 0; i < 9; ++i)
@@ -106,7 +107,7 @@ void ring_states() {
   }
   check(wrong == 0, "ring words follow Table 3.4", text("%.0f wrong of 18", wrong));
   check(changes == 18, "one comparison changes a step", text("%.0f of 18", changes));
-  check(ring_word(4.3 / 18.0) == ring_word(4.3 / 18.0 + 7.0), "word repeats every cycle");
+  check(ring_word(parameters, 4.3 / 18.0) == ring_word(parameters, 4.3 / 18.0 + 7.0), "word repeats every cycle");
 }
 
 // DCO
@@ -210,7 +211,7 @@ void decisions() {
   int wrong = 0;
   for (int k = 0; k < 50; ++k) {
     double fref = 4e-9 + k * 7.3e-12;
-    wrong += sample_state(dco, parameters, fref) != ring_word(dco.phase_at(fref + 10e-12));
+    wrong += sample_state(dco, parameters, fref) != ring_word(parameters, dco.phase_at(fref + 10e-12));
   }
   check(wrong == 0, "sampler word at its decision instant", text("%.0f wrong of 50", wrong));
 
@@ -220,7 +221,7 @@ void decisions() {
   parameters.sampler_falling[3] = 20e-12;
   double crossing = (12.0 / 18.0 + 1.0 / 36.0 + 0.5) * 1e-9 / 3.0 + 4e-9;   // n3 falls, bit 3 drops
   unsigned late = sample_state(dco, parameters, crossing - 10e-12);
-  unsigned plain = ring_word(dco.phase_at(crossing - 10e-12));
+  unsigned plain = ring_word(parameters, dco.phase_at(crossing - 10e-12));
   unsigned early = sample_state(dco, parameters, crossing - 30e-12);
   check(((late >> 3) & 1) == 0 && ((plain >> 3) & 1) == 1 && (late | 8u) == plain && ((early >> 3) & 1) == 1,
         "falling decision of one sampler", text("word %.0f against %.0f", late, plain));

@@ -1,0 +1,640 @@
+import math
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import spicerun
+from spicerun import BenchError, emit, note, parallel
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import band_table  # noqa: E402
+
+MODEL = ROOT / "build" / "bin" / "caiven_model"
+REFERENCE_HZ = 250e6
+CODES = (0, 64, 127)
+FINE_CODES = (16, 32, 48, 80, 96, 112)
+FCWS = (6, 12)
+RELEASE_S = 20e-12
+RUN_CYCLES = 3.4
+STEPS_PER_CYCLE = 50
+# Longest step of a ring run: at ff an 8 ps step stopped ring runs with "Timestep too small" (dco bench).
+LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
+CORNER_SPEED = {"tt": 1.0, "ss": 0.8, "ff": 1.1}
+TILE_LOAD = 20e-15
+WORKERS = 2
+
+
+# PORTS
+
+def ports(cell):
+    path = ROOT / "spice" / f"{cell}.sp"
+    match = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", path.read_text()) if path.is_file() else None
+    if not match:
+        raise BenchError(f"spice/{cell}.sp has no subcircuit")
+    return match[2].split()
+
+
+def ring_has_range():
+    return "range0" in ports("dco_ring")
+
+
+def bias_has_bypass():
+    return "bypass" in ports("bias_mirror")
+
+
+def input_pair_fins():
+    """Fins of the sampler's input device, for the node dummies of the tuning runs."""
+    match = re.search(r"(?im)^N\w+\s+\S+\s+inp\s+\S+\s+\S+\s+nmos_lvt\s+.*?nfin=(\d+)", (ROOT / "spice" / "sample_flop.sp").read_text())
+    if not match:
+        raise BenchError("spice/sample_flop.sp has no NMOS input device on inp")
+    return int(match[1])
+
+
+# WEIGHT VOLTAGES
+# The bias and both weight DACs run as in the loop, driven by the logic drivers and loaded by the ring's
+# weight gates, and each level is read 2.5 ns after its code.
+
+HOLD_S = 2.5e-9
+
+
+def weight_levels(context, codes):
+    codes = sorted(set(codes))
+    vdd = context.vdd
+    lines = ["Vsupply vdd 0 {vdd}"]
+    if bias_has_bypass():
+        lines += ["Vbypass_drive bypass_drive 0 0", "xdrive_bypass bypass_drive bypass vdd 0 logic_driver",
+                  "xbias vbp vtop vfloor bypass vdd 0 bias_mirror"]
+    else:
+        lines.append("xbias vbp vtop vfloor vdd 0 bias_mirror")
+    for bit in range(7):
+        for name, bits in (("int", [code >> bit & 1 for code in codes]), ("main", [(127 - code) >> bit & 1 for code in codes])):
+            points = []
+            for index, high in enumerate(bits):
+                level = 0.0 if high else vdd
+                points += [f"{index * HOLD_S + (10e-12 if index else 0):.6g} {level:.6g}", f"{(index + 1) * HOLD_S:.6g} {level:.6g}"]
+            lines.append(f"V{name}{bit} {name}_drive{bit} 0 pwl({' '.join(points)})")
+            lines.append(f"xdrive_{name}{bit} {name}_drive{bit} w{name}{bit} vdd 0 logic_driver")
+    lines.append("xdac_int " + " ".join(f"wint{bit}" for bit in range(7)) + " vtop vfloor vw_int vdd 0 weight_dac")
+    lines.append("xdac_main " + " ".join(f"wmain{bit}" for bit in range(7)) + " vtop vfloor vw_main vdd 0 weight_dac")
+    lines += ["Cwire_vw_int vw_int 0 {wire_cap}", "Cwire_vw_main vw_main 0 {wire_cap}",
+              "* ring weight gates", "Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=144",
+              "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=1728", ".control", f"tran 100p {len(codes) * HOLD_S:.6g}"]
+    for index in range(len(codes)):
+        sample = (index + 1) * HOLD_S - 20e-12
+        lines += [f"meas tran level_int_{index} find v(vw_int) at={sample:.6g}",
+                  f"meas tran level_main_{index} find v(vw_main) at={sample:.6g}",
+                  f"meas tran level_vbp_{index} find v(vbp) at={sample:.6g}"]
+    lines.append(".endc")
+    deck = context.write_deck("weights", "\n".join(lines))
+    result = context.run_ngspice(deck, minutes=20)
+    levels = {code: (result.need(f"level_int_{index}"), result.need(f"level_main_{index}")) for index, code in enumerate(codes)}
+    return result.need(f"level_vbp_{len(codes) - 1}"), levels
+
+
+# RING RUNS
+# As in the dco bench, the ring takes vbp and its weights from sources at the levels of the bias and DAC
+# run, and its codes through 1 kohm with 10 ps edges. The real bias in every ring run stopped at the ring's
+# release with "Timestep too small" at 8 ps steps, and with the DACs it would triple the CPU time.
+
+DRIVE_OHMS = 1000
+
+
+def drive(name, level, edge_at=None):
+    if edge_at is None:
+        source = f"dc {level:.6g}"
+    else:
+        source = f"pwl(0 0 {edge_at:.4g} 0 {edge_at + 10e-12:.4g} {level:.6g})"
+    return [f"V{name}_source {name}_source 0 {source}", f"R{name}_source {name}_source {name} {DRIVE_OHMS}"]
+
+
+def period_guess(context, hz):
+    return 1.0 / (hz * CORNER_SPEED.get(context.corner, 1.0))
+
+
+def longest_step(context):
+    if context.corner not in LONGEST_STEP_S:
+        raise BenchError(f"no step limit for corner {context.corner}")
+    return LONGEST_STEP_S[context.corner]
+
+
+def ring_deck(context, name, word, runs, vbp, levels, probes=("n0",), samplers=False, cycles=None, finer=1):
+    """One deck for one cap word. Each run is (tag, code, loads, range, period) and starts from the held ring."""
+    vdd = context.vdd
+    first = runs[0]
+    lines = ["Vdd vdd 0 {vdd}", f"Vbp vbp 0 {vbp:.6g}", f"Vw_int vw_int 0 {levels[first[1]][0]:.6g}",
+             f"Vw_main vw_main 0 {levels[first[1]][1]:.6g}"]
+    for bit in range(8):
+        lines += drive(f"cap{bit}", vdd if word >> bit & 1 else 0.0)
+    for unit in range(15):
+        lines += drive(f"prop{unit}", vdd if unit < first[2] else 0.0)
+    if ring_has_range():
+        for bit in range(2):
+            lines += drive(f"range{bit}", vdd if first[3] > bit else 0.0)
+    lines += drive("ring_en", vdd, edge_at=RELEASE_S)
+
+    nodes = " ".join(f"n{i}" for i in range(9))
+    caps = " ".join(f"cap{bit}" for bit in range(8))
+    units = " ".join(f"prop{unit}" for unit in range(15))
+    ranges = " range0 range1" if ring_has_range() else ""
+    lines.append(f"xring {nodes} {caps} {units}{ranges} ring_en vbp vw_main vw_int vdd 0 dco_ring")
+
+    # NEXT STAGES
+    # n0 drives the real out_buffer into the tile clock root. The samplers are real where their crossing
+    # instants are taken (fref_s held low keeps them in precharge) and gate dummies elsewhere.
+    lines += ["xbuffer n0 clk_out vdd 0 out_buffer", f"Ctile clk_out 0 {TILE_LOAD * context.param('cap_scale'):.4g}"]
+    if samplers:
+        lines += ["Vfref fref_s 0 0", f"xsampler {nodes} fref_s " + " ".join(f"s{i}" for i in range(9)) + " vdd 0 tdc_sampler"]
+    else:
+        fins = input_pair_fins()
+        for i in range(9):
+            lines += [f"Nsample_plus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}", f"Nsample_minus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}"]
+    lines.append(".option rshunt=1e10")
+
+    control = [".control", "set noaskquit", "set wr_singlescale"]
+    for tag, code, loads, unit_range, period in runs:
+        control += [f"alter Vw_int dc={levels[code][0]:.6g}", f"alter Vw_main dc={levels[code][1]:.6g}"]
+        control += [f"alter Vprop{unit}_source dc={vdd if unit < loads else 0.0:.6g}" for unit in range(15)]
+        if ring_has_range():
+            control += [f"alter Vrange{bit}_source dc={vdd if unit_range > bit else 0.0:.6g}" for bit in range(2)]
+        stop = run_stop(period, cycles)
+        step = min(period / STEPS_PER_CYCLE, longest_step(context)) / finer
+        saved = " ".join(probe if "(" in probe else f"v({probe})" for probe in probes)
+        control += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {tag}.txt {saved}", "destroy all"]
+    control.append(".endc")
+    include = ("dco_ring.sp", "tdc_sampler.sp") if samplers else ("dco_ring.sp",)
+    return context.write_deck(name, "\n".join(lines + control), include=include)
+
+
+def run_stop(period, cycles=None):
+    """The first n0 rise comes about 0.7 period after the release and runs short, so a run holds three rises
+    for a period up to a quarter longer than guessed."""
+    return RELEASE_S + (cycles or RUN_CYCLES) * period
+
+
+def frequencies(context, deck, runs):
+    """Run a ring deck; {tag: Hz} from the rises after the first."""
+    context.run_ngspice(deck, minutes=30)
+    result = {}
+    for tag, code, loads, unit_range, period in runs:
+        wave = context.path(f"{tag}.txt")
+        if not wave.is_file():
+            raise BenchError(f"{wave.name} was not written: the ring run {tag} failed")
+        stop = run_stop(period)
+        edges = spicerun.measure("edges", wave, 1, "mid", "0", f"{stop:.6g}", "rise")
+        if edges.get("count", 0) < 3:
+            raise BenchError(f"ring run {tag}: {edges.get('count', 0):.0f} rises, the run is too short")
+        start = 0.5 * (edges["edge_1"] + edges["edge_2"])
+        result[tag] = spicerun.measure("freq", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}")["frequency_hz"]
+    return result
+
+
+# RING GEOMETRY
+# One run of the FCW 12 band with the real samplers on every node gives the crossing of each adjacent
+# pair, the n0 to clk_out delay, and the node waveforms that the decision runs replay.
+
+def read_columns(path):
+    rows = [[float(value) for value in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(rows) < 10 or len({len(row) for row in rows}) != 1:
+        raise BenchError(f"{path} is empty or ragged")
+    return list(zip(*rows))
+
+
+def geometry(context, word, code, hz, vbp, levels):
+    period = period_guess(context, hz)
+    probes = [f"n{i}" for i in range(9)] + ["clk_out"] + [f"v(n{i})-v(n{(i + 1) % 9})" for i in range(9)]
+    runs = [("geometry", code, 7, 0, period)]
+    deck = ring_deck(context, "geometry", word, runs, vbp, levels, probes=probes, samplers=True, cycles=4)
+    context.run_ngspice(deck, minutes=30)
+    wave = context.path("geometry.txt")
+    start = RELEASE_S + 1.5 * period
+    stop = run_stop(period, 4)
+    mid = context.vdd / 2
+    rises = spicerun.measure("edges", wave, 1, f"{mid:.6g}", f"{start:.6g}", f"{stop:.6g}", "rise")
+    if rises.get("count", 0) < 3:
+        raise BenchError("geometry run: fewer than three n0 rises after start-up")
+    first, second = rises["edge_1"], rises["edge_2"]
+    cycle = second - first
+
+    def after(column, kind, threshold):
+        found = spicerun.measure("edges", wave, column, threshold, f"{first:.6g}", f"{first + cycle:.6g}", kind)
+        if found.get("count", 0) < 1:
+            raise BenchError(f"geometry run: no {kind} crossing of column {column} in the cycle")
+        return found["edge_1"]
+
+    result = {"period": cycle, "buffer_delay": after(10, "rise", f"{mid:.6g}") - first, "crossings": [], "windows": []}
+    columns = read_columns(wave)
+    for node in range(9):
+        rising = after(11 + node, "rise", "0")
+        falling = after(11 + node, "fall", "0")
+        result["crossings"].append(((rising - first) / cycle, (falling - first) / cycle))
+        for kind, instant in (("rise", rising), ("fall", falling)):
+            result["windows"].append((node, kind, window(columns, node + 1, (node + 1) % 9 + 1, instant)))
+    result["clk_out"] = window(columns, 10, None, after(10, "rise", f"{mid:.6g}"))
+    return result
+
+
+def window(columns, plus, minus, instant, span=120e-12):
+    """PWL points of two columns from span before a crossing to span after it, time from the window start."""
+    times = columns[0]
+    points = [(time - instant + span, columns[plus][k], columns[minus][k] if minus else None)
+              for k, time in enumerate(times) if abs(time - instant) <= span]
+    if len(points) < 4:
+        raise BenchError("geometry run: too few samples around a crossing")
+    return points
+
+
+# DECISION INSTANTS
+# Each sampler is replayed the two crossings of its own pair (behavioural sources, because the
+# breakpoints of 38 PWL sources tripled the run time), and the alignment flop a clk_out rise, each
+# shifted against the fref_s rise until its decision flips. fref_s comes from the real ref_retime, one
+# for each group of nine flops as in the loop. In a second deck the retime flop gets clk_out rises from
+# the real out_buffer, swept the same way, with the counter's clock gates as the rest of its load.
+
+SAMPLE_EDGE_S = 0.3e-9
+SAMPLE_STOP_S = 0.8e-9
+RETIME_EDGE_S = 0.5e-9          # after one clk_out cycle, so the retime flops have run
+RETIME_STOP_S = 1.25e-9
+SEARCH_S = 60e-12
+ITERATIONS = 8
+
+
+def pwl(points, column):
+    return ", ".join(f"{point[0]:.5g}, {point[column]:.6g}" for point in points)
+
+
+def gate_loads(cell, net, prefix):
+    """Gate dummies of every device of a cell whose gate is net, for a next stage left out of a deck."""
+    lines = []
+    for index, match in enumerate(re.finditer(rf"(?im)^N\S+\s+\S+\s+{net}\s+\S+\s+\S+\s+([np]mos_lvt)\s+(.*)$",
+                                              (ROOT / "spice" / f"{cell}.sp").read_text())):
+        body = match[2].split("$")[0].strip()
+        lines.append(f"N{prefix}{index} 0 {net} 0 0 {match[1]} {body}")
+    if not lines:
+        raise BenchError(f"spice/{cell}.sp has no device gated by {net}")
+    return lines
+
+
+def reference_lines(context, edge):
+    return ["Vdd vdd 0 pwl(0 0 50p {vdd})",
+            f"Vref ref_source 0 pulse({context.vdd:.6g} 0 {edge:.4g} 20p 20p 2n 4n)",
+            "xref_drive ref_source ref_in vdd 0 logic_driver"]
+
+
+def sampler_deck(context, name, windows, clk_out, shifts):
+    # The latches have no clean operating point, so every decision run starts from zero with the supply
+    # ramped. clk_out stays low in this deck, so the retime flops only load fref_s.
+    lines = reference_lines(context, SAMPLE_EDGE_S)
+    lines += ["xretime_a ref_in idle fref_a ckr_a clk_ref_a vdd 0 ref_retime",
+              "xretime_b ref_in idle fref_b ckr_b clk_ref_b vdd 0 ref_retime", "Vidle idle 0 0",
+              "Rhalf_top vdd half 10k", "Rhalf_bottom half 0 10k"]
+    for name_net in ("ckr_a", "ckr_b", "clk_ref_a", "clk_ref_b"):
+        lines.append(f"C{name_net} {name_net} 0 {{wire_cap}}")
+    for index, (node, kind, points) in enumerate(windows):
+        clock = "fref_a" if kind == "rise" else "fref_b"
+        lines += [f"Bplus{index} plus{index}_source 0 v = pwl(time - {shifts[index]:.6g}, {pwl(points, 1)})",
+                  f"Bminus{index} minus{index}_source 0 v = pwl(time - {shifts[index]:.6g}, {pwl(points, 2)})",
+                  f"Rplus{index} plus{index}_source plus{index} 100", f"Rminus{index} minus{index}_source minus{index} 100",
+                  f"Cplus{index} plus{index} 0 {{wire_cap*wire_scale}}", f"Cminus{index} minus{index} 0 {{wire_cap*wire_scale}}",
+                  f"xflop{index} plus{index} minus{index} {clock} q{index} vdd 0 sample_flop", f"Cq{index} q{index} 0 1f"]
+    align = len(windows)
+    lines += [f"Balign align_source 0 v = pwl(time - {shifts[align]:.6g}, {pwl(clk_out, 1)})",
+              "Ralign align_source align_in 100", "Calign align_in 0 {wire_cap}",
+              "xflop_align align_in half fref_a q_align vdd 0 sample_flop", "Cq_align q_align 0 1f"]
+    control = [".control", "set wr_singlescale", f"tran 1p {SAMPLE_STOP_S:.4g} 0 2p uic",
+               f"wrdata {name}.txt v(fref_a) v(fref_b)"]
+    control += [f"meas tran q{index} find v(q{index}) at={SAMPLE_STOP_S - 5e-12:.6g}" for index in range(len(windows))]
+    control += [f"meas tran q_align find v(q_align) at={SAMPLE_STOP_S - 5e-12:.6g}", ".endc"]
+    return context.write_deck(name, "\n".join(lines + control))
+
+
+def retime_deck(context, name, period, ckv_delay):
+    vdd = context.vdd
+    lines = reference_lines(context, RETIME_EDGE_S)
+    lines += ["xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
+              f"Vckv ckv_source 0 pulse(0 {vdd:.6g} {ckv_delay:.6g} 10p 10p {0.5 * period - 10e-12:.6g} {period:.6g})",
+              "Rckv ckv_source ckv_node 1k", "Cckv ckv_node 0 {wire_cap*wire_scale}",
+              "xbuffer ckv_node clk_out vdd 0 out_buffer",
+              f"Ctile clk_out 0 {TILE_LOAD * context.param('cap_scale'):.4g}", "Cclk_ref clk_ref 0 {wire_cap}"]
+    lines += [line.replace(" ckv ", " clk_out ") for line in gate_loads("phase_counter", "ckv", "counter_clock")]
+    lines += gate_loads("phase_counter", "ckr", "counter_capture")
+    for flop in range(9):
+        lines += [line.replace(" clk ", " fref_s ") for line in gate_loads("sample_flop", "clk", f"sampler{flop}_clock")]
+    control = [".control", "set wr_singlescale", f"tran 1p {RETIME_STOP_S:.4g} 0 2p uic",
+               f"wrdata {name}.txt v(fref_s) v(clk_out) v(ckr)", ".endc"]
+    return context.write_deck(name, "\n".join(lines + control))
+
+
+def rises(context, wave, column, start, stop):
+    found = spicerun.measure("edges", wave, column, f"{context.vdd / 2:.6g}", f"{start:.6g}", f"{stop:.6g}", "rise")
+    return [found[f"edge_{k}"] for k in range(1, int(found.get("count", 0)) + 1)]
+
+
+def decisions(context, shape):
+    """Decision instants (s after the fref_s rise) of the 18 crossings and the alignment flop, and the retime
+    flop's own instant."""
+    windows, period = shape["windows"], shape["period"]
+    span = 120e-12
+    mid = context.vdd / 2
+    count = len(windows) + 1
+
+    def sample(name, shifts):
+        measures = context.run_ngspice(sampler_deck(context, name, windows, shape["clk_out"], shifts), minutes=20)
+        wave = context.path(f"{name}.txt")
+        clocks = [rises(context, wave, column, 0.1e-9, SAMPLE_STOP_S) for column in (1, 2)]
+        if any(len(edges) != 1 for edges in clocks):
+            raise BenchError(f"decision run {name}: fref_s did not rise exactly once")
+        levels = [measures.need(f"q{index}") > mid for index in range(len(windows))] + [measures.need("q_align") > mid]
+        return clocks[0][0], clocks[1][0], levels
+
+    def retime(name, ckv_delay):
+        context.run_ngspice(retime_deck(context, name, period, ckv_delay), minutes=20)
+        wave = context.path(f"{name}.txt")
+        fref = rises(context, wave, 1, 0.1e-9, RETIME_STOP_S)
+        clock = rises(context, wave, 2, 0.0, RETIME_STOP_S)
+        if len(fref) != 1:
+            raise BenchError(f"retime run {name}: fref_s did not rise exactly once")
+        ckr = [edge for edge in rises(context, wave, 3, fref[0], RETIME_STOP_S)]
+        if not ckr or not clock:
+            raise BenchError(f"retime run {name}: no ckr or clk_out rise after fref_s")
+        return fref[0], clock, ckr[0]
+
+    # First runs: where fref_s rises, and what the buffer adds to the clk_out source
+    first = parallel(lambda job: sample("sample_probe", [0.0] * count) if job == 0 else retime("retime_probe", 0.1e-9),
+                     [0, 1], workers=WORKERS)
+    fref_a, fref_b, _ = first[0]
+    fref_s, clock, _ = first[1]
+    clock_offset = min(clock, key=lambda t: abs(t - 0.1e-9 - period)) - (0.1e-9 + period)
+    clocks = [fref_b if kind == "fall" else fref_a for _, kind, _ in windows] + [fref_a]
+
+    # Bisection of every shift at once
+    low = [clock - span - SEARCH_S for clock in clocks]
+    high = [value + 2 * SEARCH_S for value in low]
+    ckv_low = fref_s - clock_offset - SEARCH_S - period
+    ckv_high = ckv_low + 2 * SEARCH_S
+    for iteration in range(ITERATIONS):
+        shifts = [0.5 * (a + b) for a, b in zip(low, high)]
+        ckv_delay = 0.5 * (ckv_low + ckv_high)
+        sampled, timed = parallel(lambda job: sample(f"sample_{iteration}", shifts) if job == 0
+                                  else retime(f"retime_{iteration}", ckv_delay), [0, 1], workers=WORKERS)
+        fref_a, fref_b, levels = sampled
+        for index in range(count):
+            kind = windows[index][1] if index < len(windows) else "rise"
+            # A rising crossing before the decision reads high, a falling one reads low.
+            early = levels[index] if kind == "rise" else not levels[index]
+            if early:
+                low[index] = shifts[index]
+            else:
+                high[index] = shifts[index]
+
+        # ckr follows the clk_out fall after its deciding rise, so that rise is the last one half a
+        # period or more before ckr.
+        fref_s, clock, ckr = timed
+        nearest = min(clock, key=lambda t: abs(t - fref_s))
+        earlier = [t for t in clock if t <= ckr - 0.5 * period]
+        if not earlier:
+            raise BenchError(f"retime run {iteration}: no clk_out rise half a period before ckr")
+        if max(earlier) == nearest:
+            ckv_high = ckv_delay
+        else:
+            ckv_low = ckv_delay
+    clocks = [fref_b if kind == "fall" else fref_a for _, kind, _ in windows] + [fref_a]
+    instants = [0.5 * (a + b) + span - clock for a, b, clock in zip(low, high, clocks)]
+    retime_instant = 0.5 * (ckv_low + ckv_high) + period + clock_offset - fref_s
+    return instants, retime_instant
+
+
+# SETTLED BANDS
+
+def interpolate(points, target):
+    """Code where a band's tuning points reach target, extended along the end segments."""
+    codes = sorted(points)
+    for low, high in zip(codes, codes[1:]):
+        if points[high] >= target or high == codes[-1]:
+            return low + (target - points[low]) * (high - low) / (points[high] - points[low])
+    return None
+
+
+def settled_band(tuning, fcw):
+    """The band whose code for FCW x 250 MHz lies nearest mid code, as band search picks it."""
+    target = fcw * REFERENCE_HZ
+    best = None
+    for band, points in enumerate(tuning):
+        if not points:
+            continue
+        code = interpolate(points, target)
+        if 0 <= code <= 127 and (best is None or abs(code - 64) < abs(best[1] - 64)):
+            best = (band, code)
+    if best is None:
+        raise BenchError(f"no band reaches {target / 1e9:.2f} GHz within its codes")
+    return best
+
+
+# MODEL
+
+def run_model(context, parameters, command, *arguments, may_refuse=False):
+    """Run caiven_model; returns its figures, or None when the core can not do the command yet."""
+    done = subprocess.run([str(MODEL), str(parameters), command, *arguments], capture_output=True, text=True)
+    cpu = re.findall(r"caiven_model: ([\d.]+) s CPU", done.stderr)
+    if cpu:
+        context._add_cpu(float(cpu[-1]))
+    if done.returncode != 0:
+        message = done.stderr.strip().splitlines()
+        reason = next((line for line in message if line.startswith("error:")), "no message")
+        if may_refuse and ("has no sequencer" in reason or "has no level registers" in reason):
+            note(f"model {command} {' '.join(arguments)}: {reason}")
+            return None
+        raise BenchError(f"caiven_model {command} {' '.join(arguments)} failed: {reason}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = spicerun.VALUE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def step_response(context, parameters, start, phase_steps, step_steps, step_cycle, cycles):
+    """The model from a given start: start holds fcw and any of band, integral, gain_i, gain_p, range, offset,
+    tracking and fraction (the override group). Returns the fref_s rises, the clk_out rises (s) and P (steps)."""
+    arguments = [f"{name}={value}" for name, value in start.items()]
+    arguments += [f"phase={phase_steps}", f"step={step_steps}", f"step_cycle={step_cycle}", f"cycles={cycles}"]
+    done = subprocess.run([str(MODEL), str(parameters), "step", *arguments], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"caiven_model step failed: {done.stderr.strip()[-300:]}")
+    fref, clk_out, phase_error = [], [], []
+    for line in done.stdout.splitlines()[1:]:
+        kind, value, steps = line.split(",")
+        if kind == "fref_s":
+            fref.append(float(value))
+            phase_error.append(float(steps))
+        elif kind == "clk_out":
+            clk_out.append(float(value))
+        else:
+            raise BenchError(f"caiven_model step printed an unknown line: {line}")
+    if not fref or not clk_out:
+        raise BenchError("caiven_model step gave no edges")
+    return fref, clk_out, phase_error
+
+
+def write_parameters(context, words, tuning, units, unit_at, exponent, shape, instants, retime):
+    lines = [f"reference_hz {REFERENCE_HZ:.6g}"]
+    for band, points in enumerate(tuning):
+        if not points:
+            continue
+        lines.append(f"word {band} {words[band]}")
+        lines += [f"band {band} {code} {hz:.9g}" for code, hz in sorted(points.items())]
+    lines += [f"unit {index} {unit:.6g}" for index, unit in enumerate(units)]
+    lines += [f"unit_at_hz {unit_at:.6g}", f"unit_exponent {exponent:.4f}"]
+    for node in range(9):
+        lines.append(f"crossing {node} {shape['crossings'][node][0]:.6f} {shape['crossings'][node][1]:.6f}")
+        lines.append(f"sampler {node} {instants[2 * node]:.6g} {instants[2 * node + 1]:.6g}")
+    lines += [f"align {instants[-1]:.6g}", f"retime {retime:.6g}", f"buffer_delay {shape['buffer_delay']:.6g}"]
+    lines += [f"clock_delay {CLOCK_DELAY_S:.6g}", f"code_delay {CODE_DELAY_S:.6g}"]
+    lines += [f"vbp_step {0.0:.6g}", f"vbp_time_constant {0.0:.6g}"]
+    path = context.path("model_parameters.txt")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Estimates, not measured by this bench: fref_s to clk_ref through the reference buffer, and clk_ref to
+# the codes at the ring through the logic drivers and the slower weight DAC (doc/bias_dac.md).
+CLOCK_DELAY_S = 40e-12
+CODE_DELAY_S = 0.8e-9
+
+
+def measure_blocks(context, fcws=FCWS, bands=None):
+    """Measure what the model uses at this corner and write its parameter file. bands limits the tuning
+    runs to the bands listed (another bench that uses one band); the settled band of each FCW in fcws is
+    measured finely. Returns the file's path and the count of ring runs repeated."""
+    bands = list(range(32)) if bands is None else sorted(set(bands))
+    words = band_table.read_table(ROOT / "rtl" / "band_table.sv")
+    typical = band_table.read_frequencies(ROOT / "rtl" / "band_table.sv")
+    if None in typical:
+        raise BenchError("the band table lacks a typical frequency for a band")
+
+    # WEIGHTS
+    vbp, levels = weight_levels(context, sorted(set(CODES) | set(FINE_CODES)))
+    note(f"vbp {vbp:.4f} V, vw_int {levels[0][0]:.4f} to {levels[127][0]:.4f} V")
+
+    # EVERY BAND AT THREE CODES
+    reruns = []
+
+    def tune(job):
+        band, codes, loads, unit_range, tag = job
+        period = period_guess(context, typical[band])
+        finer = 1
+        while True:
+            runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, period) for code in codes]
+            try:
+                found = frequencies(context, ring_deck(context, tag, words[band], runs, vbp, levels, finer=finer), runs)
+                return {run[1]: found[run[0]] for run in runs}
+            except BenchError as error:
+                # A run that stops is repeated once at half the step, which only makes it finer. One that is
+                # too short for the corner is repeated twice as long.
+                if "Timestep too small" in str(error) and finer == 1:
+                    finer = 2
+                elif "too short" in str(error) and period < 2 * period_guess(context, typical[band]):
+                    period *= 2
+                else:
+                    raise
+                reruns.append(tag)
+                note(f"{tag}: run again ({error})")
+
+    coarse = parallel(tune, [(band, CODES, 7, 0, f"band{band}") for band in bands], workers=WORKERS)
+    tuning = [{} for _ in range(32)]
+    for band, points in zip(bands, coarse):
+        tuning[band] = dict(points)
+
+    # SETTLED BANDS, FINER
+    settled = {fcw: settled_band(tuning, fcw) for fcw in fcws}
+    chosen = sorted({band for band, _ in settled.values()})
+    fine = parallel(tune, [(band, FINE_CODES, 7, 0, f"fine{band}") for band in chosen], workers=WORKERS)
+    for band, points in zip(chosen, fine):
+        tuning[band].update(points)
+    for fcw, (band, code) in settled.items():
+        note(f"FCW {fcw}: band {band}, code {interpolate(tuning[band], fcw * REFERENCE_HZ):.1f}")
+
+    # PROPORTIONAL UNIT
+    # All loads against none, at the level code nearest the settled one, at every range of the ring.
+    ranges = (0, 1, 2) if ring_has_range() else (0,)
+    level_codes = sorted(levels)
+    unit_jobs = []
+    for fcw in fcws:
+        band, code = settled[fcw]
+        nearest = min(level_codes, key=lambda value: abs(value - code))
+        for unit_range in ranges:
+            unit_jobs.append((band, (nearest,), 0, unit_range, f"unit{fcw}_r{unit_range}_none"))
+            unit_jobs.append((band, (nearest,), 14, unit_range, f"unit{fcw}_r{unit_range}_all"))
+    unit_runs = parallel(tune, unit_jobs, workers=WORKERS)
+    unit = {}
+    for job, points in zip(unit_jobs, unit_runs):
+        unit.setdefault((job[4].split("_")[0], job[3]), {})[job[2]] = (list(points.values())[0])
+    per_range = []
+    slow, fast = f"unit{min(fcws)}", f"unit{max(fcws)}"
+    for unit_range in ranges:
+        low = unit[(slow, unit_range)]
+        high = unit[(fast, unit_range)]
+        u6, u12 = (low[0] - low[14]) / 14, (high[0] - high[14]) / 14
+        if u6 <= 0 or u12 <= 0:
+            raise BenchError(f"range {unit_range}: a load does not slow the ring ({u6:.4g}, {u12:.4g} Hz)")
+        per_range.append((u6, u12, low[0], high[0]))
+    # One FCW gives one point, and the law of a fixed capacitor on the node is taken there.
+    exponent = 2.0 if len(fcws) == 1 else math.log(per_range[0][1] / per_range[0][0]) / math.log(per_range[0][3] / per_range[0][2])
+    unit_at = per_range[0][3]
+    units = [u12 for _, u12, _, _ in per_range]
+    if not ring_has_range():
+        note("dco_ring has no range input: the x3 and x9 units are taken as the x1 unit")
+        units = units * 3
+    note(f"unit at {unit_at / 1e9:.3f} GHz: " + ", ".join(f"{value / 1e6:.3f}" for value in units)
+         + f" MHz, exponent {exponent:.2f}")
+
+    # GEOMETRY AND DECISIONS
+    band, code = settled[max(fcws)]
+    nearest = min(level_codes, key=lambda value: abs(value - code))
+    shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels)
+    instants, retime = decisions(context, shape)
+    note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
+         + f"; align {instants[-1] * 1e12:.1f}, retime {retime * 1e12:.1f}, buffer {shape['buffer_delay'] * 1e12:.1f}")
+    if not bias_has_bypass():
+        note("bias_mirror has no bypass: the vbp filter settling is not modelled")
+    return write_parameters(context, words, tuning, units, unit_at, exponent, shape, instants, retime), reruns
+
+
+def main(context):
+    begin = time.process_time()
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is missing: run 'make model' first")
+    parameters, reruns = measure_blocks(context)
+
+
+    # LOOP MODEL
+    for fcw in FCWS:
+        figures = run_model(context, parameters, "bandwidth", f"fcw={fcw}")
+        emit("bandwidth_mhz", figures["bandwidth_mhz"])
+        emit("peaking_db", figures["peaking_db"])
+    failures = 0
+    worst = 0.0
+    for fcw in FCWS:
+        figures = run_model(context, parameters, "sweep", f"fcw={fcw}", "points=36")
+        failures += figures["start_phase_failures"]
+        worst = max(worst, figures["start_phase_worst_steps"])
+    emit("start_phase_failures", failures)
+    emit("start_phase_worst_steps", worst)
+
+    relocks = [run_model(context, parameters, "relock", f"from={a}", f"to={b}", may_refuse=True) for a, b in ((6, 12), (12, 6))]
+    if None not in relocks:
+        emit("relock_freq_error_pct", max(figures["relock_freq_error_pct"] for figures in relocks))
+        emit("relock_phase_error_ps", max(figures["relock_phase_error_ps"] for figures in relocks))
+    starts = [run_model(context, parameters, "cold-start", f"fcw={fcw}", may_refuse=True) for fcw in FCWS]
+    if None not in starts:
+        emit("cold_start_locked", 1 if all(figures["locked"] == 1 for figures in starts) else 0)
+
+    emit("ring_reruns", len(reruns))
+    emit("cpu_seconds", context.cpu_seconds + time.process_time() - begin)
+
+
+if __name__ == "__main__":
+    sys.exit("run through benches/run.py model")
