@@ -23,7 +23,9 @@ RUN_CYCLES = 3.4
 STEPS_PER_CYCLE = 50
 # Longest step of a ring run: at ff an 8 ps step stopped ring runs with "Timestep too small" (dco bench).
 LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
-CORNER_SPEED = {"tt": 1.0, "ss": 0.8, "ff": 1.1}
+# Frequency against the band table's typical one, for the run length only (dco bench: low_ghz 0.78, 0.47
+# and 1.29 at tt, ss and ff). The bench moves it to what the bands measure as it goes.
+CORNER_SPEED = {"tt": 1.0, "ss": 0.6, "ff": 1.3}
 TILE_LOAD = 20e-15
 WORKERS = 2
 
@@ -111,8 +113,8 @@ def drive(name, level, edge_at=None):
     return [f"V{name}_source {name}_source 0 {source}", f"R{name}_source {name}_source {name} {DRIVE_OHMS}"]
 
 
-def period_guess(context, hz):
-    return 1.0 / (hz * CORNER_SPEED.get(context.corner, 1.0))
+def period_guess(context, hz, speed=None):
+    return 1.0 / (hz * (speed or CORNER_SPEED.get(context.corner, 1.0)))
 
 
 def longest_step(context):
@@ -521,23 +523,25 @@ def measure_blocks(context, fcws=FCWS, bands=None):
 
     # EVERY BAND AT THREE CODES
     reruns = []
+    speed = [CORNER_SPEED.get(context.corner, 1.0)]
 
     def tune(job):
         band, codes, loads, unit_range, tag = job
-        period = period_guess(context, typical[band])
-        finer = 1
+        period = period_guess(context, typical[band], speed[0])
+        finer, longer = 1, False
         while True:
             runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, period) for code in codes]
             try:
                 found = frequencies(context, ring_deck(context, tag, words[band], runs, vbp, levels, finer=finer), runs)
+                speed[0] = min(found.values()) / typical[band]
                 return {run[1]: found[run[0]] for run in runs}
             except BenchError as error:
                 # A run that stops is repeated once at half the step, which only makes it finer. One that is
                 # too short for the corner is repeated twice as long.
                 if "Timestep too small" in str(error) and finer == 1:
                     finer = 2
-                elif "too short" in str(error) and period < 2 * period_guess(context, typical[band]):
-                    period *= 2
+                elif "too short" in str(error) and not longer:
+                    period, longer = 2 * period, True
                 else:
                     raise
                 reruns.append(tag)

@@ -41,8 +41,9 @@ Findings of the first review
      - a = 0.1 with two cycles of latency gives 6.2 MHz.
      - blocks bandwidth_high
      - a = 0.072, r = a²/8.
-     - ``tests/rtl/loop_test.cpp``: z-domain bandwidth and peaking, and the RTL step response against
-       the z-domain model. The model's bandwidth rows are pending.
+     - ``tests/model/test_model.cpp``: the z-domain transfer at a = 0.072 (4.01 MHz, 0.79 dB) and
+       a = 0.1 (6.24 MHz). ``tests/rtl/loop_test.cpp``: the RTL step response against the z-domain model.
+       Model bench rows bandwidth_low, bandwidth_high and peaking, at FCW 6 and 12.
    * - 5
      - With 5 fractional bits the integral path rounds to zero near lock and the proportional path
        holds a standing phase error.
@@ -59,12 +60,16 @@ Findings of the first review
      - Seeding R_R with the fraction of R_V leaves the output at a random phase.
      - blocks static_phase_error
      - Only whole cycles are seeded, plus the buffer-delay offset.
-     - ``rtl/phase_detector.sv`` seed; loop bench at tt. Cold start in the model is pending.
+     - ``rtl/phase_detector.sv`` seed; loop bench at tt. Model bench row cold_start, and the logic
+       bench's cold starts, which check clk_out within one step of fref_s after phase alignment. The
+       model bench takes relock_phase from clk_out to fref_s. Pending the sequencer.
    * - 8
      - Mode changes ignore the two-cycle code latency.
      - blocks relock
      - The loop ignores latency plus one cycle after a code change.
-     - Built for the release of the ring. The level change and its logic bench case are pending.
+     - Built for the release of the ring. Logic bench cases of level changes 6 to 12 and 12 to 6 from
+       stored codes (\|P\| within one step on the first compared cycle), and the model bench's relock
+       rows. Pending the level registers.
    * - 9
      - 40 cycles of the transistor loop can not show 32 cycles of lock, and the run is long.
      - blocks lock_typical
@@ -80,8 +85,9 @@ Findings of the first review
      - In open loop one reference edge beside a DCO edge can slip a count.
      - degrades calibration
      - Each per-cycle difference is unwrapped against the one before.
-     - Calibration is not built yet and its logic bench case is pending. The closed-loop form of the
-       same slip is the second review's case 1.
+     - The model gives the retime flop its own decision instant, measured by the model bench at each
+       corner. Logic bench cold starts with the ring starting half a step either side of an edge, pending
+       the sequencer. The closed-loop form of the same slip is the second review's case 1.
 
 Lesser findings:
 
@@ -122,8 +128,8 @@ Cases of the second review
        with the TDC state choosing the count, as the case suggests.
      - ``tests/rtl/count_slip_test.sv`` (one-cycle slips both ways and a lasting slip, at the wrap with
        EDGE_ROTATE 0 and 12, and a slip away from the rotated wrap that must reach P); loop bench
-       attempts 2 and 3 at tt (``doc/loop.md``). The sweep of the starting phase over a DCO period is
-       pending with the model.
+       attempts 2 and 3 at tt (``doc/loop.md``). The model bench sweeps the starting phase over a DCO
+       period at FCW 6 and 12 (start_phase_failures, ``doc/model.md``).
    * - 2
      - One miscount at the start of a frequency measurement shifts the whole result by 250 MHz.
      - not built yet
@@ -238,7 +244,9 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - Ten cycles can not judge the model against the transistors.
      - model_agreement
      - clk_out edge times against fref_s compared, never P alone.
-     - Pending: the loop bench's model_agreement.
+     - The model's ``step`` command runs from the transistor run's start (codes, R_R fraction, phase)
+       with the same reference step and gives clk_out rises against fref_s (``doc/model.md``). The
+       comparison is the loop bench's model_agreement, pending.
    * - R3
      - One stored phase offset can not serve every corner.
      - static_phase_error at ss and ff
@@ -253,4 +261,5 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - The run-time budgets do not close.
      - CI time
      - Each bench fits only what it uses, and fewer devices in the weight DACs.
-     - Pending: CI time.
+     - Model bench: every band at three codes, the two settled bands finely, the unit, one geometry run
+       and the decision runs, 426 CPU s at tt (``doc/model.md``). CI time pending.

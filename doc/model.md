@@ -1,0 +1,200 @@
+# Loop model
+
+The loop model (model/) is an event-driven C++17 program around the real loop logic: caiven_core is
+built with Verilator into build/model/core and clocked by the model. Everything analog around it is
+an equation whose figures come from block runs at the corner. The model bench measures those blocks,
+writes them to a parameter file and runs the model. The logic bench closes the same model around
+typed-in nominal figures to check the logic.
+
+## Event loop
+
+The model keeps the phase of n0 in DCO cycles, an integer at every n0 rise. Four kinds of event run
+in time order, and between two events the phase advances at the frequency of the codes in place.
+
+| Event | Time | Action |
+|---|---|---|
+| fref_s rise | (k + 1)/f_ref plus any reference modulation | recorded with the n0 phase there |
+| clk_ref rise | fref_s + clock_delay | the core is clocked; its codes leave |
+| code arrival | clk_ref rise + code_delay | the ring takes the new band, I, loads, range, ring_en and bypass |
+| clk_ref fall | clk_ref rise + half a reference period | state, count and align are formed and captured |
+
+state, count and align are taken from the phase history at each flop's own decision instant, so a
+capture 2 ns later sees the values that the flops decided.
+
+## Equations
+
+The ring's frequency is
+
+    f = [f_b(I) + (f_b(I)/f_u)^x (7 U_1 - n U_r)] (1 + δ(t))
+
+where f_b(I) is band b's tuning curve, taken piecewise linear between the measured codes with 7 loads
+of range x1 connected, n is the number of loads connected, U_r the unit of range r measured at f_u,
+and x the exponent of the unit's law. δ is the vbp error after the bypass opens,
+δ(t) = δ_0 exp(-(t - t_open)/τ), and the phase takes its exact integral. A held ring (ring_en low)
+stands still at its held phase.
+
+Sampler i compares n[i] with n[i+1] and reads high from the rising crossing of their difference to its
+falling crossing, at n0 phases c_r[i] and c_f[i]. It decides d_r[i] or d_f[i] after the fref_s rise,
+whichever belongs to the crossing nearer that instant:
+
+    state[i] = 1  if  frac(φ(t_ref + d) - c_r[i]) < frac(c_f[i] - c_r[i])
+
+The counter holds every clk_out rise up to the first one at or after the retime flop's decision
+instant t_ref + d_ckr, and clk_out follows n0 by the buffer delay t_buf:
+
+    count = ceil(φ(t_ref + d_ckr - t_buf)) mod 32
+
+The alignment flop reads clk_out high at its own instant: align = 1 if frac(φ(t_ref + d_align - t_buf)) < 1/2.
+
+For an even ring c_r[i] = r_i + 1/36 and c_f[i] = c_r[i] + 1/2, with r_i = i/18 for even i and
+(i + 9)/18 for odd i. The words then follow Table 3.4 of Portable design of ADPLL for TV applications
+with e = 9 - round(18 φ) (mod 18), which a unit test checks.
+
+## Parameters
+
+| Parameter | Meaning | Source in the model bench |
+|---|---|---|
+| f_b(I) | tuning of every band at I = 0, 64, 127, and of the bands settled at FCW 6 and 12 also at 16, 32, 48, 80, 96, 112 | ring runs |
+| U_r, f_u, x | Hz per load at each range, where measured, and its law | ring runs with no load and with 14 loads in the two settled bands |
+| c_r, c_f | crossings of each adjacent pair, in cycles after the n0 rise at vdd/2 | one ring run of the FCW 12 band with the real samplers on every node |
+| t_buf | n0 rise to clk_out rise | the same run, with the real out_buffer into 20 fF |
+| d_r, d_f, d_align | decision instant of each sampler for its two crossings, and of the alignment flop | decision runs (below) |
+| d_ckr | the retime flop's decision | decision runs |
+| clock_delay | fref_s to clk_ref, 40 ps | estimate |
+| code_delay | clk_ref to codes at the ring, 0.8 ns | estimate from the weight DAC's settling (doc/bias_dac.md) |
+| δ_0, τ | vbp error and time constant after the bypass opens | zero until bias_mirror has its bypass |
+
+The ring runs follow the dco bench: vbp and the weights come from sources at the levels that the real
+bias_mirror and both weight_dac give (one run of the codes used, with the drivers and the ring's weight
+gates), the codes come through 1 kohm with 10 ps edges, and each run starts from the held ring. With
+the real bias in every ring run, the runs stopped at the release with "Timestep too small" at 8 ps
+steps, and the DACs would have tripled the CPU time. The frequency is the period between the second and
+third n0 rises: the first period after the release runs about 1% short, and the next ones agree to
+0.01%. A run that stops is repeated once at half the step, and the bench prints the count of such runs.
+
+In the decision runs each sampler is fed the recorded waveforms of its own pair around each crossing,
+through 100 ohm, and clocked by fref_s from a real ref_retime (one for each group of nine flops, as in
+the loop). A bisection of eight runs moves each crossing against fref_s until the flop's decision
+flips, to 0.5 ps. The alignment flop gets a recorded clk_out rise against vdd/2. The retime flop gets
+clk_out rises from the real out_buffer, with the counter's and samplers' clock gates as its other
+loads, swept the same way. Its decision at tt is -1.3 ps, against -1.5 ps in the retime bench.
+
+## Commands
+
+`build/bin/caiven_model PARAMETERS COMMAND [NAME=VALUE ...]` prints `name = value` lines. PARAMETERS
+is a file written by the model bench, or `nominal`.
+
+| Command | Options | Prints |
+|---|---|---|
+| settled | fcw | band, integral, gain_i, gain_p, range: the start that calibration would give |
+| bandwidth | fcw, depth (TDC steps, 4) | bandwidth_mhz, peaking_db |
+| sweep | fcw, points (36), cycles (600) | start_phase_points, start_phase_failures, start_phase_worst_steps |
+| cold-start | fcw, limit (40000) | locked, cal_fail, cycles |
+| relock | from, to | relock_freq_error_pct, relock_phase_error_ps |
+| step | fcw, band, integral, gain_i, gain_p, range, offset, tracking, fraction, phase, step, step_cycle, cycles | CSV of fref_s and clk_out rises |
+
+Bandwidth and peaking come from a reference phase modulation 4 TDC steps deep, one tone after another
+(every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz), each over 2000 cycles after 300 cycles of
+settling. The gain is the output phase over the reference phase at the tone. The -3 dB point is
+interpolated in dB between tones.
+
+The start-phase sweep places clk_out at 36 phases over one DCO period on the first reference edge
+after the ring starts, then runs 600 cycles. A start fails when it never locks, ends unlocked, or when
+P jumps by half a cycle or more between two cycles after the loop closes, which only a slipped count
+can do.
+
+### Start from a given state
+
+The loop bench compares the transistors with the model from the same start. The model takes the start
+through the override group:
+
+    build/bin/caiven_model PARAMETERS step fcw=12 band=21 integral=55.85 gain_i=0.57 gain_p=0.57 \
+        range=0 offset=0.31 tracking=1 fraction=0 phase=5.0 step=7 step_cycle=20 cycles=60
+
+| Option | Meaning |
+|---|---|
+| band, integral | band and I with its fraction (LSB); by default those of `settled` |
+| gain_i, gain_p, range | trims |
+| offset | phase offset (TDC steps) |
+| tracking, fraction | start in the tracking gear, R_R fraction (steps) |
+| phase | clk_out against fref_s on the first reference edge after the ring starts (TDC steps) |
+| step, step_cycle | reference phase step (TDC steps, positive is later) from that fref_s edge on |
+| cycles | reference cycles to run |
+
+It prints `edge,time_s,phase_error_steps` and then one line for every fref_s rise (with P) and every
+clk_out rise. benches/bench_model.py offers the same as `step_response(context, parameters, start,
+phase_steps, step_steps, step_cycle, cycles)`, and `measure_blocks(context, fcws=(12,), bands=[band])`
+writes a parameter file from the runs of one band.
+
+## Model bench
+
+`python3 benches/run.py model --corner CORNER` (signoff bench `model`) runs the block runs above with at
+most two ngspice at once, writes model_parameters.txt in its folder and then runs the model. It prints
+bandwidth_mhz and peaking_db once at FCW 6 and once at FCW 12, start_phase_failures and
+start_phase_worst_steps over both FCWs, ring_reruns and cpu_seconds. relock_freq_error_pct,
+relock_phase_error_ps (worst of 6 to 12 and 12 to 6) and cold_start_locked need the sequencer and the
+level registers, and are not printed while the core has none, so their rows fail as not measured.
+
+Until the new core lands the trims of the bandwidth and sweep runs come from the model itself
+(`settled`): the band nearest mid code, g = K_nominal/K at the settled code, and the range whose digital
+gain brings the unit nearest 1 MHz. This core has one gain for both paths, so the proportional unit can
+not be normalised on its own.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_mhz, FCW 6 | 5.61 | | |
+| bandwidth_mhz, FCW 12 | 10.63 | | |
+| peaking_db, FCW 6 | 0.31 | | |
+| peaking_db, FCW 12 | 0.15 | | |
+| start_phase_failures (72 starts) | 0 | | |
+| start_phase_worst_steps | 2 | | |
+| unit at the FCW 12 band (MHz a load) | 3.46 | | |
+| cpu_seconds | 426 | | |
+
+All figures are from the model with block runs on the schematic. The tt column is from `signoff sim
+signoff/caiven.toml model --corner tt` at commit 261d8e1. The proportional unit measures 3.46 MHz a
+load at 3.04 GHz, against about 1 MHz in the plan, and with g = 0.58 from the integral path the
+proportional gain is twice its design value at FCW 12, which is why the bandwidth is 10.6 MHz there.
+
+## Logic bench
+
+`python3 benches/run.py logic` (signoff bench `logic`, no corners) runs build/bin/caiven_logic_bench. It
+closes the model around typed-in nominal figures (`nominal_parameters()` in model/parameters.cpp: the
+band plan's middle frequencies with the fine range of the typical dco bench, 1 MHz a load, 4 and 12 ps
+sampler decisions, -1.5 ps for the retime flop, 30 ps of buffer), because it judges the logic and no
+corner bears on it. Every case prints PASS or FAIL, and a case that can not run, for a missing core
+feature too, is a FAIL. The bench prints failures and checks.
+
+| Case | Checks |
+|---|---|
+| cold start at FCW 6 and 12 | lock through band search, both calibrations and phase alignment, then clk_out within one step of fref_s |
+| cold start at FCW 12, ring starting 0.5 step either side of an edge | the same, with fref_s beside a DCO edge while band search counts |
+| calibration can not succeed | every band at 0.3 times its frequency: cal_fail, never locked |
+| level change 6 to 12 and 12 to 6 | from stored codes, \|P\| within one step on the first compared cycle, lock regained |
+| loss of lock and recovery | a 2% frequency step drops locked, and the loop locks again |
+| frequency offsets of +0.01% and -0.2% | mean P within 0.25 step over 1024 cycles, lock held |
+| one invalid TDC word in lock | \|P\| stays under 4 steps |
+| start phase sweep at FCW 6 and 12 | 72 starts each, none fails |
+
+On the present core (no sequencer, no level registers) 9 of 14 cases fail: the eight cases that need
+the sequencer, and the invalid word, which this core decodes as e = 0 and which then takes P to 6
+steps and drops lock (the typical loop review's finding L2).
+
+## Tests
+
+`make model-test` (part of `make unit-test`) checks the equations on cases with known answers: the
+z-domain transfer (4.01 MHz and 0.79 dB at a = 0.072, 6.24 MHz at a = 0.1), the tone fit, the
+bandwidth and peaking summary with the peak first and last and with garbled input, the ring words
+against Table 3.4, the frequency law and its load and range terms, the phase and the vbp settling
+integral, the decision instants of the retime flop, one sampler and the alignment flop, the phase
+window with a leading and a lagging clock, the parameter file with garbled, unknown and missing
+lines, and a 6-step reference step through the whole model.
+
+## Open points
+
+- The ring runs take vbp and the weights from sources, as the dco bench does. The real bias in every
+  ring run needs steps of 4 ps or less at the release.
+- clock_delay and code_delay are estimates, not measured by the bench.
+- The vbp filter and its bypass are not modelled until bias_mirror has its bypass port.
+- The sampler replay drives each flop through 100 ohm, so the ring node's own kick-back is left out.
+- Mismatch is not in the model.
