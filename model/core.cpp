@@ -43,7 +43,6 @@ void Core::override_start(const StartState &start) {
   core.eval();
 }
 
-void Core::cold_start(int) { throw std::runtime_error("this core has no sequencer"); }
 void Core::write_level(int, int) { throw std::runtime_error("this core has no level registers"); }
 void Core::end_write() {}
 void Core::request_level(int, bool) { throw std::runtime_error("this core has no level registers"); }

@@ -44,7 +44,6 @@ class Core {
   static bool ring_range();      // range drives the ring's unit size, and g_P is a gain of its own
 
   void override_start(const StartState &start);
-  void cold_start(int fcw);
   void write_level(int level, int fcw);
   void end_write();
   void request_level(int level, bool request);

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <memory>
 #include <stdexcept>
 
 #include "analysis.hpp"
@@ -93,6 +94,11 @@ Tile::Tile(const Parameters &parameters, double phase_steps) : loop(parameters, 
   core.set_reset(true);
   loop.before_cycle = [this, &parameters, phase_steps](long cycle) {
     if (cycle == kResetCycles) core.set_reset(false);
+
+    // Level 0 is the reset level at FCW 6, and its FCW is written while the sequencer waits for the bias.
+    if (cold_fcw_ && cycle == kResetCycles + 1) core.write_level(0, cold_fcw_);
+    if (cold_fcw_ && cycle == kResetCycles + 2) core.end_write();
+
     if (released_at_ < 0 && loop.dco.codes().running) {
       // Place clk_out phase_steps after this fref_s rise, as a different held state would.
       double edge = loop.fref(cycle);
@@ -143,7 +149,7 @@ Session::Session(const Parameters &parameters, const StartState &start, double p
 
 ColdTile::ColdTile(const Parameters &parameters, int fcw, double phase_steps) : Tile(parameters, phase_steps) {
   if (!Core::has_sequencer()) throw std::runtime_error("the core has no sequencer, so no cold start");
-  core.cold_start(fcw);
+  cold_fcw_ = fcw;
 }
 
 // BANDWIDTH
@@ -154,8 +160,15 @@ Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_
   constexpr long kTone = 300;
   constexpr long kWindow = 2000;       // whole periods of every tone on a 125 kHz grid
 
-  StartState start = settled_start(parameters, fcw);
-  Session session(parameters, start, 0.0);
+  // After trim: through the core's own calibrations where it has them.
+  std::unique_ptr<Tile> tile;
+  if (Core::has_sequencer()) {
+    tile = std::make_unique<ColdTile>(parameters, fcw, 0.0);
+    if (tile->run_until_locked(40000) < 0) throw std::runtime_error("no lock after the cold start");
+  } else {
+    tile = std::make_unique<Session>(parameters, settled_start(parameters, fcw), 0.0);
+  }
+  Tile &session = *tile;
   double period = 1.0 / (fcw * parameters.reference_hz);
   double depth = depth_steps * period / 18.0;
   double tone_hz = 0.0;

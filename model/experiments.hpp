@@ -34,6 +34,9 @@ class Tile {
   Core core;
   Loop loop;
 
+ protected:
+  int cold_fcw_ = 0;          // written to level 0 right after reset
+
  private:
   long released_at_ = -1;
 };

@@ -42,17 +42,16 @@ void run_case(const std::string &name, const std::function<void()> &body) {
 
 double steps_of(double seconds, int fcw) { return seconds * fcw * nominal().reference_hz * 18.0; }
 
-// Mean clk_out phase against fref_s over the last cycles of a run, in TDC steps.
-double output_phase(Tile &tile, int fcw, long cycles) {
+// clk_out against fref_s over the last cycles of a run.
+Window output(Tile &tile, long cycles) {
   std::vector<double> fref;
   for (const CycleRecord &record : tile.loop.records) fref.push_back(record.fref);
-  Window result = window(fref, tile.loop.clk_out_edges, fref.size() - cycles, fref.size() - 2);
-  return steps_of(result.phase_s, fcw);
+  return window(fref, tile.loop.clk_out_edges, fref.size() - cycles, fref.size() - 2);
 }
 
 // COLD START
-// Reset to lock through band search, both gain calibrations and phase alignment, then clk_out on
-// fref_s within one TDC step.
+// Reset to lock through band search, both gain calibrations and phase alignment, then clk_out at
+// FCW x f_ref within 0.1% and on fref_s within one TDC step.
 void cold_start_case(int fcw, double phase_steps) {
   std::string name = text("cold start at FCW %.0f, ring starting %.1f steps from fref_s", fcw, phase_steps);
   run_case(name, [&] {
@@ -64,9 +63,12 @@ void cold_start_case(int fcw, double phase_steps) {
     }
     tile.loop.keep_edges = true;
     tile.run(256);
-    double phase = output_phase(tile, fcw, 128);
-    check(tile.status().locked && std::fabs(phase) <= 1.0, name,
-          text("locked after %.0f cycles, clk_out %+.2f steps from fref_s", cycles, phase));
+    Window last = output(tile, 128);
+    double phase = steps_of(last.phase_s, fcw);
+    double error = (last.frequency_hz / (fcw * nominal().reference_hz) - 1.0) * 100.0;
+    check(tile.status().locked && std::fabs(phase) <= 1.0 && std::fabs(error) <= 0.1, name,
+          text("locked after %.0f cycles, clk_out %+.2f steps from fref_s, ", cycles, phase) +
+              text("%+.4f%% from FCW x f_ref", error));
   });
 }
 
