@@ -68,6 +68,7 @@ behavioural oscillator, sampler and counter around the real logic, for debugging
 | `doc/bias_dac.md` | the bias mirror, the weight DACs and the logic drivers |
 | `doc/tdc_counter.md` | the sampler, counter, retiming and output buffer |
 | `doc/logic.md` | the loop logic, its formats and the cosim vector |
+| `doc/model.md` | the C++ loop model, the model bench and the logic bench |
 | `doc/loop.md` | the closed loop on transistors |
 | `doc/measurement.md` | the waveform measurements |
 | `doc/design_review.rst` | the review findings and what covers them |
