@@ -21,8 +21,9 @@ FCWS = (6, 12)
 RELEASE_S = 20e-12
 RUN_CYCLES = 3.4
 STEPS_PER_CYCLE = 50
-# Longest step of a ring run: at ff an 8 ps step stopped ring runs with "Timestep too small" (dco bench).
-LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
+# Longest step of a ring run. At ff an 8 ps step stopped twelve ring runs with "Timestep too small" (dco
+# bench), so ff runs at 4 ps and a run that still stops is repeated at 2 ps.
+LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
 # Frequency against the band table's typical one, for the run length only (dco bench: low_ghz 0.78, 0.47
 # and 1.29 at tt, ss and ff). The bench moves it to what the bands measure as it goes.
 CORNER_SPEED = {"tt": 1.0, "ss": 0.6, "ff": 1.3}
