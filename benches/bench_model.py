@@ -200,7 +200,10 @@ def frequencies(context, deck, runs):
 # pair, the n0 to clk_out delay, and the node waveforms that the decision runs replay.
 
 def read_columns(path):
-    rows = [[float(value) for value in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
+    try:
+        rows = [[float(value) for value in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
+    except ValueError:
+        raise BenchError(f"{path} holds a value that is not a number") from None
     if len(rows) < 10 or len({len(row) for row in rows}) != 1:
         raise BenchError(f"{path} is empty or ragged")
     return list(zip(*rows))
@@ -415,10 +418,11 @@ def decisions(context, shape):
 def interpolate(points, target):
     """Code where a band's tuning points reach target, extended along the end segments."""
     codes = sorted(points)
+    if len(codes) < 2:
+        raise BenchError("a band needs two tuning points")
     for low, high in zip(codes, codes[1:]):
         if points[high] >= target or high == codes[-1]:
             return low + (target - points[low]) * (high - low) / (points[high] - points[low])
-    return None
 
 
 def settled_band(tuning, fcw):

@@ -42,5 +42,14 @@ build/bin/model_test: tests/model/test_model.cpp $(MODEL_OBJECTS) $(MODEL_HEADER
 	@mkdir -p $(@D)
 	g++ $(MODEL_FLAGS) -o $@ tests/model/test_model.cpp $(MODEL_OBJECTS) $(MODEL_LIBRARIES)
 
+# Both suites run even when the first fails, and the last line sums them.
 model-test: build/bin/model_test
-	@build/bin/model_test
+	@mkdir -p build/test
+	@status=0; \
+	build/bin/model_test > build/test/model.out 2>&1 || status=1; \
+	cat build/test/model.out; \
+	python3 tests/model/test_bench_model.py > build/test/bench_model.out 2>&1 || status=1; \
+	cat build/test/bench_model.out; \
+	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
+	     END { if (n < 2) f += 2 - n; print p " passed, " f " failed" }' build/test/model.out build/test/bench_model.out; \
+	exit $$status
