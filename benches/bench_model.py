@@ -210,7 +210,7 @@ def read_columns(path):
 
 
 def geometry(context, word, code, hz, vbp, levels):
-    period = period_guess(context, hz)
+    period = 1.0 / hz
     probes = [f"n{i}" for i in range(9)] + ["clk_out"] + [f"v(n{i})-v(n{(i + 1) % 9})" for i in range(9)]
     runs = [("geometry", code, 7, 0, period)]
     deck = ring_deck(context, "geometry", word, runs, vbp, levels, probes=probes, samplers=True, cycles=4)
@@ -499,16 +499,18 @@ def write_parameters(context, words, tuning, units, unit_at, exponent, shape, in
         lines.append(f"crossing {node} {shape['crossings'][node][0]:.6f} {shape['crossings'][node][1]:.6f}")
         lines.append(f"sampler {node} {instants[2 * node]:.6g} {instants[2 * node + 1]:.6g}")
     lines += [f"align {instants[-1]:.6g}", f"retime {retime:.6g}", f"buffer_delay {shape['buffer_delay']:.6g}"]
-    lines += [f"clock_delay {CLOCK_DELAY_S:.6g}", f"code_delay {CODE_DELAY_S:.6g}"]
+    lines += [f"clock_delay {CLOCK_DELAY_S:.6g}", f"switch_delay {SWITCH_DELAY_S:.6g}", f"code_delay {CODE_DELAY_S:.6g}"]
     lines += [f"vbp_step {0.0:.6g}", f"vbp_time_constant {0.0:.6g}"]
     path = context.path("model_parameters.txt")
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-# Estimates, not measured by this bench: fref_s to clk_ref through the reference buffer, and clk_ref to
-# the codes at the ring through the logic drivers and the slower weight DAC (doc/bias_dac.md).
+# Estimates, not measured by this bench: fref_s to clk_ref through the reference buffer, clk_ref to the
+# capacitor switches through a logic driver, and clk_ref to settled weights through the slower DAC
+# (doc/bias_dac.md).
 CLOCK_DELAY_S = 40e-12
+SWITCH_DELAY_S = 50e-12
 CODE_DELAY_S = 0.8e-9
 
 

@@ -11,6 +11,8 @@ namespace caiven {
 
 namespace {
 
+constexpr long kWriteCycle = kResetCycles + 8;
+
 double fraction(double x) { return x - std::floor(x); }
 
 double ring_frequency(const Parameters &parameters, int band, double code, int range) {
@@ -95,9 +97,10 @@ Tile::Tile(const Parameters &parameters, double phase_steps) : loop(parameters, 
   loop.before_cycle = [this, &parameters, phase_steps](long cycle) {
     if (cycle == kResetCycles) core.set_reset(false);
 
-    // Level 0 is the reset level at FCW 6, and its FCW is written while the sequencer waits for the bias.
-    if (cold_fcw_ && cycle == kResetCycles + 1) core.write_level(0, cold_fcw_);
-    if (cold_fcw_ && cycle == kResetCycles + 2) core.end_write();
+    // Level 0 is the reset level at FCW 6. Its FCW is written once the core is out of its synchronised
+    // reset and while the sequencer still waits for the bias.
+    if (cold_fcw_ && cycle == kWriteCycle) core.write_level(0, cold_fcw_);
+    if (cold_fcw_ && cycle == kWriteCycle + 1) core.end_write();
 
     if (released_at_ < 0 && loop.dco.codes().running) {
       // Place clk_out phase_steps after this fref_s rise, as a different held state would.
@@ -212,31 +215,32 @@ Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_
 }
 
 // START PHASE SWEEP
-// A start fails when it never locks, or when P jumps by half a cycle or more from one cycle to the
-// next, which only a slipped count can do.
+// Each start closes the loop in the acquisition gear. A start fails when it is not locked over its last
+// 200 cycles, or when P jumps by half a cycle or more from one cycle to the next after the loop has
+// closed, which only a slipped count can do.
 Sweep sweep_start_phase(const Parameters &parameters, int fcw, int points, long cycles) {
+  constexpr long kJudged = 200;
   StartState start = settled_start(parameters, fcw);
+  start.tracking = false;
   Sweep result;
   result.points = points;
   for (int point = 0; point < points; ++point) {
     Session session(parameters, start, 18.0 * point / points);
     session.run(cycles);
-    bool locked = false;
+    const auto &records = session.loop.records;
     bool slipped = false;
+    bool held = true;
     double worst = 0.0;
-    double previous = 0.0;
-    bool closed = false;
-    for (const CycleRecord &record : session.loop.records) {
-      double error = record.status.phase_error;
-      if (closed && std::fabs(error - previous) >= 9.0) slipped = true;
-      closed = closed || (session.released_at() >= 0 && record.cycle > session.released_at() + kLatency + 2);
-      previous = error;
-      locked = locked || record.status.locked;
-      if (locked) worst = std::max(worst, std::fabs(error));
+    for (std::size_t k = 1; k < records.size(); ++k) {
+      bool closed = session.released_at() >= 0 && records[k - 1].cycle > session.released_at() + kLatency + 2;
+      if (closed && std::fabs(records[k].status.phase_error - records[k - 1].status.phase_error) >= 9.0) slipped = true;
+      if (k + kJudged >= records.size()) {
+        held = held && records[k].status.locked;
+        worst = std::max(worst, std::fabs(records[k].status.phase_error));
+      }
     }
-    bool good = locked && !slipped && session.loop.records.back().status.locked;
-    if (!good) ++result.failures;
-    result.worst_steps = std::max(result.worst_steps, locked ? worst : 1e3);
+    if (slipped || !held) ++result.failures;
+    result.worst_steps = std::max(result.worst_steps, worst);
   }
   return result;
 }

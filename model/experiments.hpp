@@ -64,7 +64,7 @@ Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_
 struct Sweep {
   int points = 0;
   int failures = 0;
-  double worst_steps = 0.0;   // largest |P| once locked, over every start
+  double worst_steps = 0.0;   // largest |P| over the judged cycles of every start
 };
 Sweep sweep_start_phase(const Parameters &parameters, int fcw, int points, long cycles);
 

@@ -49,8 +49,10 @@ void Loop::handle(const Event &event) {
     case Kind::ClockRise: {
       dco.advance(event.time);
       core.set_clock(true);
+      // The capacitor switches follow the drivers at once, and the weights settle through the DACs.
       RingCodes codes = core.codes(parameters_);
-      queue_.push({event.time + parameters_.code_delay, Kind::Codes, event.cycle, codes});
+      queue_.push({event.time + parameters_.switch_delay, Kind::Switches, event.cycle, codes});
+      queue_.push({event.time + parameters_.code_delay, Kind::Weights, event.cycle, codes});
       if (!records.empty() && records.back().cycle == event.cycle) {
         records.back().status = core.status();
         records.back().codes = codes;
@@ -70,9 +72,19 @@ void Loop::handle(const Event &event) {
       break;
     }
 
-    case Kind::Codes:
-      dco.apply(event.time, event.codes);
+    case Kind::Switches: {
+      RingCodes codes = event.codes;
+      codes.wint = dco.codes().wint;
+      dco.apply(event.time, codes);
       break;
+    }
+
+    case Kind::Weights: {
+      RingCodes codes = dco.codes();
+      codes.wint = event.codes.wint;
+      dco.apply(event.time, codes);
+      break;
+    }
   }
 }
 

@@ -38,7 +38,7 @@ class Loop {
   std::vector<double> clk_out_edges;
 
  private:
-  enum class Kind { Reference, ClockRise, ClockFall, Codes };
+  enum class Kind { Reference, ClockRise, ClockFall, Switches, Weights };
   struct Event {
     double time;
     Kind kind;

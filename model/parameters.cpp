@@ -61,7 +61,8 @@ void Parameters::check() const {
   }
   need(buffer_delay > 0.0 && buffer_delay < 1e-9, "buffer_delay out of range");
   need(clock_delay >= 0.0 && clock_delay < 1e-9, "clock_delay out of range");
-  need(code_delay > 0.0 && code_delay < 1.5e-9, "code_delay out of range");
+  need(switch_delay > 0.0 && switch_delay < 0.5e-9, "switch_delay out of range");
+  need(code_delay >= switch_delay && code_delay < 1.5e-9, "code_delay out of range");
   need(vbp_time_constant >= 0.0, "vbp_time_constant is negative");
   for (int node = 0; node < kNodes; ++node)
     need(std::fabs(sampler_rising[node]) < 0.5e-9 && std::fabs(sampler_falling[node]) < 0.5e-9,
@@ -97,6 +98,7 @@ Parameters read_parameters(std::istream &stream) {
       {"align", &parameters.align},
       {"buffer_delay", &parameters.buffer_delay},
       {"clock_delay", &parameters.clock_delay},
+      {"switch_delay", &parameters.switch_delay},
       {"code_delay", &parameters.code_delay},
       {"vbp_step", &parameters.vbp_step},
       {"vbp_time_constant", &parameters.vbp_time_constant},
@@ -201,7 +203,8 @@ Parameters nominal_parameters() {
   parameters.align = 8e-12;
   parameters.buffer_delay = 30e-12;
   parameters.clock_delay = 40e-12;
-  parameters.code_delay = 0.5e-9;
+  parameters.switch_delay = 50e-12;
+  parameters.code_delay = 0.8e-9;
   parameters.vbp_step = 0.002;
   parameters.vbp_time_constant = 2e-6;
   parameters.sources["all"] = "typed-in nominal values at tt";

@@ -34,7 +34,8 @@ struct Parameters {
   double align = 0.0;       // decision of the alignment flop
   double buffer_delay = 0.0;// n0 rise to clk_out rise
   double clock_delay = 0.0; // fref_s rise to clk_ref rise
-  double code_delay = 0.0;  // clk_ref rise to new codes at the ring
+  double switch_delay = 0.0;// clk_ref rise to new band, loads, range and ring_en at the ring
+  double code_delay = 0.0;  // clk_ref rise to the new weights at the ring, through the DACs
   double vbp_step = 0.0;    // fractional frequency error when the bypass opens
   double vbp_time_constant = 0.0;
   std::map<std::string, std::string> sources;              // where each group came from

@@ -261,7 +261,7 @@ void parameter_file() {
     good << "word " << band << " " << 200 - band << "\n";
   }
   good << "unit 0 1e6\nunit 1 3e6\nunit 2 9e6\nunit_at_hz 3e9\nbuffer_delay 30e-12\nclock_delay 40e-12\n"
-       << "code_delay 0.5e-9\nretime -1.5e-12\n";
+       << "switch_delay 50e-12\ncode_delay 0.5e-9\nretime -1.5e-12\n";
   for (int node = 0; node < kNodes; ++node) good << "sampler " << node << " 4e-12 12e-12\n";
   std::istringstream stream(good.str());
   Parameters parameters = read_parameters(stream);
