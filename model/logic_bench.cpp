@@ -174,7 +174,8 @@ void invalid_word_case() {
   std::string name = "one invalid TDC word in lock";
   run_case(name, [&] {
     Session tile(nominal(), settled_start(nominal(), 12), 0.0);
-    if (tile.run_until_locked(4000) < 0) throw std::runtime_error("no first lock");
+    tile.run(3000);
+    if (!tile.status().locked) throw std::runtime_error("not locked before the invalid word");
     long bad = tile.cycle() + 10;
     tile.loop.sampled = [bad](long cycle, unsigned state) { return cycle == bad ? 0x000u : state; };
     double worst = 0.0;
