@@ -156,12 +156,15 @@ ColdTile::ColdTile(const Parameters &parameters, int fcw, double phase_steps) : 
 }
 
 // BANDWIDTH
-// The reference is phase modulated a few TDC steps deep, one tone after another, and the output phase
-// is compared with it over whole periods of each tone.
+// The reference is phase modulated a few TDC steps deep, one tone at a time, and the output phase is
+// compared with it over whole periods of the tone. The modulation keeps |P| above the lock window, so
+// the loop rests unmodulated between tones: the sequencer recalibrates a level that stays unlocked
+// for its time-out of 2048 cycles.
 Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps) {
   constexpr long kSettle = 1500;
   constexpr long kTone = 300;
-  constexpr long kWindow = 2000;       // whole periods of every tone on a 125 kHz grid
+  constexpr long kWindow = 1000;       // whole periods of every tone on a 250 kHz grid
+  constexpr long kRest = 400;
 
   // After trim: through the core's own calibrations where it has them.
   std::unique_ptr<Tile> tile;
@@ -176,28 +179,35 @@ Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_
   double depth = depth_steps * period / 18.0;
   double tone_hz = 0.0;
   long tone_start = 0;
+  long tone_stop = 0;
   session.loop.reference_offset = [&](long cycle) {
-    if (tone_hz == 0.0 || cycle < tone_start) return 0.0;
+    if (cycle < tone_start || cycle >= tone_stop) return 0.0;
     return depth * std::sin(2.0 * M_PI * tone_hz * (cycle - tone_start) / parameters.reference_hz);
   };
   session.run(kSettle);
 
   // Tones every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz
   std::vector<double> tones;
-  for (int m = 2; m <= 80; m += 2) tones.push_back(m * parameters.reference_hz / kWindow);
-  for (int m = 88; m <= 320; m += 8) tones.push_back(m * parameters.reference_hz / kWindow);
+  for (int m = 1; m <= 40; ++m) tones.push_back(m * parameters.reference_hz / kWindow);
+  for (int m = 44; m <= 160; m += 4) tones.push_back(m * parameters.reference_hz / kWindow);
 
   Bandwidth result;
+  const int band = session.loop.records.back().codes.band;
   for (double hz : tones) {
     tone_hz = hz;
-    tone_start = static_cast<long>(session.loop.records.size()) + 1;
+    tone_start = session.cycle();
+    tone_stop = tone_start + kTone + kWindow;
     session.run(kTone);
     std::size_t first = session.loop.records.size();
     session.run(kWindow);
+    session.run(kRest);
+    if (!session.status().locked) throw std::runtime_error("no lock after a tone");
+
     std::vector<double> input;
     std::vector<double> output;
-    for (std::size_t k = first; k < session.loop.records.size(); ++k) {
+    for (std::size_t k = first; k < first + kWindow; ++k) {
       const CycleRecord &record = session.loop.records[k];
+      if (record.codes.band != band) throw std::runtime_error("the band changed during a tone");
       double offset = session.loop.reference_offset(record.cycle);
       double nominal_phase = record.phase - fcw * parameters.reference_hz * offset;
       input.push_back(offset);
