@@ -14,8 +14,9 @@ in time order, and between two events the phase advances at the frequency of the
 | Event | Time | Action |
 |---|---|---|
 | fref_s rise | (k + 1)/f_ref plus any reference modulation | recorded with the n0 phase there |
-| clk_ref rise | fref_s + clock_delay | the core is clocked; its codes leave |
-| code arrival | clk_ref rise + code_delay | the ring takes the new band, I, loads, range, ring_en and bypass |
+| clk_ref rise | fref_s + clock_delay | the core is clocked and its codes leave |
+| switch arrival | clk_ref rise + switch_delay | the ring takes the new band, loads, range, ring_en and bypass |
+| weight arrival | clk_ref rise + code_delay | the ring takes the new I, settled through the DACs |
 | clk_ref fall | clk_ref rise + half a reference period | state, count and align are formed and captured |
 
 state, count and align are taken from the phase history at each flop's own decision instant, so a
@@ -61,7 +62,8 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 | d_r, d_f, d_align | decision instant of each sampler for its two crossings, and of the alignment flop | decision runs (below) |
 | d_ckr | the retime flop's decision | decision runs |
 | clock_delay | fref_s to clk_ref, 40 ps | estimate |
-| code_delay | clk_ref to codes at the ring, 0.8 ns | estimate from the weight DAC's settling (doc/bias_dac.md) |
+| switch_delay | clk_ref to the capacitor switches, 50 ps | estimate from the logic driver's delay |
+| code_delay | clk_ref to settled weights, 0.8 ns | estimate from the weight DAC's settling (doc/bias_dac.md) |
 | δ_0, τ | vbp error and time constant after the bypass opens | zero until bias_mirror has its bypass |
 
 The ring runs follow the dco bench: vbp and the weights come from sources at the levels that the real
@@ -93,15 +95,26 @@ is a file written by the model bench, or `nominal`.
 | relock | from, to | relock_freq_error_pct, relock_phase_error_ps |
 | step | fcw, band, integral, gain_i, gain_p, range, offset, tracking, fraction, phase, step, step_cycle, cycles | CSV of fref_s and clk_out rises |
 
-Bandwidth and peaking come from a reference phase modulation 4 TDC steps deep, one tone after another
-(every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz), each over 2000 cycles after 300 cycles of
-settling. The gain is the output phase over the reference phase at the tone. The -3 dB point is
-interpolated in dB between tones.
+Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
+reference is phase modulated 4 TDC steps deep, one tone at a time (every 250 kHz to 10 MHz, then every
+1 MHz to 40 MHz), each over 1000 cycles after 300 cycles of settling. The gain is the output phase over
+the reference phase at the tone, and the -3 dB point is interpolated in dB between tones. The
+modulation keeps |P| above the lock window, and the sequencer recalibrates a level that stays
+unlocked for 2048 cycles, so the loop rests 400 cycles unmodulated after each tone. The run fails when
+the loop is not locked again after the rest or when the band changes during a tone.
 
-The start-phase sweep places clk_out at 36 phases over one DCO period on the first reference edge
-after the ring starts, then runs 600 cycles. A start fails when it never locks, ends unlocked, or when
-P jumps by half a cycle or more between two cycles after the loop closes, which only a slipped count
-can do.
+The start-phase sweep starts from the settled codes through the override group in the acquisition
+gear, with clk_out at 36 phases over one DCO period on the first reference edge after the ring starts,
+and runs 600 cycles. A start fails when it is not locked over its last 200 cycles, or when P jumps by
+half a cycle or more between two cycles after the loop closes, which only a slipped count can do.
+start_phase_worst_steps is the largest |P| over those last 200 cycles.
+
+A cold start writes the FCW of level 0 (the reset level, at FCW 6) eight cycles after the reset is
+released, while the sequencer still waits for the bias. The relock run calibrates and locks both
+levels once, returns to the first, settles for 2000 cycles and then requests the second. Its figures
+are taken over the 16 reference cycles that end 0.5 us after the request: the clk_out frequency
+against FCW x 250 MHz, and the mean time from each fref_s rise to the next clk_out rise, each wrapped
+to half a period.
 
 ### Start from a given state
 
@@ -135,10 +148,8 @@ start_phase_worst_steps over both FCWs, ring_reruns and cpu_seconds. relock_freq
 relock_phase_error_ps (worst of 6 to 12 and 12 to 6) and cold_start_locked need the sequencer and the
 level registers, and are not printed while the core has none, so their rows fail as not measured.
 
-Until the new core lands the trims of the bandwidth and sweep runs come from the model itself
-(`settled`): the band nearest mid code, g = K_nominal/K at the settled code, and the range whose digital
-gain brings the unit nearest 1 MHz. This core has one gain for both paths, so the proportional unit can
-not be normalised on its own.
+The sweep and the `step` command start from `settled`: the band nearest mid code, g_I = K_nominal/K at
+the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -176,9 +187,15 @@ feature too, is a FAIL. The bench prints failures and checks.
 | one invalid TDC word in lock | \|P\| stays under 4 steps |
 | start phase sweep at FCW 6 and 12 | 72 starts each, none fails |
 
-On the present core (no sequencer, no level registers) 9 of 14 cases fail: the eight cases that need
-the sequencer, and the invalid word, which this core decodes as e = 0 and which then takes P to 6
-steps and drops lock (the typical loop review's finding L2).
+Two cases fail (logic bench at commit 4b58735, model with the nominal figures). After a level change
+from stored codes P reads 17.9 steps (6 to 12) and 20.1 steps (12 to 6) on the first compared cycle,
+while the n0 phase at fref_s moves by 0.25 step across the change, so P is a whole DCO cycle off. The
+phase alignment puts clk_out on fref_s, which is the retime flop's decision point, and there the count
+steps at an n0 phase that moves with f (t_buf - d_ckr), 0.05 cycle at FCW 6 and 0.11 at FCW 12. The
+count therefore reads one edge more or less across the change, on the very edge where the count-slip
+correction is skipped. The loop then pulls the DCO by a whole cycle and locks again 150 to 220 cycles
+later. Deciding the retiming half a DCO period from the lock point (retime_both_edges in
+signoff/pending) takes the lock point away from the count's step.
 
 ## Tests
 
