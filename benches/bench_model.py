@@ -209,12 +209,21 @@ def read_columns(path):
     return list(zip(*rows))
 
 
-def geometry(context, word, code, hz, vbp, levels):
+def geometry(context, word, code, hz, vbp, levels, reruns):
     period = 1.0 / hz
     probes = [f"n{i}" for i in range(9)] + ["clk_out"] + [f"v(n{i})-v(n{(i + 1) % 9})" for i in range(9)]
     runs = [("geometry", code, 7, 0, period)]
-    deck = ring_deck(context, "geometry", word, runs, vbp, levels, probes=probes, samplers=True, cycles=4)
-    context.run_ngspice(deck, minutes=30)
+    for finer in (1, 2):
+        deck = ring_deck(context, "geometry", word, runs, vbp, levels, probes=probes, samplers=True, cycles=4, finer=finer)
+        try:
+            context.run_ngspice(deck, minutes=30)
+            break
+        except BenchError as error:
+            # As in the tuning runs, a run that stops is repeated once at half the step.
+            if "Timestep too small" not in str(error) or finer == 2:
+                raise
+            reruns.append("geometry")
+            note(f"geometry: run again ({error})")
     wave = context.path("geometry.txt")
     start = RELEASE_S + 1.5 * period
     stop = run_stop(period, 4)
@@ -605,7 +614,7 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # GEOMETRY AND DECISIONS
     band, code = settled[max(fcws)]
     nearest = min(level_codes, key=lambda value: abs(value - code))
-    shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels)
+    shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels, reruns)
     instants, retime = decisions(context, shape)
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
          + f"; align {instants[-1] * 1e12:.1f}, retime {retime * 1e12:.1f}, buffer {shape['buffer_delay'] * 1e12:.1f}")

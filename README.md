@@ -38,7 +38,8 @@ row marked open stands in `signoff/pending` with its reason.
 
 The loop bench at tt holds 1,149 kit transistors and took 69 CPU minutes with KLU in the signoff run
 of commit 8fd890d (108 with ngspice's default solver). doc/lock_tt.png shows its lock transient. The
-rows of the TDC, duty, model, logic bench and flow have no bench yet.
+rows of the TDC, duty and flow have no bench yet. The figures of the model and logic benches are in
+doc/model.md.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
