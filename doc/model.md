@@ -144,28 +144,48 @@ writes a parameter file from the runs of one band.
 `python3 benches/run.py model --corner CORNER` (signoff bench `model`) runs the block runs above with at
 most two ngspice at once, writes model_parameters.txt in its folder and then runs the model. It prints
 bandwidth_mhz and peaking_db once at FCW 6 and once at FCW 12, start_phase_failures and
-start_phase_worst_steps over both FCWs, ring_reruns and cpu_seconds. relock_freq_error_pct,
-relock_phase_error_ps (worst of 6 to 12 and 12 to 6) and cold_start_locked need the sequencer and the
-level registers, and are not printed while the core has none, so their rows fail as not measured.
+start_phase_worst_steps over both FCWs, relock_freq_error_pct and relock_phase_error_ps (the worse of 6
+to 12 and 12 to 6), cold_start_locked (1 only if the cold starts at FCW 6 and 12 both lock),
+ring_reruns and cpu_seconds.
 
 The sweep and the `step` command start from `settled`: the band nearest mid code, g_I = K_nominal/K at
 the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bandwidth_mhz, FCW 6 | 5.61 | | |
-| bandwidth_mhz, FCW 12 | 10.63 | | |
-| peaking_db, FCW 6 | 0.31 | | |
-| peaking_db, FCW 12 | 0.15 | | |
-| start_phase_failures (72 starts) | 0 | | |
-| start_phase_worst_steps | 2 | | |
-| unit at the FCW 12 band (MHz a load) | 3.46 | | |
-| cpu_seconds | 426 | | |
+| settled band, FCW 6 and 12 | 10, 21 | 16, 24 | 2, 14 |
+| bandwidth_mhz, FCW 6 | 3.71 | 4.28 | 3.86 |
+| bandwidth_mhz, FCW 12 | 4.21 | 5.01 | 4.25 |
+| peaking_db, FCW 6 | 0.36 | 0.26 | 0.31 |
+| peaking_db, FCW 12 | 0.98 | 0.45 | 0.60 |
+| relock_freq_error_pct, 6 to 12 | 0.0036 | 0.0025 | 0.0064 |
+| relock_freq_error_pct, 12 to 6 | 0.0008 | 0.068 | 0.0072 |
+| relock_phase_error_ps, 6 to 12 | 0.2 | 9.8 | 10.1 |
+| relock_phase_error_ps, 12 to 6 | 21.2 | 179.1 | 14.5 |
+| cold_start_locked | 1 | 1 | 1 |
+| start_phase_failures (of 72) | 0 | 20 | 0 |
+| start_phase_worst_steps | 1 | 3 | 1 |
+| unit at the FCW 12 band (MHz a load) | 3.62 | 11.26 | 2.12 |
+| sampler decisions, rising and falling crossings (ps) | 6.8 to 8.2, 19.4 to 22.3 | 9.2 to 10.6, 21.3 to 24.1 | 4.9 to 5.8, 19.0 to 20.8 |
+| retime decision, buffer delay (ps) | -1.3, 33.7 | -2.6, 45.8 | -0.5, 25.1 |
+| ring_reruns | 0 | 1 | 0 |
+| cpu_seconds | 456 | 625 | 614 |
 
-All figures are from the model with block runs on the schematic. The tt column is from `signoff sim
-signoff/caiven.toml model --corner tt` at commit 261d8e1. The proportional unit measures 3.46 MHz a
-load at 3.04 GHz, against about 1 MHz in the plan, and with g = 0.58 from the integral path the
-proportional gain is twice its design value at FCW 12, which is why the bandwidth is 10.6 MHz there.
+All figures are from the model, with block runs on the schematic, at commit c2d8e12 through `signoff sim
+signoff/caiven.toml model --corner CORNER`. The directions of the relock come from `caiven_model relock`
+on the same parameter files. The bench printed the worse of each pair.
+
+- At ss the fast bands have left the interpolating mode (band 24 runs from 2.40 GHz at I = 0 to
+  7.82 GHz at I = 127), so FCW 12 sits on a steep curve. The sweep's own trims there (band 23,
+  g_I = 0.027) leave 20 of its 36 starts at FCW 12 unlocked over the last 200 cycles, and the
+  bandwidth at FCW 12 is 5.01 MHz.
+- At ss the relock from 12 to 6 misses by 179 ps. On the first compared cycle P reads -21.5 steps
+  while the n0 phase moves by 0.13 cycle, so the count is a whole cycle off (below, and
+  doc/failures/level_change_at_retime_point.md), and the loop is still 3.5 steps off 130 cycles later.
+- The proportional unit is 3.6 MHz a load at tt and 11.3 MHz at ss, against about 1 MHz in the plan.
+  The calibration's g_P takes it out, and the ring's range input, once there, will take its share.
+- The figures before the sequencer landed (commit 261d8e1, one gain for both paths) were 5.61 and
+  10.63 MHz at tt (doc/failures/proportional_gain_one_trim.md).
 
 ## Logic bench
 
@@ -187,7 +207,8 @@ feature too, is a FAIL. The bench prints failures and checks.
 | one invalid TDC word in lock | \|P\| stays under 4 steps |
 | start phase sweep at FCW 6 and 12 | 72 starts each, none fails |
 
-Two cases fail (logic bench at commit 4b58735, model with the nominal figures). After a level change
+Two cases fail (logic bench at commit c2d8e12 through `signoff sim signoff/caiven.toml logic`, model with
+the nominal figures, 1.0 s of CPU). After a level change
 from stored codes P reads 17.9 steps (6 to 12) and 20.1 steps (12 to 6) on the first compared cycle,
 while the n0 phase at fref_s moves by 0.25 step across the change, so P is a whole DCO cycle off. The
 phase alignment puts clk_out on fref_s, which is the retime flop's decision point, and there the count
