@@ -1,14 +1,15 @@
 # Loop model
 
 The loop model (model/) is an event-driven C++17 program around the real loop logic: caiven_core is
-built with Verilator into build/model/core and clocked by the model. Everything analog around it is
+built with Verilator into build/model/core, with EDGE_ROTATE = 12 as in the transistor loop's third
+attempt (`make model MODEL_EDGE_ROTATE=N` builds another), and clocked by the model. Everything analog around it is
 an equation whose figures come from block runs at the corner. The model bench measures those blocks,
 writes them to a parameter file and runs the model. The logic bench closes the same model around
 typed-in nominal figures to check the logic.
 
 ## Event loop
 
-The model keeps the phase of n0 in DCO cycles, an integer at every n0 rise. Four kinds of event run
+The model keeps the phase of n0 in DCO cycles, an integer at every n0 rise. Five kinds of event run
 in time order, and between two events the phase advances at the frequency of the codes in place.
 
 | Event | Time | Action |
@@ -77,7 +78,7 @@ third n0 rises: the first period after the release runs about 1% short, and the 
 In the decision runs each sampler is fed the recorded waveforms of its own pair around each crossing,
 through 100 ohm, and clocked by fref_s from a real ref_retime (one for each group of nine flops, as in
 the loop). A bisection of eight runs moves each crossing against fref_s until the flop's decision
-flips, to 0.5 ps. The alignment flop gets a recorded clk_out rise against vdd/2. The retime flop gets
+flips, to 0.5 ps. The alignment flop gets a recorded clk_out rise against a mid-supply level from a divider. The retime flop gets
 clk_out rises from the real out_buffer, with the counter's and samplers' clock gates as its other
 loads, swept the same way. Its decision at tt is -1.3 ps, against -1.5 ps in the retime bench.
 
@@ -232,7 +233,10 @@ lines, and a 6-step reference step through the whole model.
 
 - The ring runs take vbp and the weights from sources, as the dco bench does. The real bias in every
   ring run needs steps of 4 ps or less at the release.
-- clock_delay and code_delay are estimates, not measured by the bench.
-- The vbp filter and its bypass are not modelled until bias_mirror has its bypass port.
+- clock_delay, switch_delay and code_delay are estimates, not measured by the bench.
+- The vbp filter and its bypass are not modelled: bias_mirror has no bypass port yet, and the bench
+  then writes δ_0 = 0. The model's equation and its test are in place.
+- dco_ring has no range input yet, so the bench takes the x3 and x9 units as the x1 unit. The bench
+  drives range0 and range1 and measures each range once the ports are there.
 - The sampler replay drives each flop through 100 ohm, so the ring node's own kick-back is left out.
-- Mismatch is not in the model.
+- Mismatch and noise are not in the model.
