@@ -78,9 +78,10 @@ third n0 rises: the first period after the release runs about 1% short, and the 
 In the decision runs each sampler is fed the recorded waveforms of its own pair around each crossing,
 through 100 ohm, and clocked by fref_s from a real ref_retime (one for each group of nine flops, as in
 the loop). A bisection of eight runs moves each crossing against fref_s until the flop's decision
-flips, to 0.5 ps. The alignment flop gets a recorded clk_out rise against a mid-supply level from a divider. The retime flop gets
-clk_out rises from the real out_buffer, with the counter's and samplers' clock gates as its other
-loads, swept the same way. Its decision at tt is -1.3 ps, against -1.5 ps in the retime bench.
+flips, to 0.5 ps. The alignment flop gets a recorded clk_out rise against a mid-supply level from a
+divider. The retime flop gets clk_out rises from the real out_buffer, with the counter's and samplers'
+clock gates as its other loads, swept the same way. Its decision at tt is -1.3 ps, against -1.5 ps in
+the retime bench.
 
 ## Commands
 
