@@ -435,18 +435,19 @@ def interpolate(points, target):
 
 
 def settled_band(tuning, fcw):
-    """The band whose code for FCW x 250 MHz lies nearest mid code, as band search picks it."""
+    """The band nearest FCW x 250 MHz at mid code whose codes reach it, as band search picks it."""
     target = fcw * REFERENCE_HZ
     best = None
     for band, points in enumerate(tuning):
         if not points:
             continue
         code = interpolate(points, target)
-        if 0 <= code <= 127 and (best is None or abs(code - 64) < abs(best[1] - 64)):
-            best = (band, code)
+        distance = abs(points[64] - target)
+        if 0 <= code <= 127 and (best is None or distance < best[2]):
+            best = (band, code, distance)
     if best is None:
         raise BenchError(f"no band reaches {target / 1e9:.2f} GHz within its codes")
-    return best
+    return best[:2]
 
 
 # MODEL

@@ -51,15 +51,15 @@ StartState settled_start(const Parameters &parameters, int fcw) {
   StartState start;
   start.fcw = fcw;
 
-  // Band nearest the target at mid code, as band search picks it
+  // Band nearest the target at mid code whose codes reach it, as band search picks it
   int best_band = -1;
   double best_distance = 1e9;
   for (int band = 0; band < kBands; ++band) {
     if (parameters.bands[band].empty()) continue;
     double code = solve_code(parameters, band, 0, target);
-    if (code < 0.0 || code > 127.0) continue;
-    if (std::fabs(code - 64.0) < best_distance) {
-      best_distance = std::fabs(code - 64.0);
+    double distance = std::fabs(ring_frequency(parameters, band, 64.0, 0) - target);
+    if (code >= 0.0 && code <= 127.0 && distance < best_distance) {
+      best_distance = distance;
       best_band = band;
     }
   }
@@ -68,7 +68,8 @@ StartState settled_start(const Parameters &parameters, int fcw) {
 
   // Trims
   double code = solve_code(parameters, best_band, 0, target);
-  double lsb = ring_frequency(parameters, best_band, code + 0.5, 0) - ring_frequency(parameters, best_band, code - 0.5, 0);
+  // K over a step of 16 LSB each way, as gain normalisation counts it
+  double lsb = (ring_frequency(parameters, best_band, code + 16.0, 0) - ring_frequency(parameters, best_band, code - 16.0, 0)) / 32.0;
   start.gain_integral = std::min(kIntegralNominalHz / lsb, 255.0 / 64.0);
   double scale = (target / parameters.unit_at_hz) * (target / parameters.unit_at_hz);
 
