@@ -281,5 +281,5 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - CI time
      - Each bench fits only what it uses, and fewer devices in the weight DACs.
      - Model bench: every band at three codes, the two settled bands finely, the unit, one geometry run
-       and the decision runs, 456, 625 and 614 CPU s at tt, ss and ff (``doc/model.md``). CI time
+       and the decision runs, 456, 618 and 614 CPU s at tt, ss and ff (``doc/model.md``). CI time
        pending.

@@ -165,22 +165,22 @@ the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 | relock_phase_error_ps, 6 to 12 | 0.2 | 9.8 | 10.1 |
 | relock_phase_error_ps, 12 to 6 | 21.2 | 179.1 | 14.5 |
 | cold_start_locked | 1 | 1 | 1 |
-| start_phase_failures (of 72) | 0 | 20 | 0 |
-| start_phase_worst_steps | 1 | 3 | 1 |
+| start_phase_failures (of 72) | 0 | 0 | 0 |
+| start_phase_worst_steps | 1 | 1 | 1 |
 | unit at the FCW 12 band (MHz a load) | 3.62 | 11.26 | 2.12 |
 | sampler decisions, rising and falling crossings (ps) | 6.8 to 8.2, 19.4 to 22.3 | 9.2 to 10.6, 21.3 to 24.1 | 4.9 to 5.8, 19.0 to 20.8 |
 | retime decision, buffer delay (ps) | -1.3, 33.7 | -2.6, 45.8 | -0.5, 25.1 |
 | ring_reruns | 0 | 1 | 0 |
-| cpu_seconds | 456 | 625 | 614 |
+| cpu_seconds | 456 | 618 | 614 |
 
-All figures are from the model, with block runs on the schematic, at commit c2d8e12 through `signoff sim
-signoff/caiven.toml model --corner CORNER`. The directions of the relock come from `caiven_model relock`
+All figures are from the model, with block runs on the schematic, through `signoff sim
+signoff/caiven.toml model --corner CORNER`: tt and ff at commit c2d8e12, ss at 62073fe (the sweep's
+band choice and K then followed band search and gain normalisation, which moved only the ss sweep,
+from 20 failures to none). The directions of the relock come from `caiven_model relock`
 on the same parameter files. The bench printed the worse of each pair.
 
 - At ss the fast bands have left the interpolating mode (band 24 runs from 2.40 GHz at I = 0 to
-  7.82 GHz at I = 127), so FCW 12 sits on a steep curve. The sweep's own trims there (band 23,
-  g_I = 0.027) leave 20 of its 36 starts at FCW 12 unlocked over the last 200 cycles, and the
-  bandwidth at FCW 12 is 5.01 MHz.
+  7.82 GHz at I = 127), so FCW 12 sits on a steep curve, and the bandwidth there is 5.01 MHz.
 - At ss the relock from 12 to 6 misses by 179 ps. On the first compared cycle P reads -21.5 steps
   while the n0 phase moves by 0.13 cycle, so the count is a whole cycle off (below, and
   doc/failures/level_change_at_retime_point.md), and the loop is still 3.5 steps off 130 cycles later.
