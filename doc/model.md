@@ -65,7 +65,7 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 | clock_delay | fref_s to clk_ref, 40 ps | estimate |
 | switch_delay | clk_ref to the capacitor switches, 50 ps | estimate from the logic driver's delay |
 | code_delay | clk_ref to settled weights, 0.8 ns | estimate from the weight DAC's settling (doc/bias_dac.md) |
-| δ_0, τ | vbp error and time constant after the bypass opens | zero until bias_mirror has its bypass |
+| δ_0, τ | vbp error and time constant after the bypass opens | bias run across the opening (with the DACs and the ring's load gates on vbp) and two ring runs for df/dvbp, once bias_mirror has its bypass port |
 
 The ring runs follow the dco bench: vbp and the weights come from sources at the levels that the real
 bias_mirror and both weight_dac give (one run of the codes used, with the drivers and the ring's weight
@@ -235,8 +235,10 @@ lines, and a 6-step reference step through the whole model.
 - The ring runs take vbp and the weights from sources, as the dco bench does. The real bias in every
   ring run needs steps of 4 ps or less at the release.
 - clock_delay, switch_delay and code_delay are estimates, not measured by the bench.
-- The vbp filter and its bypass are not modelled: bias_mirror has no bypass port yet, and the bench
-  then writes δ_0 = 0. The model's equation and its test are in place.
+- The vbp filter and its bypass are not modelled at the corners yet: bias_mirror has no bypass port
+  on this branch, and the bench then writes δ_0 = 0. The bench's bypass runs were tried once on a
+  bias with its bypass at tt (standalone, not a figure of this branch): vbp moved by under 10 uV at
+  the opening, which the bench takes as no step.
 - dco_ring has no range input yet, so the bench takes the x3 and x9 units as the x1 unit. The bench
   drives range0 and range1 and measures each range once the ports are there.
 - The sampler replay drives each flop through 100 ohm, so the ring node's own kick-back is left out.
