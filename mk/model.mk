@@ -5,7 +5,7 @@ MODEL_RTL = $(filter-out rtl/caiven_cosim.sv,$(wildcard rtl/*.sv))
 MODEL_SOURCES := $(filter-out model/main.cpp model/logic_bench.cpp,$(wildcard model/*.cpp))
 MODEL_HEADERS := $(wildcard model/*.hpp)
 VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
-MODEL_FLAGS = -O2 -std=c++17 -Wall -Wextra -Imodel -isystem $(MODEL_CORE) \
+MODEL_FLAGS = -O2 -std=c++17 -Wall -Wextra -Imodel -I$(MODEL_BUILD) -isystem $(MODEL_CORE) \
 	-isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 MODEL_LIBRARIES = $(MODEL_CORE)/Vcaiven_core__ALL.a $(MODEL_CORE)/libverilated.a -pthread
 
@@ -23,6 +23,16 @@ $(MODEL_CORE)/Vcaiven_core__ALL.a: $(MODEL_RTL)
 	verilator --cc -O2 -Wno-fatal --top-module caiven_core -GEDGE_ROTATE=$(MODEL_EDGE_ROTATE) \
 		-Mdir $(MODEL_CORE) --build -j 1 -CFLAGS "-O2 -std=c++17" $(MODEL_RTL) > $(MODEL_BUILD)/verilator.log 2>&1 \
 		|| { tail -n 20 $(MODEL_BUILD)/verilator.log; exit 1; }
+
+# The nominal band plan of the logic bench follows the generated band table: its cap words and the
+# typical middle frequencies of its comments.
+$(MODEL_BUILD)/band_plan.inc: rtl/band_table.sv tools/band_table.py
+	@mkdir -p $(@D)
+	python3 -c "import sys; sys.path.insert(0, 'tools'); import band_table as t; \
+	words = t.read_table('rtl/band_table.sv'); hz = t.read_frequencies('rtl/band_table.sv'); \
+	print(',\n'.join('{%d, %.6g}' % (w, f) for w, f in zip(words, hz)))" > $@
+
+$(MODEL_BUILD)/parameters.o: $(MODEL_BUILD)/band_plan.inc
 
 $(MODEL_BUILD)/%.o: model/%.cpp $(MODEL_HEADERS) $(MODEL_CORE)/Vcaiven_core__ALL.a
 	@mkdir -p $(@D)

@@ -172,18 +172,19 @@ Parameters nominal_parameters() {
   ideal_crossings(parameters);
 
   // BAND PLAN
-  // Middle of each band from the generated band table (tt), with a fine range that grows from 10.5% in
-  // band 0 to 22% in band 31, as the typical dco bench gave. The curve bends a little, as measured.
-  const double middle_ghz[kBands] = {0.886, 0.942, 1.005, 1.069, 1.140, 1.212, 1.294, 1.375,
-                                     1.467, 1.569, 1.669, 1.779, 1.883, 2.000, 2.124, 2.270,
-                                     2.399, 2.544, 2.703, 2.886, 3.092, 3.286, 3.523, 3.671,
-                                     3.833, 4.008, 4.203, 4.412, 4.642, 4.886, 5.154, 5.479};
-  const int words[kBands] = {217, 208, 199, 191, 183, 176, 169, 163, 157, 119, 113, 107, 102, 97, 92, 87,
-                            83,  79,  75,  71,  67,  63,  60,  58,  56,  54,  52,  50,  48,  46, 44, 41};
+  // The band table's cap words and typical middle frequencies, with a fine range that grows from 10.5%
+  // in band 0 to 22% in band 31 and a curve that bends a little, as the typical dco bench gave.
+  struct Band {
+    int word;
+    double middle_hz;
+  };
+  const Band plan[kBands] = {
+#include "band_plan.inc"
+  };
   for (int band = 0; band < kBands; ++band) {
-    parameters.cap_word[band] = words[band];
+    parameters.cap_word[band] = plan[band].word;
     double range = 0.105 + (0.22 - 0.105) * band / (kBands - 1);
-    double middle = middle_ghz[band] * 1e9;
+    double middle = plan[band].middle_hz;
     double low = middle / (1.0 + 0.52 * range);
     double high = low * (1.0 + range);
     parameters.bands[band] = {{0, low}, {64, middle}, {127, high}};
