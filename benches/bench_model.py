@@ -16,11 +16,11 @@ import band_table  # noqa: E402
 MODEL = ROOT / "build" / "bin" / "caiven_model"
 REFERENCE_HZ = 250e6
 CODES = (0, 64, 127)
-FINE_CODES = (16, 32, 48, 80, 96, 112)
+FINE_CODES = (32, 48, 80, 96)
 FCWS = (6, 12)
 RELEASE_S = 20e-12
-RUN_CYCLES = 3.4
-STEPS_PER_CYCLE = 50
+RUN_CYCLES = 3.0
+STEPS_PER_CYCLE = 40
 # Longest step of a ring run. At ff an 8 ps step stopped twelve ring runs with "Timestep too small" (dco
 # bench), so ff runs at 4 ps and a run that still stops is repeated at 2 ps.
 LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
@@ -175,7 +175,7 @@ def ring_deck(context, name, word, runs, vbp, levels, probes=("n0",), samplers=F
 
 def run_stop(period, cycles=None):
     """The first n0 rise comes about 0.7 period after the release and runs short, so a run holds three rises
-    for a period up to a quarter longer than guessed."""
+    for a period up to a tenth longer than guessed. The guess follows the bands already measured."""
     return RELEASE_S + (cycles or RUN_CYCLES) * period
 
 

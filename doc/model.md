@@ -56,7 +56,7 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 
 | Parameter | Meaning | Source in the model bench |
 |---|---|---|
-| f_b(I) | tuning of every band at I = 0, 64, 127, and of the bands settled at FCW 6 and 12 also at 16, 32, 48, 80, 96, 112 | ring runs |
+| f_b(I) | tuning of every band at I = 0, 64, 127, and of the bands settled at FCW 6 and 12 also at 32, 48, 80 and 96 | ring runs |
 | U_r, f_u, x | Hz per load at each range, where measured, and its law | ring runs with no load and with 14 loads in the two settled bands |
 | c_r, c_f | crossings of each adjacent pair, in cycles after the n0 rise at vdd/2 | one ring run of the FCW 12 band with the real samplers on every node |
 | t_buf | n0 rise to clk_out rise | the same run, with the real out_buffer into 20 fF |
