@@ -275,7 +275,9 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - cold_start
      - A bypass switch across the filter resistor and a counted wait.
      - Sequencer built (``bias_bypass`` closed while held, BIAS_WAIT before band search;
-       ``tests/rtl/reset_test.sv``). bias_mirror and the model are pending.
+       ``tests/rtl/reset_test.sv``). The model bench measures vbp across the bypass opening, with the
+       ring's load gates on vbp, and the model applies the step with its time constant to the ring
+       (``doc/model.md``); at tt vbp moved by under 10 uV at the opening, so no step is applied.
    * - R5
      - The run-time budgets do not close.
      - CI time
