@@ -21,8 +21,8 @@ FCWS = (6, 12)
 RELEASE_S = 20e-12
 RUN_CYCLES = 3.0
 STEPS_PER_CYCLE = 40
-# Longest step of a ring run. At ff an 8 ps step stopped twelve ring runs with "Timestep too small" (dco
-# bench), so ff runs at 4 ps and a run that still stops is repeated at 2 ps.
+# Longest step of a ring run. At ff an 8 ps step stopped twelve ring runs of the dco bench, and 4 ps has
+# stopped none of this bench's.
 LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
 # Frequency against the band table's typical one, for the run length only (dco bench: low_ghz 0.78, 0.47
 # and 1.29 at tt, ss and ff). The bench moves it to what the bands measure as it goes.
@@ -210,21 +210,13 @@ def read_columns(path):
     return list(zip(*rows))
 
 
-def geometry(context, word, code, hz, vbp, levels, reruns):
+def geometry(context, word, code, hz, vbp, levels):
     period = 1.0 / hz
     probes = [f"n{i}" for i in range(9)] + ["clk_out"] + [f"v(n{i})-v(n{(i + 1) % 9})" for i in range(9)]
     runs = [("geometry", code, 7, 0, period)]
-    for finer in (1, 2):
-        deck = ring_deck(context, "geometry", word, runs, vbp, levels, probes=probes, samplers=True, cycles=4, finer=finer)
-        try:
-            context.run_ngspice(deck, minutes=30)
-            break
-        except BenchError as error:
-            # As in the tuning runs, a run that stops is repeated once at half the step.
-            if "Timestep too small" not in str(error) or finer == 2:
-                raise
-            reruns.append("geometry")
-            note(f"geometry: run again ({error})")
+    # The real samplers on every node stopped this run at the tuning runs' step at tt, so it takes half.
+    deck = ring_deck(context, "geometry", word, runs, vbp, levels, probes=probes, samplers=True, cycles=4, finer=2)
+    context.run_ngspice(deck, minutes=30)
     wave = context.path("geometry.txt")
     start = RELEASE_S + 1.5 * period
     stop = run_stop(period, 4)
@@ -612,24 +604,20 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     def tune(job):
         band, codes, loads, unit_range, tag = job
         period = period_guess(context, typical[band], speed[0])
-        finer, longer = 1, False
+        longer = False
         while True:
             runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, period) for code in codes]
             try:
-                found = frequencies(context, ring_deck(context, tag, words[band], runs, vbp, levels, finer=finer), runs)
+                found = frequencies(context, ring_deck(context, tag, words[band], runs, vbp, levels), runs)
                 speed[0] = min(found.values()) / typical[band]
                 return {run[1]: found[run[0]] for run in runs}
             except BenchError as error:
-                # A run that stops is repeated once at half the step, which only makes it finer. One that is
-                # too short for the corner is repeated twice as long.
-                if "Timestep too small" in str(error) and finer == 1:
-                    finer = 2
-                elif "too short" in str(error) and not longer:
-                    period, longer = 2 * period, True
-                else:
+                # A run too short for the corner is repeated twice as long. A run that stops fails the bench.
+                if "too short" not in str(error) or longer:
                     raise
+                period, longer = 2 * period, True
                 reruns.append(tag)
-                note(f"{tag}: run again ({error})")
+                note(f"{tag}: run again twice as long")
 
     coarse = parallel(tune, [(band, CODES, 7, 0, f"band{band}") for band in bands], workers=WORKERS)
     tuning = [{} for _ in range(32)]
@@ -682,7 +670,7 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # GEOMETRY AND DECISIONS
     band, code = settled[max(fcws)]
     nearest = min(level_codes, key=lambda value: abs(value - code))
-    shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels, reruns)
+    shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels)
     instants, retime = decisions(context, shape)
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
          + f"; align {instants[-1] * 1e12:.1f}, retime {retime * 1e12:.1f}, buffer {shape['buffer_delay'] * 1e12:.1f}")

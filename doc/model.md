@@ -155,39 +155,42 @@ the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| settled band, FCW 6 and 12 | 10, 21 | 16, 24 | 2, 14 |
-| bandwidth_mhz, FCW 6 | 3.71 | 4.28 | 3.86 |
-| bandwidth_mhz, FCW 12 | 4.21 | 5.01 | 4.25 |
-| peaking_db, FCW 6 | 0.36 | 0.26 | 0.31 |
-| peaking_db, FCW 12 | 0.98 | 0.45 | 0.60 |
-| relock_freq_error_pct, 6 to 12 | 0.0036 | 0.0025 | 0.0064 |
-| relock_freq_error_pct, 12 to 6 | 0.0008 | 0.068 | 0.0072 |
-| relock_phase_error_ps, 6 to 12 | 0.2 | 9.8 | 10.1 |
-| relock_phase_error_ps, 12 to 6 | 21.2 | 179.1 | 14.5 |
-| cold_start_locked | 1 | 1 | 1 |
-| start_phase_failures (of 72) | 0 | 0 | 0 |
-| start_phase_worst_steps | 1 | 1 | 1 |
-| unit at the FCW 12 band (MHz a load) | 3.62 | 11.26 | 2.12 |
-| sampler decisions, rising and falling crossings (ps) | 6.8 to 8.2, 19.4 to 22.3 | 9.2 to 10.6, 21.3 to 24.1 | 4.9 to 5.8, 19.0 to 20.8 |
-| retime decision, buffer delay (ps) | -1.3, 33.7 | -2.6, 45.8 | -0.5, 25.1 |
-| ring_reruns | 0 | 1 | 0 |
-| cpu_seconds | 456 | 618 | 614 |
+| settled band, FCW 6 and 12 | TT_BANDS | 19, 30 | 1, 14 |
+| bandwidth_mhz, FCW 6 | TT_BW6 | 4.13 | 4.16 |
+| bandwidth_mhz, FCW 12 | TT_BW12 | 4.21 | 3.90 |
+| peaking_db, FCW 6 | TT_PK6 | 0.34 | 0.91 |
+| peaking_db, FCW 12 | TT_PK12 | 0.65 | 0.30 |
+| relock_freq_error_pct, 6 to 12 | TT_RF612 | 0.0007 | 0.0069 |
+| relock_freq_error_pct, 12 to 6 | TT_RF126 | 0.0006 | 0.0059 |
+| relock_phase_error_ps, 6 to 12 | TT_RP612 | 31.5 | 9.2 |
+| relock_phase_error_ps, 12 to 6 | TT_RP126 | 21.2 | 51.7 |
+| cold_start_locked | TT_COLD | 1 | 1 |
+| start_phase_failures (of 72) | TT_SWEEP | 0 | 0 |
+| start_phase_worst_steps | TT_WORST | 1 | 1 |
+| unit x1, x3, x9 at the FCW 12 band (MHz a load) | TT_UNIT | 9.5, 14.9, 22.8 at 3.09 GHz | 2.5, 4.4, 7.9 at 3.03 GHz |
+| sampler decisions, rising and falling crossings (ps) | TT_SAMPLER | 7.3 to 8.2, 18.0 to 20.9 | 3.0 to 3.5, 13.3 to 15.7 |
+| retime decision, buffer delay (ps) | TT_RETIME | -2.6, 44.8 | -0.5, 25.3 |
+| vbp step at the bypass opening | TT_VBP | none measurable | none measurable |
+| ring_reruns | TT_RERUNS | 0 | 0 |
+| cpu_seconds | TT_CPU | 1056 | 1163 |
 
 All figures are from the model, with block runs on the schematic, through `signoff sim
-signoff/caiven.toml model --corner CORNER`: tt and ff at commit c2d8e12, ss at 62073fe (the sweep's
-band choice and K then followed band search and gain normalisation, which moved only the ss sweep,
-from 20 failures to none). The directions of the relock come from `caiven_model relock`
-on the same parameter files. The bench printed the worse of each pair.
+signoff/caiven.toml model --corner CORNER` at commit ff403f2, with the replica bias and the ring with
+its range input. The directions of the relock come from `caiven_model relock` on the same parameter
+files. The bench printed the worse of each pair.
 
-- At ss the fast bands have left the interpolating mode (band 24 runs from 2.40 GHz at I = 0 to
-  7.82 GHz at I = 127), so FCW 12 sits on a steep curve, and the bandwidth there is 5.01 MHz.
-- At ss the relock from 12 to 6 misses by 179 ps. On the first compared cycle P reads -21.5 steps
-  while the n0 phase moves by 0.13 cycle, so the count is a whole cycle off (below, and
-  doc/failures/level_change_at_retime_point.md), and the loop is still 3.5 steps off 130 cycles later.
-- The proportional unit is 3.6 MHz a load at tt and 11.3 MHz at ss, against about 1 MHz in the plan.
-  The calibration's g_P takes it out, and the ring's range input, once there, will take its share.
-- The figures before the sequencer landed (commit 261d8e1, one gain for both paths) were 5.61 and
-  10.63 MHz at tt (doc/failures/proportional_gain_one_trim.md).
+- relock_phase misses at every corner by up to 58 ps. The capacitor switches reach the ring about
+  90 ps after fref_s and the weights 0.8 ns after clk_ref, and R_R takes the new FCW as if they had
+  arrived on the edge, so the loop starts the new level with a phase step of about 3 TDC steps
+  (doc/failures/level_change_arrival_time.md). Both delays are estimates of the model.
+- The bench takes 17.6 to 19.4 CPU minutes a corner with the larger ring, over its 15 minutes. The
+  ring runs of 32 bands at three codes are three quarters of it.
+- The proportional unit is several times the plan's 1 MHz, and the range input gives about 1.6 and
+  2.5 times the x1 unit instead of 3 and 9. The calibration's g_P takes out what remains.
+- Earlier figures of this bench, before the replica bias and the range input (commits 261d8e1, c2d8e12
+  and 62073fe), are in the history of this note. With one gain for both paths the bandwidth was
+  10.6 MHz at FCW 12 at tt (doc/failures/proportional_gain_one_trim.md), and a level change could read
+  a whole count off (doc/failures/level_change_at_retime_point.md).
 
 ## Logic bench
 
@@ -209,16 +212,16 @@ feature too, is a FAIL. The bench prints failures and checks.
 | one invalid TDC word in lock | \|P\| stays under 4 steps |
 | start phase sweep at FCW 6 and 12 | 72 starts each, none fails |
 
-Two cases fail (logic bench at commit c2d8e12 through `signoff sim signoff/caiven.toml logic`, model with
-the nominal figures, 1.0 s of CPU). After a level change
-from stored codes P reads 17.9 steps (6 to 12) and 20.1 steps (12 to 6) on the first compared cycle,
-while the n0 phase at fref_s moves by 0.25 step across the change, so P is a whole DCO cycle off. The
-phase alignment puts clk_out on fref_s, which is the retime flop's decision point, and there the count
-steps at an n0 phase that moves with f (t_buf - d_ckr), 0.05 cycle at FCW 6 and 0.11 at FCW 12. The
-count therefore reads one edge more or less across the change, on the very edge where the count-slip
-correction is skipped. The loop then pulls the DCO by a whole cycle and locks again 150 to 220 cycles
-later. Deciding the retiming half a DCO period from the lock point (retime_both_edges in
-signoff/pending) takes the lock point away from the count's step.
+One case fails (logic bench at commit 1c972dc through `signoff sim signoff/caiven.toml logic`, model
+with the nominal figures, under 1 s of CPU). After the level change from FCW 12 to 6 from stored codes
+P reads 20.1 steps on the first compared cycle. At commit c2d8e12, with the earlier band table, the
+change from 6 to 12 failed the same way, with P at 17.9 steps while the n0 phase at fref_s moved by
+0.25 step, so P was a whole DCO cycle off. The phase alignment puts clk_out on fref_s, which is the
+retime flop's decision point, and there the count steps at an n0 phase that moves with f (t_buf -
+d_ckr), 0.05 cycle at FCW 6 and 0.11 at FCW 12. The count therefore reads one edge more or less across
+the change, on the very edge where the count-slip correction is skipped. The loop then pulls the DCO by
+a whole cycle and locks again 150 to 220 cycles later. Deciding the retiming half a DCO period from the
+lock point (retime_both_edges in signoff/pending) takes the lock point away from the count's step.
 
 ## Tests
 
