@@ -277,11 +277,12 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - Sequencer built (``bias_bypass`` closed while held, BIAS_WAIT before band search;
        ``tests/rtl/reset_test.sv``). The model bench measures vbp across the bypass opening, with the
        ring's load gates on vbp, and the model applies the step with its time constant to the ring
-       (``doc/model.md``); at tt vbp moved by under 10 uV at the opening, so no step is applied.
+       (``doc/model.md``); at tt, ss and ff vbp moved by under 10 uV at the opening, so no step is applied.
    * - R5
      - The run-time budgets do not close.
      - CI time
      - Each bench fits only what it uses, and fewer devices in the weight DACs.
-     - Model bench: every band at three codes, the two settled bands finely, the unit, one geometry run
-       and the decision runs, 456, 618 and 614 CPU s at tt, ss and ff (``doc/model.md``). CI time
-       pending.
+     - Model bench: every band at three codes, the two settled bands finely, the unit at each range,
+       one geometry run, the decision runs and the bypass run. With the larger ring it takes 15.4, 17.6
+       and 19.4 CPU minutes at tt, ss and ff, over its 15 (``doc/model.md``, model_bench_time in
+       ``signoff/pending``). CI time pending.
