@@ -185,8 +185,8 @@ files. The bench printed the worse of each pair.
   (doc/failures/level_change_arrival_time.md). Both delays are estimates of the model.
 - The bench takes 15.4 to 19.4 CPU minutes a corner with the larger ring, over its 15 minutes. The
   ring runs of 32 bands at three codes are three quarters of it.
-- The proportional unit is several times the plan's 1 MHz, and the range input gives about 1.6 and
-  2.5 times the x1 unit instead of 3 and 9. The calibration's g_P takes out what remains.
+- The proportional unit is several times the plan's 1 MHz, and the range input gives 1.6 to 1.7 and
+  2.4 to 3.1 times the x1 unit instead of 3 and 9. The calibration's g_P takes out what remains.
 - Earlier figures of this bench, before the replica bias and the range input (commits 261d8e1, c2d8e12
   and 62073fe), are in the history of this note. With one gain for both paths the bandwidth was
   10.6 MHz at FCW 12 at tt (doc/failures/proportional_gain_one_trim.md), and a level change could read
