@@ -1,0 +1,347 @@
+#include "experiments.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <memory>
+#include <stdexcept>
+
+#include "analysis.hpp"
+
+namespace caiven {
+
+namespace {
+
+constexpr long kWriteCycle = kResetCycles + 8;
+
+double fraction(double x) { return x - std::floor(x); }
+
+double ring_frequency(const Parameters &parameters, int band, double code, int range) {
+  Dco dco(parameters);
+  RingCodes codes;
+  codes.band = band;
+  codes.range = range;
+  codes.running = true;
+  codes.loads = 7;
+  // The tuning curve is piecewise linear, so the fraction of I is interpolated by hand.
+  double low = std::floor(code);
+  codes.wint = static_cast<int>(low);
+  double f_low = dco.frequency(codes);
+  codes.wint = static_cast<int>(low) + 1;
+  double f_high = dco.frequency(codes);
+  return f_low + (code - low) * (f_high - f_low);
+}
+
+double solve_code(const Parameters &parameters, int band, int range, double target) {
+  double low = -128.0;
+  double high = 255.0;
+  for (int k = 0; k < 60; ++k) {
+    double middle = 0.5 * (low + high);
+    (ring_frequency(parameters, band, middle, range) < target ? low : high) = middle;
+  }
+  return 0.5 * (low + high);
+}
+
+}  // namespace
+
+// START STATE
+
+StartState settled_start(const Parameters &parameters, int fcw) {
+  const double target = fcw * parameters.reference_hz;
+  const int multipliers[kRanges] = {1, 3, 9};
+  StartState start;
+  start.fcw = fcw;
+
+  // Band nearest the target at mid code whose codes reach it, as band search picks it
+  int best_band = -1;
+  double best_distance = 1e9;
+  for (int band = 0; band < kBands; ++band) {
+    if (parameters.bands[band].empty()) continue;
+    double code = solve_code(parameters, band, 0, target);
+    double distance = std::fabs(ring_frequency(parameters, band, 64.0, 0) - target);
+    if (code >= 0.0 && code <= 127.0 && distance < best_distance) {
+      best_distance = distance;
+      best_band = band;
+    }
+  }
+  if (best_band < 0) throw std::runtime_error("no band reaches " + std::to_string(target / 1e9) + " GHz");
+  start.band = best_band;
+
+  // Trims
+  double code = solve_code(parameters, best_band, 0, target);
+  // K over a step of 16 LSB each way, as gain normalisation counts it
+  double lsb = (ring_frequency(parameters, best_band, code + 16.0, 0) - ring_frequency(parameters, best_band, code - 16.0, 0)) / 32.0;
+  start.gain_integral = std::min(kIntegralNominalHz / lsb, 255.0 / 64.0);
+  double scale = (target / parameters.unit_at_hz) * (target / parameters.unit_at_hz);
+
+  int best_range = 0;
+  double best_error = 1e9;
+  for (int range = 0; range < kRanges; ++range) {
+    double unit = Core::ring_range() ? scale * parameters.unit_hz[range]
+                                     : scale * parameters.unit_hz[0] * multipliers[range] * start.gain_integral;
+    double error = std::fabs(std::log(unit / kUnitNominalHz));
+    if (error < best_error) {
+      best_error = error;
+      best_range = range;
+    }
+  }
+  start.range = best_range;
+  start.gain_proportional = Core::ring_range() ? std::min(kUnitNominalHz / (scale * parameters.unit_hz[best_range]), 255.0 / 64.0)
+                                               : start.gain_integral;
+  start.integral = solve_code(parameters, best_band, Core::ring_range() ? best_range : 0, target);
+  return start;
+}
+
+// TILE
+
+Tile::Tile(const Parameters &parameters, double phase_steps) : loop(parameters, core) {
+  core.set_reset(true);
+  loop.before_cycle = [this, &parameters, phase_steps](long cycle) {
+    if (cycle == kResetCycles) core.set_reset(false);
+
+    // Level 0 is the reset level at FCW 6. Its FCW is written once the core is out of its synchronised
+    // reset and while the sequencer still waits for the bias.
+    if (cold_fcw_ && cycle == kWriteCycle) core.write_level(0, cold_fcw_);
+    if (cold_fcw_ && cycle == kWriteCycle + 1) core.end_write();
+
+    if (released_at_ < 0 && loop.dco.codes().running) {
+      // Place clk_out phase_steps after this fref_s rise, as a different held state would.
+      double edge = loop.fref(cycle);
+      loop.dco.advance(edge);
+      double hz = loop.dco.frequency_now();
+      double wanted = -phase_steps / 18.0 + hz * parameters.buffer_delay;
+      loop.dco.shift_phase(fraction(wanted - loop.dco.phase_at(edge)));
+      released_at_ = cycle;
+    }
+  };
+}
+
+void Tile::configure(int level, int fcw) {
+  core.write_level(level, fcw);
+  loop.run(1);
+  core.end_write();
+}
+
+void Tile::request(int level) {
+  constexpr long kPatience = 64;
+  core.request_level(level, true);
+  long waited = 0;
+  while (!core.status().level_ack) {
+    if (++waited > kPatience) throw std::runtime_error("level request never acknowledged");
+    loop.run(1);
+  }
+  core.request_level(level, false);
+  while (core.status().level_ack) {
+    if (++waited > 2 * kPatience) throw std::runtime_error("level acknowledge never dropped");
+    loop.run(1);
+  }
+}
+
+long Tile::run_until_locked(long limit) {
+  for (long cycle = 0; cycle < limit; ++cycle) {
+    loop.run(1);
+    Status now = core.status();
+    if (now.cal_fail) return -1;
+    if (now.locked) return cycle;
+  }
+  return -2;
+}
+
+Session::Session(const Parameters &parameters, const StartState &start, double phase_steps)
+    : Tile(parameters, phase_steps) {
+  core.override_start(start);
+}
+
+ColdTile::ColdTile(const Parameters &parameters, int fcw, double phase_steps) : Tile(parameters, phase_steps) {
+  if (!Core::has_sequencer()) throw std::runtime_error("the core has no sequencer, so no cold start");
+  cold_fcw_ = fcw;
+}
+
+// BANDWIDTH
+// The reference is phase modulated a few TDC steps deep, one tone at a time, and the output phase is
+// compared with it over whole periods of the tone. The modulation keeps |P| above the lock window, so
+// the loop rests unmodulated between tones: the sequencer recalibrates a level that stays unlocked
+// for its time-out of 2048 cycles.
+Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps) {
+  constexpr long kSettle = 1500;
+  constexpr long kTone = 300;
+  constexpr long kWindow = 1000;       // whole periods of every tone on a 250 kHz grid
+  constexpr long kRest = 400;
+
+  // After trim: through the core's own calibrations where it has them.
+  std::unique_ptr<Tile> tile;
+  if (Core::has_sequencer()) {
+    tile = std::make_unique<ColdTile>(parameters, fcw, 0.0);
+    if (tile->run_until_locked(40000) < 0) throw std::runtime_error("no lock after the cold start");
+  } else {
+    tile = std::make_unique<Session>(parameters, settled_start(parameters, fcw), 0.0);
+  }
+  Tile &session = *tile;
+  double period = 1.0 / (fcw * parameters.reference_hz);
+  double depth = depth_steps * period / 18.0;
+  double tone_hz = 0.0;
+  long tone_start = 0;
+  long tone_stop = 0;
+  session.loop.reference_offset = [&](long cycle) {
+    if (cycle < tone_start || cycle >= tone_stop) return 0.0;
+    return depth * std::sin(2.0 * M_PI * tone_hz * (cycle - tone_start) / parameters.reference_hz);
+  };
+  session.run(kSettle);
+
+  // Tones every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz
+  std::vector<double> tones;
+  for (int m = 1; m <= 40; ++m) tones.push_back(m * parameters.reference_hz / kWindow);
+  for (int m = 44; m <= 160; m += 4) tones.push_back(m * parameters.reference_hz / kWindow);
+
+  Bandwidth result;
+  const int band = session.loop.records.back().codes.band;
+  for (double hz : tones) {
+    tone_hz = hz;
+    tone_start = session.cycle();
+    tone_stop = tone_start + kTone + kWindow;
+    session.run(kTone);
+    std::size_t first = session.loop.records.size();
+    session.run(kWindow);
+    session.run(kRest);
+    if (!session.status().locked) throw std::runtime_error("no lock after a tone");
+
+    std::vector<double> input;
+    std::vector<double> output;
+    for (std::size_t k = first; k < first + kWindow; ++k) {
+      const CycleRecord &record = session.loop.records[k];
+      if (record.codes.band != band) throw std::runtime_error("the band changed during a tone");
+      double offset = session.loop.reference_offset(record.cycle);
+      double nominal_phase = record.phase - fcw * parameters.reference_hz * offset;
+      input.push_back(offset);
+      output.push_back(-(nominal_phase - fcw * static_cast<double>(record.cycle)) * period);
+    }
+    double cycles_per_sample = tone_hz / parameters.reference_hz;
+    std::complex<double> gain = tone(output, cycles_per_sample) / tone(input, cycles_per_sample);
+    result.hz.push_back(tone_hz);
+    result.gain_db.push_back(20.0 * std::log10(std::abs(gain)));
+  }
+  Response summary = response(result.hz, result.gain_db);
+  result.bandwidth_hz = summary.bandwidth_hz;
+  result.peaking_db = summary.peaking_db;
+  return result;
+}
+
+// START PHASE SWEEP
+// Each start closes the loop in the acquisition gear. A start fails when it is not locked over its last
+// 200 cycles, or when P jumps by half a cycle or more from one cycle to the next after the loop has
+// closed, which only a slipped count can do.
+Sweep sweep_start_phase(const Parameters &parameters, int fcw, int points, long cycles) {
+  constexpr long kJudged = 200;
+  StartState start = settled_start(parameters, fcw);
+  start.tracking = false;
+  Sweep result;
+  result.points = points;
+  for (int point = 0; point < points; ++point) {
+    Session session(parameters, start, 18.0 * point / points);
+    session.run(cycles);
+    const auto &records = session.loop.records;
+    bool slipped = false;
+    bool held = true;
+    double worst = 0.0;
+    for (std::size_t k = 1; k < records.size(); ++k) {
+      bool closed = session.released_at() >= 0 && records[k - 1].cycle > session.released_at() + kLatency + 2;
+      if (closed && std::fabs(records[k].status.phase_error - records[k - 1].status.phase_error) >= 9.0) slipped = true;
+      if (k + kJudged >= records.size()) {
+        held = held && records[k].status.locked;
+        worst = std::max(worst, std::fabs(records[k].status.phase_error));
+      }
+    }
+    if (slipped || !held) ++result.failures;
+    result.worst_steps = std::max(result.worst_steps, worst);
+  }
+  return result;
+}
+
+// COLD START AND RELOCK
+
+ColdStart cold_start(const Parameters &parameters, int fcw, long limit) {
+  ColdTile tile(parameters, fcw, 0.0);
+  long cycles = tile.run_until_locked(limit);
+  ColdStart result;
+  result.locked = cycles >= 0;
+  result.cal_fail = tile.status().cal_fail;
+  result.cycles = cycles >= 0 ? cycles : limit;
+  return result;
+}
+
+// Both levels are calibrated and locked once, the loop sits at the first level, and the switch is timed
+// from the tile's request. The window is the 16 reference cycles that end 0.5 us after it.
+Relock relock(const Parameters &parameters, int from, int to) {
+  if (!Core::has_levels()) throw std::runtime_error("the core has no level registers, so no relock");
+  constexpr long kLimit = 40000;
+  constexpr long kSettle = 2000;
+  ColdTile tile(parameters, from, 0.0);
+  if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the first level");
+  tile.configure(1, to);
+  tile.request(1);
+  if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the second level");
+  tile.run(kSettle);
+  tile.request(0);
+  tile.run(kSettle);
+
+  tile.loop.keep_edges = true;
+  long start = tile.cycle();
+  double asked = tile.loop.fref(start);
+  tile.core.request_level(1, true);
+  long length = static_cast<long>(std::ceil(0.5e-6 * parameters.reference_hz)) + 2;
+  tile.run(length);
+  tile.core.request_level(1, false);
+  tile.run(4);
+
+  std::vector<double> fref;
+  for (const CycleRecord &record : tile.loop.records) fref.push_back(record.fref);
+  std::size_t last = static_cast<std::size_t>(start);
+  while (last + 1 < fref.size() && fref[last + 1] <= asked + 0.5e-6) ++last;
+  Window measured = window(fref, tile.loop.clk_out_edges, last - 15, last);
+  Relock result;
+  result.frequency_error_pct = std::fabs(measured.frequency_hz / (to * parameters.reference_hz) - 1.0) * 100.0;
+  result.phase_error_ps = std::fabs(measured.phase_s) * 1e12;
+  return result;
+}
+
+// STEP RUN
+
+Edges step_run(const Parameters &parameters, const StartState &start, double phase_steps,
+               double step_steps, long step_cycle, long cycles) {
+  Session session(parameters, start, phase_steps);
+  double period = 1.0 / (start.fcw * parameters.reference_hz);
+  session.loop.keep_edges = true;
+  session.loop.reference_offset = [=](long cycle) {
+    return cycle >= step_cycle ? step_steps * period / 18.0 : 0.0;
+  };
+  session.run(cycles);
+  Edges edges;
+  for (const CycleRecord &record : session.loop.records) {
+    edges.fref.push_back(record.fref);
+    edges.phase_error.push_back(record.status.phase_error);
+  }
+  edges.clk_out = session.loop.clk_out_edges;
+  return edges;
+}
+
+Window window(const std::vector<double> &fref, const std::vector<double> &clk_out, std::size_t first,
+              std::size_t last) {
+  if (first > last || last >= fref.size()) throw std::out_of_range("window outside the reference edges");
+  auto begin = std::lower_bound(clk_out.begin(), clk_out.end(), fref[first]);
+  auto end = std::upper_bound(clk_out.begin(), clk_out.end(), fref[last]);
+  if (end - begin < 2) throw std::runtime_error("fewer than two clk_out rises in the window");
+  Window result;
+  double period = (*(end - 1) - *begin) / static_cast<double>(end - begin - 1);
+  result.frequency_hz = 1.0 / period;
+  double sum = 0.0;
+  for (std::size_t k = first; k <= last; ++k) {
+    auto next = std::lower_bound(clk_out.begin(), clk_out.end(), fref[k]);
+    if (next == clk_out.end()) throw std::runtime_error("no clk_out rise after a reference edge");
+    double offset = *next - fref[k];
+    if (offset > 0.5 * period) offset -= period;
+    sum += offset;
+  }
+  result.phase_s = sum / static_cast<double>(last - first + 1);
+  return result;
+}
+
+}  // namespace caiven

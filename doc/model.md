@@ -1,0 +1,247 @@
+# Loop model
+
+The loop model (model/) is an event-driven C++17 program around the real loop logic: caiven_core is
+built with Verilator into build/model/core, with EDGE_ROTATE = 12 as in the transistor loop's third
+attempt (`make model MODEL_EDGE_ROTATE=N` builds another), and clocked by the model. Everything analog around it is
+an equation whose figures come from block runs at the corner. The model bench measures those blocks,
+writes them to a parameter file and runs the model. The logic bench closes the same model around
+typed-in nominal figures to check the logic.
+
+## Event loop
+
+The model keeps the phase of n0 in DCO cycles, an integer at every n0 rise. Five kinds of event run
+in time order, and between two events the phase advances at the frequency of the codes in place.
+
+| Event | Time | Action |
+|---|---|---|
+| fref_s rise | (k + 1)/f_ref plus any reference modulation | recorded with the n0 phase there |
+| clk_ref rise | fref_s + clock_delay | the core is clocked and its codes leave |
+| switch arrival | clk_ref rise + switch_delay | the ring takes the new band, loads, range, ring_en and bypass |
+| weight arrival | clk_ref rise + code_delay | the ring takes the new I, settled through the DACs |
+| clk_ref fall | clk_ref rise + half a reference period | state, count and align are formed and captured |
+
+state, count and align are taken from the phase history at each flop's own decision instant, so a
+capture 2 ns later sees the values that the flops decided.
+
+## Equations
+
+The ring's frequency is
+
+    f = [f_b(I) + (f_b(I)/f_u)^x (7 U_1 - n U_r)] (1 + δ(t))
+
+where f_b(I) is band b's tuning curve, taken piecewise linear between the measured codes with 7 loads
+of range x1 connected, n is the number of loads connected, U_r the unit of range r measured at f_u,
+and x the exponent of the unit's law. δ is the vbp error after the bypass opens,
+δ(t) = δ_0 exp(-(t - t_open)/τ), and the phase takes its exact integral. A held ring (ring_en low)
+stands still at its held phase.
+
+Sampler i compares n[i] with n[i+1] and reads high from the rising crossing of their difference to its
+falling crossing, at n0 phases c_r[i] and c_f[i]. It decides d_r[i] or d_f[i] after the fref_s rise,
+whichever belongs to the crossing nearer that instant:
+
+    state[i] = 1  if  frac(φ(t_ref + d) - c_r[i]) < frac(c_f[i] - c_r[i])
+
+The counter holds every clk_out rise up to the first one at or after the retime flop's decision
+instant t_ref + d_ckr, and clk_out follows n0 by the buffer delay t_buf:
+
+    count = ceil(φ(t_ref + d_ckr - t_buf)) mod 32
+
+The alignment flop reads clk_out high at its own instant: align = 1 if frac(φ(t_ref + d_align - t_buf)) < 1/2.
+
+For an even ring c_r[i] = r_i + 1/36 and c_f[i] = c_r[i] + 1/2, with r_i = i/18 for even i and
+(i + 9)/18 for odd i. The words then follow Table 3.4 of Portable design of ADPLL for TV applications
+with e = 9 - round(18 φ) (mod 18), which a unit test checks.
+
+## Parameters
+
+| Parameter | Meaning | Source in the model bench |
+|---|---|---|
+| f_b(I) | tuning of every band at I = 0, 64, 127, and of the bands settled at FCW 6 and 12 also at 32, 48, 80 and 96 | ring runs |
+| U_r, f_u, x | Hz per load at each range, where measured, and its law | ring runs with no load and with 14 loads in the two settled bands |
+| c_r, c_f | crossings of each adjacent pair, in cycles after the n0 rise at vdd/2 | one ring run of the FCW 12 band with the real samplers on every node |
+| t_buf | n0 rise to clk_out rise | the same run, with the real out_buffer into 20 fF |
+| d_r, d_f, d_align | decision instant of each sampler for its two crossings, and of the alignment flop | decision runs (below) |
+| d_ckr | the retime flop's decision | decision runs |
+| clock_delay | fref_s to clk_ref, 40 ps | estimate |
+| switch_delay | clk_ref to the capacitor switches, 50 ps | estimate from the logic driver's delay |
+| code_delay | clk_ref to settled weights, 0.8 ns | estimate from the weight DAC's settling (doc/bias_dac.md) |
+| δ_0, τ | vbp error and time constant after the bypass opens | bias run across the opening (with the DACs and the ring's load gates on vbp) and two ring runs for df/dvbp, once bias_mirror has its bypass port |
+
+The ring runs follow the dco bench: vbp and the weights come from sources at the levels that the real
+bias_mirror and both weight_dac give (one run of the codes used, with the drivers and the ring's weight
+gates), the codes come through 1 kohm with 10 ps edges, and each run starts from the held ring. With
+the real bias in every ring run, the runs stopped at the release with "Timestep too small" at 8 ps
+steps, and the DACs would have tripled the CPU time. The frequency is the period between the second and
+third n0 rises: the first period after the release runs about 1% short, and the next ones agree to
+0.01%. A run that stops is repeated once at half the step, and the bench prints the count of such runs.
+
+In the decision runs each sampler is fed the recorded waveforms of its own pair around each crossing,
+through 100 ohm, and clocked by fref_s from a real ref_retime (one for each group of nine flops, as in
+the loop). A bisection of eight runs moves each crossing against fref_s until the flop's decision
+flips, to 0.5 ps. The alignment flop gets a recorded clk_out rise against a mid-supply level from a
+divider. The retime flop gets clk_out rises from the real out_buffer, with the counter's and samplers'
+clock gates as its other loads, swept the same way. Its decision at tt is -1.3 ps, against -1.5 ps in
+the retime bench.
+
+## Commands
+
+`build/bin/caiven_model PARAMETERS COMMAND [NAME=VALUE ...]` prints `name = value` lines. PARAMETERS
+is a file written by the model bench, or `nominal`.
+
+| Command | Options | Prints |
+|---|---|---|
+| settled | fcw | band, integral, gain_i, gain_p, range: the start that calibration would give |
+| bandwidth | fcw, depth (TDC steps, 4) | bandwidth_mhz, peaking_db |
+| sweep | fcw, points (36), cycles (600) | start_phase_points, start_phase_failures, start_phase_worst_steps |
+| cold-start | fcw, limit (40000) | locked, cal_fail, cycles |
+| relock | from, to | relock_freq_error_pct, relock_phase_error_ps |
+| step | fcw, band, integral, gain_i, gain_p, range, offset, tracking, fraction, phase, step, step_cycle, cycles | CSV of fref_s and clk_out rises |
+
+Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
+reference is phase modulated 4 TDC steps deep, one tone at a time (every 250 kHz to 10 MHz, then every
+1 MHz to 40 MHz), each over 1000 cycles after 300 cycles of settling. The gain is the output phase over
+the reference phase at the tone, and the -3 dB point is interpolated in dB between tones. The
+modulation keeps |P| above the lock window, and the sequencer recalibrates a level that stays
+unlocked for 2048 cycles, so the loop rests 400 cycles unmodulated after each tone. The run fails when
+the loop is not locked again after the rest or when the band changes during a tone.
+
+The start-phase sweep starts from the settled codes through the override group in the acquisition
+gear, with clk_out at 36 phases over one DCO period on the first reference edge after the ring starts,
+and runs 600 cycles. A start fails when it is not locked over its last 200 cycles, or when P jumps by
+half a cycle or more between two cycles after the loop closes, which only a slipped count can do.
+start_phase_worst_steps is the largest |P| over those last 200 cycles.
+
+A cold start writes the FCW of level 0 (the reset level, at FCW 6) eight cycles after the reset is
+released, while the sequencer still waits for the bias. The relock run calibrates and locks both
+levels once, returns to the first, settles for 2000 cycles and then requests the second. Its figures
+are taken over the 16 reference cycles that end 0.5 us after the request: the clk_out frequency
+against FCW x 250 MHz, and the mean time from each fref_s rise to the next clk_out rise, each wrapped
+to half a period.
+
+### Start from a given state
+
+The loop bench compares the transistors with the model from the same start. The model takes the start
+through the override group:
+
+    build/bin/caiven_model PARAMETERS step fcw=12 band=21 integral=55.85 gain_i=0.57 gain_p=0.57 \
+        range=0 offset=0.31 tracking=1 fraction=0 phase=5.0 step=7 step_cycle=20 cycles=60
+
+| Option | Meaning |
+|---|---|
+| band, integral | band and I with its fraction (LSB); by default those of `settled` |
+| gain_i, gain_p, range | trims |
+| offset | phase offset (TDC steps) |
+| tracking, fraction | start in the tracking gear, R_R fraction (steps) |
+| phase | clk_out against fref_s on the first reference edge after the ring starts (TDC steps) |
+| step, step_cycle | reference phase step (TDC steps, positive is later) from that fref_s edge on |
+| cycles | reference cycles to run |
+
+It prints `edge,time_s,phase_error_steps` and then one line for every fref_s rise (with P) and every
+clk_out rise. benches/bench_model.py offers the same as `step_response(context, parameters, start,
+phase_steps, step_steps, step_cycle, cycles)`, and `measure_blocks(context, fcws=(12,), bands=[band])`
+writes a parameter file from the runs of one band.
+
+## Model bench
+
+`python3 benches/run.py model --corner CORNER` (signoff bench `model`) runs the block runs above with at
+most two ngspice at once, writes model_parameters.txt in its folder and then runs the model. It prints
+bandwidth_mhz and peaking_db once at FCW 6 and once at FCW 12, start_phase_failures and
+start_phase_worst_steps over both FCWs, relock_freq_error_pct and relock_phase_error_ps (the worse of 6
+to 12 and 12 to 6), cold_start_locked (1 only if the cold starts at FCW 6 and 12 both lock),
+ring_reruns and cpu_seconds.
+
+The sweep and the `step` command start from `settled`: the band nearest mid code, g_I = K_nominal/K at
+the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settled band, FCW 6 and 12 | 11, 23 | 19, 30 | 1, 14 |
+| bandwidth_mhz, FCW 6 | 4.11 | 4.13 | 4.16 |
+| bandwidth_mhz, FCW 12 | 4.15 | 4.21 | 3.90 |
+| peaking_db, FCW 6 | 0.79 | 0.34 | 0.91 |
+| peaking_db, FCW 12 | 0.68 | 0.65 | 0.30 |
+| relock_freq_error_pct, 6 to 12 | 0.0052 | 0.0007 | 0.0069 |
+| relock_freq_error_pct, 12 to 6 | 0.0088 | 0.0006 | 0.0059 |
+| relock_phase_error_ps, 6 to 12 | 11.6 | 31.5 | 9.2 |
+| relock_phase_error_ps, 12 to 6 | 58.9 | 21.2 | 51.7 |
+| cold_start_locked | 1 | 1 | 1 |
+| start_phase_failures (of 72) | 0 | 0 | 0 |
+| start_phase_worst_steps | 1 | 1 | 1 |
+| unit x1, x3, x9 at the FCW 12 band (MHz a load) | 4.1, 7.1, 12.4 at 3.03 GHz | 9.5, 14.9, 22.8 at 3.09 GHz | 2.5, 4.4, 7.9 at 3.03 GHz |
+| sampler decisions, rising and falling crossings (ps) | 4.9 to 5.4, 15.7 to 17.6 | 7.3 to 8.2, 18.0 to 20.9 | 3.0 to 3.5, 13.3 to 15.7 |
+| retime decision, buffer delay (ps) | -1.3, 32.4 | -2.6, 44.8 | -0.5, 25.3 |
+| vbp step at the bypass opening | none measurable (under 10 uV) | none measurable | none measurable |
+| ring_reruns | 0 | 0 | 0 |
+| cpu_seconds | 926 | 1056 | 1163 |
+
+All figures are from the model, with block runs on the schematic, through `signoff sim
+signoff/caiven.toml model --corner CORNER`, with the replica bias and the ring with its range input: tt
+at commit f2046fe, ss and ff at ff403f2, where the geometry run still took the tuning runs' step. The directions of the relock come from `caiven_model relock` on the same parameter
+files. The bench printed the worse of each pair.
+
+- relock_phase misses at every corner, by up to 59 ps. The capacitor switches reach the ring about
+  90 ps after fref_s and the weights 0.8 ns after clk_ref, and R_R takes the new FCW as if they had
+  arrived on the edge, so the loop starts the new level with a phase step of about 3 TDC steps
+  (doc/failures/level_change_arrival_time.md). Both delays are estimates of the model.
+- The bench takes 15.4 to 19.4 CPU minutes a corner with the larger ring, over its 15 minutes. The
+  ring runs of 32 bands at three codes are three quarters of it.
+- The proportional unit is several times the plan's 1 MHz, and the range input gives 1.6 to 1.7 and
+  2.4 to 3.1 times the x1 unit instead of 3 and 9. The calibration's g_P takes out what remains.
+- Earlier figures of this bench, before the replica bias and the range input (commits 261d8e1, c2d8e12
+  and 62073fe), are in the history of this note. With one gain for both paths the bandwidth was
+  10.6 MHz at FCW 12 at tt (doc/failures/proportional_gain_one_trim.md), and a level change could read
+  a whole count off (doc/failures/level_change_at_retime_point.md).
+
+## Logic bench
+
+`python3 benches/run.py logic` (signoff bench `logic`, no corners) runs build/bin/caiven_logic_bench. It
+closes the model around typed-in nominal figures (`nominal_parameters()` in model/parameters.cpp: the
+band plan's middle frequencies with the fine range of the typical dco bench, 1 MHz a load, 4 and 12 ps
+sampler decisions, -1.5 ps for the retime flop, 30 ps of buffer), because it judges the logic and no
+corner bears on it. Every case prints PASS or FAIL, and a case that can not run, for a missing core
+feature too, is a FAIL. The bench prints failures and checks.
+
+| Case | Checks |
+|---|---|
+| cold start at FCW 6 and 12 | lock through band search, both calibrations and phase alignment, then clk_out within one step of fref_s |
+| cold start at FCW 12, ring starting 0.5 step either side of an edge | the same, with fref_s beside a DCO edge while band search counts |
+| calibration can not succeed | every band at 0.3 times its frequency: cal_fail, never locked |
+| level change 6 to 12 and 12 to 6 | from stored codes, \|P\| within one step on the first compared cycle, lock regained |
+| loss of lock and recovery | a 2% frequency step drops locked, and the loop locks again |
+| frequency offsets of +0.01% and -0.2% | mean P within 0.25 step over 1024 cycles, lock held |
+| one invalid TDC word in lock | \|P\| stays under 4 steps |
+| start phase sweep at FCW 6 and 12 | 72 starts each, none fails |
+
+One case fails (logic bench at commit 1c972dc through `signoff sim signoff/caiven.toml logic`, model
+with the nominal figures, under 1 s of CPU). After the level change from FCW 12 to 6 from stored codes
+P reads 20.1 steps on the first compared cycle. At commit c2d8e12, with the earlier band table, the
+change from 6 to 12 failed the same way, with P at 17.9 steps while the n0 phase at fref_s moved by
+0.25 step, so P was a whole DCO cycle off. The phase alignment puts clk_out on fref_s, which is the
+retime flop's decision point, and there the count steps at an n0 phase that moves with f (t_buf -
+d_ckr), 0.05 cycle at FCW 6 and 0.11 at FCW 12. The count therefore reads one edge more or less across
+the change, on the very edge where the count-slip correction is skipped. The loop then pulls the DCO by
+a whole cycle and locks again 150 to 220 cycles later. Deciding the retiming half a DCO period from the
+lock point (retime_both_edges in signoff/pending) takes the lock point away from the count's step.
+
+## Tests
+
+`make model-test` (part of `make unit-test`) checks the equations on cases with known answers: the
+z-domain transfer (4.01 MHz and 0.79 dB at a = 0.072, 6.24 MHz at a = 0.1), the tone fit, the
+bandwidth and peaking summary with the peak first and last and with garbled input, the ring words
+against Table 3.4, the frequency law and its load and range terms, the phase and the vbp settling
+integral, the decision instants of the retime flop, one sampler and the alignment flop, the phase
+window with a leading and a lagging clock, the parameter file with garbled, unknown and missing
+lines, and a 6-step reference step through the whole model.
+
+## Open points
+
+- The ring runs take vbp and the weights from sources, as the dco bench does. The real bias in every
+  ring run needs steps of 4 ps or less at the release.
+- clock_delay, switch_delay and code_delay are estimates, not measured by the bench.
+- The bypass run finds vbp within 10 uV of its open level right after the opening at every corner, so
+  the model applies no vbp step. The drop from the load gates' leakage through the filter resistor
+  does not show in these runs.
+- The range input gives 1.6 to 1.7 and 2.4 to 3.1 times the x1 unit over the corners, where its ports'
+  description promises 3 and 9.
+- The sampler replay drives each flop through 100 ohm, so the ring node's own kick-back is left out.
+- Mismatch and noise are not in the model.
