@@ -4,7 +4,7 @@
 
 all: measure rtl
 
-# The unit suites all run, their closing lines are summed, and signoff always runs last,
+# The unit suites all run, the last count line of each is summed, and signoff always runs last,
 # so its verdict is the final line.
 unit-test: measure rtl
 	@mkdir -p build/test
@@ -15,8 +15,10 @@ unit-test: measure rtl
 	cat build/test/unit_rtl.out; \
 	$(MAKE) --no-print-directory model-test > build/test/unit_model.out 2>&1 || status=1; \
 	cat build/test/unit_model.out; \
-	tail -n 1 build/test/unit_measure.out build/test/unit_rtl.out build/test/unit_model.out | \
-	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
+	for suite in measure rtl model; do \
+	    grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/test/unit_$$suite.out | tail -n 1; \
+	done | \
+	awk '{ p += $$1; f += $$3; n++ } \
 	     END { if (n < 3) f += 3 - n; print "unit: " p " passed, " f " failed" }'; \
 	exit $$status
 

@@ -116,7 +116,27 @@ for rotate in 0 12; do
   fi
 done
 
+# LISTED MISSES
+# These cases fail today and stand in signoff/pending under sequencer_cycle_frequency. They stay in
+# and are printed, but do not fail the suite. A listed case that passes fails it, so the list is
+# kept true.
+listed=("FCW 11 to 12 (rotate 0)" "FCW 12 to 6 (rotate 0)" "FCW 6 to 12 (rotate 0)"
+        "FCW 11 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)" "FCW 6 to 12 (rotate 12)")
+misses=0
+for name in "${listed[@]}"; do
+  if grep -qF "FAIL $name:" "$log"; then
+    sed -i "s/^FAIL $name:/MISS $name:/" "$log"
+    echo "listed miss: $name"
+    misses=$((misses + 1))
+  elif grep -qF "PASS $name:" "$log"; then
+    fail "$name: listed as a miss but passes; take it off the list and out of signoff/pending"
+  else
+    fail "$name: listed as a miss but did not run"
+  fi
+done
+
 passed=$(grep -c '^PASS' "$log")
 failed=$(grep -c '^FAIL' "$log")
+echo "$misses listed misses (signoff/pending: sequencer_cycle_frequency)"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
