@@ -28,12 +28,12 @@ signoff: all
 
 # TYPICAL LOOP
 loop: all
-	python3 benches/run.py loop --corner tt
-	python3 tools/plot_lock.py build/bench/loop/tt/loop.txt doc/lock_tt.png
+	python3 benches/run.py loop_typical --corner tt
+	python3 tools/plot_lock.py build/bench/loop_typical/tt/loop.txt doc/lock_tt.png
 
 loop-behavioural: all
 	python3 benches/run.py loop_behavioural --corner tt
 
 plots: measure
 	python3 tools/plot_tuning.py
-	python3 tools/plot_lock.py build/bench/loop/tt/loop.txt doc/lock_tt.png
+	python3 tools/plot_lock.py build/bench/loop_typical/tt/loop.txt doc/lock_tt.png

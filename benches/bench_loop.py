@@ -1,59 +1,82 @@
-"""The whole loop on transistors, with the logic through d_cosim, at FCW 12 from preset codes."""
+"""The whole loop on transistors, with the logic through d_cosim, at FCW 12 from codes found at the corner."""
 import loop_deck
 from spicerun import BenchError, emit, measure, note
 
 FCW = 12
+TARGET_HZ = FCW / loop_deck.REFERENCE_PERIOD
 PHASE_STEP_STEPS = 7            # reference phase step after the seed, in TDC steps
 INITIAL_STEPS = 5               # least phase error the run must start from
 MAX_STEP = 3e-12                # at 4 ps ngspice stops with a time step too small at a reference edge
+BAND_GUESS = {"tt": 21, "ss": 27, "ff": 14}  # where the band search starts
+K_NOMINAL_HZ = 2.0e6            # integral LSB that GAIN_I = 1 refers to
+UNIT_NOMINAL_HZ = 1.0e6         # proportional unit that GAIN_P = 1 refers to
+OFFSET_UNITS_PER_STEP = 4608 / (18 * FCW)  # PHASE_OFFSET counts T_ref / 4608
+CYCLES = 24                     # loop cycles after the loop closes: step, settling, 16 judged
 
-# Presets for 3.0 GHz at each corner, from the dco bench at that corner (schematic). GAIN_I and GAIN_P
-# are g_I and g_P in 2.6 format, PHASE_OFFSET is the buffer-delay offset in units of T_ref/4608, taken
-# off P (a sixteenth of a step at FCW 16, 0.87 ps).
-# tt: band 21 runs at 2.917, 3.028 and 3.139 GHz at I = 32, 64 and 96 in the transistor loop with the
-# presets held (24 ns runs), so 3.0 GHz is at I = 55.85 and K is 3.49 MHz per LSB, g = 2.0 / 3.49. Both
-# paths keep that one g until the range input reaches the ring.
-# The offset of -53 units (-2.5 steps at FCW 12) with EDGE_ROTATE 0 locks clk_out 152 ps ahead of fref_s,
-# away from the retime flop's decision point. EDGE_ROTATE 12 and an offset of 0.31 steps align clk_out
-# with fref_s, but put the lock point on that decision point; they wait for the retiming on both ckv edges
-# (doc/loop.md).
-PRESETS = {
-    "tt": {"BAND": 21, "INTEGRAL_PRESET": 228762, "GAIN_I": 37, "GAIN_P": 37, "RANGE": 0, "PHASE_OFFSET": -53},
-}
+# Where clk_out meets fref_s, the decoded edge time e is 7.5 steps past the n0 phase seen by the
+# buffer (loop bench attempts at tt). The ckv fall that decides ckr is half a period from there, and
+# EDGE_ROTATE puts the wrap of e on that count step.
+E_TO_N0_STEPS = 7.5
+RETIME_LEAD = 6e-12             # a ckv fall up to this long before fref_s still decides ckr (retime bench, tt)
 
 
-def top_lines():
-    codes = " ".join(loop_deck.bus(f"{name}_b", width) for name, width in loop_deck.WIDTHS)
-    return f"""
-* ANALOG TOP
-xtop ref_in clk_out fref_s {loop_deck.bus("state", 9)} {loop_deck.bus("count", 5)} clk_ref
-+ {codes} ring_en_b vdd 0 caiven_analog
-ctile clk_out 0 {loop_deck.TILE_LOAD:g}
-"""
+def logic_presets(found, step_s):
+    """Cosim parameters from the band run: codes for 3.0 GHz, gain trims, e wrap and buffer offset."""
+    buffer_steps = found["buffer_s"] / step_s
+    rotate = round(1 + buffer_steps + RETIME_LEAD / step_s) % 18
+    offset = 18 - buffer_steps + E_TO_N0_STEPS + rotate
+    offset -= 18 * round(offset / 18)
+    return {
+        "PRESET": 1,
+        "BAND": found["band"],
+        "INTEGRAL_PRESET": round(found["integral"] * 4096),
+        "GAIN_I": gain(K_NOMINAL_HZ / found["k_hz"]),
+        "GAIN_P": gain(UNIT_NOMINAL_HZ / found["unit_hz"]),
+        "RANGE": 0,
+        "FCW": FCW,
+        "PHASE_OFFSET": round(offset * OFFSET_UNITS_PER_STEP),
+        "EDGE_ROTATE": rotate,
+        "TRACKING": 0,
+        "REFERENCE_FRACTION": 0,
+    }
+
+
+def gain(value):
+    """A gain trim in the logic's 2.6 format."""
+    return max(1, min(255, round(64 * value)))
 
 
 def main(context):
-    if context.corner not in PRESETS:
-        raise BenchError(f"no preset codes for corner {context.corner}")
-    presets = PRESETS[context.corner] | {"FCW": FCW}
+    run_loop(context, CYCLES)
+
+
+def run_loop(context, cycles):
+    step_s = 1 / TARGET_HZ / 18
+    found = loop_deck.settled_band(context, TARGET_HZ, BAND_GUESS[context.corner], MAX_STEP)
+    buffer = measure("phase", found["data"], "xtop.n0", "clk_out", "mid", f"{loop_deck.HOLD_END:g}",
+                     f"{loop_deck.HOLD_END + 2 * loop_deck.SEGMENT:g}")
+    found["buffer_s"] = buffer["phase_signed_s"]
+    presets = logic_presets(found, step_s)
+    note(f"presets at {context.corner}: " + ", ".join(f"{name} {value}" for name, value in presets.items())
+         + f"; K {found['k_hz'] / 1e6:.3f} MHz, unit {found['unit_hz'] / 1e6:.3f} MHz, buffer {found['buffer_s'] * 1e12:.1f} ps")
     logic = loop_deck.compile_logic(context, presets)
-    step = PHASE_STEP_STEPS / 18 / FCW * loop_deck.REFERENCE_PERIOD
-    signals = ["ref_in", "fref_s", "clk_out", "clk_ref", "xtop.n0"] + [f"p{bit}" for bit in range(14)]
+
+    signals = ["ref_in", "fref_s", "clk_out", "clk_ref", "xtop.n0", "align"] + [f"p{bit}" for bit in range(14)]
     body = "\n".join([
-        loop_deck.source_lines(step),
-        top_lines(),
+        loop_deck.source_lines(PHASE_STEP_STEPS * step_s, cycles),
+        loop_deck.analog_top_lines(),
         loop_deck.logic_lines(logic),
         # KLU takes 17% less CPU than the default solver on this deck (24 ns at tt, same iteration count).
         ".option klu",
-        f".tran 2p {loop_deck.stop_time():g} 0 {MAX_STEP:g} uic",
+        f".tran 2p {loop_deck.stop_time(cycles):g} 0 {MAX_STEP:g} uic",
         loop_deck.write_lines(signals),
     ])
-    deck = context.write_deck("loop", body, include=("dco_ring.sp", "tdc_sampler.sp", "caiven_analog.sp"))
+    deck = context.write_deck("loop", body, include=loop_deck.INCLUDES)
     run = context.run_ngspice(deck, minutes=120)
     data = str(context.path("loop.txt"))
 
     initial = initial_error(data)
-    locked, phase_ps, frequency_error, worst = loop_deck.judge(context, data, FCW)
+    locked, phase_ps, frequency_error, worst = loop_deck.judge(context, data, FCW, cycles=cycles)
     note(f"phase error after the step: {initial:.3f} steps")
     if abs(initial) < INITIAL_STEPS:
         raise BenchError(f"the run started {abs(initial):.2f} steps from lock, under {INITIAL_STEPS}")
@@ -63,7 +86,8 @@ def main(context):
     emit("frequency_error_pct", frequency_error)
     emit("worst_phase_steps", worst)
     emit("devices", loop_deck.device_count(run.log))
-    emit("cpu_seconds", run.cpu_seconds)
+    emit("loop_cpu_seconds", run.cpu_seconds)
+    emit("cpu_seconds", context.cpu_seconds)
 
 
 def initial_error(data):

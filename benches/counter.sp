@@ -44,7 +44,7 @@ run
 * COUNT AT EACH REFERENCE EDGE
 let k = 1
 while k < 4
-  meas tran tckr when v(ckr)=0.35 rise=$&k
+  meas tran tckr when v(ckr)=0.35 rise=$&k from=0.5n
   let tread = tckr + 1n
   meas tran b0 find v(c0) at=$&tread
   meas tran b1 find v(c1) at=$&tread

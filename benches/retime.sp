@@ -38,7 +38,7 @@ Np y a vdd vdd pmos_lvt l=20n nfin={nfin}
 
 .control
 * PHASE SWEEP
-* ckv rises in steps across one period, ckr is timed and the count read after it
+* ckv moves in steps across one period, ckr is timed and the count read after it
 let start = 0
 let step = 20p
 let points = 17
@@ -49,8 +49,8 @@ while k < points
   reset
   tran 1p 1.8n uic
   meas tran tfref when v(fref_s)=0.35 rise=1
-  meas tran tckr when v(ckr)=0.35 rise=1
-  meas tran tedge when v(ckv)=0.35 rise=1 from=$&tfref
+  meas tran tckr when v(ckr)=0.35 rise=1 from=$&tfref
+  meas tran tedge when v(ckv)=0.35 fall=1 from=$&tfref
   let tread = tckr + 0.3n
   meas tran b0 find v(c0) at=$&tread
   meas tran b1 find v(c1) at=$&tread

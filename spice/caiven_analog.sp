@@ -1,4 +1,4 @@
-.subckt caiven_analog ref_in clk_out fref_s state0 state1 state2 state3 state4 state5 state6 state7 state8 count0 count1 count2 count3 count4 clk_ref cap_b0 cap_b1 cap_b2 cap_b3 cap_b4 cap_b5 cap_b6 cap_b7 wint_b0 wint_b1 wint_b2 wint_b3 wint_b4 wint_b5 wint_b6 wmain_b0 wmain_b1 wmain_b2 wmain_b3 wmain_b4 wmain_b5 wmain_b6 prop_b0 prop_b1 prop_b2 prop_b3 prop_b4 prop_b5 prop_b6 prop_b7 prop_b8 prop_b9 prop_b10 prop_b11 prop_b12 prop_b13 prop_b14 ring_en_b vdd vss
+.subckt caiven_analog ref_in clk_out fref_s state0 state1 state2 state3 state4 state5 state6 state7 state8 count0 count1 count2 count3 count4 clk_ref align cap_b0 cap_b1 cap_b2 cap_b3 cap_b4 cap_b5 cap_b6 cap_b7 wint_b0 wint_b1 wint_b2 wint_b3 wint_b4 wint_b5 wint_b6 wmain_b0 wmain_b1 wmain_b2 wmain_b3 wmain_b4 wmain_b5 wmain_b6 prop_b0 prop_b1 prop_b2 prop_b3 prop_b4 prop_b5 prop_b6 prop_b7 prop_b8 prop_b9 prop_b10 prop_b11 prop_b12 prop_b13 prop_b14 ring_en_b vdd vss
 
 * LOGIC DRIVERS
 xdrive_cap0 cap_b0 cap0 vdd vss logic_driver
@@ -54,6 +54,13 @@ xbuffer n0 clk_out vdd vss out_buffer
 xretime ref_in clk_out fref_s ckr clk_ref vdd vss ref_retime
 xcounter clk_out ckr count0 count1 count2 count3 count4 vdd vss phase_counter
 
+* PHASE ALIGNMENT
+* clk_out against mid-supply at fref_s reads half ones when the clk_out rise meets fref_s.
+xalign clk_out vmid fref_s align vdd vss sample_flop
+rmid_high vdd vmid {100k*res_scale} $ 3.5 uA, ratio holds over corners
+rmid_low vmid vss {100k*res_scale}
+cmid vmid vss {5f*cap_scale} $ holds vmid against the flop's kickback
+
 * WIRE LOADS
 cwire_vtop vtop vss {wire_cap}
 cwire_vfloor vfloor vss {wire_cap}
@@ -62,6 +69,7 @@ cwire_vw_int vw_int vss {wire_cap}
 cwire_vw_main vw_main vss {wire_cap}
 cwire_fref_s fref_s vss {wire_cap*wire_scale}
 cwire_ckr ckr vss {wire_cap}
+cwire_vmid vmid vss {wire_cap}
 cwire_ring_en ring_en vss {wire_cap}
 cwire_cap0 cap0 vss {wire_cap}
 cwire_cap1 cap1 vss {wire_cap}

@@ -1,16 +1,19 @@
 .subckt phase_counter ckv ckr count0 count1 count2 count3 count4 vdd vss
 
 * RIPPLE COUNTER
-* Each bit is a TSPC toggle flop clocked by the inverse of the bit below, so every bit has settled within five clock-to-q delays of a ckv rise.
+* Bit 0 steps on ckv falls, like the retime decision, and each higher bit is a TSPC toggle flop clocked
+* by the inverse of the bit below, so every bit has settled within five clock-to-q delays of a ckv fall.
+Nckvb ckvb ckv vss vss nmos_lvt l=20n nfin=2 $ clock of bit 0
+Npckvb ckvb ckv vdd vdd pmos_lvt l=20n nfin=2
 Npbit0d bit0m1 toggle0 vdd vdd pmos_lvt l=20n nfin=1 $ D single fin, stack doubled against the keeper
-Npbit0c1 bit0x ckv bit0m1 vdd pmos_lvt l=20n nfin=2
+Npbit0c1 bit0x ckvb bit0m1 vdd pmos_lvt l=20n nfin=2
 Nbit0d bit0x toggle0 vss vss nmos_lvt l=20n nfin=1
-Npbit0c2 bit0y ckv vdd vdd pmos_lvt l=20n nfin=2
+Npbit0c2 bit0y ckvb vdd vdd pmos_lvt l=20n nfin=2
 Nbit0x bit0y bit0x bit0m2 vss nmos_lvt l=20n nfin=2
-Nbit0c2 bit0m2 ckv vss vss nmos_lvt l=20n nfin=2
+Nbit0c2 bit0m2 ckvb vss vss nmos_lvt l=20n nfin=2
 Npbit0y toggle0 bit0y vdd vdd pmos_lvt l=20n nfin=2
 Nbit0y toggle0 bit0y bit0m3 vss nmos_lvt l=20n nfin=2
-Nbit0c3 bit0m3 ckv vss vss nmos_lvt l=20n nfin=2
+Nbit0c3 bit0m3 ckvb vss vss nmos_lvt l=20n nfin=2
 Ncarry0 carry0 toggle0 vss vss nmos_lvt l=20n nfin=1 $ clock of the next bit
 Npcarry0 carry0 toggle0 vdd vdd pmos_lvt l=20n nfin=1
 Nkeep0 toggle0 carry0 vss vss nmos_lvt l=40n nfin=1 $ weak keeper, upper bits idle for ns
@@ -69,7 +72,7 @@ Nkeep4 toggle4 carry4 vss vss nmos_lvt l=40n nfin=1
 Npkeep4 toggle4 carry4 vdd vdd pmos_lvt l=40n nfin=1
 
 * CAPTURE REGISTER
-* ckr rises half a ckv period after the edge that moved the count, so the bits are settled and the next change is half a period away.
+* ckr rises on the ckv rise after the edge that moved the count, so the bits are settled and the next change is half a period away.
 Npcap0d cap0m1 toggle0 vdd vdd pmos_lvt l=20n nfin=1 $ stack doubled against the keeper
 Npcap0c1 cap0x ckr cap0m1 vdd pmos_lvt l=20n nfin=2
 Ncap0d cap0x toggle0 vss vss nmos_lvt l=20n nfin=1
@@ -137,6 +140,7 @@ Nhold4 held4 count4 vss vss nmos_lvt l=40n nfin=1
 Nphold4 held4 count4 vdd vdd pmos_lvt l=40n nfin=1
 
 * WIRE LOAD
+Cwckvb ckvb vss {wire_cap}
 Cwbit0m1 bit0m1 vss {wire_cap}
 Cwbit0x bit0x vss {wire_cap}
 Cwbit0y bit0y vss {wire_cap}

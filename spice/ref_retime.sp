@@ -9,27 +9,30 @@ Nclkref clk_ref refb vss vss nmos_lvt l=20n nfin=1 $ drives a bridge input only
 Npclkref clk_ref refb vdd vdd pmos_lvt l=20n nfin=1
 
 * RETIMING
-* The first flop decides on a ckv rise. The second passes the result on the next ckv fall, which gives the first flop half a period to resolve and places ckr where the counter is quiet.
+* The first flop decides on a ckv fall, half a DCO period from the lock point where the clk_out rise meets
+* fref_s, so no decision sits on that edge. The second passes the result on the next ckv rise, which
+* gives the first flop half a period to resolve and places ckr where the counter, stepping on ckv falls,
+* is quiet.
 Npearlyd earlym1 fref_s vdd vdd pmos_lvt l=20n nfin=1 $ decision flop
-Npearlyc1 earlyx ckv earlym1 vdd pmos_lvt l=20n nfin=2
+Npearlyc1 earlyx ckvb earlym1 vdd pmos_lvt l=20n nfin=2
 Nearlyd earlyx fref_s vss vss nmos_lvt l=20n nfin=1
-Npearlyc2 earlyy ckv vdd vdd pmos_lvt l=20n nfin=2
+Npearlyc2 earlyy ckvb vdd vdd pmos_lvt l=20n nfin=2
 Nearlyx earlyy earlyx earlym2 vss nmos_lvt l=20n nfin=2
-Nearlyc2 earlym2 ckv vss vss nmos_lvt l=20n nfin=2
+Nearlyc2 earlym2 ckvb vss vss nmos_lvt l=20n nfin=2
 Npearlyy earlyb earlyy vdd vdd pmos_lvt l=20n nfin=2
 Nearlyy earlyb earlyy earlym3 vss nmos_lvt l=20n nfin=2
-Nearlyc3 earlym3 ckv vss vss nmos_lvt l=20n nfin=2
-Nckvb ckvb ckv vss vss nmos_lvt l=20n nfin=2 $ falling edge clock
+Nearlyc3 earlym3 ckvb vss vss nmos_lvt l=20n nfin=2
+Nckvb ckvb ckv vss vss nmos_lvt l=20n nfin=2 $ decision clock
 Npckvb ckvb ckv vdd vdd pmos_lvt l=20n nfin=2
 Nplated latem1 earlyb vdd vdd pmos_lvt l=20n nfin=1
-Nplatec1 latex ckvb latem1 vdd pmos_lvt l=20n nfin=2
+Nplatec1 latex ckv latem1 vdd pmos_lvt l=20n nfin=2
 Nlated latex earlyb vss vss nmos_lvt l=20n nfin=1
-Nplatec2 latey ckvb vdd vdd pmos_lvt l=20n nfin=2
+Nplatec2 latey ckv vdd vdd pmos_lvt l=20n nfin=2
 Nlatex latey latex latem2 vss nmos_lvt l=20n nfin=2
-Nlatec2 latem2 ckvb vss vss nmos_lvt l=20n nfin=2
+Nlatec2 latem2 ckv vss vss nmos_lvt l=20n nfin=2
 Nplatey lateq latey vdd vdd pmos_lvt l=20n nfin=2
 Nlatey lateq latey latem3 vss nmos_lvt l=20n nfin=2
-Nlatec3 latem3 ckvb vss vss nmos_lvt l=20n nfin=2
+Nlatec3 latem3 ckv vss vss nmos_lvt l=20n nfin=2
 Nckrb ckrb lateq vss vss nmos_lvt l=20n nfin=2
 Npckrb ckrb lateq vdd vdd pmos_lvt l=20n nfin=2
 Nckr ckr ckrb vss vss nmos_lvt l=20n nfin=4 $ five capture clocks

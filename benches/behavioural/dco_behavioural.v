@@ -34,10 +34,14 @@ module dco_behavioural (
     end
 
     // COUNTER AND RETIME
-    initial count = 5'd0;
+    // As on transistors, the counter steps and ckr is decided on ckv falls.
     always @(posedge ckv) begin
         period = $realtime - rise_last;
         rise_last = $realtime;
+    end
+
+    initial count = 5'd0;
+    always @(negedge ckv) begin
         counter <= counter + 5'd1;
         if (requested != taken) begin
             count <= counter + 5'd1;

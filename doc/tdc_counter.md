@@ -21,21 +21,25 @@ The two common modes are those of the two kinds of crossing in the stand-in ring
 
 ## Reference retiming and capture
 
-ref_retime buffers ref_in twice to fref_s (eight fins, for nine sampler clocks) and once more to clk_ref. Two TSPC flops make ckr. The first decides on a ckv rise. The second passes its result on the following ckv fall, so ckr rises half a ckv period after the deciding edge. This gives the first flop half a period to resolve and places ckr between counter updates.
+ref_retime buffers ref_in twice to fref_s (eight fins, for nine sampler clocks and the alignment flop) and once more to clk_ref. Two TSPC flops make ckr. The first decides on a ckv fall, through a local inverter. The second passes its result on the following ckv rise, so ckr rises half a ckv period after the deciding edge. The counter steps on ckv falls too, so ckr lands half a period away from any count change.
 
-The retime bench sweeps the ckv phase across one period in 20 ps steps and then in 2 ps steps near the jump. A ckv rising edge is taken by the retime flop when it comes later than 1.5 ps (within 1 ps) before the fref_s rise at 0.35 V. ckr then rises 196 ps after that edge at 3.0 GHz. The captured count moves by exactly one whenever ckr moves to the other ckv edge, at every point of the sweep.
+We decide on the falling edge because the loop locks with the clk_out rise on fref_s. A flop deciding on the ckv rise had its decision on that edge in every cycle, and the transistor loop stopped there with a time step too small (doc/failures/lock_point_at_retime.md). The ckv fall sits half a DCO period (167 ps at 3.0 GHz) away from the lock point, and the alignment flop, a sense amplifier, is the only decision left there.
 
-The counter includes every ckv rise up to and including the one that made ckr. The ring edge that makes a given ckv edge reaches n0 one buffer delay (30 ps) earlier, and the samplers see the ring state 4 to 12 ps after the fref_s edge. So when a ckv edge lands from 1.5 ps before fref_s to about 35 to 44 ps after it, the count already includes that edge while the TDC still reports it ahead. That is about two TDC steps at 3.0 GHz. The phase detector takes the resulting one-cycle jump out of R_V (doc/logic.md).
+The retime bench (benches/retime.sp, tt, schematic) sweeps the ckv phase across one period in 20 ps steps and then in 2 ps steps near the jump. A ckv fall is taken by the retime flop when it comes later than 6 ps (within 2 ps) before the fref_s rise at 0.35 V. ckr then rises 188 ps after that fall at 3.0 GHz. The captured count moves by exactly one whenever ckr moves to the next ckv fall, at every point of the sweep.
+
+The counter includes every ckv fall up to and including the one that made ckr. The TDC sees the ring state a few picoseconds after the fref_s edge and reports the time to the next n0 rise, so the count steps between e = 14 and e = 15 at tt. The logic rotates e by EDGE_ROTATE so that its wrap falls on that step, and the count slip correction takes out the remaining one-cycle jump (doc/logic.md). The loop bench sets EDGE_ROTATE from the buffer delay that it measures at the corner.
 
 ## Phase counter
 
-phase_counter is a five-bit ripple counter of TSPC toggle flops, each clocked by the inverse of the bit below, followed by a five-bit TSPC capture register on ckr. Weak keepers (one fin, 40 nm) hold the toggle nodes and the outputs, because the upper bits and the captured count sit for nanoseconds.
+phase_counter is a five-bit ripple counter of TSPC toggle flops, followed by a five-bit TSPC capture register on ckr. Bit 0 is clocked by a local inverter of ckv, so it steps on ckv falls, and each higher bit by the inverse of the bit below. Weak keepers (one fin, 40 nm) hold the toggle nodes and the outputs, because the upper bits and the captured count sit for nanoseconds.
 
 | Figure (counter bench, tt, schematic) | 3.0 GHz | 3.3 GHz |
 |---|---|---|
-| count step per reference cycle | 12, 12 | 13, 13 |
-| last bit change before ckr | 154 ps | 112 ps worst |
-| next bit change after ckr | 152 ps | 134 ps worst |
+| count step per reference cycle | 12, 12, 12 | 14, 13 |
+| last bit change before ckr | 168 ps | 100 ps worst |
+| next bit change after ckr | 160 ps | 145 ps worst |
+
+The times are read from the bench's waveforms at 0.35 V. At power-up with `uic`, ckr makes one rise before the first reference edge, so the bench reads the counts from ckr rises after 0.5 ns.
 
 ## Output buffer
 
@@ -57,7 +61,7 @@ The buffer adds 0.1% and 0.5% to the node duty cycle. The delay is 1.6 TDC steps
 |---|---|
 | sample_flop | 19 |
 | tdc_sampler | 171 |
-| phase_counter | 130 |
+| phase_counter | 132 |
 | ref_retime | 30 |
 | out_buffer | 8 |
 
