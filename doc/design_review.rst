@@ -235,22 +235,27 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - Power is not held to 3.0 GHz, and the logic's inputs carry no gate or wire.
      - power and static phase error on the wrong load
      - The power bench fails off 3.0 GHz, and every logic input carries its gate and wire.
-     - Pending: the power and loop benches.
+     - Power bench: it finds its own band and code for 3.0 GHz from open-loop runs of the same deck
+       and fails unless clk_out is within 0.5% of 3.0 GHz. Loop and power decks: a ``logic_input``
+       (the kit's INVx1 input and a wire) on state, count, clk_ref and align.
    * - B3
      - The transistor loop takes 64 to 71 CPU minutes, and make loop fails on a new machine.
      - CI time
      - A cheaper loop deck or the two-run scheme, and .ci/run installs what the plots import.
-     - Pending: the loop bench and .ci/run.
+     - Loop bench CPU time at each corner (``doc/loop.md``); ``.ci/run`` installs matplotlib and
+       checks the import; ``make loop`` runs the 48-cycle loop at tt as the ``loop_typical`` bench.
    * - B4
      - The lock point is the retime flop's decision point.
      - blocks static_phase_error
      - The retiming decided half a DCO period from the lock point.
-     - Pending: the loop bench.
+     - Retime and counter benches (``doc/tdc_counter.md``): a ckv fall decides ckr, and the count
+       moves by one where ckr moves; loop bench static_phase_error at every corner.
    * - R1
      - A transistor run started from a behavioural fit is not in lock.
      - blocks lock
      - The whole loop on transistors first; any fit from the same deck, with the logic preloaded.
-     - Pending: the loop bench at every corner.
+     - Loop bench: the whole loop on transistors at tt, ss and ff, with its presets from open-loop
+       runs of the same deck at the same step (``doc/loop.md``).
    * - R2
      - Ten cycles can not judge the model against the transistors.
      - model_agreement
@@ -261,8 +266,9 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - static_phase_error at ss and ff
      - A phase-alignment calibration through one more sample_flop.
      - Sequencer built: ``tests/rtl/sequencer_test.cpp`` cold starts align clk_out within one step
-       with buffer delays of 30 and 45 ps. The flop in the analog top and the loop bench are
-       pending.
+       with buffer delays of 30 and 45 ps. The flop is in the analog top (``align``, bridged to
+       the logic in the loop deck). The loop bench starts from an offset set from the buffer delay
+       that it measures at the corner, so the alignment itself is not run on transistors.
    * - R4
      - A slow vbp filter is still settling when calibration ends.
      - cold_start

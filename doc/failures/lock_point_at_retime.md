@@ -18,3 +18,8 @@ tests now run the slip cases with EDGE_ROTATE = 12 both at the rotated wrap, whe
 and away from it, where a slip reaches P. The lock point that meets the static phase error is the retime
 flop's decision point itself, and that run stopped at an fref_s edge there; the retiming on both ckv
 edges is listed as retime_both_edges.
+
+Retiming moved: the retime flop now decides on the ckv fall, and the counter steps on ckv falls, so the
+lock point that aligns clk_out with fref_s lies half a DCO period from the decision (doc/tdc_counter.md).
+The count now steps where the deciding ckv fall comes 6 ps before fref_s, and the loop bench sets
+EDGE_ROTATE from the buffer delay that it measures, 3 at tt.
