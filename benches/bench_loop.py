@@ -7,7 +7,7 @@ TARGET_HZ = FCW / loop_deck.REFERENCE_PERIOD
 PHASE_STEP_STEPS = 7            # reference phase step after the seed, in TDC steps
 INITIAL_STEPS = 5               # least phase error the run must start from
 MAX_STEP = 3e-12                # at 4 ps ngspice stops with a time step too small at a reference edge
-BAND_GUESS = {"tt": 21, "ss": 27, "ff": 14}  # where the band search starts
+BAND_GUESS = {"tt": 23, "ss": 30, "ff": 16}  # where the band search starts
 K_NOMINAL_HZ = 2.0e6            # integral LSB that GAIN_I = 1 refers to
 UNIT_NOMINAL_HZ = 1.0e6         # proportional unit that GAIN_P = 1 refers to
 OFFSET_UNITS_PER_STEP = 4608 / (18 * FCW)  # PHASE_OFFSET counts T_ref / 4608

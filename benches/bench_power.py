@@ -5,7 +5,7 @@ from spicerun import BenchError, emit, measure, note
 TARGET_HZ = 3.0e9
 TOLERANCE = 0.005               # clk_out within 0.5% of 3.0 GHz, or the figure is void
 MAX_STEP = 3e-12
-BAND_GUESS = {"tt": 21, "ss": 27, "ff": 14}  # where the band search starts
+BAND_GUESS = {"tt": 23, "ss": 30, "ff": 16}  # where the band search starts
 SETTLE = 8e-9                   # bias settled and ring running
 WINDOW = 8e-9                   # two reference cycles
 

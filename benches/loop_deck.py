@@ -75,8 +75,7 @@ def band_word(context, band):
 def logic_lines(image, clock="clk_ref", inputs=None, extra_outputs=""):
     """d_cosim with its bridges. Codes leave the logic inverted and pass one kit inverter in the analog top.
 
-    Until the ring takes its range and the bias its bypass, bias_bypass and range end on digital nets
-    that drive nothing."""
+    range and bias_bypass leave the logic inverted as well."""
     inputs = inputs or "d_clk_ref d_rst_n d_align " + bus("d_state", 9, True) + " " + bus("d_count", 5, True)
     # Two 32-bit output ports, because ivlng fails on a wider one. Bits 63 to 60 are spare, and a bench
     # model may use bit 63.
@@ -102,6 +101,7 @@ def logic_lines(image, clock="clk_ref", inputs=None, extra_outputs=""):
 aadc_clock [{clock} reset_n] [d_clk_ref d_rst_n] to_logic
 acore [{inputs}] [{outputs}] logic_core
 adac_codes [{digital_codes}] [{analog_codes}] to_analog
+adac_range [d_range_b0 d_range_b1 d_bias_bypass_b] [range_b0 range_b1 bypass_b] to_analog
 adac_phase [{bus("d_p", 14)} {" ".join(f"d_{name}" for name in STATUS)}] [{bus("p", 14)} {" ".join(STATUS)}] to_analog
 """
 
@@ -115,7 +115,7 @@ def analog_top_lines():
     return f"""
 * ANALOG TOP
 xtop ref_in clk_out fref_s {bus("state", 9)} {bus("count", 5)} clk_ref align
-+ {codes} ring_en_b vdd 0 caiven_analog
++ {codes} range_b0 range_b1 bypass_b ring_en_b vdd 0 caiven_analog
 ctile clk_out 0 {TILE_LOAD:g}
 
 * LOGIC INPUT PINS
@@ -193,7 +193,7 @@ HOLD_END = 9e-9                 # ring held while vtop and vfloor settle from po
 SEGMENT = 3.5e-9                # one code setting
 SEGMENT_SETTLE = 1.5e-9         # vw_main settling after a code change
 CENTRE_UNITS = 7                # proportional loads on at P = 0
-SEARCH_CODES = (40, 64, 88)     # integral codes that span 3.0 GHz in the settled band
+SEARCH_CODES = (24, 64, 104)    # integral codes across the span of the settled band
 BAND_RATIO = 1.064              # planned ratio of adjacent bands
 
 
@@ -202,9 +202,13 @@ def setting(word, integral, units=CENTRE_UNITS):
 
 
 def code_sources(settings):
-    """The codes as the logic would drive them, one setting a segment, inverted as they leave the logic."""
+    """The codes as the logic would drive them, one setting a segment, inverted as they leave the logic.
+
+    As in an override start, the bias bypass opens where the ring is released, and the range is x1."""
     edge = 10e-12
-    lines = [f"vring_en_b ring_en_b 0 pwl(0 {{vdd}} {HOLD_END:.6e} {{vdd}} {HOLD_END + edge:.6e} 0)"]
+    lines = [f"vring_en_b ring_en_b 0 pwl(0 {{vdd}} {HOLD_END:.6e} {{vdd}} {HOLD_END + edge:.6e} 0)",
+             f"vbypass_b bypass_b 0 pwl(0 0 {HOLD_END:.6e} 0 {HOLD_END + edge:.6e} {{vdd}})",
+             "vrange_b0 range_b0 0 {vdd}", "vrange_b1 range_b1 0 {vdd}"]
     for name, width in WIDTHS:
         for bit in range(width):
             levels = ["{vdd}" if not (level[name] >> bit) & 1 else "0" for level in settings]

@@ -1,4 +1,4 @@
-.subckt caiven_analog ref_in clk_out fref_s state0 state1 state2 state3 state4 state5 state6 state7 state8 count0 count1 count2 count3 count4 clk_ref align cap_b0 cap_b1 cap_b2 cap_b3 cap_b4 cap_b5 cap_b6 cap_b7 wint_b0 wint_b1 wint_b2 wint_b3 wint_b4 wint_b5 wint_b6 wmain_b0 wmain_b1 wmain_b2 wmain_b3 wmain_b4 wmain_b5 wmain_b6 prop_b0 prop_b1 prop_b2 prop_b3 prop_b4 prop_b5 prop_b6 prop_b7 prop_b8 prop_b9 prop_b10 prop_b11 prop_b12 prop_b13 prop_b14 ring_en_b vdd vss
+.subckt caiven_analog ref_in clk_out fref_s state0 state1 state2 state3 state4 state5 state6 state7 state8 count0 count1 count2 count3 count4 clk_ref align cap_b0 cap_b1 cap_b2 cap_b3 cap_b4 cap_b5 cap_b6 cap_b7 wint_b0 wint_b1 wint_b2 wint_b3 wint_b4 wint_b5 wint_b6 wmain_b0 wmain_b1 wmain_b2 wmain_b3 wmain_b4 wmain_b5 wmain_b6 prop_b0 prop_b1 prop_b2 prop_b3 prop_b4 prop_b5 prop_b6 prop_b7 prop_b8 prop_b9 prop_b10 prop_b11 prop_b12 prop_b13 prop_b14 range_b0 range_b1 bypass_b ring_en_b vdd vss
 
 * LOGIC DRIVERS
 xdrive_cap0 cap_b0 cap0 vdd vss logic_driver
@@ -38,15 +38,18 @@ xdrive_prop11 prop_b11 prop11 vdd vss logic_driver
 xdrive_prop12 prop_b12 prop12 vdd vss logic_driver
 xdrive_prop13 prop_b13 prop13 vdd vss logic_driver
 xdrive_prop14 prop_b14 prop14 vdd vss logic_driver
+xdrive_range0 range_b0 range0 vdd vss logic_driver
+xdrive_range1 range_b1 range1 vdd vss logic_driver
+xdrive_bypass bypass_b bypass vdd vss logic_driver
 xdrive_ring_en ring_en_b ring_en vdd vss logic_driver
 
 * BIAS AND WEIGHTS
-xbias vbp vtop vfloor vdd vdd vss bias_mirror
+xbias vbp vtop vfloor bypass vdd vss bias_mirror
 xdac_int wint0 wint1 wint2 wint3 wint4 wint5 wint6 vtop vfloor vw_int vdd vss weight_dac
 xdac_main wmain0 wmain1 wmain2 wmain3 wmain4 wmain5 wmain6 vtop vfloor vw_main vdd vss weight_dac
 
 * RING AND SAMPLER
-xring n0 n1 n2 n3 n4 n5 n6 n7 n8 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11 prop12 prop13 prop14 vss vss ring_en vbp vw_main vw_int vdd vss dco_ring
+xring n0 n1 n2 n3 n4 n5 n6 n7 n8 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 prop0 prop1 prop2 prop3 prop4 prop5 prop6 prop7 prop8 prop9 prop10 prop11 prop12 prop13 prop14 range0 range1 ring_en vbp vw_main vw_int vdd vss dco_ring
 xsampler n0 n1 n2 n3 n4 n5 n6 n7 n8 fref_s state0 state1 state2 state3 state4 state5 state6 state7 state8 vdd vss tdc_sampler
 
 * CLOCK PATH
@@ -71,6 +74,9 @@ cwire_fref_s fref_s vss {wire_cap*wire_scale}
 cwire_ckr ckr vss {wire_cap}
 cwire_vmid vmid vss {wire_cap}
 cwire_ring_en ring_en vss {wire_cap}
+cwire_range0 range0 vss {wire_cap}
+cwire_range1 range1 vss {wire_cap}
+cwire_bypass bypass vss {wire_cap}
 cwire_cap0 cap0 vss {wire_cap}
 cwire_cap1 cap1 vss {wire_cap}
 cwire_cap2 cap2 vss {wire_cap}

@@ -17,11 +17,11 @@ settings of 3.5 ns each, of which the last 2 ns are measured:
 
 | Setting | Integral code | Loads on | Gives |
 |---|---|---|---|
-| 1 to 3 | 40, 64, 88 | 7 | f(I), the code for 3.0 GHz on the parabola through the three points, and K there |
+| 1 to 3 | 24, 64, 104 | 7 | f(I), the code for 3.0 GHz on the parabola through the three points, and K there |
 | 4 | 64 | 14 | the proportional unit, from settings 2 and 4 |
 
 When 3.0 GHz lies outside the three frequencies, the band moves by the planned 6.4% a band and the
-run is repeated. The search starts from band 21 at tt, 27 at ss and 14 at ff. The logic then gets
+run is repeated. The search starts from band 23 at tt, 30 at ss and 16 at ff. The logic then gets
 g_I = 2 MHz / K and g_P = 1 MHz / unit. The same run gives the buffer delay from n0 to clk_out, which
 sets EDGE_ROTATE and the phase offset (below). The power bench uses the same search.
 
