@@ -52,7 +52,8 @@ def main(context):
 
 def run_loop(context, cycles):
     step_s = 1 / TARGET_HZ / 18
-    found = loop_deck.settled_band(context, TARGET_HZ, BAND_GUESS[context.corner], MAX_STEP)
+    bias = loop_deck.bias_point(context)
+    found = loop_deck.settled_band(context, TARGET_HZ, BAND_GUESS[context.corner], MAX_STEP, bias)
     buffer = measure("phase", found["data"], "xtop.n0", "clk_out", "mid", f"{loop_deck.HOLD_END:g}",
                      f"{loop_deck.HOLD_END + 2 * loop_deck.SEGMENT:g}")
     found["buffer_s"] = buffer["phase_signed_s"]
@@ -65,6 +66,7 @@ def run_loop(context, cycles):
     body = "\n".join([
         loop_deck.source_lines(PHASE_STEP_STEPS * step_s, cycles),
         loop_deck.analog_top_lines(),
+        loop_deck.initial_lines(context, bias),
         loop_deck.logic_lines(logic),
         # KLU takes 17% less CPU than the default solver on this deck (24 ns at tt, same iteration count).
         ".option klu",

@@ -11,13 +11,15 @@ WINDOW = 8e-9                   # two reference cycles
 
 
 def main(context):
-    found = loop_deck.settled_band(context, TARGET_HZ, BAND_GUESS[context.corner], MAX_STEP)
+    bias = loop_deck.bias_point(context)
+    found = loop_deck.settled_band(context, TARGET_HZ, BAND_GUESS[context.corner], MAX_STEP, bias)
     code = round(found["integral"])
     stop = SETTLE + WINDOW
     body = "\n".join([
         loop_deck.source_lines(),
         loop_deck.code_sources([loop_deck.setting(found["word"], code)]),
         loop_deck.analog_top_lines(),
+        loop_deck.initial_lines(context, bias),
         ".option klu",
         f".tran 2p {stop:g} 0 {MAX_STEP:g} uic",
         f".meas tran supply_current avg i(vsupply) from={SETTLE:g} to={stop:g}",

@@ -123,6 +123,36 @@ ctile clk_out 0 {TILE_LOAD:g}
 """
 
 
+# BIAS START
+
+def bias_point(context):
+    """vbp, vtop and vfloor from an operating point of the bias block with both weight DACs."""
+    body = """
+vsupply vdd 0 dc {vdd}
+vbypass bypass 0 dc 0
+xbias vbp vtop vfloor bypass vdd 0 bias_mirror
+xdac_int 0 0 0 0 0 0 vdd vtop vfloor vw_int vdd 0 weight_dac
+xdac_main vdd vdd vdd vdd vdd vdd 0 vtop vfloor vw_main vdd 0 weight_dac
+.control
+op
+let bias_vbp = v(vbp)
+let bias_vtop = v(vtop)
+let bias_vfloor = v(vfloor)
+print bias_vbp bias_vtop bias_vfloor
+.endc
+"""
+    run = context.run_ngspice(context.write_deck("bias_point", body), minutes=5)
+    return {name: run.need(f"bias_{name}") for name in ("vbp", "vtop", "vfloor")}
+
+
+def initial_lines(context, bias):
+    """Start values for the bias nodes. vbp sits behind a 3 kHz filter whose bypass still leaves a time
+    constant near 0.1 us, longer than a whole run, so it starts at its operating point. Its filter
+    capacitor goes to vdd, which ramps from 0 V, so vbp starts that far below its final value."""
+    return (f".ic v(xtop.vbp)={bias['vbp'] - context.vdd:.6g} v(xtop.vtop)={bias['vtop']:.6g} "
+            f"v(xtop.vfloor)={bias['vfloor']:.6g}\n")
+
+
 # SOURCES
 
 def source_lines(step=0.0, cycles=CYCLES):
@@ -189,7 +219,7 @@ def judge(context, data, fcw, cycles_column="clk_out", reference_column="fref_s"
 
 # OPEN-LOOP RUNS
 
-HOLD_END = 9e-9                 # ring held while vtop and vfloor settle from power-up (2 ns time constant)
+HOLD_END = 3e-9                 # ring held while the supply and the bias settle
 SEGMENT = 3.5e-9                # one code setting
 SEGMENT_SETTLE = 1.5e-9         # vw_main settling after a code change
 CENTRE_UNITS = 7                # proportional loads on at P = 0
@@ -220,13 +250,14 @@ def code_sources(settings):
     return "\n* STATIC CODES\n" + "\n".join(lines) + "\n"
 
 
-def open_loop(context, name, settings, max_step, signals=("clk_out",)):
+def open_loop(context, name, settings, max_step, bias, signals=("clk_out",)):
     """clk_out frequency at each setting, from one run of the loop's analog top with the codes held."""
     stop = HOLD_END + len(settings) * SEGMENT
     body = "\n".join([
         source_lines(),
         analog_top_lines(),
         code_sources(settings),
+        initial_lines(context, bias),
         ".option klu",
         f".tran 2p {stop:g} 0 {max_step:g} uic",
         write_lines(list(signals), f"{name}.txt"),
@@ -242,7 +273,7 @@ def open_loop(context, name, settings, max_step, signals=("clk_out",)):
     return frequencies, run, data
 
 
-def settled_band(context, target_hz, guess, max_step):
+def settled_band(context, target_hz, guess, max_step, bias):
     """The band and integral code for target_hz at this corner, and the gains around them.
 
     Each run holds one band at three integral codes and at one more proportional load, all on the
@@ -255,7 +286,7 @@ def settled_band(context, target_hz, guess, max_step):
         word = band_word(context, band)
         middle = SEARCH_CODES[1]
         settings = [setting(word, code) for code in SEARCH_CODES] + [setting(word, middle, CENTRE_UNITS * 2)]
-        frequencies, _, data = open_loop(context, f"band{band}", settings, max_step, ("clk_out", "xtop.n0"))
+        frequencies, _, data = open_loop(context, f"band{band}", settings, max_step, bias, ("clk_out", "xtop.n0"))
         *points, f_loaded = frequencies
         note(f"band {band}: " + ", ".join(f"{f / 1e9:.4f} GHz at I = {c}" for c, f in zip(SEARCH_CODES, points))
              + f", {f_loaded / 1e9:.4f} GHz with {CENTRE_UNITS} more loads")

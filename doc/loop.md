@@ -11,9 +11,8 @@ edges through 100 ohm.
 ## Presets
 
 The bench finds its own presets at each corner, from open-loop runs of the same deck at the same
-step. The logic is replaced by static code sources, and the ring is held for 9 ns while vtop and
-vfloor settle from power-up (their time constant is about 2 ns). The run then holds one band at four
-settings of 3.5 ns each, of which the last 2 ns are measured:
+step. The logic is replaced by static code sources, and the ring is held for 3 ns. The run then holds
+one band at four settings of 3.5 ns each, of which the last 2 ns are measured:
 
 | Setting | Integral code | Loads on | Gives |
 |---|---|---|---|
@@ -27,7 +26,10 @@ sets EDGE_ROTATE and the phase offset (below). The power bench uses the same sea
 
 ## Run
 
-The supply ramps up in 0.5 ns and the run starts from zero with `uic`. The logic starts from the
+The supply ramps up in 0.5 ns and the run starts from zero with `uic`, except for vbp, vtop and vfloor.
+vbp sits behind the bias filter, whose bypass still leaves a time constant near 0.1 us, so these three
+start at an operating point of the bias block with both weight DACs at the corner, taken by the bench
+before its first run (doc/failures/loop_bias_start.md). Every deck of the bench starts the same way. The logic starts from the
 override codes (PRESET 1): it holds the ring until its reset is released at 6 ns, releases it on the
 next clk_ref edge, ignores the code latency plus one cycle, and then seeds R_R and closes the loop in
 the acquisition gear. From the ninth reference edge on, every reference edge comes 7 TDC steps (32.4
