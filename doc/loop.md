@@ -60,3 +60,37 @@ the n0 phase at the lock point, the bench takes
 - a phase offset of 18 - d + 7.5 + EDGE_ROTATE steps, wrapped to within half a cycle.
 
 At tt the buffer delay of 35 ps (1.9 steps) gives EDGE_ROTATE 3 and an offset of 8.6 steps.
+
+## Scheme per corner
+
+We run the whole loop on transistors at every corner, with no behavioural settling run. With the
+slimmer weight DACs the deck holds 822 kit transistors (1,149 before), and the closed-loop run of 24
+cycles takes about 13 CPU seconds a simulated nanosecond at tt on this machine's shared cores, so the
+whole bench comes close to the 30 CPU minutes that the specification allows a corner. The two-run
+scheme would start the transistor run from a ring phase that the settling run can not know, so its
+lock point, and with it the static phase error, would not be the loop's own.
+
+## Results
+
+Every figure is from the schematic, from standalone runs of `python3 benches/run.py loop --corner C`
+at the commit named. None comes from the model.
+
+| Corner | Commit | Band, I | K, unit | Buffer | locked | phase_error_ps | Devices | CPU (open loop + loop) |
+|---|---|---|---|---|---|---|---|---|
+| tt | working state before ed72138 | 21, 62.6 | 6.99, 3.13 MHz | 35.1 ps | 0 | 106 | 822 | 245 + 1,681 s |
+| ff | ed72138 | 14, 59.1 | 2.08, 3.07 MHz | 21.2 ps | stopped at 65 ns | | 822 | 534 s + stopped |
+| tt | fb1f07c | 23, 75.1 | 2.88, 2.96 MHz | 27.3 ps | TT_LOCKED | TT_PHASE | TT_DEVICES | 265 + TT_LOOP s |
+| ss | fb1f07c | 30, 72.3 | 5.31, 5.35 MHz | 35.6 ps | SS_LOCKED | SS_PHASE | SS_DEVICES | 252 + SS_LOOP s |
+
+The first tt run, on an uncommitted state just before ed72138, took its presets from open-loop runs that began 2 ns after power-up, while vtop and
+vfloor were still settling with a 2 ns time constant. Its f(I) was off by several percent, so the loop
+closed far from its code, held P near -9 steps with the proportional path at its limit, and the run
+ended 106 ps from the reference without lock. The open-loop runs now start from the bias operating
+point. The ff run at the same commit stopped at a reference edge (doc/failures/loop_ff_timestep.md),
+and ff has not been run on the final deck, which holds the corner ring and its filtered bias.
+
+## Typical loop of 48 cycles
+
+`make loop` ran the 48-cycle loop at tt on commit ed72138, before the corner ring and bias landed
+(loop_typical bench, schematic). MAKE_LOOP_RESULT doc/lock_tt.png shows P and the time from fref_s to
+clk_out in every cycle of that run.
