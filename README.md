@@ -31,13 +31,14 @@ row marked open stands in `signoff/pending` with its reason.
 | band_low | at most 1.5 GHz | 0.781 | 0.469 | 1.290 | dco bench; tt at 88cf0b6, ss at 53a33e7, ff at a8c052d |
 | band_high | at least 3.0 GHz | 5.491 | 2.753, open | 6.721 | as above; at ss bands 22 to 31 leave the interpolating mode |
 | band_overlap | at least 20% | 47.6 | none given, open | 0.58, open | as above |
-| power | at most 30 mW at tt | 3.23 at 2.997 GHz | | | power bench, tt, ab727da |
-| lock_typical | locked | 1 (\|P\| within 1.5 steps, f within 0.013%) | | | loop bench, tt, ab727da |
-| static_phase_error | at most 20 ps | 152, open | not run | not run | loop bench, tt, ab727da; 1.9 over 16 cycles in a run that stopped early (doc/loop.md) |
+| power | at most 30 mW at tt | 3.23 at 3.010 GHz | | | power bench, tt, working state of ed72138 before the corner ring; not rerun on the final deck |
+| lock_typical | locked | see doc/loop.md | | | loop bench, tt, fb1f07c |
+| static_phase_error | at most 20 ps | see doc/loop.md, open | see doc/loop.md, open | not run on the final deck | loop bench, fb1f07c |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
 
-The loop bench at tt holds 1,149 kit transistors and took 69 CPU minutes with KLU in the signoff run
-of commit 8fd890d (108 with ngspice's default solver). doc/lock_tt.png shows its lock transient. The
+The loop bench holds 822 kit transistors with the slimmer weight DACs and runs the whole loop at
+each corner, finding its own presets from open-loop runs of the same deck (doc/loop.md).
+doc/lock_tt.png shows the lock transient of `make loop`. The
 rows of the TDC, duty, model, logic bench and flow have no bench yet.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,

@@ -63,12 +63,18 @@ At tt the buffer delay of 35 ps (1.9 steps) gives EDGE_ROTATE 3 and an offset of
 
 ## Scheme per corner
 
-We run the whole loop on transistors at every corner, with no behavioural settling run. With the
-slimmer weight DACs the deck holds 822 kit transistors (1,149 before), and the closed-loop run of 24
-cycles takes about 13 CPU seconds a simulated nanosecond at tt on this machine's shared cores, so the
-whole bench comes close to the 30 CPU minutes that the specification allows a corner. The two-run
-scheme would start the transistor run from a ring phase that the settling run can not know, so its
-lock point, and with it the static phase error, would not be the loop's own.
+The loop bench runs the whole loop on transistors at every corner, with no behavioural settling
+run. With the slimmer weight DACs the deck holds 822 kit transistors (1,149 before), and the
+closed-loop run takes about 13 CPU seconds a simulated nanosecond at tt on this machine's shared
+cores, so 24 cycles and the open-loop runs come to about 32 CPU minutes, just over the 30 that the
+specification allows a corner (listed in signoff/pending as loop_run_time).
+
+The whole loop fits that budget only for about 24 cycles, and the 48-cycle run below shows that the
+integral path needs far longer to take over the preset's frequency error. We therefore expect the
+two-run scheme to be needed at every corner: a behavioural settling run of at least 80 cycles fitted
+from the same open-loop runs, then the transistor run preloaded with its integral word, tracking gear
+and lock count. Its open point is the ring's phase at the transistor run's seed, which the settling
+run can not know and which sets the lock point. The scheme is not built.
 
 ## Results
 
@@ -92,5 +98,26 @@ and ff has not been run on the final deck, which holds the corner ring and its f
 ## Typical loop of 48 cycles
 
 `make loop` ran the 48-cycle loop at tt on commit ed72138, before the corner ring and bias landed
-(loop_typical bench, schematic). MAKE_LOOP_RESULT doc/lock_tt.png shows P and the time from fref_s to
-clk_out in every cycle of that run.
+(loop_typical bench, schematic). It took 3,312 CPU seconds (264 s of open-loop runs, 3,048 s for
+225 ns of closed loop, 822 devices).
+
+| Figure | Value |
+|---|---|
+| P after the seed and the phase step | -3.1, then -9.1 steps |
+| locked | 0: P held at +1.9 to +2.9 steps over the last 16 cycles |
+| frequency over the last 16 cycles | 2.99926 GHz, 0.025% from 12 × 250 MHz |
+| phase_error_ps | 40 (clk_out after fref_s) |
+
+doc/lock_tt.png shows P and the time from fref_s to clk_out in every cycle of that run. clk_out moved
+from 165 ps ahead of fref_s through the reference edge to 30 to 46 ps after it, and the run went on
+through that point for 30 cycles without a stop, where the earlier retiming on the ckv rise had
+stopped the run (doc/failures/lock_point_at_retime.md).
+
+The loop did not lock because P stood near +2.9 steps. The preset integral code is taken from
+open-loop runs, and any error in it is held by the proportional path as a standing P until the
+integral path takes it over, which needs about 110 cycles at these gains. With P at zero, clk_out
+would sit about 14 ps ahead of fref_s here (40 ps less 2.9 steps of 18.5 ps), so the offset from the
+buffer delay is near the mark, while the integral preset is not. A run of 24 or 48 cycles can meet the
+lock window only when the preset frequency is within about 0.05% (about 1.5 MHz), and the two-run
+scheme's settling run of at least 80 cycles is the way to hand the transistor run a settled integral
+word.
