@@ -31,7 +31,7 @@ row marked open stands in `signoff/pending` with its reason.
 | band_low | at most 1.5 GHz | 0.781 | 0.469 | 1.290 | dco bench; tt at 88cf0b6, ss at 53a33e7, ff at a8c052d |
 | band_high | at least 3.0 GHz | 5.491 | 2.753, open | 6.721 | as above; at ss bands 22 to 31 leave the interpolating mode |
 | band_overlap | at least 20% | 47.6 | none given, open | 0.58, open | as above |
-| power | at most 30 mW at tt | 3.23 at 3.010 GHz | | | power bench, tt, working state of ed72138 before the corner ring; not rerun on the final deck |
+| power | at most 30 mW at tt | 3.12 at 2.992 GHz | | | power bench, tt, fb1f07c (498 CPU s) |
 | lock_typical | locked | see doc/loop.md | | | loop bench, tt, fb1f07c |
 | static_phase_error | at most 20 ps | see doc/loop.md, open | see doc/loop.md, open | not run on the final deck | loop bench, fb1f07c |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
