@@ -32,11 +32,11 @@ row marked open stands in `signoff/pending` with its reason.
 | band_high | at least 3.0 GHz | 5.491 | 2.753, open | 6.721 | as above; at ss bands 22 to 31 leave the interpolating mode |
 | band_overlap | at least 20% | 47.6 | none given, open | 0.58, open | as above |
 | power | at most 30 mW at tt | 3.12 at 2.992 GHz | | | power bench, tt, fb1f07c (498 CPU s) |
-| lock_typical | locked | see doc/loop.md | | | loop bench, tt, fb1f07c |
-| static_phase_error | at most 20 ps | see doc/loop.md, open | see doc/loop.md, open | not run on the final deck | loop bench, fb1f07c |
+| lock_typical | locked | 0, open (\|P\| 2.94 steps) | | | loop bench, tt, fb1f07c |
+| static_phase_error | at most 20 ps | 20.5, open | 7.2 | not run on the final deck, open | loop bench, fb1f07c |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
 
-The loop bench holds 822 kit transistors with the slimmer weight DACs and runs the whole loop at
+The loop bench holds 1,032 kit transistors and runs the whole loop at
 each corner, finding its own presets from open-loop runs of the same deck (doc/loop.md).
 doc/lock_tt.png shows the lock transient of `make loop`. The
 rows of the TDC, duty, model, logic bench and flow have no bench yet.

@@ -66,8 +66,9 @@ At tt the buffer delay of 35 ps (1.9 steps) gives EDGE_ROTATE 3 and an offset of
 The loop bench runs the whole loop on transistors at every corner, with no behavioural settling
 run. With the slimmer weight DACs the deck holds 822 kit transistors (1,149 before), and the
 closed-loop run takes about 13 CPU seconds a simulated nanosecond at tt on this machine's shared
-cores, so 24 cycles and the open-loop runs come to about 32 CPU minutes, just over the 30 that the
-specification allows a corner (listed in signoff/pending as loop_run_time).
+cores. With the corner ring the deck holds 1,032, and the bench took 2,464 CPU seconds at tt and 2,293
+at ss, over the 30 CPU minutes that the specification allows a corner (listed in signoff/pending as
+loop_run_time).
 
 The whole loop fits that budget only for about 24 cycles, and the 48-cycle run below shows that the
 integral path needs far longer to take over the preset's frequency error. We therefore expect the
@@ -85,8 +86,8 @@ at the commit named. None comes from the model.
 |---|---|---|---|---|---|---|---|---|
 | tt | working state before ed72138 | 21, 62.6 | 6.99, 3.13 MHz | 35.1 ps | 0 | 106 | 822 | 245 + 1,681 s |
 | ff | ed72138 | 14, 59.1 | 2.08, 3.07 MHz | 21.2 ps | stopped at 65 ns | | 822 | 534 s + stopped |
-| tt | fb1f07c | 23, 75.1 | 2.88, 2.96 MHz | 27.3 ps | TT_LOCKED | TT_PHASE | TT_DEVICES | 265 + TT_LOOP s |
-| ss | fb1f07c | 30, 72.3 | 5.31, 5.35 MHz | 35.6 ps | SS_LOCKED | SS_PHASE | SS_DEVICES | 252 + SS_LOOP s |
+| tt | fb1f07c | 23, 75.1 | 2.88, 2.96 MHz | 27.3 ps | 0 (\|P\| up to 2.94 steps, f 0.004% off) | 20.5 | 1,032 | 265 + 2,199 s |
+| ss | fb1f07c | 30, 72.3 | 5.31, 5.35 MHz | 35.6 ps | 1 (\|P\| within 1.44 steps, f 0.015% off) | 7.2 | 1,032 | 252 + 2,041 s |
 
 The first tt run, on an uncommitted state just before ed72138, took its presets from open-loop runs that began 2 ns after power-up, while vtop and
 vfloor were still settling with a 2 ns time constant. Its f(I) was off by several percent, so the loop
