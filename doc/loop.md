@@ -59,7 +59,8 @@ the n0 phase at the lock point, the bench takes
   a ckv fall may lead fref_s and still decide ckr,
 - a phase offset of 18 - d + 7.5 + EDGE_ROTATE steps, wrapped to within half a cycle.
 
-At tt the buffer delay of 35 ps (1.9 steps) gives EDGE_ROTATE 3 and an offset of 8.6 steps.
+At tt on the final deck the buffer delay of 27.3 ps (1.47 steps) gives EDGE_ROTATE 3 and an offset of
+-9.0 steps (PHASE_OFFSET -191), and at ss 35.6 ps gives EDGE_ROTATE 3 and +8.6 steps (183).
 
 ## Scheme per corner
 
