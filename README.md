@@ -31,15 +31,15 @@ row marked open stands in `signoff/pending` with its reason.
 | band_low | at most 1.5 GHz | 0.781 | 0.469 | 1.290 | dco bench; tt at 88cf0b6, ss at 53a33e7, ff at a8c052d |
 | band_high | at least 3.0 GHz | 5.491 | 2.753, open | 6.721 | as above; at ss bands 22 to 31 leave the interpolating mode |
 | band_overlap | at least 20% | 47.6 | none given, open | 0.58, open | as above |
-| power | at most 30 mW at tt | 3.23 at 2.997 GHz | | | power bench, tt, ab727da |
-| lock_typical | locked | 1 (\|P\| within 1.5 steps, f within 0.013%) | | | loop bench, tt, ab727da |
-| static_phase_error | at most 20 ps | 152, open | not run | not run | loop bench, tt, ab727da; 1.9 over 16 cycles in a run that stopped early (doc/loop.md) |
+| power | at most 30 mW at tt | 3.12 at 2.992 GHz | | | power bench, tt, fb1f07c (498 CPU s) |
+| lock_typical | locked | 0, open (\|P\| 2.94 steps) | | | loop bench, tt, fb1f07c |
+| static_phase_error | at most 20 ps | 20.5, open | 7.2 | not run on the final deck, open | loop bench, fb1f07c |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
 
-The loop bench at tt holds 1,149 kit transistors and took 69 CPU minutes with KLU in the signoff run
-of commit 8fd890d (108 with ngspice's default solver). doc/lock_tt.png shows its lock transient. The
-rows of the TDC, duty and flow have no bench yet. The figures of the model and logic benches are in
-doc/model.md.
+The loop bench holds 1,032 kit transistors and runs the whole loop at
+each corner, finding its own presets from open-loop runs of the same deck (doc/loop.md).
+doc/lock_tt.png shows the lock transient of `make loop`. The
+rows of the TDC, duty, model, logic bench and flow have no bench yet.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
