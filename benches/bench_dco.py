@@ -20,17 +20,21 @@ TARGET_HZ = 3.0e9
 SETTLE_CYCLES = 0.3
 MEASURE_CYCLES = 2.0
 FIRST_EDGE_CYCLES = 0.6
-STEPS_PER_CYCLE = 40
+STEPS_PER_CYCLE = 30
 # Longest step of a ring run. At ff an 8 ps cap stopped ring runs with "Timestep too small" at the bank
 # node (doc/failures/ff_timestep_rerun.md). With the bank nodes held when off, 4 ps holds at ff, while
 # 16 ps at ss still stopped.
 LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
 RELEASE_S = 20e-12
-EDGE_S = 10e-12
+# At ff a 10 ps release stopped runs with "Timestep too small" at 4 ps steps the moment the hold let go,
+# and at tt a 50 ps release stopped band 0 at 8 ps, so the edge is set by corner.
+RELEASE_EDGE_S = {"tt": 10e-12, "ss": 10e-12, "ff": 50e-12}
 TILE_LOAD_F = 20e-15
 
-# Run length only: slowest speed of a corner against the typical table, and a margin on top.
-CORNER_SPEED = {"tt": 1.0, "ss": 0.55, "ff": 1.3}
+# Run length only: speed of a corner against the typical table at the slowest and fastest band, taken a
+# little under the dco bench's figures (ss 0.55 to 0.69, ff 1.65 to 1.42 at I = 0).
+CORNER_SPEED = {"tt": (1.0, 1.0), "ss": (0.53, 0.64), "ff": (1.5, 1.3)}
+SPEED_ENDS_HZ = (0.83e9, 4.7e9)
 LENGTH_MARGIN = 1.1
 
 
@@ -73,7 +77,10 @@ def deck_body(context, runs, step):
     # The filter bypass is open as in closed loop, and the operating point settles vbp through the resistor.
     lines += _driver("bypass", "dc {vdd}")
     lines += _driver("fref_s", "dc {vdd}")
-    lines += _driver("ring_en", f"pwl(0 {{vdd}} {RELEASE_S:.4g} {{vdd}} {RELEASE_S + EDGE_S:.4g} 0)")
+    edge = RELEASE_EDGE_S.get(context.corner)
+    if edge is None:
+        raise BenchError(f"no release edge for corner {context.corner}")
+    lines += _driver("ring_en", f"pwl(0 {{vdd}} {RELEASE_S:.4g} {{vdd}} {RELEASE_S + edge:.4g} 0)")
 
     lines += ["", "* BIAS AND WEIGHTS", "xbias vbp vtop vfloor bypass vdd 0 bias_mirror",
               f"xdac_int {bus('wint', BITS)} vtop vfloor vw_int vdd 0 weight_dac",
@@ -86,9 +93,9 @@ def deck_body(context, runs, step):
               "xbuffer n0 clk_out vdd 0 out_buffer",
               f"Ctile clk_out 0 {TILE_LOAD_F:g}"]
     lines += [f"Cwire_state{bit} state{bit} 0 {{wire_cap}}" for bit in range(9)]
-    # Nodes behind off switches need a DC path for the operating point. Source stepping finds it in about
-    # 140 iterations where gmin stepping took 750.
-    lines.append(".option rshunt=1e10 gminsteps=0")
+    # Nodes behind off switches need a DC path for the operating point. Source stepping alone found it in a
+    # fifth of the iterations at tt, but at ff its point stopped the first time step of the transient.
+    lines.append(".option rshunt=1e10")
 
     control = [".control", "set noaskquit", "set wr_singlescale"]
     for tag, word, code, stop in runs:
@@ -108,7 +115,10 @@ def longest_step(context):
 def period_guess(context, typical_hz):
     if context.corner not in CORNER_SPEED:
         raise BenchError(f"no speed estimate for corner {context.corner}")
-    return 1.0 / (typical_hz * CORNER_SPEED[context.corner])
+    slow, fast = CORNER_SPEED[context.corner]
+    low, high = SPEED_ENDS_HZ
+    share = min(1.0, max(0.0, math.log(typical_hz / low) / math.log(high / low)))
+    return 1.0 / (typical_hz * (slow + share * (fast - slow)))
 
 
 def run_windows(context, name, windows):

@@ -192,20 +192,24 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - Bias noise reaches all sixteen loads unfiltered (about 9.8 ps from vbp alone).
      - blocks jitter
      - A quiet reference and an RC on vbp with its pole well below 100 kHz.
-     - Pending: the noise run of bias_mirror and the jitter estimate.
+     - ``benches/bias_noise.sp`` (.noise of bias_mirror at tt with the 600 load fins) and df/dvbp from
+       the dco bench's deck, worked into a jitter share in ``doc/bias_dac.md``. The jitter row itself
+       is pending with the model.
    * - A4
      - The load current follows vdd and a resistor, so at ss bands 22 to 31 leave their mode and no
        band reaches 3.0 GHz.
      - blocks band_high at ss
      - A bias that holds the load against the pull-down over corners, and a band plan overlapping by
        20% with the worst corner's fine range.
-     - Pending: the dco bench at ss and ff.
+     - dco bench rows band_low, band_high and band_overlap at tt, ss and ff, with mode_jump_bands
+       (bands out of the interpolating mode) printed at each.
    * - A5
      - The range code is a digital gain, so at FCW 6 the proportional path clamps within 1.3 to 1.75
        steps.
      - blocks bandwidth_low
      - A range input on dco_ring (1, 3 or 9 unit capacitors behind each switch).
-     - Pending: the model's bandwidth at FCW 6 and 12.
+     - Built in ``spice/dco_ring.sp``; the unit at each range from a run of the dco bench's deck
+       (``doc/ring.md``). The model's bandwidth at FCW 6 and 12 is pending.
    * - L1
      - The count-slip correction keeps a wrong cycle at an FCW change (\|P\| 134 steps at 0.5 µs).
      - blocks relock
@@ -230,7 +234,8 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - The dco bench feeds the ring from ideal sources.
      - band rows not from the IP's blocks
      - The dco bench runs the real bias, DACs, drivers, samplers and buffer.
-     - Pending: the dco bench.
+     - ``benches/bench_dco.py`` at tt, ss and ff: every block is a cell of the bench and a missing one
+       fails it; the only sources are the supply and the driver inputs.
    * - B2
      - Power is not held to 3.0 GHz, and the logic's inputs carry no gate or wire.
      - power and static phase error on the wrong load

@@ -4,16 +4,44 @@ The two interpolation weights come from identical resistor-string DACs that shar
 
 ## Bias
 
-We take the reference current from a resistor into a diode-connected nmos_lvt (11 kohm, about 23 uA at tt). An NMOS mirror multiplies it by 12 into a diode-connected pmos_lvt of 24 fins at l=40n. That device is the master of the ring's loads (600 fins at the same length), so the loads carry a copy of a resistor-defined current and vbp moves with the PMOS corner. The reference needs no start-up device because it has a single operating point.
+The ring's loads take their gate voltage vbp from a replica of the main pull-down. A copy of the stage's main branch at a fifth of its size (8-fin input at vdd over a 32-fin weight at vtop) draws its current through a diode-connected 16-fin pmos_lvt at l=40n, the master of the 48-fin stage loads. Each load therefore carries three times the replica current, and the load current follows the pull-down over process, supply and temperature. The interpolating branch then stays at about half the load current at every corner, so no band leaves its interpolating mode (doc/failures/bias_not_tracking.md). The replica needs no start-up device because it has a single operating point.
 
-vtop and vfloor come from a divider from vdd to vss. The two weight strings in parallel (1 kohm) form its middle leg between Rtop (533 ohm) and Rfloor (3.13 kohm), so the string current and both ends are set by resistor ratios and res_scale drops out. Each of vbp, vtop and vfloor carries 500 fF of decoupling to absorb the switch tree's charge at a code change and the ring's drain kicks on vbp. With node impedances of 0.5 to 1 kohm the bias settles from power-up within a few nanoseconds.
+vbp reaches the loads through an RC filter, 1 Mohm into 50 pF (times res_scale and cap_scale), with its pole near 3 kHz. The capacitor goes to vdd, so the loads' source-gate voltage follows a supply step. The filter resistor's own noise dominates vbp above the pole, and the gate leakage of the 600 load fins flows through it. An 8-fin NMOS switch across the resistor (bypass high closes it) shorts it while the ring is held, which gives a time constant of about 0.1 us. Once the switch opens, vbp moves by the leakage drop with the filter's time constant (50 us at tt).
+
+vtop and vfloor come from a divider from vdd to vss. The two weight strings in parallel (2 kohm each, 1 kohm together) form its middle leg between Rtop (533 ohm) and Rfloor (3.13 kohm), so the string current and both ends are set by resistor ratios and res_scale drops out. vtop and vfloor carry 500 fF of decoupling each.
 
 | Port | Role |
 |---|---|
-| vbp | gate of the ring's PMOS loads |
-| vtop | top of both strings |
+| vbp | gate of the ring's PMOS loads, filtered |
+| vtop | top of both strings, and the gate of the replica's weight |
 | vfloor | bottom of both strings |
+| bypass | high closes the switch across the filter resistor |
 | vdd, vss | supply |
+
+The operating point of the bias with the 600 load fins on vbp (drains at vdd/2) and the strings as 1 kohm, from a hand run at each corner (schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vbp (V) | 0.209 | 0.203 | 0.229 |
+| vtop, vfloor (V) | 0.620, 0.470 | 0.589, 0.446 | 0.651, 0.493 |
+| load current (uA a fin) | 9.3 | 5.9 | 14.5 |
+| interpolating branch at vtop, against the load | 0.519 | 0.512 | 0.515 |
+| leakage drop across the filter resistor (mV) | 0.52 | 1.13 | 0.24 |
+| bias current, replica and divider (uA) | about 300 | | |
+
+The leakage drop moves vbp up and the ring down by about K times the drop once the bypass opens, with the filter's time constant (50 us at tt, 72 us at ss). At K = KVALUE that is DRIFTTT at tt and DRIFTSS at ss, so the counted wait after the bypass opens (BIAS_WAIT_CYCLES in the sequencer, 256 cycles or 1 us today) must grow to about three time constants, near 200 us, before band search, or the calibration will see the drift.
+
+### Noise
+
+benches/bias_noise.sp runs .noise of the bias at tt with the 600 load fins on vbp and the bypass open, on ngspice's default solver because KLU breaks .noise (schematic, commit COMMIT, under a second of CPU). Above the pole the filter resistor's own noise dominates and falls as 1/f:
+
+| Frequency | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
+|---|---|---|---|---|
+| vbp noise (nV/sqrt(Hz)) | 4.12 | 0.410 | 0.041 | 0.0041 |
+
+That matches the hand figure for 1 Mohm and 50 pF, sqrt(4kTR) times f_p/f = 128 nV/sqrt(Hz) times 3.2 kHz/100 kHz = 4.1 nV/sqrt(Hz). The ring's sensitivity, taken from three runs of the dco bench's deck at tt in band 23 at I = 82 (3.0 GHz) with a series source of -2, 0 and +2 mV between the bias and the ring's vbp, is K = df/dvbp = KVALUE (schematic, CPU KCPU s).
+
+The jitter share follows by hand. The loop passes the DCO's phase noise above its bandwidth, which we take as a first-order high-pass at f_c = 4 MHz, so the phase variance is the integral of K^2 S_v(f) / (f^2 + f_c^2) from 100 kHz to 100 MHz. With S_v(f) = (4.12 nV)^2 (100 kHz/f)^2 the integral is K^2 (4.12 nV)^2 (100 kHz)^2 / f_c^2 times (1/100 kHz - 1/100 MHz - (atan 25 - atan 0.025)/f_c), which gives SIGMA rad, or JITTER ps rms at 3.0 GHz. A numerical integral over the .noise table gives the same to 1%. This is an estimate from the simulated sensitivity and the device noise, and it leaves out the supply and the replica's flicker below 100 kHz, which the loop removes.
 
 ## Weight DAC
 
@@ -72,11 +100,9 @@ Settling of a carry or an LSB step takes at most 2.2 ns (vw_main at ss), about h
 
 The power bench at tt runs with these DACs in caiven_analog: 3.225 mW at 2.996 GHz (power bench, tt, standalone with the weight_dac of 594465a, schematic, 221 s CPU).
 
-A ring load (pmos_lvt, l=40n) with its drain at vdd/2 carries 9.4 uA a fin at tt, 6.4 at ss and 13.8 at ff (hand run of the bias with a 1 kohm string load).
 
 ## Open problems
 
-- The load current follows the resistor and vdd, so it moves from 0.69 to 1.47 times its typical value over the corners, where the ring asks for a constant 9.9 uA a fin. That is still narrower than a fixed vbp. A reference with a temperature-rising current would track better, because the hot corner is also the one with high resistors.
 - vtop and vfloor follow vdd (0.589 and 0.446 V at ss, 0.651 and 0.493 V at ff), about 10 mV outside the ring's tolerance of 20 mV on each end. The span stays within 6% of typical. Holding the ends fixed would need a regulated reference.
 - A DC operating point of the switch trees converges only through gmin stepping, so the levels come from a transient of 128 code steps with the ring held, about 2 minutes of CPU a corner.
 - S is centred for the bias ends of today's bias_mirror (0.45 to 0.65 V). Ends 50 mV lower would raise the switch paths at the bottom of the string by about a quarter, and the boundary DNL there from about 0.1 to about 0.25 LSB at tt (estimate from the one-fin on-resistance). Moved further, switch_path must be set again.

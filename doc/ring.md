@@ -1,94 +1,98 @@
 # DCO ring
 
-The DCO is a 9-7 interpolative NOR ring after Portable design of ADPLL for TV applications (sections 3.2.2 to 3.2.4). Nine main stages form the ring n0 to n8, and stage i takes its main input from n[i-1]. Seven interpolating NOR gates each take the node four stages back and drive the interpolating input of a main stage, so every path through one of them is seven gates long against nine. Stages 0 and 4 have no interpolating gate and take their interpolating input from their own main input. Nodes 5 and 0, which feed no interpolating gate, carry a dummy of its input.
+The DCO is a 9-7 interpolative NOR ring after Portable design of ADPLL for TV applications (sections 3.2.2 to 3.2.4). Nine main stages form the ring n0 to n8, and stage i takes its main input from n[i-1]. Seven interpolating NOR gates each take the node four stages back and drive the interpolating input of a main stage, so every path through one of them is seven gates long against nine. Stages 0 and 4 have no interpolating gate and take their interpolating input from their own main input.
 
-The frequency is set in two ways. An 8-bit binary capacitor bank on every main node selects one of 32 bands through a fixed table, and the integral code I shifts the balance between the two pull-down branches of every main stage (vw_int rises with I, vw_main falls). Fifteen proportional loads of about 1 MHz each sit on the main nodes for the proportional path.
+The frequency is set in two ways. An 8-bit binary capacitor bank on every main node selects one of 32 bands through a fixed table, and the integral code I shifts the balance between the two pull-down branches of every main stage (vw_int rises with I, vw_main falls). Fifteen proportional switches on the main nodes carry the proportional path, each with 1, 3 or 9 unit capacitors behind it as the range input selects.
+
+| Port | Role |
+|---|---|
+| n0 ... n8 | main nodes, to the sampler (every node) and the out_buffer (n0) |
+| cap0 ... cap7 | bank word, bit 0 first |
+| prop0 ... prop14 | proportional switches, high connects the load |
+| range0, range1 | thermometer range: both low 1 unit, range0 high 3 units, both high 9 units behind every switch |
+| ring_en | low holds the ring |
+| vbp | gate of the PMOS loads, from bias_mirror |
+| vw_main, vw_int | weight voltages from the two weight_dac |
+| vdd, vss | supply |
 
 ## Cells
 
-Every stage is a ratioed NOR with a PMOS current-source load at vbp. The main input and the interpolating input each pull down through a series weight device. Every device except the switches and dummies uses twice the minimum length, for lower flicker noise, because the ring has speed to spare.
+Every stage is a ratioed NOR with a PMOS current-source load at vbp. The main input and the interpolating input each pull down through a series weight device. Every device except the switches and dummies uses twice the minimum length for lower flicker noise.
 
 | Device | Fins | Length | Reason |
 |---|---|---|---|
-| nor_stage load | 48 | 40 nm | about 0.47 mA at tt, about 3 mW of ring power |
-| nor_stage main input | 48 | 40 nm | as strong as the load, low level under 0.17 V at ss |
-| nor_stage main weight | 192 | 40 nm | four times the input, so the branch is input-limited above 0.45 V |
-| nor_stage interpolating input | 16 | 40 nm | a third of the main branch |
-| nor_stage interpolating weight | 16 | 40 nm | equal to its input, so vw_int sets the branch current |
-| nor_interp load, input, tied-off input | 24 each | 40 nm | drives one 16-fin gate |
+| nor_stage load | 48 | 40 nm | about 0.45 mA at tt, 3 mW of ring power |
+| nor_stage main input | 40 | 40 nm | 2.1 to 2.3 times the load current, so the fall is not much faster than the rise |
+| nor_stage main weight | 160 | 40 nm | four times the input, so the branch is input-limited and hardly follows vw_main |
+| nor_stage interpolating input and weight | 14 each | 40 nm | 0.35 (vfloor) to 0.52 (vtop) of the load current |
+| nor_interp load, input, tied-off input | 24 each | 40 nm | drives one 14-fin gate |
 
-The interpolating branch at vtop carries less current than the load, so it can never switch a stage on its own. The main input therefore always completes each transition and the interpolating input only starts it earlier. With equal branches the ring jumped to another mode above I = 64 (doc/failures/interpolation_mode_jump.md).
+The interpolating branch carries about half the load current at vtop, so it never switches a stage on its own and the main input completes every transition (doc/failures/interpolation_mode_jump.md). Because the load is mirrored from a replica of the main branch (doc/bias_dac.md), that ratio holds at every corner: from the operating point with the drain at vdd/2 it is 0.512 at ss, 0.519 at tt and 0.515 at ff.
 
 ## Node loads
 
-Every main node carries the same fixed loads: the wire, two sampler inputs (2-fin NMOS gates), an out_buffer first inverter (2+2 fins, with 12 fins of gate behind it) or its dummy, the hold device or its dummy (16 fins), two proportional units (the three spare places hold dummy units), and the eight bank switches. The bank switch sits on the node with its capacitor to ground, so an off capacitor is never pushed below ground by the node swing.
+Every main node carries the same fixed loads: the wire, the two sampler inputs, the out_buffer first inverter or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 14-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
+
+Each bank capacitor sits behind a transmission gate, and a 1-fin NMOS holds it at ground while its bit is off. The gates' PMOS halves take the inverted bits from eight static inverters in dco_ring. With an NMOS alone the capacitor dropped out of the top of the swing by an amount that moved with the corner, and the fine range then spread from 4% to 29% over the words at ss (doc/failures/bank_nmos_dropout.md). A floating off capacitor stopped ring runs at ff, which the hold-off device avoids.
 
 | Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Capacitor (fF, times cap_scale) | 1.1 | 2.2 | 4.4 | 8.8 | 17.6 | 35.2 | 70.4 | 140.8 |
-| Switch fins | 1 | 1 | 2 | 4 | 8 | 16 | 32 | 32 |
+| Capacitor (fF, times cap_scale) | 0.55 | 1.1 | 2.2 | 4.4 | 8.8 | 17.6 | 35.2 | 70.4 |
+| Gate fins, NMOS and PMOS each | 1 | 1 | 1 | 2 | 4 | 8 | 16 | 32 |
 
-The proportional unit is 0.19 fF (times cap_scale) behind a 1-fin switch. Units go round the ring in the order 0 5 1 6 2 7 3 8 4, so a thermometer code spreads them over the nodes.
+Each one-fin gate adds its own parasitics when on, so bits 0 to 2 weigh far more than their capacitors (word 47 runs slower than word 48 at tt). The band table takes this into account through its fit (below).
+
+The proportional switch has 2 fins. Behind it one unit (0.19 fF times cap_scale) is always connected, a 1-fin switch at range0 adds two units and a 2-fin switch at range1 adds six. Units go round the ring in the order 0 5 1 6 2 7 3 8 4, so a thermometer code spreads them over the nodes.
 
 ## Hold
 
-ring_en low turns on a 16-fin NMOS that pulls n8 low against its load, through a small inverter inside dco_ring. Because the interpolating branch alone can not switch a stage, the ring is logically one nine-stage loop, and one held node stops it at every code. The held state is static at I = 0, 64 and 127 at tt, ss and ff, with n8 at 0.23 V (tt), 0.40 V (ss) and 0.14 V (ff), from a 4 ns run with ring_en low (schematic). A PMOS hold that pulled a node high could not win against the 48-fin pull-down (doc/failures/hold_pull_up.md).
-
-## Bias
-
-The ring wants a constant load current over corners, about 9.9 uA per load fin with the drain at vdd/2, which a current mirror gives. The weights run from vfloor = 0.47 V to vtop = 0.62 V at every corner. vfloor is well above the weight threshold (about 0.3 V), so neither branch turns off, and the main branch hardly notices vw_main because its weight device is four times its input.
-
-| Corner | vbp (V) | vtop (V) | vfloor (V) |
-|---|---|---|---|
-| tt | 0.20 | 0.62 | 0.47 |
-| ss | 0.09 | 0.62 | 0.47 |
-| ff | 0.28 | 0.62 | 0.47 |
-
-## Loaded stage at ss
-
-benches/nor3.sp drives three stages with shorted inputs (as in a plain stage) through two shaping stages, with the full node load on every output, the fastest-band cap word and both weights at their I = 127 values. It also measures the node capacitance from the charge of a 20 ps ramp.
-
-| Figure (nor3 bench, ss, schematic, cap word 41) | Value |
-|---|---|
-| Stage delay, mean of fall and rise at vdd/2 | 22.0 ps |
-| Fall / rise delay | 56.3 ps / -12.4 ps |
-| Low level | 0.139 V |
-| Node capacitance | 61.0 fF |
-| Fixed part (wire, sampler, dummies, off switches) | 2.77 fF, 4.5% |
-| CPU | 33 s |
-
-The rise delay is negative because the ratioed stage switches well above vdd/2, so only the mean of the two is a stage delay (Portable design of ADPLL for TV applications, section 3.2.3). With shorted inputs the bench has no interpolation, so it is an upper bound on the ring's T/18. The 16.8 ps target at ss is judged on the ring itself in the dco bench.
+ring_en low turns on a 16-fin NMOS that pulls n8 low against its load, through a small inverter inside dco_ring. Because the interpolating branch alone can not switch a stage, the ring is logically one nine-stage loop, and one held node stops it at every code. Every dco bench transient starts from the held operating point. A PMOS hold that pulled a node high could not win against the pull-down (doc/failures/hold_pull_up.md).
 
 ## Band table
 
-tools/band_table.py sweeps the cap word at tt and I = 64 with the dco bench's own decks (every word up to 63, every fourth above), and writes rtl/band_table.sv. It starts from the word nearest 5.5 GHz and takes each slower band at the word whose step is nearest 6.4% without passing 7.2%. One LSB moves f by 2 to 3% near the fast end, and bit 7 has a slower switch than bits 0 to 6, so f(word) is not monotonic around word 128. Nearest-to-target words left one gap of 9.6% at the fast end, which a fine range of 10% can not overlap.
+tools/band_table.py runs 20 cap words at tt and I = 64 with the dco bench's own decks, and writes rtl/band_table.sv. Because the low bits are not binary, f(word) is not monotonic and is not interpolated between words. The period to a power near 0.9 is close to linear in the eight bits, so the tool fits that to the sweep (worst error 0.89% over the 20 words, power 0.91) and predicts every word from 46 to 255. Band 31 is word 46 and band 0 is word 236, and the bands between take the words nearest to even geometric steps (5.8% at tt). The end words follow from the corners:
 
-| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Cap word | 217 | 208 | 199 | 191 | 183 | 176 | 169 | 163 | 157 | 119 | 113 | 107 | 102 | 97 | 92 | 87 |
+- word 46 is the fastest word whose top (I = 127) at ss stays above 3.2 GHz with room for a sampler of up to 16 fins of input gate on each node (about two words more load), and
+- word 236 starts under 1.45 GHz at ff at I = 0.
 
-| Band | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 | 31 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Cap word | 83 | 79 | 75 | 71 | 67 | 63 | 60 | 58 | 56 | 54 | 52 | 50 | 48 | 46 | 44 | 41 |
-
-Words with bit 7 set are used only below the slowest word without it, because words just above 128 run faster than 127 and their f(I) is irregular (word 130 spanned 1.75 to 2.29 GHz at tt). The frequencies in the comments of the table come from the sweep and only set the run length of the dco bench.
+The frequencies in the comments of the table come from the fit and only set the run length of the dco bench.
 
 ## DCO bench
 
-benches/bench_dco.py takes vbp and the 128 pairs of weight voltages from the bias_mirror and both weight_dac strings (the DAC bench's level run), then runs the ring with every band at I = 0, 64 and 127, and every eighth code (and 127) in bands 0, 16 and 31. The ring is loaded by exact dummies of the sampler inputs and the out_buffer first inverter on n0. The codes and ring_en come through 1 kOhm, and each transient starts from the held state and releases ring_en with a 10 ps edge. The frequency is taken over three cycles after one cycle of start-up. The bench fails on a band whose f(I) does not rise at every step, on a failed ngspice run and on a measure with fewer than three cycles.
+benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both weight_dac strings, a logic_driver on every code input, the tdc_sampler on all nine nodes with fref_s held low, and the out_buffer on n0 with 20 fF of clock root. No ideal source sits between two blocks, and the only sources are the supply and the driver inputs. A block that can not be instantiated fails the bench. The filter bypass is open, as in closed loop, and each transient starts from the held operating point, so vbp is settled through the filter resistor with its leakage drop.
 
-| Corner | low_ghz | high_ghz | overlap_pct | least fine range | CPU (ngspice) |
+Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a transient of its own. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on, because the first period after the release is already within 0.01% of the later ones (tt, band 5). The run length comes from the table's typical frequency and a speed estimate for the corner (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
+
+| Corner | low_ghz | high_ghz | overlap_pct | least fine range | bands out of mode | CPU (ngspice, minutes) |
+|---|---|---|---|---|---|---|
+| tt | 0.781 | 4.902 | 52.3 | 10.3% | 0 | 22.4 |
+| ss | 0.454 | 3.534 | 49.6 | 10.9% | 0 | 21.4 |
+| ff | 1.370 | 6.725 | 48.0 | 8.8% | 0 | 29.7 |
+
+The tt and ff rows come from `signoff sim signoff/caiven.toml dco` on the committed bench (commit BENCH_COMMIT). The ss row comes from the same command one step earlier, with the ring and table of commit b35f601, a 10 ps release edge, 40 steps a period and an operating point found by source stepping. The fine range grows with frequency, from 10.3% (band 0) to 14.0% (band 31) at tt, 10.9% to 20.8% at ss and 8.8% to 9.9% at ff, and f(I) rises at I = 0, 64 and 127 in bands 0, 16 and 31 at every corner.
+
+Figures are from the schematic. The preset is the band whose centre lies nearest 3.0 GHz and the code there by linear interpolation of its ends.
+
+| Corner | Band | Cap word | I | Integral word (7.12) | Integral LSB at 3.0 GHz |
 |---|---|---|---|---|---|
-| tt | 0.781 | 5.491 | 47.6 | 10.5% | 811 s |
-| ss | 0.469 | 2.753 | none given (65.0 over the pairs in mode) | 11.8% | 2163 s |
-| ff | 1.290 | 6.721 | 0.58 | 8.3% | 1616 s |
+| tt | 23 | 72 | 69 | 282624 | 2.70 MHz |
+| ss | 30 | 49 | 70 | 286720 | 4.09 MHz |
+| ff | 14 | 114 | 80 | 327680 | 2.08 MHz |
 
-All figures are from the schematic. The tt row comes from the dco bench run through signoff at commit 88cf0b6, the ss row from a standalone run at 53a33e7 and the ff row from a standalone run at a8c052d, the first with a 2 ps step at ff. At tt the DAC run gave vbp = 0.208 V and weights from 0.470 to 0.619 V. At ss it gave vbp = 0.188 V and weights from 0.446 to 0.588 V. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode (see below). The bench leaves it out of low_ghz and high_ghz, counts it in mode_jump_bands, and gives no overlap figure while any band is out of its mode, so band_overlap then fails as not measured. At ss bands 22 to 31 are out of their mode. At ff the least overlap, 0.58%, is between bands 8 and 9, where the table leaves bit 7 (2.192 GHz at the top of band 8 against 2.191 at the bottom of band 9), with a fine range of 8.3%. The earlier ff run, with most words at 8 ps, gave 4.3% there; the step alone moved band 9 by 0.3% and band 21 by 0.6%, so figures taken at 8 ps at tt and ss carry an error of that order. The ring runs take steps of at most 8 ps at tt and ss and 2 ps at ff, where twelve ring runs stopped with "Timestep too small" at 8 ps (doc/failures/ff_timestep_rerun.md); a run that stops fails the bench. f rises at every step of eight codes in bands 0, 16 and 31 at tt, with slopes of 0.59 to 0.71 MHz per LSB in band 0, 2.0 to 2.3 in band 16 and 7.4 to 8.6 in band 31. doc/tuning_tt.png shows every band at tt. The ring with its dummies and sampler loads draws 2.88 mW at 3.03 GHz at tt (cap word 63, both weights at 0.5445 V, vbp = 0.208 V), from one transient with the dco bench's deck (schematic, 5 s CPU).
+## Edge slopes
+
+The sampler compares adjacent nodes, so the 18 steps of the TDC are even when the rising and falling edges are mirror images at the crossing of each pair (finding A1). A current-source load against a ratioed pull-down makes the fall faster, and two changes bring the edges closer:
+
+- the main input was cut from 48 to 40 fins, so the pull-down carries about 2.2 times the load and the fall current (pull-down less load) is closer to the rise current (the load), and
+- the transmission-gate bank loads both halves of the swing alike.
+
+SLOPE_TABLE
+
+The alternation left is set by the interpolating branch, which acts only on the falling edge.
 
 ## Open points
 
-- At ss the bias mirror gives vbp = 0.188 V where the ring wants about 0.09 V, so the load current is about a third lower than at tt. The interpolating branch at vtop then outruns the load and switches the fast stages on its own: bands 22 to 31 reach 7.2 to 8.4 GHz at I = 127 (band 31 runs from 4.17 to 7.58 GHz over I), and band_high at ss would be met only in that mode. Either the load current must track over corners, or the interpolating branch must be cut further (8 fins instead of 16) so that it stays below the load with margin.
-- The fine range grows with frequency, from 10.5% in band 0 to 22% in band 31 at tt. Near 3 GHz (bands 20 and 21) it is about 16%, an average of 3.2 to 3.5 MHz per LSB, above the 3 MHz aimed at for the integral LSB. A narrower vtop - vfloor in the fast bands would bring it down, at the cost of overlap in the slow bands.
-- The two plain stages and the interpolated stages do not see the same input timing, so the nine node phases spread as vw_int rises. The TDC DNL bench must take this ring as it is.
-- The dco bench takes about 13.5 CPU minutes at tt, mostly in the slow bands, where the 8 ps step limit sets the step count.
-- The sampler inputs and the out_buffer on n0 are exact dummies in the dco bench, because sample_flop and out_buffer are not among the bench's cells.
+- At ss the fine range grows from 10.9% in band 0 to 20.8% in band 31, so the integral LSB at 3.0 GHz (band 30) is 4.1 MHz against the 3 MHz aimed at. tt gives 2.6 MHz. A narrower vtop - vfloor span would bring ss down, at the cost of the overlap at ff, where the fine range is smallest.
+- The dco bench takes more than its 20 CPU minutes a corner (table above). Most of it is the operating point of every transient and the step limit in the slow bands.
+- The hold was checked to be static only through the operating point that every transient starts from. A run that keeps ring_en low for several periods at every corner has not been made for this ring.
+- The nine node phases are not equally spread, because the two plain stages see other input timing than the interpolated ones. The TDC DNL must be judged on this ring with the real samplers (tdc bench).
