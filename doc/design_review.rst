@@ -182,7 +182,9 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - blocks tdc_dnl
      - Edge slopes matched at the crossing, dummies of the in_int gate on every node, and a sampler
        whose decision instant does not move with the common mode.
-     - Pending: the tdc bench.
+     - Ring slopes at the crossings from one run of the dco bench's deck at each corner's 3.0 GHz
+       preset (``doc/ring.md``): matched within 3% to 9%, steps still 15.5 to 22.9 ps at tt. The
+       tdc bench is pending.
    * - A2
      - 2-fin sampler pairs against the ring's real slope give about 0.28 step worst over 8 seeds.
      - blocks tdc_dnl

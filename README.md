@@ -28,9 +28,9 @@ row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low | at most 1.5 GHz | 0.781 | 0.469 | 1.290 | dco bench; tt at 88cf0b6, ss at 53a33e7, ff at a8c052d |
-| band_high | at least 3.0 GHz | 5.491 | 2.753, open | 6.721 | as above; at ss bands 22 to 31 leave the interpolating mode |
-| band_overlap | at least 20% | 47.6 | none given, open | 0.58, open | as above |
+| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench under signoff sim; tt and ff at 9ece71f, ss one step earlier (doc/ring.md) |
+| band_high | at least 3.0 GHz | 4.902 | 3.534 | 6.725 | as above |
+| band_overlap | at least 20% | 52.3 | 49.6 | 48.0 | as above |
 | power | at most 30 mW at tt | 3.23 at 2.997 GHz | | | power bench, tt, ab727da |
 | lock_typical | locked | 1 (\|P\| within 1.5 steps, f within 0.013%) | | | loop bench, tt, ab727da |
 | static_phase_error | at most 20 ps | 152, open | not run | not run | loop bench, tt, ab727da; 1.9 over 16 cycles in a run that stopped early (doc/loop.md) |

@@ -29,19 +29,19 @@ The operating point of the bias with the 600 load fins on vbp (drains at vdd/2) 
 | leakage drop across the filter resistor (mV) | 0.52 | 1.13 | 0.24 |
 | bias current, replica and divider (uA) | about 300 | | |
 
-The leakage drop moves vbp up and the ring down by about K times the drop once the bypass opens, with the filter's time constant (50 us at tt, 72 us at ss). At K = KVALUE that is DRIFTTT at tt and DRIFTSS at ss, so the counted wait after the bypass opens (BIAS_WAIT_CYCLES in the sequencer, 256 cycles or 1 us today) must grow to about three time constants, near 200 us, before band search, or the calibration will see the drift.
+The leakage drop moves vbp up and the ring down by about K times the drop once the bypass opens, with the filter's time constant (50 us at tt, 72 us at ss). At K = -19.4 GHz/V that is 10 MHz (0.3% of 3.0 GHz) at tt and about 22 MHz with the tt sensitivity at ss, so the counted wait after the bypass opens (BIAS_WAIT_CYCLES in the sequencer, 256 cycles or 1 us today) must grow to about three time constants, near 200 us, before band search, or the calibration will see the drift.
 
 ### Noise
 
-benches/bias_noise.sp runs .noise of the bias at tt with the 600 load fins on vbp and the bypass open, on ngspice's default solver because KLU breaks .noise (schematic, commit COMMIT, under a second of CPU). Above the pole the filter resistor's own noise dominates and falls as 1/f:
+benches/bias_noise.sp runs .noise of the bias at tt with the 600 load fins on vbp and the bypass open, on ngspice's default solver because KLU breaks .noise (schematic, commit 9ece71f, under a second of CPU). Above the pole the filter resistor's own noise dominates and falls as 1/f:
 
 | Frequency | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|
 | vbp noise (nV/sqrt(Hz)) | 4.12 | 0.410 | 0.041 | 0.0041 |
 
-That matches the hand figure for 1 Mohm and 50 pF, sqrt(4kTR) times f_p/f = 128 nV/sqrt(Hz) times 3.2 kHz/100 kHz = 4.1 nV/sqrt(Hz). The ring's sensitivity, taken from three runs of the dco bench's deck at tt in band 23 at I = 82 (3.0 GHz) with a series source of -2, 0 and +2 mV between the bias and the ring's vbp, is K = df/dvbp = KVALUE (schematic, CPU KCPU s).
+That matches the hand figure for 1 Mohm and 50 pF, sqrt(4kTR) times f_p/f = 128 nV/sqrt(Hz) times 3.2 kHz/100 kHz = 4.1 nV/sqrt(Hz). The ring's sensitivity, taken from three runs of the dco bench's deck at tt in band 23 at I = 69 (3.05 GHz) with a series source of -2, 0 and +2 mV between the bias and the ring's vbp, is K = df/dvbp = -19.4 GHz/V (schematic, CPU 143 s).
 
-The jitter share follows by hand. The loop passes the DCO's phase noise above its bandwidth, which we take as a first-order high-pass at f_c = 4 MHz, so the phase variance is the integral of K^2 S_v(f) / (f^2 + f_c^2) from 100 kHz to 100 MHz. With S_v(f) = (4.12 nV)^2 (100 kHz/f)^2 the integral is K^2 (4.12 nV)^2 (100 kHz)^2 / f_c^2 times (1/100 kHz - 1/100 MHz - (atan 25 - atan 0.025)/f_c), which gives SIGMA rad, or JITTER ps rms at 3.0 GHz. A numerical integral over the .noise table gives the same to 1%. This is an estimate from the simulated sensitivity and the device noise, and it leaves out the supply and the replica's flicker below 100 kHz, which the loop removes.
+The jitter share follows by hand. The loop passes the DCO's phase noise above its bandwidth, which we take as a first-order high-pass at f_c = 4 MHz, so the phase variance is the integral of K^2 S_v(f) / (f^2 + f_c^2) from 100 kHz to 100 MHz. With S_v(f) = (4.12 nV)^2 (100 kHz/f)^2 the integral is K^2 (4.12 nV)^2 (100 kHz)^2 / f_c^2 times (1/100 kHz - 1/100 MHz - (atan 25 - atan 0.025)/f_c), which gives 0.0062 rad, or 0.33 ps rms at 3.0 GHz. A numerical integral over the .noise table gives the same to 1%. This is an estimate from the simulated sensitivity and the device noise, and it leaves out the supply and the replica's flicker below 100 kHz, which the loop removes.
 
 ## Weight DAC
 

@@ -29,6 +29,8 @@ Every stage is a ratioed NOR with a PMOS current-source load at vbp. The main in
 
 The interpolating branch carries about half the load current at vtop, so it never switches a stage on its own and the main input completes every transition (doc/failures/interpolation_mode_jump.md). Because the load is mirrored from a replica of the main branch (doc/bias_dac.md), that ratio holds at every corner: from the operating point with the drain at vdd/2 it is 0.512 at ss, 0.519 at tt and 0.515 at ff.
 
+benches/nor3.sp drives three stages with shorted inputs through two shaping stages, with the full node load on every output, the fastest cap word (46), both weights at their I = 127 values and vbp from the real bias_mirror. At ss it gives a stage delay of 26.0 ps (mean of fall and rise at vdd/2, 40.8 and 11.3 ps), a low level of 0.095 V and a node capacitance of 40.4 fF, of which 3.05 fF (7.5%) is fixed (schematic, run by hand at 9ece71f, about 1 CPU minute). With shorted inputs there is no interpolation, so this bounds the ring's T/18 from above; the ring itself reaches 3.53 GHz at ss in band 31.
+
 ## Node loads
 
 Every main node carries the same fixed loads: the wire, the two sampler inputs, the out_buffer first inverter or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 14-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
@@ -42,7 +44,7 @@ Each bank capacitor sits behind a transmission gate, and a 1-fin NMOS holds it a
 
 Each one-fin gate adds its own parasitics when on, so bits 0 to 2 weigh far more than their capacitors (word 47 runs slower than word 48 at tt). The band table takes this into account through its fit (below).
 
-The proportional switch has 2 fins. Behind it one unit (0.19 fF times cap_scale) is always connected, a 1-fin switch at range0 adds two units and a 2-fin switch at range1 adds six. Units go round the ring in the order 0 5 1 6 2 7 3 8 4, so a thermometer code spreads them over the nodes.
+The proportional switch has 2 fins. Behind it one unit (0.19 fF times cap_scale) is always connected, a 1-fin switch at range0 adds two units and a 2-fin switch at range1 adds six. Units go round the ring in the order 0 5 1 6 2 7 3 8 4, so a thermometer code spreads them over the nodes. At range 0 one switch moves the ring by 4.38 MHz at 3.05 GHz at tt (band 23, I = 69, all 15 switches against none, one run of the dco bench's deck, schematic), four times the 1.0 MHz aimed at, because the 2-fin switch's own parasitics outweigh the unit. Ranges 1 and 2 have not been measured.
 
 ## Hold
 
@@ -69,7 +71,7 @@ Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each 
 | ss | 0.454 | 3.534 | 49.6 | 10.9% | 0 | 21.4 |
 | ff | 1.370 | 6.725 | 48.0 | 8.8% | 0 | 29.7 |
 
-The tt and ff rows come from `signoff sim signoff/caiven.toml dco` on the committed bench (commit BENCH_COMMIT). The ss row comes from the same command one step earlier, with the ring and table of commit b35f601, a 10 ps release edge, 40 steps a period and an operating point found by source stepping. The fine range grows with frequency, from 10.3% (band 0) to 14.0% (band 31) at tt, 10.9% to 20.8% at ss and 8.8% to 9.9% at ff, and f(I) rises at I = 0, 64 and 127 in bands 0, 16 and 31 at every corner.
+The tt and ff rows come from `signoff sim signoff/caiven.toml dco` on the committed bench (commit 9ece71f). The ss row comes from the same command one step earlier, with the ring and table of commit b35f601, a 10 ps release edge, 40 steps a period and an operating point found by source stepping. The fine range grows with frequency, from 10.3% (band 0) to 14.0% (band 31) at tt, 10.9% to 20.8% at ss and 8.8% to 9.9% at ff, and f(I) rises at I = 0, 64 and 127 in bands 0, 16 and 31 at every corner.
 
 Figures are from the schematic. The preset is the band whose centre lies nearest 3.0 GHz and the code there by linear interpolation of its ends.
 
@@ -86,13 +88,21 @@ The sampler compares adjacent nodes, so the 18 steps of the TDC are even when th
 - the main input was cut from 48 to 40 fins, so the pull-down carries about 2.2 times the load and the fall current (pull-down less load) is closer to the rise current (the load), and
 - the transmission-gate bank loads both halves of the swing alike.
 
-SLOPE_TABLE
+From one run of the dco bench's deck at each corner's preset for 3.0 GHz, with all nine nodes written at a 3 ps step and each adjacent pair compared ideally (schematic, about 1 CPU minute each):
 
-The alternation left is set by the interpolating branch, which acts only on the falling edge.
+| Corner (band, I) | f (GHz) | rise at the crossings (mV/ps) | fall (mV/ps) | crossing levels (V) | TDC steps (ps) | DNL before mismatch (step) |
+|---|---|---|---|---|---|---|
+| tt (23, 69) | 3.055 | 9.4 | 9.9 | 0.30 and 0.52 | 15.5 to 22.9 | -0.15 to +0.26 |
+| ss (30, 70) | 3.058 | 7.8 | 8.0 | 0.29 and 0.48 | 16.1 to 22.2 | -0.11 to +0.22 |
+| ff (14, 80) | 3.041 | 10.4 | 11.3 | 0.30 and 0.55 | 15.7 to 22.6 | -0.14 to +0.24 |
+
+The slopes now match within 3% to 9% at every corner, against 7.9 and 19.2 mV/ps before. The steps still alternate, because the crossing levels of the two kinds of pair still differ by about 0.2 V. Matched slopes are not enough: the interpolating branch pulls the falling edge early, and the falling edge of a ratioed stage starts at a lower input level than the rising one, so the waveform is not a mirror image of itself.
+
 
 ## Open points
 
 - At ss the fine range grows from 10.9% in band 0 to 20.8% in band 31, so the integral LSB at 3.0 GHz (band 30) is 4.1 MHz against the 3 MHz aimed at. tt gives 2.6 MHz. A narrower vtop - vfloor span would bring ss down, at the cost of the overlap at ff, where the fine range is smallest.
+- The proportional unit is 4.38 MHz at range 0 (tt, 3.05 GHz), not 1.0 MHz. A smaller switch or a unit that sits in series with the switch's parasitics is needed, and the three ranges must then be measured.
 - The dco bench takes more than its 20 CPU minutes a corner (table above). Most of it is the operating point of every transient and the step limit in the slow bands.
 - The hold was checked to be static only through the operating point that every transient starts from. A run that keeps ring_en low for several periods at every corner has not been made for this ring.
 - The nine node phases are not equally spread, because the two plain stages see other input timing than the interpolated ones. The TDC DNL must be judged on this ring with the real samplers (tdc bench).
