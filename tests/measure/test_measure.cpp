@@ -339,6 +339,45 @@ void testDnl()
     }
     throws([] { dnlFigures({1e-12}, 1e-9); }, "dnl from one transition");
     throws([] { dnlFigures({1e-12, 2e-12}, 0); }, "dnl with no period");
+
+    // The wrapping step, from the last transition to the first one a period later, is the widest
+    std::vector<double> wrap;
+    for (int k = 0; k < 18; ++k)
+        wrap.push_back(3e-12 + k * lsb - (k > 0 ? 0.5 * lsb : 0.0) + (k > 9 ? 0.2 * lsb : 0.0));
+    DnlFigures wrapped = dnlFigures(wrap, period);
+    near(wrapped.dnl.at(17), 0.3, 1e-9, "dnl of the wrapping step");
+    near(wrapped.dnl.at(0), -0.5, 1e-9, "dnl of the first step");
+    near(wrapped.dnl.at(9), 0.2, 1e-9, "dnl of step 10");
+    near(wrapped.worst, 0.5, 1e-9, "dnl worst with a narrow first step");
+}
+
+// A case file of 18 transitions spread over many periods and out of order, 360 ps period: steps 7, 12 and
+// 18 (the wrap) are 26, 11 and 23 ps against a 20 ps LSB.
+void testDnlTool()
+{
+    if (tool.empty())
+        return;
+    int status = 0;
+    auto values = run("dnl " + cases + "/dnl_known.txt 360e-12", status);
+    check(status == 0 && values["steps"] == 18, "tool dnl steps");
+    near(values["lsb_s"], 20e-12, 1e-18, "tool dnl lsb");
+    near(values["dnl_max_lsb"], 0.3, 1e-6, "tool dnl max");
+    near(values["dnl_min_lsb"], -0.45, 1e-6, "tool dnl min");
+    near(values["dnl_worst_lsb"], 0.45, 1e-6, "tool dnl worst");
+    near(values["dnl_7_lsb"], 0.3, 1e-6, "tool dnl step 7");
+    near(values["dnl_12_lsb"], -0.45, 1e-6, "tool dnl step 12");
+    near(values["dnl_18_lsb"], 0.15, 1e-6, "tool dnl wrapping step");
+
+    run("dnl " + cases + "/dnl_garbled.txt 360e-12", status);
+    check(status == 1, "tool dnl garbled file");
+    run("dnl " + cases + "/dnl_one.txt 360e-12", status);
+    check(status == 1, "tool dnl one transition");
+    run("dnl " + folder + "/absent.txt 360e-12", status);
+    check(status == 1, "tool dnl missing file");
+    run("dnl " + cases + "/dnl_known.txt 0", status);
+    check(status == 1, "tool dnl zero period");
+    run("dnl " + cases + "/dnl_known.txt", status);
+    check(status == 2, "tool dnl without period");
 }
 
 void testBadFiles()
@@ -447,6 +486,7 @@ int main(int count, char** values)
     testWord();
     testBadFiles();
     testTool();
+    testDnlTool();
 
     std::system(("rm -rf " + folder).c_str());
     std::cout << passed << " passed, " << failed << " failed\n";

@@ -1,3 +1,4 @@
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -156,8 +157,13 @@ int dnl(const std::vector<std::string>& arguments)
         throw MeasureError("cannot open " + arguments[1]);
     std::vector<double> transitions;
     std::string word;
-    while (stream >> word)
-        transitions.push_back(number(word, "a transition time"));
+    while (stream >> word) {
+        char* end = nullptr;
+        double time = std::strtod(word.c_str(), &end);
+        if (!end || *end != '\0' || end == word.c_str() || !std::isfinite(time))
+            throw MeasureError(arguments[1] + ": '" + word + "' is not a transition time");
+        transitions.push_back(time);
+    }
     DnlFigures figures = dnlFigures(transitions, number(arguments[2], "PERIOD"));
     print("steps", figures.steps);
     print("lsb_s", figures.lsb);
