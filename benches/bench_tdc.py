@@ -24,8 +24,8 @@ FIRST_EDGE_S = 550e-12          # ring settled, a period and a half after releas
 PRIOR_STOP_S = 2.0e-9
 STEP_S = 2e-12
 SOURCE_EDGE_S = 20e-12
-CLOCK_HIGH_S = 80e-12           # fref_s high, sampler deciding
-EDGE_SPACING_S = 180e-12        # from one fref_s edge to the next, 100 ps of track after each decision
+CLOCK_HIGH_S = 75e-12           # fref_s high, sampler deciding
+EDGE_SPACING_S = 160e-12        # from one fref_s edge to the next, 85 ps of track after each decision
 TILE_LOAD_F = 20e-15
 
 # Transition search, in seconds of ring time
@@ -366,7 +366,10 @@ def measure_seed(context, seed, word, integral, device_list):
         waiting = [search for search in searches if not search.done()]
         if not waiting:
             break
+        # Probes taken in phase order but half the list apart, so two fit in one ring period.
         waiting.sort(key=lambda search: search.probe() % 1.0)
+        half = (len(waiting) + 1) // 2
+        waiting = [item for pair in zip(waiting[:half], waiting[half:] + [None]) for item in pair if item is not None]
         edges = plan_edges([search.probe() for search in waiting], rises, delay or 30e-12)
         wave = run_round(context, f"seed{seed}_round{round_index}", word, integral, edges, mismatch)
         rises, samples = read_round(context, wave, FIRST_EDGE_S - 2 * EDGE_SPACING_S)

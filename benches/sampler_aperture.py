@@ -74,13 +74,44 @@ def decision_instant(context, level, rising):
     return CROSSING_S - 0.5 * (early + late)
 
 
+def node_load(context, clock_level):
+    """Charge that n0 takes from 0.1 to 0.6 V over the swing, against 16 fins of NMOS gate on the same ramp."""
+    rails = [f"Vnode{index} n{index} 0 {LOW_LEVEL if index % 2 == 0 else '{vdd}'}" for index in range(2, 9)]
+    states = " ".join(f"state{index}" for index in range(9))
+    body = "\n".join([
+        "Vsupply vdd 0 {vdd}",
+        "Vnode0 n0 0 pwl(0 0.1 100p 0.6)",
+        "Vgate gate 0 pwl(0 0.1 100p 0.6)",
+        "Vnode1 n1 0 0.35",
+        *rails,
+        f"Vclock fref_s 0 {clock_level}",
+        f"xsampler n0 n1 n2 n3 n4 n5 n6 n7 n8 fref_s {states} vdd 0 tdc_sampler",
+        "Nreference 0 gate 0 0 nmos_lvt l=20n nfin=16",
+        ".tran 0.1p 100p",
+        ".control",
+        "run",
+        "meas tran node_charge integ i(vnode0) from=0 to=100p",
+        "meas tran gate_charge integ i(vgate) from=0 to=100p",
+        ".endc",
+    ])
+    path = context.write_deck(f"load_{'hold' if clock_level else 'track'}", body, include=("tdc_sampler.sp",))
+    result = context.run_ngspice(path, minutes=5)
+    return -result.need("node_charge") / 0.5, -result.need("gate_charge") / 0.5
+
+
 def main():
     parser = argparse.ArgumentParser(description="Decision instant of the TDC sampler against the crossing level.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--levels", default="0.25,0.35,0.45")
+    parser.add_argument("--load", action="store_true", help="only the ring node load in track and in hold")
     arguments = parser.parse_args()
     try:
         context = spicerun.standalone("sampler_aperture", arguments.corner)
+        if arguments.load:
+            for phase, level in (("track", 0), ("hold", context.vdd)):
+                node, gate = node_load(context, level)
+                print(f"{phase}: n0 takes {node * 1e15:.3f} fF, 16 fins of gate {gate * 1e15:.3f} fF", flush=True)
+            return 0
         for level in (float(item) for item in arguments.levels.split(",")):
             for rising in (True, False):
                 instant = decision_instant(context, level, rising)
