@@ -420,3 +420,4 @@ def main(context):
     emit("dnl_seed", worst_seed)
     emit("band", band)
     emit("integral", integral)
+    emit("cpu_s", context.cpu_seconds)
