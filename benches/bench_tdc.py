@@ -27,6 +27,7 @@ SOURCE_EDGE_S = 20e-12
 CLOCK_HIGH_S = 75e-12           # fref_s high, sampler deciding
 EDGE_SPACING_S = 160e-12        # from one fref_s edge to the next, 85 ps of track after each decision
 TILE_LOAD_F = 20e-15
+PERIOD_MARGIN_S = 400e-12       # an n0 rise after the last edge, which its phase needs
 
 # Transition search, in seconds of ring time
 WINDOW_S = 4.5e-12              # half width of the first bracket around the expected transition
@@ -306,7 +307,7 @@ def plan_edges(probes, rises, delay):
 def run_round(context, tag, word, integral, edges, mismatch):
     folder = context.path(tag)
     folder.mkdir(exist_ok=True)
-    stop = (edges[-1] + 2 * EDGE_SPACING_S) if edges else PRIOR_STOP_S
+    stop = (edges[-1] + 2 * EDGE_SPACING_S + PERIOD_MARGIN_S) if edges else PRIOR_STOP_S
     body = deck_body(context, word, integral, edges, stop, mismatch)
     deck = context.write_deck(f"{tag}/tdc", body, include=("dco_ring.sp", "tdc_sampler.sp"))
     context.run_ngspice(deck, minutes=60)

@@ -103,6 +103,7 @@ def main():
     parser = argparse.ArgumentParser(description="Decision instant of the TDC sampler against the crossing level.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--levels", default="0.25,0.35,0.45")
+    parser.add_argument("--rising-only", action="store_true", help="only n0 rising through the level")
     parser.add_argument("--load", action="store_true", help="only the ring node load in track and in hold")
     arguments = parser.parse_args()
     try:
@@ -113,7 +114,7 @@ def main():
                 print(f"{phase}: n0 takes {node * 1e15:.3f} fF, 16 fins of gate {gate * 1e15:.3f} fF", flush=True)
             return 0
         for level in (float(item) for item in arguments.levels.split(",")):
-            for rising in (True, False):
+            for rising in (True,) if arguments.rising_only else (True, False):
                 instant = decision_instant(context, level, rising)
                 print(f"level {level:.2f} V, n0 {'rising' if rising else 'falling'}: {instant * 1e12:.2f} ps", flush=True)
         note(f"{context.cpu_seconds:.1f} s CPU in ngspice")
