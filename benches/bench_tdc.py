@@ -33,8 +33,7 @@ PERIOD_MARGIN_S = 400e-12       # an n0 rise after the last edge, which its phas
 WINDOW_S = 4.5e-12              # half width of the first bracket around the expected transition
 FINAL_WIDTH_S = 1.2e-12         # the transition is taken at the middle, within 0.6 ps
 MAX_ROUNDS = 8
-FINAL_WIDTH_PHASE = FINAL_WIDTH_S * TARGET_HZ
-APERTURE_GUESS_S = 3e-12        # the sampler reads its inputs this long after the fref_s edge
+SAMPLING_LEAD_S = 2e-12         # the switches open this long before fref_s reaches mid-supply
 
 BUSES = (("cap", 8), ("wint", 7), ("wmain", 7), ("prop", 15))
 
@@ -246,15 +245,16 @@ def ring_phase(rises, time):
 # ROUNDS
 
 class Search:
-    """Bisection of one sampler transition in ring phase. after is the state bit once the edge has passed."""
+    """Bisection of one sampler transition, as the time from its pair's crossing to the fref_s edge (s).
+    after is the state bit once the edge has passed, crossing the pair's crossing phase in the first run."""
 
-    def __init__(self, flop, after, centre, half_width):
-        self.flop, self.after, self.half_width = flop, after, half_width
+    def __init__(self, flop, after, crossing, centre, half_width):
+        self.flop, self.after, self.crossing, self.half_width = flop, after, crossing, half_width
         self.low, self.high = centre - half_width, centre + half_width
         self.low_known = self.high_known = False
 
     def probe(self):
-        if self.high - self.low < FINAL_WIDTH_PHASE:
+        if self.high - self.low < FINAL_WIDTH_S:
             if not self.low_known:
                 return self.low
             if not self.high_known:
@@ -262,11 +262,10 @@ class Search:
         return 0.5 * (self.low + self.high)
 
     def done(self):
-        return self.low_known and self.high_known and self.high - self.low <= FINAL_WIDTH_PHASE
+        return self.low_known and self.high_known and self.high - self.low <= FINAL_WIDTH_S
 
     def record(self, phase, bit):
         # A bound that an edge outside the interval contradicts is moved out by a whole window, unconfirmed.
-        phase += round(0.5 * (self.low + self.high) - phase)
         if bit == self.after:
             if phase <= self.low:
                 self.low, self.low_known = phase - 2 * self.half_width, False
@@ -318,23 +317,27 @@ def run_round(context, tag, word, integral, edges, mismatch):
 
 
 def read_round(context, wave, start):
-    """n0 rises, and for each fref_s rising edge its time, ring phase and the state word read as it falls."""
-    stop = f"{1.0:.6g}"
+    """n0 rises, and for each fref_s rising edge its time and the state word read as it falls."""
     rises = _edges(wave, "n0", "mid", start, "rise")
-    half = 0.5 * context.vdd
-    risen = _edges(wave, "fref_s", f"{half:.6g}", start, "rise")
-    words = measure("word", wave, "fref_s", f"{half:.6g}", f"{start:.6g}", stop, 0,
-                    *[f"state{bit}" for bit in range(9)])
+    half = f"{0.5 * context.vdd:.6g}"
+    risen = _edges(wave, "fref_s", half, start, "rise")
+    words = measure("word", wave, "fref_s", half, f"{start:.6g}", "1", 0, *[f"state{bit}" for bit in range(9)])
     samples = []
     for k in range(1, int(words["samples"]) + 1):
-        fall = words[f"time_{k}"]
-        rise = max((edge for edge in risen if edge < fall), default=None)
-        if rise is None:
-            continue
-        value = int(round(words[f"word_{k}"])) % 512
-        phase, _ = ring_phase(rises, rise)
-        samples.append((rise, phase, value))
+        rise = max((edge for edge in risen if edge < words[f"time_{k}"]), default=None)
+        if rise is not None:
+            samples.append((rise, int(round(words[f"word_{k}"])) % 512))
     return rises, samples
+
+
+def pair_crossings(wave, start):
+    """{(flop, after): crossing times} of every adjacent node difference in a run."""
+    time, signals = read_wave(wave)
+    found = {}
+    for flop in range(9):
+        ups, downs = difference_crossings(time, signals[f"n{flop}"], signals[f"n{(flop + 1) % 9}"], start)
+        found[(flop, 1)], found[(flop, 0)] = ups, downs
+    return found
 
 
 def _edges(wave, column, threshold, start, slope):
@@ -343,48 +346,47 @@ def _edges(wave, column, threshold, start, slope):
 
 
 def measure_seed(context, seed, word, integral, device_list):
-    """The 18 transition phases of one seed, with its frequency and the rounds it took."""
+    """The 18 transition phases of one seed and its frequency, from the first run's crossings."""
     mismatch = mismatch_lines(device_list, seed)
     wave = run_round(context, f"seed{seed}_prior", word, integral, [], mismatch)
-    time, signals = read_wave(wave)
     rises = _edges(wave, "n0", "mid", FIRST_EDGE_S, "rise")
-    if len(rises) < 3:
-        raise BenchError(f"seed {seed}: the ring made fewer than three cycles")
-
-    half_width = WINDOW_S * TARGET_HZ
+    if len(rises) < 4:
+        raise BenchError(f"seed {seed}: the ring made fewer than four cycles")
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    crossings = pair_crossings(wave, rises[0])
     searches = []
-    for flop in range(9):
-        upper, lower = signals[f"n{flop}"], signals[f"n{(flop + 1) % 9}"]
-        ups, downs = difference_crossings(time, upper, lower, rises[0])
-        if not ups or not downs:
+    for (flop, after), times in sorted(crossings.items()):
+        if not times:
             raise BenchError(f"seed {seed}: n{flop} and its neighbour never cross")
-        for after, crossing in ((1, ups[0]), (0, downs[0])):
-            centre = ring_phase(rises, crossing)[0] - APERTURE_GUESS_S * TARGET_HZ
-            searches.append(Search(flop, after, centre, half_width))
+        searches.append(Search(flop, after, ring_phase(rises, times[0])[0], SAMPLING_LEAD_S, WINDOW_S))
 
-    delay = None
+    # Each edge is judged against its own pair's crossing in the same run, so the kicks of earlier edges,
+    # which move the ring, do not move the result.
+    delay = 30e-12
     for round_index in range(MAX_ROUNDS):
         waiting = [search for search in searches if not search.done()]
         if not waiting:
             break
         # Probes taken in phase order but half the list apart, so two fit in one ring period.
-        waiting.sort(key=lambda search: search.probe() % 1.0)
+        waiting.sort(key=lambda search: (search.crossing + search.probe() / period) % 1.0)
         half = (len(waiting) + 1) // 2
         waiting = [item for pair in zip(waiting[:half], waiting[half:] + [None]) for item in pair if item is not None]
-        edges = plan_edges([search.probe() for search in waiting], rises, delay or 30e-12)
+        edges = plan_edges([search.crossing + search.probe() / period for search in waiting], rises, delay)
         wave = run_round(context, f"seed{seed}_round{round_index}", word, integral, edges, mismatch)
         rises, samples = read_round(context, wave, FIRST_EDGE_S - 2 * EDGE_SPACING_S)
         if len(samples) != len(edges):
             raise BenchError(f"seed {seed}, round {round_index}: {len(edges)} fref_s edges, {len(samples)} samples")
-        delay = sum(rise - edge for (rise, _, _), edge in zip(samples, edges)) / len(edges)
-        for search, (_, phase, value) in zip(waiting, samples):
-            search.record(phase, value >> search.flop & 1)
+        delay = sum(rise - edge for (rise, _), edge in zip(samples, edges)) / len(edges)
+        local = pair_crossings(wave, 0.0)
+        for search, (rise, value) in zip(waiting, samples):
+            nearest = min(local[(search.flop, search.after)], key=lambda time: abs(time - rise))
+            search.record(rise - nearest, value >> search.flop & 1)
     else:
         if any(not search.done() for search in searches):
             raise BenchError(f"seed {seed}: transitions not bracketed within {MAX_ROUNDS} rounds")
 
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    return {(search.flop, search.after): search.estimate() for search in searches}, 1.0 / period
+    phases = {(search.flop, search.after): search.crossing + search.estimate() / period for search in searches}
+    return phases, 1.0 / period
 
 
 def dnl(context, seed, phases, frequency):
