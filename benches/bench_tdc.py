@@ -45,20 +45,21 @@ def nodes(prefix, count):
 # OPERATING POINT
 
 def find_codes(context):
-    """Band and integral code nearest 3.0 GHz at this corner, from ring runs on the DAC's own levels."""
+    """Band and integral code nearest 3.0 GHz at this corner, from the dco bench's ring runs."""
     words = band_table.read_table(ROOT / "rtl" / "band_table.sv")
     typical = band_table.read_frequencies(ROOT / "rtl" / "band_table.sv")
-    bias = bench_dco.weights(context)
     speed = bench_dco.CORNER_SPEED.get(context.corner, 1.0)
     band = min(range(len(words)), key=lambda index: abs(typical[index] * speed - TARGET_HZ))
     middle = CODES // 2
 
+    def run(index, codes):
+        return bench_dco.run_band(context, index, words[index], typical[index], codes)
+
     # The band whose middle code lies nearest 3.0 GHz, among those that bracket it, keeps I near mid-range.
     tried = {}
-    for _ in range(5):
+    for _ in range(6):
         if band not in tried:
-            tried[band] = bench_dco.run_word(context, words[band], [0, middle, CODES - 1], bias, props=PROPS,
-                                             typical_hz=typical[band])
+            tried[band] = run(band, [0, middle, CODES - 1])
             note(f"band {band}: {tried[band][0] / 1e9:.4f} {tried[band][middle] / 1e9:.4f} "
                  f"{tried[band][CODES - 1] / 1e9:.4f} GHz")
         step = 1 if tried[band][middle] < TARGET_HZ else -1
@@ -79,11 +80,10 @@ def find_codes(context):
         code = min(max(code, 0), CODES - 1)
         if code in (low, high):
             break
-        frequencies.update(bench_dco.run_word(context, words[band], [code], bias, props=PROPS,
-                                              typical_hz=typical[band]))
+        frequencies.update(run(band, [code]))
         low, high = (low, code) if frequencies[code] >= TARGET_HZ else (code, high)
     code = min((low, high), key=lambda item: abs(frequencies[item] - TARGET_HZ))
-    note(f"band {band} (cap word {words[band]}), I = {code}: {frequencies[code] / 1e9:.4f} GHz on the DAC levels")
+    note(f"band {band} (cap word {words[band]}), I = {code}: {frequencies[code] / 1e9:.4f} GHz in the dco bench's deck")
     return band, words[band], code
 
 
@@ -151,7 +151,8 @@ def instances():
     """The IP blocks of the deck, as (instance, subcircuit); the bench's own reference driver is left out."""
     blocks = [("xbias", "bias_mirror"), ("xdac_int", "weight_dac"), ("xdac_main", "weight_dac"),
               ("xring", "dco_ring"), ("xsampler", "tdc_sampler"), ("xbuffer", "out_buffer"),
-              ("xretime", "ref_retime"), ("xdrive_ring_en", "logic_driver")]
+              ("xretime", "ref_retime"), ("xdrive_ring_en", "logic_driver"), ("xdrive_range0", "logic_driver"),
+              ("xdrive_range1", "logic_driver"), ("xdrive_bypass", "logic_driver")]
     for name, width in BUSES:
         blocks += [(f"xdrive_{name}{bit}", "logic_driver") for bit in range(width)]
     return blocks
@@ -169,16 +170,20 @@ def deck_body(context, word, integral, edges, stop, mismatch):
     lines.append(f"Vring_en_b ring_en_b 0 pwl(0 {{vdd}} {RELEASE_S:.4g} {{vdd}} {RELEASE_S + 10e-12:.4g} 0)")
     lines.append("xdrive_ring_en ring_en_b ring_en vdd 0 logic_driver")
     lines.append("Cwire_ring_en ring_en 0 {wire_cap}")
+    # One unit capacitor behind each proportional switch, and the vbp filter bypass open as in closed loop.
+    for name in ("range0", "range1", "bypass"):
+        lines += [f"V{name}_b {name}_b 0 {{vdd}}", f"xdrive_{name} {name}_b {name} vdd 0 logic_driver",
+                  f"Cwire_{name} {name} 0 {{wire_cap}}"]
 
     caps, props, weights = nodes("cap", 8), nodes("prop", 15), (nodes("wint", 7), nodes("wmain", 7))
-    lines += ["", "* BIAS AND WEIGHTS", "xbias vbp vtop vfloor vdd 0 bias_mirror",
+    lines += ["", "* BIAS AND WEIGHTS", "xbias vbp vtop vfloor bypass vdd 0 bias_mirror",
               f"xdac_int {weights[0]} vtop vfloor vw_int vdd 0 weight_dac",
               f"xdac_main {weights[1]} vtop vfloor vw_main vdd 0 weight_dac"]
     lines += [f"Cwire_{net} {net} 0 {{wire_cap}}" for net in ("vbp", "vtop", "vfloor", "vw_int", "vw_main")]
 
     ring, states = nodes("n", 9), nodes("state", 9)
     lines += ["", "* RING, SAMPLER AND BUFFER",
-              f"xring {ring} {caps} {props} ring_en vbp vw_main vw_int vdd 0 dco_ring",
+              f"xring {ring} {caps} {props} range0 range1 ring_en vbp vw_main vw_int vdd 0 dco_ring",
               f"xsampler {ring} fref_s {states} vdd 0 tdc_sampler",
               "xbuffer n0 clk_out vdd 0 out_buffer",
               "xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
