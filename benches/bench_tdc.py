@@ -257,6 +257,7 @@ class Search:
         self.flop, self.after, self.crossing, self.half_width = flop, after, crossing, half_width
         self.low, self.high = centre - half_width, centre + half_width
         self.low_known = self.high_known = False
+        self.miss = 0.0                 # where the last edge landed against where it was aimed
 
     def probe(self):
         if self.high - self.low < FINAL_WIDTH_S:
@@ -376,15 +377,20 @@ def measure_seed(context, seed, word, integral, device_list):
         waiting.sort(key=lambda search: (search.crossing + search.probe() / period) % 1.0)
         half = (len(waiting) + 1) // 2
         waiting = [item for pair in zip(waiting[:half], waiting[half:] + [None]) for item in pair if item is not None]
-        edges = plan_edges([search.crossing + search.probe() / period for search in waiting], rises, delay)
+        aims = [search.probe() for search in waiting]
+        edges = plan_edges([search.crossing + (aim - search.miss) / period for search, aim in zip(waiting, aims)],
+                           rises, delay)
         wave = run_round(context, f"seed{seed}_round{round_index}", word, integral, edges, mismatch)
         rises, samples = read_round(context, wave, FIRST_EDGE_S - 2 * EDGE_SPACING_S)
         if len(samples) != len(edges):
             raise BenchError(f"seed {seed}, round {round_index}: {len(edges)} fref_s edges, {len(samples)} samples")
         delay = sum(rise - edge for (rise, _), edge in zip(samples, edges)) / len(edges)
         local = pair_crossings(wave, 0.0)
-        for search, (rise, value) in zip(waiting, samples):
+        # The kicks of a round's edges move the ring much as they did in the round before, so each search
+        # aims its next edge off by its last miss.
+        for search, aim, (rise, value) in zip(waiting, aims, samples):
             nearest = min(local[(search.flop, search.after)], key=lambda time: abs(time - rise))
+            search.miss += rise - nearest - aim
             search.record(rise - nearest, value >> search.flop & 1)
     else:
         if any(not search.done() for search in searches):
