@@ -397,7 +397,8 @@ def measure_seed(context, seed, word, integral, device_list):
             raise BenchError(f"seed {seed}: transitions not bracketed within {MAX_ROUNDS} rounds")
 
     phases = {(search.flop, search.after): search.crossing + search.estimate() / period for search in searches}
-    return phases, 1.0 / period
+    leads = {(search.flop, search.after): search.estimate() for search in searches}
+    return phases, 1.0 / period, leads
 
 
 def dnl(context, seed, phases, frequency):
@@ -418,7 +419,9 @@ def main(context):
 
     worst_seed, worst = None, None
     rows = ["seed,frequency_hz,dnl_min_lsb,dnl_max_lsb,dnl_worst_lsb"]
-    for seed, (phases, frequency) in results.items():
+    lead_rows = ["seed,flop,after,lead_s"]
+    for seed, (phases, frequency, leads) in results.items():
+        lead_rows += [f"{seed},{flop},{after},{lead:.4e}" for (flop, after), lead in sorted(leads.items())]
         if abs(frequency / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
             raise BenchError(f"seed {seed} runs at {frequency / 1e9:.4f} GHz, off 3.0 GHz by more than 3%")
         figures = dnl(context, seed, phases, frequency)
@@ -429,6 +432,14 @@ def main(context):
         if worst is None or figures["dnl_worst_lsb"] > worst:
             worst_seed, worst = seed, figures["dnl_worst_lsb"]
     context.path("tdc_dnl.csv").write_text("\n".join(rows) + "\n")
+    context.path("tdc_leads.csv").write_text("\n".join(lead_rows) + "\n")
+
+    # The lead of a transition is how long before the fref_s edge the sampler reads its pair. Rising and
+    # falling crossings of n[i] against n[i+1] sit at different levels, so their mean leads show how far
+    # the decision instant moves with the crossing level.
+    for after, name in ((1, "rising"), (0, "falling")):
+        values = [lead for _, _, leads in results.values() for (flop, sense), lead in leads.items() if sense == after]
+        emit(f"lead_{name}_ps", 1e12 * sum(values) / len(values))
 
     emit("dnl_lsb", worst)
     emit("dnl_seed", worst_seed)
