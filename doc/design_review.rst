@@ -181,13 +181,17 @@ The landed typical loop was reviewed by reading every block, bench and the logic
        tt, 3.045 GHz, DNL -0.28 to +0.40 before mismatch).
      - blocks tdc_dnl
      - Edge slopes matched at the crossing, dummies of the in_int gate on every node, and a sampler
-       whose decision instant does not move with the common mode.
-     - Pending: the tdc bench.
+       whose decision instant does not move with the common mode (one boosted track-and-hold switch
+       per ring node ahead of the sense amplifiers).
+     - tdc bench (``benches/bench_tdc.py``): the 18 transitions of the real ring with the real
+       samplers, tdc_dnl at tt, ss and ff. ``benches/sampler_aperture.py`` gives the decision
+       instant against the crossing level.
    * - A2
      - 2-fin sampler pairs against the ring's real slope give about 0.28 step worst over 8 seeds.
      - blocks tdc_dnl
-     - Input pairs sized for the ring's slope, with the node budget rechecked.
-     - Pending: the tdc bench under 8 mismatch seeds.
+     - Four-fin pairs behind the shared track-and-hold, so a ring node still carries 16 fins of gate
+       (``benches/sampler_aperture.py --load``).
+     - tdc bench under seeds 1 to 8, delvtrand on every device of the deck.
    * - A3
      - Bias noise reaches all sixteen loads unfiltered (about 9.8 ps from vbp alone).
      - blocks jitter

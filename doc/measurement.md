@@ -60,6 +60,7 @@ Note that signoff reads stdout and stderr together. A bench prints figures only 
 - a 2.5 GHz clock at 30% and at 70% duty, in both file layouts, so a factor of 2 or a swapped rise and fall fails;
 - a 250 MHz reference against a clock that leads by 30 ps or 70 ps and lags by 30 ps or 70 ps, alternating lead and lag in both orders and mirrored, and a lag of 0.45 and 0.55 clock period for the wrap;
 - the widest and narrowest duty cycle and DNL step in both orders;
-- missing, garbled, ragged, one-row and non-numeric files, a missing column and too few edges, through the library and through the command-line tool.
+- missing, garbled, ragged, one-row and non-numeric files, a missing column and too few edges, through the library and through the command-line tool;
+- the dnl command on case files in tests/cases/measure: 18 transitions over many periods and out of order with three unequal steps (26, 11 and 23 ps against a 20 ps LSB, the last one the wrapping step), a garbled time, a single transition, a missing file and a zero period.
 
 The spicerun suite uses the small logs in tests/cases/spicerun and a stand-in ngspice script put on PATH at run time, so it needs no simulation. It covers an abort that exits with 0, a failed measure, an error line, a non-zero exit, a time-out, a missing netlist, a leaf cell included twice, and the runner's handling of an unknown or failing bench.
