@@ -30,10 +30,11 @@ TILE_LOAD_F = 20e-15
 PERIOD_MARGIN_S = 400e-12       # an n0 rise after the last edge, which its phase needs
 
 # Transition search, in seconds of ring time
-WINDOW_S = 4.5e-12              # half width of the first bracket around the expected transition
-FINAL_WIDTH_S = 1.2e-12         # the transition is taken at the middle, within 0.6 ps
-MAX_ROUNDS = 8
-SAMPLING_LEAD_S = 2e-12         # the switches open this long before fref_s reaches mid-supply
+WINDOW_S = 3.5e-12              # half width of the first bracket around the expected transition
+FINAL_WIDTH_S = 1.5e-12         # the transition is taken at the middle, within 0.75 ps
+WANDER_S = 1.5e-12
+MAX_ROUNDS = 10
+SAMPLING_LEAD_S = 2.5e-12       # the switches open this long before fref_s reaches mid-supply
 
 BUSES = (("cap", 8), ("wint", 7), ("wmain", 7), ("prop", 15))
 
@@ -270,19 +271,27 @@ class Search:
     def done(self):
         return self.low_known and self.high_known and self.high - self.low <= FINAL_WIDTH_S
 
-    def record(self, phase, bit):
-        # A bound that an edge outside the interval contradicts is moved out by a whole window, unconfirmed.
+    def record(self, lead, bit):
+        # An edge just past a confirmed bound that reads the other way shows how far the decision wanders
+        # from edge to edge; the bracket becomes the span between the two. Further out, the bound is moved
+        # out by a whole window, unconfirmed.
         if bit == self.after:
-            if phase <= self.low:
-                self.low, self.low_known = phase - 2 * self.half_width, False
-            if not self.high_known or phase < self.high:
-                self.high = phase
+            if lead <= self.low:
+                if self.low_known and self.low - lead <= WANDER_S:
+                    self.low, self.high, self.high_known = lead, self.low, True
+                    return
+                self.low, self.low_known = lead - 2 * self.half_width, False
+            if not self.high_known or lead < self.high:
+                self.high = lead
             self.high_known = True
         else:
-            if phase >= self.high:
-                self.high, self.high_known = phase + 2 * self.half_width, False
-            if not self.low_known or phase > self.low:
-                self.low = phase
+            if lead >= self.high:
+                if self.high_known and lead - self.high <= WANDER_S:
+                    self.low, self.high, self.low_known = self.high, lead, True
+                    return
+                self.high, self.high_known = lead + 2 * self.half_width, False
+            if not self.low_known or lead > self.low:
+                self.low = lead
             self.low_known = True
 
     def estimate(self):
