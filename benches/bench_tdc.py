@@ -29,10 +29,10 @@ EDGE_SPACING_S = 160e-12        # from one fref_s edge to the next, 85 ps of tra
 TILE_LOAD_F = 20e-15
 PERIOD_MARGIN_S = 400e-12       # an n0 rise after the last edge, which its phase needs
 
-# Transition search, in seconds of ring time
+# TRANSITION SEARCH
 WINDOW_S = 3.5e-12              # half width of the first bracket around the expected transition
 FINAL_WIDTH_S = 1.5e-12         # the transition is taken at the middle, within 0.75 ps
-WANDER_S = 1.5e-12
+WANDER_S = 1.5e-12              # how far a decision moves from edge to edge with the kicks before it
 MAX_ROUNDS = 10
 SAMPLING_LEAD_S = 2.5e-12       # the switches open this long before fref_s reaches mid-supply
 
@@ -251,14 +251,13 @@ def ring_phase(rises, time):
 # ROUNDS
 
 class Search:
-    """Bisection of one sampler transition, as the time from its pair's crossing to the fref_s edge (s).
-    after is the state bit once the edge has passed, crossing the pair's crossing phase in the first run."""
+    """Bisection of one sampler transition in its lead, the time from its pair's crossing to the fref_s edge.
+    after is the state bit once the edge has passed, and crossing the pair's crossing phase in the first run."""
 
     def __init__(self, flop, after, crossing, centre, half_width):
         self.flop, self.after, self.crossing, self.half_width = flop, after, crossing, half_width
         self.low, self.high = centre - half_width, centre + half_width
         self.low_known = self.high_known = False
-        self.miss = 0.0                 # where the last edge landed against where it was aimed
 
     def probe(self):
         if self.high - self.low < FINAL_WIDTH_S:
@@ -273,7 +272,7 @@ class Search:
 
     def record(self, lead, bit):
         # An edge just past a confirmed bound that reads the other way shows how far the decision wanders
-        # from edge to edge; the bracket becomes the span between the two. Further out, the bound is moved
+        # from edge to edge, and the bracket becomes the span between the two. Further out, the bound moves
         # out by a whole window, unconfirmed.
         if bit == self.after:
             if lead <= self.low:
@@ -307,7 +306,7 @@ def time_at(rises, cycle, phase):
 
 
 def plan_edges(probes, rises, delay):
-    """Source edge times that put each probe phase, in order, one edge spacing or more after the last."""
+    """Source edge times that put each ring phase, in order, one edge spacing or more after the last."""
     cursor, cycle, edges = FIRST_EDGE_S, 0, []
     for phase in probes:
         while time_at(rises, cycle, phase % 1.0) < cursor:
@@ -376,8 +375,9 @@ def measure_seed(context, seed, word, integral, device_list):
         searches.append(Search(flop, after, ring_phase(rises, times[0])[0], SAMPLING_LEAD_S, WINDOW_S))
 
     # Each edge is judged against its own pair's crossing in the same run, so the kicks of earlier edges,
-    # which move the ring, do not move the result.
-    delay = 30e-12
+    # which move the ring, do not move the result. The kicks pile up along a round in much the same way
+    # every round, so the k-th edge of a round is aimed off by where the k-th edge of the last round landed.
+    delay, misses = 30e-12, [0.0]
     for round_index in range(MAX_ROUNDS):
         waiting = [search for search in searches if not search.done()]
         if not waiting:
@@ -387,26 +387,30 @@ def measure_seed(context, seed, word, integral, device_list):
         half = (len(waiting) + 1) // 2
         waiting = [item for pair in zip(waiting[:half], waiting[half:] + [None]) for item in pair if item is not None]
         aims = [search.probe() for search in waiting]
-        edges = plan_edges([search.crossing + (aim - search.miss) / period for search, aim in zip(waiting, aims)],
-                           rises, delay)
+        corrections = [misses[min(k, len(misses) - 1)] for k in range(len(aims))]
+        edges = plan_edges([search.crossing + (aim - correction) / period
+                            for search, aim, correction in zip(waiting, aims, corrections)], rises, delay)
         wave = run_round(context, f"seed{seed}_round{round_index}", word, integral, edges, mismatch)
         rises, samples = read_round(context, wave, FIRST_EDGE_S - 2 * EDGE_SPACING_S)
         if len(samples) != len(edges):
             raise BenchError(f"seed {seed}, round {round_index}: {len(edges)} fref_s edges, {len(samples)} samples")
         delay = sum(rise - edge for (rise, _), edge in zip(samples, edges)) / len(edges)
         local = pair_crossings(wave, 0.0)
-        # The kicks of a round's edges move the ring much as they did in the round before, so each search
-        # aims its next edge off by its last miss.
-        for search, aim, (rise, value) in zip(waiting, aims, samples):
-            nearest = min(local[(search.flop, search.after)], key=lambda time: abs(time - rise))
-            search.miss += rise - nearest - aim
-            search.record(rise - nearest, value >> search.flop & 1)
+        misses = []
+        for search, aim, correction, (rise, value) in zip(waiting, aims, corrections, samples):
+            lead = rise - min(local[(search.flop, search.after)], key=lambda time: abs(time - rise))
+            misses.append(correction + lead - aim)
+            search.record(lead, value >> search.flop & 1)
+        note(f"seed {seed}, round {round_index}: {len(edges)} edges, "
+             f"{sum(not search.done() for search in searches)} transitions still open")
     else:
         if any(not search.done() for search in searches):
             raise BenchError(f"seed {seed}: transitions not bracketed within {MAX_ROUNDS} rounds")
 
     phases = {(search.flop, search.after): search.crossing + search.estimate() / period for search in searches}
     leads = {(search.flop, search.after): search.estimate() for search in searches}
+    figures = dnl(context, seed, phases, 1.0 / period)
+    note(f"seed {seed} done: DNL {figures['dnl_min_lsb']:+.3f} to {figures['dnl_max_lsb']:+.3f} LSB")
     return phases, 1.0 / period, leads
 
 
