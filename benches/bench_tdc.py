@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import band_table  # noqa: E402
 
 TARGET_HZ = 3.0e9
-FREQUENCY_TOLERANCE = 0.05        # the bias mirror's mismatch alone moved seed 1 to 2.897 GHz at tt
+FREQUENCY_TOLERANCE = 0.05        # mismatch alone moved seed 1 to 2.897 GHz at tt
 SEEDS = range(1, 9)
 SIGMA_ONE_FIN = 0.020           # V, threshold sigma of a one-fin device
 PROPS = 7                       # proportional units on, the middle of the fifteen
