@@ -33,7 +33,7 @@ PERIOD_MARGIN_S = 400e-12       # an n0 rise after the last edge, which its phas
 WINDOW_S = 3.5e-12              # half width of the first bracket around the expected transition
 FINAL_WIDTH_S = 1.5e-12         # the transition is taken at the middle, within 0.75 ps
 WANDER_S = 1.5e-12              # how far a decision moves from edge to edge with the kicks before it
-MAX_ROUNDS = 10
+MAX_ROUNDS = 14                 # seed 2 at tt still had 4 brackets open after 10
 SAMPLING_LEAD_S = 2.5e-12       # the switches open this long before fref_s reaches mid-supply
 
 BUSES = (("cap", 8), ("wint", 7), ("wmain", 7), ("prop", 15))
