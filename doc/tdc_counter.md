@@ -33,7 +33,7 @@ Note that the load alternates at the reference rate. The step is the same on eve
 | tdc_sampler, ss | 6.5 ps | | 6.7 ps | 0.2 ps |
 | tdc_sampler, ff | 7.1 ps | | 4.4 ps | 2.6 ps |
 
-In the real ring the tdc bench measures the same thing for every transition, as the lead of the sampling instant on its pair's crossing. Its mean over the rising crossings of n[i] against n[i+1] and over the falling ones is printed as lead_rising_ps and lead_falling_ps (table below).
+In the real ring the tdc bench measures the same thing for every transition, as the lead of the sampling instant on its pair's crossing. Its mean over the rising crossings of n[i] against n[i+1] and over the falling ones is printed as lead_rising_ps and lead_falling_ps. The seed 1 values are under Results.
 
 ## TDC bench
 
@@ -50,7 +50,7 @@ The 18 decision instants are found by moving fref_s across the ring period:
 
 A transition's phase is its crossing in the first run plus its lead. caiven_measure dnl turns the 18 phases into the DNL. dnl_lsb is the largest magnitude over the seeds and dnl_seed its seed. A lead is known within 0.75 ps, so a step within 1.5 ps (0.08 LSB at 3.0 GHz).
 
-Note that the bench clocks the sampler every 160 ps and the loop every 4 ns. Each edge kicks the ring (the switches and the release of the boost), which shortened the ring period by about 1% in the first search run at tt. Every edge is judged against its own pair's crossing in the same run, so the kicks of earlier edges move where an edge lands but not the lead that is read.
+Note that the bench clocks the sampler every 160 ps and the loop every 4 ns. Each edge kicks the ring (the switches and the release of the boost), which shortened the ring period by roughly 1% in the first search run at tt. Every edge is judged against its own pair's crossing in the same run, so the kicks of earlier edges move where an edge lands but not the lead that is read.
 
 The seeds were checked once with `benches/tdc_seed_check.py` (tt, commit 9e2262e, before the ring's range input and filtered bias were merged: band 21, I = 60, schematic), which repeats the tdc bench's first run. Seed 1 run twice gave the same 18 crossing times to 0.0001 ps, and seed 2 moved them by up to 50.6 ps.
 
@@ -64,9 +64,9 @@ The run at tt (commit f5d2204, ring of the merge of the ring's range input and f
 | 2, brackets up to 1.74 ps, outside the bench | 3.021 GHz | -0.359 | +0.408 | 0.408 | -0.147 to +0.263 |
 
 - The ring crossings alone are the DNL of the first run's 18 crossing phases, without the sampler's leads (computed from the bench's own files, outside the bench). The step after a rising crossing of n[i] against n[i+1] is 15 to 19.5 ps and the step after a falling one 18 to 24 ps, so the ring's alternating steps are still there.
-- The sampler's leads in seed 1 spread from 0.3 to 8.2 ps. The mean over the rising crossings is 3.9 ps and over the falling ones 2.7 ps, so the decision instant moves about 1.1 ps with the crossing level in the real ring. The rest of the spread is the offset of the 4-fin pairs, which is larger in time than the 0.95 ps estimated above.
+- The sampler's leads in seed 1 spread from 0.3 to 8.2 ps. The mean over the rising crossings is 3.9 ps and over the falling ones 2.7 ps, so the decision instant moves about 1.1 ps with the crossing level in the real ring. We take the rest of the spread to be mostly the offset of the 4-fin pairs, larger in time than the 0.95 ps estimated above, though no run has separated the two.
 - Mismatch moves the ring's frequency by several percent (seed 1 ran at 2.897 GHz), because the codes are found without mismatch and never retuned per seed.
-- Seed 1 took 8 search runs and about 11 CPU minutes, so a corner takes well over an hour against the plan's 10 minutes. The bench now allows 14 search runs.
+- Seed 1 took 8 search runs and roughly 11 CPU minutes, so a corner takes well over an hour against the plan's 10 minutes. The bench now allows 14 search runs.
 
 ## Reference retiming and capture
 
