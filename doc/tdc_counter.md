@@ -56,16 +56,17 @@ The seeds were checked once with `benches/tdc_seed_check.py` (tt, commit 9e2262e
 
 ### Results
 
-The run at tt (commit f5d2204, ring of the merge of the ring's range input and filtered bias, schematic) found band 23 with I = 106. Seed 1 finished in 8 search runs. Seed 2 still had 4 of its 18 brackets wider than 1.5 ps after the 10 runs that the bench then allowed, which fails the bench, so the run gives no dnl_lsb. Seeds 3 to 8 and the ss and ff corners have no figure yet.
+The run at tt (commit f5d2204, ring of the merge of the ring's range input and filtered bias, schematic) found band 23 with I = 106. Seeds 1 and 3 finished in 8 and 9 search runs. Seed 2 still had 4 of its 18 brackets wider than 1.5 ps after the 10 runs that the bench then allowed, which fails the bench, so the run gives no dnl_lsb. Seeds 4 to 8 had not finished when the run was stopped at the deadline, and the ss and ff corners have no figure yet.
 
 | Seed (tt) | Frequency | DNL min | DNL max | Worst | Ring crossings alone |
 |---|---|---|---|---|---|
 | 1 | 2.897 GHz | -0.468 | +0.391 | 0.468 | -0.206 to +0.267 |
 | 2, brackets up to 1.74 ps, outside the bench | 3.021 GHz | -0.359 | +0.408 | 0.408 | -0.147 to +0.263 |
+| 3 | 2.865 GHz | -0.326 | +0.421 | 0.421 | -0.185 to +0.330 |
 
 - The ring crossings alone are the DNL of the first run's 18 crossing phases, without the sampler's leads (computed from the bench's own files, outside the bench). The step after a rising crossing of n[i] against n[i+1] is 15 to 19.5 ps and the step after a falling one 18 to 24 ps, so the ring's alternating steps are still there.
 - The sampler's leads in seed 1 spread from 0.3 to 8.2 ps. The mean over the rising crossings is 3.9 ps and over the falling ones 2.7 ps, so the decision instant moves about 1.1 ps with the crossing level in the real ring. We take the rest of the spread to be mostly the offset of the 4-fin pairs, larger in time than the 0.95 ps estimated above, though no run has separated the two.
-- Mismatch moves the ring's frequency by several percent (seed 1 ran at 2.897 GHz), because the codes are found without mismatch and never retuned per seed.
+- Mismatch moves the ring's frequency by several percent (seed 3 ran at 2.865 GHz), because the codes are found without mismatch and never retuned per seed.
 - Seed 1 took 8 search runs and roughly 11 CPU minutes, so a corner takes well over an hour against the plan's 10 minutes. The bench now allows 14 search runs.
 
 ## Reference retiming and capture
