@@ -1,6 +1,6 @@
 -include mk/*.mk
 
-.PHONY: all test unit-test signoff loop loop-behavioural plots
+.PHONY: all test unit-test signoff loop loop-behavioural plots tdc
 
 all: measure rtl
 
@@ -41,3 +41,10 @@ loop-behavioural: all
 plots: measure
 	python3 tools/plot_tuning.py
 	python3 tools/plot_lock.py build/bench/loop_typical/tt/loop.txt doc/lock_tt.png
+
+# TDC BENCH
+# Over an hour of CPU a corner, so it runs outside CI and its results are recorded in doc/tdc_counter.md.
+tdc: all
+	python3 benches/run.py tdc --corner tt
+	python3 benches/run.py tdc --corner ss
+	python3 benches/run.py tdc --corner ff

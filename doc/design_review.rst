@@ -188,13 +188,16 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - Edge slopes matched at the crossing, dummies of the in_int gate on every node, and a sampler
        whose decision instant does not move with the common mode.
      - Ring slopes at the crossings from one run of the dco bench's deck at each corner's 3.0 GHz
-       preset (``doc/ring.md``): matched within 3% to 9%, steps still 15.5 to 22.9 ps at tt. The
-       tdc bench is pending.
+       preset (``doc/ring.md``): matched within 3% to 9%, steps still 15.5 to 22.9 ps at tt. The tdc
+       bench (``benches/bench_tdc.py``, ``make tdc``, outside CI for its run time) finds the 18
+       transitions of the real ring with the real samplers. Its one run, at tt on a track-and-hold
+       sampler that is not in the product, gave 0.468 LSB (seed 1, commit f5d2204). Pending.
    * - A2
      - 2-fin sampler pairs against the ring's real slope give about 0.28 step worst over 8 seeds.
      - blocks tdc_dnl
-     - Input pairs sized for the ring's slope, with the node budget rechecked.
-     - Pending: the tdc bench under 8 mismatch seeds.
+     - Input pairs sized for the ring's slope within the node budget. A track-and-hold sampler with
+       four-fin pairs was tried (commit f5d2204) and is not in the product yet.
+     - Pending: the tdc bench under seeds 1 to 8, delvtrand on every device of the deck.
    * - A3
      - Bias noise reaches all sixteen loads unfiltered (about 9.8 ps from vbp alone).
      - blocks jitter

@@ -19,6 +19,42 @@ Each ring node drives exactly two NMOS gates of two fins (the inp of one flop an
 
 The two common modes are those of the two kinds of crossing in the stand-in ring. A falling node crossing a rising neighbour meets it near 0.23 V, and a rising node crossing a falling one meets it near 0.52 V.
 
+## TDC bench
+
+The tdc bench (`benches/bench_tdc.py`, run by `make tdc` outside CI because of its run time) runs the real dco_ring near 3.0 GHz with bias_mirror, both weight_dac and the logic drivers at static codes (range 0, vbp filter bypass open, 7 proportional units on), loaded by the real tdc_sampler, out_buffer (into 20 fF and ref_retime's clock input) and ref_retime, whose fref_s buffer clocks the sampler. The reference comes from a 100 Ohm source through a logic_driver with 20 ps edges. The band and the integral code nearest 3.0 GHz are found first with the dco bench's own ring runs.
+
+For each of seeds 1 to 8 every kit transistor in the deck (907) gets a delvtrand drawn from a Gaussian of sigma 20 mV/sqrt(nfin), by Python's random.Random(seed) in sorted order of the device names, set by alter before the run.
+
+The 18 decision instants are found by moving fref_s across the ring period:
+
+- A first run without fref_s edges gives the n0 rises and the zero crossings of each adjacent node difference, as the ring runs between two reference edges.
+- Each transition (flop i going high, and flop i going low) is bisected in the lead of the sampling instant on its own pair's crossing, starting 3.5 ps either side of a 2.5 ps lead.
+- Each later run places one fref_s edge for every unfinished transition, two in a ring period (160 ps apart, 75 ps high). The lead that an edge really had is read against its pair's crossing in the same run, and the state word at the falling fref_s edge. The kicks of the edges pile up along a run in much the same way every run, so the k-th edge of a run is aimed off by where the k-th edge of the run before landed.
+- An edge that reads against a confirmed bound less than 1.5 ps away closes the bracket between the two, because the decision wanders that much from edge to edge. Further out it moves that bound out by the window width. The search stops when every lead lies between edges on both sides at most 1.5 ps apart, and takes the middle.
+
+A transition's phase is its crossing in the first run plus its lead. caiven_measure dnl turns the 18 phases into the DNL. dnl_lsb is the largest magnitude over the seeds and dnl_seed its seed. A lead is known within 0.75 ps, so a step within 1.5 ps (0.08 LSB at 3.0 GHz).
+
+Note that the bench clocks the sampler every 160 ps and the loop every 4 ns. Each edge kicks the ring (the switches and the release of the boost), which shortened the ring period by roughly 1% in the first search run at tt. Every edge is judged against its own pair's crossing in the same run, so the kicks of earlier edges move where an edge lands but not the lead that is read.
+
+The seeds were checked once with `benches/tdc_seed_check.py` (tt, commit 9e2262e, before the ring's range input and filtered bias were merged: band 21, I = 60, schematic), which repeats the tdc bench's first run. Seed 1 run twice gave the same 18 crossing times to 0.0001 ps, and seed 2 moved them by up to 50.6 ps.
+
+### Results
+
+The only run so far was made on a track-and-hold sampler (one boosted switch on each ring node ahead of sense amplifiers with four-fin pairs, commit f5d2204, described in its failure notes `doc/failures/sampler_*.md`). That sampler is not in the product yet, because the loop, dco and power benches have not been run with it, so the product keeps the sampler described above and has no tdc_dnl figure.
+
+The run at tt (commit f5d2204, ring of the merge of the ring's range input and filtered bias, schematic) found band 23 with I = 106. Seeds 1 and 3 finished in 8 and 9 search runs. Seed 2 still had 4 of its 18 brackets wider than 1.5 ps after the 10 runs that the bench then allowed, which fails the bench, so the run gives no dnl_lsb. Seeds 4 to 8 had not finished when the run was stopped at the deadline, and the ss and ff corners have no figure yet.
+
+| Seed (tt) | Frequency | DNL min | DNL max | Worst | Ring crossings alone |
+|---|---|---|---|---|---|
+| 1 | 2.897 GHz | -0.468 | +0.391 | 0.468 | -0.206 to +0.267 |
+| 2, brackets up to 1.74 ps, outside the bench | 3.021 GHz | -0.359 | +0.408 | 0.408 | -0.147 to +0.263 |
+| 3 | 2.865 GHz | -0.326 | +0.421 | 0.421 | -0.185 to +0.330 |
+
+- The ring crossings alone are the DNL of the first run's 18 crossing phases, without the sampler's leads (computed from the bench's own files, outside the bench). The step after a rising crossing of n[i] against n[i+1] is 15 to 19.5 ps and the step after a falling one 18 to 24 ps, so the ring's alternating steps are still there.
+- The sampler's leads in seed 1 spread from 0.3 to 8.2 ps. The mean over the rising crossings is 3.9 ps and over the falling ones 2.7 ps, so the decision instant moves about 1.1 ps with the crossing level in the real ring. We take the rest of the spread to be mostly the offset of the 4-fin pairs, larger in time than the 0.95 ps estimated above, though no run has separated the two.
+- Mismatch moves the ring's frequency by several percent (seed 3 ran at 2.865 GHz), because the codes are found without mismatch and never retuned per seed.
+- Seed 1 took 8 search runs and roughly 11 CPU minutes, so a corner takes well over an hour against the plan's 10 minutes. The bench now allows 14 search runs.
+
 ## Reference retiming and capture
 
 ref_retime buffers ref_in twice to fref_s (eight fins, for nine sampler clocks and the alignment flop) and once more to clk_ref. Two TSPC flops make ckr. The first decides on a ckv fall, through a local inverter. The second passes its result on the following ckv rise, so ckr rises half a ckv period after the deciding edge. The counter steps on ckv falls too, so ckr lands half a period away from any count change.
