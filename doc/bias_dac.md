@@ -103,6 +103,8 @@ The power bench at tt runs with these DACs in caiven_analog: 3.225 mW at 2.996 G
 
 ## Open problems
 
+- A deck that starts with uic from zero leaves the 50 pF filter capacitor with vbp at vdd, so the loads are off. The power bench at tt (standalone at 2acf678, 191 s CPU) then saw no ring (clk_out at 0.25 GHz, 0.29 mW). Such decks must set vbp's initial condition (0.209 V at tt) or start from an operating point, because even with the bypass closed vbp settles with about 0.1 us.
+
 - vtop and vfloor follow vdd (0.589 and 0.446 V at ss, 0.651 and 0.493 V at ff), about 10 mV outside the ring's tolerance of 20 mV on each end. The span stays within 6% of typical. Holding the ends fixed would need a regulated reference.
 - A DC operating point of the switch trees converges only through gmin stepping, so the levels come from a transient of 128 code steps with the ring held, about 2 minutes of CPU a corner.
 - S is centred for the bias ends of today's bias_mirror (0.45 to 0.65 V). Ends 50 mV lower would raise the switch paths at the bottom of the string by about a quarter, and the boundary DNL there from about 0.1 to about 0.25 LSB at tt (estimate from the one-fin on-resistance). Moved further, switch_path must be set again.
