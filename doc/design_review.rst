@@ -219,7 +219,9 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - blocks bandwidth_low
      - A range input on dco_ring (1, 3 or 9 unit capacitors behind each switch).
      - Built in ``spice/dco_ring.sp``; the unit at each range from a run of the dco bench's deck
-       (``doc/ring.md``). The model's bandwidth at FCW 6 and 12 is pending.
+       (``doc/ring.md``). Model bench bandwidth and peaking at FCW 6 and 12 at tt, ss and ff
+       (``doc/model.md``). The ranges give 1.6 and 2.4 to 3.1 times the unit instead of 3 and 9, and
+       the unit is 4.38 MHz instead of 1.0, both open.
    * - L1
      - The count-slip correction keeps a wrong cycle at an FCW change (\|P\| 134 steps at 0.5 µs).
      - blocks relock
@@ -257,20 +259,23 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - The transistor loop takes 64 to 71 CPU minutes, and make loop fails on a new machine.
      - CI time
      - A cheaper loop deck or the two-run scheme, and .ci/run installs what the plots import.
-     - Loop bench CPU time at each corner (``doc/loop.md``); ``.ci/run`` installs matplotlib and
+     - Weight DACs of 78 devices instead of 268 (``doc/bias_dac.md``), a loop deck of 1,032 devices
+       taking 38 to 41 CPU minutes a corner, still over 30 (``doc/loop.md``); ``.ci/run`` installs matplotlib and
        checks the import; ``make loop`` runs the 48-cycle loop at tt as the ``loop_typical`` bench.
    * - B4
      - The lock point is the retime flop's decision point.
      - blocks static_phase_error
      - The retiming decided half a DCO period from the lock point.
      - Retime and counter benches (``doc/tdc_counter.md``): a ckv fall decides ckr, and the count
-       moves by one where ckr moves; loop bench static_phase_error at every corner.
+       moves by one where ckr moves; loop bench static_phase_error, met at ss, open at tt, ff not
+       run on the final deck.
    * - R1
      - A transistor run started from a behavioural fit is not in lock.
      - blocks lock
      - The whole loop on transistors first; any fit from the same deck, with the logic preloaded.
-     - Loop bench: the whole loop on transistors at tt, ss and ff, with its presets from open-loop
-       runs of the same deck at the same step (``doc/loop.md``).
+     - Loop bench: the whole loop on transistors with its presets from open-loop runs of the same
+       deck at the same step (``doc/loop.md``). It locks at ss, stands 2.94 steps off at tt, and
+       stopped at ff before the final deck. The two-run scheme is not built.
    * - R2
      - Ten cycles can not judge the model against the transistors.
      - model_agreement
