@@ -13,6 +13,22 @@ core=(rtl/caiven_core.sv rtl/tdc_decode.sv rtl/phase_detector.sv rtl/loop_filter
 
 fail() { echo "FAIL $1" | tee -a "$log"; }
 
+# These cases fail today and stand in signoff/pending under sequencer_cycle_frequency. They stay in
+# and print as MISS, without failing the suite. A listed case that passes fails it, so the list is
+# kept true.
+listed=("FCW 11 to 12 (rotate 0)" "FCW 12 to 6 (rotate 0)" "FCW 6 to 12 (rotate 0)"
+        "FCW 11 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)" "FCW 6 to 12 (rotate 12)")
+
+mark_listed() {
+  local line name
+  while IFS= read -r line; do
+    for name in "${listed[@]}"; do
+      [ "${line#FAIL "$name":}" != "$line" ] && line="MISS ${line#FAIL }"
+    done
+    printf '%s\n' "$line"
+  done
+}
+
 # Icarus test: name, top file, sources...
 icarus() {
   local name=$1
@@ -110,23 +126,16 @@ for rotate in 0 12; do
        -GEDGE_ROTATE=$rotate -Mdir "$build/sequencer$rotate" \
        -CFLAGS "-O2 -std=c++17 -DEDGE_ROTATE=$rotate" -o sequencer_test \
        tests/rtl/sequencer_test.cpp "${core[@]}" > "$build/sequencer$rotate.build.log" 2>&1; then
-    "$build/sequencer$rotate/sequencer_test" "$band_table" | grep -E '^(PASS|FAIL)' | tee -a "$log"
+    "$build/sequencer$rotate/sequencer_test" "$band_table" | grep -E '^(PASS|FAIL)' | mark_listed | tee -a "$log"
   else
     fail "sequencer test, rotate $rotate: does not build (see $build/sequencer$rotate.build.log)"
   fi
 done
 
 # LISTED MISSES
-# These cases fail today and stand in signoff/pending under sequencer_cycle_frequency. They stay in
-# and are printed, but do not fail the suite. A listed case that passes fails it, so the list is
-# kept true.
-listed=("FCW 11 to 12 (rotate 0)" "FCW 12 to 6 (rotate 0)" "FCW 6 to 12 (rotate 0)"
-        "FCW 11 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)" "FCW 6 to 12 (rotate 12)")
 misses=0
 for name in "${listed[@]}"; do
-  if grep -qF "FAIL $name:" "$log"; then
-    sed -i "s/^FAIL $name:/MISS $name:/" "$log"
-    echo "listed miss: $name"
+  if grep -qF "MISS $name:" "$log"; then
     misses=$((misses + 1))
   elif grep -qF "PASS $name:" "$log"; then
     fail "$name: listed as a miss but passes; take it off the list and out of signoff/pending"
