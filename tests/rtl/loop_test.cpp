@@ -9,6 +9,8 @@
 #include "Vcaiven_core.h"
 #include "verilated.h"
 
+#include "ring_states.hpp"
+
 namespace {
 
 constexpr double reference_hz = 250e6;
@@ -35,20 +37,6 @@ std::string format(const char *pattern, double x, double y = 0.0, double z = 0.0
   char text[256];
   std::snprintf(text, sizeof text, pattern, x, y, z);
   return text;
-}
-
-// RING STATES
-// Word for each e, bit i = node i, with one node changing per step
-// (Table 3.4 of Portable design of ADPLL for TV applications).
-std::vector<unsigned> ring_states() {
-  std::vector<unsigned> words(18);
-  unsigned word = 0x155;  // 101010101, e = 0
-  words[0] = word;
-  for (int k = 1; k < 18; ++k) {
-    word ^= 1u << ((k - 1) % 9);
-    words[(18 - k) % 18] = word;
-  }
-  return words;
 }
 
 // BEHAVIOURAL PLL

@@ -13,6 +13,8 @@
 #include "Vcaiven_core___024root.h"
 #include "verilated.h"
 
+#include "ring_states.hpp"
+
 namespace {
 
 constexpr double reference_hz = 250e6;
@@ -59,19 +61,6 @@ std::vector<Band> read_bands(const std::string &path) {
 }
 
 std::vector<Band> bands;
-
-// RING STATES
-// Word for each e, bit i = node i (Table 3.4 of Portable design of ADPLL for TV applications).
-std::vector<unsigned> ring_states() {
-  std::vector<unsigned> words(18);
-  unsigned word = 0x155;
-  words[0] = word;
-  for (int k = 1; k < 18; ++k) {
-    word ^= 1u << ((k - 1) % 9);
-    words[(18 - k) % 18] = word;
-  }
-  return words;
-}
 
 // BEHAVIOURAL DCO, SAMPLER, COUNTER AND ALIGNMENT FLOP
 // f = scale * f_band * (1 + k (I - 64)) * (1 - u * capacitors * loads), with 1, 3 or 9
