@@ -29,28 +29,28 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench under signoff sim; tt and ff at 9ece71f, ss at b35f601 (doc/ring.md) |
+| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench, signoff run of 0baeaad |
 | band_high | at least 3.0 GHz | 4.902 | 3.534 | 6.725 | as above |
 | band_overlap | at least 20% | 52.3 | 49.6 | 48.0 | as above |
 | tdc_dnl | at most 0.3 LSB | open | open | open | no figure on the sampler in the product; 0.468 at tt (seed 1) on a track-and-hold sampler not in the product, tdc bench, f5d2204 |
 | duty | at most 3% | open | open | open | no duty bench yet |
-| power | at most 30 mW at tt | 3.12 at 2.992 GHz | | | power bench, tt, fb1f07c |
-| lock_typical | locked | 0, open (\|P\| 2.94 steps) | | | loop bench, tt, fb1f07c |
-| lock | locked | 0, open | 1 | open, not run on the final deck | loop bench, fb1f07c; ff stopped at 65 ns at ed72138 |
-| static_phase_error | at most 20 ps | 20.5, open | 7.2 | open | loop bench, fb1f07c |
+| power | at most 30 mW at tt | 3.12 at 3.002 GHz | | | power bench, tt, signoff run of 0baeaad |
+| lock_typical | locked | 0, open (\|P\| 3.06 steps) | | | loop bench, tt, signoff run of 0baeaad |
+| lock | locked | 0, open | 1 | open, run stopped at 45 ns | loop bench, signoff run of 0baeaad |
+| static_phase_error | at most 20 ps | 24.7, open | 7.2 | open, no figure | loop bench, signoff run of 0baeaad |
 | model_agreement | at most 20% | open | open | open | the loop bench does not call the model yet |
-| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.11 / 4.15 | 4.13 / 4.21 | 4.16 / 3.90 | model bench, FCW 6 / 12; tt at f2046fe, ss and ff at ff403f2 |
-| peaking | at most 2 dB | 0.79 / 0.68 | 0.34 / 0.65 | 0.91 / 0.30 | as above |
-| relock_frequency | at most 0.1% | 0.0088 | 0.0007 | 0.0069 | as above, worst direction |
-| relock_phase | at most 30 ps | 58.9, open | 31.5, open | 51.7, open | as above, worst direction |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.12 / 4.06 | 4.17 / 4.21 | 4.15 / 3.75 | model bench, FCW 6 / 12, signoff run of 0baeaad |
+| peaking | at most 2 dB | 0.80 / 0.30 | 0.33 / 0.88 | 0.94 / 0.21 | as above |
+| relock_frequency | at most 0.1% | 0.0087 | 0.018 | 0.0017 | as above, worst direction |
+| relock_phase | at most 30 ps | 59.2, open | 27.7 | 50.4, open | as above, worst direction |
 | cold_start | locked at FCW 6 and 12 | 1 | 1 | 1 | as above |
 | jitter | at most 5 ps | open | open | open | no noise benches yet |
-| logic_bench | no failure | 1, open | | | logic bench, 1c972dc (level change 12 to 6) |
+| logic_bench | no failure | 2, open | | | logic bench, signoff run of 0baeaad (level changes 6 to 12 and 12 to 6) |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
 | flow rows | routed, no negative slack | open | | | no flow script yet |
 
 The loop bench runs the whole loop on 1,032 kit transistors at each corner, 24 reference cycles from
-presets that it finds with open-loop runs of the same deck (doc/loop.md). It takes 38 to 41 CPU minutes
+presets that it finds with open-loop runs of the same deck (doc/loop.md). It takes 39 to 43 CPU minutes
 a corner, over the 30 that the specification allows before its two-run scheme, which is not built yet.
 doc/lock_tt.png shows the lock transient of `make loop`. The tdc bench takes over an hour a corner and
 runs as `make tdc`, outside CI.

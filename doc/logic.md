@@ -147,6 +147,7 @@ Phases are held in sixteenths of a TDC step modulo 32 DCO cycles (576 steps), th
 - An invalid word (not one of the 18 states after repair) advances R_V by the previous increment, or by the new FCW on a switch, and counts towards loss of lock. It is never used as e = 0.
 - R_R advances by 18·FCW steps a cycle.
 - P = R_R - R_V - φ_off, wrapped to ±288 steps. φ_off is the level's phase offset converted to sixteenths of a step at the FCW in use, and it is subtracted every cycle.
+- On a switch to a new level, R_R takes the whole cycles of the change of phase offset, so P sees only its fraction. Alignment can leave two levels' offsets on the same clk_out edge one DCO cycle apart, and without this the loop would slew a whole cycle at the switch (doc/failures/offset_beyond_half_cycle.md).
 - On seeding, R_R takes whole cycles from R_V and its fraction from `override_reference_fraction` (0 in a cold start), with the cycle chosen so that the first P lies within half a cycle. The loop therefore pulls the output onto the reference phase plus the offset, and never onto the phase it happened to have.
 
 The phase offset is held in time, in units of T_ref/4608 (0.868 ps at 250 MHz), which is a sixteenth of a step at FCW 16. In sixteenths of a step at the FCW in use it is (offset · FCW + 8) >> 4. A positive offset moves clk_out later. Across a level change the same time therefore gives a different number of steps, and the buffer and sampler delays it stands for stay aligned. An offset in the old format of sixteenths of a step at FCW 12, s, is -s · 16/12 units here.

@@ -81,7 +81,7 @@ run can not know and which sets the lock point. The scheme is not built.
 ## Results
 
 Every figure is from the schematic, from standalone runs of `python3 benches/run.py loop --corner C`
-at the commit named. None comes from the model.
+at the commit named, or from the signoff run of .ci/run in a fresh clone where it says so. None comes from the model.
 
 | Corner | Commit | Band, I | K, unit | Buffer | locked | phase_error_ps | Devices | CPU (open loop + loop) |
 |---|---|---|---|---|---|---|---|---|
@@ -89,13 +89,16 @@ at the commit named. None comes from the model.
 | ff | ed72138 | 14, 59.1 | 2.08, 3.07 MHz | 21.2 ps | stopped at 65 ns | | 822 | 534 s + stopped |
 | tt | fb1f07c | 23, 75.1 | 2.88, 2.96 MHz | 27.3 ps | 0 (\|P\| up to 2.94 steps, f 0.004% off) | 20.5 | 1,032 | 265 + 2,199 s |
 | ss | fb1f07c | 30, 72.3 | 5.31, 5.35 MHz | 35.6 ps | 1 (\|P\| within 1.44 steps, f 0.015% off) | 7.2 | 1,032 | 252 + 2,041 s |
+| tt | 0baeaad, signoff run | 23, 64.5 | 3.59, 3.13 MHz | | 0 (\|P\| up to 3.06 steps, f 0.044% off) | 24.7 | 1,032 | 265 + 2,283 s |
+| ss | 0baeaad, signoff run | 30, 72.3 | 5.31, 5.35 MHz | | 1 (\|P\| within 1.44 steps, f 0.015% off) | 7.2 | 1,032 | 262 + 2,079 s |
+| ff | 0baeaad, signoff run | 14, 74.2 | 2.04, 2.03 MHz | | stopped at 45 ns | | 1,032 | 848 s + stopped |
 
 The first tt run, on an uncommitted state just before ed72138, took its presets from open-loop runs that began 2 ns after power-up, while vtop and
 vfloor were still settling with a 2 ns time constant. Its f(I) was off by several percent, so the loop
 closed far from its code, held P near -9 steps with the proportional path at its limit, and the run
 ended 106 ps from the reference without lock. The open-loop runs now start from the bias operating
 point. The ff run at the same commit stopped at a reference edge (doc/failures/loop_ff_timestep.md),
-and ff has not been run on the final deck, which holds the corner ring and its filtered bias.
+and on the final deck the ff run stopped the same way at 45 ns in the signoff run of 0baeaad.
 
 ## Typical loop of 48 cycles
 
