@@ -6,8 +6,6 @@ FCW = 12
 TARGET_HZ = FCW / loop_deck.REFERENCE_PERIOD
 PHASE_STEP_STEPS = 7            # reference phase step after the seed, in TDC steps
 INITIAL_STEPS = 5               # least phase error the run must start from
-MAX_STEP = 3e-12                # at 4 ps ngspice stops with a time step too small at a reference edge
-BAND_GUESS = {"tt": 23, "ss": 30, "ff": 16}  # where the band search starts
 K_NOMINAL_HZ = 2.0e6            # integral LSB that GAIN_I = 1 refers to
 UNIT_NOMINAL_HZ = 1.0e6         # proportional unit that GAIN_P = 1 refers to
 OFFSET_UNITS_PER_STEP = 4608 / (18 * FCW)  # PHASE_OFFSET counts T_ref / 4608
@@ -53,7 +51,7 @@ def main(context):
 def run_loop(context, cycles):
     step_s = 1 / TARGET_HZ / 18
     bias = loop_deck.bias_point(context)
-    found = loop_deck.settled_band(context, TARGET_HZ, BAND_GUESS[context.corner], MAX_STEP, bias)
+    found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], loop_deck.MAX_STEP, bias)
     buffer = measure("phase", found["data"], "xtop.n0", "clk_out", "mid", f"{loop_deck.HOLD_END:g}",
                      f"{loop_deck.HOLD_END + 2 * loop_deck.SEGMENT:g}")
     found["buffer_s"] = buffer["phase_signed_s"]
@@ -70,7 +68,7 @@ def run_loop(context, cycles):
         loop_deck.logic_lines(logic),
         # KLU takes 17% less CPU than the default solver on this deck (24 ns at tt, same iteration count).
         ".option klu",
-        f".tran 2p {loop_deck.stop_time(cycles):g} 0 {MAX_STEP:g} uic",
+        f".tran 2p {loop_deck.stop_time(cycles):g} 0 {loop_deck.MAX_STEP:g} uic",
         loop_deck.write_lines(signals),
     ])
     deck = context.write_deck("loop", body, include=loop_deck.INCLUDES)

@@ -4,15 +4,13 @@ from spicerun import BenchError, emit, measure, note
 
 TARGET_HZ = 3.0e9
 TOLERANCE = 0.005               # clk_out within 0.5% of 3.0 GHz, or the figure is void
-MAX_STEP = 3e-12
-BAND_GUESS = {"tt": 23, "ss": 30, "ff": 16}  # where the band search starts
 SETTLE = 8e-9                   # bias settled and ring running
 WINDOW = 8e-9                   # two reference cycles
 
 
 def main(context):
     bias = loop_deck.bias_point(context)
-    found = loop_deck.settled_band(context, TARGET_HZ, BAND_GUESS[context.corner], MAX_STEP, bias)
+    found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], loop_deck.MAX_STEP, bias)
     code = round(found["integral"])
     stop = SETTLE + WINDOW
     body = "\n".join([
@@ -21,7 +19,7 @@ def main(context):
         loop_deck.analog_top_lines(),
         loop_deck.initial_lines(context, bias),
         ".option klu",
-        f".tran 2p {stop:g} 0 {MAX_STEP:g} uic",
+        f".tran 2p {stop:g} 0 {loop_deck.MAX_STEP:g} uic",
         f".meas tran supply_current avg i(vsupply) from={SETTLE:g} to={stop:g}",
         ".save i(vsupply)",
         loop_deck.write_lines(["clk_out"], "power.txt"),

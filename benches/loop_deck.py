@@ -225,6 +225,8 @@ SEGMENT_SETTLE = 1.5e-9         # vw_main settling after a code change
 CENTRE_UNITS = 7                # proportional loads on at P = 0
 SEARCH_CODES = (24, 64, 104)    # integral codes across the span of the settled band
 BAND_RATIO = 1.064              # planned ratio of adjacent bands
+BAND_GUESS = {"tt": 23, "ss": 30, "ff": 16}  # where the band search starts for 3.0 GHz
+MAX_STEP = 3e-12                # at 4 ps ngspice stops with a time step too small at a reference edge
 
 
 def setting(word, integral, units=CENTRE_UNITS):

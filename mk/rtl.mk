@@ -1,8 +1,7 @@
 RTL_BUILD ?= build/rtl
 BAND_TABLE ?= rtl/band_table.sv
-RTL_SOURCES = rtl/caiven_cosim.sv rtl/caiven_core.sv rtl/tdc_decode.sv \
-	rtl/phase_detector.sv rtl/loop_filter.sv rtl/sigma_delta.sv rtl/frequency_counter.sv \
-	rtl/lock_detect.sv rtl/level_regs.sv rtl/sequencer.sv $(BAND_TABLE)
+# caiven_cosim.sv first: its timescale must reach every module after it.
+RTL_SOURCES = rtl/caiven_cosim.sv $(filter-out rtl/caiven_cosim.sv rtl/band_table.sv,$(wildcard rtl/*.sv)) $(BAND_TABLE)
 
 .PHONY: rtl-test rtl-cosim
 

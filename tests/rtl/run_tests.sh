@@ -7,9 +7,12 @@ mkdir -p "$build"
 log="$build/results.txt"
 : > "$log"
 
-core=(rtl/caiven_core.sv rtl/tdc_decode.sv rtl/phase_detector.sv rtl/loop_filter.sv
-      rtl/sigma_delta.sv rtl/frequency_counter.sv rtl/lock_detect.sv rtl/level_regs.sv
-      rtl/sequencer.sv "$band_table")
+# Every logic file but the cosim wrapper, with the band table given on the command line.
+core=()
+for source in rtl/*.sv; do
+  case $source in rtl/caiven_cosim.sv|rtl/band_table.sv) ;; *) core+=("$source") ;; esac
+done
+core+=("$band_table")
 
 fail() { echo "FAIL $1" | tee -a "$log"; }
 
