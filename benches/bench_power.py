@@ -9,7 +9,7 @@ WINDOW = 8e-9                   # two reference cycles
 
 
 def main(context):
-    bias = loop_deck.bias_point(context)
+    bias = loop_deck.bias_point(context, loop_deck.SEARCH_CODES[1])
     found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], loop_deck.MAX_STEP, bias)
     code = round(found["integral"])
     stop = SETTLE + WINDOW
@@ -17,7 +17,7 @@ def main(context):
         loop_deck.source_lines(),
         loop_deck.code_sources([loop_deck.setting(found["word"], code)]),
         loop_deck.analog_top_lines(),
-        loop_deck.initial_lines(context, bias),
+        loop_deck.initial_lines(context, loop_deck.held_state(context, "held_power", loop_deck.setting(found["word"], code), bias)),
         ".option klu",
         f".tran 2p {stop:g} 0 {loop_deck.MAX_STEP:g} uic",
         f".meas tran supply_current avg i(vsupply) from={SETTLE:g} to={stop:g}",

@@ -72,22 +72,39 @@ def band_word(context, band):
     return int(words[0])
 
 
-def logic_lines(image, clock="clk_ref", inputs=None, extra_outputs=""):
+def output_mask(held):
+    """The cosim's output mask for a held setting: every code bit that the logic drives high while it
+    holds the ring at that setting, as the output vector orders them (bit 63 first)."""
+    fields = [(4, 0), (1, 0), (2, 0b11), (1, 1)]                                # spares, bypass, range, ring_en
+    fields += [(width, ~held[name] & ((1 << width) - 1)) for name, width in WIDTHS]
+    fields += [(len(STATUS) + 14, 0)]
+    mask = 0
+    for width, value in fields:
+        mask = (mask << width) | value
+    return mask
+
+
+def logic_lines(image, clock="clk_ref", inputs=None, extra_outputs="", mask=0):
     """d_cosim with its bridges. Codes leave the logic inverted and pass one kit inverter in the analog top.
 
-    range and bias_bypass leave the logic inverted as well."""
+    range and bias_bypass leave the logic inverted as well. Bits set in mask leave the logic inverted once
+    more, and their bridges invert them back."""
     inputs = inputs or "d_clk_ref d_rst_n d_align " + bus("d_state", 9, True) + " " + bus("d_count", 5, True)
     # Two 32-bit output ports, because ivlng fails on a wider one. Bits 63 to 60 are spare, and a bench
     # model may use bit 63.
     spares = [extra_outputs or "d_spare3"] + [f"d_spare{bit}" for bit in range(2, -1, -1)]
-    outputs = spares + ["d_bias_bypass_b", "d_range_b1", "d_range_b0", "ring_en_b"]
-    outputs += [bus(f"{name}_b", width, True) for name, width in WIDTHS]
-    outputs += [f"d_{name}" for name in STATUS] + [bus("d_p", 14, True)]
-    analog_codes = " ".join(["ring_en_b"] + [bus(f"{name}_b", width) for name, width in WIDTHS])
-    digital_codes = " ".join(["d_ring_en_b"] + [bus(f"d_{name}_b", width) for name, width in WIDTHS])
-    outputs = " ".join(outputs).replace("ring_en_b", "d_ring_en_b")
+    analog = ["bypass_b", "range_b1", "range_b0", "ring_en_b"]
     for name, width in WIDTHS:
-        outputs = outputs.replace(bus(f"{name}_b", width, True), bus(f"d_{name}_b", width, True))
+        analog += [f"{name}_b{bit}" for bit in range(width - 1, -1, -1)]
+    outputs = spares + [f"d_{node}" for node in analog] + [f"d_{name}" for name in STATUS] + [bus("d_p", 14, True)]
+    plain, inverted = [], []
+    for position, node in enumerate(analog):
+        bit = 63 - len(spares) - position
+        (inverted if (mask >> bit) & 1 else plain).append(node)
+    bridges = [f"adac_codes [{' '.join('d_' + node for node in plain)}] [{' '.join(plain)}] to_analog"] if plain else []
+    if inverted:
+        bridges.append(f"adac_held [{' '.join('d_' + node for node in inverted)}] [{' '.join(inverted)}] to_analog_inverted")
+    bridges = "\n".join(bridges)
     # The bridges ramp in 20 ps: with 10 ps the run at ff stopped while the supply ramped
     # (doc/failures/loop_start_bridge_edges.md).
     return f"""
@@ -95,13 +112,13 @@ def logic_lines(image, clock="clk_ref", inputs=None, extra_outputs=""):
 .model logic_core d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p input_load=1e-18
+.model to_analog_inverted dac_bridge out_low={{vdd}} out_high=0 t_rise=20p t_fall=20p input_load=1e-18
 {"" if "d_state" not in inputs else f"aadc_state [{bus('state', 9)}] [{bus('d_state', 9)}] to_logic"}
 {"" if "d_count" not in inputs else f"aadc_count [{bus('count', 5)}] [{bus('d_count', 5)}] to_logic"}
 {"" if "d_align" not in inputs else "aadc_align [align] [d_align] to_logic"}
 aadc_clock [{clock} reset_n] [d_clk_ref d_rst_n] to_logic
-acore [{inputs}] [{outputs}] logic_core
-adac_codes [{digital_codes}] [{analog_codes}] to_analog
-adac_range [d_range_b0 d_range_b1 d_bias_bypass_b] [range_b0 range_b1 bypass_b] to_analog
+acore [{inputs}] [{" ".join(outputs)}] logic_core
+{bridges}
 adac_phase [{bus("d_p", 14)} {" ".join(f"d_{name}" for name in STATUS)}] [{bus("p", 14)} {" ".join(STATUS)}] to_analog
 """
 
@@ -125,54 +142,149 @@ ctile clk_out 0 {TILE_LOAD:g}
 
 # BIAS START
 
-def bias_point(context):
-    """vbp, vtop and vfloor from an operating point of the bias block with both weight DACs."""
-    body = """
-vsupply vdd 0 dc {vdd}
+def bias_point(context, integral=None):
+    """vbp, vtop and vfloor from an operating point of the bias block with both weight DACs, and the two
+    weights when the DACs are set to an integral code."""
+    code = 0 if integral is None else integral
+    int_bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(7))
+    main_bits = " ".join("vdd" if ((127 - code) >> bit) & 1 else "0" for bit in range(7))
+    body = f"""
+vsupply vdd 0 dc {{vdd}}
 vbypass bypass 0 dc 0
 xbias vbp vtop vfloor bypass vdd 0 bias_mirror
-xdac_int 0 0 0 0 0 0 vdd vtop vfloor vw_int vdd 0 weight_dac
-xdac_main vdd vdd vdd vdd vdd vdd 0 vtop vfloor vw_main vdd 0 weight_dac
+xdac_int {int_bits} vtop vfloor vw_int vdd 0 weight_dac
+xdac_main {main_bits} vtop vfloor vw_main vdd 0 weight_dac
 .control
 op
 let bias_vbp = v(vbp)
 let bias_vtop = v(vtop)
 let bias_vfloor = v(vfloor)
-print bias_vbp bias_vtop bias_vfloor
+let bias_vw_int = v(vw_int)
+let bias_vw_main = v(vw_main)
+print bias_vbp bias_vtop bias_vfloor bias_vw_int bias_vw_main
 .endc
 """
-    run = context.run_ngspice(context.write_deck("bias_point", body), minutes=5)
-    return {name: run.need(f"bias_{name}") for name in ("vbp", "vtop", "vfloor")}
+    run = context.run_ngspice(context.write_deck("bias_point" if integral is None else f"bias_point{code}", body), minutes=5)
+    names = ("vbp", "vtop", "vfloor") + (() if integral is None else ("vw_int", "vw_main"))
+    return {name: run.need(f"bias_{name}") for name in names}
 
 
 def initial_lines(context, bias):
-    """Start values for the bias nodes. vbp sits behind a 3 kHz filter whose bypass still leaves a time
-    constant near 0.1 us, longer than a whole run, so it starts at its operating point. Its filter
-    capacitor goes to vdd, which ramps from 0 V, so vbp starts that far below its final value."""
-    return (f".ic v(xtop.vbp)={bias['vbp'] - context.vdd:.6g} v(xtop.vtop)={bias['vtop']:.6g} "
-            f"v(xtop.vfloor)={bias['vfloor']:.6g}\n")
+    """Start values: every node of the analog top where a held run has them, else the bias nodes alone.
+
+    The supply is on from the start, so each start value is the node's own voltage."""
+    if "nodes" in bias:
+        values = [f"v({name})={value:.6g}" for name, value in bias["nodes"].items()]
+    else:
+        values = [f"v(xtop.{name})={bias[name]:.6g}" for name in ("vbp", "vtop", "vfloor", "vw_int", "vw_main")
+                  if name in bias]
+    lines, line = [], ".ic"
+    for value in values:
+        if len(line) + len(value) > 200:
+            lines.append(line)
+            line = "+"
+        line += " " + value
+    return "\n".join(lines + [line]) + "\n"
+
+
+HELD_TIME = 30e-9               # the bias references settle with a tail of several nanoseconds
+HELD_STEP = 20e-12              # at 100 ps, or with a faster supply ramp, the bank drivers stop the run
+
+
+def held_state(context, name, level, bias):
+    """Every node voltage of the analog top with the ring held at a setting and the reference still,
+    once the bias and the weights have settled. Runs of the loop's deck start from it, as a tile starts
+    from its bias wait."""
+    codes = []
+    for code, width in WIDTHS:
+        codes += [f"v{code}_b{bit} {code}_b{bit} {'0' if (level[code] >> bit) & 1 else 'vdd'} 0" for bit in range(width)]
+    # The supply ramps over 2 ns here, from which every node starts gently. vbp's filter capacitor goes to vdd, so
+    # vbp starts that far below its operating point.
+    start = dict(bias, vbp=bias["vbp"] - context.vdd)
+    body = "\n".join([
+        "vsupply vdd 0 pwl(0 0 2n {vdd})",
+        "vreference ref_source 0 pwl(0 0 2n {vdd})",
+        "rreference ref_source ref_drive 100",
+        "xreference_driver ref_drive ref_in vdd 0 logic_driver",
+        analog_top_lines(),
+        "* HELD CODES",
+        "* High codes follow the supply as it ramps.",
+        "vring_en_b ring_en_b vdd 0",
+        "vbypass_b bypass_b 0 0",
+        "vrange_b0 range_b0 vdd 0",
+        "vrange_b1 range_b1 vdd 0",
+        *codes,
+        initial_lines(context, start),
+        ".option klu",
+        f".tran {HELD_STEP:g} {HELD_TIME:g} {HELD_TIME - 2 * HELD_STEP:g} {HELD_STEP:g} uic",
+        ".control",
+        "set filetype=ascii",
+        "run",
+        f"write {name}.raw",
+        ".endc",
+    ])
+    deck = context.write_deck(name, body, include=INCLUDES)
+    context.run_ngspice(deck, minutes=10)
+    return {"nodes": read_last_voltages(context.path(f"{name}.raw"))}
+
+
+def read_last_voltages(path):
+    """Node voltages at the last point of an ASCII raw file, by node name."""
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError(f"{path} is not an ASCII raw file") from None
+    names = [lines[first + k].split() for k in range(variables)]
+    values = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    last = values[-variables:]
+    if len(last) != variables:
+        raise BenchError(f"{path} ends inside a point")
+    nodes = {}
+    for (_, name, kind), value in zip(names, last):
+        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+            nodes[name[2:-1]] = float(value)
+    if "xtop.vbp" not in nodes:
+        raise BenchError(f"{path} has no xtop.vbp")
+    return nodes
 
 
 # SOURCES
 
-def source_lines(step=0.0, cycles=CYCLES):
+def source_lines(step=0.0, cycles=CYCLES, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None,
+                 reset_release=RESET_RELEASE):
     """Supply, reset and the reference through a kit-device driver inverter with real edges.
 
-    From reference edge STEP_CYCLE on, every edge comes later by step (s), a phase step that the loop must
-    follow. The driver inverts, so the source falls where ref_in rises."""
+    From reference edge step_cycle on, every edge comes later by step (s), a phase step that the loop must
+    follow; from shift_cycle on, later by shift as well, which places the reference against a ring started
+    earlier. The driver inverts, so the source falls where ref_in rises."""
     edge, points = 20e-12, ["0 {vdd}"]
     for cycle in range(CLOSE_CYCLES + cycles + 2):
-        start = REFERENCE_DELAY + cycle * REFERENCE_PERIOD + (step if cycle >= STEP_CYCLE else 0.0)
+        start = reference_edge(cycle, step, step_cycle, shift, shift_cycle)
         middle = start + REFERENCE_PERIOD / 2
         points += [f"{start:.6e} {{vdd}}", f"{start + edge:.6e} 0", f"{middle:.6e} 0", f"{middle + edge:.6e} {{vdd}}"]
     return f"""
 * SUPPLY AND REFERENCE
-vsupply vdd 0 pwl(0 0 0.5n {{vdd}})
+vsupply vdd 0 dc {{vdd}}
 vreference ref_source 0 pwl({" ".join(points)})
 rreference ref_source ref_drive 100
 xreference_driver ref_drive ref_in vdd 0 logic_driver
-vreset reset_n 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 20e-12:g} {{vdd}})
+vreset reset_n 0 pwl(0 0 {reset_release:g} 0 {reset_release + 20e-12:g} {{vdd}})
 """
+
+
+def reference_edge(cycle, step=0.0, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None):
+    """Source time of reference edge cycle."""
+    time = REFERENCE_DELAY + cycle * REFERENCE_PERIOD
+    if step and cycle >= step_cycle:
+        time += step
+    if shift_cycle is not None and cycle >= shift_cycle:
+        time += shift
+    return time
 
 
 def write_lines(signals, name="loop.txt"):
@@ -219,18 +331,40 @@ def judge(context, data, fcw, cycles_column="clk_out", reference_column="fref_s"
 
 # OPEN-LOOP RUNS
 
-HOLD_END = 3e-9                 # ring held while the supply and the bias settle
-SEGMENT = 3.5e-9                # one code setting
-SEGMENT_SETTLE = 1.5e-9         # vw_main settling after a code change
+# The open-loop runs start as the loop run does, from the held state, and release the ring on the same
+# clk_ref rise. The bias is still recovering from the start then, and the ring runs from the same bias in
+# both.
+RING_RELEASE_CYCLE = 2          # clk_ref rise that releases the ring, with reset released before the first
+EARLY_RESET = 0.8e-9
+CLOCK_LAG = 27e-12              # source edge to clk_ref rise
+BRIDGE_DELAY = 21e-12           # clk_ref rise to ring_en_b's midpoint through the logic and its bridges
+RELEASE_EDGE = 20e-12           # bridge edge
+HOLD_END = REFERENCE_DELAY + RING_RELEASE_CYCLE * REFERENCE_PERIOD + CLOCK_LAG + BRIDGE_DELAY - RELEASE_EDGE / 2
+RING_START = 1e-9               # ring start transient before the first measured cycle
+LOAD_SETTLE = 0.5e-9            # proportional loads switched alone
+CODE_SETTLE = 2.5e-9            # the weights' tail after a step of 40 codes
+WIDE_SETTLE = 3e-9              # and after 80 codes
+MEASURE = 2e-9                  # six ring cycles a setting
 CENTRE_UNITS = 7                # proportional loads on at P = 0
+UNIT_STEP = 2                   # the unit is taken over the loads that the loop moves near lock
 SEARCH_CODES = (24, 64, 104)    # integral codes across the span of the settled band
 BAND_RATIO = 1.064              # planned ratio of adjacent bands
-BAND_GUESS = {"tt": 23, "ss": 30, "ff": 16}  # where the band search starts for 3.0 GHz
+BAND_GUESS = {"tt": 23, "ss": 30, "ff": 14}  # where the band search starts for 3.0 GHz
 MAX_STEP = 3e-12                # at 4 ps ngspice stops with a time step too small at a reference edge
 
 
-def setting(word, integral, units=CENTRE_UNITS):
-    return {"cap": word, "wint": integral, "wmain": 127 - integral, "prop": (1 << units) - 1}
+def setting(word, integral, units=CENTRE_UNITS, settle=RING_START):
+    return {"cap": word, "wint": integral, "wmain": 127 - integral, "prop": (1 << units) - 1,
+            "settle": settle, "measure": MEASURE}
+
+
+def segment_starts(settings):
+    """Start of each setting; the first starts where the ring is released."""
+    starts, time = [], HOLD_END
+    for level in settings:
+        starts.append(time)
+        time += level["settle"] + level["measure"]
+    return starts + [time]
 
 
 def code_sources(settings):
@@ -238,15 +372,16 @@ def code_sources(settings):
 
     As in an override start, the bias bypass opens where the ring is released, and the range is x1."""
     edge = 10e-12
-    lines = [f"vring_en_b ring_en_b 0 pwl(0 {{vdd}} {HOLD_END:.6e} {{vdd}} {HOLD_END + edge:.6e} 0)",
-             f"vbypass_b bypass_b 0 pwl(0 0 {HOLD_END:.6e} 0 {HOLD_END + edge:.6e} {{vdd}})",
+    lines = [f"vring_en_b ring_en_b 0 pwl(0 {{vdd}} {HOLD_END:.6e} {{vdd}} {HOLD_END + RELEASE_EDGE:.6e} 0)",
+             f"vbypass_b bypass_b 0 pwl(0 0 {HOLD_END:.6e} 0 {HOLD_END + RELEASE_EDGE:.6e} {{vdd}})",
              "vrange_b0 range_b0 0 {vdd}", "vrange_b1 range_b1 0 {vdd}"]
+    starts = segment_starts(settings)
     for name, width in WIDTHS:
         for bit in range(width):
             levels = ["{vdd}" if not (level[name] >> bit) & 1 else "0" for level in settings]
             points = [f"0 {levels[0]}"]
             for index in range(1, len(settings)):
-                change = HOLD_END + index * SEGMENT
+                change = starts[index]
                 points += [f"{change:.6e} {levels[index - 1]}", f"{change + edge:.6e} {levels[index]}"]
             lines.append(f"v{name}_b{bit} {name}_b{bit} 0 pwl({' '.join(points)})")
     return "\n* STATIC CODES\n" + "\n".join(lines) + "\n"
@@ -254,23 +389,23 @@ def code_sources(settings):
 
 def open_loop(context, name, settings, max_step, bias, signals=("clk_out",)):
     """clk_out frequency at each setting, from one run of the loop's analog top with the codes held."""
-    stop = HOLD_END + len(settings) * SEGMENT
+    starts = segment_starts(settings)
     body = "\n".join([
-        source_lines(),
+        source_lines(reset_release=EARLY_RESET),
         analog_top_lines(),
         code_sources(settings),
         initial_lines(context, bias),
         ".option klu",
-        f".tran 2p {stop:g} 0 {max_step:g} uic",
+        f".tran 2p {starts[-1]:g} 0 {max_step:g} uic",
         write_lines(list(signals), f"{name}.txt"),
     ])
     deck = context.write_deck(name, body, include=INCLUDES)
     run = context.run_ngspice(deck, minutes=30)
     data = str(context.path(f"{name}.txt"))
     frequencies = []
-    for index in range(len(settings)):
-        start = HOLD_END + index * SEGMENT + SEGMENT_SETTLE
-        found = measure("freq", data, "clk_out", "mid", f"{start:g}", f"{start + SEGMENT - SEGMENT_SETTLE:g}")
+    for level, start in zip(settings, starts):
+        first = start + level["settle"]
+        found = measure("freq", data, "clk_out", "mid", f"{first:g}", f"{first + level['measure']:g}")
         frequencies.append(found["frequency_hz"])
     return frequencies, run, data
 
@@ -279,27 +414,44 @@ def settled_band(context, target_hz, guess, max_step, bias):
     """The band and integral code for target_hz at this corner, and the gains around them.
 
     Each run holds one band at three integral codes and at one more proportional load, all on the
-    loop's own deck at its own step. A target outside the integral span moves the band by the
-    planned band ratio and runs again."""
+    loop's own deck at its own step. The middle code comes first, from the held state, and its loaded
+    setting follows between two unloaded ones without moving the weights. A target outside the integral
+    span moves the band by the planned band ratio and runs again."""
+    low, middle, high = SEARCH_CODES
     band = guess
     for _ in range(3):
         if not 0 <= band <= 31:
             raise BenchError(f"no band reaches {target_hz / 1e9:.3f} GHz")
         word = band_word(context, band)
-        middle = SEARCH_CODES[1]
-        settings = [setting(word, code) for code in SEARCH_CODES] + [setting(word, middle, CENTRE_UNITS * 2)]
-        frequencies, _, data = open_loop(context, f"band{band}", settings, max_step, bias, ("clk_out", "xtop.n0"))
-        *points, f_loaded = frequencies
-        note(f"band {band}: " + ", ".join(f"{f / 1e9:.4f} GHz at I = {c}" for c, f in zip(SEARCH_CODES, points))
-             + f", {f_loaded / 1e9:.4f} GHz with {CENTRE_UNITS} more loads")
+        settings = [setting(word, middle), setting(word, middle, CENTRE_UNITS + UNIT_STEP, LOAD_SETTLE),
+                    setting(word, middle, settle=LOAD_SETTLE), setting(word, low, settle=CODE_SETTLE),
+                    setting(word, high, settle=WIDE_SETTLE)]
+        state = held_state(context, f"held{band}", settings[0], bias)
+        signals = ("clk_out", "xtop.n0", "fref_s", "clk_ref", "ring_en_b")
+        (f_first, f_loaded, f_again, f_low, f_high), _, data = open_loop(context, f"band{band}", settings, max_step,
+                                                                          state, signals)
+        # The bias still drifts after the start, so the loaded setting sits between two unloaded ones.
+        f_middle = (f_first + f_again) / 2
+        points = [f_low, f_middle, f_high]
+        note(f"band {band}: " + ", ".join(f"{f / 1e9:.5f} GHz at I = {c}" for c, f in zip(SEARCH_CODES, points))
+             + f", {f_loaded / 1e9:.5f} GHz with {UNIT_STEP} more loads")
         if points[0] < target_hz < points[2]:
             code, slope = code_for(SEARCH_CODES, points, target_hz)
             if 16 <= code <= 111:
-                unit = (points[1] - f_loaded) / CENTRE_UNITS
-                return {"band": band, "word": word, "integral": code, "k_hz": slope, "unit_hz": unit, "data": data}
+                unit = (f_middle - f_loaded) / UNIT_STEP
+                return {"band": band, "word": word, "integral": code, "k_hz": slope, "unit_hz": unit, "data": data,
+                        "points": dict(zip(SEARCH_CODES, points)), "first_hz": f_first}
         shift = round(math.log(target_hz / points[1]) / math.log(BAND_RATIO))
         band += shift if shift else (1 if target_hz > points[1] else -1)
     raise BenchError(f"no band holds {target_hz / 1e9:.3f} GHz within its integral span")
+
+
+def fitted(points, code):
+    """f at code on the parabola through the three measured codes."""
+    (x0, x1, x2), (y0, y1, y2) = sorted(points), [points[c] for c in sorted(points)]
+    first = (y1 - y0) / (x1 - x0)
+    second = ((y2 - y1) / (x2 - x1) - first) / (x2 - x0)
+    return y0 + first * (code - x0) + second * (code - x0) * (code - x1)
 
 
 def code_for(codes, frequencies, target_hz):

@@ -344,4 +344,27 @@ Window window(const std::vector<double> &fref, const std::vector<double> &clk_ou
   return result;
 }
 
+// SETTLING RUN
+
+Settled settle_run(const Parameters &parameters, const StartState &start, double phase_steps, long cycles) {
+  constexpr long kJudged = 32;
+  if (cycles < 2 * kJudged) throw std::runtime_error("a settling run needs at least 64 cycles");
+  Session session(parameters, start, phase_steps);
+  session.run(cycles);
+  const auto &records = session.loop.records;
+  Settled result;
+  result.released = session.released_at();
+  result.locked = true;
+  for (std::size_t k = 0; k < records.size(); ++k) {
+    const Status &status = records[k].status;
+    if (status.locked && result.lock_cycle < 0) result.lock_cycle = records[k].cycle;
+    if (k + kJudged < records.size()) continue;
+    result.locked = result.locked && status.locked;
+    result.integral += status.integral / kJudged;
+    result.mean_steps += status.phase_error / kJudged;
+    result.worst_steps = std::max(result.worst_steps, std::fabs(status.phase_error));
+  }
+  return result;
+}
+
 }  // namespace caiven

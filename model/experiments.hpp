@@ -100,3 +100,18 @@ Window window(const std::vector<double> &fref, const std::vector<double> &clk_ou
               std::size_t last);
 
 }  // namespace caiven
+
+namespace caiven {
+
+// A start from given codes run until it settles: the state that a later run can be preloaded with.
+struct Settled {
+  bool locked = false;           // lock flag up over the last 32 cycles
+  long lock_cycle = -1;          // first cycle with the lock flag up
+  long released = -1;            // cycle of the ring's release
+  double integral = 0.0;         // mean I with its fraction over the last 32 cycles, LSB
+  double mean_steps = 0.0;       // mean P over the last 32 cycles
+  double worst_steps = 0.0;      // largest |P| over the last 32 cycles
+};
+Settled settle_run(const Parameters &parameters, const StartState &start, double phase_steps, long cycles);
+
+}  // namespace caiven

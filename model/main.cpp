@@ -21,7 +21,8 @@ const char *kUsage =
     "  cold-start  fcw [limit=40000]\n"
     "  relock      from to\n"
     "  step        fcw [band integral gain_i gain_p range offset tracking fraction]\n"
-    "              [phase=0] [step=0] [step_cycle=20] [cycles=60]\n";
+    "              [phase=0] [step=0] [step_cycle=20] [cycles=60]\n"
+    "  settle      fcw [band integral gain_i gain_p range offset] [phase=0] [cycles=160]\n";
 
 class Options {
  public:
@@ -143,6 +144,25 @@ int run(int argc, char **argv) {
     for (std::size_t k = 0; k < edges.fref.size(); ++k)
       std::printf("fref_s,%.6e,%.4f\n", edges.fref[k], edges.phase_error[k]);
     for (double time : edges.clk_out) std::printf("clk_out,%.6e,\n", time);
+  } else if (command == "settle") {
+    StartState start = settled_start(parameters, fcw_of(options));
+    start.band = static_cast<int>(options.number("band", start.band));
+    start.integral = options.number("integral", start.integral);
+    start.gain_integral = options.number("gain_i", start.gain_integral);
+    start.gain_proportional = options.number("gain_p", start.gain_proportional);
+    start.range = static_cast<int>(options.number("range", start.range));
+    start.phase_offset = options.number("offset", start.phase_offset);
+    start.tracking = false;
+    double phase = options.number("phase", 0.0);
+    long cycles = static_cast<long>(options.number("cycles", 160));
+    options.finish();
+    Settled result = settle_run(parameters, start, phase, cycles);
+    print("locked", result.locked);
+    print("lock_cycle", result.lock_cycle);
+    print("released_cycle", result.released);
+    print("integral", result.integral);
+    print("mean_phase_steps", result.mean_steps);
+    print("worst_phase_steps", result.worst_steps);
   } else {
     throw std::invalid_argument("unknown command " + command + "\n" + kUsage);
   }

@@ -11,7 +11,9 @@ module caiven_cosim #(
   parameter int PHASE_OFFSET = 0,             // units of T_ref / 4608
   parameter int EDGE_ROTATE = 0,
   parameter int TRACKING = 0,                 // 1: tracking gear, lock count full
-  parameter int REFERENCE_FRACTION = 0        // sixteenths of a step
+  parameter int REFERENCE_FRACTION = 0,       // sixteenths of a step
+  parameter logic [31:0] MASK_HIGH = '0,      // output bits that the bench bridges inverted
+  parameter logic [31:0] MASK_LOW = '0
 ) (
   input  logic [16:0] inputs,
   output logic [31:0] outputs_high,
@@ -75,7 +77,10 @@ module caiven_cosim #(
   // the codes leave here inverted. Status and P are for the bench only.
   // The vector is split into two 32-bit ports because ivlng drops or hangs
   // on any port wider than 32 bits.
+  // d_cosim starts every output at zero, until the first evaluation a few
+  // picoseconds in. The bench sets the mask to the held codes and bridges
+  // those bits inverted, so the analog side starts at the held codes.
   assign {outputs_high, outputs_low} = {4'b0000, ~bias_bypass, ~range, ~ring_en, ~cap, ~wint, ~wmain,
-                    ~prop, bubble, clamp, rail, locked, fcw_error, phase_error};
+                    ~prop, bubble, clamp, rail, locked, fcw_error, phase_error} ^ {MASK_HIGH, MASK_LOW};
 
 endmodule
