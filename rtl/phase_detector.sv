@@ -98,9 +98,10 @@ module phase_detector #(
   // VARIABLE PHASE
   // Near the retime decision point, where e wraps, the count can already hold a DCO edge that the
   // TDC still reports ahead. There, and only there, an increment more than half a cycle from the
-  // one before is moved by whole cycles. On the first interval at a new FCW the correction is
-  // skipped, because the previous increment belongs to the old FCW. An invalid word repeats the
-  // previous increment, or takes the new FCW's on a switch.
+  // predicted one is moved by whole cycles. The prediction is the previous increment, or on the
+  // first interval at a new FCW that FCW's, because the old increment differs from it by whole
+  // cycles. The codes reach the ring after the fref_s edge, so that interval also carries a few
+  // steps at the old frequency, which pass. An invalid word takes the prediction.
   assign near_wrap       = (edge_steps <= WRAP_WINDOW) || (edge_steps >= STEPS - WRAP_WINDOW)
                          || (edge_previous <= 5'(WRAP_WINDOW)) || (edge_previous >= 5'(18 - WRAP_WINDOW));
   assign predicted_increment = fcw_switch ? CYCLE * phase_t'(fcw) : increment_previous;
@@ -110,10 +111,10 @@ module phase_detector #(
   always_comb
     if (invalid)
       increment = predicted_increment;
-    else if (fcw_switch || !near_wrap)
+    else if (!near_wrap)
       increment = increment_raw;
     else
-      increment = increment_previous + nearest_cycle(increment_raw - increment_previous);
+      increment = predicted_increment + nearest_cycle(increment_raw - predicted_increment);
 
   assign variable_next = modulo_turn(phase_t'(variable_phase) + increment);
 
