@@ -344,4 +344,63 @@ Window window(const std::vector<double> &fref, const std::vector<double> &clk_ou
   return result;
 }
 
+// RELOCK FROM ITS PARTS
+
+RelockParts relock_parts(const Parameters &parameters, int from, int to, const Arrival *arrival) {
+  if (!Core::has_levels()) throw std::runtime_error("the core has no level registers, so no relock");
+  constexpr long kLimit = 40000;
+  constexpr long kSettle = 2000;
+  constexpr long kMean = 16;
+  Parameters local = parameters;
+  ColdTile tile(local, from, 0.0);
+  tile.loop.keep_edges = true;
+  if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the first level");
+  tile.configure(1, to);
+  tile.request(1);
+  if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the second level");
+  tile.run(kSettle);
+
+  RelockParts result;
+  std::vector<double> fref;
+  for (const CycleRecord &record : tile.loop.records) fref.push_back(record.fref);
+  result.level_phase_ps = window(fref, tile.loop.clk_out_edges, fref.size() - kMean - 1, fref.size() - 2).phase_s * 1e12;
+  tile.request(0);
+  tile.run(kSettle);
+
+  if (arrival) {
+    local.clock_delay = arrival->clock_delay;
+    local.switch_delay = arrival->switch_delay;
+    local.code_delay = arrival->code_delay;
+    local.check();
+  }
+  long start = tile.cycle();
+  double asked = tile.loop.fref(start);
+  int old_band = tile.loop.records.back().codes.band;
+  tile.core.request_level(1, true);
+  long length = static_cast<long>(std::ceil(0.5e-6 * parameters.reference_hz)) + 2;
+  tile.run(length);
+  tile.core.request_level(1, false);
+  tile.run(4);
+
+  // The loop ignores the code latency plus one cycle after the new codes leave, then compares again.
+  const auto &records = tile.loop.records;
+  bool found = false;
+  for (std::size_t k = start; k + kLatency + 1 < records.size() && !found; ++k) {
+    if (records[k].codes.band != old_band) {
+      found = true;
+      result.first_phase_error_steps = records[k + kLatency + 1].status.phase_error;
+    }
+  }
+  if (!found) throw std::runtime_error("the band never changed");
+
+  fref.clear();
+  for (const CycleRecord &record : records) fref.push_back(record.fref);
+  std::size_t last = static_cast<std::size_t>(start);
+  while (last + 1 < fref.size() && fref[last + 1] <= asked + 0.5e-6) ++last;
+  Window measured = window(fref, tile.loop.clk_out_edges, last - (kMean - 1), last);
+  result.frequency_error_pct = (measured.frequency_hz / (to * parameters.reference_hz) - 1.0) * 100.0;
+  result.phase_error_ps = measured.phase_s * 1e12;
+  return result;
+}
+
 }  // namespace caiven

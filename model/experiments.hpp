@@ -99,4 +99,23 @@ struct Window {
 Window window(const std::vector<double> &fref, const std::vector<double> &clk_out, std::size_t first,
               std::size_t last);
 
+// RELOCK FROM ITS PARTS
+// The relock run of relock(), which also reads the clk_out phase of the new level before the request
+// (settled at that level, 16 cycles) and P on the first compared cycle after the switch. A given
+// arrival replaces the clock, switch and code delays from the request on, so that the same
+// calibration and switch run once with the codes' real arrival and once with another.
+struct Arrival {
+  double clock_delay = 0.0;
+  double switch_delay = 0.0;
+  double code_delay = 0.0;
+};
+
+struct RelockParts {
+  double level_phase_ps = 0.0;           // new level, settled, before the request
+  double first_phase_error_steps = 0.0;  // P on the first compared cycle after the switch
+  double frequency_error_pct = 0.0;
+  double phase_error_ps = 0.0;
+};
+RelockParts relock_parts(const Parameters &parameters, int from, int to, const Arrival *arrival);
+
 }  // namespace caiven

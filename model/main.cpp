@@ -20,6 +20,7 @@ const char *kUsage =
     "  sweep       fcw [points=36] [cycles=600]\n"
     "  cold-start  fcw [limit=40000]\n"
     "  relock      from to\n"
+    "  relock-parts from to [clock_delay switch_delay code_delay]\n"
     "  step        fcw [band integral gain_i gain_p range offset tracking fraction]\n"
     "              [phase=0] [step=0] [step_cycle=20] [cycles=60]\n";
 
@@ -79,6 +80,25 @@ void print_start(const StartState &start) {
   print("fcw", start.fcw);
 }
 
+// The delays given replace the file's from the level request on.
+void relock_parts_command(const Parameters &parameters, Options &options) {
+  int from = fcw_of(options, "from");
+  int to = fcw_of(options, "to");
+  Arrival arrival;
+  arrival.clock_delay = options.number("clock_delay", parameters.clock_delay);
+  arrival.switch_delay = options.number("switch_delay", parameters.switch_delay);
+  arrival.code_delay = options.number("code_delay", parameters.code_delay);
+  options.finish();
+  RelockParts result = relock_parts(parameters, from, to, &arrival);
+  print("clock_delay_ps", arrival.clock_delay * 1e12);
+  print("switch_delay_ps", arrival.switch_delay * 1e12);
+  print("code_delay_ps", arrival.code_delay * 1e12);
+  print("level_phase_ps", result.level_phase_ps);
+  print("first_phase_error_steps", result.first_phase_error_steps);
+  print("relock_freq_error_pct", result.frequency_error_pct);
+  print("relock_phase_error_ps", result.phase_error_ps);
+}
+
 int run(int argc, char **argv) {
   if (argc < 3) throw std::invalid_argument(kUsage);
   std::string source = argv[1];
@@ -123,6 +143,8 @@ int run(int argc, char **argv) {
     Relock result = relock(parameters, from, to);
     print("relock_freq_error_pct", result.frequency_error_pct);
     print("relock_phase_error_ps", result.phase_error_ps);
+  } else if (command == "relock-parts") {
+    relock_parts_command(parameters, options);
   } else if (command == "step") {
     StartState start = settled_start(parameters, fcw_of(options));
     start.band = static_cast<int>(options.number("band", start.band));
