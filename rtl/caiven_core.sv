@@ -19,7 +19,8 @@ module caiven_core #(
   parameter int LOCK_TIMEOUT = 2048,
   parameter int ALIGN_SETTLE = 64,
   parameter int ALIGN_WINDOW = 32,
-  parameter int ALIGN_STEP = 64         // time units of T_ref / 4608
+  parameter int ALIGN_STEP = 64,        // time units of T_ref / 4608
+  parameter int FINE_STEP = 8           // alignment flop's weight in the lock point, sixteenths
 ) (
   input  logic               clk_ref,
   input  logic               rst_n,
@@ -149,6 +150,7 @@ module caiven_core #(
   logic        seed;
   logic        filter_run;
   logic        acquire;
+  logic        integral_hold;
   logic        fcw_change;
   logic        running;
   logic        counter_start;
@@ -184,6 +186,7 @@ module caiven_core #(
     .ring_en(ring_en), .bias_bypass(bias_bypass), .band(band_code), .range_code(range_code),
     .loads(loads_open), .integral_word(integral_word), .integral_load(integral_load),
     .closed(closed), .seed(seed), .filter_run(filter_run), .acquire(acquire),
+    .integral_hold(integral_hold),
     .gain_integral(gain_integral), .gain_proportional(gain_proportional),
     .fcw(fcw_code), .fcw_change(fcw_change), .phase_offset(offset_code),
     .running(running), .cal_fail(cal_fail)
@@ -250,6 +253,16 @@ module caiven_core #(
     .done(counter_done), .total(counter_total)
   );
 
+  // FINE PHASE
+  // Within half a TDC step of the lock point P can not see the phase, and its fraction is only the
+  // level's offset. There the alignment flop takes over while the level runs in lock: the filter
+  // gets -FINE_STEP sixteenths when clk_out rose before fref_s and +FINE_STEP when after.
+  logic               fine;
+  logic signed [13:0] phase_filtered;
+  assign fine           = running && lock_flag && !override_enable
+                        && (phase_now <= 14'sd8) && (phase_now >= -14'sd8);
+  assign phase_filtered = !fine ? phase_now : align_captured ? -14'(FINE_STEP) : 14'(FINE_STEP);
+
   // FILTER
   logic [6:0]        integral_code;
   logic signed [3:0] units;
@@ -259,9 +272,9 @@ module caiven_core #(
     .UNIT_NOMINAL_KHZ(UNIT_NOMINAL_KHZ), .I_MIN(I_MIN), .I_MAX(I_MAX)
   ) filter (
     .clk(clk_ref), .rst_n(reset_n),
-    .run(filter_run), .dither(seed || closed), .acquire(acquire),
+    .run(filter_run), .dither(seed || closed), .acquire(acquire), .hold(integral_hold),
     .load(integral_load || (!closed && !seed)), .load_value(integral_word),
-    .phase_error(phase_now),
+    .phase_error(phase_filtered),
     .gain_integral(gain_integral), .gain_proportional(gain_proportional),
     .integral(integral),
     .integral_code(integral_code), .units(units), .rail(rail), .clamp(clamp)

@@ -12,6 +12,7 @@ module loop_filter #(
   input  logic               run,              // P drives both paths on this edge
   input  logic               dither,           // sigma-deltas clocked on this edge
   input  logic               acquire,          // a x2, r x4
+  input  logic               hold,             // integral word kept on this edge
   input  logic               load,             // integral word loaded on this edge
   input  logic [18:0]        load_value,       // 7 integer and 12 fractional bits
   input  logic signed [13:0] phase_error,      // steps, 4 fractional bits
@@ -82,7 +83,7 @@ module loop_filter #(
   assign integral_sum_clamped = (integral_sum > WORD_MAX) ? 19'(WORD_MAX)
                               : (integral_sum < WORD_MIN) ? 19'(WORD_MIN)
                               : 19'(integral_sum);
-  assign integral_next = load ? load_value : run ? integral_sum_clamped : integral;
+  assign integral_next = load ? load_value : (run && !hold) ? integral_sum_clamped : integral;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)

@@ -69,6 +69,7 @@ module sequencer #(
   output logic               seed,
   output logic               filter_run,
   output logic               acquire,
+  output logic               integral_hold,
   output logic [7:0]         gain_integral,
   output logic [7:0]         gain_proportional,
   output logic [3:0]         fcw,
@@ -113,6 +114,7 @@ module sequencer #(
   logic [2:0]         hold_count;
   logic [5:0]         acquire_count;
   logic               tracking;
+  logic               level_load;       // the gear runs after a load from stored codes
 
   // band search
   logic [2:0]         bit_index;
@@ -182,6 +184,11 @@ module sequencer #(
   assign counter_long  = (step != SEARCH) && (step != SEARCH_ZERO);
   assign filter_run    = seed || (closed && hold_count == 3'd0);
   assign acquire       = (seed && !tracking) || (acquire_count != 6'd0);
+  // After a load from stored codes the integral word is already the level's own, and the first
+  // intervals carry a phase step from the codes' arrival after the fref_s edge. The proportional
+  // path alone pulls it in through the gear, so the integral word does not take it and then
+  // hold it for its slow time constant.
+  assign integral_hold = level_load && (acquire_count != 6'd0);
   assign lock_clear    = (seed && !tracking) || integral_load;
   assign lock_fill     = seed && tracking;
   assign running       = (state == RUN) && (hold_count == 3'd0);
@@ -233,6 +240,7 @@ module sequencer #(
       hold_count        <= '0;
       acquire_count     <= '0;
       tracking          <= 1'b0;
+      level_load        <= 1'b0;
       gain_integral     <= 8'd64;
       gain_proportional <= 8'd64;
       fcw               <= 4'd6;
@@ -372,6 +380,7 @@ module sequencer #(
         CLOSE_WAIT:
           if (seed) begin
             closed        <= 1'b1;
+            level_load    <= 1'b0;
             acquire_count <= tracking ? 6'd0 : 6'(ACQUIRE_CYCLES - 1);
             cycle         <= '0;
             if (override_enable)
@@ -458,6 +467,7 @@ module sequencer #(
             fcw               <= stored_fcw;
             fcw_change        <= 1'b1;
             integral_load     <= 1'b1;
+            level_load        <= 1'b1;
             hold_count        <= 3'(LATENCY + 2);
             acquire_count     <= 6'(ACQUIRE_CYCLES);
             state             <= RUN;
@@ -514,6 +524,7 @@ module sequencer #(
     best_error    <= '1;
     range_trial   <= 1'b0;
     acquire_count <= '0;
+    level_load    <= 1'b0;
     measure(5'd16, MID_WORD, 4'd7, 2'd0, SEARCH);
   endtask
 
