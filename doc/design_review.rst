@@ -225,11 +225,14 @@ The landed typical loop was reviewed by reading every block, bench and the logic
    * - L1
      - The count-slip correction keeps a wrong cycle at an FCW change (\|P\| 134 steps at 0.5 µs).
      - blocks relock
-     - The previous increment is primed with the new FCW and the correction skipped once, with a true
-       modulo fold.
+     - The previous increment is primed with the new FCW and the first interval at it is corrected
+       against that increment, with a true modulo fold. Skipping the correction there, as first
+       built, let a slip through when the interval ended at the wrap
+       (``doc/failures/level_change_slip_at_switch.md``).
      - ``tests/rtl/sequencer_test.cpp`` FCW changes 12 to 6, 6 to 12, 12 to 11 and 11 to 12 at
        EDGE_ROTATE 0 and 12 and six sampler skews: the first compared P within one step. A copy
-       without the skip and priming gives 18 to 131 steps.
+       without the priming gives 18 to 235 steps. ``caiven_model relock-parts`` with the weights at
+       50 ps: -3.06 steps where the skip gave -21.06 (model, block runs of 0baeaad).
    * - L2
      - An invalid TDC word decodes as e = 0.
      - breaks lock hold

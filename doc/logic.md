@@ -57,7 +57,7 @@ The loop logic is `caiven_core` (rtl/), clocked by `clk_ref` at 250 MHz. It deco
 | override_tracking | in | 1 | start in the tracking gear with the lock count full |
 | override_reference_fraction | in | 9 | R_R fraction at the seed, sixteenths of a step (0 to 287) |
 
-Parameters, with their defaults: `A_PPM` (72000), `F_REF_KHZ` (250000), `K_NOMINAL_KHZ` (2000), `UNIT_NOMINAL_KHZ` (1000), `I_MIN` and `I_MAX` (0 and 127), `EDGE_ROTATE` (0), `LATENCY` (2), `ACQUIRE_CYCLES` (32), `LOCK_CYCLES` (32), `LOCK_WINDOW` (32 sixteenths), `LOSS_CYCLES` (4), `LOSS_WINDOW` (96 sixteenths), `HOLD_CYCLES` (16), `BIAS_WAIT_CYCLES` (256), `REACH` (13/256 of the target), `LOCK_TIMEOUT` (2048), `ALIGN_SETTLE` (64), `ALIGN_WINDOW` (32), `ALIGN_STEP` (64 units).
+Parameters, with their defaults: `A_PPM` (72000), `F_REF_KHZ` (250000), `K_NOMINAL_KHZ` (2000), `UNIT_NOMINAL_KHZ` (1000), `I_MIN` and `I_MAX` (0 and 127), `EDGE_ROTATE` (0), `LATENCY` (2), `ACQUIRE_CYCLES` (32), `LOCK_CYCLES` (32), `LOCK_WINDOW` (32 sixteenths), `LOSS_CYCLES` (4), `LOSS_WINDOW` (96 sixteenths), `HOLD_CYCLES` (16), `BIAS_WAIT_CYCLES` (256), `REACH` (13/256 of the target), `LOCK_TIMEOUT` (2048), `ALIGN_SETTLE` (64), `ALIGN_WINDOW` (32), `ALIGN_STEP` (64 units), `FINE_STEP` (8 sixteenths).
 
 ## Timing
 
@@ -123,6 +123,8 @@ The tile sets `level`, then raises `level_request`. Only the request is synchron
 
 A level with stored codes is loaded through its own strobe: band, range, g_I, g_P, phase offset and FCW are set, and the integral word is loaded into the running filter, whose sigma-deltas keep running. The loop stays closed and R_R keeps running. The lock count restarts and the acquisition gear runs for 32 updates. A level without stored codes opens the loop and runs band search at its own FCW.
 
+During those 32 updates the integral word is held at the stored one, and the proportional path alone pulls the phase. The new codes reach the ring after the fref_s edge (about 90 ps for the switches and 0.8 ns for the weights in the model), so the ring runs part of the first interval at the old frequency, and the new level starts with a phase step of (FCW_old - FCW_new) · f_ref · t_arrival cycles, 3 to 4 TDC steps in the model. An integral path that took this step would be left holding a frequency error that decays with its own time constant of about 110 cycles, and in the model it still held the phase a TDC step off at 0.5 µs. The stored word is already the level's own, so holding it loses nothing.
+
 A new FCW written to the level that is running takes effect at the next request of that level, which then calibrates.
 
 Loss of lock in RUN clears the level's valid bit and calibrates the level again from band search. In an override start loss of lock only clears `locked`, and requests are not taken.
@@ -143,7 +145,7 @@ Phases are held in sixteenths of a TDC step modulo 32 DCO cycles (576 steps), th
 
 - The measured phase is 18·count - e. R_V is the running sum of its increments, each taken modulo 32 cycles. R_V uses -e because e falls as the DCO phase advances.
 - Within three steps of the e wrap, an increment more than half a cycle away from the one before is moved by whole cycles, with a true modulo. Near the retime decision point the count can already hold a DCO edge that the TDC still reports ahead, and this takes that slip out of R_V (tests/rtl/count_slip_test.sv).
-- On the first interval at a new FCW the correction is skipped and the previous increment is primed with the new FCW, because the old increment differs from the new one by whole cycles.
+- On the first interval at a new FCW the increment is corrected against the new FCW's increment, 18·FCW steps, instead of the one before, which differs from it by whole cycles, and the previous increment is primed with it. The few steps that the codes' arrival adds to that interval pass. Skipping the correction there let a slip through whenever the first interval ended at the wrap (doc/failures/level_change_slip_at_switch.md). The correction holds while the arrival moves the ring by less than half a cycle, which from FCW 12 to 6 means codes that arrive within 330 ps.
 - An invalid word (not one of the 18 states after repair) advances R_V by the previous increment, or by the new FCW on a switch, and counts towards loss of lock. It is never used as e = 0.
 - R_R advances by 18·FCW steps a cycle.
 - P = R_R - R_V - φ_off, wrapped to ±288 steps. φ_off is the level's phase offset converted to sixteenths of a step at the FCW in use, and it is subtracted every cycle.
@@ -151,6 +153,12 @@ Phases are held in sixteenths of a TDC step modulo 32 DCO cycles (576 steps), th
 - On seeding, R_R takes whole cycles from R_V and its fraction from `override_reference_fraction` (0 in a cold start), with the cycle chosen so that the first P lies within half a cycle. The loop therefore pulls the output onto the reference phase plus the offset, and never onto the phase it happened to have.
 
 The phase offset is held in time, in units of T_ref/4608 (0.868 ps at 250 MHz), which is a sixteenth of a step at FCW 16. In sixteenths of a step at the FCW in use it is (offset · FCW + 8) >> 4. A positive offset moves clk_out later. Across a level change the same time therefore gives a different number of steps, and the buffer and sampler delays it stands for stay aligned. An offset in the old format of sixteenths of a step at FCW 12, s, is -s · 16/12 units here.
+
+### Fine phase
+
+Within a TDC step P can not see where the phase is, and its fraction is only the fraction of the level's offset. Without more, a noiseless loop lets the phase drift anywhere across the step around its lock point, and at FCW 6 that step is 37 ps (up to 57 ps with the samplers' uneven decisions in the model). The alignment flop therefore takes over there. While the level runs in lock (RUN, no load settling, not an override start) and |P| is within half a step, the filter is given -FINE_STEP sixteenths when `align` reads that clk_out rose before fref_s and +FINE_STEP when it rose after, in place of P. Outside half a step P is used as it is, so the TDC still decides which step the phase is in. P itself, the lock detector and the `phase_error` output are unchanged.
+
+At the design gains half a step gives a proportional code that rounds to zero, so the fine term acts through the integral path only and adds no proportional kicks. It holds clk_out on the alignment flop's decision instant, which phase alignment found for the level. In the model the settled phase of a level moved from 57 ps to 15 ps at FCW 6 at tt (doc/failures/relock_phase_in_tdc_step.md), and the slow wander of the phase about its mean stays within 2.2 to 6.2 ps rms at FCW 6 and 12 at every corner, against 1.7 to 6.3 ps before (noiseless model, 1000 cycles after lock, block runs of commit 0baeaad).
 
 `EDGE_ROTATE` adds a fixed number of steps to e before the wrap at 18. It moves the point where e wraps relative to the count, and must be set so that the wrap coincides with the DCO edge that ckr selects.
 
@@ -289,6 +297,8 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 | reference phase step of 8 steps | loss of lock, recalibration, lock again |
 | frequency drift of 10 kHz a cycle | the integral word clamps, loss of lock, recalibration, lock with f within 0.1% |
 
-The first compared P is whole TDC steps less the fraction of the level's offset, so a phase within one step can read up to one step and that fraction. The case uses a buffer delay of 10 ps. A delay fixed in time makes a change from FCW 6 to 12 move the ring by delay · 1.5 GHz · 18 steps (0.27 step at 10 ps, 0.81 at 30 ps) whatever the logic does. The six sampler skews (0 to 15 steps) put some changes inside the count-slip window at the e wrap. A copy of phase_detector.sv without the skip and priming at the FCW switch fails every change there, with a first compared P of 18 to 131 steps.
+The first compared P is whole TDC steps less the fraction of the level's offset, so a phase within one step can read up to one step and that fraction. The case uses a buffer delay of 10 ps. A delay fixed in time makes a change from FCW 6 to 12 move the ring by delay · 1.5 GHz · 18 steps (0.27 step at 10 ps, 0.81 at 30 ps) whatever the logic does. The six sampler skews (0 to 15 steps) put some changes inside the count-slip window at the e wrap. A copy of phase_detector.sv without the priming at the FCW switch fails every change, with a first compared P of 18 to 235 steps (rotate 0, the logic of commit 724eb32).
+
+FCW 11 to 12 and 12 to 6 still fail at both rotations and are listed misses: the frequency of the one reference cycle taken at 0.5 µs is 0.1163% and -0.1019% off. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB. FCW 6 to 12 passes since the integral word is held through the gear after a load.
 
 The Verilator tests close the loop around an ideal or behavioural ring, not the schematic, and their figures are from those models.

@@ -95,6 +95,7 @@ is a file written by the model bench, or `nominal`.
 | sweep | fcw, points (36), cycles (600) | start_phase_points, start_phase_failures, start_phase_worst_steps |
 | cold-start | fcw, limit (40000) | locked, cal_fail, cycles |
 | relock | from, to | relock_freq_error_pct, relock_phase_error_ps |
+| relock-parts | from, to, clock_delay, switch_delay, code_delay (s, by default the file's) | the delays, level_phase_ps, first_phase_error_steps, relock_freq_error_pct, relock_phase_error_ps (signed) |
 | step | fcw, band, integral, gain_i, gain_p, range, offset, tracking, fraction, phase, step, step_cycle, cycles | CSV of fref_s and clk_out rises |
 
 Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
@@ -117,6 +118,13 @@ levels once, returns to the first, settles for 2000 cycles and then requests the
 are taken over the 16 reference cycles that end 0.5 us after the request: the clk_out frequency
 against FCW x 250 MHz, and the mean time from each fref_s rise to the next clk_out rise, each wrapped
 to half a period.
+
+`relock-parts` runs the same relock and separates its causes. It also reads the new level's settled
+clk_out phase over the 16 cycles before the loop leaves it, and P on the first compared cycle after
+the switch (the cycle after the code latency plus one, as in the logic bench). The delays given
+replace the file's from the request on, so the calibration and the switch are the same in a run with
+the real arrival and in a run with the codes on the fref_s edge (`clock_delay=0 switch_delay=1e-15
+code_delay=1e-15`).
 
 ### Start from a given state
 
@@ -179,10 +187,11 @@ signoff/caiven.toml model --corner CORNER`, with the replica bias and the ring w
 at commit f2046fe, ss and ff at ff403f2, where the geometry run still took the tuning runs' step. The directions of the relock come from `caiven_model relock` on the same parameter
 files. The bench printed the worse of each pair.
 
-- relock_phase misses at every corner, by up to 59 ps. The capacitor switches reach the ring about
-  90 ps after fref_s and the weights 0.8 ns after clk_ref, and R_R takes the new FCW as if they had
-  arrived on the edge, so the loop starts the new level with a phase step of about 3 TDC steps
-  (doc/failures/level_change_arrival_time.md). Both delays are estimates of the model.
+- relock_phase missed at tt and ff, by up to 29 ps, until commit 724eb32. `relock-parts` showed that
+  the figure at 0.5 us was the new level's own settled phase, parked at the edge of its TDC step, and
+  that the arrival's step of 3 to 4 TDC steps was pulled in within 20 cycles but left the integral word
+  off (doc/failures/relock_phase_in_tdc_step.md). The alignment flop now steers the filter within
+  half a step of the lock point, and the integral word is held while the gear pulls a load's step.
 - The bench takes 15.4 to 19.4 CPU minutes a corner with the larger ring, over its 15 minutes. The
   ring runs of 32 bands at three codes are three quarters of it.
 - The proportional unit is several times the plan's 1 MHz, and the range input gives 1.6 to 1.7 and
@@ -212,16 +221,16 @@ feature too, is a FAIL. The bench prints failures and checks.
 | one invalid TDC word in lock | \|P\| stays under 4 steps |
 | start phase sweep at FCW 6 and 12 | 72 starts each, none fails |
 
-One case fails (logic bench at commit 1c972dc through `signoff sim signoff/caiven.toml logic`, model
-with the nominal figures, under 1 s of CPU). After the level change from FCW 12 to 6 from stored codes
-P reads 20.1 steps on the first compared cycle. At commit c2d8e12, with the earlier band table, the
-change from 6 to 12 failed the same way, with P at 17.9 steps while the n0 phase at fref_s moved by
-0.25 step, so P was a whole DCO cycle off. The phase alignment puts clk_out on fref_s, which is the
-retime flop's decision point, and there the count steps at an n0 phase that moves with f (t_buf -
-d_ckr), 0.05 cycle at FCW 6 and 0.11 at FCW 12. The count therefore reads one edge more or less across
-the change, on the very edge where the count-slip correction is skipped. The loop then pulls the DCO by
-a whole cycle and locks again 150 to 220 cycles later. Deciding the retiming half a DCO period from the
-lock point (retime_both_edges in signoff/pending) takes the lock point away from the count's step.
+Two cases fail (logic bench at commit 724eb32, model with the nominal figures, under 1 s of CPU): the
+level changes from FCW 6 to 12 and 12 to 6 read |P| of 3.94 and 3.06 steps on the first compared
+cycle, and lock again 21 and 23 cycles later. This is the ring's real phase step from the codes'
+arrival after the fref_s edge, (FCW_old - FCW_new) f_ref t_arrival, which P reads correctly. With the
+codes on the fref_s edge from the request on, the same changes read 0.94 and -0.06 steps
+(`caiven_model nominal relock-parts` with `clock_delay=0 switch_delay=1e-15 code_delay=1e-15`). Before
+commit 0b37c2a the count-slip correction was skipped on that interval, and with the codes on the edge
+the change from 12 to 6 read -18.06 steps (doc/failures/level_change_slip_at_switch.md). Earlier
+failures of these cases, a whole count off at the retime decision point, are in
+doc/failures/level_change_at_retime_point.md.
 
 ## Tests
 
@@ -237,7 +246,11 @@ lines, and a 6-step reference step through the whole model.
 
 - The ring runs take vbp and the weights from sources, as the dco bench does. The real bias in every
   ring run needs steps of 4 ps or less at the release.
-- clock_delay, switch_delay and code_delay are estimates, not measured by the bench.
+- clock_delay, switch_delay and code_delay are estimates, not measured by the bench: it writes 40 ps,
+  50 ps and 0.8 ns at every corner (benches/bench_model.py). The relock depends on them little since
+  commit 724eb32. With all three doubled (code_delay 1.4 ns, the largest the parameter file takes) or
+  halved, the relock reads 8 to 20 ps at every corner on the block runs of the signoff run of 0baeaad,
+  while the first compared P moves with them, from 1 to 7.5 steps.
 - The bypass run finds vbp within 10 uV of its open level right after the opening at every corner, so
   the model applies no vbp step. The drop from the load gates' leakage through the filter resistor
   does not show in these runs.
