@@ -297,6 +297,29 @@ void loop_step() {
   check(first < -4.0, "the step shows as a negative P", text("P %.2f steps", first));
 }
 
+// RELOCK ARRIVAL
+// With the switches and weights arriving t after fref_s instead of on it, the ring runs t longer at the
+// old frequency, so the first compared P moves by (FCW_new - FCW_old) f_ref t 18 steps, within the
+// TDC's one step.
+void relock_arrival() {
+  Parameters parameters = nominal_parameters();
+  const Arrival on_edge{0.0, 1e-15, 1e-15};
+  const Arrival late{40e-12, 50e-12, 50e-12};
+  for (int from : {6, 12}) {
+    int to = 18 - from;
+    RelockParts edge = relock_parts(parameters, from, to, &on_edge);
+    RelockParts delayed = relock_parts(parameters, from, to, &late);
+    double expected = (to - from) * parameters.reference_hz * 90e-12 * 18.0;
+    double moved = delayed.first_phase_error_steps - edge.first_phase_error_steps;
+    check(std::fabs(edge.first_phase_error_steps) <= 1.0, text("codes on the edge, FCW %.0f to %.0f: first P within a step", from, to),
+          text("%.2f steps", edge.first_phase_error_steps));
+    check(std::fabs(moved - expected) <= 1.0, text("arrival 90 ps after fref_s, FCW %.0f to %.0f: first P moves by the old frequency's phase", from, to),
+          text("%.2f steps, expected %.2f", moved, expected));
+  }
+  const Arrival backwards{40e-12, 50e-12, 10e-12};
+  check(throws([&] { relock_parts(parameters, 12, 6, &backwards); }), "weights before the switches fail");
+}
+
 }  // namespace
 
 int main() {
@@ -311,6 +334,7 @@ int main() {
   phase_window();
   parameter_file();
   loop_step();
+  relock_arrival();
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;
 }

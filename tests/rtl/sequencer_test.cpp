@@ -372,6 +372,8 @@ void level_cases() {
   const int targets[] = {0, 1, 0, 2};
   ChangeResult results[4];
   bool ready_all = true;
+  bool held_all = true;         // integral word kept through the gear after every load
+  long held_changes = 0;
   for (int skew = 0; skew < 18; skew += 3) {
     Dco dco;
     dco.unit = 1.6e-4;
@@ -402,7 +404,13 @@ void level_cases() {
       while (!pll.compared()) pll.tick();
       pll.core->level_request = 0;
       double first = pll.phase_error_steps();
-      while (pll.cycle < start + 125) pll.tick();
+      const unsigned loaded = pll.core->integral;
+      const long gear_end = pll.cycle + 30;
+      while (pll.cycle < start + 125) {
+        pll.tick();
+        if (pll.cycle <= gear_end) held_all = held_all && pll.core->integral == loaded;
+      }
+      ++held_changes;
       double frequency = pll.frequency_error();
       double worst = 0.0;
       double edge_after = 0.0;
@@ -424,6 +432,8 @@ void level_cases() {
     }
   }
   report(ready_all, "three levels calibrated at six sampler skews", ready_all ? "ready" : "not ready");
+  report(ready_all && held_all && held_changes == 24, "integral word held through the gear after a load",
+         format("%.0f changes, ", held_changes) + (held_all ? "held for 30 cycles after the first compared one" : "moved"));
   for (const ChangeResult &result : results)
     report(result.good && ready_all, format("FCW %.0f to %.0f", result.from, result.to),
            format("worst over six skews (%.0f inside the wrap window): first compared P %.2f steps, ",

@@ -290,6 +290,7 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 | cold start at FCW 6 (x9), at FCW 12 (x3) and at FCW 12 on a ring 20% slow (x1) | locked, nearest band, g_I within 3% and g_P within 4% of the ring's own values (g_I 0.81 to 2.27, g_P 0.69 to 1.48), the expected range and thermometer, f within 0.1%, |P| within 2 steps, clk_out within one step of the reference edge |
 | ring too slow for FCW 12, too fast for FCW 6, integral range narrower than the gap to the nearest band | `cal_fail`, ring held, bypass closed, band 0, I = 64, never locked |
 | FCW 11 to 12, 12 to 6, 6 to 12, 12 to 11 from stored codes, at six sampler skews | the first compared P reads within one whole step, and at 0.5 µs f within 0.1%, |P| within 2 steps and clk_out within one step of the reference edge |
+| the same 24 changes | the integral word stays at the loaded one for 30 cycles after the first compared cycle, through the gear (a copy of loop_filter.sv that ignores the hold fails it) |
 | skewed level bits | bit 0 rises with the request and bit 2 a cycle later: only level 5 is read |
 | request during a level change | a request for level 0 made while level 5 is calibrated is acknowledged only after level 5 has locked, then served from stored codes |
 | one invalid word in a locked run | |P| no larger than before it, still locked, no recalibration |

@@ -240,7 +240,9 @@ bandwidth and peaking summary with the peak first and last and with garbled inpu
 against Table 3.4, the frequency law and its load and range terms, the phase and the vbp settling
 integral, the decision instants of the retime flop, one sampler and the alignment flop, the phase
 window with a leading and a lagging clock, the parameter file with garbled, unknown and missing
-lines, and a 6-step reference step through the whole model.
+lines, a 6-step reference step through the whole model, and the relock with the codes on the fref_s
+edge (first compared P within a step) and 90 ps after it (P moves by (FCW_new - FCW_old) f_ref 90 ps
+18 steps, 2.43 steps, within one step, in both directions).
 
 ## Open points
 
