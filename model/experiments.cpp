@@ -403,4 +403,33 @@ RelockParts relock_parts(const Parameters &parameters, int from, int to, const A
   return result;
 }
 
+// PHASE WANDER
+
+Wander phase_wander(const Parameters &parameters, int fcw, long settle, long cycles) {
+  if (cycles < 2) throw std::invalid_argument("the wander needs two cycles or more");
+  ColdTile tile(parameters, fcw, 0.0);
+  tile.loop.keep_edges = true;
+  if (tile.run_until_locked(40000) < 0) throw std::runtime_error("no lock after the cold start");
+  tile.run(settle + cycles + 1);
+  const auto &records = tile.loop.records;
+  const auto &edges = tile.loop.clk_out_edges;
+  std::vector<double> phase;
+  for (std::size_t k = records.size() - cycles - 1; k + 1 < records.size(); ++k) {
+    auto next = std::lower_bound(edges.begin(), edges.end(), records[k].fref);
+    if (next == edges.end() || next + 1 == edges.end()) throw std::runtime_error("no clk_out rise after a reference edge");
+    double period = *(next + 1) - *next;
+    double offset = *next - records[k].fref;
+    if (offset > 0.5 * period) offset -= period;
+    phase.push_back(offset * 1e12);
+  }
+  Wander result;
+  for (double value : phase) result.mean_ps += value / phase.size();
+  for (std::size_t k = 0; k < phase.size(); ++k) {
+    result.rms_ps += (phase[k] - result.mean_ps) * (phase[k] - result.mean_ps) / phase.size();
+    if (k) result.largest_step_ps = std::max(result.largest_step_ps, std::fabs(phase[k] - phase[k - 1]));
+  }
+  result.rms_ps = std::sqrt(result.rms_ps);
+  return result;
+}
+
 }  // namespace caiven

@@ -118,4 +118,14 @@ struct RelockParts {
 };
 RelockParts relock_parts(const Parameters &parameters, int from, int to, const Arrival *arrival);
 
+// PHASE WANDER
+// After a cold start and lock, the mean and rms spread of the per-cycle time from fref_s to the next
+// clk_out rise (wrapped to half a period) over the given cycles.
+struct Wander {
+  double mean_ps = 0.0;
+  double rms_ps = 0.0;
+  double largest_step_ps = 0.0;   // largest change from one cycle to the next
+};
+Wander phase_wander(const Parameters &parameters, int fcw, long settle, long cycles);
+
 }  // namespace caiven

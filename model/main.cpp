@@ -21,6 +21,7 @@ const char *kUsage =
     "  cold-start  fcw [limit=40000]\n"
     "  relock      from to\n"
     "  relock-parts from to [clock_delay switch_delay code_delay]\n"
+    "  wander      fcw [settle=2000] [cycles=1000]\n"
     "  step        fcw [band integral gain_i gain_p range offset tracking fraction]\n"
     "              [phase=0] [step=0] [step_cycle=20] [cycles=60]\n";
 
@@ -99,6 +100,17 @@ void relock_parts_command(const Parameters &parameters, Options &options) {
   print("relock_phase_error_ps", result.phase_error_ps);
 }
 
+void wander_command(const Parameters &parameters, Options &options) {
+  int fcw = fcw_of(options);
+  long settle = static_cast<long>(options.number("settle", 2000));
+  long cycles = static_cast<long>(options.number("cycles", 1000));
+  options.finish();
+  Wander result = phase_wander(parameters, fcw, settle, cycles);
+  print("wander_mean_ps", result.mean_ps);
+  print("wander_rms_ps", result.rms_ps);
+  print("wander_largest_step_ps", result.largest_step_ps);
+}
+
 int run(int argc, char **argv) {
   if (argc < 3) throw std::invalid_argument(kUsage);
   std::string source = argv[1];
@@ -145,6 +157,8 @@ int run(int argc, char **argv) {
     print("relock_phase_error_ps", result.phase_error_ps);
   } else if (command == "relock-parts") {
     relock_parts_command(parameters, options);
+  } else if (command == "wander") {
+    wander_command(parameters, options);
   } else if (command == "step") {
     StartState start = settled_start(parameters, fcw_of(options));
     start.band = static_cast<int>(options.number("band", start.band));

@@ -96,6 +96,7 @@ is a file written by the model bench, or `nominal`.
 | cold-start | fcw, limit (40000) | locked, cal_fail, cycles |
 | relock | from, to | relock_freq_error_pct, relock_phase_error_ps |
 | relock-parts | from, to, clock_delay, switch_delay, code_delay (s, by default the file's) | the delays, level_phase_ps, first_phase_error_steps, relock_freq_error_pct, relock_phase_error_ps (signed) |
+| wander | fcw, settle (2000), cycles (1000) | wander_mean_ps, wander_rms_ps, wander_largest_step_ps of the time from fref_s to the next clk_out rise after a cold start |
 | step | fcw, band, integral, gain_i, gain_p, range, offset, tracking, fraction, phase, step, step_cycle, cycles | CSV of fref_s and clk_out rises |
 
 Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
