@@ -256,11 +256,12 @@ module caiven_core #(
   // FINE PHASE
   // Within half a TDC step of the lock point P can not see the phase, and its fraction is only the
   // level's offset. There the alignment flop takes over while the level runs in lock: the filter
-  // gets -FINE_STEP sixteenths when clk_out rose before fref_s and +FINE_STEP when after.
+  // gets -FINE_STEP sixteenths when clk_out rose before fref_s and +FINE_STEP when after. The
+  // window is open at -8 so that an offset of half a step leaves one TDC step inside it, not two.
   logic               fine;
   logic signed [13:0] phase_filtered;
   assign fine           = running && lock_flag && !override_enable
-                        && (phase_now <= 14'sd8) && (phase_now >= -14'sd8);
+                        && (phase_now <= 14'sd8) && (phase_now > -14'sd8);
   assign phase_filtered = !fine ? phase_now : align_captured ? -14'(FINE_STEP) : 14'(FINE_STEP);
 
   // FILTER
