@@ -41,11 +41,11 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 | model_agreement | at most 20% | open | open | open | the loop bench does not call the model yet |
 | bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.12 / 4.06 | 4.17 / 4.21 | 4.15 / 3.75 | model bench, FCW 6 / 12, signoff run of 0baeaad |
 | peaking | at most 2 dB | 0.80 / 0.30 | 0.33 / 0.88 | 0.94 / 0.21 | as above |
-| relock_frequency | at most 0.1% | 0.0087 | 0.018 | 0.0017 | as above, worst direction |
-| relock_phase | at most 30 ps | 59.2, open | 27.7 | 50.4, open | as above, worst direction |
+| relock_frequency | at most 0.1% | 0.0106 | 0.0082 | 0.0049 | model bench standalone with one ngspice, tt and ss at 4fc30b1, ff at 572b99f, worst direction |
+| relock_phase | at most 30 ps | 15.8 | 25.1 | 11.4 | as above (ss: 33.6 to 34.6 with the code delays halved or doubled, see fine_phase_wander) |
 | cold_start | locked at FCW 6 and 12 | 1 | 1 | 1 | as above |
 | jitter | at most 5 ps | open | open | open | no noise benches yet |
-| logic_bench | no failure | 2, open | | | logic bench, signoff run of 0baeaad (level changes 6 to 12 and 12 to 6) |
+| logic_bench | no failure | 2, open | | | logic bench, signoff sim at 4fc30b1 (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
 | flow rows | routed, no negative slack | open | | | no flow script yet |
 

@@ -156,18 +156,18 @@ The phase offset is held in time, in units of T_ref/4608 (0.868 ps at 250 MHz), 
 
 ### Fine phase
 
-Within a TDC step P can not see where the phase is, and its fraction is only the fraction of the level's offset. Without more, a noiseless loop lets the phase drift anywhere across the step around its lock point, and at FCW 6 that step is 37 ps (up to 57 ps with the samplers' uneven decisions in the model). The alignment flop therefore takes over there. While the level runs in lock (RUN, no load settling, not an override start) and |P| is within half a step, the filter is given -FINE_STEP sixteenths when `align` reads that clk_out rose before fref_s and +FINE_STEP when it rose after, in place of P. Outside half a step P is used as it is, so the TDC still decides which step the phase is in. P itself, the lock detector and the `phase_error` output are unchanged.
+Within a TDC step P can not see where the phase is, and its fraction is only the fraction of the level's offset. Without more, a noiseless loop lets the phase drift anywhere across the step around its lock point, and at FCW 6 that step is 37 ps (up to 57 ps with the samplers' uneven decisions in the model). The alignment flop therefore takes over there. While the level runs in lock (RUN, no load settling, not an override start) and P lies in (-1/2, +1/2] step, the filter is given -FINE_STEP sixteenths when `align` reads that clk_out rose before fref_s and +FINE_STEP when it rose after, in place of P. Outside it P is used as it is, so the TDC still decides which step the phase is in. The window is open at one end, so that a level offset of half a step leaves exactly one TDC reading inside it: with both ends closed, P toggling between -1/2 and +1/2 kept the fine term on across two steps, and the relock at ss from FCW 6 to 12 read 34.0 ps (model bench, ss, standalone at 572b99f). P itself, the lock detector and the `phase_error` output are unchanged.
 
 At the design gains half a step gives a proportional code that rounds to zero, so the fine term acts through the integral path only and adds no proportional kicks. It holds clk_out on the alignment flop's decision instant, which phase alignment found for the level.
 
 | FCW 6 and 12, after a cold start | tt | ss | ff |
 |---|---|---|---|
 | mean clk_out phase, without the fine term (ps) | 34.2, 16.8 | 17.4, 24.3 | 24.9, 12.2 |
-| mean clk_out phase, with it (ps) | 15.2, 15.0 | 16.9, 16.8 | 11.4, 11.5 |
+| mean clk_out phase, with it (ps) | 15.2, 16.8 | 16.9, 16.8 | 11.4, 11.5 |
 | rms wander about the mean, without (ps) | 14.5, 3.3 | 2.5, 3.7 | 13.7, 1.7 |
-| rms wander about the mean, with (ps) | 2.8, 3.4 | 2.6, 6.2 | 2.2, 1.8 |
+| rms wander about the mean, with (ps) | 2.8, 3.3 | 2.6, 6.2 | 2.2, 1.8 |
 
-The figures are from `caiven_model wander` over 8000 cycles after 2000 (noiseless model, block runs of the signoff run of 0baeaad), with the logic of commit 0b37c2a against 572b99f. Without the fine term the phase crosses the whole step at FCW 6. At ss at FCW 12 the fine term alone moves the phase across the half step around the lock point in a slow cycle, which doubles the wander there. A fine step of a quarter step gave 5.2 ps there but left the relock at ss at 28.0 ps, and a whole step gave proportional kicks that moved single cycles by 0.16% in the sequencer test.
+The figures are from `caiven_model wander` over 8000 cycles after 2000 (noiseless model, block runs of the signoff run of 0baeaad), with the logic of commit 0b37c2a against 4fc30b1. Without the fine term the phase crosses the whole step at FCW 6. At ss at FCW 12 the fine term alone moves the phase across the half step around the lock point in a slow cycle, which doubles the wander there. In trials of the same logic, a fine step of a quarter step gave 5.2 ps there but left the relock at ss at 28.0 ps, and a whole step gave proportional kicks that moved single cycles by 0.16% in the sequencer test.
 
 `EDGE_ROTATE` adds a fixed number of steps to e before the wrap at 18. It moves the point where e wraps relative to the count, and must be set so that the wrap coincides with the DCO edge that ckr selects.
 

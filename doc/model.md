@@ -165,34 +165,44 @@ the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | settled band, FCW 6 and 12 | 11, 23 | 19, 30 | 1, 14 |
-| bandwidth_mhz, FCW 6 | 4.11 | 4.13 | 4.16 |
-| bandwidth_mhz, FCW 12 | 4.15 | 4.21 | 3.90 |
-| peaking_db, FCW 6 | 0.79 | 0.34 | 0.91 |
-| peaking_db, FCW 12 | 0.68 | 0.65 | 0.30 |
-| relock_freq_error_pct, 6 to 12 | 0.0052 | 0.0007 | 0.0069 |
-| relock_freq_error_pct, 12 to 6 | 0.0088 | 0.0006 | 0.0059 |
-| relock_phase_error_ps, 6 to 12 | 11.6 | 31.5 | 9.2 |
-| relock_phase_error_ps, 12 to 6 | 58.9 | 21.2 | 51.7 |
+| bandwidth_mhz, FCW 6 | 4.11 | 4.14 | 4.16 |
+| bandwidth_mhz, FCW 12 | 4.08 | 4.08 | 3.97 |
+| peaking_db, FCW 6 | 0.54 | 0.17 | 0.67 |
+| peaking_db, FCW 12 | 0.29 | 1.16 | 0.15 |
+| relock_freq_error_pct, 6 to 12 | 0.0106 | 0.0005 | 0.0024 |
+| relock_freq_error_pct, 12 to 6 | 0.0024 | 0.0082 | 0.0049 |
+| relock_phase_error_ps, 6 to 12 | 15.8 | 25.1 | 11.4 |
+| relock_phase_error_ps, 12 to 6 | 14.5 | 16.3 | 10.9 |
+| first compared P, 6 to 12 and 12 to 6 (steps) | 3.5, -4.0 | 1.5, -3.06 | 2.81, -4.0 |
 | cold_start_locked | 1 | 1 | 1 |
 | start_phase_failures (of 72) | 0 | 0 | 0 |
 | start_phase_worst_steps | 1 | 1 | 1 |
-| unit x1, x3, x9 at the FCW 12 band (MHz a load) | 4.1, 7.1, 12.4 at 3.03 GHz | 9.5, 14.9, 22.8 at 3.09 GHz | 2.5, 4.4, 7.9 at 3.03 GHz |
-| sampler decisions, rising and falling crossings (ps) | 4.9 to 5.4, 15.7 to 17.6 | 7.3 to 8.2, 18.0 to 20.9 | 3.0 to 3.5, 13.3 to 15.7 |
-| retime decision, buffer delay (ps) | -1.3, 32.4 | -2.6, 44.8 | -0.5, 25.3 |
+| unit x1, x3, x9 at the FCW 12 band (MHz a load) | 4.1, 7.2, 12.6 at 3.02 GHz | 9.5, 14.9, 22.8 at 3.09 GHz | 2.5, 4.4, 7.9 at 3.03 GHz |
+| sampler decisions, rising and falling crossings (ps) | 4.9 to 5.4, 15.7 to 17.6 | 7.3 to 8.2, 18.0 to 20.4 | 3.0 to 3.5, 13.3 to 15.2 |
+| alignment and retime decisions, buffer delay (ps) | 14.8, -59.8, 32.4 | 17.1, -59.8, 42.8 | 11.5, -59.8, 24.8 |
 | vbp step at the bypass opening | none measurable (under 10 uV) | none measurable | none measurable |
 | ring_reruns | 0 | 0 | 0 |
-| cpu_seconds | 926 | 1056 | 1163 |
+| cpu_seconds | 949 | 950 | 988 |
 
-All figures are from the model, with block runs on the schematic, through `signoff sim
-signoff/caiven.toml model --corner CORNER`, with the replica bias and the ring with its range input: tt
-at commit f2046fe, ss and ff at ff403f2, where the geometry run still took the tuning runs' step. The directions of the relock come from `caiven_model relock` on the same parameter
-files. The bench printed the worse of each pair.
+All figures are from the model, with block runs on the schematic, through `python3 benches/run.py
+model --corner CORNER` run standalone with one ngspice at a time (the bench's two workers set to one
+from outside, which changes nothing but the order of the runs): tt and ss at commit 4fc30b1, ff at
+572b99f. The logic changed between the two only in the fine phase window, and `caiven_model` at 4fc30b1
+on the ff parameter file of 572b99f gives the same ff figures. The directions of the relock and the
+first compared P come from `caiven_model relock-parts` on the same parameter files. The bench printed
+the worse of each pair. Before commit 724eb32 the relock read 59.2, 27.7 and 50.4 ps at tt, ss and ff
+(signoff run of 0baeaad).
 
 - relock_phase missed at tt and ff, by up to 29 ps, until commit 724eb32. `relock-parts` showed that
   the figure at 0.5 us was the new level's own settled phase, parked at the edge of its TDC step, and
   that the arrival's step of 3 to 4 TDC steps was pulled in within 20 cycles but left the integral word
   off (doc/failures/relock_phase_in_tdc_step.md). The alignment flop now steers the filter within
   half a step of the lock point, and the integral word is held while the gear pulls a load's step.
+- The worst relock is now ss from FCW 6 to 12, 25.1 ps. At ss the FCW 12 level's phase runs a slow
+  cycle of 5.4 ps rms about its mean of 17.1 ps, and reached 34.8 ps over the 16 cycles read before
+  the request (`caiven_model wander fcw=12 cycles=8000` on the same file), where the fine term alone
+  moves it across the half step around the lock point. Without the fine term the wander there was 3.7
+  ps about a mean of 24.3 ps.
 - The bench takes 15.4 to 19.4 CPU minutes a corner with the larger ring, over its 15 minutes. The
   ring runs of 32 bands at three codes are three quarters of it.
 - The proportional unit is several times the plan's 1 MHz, and the range input gives 1.6 to 1.7 and

@@ -6,4 +6,8 @@ The cause was the TDC step. At FCW 6 a step is 37 ps, and up to 57 ps in the mod
 
 Once the settled phase was fixed, the arrival did matter. The 3 to 4 step phase step of the first interval went into the integral word through the acquisition gear, and the word then held the phase a step off for its time constant of about 110 cycles (54 ps at 0.5 us at tt).
 
-The fix is in the logic, in two parts (doc/logic.md). Within half a TDC step of the lock point the alignment flop's reading takes the place of P in the filter, so the loop holds clk_out on the flop's decision instant. After a load from stored codes the integral word is held through the 32 cycles of the gear, and the proportional path alone pulls the arrival's step. On the same block runs the relock reads 13.2 and 14.8 ps at tt, 19.9 and 17.9 ps at ss and 10.7 and 11.3 ps at ff (6 to 12 and 12 to 6, `caiven_model relock-parts` at commit 724eb32 on the parameter files of the signoff run of 0baeaad). With every code delay doubled or halved it stays within 8 to 20 ps.
+The fix is in the logic, in two parts (doc/logic.md). Within half a TDC step of the lock point the alignment flop's reading takes the place of P in the filter, so the loop holds clk_out on the flop's decision instant. After a load from stored codes the integral word is held through the 32 cycles of the gear, and the proportional path alone pulls the arrival's step.
+
+The first version of the fine term took P within half a step at both ends. At ss the FCW 12 level's offset has a fraction of half a step, so P toggled between -1/2 and +1/2, both inside, and the fine term had to pull the phase across two TDC steps through the integral path alone: the relock from FCW 6 to 12 read 34.0 ps at 0.5 us (model bench, ss, standalone at 572b99f). The window is now open at -1/2 (commit 4fc30b1).
+
+The model bench now reads 15.8 ps at tt and 25.1 ps at ss (standalone at 4fc30b1), and 11.4 ps at ff (standalone at 572b99f, the same with the logic of 4fc30b1), worst direction. The worst, ss from FCW 6 to 12, is set by a slow cycle of the FCW 12 level's phase at ss, which the fine term drives through the integral path alone (fine_phase_wander in signoff/pending): with the code delays doubled or halved it reads 34.6 and 33.6 ps.
