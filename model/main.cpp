@@ -20,6 +20,8 @@ const char *kUsage =
     "  sweep       fcw [points=36] [cycles=600]\n"
     "  cold-start  fcw [limit=40000]\n"
     "  relock      from to\n"
+    "  relock-parts from to [clock_delay switch_delay code_delay]\n"
+    "  wander      fcw [settle=2000] [cycles=1000]\n"
     "  step        fcw [band integral gain_i gain_p range offset tracking fraction]\n"
     "              [phase=0] [step=0] [step_cycle=20] [cycles=60]\n"
     "  settle      fcw [band integral gain_i gain_p range offset] [phase=0] [cycles=160]\n";
@@ -80,6 +82,36 @@ void print_start(const StartState &start) {
   print("fcw", start.fcw);
 }
 
+// The delays given replace the file's from the level request on.
+void relock_parts_command(const Parameters &parameters, Options &options) {
+  int from = fcw_of(options, "from");
+  int to = fcw_of(options, "to");
+  Arrival arrival;
+  arrival.clock_delay = options.number("clock_delay", parameters.clock_delay);
+  arrival.switch_delay = options.number("switch_delay", parameters.switch_delay);
+  arrival.code_delay = options.number("code_delay", parameters.code_delay);
+  options.finish();
+  RelockParts result = relock_parts(parameters, from, to, &arrival);
+  print("clock_delay_ps", arrival.clock_delay * 1e12);
+  print("switch_delay_ps", arrival.switch_delay * 1e12);
+  print("code_delay_ps", arrival.code_delay * 1e12);
+  print("level_phase_ps", result.level_phase_ps);
+  print("first_phase_error_steps", result.first_phase_error_steps);
+  print("relock_freq_error_pct", result.frequency_error_pct);
+  print("relock_phase_error_ps", result.phase_error_ps);
+}
+
+void wander_command(const Parameters &parameters, Options &options) {
+  int fcw = fcw_of(options);
+  long settle = static_cast<long>(options.number("settle", 2000));
+  long cycles = static_cast<long>(options.number("cycles", 1000));
+  options.finish();
+  Wander result = phase_wander(parameters, fcw, settle, cycles);
+  print("wander_mean_ps", result.mean_ps);
+  print("wander_rms_ps", result.rms_ps);
+  print("wander_largest_step_ps", result.largest_step_ps);
+}
+
 int run(int argc, char **argv) {
   if (argc < 3) throw std::invalid_argument(kUsage);
   std::string source = argv[1];
@@ -124,6 +156,10 @@ int run(int argc, char **argv) {
     Relock result = relock(parameters, from, to);
     print("relock_freq_error_pct", result.frequency_error_pct);
     print("relock_phase_error_ps", result.phase_error_ps);
+  } else if (command == "relock-parts") {
+    relock_parts_command(parameters, options);
+  } else if (command == "wander") {
+    wander_command(parameters, options);
   } else if (command == "step") {
     StartState start = settled_start(parameters, fcw_of(options));
     start.band = static_cast<int>(options.number("band", start.band));
