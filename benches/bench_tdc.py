@@ -1,9 +1,10 @@
+import bisect
+import math
 import random
 import re
 import sys
 from pathlib import Path
 
-import bench_dco
 import spicerun
 from spicerun import BenchError, emit, measure, note, parallel
 
@@ -13,79 +14,48 @@ sys.path.insert(0, str(ROOT / "tools"))
 import band_table  # noqa: E402
 
 TARGET_HZ = 3.0e9
-FREQUENCY_TOLERANCE = 0.05        # mismatch alone moved seed 1 to 2.897 GHz at tt
+TUNE_TOLERANCE = 0.01           # every ring, nominal or a seed, within 1% of 3.0 GHz
 SEEDS = range(1, 9)
 SIGMA_ONE_FIN = 0.020           # V, threshold sigma of a one-fin device
 PROPS = 7                       # proportional units on, the middle of the fifteen
 CODES = 128
+WORKERS = 2
 
+# Preset band and integral code near 3.0 GHz from the dco bench, the start of the tuning.
+PRESETS = {"tt": (23, 69), "ss": (30, 70), "ff": (14, 80)}
+# Integral LSB near 3.0 GHz from the dco bench (2.70, 4.09 and 2.08 MHz), the first step of the tuning only.
+FINE_STEPS = {"tt": 0.0009, "ss": 0.00136, "ff": 0.00069}
+TUNE_RUNS = 4
+BAND_STEP = 0.058               # relative step between adjacent bands of the table at tt
+
+# RING RUN
 RELEASE_S = 100e-12
-FIRST_EDGE_S = 550e-12          # ring settled, a period and a half after release
-PRIOR_STOP_S = 2.0e-9
-STEP_S = 2e-12
-SOURCE_EDGE_S = 20e-12
-CLOCK_HIGH_S = 75e-12           # fref_s high, sampler deciding
-EDGE_SPACING_S = 160e-12        # from one fref_s edge to the next, 85 ps of track after each decision
+RING_PERIODS = 3.3              # release, a settling period, the measured period and the replay margin
+RING_STEP_S = 2e-12
 TILE_LOAD_F = 20e-15
-PERIOD_MARGIN_S = 400e-12       # an n0 rise after the last edge, which its phase needs
+REPLAY_MARGIN_S = 160e-12       # ring record needed after the measured period
 
-# TRANSITION SEARCH
-WINDOW_S = 3.5e-12              # half width of the first bracket around the expected transition
-FINAL_WIDTH_S = 1.5e-12         # the transition is taken at the middle, within 0.75 ps
-WANDER_S = 1.5e-12              # how far a decision moves from edge to edge with the kicks before it
-MAX_ROUNDS = 14                 # seed 2 at tt still had 4 brackets open after 10
-SAMPLING_LEAD_S = 2.5e-12       # the switches open this long before fref_s reaches mid-supply
+# SAMPLER REPLAY
+FIRST_CLOCK_S = 150e-12         # first fref_s rise of a replay run
+PROBE_SPACING_S = 200e-12       # from one fref_s rise to the next
+CLOCK_HIGH_S = 100e-12          # at the source
+WINDOW_BEFORE_S = 80e-12        # a window of ring record starts this long before its fref_s rise
+SOURCE_EDGE_S = 20e-12
+GRID_S = 2e-12                  # common breakpoints of every replay source
+REPLAY_STEP_S = 2e-12
+DELAY_GUESS_S = 25e-12          # source edge to fref_s at mid-supply, refined by every run
+THINNING_V = 0.5e-3             # a replay point is dropped where the line through its neighbours stays this close
+LEAD_RANGE_S = 24e-12           # nominal decision searched from 24 ps after the crossing to 24 ps before it
+BISECTIONS = 7                  # 48 ps / 2^7, a lead within 0.2 ps
+SEED_RANGE_S = 6e-12            # a seed's decision searched within 6 ps of the nominal one, about 5 sigma
+SEED_BISECTIONS = 5             # 12 ps / 2^5, a lead within 0.2 ps
+PRESET_LEAD_S = 30e-12          # a probe this far after a rising crossing reads one at every corner
 
 BUSES = (("cap", 8), ("wint", 7), ("wmain", 7), ("prop", 15))
 
 
 def nodes(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
-
-
-# OPERATING POINT
-
-def find_codes(context):
-    """Band and integral code nearest 3.0 GHz at this corner, from the dco bench's ring runs."""
-    words = band_table.read_table(ROOT / "rtl" / "band_table.sv")
-    typical = band_table.read_frequencies(ROOT / "rtl" / "band_table.sv")
-    speed = bench_dco.CORNER_SPEED.get(context.corner, 1.0)
-    band = min(range(len(words)), key=lambda index: abs(typical[index] * speed - TARGET_HZ))
-    middle = CODES // 2
-
-    def run(index, codes):
-        return bench_dco.run_band(context, index, words[index], typical[index], codes)
-
-    # The band whose middle code lies nearest 3.0 GHz, among those that bracket it, keeps I near mid-range.
-    tried = {}
-    for _ in range(6):
-        if band not in tried:
-            tried[band] = run(band, [0, middle, CODES - 1])
-            note(f"band {band}: {tried[band][0] / 1e9:.4f} {tried[band][middle] / 1e9:.4f} "
-                 f"{tried[band][CODES - 1] / 1e9:.4f} GHz")
-        step = 1 if tried[band][middle] < TARGET_HZ else -1
-        if not 0 <= band + step < len(words) or band + step in tried:
-            break
-        band += step
-    bracketing = [item for item in tried if tried[item][0] <= TARGET_HZ <= tried[item][CODES - 1]]
-    if not bracketing:
-        raise BenchError(f"no band reaches 3.0 GHz at corner {context.corner} (tried {sorted(tried)})")
-    band = min(bracketing, key=lambda item: abs(tried[item][middle] - TARGET_HZ))
-    frequencies = dict(tried[band])
-
-    # Two passes of linear interpolation in I, the second between the codes that bracket the target.
-    low, high = (0, middle) if frequencies[middle] >= TARGET_HZ else (middle, CODES - 1)
-    for _ in range(2):
-        span = frequencies[high] - frequencies[low]
-        code = low + round((TARGET_HZ - frequencies[low]) / span * (high - low)) if span > 0 else low
-        code = min(max(code, 0), CODES - 1)
-        if code in (low, high):
-            break
-        frequencies.update(run(band, [code]))
-        low, high = (low, code) if frequencies[code] >= TARGET_HZ else (code, high)
-    code = min((low, high), key=lambda item: abs(frequencies[item] - TARGET_HZ))
-    note(f"band {band} (cap word {words[band]}), I = {code}: {frequencies[code] / 1e9:.4f} GHz in the dco bench's deck")
-    return band, words[band], code
 
 
 # MISMATCH
@@ -136,20 +106,22 @@ def devices(cells, instances, prefix=""):
     return result
 
 
-def mismatch_lines(device_list, seed):
-    """alter lines that give every device a threshold offset of sigma 20 mV/sqrt(nfin), fixed by the seed."""
+def offsets(device_list, seed):
+    """{path: threshold offset} with sigma 20 mV/sqrt(nfin), drawn in sorted order of the paths."""
     draw = random.Random(seed)
-    lines = []
-    for path, fins in sorted(device_list):
-        shift = draw.gauss(0.0, SIGMA_ONE_FIN / fins ** 0.5)
-        lines.append(f"alter @n.{path}[delvtrand]={shift:.6e}")
-    return lines
+    return {path: draw.gauss(0.0, SIGMA_ONE_FIN / fins ** 0.5) for path, fins in sorted(device_list)}
 
 
-# DECK
+def alter_lines(shifts):
+    return [f"alter @n.{path}[delvtrand]={shift:.6e}" for path, shift in sorted(shifts.items())]
 
-def instances():
-    """The IP blocks of the deck, as (instance, subcircuit); the bench's own reference driver is left out."""
+
+def mismatch_lines(device_list, seed):
+    return alter_lines(offsets(device_list, seed))
+
+
+def ring_instances():
+    """The IP blocks of the ring run, as (instance, subcircuit); the bench's reference driver is left out."""
     blocks = [("xbias", "bias_mirror"), ("xdac_int", "weight_dac"), ("xdac_main", "weight_dac"),
               ("xring", "dco_ring"), ("xsampler", "tdc_sampler"), ("xbuffer", "out_buffer"),
               ("xretime", "ref_retime"), ("xdrive_ring_en", "logic_driver"), ("xdrive_range0", "logic_driver"),
@@ -159,7 +131,84 @@ def instances():
     return blocks
 
 
-def deck_body(context, word, integral, edges, stop, mismatch):
+def instances():
+    return ring_instances()
+
+
+def device_table(context):
+    cells = subcircuits([context.netlist, ROOT / "spice" / "dco_ring.sp", ROOT / "spice" / "tdc_sampler.sp"])
+    return devices(cells, ring_instances())
+
+
+def replay_shifts(shifts):
+    """The sampler and retime offsets of the ring run, under the replay deck's instance names."""
+    moved = {}
+    for path, shift in shifts.items():
+        if path.startswith("xsampler."):
+            moved[path[len("xsampler."):]] = shift
+        elif path.startswith("xretime."):
+            moved[path] = shift
+    if not any(path.startswith("xflop") for path in moved):
+        raise BenchError("the replay deck finds no sampler device of the ring run")
+    return moved
+
+
+# WAVEFORMS
+
+def read_wave(path):
+    """The time list and {signal: [values]} of a single-scale wrdata file with its header."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    text = path.read_text().splitlines()
+    if len(text) < 3:
+        raise BenchError(f"{path.name} holds no waveform")
+    header = text[0].split()
+    columns = [[] for _ in header]
+    for line in text[1:]:
+        values = line.split()
+        if len(values) != len(header):
+            raise BenchError(f"{path.name}: a row has {len(values)} columns, the header {len(header)}")
+        for column, value in zip(columns, values):
+            column.append(float(value))
+    return columns[0], {name: column for name, column in zip(header[1:], columns[1:])}
+
+
+def difference_crossings(time, upper, lower, start=0.0):
+    """Times after start where upper - lower crosses zero, upward and downward, by linear interpolation."""
+    up, down = [], []
+    for k in range(1, len(time)):
+        if time[k] < start:
+            continue
+        before, after = upper[k - 1] - lower[k - 1], upper[k] - lower[k]
+        if before < 0 <= after or before > 0 >= after:
+            crossing = time[k - 1] + before / (before - after) * (time[k] - time[k - 1])
+            (up if after > before else down).append(crossing)
+    return up, down
+
+
+def level_crossings(time, values, level, rising):
+    found = []
+    for k in range(1, len(time)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            found.append(time[k - 1] + before / (before - after) * (time[k] - time[k - 1]))
+    return found
+
+
+def interpolate(time, values, at):
+    k = bisect.bisect_right(time, at)
+    if k == 0 or k == len(time):
+        raise BenchError(f"the ring record has no sample at {at:.4g} s")
+    share = (at - time[k - 1]) / (time[k] - time[k - 1])
+    return values[k - 1] + share * (values[k] - values[k - 1])
+
+
+# RING RUN
+# The real ring with its bias, weights, code drivers, samplers, buffer and retiming, fref_s low so the
+# samplers load the nodes as they do just before a reference edge.
+
+def ring_body(word, integral, stop, mismatch):
     levels = {"cap": word, "wint": integral, "wmain": CODES - 1 - integral, "prop": (1 << PROPS) - 1}
     lines = ["Vsupply vdd 0 {vdd}", "", "* CODES", "* Each bit leaves the logic inverted and passes one logic_driver."]
     for name, width in BUSES:
@@ -193,269 +242,310 @@ def deck_body(context, word, integral, edges, stop, mismatch):
     lines += [f"Cstate{bit} state{bit} 0 1f" for bit in range(9)]
     lines += ["Cckr ckr 0 1f", "Cclk_ref clk_ref 0 1f"]
 
-    # The driver inverts, so the source falls where ref_in rises.
-    points = ["0 {vdd}"]
-    for edge in edges:
-        points += [f"{edge:.6e} {{vdd}}", f"{edge + SOURCE_EDGE_S:.6e} 0",
-                   f"{edge + CLOCK_HIGH_S:.6e} 0", f"{edge + CLOCK_HIGH_S + SOURCE_EDGE_S:.6e} {{vdd}}"]
-    lines += ["", "* REFERENCE", f"Vreference ref_source 0 pwl({' '.join(points)})",
-              "Rreference ref_source ref_drive {100*res_scale}",
+    # The driver inverts, so a source held high keeps fref_s low.
+    lines += ["", "* REFERENCE", "Vreference ref_source 0 {vdd}", "Rreference ref_source ref_drive {100*res_scale}",
               "xreference_driver ref_drive ref_in vdd 0 logic_driver"]
 
     # Nodes behind an off bank switch have no DC path of their own at the operating point.
-    lines += ["", ".option klu rshunt=1e10", f".tran {STEP_S:.3g} {stop:.6g} 0 {STEP_S:.3g}"]
-    saved = " ".join(f"v(n{index})" for index in range(9)) + " v(fref_s) " + " ".join(f"v(state{bit})" for bit in range(9))
+    lines += ["", ".option klu rshunt=1e10", f".tran {RING_STEP_S:.3g} {stop:.6g} 0 {RING_STEP_S:.3g}"]
+    saved = " ".join(f"v(n{index})" for index in range(9))
     lines += [f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     lines += mismatch
-    lines += ["run", f"wrdata wave.txt {saved.replace('v(', '').replace(')', '')}", ".endc"]
+    lines += ["run", f"wrdata ring.txt {saved.replace('v(', '').replace(')', '')}", ".endc"]
     return "\n".join(lines)
 
 
-# WAVEFORMS
+class Ring:
+    """One ring run: its record, the n0 rises and the 18 pair crossings of the measured period."""
 
-def read_wave(path):
-    """{signal: [values]} and the time list of a single-scale wrdata file with its header."""
-    text = Path(path).read_text().splitlines()
-    header = text[0].split()
-    columns = [[] for _ in header]
-    for line in text[1:]:
-        values = line.split()
-        if len(values) != len(header):
-            raise BenchError(f"{path.name}: a row has {len(values)} columns, the header {len(header)}")
-        for column, value in zip(columns, values):
-            column.append(float(value))
-    return columns[0], {name: column for name, column in zip(header[1:], columns[1:])}
-
-
-def difference_crossings(time, upper, lower, start):
-    """Times after start where upper - lower crosses zero, upward and downward, by linear interpolation."""
-    up, down = [], []
-    for k in range(1, len(time)):
-        if time[k] < start:
-            continue
-        before, after = upper[k - 1] - lower[k - 1], upper[k] - lower[k]
-        if before < 0 <= after or before > 0 >= after:
-            crossing = time[k - 1] + before / (before - after) * (time[k] - time[k - 1])
-            (up if after > before else down).append(crossing)
-    return up, down
+    def __init__(self, tag, time, signals, vdd):
+        self.tag, self.time, self.signals = tag, time, signals
+        rises = [edge for edge in level_crossings(time, signals["n0"], 0.5 * vdd, True) if edge > RELEASE_S]
+        if len(rises) < 3:
+            raise BenchError(f"{tag}: the ring made fewer than two periods after its release")
+        self.start, self.stop = rises[1], rises[2]
+        self.period = self.stop - self.start
+        self.frequency = 1.0 / self.period
+        if time[-1] < self.stop + REPLAY_MARGIN_S:
+            raise BenchError(f"{tag}: the ring record ends {1e12 * (time[-1] - self.stop):.0f} ps after the "
+                             f"measured period, short of the replay's {1e12 * REPLAY_MARGIN_S:.0f} ps")
+        # (flop, after): crossing of n[flop] - n[flop+1] in the measured period, after = 1 for the upward one
+        self.crossings = {}
+        for flop in range(9):
+            ups, downs = difference_crossings(time, signals[f"n{flop}"], signals[f"n{(flop + 1) % 9}"])
+            for after, found in ((1, ups), (0, downs)):
+                inside = [edge for edge in found if self.start <= edge < self.stop]
+                if len(inside) != 1:
+                    raise BenchError(f"{tag}: n{flop} - n{(flop + 1) % 9} crosses "
+                                     f"{'up' if after else 'down'} {len(inside)} times in one period")
+                self.crossings[(flop, after)] = inside[0]
 
 
-def ring_phase(rises, time):
-    """Phase (0 to 1) of time within the n0 cycle around it, and that cycle's period."""
-    for first, second in zip(rises, rises[1:]):
-        if first <= time < second:
-            return (time - first) / (second - first), second - first
-    raise BenchError(f"no n0 cycle around {time:.4g} s")
-
-
-# ROUNDS
-
-class Search:
-    """Bisection of one sampler transition in its lead, the time from its pair's crossing to the fref_s edge.
-    after is the state bit once the edge has passed, and crossing the pair's crossing phase in the first run."""
-
-    def __init__(self, flop, after, crossing, centre, half_width):
-        self.flop, self.after, self.crossing, self.half_width = flop, after, crossing, half_width
-        self.low, self.high = centre - half_width, centre + half_width
-        self.low_known = self.high_known = False
-
-    def probe(self):
-        if self.high - self.low < FINAL_WIDTH_S:
-            if not self.low_known:
-                return self.low
-            if not self.high_known:
-                return self.high
-        return 0.5 * (self.low + self.high)
-
-    def done(self):
-        return self.low_known and self.high_known and self.high - self.low <= FINAL_WIDTH_S
-
-    def record(self, lead, bit):
-        # An edge just past a confirmed bound that reads the other way shows how far the decision wanders
-        # from edge to edge, and the bracket becomes the span between the two. Further out, the bound moves
-        # out by a whole window, unconfirmed.
-        if bit == self.after:
-            if lead <= self.low:
-                if self.low_known and self.low - lead <= WANDER_S:
-                    self.low, self.high, self.high_known = lead, self.low, True
-                    return
-                self.low, self.low_known = lead - 2 * self.half_width, False
-            if not self.high_known or lead < self.high:
-                self.high = lead
-            self.high_known = True
-        else:
-            if lead >= self.high:
-                if self.high_known and lead - self.high <= WANDER_S:
-                    self.low, self.high, self.low_known = self.high, lead, True
-                    return
-                self.high, self.high_known = lead + 2 * self.half_width, False
-            if not self.low_known or lead > self.low:
-                self.low = lead
-            self.low_known = True
-
-    def estimate(self):
-        return 0.5 * (self.low + self.high)
-
-
-def time_at(rises, cycle, phase):
-    """Time of a ring phase in cycle (counted from the first rise), extrapolated past the last rise."""
-    if cycle + 1 < len(rises):
-        return rises[cycle] + phase * (rises[cycle + 1] - rises[cycle])
-    period = (rises[-1] - rises[-4]) / 3
-    return rises[-1] + (cycle - len(rises) + 1 + phase) * period
-
-
-def plan_edges(probes, rises, delay):
-    """Source edge times that put each ring phase, in order, one edge spacing or more after the last."""
-    cursor, cycle, edges = FIRST_EDGE_S, 0, []
-    for phase in probes:
-        while time_at(rises, cycle, phase % 1.0) < cursor:
-            cycle += 1
-        target = time_at(rises, cycle, phase % 1.0)
-        edges.append(target - delay)
-        cursor = target + EDGE_SPACING_S
-    return edges
-
-
-def run_round(context, tag, word, integral, edges, mismatch):
+def run_ring(context, tag, word, integral, mismatch):
     folder = context.path(tag)
     folder.mkdir(exist_ok=True)
-    stop = (edges[-1] + 2 * EDGE_SPACING_S + PERIOD_MARGIN_S) if edges else PRIOR_STOP_S
-    body = deck_body(context, word, integral, edges, stop, mismatch)
-    deck = context.write_deck(f"{tag}/tdc", body, include=("dco_ring.sp", "tdc_sampler.sp"))
-    context.run_ngspice(deck, minutes=60)
-    wave = folder / "wave.txt"
-    if not wave.is_file():
-        raise BenchError(f"{tag}: the transient wrote no waveform")
-    return wave
+    stop = RELEASE_S + RING_PERIODS / TARGET_HZ
+    deck = context.write_deck(f"{tag}/ring", ring_body(word, integral, stop, mismatch),
+                              include=("dco_ring.sp", "tdc_sampler.sp"))
+    context.run_ngspice(deck, minutes=30)
+    time, signals = read_wave(folder / "ring.txt")
+    return Ring(tag, time, signals, context.vdd)
 
 
-def read_round(context, wave, start):
-    """n0 rises, and for each fref_s rising edge its time and the state word read as it falls."""
-    rises = _edges(wave, "n0", "mid", start, "rise")
-    half = f"{0.5 * context.vdd:.6g}"
-    risen = _edges(wave, "fref_s", half, start, "rise")
-    words = measure("word", wave, "fref_s", half, f"{start:.6g}", "1", 0, *[f"state{bit}" for bit in range(9)])
-    samples = []
-    for k in range(1, int(words["samples"]) + 1):
-        rise = max((edge for edge in risen if edge < words[f"time_{k}"]), default=None)
-        if rise is not None:
-            samples.append((rise, int(round(words[f"word_{k}"])) % 512))
-    return rises, samples
+# SAMPLER REPLAY
+# Each sample_flop of tdc_sampler gets its own pair of sources that replay that seed's ring record around one
+# of its pair's crossings, shifted so the crossing comes a chosen lead before the fref_s rise. With every
+# input driven, the nine flops no longer share nodes and each searches its own two transitions at once.
+
+class Transition:
+    """Bisection of one transition in its lead, the time from the pair's crossing to the fref_s rise."""
+
+    def __init__(self, flop, after, centre=0.0, half_width=LEAD_RANGE_S):
+        self.flop, self.after, self.half_width = flop, after, half_width
+        self.low, self.high = centre - half_width, centre + half_width
+        self.low_read = self.high_read = False
+
+    def aim(self):
+        return 0.5 * (self.low + self.high)
+
+    def record(self, lead, bit):
+        if bit == self.after:
+            if lead <= self.low:
+                raise BenchError(f"flop {self.flop}: read its new state at a lead of {1e12 * lead:.2f} ps, below "
+                                 f"{1e12 * self.low:.2f} ps where it read the old one")
+            self.high, self.high_read = min(self.high, lead), True
+        else:
+            if lead >= self.high:
+                raise BenchError(f"flop {self.flop}: read its old state at a lead of {1e12 * lead:.2f} ps, above "
+                                 f"{1e12 * self.high:.2f} ps where it read the new one")
+            self.low, self.low_read = max(self.low, lead), True
+
+    def lead(self):
+        if not (self.low_read and self.high_read):
+            raise BenchError(f"flop {self.flop} ({'rising' if self.after else 'falling'} pair): the decision lies "
+                             f"more than {1e12 * self.half_width:.0f} ps from where the search started")
+        return 0.5 * (self.low + self.high)
 
 
-def pair_crossings(wave, start):
-    """{(flop, after): crossing times} of every adjacent node difference in a run."""
-    time, signals = read_wave(wave)
-    found = {}
+def thinned(values):
+    """Indices of the grid points a source keeps, leaving out points on a straight run."""
+    kept = [0]
+    for k in range(1, len(values) - 1):
+        start = kept[-1]
+        span = k + 1 - start
+        if any(abs(values[start] + (values[k + 1] - values[start]) * (j - start) / span - values[j]) > THINNING_V
+               for j in range(start + 1, k + 1)):
+            kept.append(k)
+    kept.append(len(values) - 1)
+    return kept
+
+
+def replay_body(ring, probes, delay, stop, mismatch):
+    """probes: one list per fref_s rise of (flop, after, lead) for each flop."""
+    clocks = [FIRST_CLOCK_S + k * PROBE_SPACING_S for k in range(len(probes))]
+    grid = [k * GRID_S for k in range(int(round(stop / GRID_S)) + 1)]
+
+    # Window k runs from WINDOW_BEFORE_S ahead of its rise to the same point of the next probe, inside the
+    # precharge, so a source steps only while the sense amplifier is reset.
+    def window(at):
+        return max(0, min(len(clocks) - 1, int((at - clocks[0] + WINDOW_BEFORE_S) // PROBE_SPACING_S)))
+
+    sources, crossings = [], {}
     for flop in range(9):
-        ups, downs = difference_crossings(time, signals[f"n{flop}"], signals[f"n{(flop + 1) % 9}"], start)
-        found[(flop, 1)], found[(flop, 0)] = ups, downs
-    return found
+        plus, minus = [], []
+        for at in grid:
+            k = window(at)
+            _, after, lead = probes[k][flop]
+            recorded = at - clocks[k] + lead + ring.crossings[(flop, after)]
+            plus.append(interpolate(ring.time, ring.signals[f"n{flop}"], recorded))
+            minus.append(interpolate(ring.time, ring.signals[f"n{(flop + 1) % 9}"], recorded))
+        ups, downs = difference_crossings(grid, plus, minus)
+        for k, probe in enumerate(probes):
+            _, after, lead = probe[flop]
+            aimed = clocks[k] - lead
+            found = ups if after else downs
+            if not found:
+                raise BenchError(f"flop {flop}: the replay has no crossing")
+            crossings[(k, flop)] = min(found, key=lambda edge: abs(edge - aimed))
+        # A PWL source makes every corner a breakpoint, which cut the time step fourfold, and a behavioural
+        # source on time does not.
+        for name, values in ((f"in{flop}p", plus), (f"in{flop}m", minus)):
+            points = ", ".join(f"{grid[k]:.4e}, {values[k]:.5f}" for k in thinned(values))
+            sources.append(f"B{name} {name} 0 v = pwl(time, {points})")
+
+    reference = ["0 {vdd}"]
+    for clock in clocks:
+        edge = clock - delay
+        reference += [f"{edge:.6e} {{vdd}}", f"{edge + SOURCE_EDGE_S:.6e} 0",
+                      f"{edge + CLOCK_HIGH_S:.6e} 0", f"{edge + CLOCK_HIGH_S + SOURCE_EDGE_S:.6e} {{vdd}}"]
+
+    lines = ["Vsupply vdd 0 {vdd}", "", "* REFERENCE", f"Vreference ref_source 0 pwl({' '.join(reference)})",
+             "Rreference ref_source ref_drive {100*res_scale}", "xreference_driver ref_drive ref_in vdd 0 logic_driver",
+             "xretime ref_in 0 fref_s ckr clk_ref vdd 0 ref_retime", "Cwire_fref_s fref_s 0 {wire_cap*wire_scale}",
+             "Cckr ckr 0 1f", "Cclk_ref clk_ref 0 1f", "", "* SAMPLERS"]
+    lines += [f"xflop{flop} in{flop}p in{flop}m fref_s state{flop} vdd 0 sample_flop" for flop in range(9)]
+    lines += [f"Cstate{flop} state{flop} 0 1f" for flop in range(9)]
+    lines += ["", "* RING REPLAY"] + sources
+    saved = "v(fref_s) " + " ".join(f"v(state{flop})" for flop in range(9))
+    # The operating point took half the CPU of a run in gmin stepping, so the run starts from zero instead.
+    # The nodes settle within the first 100 ps, and the preset edges check the state that the probes start from.
+    lines += ["", ".option klu", f".tran {REPLAY_STEP_S:.3g} {stop:.6g} 0 {REPLAY_STEP_S:.3g} uic",
+              f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    lines += mismatch
+    lines += ["run", f"wrdata replay.txt {saved.replace('v(', '').replace(')', '')}", ".endc"]
+    return "\n".join(lines), clocks, crossings
 
 
-def _edges(wave, column, threshold, start, slope):
-    found = measure("edges", wave, column, threshold, f"{start:.6g}", "1", slope)
-    return [found[f"edge_{k}"] for k in range(1, int(found["count"]) + 1)]
+def run_replay(context, tag, ring, probes, delay, mismatch):
+    """The state bits each fref_s rise leaves, the lead each probe really had, and the measured delay."""
+    stop = FIRST_CLOCK_S + (len(probes) - 1) * PROBE_SPACING_S + PROBE_SPACING_S - WINDOW_BEFORE_S
+    body, clocks, crossings = replay_body(ring, probes, delay, stop, mismatch)
+    deck = context.write_deck(tag, body, include=("tdc_sampler.sp",))
+    context.run_ngspice(deck, minutes=10)
+    time, signals = read_wave(context.path(tag).parent / "replay.txt")
+    rises = level_crossings(time, signals["fref_s"], 0.5 * context.vdd, True)
+    if len(rises) != len(probes):
+        raise BenchError(f"{tag}: {len(probes)} reference edges gave {len(rises)} fref_s rises")
+    results = []
+    for k, rise in enumerate(rises):
+        read_at = clocks[k] + PROBE_SPACING_S - WINDOW_BEFORE_S - 2 * GRID_S
+        bits = [int(interpolate(time, signals[f"state{flop}"], read_at) > 0.5 * context.vdd) for flop in range(9)]
+        leads = [rise - crossings[(k, flop)] for flop in range(9)]
+        results.append((bits, leads))
+    measured = sum(rise - clock for rise, clock in zip(rises, clocks)) / len(rises) + delay
+    return results, measured
 
 
-def measure_seed(context, seed, word, integral, device_list):
-    """The 18 transition phases of one seed and its frequency, from the first run's crossings."""
-    mismatch = mismatch_lines(device_list, seed)
-    wave = run_round(context, f"seed{seed}_prior", word, integral, [], mismatch)
-    rises = _edges(wave, "n0", "mid", FIRST_EDGE_S, "rise")
-    if len(rises) < 4:
-        raise BenchError(f"seed {seed}: the ring made fewer than four cycles")
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    crossings = pair_crossings(wave, rises[0])
-    searches = []
-    for (flop, after), times in sorted(crossings.items()):
-        if not times:
-            raise BenchError(f"seed {seed}: n{flop} and its neighbour never cross")
-        searches.append(Search(flop, after, ring_phase(rises, times[0])[0], SAMPLING_LEAD_S, WINDOW_S))
-
-    # Each edge is judged against its own pair's crossing in the same run, so the kicks of earlier edges,
-    # which move the ring, do not move the result. The kicks pile up along a round in much the same way
-    # every round, so the k-th edge of a round is aimed off by where the k-th edge of the last round landed.
-    delay, misses = 30e-12, [0.0]
-    for round_index in range(MAX_ROUNDS):
-        waiting = [search for search in searches if not search.done()]
-        if not waiting:
-            break
-        # Probes taken in phase order but half the list apart, so two fit in one ring period.
-        waiting.sort(key=lambda search: (search.crossing + search.probe() / period) % 1.0)
-        half = (len(waiting) + 1) // 2
-        waiting = [item for pair in zip(waiting[:half], waiting[half:] + [None]) for item in pair if item is not None]
-        aims = [search.probe() for search in waiting]
-        corrections = [misses[min(k, len(misses) - 1)] for k in range(len(aims))]
-        edges = plan_edges([search.crossing + (aim - correction) / period
-                            for search, aim, correction in zip(waiting, aims, corrections)], rises, delay)
-        wave = run_round(context, f"seed{seed}_round{round_index}", word, integral, edges, mismatch)
-        rises, samples = read_round(context, wave, FIRST_EDGE_S - 2 * EDGE_SPACING_S)
-        if len(samples) != len(edges):
-            raise BenchError(f"seed {seed}, round {round_index}: {len(edges)} fref_s edges, {len(samples)} samples")
-        delay = sum(rise - edge for (rise, _), edge in zip(samples, edges)) / len(edges)
-        local = pair_crossings(wave, 0.0)
-        misses = []
-        for search, aim, correction, (rise, value) in zip(waiting, aims, corrections, samples):
-            lead = rise - min(local[(search.flop, search.after)], key=lambda time: abs(time - rise))
-            misses.append(correction + lead - aim)
-            search.record(lead, value >> search.flop & 1)
-        note(f"seed {seed}, round {round_index}: {len(edges)} edges, "
-             f"{sum(not search.done() for search in searches)} transitions still open")
+def measure_leads(context, tag, ring, mismatch, nominal=None):
+    """The decision lead of each of the 18 transitions, searched around the nominal leads where given.
+    A probe starts from the state before its transition, as a phase moving slowly through it leaves, because
+    the hold latch loads the sense amplifier by its state. A preset edge far past a crossing sets that state."""
+    folder = context.path(tag)
+    folder.mkdir(exist_ok=True)
+    if nominal is None:
+        searches = {(flop, after): Transition(flop, after) for flop in range(9) for after in (1, 0)}
+        steps = BISECTIONS
     else:
-        if any(not search.done() for search in searches):
-            raise BenchError(f"seed {seed}: transitions not bracketed within {MAX_ROUNDS} rounds")
+        searches = {key: Transition(*key, nominal[key], SEED_RANGE_S) for key in nominal}
+        steps = SEED_BISECTIONS
+    delay = DELAY_GUESS_S
+    for step in range(steps):
+        probes = []
+        for after in (1, 0):
+            probes.append([(flop, 1 - after, PRESET_LEAD_S) for flop in range(9)])
+            probes.append([(flop, after, searches[(flop, after)].aim()) for flop in range(9)])
+        results, delay = run_replay(context, f"{tag}/replay{step}", ring, probes, delay, mismatch)
+        for index, state in ((0, 0), (2, 1)):
+            if results[index][0] != [state] * 9:
+                raise BenchError(f"{tag}, run {step}: a preset edge left states {results[index][0]}, not all {state}")
+        for index in (1, 3):
+            for (flop, after, _), bit, lead in zip(probes[index], *results[index]):
+                searches[(flop, after)].record(lead, bit)
+    return {key: search.lead() for key, search in searches.items()}
 
-    phases = {(search.flop, search.after): search.crossing + search.estimate() / period for search in searches}
-    leads = {(search.flop, search.after): search.estimate() for search in searches}
-    figures = dnl(context, seed, phases, 1.0 / period)
-    note(f"seed {seed} done: DNL {figures['dnl_min_lsb']:+.3f} to {figures['dnl_max_lsb']:+.3f} LSB")
-    return phases, 1.0 / period, leads
 
+# FIGURES
 
-def dnl(context, seed, phases, frequency):
-    listing = context.path(f"seed{seed}_transitions.txt")
-    period = 1.0 / frequency
-    listing.write_text("\n".join(f"{(phase % 1.0) * period:.6e}" for phase in phases.values()) + "\n")
+def dnl(context, tag, transitions, period):
+    listing = context.path(f"{tag}_transitions.txt")
+    listing.write_text("\n".join(f"{time % period:.6e}" for time in transitions) + "\n")
     return measure("dnl", listing, f"{period:.9e}")
 
 
+def measure_seed(context, seed, device_list, ring, nominal=None):
+    """Ring crossings and sampler leads of one seed. Seed 0 takes the nominal ring's run itself. A seed starts
+    from the nominal codes and searches its leads around the nominal ones."""
+    tag = f"seed{seed}"
+    shifts = offsets(device_list, seed) if seed else {}
+    if seed:
+        # Mismatch moves the ring by up to 6%, so each seed gets its own codes, as the loop would give it.
+        ring = tune_ring(context, tag, ring.band, ring.integral, alter_lines(shifts), ring.slope)
+    leads = measure_leads(context, tag, ring, alter_lines(replay_shifts(shifts)) if seed else [], nominal)
+    transitions = [ring.crossings[key] + leads[key] - ring.start for key in sorted(ring.crossings)]
+    figures = dnl(context, tag, transitions, ring.period)
+    alone = dnl(context, f"{tag}_ring", [ring.crossings[key] - ring.start for key in sorted(ring.crossings)],
+                ring.period)
+    note(f"seed {seed}: {ring.frequency / 1e9:.4f} GHz, DNL {figures['dnl_min_lsb']:+.3f} to "
+         f"{figures['dnl_max_lsb']:+.3f}, ring crossings alone {alone['dnl_min_lsb']:+.3f} to {alone['dnl_max_lsb']:+.3f}")
+    return {"ring": ring, "leads": leads, "dnl": figures, "ring_dnl": alone}
+
+
+# OPERATING POINT
+
+def tune_ring(context, tag, band, integral, mismatch, slope):
+    """The ring run, moved in I, and in band where I runs out, until it lies within 1% of 3.0 GHz. slope is
+    the relative frequency step of one code."""
+    words = band_table.read_table(ROOT / "rtl" / "band_table.sv")
+    tried = {}
+    for attempt in range(TUNE_RUNS):
+        if not 0 <= band < len(words):
+            break
+        ring = run_ring(context, tag if attempt == 0 else f"{tag}_{attempt}", words[band], integral, mismatch)
+        ring.band, ring.integral, ring.slope = band, integral, slope
+        tried[(band, integral)] = ring
+        error = math.log(TARGET_HZ / ring.frequency)
+        note(f"{tag}: band {band}, I = {integral}: {ring.frequency / 1e9:.4f} GHz")
+        if abs(error) <= TUNE_TOLERANCE:
+            return ring
+        same = sorted((code, tried[(item, code)].frequency) for item, code in tried if item == band)
+        if len(same) > 1:
+            nearest = sorted(same, key=lambda pair: abs(math.log(TARGET_HZ / pair[1])))[:2]
+            measured = math.log(nearest[0][1] / nearest[1][1]) / (nearest[0][0] - nearest[1][0])
+            if measured > 0:
+                slope = measured
+        following = integral + round(error / slope)
+        if following >= CODES:
+            band, following = band + 1, following - round(BAND_STEP / slope)
+        elif following < 0:
+            band, following = band - 1, following + round(BAND_STEP / slope)
+        following = min(max(following, 0), CODES - 1)
+        if (band, following) in tried:
+            break
+        integral = following
+    raise BenchError(f"{tag}: did not come within 1% of 3.0 GHz in {len(tried)} runs "
+                     f"(band and I: {sorted(tried)})")
+
+
 def main(context):
-    band, word, integral = find_codes(context)
-    cells = subcircuits([context.netlist, ROOT / "spice" / "dco_ring.sp", ROOT / "spice" / "tdc_sampler.sp"])
-    device_list = devices(cells, instances())
+    if context.corner not in PRESETS or context.corner not in FINE_STEPS:
+        raise BenchError(f"no preset band for corner {context.corner}")
+    band, integral = PRESETS[context.corner]
+    nominal = tune_ring(context, "seed0", band, integral, [], FINE_STEPS[context.corner])
+    device_list = device_table(context)
     note(f"{len(device_list)} devices carry a threshold offset")
 
-    results = dict(zip(SEEDS, parallel(lambda seed: measure_seed(context, seed, word, integral, device_list),
-                                       SEEDS, workers=2)))
+    results = {0: measure_seed(context, 0, device_list, ring=nominal)}
+    centre = results[0]["leads"]
+    results.update(zip(SEEDS, parallel(lambda seed: measure_seed(context, seed, device_list, nominal, centre),
+                                       SEEDS, workers=WORKERS)))
 
+    rows = ["seed,band,integral,frequency_hz,dnl_min_lsb,dnl_max_lsb,dnl_worst_lsb,ring_dnl_min_lsb,ring_dnl_max_lsb"]
+    lead_rows = ["seed,flop,after,crossing_level_v,lead_s"]
     worst_seed, worst = None, None
-    rows = ["seed,frequency_hz,dnl_min_lsb,dnl_max_lsb,dnl_worst_lsb"]
-    lead_rows = ["seed,flop,after,lead_s"]
-    for seed, (phases, frequency, leads) in results.items():
-        lead_rows += [f"{seed},{flop},{after},{lead:.4e}" for (flop, after), lead in sorted(leads.items())]
-        if abs(frequency / TARGET_HZ - 1) > FREQUENCY_TOLERANCE:
-            raise BenchError(f"seed {seed} runs at {frequency / 1e9:.4f} GHz, off 3.0 GHz by more than 5%")
-        figures = dnl(context, seed, phases, frequency)
-        rows.append(f"{seed},{frequency:.6e},{figures['dnl_min_lsb']:.4f},{figures['dnl_max_lsb']:.4f},"
-                    f"{figures['dnl_worst_lsb']:.4f}")
-        note(f"seed {seed}: {frequency / 1e9:.4f} GHz, DNL {figures['dnl_min_lsb']:+.3f} to "
-             f"{figures['dnl_max_lsb']:+.3f} LSB")
+    for seed, result in results.items():
+        ring, figures, alone = result["ring"], result["dnl"], result["ring_dnl"]
+        rows.append(f"{seed},{ring.band},{ring.integral},{ring.frequency:.6e},{figures['dnl_min_lsb']:.4f},{figures['dnl_max_lsb']:.4f},"
+                    f"{figures['dnl_worst_lsb']:.4f},{alone['dnl_min_lsb']:.4f},{alone['dnl_max_lsb']:.4f}")
+        for (flop, after), lead in sorted(result["leads"].items()):
+            level = interpolate(ring.time, ring.signals[f"n{flop}"], ring.crossings[(flop, after)])
+            lead_rows.append(f"{seed},{flop},{after},{level:.4f},{lead:.4e}")
+        if seed == 0:
+            continue
         if worst is None or figures["dnl_worst_lsb"] > worst:
             worst_seed, worst = seed, figures["dnl_worst_lsb"]
     context.path("tdc_dnl.csv").write_text("\n".join(rows) + "\n")
     context.path("tdc_leads.csv").write_text("\n".join(lead_rows) + "\n")
 
-    # The lead of a transition is how long before the fref_s edge the sampler reads its pair. Rising and
-    # falling crossings of n[i] against n[i+1] sit at different levels, so their mean leads show how far
-    # the decision instant moves with the crossing level.
+    # Rising and falling crossings of a pair sit at different levels, so their mean leads show how far the
+    # decision instant moves with the crossing level.
     for after, name in ((1, "rising"), (0, "falling")):
-        values = [lead for _, _, leads in results.values() for (flop, sense), lead in leads.items() if sense == after]
+        values = [lead for seed in SEEDS for (flop, sense), lead in results[seed]["leads"].items() if sense == after]
         emit(f"lead_{name}_ps", 1e12 * sum(values) / len(values))
-
-    emit("dnl_lsb", worst)
+    emit("dnl_nominal_lsb", results[0]["dnl"]["dnl_worst_lsb"])
+    emit("ring_dnl_lsb", max(results[seed]["ring_dnl"]["dnl_worst_lsb"] for seed in SEEDS))
+    emit("frequency_ghz", results[worst_seed]["ring"].frequency / 1e9)
+    emit("band", nominal.band)
+    emit("integral", nominal.integral)
     emit("dnl_seed", worst_seed)
-    emit("band", band)
-    emit("integral", integral)
+    emit("dnl_lsb", worst)
     emit("cpu_s", context.cpu_seconds)

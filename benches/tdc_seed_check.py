@@ -10,16 +10,12 @@ import spicerun  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
 
-def crossings(context, tag, word, integral, device_list, seed):
-    """Times of the 18 adjacent-node crossings after the first n0 rise, from the tdc bench's first run."""
-    wave = bench_tdc.run_round(context, tag, word, integral, [], bench_tdc.mismatch_lines(device_list, seed))
-    time, signals = bench_tdc.read_wave(wave)
-    rises = bench_tdc._edges(wave, "n0", "mid", bench_tdc.FIRST_EDGE_S, "rise")
-    found = []
-    for flop in range(9):
-        ups, downs = bench_tdc.difference_crossings(time, signals[f"n{flop}"], signals[f"n{(flop + 1) % 9}"], rises[0])
-        found += [ups[0] - rises[0], downs[0] - rises[0]]
-    return found
+def transitions(context, tag, word, integral, shifts):
+    """Ring crossings and sampler leads of the 18 transitions, as the tdc bench finds them for one seed."""
+    ring = bench_tdc.run_ring(context, tag, word, integral, bench_tdc.alter_lines(shifts))
+    leads = bench_tdc.measure_leads(context, tag, ring, bench_tdc.alter_lines(bench_tdc.replay_shifts(shifts)))
+    keys = sorted(ring.crossings)
+    return [ring.crossings[key] - ring.start for key in keys], [leads[key] for key in keys]
 
 
 def main():
@@ -30,20 +26,25 @@ def main():
     arguments = parser.parse_args()
     try:
         context = spicerun.standalone("tdc_seed_check", arguments.corner)
-        cells = bench_tdc.subcircuits([context.netlist, bench_tdc.ROOT / "spice" / "dco_ring.sp",
-                                       bench_tdc.ROOT / "spice" / "tdc_sampler.sp"])
-        device_list = bench_tdc.devices(cells, bench_tdc.instances())
-        first = crossings(context, "seed1_first", arguments.word, arguments.integral, device_list, 1)
-        again = crossings(context, "seed1_again", arguments.word, arguments.integral, device_list, 1)
-        other = crossings(context, "seed2", arguments.word, arguments.integral, device_list, 2)
+        device_list = bench_tdc.device_table(context)
+        runs = {}
+        for tag, seed in (("seed1_first", 1), ("seed1_again", 1), ("seed2", 2)):
+            runs[tag] = transitions(context, tag, arguments.word, arguments.integral,
+                                    bench_tdc.offsets(device_list, seed))
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    repeat = max(abs(a - b) for a, b in zip(first, again))
-    spread = max(abs(a - b) for a, b in zip(first, other))
-    print(f"seed 1 against seed 1: largest crossing difference {repeat * 1e12:.4f} ps")
-    print(f"seed 1 against seed 2: largest crossing difference {spread * 1e12:.4f} ps")
-    return 0 if repeat == 0 and spread > 0 else 1
+
+    verdict = 0
+    for index, name in ((0, "crossing"), (1, "lead")):
+        repeat = max(abs(a - b) for a, b in zip(runs["seed1_first"][index], runs["seed1_again"][index]))
+        spread = max(abs(a - b) for a, b in zip(runs["seed1_first"][index], runs["seed2"][index]))
+        print(f"seed 1 against seed 1: largest {name} difference {repeat * 1e12:.4f} ps")
+        print(f"seed 1 against seed 2: largest {name} difference {spread * 1e12:.4f} ps")
+        if repeat != 0 or spread <= 0:
+            verdict = 1
+    print(f"CPU {context.cpu_seconds:.1f} s")
+    return verdict
 
 
 if __name__ == "__main__":
