@@ -1,9 +1,9 @@
 .subckt sample_flop inp inn clk q vdd vss
 
 * SENSE AMPLIFIER
-Ntail t clk vss vss nmos_lvt l=20n nfin=4 $ twice the pair so t falls fast
-Ninp x inp t vss nmos_lvt l=20n nfin=2 $ 20 mV pair sigma, two gates on each ring node
-Ninn y inn t vss nmos_lvt l=20n nfin=2 $ matched to inp
+Ntail t clk vss vss nmos_lvt l=20n nfin=16 $ as wide as the pair together, so t falls fast
+Ninp x inp t vss nmos_lvt l=20n nfin=8 $ 10 mV pair sigma, and a ring node carries the 16 fins it has room for
+Ninn y inn t vss nmos_lvt l=20n nfin=8 $ matched to inp
 Ncrossa sa sb x vss nmos_lvt l=20n nfin=2 $ regeneration
 Ncrossb sb sa y vss nmos_lvt l=20n nfin=2
 Npcrossa sa sb vdd vdd pmos_lvt l=20n nfin=2 $ restores the winning side
