@@ -43,7 +43,7 @@ plots: measure
 	python3 tools/plot_lock.py build/bench/loop_typical/tt/loop.txt doc/lock_tt.png
 
 # TDC BENCH
-# Over an hour of CPU a corner, so it runs outside CI and its results are recorded in doc/tdc_counter.md.
+# The tdc bench of signoff, standalone at the three corners.
 tdc: all
 	python3 benches/run.py tdc --corner tt
 	python3 benches/run.py tdc --corner ss

@@ -30,7 +30,7 @@ BAND_STEP = 0.058               # relative step between adjacent bands of the ta
 
 # RING RUN
 RELEASE_S = 100e-12
-RING_PERIODS = 3.3              # release, a settling period, the measured period and the replay margin
+RING_PERIODS = 3.6              # release, a settling period, the measured period and the replay margin
 RING_STEP_S = 2e-12
 TILE_LOAD_F = 20e-15
 REPLAY_MARGIN_S = 160e-12       # ring record needed after the measured period
@@ -266,9 +266,7 @@ class Ring:
         self.start, self.stop = rises[1], rises[2]
         self.period = self.stop - self.start
         self.frequency = 1.0 / self.period
-        if time[-1] < self.stop + REPLAY_MARGIN_S:
-            raise BenchError(f"{tag}: the ring record ends {1e12 * (time[-1] - self.stop):.0f} ps after the "
-                             f"measured period, short of the replay's {1e12 * REPLAY_MARGIN_S:.0f} ps")
+        self.record_end = time[-1]
         # (flop, after): crossing of n[flop] - n[flop+1] in the measured period, after = 1 for the upward one
         self.crossings = {}
         for flop in range(9):
@@ -486,6 +484,9 @@ def tune_ring(context, tag, band, integral, mismatch, slope):
         error = math.log(TARGET_HZ / ring.frequency)
         note(f"{tag}: band {band}, I = {integral}: {ring.frequency / 1e9:.4f} GHz")
         if abs(error) <= TUNE_TOLERANCE:
+            if ring.record_end < ring.stop + REPLAY_MARGIN_S:
+                raise BenchError(f"{tag}: the ring record ends {1e12 * (ring.record_end - ring.stop):.0f} ps after "
+                                 f"the measured period, short of the replay's {1e12 * REPLAY_MARGIN_S:.0f} ps")
             return ring
         same = sorted((code, tried[(item, code)].frequency) for item, code in tried if item == band)
         if len(same) > 1:
