@@ -82,7 +82,8 @@ Findings of the first review
        too much offset.
      - blocks tdc_dnl
      - Dummies of both on every other node, and samplers that compare adjacent nodes.
-     - Built into ``spice/dco_ring.sp`` and ``spice/tdc_sampler.sp``. The tdc bench is pending.
+     - Built into ``spice/dco_ring.sp`` and ``spice/tdc_sampler.sp``. The tdc bench judges it at every
+       corner in signoff; tdc_dnl is not met (``doc/tdc_counter.md``).
    * - 11
      - In open loop one reference edge beside a DCO edge can slip a count.
      - degrades calibration
@@ -189,15 +190,19 @@ The landed typical loop was reviewed by reading every block, bench and the logic
        whose decision instant does not move with the common mode.
      - Ring slopes at the crossings from one run of the dco bench's deck at each corner's 3.0 GHz
        preset (``doc/ring.md``): matched within 3% to 9%, steps still 15.5 to 22.9 ps at tt. The tdc
-       bench (``benches/bench_tdc.py``, ``make tdc``, outside CI for its run time) finds the 18
-       transitions of the real ring with the real samplers. Its one run, at tt on a track-and-hold
-       sampler that is not in the product, gave 0.468 LSB (seed 1, commit f5d2204). Pending.
+       bench (``benches/bench_tdc.py``, in signoff) takes the 18 crossings of the real ring and each
+       real sampler's decision on a replay of that ring. The 2-fin StrongARM decided 14.9 ps after
+       fref_s at the low crossings against 5.5 ps at the high ones, 0.996 LSB at tt (seed 8, 0dbbdae).
+       A 12:4 skewed pair reads the low crossings 1.6 ps earlier and gives 0.321 at tt (seed 8,
+       a4ac29b). Not met; the ring's crossings alone reach 0.409 under mismatch.
    * - A2
      - 2-fin sampler pairs against the ring's real slope give about 0.28 step worst over 8 seeds.
      - blocks tdc_dnl
-     - Input pairs sized for the ring's slope within the node budget. A track-and-hold sampler with
-       four-fin pairs was tried (commit f5d2204) and is not in the product yet.
-     - Pending: the tdc bench under seeds 1 to 8, delvtrand on every device of the deck.
+     - Input pairs sized for the ring's slope within the node budget: 16 fins of sampler gate on each
+       node, as 8:8 (commit cdece4a, 0.700 at tt) and then 12:4 (a4ac29b). A track-and-hold sampler
+       with four-fin pairs was tried (commit f5d2204) and is not in the product.
+     - tdc bench under seeds 1 to 8, delvtrand on every device of the ring run: sampler mismatch
+       moves a decision by about 1.0 ps (one sigma, tt, a4ac29b). tdc_dnl not met.
    * - A3
      - Bias noise reaches all sixteen loads unfiltered (about 9.8 ps from vbp alone).
      - blocks jitter

@@ -52,8 +52,8 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 The loop bench runs the whole loop on 1,032 kit transistors at each corner, 24 reference cycles from
 presets that it finds with open-loop runs of the same deck (doc/loop.md). It takes 39 to 43 CPU minutes
 a corner, over the 30 that the specification allows before its two-run scheme, which is not built yet.
-doc/lock_tt.png shows the lock transient of `make loop`. The tdc bench takes over an hour a corner and
-runs as `make tdc`, outside CI.
+doc/lock_tt.png shows the lock transient of `make loop`. The tdc bench runs in signoff and takes about
+ten CPU minutes a corner.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
