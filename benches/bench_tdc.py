@@ -23,9 +23,10 @@ WORKERS = 2
 
 # Preset band and integral code near 3.0 GHz from the dco bench, the start of the tuning.
 PRESETS = {"tt": (23, 69), "ss": (30, 70), "ff": (14, 80)}
-# Integral LSB near 3.0 GHz from the dco bench (2.70, 4.09 and 2.08 MHz), the first step of the tuning only.
-FINE_STEPS = {"tt": 0.0009, "ss": 0.00136, "ff": 0.00069}
-TUNE_RUNS = 4
+# Relative step of one integral code near 3.0 GHz, the first step of the tuning only: the dco bench's LSB at
+# tt and ss (2.70 and 4.09 MHz), and at ff the 0.041% that a seed of the tdc bench gave in band 14.
+FINE_STEPS = {"tt": 0.0009, "ss": 0.00136, "ff": 0.00045}
+TUNE_RUNS = 6
 BAND_STEP = 0.058               # relative step between adjacent bands of the table at tt
 
 # RING RUN
