@@ -194,13 +194,14 @@ The landed typical loop was reviewed by reading every block, bench and the logic
        real sampler's decision on a replay of that ring. The 2-fin StrongARM decided 14.9 ps after
        fref_s at the low crossings against 5.5 ps at the high ones, 0.996 LSB at tt (seed 8, 0dbbdae).
        A 12:4 skewed pair reads the low crossings 1.6 ps earlier and gives 0.321 at tt (seed 8,
-       a4ac29b). Not met; the ring's crossings alone reach 0.409 under mismatch.
+       a4ac29b), but stops the power bench and is not in the product. Not met; the ring's crossings
+       alone reach 0.409 under mismatch.
    * - A2
      - 2-fin sampler pairs against the ring's real slope give about 0.28 step worst over 8 seeds.
      - blocks tdc_dnl
      - Input pairs sized for the ring's slope within the node budget: 16 fins of sampler gate on each
-       node, as 8:8 (commit cdece4a, 0.700 at tt) and then 12:4 (a4ac29b). A track-and-hold sampler
-       with four-fin pairs was tried (commit f5d2204) and is not in the product.
+       node, as 8:8 (commit cdece4a, 0.700 at tt) and then 12:4 (a4ac29b). Neither is in the product,
+       nor is the track-and-hold sampler with four-fin pairs of commit f5d2204.
      - tdc bench under seeds 1 to 8, delvtrand on every device of the ring run: sampler mismatch
        moves a decision by about 1.0 ps (one sigma, tt, a4ac29b). tdc_dnl not met.
    * - A3

@@ -1,13 +1,9 @@
 .subckt sample_flop inp inn clk q vdd vss
 
 * SENSE AMPLIFIER
-* The pair is skewed 12:4 on purpose. The offset this gives is large at the ring's high crossings (near
-* 0.52 V, pair in strong inversion) and small at the low ones (near 0.30 V, pair near threshold), so it
-* brings the decision at the high crossings forward by about 4 ps. That cancels the slower decision at low
-* common mode and evens out the ring's own alternate steps.
-Ntail t clk vss vss nmos_lvt l=20n nfin=16 $ as wide as the pair together, so t falls fast
-Ninp x inp t vss nmos_lvt l=20n nfin=12 $ a ring node drives one inp and one inn, 16 fins, as it has room for
-Ninn y inn t vss nmos_lvt l=20n nfin=4
+Ntail t clk vss vss nmos_lvt l=20n nfin=4 $ twice the pair so t falls fast
+Ninp x inp t vss nmos_lvt l=20n nfin=2 $ 20 mV pair sigma, two gates on each ring node
+Ninn y inn t vss nmos_lvt l=20n nfin=2 $ matched to inp
 Ncrossa sa sb x vss nmos_lvt l=20n nfin=2 $ regeneration
 Ncrossb sb sa y vss nmos_lvt l=20n nfin=2
 Npcrossa sa sb vdd vdd pmos_lvt l=20n nfin=2 $ restores the winning side

@@ -6,54 +6,55 @@ These blocks run at DCO rate. Every figure below comes from the schematic at the
 
 Each sample_flop is an NMOS StrongARM sense amplifier followed by a NAND set-reset latch, in the style of the arbiter with set-reset latch in A Stochastic Time-to-Digital Converter for Digital Phase-Locked Loops, section 3.4.2. Precharge high while clk is low holds both latch inputs high, so q holds for the whole reference cycle. tdc_sampler places nine of them, flop i comparing n[i] with n[i+1 mod 9], all clocked directly by fref_s.
 
-We size the input pair at two fins. That gives a pair threshold sigma of 20 mV, which is about 0.7 ps at the 30 mV/ps slope of the node difference at a crossing (an estimate, not a mismatch run). Doubling the fins did not shorten the slow decision at low common mode (below), so the extra ring load buys nothing.
+We size the input pair at two fins, over a 4-fin tail. Each ring node drives exactly two NMOS gates of two fins (the inp of one flop and the inn of the next), as the ring assumes. Kickback from the precharge adds to that at every fref_s edge.
 
-Each ring node drives exactly two NMOS gates of two fins (the inp of one flop and the inn of the next), as the ring assumes. Kickback from the precharge adds to that at every fref_s edge.
+The decision instant moves with the crossing level. A rising node meets its falling neighbour near 0.48 to 0.52 V, and a falling node meets its rising neighbour near 0.29 to 0.32 V. Near 0.30 V the NMOS pair is close to its threshold and the StrongARM decides late, and the later decision falls after the ring's short steps, so the steps alternate more than the ring's crossings alone (doc/failures/sampler_common_mode_lag.md). Two other pairs were tried within the 16 fins of sampler gate that a ring node has room for (doc/ring.md):
 
-| Figure (sampler bench, tt, schematic) | Common mode 0.23 V | Common mode 0.52 V |
-|---|---|---|
-| clk to q, 100 mV difference, q rising | 114 ps | 27 ps |
-| clk to q, 100 mV difference, q falling | 118 ps | 39 ps |
-| clk to q near threshold | 324 ps | 37 ps |
-| threshold on a rising ramp, no mismatch | +3.5 mV | +13.0 mV |
+| Pair (tdc bench, tt, schematic, mean of seeds 1 to 8) | Decision after the fref_s rise, high crossings | Low crossings | Commit |
+|---|---|---|---|
+| 2 fins each, 4-fin tail (product) | 5.5 ps | 14.9 ps | 0dbbdae |
+| 8 fins each, 16-fin tail | 0.2 ps | 5.1 ps | cdece4a |
+| 12 fins on inp and 4 on inn, 16-fin tail | 4.5 ps | 2.9 ps | a4ac29b |
 
-The two common modes are those of the two kinds of crossing in the stand-in ring. A falling node crossing a rising neighbour meets it near 0.23 V, and a rising node crossing a falling one meets it near 0.52 V.
+The 8-fin pair speeds up both decisions but leaves 4.8 ps between them (doc/failures/sampler_wide_pair_lag.md). The 12:4 pair has an offset that is large in strong inversion and small near threshold, so it brings the decision at the high crossings forward and reads the low ones 1.6 ps earlier at tt, which evens out most of the ring's own alternate steps. It is not in the product, because the power bench's deck stopped with a time step too small at the second fref_s edge with it at tt, while the same deck runs through with the 2-fin pair (doc/failures/sampler_skewed_pair_timestep.md). The 12:4 pair also read the low crossings 4.3 ps earlier at ss and 0.4 ps at ff, so its skew does not hold over the corners (results below).
+
+The figures below come from the sampler bench with the stand-in ring.
 
 ## TDC bench
 
-The tdc bench (`benches/bench_tdc.py`, run by `make tdc` outside CI because of its run time) runs the real dco_ring near 3.0 GHz with bias_mirror, both weight_dac and the logic drivers at static codes (range 0, vbp filter bypass open, 7 proportional units on), loaded by the real tdc_sampler, out_buffer (into 20 fF and ref_retime's clock input) and ref_retime, whose fref_s buffer clocks the sampler. The reference comes from a 100 Ohm source through a logic_driver with 20 ps edges. The band and the integral code nearest 3.0 GHz are found first with the dco bench's own ring runs.
+The tdc bench (`benches/bench_tdc.py`, bench tdc in signoff) finds the 18 decision instants of the real ring with the real samplers for seeds 1 to 8. It prints the worst |DNL| over the seeds as dnl_lsb and its seed as dnl_seed.
 
-For each of seeds 1 to 8 every kit transistor in the deck (907) gets a delvtrand drawn from a Gaussian of sigma 20 mV/sqrt(nfin), by Python's random.Random(seed) in sorted order of the device names, set by alter before the run.
+Each seed takes two kinds of run:
 
-The 18 decision instants are found by moving fref_s across the ring period:
+- A ring run. The real dco_ring runs with bias_mirror, both weight_dac and a logic_driver on every code input (range 0, vbp filter bypass open, 7 proportional units on). It is loaded by the real tdc_sampler, out_buffer (into 20 fF and ref_retime's clock input) and ref_retime. fref_s stays low, so the samplers load the nodes as they do just before a reference edge. The ring is released from its hold and runs 1.1 ns, and the 18 crossings of adjacent nodes are read in its second whole period.
+- Sampler replays. Each of the nine sample_flop of tdc_sampler gets two sources that replay the ring run's record of its pair around one crossing, shifted so that the crossing comes a chosen lead before the fref_s rise. The reference comes from a 100 Ohm source with 20 ps edges through a logic_driver and the real ref_retime. With every input driven, the flops no longer share nodes, so each searches its own rising and falling transitions at the same time, by bisection of the lead.
 
-- A first run without fref_s edges gives the n0 rises and the zero crossings of each adjacent node difference, as the ring runs between two reference edges.
-- Each transition (flop i going high, and flop i going low) is bisected in the lead of the sampling instant on its own pair's crossing, starting 3.5 ps either side of a 2.5 ps lead.
-- Each later run places one fref_s edge for every unfinished transition, two in a ring period (160 ps apart, 75 ps high). The lead that an edge really had is read against its pair's crossing in the same run, and the state word at the falling fref_s edge. The kicks of the edges pile up along a run in much the same way every run, so the k-th edge of a run is aimed off by where the k-th edge of the run before landed.
-- An edge that reads against a confirmed bound less than 1.5 ps away closes the bracket between the two, because the decision wanders that much from edge to edge. Further out it moves that bound out by the window width. The search stops when every lead lies between edges on both sides at most 1.5 ps apart, and takes the middle.
+A transition is its pair's crossing plus its lead, and `caiven_measure dnl` turns the 18 transitions into the DNL over the ring run's period.
 
-A transition's phase is its crossing in the first run plus its lead. caiven_measure dnl turns the 18 phases into the DNL. dnl_lsb is the largest magnitude over the seeds and dnl_seed its seed. A lead is known within 0.75 ps, so a step within 1.5 ps (0.08 LSB at 3.0 GHz).
+- Codes. The bench starts from the dco bench's preset for 3.0 GHz at the corner (band 23, 30 or 14 at tt, ss or ff) and moves I, and the band where I runs out, until the ring lies within 1% of 3.0 GHz. Mismatch moves the ring by up to 6%, so each seed is tuned on its own, as the loop would tune it.
+- Mismatch. Every kit transistor of the ring run (847 devices) gets a delvtrand drawn from a Gaussian of sigma 20 mV/sqrt(nfin) by Python's random.Random(seed) in sorted order of the device names, set by alter before the run. The replay gives the sampler and ref_retime devices the same values under their own names.
+- Search. The nominal ring, without mismatch, is searched over leads from -24 to +24 ps in 7 runs, and each seed within 6 ps of the nominal leads in 5 runs, so every lead is known within 0.19 ps (0.01 step). A lead outside its range fails the bench.
+- Presets. A replay run has four fref_s edges 200 ps apart. A preset edge far past a crossing leaves every flop in the state before its rising transition, the rising transitions are probed, a second preset leaves the state before the falling transitions, and those are probed. The hold latch loads sa and sb according to the state it holds, which moved a decision by up to 0.8 ps (doc/failures/tdc_replay_latch_state.md), so each probe starts from the state that a phase moving slowly through the transition leaves.
 
-Note that the bench clocks the sampler every 160 ps and the loop every 4 ns. Each edge kicks the ring (the switches and the release of the boost), which shortened the ring period by roughly 1% in the first search run at tt. Every edge is judged against its own pair's crossing in the same run, so the kicks of earlier edges move where an edge lands but not the lead that is read.
+The replay drives the flops from ideal sources. The ring run carries the samplers' load on every node, but the kickback of a sampler onto its own nodes during a decision is not in its lead. The replay sources are behavioural sources on time, since every PWL corner is a breakpoint that cut the time step fourfold, and a replay run starts from zero (uic), since its operating point took half the CPU of a run in gmin stepping. The first version of the bench searched the live ring and took over an hour a corner (doc/failures/tdc_bench_search_time.md).
 
-The seeds were checked once with `benches/tdc_seed_check.py` (tt, commit 9e2262e, before the ring's range input and filtered bias were merged: band 21, I = 60, schematic), which repeats the tdc bench's first run. Seed 1 run twice gave the same 18 crossing times to 0.0001 ps, and seed 2 moved them by up to 50.6 ps.
+The seeds were checked once with `benches/tdc_seed_check.py` (tt, band 23, I = 69, commit ca7cf1b with the 12:4 pair, schematic, 143 CPU s), which repeats the bench's ring run and search for seed 1 twice and for seed 2. Seed 1 gave the same 18 crossings and leads both times to 0.0001 ps, and seed 2 moved the crossings by up to 13.05 ps and the leads by up to 2.82 ps.
 
 ### Results
 
-The only run so far was made on a track-and-hold sampler (one boosted switch on each ring node ahead of sense amplifiers with four-fin pairs, commit f5d2204, described in its failure notes `doc/failures/sampler_*.md`). That sampler is not in the product yet, because the loop, dco and power benches have not been run with it, so the product keeps the sampler described above and has no tdc_dnl figure.
+| Attempt (tdc bench, schematic) | Corner | Commit | dnl_lsb (seed) | DNL without mismatch | Ring crossings alone, worst seed | CPU |
+|---|---|---|---|---|---|---|
+| 1: 2-fin pairs | tt | 0dbbdae | 0.996 (8) | 0.763 | 0.403 | 588 s |
+| 2: 8-fin pairs | tt | cdece4a | 0.700 (8) | 0.479 | 0.410 | 570 s |
+| 3: 12:4 pair | tt | a4ac29b | 0.321 (8) | 0.171 | 0.409 | 614 s |
+| 3: 12:4 pair | ss | 9f7a63f | 0.558 (6) | 0.317 | 0.327 | 752 s |
+| 3: 12:4 pair | ff | ca7cf1b | 0.421 (8) | 0.195 | 0.390 | 748 s |
 
-The run at tt (commit f5d2204, ring of the merge of the ring's range input and filtered bias, schematic) found band 23 with I = 106. Seeds 1 and 3 finished in 8 and 9 search runs. Seed 2 still had 4 of its 18 brackets wider than 1.5 ps after the 10 runs that the bench then allowed, which fails the bench, so the run gives no dnl_lsb. Seeds 4 to 8 had not finished when the run was stopped at the deadline, and the ss and ff corners have no figure yet.
-
-| Seed (tt) | Frequency | DNL min | DNL max | Worst | Ring crossings alone |
-|---|---|---|---|---|---|
-| 1 | 2.897 GHz | -0.468 | +0.391 | 0.468 | -0.206 to +0.267 |
-| 2, brackets up to 1.74 ps, outside the bench | 3.021 GHz | -0.359 | +0.408 | 0.408 | -0.147 to +0.263 |
-| 3 | 2.865 GHz | -0.326 | +0.421 | 0.421 | -0.185 to +0.330 |
-
-- The ring crossings alone are the DNL of the first run's 18 crossing phases, without the sampler's leads (computed from the bench's own files, outside the bench). The step after a rising crossing of n[i] against n[i+1] is 15 to 19.5 ps and the step after a falling one 18 to 24 ps, so the ring's alternating steps are still there.
-- The sampler's leads in seed 1 spread from 0.3 to 8.2 ps. The mean over the rising crossings is 3.9 ps and over the falling ones 2.7 ps, so the decision instant moves about 1.1 ps with the crossing level in the real ring. We take the rest of the spread to be mostly the offset of the 4-fin pairs, larger in time than the 0.95 ps estimated above, though no run has separated the two.
-- Mismatch moves the ring's frequency by several percent (seed 3 ran at 2.865 GHz), because the codes are found without mismatch and never retuned per seed.
-- Seed 1 took 8 search runs and roughly 11 CPU minutes, so a corner takes well over an hour against the plan's 10 minutes. The bench now allows 14 search runs.
+- The figures come from signoff sim runs of the bench at each commit. Every seed ran within 1% of 3.0 GHz. The product keeps the 2-fin pair of attempt 1, whose figures at ss and ff have not been run.
+- The ring's crossings alone give the DNL of the 18 crossing instants without the samplers' leads. They reach 0.409 for seed 8 at tt, so the ring's own mismatch exceeds the specification's 0.3 step for that seed whatever the sampler does. Without mismatch they give -0.14 to +0.25.
+- With the skewed pair every seed but 6 and 8 stays within 0.3 at tt. Seed 8's worst step (+0.321) is the ring's own widest step (+0.409), and seed 6's (-0.308) comes from one flop decided 2.8 ps later than nominal. Sampler mismatch moves a lead by about 1.0 ps (one sigma over the 144 leads of seeds 1 to 8 at tt).
+- The skew does not hold over the corners. The low crossings are read 1.6 ps earlier than the high ones at tt, 4.3 ps earlier at ss and 0.4 ps earlier at ff (mean leads of seeds 1 to 8). At ss, where the ring's steps are already more even (-0.11 to +0.23 without mismatch), that overshoots to 0.317 without mismatch.
+- The ss and ff runs were made after the bench's ring run was lengthened and its tuning given more runs, with the sampler of a4ac29b. The bench takes 10.2 CPU minutes at tt and 12.5 at ss and ff, where more seeds need a second or third tuning run.
 
 ## Reference retiming and capture
 
@@ -107,9 +108,11 @@ The buffer adds 0.1% and 0.5% to the node duty cycle. The delay is 1.6 TDC steps
 | counter.sp | 13 ns at one ckv frequency | 149 s |
 | retime.sp | 17 phases, 1.8 ns each | 438 s |
 | buffer.sp | 4 ns of ring | 73 to 86 s |
+| bench_tdc.py | 9 ring runs and 47 replay runs, plus retuning | 570 to 614 s at tt, 748 to 752 s at ss and ff |
 
 ## Open problems
 
-- The sampling instant of the StrongARM depends on the crossing common mode. On the stand-in ring the sampler resolves the input state 12 ps after its clock at a 0.22 V crossing but only 4 ps after it at a 0.50 V crossing (a bisection of the clock edge against the stand-in ring at tt, run outside the committed benches). Alternate TDC steps therefore differ by about 8 ps, near 0.4 step at 3.0 GHz, which exceeds the specification's TDC DNL limit by itself. An input stage with both NMOS and PMOS pairs would remove it, and one attempt failed (doc/failures/sampler_stacked_latch.md).
-- The threshold is +13 mV without mismatch at 0.52 V common mode. The latch loads sa and sb unequally, depending on the held state.
-- Only the tt corner was run. The counter at ss, the keepers at 125 C and the decision instant at ss and ff still need their runs.
+- tdc_dnl is not met. The product's 2-fin sampler gives 0.996 at tt (seed 8). The best sampler tried, the 12:4 pair, gives 0.321 at tt, 0.558 at ss and 0.421 at ff, and stops the power bench's deck. The ring's crossings alone reach 0.409 at tt under mismatch, so meeting 0.3 also needs less mismatch in the ring's crossing times.
+- The decision instant of an NMOS StrongARM moves with the crossing level, and a skewed pair offsets that only at one corner. A decision instant that holds over the corners needs another input stage.
+- The hold latch loads sa and sb according to the state that q holds, so the threshold has a hysteresis of up to 0.8 ps in time. The tdc bench takes each transition from the state before it.
+- The sampler bench, the counter at ss, the keepers at 125 C and the retime flop at ss and ff have been run at tt only.

@@ -4,4 +4,4 @@ With 2-fin input pairs the sample_flop read a falling node against its rising ne
 
 Cause: at 0.30 V of common mode the NMOS pair sits near its threshold and discharges the integrating nodes slowly, while at 0.52 V it is in strong inversion. The time the StrongARM takes to integrate the difference is the decision instant, so it moves with the crossing level.
 
-Fix: the pairs were widened to 8 fins (doc/failures/sampler_wide_pair_lag.md) and then skewed 12:4, which moves the decision at the high crossings forward and leaves the low ones nearly in place (doc/tdc_counter.md).
+Fix: none in the product yet. Pairs widened to 8 fins (doc/failures/sampler_wide_pair_lag.md) and then skewed 12:4 brought the DNL at tt to 0.700 and 0.321, but the skewed pair stops the power bench's deck (doc/failures/sampler_skewed_pair_timestep.md) and its skew does not hold at ss (doc/tdc_counter.md).

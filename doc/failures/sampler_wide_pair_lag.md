@@ -4,4 +4,4 @@ Widening the pair from 2 to 8 fins a side, with a 16-fin tail, filled the 16 fin
 
 Cause: a wider pair speeds up both decisions by about the same ratio, so the difference shrinks only in proportion. To even out the ring's alternate steps the low crossings must be read about 1 to 2 ps earlier than the high ones, which no symmetric NMOS pair does.
 
-Fix: the pair was skewed 12:4 inside the same 16 fins, so its offset, large in strong inversion and small near threshold, brings the high-crossing decision forward by about 4 ps (doc/tdc_counter.md).
+Fix: a pair skewed 12:4 inside the same 16 fins, whose offset is large in strong inversion and small near threshold, brought the high-crossing decision forward by about 4 ps and the DNL at tt to 0.321. It is not in the product (doc/failures/sampler_skewed_pair_timestep.md).
