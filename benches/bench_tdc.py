@@ -42,7 +42,7 @@ PROBE_SPACING_S = 200e-12       # from one fref_s rise to the next
 CLOCK_HIGH_S = 100e-12          # at the source
 WINDOW_BEFORE_S = 80e-12        # a window of ring record starts this long before its fref_s rise
 SOURCE_EDGE_S = 20e-12
-GRID_S = 2e-12                  # common breakpoints of every replay source
+GRID_S = 2e-12                  # common time grid of every replay source
 REPLAY_STEP_S = 2e-12
 DELAY_GUESS_S = 25e-12          # source edge to fref_s at mid-supply, refined by every run
 THINNING_V = 0.5e-3             # a replay point is dropped where the line through its neighbours stays this close
@@ -117,10 +117,6 @@ def alter_lines(shifts):
     return [f"alter @n.{path}[delvtrand]={shift:.6e}" for path, shift in sorted(shifts.items())]
 
 
-def mismatch_lines(device_list, seed):
-    return alter_lines(offsets(device_list, seed))
-
-
 def ring_instances():
     """The IP blocks of the ring run, as (instance, subcircuit); the bench's reference driver is left out."""
     blocks = [("xbias", "bias_mirror"), ("xdac_int", "weight_dac"), ("xdac_main", "weight_dac"),
@@ -130,10 +126,6 @@ def ring_instances():
     for name, width in BUSES:
         blocks += [(f"xdrive_{name}{bit}", "logic_driver") for bit in range(width)]
     return blocks
-
-
-def instances():
-    return ring_instances()
 
 
 def device_table(context):
