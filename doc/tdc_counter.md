@@ -45,12 +45,14 @@ The seeds were checked once with `benches/tdc_seed_check.py` (tt, band 23, I = 6
 | Attempt (tdc bench, schematic) | Corner | Commit | dnl_lsb (seed) | DNL without mismatch | Ring crossings alone, worst seed | CPU |
 |---|---|---|---|---|---|---|
 | 1: 2-fin pairs | tt | 0dbbdae | 0.996 (8) | 0.763 | 0.403 | 588 s |
+| 1: 2-fin pairs | ss | 72474d5 | no figure, seeds 1 to 7 up to 0.886 (1) | 0.725 | 0.292 (seeds 1 to 7) | 648 s to the stop |
 | 2: 8-fin pairs | tt | cdece4a | 0.700 (8) | 0.479 | 0.410 | 570 s |
 | 3: 12:4 pair | tt | a4ac29b | 0.321 (8) | 0.171 | 0.409 | 614 s |
 | 3: 12:4 pair | ss | 9f7a63f | 0.558 (6) | 0.317 | 0.327 | 752 s |
 | 3: 12:4 pair | ff | ca7cf1b | 0.421 (8) | 0.195 | 0.390 | 748 s |
 
-- The figures come from signoff sim runs of the bench at each commit. Every seed ran within 1% of 3.0 GHz. The product keeps the 2-fin pair of attempt 1, whose figures at ss and ff have not been run.
+- The figures come from signoff sim runs of the bench at each commit. Every seed ran within 1% of 3.0 GHz. The product keeps the 2-fin pair of attempt 1.
+- At ss the run of the 2-fin pair stopped at seed 8's third tuning run (band 30, I = 126), whose operating point ngspice did not find by gmin or source stepping, so the bench failed and gives no figure there. Seeds 1 to 7 had finished.
 - The ring's crossings alone give the DNL of the 18 crossing instants without the samplers' leads. They reach 0.409 for seed 8 at tt, so the ring's own mismatch exceeds the specification's 0.3 step for that seed whatever the sampler does. Without mismatch they give -0.14 to +0.25.
 - With the skewed pair every seed but 6 and 8 stays within 0.3 at tt. Seed 8's worst step (+0.321) is the ring's own widest step (+0.409), and seed 6's (-0.308) comes from one flop decided 2.8 ps later than nominal. Sampler mismatch moves a lead by about 1.0 ps (one sigma over the 144 leads of seeds 1 to 8 at tt).
 - The skew does not hold over the corners. The low crossings are read 1.6 ps earlier than the high ones at tt, 4.3 ps earlier at ss and 0.4 ps earlier at ff (mean leads of seeds 1 to 8). At ss, where the ring's steps are already more even (-0.11 to +0.23 without mismatch), that overshoots to 0.317 without mismatch.
@@ -114,5 +116,6 @@ The buffer adds 0.1% and 0.5% to the node duty cycle. The delay is 1.6 TDC steps
 
 - tdc_dnl is not met. The product's 2-fin sampler gives 0.996 at tt (seed 8). The best sampler tried, the 12:4 pair, gives 0.321 at tt, 0.558 at ss and 0.421 at ff, and stops the power bench's deck. The ring's crossings alone reach 0.409 at tt under mismatch, so meeting 0.3 also needs less mismatch in the ring's crossing times.
 - The decision instant of an NMOS StrongARM moves with the crossing level, and a skewed pair offsets that only at one corner. A decision instant that holds over the corners needs another input stage.
+- A ring run's operating point can fail at a code near the end of a band (ss, seed 8, band 30, I = 126). The tuning then fails the bench rather than try another code.
 - The hold latch loads sa and sb according to the state that q holds, so the threshold has a hysteresis of up to 0.8 ps in time. The tdc bench takes each transition from the state before it.
 - The sampler bench, the counter at ss, the keepers at 125 C and the retime flop at ss and ff have been run at tt only.
