@@ -32,7 +32,7 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 | band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench, signoff run of 0baeaad |
 | band_high | at least 3.0 GHz | 4.902 | 3.534 | 6.725 | as above |
 | band_overlap | at least 20% | 52.3 | 49.6 | 48.0 | as above |
-| tdc_dnl | at most 0.3 LSB | 0.996, open | open | open | tdc bench, worst of seeds 1 to 8, 0dbbdae; a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
+| tdc_dnl | at most 0.3 LSB | 0.996, open | open, run stopped | 0.961, open | tdc bench, worst of seeds 1 to 8, 0dbbdae (tt), 72474d5 (ss, ff); a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
 | duty | at most 3% | open | open | open | no duty bench yet |
 | power | at most 30 mW at tt | 3.12 at 3.002 GHz | | | power bench, tt, signoff run of 0baeaad |
 | lock_typical | locked | 0, open (\|P\| 3.06 steps) | | | loop bench, tt, signoff run of 0baeaad |

@@ -46,6 +46,7 @@ The seeds were checked once with `benches/tdc_seed_check.py` (tt, band 23, I = 6
 |---|---|---|---|---|---|---|
 | 1: 2-fin pairs | tt | 0dbbdae | 0.996 (8) | 0.763 | 0.403 | 588 s |
 | 1: 2-fin pairs | ss | 72474d5 | no figure, seeds 1 to 7 up to 0.886 (1) | 0.725 | 0.292 (seeds 1 to 7) | 648 s to the stop |
+| 1: 2-fin pairs | ff | 72474d5 | 0.961 (8) | 0.724 | 0.384 | 821 s |
 | 2: 8-fin pairs | tt | cdece4a | 0.700 (8) | 0.479 | 0.410 | 570 s |
 | 3: 12:4 pair | tt | a4ac29b | 0.321 (8) | 0.171 | 0.409 | 614 s |
 | 3: 12:4 pair | ss | 9f7a63f | 0.558 (6) | 0.317 | 0.327 | 752 s |
@@ -56,7 +57,7 @@ The seeds were checked once with `benches/tdc_seed_check.py` (tt, band 23, I = 6
 - The ring's crossings alone give the DNL of the 18 crossing instants without the samplers' leads. They reach 0.409 for seed 8 at tt, so the ring's own mismatch exceeds the specification's 0.3 step for that seed whatever the sampler does. Without mismatch they give -0.14 to +0.25.
 - With the skewed pair every seed but 6 and 8 stays within 0.3 at tt. Seed 8's worst step (+0.321) is the ring's own widest step (+0.409), and seed 6's (-0.308) comes from one flop decided 2.8 ps later than nominal. Sampler mismatch moves a lead by about 1.0 ps (one sigma over the 144 leads of seeds 1 to 8 at tt).
 - The skew does not hold over the corners. The low crossings are read 1.6 ps earlier than the high ones at tt, 4.3 ps earlier at ss and 0.4 ps earlier at ff (mean leads of seeds 1 to 8). At ss, where the ring's steps are already more even (-0.11 to +0.23 without mismatch), that overshoots to 0.317 without mismatch.
-- The ss and ff runs were made after the bench's ring run was lengthened and its tuning given more runs, with the sampler of a4ac29b. The bench takes 10.2 CPU minutes at tt and 12.5 at ss and ff, where more seeds need a second or third tuning run.
+- The ss and ff runs were made after the bench's ring run was lengthened and its tuning given more runs, with the sampler of a4ac29b. The bench takes 9.5 to 10.2 CPU minutes at tt and 12.5 to 13.7 at ss and ff, where more seeds need a second or third tuning run.
 
 ## Reference retiming and capture
 
@@ -110,11 +111,11 @@ The buffer adds 0.1% and 0.5% to the node duty cycle. The delay is 1.6 TDC steps
 | counter.sp | 13 ns at one ckv frequency | 149 s |
 | retime.sp | 17 phases, 1.8 ns each | 438 s |
 | buffer.sp | 4 ns of ring | 73 to 86 s |
-| bench_tdc.py | 9 ring runs and 47 replay runs, plus retuning | 570 to 614 s at tt, 748 to 752 s at ss and ff |
+| bench_tdc.py | 9 ring runs and 47 replay runs, plus retuning | 570 to 614 s at tt, 748 to 821 s at ss and ff |
 
 ## Open problems
 
-- tdc_dnl is not met. The product's 2-fin sampler gives 0.996 at tt (seed 8). The best sampler tried, the 12:4 pair, gives 0.321 at tt, 0.558 at ss and 0.421 at ff, and stops the power bench's deck. The ring's crossings alone reach 0.409 at tt under mismatch, so meeting 0.3 also needs less mismatch in the ring's crossing times.
+- tdc_dnl is not met. The product's 2-fin sampler gives 0.996 at tt and 0.961 at ff (seed 8). The best sampler tried, the 12:4 pair, gives 0.321 at tt, 0.558 at ss and 0.421 at ff, and stops the power bench's deck. The ring's crossings alone reach 0.409 at tt under mismatch, so meeting 0.3 also needs less mismatch in the ring's crossing times.
 - The decision instant of an NMOS StrongARM moves with the crossing level, and a skewed pair offsets that only at one corner. A decision instant that holds over the corners needs another input stage.
 - A ring run's operating point can fail at a code near the end of a band (ss, seed 8, band 30, I = 126). The tuning then fails the bench rather than try another code.
 - The hold latch loads sa and sb according to the state that q holds, so the threshold has a hysteresis of up to 0.8 ps in time. The tdc bench takes each transition from the state before it.
