@@ -44,7 +44,7 @@ The seeds were checked once with `benches/tdc_seed_check.py` (tt, band 23, I = 6
 
 | Attempt (tdc bench, schematic) | Corner | Commit | dnl_lsb (seed) | DNL without mismatch | Ring crossings alone, worst seed | CPU |
 |---|---|---|---|---|---|---|
-| 1: 2-fin pairs | tt | 0dbbdae | 0.996 (8) | 0.763 | 0.403 | 588 s |
+| 1: 2-fin pairs | tt | 0dbbdae, again at 22dbbc5 | 0.996 (8) | 0.763 | 0.403 | 588 s, 599 s |
 | 1: 2-fin pairs | ss | 72474d5 | no figure, seeds 1 to 7 up to 0.886 (1) | 0.725 | 0.292 (seeds 1 to 7) | 648 s to the stop |
 | 1: 2-fin pairs | ff | 72474d5 | 0.961 (8) | 0.724 | 0.384 | 821 s |
 | 2: 8-fin pairs | tt | cdece4a | 0.700 (8) | 0.479 | 0.410 | 570 s |
