@@ -71,12 +71,16 @@ Findings of the first review
        new FCW on the first interval driven by the new codes.
      - ``tests/rtl/sequencer_test.cpp`` FCW changes 11 to 12, 12 to 6, 6 to 12 and 12 to 11: the
        first compared P within one step. Logic bench cases of level changes 6 to 12 and 12 to 6 from
-       stored codes with the same check, and the model bench's relock rows (``doc/model.md``).
+       stored codes with the same check, and the model bench's relock rows (``doc/model.md``). The
+       logic bench's two first-cycle checks fail on the ring's own phase step from the codes'
+       arrival about 90 ps after fref_s: with the codes on the fref_s edge the same changes read
+       0.94 and 0.06 steps (``caiven_model nominal relock-parts``), and the relock rows are met.
    * - 9
      - 40 cycles of the transistor loop can not show 32 cycles of lock, and the run is long.
      - blocks lock_typical
      - 48 cycles, judged over the last 16; run time measured at tt.
-     - Loop bench at tt, with its device count and CPU time in ``doc/loop.md``.
+     - Loop bench, two-run scheme: the settling run of the model must hold lock over its last 32 of 400
+       cycles, and the transistor run starts in the tracking gear with a full lock count.
    * - 10
      - The out_buffer input and the hold device load one node only, and a single-ended sampler has
        too much offset.
@@ -250,7 +254,8 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - blocks relock_phase
      - An offset held in time per level and subtracted from P every cycle.
      - ``tests/rtl/sequencer_test.cpp`` FCW changes: clk_out within one step of the reference edge
-       0.5 µs after each change. The model's relock after a level change is pending.
+       0.5 µs after each change. Model bench relock_phase, worst direction, 15.8, 25.1 and 11.4 ps at
+       tt, ss and ff (standalone model bench runs at 4fc30b1, ff at 572b99f, model).
    * - B1
      - The dco bench feeds the ring from ideal sources.
      - band rows not from the IP's blocks
@@ -268,30 +273,34 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - The transistor loop takes 64 to 71 CPU minutes, and make loop fails on a new machine.
      - CI time
      - A cheaper loop deck or the two-run scheme, and .ci/run installs what the plots import.
-     - Weight DACs of 78 devices instead of 268 (``doc/bias_dac.md``), a loop deck of 1,032 devices
-       taking 38 to 41 CPU minutes a corner, still over 30 (``doc/loop.md``); ``.ci/run`` installs matplotlib and
+     - Weight DACs of 78 devices instead of 268 (``doc/bias_dac.md``). The loop bench runs the two-run
+       scheme at every corner (``doc/loop.md``): 1,837 and 1,724 CPU seconds at tt and ss, with
+       transistor runs of 1,416 and 1,293 s on 1,032 devices. ``.ci/run`` installs matplotlib and
        checks the import; ``make loop`` runs the 48-cycle loop at tt as the ``loop_typical`` bench.
    * - B4
      - The lock point is the retime flop's decision point.
      - blocks static_phase_error
      - The retiming decided half a DCO period from the lock point.
      - Retime and counter benches (``doc/tdc_counter.md``): a ckv fall decides ckr, and the count
-       moves by one where ckr moves; loop bench static_phase_error, met at ss, open at tt, ff not
-       run on the final deck.
+       moves by one where ckr moves; loop bench static_phase_error, 1.5 ps at tt and 0.4 ps at ss,
+       and no figure at ff, whose run stops before its end.
    * - R1
      - A transistor run started from a behavioural fit is not in lock.
      - blocks lock
      - The whole loop on transistors first; any fit from the same deck, with the logic preloaded.
-     - Loop bench: the whole loop on transistors with its presets from open-loop runs of the same
-       deck at the same step (``doc/loop.md``). It locks at ss, stands 2.94 steps off at tt, and
-       stopped at ff before the final deck. The two-run scheme is not built.
+     - Loop bench, two-run scheme (``doc/loop.md``): the model settles on the parabola fitted from a
+       band run of the same deck at the same step, released on the same clk_ref rise from the same
+       held state, and the transistor run is preloaded with the settled integral word, the tracking
+       gear and a full lock count, with its ring placed on the seed's fref_s rise. The ring ran
+       within 0.02% of the fit before the seed, and tt and ss held \|P\| within 1.0 and 1.44 steps.
+       ff stops with a time step too small before the end of its run.
    * - R2
      - Ten cycles can not judge the model against the transistors.
      - model_agreement
      - clk_out edge times against fref_s compared, never P alone.
-     - The model's ``step`` command runs from the transistor run's start (codes, R_R fraction, phase)
-       with the same reference step and gives clk_out rises against fref_s (``doc/model.md``). The
-       comparison is the loop bench's model_agreement, pending.
+     - Loop bench model_agreement: clk_out after fref_s over the ten samples after a 5-step
+       reference step, transistors against the model started from the same codes, settled word and
+       ring phase, each from its value before the step; 9.2% at tt and 12.3% at ss.
    * - R3
      - One stored phase offset can not serve every corner.
      - static_phase_error at ss and ff

@@ -35,10 +35,10 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 | tdc_dnl | at most 0.3 LSB | 0.996, open | open, run stopped | 0.961, open | tdc bench, worst of seeds 1 to 8, 0dbbdae (tt), 72474d5 (ss, ff); a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
 | duty | at most 3% | open | open | open | no duty bench yet |
 | power | at most 30 mW at tt | 3.12 at 3.002 GHz | | | power bench, tt, signoff run of 0baeaad |
-| lock_typical | locked | 0, open (\|P\| 3.06 steps) | | | loop bench, tt, signoff run of 0baeaad |
-| lock | locked | 0, open | 1 | open, run stopped at 45 ns | loop bench, signoff run of 0baeaad |
-| static_phase_error | at most 20 ps | 24.7, open | 7.2 | open, no figure | loop bench, signoff run of 0baeaad |
-| model_agreement | at most 20% | open | open | open | the loop bench does not call the model yet |
+| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, standalone run on the working state just before 538d3a6 |
+| lock | locked | 1 | 1 | open, run stopped at 83.4 ns | loop bench, two-run scheme, as above |
+| static_phase_error | at most 20 ps | 1.5 | 0.4 | open, no figure | as above |
+| model_agreement | at most 20% | 9.2 | 12.3 | open, no figure | as above, model against schematic |
 | bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.12 / 4.06 | 4.17 / 4.21 | 4.15 / 3.75 | model bench, FCW 6 / 12, signoff run of 0baeaad |
 | peaking | at most 2 dB | 0.80 / 0.30 | 0.33 / 0.88 | 0.94 / 0.21 | as above |
 | relock_frequency | at most 0.1% | 0.0106 | 0.0082 | 0.0049 | model bench standalone with one ngspice, tt and ss at 4fc30b1, ff at 572b99f, worst direction |
@@ -49,10 +49,11 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
 | flow rows | routed, no negative slack | open | | | no flow script yet |
 
-The loop bench runs the whole loop on 1,032 kit transistors at each corner, 24 reference cycles from
-presets that it finds with open-loop runs of the same deck (doc/loop.md). It takes 39 to 43 CPU minutes
-a corner, over the 30 that the specification allows before its two-run scheme, which is not built yet.
-doc/lock_tt.png shows the lock transient of `make loop`. The tdc bench runs in signoff and takes about
+The loop bench judges the loop by the specification's two-run scheme at every corner (doc/loop.md): the
+model settles on an oscillator fitted from open-loop runs of the transistor deck, and the deck of 1,032
+kit transistors, preloaded with the settled state, holds lock and takes a reference phase step. It takes
+about 29 to 31 CPU minutes a corner. doc/lock_tt.png shows the 48-cycle whole-loop run of `make loop` at
+an earlier commit. The tdc bench runs in signoff and takes about
 ten CPU minutes a corner.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
