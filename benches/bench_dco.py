@@ -1,5 +1,6 @@
 import math
 import sys
+import threading
 from pathlib import Path
 
 import spicerun
@@ -39,9 +40,12 @@ LENGTH_MARGIN = 1.1
 
 
 # DECK
-# A deck holds one transient for each window (cap word and weight codes), each from its own operating point
-# in the held state, releasing ring_en. Codes that changed under a running or held ring stopped the run with
-# "Timestep too small" at tt with 6 ps steps, so every window starts afresh.
+# Every window (cap word and weight codes) is a transient of its own from the held operating point,
+# releasing ring_en. Codes that changed under a running or held ring stopped the run with "Timestep too
+# small" at tt with 6 ps steps (doc/failures/dco_code_change_timestep.md).
+
+WORKERS = 2
+
 
 def bus(name, width):
     return " ".join(f"{name}{bit}" for bit in range(width))
@@ -65,11 +69,11 @@ def window_levels(word, code):
     return levels
 
 
-def deck_body(context, runs, step):
-    """Ring with its real bias, weights, drivers and loads; runs holds (tag, word, code, stop) per transient."""
+def circuit(context, word, code):
+    """Ring with its real bias, weights, drivers and loads, held, at one cap word and weight code."""
     vdd = context.vdd
     lines = ["Vdd vdd 0 {vdd}", "", "* CODES"]
-    for name, high in window_levels(runs[0][1], runs[0][2]):
+    for name, high in window_levels(word, code):
         lines += _driver(name, f"dc {_complement(high, vdd):.6g}")
     for unit in range(15):
         lines += _driver(f"prop{unit}", "dc {vdd}")
@@ -96,14 +100,35 @@ def deck_body(context, runs, step):
     # Nodes behind off switches need a DC path for the operating point. Source stepping alone found it in a
     # fifth of the iterations at tt, but at ff its point stopped the first time step of the transient.
     lines.append(".option rshunt=1e10")
+    return lines
 
-    control = [".control", "set noaskquit", "set wr_singlescale"]
-    for tag, word, code, stop in runs:
-        for name, high in window_levels(word, code):
-            control.append(f"alter V{name}_b dc={_complement(high, vdd):.6g}")
-        control += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {tag}.txt v(n0)", "destroy all"]
-    control.append(".endc")
-    return "\n".join(lines + control)
+
+# OPERATING POINTS
+# Gmin stepping takes about 800 Newton iterations for the held ring, a third of a typical window's CPU,
+# and Newton alone does not converge from zero. So the held point is found once a corner for each weight
+# code, and every window starts Newton from it through nodesets, with the bank nodes moved to the
+# window's cap word. Each window's point is still solved in full, and falls back to gmin stepping when
+# Newton fails.
+
+_references = {}
+_reference_locks = {}
+_lock = threading.Lock()
+
+
+def reference_point(context, word, code):
+    """Node voltages of the held ring at one weight code, from one operating point found by gmin stepping."""
+    key = (str(context.folder), code)
+    with _lock:
+        lock = _reference_locks.setdefault(key, threading.Lock())
+    with lock:
+        if key not in _references:
+            name = f"held_i{code}"
+            control = [".control", "op", f"print all > {name}.txt", ".endc"]
+            deck = context.write_deck(name, "\n".join(circuit(context, word, code) + control),
+                                      include=("dco_ring.sp", "tdc_sampler.sp"))
+            context.run_ngspice(deck, minutes=20)
+            _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))
+        return _references[key]
 
 
 def longest_step(context):
@@ -121,28 +146,35 @@ def period_guess(context, typical_hz):
     return 1.0 / (typical_hz * (slow + share * (fast - slow)))
 
 
-def run_windows(context, name, windows):
-    """windows: (word, code, period_s) in one deck. Returns the frequency (Hz) of each window."""
-    runs = [(f"{name}_{k}", word, code, RELEASE_S + (FIRST_EDGE_CYCLES + MEASURE_CYCLES + 0.4) * period * LENGTH_MARGIN)
-            for k, (word, code, period) in enumerate(windows)]
+def run_window(context, tag, word, code, period, step=None):
+    """Frequency (Hz) of one window, counted over two periods from 0.3 of a period after the release."""
+    stop = RELEASE_S + (FIRST_EDGE_CYCLES + MEASURE_CYCLES + 0.4) * period * LENGTH_MARGIN
     # BSIM-CMG through OSDI has no voltage limiting, so a long step can stop the run with "Timestep too
     # small" where an inverter swings within one step.
-    step = min(min(window[2] for window in windows) / STEPS_PER_CYCLE, longest_step(context))
-    deck = context.write_deck(name, deck_body(context, runs, step), include=("dco_ring.sp", "tdc_sampler.sp"))
+    step = step or min(period / STEPS_PER_CYCLE, longest_step(context))
+    nodeset = spicerun.ring_nodeset(reference_point(context, word, code), word, context.vdd)
+    control = [".control", "set noaskquit", "set wr_singlescale", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+               f"wrdata {tag}.txt v(n0)", ".endc"]
+    deck = context.write_deck(tag, "\n".join(circuit(context, word, code) + nodeset + control),
+                              include=("dco_ring.sp", "tdc_sampler.sp"))
     # A run that stops fails the bench: its figures are never taken from a second, finer run.
     context.run_ngspice(deck, minutes=60)
-    result = []
-    for (tag, word, code, stop), (_, _, period) in zip(runs, windows):
-        wave = context.path(f"{tag}.txt")
-        if not wave.is_file():
-            raise BenchError(f"{wave.name} was not written: the transient of word {word}, code {code} failed")
-        start = RELEASE_S + SETTLE_CYCLES * period
-        edges = spicerun.measure("edges", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}", "rise")
-        if edges.get("count", 0) < MEASURE_CYCLES + 1:
-            raise BenchError(f"{name}: word {word}, code {code} gave {edges.get('count', 0):.0f} rising edges, fewer "
-                             f"than {MEASURE_CYCLES + 1:.0f}, so the corner is slower than its estimate")
-        result.append(spicerun.measure("freq", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}")["frequency_hz"])
-    return result
+    wave = context.path(f"{tag}.txt")
+    if not wave.is_file():
+        raise BenchError(f"{wave.name} was not written: the transient of word {word}, code {code} failed")
+    start = RELEASE_S + SETTLE_CYCLES * period
+    edges = spicerun.measure("edges", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}", "rise")
+    if edges.get("count", 0) < MEASURE_CYCLES + 1:
+        raise BenchError(f"{tag}: word {word}, code {code} gave {edges.get('count', 0):.0f} rising edges, fewer "
+                         f"than {MEASURE_CYCLES + 1:.0f}, so the corner is slower than its estimate")
+    return spicerun.measure("freq", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}")["frequency_hz"]
+
+
+def run_windows(context, name, windows):
+    """windows: (word, code, period_s), run one after the other. Returns the frequency (Hz) of each."""
+    # Windows of one deck shared its step, so a list of windows keeps the shortest.
+    step = min(min(window[2] for window in windows) / STEPS_PER_CYCLE, longest_step(context))
+    return [run_window(context, f"{name}_{k}", word, code, period, step) for k, (word, code, period) in enumerate(windows)]
 
 
 def run_band(context, band_index, word, typical_hz, codes):
@@ -205,15 +237,18 @@ def main(context):
         raise BenchError("the band table gives no typical frequency for every band")
 
     detail = {0, len(words) // 2, len(words) - 1}
-    jobs = [(index, word, DETAIL_CODES if index in detail else [0, CODES - 1]) for index, word in enumerate(words)]
-    # Slowest bands first, so the longest decks do not come last.
-    order = sorted(range(len(jobs)), key=lambda index: typical[index])
-    found = parallel(lambda index: run_band(context, jobs[index][0], jobs[index][1], typical[index], jobs[index][2]),
-                     order, workers=3)
-    tuning = {index: frequencies for index, frequencies in zip(order, found)}
+    windows = [(band, code) for band in range(len(words)) for code in (DETAIL_CODES if band in detail else [0, CODES - 1])]
+    parallel(lambda code: reference_point(context, words[0], code), sorted({code for _, code in windows}), workers=WORKERS)
+    # Slowest windows first, so the longest runs do not come last.
+    windows.sort(key=lambda window: typical[window[0]])
+    found = parallel(lambda window: run_window(context, f"band{window[0]}_i{window[1]}", words[window[0]], window[1],
+                                               period_guess(context, typical[window[0]])), windows, workers=WORKERS)
+    tuning = {}
+    for (band, code), hz in zip(windows, found):
+        tuning.setdefault(band, {})[code] = hz
 
     rows = ["band,word,code,frequency_hz"]
-    for band, frequencies in tuning.items():
+    for band, frequencies in sorted(tuning.items()):
         rows += [f"{band},{words[band]},{code},{hz:.6e}" for code, hz in sorted(frequencies.items())]
     context.path("dco_tuning.csv").write_text("\n".join(rows) + "\n")
 

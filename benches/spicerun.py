@@ -340,3 +340,45 @@ def measure(kind, *arguments):
         if match:
             result[match[1]] = float(match[2])
     return result
+
+
+# OPERATING POINTS
+
+def operating_point(path):
+    """Node voltages from ngspice 'print all' after op. Device-internal nodes (name#...) are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written: the operating point failed")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match or "#" in match[1]:
+            continue
+        if not NUMBER.fullmatch(match[2]):
+            raise BenchError(f"{path.name}: '{line.strip()}' is not a node voltage")
+        values[match[1].lower()] = float(match[2])
+    if not values:
+        raise BenchError(f"{path.name} holds no node voltage")
+    return values
+
+
+def ring_nodeset(reference, word, vdd):
+    """Nodesets of the held ring at cap word from the operating point of another word at the same codes.
+
+    Only the bank nodes and the bank's code nets depend on the word: an enabled capacitor sits at its
+    main node and a disabled one at ground."""
+    guess = {}
+    for name, value in reference.items():
+        bit = re.fullmatch(r"cap(\d)(?:_source)?", name)
+        complement = re.fullmatch(r"cap(\d)_b|xring\.cap_b(\d)", name)
+        bank = re.fullmatch(r"xring\.bank(\d)_(\d)", name)
+        if bit:
+            value = vdd if word >> int(bit[1]) & 1 else 0.0
+        elif complement:
+            value = 0.0 if word >> int(complement[1] or complement[2]) & 1 else vdd
+        elif bank:
+            if f"n{bank[1]}" not in reference:
+                raise BenchError(f"the operating point has no node n{bank[1]}")
+            value = reference[f"n{bank[1]}"] if word >> int(bank[2]) & 1 else 0.0
+        guess[name] = value
+    return [f".nodeset v({name})={value:.7g}" for name, value in guess.items()]
