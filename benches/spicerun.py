@@ -362,13 +362,22 @@ def operating_point(path):
     return values
 
 
-def ring_nodeset(reference, word, vdd):
+def ring_nodeset(reference, word, vdd, loads=None, unit_range=None):
     """Nodesets of the held ring at cap word from the operating point of another word at the same codes.
 
     Only the bank nodes and the bank's code nets depend on the word: an enabled capacitor sits at its
-    main node and a disabled one at ground."""
+    main node and a disabled one at ground. Given loads and unit_range, the nets of the proportional
+    switches and the range inputs are set to them, and the nodes behind the switches are left as found."""
     guess = {}
     for name, value in reference.items():
+        unit = re.fullmatch(r"prop(\d+)(?:_source)?", name)
+        multiple = re.fullmatch(r"range(\d)(?:_source)?", name)
+        if unit and loads is not None:
+            guess[name] = vdd if int(unit[1]) < loads else 0.0
+            continue
+        if multiple and unit_range is not None:
+            guess[name] = vdd if unit_range > int(multiple[1]) else 0.0
+            continue
         bit = re.fullmatch(r"cap(\d)(?:_source)?", name)
         complement = re.fullmatch(r"cap(\d)_b|xring\.cap_b(\d)", name)
         bank = re.fullmatch(r"xring\.bank(\d)_(\d)", name)

@@ -286,6 +286,28 @@ columns_file.write_text(" time n0 vw_int\n 0.0 0.1 x\n")
 raises(lambda: bench_dac.read_columns(columns_file), "wrdata with a word", "not numeric")
 raises(lambda: bench_dac.read_columns(scratch / "absent.txt"), "wrdata missing", "missing")
 
+# HELD OPERATING POINT
+
+point_file = scratch / "held.txt"
+point_file.write_text("n0 = 6.978728e-01\nn1 = 1.135181e-01\nxring.bank0_2 = 6.97e-01\nxring.bank1_3 = 1.0e-06\n"
+                      "cap2 = 6.99e-01\ncap3 = 9.6e-07\ncap2_b = 0.0\nxring.cap_b3 = 0.7\n"
+                      "n.xring.nbank0_2#di = 0.5\nvdd#branch = -1.2e-03\n")
+point = spicerun.operating_point(point_file)
+check(abs(point["n1"] - 0.1135181) < 1e-9 and len(point) == 8, "operating point without device-internal nodes")
+guess = {line.split()[1].split("=")[0]: float(line.split("=")[-1]) for line in spicerun.ring_nodeset(point, 0b00001000, 0.7)}
+check(guess["v(xring.bank1_3)"] == point["n1"] and guess["v(xring.bank0_2)"] == 0.0, "bank nodes follow the word")
+check(guess["v(cap3)"] == 0.7 and guess["v(cap2)"] == 0.0, "bank bits follow the word")
+check(guess["v(xring.cap_b3)"] == 0.0 and guess["v(cap2_b)"] == 0.7, "bank complements follow the word")
+guess = {line.split()[1].split("=")[0]: float(line.split("=")[-1]) for line in spicerun.ring_nodeset(point, 0b00000100, 0.7)}
+check(guess["v(xring.bank0_2)"] == point["n0"] and guess["v(xring.bank1_3)"] == 0.0, "bank nodes in the other word")
+check(guess["v(n0)"] == point["n0"], "other nodes as found")
+point_file.write_text("n0 = 6.97e-01\nn1 = garbled\n")
+raises(lambda: spicerun.operating_point(point_file), "garbled operating point", "not a node voltage")
+point_file.write_text("Warning: nothing\n")
+raises(lambda: spicerun.operating_point(point_file), "empty operating point", "no node voltage")
+raises(lambda: spicerun.operating_point(scratch / "absent_point.txt"), "missing operating point", "not written")
+raises(lambda: spicerun.ring_nodeset({"xring.bank4_1": 0.1}, 2, 0.7), "bank node without its main node", "no node n4")
+
 os.system(f"rm -rf '{scratch}'")
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
