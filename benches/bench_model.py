@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -100,9 +101,9 @@ def weight_levels(context, codes):
 
 
 # RING RUNS
-# As in the dco bench, the ring takes vbp and its weights from sources at the levels of the bias and DAC
-# run, and its codes through 1 kohm with 10 ps edges. The real bias in every ring run stopped at the ring's
-# release with "Timestep too small" at 8 ps steps, and with the DACs it would triple the CPU time.
+# The ring takes vbp from the real bias_mirror and its weights from both weight_dac, whose codes come
+# through logic drivers as in the dco bench. The cap word, the loads and ring_en come through 1 kohm with
+# 10 ps edges. Each run is a deck of its own that starts from the held operating point.
 
 DRIVE_OHMS = 1000
 
@@ -125,20 +126,41 @@ def longest_step(context):
     return LONGEST_STEP_S[context.corner]
 
 
-def ring_deck(context, name, word, runs, vbp, levels, probes=("n0",), samplers=False, cycles=None, finer=1):
-    """One deck for one cap word. Each run is (tag, code, loads, range, period) and starts from the held ring."""
+def bias_and_weights(context, code, bypass_closed=False):
+    """bias_mirror and both weight_dac at one integral code, with their codes through logic drivers."""
     vdd = context.vdd
-    first = runs[0]
-    lines = ["Vdd vdd 0 {vdd}", f"Vbp vbp 0 {vbp:.6g}", f"Vw_int vw_int 0 {levels[first[1]][0]:.6g}",
-             f"Vw_main vw_main 0 {levels[first[1]][1]:.6g}"]
+    lines = []
+    if bias_has_bypass():
+        # The loop runs with the bypass open, so the ring runs take it open.
+        lines += [f"Vbypass_drive bypass_drive 0 {0.0 if bypass_closed else vdd:.6g}",
+                  "xdrive_bypass bypass_drive bypass vdd 0 logic_driver", "Cwire_bypass bypass 0 {wire_cap}",
+                  "xbias vbp vtop vfloor bypass vdd 0 bias_mirror"]
+    else:
+        lines.append("xbias vbp vtop vfloor vdd 0 bias_mirror")
+    for bit in range(7):
+        for name, high in (("int", code >> bit & 1), ("main", (127 - code) >> bit & 1)):
+            lines += [f"V{name}{bit} {name}_drive{bit} 0 {0.0 if high else vdd:.6g}",
+                      f"xdrive_{name}{bit} {name}_drive{bit} w{name}{bit} vdd 0 logic_driver",
+                      f"Cwire_w{name}{bit} w{name}{bit} 0 {{wire_cap}}"]
+    lines.append("xdac_int " + " ".join(f"wint{bit}" for bit in range(7)) + " vtop vfloor vw_int vdd 0 weight_dac")
+    lines.append("xdac_main " + " ".join(f"wmain{bit}" for bit in range(7)) + " vtop vfloor vw_main vdd 0 weight_dac")
+    lines += [f"Cwire_{net} {net} 0 {{wire_cap}}" for net in ("vbp", "vtop", "vfloor", "vw_int", "vw_main")]
+    return lines
+
+
+def ring_circuit(context, word, code, loads, unit_range, samplers=False, bypass_closed=False):
+    """The held ring at one setting with its bias, weights and next stages."""
+    vdd = context.vdd
+    lines = ["Vdd vdd 0 {vdd}"]
     for bit in range(8):
         lines += drive(f"cap{bit}", vdd if word >> bit & 1 else 0.0)
     for unit in range(15):
-        lines += drive(f"prop{unit}", vdd if unit < first[2] else 0.0)
+        lines += drive(f"prop{unit}", vdd if unit < loads else 0.0)
     if ring_has_range():
         for bit in range(2):
-            lines += drive(f"range{bit}", vdd if first[3] > bit else 0.0)
+            lines += drive(f"range{bit}", vdd if unit_range > bit else 0.0)
     lines += drive("ring_en", vdd, edge_at=RELEASE_S)
+    lines += bias_and_weights(context, code, bypass_closed)
 
     nodes = " ".join(f"n{i}" for i in range(9))
     caps = " ".join(f"cap{bit}" for bit in range(8))
@@ -157,20 +179,54 @@ def ring_deck(context, name, word, runs, vbp, levels, probes=("n0",), samplers=F
         for i in range(9):
             lines += [f"Nsample_plus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}", f"Nsample_minus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}"]
     lines.append(".option rshunt=1e10")
+    return lines
 
-    control = [".control", "set noaskquit", "set wr_singlescale"]
-    for tag, code, loads, unit_range, period in runs:
-        control += [f"alter Vw_int dc={levels[code][0]:.6g}", f"alter Vw_main dc={levels[code][1]:.6g}"]
-        control += [f"alter Vprop{unit}_source dc={vdd if unit < loads else 0.0:.6g}" for unit in range(15)]
-        if ring_has_range():
-            control += [f"alter Vrange{bit}_source dc={vdd if unit_range > bit else 0.0:.6g}" for bit in range(2)]
-        stop = run_stop(period, cycles)
-        step = min(period / STEPS_PER_CYCLE, longest_step(context)) / finer
-        saved = " ".join(probe if "(" in probe else f"v({probe})" for probe in probes)
-        control += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", f"wrdata {tag}.txt {saved}", "destroy all"]
-    control.append(".endc")
+
+# HELD OPERATING POINTS
+# Gmin stepping takes several hundred Newton iterations for the held ring, and Newton alone does not
+# converge from zero. So the held point of the tuning setting (7 loads, range 0) is found once a corner for
+# each integral code, and every ring run starts Newton from it through nodesets, with the bank nodes moved
+# to the run's cap word. Each run's point is still solved in full, and falls back to gmin stepping when
+# Newton fails.
+
+_references = {}
+_reference_locks = {}
+_lock = threading.Lock()
+
+
+def held_point(context, word, code):
+    key = (str(context.folder), code)
+    with _lock:
+        lock = _reference_locks.setdefault(key, threading.Lock())
+    with lock:
+        if key not in _references:
+            name = f"held_i{code}"
+            control = [".control", "op", f"print all > {name}.txt", ".endc"]
+            deck = context.write_deck(name, "\n".join(ring_circuit(context, word, code, 7, 0) + control), include=("dco_ring.sp",))
+            context.run_ngspice(deck, minutes=20)
+            _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))
+        return _references[key]
+
+
+def ring_run(context, word, run, probes=("n0",), samplers=False, cycles=None, finer=1, bypass_closed=False):
+    """One ring run, run = (tag, code, loads, range, period), from the held ring; its probes go to TAG.txt."""
+    tag, code, loads, unit_range, period = run
+    stop = run_stop(period, cycles)
+    step = min(period / STEPS_PER_CYCLE, longest_step(context)) / finer
+    saved = " ".join(probe if "(" in probe else f"v({probe})" for probe in probes)
+    nodeset = []
+    if not samplers:
+        nodeset = spicerun.ring_nodeset(held_point(context, word, code), word, context.vdd, loads, unit_range)
+    control = [".control", "set noaskquit", "set wr_singlescale", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+               f"wrdata {tag}.txt {saved}", ".endc"]
     include = ("dco_ring.sp", "tdc_sampler.sp") if samplers else ("dco_ring.sp",)
-    return context.write_deck(name, "\n".join(lines + control), include=include)
+    circuit = ring_circuit(context, word, code, loads, unit_range, samplers, bypass_closed)
+    deck = context.write_deck(tag, "\n".join(circuit + nodeset + control), include=include)
+    context.run_ngspice(deck, minutes=30)
+    wave = context.path(f"{tag}.txt")
+    if not wave.is_file():
+        raise BenchError(f"{wave.name} was not written: the ring run {tag} failed")
+    return wave
 
 
 def run_stop(period, cycles=None):
@@ -179,14 +235,12 @@ def run_stop(period, cycles=None):
     return RELEASE_S + (cycles or RUN_CYCLES) * period
 
 
-def frequencies(context, deck, runs):
-    """Run a ring deck; {tag: Hz} from the rises after the first."""
-    context.run_ngspice(deck, minutes=30)
+def frequencies(context, word, runs, bypass_closed=False):
+    """{tag: Hz} of each ring run, from the rises after the first."""
     result = {}
-    for tag, code, loads, unit_range, period in runs:
-        wave = context.path(f"{tag}.txt")
-        if not wave.is_file():
-            raise BenchError(f"{wave.name} was not written: the ring run {tag} failed")
+    for run in runs:
+        tag, period = run[0], run[4]
+        wave = ring_run(context, word, run, bypass_closed=bypass_closed)
         stop = run_stop(period)
         edges = spicerun.measure("edges", wave, 1, "mid", "0", f"{stop:.6g}", "rise")
         if edges.get("count", 0) < 3:
@@ -210,14 +264,12 @@ def read_columns(path):
     return list(zip(*rows))
 
 
-def geometry(context, word, code, hz, vbp, levels):
+def geometry(context, word, code, hz):
     period = 1.0 / hz
     probes = [f"n{i}" for i in range(9)] + ["clk_out"] + [f"v(n{i})-v(n{(i + 1) % 9})" for i in range(9)]
     runs = [("geometry", code, 7, 0, period)]
     # The real samplers on every node stopped this run at the tuning runs' step at tt, so it takes half.
-    deck = ring_deck(context, "geometry", word, runs, vbp, levels, probes=probes, samplers=True, cycles=4, finer=2)
-    context.run_ngspice(deck, minutes=30)
-    wave = context.path("geometry.txt")
+    wave = ring_run(context, word, runs[0], probes=probes, samplers=True, cycles=4, finer=2)
     start = RELEASE_S + 1.5 * period
     stop = run_stop(period, 4)
     mid = context.vdd / 2
@@ -461,24 +513,26 @@ def bias_deck(context, name, open_at):
     return context.write_deck(name, "\n".join(lines + control))
 
 
-def vbp_settling(context, word, code, hz, vbp_open, levels):
+def vbp_settling(context, word, code, hz, vbp_open):
     """The fractional frequency step when the bypass opens, and its time constant."""
     measured = context.run_ngspice(bias_deck(context, "bypass", OPEN_S), minutes=20)
-    opened, later = measured.need("vbp_opened"), measured.need("vbp_later")
-    period = period_guess(context, hz, 1.0)
-    slopes = {}
-    for tag, vbp in (("low", vbp_open), ("high", vbp_open + 5e-3)):
-        runs = [(f"vbp_{tag}", code, 7, 0, period)]
-        slopes[tag] = frequencies(context, ring_deck(context, f"vbp_{tag}", word, runs, vbp, levels), runs)[f"vbp_{tag}"]
-    sensitivity = (slopes["high"] - slopes["low"]) / 5e-3
+    closed, opened, later = measured.need("vbp_closed"), measured.need("vbp_opened"), measured.need("vbp_later")
     step = opened - vbp_open
-    note(f"vbp {measured.need('vbp_closed'):.5f} V closed, {opened:.5f} V just open, {vbp_open:.5f} V open; "
-         f"df/dvbp {sensitivity / 1e9:.2f} GHz/V")
-    if abs(step) < 1e-5 or (later - vbp_open) / step <= 0 or (later - vbp_open) / step >= 1:
+    note(f"vbp {closed:.5f} V closed, {opened:.5f} V just open, {vbp_open:.5f} V open")
+    if abs(step) < 1e-5 or abs(closed - vbp_open) < 1e-5 or (later - vbp_open) / step <= 0 or (later - vbp_open) / step >= 1:
         note("vbp does not move measurably after the bypass opens")
         return 0.0, 0.0
+
+    # The ring with the bypass closed and open, both from the real bias, gives the frequency step of the
+    # whole closed-to-open move, and the share of it still left just after the opening is scaled by vbp.
+    period = period_guess(context, hz, 1.0)
+    found = {}
+    for tag, bypass_closed in (("open", False), ("closed", True)):
+        runs = [(f"vbp_{tag}", code, 7, 0, period)]
+        found[tag] = frequencies(context, word, runs, bypass_closed=bypass_closed)[f"vbp_{tag}"]
+    note(f"f {found['closed'] / 1e9:.6f} GHz with the bypass closed, {found['open'] / 1e9:.6f} GHz open")
     tau = -SETTLE_READ_S / math.log((later - vbp_open) / step)
-    return sensitivity * step / slopes["low"], tau
+    return (found["closed"] / found["open"] - 1) * step / (closed - vbp_open), tau
 
 
 # SETTLED BANDS
@@ -596,26 +650,33 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # WEIGHTS
     vbp, levels = weight_levels(context, sorted(set(CODES) | set(FINE_CODES)))
     note(f"vbp {vbp:.4f} V, vw_int {levels[0][0]:.4f} to {levels[127][0]:.4f} V")
+    parallel(lambda code: held_point(context, words[bands[0]], code), CODES, workers=WORKERS)
 
     # EVERY BAND AT THREE CODES
     reruns = []
-    speed = [CORNER_SPEED.get(context.corner, 1.0)]
+    speed = {"slowest": CORNER_SPEED.get(context.corner, 1.0)}
 
     def tune(job):
         band, codes, loads, unit_range, tag = job
-        period = period_guess(context, typical[band], speed[0])
+        # A tuning run takes the speed its own code had in the bands measured, so the faster codes run
+        # shorter. Runs with other loads take the slowest code's speed.
+        tuning_setting = loads == 7 and unit_range == 0
+        periods = {code: period_guess(context, typical[band], speed.get(code, speed["slowest"]) if tuning_setting
+                                      else speed["slowest"]) for code in codes}
         longer = False
         while True:
-            runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, period) for code in codes]
+            runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, periods[code]) for code in codes]
             try:
-                found = frequencies(context, ring_deck(context, tag, words[band], runs, vbp, levels), runs)
-                speed[0] = min(found.values()) / typical[band]
+                found = frequencies(context, words[band], runs)
+                speed["slowest"] = min(found.values()) / typical[band]
+                if tuning_setting:
+                    speed.update({run[1]: found[run[0]] / typical[band] for run in runs})
                 return {run[1]: found[run[0]] for run in runs}
             except BenchError as error:
                 # A run too short for the corner is repeated twice as long. A run that stops fails the bench.
                 if "too short" not in str(error) or longer:
                     raise
-                period, longer = 2 * period, True
+                periods, longer = {code: 2 * period for code, period in periods.items()}, True
                 reruns.append(tag)
                 note(f"{tag}: run again twice as long")
 
@@ -670,13 +731,13 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # GEOMETRY AND DECISIONS
     band, code = settled[max(fcws)]
     nearest = min(level_codes, key=lambda value: abs(value - code))
-    shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels)
+    shape = geometry(context, words[band], nearest, tuning[band][nearest])
     instants, retime = decisions(context, shape)
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
          + f"; align {instants[-1] * 1e12:.1f}, retime {retime * 1e12:.1f}, buffer {shape['buffer_delay'] * 1e12:.1f}")
     settling = (0.0, 0.0)
     if bias_has_bypass():
-        settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp, levels)
+        settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp)
         note(f"vbp settling: {settling[0] * 100:.4f}% of f, time constant {settling[1] * 1e6:.2f} us")
     else:
         note("bias_mirror has no bypass: the vbp filter settling is not modelled")
