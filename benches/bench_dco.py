@@ -16,8 +16,9 @@ BITS = 7
 DETAIL_CODES = [0, 64, 127]
 WIDEST_FINE_RANGE = 1.4
 TARGET_HZ = 3.0e9
-# The first rising edge of n0 comes about 0.6 of a period after the release, and the first period after it
-# is within 0.01% of the later ones (tt, band 5), so the count starts at 0.3 of a period.
+# The first rising edge of n0 comes about 0.6 of a period after the release. The count starts at 0.3 of a
+# period and so takes in the first whole period, which in band 31 differs from the second by up to 0.4% at
+# tt and 2% at ss.
 SETTLE_CYCLES = 0.3
 MEASURE_CYCLES = 2.0
 FIRST_EDGE_CYCLES = 0.6

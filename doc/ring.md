@@ -63,15 +63,17 @@ The frequencies in the comments of the table come from the fit and only set the 
 
 benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both weight_dac strings, a logic_driver on every code input, the tdc_sampler on all nine nodes with fref_s held low, and the out_buffer on n0 with 20 fF of clock root. No ideal source sits between two blocks, and the only sources are the supply and the driver inputs. A block that can not be instantiated fails the bench. The filter bypass is open, as in closed loop, and each transient starts from the held operating point, so vbp is settled through the filter resistor with its leakage drop.
 
-Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a transient of its own. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on, because the first period after the release is already within 0.01% of the later ones (tt, band 5). The run length comes from the table's typical frequency and a speed estimate for the corner (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
+Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on. The run length comes from the table's typical frequency and a speed estimate for the corner (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
+
+Newton does not find the held operating point from zero, and gmin stepping took about 800 iterations a transient, a third of the bench's CPU. The bench therefore finds the held point once a corner for each weight code (on band 0) and starts every transient's Newton from it through nodesets, with the bank nodes and bank bits moved to that transient's cap word. Newton then converges in a few iterations. Each point is still solved in full, and ngspice falls back to gmin stepping where Newton fails, so the nodesets change the run time and not the result (doc/failures/held_point_newton.md). Every band frequency came out within 1 ppm of the run with gmin stepping at all three corners.
 
 | Corner | low_ghz | high_ghz | overlap_pct | least fine range | bands out of mode | CPU (ngspice, minutes) |
 |---|---|---|---|---|---|---|
-| tt | 0.781 | 4.902 | 52.3 | 10.3% | 0 | 22.4 |
-| ss | 0.454 | 3.534 | 49.6 | 10.9% | 0 | 21.4 |
-| ff | 1.370 | 6.725 | 48.0 | 8.8% | 0 | 29.7 |
+| tt | 0.781 | 4.902 | 52.3 | 10.3% | 0 | 11.6 |
+| ss | 0.454 | 3.534 | 49.6 | 10.9% | 0 | 15.5 |
+| ff | 1.370 | 6.725 | 48.0 | 8.8% | 0 | 15.4 |
 
-The tt and ff rows come from `signoff sim signoff/caiven.toml dco` on the committed bench (commit 9ece71f). The ss row comes from the same command one step earlier, with the ring and table of commit b35f601, a 10 ps release edge, 40 steps a period and an operating point found by source stepping. The fine range grows with frequency, from 10.3% (band 0) to 14.0% (band 31) at tt, 10.9% to 20.8% at ss and 8.8% to 9.9% at ff, and f(I) rises at I = 0, 64 and 127 in bands 0, 16 and 31 at every corner.
+The rows come from `signoff sim signoff/caiven.toml dco` on the committed bench (tt at commit e35091b, ss and ff at 47ce813, which changed nothing the dco bench runs). The fine range grows with frequency, from 10.3% (band 0) to 14.0% (band 31) at tt, 10.9% to 20.8% at ss and 8.8% to 9.9% at ff, and f(I) rises at I = 0, 64 and 127 in bands 0, 16 and 31 at every corner.
 
 Figures are from the schematic. The preset is the band whose centre lies nearest 3.0 GHz and the code there by linear interpolation of its ends.
 
@@ -103,6 +105,6 @@ The slopes now match within 3% to 9% at every corner, against 7.9 and 19.2 mV/ps
 
 - At ss the fine range grows from 10.9% in band 0 to 20.8% in band 31, so the integral LSB at 3.0 GHz (band 30) is 4.1 MHz against the 3 MHz aimed at. tt gives 2.6 MHz. A narrower vtop - vfloor span would bring ss down, at the cost of the overlap at ff, where the fine range is smallest.
 - The proportional unit is 4.38 MHz at range 0 (tt, 3.05 GHz), not 1.0 MHz. A smaller switch or a unit that sits in series with the switch's parasitics is needed, and the three ranges must then be measured.
-- The dco bench takes more than its 20 CPU minutes a corner (table above). Most of it is the operating point of every transient and the step limit in the slow bands.
+- The count of each window starts at the first whole period after the release, which is not yet steady in the fast bands: in band 31 it differs from the second period by up to 0.39% at tt, 2.0% at ss and 0.07% at ff (waveforms of the signoff run of 0baeaad). The run length also leaves room for a third period in some windows (11 of 67 at ss, 35 at ff), so the count covers two or three periods. A count that starts one period later and always takes two would make the band ends steady-state figures.
 - The hold was checked to be static only through the operating point that every transient starts from. A run that keeps ring_en low for several periods at every corner has not been made for this ring.
 - The nine node phases are not equally spread, because the two plain stages see other input timing than the interpolated ones. The TDC DNL must be judged on this ring with the real samplers (tdc bench).
