@@ -101,9 +101,10 @@ def weight_levels(context, codes):
 
 
 # RING RUNS
-# The ring takes vbp from the real bias_mirror and its weights from both weight_dac, whose codes come
-# through logic drivers as in the dco bench. The cap word, the loads and ring_en come through 1 kohm with
-# 10 ps edges. Each run is a deck of its own that starts from the held operating point.
+# As in the dco bench, the ring takes vbp and its weights from sources at the levels of the bias and DAC
+# run, and its codes through 1 kohm with 10 ps edges. The real bias in every ring run stopped at the ring's
+# release with "Timestep too small" at 8 ps steps, and with the DACs it would triple the CPU time. Each run
+# is a deck of its own that starts from the held operating point.
 
 DRIVE_OHMS = 1000
 
@@ -126,32 +127,11 @@ def longest_step(context):
     return LONGEST_STEP_S[context.corner]
 
 
-def bias_and_weights(context, code, bypass_closed=False):
-    """bias_mirror and both weight_dac at one integral code, with their codes through logic drivers."""
+def ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers=False):
+    """The held ring at one setting with its next stages, vbp and the weights at the levels of code."""
     vdd = context.vdd
-    lines = []
-    if bias_has_bypass():
-        # The loop runs with the bypass open, so the ring runs take it open.
-        lines += [f"Vbypass_drive bypass_drive 0 {0.0 if bypass_closed else vdd:.6g}",
-                  "xdrive_bypass bypass_drive bypass vdd 0 logic_driver", "Cwire_bypass bypass 0 {wire_cap}",
-                  "xbias vbp vtop vfloor bypass vdd 0 bias_mirror"]
-    else:
-        lines.append("xbias vbp vtop vfloor vdd 0 bias_mirror")
-    for bit in range(7):
-        for name, high in (("int", code >> bit & 1), ("main", (127 - code) >> bit & 1)):
-            lines += [f"V{name}{bit} {name}_drive{bit} 0 {0.0 if high else vdd:.6g}",
-                      f"xdrive_{name}{bit} {name}_drive{bit} w{name}{bit} vdd 0 logic_driver",
-                      f"Cwire_w{name}{bit} w{name}{bit} 0 {{wire_cap}}"]
-    lines.append("xdac_int " + " ".join(f"wint{bit}" for bit in range(7)) + " vtop vfloor vw_int vdd 0 weight_dac")
-    lines.append("xdac_main " + " ".join(f"wmain{bit}" for bit in range(7)) + " vtop vfloor vw_main vdd 0 weight_dac")
-    lines += [f"Cwire_{net} {net} 0 {{wire_cap}}" for net in ("vbp", "vtop", "vfloor", "vw_int", "vw_main")]
-    return lines
-
-
-def ring_circuit(context, word, code, loads, unit_range, samplers=False, bypass_closed=False):
-    """The held ring at one setting with its bias, weights and next stages."""
-    vdd = context.vdd
-    lines = ["Vdd vdd 0 {vdd}"]
+    lines = ["Vdd vdd 0 {vdd}", f"Vbp vbp 0 {vbp:.6g}", f"Vw_int vw_int 0 {levels[code][0]:.6g}",
+             f"Vw_main vw_main 0 {levels[code][1]:.6g}"]
     for bit in range(8):
         lines += drive(f"cap{bit}", vdd if word >> bit & 1 else 0.0)
     for unit in range(15):
@@ -160,7 +140,6 @@ def ring_circuit(context, word, code, loads, unit_range, samplers=False, bypass_
         for bit in range(2):
             lines += drive(f"range{bit}", vdd if unit_range > bit else 0.0)
     lines += drive("ring_en", vdd, edge_at=RELEASE_S)
-    lines += bias_and_weights(context, code, bypass_closed)
 
     nodes = " ".join(f"n{i}" for i in range(9))
     caps = " ".join(f"cap{bit}" for bit in range(8))
@@ -194,7 +173,7 @@ _reference_locks = {}
 _lock = threading.Lock()
 
 
-def held_point(context, word, code):
+def held_point(context, word, code, vbp, levels):
     key = (str(context.folder), code)
     with _lock:
         lock = _reference_locks.setdefault(key, threading.Lock())
@@ -202,25 +181,25 @@ def held_point(context, word, code):
         if key not in _references:
             name = f"held_i{code}"
             control = [".control", "op", f"print all > {name}.txt", ".endc"]
-            deck = context.write_deck(name, "\n".join(ring_circuit(context, word, code, 7, 0) + control), include=("dco_ring.sp",))
+            deck = context.write_deck(name, "\n".join(ring_circuit(context, word, code, 7, 0, vbp, levels) + control), include=("dco_ring.sp",))
             context.run_ngspice(deck, minutes=20)
             _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))
         return _references[key]
 
 
-def ring_run(context, word, run, probes=("n0",), samplers=False, cycles=None, finer=1, bypass_closed=False):
+def ring_run(context, word, run, vbp, levels, probes=("n0",), samplers=False, cycles=None, finer=1, reference=True):
     """One ring run, run = (tag, code, loads, range, period), from the held ring; its probes go to TAG.txt."""
     tag, code, loads, unit_range, period = run
     stop = run_stop(period, cycles)
     step = min(period / STEPS_PER_CYCLE, longest_step(context)) / finer
     saved = " ".join(probe if "(" in probe else f"v({probe})" for probe in probes)
     nodeset = []
-    if not samplers:
-        nodeset = spicerun.ring_nodeset(held_point(context, word, code), word, context.vdd, loads, unit_range)
+    if reference and not samplers:
+        nodeset = spicerun.ring_nodeset(held_point(context, word, code, vbp, levels), word, context.vdd, loads, unit_range)
     control = [".control", "set noaskquit", "set wr_singlescale", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                f"wrdata {tag}.txt {saved}", ".endc"]
     include = ("dco_ring.sp", "tdc_sampler.sp") if samplers else ("dco_ring.sp",)
-    circuit = ring_circuit(context, word, code, loads, unit_range, samplers, bypass_closed)
+    circuit = ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers)
     deck = context.write_deck(tag, "\n".join(circuit + nodeset + control), include=include)
     context.run_ngspice(deck, minutes=30)
     wave = context.path(f"{tag}.txt")
@@ -235,12 +214,12 @@ def run_stop(period, cycles=None):
     return RELEASE_S + (cycles or RUN_CYCLES) * period
 
 
-def frequencies(context, word, runs, bypass_closed=False):
+def frequencies(context, word, runs, vbp, levels, reference=True):
     """{tag: Hz} of each ring run, from the rises after the first."""
     result = {}
     for run in runs:
         tag, period = run[0], run[4]
-        wave = ring_run(context, word, run, bypass_closed=bypass_closed)
+        wave = ring_run(context, word, run, vbp, levels, reference=reference)
         stop = run_stop(period)
         edges = spicerun.measure("edges", wave, 1, "mid", "0", f"{stop:.6g}", "rise")
         if edges.get("count", 0) < 3:
@@ -264,12 +243,12 @@ def read_columns(path):
     return list(zip(*rows))
 
 
-def geometry(context, word, code, hz):
+def geometry(context, word, code, hz, vbp, levels):
     period = 1.0 / hz
     probes = [f"n{i}" for i in range(9)] + ["clk_out"] + [f"v(n{i})-v(n{(i + 1) % 9})" for i in range(9)]
     runs = [("geometry", code, 7, 0, period)]
     # The real samplers on every node stopped this run at the tuning runs' step at tt, so it takes half.
-    wave = ring_run(context, word, runs[0], probes=probes, samplers=True, cycles=4, finer=2)
+    wave = ring_run(context, word, runs[0], vbp, levels, probes=probes, samplers=True, cycles=4, finer=2)
     start = RELEASE_S + 1.5 * period
     stop = run_stop(period, 4)
     mid = context.vdd / 2
@@ -513,26 +492,24 @@ def bias_deck(context, name, open_at):
     return context.write_deck(name, "\n".join(lines + control))
 
 
-def vbp_settling(context, word, code, hz, vbp_open):
+def vbp_settling(context, word, code, hz, vbp_open, levels):
     """The fractional frequency step when the bypass opens, and its time constant."""
     measured = context.run_ngspice(bias_deck(context, "bypass", OPEN_S), minutes=20)
-    closed, opened, later = measured.need("vbp_closed"), measured.need("vbp_opened"), measured.need("vbp_later")
+    opened, later = measured.need("vbp_opened"), measured.need("vbp_later")
     step = opened - vbp_open
-    note(f"vbp {closed:.5f} V closed, {opened:.5f} V just open, {vbp_open:.5f} V open")
-    if abs(step) < 1e-5 or abs(closed - vbp_open) < 1e-5 or (later - vbp_open) / step <= 0 or (later - vbp_open) / step >= 1:
+    note(f"vbp {measured.need('vbp_closed'):.5f} V closed, {opened:.5f} V just open, {vbp_open:.5f} V open")
+    if abs(step) < 1e-5 or (later - vbp_open) / step <= 0 or (later - vbp_open) / step >= 1:
         note("vbp does not move measurably after the bypass opens")
         return 0.0, 0.0
-
-    # The ring with the bypass closed and open, both from the real bias, gives the frequency step of the
-    # whole closed-to-open move, and the share of it still left just after the opening is scaled by vbp.
     period = period_guess(context, hz, 1.0)
-    found = {}
-    for tag, bypass_closed in (("open", False), ("closed", True)):
+    slopes = {}
+    for tag, vbp in (("low", vbp_open), ("high", vbp_open + 5e-3)):
         runs = [(f"vbp_{tag}", code, 7, 0, period)]
-        found[tag] = frequencies(context, word, runs, bypass_closed=bypass_closed)[f"vbp_{tag}"]
-    note(f"f {found['closed'] / 1e9:.6f} GHz with the bypass closed, {found['open'] / 1e9:.6f} GHz open")
+        slopes[tag] = frequencies(context, word, runs, vbp, levels, reference=False)[f"vbp_{tag}"]
+    sensitivity = (slopes["high"] - slopes["low"]) / 5e-3
+    note(f"df/dvbp {sensitivity / 1e9:.2f} GHz/V")
     tau = -SETTLE_READ_S / math.log((later - vbp_open) / step)
-    return (found["closed"] / found["open"] - 1) * step / (closed - vbp_open), tau
+    return sensitivity * step / slopes["low"], tau
 
 
 # SETTLED BANDS
@@ -650,7 +627,7 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # WEIGHTS
     vbp, levels = weight_levels(context, sorted(set(CODES) | set(FINE_CODES)))
     note(f"vbp {vbp:.4f} V, vw_int {levels[0][0]:.4f} to {levels[127][0]:.4f} V")
-    parallel(lambda code: held_point(context, words[bands[0]], code), CODES, workers=WORKERS)
+    parallel(lambda code: held_point(context, words[bands[0]], code, vbp, levels), CODES, workers=WORKERS)
 
     # EVERY BAND AT THREE CODES
     reruns = []
@@ -667,7 +644,7 @@ def measure_blocks(context, fcws=FCWS, bands=None):
         while True:
             runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, periods[code]) for code in codes]
             try:
-                found = frequencies(context, words[band], runs)
+                found = frequencies(context, words[band], runs, vbp, levels)
                 speed["slowest"] = min(found.values()) / typical[band]
                 if tuning_setting:
                     speed.update({run[1]: found[run[0]] / typical[band] for run in runs})
@@ -731,13 +708,13 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # GEOMETRY AND DECISIONS
     band, code = settled[max(fcws)]
     nearest = min(level_codes, key=lambda value: abs(value - code))
-    shape = geometry(context, words[band], nearest, tuning[band][nearest])
+    shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels)
     instants, retime = decisions(context, shape)
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
          + f"; align {instants[-1] * 1e12:.1f}, retime {retime * 1e12:.1f}, buffer {shape['buffer_delay'] * 1e12:.1f}")
     settling = (0.0, 0.0)
     if bias_has_bypass():
-        settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp)
+        settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp, levels)
         note(f"vbp settling: {settling[0] * 100:.4f}% of f, time constant {settling[1] * 1e6:.2f} us")
     else:
         note("bias_mirror has no bypass: the vbp filter settling is not modelled")
