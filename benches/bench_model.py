@@ -187,11 +187,11 @@ def held_point(context, word, code, vbp, levels):
         return _references[key]
 
 
-def ring_run(context, word, run, vbp, levels, probes=("n0",), samplers=False, cycles=None, finer=1, reference=True):
+def ring_run(context, word, run, vbp, levels, probes=("n0",), samplers=False, cycles=None, finer=1, reference=True, step=None):
     """One ring run, run = (tag, code, loads, range, period), from the held ring; its probes go to TAG.txt."""
     tag, code, loads, unit_range, period = run
     stop = run_stop(period, cycles)
-    step = min(period / STEPS_PER_CYCLE, longest_step(context)) / finer
+    step = (step or min(period / STEPS_PER_CYCLE, longest_step(context))) / finer
     saved = " ".join(probe if "(" in probe else f"v({probe})" for probe in probes)
     nodeset = []
     if reference and not samplers:
@@ -214,12 +214,12 @@ def run_stop(period, cycles=None):
     return RELEASE_S + (cycles or RUN_CYCLES) * period
 
 
-def frequencies(context, word, runs, vbp, levels, reference=True):
+def frequencies(context, word, runs, vbp, levels, reference=True, step=None):
     """{tag: Hz} of each ring run, from the rises after the first."""
     result = {}
     for run in runs:
         tag, period = run[0], run[4]
-        wave = ring_run(context, word, run, vbp, levels, reference=reference)
+        wave = ring_run(context, word, run, vbp, levels, reference=reference, step=step)
         stop = run_stop(period)
         edges = spicerun.measure("edges", wave, 1, "mid", "0", f"{stop:.6g}", "rise")
         if edges.get("count", 0) < 3:
@@ -636,7 +636,8 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     def tune(job):
         band, codes, loads, unit_range, tag = job
         # A tuning run takes the speed its own code had in the bands measured, so the faster codes run
-        # shorter. Runs with other loads take the slowest code's speed.
+        # shorter. Runs with other loads take the slowest code's speed. The step follows the slowest code,
+        # because the fast bands' figures move by up to 2e-4 with the step.
         tuning_setting = loads == 7 and unit_range == 0
         periods = {code: period_guess(context, typical[band], speed.get(code, speed["slowest"]) if tuning_setting
                                       else speed["slowest"]) for code in codes}
@@ -644,7 +645,8 @@ def measure_blocks(context, fcws=FCWS, bands=None):
         while True:
             runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, periods[code]) for code in codes]
             try:
-                found = frequencies(context, words[band], runs, vbp, levels)
+                step = min(max(periods.values()) / STEPS_PER_CYCLE, longest_step(context))
+                found = frequencies(context, words[band], runs, vbp, levels, step=step)
                 speed["slowest"] = min(found.values()) / typical[band]
                 if tuning_setting:
                     speed.update({run[1]: found[run[0]] / typical[band] for run in runs})
