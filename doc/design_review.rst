@@ -304,6 +304,7 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - CI time
      - Each bench fits only what it uses, and fewer devices in the weight DACs.
      - Model bench: every band at three codes, the two settled bands finely, the unit at each range,
-       one geometry run, the decision runs and the bypass run. With the larger ring it takes 15.4, 17.6
-       and 19.4 CPU minutes at tt, ss and ff, over its 15 (``doc/model.md``, model_bench_time in
-       ``signoff/pending``). CI time pending.
+       one geometry run, the decision runs and the bypass run, each ring run starting from a held
+       operating point found once a corner for each code. It takes 10.4, 13.0 and 13.9 CPU minutes at
+       tt, ss and ff against its 15 (``signoff sim``, commit c73e179). The dco bench, built the same
+       way, takes 11.6, 15.5 and 15.4 against its 20 (commits e35091b and 47ce813). CI time pending.
