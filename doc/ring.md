@@ -65,7 +65,7 @@ benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both w
 
 Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on. The run length comes from the table's typical frequency and a speed estimate for the corner (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
 
-Newton does not find the held operating point from zero, and gmin stepping took about 800 iterations a transient, a third of the bench's CPU. The bench therefore finds the held point once a corner for each weight code (on band 0) and starts every transient's Newton from it through nodesets, with the bank nodes and bank bits moved to that transient's cap word. Newton then converges in a few iterations. Each point is still solved in full, and ngspice falls back to gmin stepping where Newton fails, so the nodesets change the run time and not the result (doc/failures/held_point_newton.md). Every band frequency came out within 1 ppm of the run with gmin stepping at all three corners.
+Newton does not find the held operating point from zero, and gmin stepping took about 800 iterations a transient, a third of the bench's CPU. The bench therefore finds the held point once a corner for each weight code (on band 0) and starts every transient's Newton from it through nodesets, with the bank nodes and bank bits moved to that transient's cap word. Newton then converges in a few iterations. Each point is still solved in full, and ngspice falls back to gmin stepping where Newton fails, so the nodesets change the run time and not the result (doc/failures/held_point_newton.md). Every band frequency came out within 1 ppm of the signoff run of 0baeaad, which found each point by gmin stepping, at all three corners.
 
 | Corner | low_ghz | high_ghz | overlap_pct | least fine range | bands out of mode | CPU (ngspice, minutes) |
 |---|---|---|---|---|---|---|
