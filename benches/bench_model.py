@@ -101,10 +101,10 @@ def weight_levels(context, codes):
 
 
 # RING RUNS
-# As in the dco bench, the ring takes vbp and its weights from sources at the levels of the bias and DAC
-# run, and its codes through 1 kohm with 10 ps edges. The real bias in every ring run stopped at the ring's
-# release with "Timestep too small" at 8 ps steps, and with the DACs it would triple the CPU time. Each run
-# is a deck of its own that starts from the held operating point.
+# The ring takes vbp and its weights from sources at the levels of the bias and DAC run, and its codes
+# through 1 kohm with 10 ps edges. The real bias and DACs in every ring run took 16.6 CPU minutes at tt
+# against the bench's 15, the tuning runs 660 s against 436 s with the sources. Each run is a deck of its
+# own that starts from the held operating point.
 
 DRIVE_OHMS = 1000
 
