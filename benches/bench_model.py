@@ -631,41 +631,25 @@ def measure_blocks(context, fcws=FCWS, bands=None):
 
     # EVERY BAND AT THREE CODES
     reruns = []
-    measured = {}
-    done = {band: threading.Event() for band in bands}
-
-    def speeds(band, codes, tuning_setting):
-        """Speed against the typical table of each code, from results that do not depend on the order in
-        which the parallel runs finish, so that every run length and step repeats from run to run."""
-        own = measured.get(band)
-        if own:
-            # Fine codes take the next slower coarse code, and other loads the slowest code.
-            return {code: own[max([item for item in own if item <= code] or [min(own)]) if tuning_setting else min(own)]
-                    / typical[band] for code in codes}
-        index = bands.index(band)
-        if index < WORKERS:
-            return {code: CORNER_SPEED.get(context.corner, 1.0) for code in codes}
-        # The band WORKERS places before has always started, so waiting for it can not block.
-        earlier = bands[index - WORKERS]
-        done[earlier].wait()
-        if earlier not in measured:
-            raise BenchError(f"band {earlier} gave no tuning points")
-        points = measured[earlier]
-        return {code: points.get(code, min(points.values())) / typical[earlier] for code in codes}
+    speed = {"slowest": CORNER_SPEED.get(context.corner, 1.0)}
 
     def tune(job):
         band, codes, loads, unit_range, tag = job
-        # A tuning run takes the speed its own code had, so the faster codes run shorter. The step follows
-        # the slowest code, because the fast bands' figures move by up to 2e-4 with the step.
+        # A tuning run takes the speed its own code had in the bands measured, so the faster codes run
+        # shorter. Runs with other loads take the slowest code's speed. The step follows the slowest code,
+        # because the fast bands' figures move by up to 2e-4 with the step.
         tuning_setting = loads == 7 and unit_range == 0
-        periods = {code: period_guess(context, typical[band], value)
-                   for code, value in speeds(band, codes, tuning_setting).items()}
+        periods = {code: period_guess(context, typical[band], speed.get(code, speed["slowest"]) if tuning_setting
+                                      else speed["slowest"]) for code in codes}
         longer = False
         while True:
             runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, periods[code]) for code in codes]
             try:
                 step = min(max(periods.values()) / STEPS_PER_CYCLE, longest_step(context))
                 found = frequencies(context, words[band], runs, vbp, levels, step=step)
+                speed["slowest"] = min(found.values()) / typical[band]
+                if tuning_setting:
+                    speed.update({run[1]: found[run[0]] / typical[band] for run in runs})
                 return {run[1]: found[run[0]] for run in runs}
             except BenchError as error:
                 # A run too short for the corner is repeated twice as long. A run that stops fails the bench.
@@ -675,14 +659,7 @@ def measure_blocks(context, fcws=FCWS, bands=None):
                 reruns.append(tag)
                 note(f"{tag}: run again twice as long")
 
-    def coarse_band(band):
-        try:
-            measured[band] = tune((band, CODES, 7, 0, f"band{band}"))
-            return measured[band]
-        finally:
-            done[band].set()
-
-    coarse = parallel(coarse_band, bands, workers=WORKERS)
+    coarse = parallel(tune, [(band, CODES, 7, 0, f"band{band}") for band in bands], workers=WORKERS)
     tuning = [{} for _ in range(32)]
     for band, points in zip(bands, coarse):
         tuning[band] = dict(points)
