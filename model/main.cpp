@@ -112,6 +112,18 @@ void wander_command(const Parameters &parameters, Options &options) {
   print("wander_largest_step_ps", result.largest_step_ps);
 }
 
+// The override group as given, each code defaulting to the calibration's own.
+StartState given_start(const Parameters &parameters, Options &options) {
+  StartState start = settled_start(parameters, fcw_of(options));
+  start.band = static_cast<int>(options.number("band", start.band));
+  start.integral = options.number("integral", start.integral);
+  start.gain_integral = options.number("gain_i", start.gain_integral);
+  start.gain_proportional = options.number("gain_p", start.gain_proportional);
+  start.range = static_cast<int>(options.number("range", start.range));
+  start.phase_offset = options.number("offset", start.phase_offset);
+  return start;
+}
+
 int run(int argc, char **argv) {
   if (argc < 3) throw std::invalid_argument(kUsage);
   std::string source = argv[1];
@@ -161,13 +173,7 @@ int run(int argc, char **argv) {
   } else if (command == "wander") {
     wander_command(parameters, options);
   } else if (command == "step") {
-    StartState start = settled_start(parameters, fcw_of(options));
-    start.band = static_cast<int>(options.number("band", start.band));
-    start.integral = options.number("integral", start.integral);
-    start.gain_integral = options.number("gain_i", start.gain_integral);
-    start.gain_proportional = options.number("gain_p", start.gain_proportional);
-    start.range = static_cast<int>(options.number("range", start.range));
-    start.phase_offset = options.number("offset", start.phase_offset);
+    StartState start = given_start(parameters, options);
     start.tracking = options.number("tracking", 1) != 0.0;
     start.reference_fraction = options.number("fraction", 0.0);
     double phase = options.number("phase", 0.0);
@@ -181,13 +187,7 @@ int run(int argc, char **argv) {
       std::printf("fref_s,%.6e,%.4f\n", edges.fref[k], edges.phase_error[k]);
     for (double time : edges.clk_out) std::printf("clk_out,%.6e,\n", time);
   } else if (command == "settle") {
-    StartState start = settled_start(parameters, fcw_of(options));
-    start.band = static_cast<int>(options.number("band", start.band));
-    start.integral = options.number("integral", start.integral);
-    start.gain_integral = options.number("gain_i", start.gain_integral);
-    start.gain_proportional = options.number("gain_p", start.gain_proportional);
-    start.range = static_cast<int>(options.number("range", start.range));
-    start.phase_offset = options.number("offset", start.phase_offset);
+    StartState start = given_start(parameters, options);
     start.tracking = false;
     double phase = options.number("phase", 0.0);
     long cycles = static_cast<long>(options.number("cycles", 160));
