@@ -415,8 +415,8 @@ def settled_band(context, target_hz, guess, max_step, bias):
 
     Each run holds one band at three integral codes and at one more proportional load, all on the
     loop's own deck at its own step. The middle code comes first, from the held state, and its loaded
-    setting follows between two unloaded ones without moving the weights. A target outside the integral
-    span moves the band by the planned band ratio and runs again."""
+    setting follows without moving the weights. A target outside the integral span moves the band by the
+    planned band ratio and runs again."""
     low, middle, high = SEARCH_CODES
     band = guess
     for _ in range(3):
@@ -424,14 +424,11 @@ def settled_band(context, target_hz, guess, max_step, bias):
             raise BenchError(f"no band reaches {target_hz / 1e9:.3f} GHz")
         word = band_word(context, band)
         settings = [setting(word, middle), setting(word, middle, CENTRE_UNITS + UNIT_STEP, LOAD_SETTLE),
-                    setting(word, middle, settle=LOAD_SETTLE), setting(word, low, settle=CODE_SETTLE),
-                    setting(word, high, settle=WIDE_SETTLE)]
+                    setting(word, low, settle=CODE_SETTLE), setting(word, high, settle=WIDE_SETTLE)]
         state = held_state(context, f"held{band}", settings[0], bias)
         signals = ("clk_out", "xtop.n0", "fref_s", "clk_ref", "ring_en_b")
-        (f_first, f_loaded, f_again, f_low, f_high), _, data = open_loop(context, f"band{band}", settings, max_step,
-                                                                          state, signals)
-        # The bias still drifts after the start, so the loaded setting sits between two unloaded ones.
-        f_middle = (f_first + f_again) / 2
+        (f_middle, f_loaded, f_low, f_high), _, data = open_loop(context, f"band{band}", settings, max_step, state,
+                                                                  signals)
         points = [f_low, f_middle, f_high]
         note(f"band {band}: " + ", ".join(f"{f / 1e9:.5f} GHz at I = {c}" for c, f in zip(SEARCH_CODES, points))
              + f", {f_loaded / 1e9:.5f} GHz with {UNIT_STEP} more loads")
@@ -440,7 +437,7 @@ def settled_band(context, target_hz, guess, max_step, bias):
             if 16 <= code <= 111:
                 unit = (f_middle - f_loaded) / UNIT_STEP
                 return {"band": band, "word": word, "integral": code, "k_hz": slope, "unit_hz": unit, "data": data,
-                        "points": dict(zip(SEARCH_CODES, points)), "first_hz": f_first}
+                        "points": dict(zip(SEARCH_CODES, points)), "first_hz": f_middle}
         shift = round(math.log(target_hz / points[1]) / math.log(BAND_RATIO))
         band += shift if shift else (1 if target_hz > points[1] else -1)
     raise BenchError(f"no band holds {target_hz / 1e9:.3f} GHz within its integral span")

@@ -22,20 +22,19 @@ settling run of the model has reached on an oscillator fitted from the same deck
 The bench first runs the deck open loop, with static code sources in place of the logic, at the
 corner and at the loop's own step. The ring is held, the reference runs, and the ring is released on
 the same clk_ref rise and with the same 20 ps edge as in the transistor run, so that the bias has the
-same history when the ring starts. The run holds one band at five settings:
+same history when the ring starts. The run holds one band at four settings:
 
 | Setting | Integral code | Loads on | Settling, then 2 ns measured | Gives |
 |---|---|---|---|---|
 | 1 | 64 | 7 | 1 ns after the release | f(64), the ring's start delay, the buffer delay |
-| 2 | 64 | 9 | 0.5 ns | the proportional unit, against the mean of settings 1 and 3 |
-| 3 | 64 | 7 | 0.5 ns | |
-| 4, 5 | 24, 104 | 7 | 2.5 and 3 ns | f(I) on the parabola through three codes, the code for 3.0 GHz and K there |
+| 2 | 64 | 9 | 0.5 ns | the proportional unit, from settings 1 and 2 |
+| 3, 4 | 24, 104 | 7 | 2.5 and 3 ns | f(I) on the parabola through three codes, the code for 3.0 GHz and K there |
 
 When 3.0 GHz lies outside the three frequencies, the band moves by the planned 6.4% a band and the
 run is repeated. The search starts from band 23 at tt, 30 at ss and 14 at ff. The logic then gets
 g_I = 2 MHz / K and g_P = 1 MHz / unit. The unit is taken over the loads that the loop moves near
-lock, with the loaded setting between two unloaded ones because the bias still drifts a little after
-the start (doc/failures/loop_unit_over_seven_loads.md). The power bench uses the same search.
+lock. The ring's frequency still drifts in the first nanoseconds after the release, which the unit
+takes in (doc/failures/loop_unit_over_seven_loads.md). The power bench uses the same search.
 
 ## Start of every run
 
@@ -105,8 +104,8 @@ the n0 phase at the lock point, the bench takes
 Every figure is from the schematic, from standalone runs of `python3 benches/run.py loop --corner C`
 at the commit named, or from the signoff run of .ci/run in a fresh clone where it says so.
 
-Two-run scheme, on the working state just before commit 538d3a6, whose band run took the unit from 7 and 9 loads
-without the repeated unloaded setting:
+Two-run scheme, standalone runs on the working state just before commit 538d3a6, whose loop bench is
+the one at the final commit:
 
 | Corner | Band, settled I | K, unit | locked | phase_error_ps | model_error_pct | Step: P moved, then back | CPU (bench, transistor run) |
 |---|---|---|---|---|---|---|---|
@@ -119,6 +118,16 @@ than the band run's fit at the same codes, the lock flag fell within a few cycle
 runs gave no figure. With the held start and the band run released on the same rise, tt and ss locked
 (1 and 1.44 steps in lock, 10.5 and 12.5 ps) on an attempt that took the unit over seven loads, and
 the model then differed by 102% and 119% of the step, because its offset was not matched at the seed.
+
+The ff run stopped with "Timestep too small" at 83.4 ns of 87.6, at a reference fall. The same deck
+ran to its end with a 2.5 ps and with a 2 ps step limit, and held \|P\| within 1.62 steps in lock at
+2.5 ps, though its presets came from the band run at 3 ps; Gear integration at 3 ps stopped at 37.3 ns.
+A band run at the smaller step at ff would cost about a fifth more CPU, which the bench can not spare,
+so ff stays at 3 ps and open.
+
+A band run whose loaded setting stood between two unloaded ones moved the tt preset by 0.6 LSB, and the
+transistor run then stood 3 steps off in lock (locked 0, 12.8 ps, model 17.6%, after the benchtime
+merge); it was taken back out.
 
 The ring runs within 0.02% of the fit before the seed at tt and ss. After the seed it stays about
 0.07% slow, so clk_out moves about 3.4 ps a cycle later against fref_s while P stands near +1 step.

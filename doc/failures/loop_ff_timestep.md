@@ -14,3 +14,9 @@ stopped the step.
 Not fixed. The dco bench needs 2 ps steps at ff for the same reason, faster edges at ff, and a loop
 run at 2 ps would cost about 1.5 times the CPU of the 3 ps run. The loop at ff stays open in
 signoff/pending.
+
+The two-run transistor run at ff stopped the same way at 83.4 ns of 87.6, 12 ps after a reference
+fall (loop bench, ff, standalone, working state just before 538d3a6). Rerun by hand on the same deck,
+it ran to its end with a 2.5 ps and with a 2 ps step limit, and stopped at 37.3 ns with Gear
+integration at 3 ps. A smaller step at ff is the likely mend, with the band run at the same step so
+that the fit matches; it is not in the bench yet.
