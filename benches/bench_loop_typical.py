@@ -20,14 +20,17 @@ def main(context):
     presets = bench_loop.logic_presets(found, step_s)
     note(f"presets at {context.corner}: " + ", ".join(f"{name} {value}" for name, value in presets.items())
          + f"; K {found['k_hz'] / 1e6:.3f} MHz, unit {found['unit_hz'] / 1e6:.3f} MHz")
+    held = loop_deck.setting(found["word"], presets["INTEGRAL_PRESET"] >> 12)
+    mask = loop_deck.output_mask(held)
+    presets.update(MASK_HIGH=mask >> 32, MASK_LOW=mask & 0xFFFFFFFF)
     logic = loop_deck.compile_logic(context, presets)
 
     signals = ["ref_in", "fref_s", "clk_out", "clk_ref", "xtop.n0", "align"] + [f"p{bit}" for bit in range(14)]
     body = "\n".join([
-        loop_deck.source_lines(PHASE_STEP_STEPS * step_s, CYCLES),
+        loop_deck.source_lines(PHASE_STEP_STEPS * step_s, CYCLES, reset_release=loop_deck.EARLY_RESET),
         loop_deck.analog_top_lines(),
-        loop_deck.initial_lines(context, loop_deck.held_state(context, "held_loop", loop_deck.setting(found["word"], presets["INTEGRAL_PRESET"] >> 12), bias)),
-        loop_deck.logic_lines(logic),
+        loop_deck.initial_lines(context, loop_deck.held_state(context, "held_loop", held, bias)),
+        loop_deck.logic_lines(logic, mask=mask),
         ".option klu",
         f".tran 2p {loop_deck.stop_time(CYCLES):g} 0 {loop_deck.MAX_STEP:g} uic",
         loop_deck.write_lines(signals),

@@ -4,7 +4,7 @@ from spicerun import BenchError, emit, measure, note
 
 TARGET_HZ = 3.0e9
 TOLERANCE = 0.005               # clk_out within 0.5% of 3.0 GHz, or the figure is void
-SETTLE = 8e-9                   # bias settled and ring running
+SETTLE = loop_deck.HOLD_END + 3e-9  # the ring's start transient over
 WINDOW = 8e-9                   # two reference cycles
 
 
