@@ -29,30 +29,31 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench, signoff run of 0baeaad |
+| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench, signoff run of 6018bb2 |
 | band_high | at least 3.0 GHz | 4.902 | 3.534 | 6.725 | as above |
 | band_overlap | at least 20% | 52.3 | 49.6 | 48.0 | as above |
-| tdc_dnl | at most 0.3 LSB | 0.996, open | open, run stopped | 0.961, open | tdc bench, worst of seeds 1 to 8, 0dbbdae (tt), 72474d5 (ss, ff); a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
+| tdc_dnl | at most 0.3 LSB | 0.996 (seed 8), open | open, run stopped | 0.961 (seed 8), open | tdc bench, worst of seeds 1 to 8, signoff run of 6018bb2; a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
 | duty | at most 3% | open | open | open | no duty bench yet |
-| power | at most 30 mW at tt | 3.12 at 3.002 GHz | | | power bench, tt, signoff run of 0baeaad |
-| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, standalone run on the working state just before 538d3a6 |
-| lock | locked | 1 | 1 | open, run stopped at 83.4 ns | loop bench, two-run scheme, as above |
+| power | at most 30 mW at tt | 3.10 at 2.999 GHz | | | power bench, tt, signoff run of 6018bb2 |
+| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, signoff run of 6018bb2 |
+| lock | locked | 1 | 1 | open, run stopped at 83.4 ns | loop bench, two-run scheme, signoff run of 6018bb2 |
 | static_phase_error | at most 20 ps | 1.5 | 0.4 | open, no figure | as above |
 | model_agreement | at most 20% | 9.2 | 12.3 | open, no figure | as above, model against schematic |
-| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.12 / 4.06 | 4.17 / 4.21 | 4.15 / 3.75 | model bench, FCW 6 / 12, signoff run of 0baeaad |
-| peaking | at most 2 dB | 0.80 / 0.30 | 0.33 / 0.88 | 0.94 / 0.21 | as above |
-| relock_frequency | at most 0.1% | 0.0106 | 0.0082 | 0.0049 | model bench standalone with one ngspice, tt and ss at 4fc30b1, ff at 572b99f, worst direction |
-| relock_phase | at most 30 ps | 15.8 | 25.1 | 11.4 | as above (ss: 33.6 to 34.6 with the code delays halved or doubled, see fine_phase_wander) |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.12 / 4.05 | 4.17 / 4.24 | 4.16 / 3.79 | model bench, FCW 6 / 12, signoff run of 6018bb2 |
+| peaking | at most 2 dB | 0.52 / 0.24 | 0.15 / 1.23 | 0.65 / 0.17 | as above |
+| relock_frequency | at most 0.1% | 0.0048 | 0.0118 | 0.0045 | as above, worst direction |
+| relock_phase | at most 30 ps | 14.2 | 26.4 | 12.0 | as above, worst direction (the figures spread under tiny changes of the model's inputs, see model_figure_spread) |
 | cold_start | locked at FCW 6 and 12 | 1 | 1 | 1 | as above |
 | jitter | at most 5 ps | open | open | open | no noise benches yet |
-| logic_bench | no failure | 2, open | | | logic bench, signoff sim at 4fc30b1 (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
-| logic_reset | no unknown output | 0 | | | reset bench (Icarus) |
+| logic_bench | no failure | 2, open | | | logic bench, signoff run of 6018bb2 (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
+| logic_reset | no unknown output | 0 | | | reset bench (Icarus), signoff run of 6018bb2 |
 | flow rows | routed, no negative slack | open | | | no flow script yet |
 
 The loop bench judges the loop by the specification's two-run scheme at every corner (doc/loop.md): the
 model settles on an oscillator fitted from open-loop runs of the transistor deck, and the deck of 1,032
-kit transistors, preloaded with the settled state, holds lock and takes a reference phase step. It takes
-about 29 to 31 CPU minutes a corner. doc/lock_tt.png shows the 48-cycle whole-loop run of `make loop` at
+kit transistors, preloaded with the settled state, holds lock and takes a reference phase step. It took
+1,918 and 1,851 CPU seconds at tt and ss in the signoff run of 6018bb2, which ran .ci/run whole in 54.5
+minutes on eight cores. doc/lock_tt.png shows the 48-cycle whole-loop run of `make loop` at
 an earlier commit. The tdc bench runs in signoff and takes about
 ten CPU minutes a corner.
 

@@ -112,6 +112,9 @@ the one at the final commit:
 | tt | 23, 72.62 | 2.52, 6.62 MHz | 1 (\|P\| within 1.0) | 1.5 | 9.2 | -4, +2 steps | 1,837 s, 1,416 s |
 | ss | 30, 78.40 | 3.81, 12.19 MHz | 1 (\|P\| within 1.44) | 0.4 | 12.3 | -6, +2 steps | 1,724 s, 1,293 s |
 | ff | 14, 87.60 | 1.52, 4.47 MHz | stopped at 83.4 ns | | | | |
+| tt | signoff run of 6018bb2, same figures | | 1 | 1.5 | 9.2 | -4, +2 steps | 1,918 s, 1,509 s |
+| ss | signoff run of 6018bb2, same figures | | 1 | 0.4 | 12.3 | -6, +2 steps | 1,851 s, 1,469 s |
+| ff | signoff run of 6018bb2 | | stopped at 83.4 ns | | | | |
 
 Before the held start and the output mask, the transistor ring ran 0.6% (tt) and 1.4% (ss) faster
 than the band run's fit at the same codes, the lock flag fell within a few cycles of the seed, and the
