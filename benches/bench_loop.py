@@ -171,9 +171,7 @@ def main(context):
     shift = placement(found, settled["integral"])
     note(f"reference shifted by {shift * 1e12:.1f} ps from edge {RELEASE_CYCLE + 1} on")
     held = loop_deck.setting(found["word"], math.floor(settled["integral"]))
-    mask = loop_deck.output_mask(held)
-    presets.update(MASK_HIGH=mask >> 32, MASK_LOW=mask & 0xFFFFFFFF)
-    logic = loop_deck.compile_logic(context, presets)
+    logic, mask = loop_deck.held_logic(context, presets, held)
     start_bias = loop_deck.held_state(context, "held_loop", held, bias)
     stop = (loop_deck.reference_edge(LAST_SAMPLE + 1, STEP_STEPS * step_s, STEP_EDGE, shift, RELEASE_CYCLE + 1)
             + loop_deck.REFERENCE_PERIOD / 2 + 0.3e-9)
@@ -200,7 +198,7 @@ def main(context):
     pulled = words[-1] - words[LOCKED_SAMPLES]
     count_right = abs(jump + STEP_STEPS) <= COUNT_TOLERANCE
     correction_right = pulled >= 1.0 and abs(words[-1]) < abs(words[LOCKED_SAMPLES])
-    held = max(abs(word) for word in in_lock) <= LOCK_WINDOW
+    in_window = max(abs(word) for word in in_lock) <= LOCK_WINDOW
     note("P after each sample: " + " ".join(f"{word:+.2f}" for word in words))
     note("clk_out after fref_s: " + " ".join(f"{phase * 1e12:+.1f}" for phase in phases) + " ps")
     note(f"in lock: |P| worst {max(abs(word) for word in in_lock):.3f} steps; step: P moved {jump:+.2f} steps "
@@ -215,7 +213,7 @@ def main(context):
                    for a, b in zip(phases[LOCKED_SAMPLES:], model[LOCKED_SAMPLES:])]
     note("model clk_out after fref_s: " + " ".join(f"{phase * 1e12:+.1f}" for phase in model) + " ps")
 
-    emit("locked", 1 if held and count_right and correction_right else 0)
+    emit("locked", 1 if in_window and count_right and correction_right else 0)
     emit("phase_error_ps", abs(sum(static) / len(static)) * 1e12)
     emit("model_error_pct", max(differences) / (STEP_STEPS * step_s) * 100)
     emit("settle_lock_cycle", settled["lock_cycle"])

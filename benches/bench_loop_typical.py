@@ -21,9 +21,7 @@ def main(context):
     note(f"presets at {context.corner}: " + ", ".join(f"{name} {value}" for name, value in presets.items())
          + f"; K {found['k_hz'] / 1e6:.3f} MHz, unit {found['unit_hz'] / 1e6:.3f} MHz")
     held = loop_deck.setting(found["word"], presets["INTEGRAL_PRESET"] >> 12)
-    mask = loop_deck.output_mask(held)
-    presets.update(MASK_HIGH=mask >> 32, MASK_LOW=mask & 0xFFFFFFFF)
-    logic = loop_deck.compile_logic(context, presets)
+    logic, mask = loop_deck.held_logic(context, presets, held)
 
     signals = ["ref_in", "fref_s", "clk_out", "clk_ref", "xtop.n0", "align"] + [f"p{bit}" for bit in range(14)]
     body = "\n".join([

@@ -54,6 +54,12 @@ def compile_logic(context, presets, top="caiven_cosim", extra=()):
     return image
 
 
+def held_logic(context, presets, held):
+    """The cosim image with its output mask set to the codes held at the start, and that mask."""
+    mask = output_mask(held)
+    return compile_logic(context, dict(presets, MASK_HIGH=mask >> 32, MASK_LOW=mask & 0xFFFFFFFF)), mask
+
+
 def band_word(context, band):
     """The cap word of a band, read from the generated table by a one-line Icarus run."""
     source = context.path("band_word.sv")
