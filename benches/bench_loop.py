@@ -147,7 +147,8 @@ def placement(found, integral):
 def main(context):
     step_s = 1 / TARGET_HZ / 18
     bias = loop_deck.bias_point(context, loop_deck.SEARCH_CODES[1])
-    found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], loop_deck.MAX_STEP, bias)
+    max_step = loop_deck.MAX_STEP[context.corner]
+    found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], max_step, bias)
     band_run_timing(found)
     presets = logic_presets(found, step_s)
     note(f"presets at {context.corner}: " + ", ".join(f"{name} {value}" for name, value in presets.items())
@@ -184,7 +185,7 @@ def main(context):
         loop_deck.logic_lines(logic, mask=mask),
         # KLU takes 17% less CPU than the default solver on this deck (24 ns at tt, same iteration count).
         ".option klu",
-        f".tran 2p {stop:g} 0 {loop_deck.MAX_STEP:g} uic",
+        f".tran 2p {stop:g} 0 {max_step:g} uic",
         loop_deck.write_lines(signals),
     ])
     deck = context.write_deck("loop", body, include=loop_deck.INCLUDES)

@@ -14,8 +14,8 @@ def main(context):
         raise BenchError("the long loop runs at tt only")
     step_s = 1 / bench_loop.TARGET_HZ / 18
     bias = loop_deck.bias_point(context, loop_deck.SEARCH_CODES[1])
-    found = loop_deck.settled_band(context, bench_loop.TARGET_HZ, loop_deck.BAND_GUESS[context.corner],
-                                   loop_deck.MAX_STEP, bias)
+    max_step = loop_deck.MAX_STEP[context.corner]
+    found = loop_deck.settled_band(context, bench_loop.TARGET_HZ, loop_deck.BAND_GUESS[context.corner], max_step, bias)
     bench_loop.band_run_timing(found)
     presets = bench_loop.logic_presets(found, step_s)
     note(f"presets at {context.corner}: " + ", ".join(f"{name} {value}" for name, value in presets.items())
@@ -30,7 +30,7 @@ def main(context):
         loop_deck.initial_lines(context, loop_deck.held_state(context, "held_loop", held, bias)),
         loop_deck.logic_lines(logic, mask=mask),
         ".option klu",
-        f".tran 2p {loop_deck.stop_time(CYCLES):g} 0 {loop_deck.MAX_STEP:g} uic",
+        f".tran 2p {loop_deck.stop_time(CYCLES):g} 0 {max_step:g} uic",
         loop_deck.write_lines(signals),
     ])
     deck = context.write_deck("loop", body, include=loop_deck.INCLUDES)

@@ -10,7 +10,8 @@ WINDOW = 8e-9                   # two reference cycles
 
 def main(context):
     bias = loop_deck.bias_point(context, loop_deck.SEARCH_CODES[1])
-    found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], loop_deck.MAX_STEP, bias)
+    max_step = loop_deck.MAX_STEP[context.corner]
+    found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], max_step, bias)
     code = round(found["integral"])
     stop = SETTLE + WINDOW
     body = "\n".join([
@@ -19,7 +20,7 @@ def main(context):
         loop_deck.analog_top_lines(),
         loop_deck.initial_lines(context, loop_deck.held_state(context, "held_power", loop_deck.setting(found["word"], code), bias)),
         ".option klu",
-        f".tran 2p {stop:g} 0 {loop_deck.MAX_STEP:g} uic",
+        f".tran 2p {stop:g} 0 {max_step:g} uic",
         f".meas tran supply_current avg i(vsupply) from={SETTLE:g} to={stop:g}",
         ".save i(vsupply)",
         loop_deck.write_lines(["clk_out"], "power.txt"),

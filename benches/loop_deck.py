@@ -356,7 +356,9 @@ UNIT_STEP = 2                   # the unit is taken over the loads that the loop
 SEARCH_CODES = (24, 64, 104)    # integral codes across the span of the settled band
 BAND_RATIO = 1.064              # planned ratio of adjacent bands
 BAND_GUESS = {"tt": 23, "ss": 30, "ff": 14}  # where the band search starts for 3.0 GHz
-MAX_STEP = 3e-12                # at 4 ps ngspice stops with a time step too small at a reference edge
+# Largest time step of every loop-deck run. At 4 ps ngspice stops with a time step too small at a reference
+# edge; at ff, whose edges are faster, 3 ps stops the same way 12 ps after a reference fall, and 2.5 ps runs.
+MAX_STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 
 
 def setting(word, integral, units=CENTRE_UNITS, settle=RING_START):
