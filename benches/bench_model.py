@@ -447,69 +447,27 @@ def decisions(context, shape):
 
 
 # VBP SETTLING
-# With the bypass closed vbp follows the bias at once, and when it opens vbp moves through the filter
-# from where the switch left it to its open level. One DC point with the bypass closed, one transient
-# across the opening and the open level of the weight run give the step and the time constant, and two
-# ring runs give df/dvbp. The ring's load gates, biased as in the ring, load vbp and carry its leakage.
+# Once the bypass opens, the gate leakage of the ring's loads drops across the filter resistor and vbp
+# rises by that drop with the filter's time constant, so the ring slows by df/dvbp times the drop. The
+# ring runs take vbp at its level with the bypass closed, where it starts. A transient across the opening
+# can not reach the end of a 50 us settling, and its open level came from a run without the load gates,
+# so it found no step at any corner. The drop, the time constant and df/dvbp are therefore typed in from
+# the hand runs of the bias note (schematic): df/dvbp at tt in band 23 at 3.05 GHz is taken at every
+# corner and band, and the time constant at ff is the filter's 1 Mohm and 50 pF scaled by 0.8 each.
 
-OPEN_S = 10e-9
-SETTLE_READ_S = 2e-6
-
-
-def vbp_loads():
-    lines = []
-    ring = (ROOT / "spice" / "dco_ring.sp").read_text()
-    for cell in ("nor_stage", "nor_interp"):
-        instances = len(re.findall(rf"(?im)^x\S+\s.*\s{cell}\s*$", ring))
-        text = (ROOT / "spice" / f"{cell}.sp").read_text()
-        devices = re.findall(r"(?im)^N\S+\s+\S+\s+vbp\s+\S+\s+\S+\s+(pmos_lvt|nmos_lvt)\s+([^$\n]*)", text)
-        if not instances or not devices:
-            raise BenchError(f"no vbp load found for {cell}")
-        for index in range(instances):
-            for number, (model, size) in enumerate(devices):
-                lines.append(f"Nload_{cell}{index}_{number} vdd vbp vdd vdd {model} {size.strip()}")
-    return lines
+VBP_DROP_V = {"tt": 0.52e-3, "ss": 1.13e-3, "ff": 0.24e-3}
+VBP_TIME_CONSTANT_S = {"tt": 50e-6, "ss": 72e-6, "ff": 32e-6}
+VBP_SENSITIVITY_HZ_PER_V = -19.4e9
+VBP_SENSITIVITY_AT_HZ = 3.05e9
 
 
-def bias_deck(context, name, open_at):
-    lines = ["Vdd vdd 0 {vdd}", "xbias vbp vtop vfloor bypass vdd 0 bias_mirror"]
-    source = f"pwl(0 0 {open_at:.6g} 0 {open_at + 10e-12:.6g} {{vdd}})" if open_at else "dc 0"
-    lines += [f"Vbypass_drive bypass_drive 0 {source}", "xdrive_bypass bypass_drive bypass vdd 0 logic_driver"]
-    for bit in range(7):
-        for name_bit, level in ((f"wint{bit}", 64 >> bit & 1), (f"wmain{bit}", 63 >> bit & 1)):
-            lines += [f"V{name_bit}_drive {name_bit}_drive 0 {0.0 if level else context.vdd:.6g}",
-                      f"xdrive_{name_bit} {name_bit}_drive {name_bit} vdd 0 logic_driver"]
-    lines.append("xdac_int " + " ".join(f"wint{bit}" for bit in range(7)) + " vtop vfloor vw_int vdd 0 weight_dac")
-    lines.append("xdac_main " + " ".join(f"wmain{bit}" for bit in range(7)) + " vtop vfloor vw_main vdd 0 weight_dac")
-    lines += ["Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=144", "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=1728",
-              "Cwire_vbp vbp 0 {wire_cap}"] + vbp_loads()
-    control = [".control", "op", "let vbp_closed = v(vbp)", "print vbp_closed"]
-    if open_at:
-        control += [f"tran 1n {open_at + SETTLE_READ_S:.6g}",
-                    f"meas tran vbp_opened find v(vbp) at={open_at + 1e-9:.6g}",
-                    f"meas tran vbp_later find v(vbp) at={open_at + SETTLE_READ_S:.6g}"]
-    control.append(".endc")
-    return context.write_deck(name, "\n".join(lines + control))
-
-
-def vbp_settling(context, word, code, hz, vbp_open, levels):
-    """The fractional frequency step when the bypass opens, and its time constant."""
-    measured = context.run_ngspice(bias_deck(context, "bypass", OPEN_S), minutes=20)
-    opened, later = measured.need("vbp_opened"), measured.need("vbp_later")
-    step = opened - vbp_open
-    note(f"vbp {measured.need('vbp_closed'):.5f} V closed, {opened:.5f} V just open, {vbp_open:.5f} V open")
-    if abs(step) < 1e-5 or (later - vbp_open) / step <= 0 or (later - vbp_open) / step >= 1:
-        note("vbp does not move measurably after the bypass opens")
-        return 0.0, 0.0
-    period = period_guess(context, hz, 1.0)
-    slopes = {}
-    for tag, vbp in (("low", vbp_open), ("high", vbp_open + 5e-3)):
-        runs = [(f"vbp_{tag}", code, 7, 0, period)]
-        slopes[tag] = frequencies(context, word, runs, vbp, levels, reference=False)[f"vbp_{tag}"]
-    sensitivity = (slopes["high"] - slopes["low"]) / 5e-3
-    note(f"df/dvbp {sensitivity / 1e9:.2f} GHz/V")
-    tau = -SETTLE_READ_S / math.log((later - vbp_open) / step)
-    return sensitivity * step / slopes["low"], tau
+def vbp_settling(context):
+    """The ring's fractional frequency change from the bypass opening to the settled filter, and its time
+    constant, typed in for this corner."""
+    if context.corner not in VBP_DROP_V:
+        raise BenchError(f"no typed-in vbp settling for corner {context.corner}")
+    change = VBP_SENSITIVITY_HZ_PER_V * VBP_DROP_V[context.corner] / VBP_SENSITIVITY_AT_HZ
+    return change, VBP_TIME_CONSTANT_S[context.corner]
 
 
 # SETTLED BANDS
@@ -600,7 +558,8 @@ def write_parameters(context, words, tuning, units, unit_at, exponent, shape, in
         lines.append(f"sampler {node} {instants[2 * node]:.6g} {instants[2 * node + 1]:.6g}")
     lines += [f"align {instants[-1]:.6g}", f"retime {retime:.6g}", f"buffer_delay {shape['buffer_delay']:.6g}"]
     lines += [f"clock_delay {CLOCK_DELAY_S:.6g}", f"switch_delay {SWITCH_DELAY_S:.6g}", f"code_delay {CODE_DELAY_S:.6g}"]
-    lines += [f"vbp_step {settling[0]:.6g}", f"vbp_time_constant {settling[1]:.6g}"]
+    lines += [f"vbp_step {settling[0]:.6g}", f"vbp_time_constant {settling[1]:.6g}",
+              "source vbp typed in from the hand runs of the bias note: leakage drop, time constant, df/dvbp at tt"]
     path = context.path("model_parameters.txt")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -714,12 +673,10 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     instants, retime = decisions(context, shape)
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
          + f"; align {instants[-1] * 1e12:.1f}, retime {retime * 1e12:.1f}, buffer {shape['buffer_delay'] * 1e12:.1f}")
-    settling = (0.0, 0.0)
-    if bias_has_bypass():
-        settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp, levels)
-        note(f"vbp settling: {settling[0] * 100:.4f}% of f, time constant {settling[1] * 1e6:.2f} us")
-    else:
-        note("bias_mirror has no bypass: the vbp filter settling is not modelled")
+    if not bias_has_bypass():
+        raise BenchError("bias_mirror has no bypass port")
+    settling = vbp_settling(context)
+    note(f"vbp settling (typed in): {settling[0] * 100:.4f}% of f, time constant {settling[1] * 1e6:.1f} us")
     return write_parameters(context, words, tuning, units, unit_at, exponent, shape, instants, retime, settling), reruns
 
 

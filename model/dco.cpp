@@ -45,7 +45,7 @@ double Dco::frequency_now() const {
 double Dco::bias_error(double time) const {
   const Segment &last = segments_.back();
   if (last.opened < 0.0 || parameters_.vbp_time_constant <= 0.0 || time < last.opened) return 0.0;
-  return parameters_.vbp_step * std::exp(-(time - last.opened) / parameters_.vbp_time_constant);
+  return parameters_.vbp_step * (1.0 - std::exp(-(time - last.opened) / parameters_.vbp_time_constant));
 }
 
 double Dco::phase_at(double time) const {
@@ -60,12 +60,13 @@ double Dco::phase_in(const Segment &segment, double time) const {
   double phase = segment.phase + segment.hz * (time - segment.start);
 
   // Bias error
-  // vbp settles through the filter after the bypass opens, and the frequency follows it.
+  // vbp moves by the leakage drop through the filter after the bypass opens, and the frequency follows it.
   double tau = parameters_.vbp_time_constant;
   if (segment.opened >= 0.0 && tau > 0.0 && time > segment.opened) {
     double from = std::max(segment.start, segment.opened);
-    phase += segment.hz * parameters_.vbp_step * tau *
-             (std::exp(-(from - segment.opened) / tau) - std::exp(-(time - segment.opened) / tau));
+    double settled = (time - from) - tau * (std::exp(-(from - segment.opened) / tau) -
+                                            std::exp(-(time - segment.opened) / tau));
+    phase += segment.hz * parameters_.vbp_step * settled;
   }
   return phase;
 }
@@ -83,7 +84,7 @@ void Dco::apply(double time, const RingCodes &codes) {
   if (codes.bypass) {
     current.opened = -1.0;
   } else if (codes_.bypass || current.opened < 0.0) {
-    current.opened = time;
+    current.opened = time + opening_delay_;
   }
   codes_ = codes;
   current.hz = frequency(codes);

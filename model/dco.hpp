@@ -31,6 +31,10 @@ class Dco {
   const RingCodes &codes() const { return codes_; }
   void shift_phase(double cycles);           // the held phase at release, for start-phase sweeps
   void disturb(double time, double fraction); // frequency error from outside the loop, as a supply step
+  double bias_error(double time) const;      // fractional frequency change of the vbp filter so far
+  // The ring sees every opening of the bypass this much later than the core makes it, which stands
+  // for a shorter bias wait before band search.
+  void delay_opening(double seconds) { opening_delay_ = seconds; }
 
  private:
   struct Segment {
@@ -40,12 +44,12 @@ class Dco {
     double opened;        // bypass opening time, negative while closed
   };
 
-  double bias_error(double time) const;
   double phase_in(const Segment &segment, double time) const;
 
   const Parameters &parameters_;
   RingCodes codes_;
   double disturbance_ = 0.0;
+  double opening_delay_ = 0.0;
   std::deque<Segment> segments_;
 };
 

@@ -151,9 +151,13 @@ Session::Session(const Parameters &parameters, const StartState &start, double p
   core.override_start(start);
 }
 
-ColdTile::ColdTile(const Parameters &parameters, int fcw, double phase_steps) : Tile(parameters, phase_steps) {
+ColdTile::ColdTile(const Parameters &parameters, int fcw, double phase_steps, long bias_wait)
+    : Tile(parameters, phase_steps) {
   if (!Core::has_sequencer()) throw std::runtime_error("the core has no sequencer, so no cold start");
+  if (bias_wait < 1 || bias_wait > kBiasWaitCycles)
+    throw std::invalid_argument("the bias wait must be 1 to " + std::to_string(kBiasWaitCycles) + " cycles");
   cold_fcw_ = fcw;
+  loop.dco.delay_opening((kBiasWaitCycles - bias_wait) / parameters.reference_hz);
 }
 
 // BANDWIDTH
@@ -171,7 +175,7 @@ Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_
   std::unique_ptr<Tile> tile;
   if (Core::has_sequencer()) {
     tile = std::make_unique<ColdTile>(parameters, fcw, 0.0);
-    if (tile->run_until_locked(40000) < 0) throw std::runtime_error("no lock after the cold start");
+    if (tile->run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock after the cold start");
   } else {
     tile = std::make_unique<Session>(parameters, settled_start(parameters, fcw), 0.0);
   }
@@ -270,12 +274,12 @@ ColdStart cold_start(const Parameters &parameters, int fcw, long limit) {
 
 // Both levels are calibrated and locked once, the loop sits at the first level, and the switch is timed
 // from the tile's request. The window is the 16 reference cycles that end 0.5 us after it.
-Relock relock(const Parameters &parameters, int from, int to) {
+Relock relock(const Parameters &parameters, int from, int to, long bias_wait) {
   if (!Core::has_levels()) throw std::runtime_error("the core has no level registers, so no relock");
   constexpr long kLimit = 40000;
   constexpr long kSettle = 2000;
-  ColdTile tile(parameters, from, 0.0);
-  if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the first level");
+  ColdTile tile(parameters, from, 0.0, bias_wait);
+  if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock at the first level");
   tile.configure(1, to);
   tile.request(1);
   if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the second level");
@@ -300,6 +304,35 @@ Relock relock(const Parameters &parameters, int from, int to) {
   Relock result;
   result.frequency_error_pct = std::fabs(measured.frequency_hz / (to * parameters.reference_hz) - 1.0) * 100.0;
   result.phase_error_ps = std::fabs(measured.phase_s) * 1e12;
+  return result;
+}
+
+// BIAS WAIT
+// Band search starts when the core's own wait ends, kBiasWaitCycles after the ring's release.
+BiasDrift bias_drift(const Parameters &parameters, int fcw, long bias_wait, long settle) {
+  constexpr long kMean = 32;
+  ColdTile tile(parameters, fcw, 0.0, bias_wait);
+  long cycles = tile.run_until_locked(kColdStartLimit);
+  if (cycles < 0) throw std::runtime_error(cycles == -1 ? "cal_fail in the cold start" : "no lock after the cold start");
+  long search = tile.released_at() + kBiasWaitCycles;
+  long lock = tile.cycle();
+  tile.run(kMean + settle);
+  if (!tile.status().locked) throw std::runtime_error("lock lost while the vbp filter settles");
+
+  const auto &records = tile.loop.records;
+  auto mean_integral = [&](long first) {
+    double sum = 0.0;
+    for (long k = first; k < first + kMean; ++k) sum += records[k].status.integral;
+    return sum / kMean;
+  };
+  const Dco &dco = tile.loop.dco;
+  double at_search = dco.bias_error(tile.loop.fref(search));
+  double at_lock = dco.bias_error(tile.loop.fref(lock));
+  BiasDrift result;
+  result.lock_cycles = lock - search;
+  result.search_drift_pct = (at_lock - at_search) * 100.0;
+  result.remaining_pct = (parameters.vbp_step - at_lock) * 100.0;
+  result.integral_moved_lsb = mean_integral(static_cast<long>(records.size()) - kMean) - mean_integral(lock);
   return result;
 }
 
@@ -377,7 +410,7 @@ RelockParts relock_parts(const Parameters &parameters, int from, int to, const A
   Parameters local = parameters;
   ColdTile tile(local, from, 0.0);
   tile.loop.keep_edges = true;
-  if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the first level");
+  if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock at the first level");
   tile.configure(1, to);
   tile.request(1);
   if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the second level");
@@ -432,7 +465,7 @@ Wander phase_wander(const Parameters &parameters, int fcw, long settle, long cyc
   if (cycles < 2) throw std::invalid_argument("the wander needs two cycles or more");
   ColdTile tile(parameters, fcw, 0.0);
   tile.loop.keep_edges = true;
-  if (tile.run_until_locked(40000) < 0) throw std::runtime_error("no lock after the cold start");
+  if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock after the cold start");
   tile.run(settle + cycles + 1);
   const auto &records = tile.loop.records;
   const auto &edges = tile.loop.clk_out_edges;

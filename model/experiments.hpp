@@ -14,6 +14,8 @@ constexpr double kUnitNominalHz = 1.0e6;           // U_nominal, g_P = U_nominal
 constexpr double kProportionalGain = 0.072;        // a
 constexpr int kLatency = 2;                        // fref_s edge to new codes, cycles
 constexpr int kResetCycles = 2;
+constexpr long kBiasWaitCycles = 65536;            // BIAS_WAIT_CYCLES, bypass open before band search
+constexpr long kColdStartLimit = kBiasWaitCycles + 40000;   // reset to the first lock
 
 // Band, code and trims that calibration would give for an FCW, from the block figures.
 StartState settled_start(const Parameters &parameters, int fcw);
@@ -48,9 +50,11 @@ class Session : public Tile {
 };
 
 // A tile through a cold start at an FCW: reset, band search, both gain calibrations, phase alignment.
+// A bias wait shorter than the core's own is what the ring sees when the bypass opens that many cycles
+// before band search.
 class ColdTile : public Tile {
  public:
-  ColdTile(const Parameters &parameters, int fcw, double phase_steps);
+  ColdTile(const Parameters &parameters, int fcw, double phase_steps, long bias_wait = kBiasWaitCycles);
 };
 
 struct Bandwidth {
@@ -79,7 +83,18 @@ struct Relock {
   double frequency_error_pct = 0.0;
   double phase_error_ps = 0.0;
 };
-Relock relock(const Parameters &parameters, int from, int to);
+Relock relock(const Parameters &parameters, int from, int to, long bias_wait = kBiasWaitCycles);
+
+// BIAS WAIT
+// A cold start with a given bias wait: the ring's own frequency change from the start of band search to
+// lock, and how far the integral word then moves while the vbp filter settles.
+struct BiasDrift {
+  long lock_cycles = 0;              // band search to lock
+  double search_drift_pct = 0.0;     // ring change from band search to lock
+  double remaining_pct = 0.0;        // ring change still to come at lock
+  double integral_moved_lsb = 0.0;   // mean I over 32 cycles, settle cycles after lock against at lock
+};
+BiasDrift bias_drift(const Parameters &parameters, int fcw, long bias_wait, long settle);
 
 // clk_out rises against fref_s rises from a given start, with a reference phase step.
 struct Edges {

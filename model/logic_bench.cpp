@@ -56,9 +56,9 @@ void cold_start_case(int fcw, double phase_steps) {
   std::string name = text("cold start at FCW %.0f, ring starting %.1f steps from fref_s", fcw, phase_steps);
   run_case(name, [&] {
     ColdTile tile(nominal(), fcw, phase_steps);
-    long cycles = tile.run_until_locked(40000);
+    long cycles = tile.run_until_locked(kColdStartLimit);
     if (cycles < 0) {
-      check(false, name, cycles == -1 ? "cal_fail" : "no lock in 40000 cycles");
+      check(false, name, cycles == -1 ? "cal_fail" : text("no lock in %.0f cycles", kColdStartLimit));
       return;
     }
     tile.loop.keep_edges = true;
@@ -81,7 +81,7 @@ void calibration_failure_case() {
     for (auto &points : slow.bands)
       for (auto &point : points) point.hz *= 0.3;
     ColdTile tile(slow, 12, 0.0);
-    long cycles = tile.run_until_locked(40000);
+    long cycles = tile.run_until_locked(kColdStartLimit);
     tile.run(64);
     Status status = tile.status();
     check(cycles == -1 && status.cal_fail && !status.locked, name,
@@ -96,7 +96,7 @@ void level_change_case(int from, int to) {
   std::string name = text("level change FCW %.0f to %.0f from stored codes", from, to);
   run_case(name, [&] {
     ColdTile tile(nominal(), from, 0.0);
-    if (tile.run_until_locked(40000) < 0) throw std::runtime_error("no first lock");
+    if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no first lock");
     tile.configure(1, to);
     tile.request(1);
     if (tile.run_until_locked(40000) < 0) throw std::runtime_error("no lock at the second level");

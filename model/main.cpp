@@ -18,8 +18,9 @@ const char *kUsage =
     "  settled     fcw\n"
     "  bandwidth   fcw [depth=4]\n"
     "  sweep       fcw [points=36] [cycles=600]\n"
-    "  cold-start  fcw [limit=40000]\n"
-    "  relock      from to\n"
+    "  cold-start  fcw [limit=105536]\n"
+    "  relock      from to [wait=65536]\n"
+    "  bias-wait   fcw [wait=256] [settle=50000]\n"
     "  relock-parts from to [clock_delay switch_delay code_delay]\n"
     "  wander      fcw [settle=2000] [cycles=1000]\n"
     "  step        fcw [band integral gain_i gain_p range offset tracking fraction]\n"
@@ -112,6 +113,24 @@ void wander_command(const Parameters &parameters, Options &options) {
   print("wander_largest_step_ps", result.largest_step_ps);
 }
 
+// A cold start with the given bias wait against one with the core's own.
+void bias_wait_command(const Parameters &parameters, Options &options) {
+  int fcw = fcw_of(options);
+  long wait = static_cast<long>(options.number("wait", 256));
+  long settle = static_cast<long>(options.number("settle", 50000));
+  options.finish();
+  print("vbp_step_pct", parameters.vbp_step * 100.0);
+  print("vbp_time_constant_us", parameters.vbp_time_constant * 1e6);
+  for (long cycles : {wait, kBiasWaitCycles}) {
+    BiasDrift result = bias_drift(parameters, fcw, cycles, settle);
+    std::string tag = "_" + std::to_string(cycles);
+    print(("search_drift_pct" + tag).c_str(), result.search_drift_pct);
+    print(("remaining_at_lock_pct" + tag).c_str(), result.remaining_pct);
+    print(("integral_moved_lsb" + tag).c_str(), result.integral_moved_lsb);
+    print(("lock_cycles" + tag).c_str(), result.lock_cycles);
+  }
+}
+
 // The override group as given, each code defaulting to the calibration's own.
 StartState given_start(const Parameters &parameters, Options &options) {
   StartState start = settled_start(parameters, fcw_of(options));
@@ -155,7 +174,7 @@ int run(int argc, char **argv) {
     print("start_phase_worst_steps", result.worst_steps);
   } else if (command == "cold-start") {
     int fcw = fcw_of(options);
-    long limit = static_cast<long>(options.number("limit", 40000));
+    long limit = static_cast<long>(options.number("limit", kColdStartLimit));
     options.finish();
     ColdStart result = cold_start(parameters, fcw, limit);
     print("locked", result.locked);
@@ -164,10 +183,13 @@ int run(int argc, char **argv) {
   } else if (command == "relock") {
     int from = fcw_of(options, "from");
     int to = fcw_of(options, "to");
+    long wait = static_cast<long>(options.number("wait", kBiasWaitCycles));
     options.finish();
-    Relock result = relock(parameters, from, to);
+    Relock result = relock(parameters, from, to, wait);
     print("relock_freq_error_pct", result.frequency_error_pct);
     print("relock_phase_error_ps", result.phase_error_ps);
+  } else if (command == "bias-wait") {
+    bias_wait_command(parameters, options);
   } else if (command == "relock-parts") {
     relock_parts_command(parameters, options);
   } else if (command == "wander") {

@@ -206,8 +206,12 @@ Parameters nominal_parameters() {
   parameters.clock_delay = 40e-12;
   parameters.switch_delay = 50e-12;
   parameters.code_delay = 0.8e-9;
-  parameters.vbp_step = 0.002;
-  parameters.vbp_time_constant = 2e-6;
+
+  // VBP FILTER
+  // Hand runs of the bias at tt: the load gates' leakage drops 0.52 mV across the filter resistor once
+  // the bypass opens, with 50 us, and df/dvbp is -19.4 GHz/V at 3.05 GHz.
+  parameters.vbp_step = -19.4e9 * 0.52e-3 / 3.05e9;
+  parameters.vbp_time_constant = 50e-6;
   parameters.sources["all"] = "typed-in nominal values at tt";
   parameters.check();
   return parameters;

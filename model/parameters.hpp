@@ -36,7 +36,7 @@ struct Parameters {
   double clock_delay = 0.0; // fref_s rise to clk_ref rise
   double switch_delay = 0.0;// clk_ref rise to new band, loads, range and ring_en at the ring
   double code_delay = 0.0;  // clk_ref rise to the new weights at the ring, through the DACs
-  double vbp_step = 0.0;    // fractional frequency error when the bypass opens
+  double vbp_step = 0.0;    // fractional frequency change from the bypass opening to the settled filter
   double vbp_time_constant = 0.0;
   std::map<std::string, std::string> sources;              // where each group came from
 

@@ -14,7 +14,7 @@ module caiven_core #(
   parameter int LOSS_CYCLES = 4,
   parameter int LOSS_WINDOW = 6 * 16,
   parameter int HOLD_CYCLES = 16,
-  parameter int BIAS_WAIT_CYCLES = 256,
+  parameter int BIAS_WAIT_CYCLES = 65536, // 262 us, 3.6 vbp filter time constants at ss
   parameter int REACH = 13,             // band search limit, 1/256 of the target
   parameter int LOCK_TIMEOUT = 2048,
   parameter int ALIGN_SETTLE = 64,

@@ -2,7 +2,7 @@
 module sequencer #(
   parameter int LATENCY = 2,             // decision edge to codes at the DCO, cycles
   parameter int HOLD_CYCLES = 16,        // ring held, bias filter bypassed
-  parameter int BIAS_WAIT_CYCLES = 256,  // bypass open before band search
+  parameter int BIAS_WAIT_CYCLES = 65536, // bypass open before band search, 262 us
   parameter int INTEGRAL_STEP = 16,      // integral code step for g_I, LSB
   parameter int REACH = 13,              // band search limit, 1/256 of the target
   parameter int LOCK_TIMEOUT = 2048,
@@ -94,6 +94,10 @@ module sequencer #(
   localparam int RANGE_LIMIT_1 = int'((UNIT_STEPS_X1000 + F_REF_KHZ * 866) / (F_REF_KHZ * 1732));
   localparam int RANGE_LIMIT_3 = int'((UNIT_STEPS_X1000 + F_REF_KHZ * 2598) / (F_REF_KHZ * 5196));
   localparam logic [18:0] MID_WORD = 19'(64 * 4096);
+  // The bias wait runs on cycle and a count of its 4096-cycle wraps.
+  localparam int BIAS_LAST = BIAS_WAIT_CYCLES - 1;
+  localparam int BIAS_WRAPS = BIAS_LAST / 4096;
+  localparam int BIAS_WRAP_BITS = (BIAS_WRAPS > 0) ? $clog2(BIAS_WRAPS + 1) : 1;
 
   typedef enum logic [3:0] {
     HOLD, BIAS_WAIT, CODE_WAIT, COUNT, DIVIDE, CLOSE_WAIT, LOCK_WAIT,
@@ -107,6 +111,7 @@ module sequencer #(
   state_t             state;
   step_t              step;
   logic [11:0]        cycle;
+  logic [BIAS_WRAP_BITS-1:0] bias_wraps;
   logic [4:0]         band_register;
   logic [1:0]         range_register;
   logic [3:0]         loads_register;
@@ -230,6 +235,7 @@ module sequencer #(
       state             <= HOLD;
       step              <= SEARCH;
       cycle             <= '0;
+      bias_wraps        <= '0;
       current_level     <= '0;
       band_register     <= 5'd16;
       range_register    <= '0;
@@ -297,15 +303,18 @@ module sequencer #(
             state             <= CLOSE_WAIT;
             cycle             <= '0;
           end else if (cycle >= 12'(HOLD_CYCLES - 1)) begin
-            tracking <= 1'b0;
-            state    <= BIAS_WAIT;
-            cycle    <= '0;
+            tracking   <= 1'b0;
+            state      <= BIAS_WAIT;
+            cycle      <= '0;
+            bias_wraps <= '0;
           end
         end
 
         BIAS_WAIT:
-          if (cycle >= 12'(BIAS_WAIT_CYCLES - 1))
+          if (bias_wraps == BIAS_WRAP_BITS'(BIAS_WRAPS) && cycle >= 12'(BIAS_LAST % 4096))
             calibrate();
+          else if (cycle == 12'hfff)
+            bias_wraps <= bias_wraps + BIAS_WRAP_BITS'(1);
 
         // COUNTS
         CODE_WAIT:

@@ -46,6 +46,19 @@ check(bench_model.settled_band([near, far], 12) == (0, 64.0), "nearest mid code 
 check(bench_model.settled_band([{}, near], 12)[0] == 1, "an unmeasured band is passed over")
 check(raises(lambda: bench_model.settled_band([far], 6)), "no band within its codes fails")
 
+# VBP SETTLING
+# 0.52 mV of drop at -19.4 GHz/V slows a 3.05 GHz ring by 10.1 MHz, 0.331%, with 50 us at tt.
+class Corner:
+    def __init__(self, corner):
+        self.corner = corner
+
+
+change, tau = bench_model.vbp_settling(Corner("tt"))
+check(abs(change + 0.0033075) < 1e-6 and tau == 50e-6, "typed-in vbp settling at tt", f"{change * 100:.4f}%, {tau * 1e6:.0f} us")
+slow, slow_tau = bench_model.vbp_settling(Corner("ss"))
+check(slow < change < 0 and slow_tau > tau, "ss settles further and slower than tt", f"{slow * 100:.4f}%, {slow_tau * 1e6:.0f} us")
+check(raises(lambda: bench_model.vbp_settling(Corner("nocorner"))), "a corner without figures fails")
+
 # WAVEFORM FILES
 with tempfile.TemporaryDirectory() as folder:
     good = Path(folder) / "good.txt"

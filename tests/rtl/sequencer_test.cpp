@@ -21,6 +21,11 @@ constexpr double reference_hz = 250e6;
 constexpr double integral_nominal_hz = 2.0e6;
 constexpr double unit_nominal_hz = 1.0e6;
 
+// A cold start spends the bias wait before band search, so its first lock is allowed that much longer.
+constexpr long bias_wait = Vcaiven_core___024root::caiven_core__DOT__BIAS_WAIT_CYCLES;
+constexpr long start_limit = bias_wait + 20000;
+constexpr int waiting_state = 1;      // BIAS_WAIT in the sequencer's state order
+
 #ifndef EDGE_ROTATE
 #define EDGE_ROTATE 0
 #endif
@@ -107,6 +112,7 @@ struct Pll {
   std::normal_distribution<double> normal{0.0, 1.0};
   std::map<int, int> cap_to_band;
   long cycle = 0;
+  long waited = 0;              // cycles begun in the bias wait
   int count_error = 0;          // added to the next count only
   bool invalid_word = false;    // next word forced to 000000000
   std::vector<int> taken;       // levels read by the core
@@ -139,19 +145,24 @@ struct Pll {
   }
 
   // One reference cycle: sample at the rising edge, then the codes change.
+  // The logic reads no word during the bias wait, and the ring skips all but its last 256 cycles, so
+  // the cases after it see the same ring phase and jitter as with a wait of 256 cycles.
   void tick() {
-    phase += frequency_hz / reference_hz;
-    sampled = phase - step + jitter * normal(random);
-    double seen = sampled + dco.skew_steps / 18.0;
-    double shift = ((18 - rotate) % 18) / 18.0;
-    long whole = static_cast<long>(std::floor(seen + shift)) + count_error;
-    int slot = static_cast<int>(std::floor(18.0 * (seen - std::floor(seen))));
-    double edge = sampled - dco.delay_s * frequency_hz;
-    core->count = static_cast<unsigned>(whole & 31);
-    core->state = invalid_word ? 0u : words[17 - slot];
-    core->align = (edge - std::floor(edge)) < 0.5;
-    count_error = 0;
-    invalid_word = false;
+    bool skipped = state() == waiting_state && waited++ < bias_wait - 256;
+    if (!skipped) {
+      phase += frequency_hz / reference_hz;
+      sampled = phase - step + jitter * normal(random);
+      double seen = sampled + dco.skew_steps / 18.0;
+      double shift = ((18 - rotate) % 18) / 18.0;
+      long whole = static_cast<long>(std::floor(seen + shift)) + count_error;
+      int slot = static_cast<int>(std::floor(18.0 * (seen - std::floor(seen))));
+      double edge = sampled - dco.delay_s * frequency_hz;
+      core->count = static_cast<unsigned>(whole & 31);
+      core->state = invalid_word ? 0u : words[17 - slot];
+      core->align = (edge - std::floor(edge)) < 0.5;
+      count_error = 0;
+      invalid_word = false;
+    }
     core->clk_ref = 1;
     core->eval();
     frequency_hz = code_frequency();
@@ -248,7 +259,7 @@ Expected expect(const Dco &dco, int fcw) {
 void cold_start_case(const std::string &name, const Dco &dco, int fcw) {
   Pll pll(dco);
   if (fcw != 6) pll.configure(0, fcw);
-  bool locked = pll.run_to_lock(20000);
+  bool locked = pll.run_to_lock(start_limit);
   long lock_cycle = pll.cycle;
   pll.run(256);
   Expected want = expect(dco, fcw);
@@ -282,6 +293,77 @@ void cold_start_case(const std::string &name, const Dco &dco, int fcw) {
                       step_ps));
 }
 
+// BIAS WAIT
+// From reset the ring is held with the bypass closed, then released with the bypass open, and band search
+// starts exactly BIAS_WAIT_CYCLES later. The wait must cover three time constants of the vbp filter at
+// ss (72 us). The held codes stay in place and no count starts before it ends.
+void bias_wait_case() {
+  Dco dco;
+  Pll pll(dco);
+  long held = 0;
+  while (!pll.core->ring_en && held < 100) pll.tick(), ++held;
+  long waited = 0;
+  bool quiet = true;
+  while (pll.state() == waiting_state && waited < 2 * bias_wait) {
+    quiet = quiet && pll.core->ring_en && !pll.core->bias_bypass && pll.band() == 16 && pll.core->wint == 64
+            && !pll.core->rootp->caiven_core__DOT__counter_start;
+    pll.tick();
+    ++waited;
+  }
+  bool searching = pll.state() != waiting_state && pll.core->ring_en && !pll.core->bias_bypass;
+  bool long_enough = bias_wait / reference_hz >= 3.0 * 72e-6;
+  report(waited == bias_wait && quiet && searching && long_enough, "bias wait before band search",
+         format("%.0f cycles in the wait (BIAS_WAIT_CYCLES %.0f, %.1f us), ", waited, bias_wait, bias_wait / reference_hz * 1e6)
+             + (quiet ? "ring running on the held codes with the bypass open" : "codes, ring or bypass moved")
+             + format(", held %.0f cycles before", held));
+}
+
+// PRESET START
+// An override start leaves the hold on the third clk_ref rise after the reset is released, with the
+// bypass open, and seeds LATENCY + 1 rises later. It never passes through the bias wait.
+void preset_case() {
+  constexpr long latency = 2;
+  VerilatedContext context;
+  Vcaiven_core core(&context);
+  core.override_enable = 1;
+  core.override_band = 21;
+  core.override_integral = 64 * 4096;
+  core.override_gain_integral = 64;
+  core.override_gain_proportional = 64;
+  core.override_fcw = 12;
+  core.state = ring_states()[0];
+  core.clk_ref = 0;
+  core.rst_n = 0;
+  core.eval();
+  for (int k = 0; k < 2; ++k) {
+    core.clk_ref = 1;
+    core.eval();
+    core.clk_ref = 0;
+    core.eval();
+  }
+  core.rst_n = 1;
+  core.eval();
+  long rises = 0;
+  long released = -1;
+  long seeded = -1;
+  bool waited = false;
+  bool bypass_open = true;
+  while (rises < 20 && seeded < 0) {
+    core.clk_ref = 1;
+    core.eval();
+    ++rises;
+    if (core.ring_en && released < 0) released = rises;
+    if (core.ring_en) bypass_open = bypass_open && !core.bias_bypass;
+    if (core.rootp->caiven_core__DOT__seed) seeded = rises;
+    waited = waited || core.rootp->caiven_core__DOT__control__DOT__state == waiting_state;
+    core.clk_ref = 0;
+    core.eval();
+  }
+  report(released == 3 && seeded == released + latency + 1 && !waited && bypass_open, "preset start timing",
+         format("ring released on rise %.0f, seed on rise %.0f, ", released, seeded)
+             + (waited ? "passed through the bias wait" : "no bias wait") + (bypass_open ? ", bypass open" : ", bypass closed"));
+}
+
 // MISCOUNT AT START
 // The first band-search count of a cold start, with the count one high or one low on one of its
 // first five samples, must give the same total as the clean count. The counter is armed on the
@@ -290,7 +372,7 @@ long first_count(long inject_tick, int error, long &start_tick) {
   Dco dco;
   Pll pll(dco);
   start_tick = -1;
-  for (long k = 0; k < 2000; ++k) {
+  for (long k = 0; k < bias_wait + 2000; ++k) {
     if (pll.cycle == inject_tick) pll.count_error = error;
     pll.tick();
     if (start_tick < 0 && pll.core->rootp->caiven_core__DOT__counter_start) start_tick = pll.cycle;
@@ -322,7 +404,7 @@ void miscount_cases() {
 void fail_case(const std::string &name, const Dco &dco, int fcw) {
   Pll pll(dco);
   if (fcw != 6) pll.configure(0, fcw);
-  bool locked = pll.run_to_lock(20000);
+  bool locked = pll.run_to_lock(start_limit);
   pll.run(100);
   bool good = !locked && pll.core->cal_fail && !pll.core->ring_en && pll.core->bias_bypass
               && pll.core->cap == static_cast<unsigned>(bands[0].cap) && pll.core->wint == 64
@@ -383,7 +465,7 @@ void level_cases() {
     pll.configure(0, 12);
     pll.configure(1, 6);
     pll.configure(2, 11);
-    bool ready = pll.run_to_lock(20000);
+    bool ready = pll.run_to_lock(start_limit);
     ready = ready && pll.request(1) && pll.run_to_lock(20000);
     ready = ready && pll.request(2) && pll.run_to_lock(20000);
     pll.run(200);
@@ -450,7 +532,7 @@ void handshake_cases() {
   Dco dco;
   Pll pll(dco);
   pll.configure(5, 12);
-  bool ready = pll.run_to_lock(20000);
+  bool ready = pll.run_to_lock(start_limit);
   pll.run(100);
 
   // 0 -> 5 with bit 0 and the request together, bit 2 one cycle later
@@ -495,7 +577,7 @@ void lock_cases() {
   Dco dco;
   Pll pll(dco);
   pll.configure(0, 12);
-  bool ready = pll.run_to_lock(20000);
+  bool ready = pll.run_to_lock(start_limit);
   pll.run(300);
   int run_state = pll.state();
 
@@ -576,6 +658,9 @@ int main(int argc, char **argv) {
       std::printf("FAIL sequencer test: band table unreadable\n");
       return 1;
     }
+
+  bias_wait_case();
+  preset_case();
 
   Dco slow_unit;
   cold_start_case("FCW 6, x9", slow_unit, 6);
