@@ -313,16 +313,20 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - A slow vbp filter is still settling when calibration ends.
      - cold_start
      - A bypass switch across the filter resistor and a counted wait.
-     - Sequencer built (``bias_bypass`` closed while held, BIAS_WAIT before band search;
-       ``tests/rtl/reset_test.sv``). The model bench measures vbp across the bypass opening, with the
-       ring's load gates on vbp, and the model applies the step with its time constant to the ring
-       (``doc/model.md``); at tt, ss and ff vbp moved by under 10 uV at the opening, so no step is applied.
+     - Sequencer built (``bias_bypass`` closed while held, ``tests/rtl/reset_test.sv``). The wait
+       before band search is 65,536 cycles (262 us), 3.6 filter time constants at ss
+       (``tests/rtl/sequencer_test.cpp``: exact length, held codes, bypass open, no count; an override
+       start never waits). The model slows the ring by the leakage drop with the filter's time
+       constant after the bypass opens, from the bias note's hand runs typed in, not measured by the
+       model bench (signoff/pending bias_wait). ``caiven_model FILE bias-wait`` and
+       ``tests/model/test_model.cpp`` compare a 256-cycle wait with the core's: at ss and FCW 12 the
+       ring moves by 0.14% against 0.002% from band search to lock.
    * - R5
      - The run-time budgets do not close.
      - CI time
      - Each bench fits only what it uses, and fewer devices in the weight DACs.
      - Model bench: every band at three codes, the two settled bands finely, the unit at each range,
-       one geometry run, the decision runs and the bypass run, each ring run starting from a held
+       one geometry run and the decision runs, each ring run starting from a held
        operating point found once a corner for each code. It takes 10.4, 13.0 and 13.9 CPU minutes at
        tt, ss and ff against its 15 (``signoff sim``, commit c73e179). The dco bench, built the same
        way, takes 11.6, 15.5 and 15.4 against its 20 (commits e35091b and 47ce813). CI time pending.

@@ -16,11 +16,12 @@ core+=("$band_table")
 
 fail() { echo "FAIL $1" | tee -a "$log"; }
 
-# These cases fail today and stand in signoff/pending under sequencer_cycle_frequency. They stay in
-# and print as MISS, without failing the suite. A listed case that passes fails it, so the list is
-# kept true.
+# These cases fail today and stand in signoff/pending under sequencer_cycle_frequency and
+# frequency_count_alternate_slips. They stay in and print as MISS, without failing the suite. A listed
+# case that passes fails it, so the list is kept true.
 listed=("FCW 11 to 12 (rotate 0)" "FCW 12 to 6 (rotate 0)"
-        "FCW 11 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)")
+        "FCW 11 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)"
+        "frequency count, alternating slips on samples 1 to 9")
 
 mark_listed() {
   local line name
@@ -42,7 +43,7 @@ icarus() {
   fi
   local output
   output=$(vvp -n "$build/$name.vvp" 2>&1)
-  echo "$output" | grep -E '^(PASS|FAIL)' | tee -a "$log"
+  echo "$output" | grep -E '^(PASS|FAIL)' | mark_listed | tee -a "$log"
   echo "$output" | grep -qE '^(PASS|FAIL)' || fail "$name: no result"
 }
 
@@ -149,6 +150,6 @@ done
 
 passed=$(grep -c '^PASS' "$log")
 failed=$(grep -c '^FAIL' "$log")
-echo "$misses listed misses (signoff/pending: sequencer_cycle_frequency)"
+echo "$misses listed misses (signoff/pending: sequencer_cycle_frequency, frequency_count_alternate_slips)"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

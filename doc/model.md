@@ -31,9 +31,10 @@ The ring's frequency is
 
 where f_b(I) is band b's tuning curve, taken piecewise linear between the measured codes with 7 loads
 of range x1 connected, n is the number of loads connected, U_r the unit of range r measured at f_u,
-and x the exponent of the unit's law. δ is the vbp error after the bypass opens,
-δ(t) = δ_0 exp(-(t - t_open)/τ), and the phase takes its exact integral. A held ring (ring_en low)
-stands still at its held phase.
+and x the exponent of the unit's law. δ is the ring's change as vbp settles after the bypass opens,
+δ(t) = δ_∞ (1 - exp(-(t - t_open)/τ)), and the phase takes its exact integral. The tuning points are
+taken with vbp at its level with the bypass closed, where vbp starts. Closing the bypass again takes δ
+back to zero at once. A held ring (ring_en low) stands still at its held phase.
 
 Sampler i compares n[i] with n[i+1] and reads high from the rising crossing of their difference to its
 falling crossing, at n0 phases c_r[i] and c_f[i]. It decides d_r[i] or d_f[i] after the fref_s rise,
@@ -65,7 +66,7 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 | clock_delay | fref_s to clk_ref, 40 ps | estimate |
 | switch_delay | clk_ref to the capacitor switches, 50 ps | estimate from the logic driver's delay |
 | code_delay | clk_ref to settled weights, 0.8 ns | estimate from the weight DAC's settling (doc/bias_dac.md) |
-| δ_0, τ | vbp error and time constant after the bypass opens | bias run across the opening (with the DACs and the ring's load gates on vbp) and two ring runs for df/dvbp, once bias_mirror has its bypass port |
+| δ_∞, τ | ring's change from the bypass opening to the settled filter, and its time constant | typed in from the hand runs of the bias note (doc/bias_dac.md): df/dvbp = -19.4 GHz/V at 3.05 GHz at tt times the leakage drop, 0.52, 1.13 and 0.24 mV, with 50, 72 and 32 us at tt, ss and ff (ff scaled from the filter's RC) |
 
 The ring runs follow the dco bench: vbp and the weights come from sources at the levels that the real
 bias_mirror and both weight_dac give (one run of the codes used, with the drivers and the ring's weight
@@ -93,8 +94,9 @@ is a file written by the model bench, or `nominal`.
 | settled | fcw | band, integral, gain_i, gain_p, range: the start that calibration would give |
 | bandwidth | fcw, depth (TDC steps, 4) | bandwidth_mhz, peaking_db |
 | sweep | fcw, points (36), cycles (600) | start_phase_points, start_phase_failures, start_phase_worst_steps |
-| cold-start | fcw, limit (40000) | locked, cal_fail, cycles |
-| relock | from, to | relock_freq_error_pct, relock_phase_error_ps |
+| cold-start | fcw, limit (105536) | locked, cal_fail, cycles |
+| relock | from, to, wait (65536) | relock_freq_error_pct, relock_phase_error_ps |
+| bias-wait | fcw, wait (256), settle (50000) | vbp_step_pct, vbp_time_constant_us, then for the given wait and for the core's: search_drift_pct, remaining_at_lock_pct, integral_moved_lsb, lock_cycles |
 | relock-parts | from, to, clock_delay, switch_delay, code_delay (s, by default the file's) | the delays, level_phase_ps, first_phase_error_steps, relock_freq_error_pct, relock_phase_error_ps (signed) |
 | wander | fcw, settle (2000), cycles (1000) | wander_mean_ps, wander_rms_ps, wander_largest_step_ps of the time from fref_s to the next clk_out rise after a cold start |
 | step | fcw, band, integral, gain_i, gain_p, range, offset, tracking, fraction, phase, step, step_cycle, cycles | CSV of fref_s and clk_out rises |
@@ -115,7 +117,11 @@ half a cycle or more between two cycles after the loop closes, which only a slip
 start_phase_worst_steps is the largest |P| over those last 200 cycles.
 
 A cold start writes the FCW of level 0 (the reset level, at FCW 6) eight cycles after the reset is
-released, while the sequencer still waits for the bias. The relock run calibrates and locks both
+released, while the sequencer still waits for the bias. That wait is the core's BIAS_WAIT_CYCLES,
+65,536 cycles from the ring's release, and a cold start is allowed 40,000 cycles more to lock. A
+shorter wait (the `wait` option of `relock` and `bias-wait`) is modelled by delaying the opening that
+the ring sees by the difference, so the filter starts to settle that many cycles before band search,
+as with a sequencer that waits that long. The relock run calibrates and locks both
 levels once, returns to the first, settles for 2000 cycles and then requests the second. Its figures
 are taken over the 16 reference cycles that end 0.5 us after the request: the clk_out frequency
 against FCW x 250 MHz, and the mean time from each fref_s rise to the next clk_out rise, each wrapped
@@ -127,6 +133,28 @@ the switch (the cycle after the code latency plus one, as in the logic bench). T
 replace the file's from the request on, so the calibration and the switch are the same in a run with
 the real arrival and in a run with the codes on the fref_s edge (`clock_delay=0 switch_delay=1e-15
 code_delay=1e-15`).
+
+### Bias wait
+
+`bias-wait` runs a cold start with the given wait and one with the core's own, each to lock and then
+`settle` cycles on. search_drift_pct is the ring's own change from the start of band search to lock,
+remaining_at_lock_pct the change still to come at lock, and integral_moved_lsb how far the mean
+integral word over 32 cycles moves from lock to the end of the run. A wait of 256 cycles, the
+sequencer's former one, leaves the calibrations on a ring that is still slowing, and the stored codes
+of a level no longer fit once the filter has moved on. The core's 65,536 cycles leave under 0.02%.
+
+| Figure, wait of 256 / 65,536 cycles | tt | ss | ff |
+|---|---|---|---|
+| ring change from band search to lock, FCW 12 (%) | -0.055 / -0.0003 | -0.138 / -0.0023 | -0.043 / -0.00001 |
+| change still to come at lock, FCW 12 (%) | -0.27 / -0.0014 | -0.57 / -0.017 | -0.10 / -0.00003 |
+| integral word moved after lock, FCW 12 (LSB) | 3.34 / 0.01 | 4.37 / 0.30 | 1.72 / 0.02 |
+| integral word moved after lock, FCW 6 (LSB) | 2.48 / 0.04 | 9.75 / 0.16 | 1.12 / -0.01 |
+| relock_phase_error_ps, 6 to 12 | 20.7 / 13.9 | 69.1 / no lock at the second level | 14.1 / 10.9 |
+| relock_phase_error_ps, 12 to 6 | 54.8 / 14.7 | 63.9 / 16.7 | 11.9 / 10.8 |
+
+These are model figures with the typed-in vbp settling of each corner: at tt on the parameter file of
+the model bench at commit 2b708ae (signoff sim), at ss and ff on the parameter files of the signoff run
+of 6018bb2, whose block runs the bench repeats to within 5e-6.
 
 ### Start from a given state
 
@@ -181,11 +209,22 @@ the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 | unit x1, x3, x9 at the FCW 12 band (MHz a load) | 4.1, 7.2, 12.6 at 3.02 GHz | 9.5, 14.9, 22.8 at 3.09 GHz | 2.5, 4.4, 7.9 at 3.03 GHz |
 | sampler decisions, rising and falling crossings (ps) | 4.9 to 5.4, 15.7 to 17.6 | 7.3 to 8.2, 18.0 to 20.4 | 3.0 to 3.5, 13.3 to 15.2 |
 | alignment and retime decisions, buffer delay (ps) | 14.8, -59.8, 32.4 | 17.1, -59.8, 42.8 | 11.5, -59.8, 24.8 |
-| vbp step at the bypass opening | none measurable (under 10 uV) | none measurable | none measurable |
+| vbp settling after the bypass opens (typed in, not measured) | -0.331% with 50 us | -0.719% with 72 us | -0.153% with 32 us |
 | ring_reruns | 0 | 0 | 0 |
 | cpu_seconds | 949 | 950 | 988 |
 
-All figures are from the model, with block runs on the schematic, through `python3 benches/run.py
+With the bias wait and the typed-in vbp settling the bench gives at tt bandwidth 4.13 and 4.18 MHz and
+peaking 0.46 and 0.34 dB at FCW 6 and 12, relock 0.0065% and 14.7 ps, no start-phase failure in 72,
+cold_start_locked 1, in 732 CPU seconds (signoff sim at commit 2b708ae; the signoff run of 6018bb2 gave
+4.12 and 4.05 MHz, 0.52 and 0.24 dB, 0.0048% and 14.2 ps in 667 s). The model's share grew from about
+1 to 3 CPU seconds with the longer cold starts, and the rest of the difference is the spread of the
+ngspice runs' CPU time. At ss the bench stops: the cold start at FCW 12 locks with g_P = 2/64 against
+7/64, because its unit count with 14 loads reads a DCO cycle a reference cycle low
+(doc/failures/count_median_alternate_slips.md), and the loop then loses lock under the 1 MHz tone of
+the bandwidth run (signoff/pending model_ss_fcw12). On the block runs of 6018bb2, ff gives 4.17 and
+3.89 MHz, 0.60 and 0.21 dB and a relock of 10.9 ps with the same model.
+
+All figures of the table are from the model, with block runs on the schematic, through `python3 benches/run.py
 model --corner CORNER` run standalone with one ngspice at a time (the bench's two workers set to one
 from outside, which changes nothing but the order of the runs): tt and ss at commit 4fc30b1, ff at
 572b99f. The logic changed between the two only in the fine phase window, and `caiven_model` at 4fc30b1
@@ -218,8 +257,8 @@ the worse of each pair. Before commit 724eb32 the relock read 59.2, 27.7 and 50.
 `python3 benches/run.py logic` (signoff bench `logic`, no corners) runs build/bin/caiven_logic_bench. It
 closes the model around typed-in nominal figures (`nominal_parameters()` in model/parameters.cpp: the
 band plan's middle frequencies with the fine range of the typical dco bench, 1 MHz a load, 4 and 12 ps
-sampler decisions, -1.5 ps for the retime flop, 30 ps of buffer), because it judges the logic and no
-corner bears on it. Every case prints PASS or FAIL, and a case that can not run, for a missing core
+sampler decisions, -1.5 ps for the retime flop, 30 ps of buffer, the vbp settling of tt), because it
+judges the logic and no corner bears on it. Every case prints PASS or FAIL, and a case that can not run, for a missing core
 feature too, is a FAIL. The bench prints failures and checks.
 
 | Case | Checks |
@@ -233,9 +272,10 @@ feature too, is a FAIL. The bench prints failures and checks.
 | one invalid TDC word in lock | \|P\| stays under 4 steps |
 | start phase sweep at FCW 6 and 12 | 72 starts each, none fails |
 
-Two cases fail (logic bench at commit 724eb32, model with the nominal figures, under 1 s of CPU): the
-level changes from FCW 6 to 12 and 12 to 6 read |P| of 3.94 and 3.06 steps on the first compared
-cycle, and lock again 21 and 23 cycles later. This is the ring's real phase step from the codes'
+Two cases fail (logic bench, signoff sim at commit 2b708ae, model with the nominal figures, 3.1 s of
+CPU with the cold starts' bias wait): the level changes from FCW 6 to 12 and 12 to 6 read |P| of 3.94
+and 3.06 steps on the first compared cycle, and lock again 22 and 23 cycles later (21 and 23 at
+724eb32). This is the ring's real phase step from the codes'
 arrival after the fref_s edge, (FCW_old - FCW_new) f_ref t_arrival, which P reads correctly. With the
 codes on the fref_s edge from the request on, the same changes read 0.94 and -0.06 steps
 (`caiven_model nominal relock-parts` with `clock_delay=0 switch_delay=1e-15 code_delay=1e-15`). Before
@@ -250,11 +290,20 @@ doc/failures/level_change_at_retime_point.md.
 z-domain transfer (4.01 MHz and 0.79 dB at a = 0.072, 6.24 MHz at a = 0.1), the tone fit, the
 bandwidth and peaking summary with the peak first and last and with garbled input, the ring words
 against Table 3.4, the frequency law and its load and range terms, the phase and the vbp settling
-integral, the decision instants of the retime flop, one sampler and the alignment flop, the phase
-window with a leading and a lagging clock, the parameter file with garbled, unknown and missing
-lines, a 6-step reference step through the whole model, and the relock with the codes on the fref_s
-edge (first compared P within a step) and 90 ps after it (P moves by (FCW_new - FCW_old) f_ref 90 ps
-18 steps, 2.43 steps, within one step, in both directions).
+integral with an opening seen late and a bypass closed again, the decision instants of the retime
+flop, one sampler and the alignment flop, the phase window with a leading and a lagging clock, the
+parameter file with garbled, unknown and missing lines, a 6-step reference step through the whole
+model, the relock with the codes on the fref_s edge (first compared P within a step) and 90 ps after
+it (P moves by (FCW_new - FCW_old) f_ref 90 ps 18 steps, 2.43 steps, within one step, in both
+directions), and the bias wait: band search one count after the core's wait, and with the nominal
+figures a 256-cycle wait moving the ring by -0.083% from band search to lock and the integral word by
+1.70 LSB afterwards, against -0.0004% and 0.04 LSB with the core's wait.
+
+The change from FCW 12 to 6 with the codes on the edge reads -1.06 steps since the longer wait, against
+-0.06 before, and is a listed miss printed as MISS (signoff/pending model_relock_on_edge). The model
+without the vbp settling gives the same, so the wait alone moved it: band search starts at another ring
+phase, and the level settles one TDC step over. P reads whole steps less the fraction of the level's
+offset, here 1/16 step.
 
 ## Open points
 
@@ -265,9 +314,9 @@ edge (first compared P within a step) and 90 ps after it (P moves by (FCW_new - 
   commit 724eb32. With all three doubled (code_delay 1.4 ns, the largest the parameter file takes) or
   halved, the relock reads 8 to 20 ps at every corner on the block runs of the signoff run of 0baeaad,
   while the first compared P moves with them, from 1 to 7.5 steps.
-- The bypass run finds vbp within 10 uV of its open level right after the opening at every corner, so
-  the model applies no vbp step. The drop from the load gates' leakage through the filter resistor
-  does not show in these runs.
+- The vbp settling is typed in from the hand runs of the bias note, with df/dvbp taken at tt in one
+  band for every corner and band. The bench's former transient across the opening read vbp 2 us after
+  it, against its open level from a run without the load gates, and found no step at any corner.
 - The range input gives 1.6 to 1.7 and 2.4 to 3.1 times the x1 unit over the corners, where its ports'
   description promises 3 and 9.
 - The sampler replay drives each flop through 100 ohm, so the ring node's own kick-back is left out.
