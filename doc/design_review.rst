@@ -320,7 +320,7 @@ The landed typical loop was reviewed by reading every block, bench and the logic
        constant after the bypass opens, from the bias note's hand runs typed in, not measured by the
        model bench (signoff/pending bias_wait). ``caiven_model FILE bias-wait`` and
        ``tests/model/test_model.cpp`` compare a 256-cycle wait with the core's: at ss and FCW 12 the
-       ring moves by 0.14% against 0.002% from band search to lock.
+       ring moves by 0.14% against 0.004% from band search to lock.
    * - R5
      - The run-time budgets do not close.
      - CI time

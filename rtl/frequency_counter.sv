@@ -28,6 +28,7 @@ module frequency_counter (
   int          base;
   logic [9:0]  unwrapped;
   logic [9:0]  middle;
+  logic [10:0] pairs [SPAN];
 
   // Raw differences fold into -9..8 steps against a reference, as in the phase detector.
   function automatic int nearest_cycle(int value);
@@ -44,18 +45,23 @@ module frequency_counter (
     return remainder - 9;
   endfunction
 
-  // MEDIAN OF THE FIRST FIVE
-  // The element with two smaller ones (ties broken by position) is the median.
+  // MEDIAN OF THE FIRST FIVE PAIRS
+  // Sums of adjacent differences, the first and last closing the ring, so that a count slipping on
+  // alternate samples cancels in every sum. The element with two smaller ones (ties broken by
+  // position) is the median, and half of it is the reference of the first difference.
   always_comb begin
-    middle = line[0];
+    pairs[0] = 11'(line[SPAN-1]) + 11'(line[0]);
+    for (int i = 1; i < SPAN; i++)
+      pairs[i] = 11'(line[i-1]) + 11'(line[i]);
+    middle = 10'(pairs[0] >> 1);
     for (int i = 0; i < SPAN; i++) begin
       int below;
       below = 0;
       for (int j = 0; j < SPAN; j++)
-        if (j != i && (line[j] < line[i] || (line[j] == line[i] && j < i)))
+        if (j != i && (pairs[j] < pairs[i] || (pairs[j] == pairs[i] && j < i)))
           below++;
       if (below == SPAN / 2)
-        middle = line[i];
+        middle = 10'(pairs[i] >> 1);
     end
   end
 

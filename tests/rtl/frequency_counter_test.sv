@@ -66,21 +66,8 @@ module frequency_counter_test;
     end
   endtask
 
-  // A ring near n + 1/2 cycles a reference cycle can sit at the retime point on every other sample,
-  // so the count is high on alternate samples from the start. This case prints its own line, because
-  // it fails today and stands in signoff/pending under frequency_count_alternate_slips.
-  task automatic check_alternate();
-    int clean;
-    int faulty;
-    count(256, 100, '0, 0, -1, clean);
-    count(256, 100, samples(1, 9, 2), 1, -1, faulty);
-    $display("%s frequency count, alternating slips on samples 1 to 9: %0d against %0d clean",
-             (clean == faulty) ? "PASS" : "FAIL", faulty, clean);
-  endtask
-
   initial begin
     #5 rst_n = 1'b1;
-    check_alternate();
 
     // MISCOUNT AT START
     for (int k = 0; k < 6; k++) begin
@@ -94,6 +81,9 @@ module frequency_counter_test;
     check("count high on the last sample", 64, samples(64, 64), 1, -1);
     check("slip on samples 30 to 40", 256, samples(30, 40), 1, -1);
     check("alternating slips", 256, samples(10, 20, 2), 1, -1);
+    // A ring near n + 1/2 cycles a reference cycle can sit at the retime point on every other sample.
+    check("alternating slips from sample 1", 256, samples(1, 9, 2), 1, -1);
+    check("alternating low counts from sample 0", 256, samples(0, 8, 2), -1, -1);
 
     // INVALID WORDS
     check("invalid word on sample 2", 64, '0, 0, 2);

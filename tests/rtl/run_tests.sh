@@ -16,12 +16,11 @@ core+=("$band_table")
 
 fail() { echo "FAIL $1" | tee -a "$log"; }
 
-# These cases fail today and stand in signoff/pending under sequencer_cycle_frequency and
-# frequency_count_alternate_slips. They stay in and print as MISS, without failing the suite. A listed
-# case that passes fails it, so the list is kept true.
+# These cases fail today and stand in signoff/pending under sequencer_cycle_frequency. They stay in
+# and print as MISS, without failing the suite. A listed case that passes fails it, so the list is
+# kept true.
 listed=("FCW 11 to 12 (rotate 0)" "FCW 12 to 6 (rotate 0)"
-        "FCW 11 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)"
-        "frequency count, alternating slips on samples 1 to 9")
+        "FCW 11 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)")
 
 mark_listed() {
   local line name
@@ -150,6 +149,6 @@ done
 
 passed=$(grep -c '^PASS' "$log")
 failed=$(grep -c '^FAIL' "$log")
-echo "$misses listed misses (signoff/pending: sequencer_cycle_frequency, frequency_count_alternate_slips)"
+echo "$misses listed misses (signoff/pending: sequencer_cycle_frequency)"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

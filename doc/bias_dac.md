@@ -29,7 +29,7 @@ The operating point of the bias with the 600 load fins on vbp (drains at vdd/2) 
 | leakage drop across the filter resistor (mV) | 0.52 | 1.13 | 0.24 |
 | bias current, replica and divider (uA) | about 300 | | |
 
-The leakage drop moves vbp up and the ring down by about K times the drop once the bypass opens, with the filter's time constant (50 us at tt, 72 us at ss). At K = -19.4 GHz/V that is 10 MHz (0.33% of 3.05 GHz) at tt and about 22 MHz with the tt sensitivity at ss. The sequencer therefore waits 65,536 reference cycles (262 us, BIAS_WAIT_CYCLES) after the bypass opens before band search, which is 3.6 time constants at ss and 5.2 at tt. In the loop model with these figures typed in, a cold start at FCW 12 after that wait sees the ring move by 0.002% from band search to lock at ss, and the integral word moves by 0.3 LSB afterwards, where the former wait of 256 cycles gave 0.14% and 4.4 LSB (doc/model.md).
+The leakage drop moves vbp up and the ring down by about K times the drop once the bypass opens, with the filter's time constant (50 us at tt, 72 us at ss). At K = -19.4 GHz/V that is 10 MHz (0.33% of 3.05 GHz) at tt and about 22 MHz with the tt sensitivity at ss. The sequencer therefore waits 65,536 reference cycles (262 us, BIAS_WAIT_CYCLES) after the bypass opens before band search, which is 3.6 time constants at ss and 5.2 at tt. In the loop model with these figures typed in, a cold start at FCW 12 after that wait sees the ring move by 0.004% from band search to lock at ss, and the integral word moves by 0.1 LSB afterwards, where the former wait of 256 cycles gave 0.14% and 4.4 LSB (doc/model.md).
 
 ### Noise
 

@@ -113,7 +113,7 @@ The band search target is 64 · 18 · FCW steps. A search fails, with `cal_fail`
 
 ### Frequency count
 
-Each count takes the measured phase 18·count - e (steps, modulo 576) from the first valid word on. The raw per-cycle differences pass a five-deep line. The first difference is unwrapped against the median of the first five, and every later one against the unwrapped difference before it, by whole cycles into -9 to +8 steps. The total is the sum of the unwrapped differences over the window, so a count that slips by a cycle on any sample, the first five included, does not move it. An invalid word repeats the last difference. Slips on alternate samples from the start still move the total by a cycle a reference cycle, because three of the first five differences then carry the slip. A ring near n + 1/2 cycles a reference cycle can do this at the retime point, and in the model at ss it did (doc/failures/count_median_alternate_slips.md).
+Each count takes the measured phase 18·count - e (steps, modulo 576) from the first valid word on. The raw per-cycle differences pass a five-deep line. The first difference is unwrapped against half the median of five sums of adjacent differences (the first and the fifth closing the ring), and every later one against the unwrapped difference before it, by whole cycles into -9 to +8 steps. The total is the sum of the unwrapped differences over the window, so a count that slips by a cycle on any sample, the first five included, does not move it. A count that slips on alternate samples, as a ring near n + 1/2 cycles a reference cycle can at the retime point, cancels in every sum (doc/failures/count_median_alternate_slips.md). An invalid word repeats the last difference.
 
 ### Phase alignment
 
@@ -285,7 +285,7 @@ The `delay` must be given, because d_cosim otherwise delays every output by 1 ns
 | yosys synthesis | Yosys read_slang | synthesises, `check -assert` |
 | tdc_decode | Icarus | the 18 states of Table 3.4, one node change per step, repaired and invalid words |
 | sigma_delta | Icarus | mean, saturation at 0 and 127 and at ±7 with the rail flag, no wrap |
-| frequency_counter | Icarus | a count slip of either sign on each of samples 0 to 5, on two early samples, on the last sample, over a run of samples and alternating from sample 10; an invalid word early and late: total unchanged. Alternating slips on samples 1 to 9 read 65,281 against 60,673 steps and are a listed miss |
+| frequency_counter | Icarus | a count slip of either sign on each of samples 0 to 5, on two early samples, on the last sample, over a run of samples, alternating from sample 10, and alternating high from sample 1 and low from sample 0; an invalid word early and late: total unchanged |
 | fcw | Icarus | override FCW 13 and 5 refused with `fcw_error` and 6 used, R_R advance; level writes of 13, 5, 0, 15 and 4 refused, 6, 7, 9 and 12 kept; reset FCW 6 on every level |
 | count_slip | Icarus | one-cycle and lasting slips at the wrap with EDGE_ROTATE 0 and 12, and a slip away from the wrap that must reach P |
 | reset | Icarus | no unknown output from the first reset on, for an override start and a cold start on the same inputs; held codes, bypass and range while held; a second reset |

@@ -145,16 +145,17 @@ of a level no longer fit once the filter has moved on. The core's 65,536 cycles 
 
 | Figure, wait of 256 / 65,536 cycles | tt | ss | ff |
 |---|---|---|---|
-| ring change from band search to lock, FCW 12 (%) | -0.055 / -0.0003 | -0.138 / -0.0023 | -0.043 / -0.00001 |
-| change still to come at lock, FCW 12 (%) | -0.27 / -0.0014 | -0.57 / -0.017 | -0.10 / -0.00003 |
-| integral word moved after lock, FCW 12 (LSB) | 3.34 / 0.01 | 4.37 / 0.30 | 1.72 / 0.02 |
+| ring change from band search to lock, FCW 12 (%) | -0.055 / -0.0003 | -0.138 / -0.0039 | -0.043 / -0.00001 |
+| change still to come at lock, FCW 12 (%) | -0.27 / -0.0014 | -0.57 / -0.015 | -0.10 / -0.00003 |
+| integral word moved after lock, FCW 12 (LSB) | 3.34 / 0.01 | 4.37 / 0.10 | 1.72 / 0.02 |
 | integral word moved after lock, FCW 6 (LSB) | 2.48 / 0.04 | 9.75 / 0.16 | 1.12 / -0.01 |
-| relock_phase_error_ps, 6 to 12 | 20.7 / 13.9 | 69.1 / no lock at the second level | 14.1 / 10.9 |
-| relock_phase_error_ps, 12 to 6 | 54.8 / 14.7 | 63.9 / 16.7 | 11.9 / 10.8 |
+| relock_phase_error_ps, 6 to 12 | 20.7 / 13.9 | 69.1 / 18.1 | 14.1 / 10.9 |
+| relock_phase_error_ps, 12 to 6 | 54.8 / 14.7 | 63.9 / 17.4 | 11.9 / 10.8 |
 
-These are model figures with the typed-in vbp settling of each corner: at tt on the parameter file of
-the model bench at commit 2b708ae (signoff sim), at ss and ff on the parameter files of the signoff run
-of 6018bb2, whose block runs the bench repeats to within 5e-6.
+These are model figures with the typed-in vbp settling of each corner and the frequency count that
+takes alternate slips (doc/failures/count_median_alternate_slips.md): at tt and ss on the parameter files of the model bench at commit 2b708ae (signoff
+sim), at ff on the parameter file of the signoff run of 6018bb2, whose block runs the bench repeats to
+within 5e-6.
 
 ### Start from a given state
 
@@ -213,16 +214,26 @@ the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 | ring_reruns | 0 | 0 | 0 |
 | cpu_seconds | 949 | 950 | 988 |
 
-With the bias wait and the typed-in vbp settling the bench gives at tt bandwidth 4.13 and 4.18 MHz and
-peaking 0.46 and 0.34 dB at FCW 6 and 12, relock 0.0065% and 14.7 ps, no start-phase failure in 72,
-cold_start_locked 1, in 732 CPU seconds (signoff sim at commit 2b708ae; the signoff run of 6018bb2 gave
-4.12 and 4.05 MHz, 0.52 and 0.24 dB, 0.0048% and 14.2 ps in 667 s). The model's share grew from about
-1 to 3 CPU seconds with the longer cold starts, and the rest of the difference is the spread of the
-ngspice runs' CPU time. At ss the bench stops: the cold start at FCW 12 locks with g_P = 2/64 against
-7/64, because its unit count with 14 loads reads a DCO cycle a reference cycle low
-(doc/failures/count_median_alternate_slips.md), and the loop then loses lock under the 1 MHz tone of
-the bandwidth run (signoff/pending model_ss_fcw12). On the block runs of 6018bb2, ff gives 4.17 and
-3.89 MHz, 0.60 and 0.21 dB and a relock of 10.9 ps with the same model.
+With the bias wait and the typed-in vbp settling the bench gives these figures (signoff sim, schematic
+block runs, model), next to those of the signoff run of 6018bb2:
+
+| Figure | tt | ss |
+|---|---|---|
+| bandwidth_mhz, FCW 6 and 12 | 4.13, 4.18 (4.12, 4.05) | 3.86, 4.23 (4.17, 4.24) |
+| peaking_db, FCW 6 and 12 | 0.46, 0.34 (0.52, 0.24) | 0.43, 1.11 (0.15, 1.23) |
+| relock_freq_error_pct, worse direction | 0.0065 (0.0048) | 0.0039 (0.0118) |
+| relock_phase_error_ps, worse direction | 14.7 (14.2) | 18.1 (26.4) |
+| cold_start_locked, start_phase_failures | 1, 0 (1, 0) | 1, 0 (1, 0) |
+| cpu_seconds | 732 (667) | 798 (863) |
+
+tt ran at commit 2b708ae and ss with the frequency count that takes alternate slips; the model gives
+the same tt figures with either count. The model's share of the CPU grew from about 1 to 3 seconds with
+the longer cold starts, and the rest of the difference is the spread of the ngspice runs. Before that
+count the ss run stopped: the cold start at FCW 12 locked with g_P = 2/64 against 7/64, because its unit
+count with 14 loads read a DCO cycle a reference cycle low, and the loop then lost lock under the 1 MHz
+tone (doc/failures/count_median_alternate_slips.md). ff was not run on the bench. On the block runs of
+the signoff run of 6018bb2 the model gives at ff 4.17 and 3.89 MHz, 0.60 and 0.21 dB, 0.0077% and
+10.9 ps, and both cold starts lock.
 
 All figures of the table are from the model, with block runs on the schematic, through `python3 benches/run.py
 model --corner CORNER` run standalone with one ngspice at a time (the bench's two workers set to one

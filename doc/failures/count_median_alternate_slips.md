@@ -6,4 +6,4 @@ On the block runs of the model bench's own ss run the same miscount hides in a c
 
 Near n + 1/2 cycles a reference cycle the ring's phase at fref_s alternates between two places half a cycle apart and drifts slowly. When one of them sits in the count-slip window at the retime point, the count is one high on every other sample. The raw differences then alternate 225 and 188 steps around the true 206.8, and the first difference is unwrapped against the median of the first five, which three slipped differences put a whole cycle high. Every later difference is unwrapped against the one before, so the whole window keeps the extra cycle. The counter's test covered alternating slips only from sample 10 on.
 
-The frequency counter test now has the case with slips on samples 1 to 9, which reads 65,281 against 60,673 steps. It is a listed miss until the first difference is taken from something alternate slips cannot move, such as the median of two-cycle sums, in rtl/frequency_counter.sv.
+The first difference is now unwrapped against half the median of five sums of adjacent differences, the first and the fifth closing the ring. Alternate slips cancel in every sum, and a single or lasting slip moves at most two of the five. The counter test has the cases with slips on samples 1 to 9 and low counts on samples 0 to 8, which read 65,281 against 60,673 steps before. The model gives the same figures as before at tt (parameter file of the model bench at 2b708ae) and at ff (block runs of 6018bb2), since only miscounted totals change, and the ss cold start now calibrates g_P to 7/64.
