@@ -293,7 +293,7 @@ The `delay` must be given, because d_cosim otherwise delays every output by 1 ns
 | loop | Verilator | seed within half a cycle, a tracking start from a settled state (locked from the seed, first P moved by exactly the R_R fraction), frequency offsets, step response and bandwidth against the z-domain model |
 | sequencer | Verilator, EDGE_ROTATE 0 and 12 | the cases below |
 
-The sequencer test closes the loop around a behavioural ring whose frequency follows the band table, the integral code and the loads, with 1, 3 or 9 unit capacitors behind each load. The sampled phase carries 0.15 step rms of jitter, and clk_out lags the ring edge by a fixed delay. The logic reads no word during the bias wait, and the ring skips all but its last 256 cycles. The cases after it therefore see the same ring phase and jitter as with the earlier wait of 256 cycles, and their figures below are unchanged by the longer wait. Run through the whole wait, the jitter draws shift and the single-cycle frequency at 0.5 us changes with them (FCW 6 to 12 then reads 0.1645%, 11 to 12 0.0366%, and the integral clamp case -0.1289% at rotate 12).
+The sequencer test closes the loop around a behavioural ring whose frequency follows the band table, the integral code and the loads, with 1, 3 or 9 unit capacitors behind each load. The sampled phase carries 0.15 step rms of jitter, and clk_out lags the ring edge by a fixed delay. The logic reads no word during the bias wait, and the ring skips all but its last 256 cycles. The cases after it therefore see the same ring phase and jitter as with the earlier wait of 256 cycles, and their figures below are unchanged by the longer wait. Run through the whole wait, the jitter draws shift and the single-cycle frequency at 0.5 us changes with them (in a trial of the test at commit 2b708ae without the skip, FCW 6 to 12 read 0.1645%, 11 to 12 0.0366%, and the integral clamp case -0.1289% at rotate 12).
 
 | Case | Passes when |
 |---|---|

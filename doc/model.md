@@ -214,26 +214,27 @@ the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 | ring_reruns | 0 | 0 | 0 |
 | cpu_seconds | 949 | 950 | 988 |
 
-With the bias wait and the typed-in vbp settling the bench gives these figures (signoff sim, schematic
-block runs, model), next to those of the signoff run of 6018bb2:
+With the bias wait and the typed-in vbp settling the bench gives these figures (signoff sim at commit
+e26bf47, schematic block runs, model), with those of the signoff run of 6018bb2 in brackets:
 
-| Figure | tt | ss |
-|---|---|---|
-| bandwidth_mhz, FCW 6 and 12 | 4.13, 4.18 (4.12, 4.05) | 3.86, 4.23 (4.17, 4.24) |
-| peaking_db, FCW 6 and 12 | 0.46, 0.34 (0.52, 0.24) | 0.43, 1.11 (0.15, 1.23) |
-| relock_freq_error_pct, worse direction | 0.0065 (0.0048) | 0.0039 (0.0118) |
-| relock_phase_error_ps, worse direction | 14.7 (14.2) | 18.1 (26.4) |
-| cold_start_locked, start_phase_failures | 1, 0 (1, 0) | 1, 0 (1, 0) |
-| cpu_seconds | 732 (667) | 798 (863) |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_mhz, FCW 6 and 12 | 4.13, 4.25 (4.12, 4.05) | 3.86, 4.23 (4.17, 4.24) | 4.17, 3.89 (4.16, 3.79) |
+| peaking_db, FCW 6 and 12 | 0.57, 0.22 (0.52, 0.24) | 0.43, 1.11 (0.15, 1.23) | 0.60, 0.21 (0.65, 0.17) |
+| relock_freq_error_pct, worse direction | 0.0106 (0.0048) | 0.0039 (0.0118) | 0.0077 (0.0045) |
+| relock_phase_error_ps, worse direction | 13.9 (14.2) | 18.1 (26.4) | 10.9 (12.0) |
+| cold_start_locked, start_phase_failures | 1, 0 (1, 0) | 1, 0 (1, 0) | 1, 0 (1, 0) |
+| cpu_seconds | 660 (667) | 798 (863) | 734 (856) |
 
-tt ran at commit 2b708ae and ss with the frequency count that takes alternate slips; the model gives
-the same tt figures with either count. The model's share of the CPU grew from about 1 to 3 seconds with
-the longer cold starts, and the rest of the difference is the spread of the ngspice runs. Before that
-count the ss run stopped: the cold start at FCW 12 locked with g_P = 2/64 against 7/64, because its unit
-count with 14 loads read a DCO cycle a reference cycle low, and the loop then lost lock under the 1 MHz
-tone (doc/failures/count_median_alternate_slips.md). ff was not run on the bench. On the block runs of
-the signoff run of 6018bb2 the model gives at ff 4.17 and 3.89 MHz, 0.60 and 0.21 dB, 0.0077% and
-10.9 ps, and both cold starts lock.
+The model's share of the CPU grew from about 1 to 3 seconds with the longer cold starts, and the rest of
+the difference is the spread of the ngspice runs. The figures moved with the ring's slower settled point
+and the other ring phases of the longer wait, within the spread that tiny changes of the model's inputs
+give (signoff/pending model_figure_spread). The tt run at commit 2b708ae, whose block runs differ from
+these by up to 2e-5 in the unit, gave 4.13 and 4.18 MHz, 0.46 and 0.34 dB, 0.0065% and 14.7 ps in 732 s,
+and the model gives the same on its parameter file with either frequency count. Before commit e26bf47
+the ss run stopped: the cold start at FCW 12 locked with g_P = 2/64 against 7/64, because its unit count
+with 14 loads read a DCO cycle a reference cycle low, and the loop then lost lock under the 1 MHz tone
+(doc/failures/count_median_alternate_slips.md).
 
 All figures of the table are from the model, with block runs on the schematic, through `python3 benches/run.py
 model --corner CORNER` run standalone with one ngspice at a time (the bench's two workers set to one
