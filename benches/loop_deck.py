@@ -350,7 +350,9 @@ RING_START = 1e-9               # ring start transient before the first measured
 LOAD_SETTLE = 0.5e-9            # proportional loads switched alone
 CODE_SETTLE = 2.5e-9            # the weights' tail after a step of 40 codes
 WIDE_SETTLE = 3e-9              # and after 80 codes
-MEASURE = 2e-9                  # six ring cycles a setting
+# Each setting is measured over one whole reference cycle: the ring runs about 0.4% slower while fref_s is
+# high than while it is low, and the loop sees the cycle's mean.
+MEASURE = 4e-9
 CENTRE_UNITS = 7                # proportional loads on at P = 0
 UNIT_STEP = 2                   # the unit is taken over the loads that the loop moves near lock
 SEARCH_CODES = (24, 64, 104)    # integral codes across the span of the settled band
