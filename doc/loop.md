@@ -20,16 +20,20 @@ settling run of the model has reached on an oscillator fitted from the same deck
 ## Band run
 
 The bench first runs the deck open loop, with static code sources in place of the logic, at the
-corner and at the loop's own step. The ring is held, the reference runs, and the ring is released on
+corner and at the loop's own step. Every run of the deck takes a step limit of 3 ps at tt and ss and
+2.5 ps at ff, where 3 ps stops with a time step too small 12 ps after a reference fall
+(doc/failures/loop_ff_timestep.md). The ring is held, the reference runs, and the ring is released on
 the same clk_ref rise and with the same 20 ps edge as in the transistor run, so that the bias has the
 same history when the ring starts. The run holds one band at four settings:
 
-| Setting | Integral code | Loads on | Settling, then 2 ns measured | Gives |
+| Setting | Integral code | Loads on | Settling, then one reference cycle measured | Gives |
 |---|---|---|---|---|
 | 1 | 64 | 7 | 1 ns after the release | f(64), the ring's start delay, the buffer delay |
 | 2 | 64 | 9 | 0.5 ns | the proportional unit, from settings 1 and 2 |
 | 3, 4 | 24, 104 | 7 | 2.5 and 3 ns | f(I) on the parabola through three codes, the code for 3.0 GHz and K there |
 
+Each setting is measured over a whole reference cycle, because the ring runs about 0.4% slower while
+fref_s is high than while it is low, and the loop sees the mean (doc/failures/loop_band_run_half_cycle.md).
 When 3.0 GHz lies outside the three frequencies, the band moves by the planned 6.4% a band and the
 run is repeated. The search starts from band 23 at tt, 30 at ss and 14 at ff. The logic then gets
 g_I = 2 MHz / K and g_P = 1 MHz / unit. The unit is taken over the loads that the loop moves near
