@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import band_table  # noqa: E402
+import bench_dac  # noqa: E402
 
 CODES = 128
 BITS = 7
@@ -70,22 +71,25 @@ def window_levels(word, code):
     return levels
 
 
-def circuit(context, word, code):
-    """Ring with its real bias, weights, drivers and loads, held, at one cap word and weight code."""
+def circuit(context, word, code, sources=None):
+    """Ring with its real bias, weights, drivers and loads, held, at one cap word and weight code.
+
+    sources replaces the driver input of the named logic inputs, as the hold run does."""
     vdd = context.vdd
+    sources = sources or {}
     lines = ["Vdd vdd 0 {vdd}", "", "* CODES"]
     for name, high in window_levels(word, code):
-        lines += _driver(name, f"dc {_complement(high, vdd):.6g}")
+        lines += _driver(name, sources.get(name, f"dc {_complement(high, vdd):.6g}"))
     for unit in range(15):
-        lines += _driver(f"prop{unit}", "dc {vdd}")
-    lines += _driver("range0", "dc {vdd}") + _driver("range1", "dc {vdd}")
+        lines += _driver(f"prop{unit}", sources.get(f"prop{unit}", "dc {vdd}"))
+    lines += _driver("range0", sources.get("range0", "dc {vdd}")) + _driver("range1", sources.get("range1", "dc {vdd}"))
     # The filter bypass is open as in closed loop, and the operating point settles vbp through the resistor.
-    lines += _driver("bypass", "dc {vdd}")
+    lines += _driver("bypass", sources.get("bypass", "dc {vdd}"))
     lines += _driver("fref_s", "dc {vdd}")
     edge = RELEASE_EDGE_S.get(context.corner)
     if edge is None:
         raise BenchError(f"no release edge for corner {context.corner}")
-    lines += _driver("ring_en", f"pwl(0 {{vdd}} {RELEASE_S:.4g} {{vdd}} {RELEASE_S + edge:.4g} 0)")
+    lines += _driver("ring_en", sources.get("ring_en", f"pwl(0 {{vdd}} {RELEASE_S:.4g} {{vdd}} {RELEASE_S + edge:.4g} 0)"))
 
     lines += ["", "* BIAS AND WEIGHTS", "xbias vbp vtop vfloor bypass vdd 0 bias_mirror",
               f"xdac_int {bus('wint', BITS)} vtop vfloor vw_int vdd 0 weight_dac",
@@ -182,6 +186,183 @@ def run_band(context, band_index, word, typical_hz, codes):
     """One band at the listed weight codes."""
     period = period_guess(context, typical_hz)
     return dict(zip(codes, run_windows(context, f"band{band_index}", [(word, code, period) for code in codes])))
+
+
+# HOLD
+# The held ring is stepped through the extreme settings in one transient, with ring_en low and the filter
+# bypass closed as the sequencer holds it. Each setting changes one input group from the one before, so
+# every setting starts with a real disturbance. Over the window that follows its settling time, every main
+# node must stay within HOLD_SWING_V, and every sampler pair must stay HOLD_PAIR_V apart. A ring that ran
+# would swing by several tenths of a volt, and a ring that sat at its metastable point would hold its
+# nodes within a few tens of millivolts of each other. 5 mV is a quarter of the sampler pair's offset
+# sigma (20 mV), and 50 mV is two and a half sigma, so every flop reads a settled state.
+
+HOLD_CODES = (0, CODES - 1)
+# Loads off at range 0, then all loads on at every range. With the loads off, a range only switches units
+# behind open switches.
+HOLD_LOADS = ((0, 0), (15, 0), (15, 1), (15, 2))
+HOLD_SETTLE_S = 3e-9
+HOLD_WINDOW_S = 5e-9
+HOLD_STEP_S = 400e-12
+HOLD_SWING_V = 5e-3
+HOLD_PAIR_V = 50e-3
+# A code edge is written as five ramps of 4 ps, so that every ramp end is a breakpoint and no step spans an
+# edge. With one 20 ps ramp, ff stopped with "Timestep too small" 6 ps into a range edge at 200 and 400 ps
+# limits alike, and slower edges stopped in the same way.
+HOLD_EDGE_S = 20e-12
+HOLD_EDGE_PARTS = 5
+NODES = [f"n{node}" for node in range(9)]
+
+
+def snake(groups):
+    """Every combination of the groups' values, ordered so that neighbours differ in one group only."""
+    if not groups:
+        return [()]
+    rest = snake(groups[1:])
+    order = []
+    for index, value in enumerate(groups[0]):
+        order += [(value,) + item for item in (rest if index % 2 == 0 else rest[::-1])]
+    return order
+
+
+def hold_settings(words):
+    """(band, code, loads, range) of every hold setting, in run order."""
+    return [(band, code, loads, unit_range)
+            for band, code, (loads, unit_range) in snake([(0, len(words) - 1), HOLD_CODES, HOLD_LOADS])]
+
+
+def setting_levels(word, code, loads, unit_range):
+    """Every stepped logic input of one hold setting as name: high."""
+    levels = dict(window_levels(word, code))
+    levels.update({f"prop{unit}": unit < loads for unit in range(15)})
+    levels.update({f"range{bit}": unit_range > bit for bit in range(2)})
+    return levels
+
+
+def hold_sources(settings, starts, vdd):
+    """Driver input of every stepped logic input, each setting's level from its start on."""
+    table = [setting_levels(*setting) for setting in settings]
+    sources = {}
+    for name in table[0]:
+        levels = [bool(row[name]) for row in table]
+        points = [f"0 {_complement(levels[0], vdd):.6g}"]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                before, after = _complement(levels[index - 1], vdd), _complement(levels[index], vdd)
+                for part in range(HOLD_EDGE_PARTS + 1):
+                    share = part / HOLD_EDGE_PARTS
+                    points.append(f"{starts[index] + share * HOLD_EDGE_S:.6g} {before + share * (after - before):.6g}")
+        sources[name] = f"dc {_complement(levels[0], vdd):.6g}" if len(points) == 1 else f"pwl({' '.join(points)})"
+    return sources
+
+
+def hold_swings(columns, windows, nodes=NODES):
+    """Peak-to-peak (V) and node of the widest swinging main node over each (start, end) window."""
+    times = columns.get("time")
+    if not times:
+        raise BenchError("the hold record has no time column")
+    for node in nodes:
+        if len(columns.get(node, [])) != len(times):
+            raise BenchError(f"the hold record has no full column for {node}")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("the hold record's times do not rise")
+    found = []
+    for start, end in windows:
+        if not (times[0] <= start < end and end <= times[-1] + 1e-6 * (end - start)):
+            raise BenchError(f"hold window {start:g} to {end:g} s lies outside the record")
+        inside = [index for index, time in enumerate(times) if start <= time <= end]
+        if len(inside) < 3:
+            raise BenchError(f"the hold window {start:g} to {end:g} s holds {len(inside)} time points")
+        swings = []
+        for node in nodes:
+            values = [columns[node][index] for index in inside]
+            if not all(math.isfinite(value) for value in values):
+                raise BenchError(f"{node} is not finite in the hold window from {start:g} s")
+            swings.append((max(values) - min(values), node))
+        found.append(max(swings))
+    return found
+
+
+def hold_pairs(columns, windows, nodes=NODES):
+    """Least difference (V) of adjacent main nodes, the pairs the samplers compare, and the pair's first node
+    over each (start, end) window. The record must hold the nodes, as hold_swings checks."""
+    times = columns["time"]
+    found = []
+    for start, end in windows:
+        inside = [index for index, time in enumerate(times) if start <= time <= end]
+        if not inside:
+            raise BenchError(f"the hold window {start:g} to {end:g} s holds no time point")
+        found.append(min((abs(columns[node][index] - columns[nodes[(position + 1) % len(nodes)]][index]), node)
+                         for position, node in enumerate(nodes) for index in inside))
+    return found
+
+
+def hold_deck(context, words, settings, name="hold"):
+    """Deck of the held ring stepped through settings (band, code, loads, range). Returns it and the windows."""
+    span = HOLD_SETTLE_S + HOLD_WINDOW_S
+    starts = [index * span for index in range(len(settings))]
+    sources = hold_sources([(words[band], code, loads, unit_range) for band, code, loads, unit_range in settings],
+                           starts, context.vdd)
+    sources.update({"ring_en": "dc {vdd}", "bypass": "dc 0"})
+
+    # The run starts from the held point of the first setting, which differs from the band runs' point by
+    # the closed bypass and by the sampler latches. That point leaves every hold latch at its metastable
+    # balance (q = qb), which rang from point to point at long steps and stopped the run, so each latch is
+    # set to the decision its flop would take on the held ring.
+    band, code, loads, unit_range = settings[0]
+    reference = reference_point(context, words[band], code)
+    vdd = context.vdd
+    fixed = {"bypass": vdd, "bypass_b": 0.0}
+    for flop in range(9):
+        high = reference[f"n{flop}"] > reference[f"n{(flop + 1) % 9}"]
+        fixed[f"state{flop}"] = vdd if high else 0.0
+        fixed[f"xsampler.xflop{flop}.qb"] = 0.0 if high else vdd
+    dropped = fixed.keys() | {f"xsampler.xflop{flop}.{net}" for flop in range(9) for net in ("ms", "mr")}
+    nodeset = [line for line in spicerun.ring_nodeset(reference, words[band], vdd, loads, unit_range)
+               if line[len(".nodeset v("):line.index(")=")] not in dropped]
+    nodeset += [f".nodeset v({net})={value:.7g}" for net, value in fixed.items()]
+
+    stop = starts[-1] + span
+    control = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+               f"tran {HOLD_STEP_S:.4g} {stop:.6g} 0 {HOLD_STEP_S:.4g}", f"wrdata {name}.txt {' '.join(NODES)}", ".endc"]
+    deck = context.write_deck(name, "\n".join(circuit(context, words[band], code, sources) + nodeset + control),
+                              include=("dco_ring.sp", "tdc_sampler.sp"))
+    return deck, [(start + HOLD_SETTLE_S, start + span) for start in starts]
+
+
+def hold_check(context, words):
+    """Widest swing and closest sampler pair (V) over the hold windows. Raises BenchError if the held ring runs
+    or sits without a settled state."""
+    settings = hold_settings(words)
+    deck, windows = hold_deck(context, words, settings)
+    context.run_ngspice(deck, minutes=20)
+    record = bench_dac.read_columns(context.path("hold.txt"))
+    swings, pairs = hold_swings(record, windows), hold_pairs(record, windows)
+
+    rows = ["band,word,code,loads,range,node,swing_v,pair,least_difference_v"]
+    for (band, code, loads, unit_range), (swing, node), (difference, pair) in zip(settings, swings, pairs):
+        rows.append(f"{band},{words[band]},{code},{loads},{unit_range},{node},{swing:.4e},{pair},{difference:.4e}")
+    context.path("dco_hold.csv").write_text("\n".join(rows) + "\n")
+
+    def describe(index):
+        band, code, loads, unit_range = settings[index]
+        return f"band {band}, I = {code}, {loads} proportional loads, range {unit_range}"
+
+    widest = max(range(len(settings)), key=lambda index: swings[index][0])
+    closest = min(range(len(settings)), key=lambda index: pairs[index][0])
+    swing, node = swings[widest]
+    difference, pair = pairs[closest]
+    note(f"hold: widest swing {swing * 1e3:.3f} mV on {node} at {describe(widest)}; closest pair "
+         f"{difference * 1e3:.1f} mV from {pair} at {describe(closest)}")
+    emit("hold_swing_mv", swing * 1e3)
+    emit("hold_pair_mv", difference * 1e3)
+    if swing > HOLD_SWING_V:
+        raise BenchError(f"the held ring runs: {node} swings by {swing * 1e3:.1f} mV at {describe(widest)}, against "
+                         f"{HOLD_SWING_V * 1e3:.0f} mV")
+    if difference < HOLD_PAIR_V:
+        raise BenchError(f"the held ring has no settled state: {pair} and the next node lie {difference * 1e3:.1f} mV "
+                         f"apart at {describe(closest)}, against {HOLD_PAIR_V * 1e3:.0f} mV")
+    return swing, difference
 
 
 # CHECKS
@@ -284,4 +465,7 @@ def main(context):
         emit("preset_code", code)
         emit("preset_word", band["word"])
         emit("lsb_at_target_mhz", (band["high"] - band["low"]) / (CODES - 1) / 1e6)
+
+    # The hold run comes last, after every band run, and shares the held point of code 0 with them.
+    hold_check(context, words)
     emit("cpu_minutes", context.cpu_seconds / 60)

@@ -308,6 +308,60 @@ raises(lambda: spicerun.operating_point(point_file), "empty operating point", "n
 raises(lambda: spicerun.operating_point(scratch / "absent_point.txt"), "missing operating point", "not written")
 raises(lambda: spicerun.ring_nodeset({"xring.bank4_1": 0.1}, 2, 0.7), "bank node without its main node", "no node n4")
 
+# DCO HOLD
+
+import bench_dco  # noqa: E402
+
+check(bench_dco.snake([(0, 1), ("a", "b", "c")]) == [(0, "a"), (0, "b"), (0, "c"), (1, "c"), (1, "b"), (1, "a")],
+      "snake order of two groups")
+settings = bench_dco.hold_settings(list(range(32)))
+check(len(set(settings)) == 16 and {(band, code) for band, code, _, _ in settings} == {(0, 0), (0, 127), (31, 0), (31, 127)},
+      "hold settings cover both bands and both codes")
+check({(loads, unit_range) for _, _, loads, unit_range in settings} == {(0, 0), (15, 0), (15, 1), (15, 2)},
+      "hold settings cover loads off and every range with loads on")
+check(all(sum(a != b for a, b in zip((x[0], x[1], x[2:]), (y[0], y[1], y[2:]))) == 1 for x, y in zip(settings, settings[1:])),
+      "neighbouring hold settings differ in one group")
+
+sources = bench_dco.hold_sources([(236, 0, 0, 0), (236, 0, 15, 2)], [0.0, 8e-9], 0.7)
+check(sources["cap2"] == "dc 0" and sources["cap0"] == "dc 0.7", "unchanged bits stay at their complement")
+prop = sources["prop14"]
+check(prop.startswith("pwl(0 0.7 8e-09 0.7 ") and prop.endswith(" 8.02e-09 0)"), f"a load switched on falls at its driver input ({prop})")
+check(sources["range1"].startswith("pwl(0 0.7 ") and sources["wint0"] == "dc 0.7", "range and code inputs")
+ramp = [float(value) for value in prop[4:-1].split()[3::2]]
+check(ramp == sorted(ramp, reverse=True) and len(ramp) == bench_dco.HOLD_EDGE_PARTS + 1, "the edge ramps in equal parts")
+
+times = [index * 0.1e-9 for index in range(201)]
+record = {"time": times}
+for node in range(9):
+    record[f"n{node}"] = [0.1 + 0.05 * node] * len(times)
+record["n3"] = [0.4 + (0.05 * math.sin(2 * math.pi * time / 1.3e-9) if time > 10e-9 else 0.0) for time in times]
+record["n5"] = [0.35 + (0.002 if time > 5e-9 else 0.0) for time in times]
+record["n6"] = [0.4 + (0.001 if time > 5e-9 else 0.0) - (0.003 if time > 17e-9 else 0.0) for time in times]
+found = bench_dco.hold_swings(record, [(1e-9, 9e-9), (11e-9, 19e-9), (0.0, 4e-9)])
+check(abs(found[0][0] - 0.002) < 1e-12 and found[0][1] == "n5", f"a 2 mV step beats a 1 mV one ({found[0]})")
+check(found[1][1] == "n3" and abs(found[1][0] - 0.1) < 0.002, f"a running node gives twice its amplitude ({found[1]})")
+check(found[2][0] == 0.0, "a static record gives no swing")
+record["n3"] = [0.4] * len(times)
+found = bench_dco.hold_swings(record, [(1e-9, 9e-9), (11e-9, 19e-9)])
+check(found[0][1] == "n5" and found[1][1] == "n6" and abs(found[1][0] - 0.003) < 1e-12, f"the worst node in the other order ({found})")
+raises(lambda: bench_dco.hold_swings({key: value for key, value in record.items() if key != "n7"}, [(1e-9, 9e-9)]),
+       "hold record without a node", "n7")
+raises(lambda: bench_dco.hold_swings(record | {"n2": record["n2"][:100]}, [(1e-9, 9e-9)]), "hold record with a short column", "n2")
+raises(lambda: bench_dco.hold_swings(record | {"n4": [math.nan] * len(times)}, [(1e-9, 9e-9)]), "hold record with NaN", "finite")
+raises(lambda: bench_dco.hold_swings(record, [(15e-9, 25e-9)]), "hold window past the record", "outside")
+held = {"time": times} | {f"n{node}": [level] * len(times) for node, level in enumerate((0.7, 0.1, 0.6, 0.1, 0.7, 0.1, 0.7, 0.1, 0.2))}
+pairs = bench_dco.hold_pairs(held, [(1e-9, 9e-9)])
+check(pairs[0][1] == "n7" and abs(pairs[0][0] - 0.1) < 1e-9, f"the closest pair of a held ring ({pairs})")
+pairs = bench_dco.hold_pairs(held | {"n8": [0.65] * len(times)}, [(1e-9, 9e-9)])
+check(pairs[0][1] == "n8" and abs(pairs[0][0] - 0.05) < 1e-9, f"the pair that wraps from n8 to n0 ({pairs})")
+metastable = {"time": times} | {f"n{node}": [0.45 + 0.004 * node] * len(times) for node in range(9)}
+pairs = bench_dco.hold_pairs(metastable, [(1e-9, 9e-9)])
+check(abs(pairs[0][0] - 0.004) < 1e-9 and pairs[0][1] != "n8", f"a metastable ring gives close pairs ({pairs})")
+raises(lambda: bench_dco.hold_pairs(record, [(1.01e-9, 1.09e-9)]), "hold pairs without points", "no time point")
+raises(lambda: bench_dco.hold_swings(record, [(1.01e-9, 1.09e-9)]), "hold window without points", "time points")
+raises(lambda: bench_dco.hold_swings(record | {"time": times[::-1]}, [(1e-9, 9e-9)]), "hold record with falling times", "rise")
+raises(lambda: bench_dco.hold_swings({"n0": [0.1]}, [(1e-9, 9e-9)]), "hold record without time", "time")
+
 os.system(f"rm -rf '{scratch}'")
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
