@@ -206,8 +206,8 @@ HOLD_WINDOW_S = 5e-9
 HOLD_STEP_S = 400e-12
 HOLD_SWING_V = 5e-3
 HOLD_PAIR_V = 50e-3
-# A code edge is written as five ramps of 4 ps, so that every ramp end is a breakpoint and no step spans an
-# edge. With one 20 ps ramp, ff stopped with "Timestep too small" 6 ps into a range edge at 200 and 400 ps
+# A code edge is written as five ramps of 4 ps, so that every ramp end is a breakpoint and no step spans
+# more than 4 ps of an edge. With one 20 ps ramp, ff stopped with "Timestep too small" 6 ps into a range edge at 200 and 400 ps
 # limits alike, and slower edges stopped in the same way.
 HOLD_EDGE_S = 20e-12
 HOLD_EDGE_PARTS = 5

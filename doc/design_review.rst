@@ -103,8 +103,8 @@ Lesser findings:
 - The integral sigma-delta saturates at 127 and never wraps (``tests/rtl/sigma_delta_test.sv``).
 - R_V uses -e, since e falls as the DCO phase advances (``tests/rtl/tdc_decode_test.sv`` on the 18
   states of Table 3.4 of Portable design of ADPLL for TV applications).
-- The held node is chosen so that the held state is static at every weight code (hold run in
-  ``doc/ring.md``).
+- The held node is chosen so that the held state is static at every weight code (the dco bench's
+  hold run, ``doc/ring.md``; row B5 below).
 - The buffer-delay offset carries four fractional bits (``phase_offset`` of caiven_core).
 - The ring is sized for about 3 mW, the DCO's share of the jitter budget (power bench; the jitter row
   is pending).
@@ -284,6 +284,17 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - Retime and counter benches (``doc/tdc_counter.md``): a ckv fall decides ckr, and the count
        moves by one where ckr moves; loop bench static_phase_error, 1.5 ps at tt and 0.4 ps at ss,
        and no figure at ff, whose run stops before its end.
+   * - B5
+     - Holding one main node does not stop the ring at every placement, and the redesigned ring was
+       shown held only through the operating point that every dco bench transient starts from.
+     - every ring figure starts from the held state
+     - n8 is pulled low by a 16-fin NMOS against its load, and the main input alone switches a stage,
+       so one held node stops the nine-stage loop at every code.
+     - dco bench hold run (``benches/bench_dco.py``, ``doc/ring.md``): the held ring with the bypass
+       closed, bands 0 and 31, I = 0 and 127, loads off and all on at every range, 5 ns windows after
+       each change. Widest swing 0.61, 0.90 and 0.36 mV against 5 (hold_swing_mv), closest sampler pair
+       111, 88 and 144 mV against 50 (hold_pair_mv) at tt, ss and ff (``signoff sim``, commit
+       db0731d, schematic). The hold device tied off in a scratch copy gives a pair 3.0 mV apart.
    * - R1
      - A transistor run started from a behavioural fit is not in lock.
      - blocks lock

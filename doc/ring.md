@@ -50,6 +50,21 @@ The proportional switch has 2 fins. Behind it one unit (0.19 fF times cap_scale)
 
 ring_en low turns on a 16-fin NMOS that pulls n8 low against its load, through a small inverter inside dco_ring. Because the interpolating branch alone can not switch a stage, the ring is logically one nine-stage loop, and one held node stops it at every code. Every dco bench transient starts from the held operating point. A PMOS hold that pulled a node high could not win against the pull-down (doc/failures/hold_pull_up.md).
 
+The dco bench checks that the held state is static in one run after its band runs. The held ring, with the filter bypass closed as the sequencer holds it, is stepped through 16 settings: bands 0 and 31, I = 0 and 127, and the proportional loads off (at range 0) or all on at ranges 0, 1 and 2. With the loads off a range only switches units behind open switches. Each setting changes one input group through its logic drivers, which moves the held nodes by 0.5 to 5 mV for a load or range step, about 20 mV for a band step and up to 46 mV for a weight step, and lasts 8 ns: 3 ns to settle and a 5 ns window, which covers more than two periods of the slowest band at ss. The bench fails if, in any window,
+
+- a main node moves by more than 5 mV (hold_swing_mv), a quarter of the sampler pair's offset sigma of 20 mV, or
+- two nodes that a sampler compares come closer than 50 mV (hold_pair_mv), so that a flop could read an unsettled state.
+
+A running ring would swing by several tenths of a volt. A ring resting at its metastable point is static too, but its nodes lie within a few millivolts of each other: with the hold device's gate tied to vss in a scratch copy of dco_ring, the operating point sat at 0.43 to 0.46 V with the closest pair 3.0 mV apart and the run without a disturbance stayed within 1 uV (tt, one setting, by hand).
+
+| Corner | hold_swing_mv | hold_pair_mv | Hold run CPU (s) | Bench CPU (s) |
+|---|---|---|---|---|
+| tt | 0.612 | 111.0 | 22.3 | 759.7 |
+| ss | 0.900 | 87.8 | 22.9 | 954.1 |
+| ff | 0.359 | 144.3 | 24.4 | 963.2 |
+
+The figures come from `signoff sim signoff/caiven.toml dco` at commit db0731d (schematic), whose band figures equal those of the README at every corner. The widest swing is the tail of the weight DAC 3 ns after the step from I = 0 to 127 in band 0, and the closest pair is always n7 and n8, the held node and the low node before it. The hold run's CPU comes from its deck rerun alone at the same commit, and the bench's from its cpu_minutes figure. The hold run takes steps of up to 400 ps where nothing moves, and splits every code edge into five 4 ps ramps, because one 20 ps ramp stopped the run at ff (doc/failures/hold_code_edge_ff.md). It starts from the band runs' held point at I = 0 with every sampler latch set to a decided state, because that point leaves them balanced (doc/failures/hold_latch_metastable.md).
+
 ## Band table
 
 tools/band_table.py runs 20 cap words at tt and I = 64 with the dco bench's own decks, and writes rtl/band_table.sv. Because the low bits are not binary, f(word) is not monotonic and is not interpolated between words. The period to a power near 0.9 is close to linear in the eight bits, so the tool fits that to the sweep (worst error 0.89% over the 20 words, power 0.91) and predicts every word from 46 to 255. Band 31 is word 46 and band 0 is word 236, and the bands between take the words nearest to even geometric steps (5.8% at tt). The end words follow from the corners:
@@ -106,5 +121,4 @@ The slopes now match within 3% to 9% at every corner, against 7.9 and 19.2 mV/ps
 - At ss the fine range grows from 10.9% in band 0 to 20.8% in band 31, so the integral LSB at 3.0 GHz (band 30) is 4.1 MHz against the 3 MHz aimed at. tt gives 2.6 MHz. A narrower vtop - vfloor span would bring ss down, at the cost of the overlap at ff, where the fine range is smallest.
 - The proportional unit is 4.38 MHz at range 0 (tt, 3.05 GHz), not 1.0 MHz. A smaller switch or a unit that sits in series with the switch's parasitics is needed, and the three ranges must then be measured.
 - The count of each window starts at the first whole period after the release, which is not yet steady in the fast bands: in band 31 it differs from the second period by up to 0.39% at tt, 2.0% at ss and 0.07% at ff (waveforms of the signoff run of 0baeaad). The run length also leaves room for a third period in some windows (11 of 67 at ss, 35 at ff), so the count covers two or three periods. A count that starts one period later and always takes two would make the band ends steady-state figures.
-- The hold was checked to be static only through the operating point that every transient starts from. A run that keeps ring_en low for several periods at every corner has not been made for this ring.
 - The nine node phases are not equally spread, because the two plain stages see other input timing than the interpolated ones. The TDC DNL must be judged on this ring with the real samplers (tdc bench).
