@@ -35,10 +35,10 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 | tdc_dnl | at most 0.3 LSB | 0.996 (seed 8), open | open, run stopped | 0.961 (seed 8), open | tdc bench, worst of seeds 1 to 8, signoff run of 6018bb2; a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
 | duty | at most 3% | open | open | open | no duty bench yet |
 | power | at most 30 mW at tt | 3.10 at 2.999 GHz | | | power bench, tt, signoff run of 6018bb2 |
-| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, signoff run of 6018bb2 |
-| lock | locked | 1 | 1 | open, run stopped at 83.4 ns | loop bench, two-run scheme, signoff run of 6018bb2 |
-| static_phase_error | at most 20 ps | 1.5 | 0.4 | open, no figure | as above |
-| model_agreement | at most 20% | 9.2 | 12.3 | open, no figure | as above, model against schematic |
+| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, signoff sim at 644b9b1 |
+| lock | locked | 1 | 1 | 1 | loop bench, two-run scheme, signoff sim at 644b9b1 |
+| static_phase_error | at most 20 ps | 11.5 | 1.8 | 3.7 | as above |
+| model_agreement | at most 20% | 4.9 | 13.6 | 8.7 | as above, model against schematic |
 | bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.12 / 4.05 | 4.17 / 4.24 | 4.16 / 3.79 | model bench, FCW 6 / 12, signoff run of 6018bb2 |
 | peaking | at most 2 dB | 0.52 / 0.24 | 0.15 / 1.23 | 0.65 / 0.17 | as above |
 | relock_frequency | at most 0.1% | 0.0048 | 0.0118 | 0.0045 | as above, worst direction |

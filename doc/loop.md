@@ -105,20 +105,35 @@ the n0 phase at the lock point, the bench takes
 
 ## Results
 
-Every figure is from the schematic, from standalone runs of `python3 benches/run.py loop --corner C`
-at the commit named, or from the signoff run of .ci/run in a fresh clone where it says so.
+Every figure is from the schematic, from `signoff sim signoff/caiven.toml loop --corner C` or standalone
+runs of `python3 benches/run.py loop --corner C` at the commit named, or from the signoff run of .ci/run
+in a fresh clone where it says so.
 
-Two-run scheme, standalone runs on the working state just before commit 538d3a6, whose loop bench is
-the one at the final commit:
+Two-run scheme with every setting of the band run measured over a whole reference cycle and a 2.5 ps
+step limit at ff, signoff sim at 644b9b1:
 
 | Corner | Band, settled I | K, unit | locked | phase_error_ps | model_error_pct | Step: P moved, then back | CPU (bench, transistor run) |
 |---|---|---|---|---|---|---|---|
-| tt | 23, 72.62 | 2.52, 6.62 MHz | 1 (\|P\| within 1.0) | 1.5 | 9.2 | -4, +2 steps | 1,837 s, 1,416 s |
-| ss | 30, 78.40 | 3.81, 12.19 MHz | 1 (\|P\| within 1.44) | 0.4 | 12.3 | -6, +2 steps | 1,724 s, 1,293 s |
-| ff | 14, 87.60 | 1.52, 4.47 MHz | stopped at 83.4 ns | | | | |
-| tt | signoff run of 6018bb2, same figures | | 1 | 1.5 | 9.2 | -4, +2 steps | 1,918 s, 1,509 s |
-| ss | signoff run of 6018bb2, same figures | | 1 | 0.4 | 12.3 | -6, +2 steps | 1,851 s, 1,469 s |
-| ff | signoff run of 6018bb2 | | stopped at 83.4 ns | | | | |
+| tt | 23, 73.02 | 2.44, 4.29 MHz | 1 (\|P\| within 1.0) | 11.5 | 4.9 | -6, +3 steps | 1,838 s, 1,328 s |
+| ss | 30, 78.50 | 3.73, 9.13 MHz | 1 (\|P\| within 1.44) | 1.8 | 13.6 | -6, +3 steps | 1,684 s, 1,192 s |
+| ff | 14, 88.28 | 1.49, 2.55 MHz | 1 (\|P\| within 0.63) | 3.7 | 8.7 | -5, +3 steps | 2,341 s, 1,742 s |
+
+The same bench with 2 ns windows in the band run, whose settings fell on different halves of the
+reference cycle (doc/failures/loop_band_run_half_cycle.md):
+
+| Corner | Run | Band, settled I | K, unit | locked | phase_error_ps | model_error_pct | Step: P moved, then back | CPU (bench, transistor run) |
+|---|---|---|---|---|---|---|---|---|
+| tt | signoff run of 6018bb2 | 23, 72.62 | 2.52, 6.62 MHz | 1 (\|P\| within 1.0) | 1.5 | 9.2 | -4, +2 steps | 1,918 s, 1,509 s |
+| ss | signoff run of 6018bb2 | 30, 78.40 | 3.81, 12.19 MHz | 1 (\|P\| within 1.44) | 0.4 | 12.3 | -6, +2 steps | 1,851 s, 1,469 s |
+| ff | signoff run of 6018bb2, 3 ps | 14, 87.60 | 1.52, 4.47 MHz | stopped at 83.4 ns | | | | |
+| ff | signoff sim at 285d7df, 2.5 ps | 14, 87.26 | 1.53, 4.54 MHz | 0 (\|P\| up to 2.62) | 7.5 | 14.6 | -6, +2 steps | 2,232 s, 1,688 s |
+
+At ff the 2 ns windows put the fit about 0.08% above the ring at the preset code, so clk_out moved
+3.8 ps a cycle later against fref_s from the release on, and P left the 2-step window on the sixth
+sample in lock. The whole-cycle windows brought that drift to 0.5 ps a cycle at tt, and the unit to
+4.29 MHz at tt, near the 4.38 MHz of one switch in the dco bench's deck. The static phase error is
+where the placement puts clk_out within the step that P reads as zero, since the loop does not move
+while P stays there; at tt that is 11.5 ps early.
 
 Before the held start and the output mask, the transistor ring ran 0.6% (tt) and 1.4% (ss) faster
 than the band run's fit at the same codes, the lock flag fell within a few cycles of the seed, and the
@@ -126,20 +141,14 @@ runs gave no figure. With the held start and the band run released on the same r
 (1 and 1.44 steps in lock, 10.5 and 12.5 ps) on an attempt that took the unit over seven loads, and
 the model then differed by 102% and 119% of the step, because its offset was not matched at the seed.
 
-The ff run stopped with "Timestep too small" at 83.4 ns of 87.6, at a reference fall. The same deck
-ran to its end with a 2.5 ps and with a 2 ps step limit, and held \|P\| within 1.62 steps in lock at
-2.5 ps, though its presets came from the band run at 3 ps; Gear integration at 3 ps stopped at 37.3 ns.
-A band run at the smaller step at ff would cost about a fifth more CPU, which the bench can not spare,
-so ff stays at 3 ps and open.
+At ff with a 3 ps step limit the transistor run stopped with "Timestep too small" at 83.4 ns of 87.6,
+at a reference fall. The same deck ran to its end with a 2.5 ps and a 2 ps limit; Gear integration at
+3 ps stopped at 37.3 ns. Every run of the deck at ff now takes 2.5 ps, which costs about a fifth more
+CPU.
 
 A band run whose loaded setting stood between two unloaded ones moved the tt preset by 0.6 LSB, and the
 transistor run then stood 3 steps off in lock (locked 0, 12.8 ps, model 17.6%, after the benchtime
 merge); it was taken back out.
-
-The ring runs within 0.02% of the fit before the seed at tt and ss. After the seed it stays about
-0.07% slow, so clk_out moves about 3.4 ps a cycle later against fref_s while P stands near +1 step.
-The proportional path pulls back slowly after the step (2 steps in nine cycles), since the unit from
-the band run is larger than the one the loop sees.
 
 The whole-loop attempts before the two-run scheme:
 
