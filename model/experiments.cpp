@@ -165,64 +165,91 @@ ColdTile::ColdTile(const Parameters &parameters, int fcw, double phase_steps, lo
 // compared with it over whole periods of the tone. The modulation keeps |P| above the lock window, so
 // the loop rests unmodulated between tones: the sequencer recalibrates a level that stays unlocked
 // for its time-out of 2048 cycles.
-Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps) {
+//
+// The tone's depth rises and falls over kRamp cycles either side of the window. A tone cut off at once
+// steps the reference phase by up to its depth, and with P already a step or two out that has sent P
+// away by a DCO cycle a reference cycle (a 39 MHz tone, ss).
+//
+// The loop has no noise, so its TDC steps and alignment flop act on a small tone as a fixed limit
+// cycle, and where the stored offset leaves the lock point within a TDC step moves the response by up
+// to 0.7 dB between 1.5 and 4.5 MHz. Every start phase of the cold start can land on another offset,
+// so the gain is averaged over several starts spread across a DCO period.
+Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts) {
   constexpr long kSettle = 1500;
   constexpr long kTone = 300;
+  constexpr long kRamp = 200;
   constexpr long kWindow = 1000;       // whole periods of every tone on a 250 kHz grid
   constexpr long kRest = 400;
-
-  // After trim: through the core's own calibrations where it has them.
-  std::unique_ptr<Tile> tile;
-  if (Core::has_sequencer()) {
-    tile = std::make_unique<ColdTile>(parameters, fcw, 0.0);
-    if (tile->run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock after the cold start");
-  } else {
-    tile = std::make_unique<Session>(parameters, settled_start(parameters, fcw), 0.0);
-  }
-  Tile &session = *tile;
-  double period = 1.0 / (fcw * parameters.reference_hz);
-  double depth = depth_steps * period / 18.0;
-  double tone_hz = 0.0;
-  long tone_start = 0;
-  long tone_stop = 0;
-  session.loop.reference_offset = [&](long cycle) {
-    if (cycle < tone_start || cycle >= tone_stop) return 0.0;
-    return depth * std::sin(2.0 * M_PI * tone_hz * (cycle - tone_start) / parameters.reference_hz);
-  };
-  session.run(kSettle);
+  if (starts < 1) throw std::invalid_argument("need at least one start");
 
   // Tones every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz
   std::vector<double> tones;
   for (int m = 1; m <= 40; ++m) tones.push_back(m * parameters.reference_hz / kWindow);
   for (int m = 44; m <= 160; m += 4) tones.push_back(m * parameters.reference_hz / kWindow);
+  std::vector<std::complex<double>> gains(tones.size());
+
+  double period = 1.0 / (fcw * parameters.reference_hz);
+  double depth = depth_steps * period / 18.0;
+  for (int start = 0; start < starts; ++start) {
+    // After trim: through the core's own calibrations where it has them.
+    double phase_steps = 18.0 * start / starts;
+    std::unique_ptr<Tile> tile;
+    if (Core::has_sequencer()) {
+      tile = std::make_unique<ColdTile>(parameters, fcw, phase_steps);
+      if (tile->run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock after the cold start");
+    } else {
+      tile = std::make_unique<Session>(parameters, settled_start(parameters, fcw), phase_steps);
+    }
+    Tile &session = *tile;
+    double tone_hz = 0.0;
+    long tone_start = 0;
+    long window_start = 0;
+    long window_stop = 0;
+    auto envelope = [&](long cycle) {
+      double rise = static_cast<double>(cycle - tone_start) / kRamp;
+      double fall = static_cast<double>(window_stop + kRamp - cycle) / kRamp;
+      double share = std::clamp(std::min(rise, fall), 0.0, 1.0);
+      return 0.5 * (1.0 - std::cos(M_PI * share));
+    };
+    auto modulation = [&](long cycle) {
+      return std::sin(2.0 * M_PI * tone_hz * (cycle - window_start) / parameters.reference_hz);
+    };
+    session.loop.reference_offset = [&](long cycle) {
+      if (cycle < tone_start || cycle >= window_stop + kRamp) return 0.0;
+      return depth * envelope(cycle) * modulation(cycle);
+    };
+    session.run(kSettle);
+
+    const int band = session.loop.records.back().codes.band;
+    for (std::size_t index = 0; index < tones.size(); ++index) {
+      tone_hz = tones[index];
+      tone_start = session.cycle();
+      window_start = tone_start + kTone;
+      window_stop = window_start + kWindow;
+      session.run(kTone);
+      std::size_t first = session.loop.records.size();
+      session.run(kWindow);
+      session.run(kRest);
+      if (!session.status().locked) throw std::runtime_error("no lock after a tone");
+
+      std::vector<double> input;
+      std::vector<double> output;
+      for (std::size_t k = first; k < first + kWindow; ++k) {
+        const CycleRecord &record = session.loop.records[k];
+        if (record.codes.band != band) throw std::runtime_error("the band changed during a tone");
+        double offset = session.loop.reference_offset(record.cycle);
+        double nominal_phase = record.phase - fcw * parameters.reference_hz * offset;
+        input.push_back(offset);
+        output.push_back(-(nominal_phase - fcw * static_cast<double>(record.cycle)) * period);
+      }
+      double cycles_per_sample = tone_hz / parameters.reference_hz;
+      gains[index] += tone(output, cycles_per_sample) / tone(input, cycles_per_sample);
+    }
+  }
 
   Bandwidth result;
-  const int band = session.loop.records.back().codes.band;
-  for (double hz : tones) {
-    tone_hz = hz;
-    tone_start = session.cycle();
-    tone_stop = tone_start + kTone + kWindow;
-    session.run(kTone);
-    std::size_t first = session.loop.records.size();
-    session.run(kWindow);
-    session.run(kRest);
-    if (!session.status().locked) throw std::runtime_error("no lock after a tone");
-
-    std::vector<double> input;
-    std::vector<double> output;
-    for (std::size_t k = first; k < first + kWindow; ++k) {
-      const CycleRecord &record = session.loop.records[k];
-      if (record.codes.band != band) throw std::runtime_error("the band changed during a tone");
-      double offset = session.loop.reference_offset(record.cycle);
-      double nominal_phase = record.phase - fcw * parameters.reference_hz * offset;
-      input.push_back(offset);
-      output.push_back(-(nominal_phase - fcw * static_cast<double>(record.cycle)) * period);
-    }
-    double cycles_per_sample = tone_hz / parameters.reference_hz;
-    std::complex<double> gain = tone(output, cycles_per_sample) / tone(input, cycles_per_sample);
-    result.hz.push_back(tone_hz);
-    result.gain_db.push_back(20.0 * std::log10(std::abs(gain)));
-  }
+  result.hz = tones;
+  for (const auto &gain : gains) result.gain_db.push_back(20.0 * std::log10(std::abs(gain) / starts));
   Response summary = response(result.hz, result.gain_db);
   result.bandwidth_hz = summary.bandwidth_hz;
   result.peaking_db = summary.peaking_db;
@@ -274,36 +301,51 @@ ColdStart cold_start(const Parameters &parameters, int fcw, long limit) {
 
 // Both levels are calibrated and locked once, the loop sits at the first level, and the switch is timed
 // from the tile's request. The window is the 16 reference cycles that end 0.5 us after it.
-Relock relock(const Parameters &parameters, int from, int to, long bias_wait) {
+//
+// By then the new level has settled, and the window reads its own phase, which the stored offset and
+// the integral word's slow sawtooth place anywhere over about 25 ps at ss. A single switch reads one
+// point of that, so the switch is made from several start phases of the cold start and at several
+// instants of the sawtooth, and the worst is taken.
+Relock relock(const Parameters &parameters, int from, int to, long bias_wait, int starts, int requests) {
   if (!Core::has_levels()) throw std::runtime_error("the core has no level registers, so no relock");
+  if (starts < 1 || requests < 1) throw std::invalid_argument("need at least one start and one request");
   constexpr long kLimit = 40000;
   constexpr long kSettle = 2000;
-  ColdTile tile(parameters, from, 0.0, bias_wait);
-  if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock at the first level");
-  tile.configure(1, to);
-  tile.request(1);
-  if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the second level");
-  tile.run(kSettle);
-  tile.request(0);
-  tile.run(kSettle);
-
-  tile.loop.keep_edges = true;
-  long start = tile.cycle();
-  double asked = tile.loop.fref(start);
-  tile.core.request_level(1, true);
-  long length = static_cast<long>(std::ceil(0.5e-6 * parameters.reference_hz)) + 2;
-  tile.run(length);
-  tile.core.request_level(1, false);
-  tile.run(4);
-
-  std::vector<double> fref;
-  for (const CycleRecord &record : tile.loop.records) fref.push_back(record.fref);
-  std::size_t last = static_cast<std::size_t>(start);
-  while (last + 1 < fref.size() && fref[last + 1] <= asked + 0.5e-6) ++last;
-  Window measured = window(fref, tile.loop.clk_out_edges, last - 15, last);
+  constexpr long kStagger = 37;
   Relock result;
-  result.frequency_error_pct = std::fabs(measured.frequency_hz / (to * parameters.reference_hz) - 1.0) * 100.0;
-  result.phase_error_ps = std::fabs(measured.phase_s) * 1e12;
+  for (int start = 0; start < starts; ++start) {
+    ColdTile tile(parameters, from, 18.0 * start / starts, bias_wait);
+    if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock at the first level");
+    tile.configure(1, to);
+    tile.request(1);
+    if (tile.run_until_locked(kLimit) < 0) throw std::runtime_error("no lock at the second level");
+    tile.run(kSettle);
+    tile.loop.keep_edges = true;
+
+    for (int request = 0; request < requests; ++request) {
+      tile.request(0);
+      tile.run(kSettle + request * kStagger);
+
+      long first = tile.cycle();
+      double asked = tile.loop.fref(first);
+      tile.core.request_level(1, true);
+      long length = static_cast<long>(std::ceil(0.5e-6 * parameters.reference_hz)) + 2;
+      tile.run(length);
+      tile.core.request_level(1, false);
+      tile.run(4);
+
+      std::vector<double> fref;
+      for (const CycleRecord &record : tile.loop.records) fref.push_back(record.fref);
+      std::size_t last = static_cast<std::size_t>(first);
+      while (last + 1 < fref.size() && fref[last + 1] <= asked + 0.5e-6) ++last;
+      Window measured = window(fref, tile.loop.clk_out_edges, last - 15, last);
+      double frequency = std::fabs(measured.frequency_hz / (to * parameters.reference_hz) - 1.0) * 100.0;
+      result.frequency_error_pct = std::max(result.frequency_error_pct, frequency);
+      result.phase_error_ps = std::max(result.phase_error_ps, std::fabs(measured.phase_s) * 1e12);
+      result.phase_mean_ps += std::fabs(measured.phase_s) * 1e12 / (starts * requests);
+      if (!tile.status().locked) throw std::runtime_error("no lock after the switch");
+    }
+  }
   return result;
 }
 

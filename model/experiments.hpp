@@ -63,7 +63,13 @@ struct Bandwidth {
   std::vector<double> hz;
   std::vector<double> gain_db;
 };
-Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps);
+// Start phases of the cold start that the bandwidth averages, and the starts and requests of each that
+// the relock takes its worst over
+constexpr int kBandwidthStarts = 16;
+constexpr int kRelockStarts = 16;
+constexpr int kRelockRequests = 4;
+
+Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts = kBandwidthStarts);
 
 struct Sweep {
   int points = 0;
@@ -80,10 +86,12 @@ struct ColdStart {
 ColdStart cold_start(const Parameters &parameters, int fcw, long limit);
 
 struct Relock {
-  double frequency_error_pct = 0.0;
-  double phase_error_ps = 0.0;
+  double frequency_error_pct = 0.0;   // worst over every switch
+  double phase_error_ps = 0.0;        // worst over every switch
+  double phase_mean_ps = 0.0;         // mean of |phase| over every switch
 };
-Relock relock(const Parameters &parameters, int from, int to, long bias_wait = kBiasWaitCycles);
+Relock relock(const Parameters &parameters, int from, int to, long bias_wait = kBiasWaitCycles,
+              int starts = kRelockStarts, int requests = kRelockRequests);
 
 // BIAS WAIT
 // A cold start with a given bias wait: the ring's own frequency change from the start of band search to

@@ -157,8 +157,9 @@ int run(int argc, char **argv) {
   } else if (command == "bandwidth") {
     int fcw = fcw_of(options);
     double depth = options.number("depth", 4.0);
+    int starts = static_cast<int>(options.number("starts", kBandwidthStarts));
     options.finish();
-    Bandwidth result = measure_bandwidth(parameters, fcw, depth);
+    Bandwidth result = measure_bandwidth(parameters, fcw, depth, starts);
     for (std::size_t k = 0; k < result.hz.size(); ++k)
       std::fprintf(stderr, "# %.4f MHz %+.3f dB\n", result.hz[k] / 1e6, result.gain_db[k]);
     print("bandwidth_mhz", result.bandwidth_hz / 1e6);
@@ -184,10 +185,13 @@ int run(int argc, char **argv) {
     int from = fcw_of(options, "from");
     int to = fcw_of(options, "to");
     long wait = static_cast<long>(options.number("wait", kBiasWaitCycles));
+    int starts = static_cast<int>(options.number("starts", kRelockStarts));
+    int requests = static_cast<int>(options.number("requests", kRelockRequests));
     options.finish();
-    Relock result = relock(parameters, from, to, wait);
+    Relock result = relock(parameters, from, to, wait, starts, requests);
     print("relock_freq_error_pct", result.frequency_error_pct);
     print("relock_phase_error_ps", result.phase_error_ps);
+    print("relock_phase_mean_ps", result.phase_mean_ps);
   } else if (command == "bias-wait") {
     bias_wait_command(parameters, options);
   } else if (command == "relock-parts") {

@@ -1,7 +1,9 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
 #include <map>
+#include <random>
 #include <set>
 #include <sstream>
 #include <string>
@@ -384,6 +386,52 @@ void bias_wait() {
 
 }  // namespace
 
+// FIGURE SPREAD
+// The model bench's ss parameter file and two copies with every band point moved by up to 1e-7. One
+// cold start reads the loop's limit cycle at its own stored offset; the bench's figures average or
+// take the worst over several starts, and must agree across the copies.
+Parameters shifted(const Parameters &parameters, unsigned seed) {
+  Parameters copy = parameters;
+  std::mt19937 random(seed);
+  for (auto &points : copy.bands)
+    for (TuningPoint &point : points) point.hz *= 1.0 + 1e-7 * (2.0 * random() / 4294967295.0 - 1.0);
+  return copy;
+}
+
+double spread(const std::vector<double> &values) {
+  auto [low, high] = std::minmax_element(values.begin(), values.end());
+  return *high - *low;
+}
+
+void figure_spread() {
+  Parameters base = read_parameters_file("tests/cases/model/ss_parameters.txt");
+  std::vector<Parameters> copies = {base, shifted(base, 1), shifted(base, 2)};
+  std::vector<double> single;
+  std::vector<double> bandwidth;
+  std::vector<double> peaking;
+  std::vector<double> relocks;
+  std::vector<double> means;
+  for (const Parameters &copy : copies) {
+    single.push_back(measure_bandwidth(copy, 12, 4.0, 1).bandwidth_hz / 1e6);
+    Bandwidth averaged = measure_bandwidth(copy, 12, 4.0, kBandwidthStarts);
+    bandwidth.push_back(averaged.bandwidth_hz / 1e6);
+    peaking.push_back(averaged.peaking_db);
+    Relock switched = relock(copy, 6, 12, kBiasWaitCycles, kRelockStarts, kRelockRequests);
+    relocks.push_back(switched.phase_error_ps);
+    means.push_back(switched.phase_mean_ps);
+  }
+  auto listing = [](const std::vector<double> &values) {
+    std::string text;
+    for (double value : values) text += (text.empty() ? "" : ", ") + ::text("%.3f", value);
+    return text;
+  };
+  check(spread(bandwidth) < 0.15, "ss FCW 12 bandwidth over 1e-7 shifts within 0.15 MHz", listing(bandwidth) + " MHz");
+  check(spread(peaking) < 0.15, "ss FCW 12 peaking over 1e-7 shifts within 0.15 dB", listing(peaking) + " dB");
+  check(spread(single) > spread(bandwidth), "one cold start spreads wider than the average", listing(single) + " MHz");
+  check(spread(relocks) < 8.5, "ss relock 6 to 12, worst switch, over 1e-7 shifts within 8.5 ps", listing(relocks) + " ps");
+  check(spread(means) < 3.0, "ss relock 6 to 12, mean switch, over 1e-7 shifts within 3 ps", listing(means) + " ps");
+}
+
 int main() {
   std::setvbuf(stdout, nullptr, _IOLBF, 0);
   z_domain();
@@ -398,6 +446,7 @@ int main() {
   loop_step();
   relock_arrival();
   bias_wait();
+  figure_spread();
   for (const std::string &name : listed)
     if (!ran.count(name)) check(false, name + ": listed as a miss but did not run");
   std::printf("%d listed misses (signoff/pending: model_relock_on_edge)\n", missed);

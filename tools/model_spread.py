@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Spread of the loop model's figures when the band points of a parameter file move by a tiny amount."""
+import argparse
+import random
+import re
+import statistics
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "bin" / "caiven_model"
+
+
+def perturbed(text, rng, relative):
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "band" and len(fields) == 4:
+            hz = float(fields[3]) * (1.0 + rng.uniform(-relative, relative))
+            line = f"band {fields[1]} {fields[2]} {hz:.12g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def figures(model, parameters, command):
+    run = subprocess.run([str(model), str(parameters)] + command, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise RuntimeError(f"{' '.join(command)}: {run.stderr.strip()}")
+    values = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("parameters")
+    parser.add_argument("command", nargs="+", help="model command and options, e.g. bandwidth fcw=12")
+    parser.add_argument("--trials", type=int, default=10)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--relative", type=float, default=1e-7)
+    parser.add_argument("--model", default=str(MODEL))
+    args = parser.parse_args()
+
+    text = Path(args.parameters).read_text()
+    rng = random.Random(args.seed)
+    table = {}
+    with tempfile.TemporaryDirectory() as folder:
+        for trial in range(args.trials):
+            path = Path(folder) / f"trial{trial}.txt"
+            path.write_text(text if trial == 0 else perturbed(text, rng, args.relative))
+            for name, value in figures(args.model, path, args.command).items():
+                table.setdefault(name, []).append(value)
+    for name, values in table.items():
+        print(f"{name}: unperturbed {values[0]:.4g}, min {min(values):.4g}, max {max(values):.4g}, "
+              f"mean {statistics.fmean(values):.4g}, stdev {statistics.pstdev(values):.3g} over {len(values)} files")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
