@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Spread of the loop model's figures when the band points of a parameter file move by a tiny amount."""
 import argparse
 import random
 import re
@@ -27,7 +26,8 @@ def perturbed(text, rng, relative):
 def figures(model, parameters, command):
     run = subprocess.run([str(model), str(parameters)] + command, capture_output=True, text=True)
     if run.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)}: {run.stderr.strip()}")
+        reason = next((line for line in run.stderr.splitlines() if line.startswith("error:")), "no message")
+        raise RuntimeError(f"{' '.join(command)}: {reason}")
     values = {}
     for line in run.stdout.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line)
@@ -49,16 +49,24 @@ def main():
     text = Path(args.parameters).read_text()
     rng = random.Random(args.seed)
     table = {}
+    failures = []
     with tempfile.TemporaryDirectory() as folder:
         for trial in range(args.trials):
             path = Path(folder) / f"trial{trial}.txt"
             path.write_text(text if trial == 0 else perturbed(text, rng, args.relative))
-            for name, value in figures(args.model, path, args.command).items():
+            try:
+                values = figures(args.model, path, args.command)
+            except RuntimeError as error:
+                failures.append(f"file {trial}: {error}")
+                continue
+            for name, value in values.items():
                 table.setdefault(name, []).append(value)
+    for failure in failures:
+        print(f"failed, {failure}")
     for name, values in table.items():
-        print(f"{name}: unperturbed {values[0]:.4g}, min {min(values):.4g}, max {max(values):.4g}, "
+        print(f"{name}: first {values[0]:.4g}, min {min(values):.4g}, max {max(values):.4g}, "
               f"mean {statistics.fmean(values):.4g}, stdev {statistics.pstdev(values):.3g} over {len(values)} files")
-    return 0
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -92,10 +92,10 @@ is a file written by the model bench, or `nominal`.
 | Command | Options | Prints |
 |---|---|---|
 | settled | fcw | band, integral, gain_i, gain_p, range: the start that calibration would give |
-| bandwidth | fcw, depth (TDC steps, 4) | bandwidth_mhz, peaking_db |
+| bandwidth | fcw, depth (TDC steps, 4), starts (16) | bandwidth_mhz, peaking_db |
 | sweep | fcw, points (36), cycles (600) | start_phase_points, start_phase_failures, start_phase_worst_steps |
 | cold-start | fcw, limit (105536) | locked, cal_fail, cycles |
-| relock | from, to, wait (65536) | relock_freq_error_pct, relock_phase_error_ps |
+| relock | from, to, wait (65536), starts (16), requests (4) | relock_freq_error_pct, relock_phase_error_ps (worst of the switches), relock_phase_mean_ps |
 | bias-wait | fcw, wait (256), settle (50000) | vbp_step_pct, vbp_time_constant_us, then for the given wait and for the core's: search_drift_pct, remaining_at_lock_pct, integral_moved_lsb, lock_cycles |
 | relock-parts | from, to, clock_delay, switch_delay, code_delay (s, by default the file's) | the delays, level_phase_ps, first_phase_error_steps, relock_freq_error_pct, relock_phase_error_ps (signed) |
 | wander | fcw, settle (2000), cycles (1000) | wander_mean_ps, wander_rms_ps, wander_largest_step_ps of the time from fref_s to the next clk_out rise after a cold start |
@@ -104,8 +104,13 @@ is a file written by the model bench, or `nominal`.
 
 Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
 reference is phase modulated 4 TDC steps deep, one tone at a time (every 250 kHz to 10 MHz, then every
-1 MHz to 40 MHz), each over 1000 cycles after 300 cycles of settling. The gain is the output phase over
-the reference phase at the tone, and the -3 dB point is interpolated in dB between tones. The
+1 MHz to 40 MHz), each over 1000 cycles after 300 cycles of settling. The depth rises over the last 200
+cycles before the settling ends and falls over the first 200 cycles after the window, so the reference
+phase never steps. The gain is the output phase over the reference phase at the tone, averaged as a
+complex number over 16 cold starts with clk_out placed 18 s/16 TDC steps after fref_s at the ring's
+start (s = 0 to 15), and the -3 dB point is interpolated in dB between tones. The loop has no noise, so
+one start reads the limit cycle that its stored offset gives, and at ss the bandwidth at FCW 12 read
+3.7 or 4.2 MHz depending on it (doc/failures/model_figure_spread.md). The
 modulation keeps |P| above the lock window, and the sequencer recalibrates a level that stays
 unlocked for 2048 cycles, so the loop rests 400 cycles unmodulated after each tone. The run fails when
 the loop is not locked again after the rest or when the band changes during a tone.
@@ -125,10 +130,14 @@ as with a sequencer that waits that long. The relock run calibrates and locks bo
 levels once, returns to the first, settles for 2000 cycles and then requests the second. Its figures
 are taken over the 16 reference cycles that end 0.5 us after the request: the clk_out frequency
 against FCW x 250 MHz, and the mean time from each fref_s rise to the next clk_out rise, each wrapped
-to half a period.
+to half a period. By then the switch's own transient is over, and the window reads the new level's
+settled phase, which depends on its stored offset and on where its slow sawtooth stands. The run is
+therefore made from the 16 start phases of the bandwidth run and, in each, with 2000, 2037, 2074 and
+2111 cycles at the first level before the request. relock_freq_error_pct and relock_phase_error_ps are
+the worst of these 64 switches, and relock_phase_mean_ps is the mean of |phase|.
 
-`relock-parts` runs the same relock and separates its causes. It also reads the new level's settled
-clk_out phase over the 16 cycles before the loop leaves it, and P on the first compared cycle after
+`relock-parts` runs one switch of the relock, from the first start phase, and separates its causes.
+It also reads the new level's settled clk_out phase over the 16 cycles before the loop leaves it, and P on the first compared cycle after
 the switch (the cycle after the code latency plus one, as in the logic bench). The delays given
 replace the file's from the request on, so the calibration and the switch are the same in a run with
 the real arrival and in a run with the codes on the fref_s edge (`clock_delay=0 switch_delay=1e-15
@@ -236,6 +245,31 @@ the ss run stopped: the cold start at FCW 12 locked with g_P = 2/64 against 7/64
 with 14 loads read a DCO cycle a reference cycle low, and the loop then lost lock under the 1 MHz tone
 (doc/failures/count_median_alternate_slips.md).
 
+Since commit c69f645 the bandwidth is the average of 16 cold starts and the relock the worst of 64
+switches. We ran the bench at 40b0ea5 (signoff sim, schematic block runs) and the model of 40b0ea5 and
+of c69f645 on its parameter files. The figures below are model figures, one start or switch / the new
+reading.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_mhz, FCW 6 | 4.13 / 4.13 | 3.86 / 3.88 | 4.17 / 4.16 |
+| bandwidth_mhz, FCW 12 | 4.18 / 4.14 | 4.23 / 4.08 | 3.89 / 3.90 |
+| peaking_db, FCW 6 | 0.46 / 0.53 | 0.43 / 0.42 | 0.60 / 0.63 |
+| peaking_db, FCW 12 | 0.34 / 0.25 | 1.11 / 1.12 | 0.21 / 0.12 |
+| relock_freq_error_pct, worse direction | 0.0065 / 0.0165 | 0.0039 / 0.0237 | 0.0077 / 0.0119 |
+| relock_phase_error_ps, 6 to 12 | 13.9 / 18.2 | 18.1 / 33.8 | 10.9 / 12.3 |
+| relock_phase_error_ps, 12 to 6 | 14.7 / 16.6 | 17.4 / 18.7 | 10.8 / 13.2 |
+| relock_phase_mean_ps, 6 to 12 and 12 to 6 | 15.2, 14.8 | 22.7, 17.2 | 11.3, 11.5 |
+| CPU of the bandwidth and relock runs (s) | 2.1 / 38.2 | 2.2 / 37.2 | 2.1 / 32.8 |
+| bench CPU (s) | 547 | 774 | 915 |
+
+The bench CPU is that of the three runs at 40b0ea5. Their model part took about 3 s at tt and ss, and
+33 s at ff, where the run already took the model of c69f645, so the new bench takes about 580 s at tt,
+810 s at ss and 915 s at ff, 15 s over its budget of 15 minutes at ff. The
+relock from FCW 6 to 12 at ss is now over its limit of 30 ps. One switch read the FCW 12 level's
+settled phase at one point of its slow cycle, and most starts and instants read more
+(doc/failures/model_figure_spread.md, fine_phase_wander in signoff/pending).
+
 All figures of the table are from the model, with block runs on the schematic, through `python3 benches/run.py
 model --corner CORNER` run standalone with one ngspice at a time (the bench's two workers set to one
 from outside, which changes nothing but the order of the runs): tt and ss at commit 4fc30b1, ff at
@@ -310,6 +344,14 @@ it (P moves by (FCW_new - FCW_old) f_ref 90 ps 18 steps, 2.43 steps, within one 
 directions), and the bias wait: band search one count after the core's wait, and with the nominal
 figures a 256-cycle wait moving the ring by -0.083% from band search to lock and the integral word by
 1.70 LSB afterwards, against -0.0004% and 0.04 LSB with the core's wait.
+
+The figure spread case runs the ss parameter file of the model bench (tests/cases/model/ss_parameters.txt,
+written by the bench at commit 40b0ea5) and two copies with every band point shifted by up to 1e-7. The
+bandwidth and peaking at FCW 12 must agree within 0.15 MHz and 0.15 dB, one cold start must spread
+wider than the average of 16, and the relock from FCW 6 to 12 must agree within 8.5 ps for its worst
+switch and 3 ps for its mean. The case takes about a minute of CPU. `tools/model_spread.py PARAMETERS
+COMMAND [NAME=VALUE ...] --trials N` runs any command on N such copies (the first unshifted, seed 1) and
+prints each figure's range.
 
 The change from FCW 12 to 6 with the codes on the edge reads -1.06 steps since the longer wait, against
 -0.06 before, and is a listed miss printed as MISS (signoff/pending model_relock_on_edge). The model

@@ -1,0 +1,21 @@
+# Model figures that moved with 1e-7 changes of the band points
+
+The model bench printed one reading of each loop figure, and the reading moved far more than its inputs did. With every band point of the ss parameter file shifted at random by up to 1e-7 (tools/model_spread.py, seed 1), bandwidth_mhz at FCW 12 read 3.74 to 4.24 MHz and peaking_db 1.08 to 1.35 dB over 10 files, and relock_phase_error_ps from FCW 6 to 12 read 14.8 to 35.6 ps over 20 files (block runs of the model bench at ss, signoff sim at 40b0ea5, model at 40b0ea5). One of 20 files stopped the bandwidth run with "no lock after a tone".
+
+## Cause
+
+The model has no noise, so the TDC's whole steps and the alignment flop's fine term make the locked loop a limit cycle, and a run reads the limit cycle it happens to fall into. Which one is decided by the offset that phase alignment stores, and a 1e-7 change of the ring is enough to move the alignment search to another code.
+
+- Bandwidth. The trims were the same in every file (g_I 33/64, g_P 7/64, range x1), but the stored offset code differed (units of T_ref/4608, 21.3 to a TDC step at FCW 12). Over the first 10 files it was 16, 20, 23 or 24 in eight, and the bandwidth read 4.11 to 4.25 MHz, and 32, half a step, in two, which read 3.69 and 3.73 MHz (one start each, ramped tones). On the parameter file of an earlier ss run, without the vbp settling, codes 20 and 23 left P at ±1/16 step in 99% of the 1000 cycles before the tones, where the fine term steers the loop, while code 32 made P toggle between -1/2 and +1/2 and the fine term only repeated the TDC. The gain curves fell in those two groups, 0.7 dB apart from 1.5 to 4.5 MHz. The tone cannot be made deep enough to hide the steps, because the loss window is 6 steps and a depth of 4.5 steps already lost lock at the 6.25 MHz tone. A reference jitter of 0.15 step rms did not remove the spread (3.68 to 4.25 MHz), and 0.3 step lost lock (both on that earlier file).
+- Relock. The switch's own transient, up to about 105 ps on the ninth cycle, is pulled in within about 25 cycles. The window at 0.5 us then reads the FCW 12 level's settled phase, which at ss rises by about 0.3 ps a cycle and drops back by 12 to 15 ps every 20 to 30 cycles, about a mean that the stored offset sets. Over 20 files the level's phase over the 16 cycles before the loop left it read 10 to 33 ps (`relock-parts`, level_phase_ps).
+- The stop. Each tone was cut off at once after its window, which stepped the reference phase by up to the tone's depth. At 37 and 39 MHz, with P already one or two steps out, the step took P to about 6 steps, and P then ran away by about 18 steps a cycle until lock was lost. A real reference has no such step. Whether the logic should survive it was not studied.
+
+## Fix
+
+The measurements now sample the limit cycles instead of reading one (commit c69f645).
+
+- Each tone's depth rises over 200 cycles before its settling ends and falls over 200 cycles of the rest, so the reference phase never steps.
+- The bandwidth averages the complex gain of every tone over 16 cold starts, with clk_out placed 18 s/16 TDC steps after fref_s at the ring's start (s = 0 to 15), and takes the -3 dB point and peaking of that average.
+- The relock is made from the same 16 start phases, and in each from 4 instants of the sawtooth (2000, 2037, 2074 and 2111 cycles after the return to the first level). The figures are the worst of the 64 switches, and `relock` also prints the mean of |phase| as relock_phase_mean_ps.
+
+Over 10 shifted files the bandwidth at ss, FCW 12, now reads 4.06 to 4.18 MHz and peaking 1.02 to 1.12 dB. The relock's worst reads 28.0 to 36.0 ps and its mean 22.7 to 23.7 ps (three files in the unit test). The worst still spreads by 8 ps, because a file whose starts never reach the worst stored offset reads lower. At ss it is over 30 ps in most files, so the miss that one switch hid is the design's (fine_phase_wander in signoff/pending).
