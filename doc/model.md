@@ -265,7 +265,10 @@ reading.
 
 The bench CPU is that of the three runs at 40b0ea5. Their model part took about 3 s at tt and ss, and
 33 s at ff, where the run already took the model of c69f645, so the new bench takes about 580 s at tt,
-810 s at ss and 915 s at ff, 15 s over its budget of 15 minutes at ff. The
+810 s at ss and 915 s at ff, 15 s over its budget of 15 minutes at ff. The bench at a5e475e gave at tt
+4.13 and 4.18 MHz, 0.53 and 0.24 dB, 0.0163% and 16.9 ps in 749 s (signoff sim, schematic block runs,
+model), within the spread of the new readings over tiny changes of the block runs
+(doc/failures/model_figure_spread.md). The
 relock from FCW 6 to 12 at ss is now over its limit of 30 ps. One switch read the FCW 12 level's
 settled phase at one point of its slow cycle, and most starts and instants read more
 (doc/failures/model_figure_spread.md, fine_phase_wander in signoff/pending).

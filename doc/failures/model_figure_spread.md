@@ -18,4 +18,16 @@ The measurements now sample the limit cycles instead of reading one (commit c69f
 - The bandwidth averages the complex gain of every tone over 16 cold starts, with clk_out placed 18 s/16 TDC steps after fref_s at the ring's start (s = 0 to 15), and takes the -3 dB point and peaking of that average.
 - The relock is made from the same 16 start phases, and in each from 4 instants of the sawtooth (2000, 2037, 2074 and 2111 cycles after the return to the first level). The figures are the worst of the 64 switches, and `relock` also prints the mean of |phase| as relock_phase_mean_ps.
 
-Over 10 shifted files the bandwidth at ss, FCW 12, now reads 4.06 to 4.18 MHz and peaking 1.02 to 1.12 dB. The relock's worst reads 28.0 to 36.0 ps and its mean 22.7 to 23.7 ps (three files in the unit test). The worst still spreads by 8 ps, because a file whose starts never reach the worst stored offset reads lower. At ss it is over 30 ps in most files, so the miss that one switch hid is the design's (fine_phase_wander in signoff/pending).
+Over 10 shifted files (seed 1, the first unshifted) the figures read as follows, one start or switch / the new reading, with the block runs of the model bench at 40b0ea5 and the model of 40b0ea5 and c69f645.
+
+| Figure, range over 10 files | tt | ss |
+|---|---|---|
+| bandwidth_mhz, FCW 12 | 3.60 to 4.25 / 4.14 to 4.19 | 3.74 to 4.24 / 4.06 to 4.18 |
+| bandwidth_mhz, FCW 6 | 4.13 to 4.14 / 4.12 to 4.13 | 3.84 to 3.92 / 3.88 to 3.89 |
+| peaking_db, FCW 12 | 0.21 to 0.75 / 0.23 to 0.26 | 1.08 to 1.35 / 1.02 to 1.12 |
+| peaking_db, FCW 6 | 0.45 to 0.56 / 0.51 to 0.56 | 0.39 to 0.53 / 0.42 to 0.46 |
+| relock_phase_error_ps, 6 to 12 | 12.6 to 16.0 / 16.1 to 19.1 | 14.8 to 24.8 / 28.0 to 36.0 |
+| relock_phase_error_ps, 12 to 6 | 12.7 to 15.5 / 16.2 to 16.7 | 16.4 to 18.3 / 18.3 to 18.7 |
+| relock_phase_mean_ps, 6 to 12 | 14.3 to 15.2 | 21.5 to 24.3 |
+
+The new bandwidth and relock runs take about 12 s and 7 s of CPU each, against 0.8 s and 0.3 s. The worst still spreads by 8 ps, because a file whose starts never reach the worst stored offset reads lower. At ss it is over 30 ps in most files, so the miss that one switch hid is the design's (fine_phase_wander in signoff/pending).
