@@ -23,16 +23,28 @@ WORKERS = 2
 
 # Preset band and integral code near 3.0 GHz from the dco bench, the start of the tuning.
 PRESETS = {"tt": (23, 69), "ss": (30, 70), "ff": (14, 80)}
-# Relative step of one integral code near 3.0 GHz, the first step of the tuning only: the dco bench's LSB at
-# tt and ss (2.70 and 4.09 MHz), and at ff the 0.041% that a seed of the tdc bench gave in band 14.
-FINE_STEPS = {"tt": 0.0009, "ss": 0.00136, "ff": 0.00045}
+# Relative frequency step of one integral code, a line in the code: its value at I = 64 and its change per
+# code. ln f is concave in I at every corner, so a single step sent the tuning short going up and long
+# going down. Fitted to the tuning runs of seeds 1 to 8 in the signoff run of 6018bb2.
+CODE_SLOPES = {"tt": (0.00089, -8.9e-6), "ss": (0.00143, -1.04e-5), "ff": (0.00066, -9.6e-6)}
+MIDDLE_CODE = 64
+# The integral span that a tuned seed may use, as the loop's band search keeps it. Near its ends one weight
+# DAC has a single branch or two on, and at ss the ring's operating point under mismatch then needed source
+# stepping (I = 115 and 16) or was not found at all (I = 126).
+SPAN = (16, 111)
 TUNE_RUNS = 6
-BAND_STEP = 0.058               # relative step between adjacent bands of the table at tt
 
 # RING RUN
-RELEASE_S = 100e-12
-RING_PERIODS = 3.6              # release, a settling period, the measured period and the replay margin
+RELEASE_S = 30e-12
+# The run starts from the held ring's operating point, so the release comes early. The third n0 rise after
+# it comes 2.62 periods later at tt and 2.67 at ss, so the record runs 2.75 periods of a ring 1% slow and
+# then the replay margin.
+RECORD_PERIODS = 2.75
 RING_STEP_S = 2e-12
+# A tuning run gives only a frequency, at a 4 ps step and in half the CPU of a record run. It read 0.07% to
+# 0.09% low against the 2 ps runs of seeds 1 and 6 (tt and ff). 8 ps stopped at tt with a time step too small.
+TUNING_STEP_S = 4e-12
+TUNING_SPEED = 0.9              # a tuning run still takes in its measured period with the ring 10% slow
 TILE_LOAD_F = 20e-15
 REPLAY_MARGIN_S = 160e-12       # ring record needed after the measured period
 
@@ -201,7 +213,7 @@ def interpolate(time, values, at):
 # The real ring with its bias, weights, code drivers, samplers, buffer and retiming, fref_s low so the
 # samplers load the nodes as they do just before a reference edge.
 
-def ring_body(word, integral, stop, mismatch):
+def ring_body(word, integral, stop, mismatch, step=RING_STEP_S):
     levels = {"cap": word, "wint": integral, "wmain": CODES - 1 - integral, "prop": (1 << PROPS) - 1}
     lines = ["Vsupply vdd 0 {vdd}", "", "* CODES", "* Each bit leaves the logic inverted and passes one logic_driver."]
     for name, width in BUSES:
@@ -240,7 +252,7 @@ def ring_body(word, integral, stop, mismatch):
               "xreference_driver ref_drive ref_in vdd 0 logic_driver"]
 
     # Nodes behind an off bank switch have no DC path of their own at the operating point.
-    lines += ["", ".option klu rshunt=1e10", f".tran {RING_STEP_S:.3g} {stop:.6g} 0 {RING_STEP_S:.3g}"]
+    lines += ["", ".option klu rshunt=1e10", f".tran {step:.3g} {stop:.6g} 0 {step:.3g}"]
     saved = " ".join(f"v(n{index})" for index in range(9))
     lines += [f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     lines += mismatch
@@ -272,11 +284,15 @@ class Ring:
                 self.crossings[(flop, after)] = inside[0]
 
 
-def run_ring(context, tag, word, integral, mismatch):
+def run_ring(context, tag, word, integral, mismatch, tuning=False):
+    """A record run, or a shorter tuning run at a longer step that serves only its frequency."""
     folder = context.path(tag)
     folder.mkdir(exist_ok=True)
-    stop = RELEASE_S + RING_PERIODS / TARGET_HZ
-    deck = context.write_deck(f"{tag}/ring", ring_body(word, integral, stop, mismatch),
+    if tuning:
+        stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * TUNING_SPEED), TUNING_STEP_S
+    else:
+        stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * (1 - TUNE_TOLERANCE)) + REPLAY_MARGIN_S, RING_STEP_S
+    deck = context.write_deck(f"{tag}/ring", ring_body(word, integral, stop, mismatch, step),
                               include=("dco_ring.sp", "tdc_sampler.sp"))
     context.run_ngspice(deck, minutes=30)
     time, signals = read_wave(folder / "ring.txt")
@@ -450,7 +466,7 @@ def measure_seed(context, seed, device_list, ring, nominal=None):
     shifts = offsets(device_list, seed) if seed else {}
     if seed:
         # Mismatch moves the ring by up to 6%, so each seed gets its own codes, as the loop would give it.
-        ring = tune_ring(context, tag, ring.band, ring.integral, alter_lines(shifts), ring.slope)
+        ring = tune_ring(context, tag, ring.band, ring.integral, alter_lines(shifts))
     leads = measure_leads(context, tag, ring, alter_lines(replay_shifts(shifts)) if seed else [], nominal)
     transitions = [ring.crossings[key] + leads[key] - ring.start for key in sorted(ring.crossings)]
     figures = dnl(context, tag, transitions, ring.period)
@@ -461,50 +477,92 @@ def measure_seed(context, seed, device_list, ring, nominal=None):
     return {"ring": ring, "leads": leads, "dnl": figures, "ring_dnl": alone}
 
 
-# OPERATING POINT
+# TUNING
 
-def tune_ring(context, tag, band, integral, mismatch, slope):
-    """The ring run, moved in I, and in band where I runs out, until it lies within 1% of 3.0 GHz. slope is
-    the relative frequency step of one code."""
+def code_offset(slopes, start, stop):
+    """ln f(stop) - ln f(start) within one band, from the corner's slope line."""
+    slope, bend = slopes
+    return slope * (stop - start) + 0.5 * bend * ((stop - MIDDLE_CODE) ** 2 - (start - MIDDLE_CODE) ** 2)
+
+
+def next_setting(tried, band, slopes, typical):
+    """Band and integral code for the next run, from the runs so far as {(band, I): frequency}.
+
+    The slope line is anchored at the run nearest the target, and two runs in the band scale it to the
+    secant through them. Bands differ by the ratio of their typical frequencies in the band table. Where
+    the span's end would leave the target more than half the tolerance away, the band moves."""
+    def distance(key):
+        return abs(math.log(TARGET_HZ / tried[key]))
+
+    same = sorted((key for key in tried if key[0] == band), key=distance)
+    anchor = same[0] if same else min(tried, key=distance)
+    scale = 1.0
+    if len(same) > 1:
+        first, second = same[:2]
+        measured = math.log(tried[first] / tried[second])
+        modelled = code_offset(slopes, second[1], first[1])
+        if measured * modelled > 0:
+            scale = min(2.0, max(0.5, measured / modelled))
+
+    def miss(target_band, code):
+        predicted = (math.log(tried[anchor] * typical[target_band] / typical[anchor[0]])
+                     + scale * code_offset(slopes, anchor[1], code))
+        return math.log(TARGET_HZ) - predicted
+
+    def aim(target_band):
+        return min(range(SPAN[0], SPAN[1] + 1), key=lambda code: abs(miss(target_band, code)))
+
+    code = aim(band)
+    if abs(miss(band, code)) <= TUNE_TOLERANCE / 2:
+        return band, code
+    nearest = min(range(len(typical)), key=lambda other: abs(miss(other, MIDDLE_CODE)))
+    if nearest == band:
+        nearest += 1 if miss(band, code) > 0 else -1
+    if not 0 <= nearest < len(typical):
+        return nearest, code
+    return nearest, aim(nearest)
+
+
+def tune_ring(context, tag, band, integral, mismatch, tuning_first=True):
+    """The ring run, moved in I, and in band where I leaves the span, until it lies within 1% of 3.0 GHz.
+
+    Tuning runs serve every band not yet run, the first included unless tuning_first is off, and the
+    record runs follow in a band that has a run."""
+    if context.corner not in CODE_SLOPES:
+        raise BenchError(f"no integral slope for corner {context.corner}")
     words = band_table.read_table(ROOT / "rtl" / "band_table.sv")
-    tried = {}
-    for attempt in range(TUNE_RUNS):
-        if not 0 <= band < len(words):
+    typical = band_table.read_frequencies(ROOT / "rtl" / "band_table.sv")
+    if None in typical:
+        raise BenchError("the band table gives no typical frequency for every band")
+    tried, recorded = {}, set()
+    tuning = tuning_first
+    runs = 0
+    while runs < TUNE_RUNS and 0 <= band < len(words):
+        ring = run_ring(context, f"{tag}_{runs}" if runs else tag, words[band], integral, mismatch, tuning)
+        runs += 1
+        ring.band, ring.integral = band, integral
+        tried[(band, integral)] = ring.frequency
+        note(f"{tag}: band {band}, I = {integral}: {ring.frequency / 1e9:.4f} GHz{' (tuning run)' if tuning else ''}")
+        if not tuning:
+            recorded.add((band, integral))
+            if abs(math.log(TARGET_HZ / ring.frequency)) <= TUNE_TOLERANCE:
+                if ring.record_end < ring.stop + REPLAY_MARGIN_S:
+                    raise BenchError(f"{tag}: the ring record ends {1e12 * (ring.record_end - ring.stop):.0f} ps "
+                                     f"after the measured period, short of the replay's {1e12 * REPLAY_MARGIN_S:.0f} ps")
+                return ring
+        band, integral = next_setting(tried, band, CODE_SLOPES[context.corner], typical)
+        if (band, integral) in recorded:
             break
-        ring = run_ring(context, tag if attempt == 0 else f"{tag}_{attempt}", words[band], integral, mismatch)
-        ring.band, ring.integral, ring.slope = band, integral, slope
-        tried[(band, integral)] = ring
-        error = math.log(TARGET_HZ / ring.frequency)
-        note(f"{tag}: band {band}, I = {integral}: {ring.frequency / 1e9:.4f} GHz")
-        if abs(error) <= TUNE_TOLERANCE:
-            if ring.record_end < ring.stop + REPLAY_MARGIN_S:
-                raise BenchError(f"{tag}: the ring record ends {1e12 * (ring.record_end - ring.stop):.0f} ps after "
-                                 f"the measured period, short of the replay's {1e12 * REPLAY_MARGIN_S:.0f} ps")
-            return ring
-        same = sorted((code, tried[(item, code)].frequency) for item, code in tried if item == band)
-        if len(same) > 1:
-            nearest = sorted(same, key=lambda pair: abs(math.log(TARGET_HZ / pair[1])))[:2]
-            measured = math.log(nearest[0][1] / nearest[1][1]) / (nearest[0][0] - nearest[1][0])
-            if measured > 0:
-                slope = measured
-        following = integral + round(error / slope)
-        if following >= CODES:
-            band, following = band + 1, following - round(BAND_STEP / slope)
-        elif following < 0:
-            band, following = band - 1, following + round(BAND_STEP / slope)
-        following = min(max(following, 0), CODES - 1)
-        if (band, following) in tried:
-            break
-        integral = following
-    raise BenchError(f"{tag}: did not come within 1% of 3.0 GHz in {len(tried)} runs "
+        tuning = not any(key[0] == band for key in tried)
+    raise BenchError(f"{tag}: did not come within 1% of 3.0 GHz in {runs} runs "
                      f"(band and I: {sorted(tried)})")
 
 
 def main(context):
-    if context.corner not in PRESETS or context.corner not in FINE_STEPS:
+    if context.corner not in PRESETS:
         raise BenchError(f"no preset band for corner {context.corner}")
     band, integral = PRESETS[context.corner]
-    nominal = tune_ring(context, "seed0", band, integral, [], FINE_STEPS[context.corner])
+    nominal = tune_ring(context, "seed0", band, integral, [], tuning_first=False)
     device_list = device_table(context)
     note(f"{len(device_list)} devices carry a threshold offset")
 
