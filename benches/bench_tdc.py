@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+import bench_dco
 import spicerun
 from spicerun import BenchError, emit, measure, note, parallel
 
@@ -41,8 +42,10 @@ RELEASE_S = 30e-12
 # then the replay margin.
 RECORD_PERIODS = 2.75
 RING_STEP_S = 2e-12
-# A tuning run gives only a frequency, at a 4 ps step and in half the CPU of a record run. It read 0.07% to
-# 0.09% low against the 2 ps runs of seeds 1 and 6 (tt and ff). 8 ps stopped at tt with a time step too small.
+RELEASE_EDGE_S = 10e-12
+# A tuning run gives only a frequency, at a 4 ps step and in half the CPU of a record run. It read 0.06% to
+# 0.10% low against the 2 ps runs at the same codes. 8 ps stopped at tt with a time step too small, and at ff
+# 4 ps stopped as the 10 ps release edge let go, so a tuning run takes the dco bench's release edge.
 TUNING_STEP_S = 4e-12
 TUNING_SPEED = 0.9              # a tuning run still takes in its measured period with the ring 10% slow
 TILE_LOAD_F = 20e-15
@@ -213,7 +216,7 @@ def interpolate(time, values, at):
 # The real ring with its bias, weights, code drivers, samplers, buffer and retiming, fref_s low so the
 # samplers load the nodes as they do just before a reference edge.
 
-def ring_body(word, integral, stop, mismatch, step=RING_STEP_S):
+def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDGE_S):
     levels = {"cap": word, "wint": integral, "wmain": CODES - 1 - integral, "prop": (1 << PROPS) - 1}
     lines = ["Vsupply vdd 0 {vdd}", "", "* CODES", "* Each bit leaves the logic inverted and passes one logic_driver."]
     for name, width in BUSES:
@@ -222,7 +225,7 @@ def ring_body(word, integral, stop, mismatch, step=RING_STEP_S):
             lines.append(f"V{name}_b{bit} {name}_b{bit} 0 {'{vdd}' if inverted else '0'}")
             lines.append(f"xdrive_{name}{bit} {name}_b{bit} {name}{bit} vdd 0 logic_driver")
             lines.append(f"Cwire_{name}{bit} {name}{bit} 0 {{wire_cap}}")
-    lines.append(f"Vring_en_b ring_en_b 0 pwl(0 {{vdd}} {RELEASE_S:.4g} {{vdd}} {RELEASE_S + 10e-12:.4g} 0)")
+    lines.append(f"Vring_en_b ring_en_b 0 pwl(0 {{vdd}} {RELEASE_S:.4g} {{vdd}} {RELEASE_S + edge:.4g} 0)")
     lines.append("xdrive_ring_en ring_en_b ring_en vdd 0 logic_driver")
     lines.append("Cwire_ring_en ring_en 0 {wire_cap}")
     # One unit capacitor behind each proportional switch, and the vbp filter bypass open as in closed loop.
@@ -289,10 +292,14 @@ def run_ring(context, tag, word, integral, mismatch, tuning=False):
     folder = context.path(tag)
     folder.mkdir(exist_ok=True)
     if tuning:
+        if context.corner not in bench_dco.RELEASE_EDGE_S:
+            raise BenchError(f"no release edge for corner {context.corner}")
         stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * TUNING_SPEED), TUNING_STEP_S
+        edge = bench_dco.RELEASE_EDGE_S[context.corner]
     else:
-        stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * (1 - TUNE_TOLERANCE)) + REPLAY_MARGIN_S, RING_STEP_S
-    deck = context.write_deck(f"{tag}/ring", ring_body(word, integral, stop, mismatch, step),
+        stop = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * (1 - TUNE_TOLERANCE)) + REPLAY_MARGIN_S
+        step, edge = RING_STEP_S, RELEASE_EDGE_S
+    deck = context.write_deck(f"{tag}/ring", ring_body(word, integral, stop, mismatch, step, edge),
                               include=("dco_ring.sp", "tdc_sampler.sp"))
     context.run_ngspice(deck, minutes=30)
     time, signals = read_wave(folder / "ring.txt")
