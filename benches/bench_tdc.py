@@ -29,9 +29,9 @@ PRESETS = {"tt": (23, 69), "ss": (30, 70), "ff": (14, 80)}
 # going down. Fitted to the tuning runs of seeds 1 to 8 in the signoff run of 6018bb2.
 CODE_SLOPES = {"tt": (0.00089, -8.9e-6), "ss": (0.00143, -1.04e-5), "ff": (0.00066, -9.6e-6)}
 MIDDLE_CODE = 64
-# The integral span that a tuned seed may use, as the loop's band search keeps it. Near its ends one weight
-# DAC has a single branch or two on, and at ss the ring's operating point under mismatch then needed source
-# stepping (I = 115 and 16) or was not found at all (I = 126).
+# The integral span that a tuned seed may use, as the loop's band search keeps it. Near its ends the code of
+# one weight DAC is close to zero, and at ss the ring's operating point under mismatch needed source stepping
+# (I = 115 and 16) or was not found at all (I = 126).
 SPAN = (16, 111)
 TUNE_RUNS = 6
 

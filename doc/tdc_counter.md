@@ -24,14 +24,16 @@ The figures below come from the sampler bench with the stand-in ring.
 
 The tdc bench (`benches/bench_tdc.py`, bench tdc in signoff) finds the 18 decision instants of the real ring with the real samplers for seeds 1 to 8. It prints the worst |DNL| over the seeds as dnl_lsb and its seed as dnl_seed.
 
-Each seed takes two kinds of run:
+Each seed takes three kinds of run:
 
-- A ring run. The real dco_ring runs with bias_mirror, both weight_dac and a logic_driver on every code input (range 0, vbp filter bypass open, 7 proportional units on). It is loaded by the real tdc_sampler, out_buffer (into 20 fF and ref_retime's clock input) and ref_retime. fref_s stays low, so the samplers load the nodes as they do just before a reference edge. The ring is released from its hold and runs 1.1 ns, and the 18 crossings of adjacent nodes are read in its second whole period.
+- A record run of the ring. The real dco_ring runs with bias_mirror, both weight_dac and a logic_driver on every code input (range 0, vbp filter bypass open, 7 proportional units on). It is loaded by the real tdc_sampler, out_buffer (into 20 fF and ref_retime's clock input) and ref_retime. fref_s stays low, so the samplers load the nodes as they do just before a reference edge. The run starts from the held ring's operating point and releases the ring 30 ps later. It runs 2.75 periods of a ring 1% slow and then the 160 ps that the replay needs after the measured period (1.12 ns in all, at a 2 ps step). The 18 crossings of adjacent nodes are read in its second whole period.
+- Tuning runs. The same deck at a 4 ps step stops after the measured period of a ring 10% slow and gives only the frequency. It reads 0.06% to 0.10% below a record run at the same codes, in about half the CPU. At ff it takes the dco bench's 50 ps release edge, because a 4 ps step stopped with a time step too small as a 10 ps edge let go.
 - Sampler replays. Each of the nine sample_flop of tdc_sampler gets two sources that replay the ring run's record of its pair around one crossing, shifted so that the crossing comes a chosen lead before the fref_s rise. The reference comes from a 100 Ohm source with 20 ps edges through a logic_driver and the real ref_retime. With every input driven, the flops no longer share nodes, so each searches its own rising and falling transitions at the same time, by bisection of the lead.
 
-A transition is its pair's crossing plus its lead, and `caiven_measure dnl` turns the 18 transitions into the DNL over the ring run's period.
+A transition is its pair's crossing plus its lead, and `caiven_measure dnl` turns the 18 transitions into the DNL over the record run's period.
 
-- Codes. The bench starts from the dco bench's preset for 3.0 GHz at the corner (band 23, 30 or 14 at tt, ss or ff) and moves I, and the band where I runs out, until the ring lies within 1% of 3.0 GHz. Mismatch moves the ring by up to 6%, so each seed is tuned on its own, as the loop would tune it.
+- Codes. The nominal ring runs at the dco bench's preset for 3.0 GHz at the corner (band 23, 30 or 14 at tt, ss or ff), and every seed starts from the nominal ring's codes. Mismatch moves the ring by up to 6%, so each seed is tuned on its own to within 1% of 3.0 GHz, as the loop would tune it. The first run of a seed in each band is a tuning run, and a record run follows in a band that has one. A record run more than 1% off is tuned again.
+- Code steps. ln f bends down with I, from 0.13% a code at I = 15 to 0.07% at I = 88 at tt, so the next code comes from a slope line per corner, fitted to the tuning runs of the signoff run of 6018bb2, and from the secant through two runs of the band. I stays within 16 to 111, the span of the loop's band search, because the ring's operating point under mismatch was hard or impossible to find near the ends of the span (doc/failures/tdc_tuning_span_end.md). Where the end of the span would leave the ring more than 0.5% off, the band moves by the ratio of the band table's typical frequencies.
 - Mismatch. Every kit transistor of the ring run (847 devices) gets a delvtrand drawn from a Gaussian of sigma 20 mV/sqrt(nfin) by Python's random.Random(seed) in sorted order of the device names, set by alter before the run. The replay gives the sampler and ref_retime devices the same values under their own names.
 - Search. The nominal ring, without mismatch, is searched over leads from -24 to +24 ps in 7 runs, and each seed within 6 ps of the nominal leads in 5 runs, so every lead is known within 0.19 ps (0.01 step). A lead outside its range fails the bench.
 - Presets. A replay run has four fref_s edges 200 ps apart. A preset edge far past a crossing leaves every flop in the state before its rising transition, the rising transitions are probed, a second preset leaves the state before the falling transitions, and those are probed. The hold latch loads sa and sb according to the state it holds, which moved a decision by up to 0.8 ps (doc/failures/tdc_replay_latch_state.md), so each probe starts from the state that a phase moving slowly through the transition leaves.
@@ -51,13 +53,17 @@ The seeds were checked once with `benches/tdc_seed_check.py` (tt, band 23, I = 6
 | 3: 12:4 pair | tt | a4ac29b | 0.321 (8) | 0.171 | 0.409 | 614 s |
 | 3: 12:4 pair | ss | 9f7a63f | 0.558 (6) | 0.317 | 0.327 | 752 s |
 | 3: 12:4 pair | ff | ca7cf1b | 0.421 (8) | 0.195 | 0.390 | 748 s |
+| 1: 2-fin pairs, tuning runs | tt | 2ec7b16 | 0.992 (8) | 0.763 | 0.400 | 498 s |
+| 1: 2-fin pairs, tuning runs | ss | 2ec7b16, also 767cd49 | 0.892 (1) | 0.725 | 0.316 | 559 s, 565 s |
+| 1: 2-fin pairs, tuning runs | ff | 2ec7b16 | 0.972 (8) | 0.724 | 0.391 | 572 s |
 
 - The figures come from signoff sim runs of the bench at each commit. Every seed ran within 1% of 3.0 GHz. The product keeps the 2-fin pair of attempt 1.
-- At ss the run of the 2-fin pair stopped at seed 8's third tuning run (band 30, I = 126), whose operating point ngspice did not find by gmin or source stepping, so the bench failed and gives no figure there. Seeds 1 to 7 had finished.
+- At ss the runs of the 2-fin pair at 72474d5 and 6018bb2 stopped at seed 8's third ring run (band 30, I = 126), whose operating point ngspice did not find by gmin or source stepping. The tuning now keeps I within 16 to 111, and seed 8 settles in band 31 at I = 61 (doc/failures/tdc_tuning_span_end.md).
 - The ring's crossings alone give the DNL of the 18 crossing instants without the samplers' leads. They reach 0.409 for seed 8 at tt, so the ring's own mismatch exceeds the specification's 0.3 step for that seed whatever the sampler does. Without mismatch they give -0.14 to +0.25.
 - With the skewed pair every seed but 6 and 8 stays within 0.3 at tt. Seed 8's worst step (+0.321) is the ring's own widest step (+0.409), and seed 6's (-0.308) comes from one flop decided 2.8 ps later than nominal. Sampler mismatch moves a lead by about 1.0 ps (one sigma over the 144 leads of seeds 1 to 8 at tt).
 - The skew does not hold over the corners. The low crossings are read 1.6 ps earlier than the high ones at tt, 4.3 ps earlier at ss and 0.4 ps earlier at ff (mean leads of seeds 1 to 8). At ss, where the ring's steps are already more even (-0.11 to +0.23 without mismatch), that overshoots to 0.317 without mismatch.
-- The ss and ff runs were made after the bench's ring run was lengthened and its tuning given more runs, with the sampler of a4ac29b. The bench takes 9.5 to 10.2 CPU minutes at tt and 12.5 to 13.7 at ss and ff, where more seeds need a second or third tuning run.
+- The ss and ff runs of attempt 3 were made after the bench's ring run was lengthened and its tuning given more runs, with the sampler of a4ac29b. Until 6018bb2 the bench took 9.5 to 10.6 CPU minutes at tt and 12.5 to 13.8 at ss and ff, where more seeds needed a second or third run of the full length.
+- With tuning runs (last three rows) every record run landed within 1% at its first try, and the bench stays within its budget of 10 CPU minutes a corner. A seed takes one tuning run and one record run, or two tuning runs where it moves band (seeds 3 and 8, and seed 1 at ff). Seed 8 moved to band 24 at tt, now at I = 62 against 65 before (0.992 against 0.996), to band 31 at ss and to band 15 at ff. Seeds 1, 2 and 4 to 7 at ss give what the stopped run of 6018bb2 gave within 0.01, and seed 3, now in band 31, gives 0.819 against 0.853.
 
 ## Reference retiming and capture
 
@@ -111,12 +117,12 @@ The buffer adds 0.1% and 0.5% to the node duty cycle. The delay is 1.6 TDC steps
 | counter.sp | 13 ns at one ckv frequency | 149 s |
 | retime.sp | 17 phases, 1.8 ns each | 438 s |
 | buffer.sp | 4 ns of ring | 73 to 86 s |
-| bench_tdc.py | 9 ring runs and 47 replay runs, plus retuning | 570 to 614 s at tt, 748 to 821 s at ss and ff |
+| bench_tdc.py | 9 record runs, 10 or 11 tuning runs and 47 replay runs | 498 s at tt, 559 s at ss, 572 s at ff |
 
 ## Open problems
 
 - tdc_dnl is not met. The product's 2-fin sampler gives 0.996 at tt and 0.961 at ff (seed 8). The best sampler tried, the 12:4 pair, gives 0.321 at tt, 0.558 at ss and 0.421 at ff, and stops the power bench's deck. The ring's crossings alone reach 0.409 at tt under mismatch, so meeting 0.3 also needs less mismatch in the ring's crossing times.
 - The decision instant of an NMOS StrongARM moves with the crossing level, and a skewed pair offsets that only at one corner. A decision instant that holds over the corners needs another input stage.
-- A ring run's operating point can fail at a code near the end of a band (ss, seed 8, band 30, I = 126). The tuning then fails the bench rather than try another code.
+- The held ring's operating point under mismatch was not found at I = 126 (ss, seed 8) and needed source stepping at I = 16 and 115. The tuning keeps I within 16 to 111, but a seed whose point fails inside that span still fails the bench. The point costs about 7 CPU s of every ring run, and nodesets from another seed's or another code's point do not shorten it.
 - The hold latch loads sa and sb according to the state that q holds, so the threshold has a hysteresis of up to 0.8 ps in time. The tdc bench takes each transition from the state before it.
 - The sampler bench, the counter at ss, the keepers at 125 C and the retime flop at ss and ff have been run at tt only.
