@@ -532,9 +532,7 @@ def next_setting(tried, band, slopes, typical):
 
 def tune_ring(context, tag, band, integral, mismatch, tuning_first=True):
     """The ring run, moved in I, and in band where I leaves the span, until it lies within 1% of 3.0 GHz.
-
-    Tuning runs serve every band not yet run, the first included unless tuning_first is off, and the
-    record runs follow in a band that has a run."""
+    The first run is a tuning run unless tuning_first is off, and record runs follow."""
     if context.corner not in CODE_SLOPES:
         raise BenchError(f"no integral slope for corner {context.corner}")
     words = band_table.read_table(ROOT / "rtl" / "band_table.sv")
@@ -560,7 +558,7 @@ def tune_ring(context, tag, band, integral, mismatch, tuning_first=True):
         band, integral = next_setting(tried, band, CODE_SLOPES[context.corner], typical)
         if (band, integral) in recorded:
             break
-        tuning = not any(key[0] == band for key in tried)
+        tuning = False
     raise BenchError(f"{tag}: did not come within 1% of 3.0 GHz in {runs} runs "
                      f"(band and I: {sorted(tried)})")
 
