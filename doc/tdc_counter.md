@@ -32,7 +32,7 @@ Each seed takes three kinds of run:
 
 A transition is its pair's crossing plus its lead, and `caiven_measure dnl` turns the 18 transitions into the DNL over the record run's period.
 
-- Codes. The nominal ring runs at the dco bench's preset for 3.0 GHz at the corner (band 23, 30 or 14 at tt, ss or ff), and every seed starts from the nominal ring's codes. Mismatch moves the ring by up to 6%, so each seed is tuned on its own to within 1% of 3.0 GHz, as the loop would tune it. The first run of a seed in each band is a tuning run, and a record run follows in a band that has one. A record run more than 1% off is tuned again.
+- Codes. The nominal ring runs at the dco bench's preset for 3.0 GHz at the corner (band 23, 30 or 14 at tt, ss or ff), and every seed starts from the nominal ring's codes. Mismatch moves the ring by up to 6%, so each seed is tuned on its own to within 1% of 3.0 GHz, as the loop would tune it. The first run of a seed is a tuning run, and record runs follow until one lies within 1%.
 - Code steps. ln f bends down with I, from 0.13% a code at I = 15 to 0.07% at I = 88 at tt, so the next code comes from a slope line per corner, fitted to the tuning runs of the signoff run of 6018bb2, and from the secant through two runs of the band. I stays within 16 to 111, the span of the loop's band search, because the ring's operating point under mismatch was hard or impossible to find near the ends of the span (doc/failures/tdc_tuning_span_end.md). Where the end of the span would leave the ring more than 0.5% off, the band moves by the ratio of the band table's typical frequencies.
 - Mismatch. Every kit transistor of the ring run (847 devices) gets a delvtrand drawn from a Gaussian of sigma 20 mV/sqrt(nfin) by Python's random.Random(seed) in sorted order of the device names, set by alter before the run. The replay gives the sampler and ref_retime devices the same values under their own names.
 - Search. The nominal ring, without mismatch, is searched over leads from -24 to +24 ps in 7 runs, and each seed within 6 ps of the nominal leads in 5 runs, so every lead is known within 0.19 ps (0.01 step). A lead outside its range fails the bench.
@@ -53,17 +53,21 @@ The seeds were checked once with `benches/tdc_seed_check.py` (tt, band 23, I = 6
 | 3: 12:4 pair | tt | a4ac29b | 0.321 (8) | 0.171 | 0.409 | 614 s |
 | 3: 12:4 pair | ss | 9f7a63f | 0.558 (6) | 0.317 | 0.327 | 752 s |
 | 3: 12:4 pair | ff | ca7cf1b | 0.421 (8) | 0.195 | 0.390 | 748 s |
-| 1: 2-fin pairs, tuning runs | tt | 2ec7b16 | 0.992 (8) | 0.763 | 0.400 | 498 s |
-| 1: 2-fin pairs, tuning runs | ss | 2ec7b16, also 767cd49 | 0.892 (1) | 0.725 | 0.316 | 559 s, 565 s |
-| 1: 2-fin pairs, tuning runs | ff | 2ec7b16 | 0.972 (8) | 0.724 | 0.391 | 572 s |
+| 1: 2-fin pairs, a tuning run in every band | tt | 2ec7b16 | 0.992 (8) | 0.763 | 0.400 | 498 s |
+| 1: 2-fin pairs, a tuning run in every band | ss | 2ec7b16, also 767cd49 | 0.892 (1) | 0.725 | 0.316 | 559 s, 565 s |
+| 1: 2-fin pairs, a tuning run in every band | ff | 2ec7b16, again at 248736c | 0.972 (8) | 0.724 | 0.391 | 572 s, 596 s |
+| 1: 2-fin pairs, one tuning run a seed | tt | b171c89 | 0.996 (8) | 0.763 | 0.403 | 579 s |
+| 1: 2-fin pairs, one tuning run a seed | ss | b171c89 | 0.892 (1) | 0.725 | 0.320 | 497 s |
+| 1: 2-fin pairs, one tuning run a seed | ff | b171c89 | 0.963 (8) | 0.724 | 0.385 | 629 s |
 
 - The figures come from signoff sim runs of the bench at each commit. Every seed ran within 1% of 3.0 GHz. The product keeps the 2-fin pair of attempt 1.
-- At ss the runs of the 2-fin pair at 72474d5 and 6018bb2 stopped at seed 8's third ring run (band 30, I = 126), whose operating point ngspice did not find by gmin or source stepping. The tuning now keeps I within 16 to 111, and seed 8 settles in band 31 at I = 61 (doc/failures/tdc_tuning_span_end.md).
+- At ss the runs of the 2-fin pair at 72474d5 and 6018bb2 stopped at seed 8's third ring run (band 30, I = 126), whose operating point ngspice did not find by gmin or source stepping. The tuning now keeps I within 16 to 111, and seed 8 settles in band 31 (I = 61 at 2ec7b16, 67 at b171c89; doc/failures/tdc_tuning_span_end.md).
 - The ring's crossings alone give the DNL of the 18 crossing instants without the samplers' leads. They reach 0.409 for seed 8 at tt, so the ring's own mismatch exceeds the specification's 0.3 step for that seed whatever the sampler does. Without mismatch they give -0.14 to +0.25.
 - With the skewed pair every seed but 6 and 8 stays within 0.3 at tt. Seed 8's worst step (+0.321) is the ring's own widest step (+0.409), and seed 6's (-0.308) comes from one flop decided 2.8 ps later than nominal. Sampler mismatch moves a lead by about 1.0 ps (one sigma over the 144 leads of seeds 1 to 8 at tt).
 - The skew does not hold over the corners. The low crossings are read 1.6 ps earlier than the high ones at tt, 4.3 ps earlier at ss and 0.4 ps earlier at ff (mean leads of seeds 1 to 8). At ss, where the ring's steps are already more even (-0.11 to +0.23 without mismatch), that overshoots to 0.317 without mismatch.
 - The ss and ff runs of attempt 3 were made after the bench's ring run was lengthened and its tuning given more runs, with the sampler of a4ac29b. Until 6018bb2 the bench took 9.5 to 10.6 CPU minutes at tt and 12.5 to 13.8 at ss and ff, where more seeds needed a second or third run of the full length.
-- With tuning runs (last three rows) every record run landed within 1% at its first try, and the bench stays within its budget of 10 CPU minutes a corner. A seed takes one tuning run and one record run, or two tuning runs where it moves band (seeds 3 and 8, and seed 1 at ff). Seed 8 moved to band 24 at tt, now at I = 62 against 65 before (0.992 against 0.996), to band 31 at ss and to band 15 at ff. Seeds 1, 2 and 4 to 7 at ss give what the stopped run of 6018bb2 gave within 0.01, and seed 3, now in band 31, gives 0.819 against 0.853.
+- With tuning runs (last six rows) a seed takes one tuning run and one record run. At 2ec7b16 a seed that moved band took a second tuning run in the new band (seeds 3 and 8, and seed 1 at ff), and every record run landed within 1% at its first try. At b171c89 the record run follows the first tuning run directly. It landed within 1% at its first try in the new band at tt and ff, while at ss seed 3's record run in band 31 lay 1.8% high and a second one was needed. Seed 8 moved to band 24 at tt, to band 31 at ss and to band 15 at ff. At 2ec7b16 it ran at I = 62 at tt (0.992), and at b171c89 at I = 65 as in 6018bb2 (0.996). Seeds 1, 2 and 4 to 7 at ss give what the stopped run of 6018bb2 gave within 0.01, and seed 3, now in band 31, gives 0.819 against 0.853.
+- The CPU time grows with the load of the machine. The 47 replay runs, the same work in every run, took 145 to 150 s in the runs of 2ec7b16, 139 s in the ss run of b171c89 and 172 to 176 s in its tt and ff runs and in the signoff run of 6018bb2. Scaled to the lighter load of 2ec7b16, the runs of b171c89 take about 495 s at tt, 525 s at ss and 530 s at ff, against 498 s, 559 s and 572 s at 2ec7b16. Scaled to the load of the signoff run, ss and ff come to about 615 s and 630 s, just over the budget.
 
 ## Reference retiming and capture
 
@@ -117,7 +121,7 @@ The buffer adds 0.1% and 0.5% to the node duty cycle. The delay is 1.6 TDC steps
 | counter.sp | 13 ns at one ckv frequency | 149 s |
 | retime.sp | 17 phases, 1.8 ns each | 438 s |
 | buffer.sp | 4 ns of ring | 73 to 86 s |
-| bench_tdc.py | 9 record runs, 10 or 11 tuning runs and 47 replay runs | 498 s at tt, 559 s at ss, 572 s at ff |
+| bench_tdc.py | 8 tuning runs, 9 or more record runs and 47 replay runs | 579 s at tt, 497 s at ss and 629 s at ff, which vary with the load of the machine |
 
 ## Open problems
 

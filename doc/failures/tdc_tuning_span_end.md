@@ -15,4 +15,4 @@ Cause: the tuning moved the band only when the next code passed 0 or 127, and it
 
 Nodesets from a held point do not shorten the tdc bench's runs either. At tt, seed 1, I = 69, nodesets from the dco bench's held point or from the nominal point of the tdc deck itself still ended in gmin stepping (683 iterations with the latter), and so did seed 1 at I = 100 started from its own point at I = 69. Only the same seed at the same code converged in 4 iterations. Every ring run has its own offsets or its own code, so the bench keeps gmin stepping.
 
-Fix: the tuning keeps I within 16 to 111, as the loop's band search does, and moves the band by the ratio of the band table's typical frequencies when the end of the span would leave the ring more than 0.5% off. It aims with a slope that falls linearly with the code, fitted per corner to the tuning runs of the signoff run of 6018bb2, and with the secant through two runs of a band. A frequency-only tuning run at a 4 ps step comes first in every band, so the record run that follows lands within 1% at its first try. The held ring's operating point can still need source stepping inside the span (I = 16 at ss), which costs CPU but has not failed.
+Fix: the tuning keeps I within 16 to 111, as the loop's band search does, and moves the band by the ratio of the band table's typical frequencies when the end of the span would leave the ring more than 0.5% off. It aims with a slope that falls linearly with the code, fitted per corner to the tuning runs of the signoff run of 6018bb2, and with the secant through two runs of a band. The first run of every seed is a frequency-only tuning run at a 4 ps step. The held ring's operating point can still need source stepping inside the span (I = 16 at ss), which costs CPU but has not failed.
