@@ -128,5 +128,6 @@ The buffer adds 0.1% and 0.5% to the node duty cycle. The delay is 1.6 TDC steps
 - tdc_dnl is not met. The product's 2-fin sampler gives 0.996 at tt and 0.961 at ff (seed 8). The best sampler tried, the 12:4 pair, gives 0.321 at tt, 0.558 at ss and 0.421 at ff, and stops the power bench's deck. The ring's crossings alone reach 0.409 at tt under mismatch, so meeting 0.3 also needs less mismatch in the ring's crossing times.
 - The decision instant of an NMOS StrongARM moves with the crossing level, and a skewed pair offsets that only at one corner. A decision instant that holds over the corners needs another input stage.
 - The held ring's operating point under mismatch was not found at I = 126 (ss, seed 8) and needed source stepping at I = 16 and 115. The tuning keeps I within 16 to 111, but a seed whose point fails inside that span still fails the bench. The point costs about 7 CPU s of every ring run, and nodesets from another seed's or another code's point do not shorten it.
+- Under the load of a full signoff run the tdc bench can pass its 10 CPU minutes at ss and ff (about 615 s and 630 s scaled from the runs of b171c89). A tuning run that reads the first whole period after the release could stop one period earlier. That period lies within 0.03% of the second at tt and ff but 0.5% to 0.9% below it at ss (record runs of b171c89), so the tuning would need that offset at ss.
 - The hold latch loads sa and sb according to the state that q holds, so the threshold has a hysteresis of up to 0.8 ps in time. The tdc bench takes each transition from the state before it.
 - The sampler bench, the counter at ss, the keepers at 125 C and the retime flop at ss and ff have been run at tt only.
