@@ -274,16 +274,17 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - CI time
      - A cheaper loop deck or the two-run scheme, and .ci/run installs what the plots import.
      - Weight DACs of 78 devices instead of 268 (``doc/bias_dac.md``). The loop bench runs the two-run
-       scheme at every corner (``doc/loop.md``): 1,837 and 1,724 CPU seconds at tt and ss, with
-       transistor runs of 1,416 and 1,293 s on 1,032 devices. ``.ci/run`` installs matplotlib and
+       scheme at every corner (``doc/loop.md``): 1,838, 1,684 and 2,341 CPU seconds at tt, ss and ff,
+       with transistor runs of 1,328, 1,192 and 1,742 s on 1,032 devices (``signoff sim`` at 644b9b1),
+       over the 30 minutes at tt and ff (signoff/pending loop_run_time). ``.ci/run`` installs matplotlib and
        checks the import; ``make loop`` runs the 48-cycle loop at tt as the ``loop_typical`` bench.
    * - B4
      - The lock point is the retime flop's decision point.
      - blocks static_phase_error
      - The retiming decided half a DCO period from the lock point.
      - Retime and counter benches (``doc/tdc_counter.md``): a ckv fall decides ckr, and the count
-       moves by one where ckr moves; loop bench static_phase_error, 1.5 ps at tt and 0.4 ps at ss,
-       and no figure at ff, whose run stops before its end.
+       moves by one where ckr moves; loop bench static_phase_error, 11.5, 1.8 and 3.7 ps at tt, ss
+       and ff (``signoff sim`` at 644b9b1, schematic).
    * - B5
      - Holding one main node does not stop the ring at every placement, and the redesigned ring was
        shown held only through the operating point that every dco bench transient starts from.
@@ -303,15 +304,17 @@ The landed typical loop was reviewed by reading every block, bench and the logic
        band run of the same deck at the same step, released on the same clk_ref rise from the same
        held state, and the transistor run is preloaded with the settled integral word, the tracking
        gear and a full lock count, with its ring placed on the seed's fref_s rise. The ring ran
-       within 0.02% of the fit before the seed, and tt and ss held \|P\| within 1.0 and 1.44 steps.
-       ff stops with a time step too small before the end of its run.
+       within 0.02% of the fit before the seed once the band run measured each setting over a whole
+       reference cycle, and tt, ss and ff held \|P\| within 1.0, 1.44 and 0.63 steps (``signoff sim``
+       at 644b9b1); ff runs at a 2.5 ps step limit.
    * - R2
      - Ten cycles can not judge the model against the transistors.
      - model_agreement
      - clk_out edge times against fref_s compared, never P alone.
      - Loop bench model_agreement: clk_out after fref_s over the ten samples after a 5-step
        reference step, transistors against the model started from the same codes, settled word and
-       ring phase, each from its value before the step; 9.2% at tt and 12.3% at ss.
+       ring phase, each from its value before the step; 4.9%, 13.6% and 8.7% at tt, ss and ff
+       (``signoff sim`` at 644b9b1).
    * - R3
      - One stored phase offset can not serve every corner.
      - static_phase_error at ss and ff
