@@ -303,9 +303,8 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - Loop bench, two-run scheme (``doc/loop.md``): the model settles on the parabola fitted from a
        band run of the same deck at the same step, released on the same clk_ref rise from the same
        held state, and the transistor run is preloaded with the settled integral word, the tracking
-       gear and a full lock count, with its ring placed on the seed's fref_s rise. The ring ran
-       within 0.02% of the fit before the seed once the band run measured each setting over a whole
-       reference cycle, and tt, ss and ff held \|P\| within 1.0, 1.44 and 0.63 steps (``signoff sim``
+       gear and a full lock count, with its ring placed on the seed's fref_s rise. The band run
+       measures each setting over a whole reference cycle, and tt, ss and ff held \|P\| within 1.0, 1.44 and 0.63 steps (``signoff sim``
        at 644b9b1); ff runs at a 2.5 ps step limit.
    * - R2
      - Ten cycles can not judge the model against the transistors.
