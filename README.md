@@ -52,10 +52,9 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 The loop bench judges the loop by the specification's two-run scheme at every corner (doc/loop.md): the
 model settles on an oscillator fitted from open-loop runs of the transistor deck, and the deck of 1,032
 kit transistors, preloaded with the settled state, holds lock and takes a reference phase step. It took
-1,918 and 1,851 CPU seconds at tt and ss in the signoff run of 6018bb2, which ran .ci/run whole in 54.5
-minutes on eight cores. doc/lock_tt.png shows the 48-cycle whole-loop run of `make loop` at
-an earlier commit. The tdc bench runs in signoff and takes about
-ten CPU minutes a corner.
+1,838, 1,684 and 2,341 CPU seconds at tt, ss and ff (signoff sim at 644b9b1). `make loop` runs the
+whole loop on transistors at tt for 48 cycles: at 644b9b1 it locked from 9 steps off, with a phase
+error of 14.4 ps over its last 16 cycles, in 4,142 CPU seconds (doc/lock_tt.png, schematic).
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.

@@ -169,9 +169,14 @@ fcw=12 phase=6 tracking=0`). The lock flag rises at cycle 137 of that run.
 
 ## Typical loop of 48 cycles
 
-`make loop` ran the 48-cycle whole loop at tt on commit ed72138, before the corner ring and bias
-landed (loop_typical bench, schematic). It took 3,312 CPU seconds (264 s of open-loop runs, 3,048 s for
-225 ns of closed loop, 822 devices). P stood at +1.9 to +2.9 steps over the last 16 cycles, so it was
-not locked, and clk_out sat 40 ps after fref_s at 2.99926 GHz. doc/lock_tt.png shows P and the time
-from fref_s to clk_out in every cycle of that run. The target now starts from the held state and the
-band run above, and it was not rerun on the final deck.
+`make loop` runs the whole loop on transistors at tt for 48 reference cycles (loop_typical bench). It
+takes the band run and presets of the loop bench, starts in the acquisition gear from the held state,
+and takes a 7-step reference phase step after the seed. At 644b9b1 it started 9 steps from lock and
+locked: over the last 16 cycles clk_out ran at 2.99939 GHz (0.020% from 3.0 GHz), \|P\| stayed within
+2 steps, and the phase error was 14.4 ps (schematic, standalone run, 1,032 devices). It took 4,142 CPU
+seconds, 3,639 s of them for the closed-loop run. doc/lock_tt.png shows P and the time from fref_s to
+clk_out in every cycle of that run.
+
+The same target at ed72138, before the corner ring and bias landed, did not lock: P stood at +1.9 to
++2.9 steps over the last 16 cycles and clk_out sat 40 ps after fref_s (3,312 CPU seconds, 822
+devices).
