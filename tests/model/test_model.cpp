@@ -181,11 +181,14 @@ void dco_phase() {
   Parameters biased = simple();
   biased.vbp_step = -0.01;
   biased.vbp_time_constant = 1e-6;
+  auto open_bypass = [&codes](Dco& dco) {
+    codes.bypass = true;
+    dco.apply(0.0, codes);
+    codes.bypass = false;
+    dco.apply(1e-9, codes);
+  };
   Dco settling(biased);
-  codes.bypass = true;
-  settling.apply(0.0, codes);
-  codes.bypass = false;
-  settling.apply(1e-9, codes);
+  open_bypass(settling);
   settling.advance(2.001e-6);
   double extra = settling.phase_at(2.001e-6) - 3.0e9 * 2.001e-6;
   double expected = -0.01 * 3.0e9 * (2e-6 - 1e-6 * (1.0 - std::exp(-2.0)));
@@ -199,10 +202,7 @@ void dco_phase() {
   // An opening seen 0.5 us late settles from there, and a closed bypass takes the error away at once.
   Dco late(biased);
   late.delay_opening(0.5e-6);
-  codes.bypass = true;
-  late.apply(0.0, codes);
-  codes.bypass = false;
-  late.apply(1e-9, codes);
+  open_bypass(late);
   late.advance(0.4e-6);
   double before = late.phase_at(0.4e-6) - 3.0e9 * 0.4e-6;
   late.advance(2.001e-6);
