@@ -40,7 +40,7 @@ A transition is its pair's crossing plus its lead, and `caiven_measure dnl` turn
 
 The replay drives the flops from ideal sources. The ring run carries the samplers' load on every node, but the kickback of a sampler onto its own nodes during a decision is not in its lead. The replay sources are behavioural sources on time, since every PWL corner is a breakpoint that cut the time step fourfold, and a replay run starts from zero (uic), since its operating point took half the CPU of a run in gmin stepping. The first version of the bench searched the live ring and took over an hour a corner (doc/failures/tdc_bench_search_time.md).
 
-The seeds were checked once with `benches/tdc_seed_check.py` (tt, band 23, I = 69, commit ca7cf1b with the 12:4 pair, schematic, 143 CPU s), which repeats the bench's ring run and search for seed 1 twice and for seed 2. Seed 1 gave the same 18 crossings and leads both times to 0.0001 ps, and seed 2 moved the crossings by up to 13.05 ps and the leads by up to 2.82 ps.
+The seeds are checked with `benches/tdc_seed_check.py`, which repeats the bench's ring run and search for seed 1 twice and for seed 2. On the product's sampler (tt, band 23, I = 69, commit f18810e, schematic, 154 CPU s) seed 1 gave the same 18 crossings and leads both times to 0.0001 ps, and seed 2 moved the crossings by up to 12.98 ps and the leads by up to 2.77 ps. With the 12:4 pair at ca7cf1b the same check gave 13.05 and 2.82 ps.
 
 ### Results
 
