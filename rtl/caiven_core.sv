@@ -17,8 +17,8 @@ module caiven_core #(
   parameter int BIAS_WAIT_CYCLES = 65536, // 262 us, 3.6 vbp filter time constants at ss
   parameter int REACH = 13,             // band search limit, 1/256 of the target
   parameter int LOCK_TIMEOUT = 2048,
-  parameter int ALIGN_SETTLE = 64,
-  parameter int ALIGN_WINDOW = 32,
+  parameter int ALIGN_SETTLE = 128,     // four to six periods of the locked loop's slow cycle at ss
+  parameter int ALIGN_WINDOW = 63,      // at most 63, the width of the ones count
   parameter int ALIGN_STEP = 64,        // time units of T_ref / 4608
   parameter int FINE_STEP = 8           // alignment flop's weight in the lock point, sixteenths
 ) (

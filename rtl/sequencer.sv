@@ -7,8 +7,8 @@ module sequencer #(
   parameter int REACH = 13,              // band search limit, 1/256 of the target
   parameter int LOCK_TIMEOUT = 2048,
   parameter int ACQUIRE_CYCLES = 32,
-  parameter int ALIGN_SETTLE = 64,
-  parameter int ALIGN_WINDOW = 32,
+  parameter int ALIGN_SETTLE = 128,
+  parameter int ALIGN_WINDOW = 63,       // at most 63, the width of the ones count
   parameter int ALIGN_STEP = 64,         // first phase offset step, time units
   parameter int ALIGN_LIMIT = 48,        // offset steps before alignment gives up
   parameter int F_REF_KHZ = 250000,

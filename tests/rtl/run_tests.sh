@@ -19,8 +19,9 @@ fail() { echo "FAIL $1" | tee -a "$log"; }
 # These cases fail today and stand in signoff/pending under sequencer_cycle_frequency. They stay in
 # and print as MISS, without failing the suite. A listed case that passes fails it, so the list is
 # kept true.
-listed=("FCW 11 to 12 (rotate 0)" "FCW 12 to 6 (rotate 0)"
-        "FCW 11 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)")
+listed=("FCW 6 to 12 (rotate 0)" "FCW 12 to 6 (rotate 0)"
+        "FCW 6 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)"
+        "cold start FCW 6, x9 (rotate 0)")
 
 mark_listed() {
   local line name

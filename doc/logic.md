@@ -57,7 +57,7 @@ The loop logic is `caiven_core` (rtl/), clocked by `clk_ref` at 250 MHz. It deco
 | override_tracking | in | 1 | start in the tracking gear with the lock count full |
 | override_reference_fraction | in | 9 | R_R fraction at the seed, sixteenths of a step (0 to 287) |
 
-Parameters, with their defaults: `A_PPM` (72000), `F_REF_KHZ` (250000), `K_NOMINAL_KHZ` (2000), `UNIT_NOMINAL_KHZ` (1000), `I_MIN` and `I_MAX` (0 and 127), `EDGE_ROTATE` (0), `LATENCY` (2), `ACQUIRE_CYCLES` (32), `LOCK_CYCLES` (32), `LOCK_WINDOW` (32 sixteenths), `LOSS_CYCLES` (4), `LOSS_WINDOW` (96 sixteenths), `HOLD_CYCLES` (16), `BIAS_WAIT_CYCLES` (65536), `REACH` (13/256 of the target), `LOCK_TIMEOUT` (2048), `ALIGN_SETTLE` (64), `ALIGN_WINDOW` (32), `ALIGN_STEP` (64 units), `FINE_STEP` (8 sixteenths).
+Parameters, with their defaults: `A_PPM` (72000), `F_REF_KHZ` (250000), `K_NOMINAL_KHZ` (2000), `UNIT_NOMINAL_KHZ` (1000), `I_MIN` and `I_MAX` (0 and 127), `EDGE_ROTATE` (0), `LATENCY` (2), `ACQUIRE_CYCLES` (32), `LOCK_CYCLES` (32), `LOCK_WINDOW` (32 sixteenths), `LOSS_CYCLES` (4), `LOSS_WINDOW` (96 sixteenths), `HOLD_CYCLES` (16), `BIAS_WAIT_CYCLES` (65536), `REACH` (13/256 of the target), `LOCK_TIMEOUT` (2048), `ALIGN_SETTLE` (128), `ALIGN_WINDOW` (63), `ALIGN_STEP` (64 units), `FINE_STEP` (8 sixteenths).
 
 ## Timing
 
@@ -118,6 +118,8 @@ Each count takes the measured phase 18·count - e (steps, modulo 576) from the f
 ### Phase alignment
 
 With the loop locked, the sequencer steps the phase offset of the level, starting at 0 with steps of ALIGN_STEP units. More than half ones in the window means clk_out rose before fref_s, so the offset grows and the output moves later. The step halves at each reversal. Alignment ends when the window reads between 3/8 and 5/8 ones, at a reversal with a step of one unit, or after 48 steps. Because the search only settles where ones turn into zeros as the offset grows, it always ends on a rising edge of clk_out.
+
+The settling time and the window are long against the slow cycle of the locked loop, which at ss repeats every 20 to 30 reference cycles. With 64 settling cycles and a window of 32 the count read about one period of that cycle, so the offset stored depended on where the window fell, and the offset decides the level's limit cycle later on. The relock at ss from FCW 6 to 12 then read 33.8 ps on its worst switch, and reads 28.0 ps with 128 and 63 (doc/failures/relock_phase_alignment_window.md). The ones count is 6 bits wide, which limits the window to 63 cycles.
 
 ### Level changes
 
