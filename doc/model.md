@@ -273,6 +273,27 @@ relock from FCW 6 to 12 at ss is now over its limit of 30 ps. One switch read th
 settled phase at one point of its slow cycle, and most starts and instants read more
 (doc/failures/model_figure_spread.md, fine_phase_wander in signoff/pending).
 
+Phase alignment now settles for 128 cycles and counts over 63 (commit 0de3e3b), and the relock at ss is
+met. We ran the model of ada104f and of 0de3e3b on the committed ss parameter file (block runs of the
+model bench at 40b0ea5) and on the parameter files of `signoff sim model` at ada104f for tt and ff
+(schematic block runs). The figures are model figures, before / after.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_mhz, FCW 6 | 4.13 / 4.13 | 3.88 / 3.88 | 4.16 / 4.15 |
+| bandwidth_mhz, FCW 12 | 4.14 / 4.11 | 4.08 / 4.18 | 3.90 / 3.89 |
+| peaking_db, FCW 6 | 0.52 / 0.55 | 0.42 / 0.42 | 0.63 / 0.66 |
+| peaking_db, FCW 12 | 0.25 / 0.27 | 1.12 / 1.10 | 0.12 / 0.17 |
+| relock_freq_error_pct, worse direction | 0.0168 / 0.0138 | 0.0237 / 0.0216 | 0.0119 / 0.0121 |
+| relock_phase_error_ps, 6 to 12 | 18.1 / 18.7 | 33.8 / 28.0 | 12.3 / 12.4 |
+| relock_phase_error_ps, 12 to 6 | 16.5 / 16.3 | 18.7 / 18.2 | 13.2 / 12.7 |
+| relock_phase_mean_ps, 6 to 12 | 14.7 / 15.4 | 22.7 / 21.1 | 11.3 / 11.4 |
+| cold_start_locked, start_phase_failures | 1, 0 / 1, 0 | 1, 0 / 1, 0 | 1, 0 / 1, 0 |
+| CPU of these model runs (s) | 40.9 | 41.7 | 41.5 |
+
+Over 10 ss files with the band points shifted by 1e-7 the worst switch from FCW 6 to 12 reads 27.5 to
+28.7 ps (tools/model_spread.py), against 28.0 to 36.0 ps before (doc/failures/relock_phase_alignment_window.md).
+
 All figures of the table are from the model, with block runs on the schematic, through `python3 benches/run.py
 model --corner CORNER` run standalone with one ngspice at a time (the bench's two workers set to one
 from outside, which changes nothing but the order of the runs): tt and ss at commit 4fc30b1, ff at

@@ -25,4 +25,6 @@ Without the lock flag, the fine term ran while the integral word was still held 
 
 ## Fix
 
-Phase alignment now settles for 128 cycles and counts over 63, about two to three periods of the sawtooth. The relock at ss from FCW 6 to 12 reads 28.0 ps worst and 21.1 ps mean, and 27.5 to 28.7 ps over 10 files with the band points shifted at random by 1e-7 (tools/model_spread.py, seed 1), against 28.0 to 36.0 ps before. tt and ff read 18.7 and 12.7 ps on the parameter files of `signoff sim model` at ada104f. Cold starts take longer, by 95 cycles for each alignment step.
+Phase alignment now settles for 128 cycles and counts over 63 (commit 0de3e3b). The relock at ss from FCW 6 to 12 reads 28.0 ps worst and 21.1 ps mean, and 27.5 to 28.7 ps over 10 files with the band points shifted at random by 1e-7 (tools/model_spread.py, seed 1), against 28.0 to 36.0 ps before. tt and ff read 18.7 and 12.7 ps on the parameter files of `signoff sim model` at ada104f. Cold starts take longer, by 95 cycles for each alignment step.
+
+In the Verilator sequencer test, with its behavioural ring, the one reference cycle read at 0.5 us moved with the new offsets. FCW 11 to 12 now reads 0.0366% and passes. FCW 6 to 12 reads 0.1645% and the cold start at FCW 6 with range x9 (rotate 0) 0.1084%, against 0.1%, and both stand as listed misses beside FCW 12 to 6 (signoff/pending sequencer_cycle_frequency).
