@@ -254,8 +254,10 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - blocks relock_phase
      - An offset held in time per level and subtracted from P every cycle.
      - ``tests/rtl/sequencer_test.cpp`` FCW changes: clk_out within one step of the reference edge
-       0.5 µs after each change. Model bench relock_phase, worst direction, 15.8, 25.1 and 11.4 ps at
-       tt, ss and ff (standalone model bench runs at 4fc30b1, ff at 572b99f, model).
+       0.5 µs after each change. Model bench relock_phase, worst of 64 switches from 16 start phases and
+       4 request instants in the worse direction, 18.7, 28.0 and 12.7 ps at tt, ss and ff (model at
+       0de3e3b on block runs of ada104f and 40b0ea5), with phase alignment settling for 128 cycles
+       and counting over 63 (doc/failures/relock_phase_alignment_window.md).
    * - B1
      - The dco bench feeds the ring from ideal sources.
      - band rows not from the IP's blocks
