@@ -276,9 +276,10 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - CI time
      - A cheaper loop deck or the two-run scheme, and .ci/run installs what the plots import.
      - Weight DACs of 78 devices instead of 268 (``doc/bias_dac.md``). The loop bench runs the two-run
-       scheme at every corner (``doc/loop.md``): 1,838, 1,684 and 2,341 CPU seconds at tt, ss and ff,
-       with transistor runs of 1,328, 1,192 and 1,742 s on 1,032 devices (``signoff sim`` at 644b9b1),
-       over the 30 minutes at tt and ff (signoff/pending loop_run_time). ``.ci/run`` installs matplotlib and
+       scheme at every corner (``doc/loop.md``): 2,010, 1,889 and 2,456 CPU seconds at tt, ss and ff,
+       with transistor runs of 1,484, 1,371 and 1,849 s on 1,032 devices (signoff run of f7a27fc), over
+       the 30 minutes at every corner (signoff/pending loop_run_time); that run took 62.5 minutes
+       (signoff/pending ci_time). ``.ci/run`` installs matplotlib and
        checks the import; ``make loop`` runs the 48-cycle loop at tt as the ``loop_typical`` bench.
    * - B4
      - The lock point is the retime flop's decision point.

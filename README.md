@@ -29,30 +29,31 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench, signoff run of 6018bb2 |
+| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench, signoff run of f7a27fc |
 | band_high | at least 3.0 GHz | 4.902 | 3.534 | 6.725 | as above |
 | band_overlap | at least 20% | 52.3 | 49.6 | 48.0 | as above |
-| tdc_dnl | at most 0.3 LSB | 0.996 (seed 8), open | open, run stopped | 0.961 (seed 8), open | tdc bench, worst of seeds 1 to 8, signoff run of 6018bb2; a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
+| tdc_dnl | at most 0.3 LSB | 0.996 (seed 8), open | 0.892 (seed 1), open | 0.963 (seed 8), open | tdc bench, worst of seeds 1 to 8, signoff run of f7a27fc; a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
 | duty | at most 3% | open | open | open | no duty bench yet |
-| power | at most 30 mW at tt | 3.10 at 2.999 GHz | | | power bench, tt, signoff run of 6018bb2 |
-| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, signoff sim at 644b9b1 |
-| lock | locked | 1 | 1 | 1 | loop bench, two-run scheme, signoff sim at 644b9b1 |
+| power | at most 30 mW at tt | 3.10 at 2.999 GHz | | | power bench, tt, signoff run of f7a27fc |
+| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, signoff run of f7a27fc |
+| lock | locked | 1 | 1 | 1 | loop bench, two-run scheme, signoff run of f7a27fc |
 | static_phase_error | at most 20 ps | 11.5 | 1.8 | 3.7 | as above |
 | model_agreement | at most 20% | 4.9 | 13.6 | 8.7 | as above, model against schematic |
-| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.12 / 4.05 | 4.17 / 4.24 | 4.16 / 3.79 | model bench, FCW 6 / 12, signoff run of 6018bb2 |
-| peaking | at most 2 dB | 0.52 / 0.24 | 0.15 / 1.23 | 0.65 / 0.17 | as above |
-| relock_frequency | at most 0.1% | 0.0048 | 0.0118 | 0.0045 | as above, worst direction |
-| relock_phase | at most 30 ps | 14.2 | 26.4 | 12.0 | as above, worst direction (the figures spread under tiny changes of the model's inputs, see model_figure_spread) |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.13 / 4.10 | 3.88 / 4.23 | 4.15 / 3.89 | model bench, FCW 6 / 12, signoff run of f7a27fc |
+| peaking | at most 2 dB | 0.55 / 0.26 | 0.42 / 1.06 | 0.66 / 0.17 | as above |
+| relock_frequency | at most 0.1% | 0.0145 | 0.0220 | 0.0121 | as above, worst of 64 switches in the worse direction |
+| relock_phase | at most 30 ps | 19.0 | 27.5 | 12.7 | as above (the worst switch spreads by about 1 ps at ss under tiny changes of the model's inputs, see model_figure_spread) |
 | cold_start | locked at FCW 6 and 12 | 1 | 1 | 1 | as above |
 | jitter | at most 5 ps | open | open | open | no noise benches yet |
-| logic_bench | no failure | 2, open | | | logic bench, signoff run of 6018bb2 (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
-| logic_reset | no unknown output | 0 | | | reset bench (Icarus), signoff run of 6018bb2 |
+| logic_bench | no failure | 2, open | | | logic bench, signoff run of f7a27fc (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
+| logic_reset | no unknown output | 0 | | | reset bench (Icarus), signoff run of f7a27fc |
 | flow rows | routed, no negative slack | open | | | no flow script yet |
 
 The loop bench judges the loop by the specification's two-run scheme at every corner (doc/loop.md): the
 model settles on an oscillator fitted from open-loop runs of the transistor deck, and the deck of 1,032
 kit transistors, preloaded with the settled state, holds lock and takes a reference phase step. It took
-1,838, 1,684 and 2,341 CPU seconds at tt, ss and ff (signoff sim at 644b9b1). `make loop` runs the
+2,010, 1,889 and 2,456 CPU seconds at tt, ss and ff in the signoff run of f7a27fc, which ran .ci/run
+whole in 62.5 minutes on eight cores, over the 60 (signoff/pending ci_time). `make loop` runs the
 whole loop on transistors at tt for 48 cycles: at 644b9b1 it locked from 9 steps off, with a phase
 error of 14.4 ps over its last 16 cycles, in 4,142 CPU seconds (doc/lock_tt.png, schematic).
 

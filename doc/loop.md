@@ -117,6 +117,7 @@ step limit at ff, signoff sim at 644b9b1:
 | tt | 23, 73.02 | 2.44, 4.29 MHz | 1 (\|P\| within 1.0) | 11.5 | 4.9 | -6, +3 steps | 1,838 s, 1,328 s |
 | ss | 30, 78.50 | 3.73, 9.13 MHz | 1 (\|P\| within 1.44) | 1.8 | 13.6 | -6, +3 steps | 1,684 s, 1,192 s |
 | ff | 14, 88.28 | 1.49, 2.55 MHz | 1 (\|P\| within 0.63) | 3.7 | 8.7 | -5, +3 steps | 2,341 s, 1,742 s |
+| tt, ss, ff | signoff run of f7a27fc: the same figures | | | | | | 2,010 s, 1,484 s; 1,889 s, 1,371 s; 2,456 s, 1,849 s |
 
 The same bench with 2 ns windows in the band run, whose settings fell on different halves of the
 reference cycle (doc/failures/loop_band_run_half_cycle.md):
