@@ -4,17 +4,18 @@
 
 all: measure rtl
 
-# The unit suites all run, the last count line of each is summed, and signoff always runs last,
-# so its verdict is the final line.
+# The three unit suites run side by side, each into its own file, and the last count line of each is
+# summed.
 unit-test: measure rtl
 	@mkdir -p build/test
 	@status=0; \
-	$(MAKE) --no-print-directory measure-test > build/test/unit_measure.out 2>&1 || status=1; \
-	cat build/test/unit_measure.out; \
-	$(MAKE) --no-print-directory rtl-test > build/test/unit_rtl.out 2>&1 || status=1; \
-	cat build/test/unit_rtl.out; \
-	$(MAKE) --no-print-directory model-test > build/test/unit_model.out 2>&1 || status=1; \
-	cat build/test/unit_model.out; \
+	$(MAKE) --no-print-directory measure-test > build/test/unit_measure.out 2>&1 & measure=$$!; \
+	$(MAKE) --no-print-directory rtl-test > build/test/unit_rtl.out 2>&1 & rtl=$$!; \
+	$(MAKE) --no-print-directory model-test > build/test/unit_model.out 2>&1 & model=$$!; \
+	wait $$measure || status=1; \
+	wait $$rtl || status=1; \
+	wait $$model || status=1; \
+	for suite in measure rtl model; do cat build/test/unit_$$suite.out; done; \
 	for suite in measure rtl model; do \
 	    grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/test/unit_$$suite.out | tail -n 1; \
 	done | \
@@ -22,9 +23,21 @@ unit-test: measure rtl
 	     END { if (n < 3) f += 3 - n; print "unit: " p " passed, " f " failed" }'; \
 	exit $$status
 
+# signoff runs while the unit suites do, into a file. Its report is printed last, so that its verdict is
+# the final line, after the CPU time of every process that this target started. times runs in the
+# recipe's own shell, because a subshell counts no children.
 test: all
-	@status=0; $(MAKE) --no-print-directory unit-test || status=1; \
-	signoff run signoff/caiven.toml || status=1; \
+	@mkdir -p build/test
+	@status=0; \
+	signoff run signoff/caiven.toml > build/test/signoff.out 2>&1 & signoff_run=$$!; \
+	$(MAKE) --no-print-directory unit-test || status=1; \
+	wait $$signoff_run || status=1; \
+	times > build/test/times.out; \
+	tail -n 1 build/test/times.out | tr 'ms' '  ' | \
+	awk 'NF != 4 { print "error: no CPU time from times"; exit 1 } \
+	     { printf "CPU of the unit suites and signoff: %.1f minutes (user and system)\n", ($$1 * 60 + $$2 + $$3 * 60 + $$4) / 60 }' \
+	    || status=1; \
+	cat build/test/signoff.out; \
 	exit $$status
 
 signoff: all
