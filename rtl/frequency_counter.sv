@@ -11,7 +11,7 @@ module frequency_counter (
 );
 
   localparam int TURN = 576;
-  localparam int SPAN = 5;            // differences in the median
+  localparam int SPAN = 8;            // differences in the first reference
 
   logic        armed;
   logic        active;
@@ -27,8 +27,8 @@ module frequency_counter (
   int          predicted;
   int          base;
   logic [9:0]  unwrapped;
-  logic [9:0]  middle;
-  logic [10:0] pairs [SPAN];
+  logic [12:0] line_sum;
+  logic [9:0]  mean;
 
   // Raw differences fold into -9..8 steps against a reference, as in the phase detector.
   function automatic int nearest_cycle(int value);
@@ -45,25 +45,17 @@ module frequency_counter (
     return remainder - 9;
   endfunction
 
-  // MEDIAN OF THE FIRST FIVE PAIRS
-  // Sums of adjacent differences, the first and last closing the ring, so that a count slipping on
-  // alternate samples cancels in every sum. The element with two smaller ones (ties broken by
-  // position) is the median, and half of it is the reference of the first difference.
+  // MEAN OF THE FIRST EIGHT
+  // The sum of eight raw differences is the phase advance over eight cycles, in which a slip on any
+  // inner sample cancels, whatever its pattern. Only the two end samples can move it, by a cycle each,
+  // so the mean is within 4.5 steps of the true difference, inside the half cycle that the unwrap needs.
   always_comb begin
-    pairs[0] = 11'(line[SPAN-1]) + 11'(line[0]);
-    for (int i = 1; i < SPAN; i++)
-      pairs[i] = 11'(line[i-1]) + 11'(line[i]);
-    middle = 10'(pairs[0] >> 1);
-    for (int i = 0; i < SPAN; i++) begin
-      int below;
-      below = 0;
-      for (int j = 0; j < SPAN; j++)
-        if (j != i && (pairs[j] < pairs[i] || (pairs[j] == pairs[i] && j < i)))
-          below++;
-      if (below == SPAN / 2)
-        middle = 10'(pairs[i] >> 1);
-    end
+    line_sum = '0;
+    for (int i = 0; i < SPAN; i++)
+      line_sum += 13'(line[i]);
   end
+
+  assign mean = 10'((line_sum + 13'(SPAN / 2)) >> $clog2(SPAN));
 
   // DIFFERENCES
   // An invalid word repeats the last difference and moves the previous phase on by it.
@@ -73,9 +65,9 @@ module frequency_counter (
   assign predicted = int'(phase_previous) + int'(difference_last);
 
   // UNWRAPPING
-  // The first difference is unwrapped against the median of the first five,
+  // The first difference is unwrapped against the mean of the first eight,
   // every later one against the difference before it.
-  assign base      = (popped == '0) ? int'(middle) : int'(reference);
+  assign base      = (popped == '0) ? int'(mean) : int'(reference);
   assign unwrapped = 10'(base + nearest_cycle(int'(line[SPAN-1]) - base));
 
   always_ff @(posedge clk or negedge rst_n)

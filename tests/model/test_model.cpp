@@ -432,6 +432,38 @@ void figure_spread() {
   check(spread(means) < 3.0, "ss relock 6 to 12, mean switch, over 1e-7 shifts within 3 ps", listing(means) + " ps");
 }
 
+// BAND SEARCH FROM ANY START PHASE
+// The ss parameter file with every band point scaled by a few tenths of a percent, about what the real
+// bias and weight sources give. Each cold start begins from one of 16 ring phases at fref_s, and every
+// one must lock in the same band. The scale of 0.9965 from a start of 13.5 steps once ended in cal_fail,
+// because a count slipping on two samples in three put the first unwrap a cycle low.
+void band_search_start_phase() {
+  constexpr int kStarts = 16;
+  Parameters base = read_parameters_file("tests/cases/model/ss_parameters.txt");
+  for (double scale : {0.9957, 0.9965, 0.9987, 1.0, 1.003}) {
+    Parameters copy = base;
+    for (auto &points : copy.bands)
+      for (TuningPoint &point : points) point.hz *= scale;
+    for (int fcw : {12, 6}) {
+      std::map<int, int> bands;
+      int failures = 0;
+      for (int start = 0; start < kStarts; ++start) {
+        ColdTile tile(copy, fcw, 18.0 * start / kStarts);
+        if (tile.run_until_locked(kColdStartLimit) < 0) {
+          ++failures;
+          continue;
+        }
+        ++bands[tile.loop.records.back().codes.band];
+      }
+      std::string found;
+      for (const auto &[band, starts] : bands) found += (found.empty() ? "" : ", ") + text("band %.0f from %.0f starts", band, starts);
+      check(failures == 0 && bands.size() == 1,
+            text("ss bands x %.4f, FCW %.0f: every start phase locks in one band", scale, fcw),
+            text("%.0f of 16 without lock", failures) + (found.empty() ? "" : ", " + found));
+    }
+  }
+}
+
 int main() {
   std::setvbuf(stdout, nullptr, _IOLBF, 0);
   z_domain();
@@ -447,6 +479,7 @@ int main() {
   relock_arrival();
   bias_wait();
   figure_spread();
+  band_search_start_phase();
   for (const std::string &name : listed)
     if (!ran.count(name)) check(false, name + ": listed as a miss but did not run");
   std::printf("%d listed misses (signoff/pending: model_relock_on_edge)\n", missed);

@@ -22,9 +22,10 @@ module frequency_counter_test;
   );
 
   // One count. Sample k carries a count error of slip cycles (18 steps) when
-  // bit k of bad is set, and an invalid word when k == bad_word.
+  // bit k of bad is set, of -slip cycles when bit k of opposite is set, and an
+  // invalid word when k == bad_word.
   task automatic count(int window, int first_phase, logic [299:0] bad, int slip, int bad_word,
-                       output int result);
+                       output int result, input logic [299:0] opposite = '0);
     int sample = 0;
     int steps;
     long_window = (window == 256);
@@ -36,6 +37,8 @@ module frequency_counter_test;
       steps = first_phase + sample * STEPS + (sample % 3 == 1 ? 1 : 0);
       if (bad[sample])
         steps += 18 * slip;
+      if (opposite[sample])
+        steps -= 18 * slip;
       phase = 10'(((steps % 576) + 576) % 576);
       invalid = (sample == bad_word);
       @(negedge clk);
@@ -53,11 +56,12 @@ module frequency_counter_test;
     return bits;
   endfunction
 
-  task automatic check(string name, int window, logic [299:0] bad, int slip, int bad_word);
+  task automatic check(string name, int window, logic [299:0] bad, int slip, int bad_word,
+                       logic [299:0] opposite = '0);
     int clean;
     int faulty;
     count(window, 100, '0, 0, -1, clean);
-    count(window, 100, bad, slip, bad_word, faulty);
+    count(window, 100, bad, slip, bad_word, faulty, opposite);
     if (clean == faulty && clean > window * (STEPS - 1) && clean < window * (STEPS + 1)) begin
       passed++;
     end else begin
@@ -84,6 +88,14 @@ module frequency_counter_test;
     // A ring near n + 1/2 cycles a reference cycle can sit at the retime point on every other sample.
     check("alternating slips from sample 1", 256, samples(1, 9, 2), 1, -1);
     check("alternating low counts from sample 0", 256, samples(0, 8, 2), -1, -1);
+    // A ring whose phase at fref_s walks by about a third of a cycle a sample lands in the slip window
+    // on one sample in three, or on two in three.
+    check("low count on every third sample", 64, samples(1, 64, 3), -1, -1);
+    check("high count on every third sample", 64, samples(2, 64, 3), 1, -1);
+    check("low counts on two samples in three", 64, samples(1, 64, 3) | samples(2, 64, 3), -1, -1);
+    check("high counts on two samples in three", 256, samples(0, 255, 3) | samples(1, 255, 3), 1, -1);
+    check("high on sample 0 and low on sample 8", 64, samples(0, 0), 1, -1, samples(8, 8));
+    check("low on sample 0 and high on sample 8", 64, samples(0, 0), -1, -1, samples(8, 8));
 
     // INVALID WORDS
     check("invalid word on sample 2", 64, '0, 0, 2);
