@@ -201,6 +201,53 @@ void start_phase_case(int fcw) {
   });
 }
 
+
+// WATCHDOG
+// A sampler stuck at one word after lock, and a reference that jumps by 5 TDC steps every 10 cycles,
+// so that the level never locks. Each must end in cal_fail with the ring held within the sequencer's
+// bounds, a level request must then be acknowledged, and once the fault has gone the requested level
+// must lock.
+void watchdog_case(bool stuck_sampler) {
+  std::string name = stuck_sampler ? "stuck sampler after lock ends in cal_fail and a request is served"
+                                   : "a level that never locks ends in cal_fail and a request is served";
+  run_case(name, [&] {
+    constexpr long kWaitLimit = 1024;
+    constexpr long kRetries = 3;
+    constexpr long kCalibration = 20 * 300;
+    ColdTile tile(nominal(), 12, 0.0);
+    tile.configure(1, 6);
+    bool faulty = true;
+    if (stuck_sampler) {
+      if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no first lock");
+      tile.run(200);
+      tile.loop.sampled = [&faulty](long, unsigned state) { return faulty ? 0x000u : state; };
+    } else {
+      double jump = 5.0 / (18.0 * 12.0 * nominal().reference_hz);
+      tile.loop.reference_offset = [&faulty, jump](long cycle) { return faulty && (cycle / 10) % 2 ? jump : 0.0; };
+    }
+
+    long start = tile.cycle();
+    long limit = stuck_sampler ? kWaitLimit + kCalibration : kBiasWaitCycles + (kRetries + 1) * (kCalibration + 2048);
+    bool locked = false;
+    while (!tile.status().cal_fail && tile.cycle() - start < limit) {
+      tile.run(1);
+      locked = locked || (!stuck_sampler && tile.status().locked);
+    }
+    long failed_after = tile.cycle() - start;
+    bool failed = tile.status().cal_fail && !locked && !tile.loop.records.back().codes.running;
+    if (!failed) {
+      check(false, name, text("no cal_fail within %.0f cycles", limit) + (locked ? ", locked" : ""));
+      return;
+    }
+    tile.request(1);
+    faulty = false;
+    long cycles = tile.run_until_locked(kColdStartLimit);
+    check(cycles >= 0 && tile.status().locked, name,
+          text("cal_fail %.0f cycles after the fault, request acknowledged, ", failed_after) +
+              (cycles >= 0 ? text("FCW 6 locked %.0f cycles later", cycles) : "the requested level never locked"));
+  });
+}
+
 }  // namespace
 
 int main() {
@@ -210,6 +257,8 @@ int main() {
   // fref_s beside a DCO edge while band search counts
   for (double phase : {-0.5, 0.5, 17.5}) cold_start_case(12, phase);
   calibration_failure_case();
+  watchdog_case(true);
+  watchdog_case(false);
   level_change_case(6, 12);
   level_change_case(12, 6);
   loss_of_lock_case();

@@ -17,6 +17,8 @@ module caiven_core #(
   parameter int BIAS_WAIT_CYCLES = 65536, // 262 us, 3.6 vbp filter time constants at ss
   parameter int REACH = 13,             // band search limit, 1/256 of the target
   parameter int LOCK_TIMEOUT = 2048,
+  parameter int WAIT_LIMIT = 1024,      // cycles in a count or before the seed
+  parameter int RETRY_LIMIT = 3,        // calibrations of a level after its first
   parameter int ALIGN_SETTLE = 128,     // four to six periods of the locked loop's slow cycle at ss
   parameter int ALIGN_WINDOW = 63,      // at most 63, the width of the ones count
   parameter int ALIGN_STEP = 64,        // time units of T_ref / 4608
@@ -164,7 +166,8 @@ module caiven_core #(
 
   sequencer #(
     .LATENCY(LATENCY), .HOLD_CYCLES(HOLD_CYCLES), .BIAS_WAIT_CYCLES(BIAS_WAIT_CYCLES),
-    .REACH(REACH), .LOCK_TIMEOUT(LOCK_TIMEOUT), .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
+    .REACH(REACH), .LOCK_TIMEOUT(LOCK_TIMEOUT), .WAIT_LIMIT(WAIT_LIMIT), .RETRY_LIMIT(RETRY_LIMIT),
+    .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
     .ALIGN_SETTLE(ALIGN_SETTLE), .ALIGN_WINDOW(ALIGN_WINDOW), .ALIGN_STEP(ALIGN_STEP),
     .F_REF_KHZ(F_REF_KHZ), .K_NOMINAL_KHZ(K_NOMINAL_KHZ), .UNIT_NOMINAL_KHZ(UNIT_NOMINAL_KHZ)
   ) control (

@@ -6,6 +6,8 @@ module sequencer #(
   parameter int INTEGRAL_STEP = 16,      // integral code step for g_I, LSB
   parameter int REACH = 13,              // band search limit, 1/256 of the target
   parameter int LOCK_TIMEOUT = 2048,
+  parameter int WAIT_LIMIT = 1024,       // cycles in COUNT or CLOSE_WAIT before FAIL
+  parameter int RETRY_LIMIT = 3,         // calibrations of a level after its first, before FAIL
   parameter int ACQUIRE_CYCLES = 32,
   parameter int ALIGN_SETTLE = 128,
   parameter int ALIGN_WINDOW = 63,       // at most 63, the width of the ones count
@@ -98,6 +100,7 @@ module sequencer #(
   localparam int BIAS_LAST = BIAS_WAIT_CYCLES - 1;
   localparam int BIAS_WRAPS = BIAS_LAST / 4096;
   localparam int BIAS_WRAP_BITS = (BIAS_WRAPS > 0) ? $clog2(BIAS_WRAPS + 1) : 1;
+  localparam int RETRY_BITS = (RETRY_LIMIT > 0) ? $clog2(RETRY_LIMIT + 1) : 1;
 
   typedef enum logic [3:0] {
     HOLD, BIAS_WAIT, CODE_WAIT, COUNT, DIVIDE, CLOSE_WAIT, LOCK_WAIT,
@@ -120,6 +123,7 @@ module sequencer #(
   logic [5:0]         acquire_count;
   logic               tracking;
   logic               level_load;       // the gear runs after a load from stored codes
+  logic [RETRY_BITS-1:0] retries;       // calibrations of the current level since its first
 
   // band search
   logic [2:0]         bit_index;
@@ -247,6 +251,7 @@ module sequencer #(
       acquire_count     <= '0;
       tracking          <= 1'b0;
       level_load        <= 1'b0;
+      retries           <= '0;
       gain_integral     <= 8'd64;
       gain_proportional <= 8'd64;
       fcw               <= 4'd6;
@@ -294,6 +299,7 @@ module sequencer #(
           word_register     <= integral_word;
           loads_register    <= 4'd7;
           closed            <= 1'b0;
+          retries           <= '0;
           if (override_enable) begin
             gain_integral     <= override_gain_integral;
             gain_proportional <= override_gain_proportional;
@@ -318,9 +324,12 @@ module sequencer #(
 
         // COUNTS
         CODE_WAIT:
-          if (counter_start)
+          if (counter_start) begin
             state <= COUNT;
+            cycle <= '0;
+          end
 
+        // The counter stays armed until it sees a valid word, so COUNT has its own bound.
         COUNT:
           if (counter_done)
             unique case (step)
@@ -333,11 +342,9 @@ module sequencer #(
                   measure(accepted_next | (5'd1 << (bit_index - 3'd1)), word_register, 4'd7, 2'd0, SEARCH);
                 end else if (step == SEARCH && accepted_next == 5'd0)
                   measure(5'd0, word_register, 4'd7, 2'd0, SEARCH_ZERO);
-                else if (out_of_reach) begin
-                  cal_fail <= 1'b1;
-                  closed   <= 1'b0;
-                  state    <= FAIL;
-                end else
+                else if (out_of_reach)
+                  give_up();
+                else
                   measure(best_band_next, MID_WORD + 19'(INTEGRAL_STEP * 4096), 4'd7, 2'd0, INTEGRAL_HIGH);
               end
               INTEGRAL_HIGH: begin
@@ -345,10 +352,9 @@ module sequencer #(
                 measure(band_register, MID_WORD - 19'(INTEGRAL_STEP * 4096), 4'd7, 2'd0, INTEGRAL_LOW);
               end
               INTEGRAL_LOW:
-                if (out_of_tuning) begin
-                  cal_fail <= 1'b1;
-                  state    <= FAIL;
-                end else
+                if (out_of_tuning)
+                  give_up();
+                else
                   divide(1'b0);
               UNIT_FAST: begin
                 count_high <= counter_total;
@@ -361,6 +367,8 @@ module sequencer #(
                 end else
                   divide(1'b1);
             endcase
+          else if (cycle >= 12'(WAIT_LIMIT - 1))
+            give_up();
 
         // RESTORING DIVISION
         // Nine quotient bits, one a cycle, then g is clipped to 1..255.
@@ -396,11 +404,12 @@ module sequencer #(
               state <= RUN;
             else
               state <= LOCK_WAIT;
-          end
+          end else if (cycle >= 12'(WAIT_LIMIT - 1))
+            give_up();
 
         LOCK_WAIT:
           if (lock_lost || cycle >= 12'(LOCK_TIMEOUT - 1))
-            calibrate();
+            recalibrate();
           else if (lock_flag) begin
             align_step    <= 7'(ALIGN_STEP);
             align_started <= 1'b0;
@@ -412,7 +421,7 @@ module sequencer #(
         // PHASE ALIGNMENT
         ALIGN_WAIT:
           if (lock_lost)
-            calibrate();
+            recalibrate();
           else if (cycle >= 12'(ALIGN_SETTLE - 1)) begin
             ones  <= '0;
             state <= ALIGN_COUNT;
@@ -421,7 +430,7 @@ module sequencer #(
 
         ALIGN_COUNT:
           if (lock_lost)
-            calibrate();
+            recalibrate();
           else begin
             ones <= ones_total;
             if (cycle >= 12'(ALIGN_WINDOW - 1)) begin
@@ -441,9 +450,10 @@ module sequencer #(
           end
 
         STORE: begin
-          store <= 1'b1;
-          state <= RUN;
-          cycle <= '0;
+          store   <= 1'b1;
+          retries <= '0;
+          state   <= RUN;
+          cycle   <= '0;
         end
 
         // RUNNING
@@ -454,10 +464,11 @@ module sequencer #(
             cycle <= '0;
           if (!override_enable && (lock_lost || cycle >= 12'(LOCK_TIMEOUT - 1))) begin
             invalidate <= 1'b1;
-            calibrate();
+            recalibrate();
           end else if (!override_enable && request_pending && hold_count == 3'd0) begin
             take          <= 1'b1;
             current_level <= level;
+            retries       <= '0;
             state         <= SELECT;
           end
         end
@@ -520,6 +531,26 @@ module sequencer #(
     quotient    <= (count_change > 19'sd0) ? 9'd0 : 9'd511;
     divide_bit  <= (count_change > 19'sd0) ? 4'd8 : 4'd15;
     state       <= DIVIDE;
+  endtask
+
+  // A level that loses lock or never locks is calibrated again at most RETRY_LIMIT times.
+  task automatic recalibrate();
+    if (int'(retries) >= RETRY_LIMIT)
+      give_up();
+    else begin
+      retries <= retries + RETRY_BITS'(1);
+      calibrate();
+    end
+  endtask
+
+  // Ring held in FAIL, where requests are still taken.
+  task automatic give_up();
+    cal_fail      <= 1'b1;
+    closed        <= 1'b0;
+    level_load    <= 1'b0;
+    acquire_count <= '0;
+    state         <= FAIL;
+    cycle         <= '0;
   endtask
 
   // Calibration of the current level, from band search with the loop open.

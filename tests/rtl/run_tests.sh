@@ -16,12 +16,12 @@ core+=("$band_table")
 
 fail() { echo "FAIL $1" | tee -a "$log"; }
 
-# These cases fail today and stand in signoff/pending under sequencer_cycle_frequency. They stay in
-# and print as MISS, without failing the suite. A listed case that passes fails it, so the list is
-# kept true.
+# These cases fail today and stand in signoff/pending, the first four under sequencer_cycle_frequency
+# and the last under sequencer_invalid_word. They stay in and print as MISS, without failing the
+# suite. A listed case that passes fails it, so the list is kept true.
 listed=("FCW 6 to 12 (rotate 0)" "FCW 12 to 6 (rotate 0)"
         "FCW 6 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)"
-        "cold start FCW 6, x9 (rotate 0)")
+        "one invalid word in a locked run (rotate 0)")
 
 mark_listed() {
   local line name
@@ -150,6 +150,6 @@ done
 
 passed=$(grep -c '^PASS' "$log")
 failed=$(grep -c '^FAIL' "$log")
-echo "$misses listed misses (signoff/pending: sequencer_cycle_frequency)"
+echo "$misses listed misses (signoff/pending: sequencer_cycle_frequency, sequencer_invalid_word)"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -25,6 +25,12 @@ constexpr double unit_nominal_hz = 1.0e6;
 constexpr long bias_wait = Vcaiven_core___024root::caiven_core__DOT__BIAS_WAIT_CYCLES;
 constexpr long start_limit = bias_wait + 20000;
 constexpr int waiting_state = 1;      // BIAS_WAIT in the sequencer's state order
+constexpr int count_state = 3;
+constexpr int close_state = 5;
+constexpr int lock_state = 6;
+constexpr int fail_state = 12;
+constexpr long wait_limit = Vcaiven_core___024root::caiven_core__DOT__WAIT_LIMIT;
+constexpr long retry_limit = Vcaiven_core___024root::caiven_core__DOT__RETRY_LIMIT;
 
 #ifndef EDGE_ROTATE
 #define EDGE_ROTATE 0
@@ -115,6 +121,8 @@ struct Pll {
   long waited = 0;              // cycles begun in the bias wait
   int count_error = 0;          // added to the next count only
   bool invalid_word = false;    // next word forced to 000000000
+  bool stuck = false;           // every word 000000000 while set
+  double wobble = 0.0;          // reference phase toggled by this every 10 cycles, DCO cycles
   std::vector<int> taken;       // levels read by the core
 
   explicit Pll(const Dco &model) : dco(model) {
@@ -151,14 +159,15 @@ struct Pll {
     bool skipped = state() == waiting_state && waited++ < bias_wait - 256;
     if (!skipped) {
       phase += frequency_hz / reference_hz;
-      sampled = phase - step + jitter * normal(random);
+      double toggled = (cycle / 10) % 2 ? wobble : 0.0;
+      sampled = phase - step - toggled + jitter * normal(random);
       double seen = sampled + dco.skew_steps / 18.0;
       double shift = ((18 - rotate) % 18) / 18.0;
       long whole = static_cast<long>(std::floor(seen + shift)) + count_error;
       int slot = static_cast<int>(std::floor(18.0 * (seen - std::floor(seen))));
       double edge = sampled - dco.delay_s * frequency_hz;
       core->count = static_cast<unsigned>(whole & 31);
-      core->state = invalid_word ? 0u : words[17 - slot];
+      core->state = (invalid_word || stuck) ? 0u : words[17 - slot];
       core->align = (edge - std::floor(edge)) < 0.5;
       count_error = 0;
       invalid_word = false;
@@ -366,7 +375,7 @@ void preset_case() {
 
 // MISCOUNT AT START
 // The first band-search count of a cold start, with the count one high or one low on one of its
-// first five samples, must give the same total as the clean count. The counter is armed on the
+// first nine samples, must give the same total as the clean count. The counter is armed on the
 // edge after counter_start and takes its first sample from the word captured in that cycle.
 long first_count(long inject_tick, int error, long &start_tick) {
   Dco dco;
@@ -386,7 +395,7 @@ void miscount_cases() {
   long clean = first_count(-1, 0, start);
   int good = 0;
   std::string bad;
-  for (int sample = 0; sample < 5; ++sample)
+  for (int sample = 0; sample < 9; ++sample)
     for (int error : {1, -1}) {
       long ignored;
       long total = first_count(start + sample, error, ignored);
@@ -395,8 +404,8 @@ void miscount_cases() {
       else
         bad += format(" sample %.0f count %+.0f gave %.0f;", sample, error, total);
     }
-  report(good == 10, "miscount on each of the first five samples of a count",
-         format("clean total %.0f steps, %.0f of 10 faulted counts equal", clean, good) + bad);
+  report(good == 18, "miscount on each of the first nine samples of a count",
+         format("clean total %.0f steps, %.0f of 18 faulted counts equal", clean, good) + bad);
 }
 
 // CALIBRATION FAILURE
@@ -647,6 +656,147 @@ void lock_cases() {
          format("clamped at cycle %.0f, relocked with f error %.4f%%", clamped, pll.frequency_error() * 100));
 }
 
+
+// WATCHDOG
+// A stuck sampler gives no valid word, so a count never starts and the seed never comes. A reference
+// that wobbles by 5 steps every 10 cycles keeps |P| out of the lock window, so the level never locks.
+// In each the sequencer must stop in FAIL with cal_fail within its bounds, and a level request made
+// during it must be acknowledged from FAIL and then served once the fault has gone.
+struct Watch {
+  long failed_at = -1;       // cycle of cal_fail, counted from the fault
+  long acknowledged_at = -1;
+  bool locked = false;       // lock seen between the fault and FAIL
+  int lock_waits = 0;        // entries into LOCK_WAIT after the fault
+};
+
+Watch watch_fault(Pll &pll, long limit, long request_after) {
+  Watch result;
+  int previous = pll.state();
+  for (long k = 0; k < limit && result.acknowledged_at < 0; ++k) {
+    if (k == request_after) pll.core->level_request = 1;
+    pll.tick();
+    if (pll.state() == lock_state && previous != lock_state) ++result.lock_waits;
+    previous = pll.state();
+    result.locked = result.locked || pll.core->locked;
+    if (pll.core->cal_fail && result.failed_at < 0) result.failed_at = k;
+    if (pll.core->level_ack) result.acknowledged_at = k;
+  }
+  return result;
+}
+
+// After the acknowledge the fault is cleared, and the requested level must calibrate and lock.
+void check_served(Pll &pll, bool before, const std::string &name, int fcw) {
+  pll.stuck = false;
+  pll.wobble = 0.0;
+  pll.core->level_request = 0;
+  for (long k = 0; k < 10 && pll.core->level_ack; ++k) pll.tick();
+  bool locked = pll.run_to_lock(start_limit);
+  double error = 0.0;
+  for (int k = 0; k < 64; ++k) {
+    pll.tick();
+    error += pll.frequency_error() / 64;
+  }
+  bool good = before && locked && pll.core->locked && pll.fcw() == fcw && std::fabs(error) < 1e-3;
+  report(good, name, format("locked %.0f, FCW %.0f, mean f error over 64 cycles %.4f%%", locked, pll.fcw(), error * 100));
+}
+
+std::string watch_text(const Watch &watch) {
+  return format("cal_fail %.0f cycles after the fault, request acknowledged at %.0f, ", watch.failed_at, watch.acknowledged_at)
+         + (watch.locked ? "locked in between" : "never locked");
+}
+
+void watchdog_cases() {
+  constexpr long slack = 16;
+
+  // Stuck sampler from reset: band search waits in COUNT.
+  {
+    Dco dco;
+    Pll pll(dco);
+    pll.configure(0, 12);
+    pll.configure(1, 6);
+    pll.core->level = 1;
+    pll.stuck = true;
+    while (pll.state() != count_state && pll.cycle < start_limit) pll.tick();
+    long count_start = pll.cycle;
+    Watch watch = watch_fault(pll, 4 * wait_limit, wait_limit / 2);
+    bool held = !pll.core->ring_en && pll.core->bias_bypass && pll.core->wint == 64;
+    bool good = pll.state() != count_state && watch.failed_at >= 0 && watch.failed_at <= wait_limit + slack
+                && watch.acknowledged_at > watch.failed_at && watch.acknowledged_at <= watch.failed_at + slack
+                && held && !watch.locked;
+    report(good, "constant invalid words in band search",
+           format("COUNT entered at cycle %.0f, ", count_start) + watch_text(watch) + (held ? ", ring held" : ", ring running"));
+    check_served(pll, good, "request during constant invalid words, served after", 6);
+  }
+
+  // Stuck sampler from the close of the loop on: no seed.
+  {
+    Dco dco;
+    Pll pll(dco);
+    pll.configure(0, 12);
+    pll.configure(1, 6);
+    pll.core->level = 1;
+    while (pll.state() != close_state && pll.cycle < start_limit) pll.tick();
+    pll.stuck = true;
+    Watch watch = watch_fault(pll, 4 * wait_limit, wait_limit / 2);
+    bool good = watch.failed_at >= 0 && watch.failed_at <= wait_limit + slack
+                && watch.acknowledged_at > watch.failed_at && watch.acknowledged_at <= watch.failed_at + slack
+                && !watch.locked && !pll.core->ring_en;
+    report(good, "constant invalid words before the seed", watch_text(watch));
+    check_served(pll, good, "request before the seed, served after", 6);
+  }
+
+  // Stuck sampler in a locked run: loss of lock, then band search waits in COUNT. The request comes
+  // once the sequencer has left RUN, where it would have been taken at once.
+  {
+    Dco dco;
+    Pll pll(dco);
+    pll.configure(0, 12);
+    pll.configure(1, 6);
+    bool ready = pll.run_to_lock(start_limit);
+    pll.run(300);
+    int run_state = pll.state();
+    pll.core->level = 1;
+    pll.stuck = true;
+    long lost = 0;
+    while (pll.state() == run_state && lost < 100) pll.tick(), ++lost;
+    Watch watch = watch_fault(pll, 4 * wait_limit, 0);
+    bool good = ready && lost < 100 && watch.failed_at >= 0 && watch.failed_at <= wait_limit + slack
+                && watch.acknowledged_at > watch.failed_at && watch.acknowledged_at <= watch.failed_at + slack
+                && !pll.core->ring_en;
+    report(good, "constant invalid words in a locked run",
+           format("lock lost %.0f cycles after the first, ", lost) + watch_text(watch));
+    check_served(pll, good, "request after loss of lock with a stuck sampler, served after", 6);
+  }
+
+  // A level that never locks: the first calibration and RETRY_LIMIT more, each ending in the lock
+  // time-out, then FAIL. The request comes during the second wait for lock.
+  {
+    Dco dco;
+    Pll pll(dco);
+    pll.configure(0, 12);
+    pll.configure(1, 6);
+    pll.core->level = 1;
+    pll.wobble = 5.0 / 18.0;
+    while (pll.state() == 0 || pll.state() == waiting_state) pll.tick();
+    int lock_waits = 0;
+    int previous = pll.state();
+    while (lock_waits < 2 && pll.cycle < start_limit + 40000) {
+      pll.tick();
+      if (pll.state() == lock_state && previous != lock_state) ++lock_waits;
+      previous = pll.state();
+    }
+    long bound = (retry_limit + 1) * (20 * 300 + 2048);
+    Watch watch = watch_fault(pll, bound, 0);
+    watch.lock_waits += lock_waits;
+    bool good = watch.failed_at >= 0 && watch.lock_waits == retry_limit + 1 && !watch.locked
+                && watch.acknowledged_at > watch.failed_at && watch.acknowledged_at <= watch.failed_at + slack
+                && !pll.core->ring_en;
+    report(good, "a level that never locks",
+           format("%.0f waits for lock (RETRY_LIMIT %.0f), ", watch.lock_waits, retry_limit) + watch_text(watch));
+    check_served(pll, good, "request while a level never locks, served after", 6);
+  }
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -687,6 +837,7 @@ int main(int argc, char **argv) {
   level_cases();
   handshake_cases();
   lock_cases();
+  watchdog_cases();
   std::printf("sequencer_test: %d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;
 }
