@@ -39,7 +39,7 @@ The loop logic is `caiven_core` (rtl/), clocked by `clk_ref` at 250 MHz. It deco
 | config_level | in | 3 | level written |
 | config_fcw | in | 4 | FCW of that level, 6 to 12 |
 | locked | out | 1 | in lock, and the sequencer is running the level |
-| cal_fail | out | 1 | band search could not reach the target, ring held |
+| cal_fail | out | 1 | calibration failed or a wait ran past its bound, ring held |
 | fcw_error | out | 1 | the last FCW written, or the override FCW, is outside 6 to 12 and was refused |
 | rail | out | 1 | the integral sigma-delta clipped on its last update |
 | clamp | out | 1 | the integral word sits at a limit of its span |
@@ -57,7 +57,7 @@ The loop logic is `caiven_core` (rtl/), clocked by `clk_ref` at 250 MHz. It deco
 | override_tracking | in | 1 | start in the tracking gear with the lock count full |
 | override_reference_fraction | in | 9 | R_R fraction at the seed, sixteenths of a step (0 to 287) |
 
-Parameters, with their defaults: `A_PPM` (72000), `F_REF_KHZ` (250000), `K_NOMINAL_KHZ` (2000), `UNIT_NOMINAL_KHZ` (1000), `I_MIN` and `I_MAX` (0 and 127), `EDGE_ROTATE` (0), `LATENCY` (2), `ACQUIRE_CYCLES` (32), `LOCK_CYCLES` (32), `LOCK_WINDOW` (32 sixteenths), `LOSS_CYCLES` (4), `LOSS_WINDOW` (96 sixteenths), `HOLD_CYCLES` (16), `BIAS_WAIT_CYCLES` (65536), `REACH` (13/256 of the target), `LOCK_TIMEOUT` (2048), `ALIGN_SETTLE` (128), `ALIGN_WINDOW` (63), `ALIGN_STEP` (64 units), `FINE_STEP` (8 sixteenths).
+Parameters, with their defaults: `A_PPM` (72000), `F_REF_KHZ` (250000), `K_NOMINAL_KHZ` (2000), `UNIT_NOMINAL_KHZ` (1000), `I_MIN` and `I_MAX` (0 and 127), `EDGE_ROTATE` (0), `LATENCY` (2), `ACQUIRE_CYCLES` (32), `LOCK_CYCLES` (32), `LOCK_WINDOW` (32 sixteenths), `LOSS_CYCLES` (4), `LOSS_WINDOW` (96 sixteenths), `HOLD_CYCLES` (16), `BIAS_WAIT_CYCLES` (65536), `REACH` (13/256 of the target), `LOCK_TIMEOUT` (2048), `WAIT_LIMIT` (1024), `RETRY_LIMIT` (3), `ALIGN_SETTLE` (128), `ALIGN_WINDOW` (63), `ALIGN_STEP` (64 units), `FINE_STEP` (8 sixteenths).
 
 ## Timing
 
@@ -88,16 +88,33 @@ After reset the level is 0 at FCW 6, the slowest clock. A level without stored c
 | CODE_WAIT | running | open | codes of the next count applied, latency plus one ignored | COUNT |
 | COUNT | running | open | frequency count, then the step below decides | CODE_WAIT, DIVIDE, CLOSE_WAIT, FAIL |
 | DIVIDE | running | open | g = nominal / measured, nine quotient bits, one a cycle | CODE_WAIT, CLOSE_WAIT |
-| CLOSE_WAIT | running | open | nearest band, I = 64, 7 loads, then the seed | LOCK_WAIT |
-| LOCK_WAIT | running | closed | acquisition gear for 32 updates, waits for lock | ALIGN_WAIT, or band search after LOCK_TIMEOUT |
-| ALIGN_WAIT | running | closed | ALIGN_SETTLE cycles after an offset step | ALIGN_COUNT |
-| ALIGN_COUNT | running | closed | ones of `align` over ALIGN_WINDOW cycles | ALIGN_WAIT, STORE |
+| CLOSE_WAIT | running | open | nearest band, I = 64, 7 loads, then the seed | LOCK_WAIT, FAIL |
+| LOCK_WAIT | running | closed | acquisition gear for 32 updates, waits for lock | ALIGN_WAIT, band search after LOCK_TIMEOUT, FAIL |
+| ALIGN_WAIT | running | closed | ALIGN_SETTLE cycles after an offset step | ALIGN_COUNT, band search, FAIL |
+| ALIGN_COUNT | running | closed | ones of `align` over ALIGN_WINDOW cycles | ALIGN_WAIT, STORE, band search, FAIL |
 | STORE | running | closed | codes written to the level, valid bit set | RUN |
-| RUN | running | closed | tracking; serves requests; loss of lock recalibrates | SELECT, band search |
+| RUN | running | closed | tracking; serves requests; loss of lock recalibrates | SELECT, band search, FAIL |
 | SELECT | running | closed | stored codes loaded, or calibration if there are none | RUN, band search |
 | FAIL | held, bypass closed | open | band 0, I = 64, `cal_fail` high | HOLD on the next request |
 
 Once the bypass opens, the load gates' leakage through the filter resistor moves vbp by its drop with the filter's time constant, 50 us at tt and 72 us at ss (doc/bias_dac.md). The wait of 65,536 cycles (262 us) covers 3.6 time constants at ss and 5.2 at tt, so band search and the gain calibrations see a ring within 0.02% of where it settles. It is counted on the state's 12-bit cycle counter and a 4-bit count of its wraps. An override start goes from HOLD to CLOSE_WAIT and never waits for the bias, so the ring is released on the third `clk_ref` rise after the reset is released and the seed follows LATENCY + 1 rises later.
+
+### Bounds
+
+Every state that waits for the ring or the loop has a bound counted in reference cycles, so a stuck sampler or a level that can not lock ends in FAIL with `cal_fail`, where level requests are still taken.
+
+| State | Waits for | Bound |
+|---|---|---|
+| HOLD, BIAS_WAIT, CODE_WAIT, DIVIDE | nothing outside | HOLD_CYCLES, BIAS_WAIT_CYCLES, LATENCY + 1, 10 cycles |
+| COUNT | `counter_done`, which needs a first valid word | WAIT_LIMIT cycles, then FAIL |
+| CLOSE_WAIT | a valid word for the seed | WAIT_LIMIT cycles, then FAIL |
+| LOCK_WAIT | lock | LOCK_TIMEOUT cycles, then calibration again |
+| ALIGN_WAIT, ALIGN_COUNT | the settling time and the window | ALIGN_SETTLE and ALIGN_WINDOW cycles, at most 48 offset steps |
+| RUN | a request, or lock while a load settles | LOCK_TIMEOUT cycles without lock, then calibration again |
+
+The counter stays armed until it sees a valid word, so its armed wait falls under the bound of COUNT. A count takes 64 or 256 cycles and its line of eight differences, so WAIT_LIMIT leaves more than 700 cycles of invalid words before the first valid one.
+
+Calibration starts again after a lock time-out and after loss of lock in LOCK_WAIT, ALIGN_WAIT, ALIGN_COUNT or RUN. The level may be calibrated RETRY_LIMIT times after its first calibration, and the next attempt goes to FAIL instead. The count restarts when a level is taken from a request, when its codes are stored, and in HOLD. A level that never locks therefore reaches FAIL after four calibrations and four lock time-outs, about 15,000 cycles (60 us) after band search first starts. From FAIL the next request is acknowledged at once and the requested level is calibrated from HOLD, bias wait included.
 
 The counts within COUNT are these steps, each on its own codes:
 
@@ -113,7 +130,9 @@ The band search target is 64 · 18 · FCW steps. A search fails, with `cal_fail`
 
 ### Frequency count
 
-Each count takes the measured phase 18·count - e (steps, modulo 576) from the first valid word on. The raw per-cycle differences pass a five-deep line. The first difference is unwrapped against half the median of five sums of adjacent differences (the first and the fifth closing the ring), and every later one against the unwrapped difference before it, by whole cycles into -9 to +8 steps. The total is the sum of the unwrapped differences over the window, so a count that slips by a cycle on any sample, the first five included, does not move it. A count that slips on alternate samples, as a ring near n + 1/2 cycles a reference cycle can at the retime point, cancels in every sum (doc/failures/count_median_alternate_slips.md). An invalid word repeats the last difference.
+Each count takes the measured phase 18·count - e (steps, modulo 576) from the first valid word on. The raw per-cycle differences pass an eight-deep line. The first difference is unwrapped against the mean of the eight, and every later one against the unwrapped difference before it, by whole cycles into -9 to +8 steps. The total is the sum of the unwrapped differences over the window, so a count that slips by a cycle on any sample, the first eight included, does not move it.
+
+The sum of the eight raw differences is the phase advance from the first sample to the ninth, so a slip on any sample in between cancels in it, whatever its pattern. Only the first and the ninth sample can move the sum, by one cycle each, which puts the mean within 4.5 steps of the true difference, inside the half cycle that the unwrap allows. The ring's phase at fref_s walks by a fixed part of a cycle each sample, and when a slip window at the retime point is wide against that walk the count slips on one sample in two or on two in three. An earlier median of pair sums covered only the first pattern (doc/failures/count_median_alternate_slips.md, doc/failures/count_slips_two_in_three.md). An invalid word repeats the last difference and moves the previous phase on by it, so it also cancels in the sum.
 
 ### Phase alignment
 
@@ -123,7 +142,7 @@ The settling time and the window are long against the slow cycle of the locked l
 
 ### Level changes
 
-The tile sets `level`, then raises `level_request`. Only the request is synchronised, and the sequencer reads the level bus when it takes the request, two cycles after the request at the earliest, and raises `level_ack`. The tile may change the bus again once it sees the acknowledge, and `level_ack` falls after the request has fallen. A request is taken only in RUN or FAIL, once any earlier load has settled, so a request made during a calibration waits for it.
+The tile sets `level`, then raises `level_request`. Only the request is synchronised, and the sequencer reads the level bus when it takes the request, two cycles after the request at the earliest, and raises `level_ack`. The tile may change the bus again once it sees the acknowledge, and `level_ack` falls after the request has fallen. A request is taken only in RUN or FAIL, once any earlier load has settled, so a request made during a calibration waits for it. The bounds above make every calibration end in RUN or FAIL.
 
 A level with stored codes is loaded through its own strobe: band, range, g_I, g_P, phase offset and FCW are set, and the integral word is loaded into the running filter, whose sigma-deltas keep running. The loop stays closed and R_R keeps running. The lock count restarts and the acquisition gear runs for 32 updates. A level without stored codes opens the loop and runs band search at its own FCW.
 
@@ -287,7 +306,7 @@ The `delay` must be given, because d_cosim otherwise delays every output by 1 ns
 | yosys synthesis | Yosys read_slang | synthesises, `check -assert` |
 | tdc_decode | Icarus | the 18 states of Table 3.4, one node change per step, repaired and invalid words |
 | sigma_delta | Icarus | mean, saturation at 0 and 127 and at ±7 with the rail flag, no wrap |
-| frequency_counter | Icarus | a count slip of either sign on each of samples 0 to 5, on two early samples, on the last sample, over a run of samples, alternating from sample 10, and alternating high from sample 1 and low from sample 0; an invalid word early and late: total unchanged |
+| frequency_counter | Icarus | a count slip of either sign on each of samples 0 to 5, on two early samples, on the last sample, over a run of samples, alternating from sample 10, and alternating high from sample 1 and low from sample 0; on every third sample and on two samples in three, of either sign; opposite slips on samples 0 and 8; an invalid word early and late: total unchanged |
 | fcw | Icarus | override FCW 13 and 5 refused with `fcw_error` and 6 used, R_R advance; level writes of 13, 5, 0, 15 and 4 refused, 6, 7, 9 and 12 kept; reset FCW 6 on every level |
 | count_slip | Icarus | one-cycle and lasting slips at the wrap with EDGE_ROTATE 0 and 12, and a slip away from the wrap that must reach P |
 | reset | Icarus | no unknown output from the first reset on, for an override start and a cold start on the same inputs; held codes, bypass and range while held; a second reset |
@@ -301,7 +320,7 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 |---|---|
 | bias wait | from reset the ring is released with the bypass open, and stays on the held codes with no count for exactly BIAS_WAIT_CYCLES, which must reach three filter time constants at ss (216 us) |
 | preset start timing | an override start releases the ring on the third rise after the reset is released, with the bypass open, seeds LATENCY + 1 rises later and never enters BIAS_WAIT |
-| miscount at start | the first band-search count with the count one high or one low on each of its first five samples gives the clean total |
+| miscount at start | the first band-search count with the count one high or one low on each of its first nine samples gives the clean total |
 | cold start at FCW 6 (x9), at FCW 12 (x3) and at FCW 12 on a ring 20% slow (x1) | locked, nearest band, g_I within 3% and g_P within 4% of the ring's own values (g_I 0.81 to 2.27, g_P 0.69 to 1.48), the expected range and thermometer, f within 0.1%, |P| within 2 steps, clk_out within one step of the reference edge |
 | ring too slow for FCW 12, too fast for FCW 6, integral range narrower than the gap to the nearest band | `cal_fail`, ring held, bypass closed, band 0, I = 64, never locked |
 | FCW 11 to 12, 12 to 6, 6 to 12, 12 to 11 from stored codes, at six sampler skews | the first compared P reads within one whole step, and at 0.5 µs f within 0.1%, |P| within 2 steps and clk_out within one step of the reference edge |
@@ -312,9 +331,16 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 | three invalid words | loss of lock, recalibration, lock again |
 | reference phase step of 8 steps | loss of lock, recalibration, lock again |
 | frequency drift of 10 kHz a cycle | the integral word clamps, loss of lock, recalibration, lock with f within 0.1% |
+| constant invalid words in band search, before the seed, and in a locked run | `cal_fail` within WAIT_LIMIT cycles of COUNT or CLOSE_WAIT (plus 16), ring held, never locked |
+| a level that never locks (reference phase toggled by 5 steps every 10 cycles) | `cal_fail` after exactly RETRY_LIMIT + 1 waits for lock, ring held, never locked |
+| a request for level 1 (FCW 6) during each of the four faults | acknowledged within 16 cycles of `cal_fail`, then with the fault gone level 1 locks at FCW 6 with a mean frequency within 0.1% over 64 cycles |
 
 The first compared P is whole TDC steps less the fraction of the level's offset, so a phase within one step can read up to one step and that fraction. The case uses a buffer delay of 10 ps. A delay fixed in time makes a change from FCW 6 to 12 move the ring by delay · 1.5 GHz · 18 steps (0.27 step at 10 ps, 0.81 at 30 ps) whatever the logic does. The six sampler skews (0 to 15 steps) put some changes inside the count-slip window at the e wrap. A copy of phase_detector.sv without the priming at the FCW switch fails every change, with a first compared P of 18 to 235 steps (rotate 0, the logic of commit 724eb32).
 
-FCW 11 to 12 and 12 to 6 still fail at both rotations and are listed misses: the frequency of the one reference cycle taken at 0.5 µs is 0.1163% and -0.1019% off. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB. FCW 6 to 12 passes since the integral word is held through the gear after a load.
+FCW 6 to 12 and 12 to 6 still fail at both rotations and are listed misses: the frequency of the one reference cycle taken at 0.5 µs is 0.1163% and -0.1019% off (commit 2aeaeb6). The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB. The cold start at FCW 6 with range x9 (rotate 0) passes since the count's line of eight, with 0.0087% against 0.1084% before, because every count now ends three cycles later and the dither stands elsewhere at the cycle read.
+
+One invalid word in a locked run (rotate 0) is a listed miss as well. The invalid word takes the previous increment, which carried a one-step dither of P (0.06 to -0.94 steps), so P reads -1.94 for that one cycle and 0.06 again on the next valid word. The bar of no larger |P| than before asks more than the previous increment can give. The same case at rotate 12 passes, and it passed at rotate 0 before the counts moved by three cycles.
+
+The watchdog cases fail on the logic before the bounds: `cal_fail` never rises and no request is acknowledged (the logic of commit 9bae629 with the test of 2aeaeb6).
 
 The Verilator tests close the loop around an ideal or behavioural ring, not the schematic, and their figures are from those models.
