@@ -344,3 +344,13 @@ One invalid word in a locked run (rotate 0) is a listed miss as well. The invali
 The watchdog cases fail on the logic before the bounds: `cal_fail` never rises and no request is acknowledged (the logic of commit 9bae629 with the test of 2aeaeb6).
 
 The Verilator tests close the loop around an ideal or behavioural ring, not the schematic, and their figures are from those models.
+
+Two more suites close the loop around the C++ model of doc/model.md:
+
+| Suite | Case | Passes when |
+|---|---|---|
+| logic bench | stuck sampler after lock at FCW 12 | `cal_fail` within WAIT_LIMIT cycles and one calibration, ring held, a request for level 1 acknowledged, then level 1 at FCW 6 locks |
+| logic bench | reference phase toggled by 5 steps every 10 cycles from reset | `cal_fail` within the bias wait and four calibrations with their lock time-outs, never locked, then the same request served |
+| model test | cold starts from 16 start phases on the ss parameter file with every band point scaled by 0.9957, 0.9965, 0.9987, 1.0 and 1.003, at FCW 12 and 6 | every start locks, all in one band |
+
+At commit f5ccf87 the logic bench reads `cal_fail` 1033 cycles after the sampler sticks and 79,723 cycles after reset for the level that never locks, and fails the same two level changes as before (2 failures of 16 checks, signoff sim at tt, 2.7 s of CPU). In the model test all 160 cold starts lock, in band 30 at FCW 12 and band 20 at FCW 6.
