@@ -13,3 +13,5 @@ The ring advances by about 11.7 cycles a reference cycle, so its phase at fref_s
 The line holds eight raw differences, and the first is unwrapped against their mean. The sum of the eight is the phase advance from the first sample to the ninth, so a slip on any sample in between cancels in it. Only the two end samples can move it, by a cycle each, which leaves the mean within 4.5 steps of the true difference. Counts end three cycles later than before.
 
 The model test now runs cold starts from 16 start phases on the ss file scaled by 0.9957, 0.9965, 0.9987, 1.0 and 1.003, at FCW 12 and 6. All 160 lock, in band 30 at FCW 12 (integral code 78 to 85) and band 20 at FCW 6 (code 42 to 50), at commit 85cea47. The frequency counter test has slips on every third sample and on two samples in three, of either sign, and opposite slips on samples 0 and 8. The old counter reads 14,017 against 15,169 and 56,065 against 60,673 steps on the two-in-three cases.
+
+A wider sweep run outside the suite, on the same file scaled from 0.990 to 1.010 in steps of 0.0005 with 16 start phases each at FCW 12 and 6, locked all 1,312 cold starts, with one band for every file and FCW (band 30 at FCW 12, band 20 at FCW 6 and band 19 from 1.0065 up), on the logic of commit 85cea47.
