@@ -247,8 +247,10 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - An invalid TDC word decodes as e = 0.
      - breaks lock hold
      - An invalid word advances R_V by the previous increment and counts towards loss of lock.
-     - ``tests/rtl/sequencer_test.cpp``: one invalid word in a locked run leaves |P| and lock as they
-       were at EDGE_ROTATE 0 and 12, and three lose lock and recalibrate.
+     - ``tests/rtl/sequencer_test.cpp``: one invalid word in a locked run leaves lock as it was at
+       EDGE_ROTATE 0 and 12 and |P| as it was at rotate 12. At rotate 0 |P| reads one step more for
+       that cycle, a listed miss (signoff/pending sequencer_invalid_word). Three lose lock and
+       recalibrate.
    * - L3
      - The phase offset is in TDC steps and applied only at the seed.
      - blocks relock_phase
