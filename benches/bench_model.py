@@ -17,6 +17,7 @@ import band_table  # noqa: E402
 MODEL = ROOT / "build" / "bin" / "caiven_model"
 REFERENCE_HZ = 250e6
 CODES = (0, 64, 127)
+MID_CODE = 64
 FINE_CODES = (32, 48, 80, 96)
 FCWS = (6, 12)
 RELEASE_S = 20e-12
@@ -70,8 +71,9 @@ def weight_levels(context, codes):
     vdd = context.vdd
     lines = ["Vsupply vdd 0 {vdd}"]
     if bias_has_bypass():
-        # The loop runs and calibrates with the bypass open, so the levels are taken open.
-        lines += ["Vbypass_drive bypass_drive 0 {vdd}", "xdrive_bypass bypass_drive bypass vdd 0 logic_driver",
+        # Band points are taken with the bypass closed, as the ring starts. The model adds the settling
+        # after it opens.
+        lines += ["Vbypass_drive bypass_drive 0 0", "xdrive_bypass bypass_drive bypass vdd 0 logic_driver",
                   "xbias vbp vtop vfloor bypass vdd 0 bias_mirror"]
     else:
         lines.append("xbias vbp vtop vfloor vdd 0 bias_mirror")
@@ -101,10 +103,11 @@ def weight_levels(context, codes):
 
 
 # RING RUNS
-# The ring takes vbp and its weights from sources at the levels of the bias and DAC run, and its codes
-# through 1 kohm with 10 ps edges. The real bias and DACs in every ring run took 16.6 CPU minutes at tt
-# against the bench's 15, the tuning runs 660 s against 436 s with the sources. Each run is a deck of its
-# own that starts from the held operating point.
+# The settled bands and their neighbours run on the real bias_mirror and both weight_dac, whose codes come
+# through logic drivers, with the bypass closed as the ring starts. The other bands take vbp and the
+# weights from sources at the levels of the bias and DAC run, because the real blocks in all 96 tuning
+# runs took 660 s against 436 s with the sources at tt. The cap word, the loads and ring_en come through
+# 1 kohm with 10 ps edges. Each run is a deck of its own that starts from the held operating point.
 
 DRIVE_OHMS = 1000
 
@@ -127,11 +130,36 @@ def longest_step(context):
     return LONGEST_STEP_S[context.corner]
 
 
-def ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers=False):
-    """The held ring at one setting with its next stages, vbp and the weights at the levels of code."""
+def bias_and_weights(context, code, bypass_closed=True, vbp_shift=0.0):
+    """bias_mirror and both weight_dac at one integral code, their codes and bypass through logic drivers.
+    vbp_shift puts a series source between the bias and the ring's vbp, for df/dvbp."""
     vdd = context.vdd
-    lines = ["Vdd vdd 0 {vdd}", f"Vbp vbp 0 {vbp:.6g}", f"Vw_int vw_int 0 {levels[code][0]:.6g}",
-             f"Vw_main vw_main 0 {levels[code][1]:.6g}"]
+    bias_out = "vbp_bias" if vbp_shift else "vbp"
+    lines = [f"Vbypass_drive bypass_drive 0 {0.0 if bypass_closed else vdd:.6g}",
+             "xdrive_bypass bypass_drive bypass vdd 0 logic_driver", "Cwire_bypass bypass 0 {wire_cap}",
+             f"xbias {bias_out} vtop vfloor bypass vdd 0 bias_mirror"]
+    if vbp_shift:
+        lines.append(f"Vvbp_shift vbp vbp_bias dc {vbp_shift:.6g}")
+    for bit in range(7):
+        for name, high in (("int", code >> bit & 1), ("main", (127 - code) >> bit & 1)):
+            lines += [f"V{name}{bit} {name}_drive{bit} 0 {0.0 if high else vdd:.6g}",
+                      f"xdrive_{name}{bit} {name}_drive{bit} w{name}{bit} vdd 0 logic_driver",
+                      f"Cwire_w{name}{bit} w{name}{bit} 0 {{wire_cap}}"]
+    lines.append("xdac_int " + " ".join(f"wint{bit}" for bit in range(7)) + " vtop vfloor vw_int vdd 0 weight_dac")
+    lines.append("xdac_main " + " ".join(f"wmain{bit}" for bit in range(7)) + " vtop vfloor vw_main vdd 0 weight_dac")
+    lines += [f"Cwire_{net} {net} 0 {{wire_cap}}" for net in ("vbp", "vtop", "vfloor", "vw_int", "vw_main")]
+    return lines
+
+
+def ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers=False, real=False, vbp_shift=0.0):
+    """The held ring at one setting with its next stages. vbp and the weights come from the real blocks
+    (real) or from sources at the levels of code."""
+    vdd = context.vdd
+    lines = ["Vdd vdd 0 {vdd}"]
+    if real:
+        lines += bias_and_weights(context, code, vbp_shift=vbp_shift)
+    else:
+        lines += [f"Vbp vbp 0 {vbp:.6g}", f"Vw_int vw_int 0 {levels[code][0]:.6g}", f"Vw_main vw_main 0 {levels[code][1]:.6g}"]
     for bit in range(8):
         lines += drive(f"cap{bit}", vdd if word >> bit & 1 else 0.0)
     for unit in range(15):
@@ -173,21 +201,23 @@ _reference_locks = {}
 _lock = threading.Lock()
 
 
-def held_point(context, word, code, vbp, levels):
-    key = (str(context.folder), code)
+def held_point(context, word, code, vbp, levels, real=False):
+    key = (str(context.folder), code, real)
     with _lock:
         lock = _reference_locks.setdefault(key, threading.Lock())
     with lock:
         if key not in _references:
-            name = f"held_i{code}"
+            name = f"held_i{code}" + ("_real" if real else "")
             control = [".control", "op", f"print all > {name}.txt", ".endc"]
-            deck = context.write_deck(name, "\n".join(ring_circuit(context, word, code, 7, 0, vbp, levels) + control), include=("dco_ring.sp",))
+            circuit = ring_circuit(context, word, code, 7, 0, vbp, levels, real=real)
+            deck = context.write_deck(name, "\n".join(circuit + control), include=("dco_ring.sp",))
             context.run_ngspice(deck, minutes=20)
             _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))
         return _references[key]
 
 
-def ring_run(context, word, run, vbp, levels, probes=("n0",), samplers=False, cycles=None, finer=1, reference=True, step=None):
+def ring_run(context, word, run, vbp, levels, probes=("n0",), samplers=False, cycles=None, finer=1, reference=True, step=None,
+             real=False, vbp_shift=0.0):
     """One ring run, run = (tag, code, loads, range, period), from the held ring; its probes go to TAG.txt."""
     tag, code, loads, unit_range, period = run
     stop = run_stop(period, cycles)
@@ -195,11 +225,11 @@ def ring_run(context, word, run, vbp, levels, probes=("n0",), samplers=False, cy
     saved = " ".join(probe if "(" in probe else f"v({probe})" for probe in probes)
     nodeset = []
     if reference and not samplers:
-        nodeset = spicerun.ring_nodeset(held_point(context, word, code, vbp, levels), word, context.vdd, loads, unit_range)
+        nodeset = spicerun.ring_nodeset(held_point(context, word, code, vbp, levels, real), word, context.vdd, loads, unit_range)
     control = [".control", "set noaskquit", "set wr_singlescale", f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                f"wrdata {tag}.txt {saved}", ".endc"]
     include = ("dco_ring.sp", "tdc_sampler.sp") if samplers else ("dco_ring.sp",)
-    circuit = ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers)
+    circuit = ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers, real, vbp_shift)
     deck = context.write_deck(tag, "\n".join(circuit + nodeset + control), include=include)
     context.run_ngspice(deck, minutes=30)
     wave = context.path(f"{tag}.txt")
@@ -214,12 +244,12 @@ def run_stop(period, cycles=None):
     return RELEASE_S + (cycles or RUN_CYCLES) * period
 
 
-def frequencies(context, word, runs, vbp, levels, reference=True, step=None):
+def frequencies(context, word, runs, vbp, levels, reference=True, step=None, real=False, vbp_shift=0.0):
     """{tag: Hz} of each ring run, from the rises after the first."""
     result = {}
     for run in runs:
         tag, period = run[0], run[4]
-        wave = ring_run(context, word, run, vbp, levels, reference=reference, step=step)
+        wave = ring_run(context, word, run, vbp, levels, reference=reference, step=step, real=real, vbp_shift=vbp_shift)
         stop = run_stop(period)
         edges = spicerun.measure("edges", wave, 1, "mid", "0", f"{stop:.6g}", "rise")
         if edges.get("count", 0) < 3:
@@ -243,12 +273,12 @@ def read_columns(path):
     return list(zip(*rows))
 
 
-def geometry(context, word, code, hz, vbp, levels):
+def geometry(context, word, code, hz, vbp, levels, real=False):
     period = 1.0 / hz
     probes = [f"n{i}" for i in range(9)] + ["clk_out"] + [f"v(n{i})-v(n{(i + 1) % 9})" for i in range(9)]
     runs = [("geometry", code, 7, 0, period)]
     # The real samplers on every node stopped this run at the tuning runs' step at tt, so it takes half.
-    wave = ring_run(context, word, runs[0], vbp, levels, probes=probes, samplers=True, cycles=4, finer=2)
+    wave = ring_run(context, word, runs[0], vbp, levels, probes=probes, samplers=True, cycles=4, finer=2, real=real)
     start = RELEASE_S + 1.5 * period
     stop = run_stop(period, 4)
     mid = context.vdd / 2
@@ -448,26 +478,85 @@ def decisions(context, shape):
 
 # VBP SETTLING
 # Once the bypass opens, the gate leakage of the ring's loads drops across the filter resistor and vbp
-# rises by that drop with the filter's time constant, so the ring slows by df/dvbp times the drop. The
-# ring runs take vbp at its level with the bypass closed, where it starts. A transient across the opening
-# can not reach the end of a 50 us settling, and its open level came from a run without the load gates,
-# so it found no step at any corner. The drop, the time constant and df/dvbp are therefore typed in from
-# the hand runs of the bias note (schematic): df/dvbp at tt in band 23 at 3.05 GHz is taken at every
-# corner and band, and the time constant at ff is the filter's 1 Mohm and 50 pF scaled by 0.8 each.
+# rises by that drop with the filter's time constant. The bias and both DACs run at the FCW 12 level code
+# with the ring's load gates on vbp, their drains at mid-supply as a running ring averages them. Operating
+# points with the bypass closed and open give the drop, and an AC current into vbp with the bypass open
+# gives the time constant from the corner of the filter's impedance. df/dvbp comes from two ring runs of
+# the FCW 12 band on the real blocks, with vbp moved either way by a series source.
 
-VBP_DROP_V = {"tt": 0.52e-3, "ss": 1.13e-3, "ff": 0.24e-3}
-VBP_TIME_CONSTANT_S = {"tt": 50e-6, "ss": 72e-6, "ff": 32e-6}
-VBP_SENSITIVITY_HZ_PER_V = -19.4e9
-VBP_SENSITIVITY_AT_HZ = 3.05e9
+VBP_SHIFT_V = 2e-3
+AC_POINTS_PER_DECADE = 40
 
 
-def vbp_settling(context):
+def vbp_loads():
+    """Gate devices of every ring stage on vbp, drains at mid-supply."""
+    lines = ["Vmid mid 0 {vdd/2}"]
+    ring = (ROOT / "spice" / "dco_ring.sp").read_text()
+    for cell in ("nor_stage", "nor_interp"):
+        instances = len(re.findall(rf"(?im)^x\S+\s.*\s{cell}\s*$", ring))
+        text = (ROOT / "spice" / f"{cell}.sp").read_text()
+        devices = re.findall(r"(?im)^N\S+\s+\S+\s+vbp\s+\S+\s+\S+\s+(pmos_lvt|nmos_lvt)\s+([^$\n]*)", text)
+        if not instances or not devices:
+            raise BenchError(f"no vbp load found for {cell}")
+        for index in range(instances):
+            for number, (model, size) in enumerate(devices):
+                lines.append(f"Nload_{cell}{index}_{number} mid vbp vdd vdd {model} {size.strip()}")
+    return lines
+
+
+def bias_deck(context, name, code):
+    lines = ["Vdd vdd 0 {vdd}"] + bias_and_weights(context, code) + vbp_loads()
+    lines += ["Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=144", "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=1728",
+              "Iprobe 0 vbp dc 0 ac 1"]
+    control = [".control", "op", "let vbp_closed = v(vbp)", "print vbp_closed",
+               f"alter Vbypass_drive dc={context.vdd:.6g}", "op", "let vbp_open = v(vbp)", "print vbp_open",
+               f"ac dec {AC_POINTS_PER_DECADE} 1 100meg", "set wr_singlescale", f"wrdata {name}.txt vm(vbp)", ".endc"]
+    return context.write_deck(name, "\n".join(lines + control))
+
+
+def time_constant(hz, magnitude):
+    """Time constant of a first-order low-pass from its impedance over frequency: 1/(2 pi f) where |Z| falls
+    to 1/sqrt(2) of its value at the lowest frequency, interpolated in log f."""
+    if len(hz) != len(magnitude) or len(hz) < 3:
+        raise BenchError("the impedance sweep needs matching frequencies and magnitudes")
+    if any(b <= a for a, b in zip(hz, hz[1:])) or min(hz) <= 0 or min(magnitude) <= 0:
+        raise BenchError("the impedance sweep is not a rising sweep of positive values")
+    corner = magnitude[0] / math.sqrt(2)
+    for k in range(1, len(hz)):
+        if magnitude[k] <= corner < magnitude[k - 1]:
+            share = (magnitude[k - 1] - corner) / (magnitude[k - 1] - magnitude[k])
+            at = math.exp(math.log(hz[k - 1]) + share * (math.log(hz[k]) - math.log(hz[k - 1])))
+            return 1.0 / (2 * math.pi * at)
+    raise BenchError("the impedance never falls 3 dB in the sweep")
+
+
+def vbp_settling(context, word, code, hz, vbp, levels):
     """The ring's fractional frequency change from the bypass opening to the settled filter, and its time
-    constant, typed in for this corner."""
-    if context.corner not in VBP_DROP_V:
-        raise BenchError(f"no typed-in vbp settling for corner {context.corner}")
-    change = VBP_SENSITIVITY_HZ_PER_V * VBP_DROP_V[context.corner] / VBP_SENSITIVITY_AT_HZ
-    return change, VBP_TIME_CONSTANT_S[context.corner]
+    constant, from the bias block and two ring runs at this corner."""
+    measured = context.run_ngspice(bias_deck(context, "bypass", code), minutes=20)
+    closed, opened = measured.need("vbp_closed"), measured.need("vbp_open")
+    columns = read_columns(context.path("bypass.txt"))
+    tau = time_constant(columns[0], columns[1])
+
+    period = 1.0 / hz
+    jobs = [(tag, shift) for tag, shift in (("low", -VBP_SHIFT_V), ("high", VBP_SHIFT_V))]
+    found = parallel(lambda job: frequencies(context, word, [(f"vbp_{job[0]}", code, 7, 0, period)], vbp, levels,
+                                             real=True, vbp_shift=job[1])[f"vbp_{job[0]}"], jobs, workers=WORKERS)
+    change, sensitivity = bypass_change(closed, opened, found[0], found[1], VBP_SHIFT_V, hz)
+    note(f"vbp {closed * 1e3:.3f} mV closed, {opened * 1e3:.3f} mV open, time constant {tau * 1e6:.1f} us; "
+         f"df/dvbp {sensitivity / 1e9:.2f} GHz/V at {hz / 1e9:.4f} GHz")
+    return change, tau, (closed, opened, sensitivity)
+
+
+def bypass_change(closed, opened, low_hz, high_hz, shift, hz):
+    """Fractional frequency change from vbp closed to open, and df/dvbp, from ring runs at vbp - shift
+    (low_hz) and vbp + shift (high_hz)."""
+    if not all(math.isfinite(value) for value in (closed, opened, low_hz, high_hz, shift, hz)) or shift <= 0 or hz <= 0:
+        raise BenchError("the bypass figures are not all finite and positive where they must be")
+    sensitivity = (high_hz - low_hz) / (2 * shift)
+    if sensitivity >= 0:
+        raise BenchError(f"a higher vbp does not slow the ring (df/dvbp {sensitivity / 1e9:.3f} GHz/V)")
+    return sensitivity * (opened - closed) / hz, sensitivity
 
 
 # SETTLED BANDS
@@ -482,15 +571,25 @@ def interpolate(points, target):
             return low + (target - points[low]) * (high - low) / (points[high] - points[low])
 
 
+def nearest_at_mid(tuning, fcw):
+    """The band whose mid code is nearest FCW x 250 MHz."""
+    target = fcw * REFERENCE_HZ
+    measured = [band for band, points in enumerate(tuning) if MID_CODE in points]
+    if not measured:
+        raise BenchError("no band is measured at mid code")
+    return min(measured, key=lambda band: abs(tuning[band][MID_CODE] - target))
+
+
 def settled_band(tuning, fcw):
-    """The band nearest FCW x 250 MHz at mid code whose codes reach it, as band search picks it."""
+    """The band nearest FCW x 250 MHz at mid code whose codes reach it, as band search picks it. Bands
+    measured at one code are passed over."""
     target = fcw * REFERENCE_HZ
     best = None
     for band, points in enumerate(tuning):
-        if not points:
+        if len(points) < 2:
             continue
         code = interpolate(points, target)
-        distance = abs(points[64] - target)
+        distance = abs(points[MID_CODE] - target)
         if 0 <= code <= 127 and (best is None or distance < best[2]):
             best = (band, code, distance)
     if best is None:
@@ -558,8 +657,10 @@ def write_parameters(context, words, tuning, units, unit_at, exponent, shape, in
         lines.append(f"sampler {node} {instants[2 * node]:.6g} {instants[2 * node + 1]:.6g}")
     lines += [f"align {instants[-1]:.6g}", f"retime {retime:.6g}", f"buffer_delay {shape['buffer_delay']:.6g}"]
     lines += [f"clock_delay {CLOCK_DELAY_S:.6g}", f"switch_delay {SWITCH_DELAY_S:.6g}", f"code_delay {CODE_DELAY_S:.6g}"]
+    closed, opened, sensitivity = settling[2]
     lines += [f"vbp_step {settling[0]:.6g}", f"vbp_time_constant {settling[1]:.6g}",
-              "source vbp typed in from the hand runs of the bias note: leakage drop, time constant, df/dvbp at tt"]
+              f"source vbp from the bias block at this corner: {closed * 1e3:.4f} mV closed, {opened * 1e3:.4f} mV open, "
+              f"df/dvbp {sensitivity / 1e9:.3f} GHz/V from ring runs of the FCW 12 band"]
     path = context.path("model_parameters.txt")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -586,14 +687,14 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # WEIGHTS
     vbp, levels = weight_levels(context, sorted(set(CODES) | set(FINE_CODES)))
     note(f"vbp {vbp:.4f} V, vw_int {levels[0][0]:.4f} to {levels[127][0]:.4f} V")
-    parallel(lambda code: held_point(context, words[bands[0]], code, vbp, levels), CODES, workers=WORKERS)
+    held_point(context, words[bands[0]], MID_CODE, vbp, levels)
 
-    # EVERY BAND AT THREE CODES
+    # TUNING RUNS
     reruns = []
     speed = {"slowest": CORNER_SPEED.get(context.corner, 1.0)}
 
     def tune(job):
-        band, codes, loads, unit_range, tag = job
+        band, codes, loads, unit_range, tag, real = job
         # A tuning run takes the speed its own code had in the bands measured, so the faster codes run
         # shorter. Runs with other loads take the slowest code's speed. The step follows the slowest code,
         # because the fast bands' figures move by up to 2e-4 with the step.
@@ -605,7 +706,7 @@ def measure_blocks(context, fcws=FCWS, bands=None):
             runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, periods[code]) for code in codes]
             try:
                 step = min(max(periods.values()) / STEPS_PER_CYCLE, longest_step(context))
-                found = frequencies(context, words[band], runs, vbp, levels, step=step)
+                found = frequencies(context, words[band], runs, vbp, levels, step=step, real=real)
                 speed["slowest"] = min(found.values()) / typical[band]
                 if tuning_setting:
                     speed.update({run[1]: found[run[0]] / typical[band] for run in runs})
@@ -618,15 +719,33 @@ def measure_blocks(context, fcws=FCWS, bands=None):
                 reruns.append(tag)
                 note(f"{tag}: run again twice as long")
 
-    coarse = parallel(tune, [(band, CODES, 7, 0, f"band{band}") for band in bands], workers=WORKERS)
+    # EVERY BAND AT MID CODE
+    # Band search reads every band at mid code and nothing else, so the other bands are run there alone,
+    # on sources at the levels of the bias and DAC run.
+    mid = parallel(tune, [(band, (MID_CODE,), 7, 0, f"band{band}", False) for band in bands], workers=WORKERS)
     tuning = [{} for _ in range(32)]
-    for band, points in zip(bands, coarse):
+    for band, points in zip(bands, mid):
         tuning[band] = dict(points)
 
-    # SETTLED BANDS, FINER
+    # SETTLED BANDS AND NEIGHBOURS ON THE REAL BLOCKS
+    # The band nearest each target at mid code, which band search picks, and its neighbours run again at
+    # three codes on the real bias and DACs. A band that is then nearer is run with its own neighbours.
+    real_bands = set()
+    while True:
+        centres = {nearest_at_mid(tuning, fcw) for fcw in fcws}
+        wanted = sorted({band + side for band in centres for side in (-1, 0, 1)} & set(bands) - real_bands)
+        if not wanted:
+            break
+        again = parallel(tune, [(band, CODES, 7, 0, f"real{band}", True) for band in wanted], workers=WORKERS)
+        for band, points in zip(wanted, again):
+            note(f"band {band} at mid code on the real blocks: {(points[MID_CODE] / tuning[band][MID_CODE] - 1) * 100:+.3f}%")
+            tuning[band] = dict(points)
+        real_bands |= set(wanted)
     settled = {fcw: settled_band(tuning, fcw) for fcw in fcws}
+
+    # SETTLED BANDS, FINER
     chosen = sorted({band for band, _ in settled.values()})
-    fine = parallel(tune, [(band, FINE_CODES, 7, 0, f"fine{band}") for band in chosen], workers=WORKERS)
+    fine = parallel(tune, [(band, FINE_CODES, 7, 0, f"fine{band}", True) for band in chosen], workers=WORKERS)
     for band, points in zip(chosen, fine):
         tuning[band].update(points)
     for fcw, (band, code) in settled.items():
@@ -641,8 +760,8 @@ def measure_blocks(context, fcws=FCWS, bands=None):
         band, code = settled[fcw]
         nearest = min(level_codes, key=lambda value: abs(value - code))
         for unit_range in ranges:
-            unit_jobs.append((band, (nearest,), 0, unit_range, f"unit{fcw}_r{unit_range}_none"))
-            unit_jobs.append((band, (nearest,), 14, unit_range, f"unit{fcw}_r{unit_range}_all"))
+            unit_jobs.append((band, (nearest,), 0, unit_range, f"unit{fcw}_r{unit_range}_none", True))
+            unit_jobs.append((band, (nearest,), 14, unit_range, f"unit{fcw}_r{unit_range}_all", True))
     unit_runs = parallel(tune, unit_jobs, workers=WORKERS)
     unit = {}
     for job, points in zip(unit_jobs, unit_runs):
@@ -669,14 +788,14 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # GEOMETRY AND DECISIONS
     band, code = settled[max(fcws)]
     nearest = min(level_codes, key=lambda value: abs(value - code))
-    shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels)
+    shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels, real=True)
     instants, retime = decisions(context, shape)
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
          + f"; align {instants[-1] * 1e12:.1f}, retime {retime * 1e12:.1f}, buffer {shape['buffer_delay'] * 1e12:.1f}")
     if not bias_has_bypass():
         raise BenchError("bias_mirror has no bypass port")
-    settling = vbp_settling(context)
-    note(f"vbp settling (typed in): {settling[0] * 100:.4f}% of f, time constant {settling[1] * 1e6:.1f} us")
+    settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp, levels)
+    note(f"vbp settling: {settling[0] * 100:.4f}% of f, time constant {settling[1] * 1e6:.1f} us")
     return write_parameters(context, words, tuning, units, unit_at, exponent, shape, instants, retime, settling), reruns
 
 

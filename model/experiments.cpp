@@ -55,7 +55,7 @@ StartState settled_start(const Parameters &parameters, int fcw) {
   int best_band = -1;
   double best_distance = 1e9;
   for (int band = 0; band < kBands; ++band) {
-    if (parameters.bands[band].empty()) continue;
+    if (parameters.bands[band].size() < 2) continue;
     double code = solve_code(parameters, band, 0, target);
     double distance = std::fabs(ring_frequency(parameters, band, 64.0, 0) - target);
     if (code >= 0.0 && code <= 127.0 && distance < best_distance) {
@@ -161,6 +161,19 @@ ColdTile::ColdTile(const Parameters &parameters, int fcw, double phase_steps, lo
 }
 
 // BANDWIDTH
+
+// A window of one or two periods of a low tone reads the locked loop's slow cycle as gain, so every
+// window holds at least four periods, in whole multiples of the 1000-cycle grid.
+long tone_window_cycles(double hz, double reference_hz) {
+  constexpr long kGrid = 1000;
+  constexpr long kLeastPeriods = 4;
+  double periods = hz * kGrid / reference_hz;
+  long whole = std::lround(periods);
+  if (!(hz > 0.0) || !(reference_hz > 0.0) || whole < 1 || std::fabs(periods - whole) > 1e-6)
+    throw std::invalid_argument("a tone must have whole periods in 1000 reference cycles");
+  return kGrid * ((kLeastPeriods + whole - 1) / whole);
+}
+
 // The reference is phase modulated a few TDC steps deep, one tone at a time, and the output phase is
 // compared with it over whole periods of the tone. The modulation keeps |P| above the lock window, so
 // the loop rests unmodulated between tones: the sequencer recalibrates a level that stays unlocked
@@ -174,22 +187,24 @@ ColdTile::ColdTile(const Parameters &parameters, int fcw, double phase_steps, lo
 // cycle, and where the stored offset leaves the lock point within a TDC step moves the response by up
 // to 0.7 dB between 1.5 and 4.5 MHz. Every start phase of the cold start can land on another offset,
 // so the gain is averaged over several starts spread across a DCO period.
-Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts) {
+Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts, double low_depth_steps) {
   constexpr long kSettle = 1500;
   constexpr long kTone = 300;
   constexpr long kRamp = 200;
-  constexpr long kWindow = 1000;       // whole periods of every tone on a 250 kHz grid
+  constexpr long kGrid = 1000;         // whole periods of every tone on a 250 kHz grid
   constexpr long kRest = 400;
+  constexpr double kLowTone = 1e6;
   if (starts < 1) throw std::invalid_argument("need at least one start");
+  if (!(depth_steps > 0.0) || !(low_depth_steps > 0.0)) throw std::invalid_argument("tone depths must be positive");
 
   // Tones every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz
   std::vector<double> tones;
-  for (int m = 1; m <= 40; ++m) tones.push_back(m * parameters.reference_hz / kWindow);
-  for (int m = 44; m <= 160; m += 4) tones.push_back(m * parameters.reference_hz / kWindow);
+  for (int m = 1; m <= 40; ++m) tones.push_back(m * parameters.reference_hz / kGrid);
+  for (int m = 44; m <= 160; m += 4) tones.push_back(m * parameters.reference_hz / kGrid);
   std::vector<std::complex<double>> gains(tones.size());
 
   double period = 1.0 / (fcw * parameters.reference_hz);
-  double depth = depth_steps * period / 18.0;
+  double depth = 0.0;
   for (int start = 0; start < starts; ++start) {
     // After trim: through the core's own calibrations where it has them.
     double phase_steps = 18.0 * start / starts;
@@ -223,18 +238,20 @@ Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_
     const int band = session.loop.records.back().codes.band;
     for (std::size_t index = 0; index < tones.size(); ++index) {
       tone_hz = tones[index];
+      depth = (tone_hz < kLowTone ? low_depth_steps : depth_steps) * period / 18.0;
+      const long length = tone_window_cycles(tone_hz, parameters.reference_hz);
       tone_start = session.cycle();
       window_start = tone_start + kTone;
-      window_stop = window_start + kWindow;
+      window_stop = window_start + length;
       session.run(kTone);
       std::size_t first = session.loop.records.size();
-      session.run(kWindow);
+      session.run(length);
       session.run(kRest);
       if (!session.status().locked) throw std::runtime_error("no lock after a tone");
 
       std::vector<double> input;
       std::vector<double> output;
-      for (std::size_t k = first; k < first + kWindow; ++k) {
+      for (std::size_t k = first; k < first + static_cast<std::size_t>(length); ++k) {
         const CycleRecord &record = session.loop.records[k];
         if (record.codes.band != band) throw std::runtime_error("the band changed during a tone");
         double offset = session.loop.reference_offset(record.cycle);

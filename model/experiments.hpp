@@ -69,7 +69,14 @@ constexpr int kBandwidthStarts = 16;
 constexpr int kRelockStarts = 16;
 constexpr int kRelockRequests = 4;
 
-Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts = kBandwidthStarts);
+// Cycles of the window for a tone: whole periods, at least four and at least 1000 cycles.
+long tone_window_cycles(double hz, double reference_hz);
+
+// Tones below 1 MHz go deeper: the loop follows them, so P stays small, and the slow cycle of the
+// locked loop weighs less against a larger tone.
+constexpr double kLowToneDepthSteps = 8.0;
+Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts = kBandwidthStarts,
+                            double low_depth_steps = kLowToneDepthSteps);
 
 struct Sweep {
   int points = 0;

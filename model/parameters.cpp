@@ -12,6 +12,8 @@ double Parameters::band_hz(int band, double code) const {
   if (band < 0 || band >= kBands) throw std::out_of_range("band " + std::to_string(band));
   const auto &points = bands[band];
   if (points.empty()) throw std::runtime_error("band " + std::to_string(band) + " has no tuning points");
+  // A band measured at mid code alone, where band search reads it, is held flat. Another code reaches it
+  // only between a band switch and its weights.
   if (points.size() == 1) return points.front().hz;
 
   // Piecewise linear between measured codes, extended along the end segments
@@ -40,7 +42,8 @@ void Parameters::check() const {
     const auto &points = bands[band];
     if (points.empty()) continue;
     ++measured;
-    need(points.size() >= 2, "band " + std::to_string(band) + " needs at least two codes");
+    need(points.size() >= 2 || points.front().code == kMidCode,
+         "band " + std::to_string(band) + " needs at least two codes, or mid code alone");
     for (std::size_t k = 1; k < points.size(); ++k) {
       need(points[k].code > points[k - 1].code, "band " + std::to_string(band) + " codes must rise");
       need(points[k].hz > points[k - 1].hz, "band " + std::to_string(band) + " is not monotonic");

@@ -11,6 +11,7 @@ namespace caiven {
 constexpr int kBands = 32;
 constexpr int kNodes = 9;
 constexpr int kRanges = 3;
+constexpr int kMidCode = 64;     // integral code at which band search reads every band
 
 // One measured point of a band's tuning curve.
 struct TuningPoint {

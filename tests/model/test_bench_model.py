@@ -1,3 +1,5 @@
+import math
+import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -46,18 +48,68 @@ check(bench_model.settled_band([near, far], 12) == (0, 64.0), "nearest mid code 
 check(bench_model.settled_band([{}, near], 12)[0] == 1, "an unmeasured band is passed over")
 check(raises(lambda: bench_model.settled_band([far], 6)), "no band within its codes fails")
 
+# NEAREST BAND AT MID CODE
+check(bench_model.nearest_at_mid([far, near], 12) == 1 and bench_model.nearest_at_mid([near, far], 12) == 0,
+      "nearest mid code, both orders")
+check(bench_model.nearest_at_mid([{64: 2.9e9}, {64: 3.05e9}], 12) == 1, "a band measured at mid code alone counts")
+check(bench_model.settled_band([{64: 3.0e9}, far], 12) == (1, bench_model.interpolate(far, 3.0e9)),
+      "a band measured at one code is passed over by the settled band")
+check(raises(lambda: bench_model.nearest_at_mid([{0: 3e9, 127: 3.2e9}], 12)), "no band at mid code fails")
+
 # VBP SETTLING
-# 0.52 mV of drop at -19.4 GHz/V slows a 3.05 GHz ring by 10.1 MHz, 0.331%, with 50 us at tt.
-class Corner:
-    def __init__(self, corner):
-        self.corner = corner
+# 1 Mohm into 50 pF has its corner at 3.18 kHz, 50 us.
+hz = [10 ** (k / 40) for k in range(0, 321)]
+rc = [1e6 / abs(complex(1, 2 * math.pi * f * 1e6 * 50e-12)) for f in hz]
+tau = bench_model.time_constant(hz, rc)
+check(abs(tau - 50e-6) < 0.2e-6, "time constant of 1 Mohm into 50 pF", f"{tau * 1e6:.2f} us")
+double = bench_model.time_constant(hz, [1e6 / abs(complex(1, 2 * math.pi * f * 1e6 * 100e-12)) for f in hz])
+check(abs(double / tau - 2) < 0.02, "twice the capacitor, twice the time constant", f"{double * 1e6:.2f} us")
+check(raises(lambda: bench_model.time_constant(hz[:50], rc[:50])), "a sweep that never falls 3 dB fails")
+check(raises(lambda: bench_model.time_constant(hz[::-1], rc[::-1])), "a falling sweep fails")
+check(raises(lambda: bench_model.time_constant(hz, rc[:-1])), "a ragged sweep fails")
+check(raises(lambda: bench_model.time_constant(hz, [0.0] + rc[1:])), "a zero magnitude fails")
+
+# 0.52 mV of drop at -19.4 GHz/V slows a 3.05 GHz ring by 10.1 MHz, 0.331%.
+f0 = 3.05e9
+change, slope = bench_model.bypass_change(0.2087, 0.20922, f0 + 19.4e9 * 2e-3, f0 - 19.4e9 * 2e-3, 2e-3, f0)
+check(abs(change + 0.0033075) < 1e-6 and abs(slope + 19.4e9) < 1e3, "vbp step at tt", f"{change * 100:.4f}%")
+check(raises(lambda: bench_model.bypass_change(0.2087, 0.20922, f0 - 19.4e9 * 2e-3, f0 + 19.4e9 * 2e-3, 2e-3, f0)),
+      "ring runs in swapped order fail")
+reverse, _ = bench_model.bypass_change(0.20922, 0.2087, f0 + 19.4e9 * 2e-3, f0 - 19.4e9 * 2e-3, 2e-3, f0)
+check(abs(reverse - 0.0033075) < 1e-6, "a falling vbp speeds the ring up")
+check(raises(lambda: bench_model.bypass_change(0.2087, float("nan"), f0, f0 - 1e6, 2e-3, f0)), "a missing level fails")
+
+# ONE-CODE BANDS IN THE MODEL
+# A band measured at mid code alone is read there and nowhere else; one measured at another code fails.
+case = (ROOT / "tests" / "cases" / "model" / "ss_parameters.txt").read_text().splitlines()
+settled_bands = {18, 19, 20, 29, 30, 31}
 
 
-change, tau = bench_model.vbp_settling(Corner("tt"))
-check(abs(change + 0.0033075) < 1e-6 and tau == 50e-6, "typed-in vbp settling at tt", f"{change * 100:.4f}%, {tau * 1e6:.0f} us")
-slow, slow_tau = bench_model.vbp_settling(Corner("ss"))
-check(slow < change < 0 and slow_tau > tau, "ss settles further and slower than tt", f"{slow * 100:.4f}%, {slow_tau * 1e6:.0f} us")
-check(raises(lambda: bench_model.vbp_settling(Corner("nocorner"))), "a corner without figures fails")
+def one_code(lines, code):
+    kept = []
+    for line in lines:
+        fields = line.split()
+        if fields[:1] == ["band"] and int(fields[1]) not in settled_bands and int(fields[2]) != code:
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def model(text, *command):
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "parameters.txt"
+        path.write_text(text)
+        return subprocess.run([str(bench_model.MODEL), str(path), *command], capture_output=True, text=True)
+
+
+if bench_model.MODEL.is_file():
+    full = model("\n".join(case) + "\n", "cold-start", "fcw=12")
+    mid = model(one_code(case, 64), "cold-start", "fcw=12")
+    check(mid.returncode == 0 and mid.stdout == full.stdout, "cold start alike with the far bands at mid code alone",
+          mid.stdout.replace("\n", " ") + mid.stderr.strip()[-120:])
+    check(model(one_code(case, 0), "settled", "fcw=12").returncode != 0, "a band measured at code 0 alone fails")
+else:
+    check(False, "the model is built", str(bench_model.MODEL))
 
 # WAVEFORM FILES
 with tempfile.TemporaryDirectory() as folder:

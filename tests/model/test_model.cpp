@@ -84,6 +84,20 @@ void tone_fit() {
   check(std::fabs(std::abs(value) - 2.0) < 1e-9 && std::fabs(std::arg(value) + 0.4) < 1e-9, "tone amplitude and phase",
         text("%.6f at %.6f rad", std::abs(value), std::arg(value)));
   check(throws([] { tone({}, 0.1); }), "tone of no samples fails");
+
+  // Tone windows: 250 kHz holds four periods in 4000 cycles, 750 kHz six in 2000, 1 MHz and up 1000.
+  const long expected[][2] = {{250, 4000}, {500, 2000}, {750, 2000}, {1000, 1000}, {10000, 1000}, {40000, 1000}};
+  bool windows = true;
+  std::string listing;
+  for (const auto &pair : expected) {
+    long cycles = tone_window_cycles(pair[0] * 1e3, 250e6);
+    windows = windows && cycles == pair[1];
+    listing += text("%ld ", cycles);
+  }
+  check(windows, "tone windows of at least four periods", listing + "cycles");
+  check(throws([] { tone_window_cycles(300e3, 250e6); }), "a tone off the grid fails");
+  check(throws([] { tone_window_cycles(-250e3, 250e6); }), "a negative tone fails");
+  check(throws([] { measure_bandwidth(nominal_parameters(), 12, 4.0, 1, 0.0); }), "a low tone of no depth fails");
 }
 
 void response_summary() {
