@@ -187,7 +187,7 @@ long tone_window_cycles(double hz, double reference_hz) {
 // cycle, and where the stored offset leaves the lock point within a TDC step moves the response by up
 // to 0.7 dB between 1.5 and 4.5 MHz. Every start phase of the cold start can land on another offset,
 // so the gain is averaged over several starts spread across a DCO period.
-Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts, double low_depth_steps) {
+Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts, double low_depth_seconds) {
   constexpr long kSettle = 1500;
   constexpr long kTone = 300;
   constexpr long kRamp = 200;
@@ -195,7 +195,7 @@ Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_
   constexpr long kRest = 400;
   constexpr double kLowTone = 1e6;
   if (starts < 1) throw std::invalid_argument("need at least one start");
-  if (!(depth_steps > 0.0) || !(low_depth_steps > 0.0)) throw std::invalid_argument("tone depths must be positive");
+  if (!(depth_steps > 0.0) || !(low_depth_seconds > 0.0)) throw std::invalid_argument("tone depths must be positive");
 
   // Tones every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz
   std::vector<double> tones;
@@ -238,7 +238,8 @@ Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_
     const int band = session.loop.records.back().codes.band;
     for (std::size_t index = 0; index < tones.size(); ++index) {
       tone_hz = tones[index];
-      depth = (tone_hz < kLowTone ? low_depth_steps : depth_steps) * period / 18.0;
+      depth = depth_steps * period / 18.0;
+      if (tone_hz < kLowTone) depth = std::max(depth, low_depth_seconds);
       const long length = tone_window_cycles(tone_hz, parameters.reference_hz);
       tone_start = session.cycle();
       window_start = tone_start + kTone;

@@ -72,11 +72,12 @@ constexpr int kRelockRequests = 4;
 // Cycles of the window for a tone: whole periods, at least four and at least 1000 cycles.
 long tone_window_cycles(double hz, double reference_hz);
 
-// Tones below 1 MHz go deeper: the loop follows them, so P stays small, and the slow cycle of the
-// locked loop weighs less against a larger tone.
-constexpr double kLowToneDepthSteps = 8.0;
+// Tones below 1 MHz are at least 148 ps deep (8 TDC steps at FCW 12, 4 at FCW 6): the loop follows them,
+// so P stays small, and the slow cycle of the locked loop, a few ps, weighs less against a larger tone.
+// 296 ps at FCW 6 raised the gain at 750 kHz by 0.46 dB at ss.
+constexpr double kLowToneDepthSeconds = 8.0 / (18.0 * 12 * 250e6);
 Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts = kBandwidthStarts,
-                            double low_depth_steps = kLowToneDepthSteps);
+                            double low_depth_seconds = kLowToneDepthSeconds);
 
 struct Sweep {
   int points = 0;

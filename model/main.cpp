@@ -16,7 +16,7 @@ const char *kUsage =
     "usage: caiven_model PARAMETERS COMMAND [NAME=VALUE ...]\n"
     "  PARAMETERS  a file written by the model bench, or 'nominal'\n"
     "  settled     fcw\n"
-    "  bandwidth   fcw [depth=4] [low_depth=8] [starts=16]\n"
+    "  bandwidth   fcw [depth=4] [low_depth_ps=148] [starts=16]\n"
     "  sweep       fcw [points=36] [cycles=600]\n"
     "  cold-start  fcw [limit=105536]\n"
     "  relock      from to [wait=65536]\n"
@@ -158,7 +158,7 @@ int run(int argc, char **argv) {
     int fcw = fcw_of(options);
     double depth = options.number("depth", 4.0);
     int starts = static_cast<int>(options.number("starts", kBandwidthStarts));
-    double low_depth = options.number("low_depth", kLowToneDepthSteps);
+    double low_depth = options.number("low_depth_ps", kLowToneDepthSeconds * 1e12) * 1e-12;
     options.finish();
     Bandwidth result = measure_bandwidth(parameters, fcw, depth, starts, low_depth);
     for (std::size_t k = 0; k < result.hz.size(); ++k)

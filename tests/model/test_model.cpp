@@ -92,7 +92,7 @@ void tone_fit() {
   for (const auto &pair : expected) {
     long cycles = tone_window_cycles(pair[0] * 1e3, 250e6);
     windows = windows && cycles == pair[1];
-    listing += text("%ld ", cycles);
+    listing += text("%.0f ", cycles);
   }
   check(windows, "tone windows of at least four periods", listing + "cycles");
   check(throws([] { tone_window_cycles(300e3, 250e6); }), "a tone off the grid fails");

@@ -57,7 +57,7 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 
 | Parameter | Meaning | Source in the model bench |
 |---|---|---|
-| f_b(I) | tuning of every band at I = 0, 64, 127, and of the bands settled at FCW 6 and 12 also at 32, 48, 80 and 96 | ring runs |
+| f_b(I) | tuning of every band at I = 64, of the band nearest each target at I = 64 and its two neighbours at I = 0, 64 and 127, and of the settled bands also at 32, 48, 80 and 96 | ring runs |
 | U_r, f_u, x | Hz per load at each range, where measured, and its law | ring runs with no load and with 14 loads in the two settled bands |
 | c_r, c_f | crossings of each adjacent pair, in cycles after the n0 rise at vdd/2 | one ring run of the FCW 12 band with the real samplers on every node |
 | t_buf | n0 rise to clk_out rise | the same run, with the real out_buffer into 20 fF |
@@ -66,15 +66,35 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 | clock_delay | fref_s to clk_ref, 40 ps | estimate |
 | switch_delay | clk_ref to the capacitor switches, 50 ps | estimate from the logic driver's delay |
 | code_delay | clk_ref to settled weights, 0.8 ns | estimate from the weight DAC's settling (doc/bias_dac.md) |
-| δ_∞, τ | ring's change from the bypass opening to the settled filter, and its time constant | typed in from the hand runs of the bias note (doc/bias_dac.md): df/dvbp = -19.4 GHz/V at 3.05 GHz at tt times the leakage drop, 0.52, 1.13 and 0.24 mV, with 50, 72 and 32 us at tt, ss and ff (ff scaled from the filter's RC) |
+| δ_∞, τ | ring's change from the bypass opening to the settled filter, and its time constant | the bias run and two ring runs (below) |
 
-The ring runs follow the dco bench: vbp and the weights come from sources at the levels that the real
-bias_mirror and both weight_dac give (one run of the codes used, with the drivers and the ring's weight
-gates), the codes come through 1 kohm with 10 ps edges, and each run starts from the held ring. With
-the real bias in every ring run, the runs stopped at the release with "Timestep too small" at 8 ps
-steps, and the DACs would have tripled the CPU time. The frequency is the period between the second and
+The ring runs of the bands that the loop settles in, and of their neighbours, take vbp from the real
+bias_mirror with the bypass closed, as the ring starts, and both weights from the real weight_dac, whose
+code bits and bypass come through logic drivers. The bands nearest each target at I = 64 are found
+first, and those bands and their neighbours are then run at I = 0, 64 and 127 on the real blocks. A band
+that is nearer after that is run with its own neighbours as well. Band search reads every band at I = 64
+and at no other code, so the other bands are run at I = 64 alone, with vbp and the weights from sources
+at the levels of one transient of the real bias and DACs. The model holds such a band flat over its
+codes. Another code reaches it only between a band switch and its weights (code_delay - switch_delay,
+0.75 ns) at the first step of a level's band search. On the committed ss parameter file with the far
+bands cut to I = 64 the cold starts are unchanged, and the relock from FCW 6 to 12 reads 27.6 ps worst
+and 17.4 ps mean against 28.0 and 21.1 ps (model at 857e711). The mean moved further than the 3 ps
+that shifts of 1e-7 in the band points give in the model test, so the 0.75 ns can move which point of
+the limit cycle a switch reads (signoff/pending model_figure_spread).
+
+The real blocks cost about as much as the sources in some runs and up to 1.7 times in others (single
+runs of one band at ss and ff, outside the bench), and the far bands at one code pay for them. The codes come through
+1 kohm with 10 ps edges, and each run starts Newton from a held operating point shared by code, one set
+for the source runs and one for the real blocks. The frequency is the period between the second and
 third n0 rises: the first period after the release runs about 1% short, and the next ones agree to
 0.01%. A run that stops is repeated once at half the step, and the bench prints the count of such runs.
+
+The vbp settling comes from the bias block at the corner. bias_mirror and both weight_dac at the FCW 12
+level code drive vbp with the ring's 600 load fins on it (drains at mid-supply, as a running ring
+averages them). Operating points with the bypass closed and open give the leakage drop, and an AC
+current into vbp with the bypass open gives the time constant from the -3 dB point of the filter's
+impedance. Two ring runs of the FCW 12 band on the real blocks, with vbp moved by -2 and +2 mV through a
+series source, give df/dvbp. The step is df/dvbp times the drop over the band's frequency.
 
 In the decision runs each sampler is fed the recorded waveforms of its own pair around each crossing,
 through 100 ohm, and clocked by fref_s from a real ref_retime (one for each group of nine flops, as in
@@ -92,7 +112,7 @@ is a file written by the model bench, or `nominal`.
 | Command | Options | Prints |
 |---|---|---|
 | settled | fcw | band, integral, gain_i, gain_p, range: the start that calibration would give |
-| bandwidth | fcw, depth (TDC steps, 4), starts (16) | bandwidth_mhz, peaking_db |
+| bandwidth | fcw, depth (TDC steps, 4), low_depth_ps (least depth below 1 MHz, 148), starts (16) | bandwidth_mhz, peaking_db |
 | sweep | fcw, points (36), cycles (600) | start_phase_points, start_phase_failures, start_phase_worst_steps |
 | cold-start | fcw, limit (105536) | locked, cal_fail, cycles |
 | relock | from, to, wait (65536), starts (16), requests (4) | relock_freq_error_pct, relock_phase_error_ps (worst of the switches), relock_phase_mean_ps |
@@ -103,14 +123,22 @@ is a file written by the model bench, or `nominal`.
 | settle | fcw, band, integral, gain_i, gain_p, range, offset, phase (0), cycles (160) | locked (over the last 32 cycles), lock_cycle, released_cycle, integral (mean over the last 32 cycles), mean_phase_steps, worst_phase_steps, from a start in the acquisition gear |
 
 Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
-reference is phase modulated 4 TDC steps deep, one tone at a time (every 250 kHz to 10 MHz, then every
-1 MHz to 40 MHz), each over 1000 cycles after 300 cycles of settling. The depth rises over the last 200
-cycles before the settling ends and falls over the first 200 cycles after the window, so the reference
-phase never steps. The gain is the output phase over the reference phase at the tone, averaged as a
+reference is phase modulated one tone at a time (every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz),
+4 TDC steps deep, and below 1 MHz at least 148 ps deep (8 steps at FCW 12, 4 at FCW 6). Each tone is read over whole periods after 300 cycles
+of settling: 1000 cycles, or at least four periods below 1 MHz (4000 cycles at 250 kHz, 2000 at 500 and
+750 kHz). The depth rises over the last 200 cycles before the settling ends and falls over the first 200
+cycles after the window, so the reference phase never steps. The gain is the output phase over the reference phase at the tone, averaged as a
 complex number over 16 cold starts with clk_out placed 18 s/16 TDC steps after fref_s at the ring's
 start (s = 0 to 15), and the -3 dB point is interpolated in dB between tones. The loop has no noise, so
 one start reads the limit cycle that its stored offset gives, and at ss the bandwidth at FCW 12 read
-3.7 or 4.2 MHz depending on it (doc/failures/model_figure_spread.md). The
+3.7 or 4.2 MHz depending on it (doc/failures/model_figure_spread.md). The low tones also read the
+loop's own slow cycle, which does not scale with the tone. With 1000-cycle windows of 4 steps the
+committed ss file gave +0.53 and +1.10 dB at 250 and 500 kHz at FCW 12, where the linear loop has no
+peak. Four periods alone left +0.47 and +1.10 dB, and 8 steps below 1 MHz brought them to +0.46 and
++0.57 dB, so the peaking went from 1.10 to 0.57 dB while the bandwidth stayed at 4.18 MHz (model at
+857e711; 16 steps gave 0.60 dB). Below 1 MHz the loop follows the tone, so P stays within a step or
+two. At FCW 6 a tone of 8 steps (296 ps) raised the gain at 750 kHz to +0.81 dB at ss, against +0.35
+dB at 4 steps, so the least depth is set in time (doc/failures/bandwidth_low_tone_gain.md). The
 modulation keeps |P| above the lock window, and the sequencer recalibrates a level that stays
 unlocked for 2048 cycles, so the loop rests 400 cycles unmodulated after each tone. The run fails when
 the loop is not locked again after the rest or when the band changes during a tone.
@@ -385,16 +413,16 @@ offset, here 1/16 step.
 
 ## Open points
 
-- The ring runs take vbp and the weights from sources, as the dco bench does. The real bias in every
-  ring run needs steps of 4 ps or less at the release.
+- Only the settled bands and their neighbours run on the real bias and DACs. The other bands are read
+  at I = 64 alone on sources and held flat in the model, which the 0.75 ns between a band switch and
+  its weights sees at the first step of a level's band search.
 - clock_delay, switch_delay and code_delay are estimates, not measured by the bench: it writes 40 ps,
   50 ps and 0.8 ns at every corner (benches/bench_model.py). The relock depends on them little since
   commit 724eb32. With all three doubled (code_delay 1.4 ns, the largest the parameter file takes) or
   halved, the relock reads 8 to 20 ps at every corner on the block runs of the signoff run of 0baeaad,
   while the first compared P moves with them, from 1 to 7.5 steps.
-- The vbp settling is typed in from the hand runs of the bias note, with df/dvbp taken at tt in one
-  band for every corner and band. The bench's former transient across the opening read vbp 2 us after
-  it, against its open level from a run without the load gates, and found no step at any corner.
+- The vbp settling is taken in the FCW 12 band and applied to every band. The load gates' drains sit at
+  mid-supply in the bias run, and the running ring's own average leakage is not simulated.
 - The range input gives 1.6 to 1.7 and 2.4 to 3.1 times the x1 unit over the corners, where its ports'
   description promises 3 and 9.
 - The sampler replay drives each flop through 100 ohm, so the ring node's own kick-back is left out.
