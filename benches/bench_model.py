@@ -728,19 +728,25 @@ def measure_blocks(context, fcws=FCWS, bands=None):
         tuning[band] = dict(points)
 
     # SETTLED BANDS AND NEIGHBOURS ON THE REAL BLOCKS
-    # The band nearest each target at mid code, which band search picks, and its neighbours run again at
-    # three codes on the real bias and DACs. A band that is then nearer is run with its own neighbours.
-    real_bands = set()
+    # The band nearest each target at mid code, which band search picks and the loop settles in, runs
+    # again at three codes on the real bias and DACs, and its neighbours, which band search compares it
+    # with, at mid code. A neighbour that is then nearer is run as a settled band with its own neighbours.
+    real = {}
     while True:
-        centres = {nearest_at_mid(tuning, fcw) for fcw in fcws}
-        wanted = sorted({band + side for band in centres for side in (-1, 0, 1)} & set(bands) - real_bands)
+        wanted = {}
+        for centre in {nearest_at_mid(tuning, fcw) for fcw in fcws}:
+            for band, codes in ((centre - 1, (MID_CODE,)), (centre, CODES), (centre + 1, (MID_CODE,))):
+                missing = set(codes) - real.get(band, set())
+                if band in bands and missing:
+                    wanted[band] = sorted(set(wanted.get(band, ())) | missing)
         if not wanted:
             break
-        again = parallel(tune, [(band, CODES, 7, 0, f"real{band}", True) for band in wanted], workers=WORKERS)
-        for band, points in zip(wanted, again):
-            note(f"band {band} at mid code on the real blocks: {(points[MID_CODE] / tuning[band][MID_CODE] - 1) * 100:+.3f}%")
-            tuning[band] = dict(points)
-        real_bands |= set(wanted)
+        jobs = [(band, tuple(codes), 7, 0, f"real{band}", True) for band, codes in sorted(wanted.items())]
+        for (band, codes, *_), points in zip(jobs, parallel(tune, jobs, workers=WORKERS)):
+            if MID_CODE in points:
+                note(f"band {band} at mid code on the real blocks: {(points[MID_CODE] / tuning[band][MID_CODE] - 1) * 100:+.3f}%")
+            tuning[band].update(points)
+            real.setdefault(band, set()).update(codes)
     settled = {fcw: settled_band(tuning, fcw) for fcw in fcws}
 
     # SETTLED BANDS, FINER

@@ -29,7 +29,20 @@ The operating point of the bias with the 600 load fins on vbp (drains at vdd/2) 
 | leakage drop across the filter resistor (mV) | 0.52 | 1.13 | 0.24 |
 | bias current, replica and divider (uA) | about 300 | | |
 
-The leakage drop moves vbp up and the ring down by about K times the drop once the bypass opens, with the filter's time constant (50 us at tt, 72 us at ss). At K = -19.4 GHz/V that is 10 MHz (0.33% of 3.05 GHz) at tt and about 22 MHz with the tt sensitivity at ss. The sequencer therefore waits 65,536 reference cycles (262 us, BIAS_WAIT_CYCLES) after the bypass opens before band search, which is 3.6 time constants at ss and 5.2 at tt. In the loop model with these figures typed in, a cold start at FCW 12 after that wait sees the ring move by 0.004% from band search to lock at ss, and the integral word moves by 0.1 LSB afterwards, where the former wait of 256 cycles gave 0.14% and 4.4 LSB (doc/model.md).
+The leakage drop moves vbp up and the ring down once the bypass opens, with the filter's time constant. The model bench measures both at every corner from the bias block itself (doc/model.md): bias_mirror and both weight_dac at the FCW 12 level code, with the ring's 600 load fins on vbp and their drains at mid-supply, give vbp with the bypass closed and open, an AC run of the filter's impedance with the bypass open gives the time constant, and two ring runs of the FCW 12 band on the real blocks with vbp moved by ±2 mV give K = df/dvbp.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| vbp, bypass closed (mV) | 208.705 | 201.742 | FF_CLOSED |
+| vbp, bypass open (mV) | 209.228 | 202.874 | FF_OPEN |
+| leakage drop (mV) | 0.523 | 1.132 | FF_DROP |
+| time constant (us) | 50.0 | 71.9 | FF_TAU |
+| K in the FCW 12 band (GHz/V) | -18.14 at 2.993 GHz | -22.56 at 3.015 GHz | FF_K |
+| ring change after the opening (%) | -0.317 | -0.847 | FF_STEP |
+
+These are from the model bench (schematic): tt TT_RUN, ss SS_RUN, ff FF_RUN. The hand figures above (0.52, 1.13 and 0.24 mV, 50 us at tt) agree, and K at ss is 16% above the tt figure that the model took for every corner before.
+
+The sequencer waits 65,536 reference cycles (262 us, BIAS_WAIT_CYCLES) after the bypass opens before band search, which is 3.6 time constants at ss and 5.2 at tt. On the ss parameter file of the model bench a cold start at FCW 12 after that wait sees the ring move by 0.005% from band search to lock, and the integral word moves by 0.10 LSB afterwards, where a wait of 256 cycles gives 0.21% and 5.0 LSB (caiven_model bias-wait, model at cd34f03).
 
 ### Noise
 
