@@ -696,8 +696,9 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     def tune(job):
         band, codes, loads, unit_range, tag, real = job
         # A tuning run takes the speed its own code had in the bands measured, so the faster codes run
-        # shorter. Runs with other loads take the slowest code's speed. The step follows the slowest code,
-        # because the fast bands' figures move by up to 2e-4 with the step.
+        # shorter. Runs with other loads take the slowest code's speed. The step is fixed for each band
+        # and corner, from the band table and the corner's speed, because a fast band's figure moves by up
+        # to 1e-3 with it (band 24 at tt) and the real blocks move it by less than that.
         tuning_setting = loads == 7 and unit_range == 0
         periods = {code: period_guess(context, typical[band], speed.get(code, speed["slowest"]) if tuning_setting
                                       else speed["slowest"]) for code in codes}
@@ -705,7 +706,7 @@ def measure_blocks(context, fcws=FCWS, bands=None):
         while True:
             runs = [(f"{tag}_i{code}_l{loads}_r{unit_range}", code, loads, unit_range, periods[code]) for code in codes]
             try:
-                step = min(max(periods.values()) / STEPS_PER_CYCLE, longest_step(context))
+                step = min(period_guess(context, typical[band]) / STEPS_PER_CYCLE, longest_step(context))
                 found = frequencies(context, words[band], runs, vbp, levels, step=step, real=real)
                 speed["slowest"] = min(found.values()) / typical[band]
                 if tuning_setting:

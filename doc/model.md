@@ -57,7 +57,7 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 
 | Parameter | Meaning | Source in the model bench |
 |---|---|---|
-| f_b(I) | tuning of every band at I = 64, of the band nearest each target at I = 64 and its two neighbours at I = 0, 64 and 127, and of the settled bands also at 32, 48, 80 and 96 | ring runs |
+| f_b(I) | tuning of every band at I = 64, and of the band nearest each target at I = 64 (the settled band) also at 0, 32, 48, 80, 96 and 127 | ring runs |
 | U_r, f_u, x | Hz per load at each range, where measured, and its law | ring runs with no load and with 14 loads in the two settled bands |
 | c_r, c_f | crossings of each adjacent pair, in cycles after the n0 rise at vdd/2 | one ring run of the FCW 12 band with the real samplers on every node |
 | t_buf | n0 rise to clk_out rise | the same run, with the real out_buffer into 20 fF |
@@ -70,11 +70,13 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 
 The ring runs of the bands that the loop settles in, and of their neighbours, take vbp from the real
 bias_mirror with the bypass closed, as the ring starts, and both weights from the real weight_dac, whose
-code bits and bypass come through logic drivers. The bands nearest each target at I = 64 are found
-first, and those bands and their neighbours are then run at I = 0, 64 and 127 on the real blocks. A band
-that is nearer after that is run with its own neighbours as well. Band search reads every band at I = 64
-and at no other code, so the other bands are run at I = 64 alone, with vbp and the weights from sources
-at the levels of one transient of the real bias and DACs. The model holds such a band flat over its
+code bits and bypass come through logic drivers. Band search reads every band at I = 64 and at no other
+code, so every band is first run there alone, with vbp and the weights from sources at the levels of
+one transient of the real bias and DACs. The band nearest each target at I = 64 is then run on the real
+blocks at I = 0, 64 and 127, and its two neighbours, which band search compares it with, at I = 64. A
+neighbour that is nearer after that is run as a settled band, with its own neighbours. The unit, fine
+code, geometry and df/dvbp runs all take the settled bands on the real blocks. The other bands stay on
+the sources. The model holds such a band flat over its
 codes. Another code reaches it only between a band switch and its weights (code_delay - switch_delay,
 0.75 ns) at the first step of a level's band search. On the committed ss parameter file with the far
 bands cut to I = 64 the cold starts are unchanged, and the relock from FCW 6 to 12 reads 27.6 ps worst
