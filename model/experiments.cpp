@@ -307,8 +307,8 @@ Sweep sweep_start_phase(const Parameters &parameters, int fcw, int points, long 
 
 // COLD START AND RELOCK
 
-ColdStart cold_start(const Parameters &parameters, int fcw, long limit) {
-  ColdTile tile(parameters, fcw, 0.0);
+ColdStart cold_start(const Parameters &parameters, int fcw, long limit, double phase_steps) {
+  ColdTile tile(parameters, fcw, phase_steps);
   long cycles = tile.run_until_locked(limit);
   ColdStart result;
   result.locked = cycles >= 0;

@@ -91,7 +91,7 @@ struct ColdStart {
   bool cal_fail = false;
   long cycles = 0;
 };
-ColdStart cold_start(const Parameters &parameters, int fcw, long limit);
+ColdStart cold_start(const Parameters &parameters, int fcw, long limit, double phase_steps = 0.0);
 
 struct Relock {
   double frequency_error_pct = 0.0;   // worst over every switch

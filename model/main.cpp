@@ -18,7 +18,7 @@ const char *kUsage =
     "  settled     fcw\n"
     "  bandwidth   fcw [depth=4] [low_depth_ps=148] [starts=16]\n"
     "  sweep       fcw [points=36] [cycles=600]\n"
-    "  cold-start  fcw [limit=105536]\n"
+    "  cold-start  fcw [limit=105536] [phase=0]\n"
     "  relock      from to [wait=65536]\n"
     "  bias-wait   fcw [wait=256] [settle=50000]\n"
     "  relock-parts from to [clock_delay switch_delay code_delay]\n"
@@ -177,8 +177,9 @@ int run(int argc, char **argv) {
   } else if (command == "cold-start") {
     int fcw = fcw_of(options);
     long limit = static_cast<long>(options.number("limit", kColdStartLimit));
+    double phase = options.number("phase", 0.0);
     options.finish();
-    ColdStart result = cold_start(parameters, fcw, limit);
+    ColdStart result = cold_start(parameters, fcw, limit, phase);
     print("locked", result.locked);
     print("cal_fail", result.cal_fail);
     print("cycles", result.cycles);

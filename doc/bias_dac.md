@@ -33,12 +33,12 @@ The leakage drop moves vbp up and the ring down once the bypass opens, with the 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| vbp, bypass closed (mV) | 208.705 | 201.742 | FF_CLOSED |
-| vbp, bypass open (mV) | 209.228 | 202.874 | FF_OPEN |
-| leakage drop (mV) | 0.523 | 1.132 | FF_DROP |
-| time constant (us) | 50.0 | 71.9 | FF_TAU |
-| K in the FCW 12 band (GHz/V) | -18.14 at 2.993 GHz | -22.56 at 3.015 GHz | FF_K |
-| ring change after the opening (%) | -0.317 | -0.847 | FF_STEP |
+| vbp, bypass closed (mV) | 208.705 | 201.742 | 228.434 |
+| vbp, bypass open (mV) | 209.228 | 202.874 | 228.677 |
+| leakage drop (mV) | 0.523 | 1.132 | 0.243 |
+| time constant (us) | 50.0 | 71.9 | 32.1 |
+| K in the FCW 12 band (GHz/V) | -18.14 at 2.993 GHz | -22.56 at 3.015 GHz | -18.37 at 3.013 GHz |
+| ring change after the opening (%) | -0.317 | -0.847 | -0.148 |
 
 These are from the model bench (schematic): tt TT_RUN, ss SS_RUN, ff FF_RUN. The hand figures above (0.52, 1.13 and 0.24 mV, 50 us at tt) agree, and K at ss is 16% above the tt figure that the model took for every corner before.
 

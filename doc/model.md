@@ -116,7 +116,7 @@ is a file written by the model bench, or `nominal`.
 | settled | fcw | band, integral, gain_i, gain_p, range: the start that calibration would give |
 | bandwidth | fcw, depth (TDC steps, 4), low_depth_ps (least depth below 1 MHz, 148), starts (16) | bandwidth_mhz, peaking_db |
 | sweep | fcw, points (36), cycles (600) | start_phase_points, start_phase_failures, start_phase_worst_steps |
-| cold-start | fcw, limit (105536) | locked, cal_fail, cycles |
+| cold-start | fcw, limit (105536), phase (0, TDC steps of clk_out after fref_s at the ring's start) | locked, cal_fail, cycles |
 | relock | from, to, wait (65536), starts (16), requests (4) | relock_freq_error_pct, relock_phase_error_ps (worst of the switches), relock_phase_mean_ps |
 | bias-wait | fcw, wait (256), settle (50000) | vbp_step_pct, vbp_time_constant_us, then for the given wait and for the core's: search_drift_pct, remaining_at_lock_pct, integral_moved_lsb, lock_cycles |
 | relock-parts | from, to, clock_delay, switch_delay, code_delay (s, by default the file's) | the delays, level_phase_ps, first_phase_error_steps, relock_freq_error_pct, relock_phase_error_ps (signed) |
@@ -231,126 +231,69 @@ ring_reruns and cpu_seconds.
 The sweep and the `step` command start from `settled`: the band nearest mid code, g_I = K_nominal/K at
 the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 
+We ran the bench at commit 11a15ac at every corner (`signoff sim`, schematic block runs, model). The
+range beside each loop figure is its spread over five copies of that corner's parameter file, the first
+unshifted and the others with every band point shifted at random by up to 1e-7 (tools/model_spread.py,
+seed 1, model at 11a15ac).
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| settled band, FCW 6 and 12 | 11, 23 | 19, 30 | 1, 14 |
-| bandwidth_mhz, FCW 6 | 4.11 | 4.14 | 4.16 |
-| bandwidth_mhz, FCW 12 | 4.08 | 4.08 | 3.97 |
-| peaking_db, FCW 6 | 0.54 | 0.17 | 0.67 |
-| peaking_db, FCW 12 | 0.29 | 1.16 | 0.15 |
-| relock_freq_error_pct, 6 to 12 | 0.0106 | 0.0005 | 0.0024 |
-| relock_freq_error_pct, 12 to 6 | 0.0024 | 0.0082 | 0.0049 |
-| relock_phase_error_ps, 6 to 12 | 15.8 | 25.1 | 11.4 |
-| relock_phase_error_ps, 12 to 6 | 14.5 | 16.3 | 10.9 |
-| first compared P, 6 to 12 and 12 to 6 (steps) | 3.5, -4.0 | 1.5, -3.06 | 2.81, -4.0 |
-| cold_start_locked | 1 | 1 | 1 |
-| start_phase_failures (of 72) | 0 | 0 | 0 |
-| start_phase_worst_steps | 1 | 1 | 1 |
-| unit x1, x3, x9 at the FCW 12 band (MHz a load) | 4.1, 7.2, 12.6 at 3.02 GHz | 9.5, 14.9, 22.8 at 3.09 GHz | 2.5, 4.4, 7.9 at 3.03 GHz |
+| settled band and code, FCW 6 | 11, 37.5 | 20, 36.9 | 1, 40.0 |
+| settled band and code, FCW 12 | 23, 66.9 | 30, 76.2 | 14, 72.6 |
+| real blocks against sources at I = 64, settled bands and neighbours (%) | -0.045 to -0.067 | -0.078 to -0.128 | -0.023 to -0.027 |
+| unit x1, x3, x9 at the FCW 12 band (MHz a load) | 4.11, 7.17, 12.65 at 3.02 GHz | 9.59, 14.81, 22.78 at 3.08 GHz | 2.53, 4.39, 7.91 at 3.03 GHz |
 | sampler decisions, rising and falling crossings (ps) | 4.9 to 5.4, 15.7 to 17.6 | 7.3 to 8.2, 18.0 to 20.4 | 3.0 to 3.5, 13.3 to 15.2 |
-| alignment and retime decisions, buffer delay (ps) | 14.8, -59.8, 32.4 | 17.1, -59.8, 42.8 | 11.5, -59.8, 24.8 |
-| vbp settling after the bypass opens (typed in, not measured) | -0.331% with 50 us | -0.719% with 72 us | -0.153% with 32 us |
-| ring_reruns | 0 | 0 | 0 |
-| cpu_seconds | 949 | 950 | 988 |
+| alignment and retime decisions, buffer delay (ps) | 14.8, -59.8, 32.4 | 17.1, -59.8, 42.9 | 11.5, -59.8, 24.8 |
+| vbp closed and open (mV), time constant (us) | 208.705, 209.228, 50.0 | 201.742, 202.874, 71.9 | 228.434, 228.677, 32.1 |
+| df/dvbp in the FCW 12 band (GHz/V) | -18.14 at 2.993 GHz | -22.56 at 3.015 GHz | -18.37 at 3.013 GHz |
+| ring change after the bypass opens (%) | -0.317 | -0.847 | -0.148 |
+| bandwidth_mhz, FCW 6 | 4.10 (4.10 to 4.10) | 3.87 (3.86 to 3.88) | 4.15 (4.15 to 4.16) |
+| bandwidth_mhz, FCW 12 | 4.18 (4.18 to 4.18, 2 files, see below) | 4.22 (4.22 to 4.27) | 3.86 (3.86 to 3.93) |
+| peaking_db, FCW 6 | 0.43 (0.40 to 0.43) | 0.44 (0.44 to 0.45) | 0.61 (0.60 to 0.61) |
+| peaking_db, FCW 12 | 0.41 (0.41 to 0.41, 2 files) | 0.53 (0.52 to 0.55) | 0.34 (0.34 to 0.37) |
+| relock_freq_error_pct, worse direction | 0.0147 | 0.0133 | 0.0128 |
+| relock_phase_error_ps, 6 to 12 (model) | 18.0 (17.8 to 18.3) | 27.8 (27.6 to 28.4) | 12.4 (12.2 to 12.8) |
+| relock_phase_error_ps, 12 to 6 (model) | 15.9 (15.9 to 15.9, 2 files) | 18.5 (18.5 to 18.7) | 12.7 (12.7 to 13.1) |
+| relock_phase_error_ps, printed (worse) | 18.0 | 27.8 | 12.7 |
+| cold_start_locked, start_phase_failures, start_phase_worst_steps | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 |
+| ring_reruns | 0 | 1 | 0 |
+| cpu_seconds | 634 | 670 | 840 |
 
-With the bias wait and the typed-in vbp settling the bench gives these figures (signoff sim at commit
-e26bf47, schematic block runs, model), with those of the signoff run of 6018bb2 in brackets:
+The two relock rows by direction come from `caiven_model relock` on the bench's parameter files, and
+the bench printed the worse of each pair. The CPU time was taken on a machine shared with other bench
+runs. At tt, ss and ff the 32 runs at I = 64 took 169, 204 and 190 s, the settled bands and
+neighbours on the real blocks 70, 110 and 140 s, the unit runs 119, 110 and 186 s, the fine codes
+61, 58 and 102 s, the decision runs 83, 78 and 77 s, and the model with the bench's own Python
+48, 42 and 39 s.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bandwidth_mhz, FCW 6 and 12 | 4.13, 4.25 (4.12, 4.05) | 3.86, 4.23 (4.17, 4.24) | 4.17, 3.89 (4.16, 3.79) |
-| peaking_db, FCW 6 and 12 | 0.57, 0.22 (0.52, 0.24) | 0.43, 1.11 (0.15, 1.23) | 0.60, 0.21 (0.65, 0.17) |
-| relock_freq_error_pct, worse direction | 0.0106 (0.0048) | 0.0039 (0.0118) | 0.0077 (0.0045) |
-| relock_phase_error_ps, worse direction | 13.9 (14.2) | 18.1 (26.4) | 10.9 (12.0) |
-| cold_start_locked, start_phase_failures | 1, 0 (1, 0) | 1, 0 (1, 0) | 1, 0 (1, 0) |
-| cpu_seconds | 660 (667) | 798 (863) | 734 (856) |
+Against the signoff run of f7a27fc, with every band at three codes on sources, the typed-in vbp
+settling and 1000-cycle windows of 4 steps, the bandwidth moved by at most 0.08 MHz and the
+relock by at most 1.0 ps. The real blocks put the settled bands and their neighbours 0.02% to
+0.13% below the sources at I = 64, and the measured vbp step is 1.18 times the typed-in one at ss and
+0.96 times at tt and ff. The bench took 634, 670 and 840 CPU seconds at tt, ss and ff, against 741, 921
+and 867 in the signoff run of f7a27fc.
 
-The model's share of the CPU grew from about 1 to 3 seconds with the longer cold starts, and the rest of
-the difference is the spread of the ngspice runs. The figures moved with the ring's slower settled point
-and the other ring phases of the longer wait, within the spread that tiny changes of the model's inputs
-give (signoff/pending model_figure_spread). The tt run at commit 2b708ae, whose block runs differ from
-these by up to 2e-5 in the unit, gave 4.13 and 4.18 MHz, 0.46 and 0.34 dB, 0.0065% and 14.7 ps in 732 s,
-and the model gives the same on its parameter file with either frequency count. Before commit e26bf47
-the ss run stopped: the cold start at FCW 12 locked with g_P = 2/64 against 7/64, because its unit count
-with 14 loads read a DCO cycle a reference cycle low, and the loop then lost lock under the 1 MHz tone
-(doc/failures/count_median_alternate_slips.md).
+The peaking at FCW 12 moved with the depth of the low tones (doc/failures/bandwidth_low_tone_gain.md).
+On the bench's parameter files it reads 0.26, 1.04 and 0.13 dB at tt, ss and ff with tones of 74 ps
+below 1 MHz, and 0.41, 0.53 and 0.34 dB with 148 ps, each from the point at 500 or 750 kHz (model at
+11a15ac). The shifted files move it by 0.03 dB at most at 148 ps, but the depth moves it by up to
+0.5 dB either way, so the low-tone points of this noiseless loop are not its linear response and the
+peaking is known to about 0.5 dB, well inside the 2 dB of the specification.
 
-Since commit c69f645 the bandwidth is the average of 16 cold starts and the relock the worst of 64
-switches. We ran the bench at 40b0ea5 (signoff sim, schematic block runs) and the model of 40b0ea5 and
-of c69f645 on its parameter files. The figures below are model figures, one start or switch / the new
-reading.
+At tt the cold start at FCW 12 ends in cal_fail in three of the four shifted files, from one or two of
+the 16 start phases (files 1 and 3 from start 5, 5.625 steps, file 4 from starts 3 and 4), while the
+bench's own file locks from all 16 (`caiven_model FILE cold-start fcw=12 phase=P`, model at the commit
+after 11a15ac, which adds the phase option). The bandwidth and the relock from FCW 12 stop there, so
+those rows give two files. The bench does not work round it (doc/failures/band_search_start_phase_tt.md).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bandwidth_mhz, FCW 6 | 4.13 / 4.13 | 3.86 / 3.88 | 4.17 / 4.16 |
-| bandwidth_mhz, FCW 12 | 4.18 / 4.14 | 4.23 / 4.08 | 3.89 / 3.90 |
-| peaking_db, FCW 6 | 0.46 / 0.53 | 0.43 / 0.42 | 0.60 / 0.63 |
-| peaking_db, FCW 12 | 0.34 / 0.25 | 1.11 / 1.12 | 0.21 / 0.12 |
-| relock_freq_error_pct, worse direction | 0.0065 / 0.0165 | 0.0039 / 0.0237 | 0.0077 / 0.0119 |
-| relock_phase_error_ps, 6 to 12 | 13.9 / 18.2 | 18.1 / 33.8 | 10.9 / 12.3 |
-| relock_phase_error_ps, 12 to 6 | 14.7 / 16.6 | 17.4 / 18.7 | 10.8 / 13.2 |
-| relock_phase_mean_ps, 6 to 12 and 12 to 6 | 15.2, 14.8 | 22.7, 17.2 | 11.3, 11.5 |
-| CPU of the bandwidth and relock runs (s) | 2.1 / 38.2 | 2.2 / 37.2 | 2.1 / 32.8 |
-| bench CPU (s) | 547 | 774 | 915 |
-
-The bench CPU is that of the three runs at 40b0ea5. Their model part took about 3 s at tt and ss, and
-33 s at ff, where the run already took the model of c69f645, so the new bench takes about 580 s at tt,
-810 s at ss and 915 s at ff, 15 s over its budget of 15 minutes at ff. The bench at a5e475e gave at tt
-4.13 and 4.18 MHz, 0.53 and 0.24 dB, 0.0163% and 16.9 ps in 749 s (signoff sim, schematic block runs,
-model), within the spread of the new readings over tiny changes of the block runs
-(doc/failures/model_figure_spread.md). The
-relock from FCW 6 to 12 at ss is now over its limit of 30 ps. One switch read the FCW 12 level's
-settled phase at one point of its slow cycle, and most starts and instants read more
-(doc/failures/model_figure_spread.md, fine_phase_wander in signoff/pending).
-
-Phase alignment now settles for 128 cycles and counts over 63 (commit 0de3e3b), and the relock at ss is
-met. We ran the model of ada104f and of 0de3e3b on the committed ss parameter file (block runs of the
-model bench at 40b0ea5) and on the parameter files of `signoff sim model` at ada104f for tt and ff
-(schematic block runs). The figures are model figures, before / after.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bandwidth_mhz, FCW 6 | 4.13 / 4.13 | 3.88 / 3.88 | 4.16 / 4.15 |
-| bandwidth_mhz, FCW 12 | 4.14 / 4.11 | 4.08 / 4.18 | 3.90 / 3.89 |
-| peaking_db, FCW 6 | 0.52 / 0.55 | 0.42 / 0.42 | 0.63 / 0.66 |
-| peaking_db, FCW 12 | 0.25 / 0.27 | 1.12 / 1.10 | 0.12 / 0.17 |
-| relock_freq_error_pct, worse direction | 0.0168 / 0.0138 | 0.0237 / 0.0216 | 0.0119 / 0.0121 |
-| relock_phase_error_ps, 6 to 12 | 18.1 / 18.7 | 33.8 / 28.0 | 12.3 / 12.4 |
-| relock_phase_error_ps, 12 to 6 | 16.5 / 16.3 | 18.7 / 18.2 | 13.2 / 12.7 |
-| relock_phase_mean_ps, 6 to 12 | 14.7 / 15.4 | 22.7 / 21.1 | 11.3 / 11.4 |
-| cold_start_locked, start_phase_failures | 1, 0 / 1, 0 | 1, 0 / 1, 0 | 1, 0 / 1, 0 |
-| CPU of these model runs (s) | 40.9 | 41.7 | 41.5 |
-
-Over 10 ss files with the band points shifted by 1e-7 the worst switch from FCW 6 to 12 reads 27.5 to
-28.7 ps (tools/model_spread.py), against 28.0 to 36.0 ps before (doc/failures/relock_phase_alignment_window.md).
-
-All figures of the table are from the model, with block runs on the schematic, through `python3 benches/run.py
-model --corner CORNER` run standalone with one ngspice at a time (the bench's two workers set to one
-from outside, which changes nothing but the order of the runs): tt and ss at commit 4fc30b1, ff at
-572b99f. The logic changed between the two only in the fine phase window, and `caiven_model` at 4fc30b1
-on the ff parameter file of 572b99f gives the same ff figures. The directions of the relock and the
-first compared P come from `caiven_model relock-parts` on the same parameter files. The bench printed
-the worse of each pair. Before commit 724eb32 the relock read 59.2, 27.7 and 50.4 ps at tt, ss and ff
-(signoff run of 0baeaad).
-
-- relock_phase missed at tt and ff, by up to 29 ps, until commit 724eb32. `relock-parts` showed that
-  the figure at 0.5 us was the new level's own settled phase, parked at the edge of its TDC step, and
-  that the arrival's step of 3 to 4 TDC steps was pulled in within 20 cycles but left the integral word
-  off (doc/failures/relock_phase_in_tdc_step.md). The alignment flop now steers the filter within
-  half a step of the lock point, and the integral word is held while the gear pulls a load's step.
-- The worst relock is now ss from FCW 6 to 12, 25.1 ps. At ss the FCW 12 level's phase runs a slow
-  cycle of 5.4 ps rms about its mean of 17.1 ps, and reached 34.8 ps over the 16 cycles read before
-  the request (`caiven_model wander fcw=12 cycles=8000` on the same file), where the fine term alone
-  moves it across the half step around the lock point. Without the fine term the wander there was 3.7
-  ps about a mean of 24.3 ps.
-- The bench takes 15.4 to 19.4 CPU minutes a corner with the larger ring, over its 15 minutes. The
-  ring runs of 32 bands at three codes are three quarters of it.
+- At ss the FCW 12 level's phase runs a slow cycle of 5.4 ps rms about its mean of 17.1 ps
+  (`caiven_model wander fcw=12 cycles=8000`, signoff/pending fine_phase_wander), which the relock
+  window reads at one point.
 - The proportional unit is several times the plan's 1 MHz, and the range input gives 1.6 to 1.7 and
   2.4 to 3.1 times the x1 unit instead of 3 and 9. The calibration's g_P takes out what remains.
-- Earlier figures of this bench, before the replica bias and the range input (commits 261d8e1, c2d8e12
-  and 62073fe), are in the history of this note. With one gain for both paths the bandwidth was
-  10.6 MHz at FCW 12 at tt (doc/failures/proportional_gain_one_trim.md), and a level change could read
-  a whole count off (doc/failures/level_change_at_retime_point.md).
+- Earlier figures of this bench are in the history of this note. With one gain for both paths the
+  bandwidth was 10.6 MHz at FCW 12 at tt (doc/failures/proportional_gain_one_trim.md), and a level
+  change could read a whole count off (doc/failures/level_change_at_retime_point.md).
 
 ## Logic bench
 
