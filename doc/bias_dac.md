@@ -40,9 +40,9 @@ The leakage drop moves vbp up and the ring down once the bypass opens, with the 
 | K in the FCW 12 band (GHz/V) | -18.14 at 2.993 GHz | -22.56 at 3.015 GHz | -18.37 at 3.013 GHz |
 | ring change after the opening (%) | -0.317 | -0.847 | -0.148 |
 
-These are from the model bench (schematic): tt TT_RUN, ss SS_RUN, ff FF_RUN. The hand figures above (0.52, 1.13 and 0.24 mV, 50 us at tt) agree, and K at ss is 16% above the tt figure that the model took for every corner before.
+These are from the model bench at commit 11a15ac (`signoff sim model` at each corner, schematic). The hand figures above (0.52, 1.13 and 0.24 mV, 50 us at tt) agree, and K at ss is 16% above the tt figure that the model took for every corner before.
 
-The sequencer waits 65,536 reference cycles (262 us, BIAS_WAIT_CYCLES) after the bypass opens before band search, which is 3.6 time constants at ss and 5.2 at tt. On the ss parameter file of the model bench a cold start at FCW 12 after that wait sees the ring move by 0.005% from band search to lock, and the integral word moves by 0.10 LSB afterwards, where a wait of 256 cycles gives 0.21% and 5.0 LSB (caiven_model bias-wait, model at cd34f03).
+The sequencer waits 65,536 reference cycles (262 us, BIAS_WAIT_CYCLES) after the bypass opens before band search, which is 3.6 time constants at ss and 5.2 at tt. On the ss parameter file of the model bench a cold start at FCW 12 after that wait sees the ring move by 0.004% from band search to lock, and the integral word moves by 0.11 LSB afterwards, where a wait of 256 cycles gives 0.16% and 5.4 LSB (caiven_model bias-wait, signoff sim model at 11a15ac, model at ca25922).
 
 ### Noise
 

@@ -191,7 +191,16 @@ of a level no longer fit once the filter has moved on. The core's 65,536 cycles 
 | relock_phase_error_ps, 6 to 12 | 20.7 / 13.9 | 69.1 / 18.1 | 14.1 / 10.9 |
 | relock_phase_error_ps, 12 to 6 | 54.8 / 14.7 | 63.9 / 17.4 | 11.9 / 10.8 |
 
-These are model figures with the typed-in vbp settling of each corner and the frequency count that
+With the vbp settling that the bench now measures, the first three rows read as follows at FCW 12
+(parameter files of `signoff sim model` at 11a15ac, model at ca25922).
+
+| Figure, wait of 256 / 65,536 cycles | tt | ss | ff |
+|---|---|---|---|
+| ring change from band search to lock (%) | -0.066 / -0.0004 | -0.157 / -0.0038 | -0.038 / -0.00001 |
+| change still to come at lock (%) | -0.24 / -0.0013 | -0.68 / -0.018 | -0.11 / -0.00003 |
+| integral word moved after lock (LSB) | 3.10 / 0.06 | 5.37 / 0.11 | 1.75 / 0.03 |
+
+The first table holds model figures with the typed-in vbp settling of each corner and the frequency count that
 takes alternate slips (doc/failures/count_median_alternate_slips.md): at tt and ss on the parameter files of the model bench at commit 2b708ae (signoff
 sim), at ff on the parameter file of the signoff run of 6018bb2, whose block runs the bench repeats to
 within 5e-6.
@@ -282,8 +291,8 @@ peaking is known to about 0.5 dB, well inside the 2 dB of the specification.
 
 At tt the cold start at FCW 12 ends in cal_fail in three of the four shifted files, from one or two of
 the 16 start phases (files 1 and 3 from start 5, 5.625 steps, file 4 from starts 3 and 4), while the
-bench's own file locks from all 16 (`caiven_model FILE cold-start fcw=12 phase=P`, model at the commit
-after 11a15ac, which adds the phase option). The bandwidth and the relock from FCW 12 stop there, so
+bench's own file locks from all 16 (`caiven_model FILE cold-start fcw=12 phase=P`, model at ca25922, which
+adds the phase option). The bandwidth and the relock from FCW 12 stop there, so
 those rows give two files. The bench does not work round it (doc/failures/band_search_start_phase_tt.md).
 
 - At ss the FCW 12 level's phase runs a slow cycle of 5.4 ps rms about its mean of 17.1 ps
