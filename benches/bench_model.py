@@ -104,9 +104,9 @@ def weight_levels(context, codes):
 
 # RING RUNS
 # The settled bands and their neighbours run on the real bias_mirror and both weight_dac, whose codes come
-# through logic drivers, with the bypass closed as the ring starts. The other bands take vbp and the
-# weights from sources at the levels of the bias and DAC run, because the real blocks in all 96 tuning
-# runs took 660 s against 436 s with the sources at tt. The cap word, the loads and ring_en come through
+# through logic drivers, with the bypass closed as the ring starts. The other bands, read at mid code
+# alone, take vbp and the weights from sources at the levels of the bias and DAC run, since the real
+# blocks cost up to 1.7 times as much a run at ss and ff. The cap word, the loads and ring_en come through
 # 1 kohm with 10 ps edges. Each run is a deck of its own that starts from the held operating point.
 
 DRIVE_OHMS = 1000
@@ -130,12 +130,12 @@ def longest_step(context):
     return LONGEST_STEP_S[context.corner]
 
 
-def bias_and_weights(context, code, bypass_closed=True, vbp_shift=0.0):
-    """bias_mirror and both weight_dac at one integral code, their codes and bypass through logic drivers.
-    vbp_shift puts a series source between the bias and the ring's vbp, for df/dvbp."""
+def bias_and_weights(context, code, vbp_shift=0.0):
+    """bias_mirror and both weight_dac at one integral code, their codes and bypass (closed) through logic
+    drivers. vbp_shift puts a series source between the bias and the ring's vbp, for df/dvbp."""
     vdd = context.vdd
     bias_out = "vbp_bias" if vbp_shift else "vbp"
-    lines = [f"Vbypass_drive bypass_drive 0 {0.0 if bypass_closed else vdd:.6g}",
+    lines = ["Vbypass_drive bypass_drive 0 0",
              "xdrive_bypass bypass_drive bypass vdd 0 logic_driver", "Cwire_bypass bypass 0 {wire_cap}",
              f"xbias {bias_out} vtop vfloor bypass vdd 0 bias_mirror"]
     if vbp_shift:
@@ -721,7 +721,7 @@ def measure_blocks(context, fcws=FCWS, bands=None):
                 note(f"{tag}: run again twice as long")
 
     # EVERY BAND AT MID CODE
-    # Band search reads every band at mid code and nothing else, so the other bands are run there alone,
+    # Band search reads every band at mid code and nothing else, so every band is first run there alone,
     # on sources at the levels of the bias and DAC run.
     mid = parallel(tune, [(band, (MID_CODE,), 7, 0, f"band{band}", False) for band in bands], workers=WORKERS)
     tuning = [{} for _ in range(32)]
