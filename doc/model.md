@@ -349,7 +349,16 @@ model, the relock with the codes on the fref_s edge (first compared P within a s
 it (P moves by (FCW_new - FCW_old) f_ref 90 ps 18 steps, 2.43 steps, within one step, in both
 directions), and the bias wait: band search one count after the core's wait, and with the nominal
 figures a 256-cycle wait moving the ring by -0.083% from band search to lock and the integral word by
-1.70 LSB afterwards, against -0.0004% and 0.04 LSB with the core's wait.
+1.70 LSB afterwards, against -0.0004% and 0.04 LSB with the core's wait. It also checks the tone
+windows (4000 cycles at 250 kHz, 2000 at 500 and 750 kHz, 1000 from 1 MHz, and a tone off the grid or
+of no depth fails).
+
+tests/model/test_bench_model.py checks the bench's own arithmetic: the band nearest at mid code in both
+orders, a band of one code passed over by the settled band, the time constant of 1 Mohm into 50 pF
+(50 us, and twice that with twice the capacitor) with a falling, ragged or flat sweep failing, the vbp
+step of 0.52 mV at -19.4 GHz/V (-0.331% at 3.05 GHz) with the two ring runs swapped failing, and the ss
+case with every band but the settled ones and their neighbours cut to mid code, whose cold start must
+print the same as the full file while a band at code 0 alone must fail.
 
 The figure spread case runs the ss parameter file of the model bench (tests/cases/model/ss_parameters.txt,
 written by the bench at commit 40b0ea5) and two copies with every band point shifted by up to 1e-7. The
