@@ -126,21 +126,23 @@ is a file written by the model bench, or `nominal`.
 
 Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
 reference is phase modulated one tone at a time (every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz),
-4 TDC steps deep, and below 1 MHz at least 148 ps deep (8 steps at FCW 12, 4 at FCW 6). Each tone is read over whole periods after 300 cycles
-of settling: 1000 cycles, or at least four periods below 1 MHz (4000 cycles at 250 kHz, 2000 at 500 and
-750 kHz). The depth rises over the last 200 cycles before the settling ends and falls over the first 200
-cycles after the window, so the reference phase never steps. The gain is the output phase over the reference phase at the tone, averaged as a
+4 TDC steps deep, and below 1 MHz at least 148 ps deep (8 steps at FCW 12, 4 at FCW 6). Each tone is
+read over whole periods after 300 cycles of settling: 1000 cycles, or at least four periods below 1 MHz
+(4000 cycles at 250 kHz, 2000 at 500 and 750 kHz). The depth rises over the last 200 cycles before the
+settling ends and falls over the first 200 cycles after the window, so the reference phase never steps.
+The gain is the output phase over the reference phase at the tone, averaged as a
 complex number over 16 cold starts with clk_out placed 18 s/16 TDC steps after fref_s at the ring's
 start (s = 0 to 15), and the -3 dB point is interpolated in dB between tones. The loop has no noise, so
 one start reads the limit cycle that its stored offset gives, and at ss the bandwidth at FCW 12 read
-3.7 or 4.2 MHz depending on it (doc/failures/model_figure_spread.md). The low tones also read the
-loop's own slow cycle, which does not scale with the tone. With 1000-cycle windows of 4 steps the
+3.7 or 4.2 MHz depending on it (doc/failures/model_figure_spread.md). The low tones read more than
+the loop's linear response. With 1000-cycle windows of 4 steps the
 committed ss file gave +0.53 and +1.10 dB at 250 and 500 kHz at FCW 12, where the linear loop has no
 peak. Four periods alone left +0.47 and +1.10 dB, and 8 steps below 1 MHz brought them to +0.46 and
 +0.57 dB, so the peaking went from 1.10 to 0.57 dB while the bandwidth stayed at 4.18 MHz (model at
 857e711; 16 steps gave 0.60 dB). Below 1 MHz the loop follows the tone, so P stays within a step or
 two. At FCW 6 a tone of 8 steps (296 ps) raised the gain at 750 kHz to +0.81 dB at ss, against +0.35
-dB at 4 steps, so the least depth is set in time (doc/failures/bandwidth_low_tone_gain.md). The
+dB at 4 steps, so the least depth is set in time. At tt and ff the deeper tone raises the same points
+(see the figures below), so their cause is not found (doc/failures/bandwidth_low_tone_gain.md). The
 modulation keeps |P| above the lock window, and the sequencer recalibrates a level that stays
 unlocked for 2048 cycles, so the loop rests 400 cycles unmodulated after each tone. The run fails when
 the loop is not locked again after the rest or when the band changes during a tone.
