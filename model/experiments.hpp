@@ -69,7 +69,15 @@ constexpr int kBandwidthStarts = 16;
 constexpr int kRelockStarts = 16;
 constexpr int kRelockRequests = 4;
 
-Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts = kBandwidthStarts);
+// Cycles of the window for a tone: whole periods, at least four and at least 1000 cycles.
+long tone_window_cycles(double hz, double reference_hz);
+
+// Tones below 1 MHz are at least 148 ps deep (8 TDC steps at FCW 12, 4 at FCW 6): the loop follows them,
+// so P stays small, and the slow cycle of the locked loop, a few ps, weighs less against a larger tone.
+// 296 ps at FCW 6 raised the gain at 750 kHz by 0.46 dB at ss.
+constexpr double kLowToneDepthSeconds = 8.0 / (18.0 * 12 * 250e6);
+Bandwidth measure_bandwidth(const Parameters &parameters, int fcw, double depth_steps, int starts = kBandwidthStarts,
+                            double low_depth_seconds = kLowToneDepthSeconds);
 
 struct Sweep {
   int points = 0;
@@ -83,7 +91,7 @@ struct ColdStart {
   bool cal_fail = false;
   long cycles = 0;
 };
-ColdStart cold_start(const Parameters &parameters, int fcw, long limit);
+ColdStart cold_start(const Parameters &parameters, int fcw, long limit, double phase_steps = 0.0);
 
 struct Relock {
   double frequency_error_pct = 0.0;   // worst over every switch

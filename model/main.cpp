@@ -16,9 +16,9 @@ const char *kUsage =
     "usage: caiven_model PARAMETERS COMMAND [NAME=VALUE ...]\n"
     "  PARAMETERS  a file written by the model bench, or 'nominal'\n"
     "  settled     fcw\n"
-    "  bandwidth   fcw [depth=4]\n"
+    "  bandwidth   fcw [depth=4] [low_depth_ps=148] [starts=16]\n"
     "  sweep       fcw [points=36] [cycles=600]\n"
-    "  cold-start  fcw [limit=105536]\n"
+    "  cold-start  fcw [limit=105536] [phase=0]\n"
     "  relock      from to [wait=65536]\n"
     "  bias-wait   fcw [wait=256] [settle=50000]\n"
     "  relock-parts from to [clock_delay switch_delay code_delay]\n"
@@ -158,8 +158,9 @@ int run(int argc, char **argv) {
     int fcw = fcw_of(options);
     double depth = options.number("depth", 4.0);
     int starts = static_cast<int>(options.number("starts", kBandwidthStarts));
+    double low_depth = options.number("low_depth_ps", kLowToneDepthSeconds * 1e12) * 1e-12;
     options.finish();
-    Bandwidth result = measure_bandwidth(parameters, fcw, depth, starts);
+    Bandwidth result = measure_bandwidth(parameters, fcw, depth, starts, low_depth);
     for (std::size_t k = 0; k < result.hz.size(); ++k)
       std::fprintf(stderr, "# %.4f MHz %+.3f dB\n", result.hz[k] / 1e6, result.gain_db[k]);
     print("bandwidth_mhz", result.bandwidth_hz / 1e6);
@@ -176,8 +177,9 @@ int run(int argc, char **argv) {
   } else if (command == "cold-start") {
     int fcw = fcw_of(options);
     long limit = static_cast<long>(options.number("limit", kColdStartLimit));
+    double phase = options.number("phase", 0.0);
     options.finish();
-    ColdStart result = cold_start(parameters, fcw, limit);
+    ColdStart result = cold_start(parameters, fcw, limit, phase);
     print("locked", result.locked);
     print("cal_fail", result.cal_fail);
     print("cycles", result.cycles);

@@ -57,7 +57,7 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 
 | Parameter | Meaning | Source in the model bench |
 |---|---|---|
-| f_b(I) | tuning of every band at I = 0, 64, 127, and of the bands settled at FCW 6 and 12 also at 32, 48, 80 and 96 | ring runs |
+| f_b(I) | tuning of every band at I = 64, and of the band nearest each target at I = 64 (the settled band) also at 0, 32, 48, 80, 96 and 127 | ring runs |
 | U_r, f_u, x | Hz per load at each range, where measured, and its law | ring runs with no load and with 14 loads in the two settled bands |
 | c_r, c_f | crossings of each adjacent pair, in cycles after the n0 rise at vdd/2 | one ring run of the FCW 12 band with the real samplers on every node |
 | t_buf | n0 rise to clk_out rise | the same run, with the real out_buffer into 20 fF |
@@ -66,15 +66,37 @@ with e = 9 - round(18 φ) (mod 18), which a unit test checks.
 | clock_delay | fref_s to clk_ref, 40 ps | estimate |
 | switch_delay | clk_ref to the capacitor switches, 50 ps | estimate from the logic driver's delay |
 | code_delay | clk_ref to settled weights, 0.8 ns | estimate from the weight DAC's settling (doc/bias_dac.md) |
-| δ_∞, τ | ring's change from the bypass opening to the settled filter, and its time constant | typed in from the hand runs of the bias note (doc/bias_dac.md): df/dvbp = -19.4 GHz/V at 3.05 GHz at tt times the leakage drop, 0.52, 1.13 and 0.24 mV, with 50, 72 and 32 us at tt, ss and ff (ff scaled from the filter's RC) |
+| δ_∞, τ | ring's change from the bypass opening to the settled filter, and its time constant | the bias run and two ring runs (below) |
 
-The ring runs follow the dco bench: vbp and the weights come from sources at the levels that the real
-bias_mirror and both weight_dac give (one run of the codes used, with the drivers and the ring's weight
-gates), the codes come through 1 kohm with 10 ps edges, and each run starts from the held ring. With
-the real bias in every ring run, the runs stopped at the release with "Timestep too small" at 8 ps
-steps, and the DACs would have tripled the CPU time. The frequency is the period between the second and
+The ring runs of the bands that the loop settles in, and of their neighbours, take vbp from the real
+bias_mirror with the bypass closed, as the ring starts, and both weights from the real weight_dac, whose
+code bits and bypass come through logic drivers. Band search reads every band at I = 64 and at no other
+code, so every band is first run there alone, with vbp and the weights from sources at the levels of
+one transient of the real bias and DACs. The band nearest each target at I = 64 is then run on the real
+blocks at I = 0, 64 and 127, and its two neighbours, which band search compares it with, at I = 64. A
+neighbour that is nearer after that is run as a settled band, with its own neighbours. The unit, fine
+code, geometry and df/dvbp runs all take the settled bands on the real blocks. The other bands stay on
+the sources. The model holds such a band flat over its
+codes. Another code reaches it only between a band switch and its weights (code_delay - switch_delay,
+0.75 ns) at the first step of a level's band search. On the committed ss parameter file with the far
+bands cut to I = 64 the cold starts are unchanged, and the relock from FCW 6 to 12 reads 27.6 ps worst
+and 17.4 ps mean against 28.0 and 21.1 ps (model at 857e711). The mean moved further than the 3 ps
+that shifts of 1e-7 in the band points give in the model test, so the 0.75 ns can move which point of
+the limit cycle a switch reads (signoff/pending model_figure_spread).
+
+The real blocks cost about as much as the sources in some runs and up to 1.7 times in others (single
+runs of one band at ss and ff, outside the bench), and the far bands at one code pay for them. The codes come through
+1 kohm with 10 ps edges, and each run starts Newton from a held operating point shared by code, one set
+for the source runs and one for the real blocks. The frequency is the period between the second and
 third n0 rises: the first period after the release runs about 1% short, and the next ones agree to
 0.01%. A run that stops is repeated once at half the step, and the bench prints the count of such runs.
+
+The vbp settling comes from the bias block at the corner. bias_mirror and both weight_dac at the FCW 12
+level code drive vbp with the ring's 600 load fins on it (drains at mid-supply, as a running ring
+averages them). Operating points with the bypass closed and open give the leakage drop, and an AC
+current into vbp with the bypass open gives the time constant from the -3 dB point of the filter's
+impedance. Two ring runs of the FCW 12 band on the real blocks, with vbp moved by -2 and +2 mV through a
+series source, give df/dvbp. The step is df/dvbp times the drop over the band's frequency.
 
 In the decision runs each sampler is fed the recorded waveforms of its own pair around each crossing,
 through 100 ohm, and clocked by fref_s from a real ref_retime (one for each group of nine flops, as in
@@ -92,9 +114,9 @@ is a file written by the model bench, or `nominal`.
 | Command | Options | Prints |
 |---|---|---|
 | settled | fcw | band, integral, gain_i, gain_p, range: the start that calibration would give |
-| bandwidth | fcw, depth (TDC steps, 4), starts (16) | bandwidth_mhz, peaking_db |
+| bandwidth | fcw, depth (TDC steps, 4), low_depth_ps (least depth below 1 MHz, 148), starts (16) | bandwidth_mhz, peaking_db |
 | sweep | fcw, points (36), cycles (600) | start_phase_points, start_phase_failures, start_phase_worst_steps |
-| cold-start | fcw, limit (105536) | locked, cal_fail, cycles |
+| cold-start | fcw, limit (105536), phase (0, TDC steps of clk_out after fref_s at the ring's start) | locked, cal_fail, cycles |
 | relock | from, to, wait (65536), starts (16), requests (4) | relock_freq_error_pct, relock_phase_error_ps (worst of the switches), relock_phase_mean_ps |
 | bias-wait | fcw, wait (256), settle (50000) | vbp_step_pct, vbp_time_constant_us, then for the given wait and for the core's: search_drift_pct, remaining_at_lock_pct, integral_moved_lsb, lock_cycles |
 | relock-parts | from, to, clock_delay, switch_delay, code_delay (s, by default the file's) | the delays, level_phase_ps, first_phase_error_steps, relock_freq_error_pct, relock_phase_error_ps (signed) |
@@ -103,14 +125,24 @@ is a file written by the model bench, or `nominal`.
 | settle | fcw, band, integral, gain_i, gain_p, range, offset, phase (0), cycles (160) | locked (over the last 32 cycles), lock_cycle, released_cycle, integral (mean over the last 32 cycles), mean_phase_steps, worst_phase_steps, from a start in the acquisition gear |
 
 Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
-reference is phase modulated 4 TDC steps deep, one tone at a time (every 250 kHz to 10 MHz, then every
-1 MHz to 40 MHz), each over 1000 cycles after 300 cycles of settling. The depth rises over the last 200
-cycles before the settling ends and falls over the first 200 cycles after the window, so the reference
-phase never steps. The gain is the output phase over the reference phase at the tone, averaged as a
+reference is phase modulated one tone at a time (every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz),
+4 TDC steps deep, and below 1 MHz at least 148 ps deep (8 steps at FCW 12, 4 at FCW 6). Each tone is
+read over whole periods after 300 cycles of settling: 1000 cycles, or at least four periods below 1 MHz
+(4000 cycles at 250 kHz, 2000 at 500 and 750 kHz). The depth rises over the last 200 cycles before the
+settling ends and falls over the first 200 cycles after the window, so the reference phase never steps.
+The gain is the output phase over the reference phase at the tone, averaged as a
 complex number over 16 cold starts with clk_out placed 18 s/16 TDC steps after fref_s at the ring's
 start (s = 0 to 15), and the -3 dB point is interpolated in dB between tones. The loop has no noise, so
 one start reads the limit cycle that its stored offset gives, and at ss the bandwidth at FCW 12 read
-3.7 or 4.2 MHz depending on it (doc/failures/model_figure_spread.md). The
+3.7 or 4.2 MHz depending on it (doc/failures/model_figure_spread.md). The low tones read more than
+the loop's linear response. With 1000-cycle windows of 4 steps the
+committed ss file gave +0.53 and +1.10 dB at 250 and 500 kHz at FCW 12, where the linear loop has no
+peak. Four periods alone left +0.47 and +1.10 dB, and 8 steps below 1 MHz brought them to +0.46 and
++0.57 dB, so the peaking went from 1.10 to 0.57 dB while the bandwidth stayed at 4.18 MHz (model at
+857e711; 16 steps gave 0.60 dB). Below 1 MHz the loop follows the tone, so P stays within a step or
+two. At FCW 6 a tone of 8 steps (296 ps) raised the gain at 750 kHz to +0.81 dB at ss, against +0.35
+dB at 4 steps, so the least depth is set in time. At tt and ff the deeper tone raises the same points
+(see the figures below), so their cause is not found (doc/failures/bandwidth_low_tone_gain.md). The
 modulation keeps |P| above the lock window, and the sequencer recalibrates a level that stays
 unlocked for 2048 cycles, so the loop rests 400 cycles unmodulated after each tone. The run fails when
 the loop is not locked again after the rest or when the band changes during a tone.
@@ -161,7 +193,16 @@ of a level no longer fit once the filter has moved on. The core's 65,536 cycles 
 | relock_phase_error_ps, 6 to 12 | 20.7 / 13.9 | 69.1 / 18.1 | 14.1 / 10.9 |
 | relock_phase_error_ps, 12 to 6 | 54.8 / 14.7 | 63.9 / 17.4 | 11.9 / 10.8 |
 
-These are model figures with the typed-in vbp settling of each corner and the frequency count that
+With the vbp settling that the bench now measures, the first three rows read as follows at FCW 12
+(parameter files of `signoff sim model` at 11a15ac, model at ca25922).
+
+| Figure, wait of 256 / 65,536 cycles | tt | ss | ff |
+|---|---|---|---|
+| ring change from band search to lock (%) | -0.066 / -0.0004 | -0.157 / -0.0038 | -0.038 / -0.00001 |
+| change still to come at lock (%) | -0.24 / -0.0013 | -0.68 / -0.018 | -0.11 / -0.00003 |
+| integral word moved after lock (LSB) | 3.10 / 0.06 | 5.37 / 0.11 | 1.75 / 0.03 |
+
+The first table holds model figures with the typed-in vbp settling of each corner and the frequency count that
 takes alternate slips (doc/failures/count_median_alternate_slips.md): at tt and ss on the parameter files of the model bench at commit 2b708ae (signoff
 sim), at ff on the parameter file of the signoff run of 6018bb2, whose block runs the bench repeats to
 within 5e-6.
@@ -201,126 +242,69 @@ ring_reruns and cpu_seconds.
 The sweep and the `step` command start from `settled`: the band nearest mid code, g_I = K_nominal/K at
 the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 
+We ran the bench at commit 11a15ac at every corner (`signoff sim`, schematic block runs, model). The
+range beside each loop figure is its spread over five copies of that corner's parameter file, the first
+unshifted and the others with every band point shifted at random by up to 1e-7 (tools/model_spread.py,
+seed 1, model at 11a15ac).
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| settled band, FCW 6 and 12 | 11, 23 | 19, 30 | 1, 14 |
-| bandwidth_mhz, FCW 6 | 4.11 | 4.14 | 4.16 |
-| bandwidth_mhz, FCW 12 | 4.08 | 4.08 | 3.97 |
-| peaking_db, FCW 6 | 0.54 | 0.17 | 0.67 |
-| peaking_db, FCW 12 | 0.29 | 1.16 | 0.15 |
-| relock_freq_error_pct, 6 to 12 | 0.0106 | 0.0005 | 0.0024 |
-| relock_freq_error_pct, 12 to 6 | 0.0024 | 0.0082 | 0.0049 |
-| relock_phase_error_ps, 6 to 12 | 15.8 | 25.1 | 11.4 |
-| relock_phase_error_ps, 12 to 6 | 14.5 | 16.3 | 10.9 |
-| first compared P, 6 to 12 and 12 to 6 (steps) | 3.5, -4.0 | 1.5, -3.06 | 2.81, -4.0 |
-| cold_start_locked | 1 | 1 | 1 |
-| start_phase_failures (of 72) | 0 | 0 | 0 |
-| start_phase_worst_steps | 1 | 1 | 1 |
-| unit x1, x3, x9 at the FCW 12 band (MHz a load) | 4.1, 7.2, 12.6 at 3.02 GHz | 9.5, 14.9, 22.8 at 3.09 GHz | 2.5, 4.4, 7.9 at 3.03 GHz |
+| settled band and code, FCW 6 | 11, 37.5 | 20, 36.9 | 1, 40.0 |
+| settled band and code, FCW 12 | 23, 66.9 | 30, 76.2 | 14, 72.6 |
+| real blocks against sources at I = 64, settled bands and neighbours (%) | -0.045 to -0.067 | -0.078 to -0.128 | -0.023 to -0.027 |
+| unit x1, x3, x9 at the FCW 12 band (MHz a load) | 4.11, 7.17, 12.65 at 3.02 GHz | 9.59, 14.81, 22.78 at 3.08 GHz | 2.53, 4.39, 7.91 at 3.03 GHz |
 | sampler decisions, rising and falling crossings (ps) | 4.9 to 5.4, 15.7 to 17.6 | 7.3 to 8.2, 18.0 to 20.4 | 3.0 to 3.5, 13.3 to 15.2 |
-| alignment and retime decisions, buffer delay (ps) | 14.8, -59.8, 32.4 | 17.1, -59.8, 42.8 | 11.5, -59.8, 24.8 |
-| vbp settling after the bypass opens (typed in, not measured) | -0.331% with 50 us | -0.719% with 72 us | -0.153% with 32 us |
-| ring_reruns | 0 | 0 | 0 |
-| cpu_seconds | 949 | 950 | 988 |
+| alignment and retime decisions, buffer delay (ps) | 14.8, -59.8, 32.4 | 17.1, -59.8, 42.9 | 11.5, -59.8, 24.8 |
+| vbp closed and open (mV), time constant (us) | 208.705, 209.228, 50.0 | 201.742, 202.874, 71.9 | 228.434, 228.677, 32.1 |
+| df/dvbp in the FCW 12 band (GHz/V) | -18.14 at 2.993 GHz | -22.56 at 3.015 GHz | -18.37 at 3.013 GHz |
+| ring change after the bypass opens (%) | -0.317 | -0.847 | -0.148 |
+| bandwidth_mhz, FCW 6 | 4.10 (4.10 to 4.10) | 3.87 (3.86 to 3.88) | 4.15 (4.15 to 4.16) |
+| bandwidth_mhz, FCW 12 | 4.18 (4.18 to 4.18, 2 files, see below) | 4.22 (4.22 to 4.27) | 3.86 (3.86 to 3.93) |
+| peaking_db, FCW 6 | 0.43 (0.40 to 0.43) | 0.44 (0.44 to 0.45) | 0.61 (0.60 to 0.61) |
+| peaking_db, FCW 12 | 0.41 (0.41 to 0.41, 2 files) | 0.53 (0.52 to 0.55) | 0.34 (0.34 to 0.37) |
+| relock_freq_error_pct, worse direction | 0.0147 | 0.0133 | 0.0128 |
+| relock_phase_error_ps, 6 to 12 (model) | 18.0 (17.8 to 18.3) | 27.8 (27.6 to 28.4) | 12.4 (12.2 to 12.8) |
+| relock_phase_error_ps, 12 to 6 (model) | 15.9 (15.9 to 15.9, 2 files) | 18.5 (18.5 to 18.7) | 12.7 (12.7 to 13.1) |
+| relock_phase_error_ps, printed (worse) | 18.0 | 27.8 | 12.7 |
+| cold_start_locked, start_phase_failures, start_phase_worst_steps | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 |
+| ring_reruns | 0 | 1 | 0 |
+| cpu_seconds | 634 | 670 | 840 |
 
-With the bias wait and the typed-in vbp settling the bench gives these figures (signoff sim at commit
-e26bf47, schematic block runs, model), with those of the signoff run of 6018bb2 in brackets:
+The two relock rows by direction come from `caiven_model relock` on the bench's parameter files, and
+the bench printed the worse of each pair. The CPU time was taken on a machine shared with other bench
+runs. At tt, ss and ff the 32 runs at I = 64 took 169, 204 and 190 s, the settled bands and
+neighbours on the real blocks 70, 110 and 140 s, the unit runs 119, 110 and 186 s, the fine codes
+61, 58 and 102 s, the decision runs 83, 78 and 77 s, and the model with the bench's own Python
+48, 42 and 39 s.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bandwidth_mhz, FCW 6 and 12 | 4.13, 4.25 (4.12, 4.05) | 3.86, 4.23 (4.17, 4.24) | 4.17, 3.89 (4.16, 3.79) |
-| peaking_db, FCW 6 and 12 | 0.57, 0.22 (0.52, 0.24) | 0.43, 1.11 (0.15, 1.23) | 0.60, 0.21 (0.65, 0.17) |
-| relock_freq_error_pct, worse direction | 0.0106 (0.0048) | 0.0039 (0.0118) | 0.0077 (0.0045) |
-| relock_phase_error_ps, worse direction | 13.9 (14.2) | 18.1 (26.4) | 10.9 (12.0) |
-| cold_start_locked, start_phase_failures | 1, 0 (1, 0) | 1, 0 (1, 0) | 1, 0 (1, 0) |
-| cpu_seconds | 660 (667) | 798 (863) | 734 (856) |
+Against the signoff run of f7a27fc, with every band at three codes on sources, the typed-in vbp
+settling and 1000-cycle windows of 4 steps, the bandwidth moved by at most 0.08 MHz and the
+relock by at most 1.0 ps. The real blocks put the settled bands and their neighbours 0.02% to
+0.13% below the sources at I = 64, and the measured vbp step is 1.18 times the typed-in one at ss and
+0.96 times at tt and ff. The bench took 634, 670 and 840 CPU seconds at tt, ss and ff, against 741, 921
+and 867 in the signoff run of f7a27fc.
 
-The model's share of the CPU grew from about 1 to 3 seconds with the longer cold starts, and the rest of
-the difference is the spread of the ngspice runs. The figures moved with the ring's slower settled point
-and the other ring phases of the longer wait, within the spread that tiny changes of the model's inputs
-give (signoff/pending model_figure_spread). The tt run at commit 2b708ae, whose block runs differ from
-these by up to 2e-5 in the unit, gave 4.13 and 4.18 MHz, 0.46 and 0.34 dB, 0.0065% and 14.7 ps in 732 s,
-and the model gives the same on its parameter file with either frequency count. Before commit e26bf47
-the ss run stopped: the cold start at FCW 12 locked with g_P = 2/64 against 7/64, because its unit count
-with 14 loads read a DCO cycle a reference cycle low, and the loop then lost lock under the 1 MHz tone
-(doc/failures/count_median_alternate_slips.md).
+The peaking at FCW 12 moved with the depth of the low tones (doc/failures/bandwidth_low_tone_gain.md).
+On the bench's parameter files it reads 0.26, 1.04 and 0.13 dB at tt, ss and ff with tones of 74 ps
+below 1 MHz, and 0.41, 0.53 and 0.34 dB with 148 ps, each from the point at 500 or 750 kHz (model at
+11a15ac). The shifted files move it by 0.03 dB at most at 148 ps, but the depth moves it by up to
+0.5 dB either way, so the low-tone points of this noiseless loop are not its linear response and the
+peaking is known to about 0.5 dB, well inside the 2 dB of the specification.
 
-Since commit c69f645 the bandwidth is the average of 16 cold starts and the relock the worst of 64
-switches. We ran the bench at 40b0ea5 (signoff sim, schematic block runs) and the model of 40b0ea5 and
-of c69f645 on its parameter files. The figures below are model figures, one start or switch / the new
-reading.
+At tt the cold start at FCW 12 ends in cal_fail in three of the four shifted files, from one or two of
+the 16 start phases (files 1 and 3 from start 5, 5.625 steps, file 4 from starts 3 and 4), while the
+bench's own file locks from all 16 (`caiven_model FILE cold-start fcw=12 phase=P`, model at ca25922, which
+adds the phase option). The bandwidth and the relock from FCW 12 stop there, so
+those rows give two files. The bench does not work round it (doc/failures/band_search_start_phase_tt.md).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bandwidth_mhz, FCW 6 | 4.13 / 4.13 | 3.86 / 3.88 | 4.17 / 4.16 |
-| bandwidth_mhz, FCW 12 | 4.18 / 4.14 | 4.23 / 4.08 | 3.89 / 3.90 |
-| peaking_db, FCW 6 | 0.46 / 0.53 | 0.43 / 0.42 | 0.60 / 0.63 |
-| peaking_db, FCW 12 | 0.34 / 0.25 | 1.11 / 1.12 | 0.21 / 0.12 |
-| relock_freq_error_pct, worse direction | 0.0065 / 0.0165 | 0.0039 / 0.0237 | 0.0077 / 0.0119 |
-| relock_phase_error_ps, 6 to 12 | 13.9 / 18.2 | 18.1 / 33.8 | 10.9 / 12.3 |
-| relock_phase_error_ps, 12 to 6 | 14.7 / 16.6 | 17.4 / 18.7 | 10.8 / 13.2 |
-| relock_phase_mean_ps, 6 to 12 and 12 to 6 | 15.2, 14.8 | 22.7, 17.2 | 11.3, 11.5 |
-| CPU of the bandwidth and relock runs (s) | 2.1 / 38.2 | 2.2 / 37.2 | 2.1 / 32.8 |
-| bench CPU (s) | 547 | 774 | 915 |
-
-The bench CPU is that of the three runs at 40b0ea5. Their model part took about 3 s at tt and ss, and
-33 s at ff, where the run already took the model of c69f645, so the new bench takes about 580 s at tt,
-810 s at ss and 915 s at ff, 15 s over its budget of 15 minutes at ff. The bench at a5e475e gave at tt
-4.13 and 4.18 MHz, 0.53 and 0.24 dB, 0.0163% and 16.9 ps in 749 s (signoff sim, schematic block runs,
-model), within the spread of the new readings over tiny changes of the block runs
-(doc/failures/model_figure_spread.md). The
-relock from FCW 6 to 12 at ss is now over its limit of 30 ps. One switch read the FCW 12 level's
-settled phase at one point of its slow cycle, and most starts and instants read more
-(doc/failures/model_figure_spread.md, fine_phase_wander in signoff/pending).
-
-Phase alignment now settles for 128 cycles and counts over 63 (commit 0de3e3b), and the relock at ss is
-met. We ran the model of ada104f and of 0de3e3b on the committed ss parameter file (block runs of the
-model bench at 40b0ea5) and on the parameter files of `signoff sim model` at ada104f for tt and ff
-(schematic block runs). The figures are model figures, before / after.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bandwidth_mhz, FCW 6 | 4.13 / 4.13 | 3.88 / 3.88 | 4.16 / 4.15 |
-| bandwidth_mhz, FCW 12 | 4.14 / 4.11 | 4.08 / 4.18 | 3.90 / 3.89 |
-| peaking_db, FCW 6 | 0.52 / 0.55 | 0.42 / 0.42 | 0.63 / 0.66 |
-| peaking_db, FCW 12 | 0.25 / 0.27 | 1.12 / 1.10 | 0.12 / 0.17 |
-| relock_freq_error_pct, worse direction | 0.0168 / 0.0138 | 0.0237 / 0.0216 | 0.0119 / 0.0121 |
-| relock_phase_error_ps, 6 to 12 | 18.1 / 18.7 | 33.8 / 28.0 | 12.3 / 12.4 |
-| relock_phase_error_ps, 12 to 6 | 16.5 / 16.3 | 18.7 / 18.2 | 13.2 / 12.7 |
-| relock_phase_mean_ps, 6 to 12 | 14.7 / 15.4 | 22.7 / 21.1 | 11.3 / 11.4 |
-| cold_start_locked, start_phase_failures | 1, 0 / 1, 0 | 1, 0 / 1, 0 | 1, 0 / 1, 0 |
-| CPU of these model runs (s) | 40.9 | 41.7 | 41.5 |
-
-Over 10 ss files with the band points shifted by 1e-7 the worst switch from FCW 6 to 12 reads 27.5 to
-28.7 ps (tools/model_spread.py), against 28.0 to 36.0 ps before (doc/failures/relock_phase_alignment_window.md).
-
-All figures of the table are from the model, with block runs on the schematic, through `python3 benches/run.py
-model --corner CORNER` run standalone with one ngspice at a time (the bench's two workers set to one
-from outside, which changes nothing but the order of the runs): tt and ss at commit 4fc30b1, ff at
-572b99f. The logic changed between the two only in the fine phase window, and `caiven_model` at 4fc30b1
-on the ff parameter file of 572b99f gives the same ff figures. The directions of the relock and the
-first compared P come from `caiven_model relock-parts` on the same parameter files. The bench printed
-the worse of each pair. Before commit 724eb32 the relock read 59.2, 27.7 and 50.4 ps at tt, ss and ff
-(signoff run of 0baeaad).
-
-- relock_phase missed at tt and ff, by up to 29 ps, until commit 724eb32. `relock-parts` showed that
-  the figure at 0.5 us was the new level's own settled phase, parked at the edge of its TDC step, and
-  that the arrival's step of 3 to 4 TDC steps was pulled in within 20 cycles but left the integral word
-  off (doc/failures/relock_phase_in_tdc_step.md). The alignment flop now steers the filter within
-  half a step of the lock point, and the integral word is held while the gear pulls a load's step.
-- The worst relock is now ss from FCW 6 to 12, 25.1 ps. At ss the FCW 12 level's phase runs a slow
-  cycle of 5.4 ps rms about its mean of 17.1 ps, and reached 34.8 ps over the 16 cycles read before
-  the request (`caiven_model wander fcw=12 cycles=8000` on the same file), where the fine term alone
-  moves it across the half step around the lock point. Without the fine term the wander there was 3.7
-  ps about a mean of 24.3 ps.
-- The bench takes 15.4 to 19.4 CPU minutes a corner with the larger ring, over its 15 minutes. The
-  ring runs of 32 bands at three codes are three quarters of it.
+- At ss the FCW 12 level's phase runs a slow cycle of 5.4 ps rms about its mean of 17.1 ps
+  (`caiven_model wander fcw=12 cycles=8000`, signoff/pending fine_phase_wander), which the relock
+  window reads at one point.
 - The proportional unit is several times the plan's 1 MHz, and the range input gives 1.6 to 1.7 and
   2.4 to 3.1 times the x1 unit instead of 3 and 9. The calibration's g_P takes out what remains.
-- Earlier figures of this bench, before the replica bias and the range input (commits 261d8e1, c2d8e12
-  and 62073fe), are in the history of this note. With one gain for both paths the bandwidth was
-  10.6 MHz at FCW 12 at tt (doc/failures/proportional_gain_one_trim.md), and a level change could read
-  a whole count off (doc/failures/level_change_at_retime_point.md).
+- Earlier figures of this bench are in the history of this note. With one gain for both paths the
+  bandwidth was 10.6 MHz at FCW 12 at tt (doc/failures/proportional_gain_one_trim.md), and a level
+  change could read a whole count off (doc/failures/level_change_at_retime_point.md).
 
 ## Logic bench
 
@@ -367,7 +351,16 @@ model, the relock with the codes on the fref_s edge (first compared P within a s
 it (P moves by (FCW_new - FCW_old) f_ref 90 ps 18 steps, 2.43 steps, within one step, in both
 directions), and the bias wait: band search one count after the core's wait, and with the nominal
 figures a 256-cycle wait moving the ring by -0.083% from band search to lock and the integral word by
-1.70 LSB afterwards, against -0.0004% and 0.04 LSB with the core's wait.
+1.70 LSB afterwards, against -0.0004% and 0.04 LSB with the core's wait. It also checks the tone
+windows (4000 cycles at 250 kHz, 2000 at 500 and 750 kHz, 1000 from 1 MHz, and a tone off the grid or
+of no depth fails).
+
+tests/model/test_bench_model.py checks the bench's own arithmetic: the band nearest at mid code in both
+orders, a band of one code passed over by the settled band, the time constant of 1 Mohm into 50 pF
+(50 us, and twice that with twice the capacitor) with a falling, ragged or flat sweep failing, the vbp
+step of 0.52 mV at -19.4 GHz/V (-0.331% at 3.05 GHz) with the two ring runs swapped failing, and the ss
+case with every band but the settled ones and their neighbours cut to mid code, whose cold start must
+print the same as the full file while a band at code 0 alone must fail.
 
 The figure spread case runs the ss parameter file of the model bench (tests/cases/model/ss_parameters.txt,
 written by the bench at commit 40b0ea5) and two copies with every band point shifted by up to 1e-7. The
@@ -385,16 +378,16 @@ offset, here 1/16 step.
 
 ## Open points
 
-- The ring runs take vbp and the weights from sources, as the dco bench does. The real bias in every
-  ring run needs steps of 4 ps or less at the release.
+- Only the settled bands and their neighbours run on the real bias and DACs. The other bands are read
+  at I = 64 alone on sources and held flat in the model, which the 0.75 ns between a band switch and
+  its weights sees at the first step of a level's band search.
 - clock_delay, switch_delay and code_delay are estimates, not measured by the bench: it writes 40 ps,
   50 ps and 0.8 ns at every corner (benches/bench_model.py). The relock depends on them little since
   commit 724eb32. With all three doubled (code_delay 1.4 ns, the largest the parameter file takes) or
   halved, the relock reads 8 to 20 ps at every corner on the block runs of the signoff run of 0baeaad,
   while the first compared P moves with them, from 1 to 7.5 steps.
-- The vbp settling is typed in from the hand runs of the bias note, with df/dvbp taken at tt in one
-  band for every corner and band. The bench's former transient across the opening read vbp 2 us after
-  it, against its open level from a run without the load gates, and found no step at any corner.
+- The vbp settling is taken in the FCW 12 band and applied to every band. The load gates' drains sit at
+  mid-supply in the bias run, and the running ring's own average leakage is not simulated.
 - The range input gives 1.6 to 1.7 and 2.4 to 3.1 times the x1 unit over the corners, where its ports'
   description promises 3 and 9.
 - The sampler replay drives each flop through 100 ohm, so the ring node's own kick-back is left out.
