@@ -4,8 +4,8 @@ The model bench's parameter file at tt (signoff sim model at 11a15ac, schematic 
 
 ## Cause
 
-Not found here. The failure depends on where the ring starts and on changes of the band points far below any real change, which points to a count or comparison in band search or gain normalisation that depends on the ring's start phase. The same kind of failure was seen at ss with every band point scaled by 0.9965.
+The frequency counter unwrapped the first difference of a count against half the median of five pair sums, which a count slipping on two samples in three reads a whole cycle low (doc/failures/count_slips_two_in_three.md). The start phase and the tiny shifts decide where the ring's edges fall against the retime point, and so which counts slip. The same fault ended the ss file scaled by 0.9965 in cal_fail.
 
 ## Fix
 
-It belongs to the logic. The model bench does not work round it, and the five files of the spread keep it in view: `python3 tools/model_spread.py FILE bandwidth fcw=12 --trials 5` prints each failed file, and `caiven_model FILE cold-start fcw=12 phase=P` repeats a single start.
+The counter now unwraps against the mean of the first eight differences (85cea47). With it the five files of the same spread at tt lock from every start phase at FCW 12 and give a bandwidth of 4.13 to 4.19 MHz and a peaking of 0.41 to 0.43 dB (`python3 tools/model_spread.py FILE bandwidth fcw=12 --trials 5 --seed 1` on the parameter file of that run, model at 50b0859). `caiven_model FILE cold-start fcw=12 phase=P` repeats a single start.
