@@ -325,11 +325,13 @@ feature too, is a FAIL. The bench prints failures and checks.
 | frequency offsets of +0.01% and -0.2% | mean P within 0.25 step over 1024 cycles, lock held |
 | one invalid TDC word in lock | \|P\| stays under 4 steps |
 | start phase sweep at FCW 6 and 12 | 72 starts each, none fails |
+| stuck sampler after lock | every word 000000000 at FCW 12: cal_fail within the sequencer's bounds, ring held, a request for level 1 acknowledged, then FCW 6 locks |
+| a level that never locks | reference phase toggled by 5 steps every 10 cycles from reset: cal_fail after four calibrations, never locked, then the same request served |
 
-Two cases fail (logic bench, signoff sim at commit 2b708ae, model with the nominal figures, 3.1 s of
-CPU with the cold starts' bias wait): the level changes from FCW 6 to 12 and 12 to 6 read |P| of 3.94
-and 3.06 steps on the first compared cycle, and lock again 22 and 23 cycles later (21 and 23 at
-724eb32). This is the ring's real phase step from the codes'
+Two of 16 checks fail (logic bench, signoff sim at commit f5ccf87, model with the nominal figures, 2.7 s
+of CPU with the cold starts' bias wait): the level changes from FCW 6 to 12 and 12 to 6 read |P| of 3.94
+and 3.06 steps on the first compared cycle, and lock again 21 and 22 cycles later (22 and 23 at
+2b708ae). This is the ring's real phase step from the codes'
 arrival after the fref_s edge, (FCW_old - FCW_new) f_ref t_arrival, which P reads correctly. With the
 codes on the fref_s edge from the request on, the same changes read 0.94 and -0.06 steps
 (`caiven_model nominal relock-parts` with `clock_delay=0 switch_delay=1e-15 code_delay=1e-15`). Before
