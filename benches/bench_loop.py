@@ -1,6 +1,7 @@
-"""The loop at FCW 12 by the two-run scheme: the model settles on an oscillator fitted from open-loop runs
-of the transistor deck, then the transistor deck, preloaded with the settled state, holds lock and takes a
-reference phase step, and the model runs again from the same start for comparison."""
+"""The loop at FCW 12 by the two-run scheme: the model, fitted from open-loop runs of the transistor deck and
+fed the decision instants measured at the corner, makes the product's cold start with phase alignment, then
+the transistor deck, preloaded with that state, holds lock and takes a reference phase step, and the model
+runs again from the same start for comparison."""
 import math
 
 import bench_model
@@ -12,25 +13,23 @@ TARGET_HZ = FCW / loop_deck.REFERENCE_PERIOD
 K_NOMINAL_HZ = 2.0e6            # integral LSB that GAIN_I = 1 refers to
 UNIT_NOMINAL_HZ = 1.0e6         # proportional unit that GAIN_P = 1 refers to
 OFFSET_UNITS_PER_STEP = 4608 / (18 * FCW)  # PHASE_OFFSET counts T_ref / 4608
+MODEL_EDGE_ROTATE = 12          # the model's core is built with this rotation (mk/model.mk)
 
 # Where clk_out meets fref_s, the decoded edge time e is 7.5 steps past the n0 phase seen by the
 # buffer (loop bench attempts at tt). The ckv fall that decides ckr is half a period from there, and
-# EDGE_ROTATE puts the wrap of e on that count step.
+# EDGE_ROTATE puts the wrap of e on that count step. The phase offset from these is only the estimate
+# that the 48-cycle loop starts from.
 E_TO_N0_STEPS = 7.5
 RETIME_LEAD = 6e-12             # a ckv fall up to this long before fref_s still decides ckr (retime bench, tt)
-
-# SETTLING RUN
-SETTLE_START_STEPS = 6.0        # phase error at the start
-SETTLE_CYCLES = 400
 
 # TRANSISTOR RUN
 # Reset is released before the first reference edge, so the synchroniser lets the ring go on the third
 # clk_ref rise and the seed follows LATENCY + 2 rises later. P after clk_ref rise k comes from the
 # sample of fref_s rise k - 1.
-RESET_RELEASE = loop_deck.EARLY_RESET
+RESET_RELEASE = loop_deck.FAST_RESET
 RELEASE_CYCLE = loop_deck.RING_RELEASE_CYCLE
 SEED_CYCLE = RELEASE_CYCLE + 4
-LOCKED_SAMPLES = 6              # samples in lock from the seed's on
+LOCKED_SAMPLES = 8              # samples in lock from the seed's on
 STEP_SAMPLES = 10               # samples from the reference phase step on
 STEP_STEPS = 5.0
 COUNT_TOLERANCE = 1.5           # steps of P against the reference step
@@ -42,7 +41,7 @@ LAST_SAMPLE = STEP_EDGE + STEP_SAMPLES - 1
 
 
 def logic_presets(found, step_s):
-    """Cosim parameters from the band run: codes for 3.0 GHz, gain trims, e wrap and buffer offset."""
+    """Cosim parameters from the band run: codes for 3.0 GHz, gain trims, e wrap and an estimated offset."""
     buffer_steps = found["buffer_s"] / step_s
     rotate = round(1 + buffer_steps + RETIME_LEAD / step_s) % 18
     offset = 18 - buffer_steps + E_TO_N0_STEPS + rotate
@@ -67,41 +66,73 @@ def gain(value):
     return max(1, min(255, round(64 * value)))
 
 
+def wrapped_steps(steps):
+    return steps - 18 * round(steps / 18)
+
+
 def rises(data, column, start, stop, slope="rise"):
     found = measure("edges", data, column, "mid", f"{start:g}", f"{stop:g}", slope)
     return [found[f"edge_{k + 1}"] for k in range(int(found["count"]))]
 
 
-# FITTED OSCILLATOR
+# INSTANTS AT THE CORNER
 
-def model_parameters(context, found):
-    """The model's parameter file for the settled band, from the band run at this corner and step.
+def corner_instants(context, found):
+    """Sampler, retime and alignment decision instants at this corner, from block runs at the settled band.
 
-    The tuning curve is the parabola through the three measured codes, written at every code of their
-    span. Only range x1 runs, so ranges x3 and x9 carry 3 and 9 units and are never used. The sampler,
-    alignment and retime instants and the code delays are the model's typed-in nominal values."""
-    nominal = nominal_instants()
+    The sampler and retime instants come from the model bench's geometry and decision runs. The alignment
+    instant comes from the analog top's own alignment path, whose matched delay the model bench's bare
+    flop lacks."""
+    code = min(127, max(0, round(found["integral"])))
+    # The decision decks run one at a time, as the rest of this bench does: its three corners run side by
+    # side, and each run of the loop deck holds a core.
+    bench_model.WORKERS = 1
+    vbp, levels = bench_model.weight_levels(context, [code])
+    hz = loop_deck.fitted(found["points"], code)
+    shape = bench_model.geometry(context, found["word"], code, hz, vbp, levels)
+    instants, retime = bench_model.decisions(context, shape)
+    align = loop_deck.alignment_instant(context)
+    note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
+         + f"; retime {retime * 1e12:.1f}; alignment path {align * 1e12:.1f} (bare flop {instants[-1] * 1e12:.1f})")
+    return {"samplers": instants[:-1], "retime": retime, "align": align, "crossings": shape["crossings"]}
+
+
+# FITTED MODEL
+
+def model_parameters(context, found, instants):
+    """The model's parameter file: the band run's parabola for the settled band, written at every code of
+    its span, and the decision instants measured at this corner.
+
+    Band search in the model's cold start needs every band. The others take the settled band's curve
+    scaled by the band table's typical ratios, so only the search sees them. Only range x1 runs, so
+    ranges x3 and x9 carry 3 and 9 units. The code delays are the model's typed-in nominal values."""
+    typical = bench_model.band_table.read_frequencies(bench_model.ROOT / "rtl" / "band_table.sv")
+    words = bench_model.band_table.read_table(bench_model.ROOT / "rtl" / "band_table.sv")
+    if None in typical or words[found["band"]] != found["word"]:
+        raise BenchError("the band table gives no typical frequency for a band, or another word for the settled band")
     low, high = min(found["points"]), max(found["points"])
-    lines = ["reference_hz 250e6", f"word {found['band']} {found['word']}",
-             "source tuning parabola through the loop bench's open-loop codes " + ", ".join(map(str, sorted(found["points"]))),
-             "source instants typed-in nominal values, the buffer and clock delays from the band run"]
-    lines += [f"band {found['band']} {code} {loop_deck.fitted(found['points'], code):.9g}" for code in range(low, high + 1)]
+    lines = ["reference_hz 250e6",
+             "source tuning parabola through the loop bench's open-loop codes " + ", ".join(map(str, sorted(found["points"])))
+             + "; other bands scaled from it by the band table's typical ratios",
+             "source instants sampler, retime and alignment path measured at the corner; buffer and clock delays from the band run"]
+    for band in range(32):
+        scale = typical[band] / typical[found["band"]]
+        lines.append(f"word {band} {words[band]}")
+        lines += [f"band {band} {code} {loop_deck.fitted(found['points'], code) * scale:.9g}" for code in range(low, high + 1)]
     lines += [f"unit {index} {found['unit_hz'] * multiple:.6g}" for index, multiple in enumerate((1, 3, 9))]
     lines += [f"unit_at_hz {found['first_hz']:.6g}", "unit_exponent 2"]
-    lines += [f"sampler {node} {nominal['sampler_rising']:.6g} {nominal['sampler_falling']:.6g}" for node in range(9)]
-    lines += [f"align {nominal['align']:.6g}", f"retime {nominal['retime']:.6g}",
+    samplers = instants["samplers"]
+    for node in range(9):
+        rising, falling = instants["crossings"][node]
+        lines.append(f"crossing {node} {rising:.6f} {falling:.6f}")
+        lines.append(f"sampler {node} {samplers[2 * node]:.6g} {samplers[2 * node + 1]:.6g}")
+    lines += [f"align {instants['align']:.6g}", f"retime {instants['retime']:.6g}",
               f"buffer_delay {found['buffer_s']:.6g}", f"clock_delay {found['clock_s']:.6g}",
-              f"switch_delay {nominal['switch_delay']:.6g}", f"code_delay {nominal['code_delay']:.6g}",
+              f"switch_delay {bench_model.SWITCH_DELAY_S:.6g}", f"code_delay {bench_model.CODE_DELAY_S:.6g}",
               "vbp_step 0", "vbp_time_constant 0"]
     path = context.path("loop_parameters.txt")
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def nominal_instants():
-    """The decision instants and delays of the model's nominal parameter set (model/parameters.cpp)."""
-    return {"sampler_rising": 4e-12, "sampler_falling": 12e-12, "align": 8e-12, "retime": -1.5e-12,
-            "switch_delay": 50e-12, "code_delay": 0.8e-9}
 
 
 def band_run_timing(found):
@@ -111,8 +142,9 @@ def band_run_timing(found):
     first = hold + loop_deck.RING_START
     last = first + loop_deck.MEASURE
     buffer = measure("phase", data, "xtop.n0", "clk_out", "mid", f"{first:g}", f"{last:g}")
-    reference = rises(data, "fref_s", 0, loop_deck.REFERENCE_DELAY + 0.5e-9)
-    clock = rises(data, "clk_ref", 0, loop_deck.REFERENCE_DELAY + 0.5e-9)
+    early = loop_deck.reference_edge(0, hold=True) + 0.5e-9
+    reference = rises(data, "fref_s", 0, early)
+    clock = rises(data, "clk_ref", 0, early)
     release = rises(data, "ring_en_b", hold - 0.1e-9, hold + 0.2e-9, "fall")
     if len(reference) != 1 or len(clock) != 1 or len(release) != 1:
         raise BenchError("the band run shows no single first fref_s rise, clk_ref rise or ring release")
@@ -130,16 +162,35 @@ def band_run_timing(found):
          f"from fref_s, first ring rise {found['start_s'] * 1e12:.1f} ps after ring_en_b")
 
 
-def placement(found, integral):
-    """Reference shift from edge RELEASE_CYCLE + 1 on that puts a clk_out rise on the seed's fref_s rise.
+def placement(found, integral, target):
+    """Reference shift from edge RELEASE_CYCLE + 1 on that puts a clk_out rise target (s) after the seed's
+    fref_s rise.
 
     The ring runs from its release to the seed at the integer part of the preset word with the centre
     loads, and its start delay scales with its period from the band run's start at the middle code."""
     period = 1 / loop_deck.fitted(found["points"], math.floor(integral))
-    release = found["clk_ref0"] + RELEASE_CYCLE * loop_deck.REFERENCE_PERIOD + loop_deck.BRIDGE_DELAY
+    since = lambda cycle: loop_deck.reference_edge(cycle, hold=True) - loop_deck.reference_edge(0, hold=True)
+    release = found["clk_ref0"] + since(RELEASE_CYCLE) + loop_deck.BRIDGE_DELAY
     origin = release + found["start_s"] * period * found["first_hz"]
-    reference = found["fref_s0"] + FIRST_SAMPLE * loop_deck.REFERENCE_PERIOD
-    return (origin + found["buffer_s"] - reference) % period
+    reference = found["fref_s0"] + since(FIRST_SAMPLE)
+    return (origin + found["buffer_s"] - reference - target) % period
+
+
+# STEP RESPONSE AGREEMENT
+
+def agreement(transistor, model, before, step):
+    """Largest difference between two step responses as a share of the model's own correction (%).
+
+    Each response is taken from its own phase on sample before; the samples after it are compared. A
+    reference step that comes later by step moves clk_out after fref_s by -step in a loop that does not
+    correct, so the model's correction at a sample is its response plus step."""
+    if len(transistor) != len(model) or not 0 <= before < len(model) - 1:
+        raise BenchError("the step responses to compare differ in length or have no sample after the step")
+    responses = [(a - transistor[before], b - model[before]) for a, b in zip(transistor[before + 1:], model[before + 1:])]
+    correction = max(abs(b + step) for _, b in responses)
+    if correction <= 0.05 * step:
+        raise BenchError(f"the model corrects only {correction * 1e12:.2f} ps of the step, too little to compare against")
+    return max(abs(a - b) for a, b in responses) / correction * 100
 
 
 # TRANSISTOR RUN
@@ -151,35 +202,40 @@ def main(context):
     found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], max_step, bias)
     band_run_timing(found)
     presets = logic_presets(found, step_s)
-    note(f"presets at {context.corner}: " + ", ".join(f"{name} {value}" for name, value in presets.items())
+    note(f"band run presets at {context.corner}: " + ", ".join(f"{name} {value}" for name, value in presets.items())
          + f"; K {found['k_hz'] / 1e6:.3f} MHz, unit {found['unit_hz'] / 1e6:.3f} MHz")
 
-    # SETTLING RUN
-    parameters = model_parameters(context, found)
-    start = {"fcw": FCW, "band": found["band"], "integral": presets["INTEGRAL_PRESET"] / 4096,
-             "gain_i": presets["GAIN_I"] / 64, "gain_p": presets["GAIN_P"] / 64, "range": 0,
-             "offset": presets["PHASE_OFFSET"] / OFFSET_UNITS_PER_STEP}
-    arguments = [f"{name}={value}" for name, value in start.items()]
-    settled = bench_model.run_model(context, parameters, "settle", *arguments,
-                                    f"phase={SETTLE_START_STEPS}", f"cycles={SETTLE_CYCLES}")
-    note(f"settling run: lock at cycle {settled['lock_cycle']:.0f} of {SETTLE_CYCLES}, I = {settled['integral']:.4f}, "
-         f"mean P {settled['mean_phase_steps']:+.3f} steps, worst {settled['worst_phase_steps']:.3f} over the last 32")
-    if not settled["locked"]:
-        raise BenchError(f"the settling run did not hold lock over its last 32 of {SETTLE_CYCLES} cycles")
-    presets.update(INTEGRAL_PRESET=round(settled["integral"] * 4096), TRACKING=1)
+    # COLD START OF THE MODEL
+    instants = corner_instants(context, found)
+    parameters = model_parameters(context, found, instants)
+    gains = {"gain_i": presets["GAIN_I"] / 64, "gain_p": presets["GAIN_P"] / 64}
+    aligned = bench_model.run_model(context, parameters, "aligned", f"fcw={FCW}",
+                                    *[f"{name}={value}" for name, value in gains.items()])
+    note(f"model cold start: lock at cycle {aligned['lock_cycle']:.0f}, band {aligned['band']:.0f}, range "
+         f"{aligned['range']:.0f}, I = {aligned['integral']:.4f}, clk_out {aligned['phase_ps']:+.2f} ps after fref_s "
+         f"({aligned['phase_rms_ps']:.2f} ps rms); override offset {aligned['offset_steps']:+.4f} steps holds "
+         f"{aligned['override_phase_ps']:+.2f} ps")
+    if aligned["band"] != found["band"] or aligned["range"] != 0:
+        raise BenchError(f"the model's cold start settled in band {aligned['band']:.0f}, range {aligned['range']:.0f}, "
+                         f"not in the band run's band {found['band']} at range x1")
+    offset = wrapped_steps(aligned["offset_steps"] + presets["EDGE_ROTATE"] - MODEL_EDGE_ROTATE)
+    presets.update(INTEGRAL_PRESET=round(aligned["integral"] * 4096), PHASE_OFFSET=round(offset * OFFSET_UNITS_PER_STEP),
+                   TRACKING=1)
 
     # PLACEMENT AND RUN
-    shift = placement(found, settled["integral"])
-    note(f"reference shifted by {shift * 1e12:.1f} ps from edge {RELEASE_CYCLE + 1} on")
-    held = loop_deck.setting(found["word"], math.floor(settled["integral"]))
+    target = aligned["override_phase_ps"] * 1e-12
+    shift = placement(found, aligned["integral"], target)
+    note(f"reference shifted by {shift * 1e12:.1f} ps from edge {RELEASE_CYCLE + 1} on, for clk_out "
+         f"{target * 1e12:+.1f} ps after the seed's fref_s rise")
+    held = loop_deck.setting(found["word"], math.floor(aligned["integral"]))
     logic, mask = loop_deck.held_logic(context, presets, held)
     start_bias = loop_deck.held_state(context, "held_loop", held, bias)
-    stop = (loop_deck.reference_edge(LAST_SAMPLE + 1, STEP_STEPS * step_s, STEP_EDGE, shift, RELEASE_CYCLE + 1)
-            + loop_deck.REFERENCE_PERIOD / 2 + 0.3e-9)
+    edge = lambda cycle: loop_deck.reference_edge(cycle, STEP_STEPS * step_s, STEP_EDGE, shift, RELEASE_CYCLE + 1, hold=True)
+    stop = edge(LAST_SAMPLE + 1) + loop_deck.REFERENCE_PERIOD / 2 + 0.3e-9
     signals = ["ref_in", "fref_s", "clk_out", "clk_ref", "xtop.n0", "ring_en_b", "locked"] + [f"p{bit}" for bit in range(14)]
     body = "\n".join([
         loop_deck.source_lines(STEP_STEPS * step_s, LAST_SAMPLE + 4 - loop_deck.CLOSE_CYCLES, STEP_EDGE, shift,
-                               RELEASE_CYCLE + 1, RESET_RELEASE),
+                               RELEASE_CYCLE + 1, RESET_RELEASE, hold=True),
         loop_deck.analog_top_lines(),
         loop_deck.initial_lines(context, start_bias),
         loop_deck.logic_lines(logic, mask=mask),
@@ -191,8 +247,10 @@ def main(context):
     deck = context.write_deck("loop", body, include=loop_deck.INCLUDES)
     run = context.run_ngspice(deck, minutes=60)
     data = str(context.path("loop.txt"))
+    devices = loop_deck.device_count(run.log)
+    note(f"transistor run: {devices} devices, {run.cpu_seconds:.0f} s CPU")
 
-    phases, words = judge_run(data, shift, step_s)
+    phases, words = judge_run(data, edge)
     static = phases[:LOCKED_SAMPLES]
     in_lock = words[:LOCKED_SAMPLES]
     jump = words[LOCKED_SAMPLES] - words[LOCKED_SAMPLES - 1]
@@ -200,37 +258,38 @@ def main(context):
     count_right = abs(jump + STEP_STEPS) <= COUNT_TOLERANCE
     correction_right = pulled >= 1.0 and abs(words[-1]) < abs(words[LOCKED_SAMPLES])
     in_window = max(abs(word) for word in in_lock) <= LOCK_WINDOW
+    half = LOCKED_SAMPLES // 2
+    drift = sum(static[half:]) / (LOCKED_SAMPLES - half) - sum(static[:half]) / half
     note("P after each sample: " + " ".join(f"{word:+.2f}" for word in words))
     note("clk_out after fref_s: " + " ".join(f"{phase * 1e12:+.1f}" for phase in phases) + " ps")
-    note(f"in lock: |P| worst {max(abs(word) for word in in_lock):.3f} steps; step: P moved {jump:+.2f} steps "
-         f"against {-STEP_STEPS:+.1f}; then {pulled:+.2f} steps over {STEP_SAMPLES - 1} cycles")
+    note(f"in lock: |P| worst {max(abs(word) for word in in_lock):.3f} steps, mean phase of the second half less the "
+         f"first {drift * 1e12:+.2f} ps; step: P moved {jump:+.2f} steps against {-STEP_STEPS:+.1f}, then "
+         f"{pulled:+.2f} steps over {STEP_SAMPLES - 1} cycles")
 
     # MODEL FROM THE SAME START
-    # Each step response is taken from its own phase on the last sample before the step, so that the
-    # comparison holds the proportional path and the latency, and the frequency each run had before.
-    model = model_phases(context, parameters, start, settled, data, shift, step_s, words[0])
-    before = LOCKED_SAMPLES - 1
-    differences = [abs((a - phases[before]) - (b - model[before]))
-                   for a, b in zip(phases[LOCKED_SAMPLES:], model[LOCKED_SAMPLES:])]
-    note("model clk_out after fref_s: " + " ".join(f"{phase * 1e12:+.1f}" for phase in model) + " ps")
+    start = dict(fcw=FCW, band=found["band"], integral=presets["INTEGRAL_PRESET"] / 4096, range=0,
+                 offset=aligned["offset_steps"], tracking=1, **gains)
+    model, model_seed = model_phases(context, parameters, start, data, edge, step_s)
+    note("model clk_out after fref_s: " + " ".join(f"{phase * 1e12:+.1f}" for phase in model)
+         + f" ps; P at the seed {model_seed:+.2f} steps in the model, {words[0]:+.2f} on transistors")
 
     emit("locked", 1 if in_window and count_right and correction_right else 0)
     emit("phase_error_ps", abs(sum(static) / len(static)) * 1e12)
-    emit("model_error_pct", max(differences) / (STEP_STEPS * step_s) * 100)
-    emit("settle_lock_cycle", settled["lock_cycle"])
-    emit("settle_start_steps", SETTLE_START_STEPS)
+    emit("model_error_pct", agreement(phases, model, LOCKED_SAMPLES - 1, STEP_STEPS * step_s))
+    emit("lock_drift_ps", abs(drift) * 1e12)
+    emit("cold_lock_cycle", aligned["lock_cycle"])
+    emit("model_phase_ps", aligned["phase_ps"])
     emit("lock_worst_steps", max(abs(word) for word in in_lock))
     emit("step_jump_steps", abs(jump))
     emit("step_pull_steps", pulled)
-    emit("devices", loop_deck.device_count(run.log))
+    emit("devices", devices)
     emit("loop_cpu_seconds", run.cpu_seconds)
     emit("cpu_seconds", context.cpu_seconds)
 
 
-def judge_run(data, shift, step_s):
+def judge_run(data, edge):
     """clk_out after fref_s (s) and P (steps) for each sample from the seed's to the last, after checking
     that the ring was released and the seed taken on the planned clk_ref rises."""
-    edge = lambda cycle: loop_deck.reference_edge(cycle, STEP_STEPS * step_s, STEP_EDGE, shift, RELEASE_CYCLE + 1)
     period = loop_deck.REFERENCE_PERIOD
     release = rises(data, "ring_en_b", 0, edge(LAST_SAMPLE + 1), "fall")
     if len(release) != 1 or not edge(RELEASE_CYCLE) < release[0] < edge(RELEASE_CYCLE) + 0.2e-9:
@@ -256,26 +315,21 @@ def judge_run(data, shift, step_s):
     return phases, [found[f"word_{k + 1}"] for k in range(count)]
 
 
-def model_phases(context, parameters, start, settled, data, shift, step_s, seed_steps):
-    """clk_out after fref_s from the model, started with the transistor run's codes and its ring phase at
-    the first fref_s rise after the release, with the same step on the same rise. The model's sampler
-    instants are typed-in, so its phase offset is moved until its P at the seed is the transistor run's."""
-    edge = lambda cycle: loop_deck.reference_edge(cycle, STEP_STEPS * step_s, STEP_EDGE, shift, RELEASE_CYCLE + 1)
+def model_phases(context, parameters, start, data, edge, step_s):
+    """clk_out after fref_s from the model, started from the transistor run's state with its ring phase at
+    the first fref_s rise after the release, with the same step on the same rise, and the model's P at
+    the seed."""
     first = RELEASE_CYCLE + 1
     placed = measure("phase-cycles", data, "fref_s", "clk_out", "mid", f"{edge(first) - 0.2e-9:g}", f"{edge(first) + 0.2e-9:g}")
     if placed["cycles"] != 1:
         raise BenchError("no clk_out rise around the first fref_s rise after the release")
     period = 1 / TARGET_HZ
     phase_steps = 18 * (placed["error_1"] % period) / period
-    offset = int(settled["released_cycle"]) - first
-    begin = dict(start, integral=round(settled["integral"] * 4096) / 4096, tracking=1)
-    for _ in range(2):
-        fref, clk_out, steps = bench_model.step_response(context, parameters, begin, f"{phase_steps:.4f}", STEP_STEPS,
-                                                         STEP_EDGE + offset, LAST_SAMPLE + offset + 2)
-        moved = steps[SEED_CYCLE + offset] - seed_steps
-        begin["offset"] = begin["offset"] + moved
-    if abs(steps[SEED_CYCLE + offset] - seed_steps) > 0.5:
-        raise BenchError(f"the model's P at the seed stays {steps[SEED_CYCLE + offset]:+.2f} steps against {seed_steps:+.2f}")
+    arguments = [f"{name}={value}" for name, value in start.items() if name != "tracking"]
+    released = bench_model.run_model(context, parameters, "settle", *arguments, f"phase={phase_steps:.4f}", "cycles=64")
+    offset = int(released["released_cycle"]) - first
+    fref, clk_out, steps = bench_model.step_response(context, parameters, start, f"{phase_steps:.4f}", STEP_STEPS,
+                                                     STEP_EDGE + offset, LAST_SAMPLE + offset + 2)
     phases = []
     for cycle in range(FIRST_SAMPLE, LAST_SAMPLE + 1):
         reference = fref[cycle + offset]
@@ -284,4 +338,4 @@ def model_phases(context, parameters, start, settled, data, shift, step_s, seed_
             raise BenchError("the model run has no clk_out rise after a compared fref_s rise")
         error = following - reference
         phases.append(error - period if error > period / 2 else error)
-    return phases
+    return phases, steps[SEED_CYCLE + offset]

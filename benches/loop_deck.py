@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 
+import bench_model
 from spicerun import BenchError, measure, note
 
 REFERENCE_PERIOD = 4e-9
@@ -23,14 +24,14 @@ def bus(name, width, high_first=False):
     return " ".join(f"{name}{index}" for index in order)
 
 
-def stop_time(cycles=CYCLES):
+def stop_time(cycles=CYCLES, hold=False):
     """The end of the judged window and one more nanosecond, for the clk_out edge after its last fref_s edge."""
-    return window(cycles)[1] + 1e-9
+    return window(cycles, hold)[1] + 1e-9
 
 
-def window(cycles=CYCLES):
+def window(cycles=CYCLES, hold=False):
     """The last 16 reference cycles, where locked and the static phase error are taken."""
-    end = REFERENCE_DELAY + (CLOSE_CYCLES + cycles) * REFERENCE_PERIOD
+    end = reference_edge(CLOSE_CYCLES + cycles, hold=hold)
     return end - 16 * REFERENCE_PERIOD, end
 
 
@@ -262,16 +263,17 @@ def read_last_voltages(path):
 # SOURCES
 
 def source_lines(step=0.0, cycles=CYCLES, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None,
-                 reset_release=RESET_RELEASE):
+                 reset_release=RESET_RELEASE, hold=False):
     """Supply, reset and the reference through a kit-device driver inverter with real edges.
 
     From reference edge step_cycle on, every edge comes later by step (s), a phase step that the loop must
     follow; from shift_cycle on, later by shift as well, which places the reference against a ring started
-    earlier. The driver inverts, so the source falls where ref_in rises."""
+    earlier. With hold, the edges up to the ring's release come at the short hold period. The driver
+    inverts, so the source falls where ref_in rises."""
     edge, points = 20e-12, ["0 {vdd}"]
     for cycle in range(CLOSE_CYCLES + cycles + 2):
-        start = reference_edge(cycle, step, step_cycle, shift, shift_cycle)
-        middle = start + REFERENCE_PERIOD / 2
+        start = reference_edge(cycle, step, step_cycle, shift, shift_cycle, hold)
+        middle = start + (HOLD_PERIOD if hold and cycle < RING_RELEASE_CYCLE else REFERENCE_PERIOD) / 2
         points += [f"{start:.6e} {{vdd}}", f"{start + edge:.6e} 0", f"{middle:.6e} 0", f"{middle + edge:.6e} {{vdd}}"]
     return f"""
 * SUPPLY AND REFERENCE
@@ -283,9 +285,12 @@ vreset reset_n 0 pwl(0 0 {reset_release:g} 0 {reset_release + 20e-12:g} {{vdd}})
 """
 
 
-def reference_edge(cycle, step=0.0, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None):
+def reference_edge(cycle, step=0.0, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None, hold=False):
     """Source time of reference edge cycle."""
-    time = REFERENCE_DELAY + cycle * REFERENCE_PERIOD
+    if hold:
+        time = HOLD_DELAY + min(cycle, RING_RELEASE_CYCLE) * HOLD_PERIOD + max(cycle - RING_RELEASE_CYCLE, 0) * REFERENCE_PERIOD
+    else:
+        time = REFERENCE_DELAY + cycle * REFERENCE_PERIOD
     if step and cycle >= step_cycle:
         time += step
     if shift_cycle is not None and cycle >= shift_cycle:
@@ -320,9 +325,9 @@ def device_count(log):
 
 # RESULTS
 
-def judge(context, data, fcw, cycles_column="clk_out", reference_column="fref_s", cycles=CYCLES):
+def judge(context, data, fcw, cycles_column="clk_out", reference_column="fref_s", cycles=CYCLES, hold=False):
     """locked, phase_error_ps and the frequency error over the last 16 cycles, from the waveforms."""
-    start, end = window(cycles)
+    start, end = window(cycles, hold)
     frequency = measure("freq", data, cycles_column, "mid", f"{start:g}", f"{end:g}")
     phase = measure("phase", data, reference_column, cycles_column, "mid", f"{start:g}", f"{end:g}")
     steps = measure("word", data, "clk_ref", "mid", f"{start:g}", f"{end:g}", "4", *[f"p{bit}" for bit in range(14)])
@@ -340,12 +345,16 @@ def judge(context, data, fcw, cycles_column="clk_out", reference_column="fref_s"
 # The open-loop runs start as the loop run does, from the held state, and release the ring on the same
 # clk_ref rise. The bias is still recovering from the start then, and the ring runs from the same bias in
 # both.
+# While the ring is held the logic only counts the reference edges up to its release, so those come at a
+# short period, which saves about 6.6 ns of the deck in each run. Reset is released before the first.
 RING_RELEASE_CYCLE = 2          # clk_ref rise that releases the ring, with reset released before the first
-EARLY_RESET = 0.8e-9
+HOLD_DELAY = 0.4e-9             # first source edge
+HOLD_PERIOD = 1e-9
+FAST_RESET = 0.2e-9
 CLOCK_LAG = 27e-12              # source edge to clk_ref rise
 BRIDGE_DELAY = 21e-12           # clk_ref rise to ring_en_b's midpoint through the logic and its bridges
 RELEASE_EDGE = 20e-12           # bridge edge
-HOLD_END = REFERENCE_DELAY + RING_RELEASE_CYCLE * REFERENCE_PERIOD + CLOCK_LAG + BRIDGE_DELAY - RELEASE_EDGE / 2
+HOLD_END = HOLD_DELAY + RING_RELEASE_CYCLE * HOLD_PERIOD + CLOCK_LAG + BRIDGE_DELAY - RELEASE_EDGE / 2
 RING_START = 1e-9               # ring start transient before the first measured cycle
 LOAD_SETTLE = 0.5e-9            # proportional loads switched alone
 CODE_SETTLE = 2.5e-9            # the weights' tail after a step of 40 codes
@@ -401,7 +410,7 @@ def open_loop(context, name, settings, max_step, bias, signals=("clk_out",)):
     """clk_out frequency at each setting, from one run of the loop's analog top with the codes held."""
     starts = segment_starts(settings)
     body = "\n".join([
-        source_lines(reset_release=EARLY_RESET),
+        source_lines(reset_release=FAST_RESET, hold=True),
         analog_top_lines(),
         code_sources(settings),
         initial_lines(context, bias),
@@ -411,6 +420,7 @@ def open_loop(context, name, settings, max_step, bias, signals=("clk_out",)):
     ])
     deck = context.write_deck(name, body, include=INCLUDES)
     run = context.run_ngspice(deck, minutes=30)
+    note(f"open-loop run {name}: {device_count(run.log)} devices, {run.cpu_seconds:.0f} s CPU")
     data = str(context.path(f"{name}.txt"))
     frequencies = []
     for level, start in zip(settings, starts):
@@ -478,3 +488,74 @@ def code_for(codes, frequencies, target_hz):
             raise BenchError("the fitted f(I) turns over inside the measured span")
         code -= (value - target_hz) / slope
     return code, first + second * (2 * code - x0 - x1)
+
+
+# ALIGNMENT INSTANT
+# The alignment path of the analog top decides on fref_s from the real ref_retime, loaded by the
+# sampler's nine clocks, while clk_out comes from the real out_buffer driven with 10 ps edges at 3.0 GHz
+# and loaded as in the top. The clk_out rise is moved against the fref_s rise until the decision flips.
+
+ALIGN_EDGE = 0.5e-9             # ref_in rise, after one clk_out cycle
+ALIGN_STOP = 1.25e-9
+# The span stays within the 167 ps that clk_out is high, so its fall never reaches the decision.
+ALIGN_SEARCH = (-60e-12, 90e-12)
+ALIGN_ITERATIONS = 8
+ALIGN_PERIOD = 1 / 3.0e9
+
+
+def alignment_deck(context, name, rise, path="xalign_path clk_out fref_s align vdd 0 align_path"):
+    """One decision of the alignment path, with the clk_out source rising at rise (s)."""
+    vdd = context.vdd
+    period = ALIGN_PERIOD
+    first = rise - period * math.ceil((rise - 0.05e-9) / period)
+    lines = bench_model.reference_lines(context, ALIGN_EDGE)
+    lines += ["xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
+              f"Vckv ckv_source 0 pulse(0 {vdd:.6g} {first:.6g} 10p 10p {0.5 * period - 10e-12:.6g} {period:.6g})",
+              "Rckv ckv_source n0 1k", "Cn0 n0 0 {wire_cap*wire_scale}",
+              "xbuffer n0 clk_out vdd 0 out_buffer", f"Ctile clk_out 0 {TILE_LOAD:g}",
+              "Cfref_s fref_s 0 {wire_cap*wire_scale}", "Cckr ckr 0 {wire_cap}"]
+    lines += [line.replace(" ckv ", " clk_out ") for line in bench_model.gate_loads("phase_counter", "ckv", "counter_clock")]
+    lines += bench_model.gate_loads("phase_counter", "ckr", "counter_capture")
+    for flop in range(9):
+        lines += [line.replace(" clk ", " fref_s ") for line in bench_model.gate_loads("sample_flop", "clk", f"sampler{flop}_clock")]
+    lines += [path, "xpin_align align vdd 0 logic_input", "xpin_clk_ref clk_ref vdd 0 logic_input"]
+    control = [".control", "set wr_singlescale", f"tran 1p {ALIGN_STOP:.4g} 0 2p uic",
+               f"wrdata {name}.txt v(fref_s) v(clk_out)",
+               f"meas tran decided find v(align) at={ALIGN_STOP - 5e-12:.6g}", ".endc"]
+    return context.write_deck(name, "\n".join(lines + control), include=("caiven_analog.sp",))
+
+
+def alignment_instant(context, tag="align", path=None):
+    """Time from the fref_s rise to the clk_out rise (both at mid-supply) where the alignment path's
+    decision flips: a clk_out rise before it reads high."""
+    mid = context.vdd / 2
+
+    def decide(name, rise):
+        extra = {} if path is None else {"path": path}
+        run = context.run_ngspice(alignment_deck(context, name, rise, **extra), minutes=10)
+        data = str(context.path(f"{name}.txt"))
+        fref = measure("edges", data, 1, f"{mid:.6g}", "0.1e-9", f"{ALIGN_STOP:g}", "rise")
+        clock = measure("edges", data, 2, f"{mid:.6g}", "0.1e-9", f"{ALIGN_STOP:g}", "rise")
+        if fref.get("count") != 1 or not clock.get("count"):
+            raise BenchError(f"alignment run {name}: fref_s did not rise once, or clk_out never rose")
+        edges = [clock[f"edge_{k + 1}"] for k in range(int(clock["count"]))]
+        nearest = min(edges, key=lambda time: abs(time - fref["edge_1"]))
+        return run.need("decided") > mid, nearest - fref["edge_1"]
+
+    # The buffer and retime delays are found from a probe run, then the source is bisected.
+    _, offset = decide(f"{tag}_probe", ALIGN_EDGE)
+    guess = ALIGN_EDGE - offset
+    early, late = guess + ALIGN_SEARCH[0], guess + ALIGN_SEARCH[1]
+    ends = [decide(f"{tag}_early", early), decide(f"{tag}_late", late)]
+    if not ends[0][0] or ends[1][0]:
+        raise BenchError(f"alignment path: the decision does not flip from {ALIGN_SEARCH[0] * 1e12:.0f} to "
+                         f"{ALIGN_SEARCH[1] * 1e12:.0f} ps after the fref_s rise")
+    instants = [ends[0][1], ends[1][1]]
+    for iteration in range(ALIGN_ITERATIONS):
+        middle = 0.5 * (early + late)
+        high, instant = decide(f"{tag}_{iteration}", middle)
+        if high:
+            early, instants[0] = middle, instant
+        else:
+            late, instants[1] = middle, instant
+    return 0.5 * (instants[0] + instants[1])

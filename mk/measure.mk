@@ -16,7 +16,7 @@ build/bin/measure_test: tests/measure/test_measure.cpp $(MEASURE_LIBRARY) $(MEAS
 	@mkdir -p $(@D)
 	g++ $(MEASURE_FLAGS) -Itools/measure -o $@ tests/measure/test_measure.cpp $(MEASURE_LIBRARY)
 
-# Both suites run even when the first fails, and the last line sums them.
+# Every suite runs even when one fails, and the last line sums them.
 measure-test: build/bin/caiven_measure build/bin/measure_test
 	@mkdir -p build/test
 	@status=0; \
@@ -24,6 +24,9 @@ measure-test: build/bin/caiven_measure build/bin/measure_test
 	cat build/test/measure.out; \
 	python3 tests/measure/test_spicerun.py > build/test/spicerun.out 2>&1 || status=1; \
 	cat build/test/spicerun.out; \
+	python3 tests/measure/test_loop_figures.py > build/test/loop_figures.out 2>&1 || status=1; \
+	cat build/test/loop_figures.out; \
 	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
-	     END { if (n < 2) f += 2 - n; print p " passed, " f " failed" }' build/test/measure.out build/test/spicerun.out; \
+	     END { if (n < 3) f += 3 - n; print p " passed, " f " failed" }' build/test/measure.out build/test/spicerun.out \
+	    build/test/loop_figures.out; \
 	exit $$status

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <memory>
 #include <stdexcept>
 
@@ -527,6 +528,103 @@ Wander phase_wander(const Parameters &parameters, int fcw, long settle, long cyc
     if (k) result.largest_step_ps = std::max(result.largest_step_ps, std::fabs(phase[k] - phase[k - 1]));
   }
   result.rms_ps = std::sqrt(result.rms_ps);
+  return result;
+}
+
+}  // namespace caiven
+
+namespace caiven {
+
+namespace {
+
+struct PhaseWindow {
+  double mean_s = 0.0;
+  double rms_s = 0.0;
+  double integral = 0.0;
+  double worst_steps = 0.0;
+  bool locked = true;
+};
+
+// Mean and spread of the time from each fref_s rise to the next clk_out rise over the last cycles.
+PhaseWindow last_window(const Loop &loop, long cycles) {
+  const auto &records = loop.records;
+  const auto &edges = loop.clk_out_edges;
+  if (static_cast<long>(records.size()) < cycles + 2) throw std::runtime_error("the run is shorter than its window");
+  PhaseWindow result;
+  std::vector<double> phase;
+  for (std::size_t k = records.size() - cycles - 1; k + 1 < records.size(); ++k) {
+    auto next = std::lower_bound(edges.begin(), edges.end(), records[k].fref);
+    if (next == edges.end() || next + 1 == edges.end()) throw std::runtime_error("no clk_out rise after a reference edge");
+    double period = *(next + 1) - *next;
+    double offset = *next - records[k].fref;
+    if (offset > 0.5 * period) offset -= period;
+    phase.push_back(offset);
+    result.integral += records[k].status.integral / cycles;
+    result.worst_steps = std::max(result.worst_steps, std::fabs(records[k].status.phase_error));
+    result.locked = result.locked && records[k].status.locked;
+  }
+  for (double value : phase) result.mean_s += value / phase.size();
+  for (double value : phase) result.rms_s += (value - result.mean_s) * (value - result.mean_s) / phase.size();
+  result.rms_s = std::sqrt(result.rms_s);
+  return result;
+}
+
+}  // namespace
+
+// ALIGNED START
+// The offset is not an output of the core, so it is found from the lock point that it sets. An override
+// start runs without the alignment flop's fine term, so its lock point moves with the offset in runs
+// about a TDC step long, with gaps between them, and it may not reach the cold start's lock point
+// exactly. Override starts at the cold start's codes are run at offsets a sixteenth of a step apart
+// around the guess, and the one whose mean phase comes nearest the cold start's is taken.
+AlignedStart aligned_start(const Parameters &parameters, int fcw, double gain_integral, double gain_proportional,
+                           double offset_guess, long settle, long window_cycles) {
+  constexpr int kSpan = 144;             // sixteenths of a step each side of the guess, half a cycle
+  constexpr long kOverrideSettle = 1000;
+  const double step_s = 1.0 / (fcw * parameters.reference_hz * 18.0);
+  const double resolution = fcw / 256.0;   // one offset unit, steps
+
+  ColdTile tile(parameters, fcw, 0.0);
+  tile.loop.keep_edges = true;
+  AlignedStart result;
+  result.lock_cycle = tile.run_until_locked(kColdStartLimit);
+  if (result.lock_cycle == -1) throw std::runtime_error("the cold start ended in cal_fail");
+  if (result.lock_cycle < 0) throw std::runtime_error("no lock after the cold start");
+  tile.run(settle + window_cycles);
+  PhaseWindow cold = last_window(tile.loop, window_cycles);
+  if (!cold.locked) throw std::runtime_error("the lock flag fell in the cold start's window");
+  const RingCodes &codes = tile.loop.records.back().codes;
+  result.band = codes.band;
+  result.range = codes.range;
+  result.integral = std::round(cold.integral * 4096.0) / 4096.0;
+  result.phase_s = cold.mean_s;
+  result.phase_rms_s = cold.rms_s;
+  result.worst_steps = cold.worst_steps;
+
+  StartState start;
+  start.fcw = fcw;
+  start.band = result.band;
+  start.range = result.range;
+  start.integral = result.integral;
+  start.gain_integral = gain_integral;
+  start.gain_proportional = gain_proportional;
+  start.tracking = true;
+  double best = 1.0;
+  for (int k = -kSpan; k <= kSpan; ++k) {
+    start.phase_offset = std::round((offset_guess + k / 16.0) / resolution) * resolution;
+    Session session(parameters, start, result.phase_s / step_s);
+    session.loop.keep_edges = true;
+    session.run(kOverrideSettle + window_cycles);
+    PhaseWindow held = last_window(session.loop, window_cycles);
+    double miss = std::fabs(held.mean_s - result.phase_s);
+    if (held.locked && miss < best) {
+      best = miss;
+      result.offset_steps = start.phase_offset;
+      result.override_phase_s = held.mean_s;
+      result.from_guess = k / 16.0;
+    }
+  }
+  if (best >= 1.0) throw std::runtime_error("no override start around the guessed offset holds lock");
   return result;
 }
 

@@ -167,3 +167,24 @@ struct Settled {
 Settled settle_run(const Parameters &parameters, const StartState &start, double phase_steps, long cycles);
 
 }  // namespace caiven
+
+namespace caiven {
+
+// The state that the product's own cold start reaches, phase alignment included, and the override
+// offset whose lock point comes nearest it from an override start at those codes.
+struct AlignedStart {
+  long lock_cycle = -1;          // first lock after reset
+  int band = 0;
+  int range = 0;
+  double integral = 0.0;         // mean I over the window, LSB
+  double phase_s = 0.0;          // mean time from fref_s to the next clk_out rise over the window
+  double phase_rms_s = 0.0;
+  double worst_steps = 0.0;      // largest |P| over the window
+  double offset_steps = 0.0;     // override offset with the same lock point
+  double override_phase_s = 0.0; // mean phase of the override start at that offset
+  double from_guess = 0.0;       // offset less the guess, steps
+};
+AlignedStart aligned_start(const Parameters &parameters, int fcw, double gain_integral, double gain_proportional,
+                           double offset_guess, long settle, long window_cycles);
+
+}  // namespace caiven

@@ -25,7 +25,8 @@ const char *kUsage =
     "  wander      fcw [settle=2000] [cycles=1000]\n"
     "  step        fcw [band integral gain_i gain_p range offset tracking fraction]\n"
     "              [phase=0] [step=0] [step_cycle=20] [cycles=60]\n"
-    "  settle      fcw [band integral gain_i gain_p range offset] [phase=0] [cycles=160]\n";
+    "  settle      fcw [band integral gain_i gain_p range offset] [phase=0] [cycles=160]\n"
+    "  aligned     fcw gain_i gain_p [offset=0] [settle=12000] [window=256]\n";
 
 class Options {
  public:
@@ -143,6 +144,8 @@ StartState given_start(const Parameters &parameters, Options &options) {
   return start;
 }
 
+void aligned_command(const Parameters &parameters, Options &options);
+
 int run(int argc, char **argv) {
   if (argc < 3) throw std::invalid_argument(kUsage);
   std::string source = argv[1];
@@ -225,6 +228,8 @@ int run(int argc, char **argv) {
     print("integral", result.integral);
     print("mean_phase_steps", result.mean_steps);
     print("worst_phase_steps", result.worst_steps);
+  } else if (command == "aligned") {
+    aligned_command(parameters, options);
   } else {
     throw std::invalid_argument("unknown command " + command + "\n" + kUsage);
   }
@@ -245,3 +250,29 @@ int main(int argc, char **argv) {
   std::fprintf(stderr, "# caiven_model: %.2f s CPU\n", double(std::clock() - begin) / CLOCKS_PER_SEC);
   return status;
 }
+
+namespace {
+
+// Alignment settles within 48 trials of 191 cycles, so the default settling covers it.
+void aligned_command(const Parameters &parameters, Options &options) {
+  int fcw = fcw_of(options);
+  double gain_integral = options.required("gain_i");
+  double gain_proportional = options.required("gain_p");
+  double offset = options.number("offset", 0.0);
+  long settle = static_cast<long>(options.number("settle", 12000));
+  long window = static_cast<long>(options.number("window", 256));
+  options.finish();
+  AlignedStart result = aligned_start(parameters, fcw, gain_integral, gain_proportional, offset, settle, window);
+  print("lock_cycle", result.lock_cycle);
+  print("band", result.band);
+  print("range", result.range);
+  print("integral", result.integral);
+  print("phase_ps", result.phase_s * 1e12);
+  print("phase_rms_ps", result.phase_rms_s * 1e12);
+  print("worst_phase_steps", result.worst_steps);
+  print("offset_steps", result.offset_steps);
+  print("override_phase_ps", result.override_phase_s * 1e12);
+  print("offset_from_guess", result.from_guess);
+}
+
+}  // namespace

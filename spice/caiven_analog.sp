@@ -58,11 +58,7 @@ xretime ref_in clk_out fref_s ckr clk_ref vdd vss ref_retime
 xcounter clk_out ckr count0 count1 count2 count3 count4 vdd vss phase_counter
 
 * PHASE ALIGNMENT
-* clk_out against mid-supply at fref_s reads half ones when the clk_out rise meets fref_s.
-xalign clk_out vmid fref_s align vdd vss sample_flop
-rmid_high vdd vmid {100k*res_scale} $ 3.5 uA, ratio holds over corners
-rmid_low vmid vss {100k*res_scale}
-cmid vmid vss {5f*cap_scale} $ holds vmid against the flop's kickback
+xalign_path clk_out fref_s align vdd vss align_path
 
 * WIRE LOADS
 cwire_vtop vtop vss {wire_cap}
@@ -72,7 +68,6 @@ cwire_vw_int vw_int vss {wire_cap}
 cwire_vw_main vw_main vss {wire_cap}
 cwire_fref_s fref_s vss {wire_cap*wire_scale}
 cwire_ckr ckr vss {wire_cap}
-cwire_vmid vmid vss {wire_cap}
 cwire_ring_en ring_en vss {wire_cap}
 cwire_range0 range0 vss {wire_cap}
 cwire_range1 range1 vss {wire_cap}
@@ -114,4 +109,43 @@ cwire_prop11 prop11 vss {wire_cap}
 cwire_prop12 prop12 vss {wire_cap}
 cwire_prop13 prop13 vss {wire_cap}
 cwire_prop14 prop14 vss {wire_cap}
+.ends
+
+.subckt align_path clk_out fref_s align vdd vss
+
+* MATCHED DELAY
+* clk_out reaches the flop late by about the flop's own decision delay (18, 36 and 64 ps at ff, tt and
+* ss), so that the lock point sits on the fref_s rise. The first inverter pulls down through a device
+* biased at mid-supply, as the flop's input pair is, so the delay follows the flop's over the corners,
+* and the eight-device leg trims it. Its bias has a divider of its own to keep the delay's kickback off
+* vmid.
+Ndelay_in late_b clk_out starve vss nmos_lvt l=20n nfin=1
+Npdelay_in late_b clk_out vdd vdd pmos_lvt l=20n nfin=1
+Nstarve starve vstarve vss vss nmos_lvt l=20n nfin=1
+Ntrim0 starve vstarve trim0 vss nmos_lvt l=20n nfin=1
+Ntrim1 trim0 vstarve trim1 vss nmos_lvt l=20n nfin=1
+Ntrim2 trim1 vstarve trim2 vss nmos_lvt l=20n nfin=1
+Ntrim3 trim2 vstarve trim3 vss nmos_lvt l=20n nfin=1
+Ntrim4 trim3 vstarve trim4 vss nmos_lvt l=20n nfin=1
+Ntrim5 trim4 vstarve trim5 vss nmos_lvt l=20n nfin=1
+Ntrim6 trim5 vstarve trim6 vss nmos_lvt l=20n nfin=1
+Ntrim7 trim6 vstarve vss vss nmos_lvt l=20n nfin=1
+Ndelay_out late late_b vss vss nmos_lvt l=20n nfin=1
+Npdelay_out late late_b vdd vdd pmos_lvt l=20n nfin=1
+rstarve_high vdd vstarve {100k*res_scale}
+rstarve_low vstarve vss {100k*res_scale}
+cstarve vstarve vss {5f*cap_scale}
+
+* FLOP
+xalign late vmid fref_s align vdd vss sample_flop
+rmid_high vdd vmid {100k*res_scale} $ 3.5 uA, ratio holds over corners
+rmid_low vmid vss {100k*res_scale}
+cmid vmid vss {5f*cap_scale} $ holds vmid against the flop's kickback
+
+* WIRE LOADS
+cwire_late_b late_b vss {wire_cap}
+cwire_starve starve vss {wire_cap}
+cwire_late late vss {wire_cap}
+cwire_vstarve vstarve vss {wire_cap}
+cwire_vmid vmid vss {wire_cap}
 .ends
