@@ -26,7 +26,7 @@ RETIME_LEAD = 6e-12             # a ckv fall up to this long before fref_s still
 # Reset is released before the first reference edge, so the synchroniser lets the ring go on the third
 # clk_ref rise and the seed follows LATENCY + 2 rises later. P after clk_ref rise k comes from the
 # sample of fref_s rise k - 1.
-RESET_RELEASE = loop_deck.FAST_RESET
+RESET_RELEASE = loop_deck.EARLY_RESET
 RELEASE_CYCLE = loop_deck.RING_RELEASE_CYCLE
 SEED_CYCLE = RELEASE_CYCLE + 4
 LOCKED_SAMPLES = 8              # samples in lock from the seed's on
@@ -142,7 +142,7 @@ def band_run_timing(found):
     first = hold + loop_deck.RING_START
     last = first + loop_deck.MEASURE
     buffer = measure("phase", data, "xtop.n0", "clk_out", "mid", f"{first:g}", f"{last:g}")
-    early = loop_deck.reference_edge(0, hold=True) + 0.5e-9
+    early = loop_deck.REFERENCE_DELAY + 0.5e-9
     reference = rises(data, "fref_s", 0, early)
     clock = rises(data, "clk_ref", 0, early)
     release = rises(data, "ring_en_b", hold - 0.1e-9, hold + 0.2e-9, "fall")
@@ -169,7 +169,7 @@ def placement(found, integral, target):
     The ring runs from its release to the seed at the integer part of the preset word with the centre
     loads, and its start delay scales with its period from the band run's start at the middle code."""
     period = 1 / loop_deck.fitted(found["points"], math.floor(integral))
-    since = lambda cycle: loop_deck.reference_edge(cycle, hold=True) - loop_deck.reference_edge(0, hold=True)
+    since = lambda cycle: loop_deck.reference_edge(cycle) - loop_deck.reference_edge(0)
     release = found["clk_ref0"] + since(RELEASE_CYCLE) + loop_deck.BRIDGE_DELAY
     origin = release + found["start_s"] * period * found["first_hz"]
     reference = found["fref_s0"] + since(FIRST_SAMPLE)
@@ -201,6 +201,9 @@ def main(context):
     max_step = loop_deck.MAX_STEP[context.corner]
     found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], max_step, bias)
     band_run_timing(found)
+    if found["unit_hz"] <= 0 or found["k_hz"] <= 0:
+        raise BenchError(f"the band run gives a unit of {found['unit_hz'] / 1e6:.3f} MHz and K of "
+                         f"{found['k_hz'] / 1e6:.3f} MHz: more loads or a higher code must slow or speed the ring")
     presets = logic_presets(found, step_s)
     note(f"band run presets at {context.corner}: " + ", ".join(f"{name} {value}" for name, value in presets.items())
          + f"; K {found['k_hz'] / 1e6:.3f} MHz, unit {found['unit_hz'] / 1e6:.3f} MHz")
@@ -230,12 +233,12 @@ def main(context):
     held = loop_deck.setting(found["word"], math.floor(aligned["integral"]))
     logic, mask = loop_deck.held_logic(context, presets, held)
     start_bias = loop_deck.held_state(context, "held_loop", held, bias)
-    edge = lambda cycle: loop_deck.reference_edge(cycle, STEP_STEPS * step_s, STEP_EDGE, shift, RELEASE_CYCLE + 1, hold=True)
+    edge = lambda cycle: loop_deck.reference_edge(cycle, STEP_STEPS * step_s, STEP_EDGE, shift, RELEASE_CYCLE + 1)
     stop = edge(LAST_SAMPLE + 1) + loop_deck.REFERENCE_PERIOD / 2 + 0.3e-9
     signals = ["ref_in", "fref_s", "clk_out", "clk_ref", "xtop.n0", "ring_en_b", "locked"] + [f"p{bit}" for bit in range(14)]
     body = "\n".join([
         loop_deck.source_lines(STEP_STEPS * step_s, LAST_SAMPLE + 4 - loop_deck.CLOSE_CYCLES, STEP_EDGE, shift,
-                               RELEASE_CYCLE + 1, RESET_RELEASE, hold=True),
+                               RELEASE_CYCLE + 1, RESET_RELEASE),
         loop_deck.analog_top_lines(),
         loop_deck.initial_lines(context, start_bias),
         loop_deck.logic_lines(logic, mask=mask),

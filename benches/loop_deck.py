@@ -24,14 +24,14 @@ def bus(name, width, high_first=False):
     return " ".join(f"{name}{index}" for index in order)
 
 
-def stop_time(cycles=CYCLES, hold=False):
+def stop_time(cycles=CYCLES):
     """The end of the judged window and one more nanosecond, for the clk_out edge after its last fref_s edge."""
-    return window(cycles, hold)[1] + 1e-9
+    return window(cycles)[1] + 1e-9
 
 
-def window(cycles=CYCLES, hold=False):
+def window(cycles=CYCLES):
     """The last 16 reference cycles, where locked and the static phase error are taken."""
-    end = reference_edge(CLOSE_CYCLES + cycles, hold=hold)
+    end = REFERENCE_DELAY + (CLOSE_CYCLES + cycles) * REFERENCE_PERIOD
     return end - 16 * REFERENCE_PERIOD, end
 
 
@@ -263,17 +263,16 @@ def read_last_voltages(path):
 # SOURCES
 
 def source_lines(step=0.0, cycles=CYCLES, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None,
-                 reset_release=RESET_RELEASE, hold=False):
+                 reset_release=RESET_RELEASE):
     """Supply, reset and the reference through a kit-device driver inverter with real edges.
 
     From reference edge step_cycle on, every edge comes later by step (s), a phase step that the loop must
     follow; from shift_cycle on, later by shift as well, which places the reference against a ring started
-    earlier. With hold, the edges up to the ring's release come at the short hold period. The driver
-    inverts, so the source falls where ref_in rises."""
+    earlier. The driver inverts, so the source falls where ref_in rises."""
     edge, points = 20e-12, ["0 {vdd}"]
     for cycle in range(CLOSE_CYCLES + cycles + 2):
-        start = reference_edge(cycle, step, step_cycle, shift, shift_cycle, hold)
-        middle = start + (HOLD_PERIOD if hold and cycle < RING_RELEASE_CYCLE else REFERENCE_PERIOD) / 2
+        start = reference_edge(cycle, step, step_cycle, shift, shift_cycle)
+        middle = start + REFERENCE_PERIOD / 2
         points += [f"{start:.6e} {{vdd}}", f"{start + edge:.6e} 0", f"{middle:.6e} 0", f"{middle + edge:.6e} {{vdd}}"]
     return f"""
 * SUPPLY AND REFERENCE
@@ -285,12 +284,9 @@ vreset reset_n 0 pwl(0 0 {reset_release:g} 0 {reset_release + 20e-12:g} {{vdd}})
 """
 
 
-def reference_edge(cycle, step=0.0, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None, hold=False):
+def reference_edge(cycle, step=0.0, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None):
     """Source time of reference edge cycle."""
-    if hold:
-        time = HOLD_DELAY + min(cycle, RING_RELEASE_CYCLE) * HOLD_PERIOD + max(cycle - RING_RELEASE_CYCLE, 0) * REFERENCE_PERIOD
-    else:
-        time = REFERENCE_DELAY + cycle * REFERENCE_PERIOD
+    time = REFERENCE_DELAY + cycle * REFERENCE_PERIOD
     if step and cycle >= step_cycle:
         time += step
     if shift_cycle is not None and cycle >= shift_cycle:
@@ -325,9 +321,9 @@ def device_count(log):
 
 # RESULTS
 
-def judge(context, data, fcw, cycles_column="clk_out", reference_column="fref_s", cycles=CYCLES, hold=False):
+def judge(context, data, fcw, cycles_column="clk_out", reference_column="fref_s", cycles=CYCLES):
     """locked, phase_error_ps and the frequency error over the last 16 cycles, from the waveforms."""
-    start, end = window(cycles, hold)
+    start, end = window(cycles)
     frequency = measure("freq", data, cycles_column, "mid", f"{start:g}", f"{end:g}")
     phase = measure("phase", data, reference_column, cycles_column, "mid", f"{start:g}", f"{end:g}")
     steps = measure("word", data, "clk_ref", "mid", f"{start:g}", f"{end:g}", "4", *[f"p{bit}" for bit in range(14)])
@@ -345,16 +341,12 @@ def judge(context, data, fcw, cycles_column="clk_out", reference_column="fref_s"
 # The open-loop runs start as the loop run does, from the held state, and release the ring on the same
 # clk_ref rise. The bias is still recovering from the start then, and the ring runs from the same bias in
 # both.
-# While the ring is held the logic only counts the reference edges up to its release, so those come at a
-# short period, which saves about 6.6 ns of the deck in each run. Reset is released before the first.
 RING_RELEASE_CYCLE = 2          # clk_ref rise that releases the ring, with reset released before the first
-HOLD_DELAY = 0.4e-9             # first source edge
-HOLD_PERIOD = 1e-9
-FAST_RESET = 0.2e-9
+EARLY_RESET = 0.8e-9
 CLOCK_LAG = 27e-12              # source edge to clk_ref rise
 BRIDGE_DELAY = 21e-12           # clk_ref rise to ring_en_b's midpoint through the logic and its bridges
 RELEASE_EDGE = 20e-12           # bridge edge
-HOLD_END = HOLD_DELAY + RING_RELEASE_CYCLE * HOLD_PERIOD + CLOCK_LAG + BRIDGE_DELAY - RELEASE_EDGE / 2
+HOLD_END = REFERENCE_DELAY + RING_RELEASE_CYCLE * REFERENCE_PERIOD + CLOCK_LAG + BRIDGE_DELAY - RELEASE_EDGE / 2
 RING_START = 1e-9               # ring start transient before the first measured cycle
 LOAD_SETTLE = 0.5e-9            # proportional loads switched alone
 CODE_SETTLE = 2.5e-9            # the weights' tail after a step of 40 codes
@@ -410,7 +402,7 @@ def open_loop(context, name, settings, max_step, bias, signals=("clk_out",)):
     """clk_out frequency at each setting, from one run of the loop's analog top with the codes held."""
     starts = segment_starts(settings)
     body = "\n".join([
-        source_lines(reset_release=FAST_RESET, hold=True),
+        source_lines(reset_release=EARLY_RESET),
         analog_top_lines(),
         code_sources(settings),
         initial_lines(context, bias),
