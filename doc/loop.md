@@ -2,7 +2,7 @@
 
 The loop bench (benches/bench_loop.py) judges the closed loop at FCW 12 by the specification's two-run
 scheme at every corner. The analog top (spice/caiven_analog.sp) holds the bias mirror, both weight
-DACs, the ring, the sampler, the counter, the retiming, the output buffer, the alignment flop and one
+DACs, the ring, the sampler, the counter, the retiming, the output buffer, the alignment path and one
 kit inverter for each logic output. clk_out carries the 20 fF of the tile clock root. Every logic input
 (state, count, clk_ref and align) carries a `logic_input`, the input of the kit's INVx1 with its wire,
 ahead of its bridge. The reference enters through a kit inverter driven with 20 ps edges through
@@ -13,9 +13,11 @@ ahead of its bridge. The reference enters through a kit inverter driven with 20 
 The whole loop on transistors takes about 17 CPU seconds a simulated nanosecond on 1,032 devices at
 the 3 ps step that the deck needs. A run from a phase error of 5 steps that must then hold 32 cycles in
 the lock window needs well over 100 cycles, because the integral path takes about 110 cycles to remove
-a preset error. Earlier attempts ran the whole loop for 24 and 48 cycles and took 39 to 51 CPU minutes a
-corner without lock at tt (Results). The transistor run therefore starts in lock, from a state that a
-settling run of the model has reached on an oscillator fitted from the same deck.
+a preset error, and a cold start takes over 65,000 cycles. Earlier attempts ran the whole loop for 24
+and 48 cycles and took 39 to 51 CPU minutes a corner without lock at tt (Results). The transistor run
+therefore starts in lock, from the state that the model's own cold start reaches, phase alignment
+included, on an oscillator fitted from the same deck and with the decision instants measured at the
+corner.
 
 ## Band run
 
@@ -24,7 +26,9 @@ corner and at the loop's own step. Every run of the deck takes a step limit of 3
 2.5 ps at ff, where 3 ps stops with a time step too small 12 ps after a reference fall
 (doc/failures/loop_ff_timestep.md). The ring is held, the reference runs, and the ring is released on
 the same clk_ref rise and with the same 20 ps edge as in the transistor run, so that the bias has the
-same history when the ring starts. The run holds one band at four settings:
+same history when the ring starts. The ring is released at 9.04 ns. A shorter hold left the ring
+speeding up over the first settings' windows (doc/failures/loop_short_hold.md). The run holds one band
+at four settings:
 
 | Setting | Integral code | Loads on | Settling, then one reference cycle measured | Gives |
 |---|---|---|---|---|
@@ -51,57 +55,91 @@ its first evaluation, so the cosim wrapper takes an output mask that the bench s
 and those bits are bridged inverted. The analog side then starts at the held codes
 (doc/failures/loop_presets_start_history.md).
 
-## Settling run
+## Decision instants
+
+The bench then measures, at the settled band and code, the instants that the model needs. The
+sampler's eighteen decisions and the retime flop's come from the model bench's geometry and decision
+runs (benches/bench_model.py), one deck at a time. The alignment instant comes from the analog top's
+own alignment path, matched delay included (Lock point and alignment): a run of the path with fref_s
+from the real ref_retime under the sampler's clock loads and clk_out from the real out_buffer,
+bisected in eight runs on the clk_out rise until the decision flips.
+
+## Cold start of the model
 
 The model (model/) runs the real logic, Verilated, around a DCO whose tuning curve is the band run's
-parabola written at every code of its span, with the band run's unit, buffer delay and clk_ref delay.
-The sampler, alignment and retime instants and the code delays are the model's typed-in nominal values.
-It starts from the band run's presets in the acquisition gear, 6 steps from lock, and runs 400 cycles
-(`caiven_model PARAMETERS settle`). It must hold the lock flag over its last 32 cycles. Its mean
-integral word over those cycles, with its fraction, is the settled state.
+parabola written at every code of its span, with the band run's unit, buffer delay and clk_ref delay
+and the measured instants. Band search needs every band, so the other bands take the settled band's
+curve scaled by the band table's typical ratios, and the bench fails unless the search ends in the
+band run's band at range x1. `caiven_model PARAMETERS aligned` makes the product's cold start (bias
+wait, band search, both gain normalisations, lock and phase alignment), runs 12,000 cycles more, and
+takes the mean integral word and the mean time from fref_s to clk_out over the last 256 cycles.
+
+The stored offset is not an output of the core, and an override start runs without the alignment
+flop's fine term, so its lock point moves with the offset in runs about a TDC step long with gaps of
+up to a step between them. The command therefore runs override starts at the cold start's codes at
+every offset a sixteenth of a step apart over a whole cycle and takes the one whose mean phase comes
+nearest the cold start's. The transistor run gets that offset, moved by the difference between its
+EDGE_ROTATE and the model's 12, and places clk_out at the override start's own lock point.
 
 ## Transistor run
 
-The logic is preloaded through the override start (PRESET 1) with the settled integral word, the
-tracking gear and a full lock count (TRACKING 1), and the R_R fraction at zero. Reset is released at
-0.8 ns, the ring on the third clk_ref rise, and the seed four rises later. With an integer FCW the seed
-sets R_R from the sampled phase, so the bench places the ring instead: from the band run's start delay,
-scaled to the ring's period at the preset code, it predicts the clk_out rises and delays every
-reference edge after the release so that a clk_out rise meets the seed's fref_s rise.
+The logic is preloaded through the override start (PRESET 1) with the cold start's integral word and
+the offset found above, the band run's gain trims, the tracking gear and a full lock count (TRACKING 1),
+and the R_R fraction at zero. The ring is released on the third clk_ref rise and the seed follows four
+rises later. With an integer FCW the seed sets R_R from the sampled phase, so P at the seed reads where
+the ring stands against the offset's lock point. The bench places the ring there: from the band run's
+start delay, scaled to the ring's period at the preset code, it predicts the clk_out rises and delays
+every reference edge after the release so that a clk_out rise comes the model's lock point after the
+seed's fref_s rise.
 
-The run then holds six samples in lock, from the seed's on. From the next reference edge every edge
-comes 5 TDC steps (92.6 ps) later, and ten more samples follow. The bench fails when the ring is not
-released, or the seed not taken, on the planned clk_ref rise, or when the lock flag falls.
+The run then holds eight samples in lock, from the seed's on, so that a start away from the loop's own
+lock point shows as a drift. From the next reference edge every edge comes 5 TDC steps (92.6 ps)
+later, and ten more samples follow. The bench fails when the ring is not released, or the seed not
+taken, on the planned clk_ref rise, or when the lock flag falls.
 
 | Figure | Definition |
 |---|---|
-| locked | 1 when \|P\| stays within 2 steps over the six samples in lock, P moves by the step within 1.5 steps (no count slip), and over the ten samples after it P comes back by at least one step toward zero |
-| phase_error_ps | magnitude of the mean time from each fref_s rise to the next clk_out rise over the six samples in lock |
-| model_error_pct | largest difference over the ten samples after the step between the transistor run's and the model's clk_out after fref_s, each taken from its value on the last sample before the step, as a share of the step |
-| settle_lock_cycle | cycle of the settling run where the lock flag rose |
+| locked | 1 when \|P\| stays within 2 steps over the eight samples in lock, P moves by the step within 1.5 steps (no count slip), and over the ten samples after it P comes back by at least one step toward zero |
+| phase_error_ps | magnitude of the mean time from each fref_s rise to the next clk_out rise over the eight samples in lock |
+| model_error_pct | largest difference over the ten samples after the step between the transistor run's and the model's clk_out after fref_s, each taken from its value on the last sample before the step, as a share of the model's own correction (its largest departure over the window from a loop that does not correct) |
+| lock_drift_ps | mean phase over the last four samples in lock less that over the first four, magnitude |
+| cold_lock_cycle, model_phase_ps | cycle of the model's cold start where the lock flag rose, and its mean clk_out after fref_s after alignment |
 | lock_worst_steps, step_jump_steps, step_pull_steps | largest \|P\| in lock, the move of P at the step, and its return over the nine cycles after |
 | devices, loop_cpu_seconds, cpu_seconds | kit transistors in the deck, CPU time of the transistor run and of the whole bench |
 
 P is read from the logic's phase_error bus, bridged to the analog side, at each falling clk_ref edge.
 The phases come from the clk_out and fref_s waveforms.
 
-The model run for model_agreement starts from the transistor run's codes and settled word, with its
-ring placed at the phase that the transistor run shows on the first fref_s rise after the release,
-and takes the same step on the same reference edge. The model's sampler instants are typed-in, so its
-phase offset is moved, in one extra run, until its P at the seed equals the transistor run's. Each step
-response is taken from its own phase on the last sample before the step, so the comparison holds the
-proportional path and the latency and leaves out the frequency that each run had before the step.
+The model run for model_agreement starts from the transistor run's state (codes, integral word,
+gains and offset) with the instants measured at the corner, its ring placed at the phase that the
+transistor run shows on the first fref_s rise after the release, and takes the same step on the same
+reference edge. Each step response is taken from its own phase on the last sample before the step, so
+the comparison holds the proportional path and the latency and leaves out the frequency that each run
+had before the step. The share is of the model's own correction and not of the step: about 2.3 of the 5
+steps are corrected in ten samples, so a share of the step let loop gains from about 0.55 to 1.6 times
+nominal pass and gave a dead loop 47%, where a share of the correction gives about ±22% of loop gain
+for 20% and a dead loop 100%.
 
-## Lock point and retiming
+## Lock point and alignment
 
 The loop locks where the clk_out rise meets fref_s. The retime flop decides ckr on the ckv fall, half
 a DCO period away, and the counter steps on ckv falls (doc/tdc_counter.md). The count therefore steps
-where n0 rises about 7 steps after fref_s, and the e wrap must sit there. With e read as 7.5 steps past
-the n0 phase at the lock point, the bench takes
+where n0 rises about 7 steps after fref_s, and the e wrap must sit there, so the bench takes
+EDGE_ROTATE = round(1 + d + 0.32), with d the buffer delay in steps and 0.32 step the 6 ps by which a
+ckv fall may lead fref_s and still decide ckr.
 
-- EDGE_ROTATE = round(1 + d + 0.32), with d the buffer delay in steps and 0.32 step the 6 ps by which
-  a ckv fall may lead fref_s and still decide ckr,
-- a phase offset of 18 - d + 7.5 + EDGE_ROTATE steps, wrapped to within half a cycle.
+Phase alignment and the fine phase term put clk_out on the alignment flop's decision. The flop on its
+own decides 36.2, 63.5 and 17.8 ps after the fref_s rise at tt, ss and ff, so clk_out reaches it
+through a matched delay (doc/failures/align_decision_delay.md). Its first inverter pulls down through a
+device biased at mid-supply, as the flop's input pair is, and a leg of eight devices in series trims
+it. The decision then falls at the instants below (alignment path block runs, standalone at 1788595,
+schematic).
+
+| Corner | Flop alone | Alignment path |
+|---|---|---|
+| tt | 36.2 ps | -2.2 ps |
+| ss | 63.5 ps | +0.1 ps |
+| ff | 17.8 ps | -1.1 ps |
 
 ## Results
 
@@ -109,8 +147,38 @@ Every figure is from the schematic, from `signoff sim signoff/caiven.toml loop -
 runs of `python3 benches/run.py loop --corner C` at the commit named, or from the signoff run of .ci/run
 in a fresh clone where it says so.
 
-Two-run scheme with every setting of the band run measured over a whole reference cycle and a 2.5 ps
-step limit at ff, signoff sim at 644b9b1:
+Transistor run started from the model's cold start with phase alignment, eight samples in lock, and the
+model agreement as a share of the model's own correction, signoff sim at ae3d93e:
+
+| Corner | Band, I | Model cold start: clk_out after fref_s, offset | locked | phase_error_ps | lock_drift_ps | model_error_pct | CPU (bench, transistor run) |
+|---|---|---|---|---|---|---|---|
+| tt | 23, 73.02 | -2.56 ps, -7.64 steps (holds -3.55 ps) | lock flag fell at 41.3 ns | | | | about 2,300 s, 1,609 s |
+| ss | 30, 78.48 | +0.15 ps, +0.98 steps (holds +0.49 ps) | 1 (\|P\| within 2.0) | 9.7 | 19.1 | 37.5 | 2,195 s, 1,532 s |
+| ff | 14, 88.31 | -0.71 ps, +1.13 steps (holds +1.34 ps) | 1 (\|P\| within 0.13) | 0.9 | 6.3 | 13.1 | 2,731 s, 1,960 s |
+
+The deck has 1,045 devices with the alignment path. The instants took 110, 98 and 129 CPU seconds and
+the band run 502, 478 and 551 s at tt, ss and ff.
+
+The model's lock points do not carry over to the transistors at tt and ss. At tt the offset from the
+model, moved from the model's EDGE_ROTATE of 12 to the deck's 3, gave P = +7.62 steps at the seed with
+clk_out 15 ps before fref_s. The loop slewed, and the lock flag fell three samples before the step. The
+offset that the bench's earlier formula gives (-9.0 steps), which came from transistor runs at tt,
+would have put P near zero there, so the model and the deck read the ring 7.6 steps apart. At
+ss the model's offset gave P = -2 steps at the seed, and clk_out moved from -8.2 to about +18.5 ps over
+the first four samples, where it stayed, so the mean over eight samples (9.7 ps) still holds a start
+transient, which lock_drift_ps shows. At ff the model and the deck agreed on P at the seed (-0.12
+steps), and clk_out drifted by 1.5 ps a cycle from -6.6 to +4.0 ps while the model held -9 to -6 ps.
+A model built with EDGE_ROTATE 3 and run by hand on the parameter files of these runs gave -8.02 steps
+at tt, within about half a step of what the deck needs, but its cold start did not lock on the ss
+file. The model's e therefore depends on its rotation by more than a
+shift, and the loop bench's model and the deck must run the same rotation before the model can place
+the transistor run.
+
+The model agreement at ss reads 37.5% because the transistors corrected 55 ps of the step in ten
+samples and the model 40 ps. As a share of the step the same runs read about 16%.
+
+The earlier scheme, with the ring placed on the seed's fref_s rise and an offset from the bench's own
+formula, six samples in lock and the agreement as a share of the step, signoff sim at 644b9b1:
 
 | Corner | Band, settled I | K, unit | locked | phase_error_ps | model_error_pct | Step: P moved, then back | CPU (bench, transistor run) |
 |---|---|---|---|---|---|---|---|
@@ -171,7 +239,8 @@ fcw=12 phase=6 tracking=0`). The lock flag rises at cycle 137 of that run.
 ## Typical loop of 48 cycles
 
 `make loop` runs the whole loop on transistors at tt for 48 reference cycles (loop_typical bench). It
-takes the band run and presets of the loop bench, starts in the acquisition gear from the held state,
+takes the band run and presets of the loop bench, with the phase offset from the bench's formula,
+starts in the acquisition gear from the held state,
 and takes a 7-step reference phase step after the seed. At 644b9b1 it started 9 steps from lock and
 locked: over the last 16 cycles clk_out ran at 2.99939 GHz (0.020% from 3.0 GHz), \|P\| stayed within
 2 steps, and the phase error was 14.4 ps (schematic, standalone run, 1,032 devices). It took 4,142 CPU
