@@ -4,9 +4,11 @@ Phase alignment settles where the alignment flop reads half ones, and the fine p
 clk_out on that flop's decision. The flop compares clk_out with vmid at the fref_s rise, but it decides
 late: a clk_out rise up to 36.2 ps after the fref_s rise at tt, 63.5 ps at ss and 17.8 ps at ff still
 reads high (block runs of the alignment path with the flop fed straight from clk_out, the real
-ref_retime, out_buffer and vmid divider, standalone at 9bae629 plus this change, schematic). The
-product therefore locked that far after fref_s, against a static phase error of 20 ps, while the loop
-bench placed clk_out on fref_s itself and never saw it.
+ref_retime, out_buffer and vmid divider, standalone at 1788595, schematic). The product therefore
+locked that far after fref_s, against a static phase error of 20 ps, while the loop bench placed
+clk_out on fref_s itself and never saw it. Most of the delay is the flop's kickback on vmid, whose
+divider is 100 kohm each way: with 10 kohm the same flop decides 20.1 ps after fref_s at ss, close to
+the 17.1 ps that the model bench's decision deck reads with its own stiff divider.
 
 An inverter pair in front of the flop cannot follow this delay over the corners. The flop's delay
 grows 3.6 times from ff to ss, because its input pair runs at mid-supply with little overdrive, and
