@@ -13,6 +13,14 @@ so it read low by more than the 0.3% that two loads are worth (loop bench, tt, s
 schematic). With the 9 ns hold the unit read 4.29 MHz, near the dco bench's single switch. The start from the held state
 therefore still settles for several nanoseconds after the deck begins, and the long hold hides that.
 
-The hold is back at 9 ns, and the loop bench now fails on a unit or K that is not positive. The settling
-could move into the held-state run, which costs about 1 CPU second a nanosecond against the loop
-deck's 17, once the node that still moves is found.
+A hand run of the loop deck from the same held state at tt, with the ring held throughout and the codes
+from static sources, shows the cause. The held-state run, at its 20 ps step, ends with n0 at 0.508 V
+and n4 at 0.482 V. At the loop deck's 3 ps step both go to 0.698 V within the first nanosecond, and the
+bias dips with them: vtop from 0.619 to 0.567 V, vfloor from 0.468 to 0.374 V and both weights by
+about 90 mV. They come back over about 6 ns (0.617, 0.466, 0.541 and 0.539 V at 6 ns), so with the
+9 ns hold the ring starts on a settled bias.
+
+The hold is back at 9 ns, and the loop bench now fails on a unit or K that is not positive. A
+held-state run that ends with the ring nodes where the loop deck's step puts them (a finer step over its
+last nanoseconds, for example) should let the hold shrink. That run costs about 1 CPU second a
+nanosecond against the loop deck's 17.
