@@ -2,6 +2,7 @@ import math
 import re
 import subprocess
 
+import bench_model
 from spicerun import BenchError, measure, note
 
 REFERENCE_PERIOD = 4e-9
@@ -411,6 +412,7 @@ def open_loop(context, name, settings, max_step, bias, signals=("clk_out",)):
     ])
     deck = context.write_deck(name, body, include=INCLUDES)
     run = context.run_ngspice(deck, minutes=30)
+    note(f"open-loop run {name}: {device_count(run.log)} devices, {run.cpu_seconds:.0f} s CPU")
     data = str(context.path(f"{name}.txt"))
     frequencies = []
     for level, start in zip(settings, starts):
@@ -478,3 +480,74 @@ def code_for(codes, frequencies, target_hz):
             raise BenchError("the fitted f(I) turns over inside the measured span")
         code -= (value - target_hz) / slope
     return code, first + second * (2 * code - x0 - x1)
+
+
+# ALIGNMENT INSTANT
+# The alignment path of the analog top decides on fref_s from the real ref_retime, loaded by the
+# sampler's nine clocks, while clk_out comes from the real out_buffer driven with 10 ps edges at 3.0 GHz
+# and loaded as in the top. The clk_out rise is moved against the fref_s rise until the decision flips.
+
+ALIGN_EDGE = 0.5e-9             # ref_in rise, after one clk_out cycle
+ALIGN_STOP = 1.25e-9
+# The span stays within the 167 ps that clk_out is high, so its fall never reaches the decision.
+ALIGN_SEARCH = (-60e-12, 90e-12)
+ALIGN_ITERATIONS = 8
+ALIGN_PERIOD = 1 / 3.0e9
+
+
+def alignment_deck(context, name, rise, path="xalign_path clk_out fref_s align vdd 0 align_path"):
+    """One decision of the alignment path, with the clk_out source rising at rise (s)."""
+    vdd = context.vdd
+    period = ALIGN_PERIOD
+    first = rise - period * math.ceil((rise - 0.05e-9) / period)
+    lines = bench_model.reference_lines(context, ALIGN_EDGE)
+    lines += ["xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
+              f"Vckv ckv_source 0 pulse(0 {vdd:.6g} {first:.6g} 10p 10p {0.5 * period - 10e-12:.6g} {period:.6g})",
+              "Rckv ckv_source n0 1k", "Cn0 n0 0 {wire_cap*wire_scale}",
+              "xbuffer n0 clk_out vdd 0 out_buffer", f"Ctile clk_out 0 {TILE_LOAD:g}",
+              "Cfref_s fref_s 0 {wire_cap*wire_scale}", "Cckr ckr 0 {wire_cap}"]
+    lines += [line.replace(" ckv ", " clk_out ") for line in bench_model.gate_loads("phase_counter", "ckv", "counter_clock")]
+    lines += bench_model.gate_loads("phase_counter", "ckr", "counter_capture")
+    for flop in range(9):
+        lines += [line.replace(" clk ", " fref_s ") for line in bench_model.gate_loads("sample_flop", "clk", f"sampler{flop}_clock")]
+    lines += [path, "xpin_align align vdd 0 logic_input", "xpin_clk_ref clk_ref vdd 0 logic_input"]
+    control = [".control", "set wr_singlescale", f"tran 1p {ALIGN_STOP:.4g} 0 2p uic",
+               f"wrdata {name}.txt v(fref_s) v(clk_out)",
+               f"meas tran decided find v(align) at={ALIGN_STOP - 5e-12:.6g}", ".endc"]
+    return context.write_deck(name, "\n".join(lines + control), include=("caiven_analog.sp",))
+
+
+def alignment_instant(context, tag="align", path=None):
+    """Time from the fref_s rise to the clk_out rise (both at mid-supply) where the alignment path's
+    decision flips: a clk_out rise before it reads high."""
+    mid = context.vdd / 2
+
+    def decide(name, rise):
+        extra = {} if path is None else {"path": path}
+        run = context.run_ngspice(alignment_deck(context, name, rise, **extra), minutes=10)
+        data = str(context.path(f"{name}.txt"))
+        fref = measure("edges", data, 1, f"{mid:.6g}", "0.1e-9", f"{ALIGN_STOP:g}", "rise")
+        clock = measure("edges", data, 2, f"{mid:.6g}", "0.1e-9", f"{ALIGN_STOP:g}", "rise")
+        if fref.get("count") != 1 or not clock.get("count"):
+            raise BenchError(f"alignment run {name}: fref_s did not rise once, or clk_out never rose")
+        edges = [clock[f"edge_{k + 1}"] for k in range(int(clock["count"]))]
+        nearest = min(edges, key=lambda time: abs(time - fref["edge_1"]))
+        return run.need("decided") > mid, nearest - fref["edge_1"]
+
+    # The buffer and retime delays are found from a probe run, then the source is bisected.
+    _, offset = decide(f"{tag}_probe", ALIGN_EDGE)
+    guess = ALIGN_EDGE - offset
+    early, late = guess + ALIGN_SEARCH[0], guess + ALIGN_SEARCH[1]
+    ends = [decide(f"{tag}_early", early), decide(f"{tag}_late", late)]
+    if not ends[0][0] or ends[1][0]:
+        raise BenchError(f"alignment path: the decision does not flip from {ALIGN_SEARCH[0] * 1e12:.0f} to "
+                         f"{ALIGN_SEARCH[1] * 1e12:.0f} ps after the fref_s rise")
+    instants = [ends[0][1], ends[1][1]]
+    for iteration in range(ALIGN_ITERATIONS):
+        middle = 0.5 * (early + late)
+        high, instant = decide(f"{tag}_{iteration}", middle)
+        if high:
+            early, instants[0] = middle, instant
+        else:
+            late, instants[1] = middle, instant
+    return 0.5 * (instants[0] + instants[1])
