@@ -797,8 +797,15 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     nearest = min(level_codes, key=lambda value: abs(value - code))
     shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels, real=True)
     instants, retime = decisions(context, shape)
+
+    # The alignment flop decides through the analog top's matched delay, which the decision deck's bare
+    # flop lacks. loop_deck imports this module, so it is imported here.
+    import loop_deck
+    bare = instants[-1]
+    instants = instants[:-1] + [loop_deck.alignment_instant(context)]
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
-         + f"; align {instants[-1] * 1e12:.1f}, retime {retime * 1e12:.1f}, buffer {shape['buffer_delay'] * 1e12:.1f}")
+         + f"; alignment path {instants[-1] * 1e12:.1f} (bare flop {bare * 1e12:.1f}), retime {retime * 1e12:.1f}, "
+         f"buffer {shape['buffer_delay'] * 1e12:.1f}")
     if not bias_has_bypass():
         raise BenchError("bias_mirror has no bypass port")
     settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp, levels)
