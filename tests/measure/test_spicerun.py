@@ -362,6 +362,40 @@ raises(lambda: bench_dco.hold_swings(record, [(1.01e-9, 1.09e-9)]), "hold window
 raises(lambda: bench_dco.hold_swings(record | {"time": times[::-1]}, [(1e-9, 9e-9)]), "hold record with falling times", "rise")
 raises(lambda: bench_dco.hold_swings({"n0": [0.1]}, [(1e-9, 9e-9)]), "hold record without time", "time")
 
+# DCO RUN LENGTH
+
+typical = [1e9 + 0.1e9 * band for band in range(32)]
+detail = {(0, 0): 0.8e9, (16, 0): 2.6e9, (31, 0): 4.1e9 * 1.2, (0, 127): 1.0e9, (16, 127): 2.6e9 * 0.8, (31, 127): 4.1e9}
+period = bench_dco.predicted_period(detail, typical, 4, 0)
+check(abs(period * 1.4e9 * 0.85 - 1) < 1e-12, f"predicted period a quarter of the way from band 0 to 16 ({period:.4g} s)")
+period = bench_dco.predicted_period(detail, typical, 4, 127)
+check(abs(period * 1.4e9 * 0.95 - 1) < 1e-12, f"predicted period with the ratios the other way ({period:.4g} s)")
+period = bench_dco.predicted_period(detail, typical, 26, 0)
+check(abs(period * 3.6e9 * (1 + 0.2 * 10 / 15) - 1) < 1e-12, f"predicted period between bands 16 and 31 ({period:.4g} s)")
+check(abs(bench_dco.predicted_period(detail, typical, 16, 0) * 2.6e9 - 1) < 1e-12, "a detail band predicts itself")
+raises(lambda: bench_dco.predicted_period(detail, typical, 4, 64), "prediction without a detail window at the code", "no detail window")
+raises(lambda: bench_dco.predicted_period(detail | {(0, 0): math.nan}, typical, 4, 0), "prediction from a garbled window", "gave nan")
+raises(lambda: bench_dco.predicted_period(detail, typical, 32, 0), "prediction outside the detail bands", "outside")
+stop = bench_dco.run_length(1e-9, predicted=True)
+check(abs(stop - (bench_dco.RELEASE_S + 2.75 * 1.03e-9)) < 1e-18, f"predicted run length ({stop:.4g} s)")
+check(abs(bench_dco.run_length(1e-9) - (bench_dco.RELEASE_S + 3.3e-9)) < 1e-18, "estimated run length")
+
+# POWER SEARCH
+
+import bench_power  # noqa: E402
+
+check(bench_power.next_setting({(23, 73): 2.97e9}, 23) == (23, 86), "one run below the target steps up by the nominal slope")
+check(bench_power.next_setting({(23, 73): 3.03e9}, 23) == (23, 61), "one run above the target steps down")
+runs = {(23, 73): 2.97e9, (23, 86): 3.02e9}
+check(bench_power.next_setting(runs, 23) == (23, 81), f"secant of two runs ({bench_power.next_setting(runs, 23)})")
+check(bench_power.next_setting(dict(reversed(list(runs.items()))), 23) == (23, 81), "secant of two runs in the other order")
+check(bench_power.next_setting({(23, 73): 2.7e9}, 23) == (25, 64), "a slow band moves up by the band ratio")
+check(bench_power.next_setting({(23, 73): 3.3e9}, 23, 70) == (21, 70), "a fast band moves down")
+check(bench_power.next_setting({(23, 73): 3.0e9, (24, 20): 2.5e9}, 23) == (23, 73), "runs of another band are left out")
+raises(lambda: bench_power.next_setting({}, 23), "power search without a run", "no power run")
+raises(lambda: bench_power.next_setting({(23, 73): math.nan}, 23), "power search with a garbled frequency", "no frequency")
+raises(lambda: bench_power.next_setting({(22, 73): 2.9e9}, 23), "power search without a run in the band", "band 23")
+
 os.system(f"rm -rf '{scratch}'")
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
