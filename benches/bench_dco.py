@@ -39,6 +39,13 @@ TILE_LOAD_F = 20e-15
 CORNER_SPEED = {"tt": (1.0, 1.0), "ss": (0.53, 0.64), "ff": (1.5, 1.3)}
 SPEED_ENDS_HZ = (0.83e9, 4.7e9)
 LENGTH_MARGIN = 1.1
+# The detail windows run at that length. Every other window takes its period from the detail windows of the
+# bands on either side at its own code, which came within -0.5% and +1.3% of the ring at tt, and stops soon
+# after its third rising edge.
+DETAIL_BANDS = (0, 16, 31)
+PREDICTED_FIRST_EDGE_CYCLES = 0.7
+PREDICTED_TAIL_CYCLES = 0.05
+PREDICTION_MARGIN = 1.03
 
 
 # DECK
@@ -46,7 +53,10 @@ LENGTH_MARGIN = 1.1
 # releasing ring_en. Codes that changed under a running or held ring stopped the run with "Timestep too
 # small" at tt with 6 ps steps (doc/failures/dco_code_change_timestep.md).
 
-WORKERS = 2
+# One ngspice run at a time. signoff gives each bench a core and starts eight at once, the dco and tdc
+# benches at every corner with the power bench and the loop at tt, so a second worker would put more
+# runs than cores on the machine and slow every bench, the loop among them.
+WORKERS = 1
 
 
 def bus(name, width):
@@ -151,9 +161,38 @@ def period_guess(context, typical_hz):
     return 1.0 / (typical_hz * (slow + share * (fast - slow)))
 
 
-def run_window(context, tag, word, code, period, step=None):
-    """Frequency (Hz) of one window, counted over two periods from 0.3 of a period after the release."""
-    stop = RELEASE_S + (FIRST_EDGE_CYCLES + MEASURE_CYCLES + 0.4) * period * LENGTH_MARGIN
+def run_length(period, predicted=False):
+    """Stop time of a window, from a period estimate or from a period predicted by the detail windows."""
+    if predicted:
+        return RELEASE_S + (PREDICTED_FIRST_EDGE_CYCLES + MEASURE_CYCLES + PREDICTED_TAIL_CYCLES) * period * PREDICTION_MARGIN
+    return RELEASE_S + (FIRST_EDGE_CYCLES + MEASURE_CYCLES + 0.4) * period * LENGTH_MARGIN
+
+
+def predicted_period(detail, typical, band, code):
+    """Period (s) of a window from the detail windows at its code, as their frequency over the typical table
+    interpolated between the detail bands on either side."""
+    bands = sorted({known for known, _ in detail})
+    if len(bands) < 2 or not bands[0] <= band <= bands[-1]:
+        raise BenchError(f"band {band} lies outside the detail bands {bands}")
+    upper = next(known for known in bands[1:] if known >= band)
+    lower = bands[bands.index(upper) - 1]
+    ratios = []
+    for known in (lower, upper):
+        if (known, code) not in detail:
+            raise BenchError(f"no detail window at band {known}, I = {code}")
+        hz = detail[(known, code)]
+        if not (math.isfinite(hz) and hz > 0 and typical[known] > 0):
+            raise BenchError(f"the detail window at band {known}, I = {code} gave {hz} Hz")
+        ratios.append(hz / typical[known])
+    share = (band - lower) / (upper - lower)
+    return 1.0 / (typical[band] * (ratios[0] + share * (ratios[1] - ratios[0])))
+
+
+def run_window(context, tag, word, code, period, step=None, predicted=False):
+    """Frequency (Hz) of one window, counted over two periods from 0.3 of a period after the release.
+
+    A predicted window that ends before its third rising edge runs again at the estimated length."""
+    stop = run_length(period, predicted)
     # BSIM-CMG through OSDI has no voltage limiting, so a long step can stop the run with "Timestep too
     # small" where an inverter swings within one step.
     step = step or min(period / STEPS_PER_CYCLE, longest_step(context))
@@ -169,6 +208,9 @@ def run_window(context, tag, word, code, period, step=None):
         raise BenchError(f"{wave.name} was not written: the transient of word {word}, code {code} failed")
     start = RELEASE_S + SETTLE_CYCLES * period
     edges = spicerun.measure("edges", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}", "rise")
+    if predicted and edges.get("count", 0) < MEASURE_CYCLES + 1:
+        note(f"{tag}: {edges.get('count', 0):.0f} rising edges in the predicted length, run again at the estimated length")
+        return None
     if edges.get("count", 0) < MEASURE_CYCLES + 1:
         raise BenchError(f"{tag}: word {word}, code {code} gave {edges.get('count', 0):.0f} rising edges, fewer "
                          f"than {MEASURE_CYCLES + 1:.0f}, so the corner is slower than its estimate")
@@ -418,15 +460,29 @@ def main(context):
     if None in typical:
         raise BenchError("the band table gives no typical frequency for every band")
 
-    detail = {0, len(words) // 2, len(words) - 1}
-    windows = [(band, code) for band in range(len(words)) for code in (DETAIL_CODES if band in detail else [0, CODES - 1])]
-    parallel(lambda code: reference_point(context, words[0], code), sorted({code for _, code in windows}), workers=WORKERS)
+    if DETAIL_BANDS != (0, len(words) // 2, len(words) - 1):
+        raise BenchError(f"the detail bands {DETAIL_BANDS} do not match a table of {len(words)} bands")
+    first = [(band, code) for band in DETAIL_BANDS for code in DETAIL_CODES]
+    rest = [(band, code) for band in range(len(words)) if band not in DETAIL_BANDS for code in (0, CODES - 1)]
+    parallel(lambda code: reference_point(context, words[0], code), DETAIL_CODES, workers=WORKERS)
+
+    def window_run(window, predicted=None):
+        band, code = window
+        tag = f"band{band}_i{code}"
+        if predicted is not None:
+            hz = run_window(context, tag, words[band], code, predicted, predicted=True)
+            if hz is not None:
+                return hz
+            tag += "_again"
+        return run_window(context, tag, words[band], code, period_guess(context, typical[band]))
+
     # Slowest windows first, so the longest runs do not come last.
-    windows.sort(key=lambda window: typical[window[0]])
-    found = parallel(lambda window: run_window(context, f"band{window[0]}_i{window[1]}", words[window[0]], window[1],
-                                               period_guess(context, typical[window[0]])), windows, workers=WORKERS)
+    first.sort(key=lambda window: typical[window[0]])
+    detail = dict(zip(first, parallel(window_run, first, workers=WORKERS)))
+    rest.sort(key=lambda window: typical[window[0]])
+    found = parallel(lambda window: window_run(window, predicted_period(detail, typical, *window)), rest, workers=WORKERS)
     tuning = {}
-    for (band, code), hz in zip(windows, found):
+    for (band, code), hz in list(detail.items()) + list(zip(rest, found)):
         tuning.setdefault(band, {})[code] = hz
 
     rows = ["band,word,code,frequency_hz"]

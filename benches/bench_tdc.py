@@ -20,7 +20,11 @@ SEEDS = range(1, 9)
 SIGMA_ONE_FIN = 0.020           # V, threshold sigma of a one-fin device
 PROPS = 7                       # proportional units on, the middle of the fifteen
 CODES = 128
-WORKERS = 2
+
+# One ngspice run at a time, as in the dco bench, so that signoff's first eight benches fill the eight
+# cores without more runs than cores. The power bench frees its core first, for the loop at ss, and the
+# tdc bench next, for the loop at ff.
+WORKERS = 1
 
 # Preset band and integral code near 3.0 GHz from the dco bench, the start of the tuning.
 PRESETS = {"tt": (23, 69), "ss": (30, 70), "ff": (14, 80)}
