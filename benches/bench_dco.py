@@ -39,9 +39,10 @@ TILE_LOAD_F = 20e-15
 CORNER_SPEED = {"tt": (1.0, 1.0), "ss": (0.53, 0.64), "ff": (1.5, 1.3)}
 SPEED_ENDS_HZ = (0.83e9, 4.7e9)
 LENGTH_MARGIN = 1.1
-# The detail windows run at that length. Every other window takes its period from the detail windows of the
-# bands on either side at its own code, which came within -0.5% and +1.3% of the ring at tt, and stops soon
-# after its third rising edge.
+# The detail windows run at that length. Every other window takes its period from the detail windows at its
+# own code, on a parabola over the bands, and stops soon after its third rising edge. Over the runs of
+# a635a1a the parabola came within 2.7% of the ring at every corner, where a line between neighbouring
+# detail bands was 4.5% fast in bands 21 to 27 at ss.
 DETAIL_BANDS = (0, 16, 31)
 PREDICTED_FIRST_EDGE_CYCLES = 0.7
 PREDICTED_TAIL_CYCLES = 0.05
@@ -169,23 +170,23 @@ def run_length(period, predicted=False):
 
 
 def predicted_period(detail, typical, band, code):
-    """Period (s) of a window from the detail windows at its code, as their frequency over the typical table
-    interpolated between the detail bands on either side."""
+    """Period (s) of a window from the detail windows at its code: their frequency over the typical table,
+    on the parabola through the detail bands."""
     bands = sorted({known for known, _ in detail})
-    if len(bands) < 2 or not bands[0] <= band <= bands[-1]:
+    if len(bands) < 3:
+        raise BenchError(f"a parabola needs three detail bands, not {bands}")
+    if not bands[0] <= band <= bands[-1]:
         raise BenchError(f"band {band} lies outside the detail bands {bands}")
-    upper = next(known for known in bands[1:] if known >= band)
-    lower = bands[bands.index(upper) - 1]
-    ratios = []
-    for known in (lower, upper):
+    ratio = 0.0
+    for known in bands:
         if (known, code) not in detail:
             raise BenchError(f"no detail window at band {known}, I = {code}")
         hz = detail[(known, code)]
         if not (math.isfinite(hz) and hz > 0 and typical[known] > 0):
             raise BenchError(f"the detail window at band {known}, I = {code} gave {hz} Hz")
-        ratios.append(hz / typical[known])
-    share = (band - lower) / (upper - lower)
-    return 1.0 / (typical[band] * (ratios[0] + share * (ratios[1] - ratios[0])))
+        weight = math.prod((band - other) / (known - other) for other in bands if other != known)
+        ratio += weight * hz / typical[known]
+    return 1.0 / (typical[band] * ratio)
 
 
 def run_window(context, tag, word, code, period, step=None, predicted=False):

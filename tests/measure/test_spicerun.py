@@ -365,17 +365,22 @@ raises(lambda: bench_dco.hold_swings({"n0": [0.1]}, [(1e-9, 9e-9)]), "hold recor
 # DCO RUN LENGTH
 
 typical = [1e9 + 0.1e9 * band for band in range(32)]
-detail = {(0, 0): 0.8e9, (16, 0): 2.6e9, (31, 0): 4.1e9 * 1.2, (0, 127): 1.0e9, (16, 127): 2.6e9 * 0.8, (31, 127): 4.1e9}
+rising = lambda band: 0.8 + 0.02 * band - 0.0002 * band ** 2   # noqa: E731
+falling = lambda band: 1.2 - 0.02 * band + 0.0002 * band ** 2  # noqa: E731
+detail = {(band, 0): typical[band] * rising(band) for band in (0, 16, 31)}
+detail |= {(band, 127): typical[band] * falling(band) for band in (0, 16, 31)}
 period = bench_dco.predicted_period(detail, typical, 4, 0)
-check(abs(period * 1.4e9 * 0.85 - 1) < 1e-12, f"predicted period a quarter of the way from band 0 to 16 ({period:.4g} s)")
+check(abs(period * 1.4e9 * rising(4) - 1) < 1e-12, f"predicted period on the parabola of the detail bands ({period:.4g} s)")
 period = bench_dco.predicted_period(detail, typical, 4, 127)
-check(abs(period * 1.4e9 * 0.95 - 1) < 1e-12, f"predicted period with the ratios the other way ({period:.4g} s)")
+check(abs(period * 1.4e9 * falling(4) - 1) < 1e-12, f"predicted period with the ratios the other way ({period:.4g} s)")
 period = bench_dco.predicted_period(detail, typical, 26, 0)
-check(abs(period * 3.6e9 * (1 + 0.2 * 10 / 15) - 1) < 1e-12, f"predicted period between bands 16 and 31 ({period:.4g} s)")
-check(abs(bench_dco.predicted_period(detail, typical, 16, 0) * 2.6e9 - 1) < 1e-12, "a detail band predicts itself")
+check(abs(period * 3.6e9 * rising(26) - 1) < 1e-12, f"predicted period between bands 16 and 31 ({period:.4g} s)")
+check(abs(bench_dco.predicted_period(detail, typical, 16, 0) * typical[16] * rising(16) - 1) < 1e-12,
+      "a detail band predicts itself")
 raises(lambda: bench_dco.predicted_period(detail, typical, 4, 64), "prediction without a detail window at the code", "no detail window")
 raises(lambda: bench_dco.predicted_period(detail | {(0, 0): math.nan}, typical, 4, 0), "prediction from a garbled window", "gave nan")
 raises(lambda: bench_dco.predicted_period(detail, typical, 32, 0), "prediction outside the detail bands", "outside")
+raises(lambda: bench_dco.predicted_period({(0, 0): 1e9, (31, 0): 4e9}, typical, 4, 0), "prediction from two bands", "three detail bands")
 stop = bench_dco.run_length(1e-9, predicted=True)
 check(abs(stop - (bench_dco.RELEASE_S + 2.75 * 1.03e-9)) < 1e-18, f"predicted run length ({stop:.4g} s)")
 check(abs(bench_dco.run_length(1e-9) - (bench_dco.RELEASE_S + 3.3e-9)) < 1e-18, "estimated run length")
