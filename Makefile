@@ -4,17 +4,18 @@
 
 all: measure rtl
 
-# The unit suites all run, the last count line of each is summed, and signoff always runs last,
-# so its verdict is the final line.
+# The unit suites all run side by side, each in its own build folder, and their outputs are shown in
+# turn. The last count line of each is summed, and signoff always runs last, so its verdict is the final line.
 unit-test: measure rtl
 	@mkdir -p build/test
 	@status=0; \
-	$(MAKE) --no-print-directory measure-test > build/test/unit_measure.out 2>&1 || status=1; \
-	cat build/test/unit_measure.out; \
-	$(MAKE) --no-print-directory rtl-test > build/test/unit_rtl.out 2>&1 || status=1; \
-	cat build/test/unit_rtl.out; \
-	$(MAKE) --no-print-directory model-test > build/test/unit_model.out 2>&1 || status=1; \
-	cat build/test/unit_model.out; \
+	$(MAKE) --no-print-directory measure-test > build/test/unit_measure.out 2>&1 & measure=$$!; \
+	$(MAKE) --no-print-directory rtl-test > build/test/unit_rtl.out 2>&1 & rtl=$$!; \
+	$(MAKE) --no-print-directory model-test > build/test/unit_model.out 2>&1 & model=$$!; \
+	wait $$measure || status=1; \
+	wait $$rtl || status=1; \
+	wait $$model || status=1; \
+	cat build/test/unit_measure.out build/test/unit_rtl.out build/test/unit_model.out; \
 	for suite in measure rtl model; do \
 	    grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/test/unit_$$suite.out | tail -n 1; \
 	done | \
