@@ -40,9 +40,9 @@ CORNER_SPEED = {"tt": (1.0, 1.0), "ss": (0.53, 0.64), "ff": (1.5, 1.3)}
 SPEED_ENDS_HZ = (0.83e9, 4.7e9)
 LENGTH_MARGIN = 1.1
 # The detail windows run at that length. Every other window takes its period from the detail windows at its
-# own code, on a parabola over the bands, and stops soon after its third rising edge. Over the runs of
-# a635a1a the parabola came within 2.7% of the ring at every corner, where a line between neighbouring
-# detail bands was 4.5% fast in bands 21 to 27 at ss.
+# own code, on a parabola over the bands, and stops soon after its third rising edge. On the windows of
+# the runs of a635a1a the parabola came within 2.8% of the ring at every corner, where a line between
+# neighbouring detail bands put bands 21 to 27 at ss up to 4.5% too fast.
 DETAIL_BANDS = (0, 16, 31)
 PREDICTED_FIRST_EDGE_CYCLES = 0.7
 PREDICTED_TAIL_CYCLES = 0.05

@@ -78,7 +78,7 @@ The frequencies in the comments of the table come from the fit and only set the 
 
 benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both weight_dac strings, a logic_driver on every code input, the tdc_sampler on all nine nodes with fref_s held low, and the out_buffer on n0 with 20 fF of clock root. No ideal source sits between two blocks, and the only sources are the supply and the driver inputs. A block that can not be instantiated fails the bench. The filter bypass is open, as in closed loop, and each transient starts from the held operating point, so vbp is settled through the filter resistor with its leakage drop.
 
-Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on. The run length comes from the table's typical frequency and a speed estimate for the corner (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
+Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). Bands 0, 16 and 31 run first, for a length taken from the table's typical frequency and a speed estimate for the corner, which leaves room for a third period in some windows. Every other window predicts its period from them, as their frequency over the table's typical one at the same code on a parabola over the band index. On the windows of the runs of a635a1a that came within 2.8% of the ring at every corner, where a line between the neighbouring detail bands put bands 21 to 27 at ss up to 4.5% too fast. A predicted window stops 2.75 predicted periods after the release, with 3% of margin, so its count takes exactly two periods. One that ends before its third rising edge is run again for the estimated length. The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
 
 Newton does not find the held operating point from zero, and gmin stepping took about 800 iterations a transient, a third of the bench's CPU. The bench therefore finds the held point once a corner for each weight code (on band 0) and starts every transient's Newton from it through nodesets, with the bank nodes and bank bits moved to that transient's cap word. Newton then converges in a few iterations. Each point is still solved in full, and ngspice falls back to gmin stepping where Newton fails, so the nodesets change the run time and not the result (doc/failures/held_point_newton.md). Every band frequency came out within 1 ppm of the signoff run of 0baeaad, which found each point by gmin stepping, at all three corners.
 
@@ -89,6 +89,8 @@ Newton does not find the held operating point from zero, and gmin stepping took 
 | ff | 1.370 | 6.725 | 48.0 | 8.8% | 0 | 15.4 |
 
 The rows come from `signoff sim signoff/caiven.toml dco` on the committed bench (tt at commit e35091b, ss and ff at 47ce813, which changed nothing the dco bench runs). The fine range grows with frequency, from 10.3% (band 0) to 14.0% (band 31) at tt, 10.9% to 20.8% at ss and 8.8% to 9.9% at ff, and f(I) rises at I = 0, 64 and 127 in bands 0, 16 and 31 at every corner.
+
+The bench runs one ngspice process at a time, because signoff already gives every bench its own core. The bench of 412dc40 (standalone, one worker, on a machine shared with other runs) took 643, 1,038 and 873 CPU s at tt, ss and ff, against 794, 1,158 and 1,042 s in the signoff run of f7a27fc, and gave every band figure above to the digits shown (low_ghz 0.7808, 0.4539 and 1.3697, high_ghz 4.9023, 3.5336 and 6.7250, overlap_pct 52.27, 49.55 and 48.00). No predicted window was run again. The preset at ss moved to I = 70.9 with an integral LSB of 4.04 MHz (70 and 4.09 MHz below), most likely because band 30 now counts two periods at both ends where the estimated length let some windows at ss count three; tt kept its preset within 0.01 codes of a run of the earlier bench on the same day (69.43), and ff gives I = 80.1 with 2.08 MHz. At the step limit the band windows take 10.6%, 13.8% and 20.9% fewer time points than at the estimated length. Two runs of the same deck on the same day differed by up to 50% in CPU on this machine, so the time points are the steadier comparison.
 
 Figures are from the schematic. The preset is the band whose centre lies nearest 3.0 GHz and the code there by linear interpolation of its ends.
 
@@ -116,9 +118,22 @@ From one run of the dco bench's deck at each corner's preset for 3.0 GHz, with a
 The slopes now match within 3% to 9% at every corner, against 7.9 and 19.2 mV/ps before. The steps still alternate, because the crossing levels of the two kinds of pair still differ by about 0.2 V. Matched slopes are not enough: the interpolating branch pulls the falling edge early, and the falling edge of a ratioed stage starts at a lower input level than the rising one, so the waveform is not a mirror image of itself.
 
 
+## Power bench
+
+The power bench (benches/bench_power.py, tt only) takes the supply power of the whole analog top at 3.0 GHz. Its deck is the loop bench's analog top (spice/caiven_analog.sp) with the tile clock root and the logic inputs' gates, fed by the reference through its driver inverter, so the samplers, the counter and the retiming run. In place of the logic, static sources drive the codes through the analog top's own inverters, with 7 proportional loads at range 0.
+
+Each run starts from the operating point of the held ring with the filter bypass closed (`rshunt=1e10` gives the nodes behind open switches a DC path). The ring is released and the bypass opened 0.3 ns in, and the supply current is averaged over one reference cycle from 1 ns after the release. clk_out is measured over the same window, and the bench fails unless it lies within 0.5% of 3.0 GHz. The code comes from a search of at most three runs. The first takes band 23 and I = 60 at tt, and a miss moves I by a step of 0.08% of frequency a code, or along the secant of two runs in the band. A code outside 16 to 111 moves the band by the planned 6.4%. The loop deck's held state is not used, because its bias had not settled (doc/failures/power_held_start_drift.md).
+
+| Run (schematic) | Band, I | clk_out (GHz) | power_mw | Runs | CPU (s) |
+|---|---|---|---|---|---|
+| power bench of 462cdc0, tt, standalone | 23, 60 | 3.0012 | 3.126 | 1 | 59.8 |
+| power bench of 462cdc0, tt, signoff sim at 412dc40 | 23, 60 | 3.0012 | 3.126 | 1 | 80.1 |
+| signoff run of f7a27fc, from the loop bench's band run and held state | 23 | 2.999 | 3.10 | | 779 |
+
+
 ## Open points
 
 - At ss the fine range grows from 10.9% in band 0 to 20.8% in band 31, so the integral LSB at 3.0 GHz (band 30) is 4.1 MHz against the 3 MHz aimed at. tt gives 2.6 MHz. A narrower vtop - vfloor span would bring ss down, at the cost of the overlap at ff, where the fine range is smallest.
 - The proportional unit is 4.38 MHz at range 0 (tt, 3.05 GHz), not 1.0 MHz. A smaller switch or a unit that sits in series with the switch's parasitics is needed, and the three ranges must then be measured.
-- The count of each window starts at the first whole period after the release, which is not yet steady in the fast bands: in band 31 it differs from the second period by up to 0.39% at tt, 2.0% at ss and 0.07% at ff (waveforms of the signoff run of 0baeaad). The run length also leaves room for a third period in some windows (11 of 67 at ss, 35 at ff), so the count covers two or three periods. A count that starts one period later and always takes two would make the band ends steady-state figures.
+- The count of each window starts at the first whole period after the release, which is not yet steady in the fast bands: in band 31 it differs from the second period by up to 0.39% at tt, 2.0% at ss and 0.07% at ff (waveforms of the signoff run of 0baeaad). The length of the detail windows also leaves room for a third period in some of them (2 of 9 at ss and 4 at ff in the runs of 412dc40), so their count covers two or three periods, while every other window counts exactly two. A count that starts one period later and always takes two would make the band ends steady-state figures.
 - The nine node phases are not equally spread, because the two plain stages see other input timing than the interpolated ones. The TDC DNL must be judged on this ring with the real samplers (tdc bench).
