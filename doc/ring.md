@@ -78,7 +78,7 @@ The frequencies in the comments of the table come from the fit and only set the 
 
 benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both weight_dac strings, a logic_driver on every code input, the tdc_sampler on all nine nodes with fref_s held low, and the out_buffer on n0 with 20 fF of clock root. No ideal source sits between two blocks, and the only sources are the supply and the driver inputs. A block that can not be instantiated fails the bench. The filter bypass is open, as in closed loop, and each transient starts from the held operating point, so vbp is settled through the filter resistor with its leakage drop.
 
-Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). Bands 0, 16 and 31 run first, for a length taken from the table's typical frequency and a speed estimate for the corner, which leaves room for a third period in some windows. Every other window predicts its period from them, as their frequency over the table's typical one at the same code on a parabola over the band index. On the windows of the runs of a635a1a that came within 2.8% of the ring at every corner, where a line between the neighbouring detail bands put bands 21 to 27 at ss up to 4.5% too fast. A predicted window stops 2.75 predicted periods after the release, with 3% of margin, so its count takes exactly two periods. One that ends before its third rising edge is run again for the estimated length. The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
+Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). Bands 0, 16 and 31 run first, for a length taken from the table's typical frequency and a speed estimate for the corner, which leaves room for a third period in some windows. Every other window predicts its period from them, as their frequency over the table's typical one at the same code on a parabola over the band index. On the windows of the runs of a635a1a the parabola came within 2.8% of the ring at every corner, where a line between the neighbouring detail bands put bands 21 to 27 at ss up to 4.5% too fast. A predicted window stops 2.75 predicted periods after the release, with 3% of margin, so its count takes exactly two periods. One that ends before its third rising edge is run again for the estimated length. The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
 
 Newton does not find the held operating point from zero, and gmin stepping took about 800 iterations a transient, a third of the bench's CPU. The bench therefore finds the held point once a corner for each weight code (on band 0) and starts every transient's Newton from it through nodesets, with the bank nodes and bank bits moved to that transient's cap word. Newton then converges in a few iterations. Each point is still solved in full, and ngspice falls back to gmin stepping where Newton fails, so the nodesets change the run time and not the result (doc/failures/held_point_newton.md). Every band frequency came out within 1 ppm of the signoff run of 0baeaad, which found each point by gmin stepping, at all three corners.
 
