@@ -30,7 +30,11 @@ Findings of the first review
      - blocks the loop
      - Strings end at vfloor, well above the weight threshold. The two plain stages take their
        interpolating input from their main input. I is clamped to the monotonic span.
-     - dco bench monotonic check of every eighth code in three bands, at every corner.
+     - dco bench, at every corner: f must rise from I = 0 to 64 to 127 in bands 0, 16 and 31 and from
+       I = 0 to 127 in the others. The dac bench (``signoff sim signoff/caiven.toml dac``, which
+       ``signoff run`` does not start because no row names it) fails unless both weight DACs are
+       monotonic over all 128 codes. f over every code of every band is not checked
+       (signoff/pending dco_monotonic_codes).
    * - 3
      - A plain binary bank gives band steps from 19% down to 2.8%, with holes at ss.
      - blocks band_overlap

@@ -42,7 +42,7 @@ When 3.0 GHz lies outside the three frequencies, the band moves by the planned 6
 run is repeated. The search starts from band 23 at tt, 30 at ss and 14 at ff. The logic then gets
 g_I = 2 MHz / K and g_P = 1 MHz / unit. The unit is taken over the loads that the loop moves near
 lock. The ring's frequency still drifts in the first nanoseconds after the release, which the unit
-takes in (doc/failures/loop_unit_over_seven_loads.md). The power bench uses the same search.
+takes in (doc/failures/loop_unit_over_seven_loads.md). The power bench searches its own code from the held ring's operating point (doc/ring.md).
 
 ## Start of every run
 
