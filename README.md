@@ -72,9 +72,9 @@ Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make loop` | builds the tools, runs the typical transistor loop and writes `doc/lock_tt.png` |
-| `make test` | builds everything, runs the unit tests and then `signoff run signoff/caiven.toml` |
+| `make test` | builds everything, runs the unit suites side by side while `signoff run signoff/caiven.toml` runs, prints the CPU time of both and then signoff's report, whose last line is the verdict |
 
-`.ci/run` installs the packages it needs and runs `make test`. `make loop-behavioural` closes the loop on a
+`.ci/run` installs the packages it needs, prints the CPU time of its set-up and build, and runs `make test`. `make loop-behavioural` closes the loop on a
 behavioural oscillator, sampler and counter around the real logic, for debugging; it is no signoff bench.
 
 ## Documents
