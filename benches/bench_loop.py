@@ -3,6 +3,9 @@ fed the decision instants measured at the corner, makes the product's cold start
 the transistor deck, preloaded with that state, holds lock and takes a reference phase step, and the model
 runs again from the same start for comparison."""
 import math
+import os
+import shutil
+import subprocess
 
 import bench_model
 import loop_deck
@@ -13,7 +16,6 @@ TARGET_HZ = FCW / loop_deck.REFERENCE_PERIOD
 K_NOMINAL_HZ = 2.0e6            # integral LSB that GAIN_I = 1 refers to
 UNIT_NOMINAL_HZ = 1.0e6         # proportional unit that GAIN_P = 1 refers to
 OFFSET_UNITS_PER_STEP = 4608 / (18 * FCW)  # PHASE_OFFSET counts T_ref / 4608
-MODEL_EDGE_ROTATE = 12          # the model's core is built with this rotation (mk/model.mk)
 
 # Where clk_out meets fref_s, the decoded edge time e is 7.5 steps past the n0 phase seen by the
 # buffer (loop bench attempts at tt). The ckv fall that decides ckr is half a period from there, and
@@ -66,13 +68,33 @@ def gain(value):
     return max(1, min(255, round(64 * value)))
 
 
-def wrapped_steps(steps):
-    return steps - 18 * round(steps / 18)
-
-
 def rises(data, column, start, stop, slope="rise"):
     found = measure("edges", data, column, "mid", f"{start:g}", f"{stop:g}", slope)
     return [found[f"edge_{k + 1}"] for k in range(int(found["count"]))]
+
+
+# MODEL CORE AT THE DECK'S ROTATION
+
+def build_model(context, rotate):
+    """caiven_model on a core built with EDGE_ROTATE rotate in this run's own folder, and its build's CPU time (s).
+
+    The folder is emptied first because the core's build depends on the RTL's time stamps only, so a core
+    of another rotation left by an earlier run would be kept."""
+    folder = context.path("model")
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir()
+    program = folder / "caiven_model"
+    command = ["make", "--no-print-directory", "-C", str(bench_model.ROOT), "-f", "mk/model.mk",
+               f"MODEL_BUILD={folder}", f"MODEL_EDGE_ROTATE={rotate}", str(program)]
+    with open(folder / "build.log", "wb") as log:
+        process = subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    context._add_cpu(cpu)
+    if os.waitstatus_to_exitcode(status) != 0 or not program.is_file():
+        raise BenchError(f"the model with EDGE_ROTATE {rotate} did not build; see {folder / 'build.log'}")
+    note(f"model core with EDGE_ROTATE {rotate}: {cpu:.1f} s CPU to build")
+    return program, cpu
 
 
 # INSTANTS AT THE CORNER
@@ -209,6 +231,9 @@ def main(context):
          + f"; K {found['k_hz'] / 1e6:.3f} MHz, unit {found['unit_hz'] / 1e6:.3f} MHz")
 
     # COLD START OF THE MODEL
+    # Every model run of this bench takes the core built here, because the model's reading of the ring
+    # phase depends on the rotation by more than a shift of the offset.
+    bench_model.MODEL, build_cpu = build_model(context, presets["EDGE_ROTATE"])
     instants = corner_instants(context, found)
     parameters = model_parameters(context, found, instants)
     gains = {"gain_i": presets["GAIN_I"] / 64, "gain_p": presets["GAIN_P"] / 64}
@@ -221,8 +246,8 @@ def main(context):
     if aligned["band"] != found["band"] or aligned["range"] != 0:
         raise BenchError(f"the model's cold start settled in band {aligned['band']:.0f}, range {aligned['range']:.0f}, "
                          f"not in the band run's band {found['band']} at range x1")
-    offset = wrapped_steps(aligned["offset_steps"] + presets["EDGE_ROTATE"] - MODEL_EDGE_ROTATE)
-    presets.update(INTEGRAL_PRESET=round(aligned["integral"] * 4096), PHASE_OFFSET=round(offset * OFFSET_UNITS_PER_STEP),
+    presets.update(INTEGRAL_PRESET=round(aligned["integral"] * 4096),
+                   PHASE_OFFSET=round(aligned["offset_steps"] * OFFSET_UNITS_PER_STEP),
                    TRACKING=1)
 
     # PLACEMENT AND RUN
@@ -287,6 +312,7 @@ def main(context):
     emit("step_pull_steps", pulled)
     emit("devices", devices)
     emit("loop_cpu_seconds", run.cpu_seconds)
+    emit("model_build_cpu_seconds", build_cpu)
     emit("cpu_seconds", context.cpu_seconds)
 
 

@@ -44,6 +44,10 @@ build/bin/caiven_model: $(MODEL_BUILD)/main.o $(MODEL_OBJECTS)
 	@mkdir -p $(@D)
 	g++ -o $@ $^ $(MODEL_LIBRARIES)
 
+# A bench that needs a core of another rotation builds this one in its own MODEL_BUILD.
+$(MODEL_BUILD)/caiven_model: $(MODEL_BUILD)/main.o $(MODEL_OBJECTS)
+	g++ -o $@ $^ $(MODEL_LIBRARIES)
+
 build/bin/caiven_logic_bench: $(MODEL_BUILD)/logic_bench.o $(MODEL_OBJECTS)
 	@mkdir -p $(@D)
 	g++ -o $@ $^ $(MODEL_LIBRARIES)
