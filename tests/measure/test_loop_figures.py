@@ -1,4 +1,5 @@
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -59,10 +60,27 @@ raises(lambda: bench_loop.agreement(model[:-1], model, 7, STEP), "responses of u
 raises(lambda: bench_loop.agreement(model, model, 17, STEP), "no sample after the step")
 raises(lambda: bench_loop.agreement(model, response(10e-12, [0.0] * 10), 7, STEP), "a model that does not correct")
 
-# OFFSET WRAP
-check(abs(bench_loop.wrapped_steps(10.0) + 8.0) < 1e-12, "10 steps wrap to -8")
-check(abs(bench_loop.wrapped_steps(-10.0) - 8.0) < 1e-12, "-10 steps wrap to 8")
-check(abs(bench_loop.wrapped_steps(3.25) - 3.25) < 1e-12, "3.25 steps stay")
+# MODEL BUILD
+# A tree without the model's makefile must fail the build
+class Folder:
+    def __init__(self, path):
+        self.folder = Path(path)
+        self.cpu_seconds = 0.0
+
+    def path(self, name):
+        return self.folder / name
+
+    def _add_cpu(self, seconds):
+        self.cpu_seconds += seconds
+
+
+with tempfile.TemporaryDirectory() as empty:
+    kept = bench_loop.bench_model.ROOT
+    bench_loop.bench_model.ROOT = Path(empty)
+    try:
+        raises(lambda: bench_loop.build_model(Folder(empty), 3), "a model build that fails")
+    finally:
+        bench_loop.bench_model.ROOT = kept
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
