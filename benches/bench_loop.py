@@ -97,14 +97,84 @@ def build_model(context, rotate):
     return program, cpu
 
 
+# RETIME INSTANT
+# ckr is decided by the first ckv fall that sees fref_s high, so the clk_out rise that closes the count is
+# about half a DCO period before fref_s, outside the model bench's search of 60 ps around fref_s, whose
+# result stops on that search's bound. The loop bench therefore searches around the half period itself,
+# with fref_s late enough that the retime flops have run a whole clk_out cycle before the fall tried.
+
+RETIME_REFERENCE_EDGE = 0.9e-9
+RETIME_STOP = 1.9e-9
+RETIME_SEARCH = 60e-12
+RETIME_ITERATIONS = 8
+
+
+def retime_deck(context, name, period, ckv_delay):
+    lines = bench_model.reference_lines(context, RETIME_REFERENCE_EDGE)
+    lines += ["xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
+              f"Vckv ckv_source 0 pulse(0 {context.vdd:.6g} {ckv_delay:.6g} 10p 10p {0.5 * period - 10e-12:.6g} {period:.6g})",
+              "Rckv ckv_source ckv_node 1k", "Cckv ckv_node 0 {wire_cap*wire_scale}",
+              "xbuffer ckv_node clk_out vdd 0 out_buffer",
+              f"Ctile clk_out 0 {bench_model.TILE_LOAD * context.param('cap_scale'):.4g}", "Cclk_ref clk_ref 0 {wire_cap}"]
+    lines += [line.replace(" ckv ", " clk_out ") for line in bench_model.gate_loads("phase_counter", "ckv", "counter_clock")]
+    lines += bench_model.gate_loads("phase_counter", "ckr", "counter_capture")
+    for flop in range(9):
+        lines += [line.replace(" clk ", " fref_s ") for line in bench_model.gate_loads("sample_flop", "clk", f"sampler{flop}_clock")]
+    control = [".control", "set wr_singlescale", f"tran 1p {RETIME_STOP:.4g} 0 2p uic",
+               f"wrdata {name}.txt v(fref_s) v(clk_out) v(ckr)", ".endc"]
+    return context.write_deck(name, "\n".join(lines + control))
+
+
+def retime_instant(context, period):
+    """The earliest clk_out rise, from the fref_s rise (s), whose count ckr still takes: the model's retime."""
+    def trial(name, ckv_delay):
+        context.run_ngspice(retime_deck(context, name, period, ckv_delay), minutes=20)
+        wave = context.path(f"{name}.txt")
+        fref = bench_model.rises(context, wave, 1, 0.1e-9, RETIME_STOP)
+        clock = bench_model.rises(context, wave, 2, 0.0, RETIME_STOP)
+        if len(fref) != 1:
+            raise BenchError(f"retime run {name}: fref_s did not rise exactly once")
+        ckr = bench_model.rises(context, wave, 3, fref[0], RETIME_STOP)
+        if not ckr or len(clock) < 3:
+            raise BenchError(f"retime run {name}: no ckr after fref_s, or too few clk_out rises")
+        return fref[0], clock, ckr[0]
+
+    # Probe: fref_s, and what the buffer adds to the ckv source
+    start = 0.1e-9
+    fref, clock, _ = trial("loop_retime_probe", start)
+    offset = min(clock, key=lambda time: abs(time - start - period)) - (start + period)
+
+    def decides(name, instant):
+        """Whether the clk_out rise placed at instant after fref_s closes the count that ckr takes."""
+        delay = fref + instant - offset - period
+        _, clock, ckr = trial(name, delay)
+        placed = min(clock, key=lambda time: abs(time - fref - instant))
+        earlier = [time for time in clock if time <= ckr - 0.5 * period]
+        if not earlier:
+            raise BenchError(f"retime run {name}: no clk_out rise half a period before ckr")
+        return max(earlier) == placed
+
+    low = -0.5 * period - RETIME_SEARCH
+    high = -0.5 * period + RETIME_SEARCH
+    if decides("loop_retime_low", low) or not decides("loop_retime_high", high):
+        raise BenchError(f"the retime decision lies outside {low * 1e12:.1f} to {high * 1e12:.1f} ps from fref_s")
+    for iteration in range(RETIME_ITERATIONS):
+        middle = 0.5 * (low + high)
+        if decides(f"loop_retime_{iteration}", middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
 # INSTANTS AT THE CORNER
 
 def corner_instants(context, found):
     """Sampler, retime and alignment decision instants at this corner, from block runs at the settled band.
 
-    The sampler and retime instants come from the model bench's geometry and decision runs. The alignment
-    instant comes from the analog top's own alignment path, whose matched delay the model bench's bare
-    flop lacks."""
+    The sampler instants come from the model bench's geometry and decision runs, and the retime instant
+    from this bench's own search. The alignment instant comes from the analog top's own alignment path,
+    whose matched delay the model bench's bare flop lacks."""
     code = min(127, max(0, round(found["integral"])))
     # The decision decks run one at a time, as the rest of this bench does: its three corners run side by
     # side, and each run of the loop deck holds a core.
@@ -112,10 +182,12 @@ def corner_instants(context, found):
     vbp, levels = bench_model.weight_levels(context, [code])
     hz = loop_deck.fitted(found["points"], code)
     shape = bench_model.geometry(context, found["word"], code, hz, vbp, levels)
-    instants, retime = bench_model.decisions(context, shape)
+    instants, searched = bench_model.decisions(context, shape)
+    retime = retime_instant(context, shape["period"])
     align = loop_deck.alignment_instant(context)
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
-         + f"; retime {retime * 1e12:.1f}; alignment path {align * 1e12:.1f} (bare flop {instants[-1] * 1e12:.1f})")
+         + f"; retime {retime * 1e12:.1f} (model bench's search {searched * 1e12:.1f}); alignment path "
+         f"{align * 1e12:.1f} (bare flop {instants[-1] * 1e12:.1f})")
     return {"samplers": instants[:-1], "retime": retime, "align": align, "crossings": shape["crossings"]}
 
 
