@@ -1,3 +1,4 @@
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -81,6 +82,60 @@ with tempfile.TemporaryDirectory() as empty:
         raises(lambda: bench_loop.build_model(Folder(empty), 3), "a model build that fails")
     finally:
         bench_loop.bench_model.ROOT = kept
+
+# RETIME SEARCH
+# A stand-in retime flop: the first ckv fall no more than lead before fref_s takes it, and ckr rises
+# 21 ps after the clk_out rise that follows that fall. The search must return the clk_out rise half a
+# period and lead before fref_s.
+PERIOD = 1 / 3.0e9
+FREF = 0.924e-9
+BUFFER = 30e-12
+
+
+class RetimeStandIn:
+    vdd = 0.7
+
+    def __init__(self, lead):
+        self.lead = lead
+        self.delay = None
+        self.cpu_seconds = 0.0
+
+    def param(self, name):
+        return 1.0
+
+    def path(self, name):
+        return name
+
+    def write_deck(self, name, body, include=()):
+        self.delay = float(re.search(r"pulse\(0 \S+ (\S+) ", body)[1])
+        return name
+
+    def run_ngspice(self, deck, minutes=30, may_fail=()):
+        return None
+
+    def rises(self, context, wave, column, start, stop):
+        clock = [self.delay + BUFFER + k * PERIOD for k in range(8) if self.delay + BUFFER + k * PERIOD <= stop]
+        fall = min(time + 0.5 * PERIOD for time in clock if time + 0.5 * PERIOD >= FREF - self.lead)
+        ckr = min(time for time in clock if time > fall) + 21e-12
+        return {1: [FREF], 2: clock, 3: [ckr] if ckr >= start else []}[column]
+
+
+def retime_search(lead):
+    stand_in = RetimeStandIn(lead)
+    kept = bench_loop.bench_model.rises
+    bench_loop.bench_model.rises = stand_in.rises
+    try:
+        return bench_loop.retime_instant(stand_in, PERIOD)
+    finally:
+        bench_loop.bench_model.rises = kept
+
+
+resolution = 2 * bench_loop.RETIME_SEARCH / 2 ** bench_loop.RETIME_ITERATIONS
+for lead in (6e-12, -20e-12, 40e-12):
+    found = retime_search(lead)
+    check(abs(found - (-0.5 * PERIOD - lead)) <= resolution,
+          f"retime {found * 1e12:.2f} ps for a fall that decides up to {lead * 1e12:.0f} ps before fref_s")
+raises(lambda: retime_search(100e-12), "a retime decision beyond the search")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
