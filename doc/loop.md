@@ -58,15 +58,22 @@ and those bits are bridged inverted. The analog side then starts at the held cod
 ## Decision instants
 
 The bench then measures, at the settled band and code, the instants that the model needs. The
-sampler's eighteen decisions and the retime flop's come from the model bench's geometry and decision
-runs (benches/bench_model.py), one deck at a time. The alignment instant comes from the analog top's
-own alignment path, matched delay included (Lock point and alignment): a run of the path with fref_s
-from the real ref_retime under the sampler's clock loads and clk_out from the real out_buffer,
-bisected in eight runs on the clk_out rise until the decision flips.
+sampler's eighteen decisions come from the model bench's geometry and decision runs
+(benches/bench_model.py), one deck at a time. The alignment instant comes from the analog top's own
+alignment path, matched delay included (Lock point and alignment): a run of the path with fref_s from
+the real ref_retime under the sampler's clock loads and clk_out from the real out_buffer, bisected in
+eight runs on the clk_out rise until the decision flips.
+
+The retime instant is the earliest clk_out rise, from the fref_s rise, whose count ckr still takes. ckr
+is decided by the first ckv fall that sees fref_s high, so that rise comes about half a DCO period
+before fref_s. The bench searches it over 60 ps either side of that point, with the real ref_retime,
+out_buffer and the counter's and sampler's clock loads, in eight halvings after a check of both ends.
+The model bench's own search spans 60 ps around fref_s and stops on its bound
+(doc/failures/loop_model_retime_search.md).
 
 ## Cold start of the model
 
-The model (model/) runs the real logic, Verilated, around a DCO whose tuning curve is the band run's
+The model (model/) runs the real logic, Verilated with the deck's own EDGE_ROTATE, around a DCO whose tuning curve is the band run's
 parabola written at every code of its span, with the band run's unit, buffer delay and clk_ref delay
 and the measured instants. Band search needs every band, so the other bands take the settled band's
 curve scaled by the band table's typical ratios, and the bench fails unless the search ends in the
@@ -78,8 +85,14 @@ The stored offset is not an output of the core, and an override start runs witho
 flop's fine term, so its lock point moves with the offset in runs about a TDC step long with gaps of
 up to a step between them. The command therefore runs override starts at the cold start's codes at
 every offset a sixteenth of a step apart over a whole cycle and takes the one whose mean phase comes
-nearest the cold start's. The transistor run gets that offset, moved by the difference between its
-EDGE_ROTATE and the model's 12, and places clk_out at the override start's own lock point.
+nearest the cold start's. The transistor run gets that offset as it is and places clk_out at the
+override start's own lock point.
+
+The rotation is a parameter of the Verilated core, and the default build has 12. The bench therefore
+builds the core and caiven_model again in its run folder, emptied first, with the rotation that the
+deck runs (mk/model.mk with MODEL_BUILD and MODEL_EDGE_ROTATE). The build takes about 39 CPU seconds,
+which the bench counts. Every model run of the bench (aligned, settle and step) takes that build. The
+offset found with another rotation does not carry over by a shift (doc/failures/loop_model_edge_rotate.md).
 
 ## Transistor run
 
@@ -105,7 +118,7 @@ taken, on the planned clk_ref rise, or when the lock flag falls.
 | lock_drift_ps | mean phase over the last four samples in lock less that over the first four, magnitude |
 | cold_lock_cycle, model_phase_ps | cycle of the model's cold start where the lock flag rose, and its mean clk_out after fref_s after alignment |
 | lock_worst_steps, step_jump_steps, step_pull_steps | largest \|P\| in lock, the move of P at the step, and its return over the nine cycles after |
-| devices, loop_cpu_seconds, cpu_seconds | kit transistors in the deck, CPU time of the transistor run and of the whole bench |
+| devices, loop_cpu_seconds, model_build_cpu_seconds, cpu_seconds | kit transistors in the deck, CPU time of the transistor run, of the model's build and of the whole bench |
 
 P is read from the logic's phase_error bus, bridged to the analog side, at each falling clk_ref edge.
 The phases come from the clk_out and fref_s waveforms.
