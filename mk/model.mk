@@ -9,7 +9,7 @@ MODEL_FLAGS = -O2 -std=c++17 -Wall -Wextra -Imodel -I$(MODEL_BUILD) -isystem $(M
 	-isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 MODEL_LIBRARIES = $(MODEL_CORE)/Vcaiven_core__ALL.a $(MODEL_CORE)/libverilated.a -pthread
 
-# The edge rotation is the one the transistor loop runs with.
+# The loop bench builds its own core with the rotation that its deck runs.
 MODEL_EDGE_ROTATE ?= 12
 
 .PHONY: model model-test

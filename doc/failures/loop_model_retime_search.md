@@ -19,8 +19,10 @@ at ff, while 4 to 6, 9, 12 and 15 locked at every corner.
 
 The loop bench searches the retime instant itself, over 60 ps either side of half a period before
 fref_s, with fref_s late enough that the retime flops have run a whole clk_out cycle before the fall
-tried. It fails when the decision lies outside that span. The search gives -173.9, -176.7 and
--171.6 ps at tt, ss and ff (standalone runs at 775da50, schematic, 25 to 33 CPU seconds each). With
-these instants in the same parameter files, the model's cold start locks with the deck's rotation at
-all three corners, at ss from all five start phases tried, and every rotation tried (0 to 6, 9, 12
-and 15) locks from start phase 0 at every corner. The model bench's own search is unchanged.
+tried. It fails when the decision lies outside that span. At the settled code's period the search
+gives -171.8, -174.5 and -169.4 ps at tt, ss and ff (loop bench, signoff sim at 775da50, schematic),
+and the model's cold start then locks with the deck's rotation at every corner. On the parameter files
+of the ae3d93e runs, with the instants of the same search at 3.0 GHz (-173.9, -176.7 and -171.6 ps,
+25 to 33 CPU seconds each), the cold start at ss locks from all five start phases tried, and every
+rotation tried (0 to 6, 9, 12 and 15) locks from start phase 0 at every corner. The model bench's own
+search is unchanged.
