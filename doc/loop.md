@@ -160,8 +160,40 @@ Every figure is from the schematic, from `signoff sim signoff/caiven.toml loop -
 runs of `python3 benches/run.py loop --corner C` at the commit named, or from the signoff run of .ci/run
 in a fresh clone where it says so.
 
+The model on a core built with the deck's own EDGE_ROTATE and fed the bench's own retime instant,
+signoff sim at 775da50:
+
+| Corner | Band, I | Retime | Model cold start: clk_out after fref_s, offset | P at the seed (transistors, model) | locked | phase_error_ps | lock_drift_ps | model_error_pct | CPU (bench, transistor run, model build) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 23, 73.02 | -171.8 ps | -3.29 ps, -8.02 steps (holds -0.88 ps) | -1.00, 0.00 | 1 (\|P\| within 1.0) | 8.0 | 6.4 | 12.9 | 2,115 s, 1,437 s, 36 s |
+| ss | 30, 78.49 | -174.5 ps | +0.26 ps, -8.20 steps (holds -0.32 ps) | -1.81, -0.81 | 1 (\|P\| within 1.81) | 9.0 | 19.1 | 37.3 | 2,011 s, 1,337 s, 36 s |
+| ff | 14, 88.31 | -169.4 ps | -0.45 ps, -8.86 steps (holds +1.27 ps) | -0.12, -0.12 | 1 (\|P\| within 0.13) | 1.0 | 6.3 | 13.1 | 2,490 s, 1,737 s, 38 s |
+
+The band run took 435, 431 and 497 CPU seconds and the retime search 27, 29 and 30 s at tt, ss and ff.
+The deck has 1,045 devices.
+
+At tt the loop now holds lock. P read -1 at the seed where it read +7.62 before, and clk_out stood
+13.5 ps before fref_s, 12.6 ps earlier than the bench's placement aimed. The loop moved P to zero on the
+fourth sample, and clk_out then crept from -5.8 to -4.1 ps, so the mean over eight samples still holds
+that start. The model from the same start read P = 0 at the seed and held -14.3 to -13.8 ps, so near
+this lock point the deck's P reads one step below the model's at the same ring phase.
+
+At ss the start and the run are nearly those of ae3d93e (offset -8.20 against -8.02 steps). P read
+-1.81 at the seed, and clk_out moved from -9.0 to +14.6 ps on the fourth sample, when P reached +0.19,
+and stayed near +19 ps. The model from the same start made the same move about 10 ps lower (P -0.81 at
+the seed, -11.4 to +7.4 ps), so both started about a step away from the loop's own lock point, and
+lock_drift_ps shows it. The model agreement misses, because the transistors corrected 51.6 ps of the
+step in ten samples against the model's 38.4 ps. At tt the same figures are 56.6 and 50.7 ps. At ff
+the offset is within 0.02 steps of the one of ae3d93e, and the run repeats it.
+
+The model's cold start now uses the deck's rotation. Before, at ae3d93e, it used 12 and the bench
+moved its offset by the difference of the rotations (doc/failures/loop_model_edge_rotate.md). With the
+model bench's retime instant (-59.8 ps at every corner) the cold start with the deck's rotation ended
+in cal_fail at ss (doc/failures/loop_model_retime_search.md).
+
 Transistor run started from the model's cold start with phase alignment, eight samples in lock, and the
-model agreement as a share of the model's own correction, signoff sim at ae3d93e:
+model agreement as a share of the model's own correction, with the model's core at EDGE_ROTATE 12 and
+its offset moved to the deck's rotation, signoff sim at ae3d93e:
 
 | Corner | Band, I | Model cold start: clk_out after fref_s, offset | locked | phase_error_ps | lock_drift_ps | model_error_pct | CPU (bench, transistor run) |
 |---|---|---|---|---|---|---|---|
@@ -169,26 +201,11 @@ model agreement as a share of the model's own correction, signoff sim at ae3d93e
 | ss | 30, 78.48 | +0.15 ps, +0.98 steps (holds +0.49 ps) | 1 (\|P\| within 2.0) | 9.7 | 19.1 | 37.5 | 2,195 s, 1,532 s |
 | ff | 14, 88.31 | -0.71 ps, +1.13 steps (holds +1.34 ps) | 1 (\|P\| within 0.13) | 0.9 | 6.3 | 13.1 | 2,731 s, 1,960 s |
 
-The deck has 1,045 devices with the alignment path. The instants took 110, 98 and 129 CPU seconds and
-the band run 502, 478 and 551 s at tt, ss and ff.
-
-The model's lock points do not carry over to the transistors at tt and ss. At tt the offset from the
-model, moved from the model's EDGE_ROTATE of 12 to the deck's 3, gave P = +7.62 steps at the seed with
-clk_out 15 ps before fref_s. The loop slewed, and the lock flag fell three samples before the step. The
-offset that the bench's earlier formula gives (-9.0 steps), which came from transistor runs at tt,
-would have put P near zero there, so the model and the deck read the ring 7.6 steps apart. At
-ss the model's offset gave P = -2 steps at the seed, and clk_out moved from -8.2 to about +18.5 ps over
-the first four samples, where it stayed, so the mean over eight samples (9.7 ps) still holds a start
-transient, which lock_drift_ps shows. At ff the model and the deck agreed on P at the seed (-0.12
-steps), and clk_out drifted by 1.5 ps a cycle from -6.6 to +4.0 ps while the model held -9 to -6 ps.
-A model built with EDGE_ROTATE 3 and run by hand on the parameter files of these runs gave -8.02 steps
-at tt, within about half a step of what the deck needs, but its cold start did not lock on the ss
-file. The model's e therefore depends on its rotation by more than a
-shift, and the loop bench's model and the deck must run the same rotation before the model can place
-the transistor run.
-
-The model agreement at ss reads 37.5% because the transistors corrected 55 ps of the step in ten
-samples and the model 40 ps. As a share of the step the same runs read about 16%.
+At tt the moved offset gave P = +7.62 steps at the seed with clk_out 15 ps before fref_s, the loop
+slewed, and the lock flag fell three samples before the step. At ss P read -2 steps at the seed and
+clk_out moved from -8.2 to about +18.5 ps over the first four samples. At ff the model and the deck
+agreed on P at the seed (-0.12 steps), and clk_out drifted by 1.5 ps a cycle from -6.6 to +4.0 ps while
+the model held -9 to -6 ps.
 
 The earlier scheme, with the ring placed on the seed's fref_s rise and an offset from the bench's own
 formula, six samples in lock and the agreement as a share of the step, signoff sim at 644b9b1:
