@@ -22,3 +22,6 @@ The bench builds the model's core and caiven_model with the deck's own EDGE_ROTA
 the offset straight from that model. The ss file of the same run then ended the model's cold start in
 cal_fail with EDGE_ROTATE 3, which came from the model's retime instant
 (doc/failures/loop_model_retime_search.md).
+
+With both fixes the tt run holds lock: P read -1.00 at the seed, and the run gave a phase error of
+8.0 ps and a model agreement of 12.9% (loop bench, signoff sim at 775da50, schematic).
