@@ -9,7 +9,7 @@ MODEL_FLAGS = -O2 -std=c++17 -Wall -Wextra -Imodel -I$(MODEL_BUILD) -isystem $(M
 	-isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 MODEL_LIBRARIES = $(MODEL_CORE)/Vcaiven_core__ALL.a $(MODEL_CORE)/libverilated.a -pthread
 
-# The edge rotation is the one the transistor loop runs with.
+# The loop bench builds its own core with the rotation that its deck runs.
 MODEL_EDGE_ROTATE ?= 12
 
 .PHONY: model model-test
@@ -42,6 +42,10 @@ MODEL_OBJECTS = $(patsubst model/%.cpp,$(MODEL_BUILD)/%.o,$(MODEL_SOURCES))
 
 build/bin/caiven_model: $(MODEL_BUILD)/main.o $(MODEL_OBJECTS)
 	@mkdir -p $(@D)
+	g++ -o $@ $^ $(MODEL_LIBRARIES)
+
+# A bench that needs a core of another rotation builds this one in its own MODEL_BUILD.
+$(MODEL_BUILD)/caiven_model: $(MODEL_BUILD)/main.o $(MODEL_OBJECTS)
 	g++ -o $@ $^ $(MODEL_LIBRARIES)
 
 build/bin/caiven_logic_bench: $(MODEL_BUILD)/logic_bench.o $(MODEL_OBJECTS)

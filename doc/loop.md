@@ -58,15 +58,22 @@ and those bits are bridged inverted. The analog side then starts at the held cod
 ## Decision instants
 
 The bench then measures, at the settled band and code, the instants that the model needs. The
-sampler's eighteen decisions and the retime flop's come from the model bench's geometry and decision
-runs (benches/bench_model.py), one deck at a time. The alignment instant comes from the analog top's
-own alignment path, matched delay included (Lock point and alignment): a run of the path with fref_s
-from the real ref_retime under the sampler's clock loads and clk_out from the real out_buffer,
-bisected in eight runs on the clk_out rise until the decision flips.
+sampler's eighteen decisions come from the model bench's geometry and decision runs
+(benches/bench_model.py), one deck at a time. The alignment instant comes from the analog top's own
+alignment path, matched delay included (Lock point and alignment): a run of the path with fref_s from
+the real ref_retime under the sampler's clock loads and clk_out from the real out_buffer, bisected in
+eight runs on the clk_out rise until the decision flips.
+
+The retime instant is the earliest clk_out rise, from the fref_s rise, whose count ckr still takes. ckr
+is decided by the first ckv fall that sees fref_s high, so that rise comes about half a DCO period
+before fref_s. The bench searches it over 60 ps either side of that point, with the real ref_retime,
+out_buffer and the counter's and sampler's clock loads, in eight halvings after a check of both ends.
+The model bench's own search spans 60 ps around fref_s and stops on its bound
+(doc/failures/loop_model_retime_search.md).
 
 ## Cold start of the model
 
-The model (model/) runs the real logic, Verilated, around a DCO whose tuning curve is the band run's
+The model (model/) runs the real logic, Verilated with the deck's own EDGE_ROTATE, around a DCO whose tuning curve is the band run's
 parabola written at every code of its span, with the band run's unit, buffer delay and clk_ref delay
 and the measured instants. Band search needs every band, so the other bands take the settled band's
 curve scaled by the band table's typical ratios, and the bench fails unless the search ends in the
@@ -78,8 +85,14 @@ The stored offset is not an output of the core, and an override start runs witho
 flop's fine term, so its lock point moves with the offset in runs about a TDC step long with gaps of
 up to a step between them. The command therefore runs override starts at the cold start's codes at
 every offset a sixteenth of a step apart over a whole cycle and takes the one whose mean phase comes
-nearest the cold start's. The transistor run gets that offset, moved by the difference between its
-EDGE_ROTATE and the model's 12, and places clk_out at the override start's own lock point.
+nearest the cold start's. The transistor run gets that offset as it is and places clk_out at the
+override start's own lock point.
+
+The rotation is a parameter of the Verilated core, and the default build has 12. The bench therefore
+builds the core and caiven_model again in its run folder, emptied first, with the rotation that the
+deck runs (mk/model.mk with MODEL_BUILD and MODEL_EDGE_ROTATE). The build takes about 39 CPU seconds,
+which the bench counts. Every model run of the bench (aligned, settle and step) takes that build. The
+offset found with another rotation does not carry over by a shift (doc/failures/loop_model_edge_rotate.md).
 
 ## Transistor run
 
@@ -105,7 +118,7 @@ taken, on the planned clk_ref rise, or when the lock flag falls.
 | lock_drift_ps | mean phase over the last four samples in lock less that over the first four, magnitude |
 | cold_lock_cycle, model_phase_ps | cycle of the model's cold start where the lock flag rose, and its mean clk_out after fref_s after alignment |
 | lock_worst_steps, step_jump_steps, step_pull_steps | largest \|P\| in lock, the move of P at the step, and its return over the nine cycles after |
-| devices, loop_cpu_seconds, cpu_seconds | kit transistors in the deck, CPU time of the transistor run and of the whole bench |
+| devices, loop_cpu_seconds, model_build_cpu_seconds, cpu_seconds | kit transistors in the deck, CPU time of the transistor run, of the model's build and of the whole bench |
 
 P is read from the logic's phase_error bus, bridged to the analog side, at each falling clk_ref edge.
 The phases come from the clk_out and fref_s waveforms.
@@ -147,8 +160,40 @@ Every figure is from the schematic, from `signoff sim signoff/caiven.toml loop -
 runs of `python3 benches/run.py loop --corner C` at the commit named, or from the signoff run of .ci/run
 in a fresh clone where it says so.
 
+The model on a core built with the deck's own EDGE_ROTATE and fed the bench's own retime instant,
+signoff sim at 775da50:
+
+| Corner | Band, I | Retime | Model cold start: clk_out after fref_s, offset | P at the seed (transistors, model) | locked | phase_error_ps | lock_drift_ps | model_error_pct | CPU (bench, transistor run, model build) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 23, 73.02 | -171.8 ps | -3.29 ps, -8.02 steps (holds -0.88 ps) | -1.00, 0.00 | 1 (\|P\| within 1.0) | 8.0 | 6.4 | 12.9 | 2,115 s, 1,437 s, 36 s |
+| ss | 30, 78.49 | -174.5 ps | +0.26 ps, -8.20 steps (holds -0.32 ps) | -1.81, -0.81 | 1 (\|P\| within 1.81) | 9.0 | 19.1 | 37.3 | 2,011 s, 1,337 s, 36 s |
+| ff | 14, 88.31 | -169.4 ps | -0.45 ps, -8.86 steps (holds +1.27 ps) | -0.12, -0.12 | 1 (\|P\| within 0.13) | 1.0 | 6.3 | 13.1 | 2,490 s, 1,737 s, 38 s |
+
+The band run took 435, 431 and 497 CPU seconds and the retime search 27, 29 and 30 s at tt, ss and ff.
+The deck has 1,045 devices.
+
+At tt the loop now holds lock. P read -1 at the seed where it read +7.62 before, and clk_out stood
+13.5 ps before fref_s, 12.6 ps earlier than the bench's placement aimed. The loop moved P to zero on the
+fourth sample, and clk_out then crept from -5.8 to -4.1 ps, so the mean over eight samples still holds
+that start. The model from the same start read P = 0 at the seed and held -14.3 to -13.8 ps, so near
+this lock point the deck's P reads one step below the model's at the same ring phase.
+
+At ss the start and the run are nearly those of ae3d93e (offset -8.20 against -8.02 steps). P read
+-1.81 at the seed, and clk_out moved from -9.0 to +14.6 ps on the fourth sample, when P reached +0.19,
+and stayed near +19 ps. The model from the same start made the same move about 10 ps lower (P -0.81 at
+the seed, -11.4 to +7.4 ps), so both started about a step away from the loop's own lock point, and
+lock_drift_ps shows it. The model agreement misses, because the transistors corrected 51.6 ps of the
+step in ten samples against the model's 38.4 ps. At tt the same figures are 56.6 and 50.7 ps. At ff
+the offset is within 0.02 steps of the one of ae3d93e, and the run repeats it.
+
+The model's cold start now uses the deck's rotation. Before, at ae3d93e, it used 12 and the bench
+moved its offset by the difference of the rotations (doc/failures/loop_model_edge_rotate.md). With the
+model bench's retime instant (-59.8 ps at every corner) the cold start with the deck's rotation ended
+in cal_fail at ss (doc/failures/loop_model_retime_search.md).
+
 Transistor run started from the model's cold start with phase alignment, eight samples in lock, and the
-model agreement as a share of the model's own correction, signoff sim at ae3d93e:
+model agreement as a share of the model's own correction, with the model's core at EDGE_ROTATE 12 and
+its offset moved to the deck's rotation, signoff sim at ae3d93e:
 
 | Corner | Band, I | Model cold start: clk_out after fref_s, offset | locked | phase_error_ps | lock_drift_ps | model_error_pct | CPU (bench, transistor run) |
 |---|---|---|---|---|---|---|---|
@@ -156,26 +201,11 @@ model agreement as a share of the model's own correction, signoff sim at ae3d93e
 | ss | 30, 78.48 | +0.15 ps, +0.98 steps (holds +0.49 ps) | 1 (\|P\| within 2.0) | 9.7 | 19.1 | 37.5 | 2,195 s, 1,532 s |
 | ff | 14, 88.31 | -0.71 ps, +1.13 steps (holds +1.34 ps) | 1 (\|P\| within 0.13) | 0.9 | 6.3 | 13.1 | 2,731 s, 1,960 s |
 
-The deck has 1,045 devices with the alignment path. The instants took 110, 98 and 129 CPU seconds and
-the band run 502, 478 and 551 s at tt, ss and ff.
-
-The model's lock points do not carry over to the transistors at tt and ss. At tt the offset from the
-model, moved from the model's EDGE_ROTATE of 12 to the deck's 3, gave P = +7.62 steps at the seed with
-clk_out 15 ps before fref_s. The loop slewed, and the lock flag fell three samples before the step. The
-offset that the bench's earlier formula gives (-9.0 steps), which came from transistor runs at tt,
-would have put P near zero there, so the model and the deck read the ring 7.6 steps apart. At
-ss the model's offset gave P = -2 steps at the seed, and clk_out moved from -8.2 to about +18.5 ps over
-the first four samples, where it stayed, so the mean over eight samples (9.7 ps) still holds a start
-transient, which lock_drift_ps shows. At ff the model and the deck agreed on P at the seed (-0.12
-steps), and clk_out drifted by 1.5 ps a cycle from -6.6 to +4.0 ps while the model held -9 to -6 ps.
-A model built with EDGE_ROTATE 3 and run by hand on the parameter files of these runs gave -8.02 steps
-at tt, within about half a step of what the deck needs, but its cold start did not lock on the ss
-file. The model's e therefore depends on its rotation by more than a
-shift, and the loop bench's model and the deck must run the same rotation before the model can place
-the transistor run.
-
-The model agreement at ss reads 37.5% because the transistors corrected 55 ps of the step in ten
-samples and the model 40 ps. As a share of the step the same runs read about 16%.
+At tt the moved offset gave P = +7.62 steps at the seed with clk_out 15 ps before fref_s, the loop
+slewed, and the lock flag fell three samples before the step. At ss P read -2 steps at the seed and
+clk_out moved from -8.2 to about +18.5 ps over the first four samples. At ff the model and the deck
+agreed on P at the seed (-0.12 steps), and clk_out drifted by 1.5 ps a cycle from -6.6 to +4.0 ps while
+the model held -9 to -6 ps.
 
 The earlier scheme, with the ring placed on the seed's fref_s rise and an offset from the bench's own
 formula, six samples in lock and the agreement as a share of the step, signoff sim at 644b9b1:
