@@ -799,13 +799,17 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     instants, retime = decisions(context, shape)
 
     # The alignment flop decides through the analog top's matched delay, which the decision deck's bare
-    # flop lacks. loop_deck imports this module, so it is imported here.
+    # flop lacks. ckr is decided on a ckv fall about half a period before fref_s, outside the decision
+    # runs' span, so the loop bench's search gives the retime instant. Both modules import this one, so
+    # they are imported here.
+    import bench_loop
     import loop_deck
-    bare = instants[-1]
+    bare, near = instants[-1], retime
     instants = instants[:-1] + [loop_deck.alignment_instant(context)]
+    retime = bench_loop.retime_instant(context, shape["period"])
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
-         + f"; alignment path {instants[-1] * 1e12:.1f} (bare flop {bare * 1e12:.1f}), retime {retime * 1e12:.1f}, "
-         f"buffer {shape['buffer_delay'] * 1e12:.1f}")
+         + f"; alignment path {instants[-1] * 1e12:.1f} (bare flop {bare * 1e12:.1f}), retime {retime * 1e12:.1f} "
+         f"(the decision runs' bound {near * 1e12:.1f}), buffer {shape['buffer_delay'] * 1e12:.1f}")
     if not bias_has_bypass():
         raise BenchError("bias_mirror has no bypass port")
     settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp, levels)
