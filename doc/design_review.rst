@@ -352,3 +352,165 @@ The landed typical loop was reviewed by reading every block, bench and the logic
        operating point found once a corner for each code. It takes 10.4, 13.0 and 13.9 CPU minutes at
        tt, ss and ff against its 15 (``signoff sim``, commit c73e179). The dco bench, built the same
        way, takes 11.6, 15.5 and 15.4 against its 20 (commits e35091b and 47ce813). CI time pending.
+
+Findings of the review of the corner loop
+-----------------------------------------
+
+The landed corner loop (bands at every corner, the tdc bench, the sequencer and level registers, the
+C++ model and the two-run loop at tt, ss and ff) was reviewed against the rows still to come, the
+logic's flow and mode changes, and the truth of the loop and model figures. B5 to B9, L5 and L6 are
+built here. The others belong to the duty, jitter and wire-load work, the flow and the tdc sampler, and
+each names the pending row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B5
+     - static_phase_error measured the bench's placement: the bench put a clk_out rise on the seed's
+       fref_s rise, took six samples, and preset the offset from its own formula, while the
+       alignment flop decides 36.2, 63.5 and 17.8 ps after fref_s at tt, ss and ff, where the product
+       would lock.
+     - blocks static_phase_error
+     - A matched delay in the alignment flop's clk_out path (``align_path`` in
+       ``spice/caiven_analog.sp``, doc/failures/align_decision_delay.md). The loop bench measures the
+       sampler, retime and alignment-path instants at the corner, runs the model's cold start with
+       phase alignment on a core built with the deck's own EDGE_ROTATE, starts the transistor run
+       from that state and lock point, and takes the mean over eight samples in lock with their
+       drift (doc/failures/loop_model_edge_rotate.md, loop_model_retime_search.md).
+     - Alignment-path block runs: the decision falls 2.2 ps before, 0.1 ps after and 1.1 ps before
+       the fref_s rise at tt, ss and ff (standalone at 1788595). Loop bench (``signoff sim`` at
+       775da50, schematic): locked at every corner, static phase error 8.0, 9.0 and 1.0 ps with a
+       drift of 6.4, 19.1 and 6.3 ps over the eight samples. At ss the deck still starts about a step
+       from its lock point.
+   * - B6
+     - The model's ring runs on ideal bias and weight sources, and its bias settling is typed in.
+       Scaling the ss band points by 0.9987, about what the real blocks give, moved the bandwidth at
+       FCW 12 from 4.18 to 4.71 MHz and the relock from 28.0 to 17.4 ps.
+     - bandwidth, peaking, relock and cold_start rest on inputs that are not the IP's blocks
+     - The settled band of each FCW (seven codes), its two neighbours (I = 64), and the unit,
+       geometry and df/dvbp runs take vbp and both weights from the real bias_mirror and weight_dac
+       through their logic drivers. The other bands run at I = 64 only, where band search reads
+       them, on sources from a run of the real blocks. The vbp step comes from operating points of
+       the bias with the 600 load fins on vbp (bypass closed and open), its time constant from an AC
+       run of the filter, and df/dvbp from ring runs at ±2 mV.
+     - Model bench (``signoff sim`` at 11a15ac, schematic block runs): a step of -0.317%, -0.847% and
+       -0.148% with 50.0, 71.9 and 32.1 us at tt, ss and ff, the real blocks 0.02% to 0.13% below
+       the sources; ``tests/model/test_bench_model.py`` (time constant, vbp step, one-code bands).
+       The relock still moves from 28.0 to 17.5 ps on the 0.9987 scaling (signoff/pending
+       model_figure_spread).
+   * - L6
+     - Band search fails on one start phase at ss: the ss file with every band point scaled by 0.9965
+       ends in cal_fail from a start of 13.5 steps (0.9957: two starts), where the count of band 30
+       slips on two samples in three and the median of pair sums unwraps the whole count a cycle low.
+     - blocks cold_start and the model rows at ss
+     - The first difference of a count is unwrapped against the mean of the first eight, in which a
+       slip on any inner sample cancels (``doc/failures/count_slips_two_in_three.md``).
+     - ``tests/model/test_model.cpp``: 16 start phases on the ss file scaled by 0.9957, 0.9965, 0.9987,
+       1.0 and 1.003 at FCW 12 and 6, every start locks in one band (160 of 160 at 2aeaeb6);
+       ``tests/rtl/frequency_counter_test.sv``: slips on every third and on two samples in three, and
+       opposite slips on samples 0 and 8. At 0.9965 the bandwidth run reads 4.71 MHz and 0.57 dB at
+       FCW 12 (caiven_model at 2aeaeb6, model).
+   * - L5
+     - The sequencer waits without a bound: with constant invalid words or a level that never locks,
+       cal_fail never rises and no level request is acknowledged.
+     - hangs the tile silently
+     - COUNT and CLOSE_WAIT end in FAIL after WAIT_LIMIT (1024) cycles, a level is calibrated again
+       at most RETRY_LIMIT (3) times, and FAIL still takes requests
+       (``doc/failures/sequencer_unbounded_waits.md``).
+     - ``tests/rtl/sequencer_test.cpp``: a stuck sampler in band search, before the seed and after
+       loss of lock, and a level that never locks, each with a request acknowledged from FAIL and then
+       served, at EDGE_ROTATE 0 and 12. Logic bench: a stuck sampler and a level that never locks
+       (2 failures of 16 checks, the two level changes, ``signoff sim`` at f5ccf87).
+   * - B7
+     - model_agreement as a share of the step passes loop gains from 0.55 to 1.6 times nominal, and
+       the compared model took nominal instants.
+     - the row could pass a loop whose bandwidth row fails
+     - The largest difference over the ten samples after the step as a share of the model's own
+       correction, and the compared model fed the instants measured at the corner.
+     - ``tests/measure/test_loop_figures.py`` (known answers, a wrong step sign, the worst sample in
+       either order, garbled inputs). Loop bench at 775da50: 12.9% at tt and 13.1% at ff, 37.3% at ss,
+       not met after three attempts (signoff/pending caiven:spec:model_agreement).
+   * - B8
+     - Bandwidth and peaking at ss read the loop's slow cycle: +1.10 dB at 500 kHz at FCW 12, where
+       the linear loop peaks at 0.79 dB near 1.5 to 2 MHz.
+     - peaking and bandwidth move by 0.5 dB and 0.5 MHz on 0.13% input changes
+     - Windows of at least four tone periods, tones below 1 MHz at least 148 ps deep, and the spread
+       over five shifted files beside each figure in ``doc/model.md``.
+     - Model bench and ``tools/model_spread.py`` at 11a15ac (model): peaking at ss, FCW 12, 0.53 dB
+       (0.52 to 0.55 over the shifted files) against 1.10; the tone-window case in
+       ``tests/model/test_model.cpp``. Still open: the low-tone points move with the tone's depth by
+       up to 0.5 dB, and the bandwidth at FCW 12 still moves from 4.18 to 4.71 MHz on the 0.9987
+       scaling (signoff/pending model_figure_spread).
+   * - B9
+     - CI took 62.5 minutes on eight cores and 228 CPU minutes: the power bench reran the loop's band
+       run, about 15 ngspice runs shared 8 cores, both loop runs hold the ring 9 ns, and the unit
+       suites ran one after another.
+     - CI time
+     - The power bench's own short search, one ngspice run at a time in the dco and tdc benches,
+       run lengths of the dco bench's windows predicted from three bands, the unit suites side by
+       side and beside signoff, and the CPU time printed. The shorter hold failed
+       (doc/failures/loop_short_hold.md).
+     - Power bench: 3.126 mW at 3.0012 GHz in one run, 80 CPU s in ``signoff sim`` at tt (bench of
+       462cdc0). dco bench: 643, 1,038 and 873 CPU s at tt, ss and ff with the band figures unchanged
+       (standalone at 412dc40). Unit suites side by side: 446 passed in
+       about 90 s of wall time. The CI run's time is in signoff/pending ci_time.
+   * - A7
+     - The real ring driving out_buffer gives a duty cycle of 54.0% at tt, 54.2% at ss and 53.5% at
+       ff before mismatch, because the buffer's first inverter trips about 60 mV below the node's
+       mid-swing.
+     - blocks duty
+     - Both output edges taken from rising node edges (set on n0, reset half a period later).
+     - Not built yet: the duty bench with 8 seeds (signoff/pending duty).
+   * - A8
+     - One proportional unit is 0.46 fF of switch parasitics against a 0.19 fF capacitor and drops
+       out above about 0.6 V, so it moves a cycle by 0.146% and dithers 1.7 to 2.3 ps rms.
+     - jitter, relock_frequency margin, range calibration
+     - A switched MOS varactor, or a switch that conducts at every node voltage.
+     - Not built yet (signoff/pending proportional_unit, proportional_range and
+       sequencer_cycle_frequency).
+   * - L8
+     - The fine phase term reaches the proportional loads and switches one load every other cycle.
+     - jitter, relock_phase margin
+     - The fine term acts on the integral path only.
+     - Not built yet (signoff/pending fine_phase_wander).
+   * - A9
+     - The jitter budget does not close with margin at ss, and the kit's cards give no flicker
+       parameters.
+     - jitter
+     - The flicker assumption stated, the figure with and without it, stacked 20 nm gates checked.
+     - Not built yet: the ISF and noise benches (signoff/pending jitter and isf_bench).
+   * - A10
+     - The proportional, range, bank and hold nets ignore wire_scale, and no device has junction
+       areas, so the doubled-load study would miss a unit about 30% larger.
+     - wire-load study
+     - wire_scale on every ring-side net, junction areas on every device.
+     - Not built yet (signoff/pending wire_load_study).
+   * - L9
+     - A level's running integral word is never written back, so a level revisited after a drift
+       starts from its calibration-time word.
+     - relock after drift
+     - Store the running word and phase offset when a level is left.
+     - Not built yet (signoff/pending level_write_back).
+   * - L4
+     - The datapath can not close 250 MHz at the slow RVT corner, even with a whole cycle
+       (-4.68 ns from the falling-edge capture to the integral sigma-delta).
+     - blocks flow_setup_slack
+     - A bare retime on the falling edge, the decoded and measured phases registered, P saturated
+       before an 8-bit gain multiply, the integral path one cycle later.
+     - Not built yet (signoff/pending logic_timing and flow_setup_slack).
+   * - A6
+     - tdc_dnl reads 0.996 LSB at tt (seed 8). The sampler's common-mode lag is the largest share
+       (about ±0.51 LSB), and two failure notes described sampler fixes that the product's
+       sample_flop does not hold.
+     - tdc_dnl, after the rest of the specification
+     - A sampler whose decision instant is flat within ±1 ps over the crossing levels at every
+       corner, stages 0 and 4 matched, the load kept in saturation.
+     - The notes ``doc/failures/sampler_latch_state.md`` and ``sampler_unboosted_hold.md`` now say
+       that their fixes belong to the sampler of 7378d33, which was not kept. The row stays open with
+       three recorded attempts (signoff/pending tdc_dnl).
