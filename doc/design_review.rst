@@ -252,7 +252,7 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - breaks lock hold
      - An invalid word advances R_V by the previous increment and counts towards loss of lock.
      - ``tests/rtl/sequencer_test.cpp``: one invalid word in a locked run leaves lock as it was at
-       EDGE_ROTATE 0 and 12 and |P| as it was at rotate 12. At rotate 0 |P| reads one step more for
+       EDGE_ROTATE 0 and 12 and \|P\| as it was at rotate 12. At rotate 0 \|P\| reads one step more for
        that cycle, a listed miss (signoff/pending sequencer_invalid_word). Three lose lock and
        recalibrate.
    * - L3
