@@ -818,10 +818,21 @@ def measure_blocks(context, fcws=FCWS, bands=None):
 
 
 def main(context):
+    global MODEL
     begin = time.process_time()
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing: run 'make model' first")
     parameters, reruns = measure_blocks(context)
+
+    # The core runs the EDGE_ROTATE that the transistor deck's logic takes from the buffer delay at this
+    # corner, which puts the wrap of e on the count step that the measured retime instant sets. The
+    # default core's rotation of 12 left starts unlocked at tt and ff and a relock without lock at ss.
+    import bench_loop
+    buffer = next(float(line.split()[1]) for line in parameters.read_text().splitlines() if line.startswith("buffer_delay "))
+    step = 1 / (max(FCWS) * REFERENCE_HZ) / 18
+    rotate = round(1 + (buffer + bench_loop.RETIME_LEAD) / step) % 18
+    MODEL, _ = bench_loop.build_model(context, rotate)
+    emit("edge_rotate", rotate)
 
 
     # LOOP MODEL
