@@ -520,6 +520,27 @@ RelockParts relock_parts(const Parameters &parameters, int from, int to, const A
   return result;
 }
 
+namespace {
+
+// Time from each of the last cycles' fref_s rises to the next clk_out rise, wrapped to within half a
+// period, in seconds.
+std::vector<double> phases_after_reference(const Loop &loop, long cycles) {
+  const auto &records = loop.records;
+  const auto &edges = loop.clk_out_edges;
+  std::vector<double> phase;
+  for (std::size_t k = records.size() - cycles - 1; k + 1 < records.size(); ++k) {
+    auto next = std::lower_bound(edges.begin(), edges.end(), records[k].fref);
+    if (next == edges.end() || next + 1 == edges.end()) throw std::runtime_error("no clk_out rise after a reference edge");
+    double period = *(next + 1) - *next;
+    double offset = *next - records[k].fref;
+    if (offset > 0.5 * period) offset -= period;
+    phase.push_back(offset);
+  }
+  return phase;
+}
+
+}  // namespace
+
 // PHASE WANDER
 
 Wander phase_wander(const Parameters &parameters, int fcw, long settle, long cycles) {
@@ -528,17 +549,8 @@ Wander phase_wander(const Parameters &parameters, int fcw, long settle, long cyc
   tile.loop.keep_edges = true;
   if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock after the cold start");
   tile.run(settle + cycles + 1);
-  const auto &records = tile.loop.records;
-  const auto &edges = tile.loop.clk_out_edges;
-  std::vector<double> phase;
-  for (std::size_t k = records.size() - cycles - 1; k + 1 < records.size(); ++k) {
-    auto next = std::lower_bound(edges.begin(), edges.end(), records[k].fref);
-    if (next == edges.end() || next + 1 == edges.end()) throw std::runtime_error("no clk_out rise after a reference edge");
-    double period = *(next + 1) - *next;
-    double offset = *next - records[k].fref;
-    if (offset > 0.5 * period) offset -= period;
-    phase.push_back(offset * 1e12);
-  }
+  std::vector<double> phase = phases_after_reference(tile.loop, cycles);
+  for (double &value : phase) value *= 1e12;
   Wander result;
   for (double value : phase) result.mean_ps += value / phase.size();
   for (std::size_t k = 0; k < phase.size(); ++k) {
@@ -566,17 +578,10 @@ struct PhaseWindow {
 // Mean and spread of the time from each fref_s rise to the next clk_out rise over the last cycles.
 PhaseWindow last_window(const Loop &loop, long cycles) {
   const auto &records = loop.records;
-  const auto &edges = loop.clk_out_edges;
   if (static_cast<long>(records.size()) < cycles + 2) throw std::runtime_error("the run is shorter than its window");
   PhaseWindow result;
-  std::vector<double> phase;
+  std::vector<double> phase = phases_after_reference(loop, cycles);
   for (std::size_t k = records.size() - cycles - 1; k + 1 < records.size(); ++k) {
-    auto next = std::lower_bound(edges.begin(), edges.end(), records[k].fref);
-    if (next == edges.end() || next + 1 == edges.end()) throw std::runtime_error("no clk_out rise after a reference edge");
-    double period = *(next + 1) - *next;
-    double offset = *next - records[k].fref;
-    if (offset > 0.5 * period) offset -= period;
-    phase.push_back(offset);
     result.integral += records[k].status.integral / cycles;
     result.worst_steps = std::max(result.worst_steps, std::fabs(records[k].status.phase_error));
     result.locked = result.locked && records[k].status.locked;
