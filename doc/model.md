@@ -102,9 +102,20 @@ In the decision runs each sampler is fed the recorded waveforms of its own pair 
 through 100 ohm, and clocked by fref_s from a real ref_retime (one for each group of nine flops, as in
 the loop). A bisection of eight runs moves each crossing against fref_s until the flop's decision
 flips, to 0.5 ps. The alignment flop gets a recorded clk_out rise against a mid-supply level from a
-divider. The retime flop gets clk_out rises from the real out_buffer, with the counter's and samplers'
-clock gates as its other loads, swept the same way. Its decision at tt is -1.3 ps, against -1.5 ps in
-the retime bench.
+divider, but the product's alignment flop decides through the matched delay of the analog top's
+alignment path, so the model takes its instant from runs of that path (loop_deck.alignment_instant):
+-2.2, 0.1 and -1.1 ps at tt, ss and ff, against 14.8, 17.1 and 11.5 ps for the bare flop. The retime
+flop gets clk_out rises from the real out_buffer, with the counter's and samplers' clock gates as its
+other loads, swept the same way over 60 ps either side of fref_s, where it never flips and ends on the
+bound, -59.8 ps. ckr is decided on a ckv fall about half a DCO period before fref_s, so the model takes
+the retime instant from the loop bench's search there (bench_loop.retime_instant): -173.0, -174.1 and
+-170.1 ps (doc/failures/loop_model_retime_search.md).
+
+The loop model then runs on a core built in the bench's own folder with the EDGE_ROTATE that the
+transistor deck's logic takes from the buffer delay at the corner, round(1 + (t_buf + 6 ps)/step) modulo
+18, so that the wrap of e sits on the count step that the retime instant sets. The default core's
+rotation of 12 with the measured retime instant left a relock without lock at ss
+(doc/failures/loop_model_edge_rotate.md).
 
 ## Commands
 
@@ -242,10 +253,33 @@ ring_reruns and cpu_seconds.
 The sweep and the `step` command start from `settled`: the band nearest mid code, g_I = K_nominal/K at
 the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
 
-We ran the bench at commit 11a15ac at every corner (`signoff sim`, schematic block runs, model). The
-range beside each loop figure is its spread over five copies of that corner's parameter file, the first
-unshifted and the others with every band point shifted at random by up to 1e-7 (tools/model_spread.py,
-seed 1, model at 11a15ac).
+We ran the bench at commit 1e168bf at every corner (`signoff sim`, schematic block runs, model), with
+the alignment path's instant, the retime instant searched half a period before fref_s and the core at
+the deck's rotation.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| alignment path, bare flop, retime (ps) | -2.2, 14.8, -173.0 | 0.1, 17.1, -174.1 | -1.1, 11.5, -170.1 |
+| EDGE_ROTATE of the core | 3 | 4 | 3 |
+| bandwidth_mhz, FCW 6 / 12 | 3.92 / 4.26 | 3.85 / 3.77 | 4.03 / 4.24 |
+| peaking_db, FCW 6 / 12 | 0.37 / 0.52 | 0.47 / 0.79 | 0.50 / 0.43 |
+| relock_freq_error_pct, worse direction | 0.0179 | 0.0189 | 0.0133 |
+| relock_phase_error_ps, worse direction | 5.3 | 21.2 | 2.5 |
+| cold_start_locked | 1 | 1 | 1 |
+| start_phase_failures of 72, start_phase_worst_steps | 5, 13 | 3, 13 | 4, 12 |
+| cpu_seconds | 527 | 578 | 650 |
+
+The lock point moved onto fref_s with the alignment path, and the relock phase error, the mean from
+the output to the reference, fell with it from 18.0, 27.8 and 12.7 ps. The sweep of the ring's starting
+phase now fails a few of its 72 starts at every corner, with P up to 13 steps, where it failed none on
+the bound's retime instant and the core at rotation 12. The cause is not found yet (signoff/pending
+start_phase_sweep).
+
+The figures below are from the bench at commit 11a15ac, before these three changes (`signoff sim`,
+schematic block runs, model), with the bare flop's alignment instant, the retime instant on the bound
+and the core at rotation 12. The range beside each loop figure is its spread over five copies of that
+corner's parameter file, the first unshifted and the others with every band point shifted at random by
+up to 1e-7 (tools/model_spread.py, seed 1, model at 11a15ac).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -291,11 +325,11 @@ below 1 MHz, and 0.41, 0.53 and 0.34 dB with 148 ps, each from the point at 500 
 0.5 dB either way, so the low-tone points of this noiseless loop are not its linear response and the
 peaking is known to about 0.5 dB, well inside the 2 dB of the specification.
 
-At tt the cold start at FCW 12 ends in cal_fail in three of the four shifted files, from one or two of
-the 16 start phases (files 1 and 3 from start 5, 5.625 steps, file 4 from starts 3 and 4), while the
-bench's own file locks from all 16 (`caiven_model FILE cold-start fcw=12 phase=P`, model at ca25922, which
-adds the phase option). The bandwidth and the relock from FCW 12 stop there, so
-those rows give two files. The bench does not work round it (doc/failures/band_search_start_phase_tt.md).
+At 11a15ac the cold start at tt at FCW 12 ended in cal_fail in three of the four shifted files, from
+one or two of the 16 start phases, while the bench's own file locked from all 16, so those rows give
+two files. It was the frequency count's unwrap. With the count unwrapped against the mean of its first
+eight differences the five files lock from every start and give 4.13 to 4.19 MHz and 0.41 to 0.43 dB at
+FCW 12 (doc/failures/band_search_start_phase_tt.md).
 
 - At ss the FCW 12 level's phase runs a slow cycle of 5.4 ps rms about its mean of 17.1 ps
   (`caiven_model wander fcw=12 cycles=8000`, signoff/pending fine_phase_wander), which the relock

@@ -24,5 +24,5 @@ gives -171.8, -174.5 and -169.4 ps at tt, ss and ff (loop bench, signoff sim at 
 and the model's cold start then locks with the deck's rotation at every corner. On the parameter files
 of the ae3d93e runs, with the instants of the same search at 3.0 GHz (-173.9, -176.7 and -171.6 ps,
 25 to 33 CPU seconds each), the cold start at ss locks from all five start phases tried, and every
-rotation tried (0 to 6, 9, 12 and 15) locks from start phase 0 at every corner. The model bench's own
-search is unchanged.
+rotation tried (0 to 6, 9, 12 and 15) locks from start phase 0 at every corner. The model bench takes
+the same search since 1e168bf and runs its core at the deck's rotation.
