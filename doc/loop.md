@@ -275,7 +275,9 @@ and takes a 7-step reference phase step after the seed. At 644b9b1 it started 9 
 locked: over the last 16 cycles clk_out ran at 2.99939 GHz (0.020% from 3.0 GHz), \|P\| stayed within
 2 steps, and the phase error was 14.4 ps (schematic, standalone run, 1,032 devices). It took 4,142 CPU
 seconds, 3,639 s of them for the closed-loop run. doc/lock_tt.png shows P and the time from fref_s to
-clk_out in every cycle of that run.
+clk_out in every cycle of that run. It was not run again after the alignment path added 13 devices
+to the deck and the loop bench moved to the model's cold start, and it still takes its phase offset
+from the bench's formula.
 
 The same target at ed72138, before the corner ring and bias landed, did not lock: P stood at +1.9 to
 +2.9 steps over the last 16 cycles and clk_out sat 40 ps after fref_s (3,312 CPU seconds, 822
