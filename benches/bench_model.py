@@ -655,7 +655,8 @@ def write_parameters(context, words, tuning, units, unit_at, exponent, shape, in
     for node in range(9):
         lines.append(f"crossing {node} {shape['crossings'][node][0]:.6f} {shape['crossings'][node][1]:.6f}")
         lines.append(f"sampler {node} {instants[2 * node]:.6g} {instants[2 * node + 1]:.6g}")
-    lines += [f"align {instants[-1]:.6g}", f"retime {retime:.6g}", f"buffer_delay {shape['buffer_delay']:.6g}"]
+    lines += [f"align {instants[-1]:.6g}", f"retime {retime:.6g}", f"retime_period {shape['period']:.6g}",
+              f"buffer_delay {shape['buffer_delay']:.6g}"]
     lines += [f"clock_delay {CLOCK_DELAY_S:.6g}", f"switch_delay {SWITCH_DELAY_S:.6g}", f"code_delay {CODE_DELAY_S:.6g}"]
     closed, opened, sensitivity = settling[2]
     lines += [f"vbp_step {settling[0]:.6g}", f"vbp_time_constant {settling[1]:.6g}",

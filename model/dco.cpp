@@ -125,8 +125,13 @@ unsigned sample_state(const Dco &dco, const Parameters &parameters, double fref)
 }
 
 unsigned sample_count(const Dco &dco, const Parameters &parameters, double fref) {
-  // The counter holds every clk_out rise up to the first one at or after the retime decision.
-  double edges = std::ceil(dco.phase_at(fref + parameters.retime - parameters.buffer_delay));
+  // The counter holds every clk_out rise up to the first one at or after the retime decision. ckr is
+  // decided on a ckv fall half a ring period before fref_s, so a measured instant is kept as a lead on
+  // half the period that it was measured at.
+  double retime = parameters.retime;
+  double hz = dco.frequency_now();
+  if (parameters.retime_period > 0.0 && hz > 0.0) retime += 0.5 * parameters.retime_period - 0.5 / hz;
+  double edges = std::ceil(dco.phase_at(fref + retime - parameters.buffer_delay));
   return static_cast<unsigned>(static_cast<long long>(edges) & 31);
 }
 

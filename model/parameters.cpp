@@ -98,6 +98,7 @@ Parameters read_parameters(std::istream &stream) {
       {"unit_at_hz", &parameters.unit_at_hz},
       {"unit_exponent", &parameters.unit_exponent},
       {"retime", &parameters.retime},
+      {"retime_period", &parameters.retime_period},
       {"align", &parameters.align},
       {"buffer_delay", &parameters.buffer_delay},
       {"clock_delay", &parameters.clock_delay},

@@ -32,6 +32,7 @@ struct Parameters {
   std::array<double, kNodes> sampler_rising{};             // decision of sampler i, n[i] rising
   std::array<double, kNodes> sampler_falling{};            // decision of sampler i, n[i] falling
   double retime = 0.0;      // a clk_out rise at or after this instant makes ckr
+  double retime_period = 0.0;  // ring period that retime was measured at; 0 keeps retime fixed in time
   double align = 0.0;       // decision of the alignment flop
   double buffer_delay = 0.0;// n0 rise to clk_out rise
   double clock_delay = 0.0; // fref_s rise to clk_ref rise

@@ -271,13 +271,9 @@ the deck's rotation.
 
 The lock point moved onto fref_s with the alignment path, and the relock phase error, the mean from
 the output to the reference, fell with it from 18.0, 27.8 and 12.7 ps. The sweep of the ring's starting
-phase now fails a few of its 72 starts at every corner, with P up to 13 steps, where it failed none on
-the bound's retime instant and the core at rotation 12. Every failing start is at FCW 6. The model takes
-one retime instant in time, measured at the FCW 12 band's period, while ckr is decided half a DCO period
-before fref_s at every band. With the instant moved by hand to half the FCW 6 period plus the same lead
-(-339.6, -340.7 and -336.7 ps) the FCW 6 sweep fails none of its 36 starts at any corner (model at
-1e168bf). The model must take the retime instant as a lead on half the ring's period (signoff/pending
-start_phase_sweep).
+phase failed a few of its 72 starts at every corner, all at FCW 6, because the model took the retime
+instant fixed in time. It now keeps it as a lead on half the ring's period
+(doc/failures/model_retime_fixed_in_time.md).
 
 The figures below are from the bench at commit 11a15ac, before these three changes (`signoff sim`,
 schematic block runs, model), with the bare flop's alignment instant, the retime instant on the bound
