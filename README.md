@@ -29,33 +29,35 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench, signoff run of f7a27fc |
+| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench, the signoff run of 3a16a5f |
 | band_high | at least 3.0 GHz | 4.902 | 3.534 | 6.725 | as above |
 | band_overlap | at least 20% | 52.3 | 49.6 | 48.0 | as above |
-| tdc_dnl | at most 0.3 LSB | 0.996 (seed 8), open | 0.892 (seed 1), open | 0.963 (seed 8), open | tdc bench, worst of seeds 1 to 8, signoff run of f7a27fc; a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
+| tdc_dnl | at most 0.3 LSB | 0.996 (seed 8), open | 0.892 (seed 1), open | 0.963 (seed 8), open | tdc bench, worst of seeds 1 to 8, the signoff run of 3a16a5f; a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
 | duty | at most 3% | open | open | open | no duty bench yet |
-| power | at most 30 mW at tt | 3.10 at 2.999 GHz | | | power bench, tt, signoff run of f7a27fc |
-| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, signoff run of f7a27fc |
-| lock | locked | 1 | 1 | 1 | loop bench, two-run scheme, signoff run of f7a27fc |
-| static_phase_error | at most 20 ps | 11.5 | 1.8 | 3.7 | as above |
-| model_agreement | at most 20% | 4.9 | 13.6 | 8.7 | as above, model against schematic |
-| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.13 / 4.10 | 3.88 / 4.23 | 4.15 / 3.89 | model bench, FCW 6 / 12, signoff run of f7a27fc |
-| peaking | at most 2 dB | 0.55 / 0.26 | 0.42 / 1.06 | 0.66 / 0.17 | as above |
-| relock_frequency | at most 0.1% | 0.0145 | 0.0220 | 0.0121 | as above, worst of 64 switches in the worse direction |
-| relock_phase | at most 30 ps | 19.0 | 27.5 | 12.7 | as above (the worst switch spreads by about 1 ps at ss under tiny changes of the model's inputs, see model_figure_spread) |
+| power | at most 30 mW at tt | 3.13 at 3.001 GHz | | | power bench, tt, the signoff run of 3a16a5f |
+| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, the signoff run of 3a16a5f |
+| lock | locked | 1 | 1 | 1 | loop bench, two-run scheme, the signoff run of 3a16a5f |
+| static_phase_error | at most 20 ps | 8.0 | 9.0 | 1.0 | as above, mean over eight samples in lock (drift 6.4, 19.1 and 6.3 ps) |
+| model_agreement | at most 20% | 12.9 | 37.3, open | 13.1 | as above, model against schematic, share of the model's own correction |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 3.92 / 4.27 | 3.85 / 3.79 | 4.04 / 4.24 | model bench, FCW 6 / 12, the signoff run of 3a16a5f |
+| peaking | at most 2 dB | 0.36 / 0.52 | 0.47 / 0.81 | 0.51 / 0.43 | as above |
+| relock_frequency | at most 0.1% | 0.0179 | 0.0175 | 0.0127 | as above, worst of 64 switches in the worse direction |
+| relock_phase | at most 30 ps | 5.0 | 18.3 | 2.4 | as above |
 | cold_start | locked at FCW 6 and 12 | 1 | 1 | 1 | as above |
 | jitter | at most 5 ps | open | open | open | no noise benches yet |
-| logic_bench | no failure | 2, open | | | logic bench, signoff run of f7a27fc (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
-| logic_reset | no unknown output | 0 | | | reset bench (Icarus), signoff run of f7a27fc |
+| logic_bench | no failure | 2, open | | | logic bench, the signoff run of 3a16a5f (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
+| logic_reset | no unknown output | 0 | | | reset bench (Icarus), the signoff run of 3a16a5f |
 | flow rows | routed, no negative slack | open | | | no flow script yet |
 
-The loop bench judges the loop by the specification's two-run scheme at every corner (doc/loop.md): the
-model settles on an oscillator fitted from open-loop runs of the transistor deck, and the deck of 1,032
-kit transistors, preloaded with the settled state, holds lock and takes a reference phase step. It took
-2,010, 1,889 and 2,456 CPU seconds at tt, ss and ff in the signoff run of f7a27fc, which ran .ci/run
-whole in 62.5 minutes on eight cores, over the 60 (signoff/pending ci_time). `make loop` runs the
-whole loop on transistors at tt for 48 cycles: at 644b9b1 it locked from 9 steps off, with a phase
-error of 14.4 ps over its last 16 cycles, in 4,142 CPU seconds (doc/lock_tt.png, schematic).
+The loop bench judges the loop by the specification's two-run scheme at every corner (doc/loop.md). It
+measures the sampler, retime and alignment-path instants at the corner, runs the model's cold start with
+phase alignment on an oscillator fitted from open-loop runs of the transistor deck and on a core built
+with the deck's own EDGE_ROTATE, and presets the deck of 1,045 kit transistors with that state, which
+then holds eight samples in lock and takes a reference phase step. It took 2,036, 1,775 and 2,431 CPU seconds at tt,
+ss and ff in the signoff run of 3a16a5f. That run took 49.5 minutes on eight cores and 197 CPU minutes
+(signoff/pending ci_time). `make loop` runs the whole loop on transistors at tt for 48 cycles: at
+644b9b1 it locked from 9 steps off, with a phase error of 14.4 ps over its last 16 cycles, in 4,142 CPU
+seconds (doc/lock_tt.png, schematic). It was not run again after the alignment path was added.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
