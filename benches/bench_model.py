@@ -320,13 +320,11 @@ def window(columns, plus, minus, instant, span=120e-12):
 # Each sampler is replayed the two crossings of its own pair (behavioural sources, because the
 # breakpoints of 38 PWL sources tripled the run time), and the alignment flop a clk_out rise, each
 # shifted against the fref_s rise until its decision flips. fref_s comes from the real ref_retime, one
-# for each group of nine flops as in the loop. In a second deck the retime flop gets clk_out rises from
-# the real out_buffer, swept the same way, with the counter's clock gates as the rest of its load.
+# for each group of nine flops as in the loop. The retime flop decides half a DCO period before fref_s,
+# outside this span, and the loop bench's search (bench_loop.retime_instant) finds its instant.
 
 SAMPLE_EDGE_S = 0.3e-9
 SAMPLE_STOP_S = 0.8e-9
-RETIME_EDGE_S = 0.5e-9          # after one clk_out cycle, so the retime flops have run
-RETIME_STOP_S = 1.25e-9
 SEARCH_S = 60e-12
 ITERATIONS = 8
 
@@ -380,32 +378,14 @@ def sampler_deck(context, name, windows, clk_out, shifts):
     return context.write_deck(name, "\n".join(lines + control))
 
 
-def retime_deck(context, name, period, ckv_delay):
-    vdd = context.vdd
-    lines = reference_lines(context, RETIME_EDGE_S)
-    lines += ["xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
-              f"Vckv ckv_source 0 pulse(0 {vdd:.6g} {ckv_delay:.6g} 10p 10p {0.5 * period - 10e-12:.6g} {period:.6g})",
-              "Rckv ckv_source ckv_node 1k", "Cckv ckv_node 0 {wire_cap*wire_scale}",
-              "xbuffer ckv_node clk_out vdd 0 out_buffer",
-              f"Ctile clk_out 0 {TILE_LOAD * context.param('cap_scale'):.4g}", "Cclk_ref clk_ref 0 {wire_cap}"]
-    lines += [line.replace(" ckv ", " clk_out ") for line in gate_loads("phase_counter", "ckv", "counter_clock")]
-    lines += gate_loads("phase_counter", "ckr", "counter_capture")
-    for flop in range(9):
-        lines += [line.replace(" clk ", " fref_s ") for line in gate_loads("sample_flop", "clk", f"sampler{flop}_clock")]
-    control = [".control", "set wr_singlescale", f"tran 1p {RETIME_STOP_S:.4g} 0 2p uic",
-               f"wrdata {name}.txt v(fref_s) v(clk_out) v(ckr)", ".endc"]
-    return context.write_deck(name, "\n".join(lines + control))
-
-
 def rises(context, wave, column, start, stop):
     found = spicerun.measure("edges", wave, column, f"{context.vdd / 2:.6g}", f"{start:.6g}", f"{stop:.6g}", "rise")
     return [found[f"edge_{k}"] for k in range(1, int(found.get("count", 0)) + 1)]
 
 
 def decisions(context, shape):
-    """Decision instants (s after the fref_s rise) of the 18 crossings and the alignment flop, and the retime
-    flop's own instant."""
-    windows, period = shape["windows"], shape["period"]
+    """Decision instants (s after the fref_s rise) of the 18 crossings and the alignment flop."""
+    windows = shape["windows"]
     span = 120e-12
     mid = context.vdd / 2
     count = len(windows) + 1
@@ -419,37 +399,16 @@ def decisions(context, shape):
         levels = [measures.need(f"q{index}") > mid for index in range(len(windows))] + [measures.need("q_align") > mid]
         return clocks[0][0], clocks[1][0], levels
 
-    def retime(name, ckv_delay):
-        context.run_ngspice(retime_deck(context, name, period, ckv_delay), minutes=20)
-        wave = context.path(f"{name}.txt")
-        fref = rises(context, wave, 1, 0.1e-9, RETIME_STOP_S)
-        clock = rises(context, wave, 2, 0.0, RETIME_STOP_S)
-        if len(fref) != 1:
-            raise BenchError(f"retime run {name}: fref_s did not rise exactly once")
-        ckr = [edge for edge in rises(context, wave, 3, fref[0], RETIME_STOP_S)]
-        if not ckr or not clock:
-            raise BenchError(f"retime run {name}: no ckr or clk_out rise after fref_s")
-        return fref[0], clock, ckr[0]
-
-    # First runs: where fref_s rises, and what the buffer adds to the clk_out source
-    first = parallel(lambda job: sample("sample_probe", [0.0] * count) if job == 0 else retime("retime_probe", 0.1e-9),
-                     [0, 1], workers=WORKERS)
-    fref_a, fref_b, _ = first[0]
-    fref_s, clock, _ = first[1]
-    clock_offset = min(clock, key=lambda t: abs(t - 0.1e-9 - period)) - (0.1e-9 + period)
+    # First run: where fref_s rises
+    fref_a, fref_b, _ = sample("sample_probe", [0.0] * count)
     clocks = [fref_b if kind == "fall" else fref_a for _, kind, _ in windows] + [fref_a]
 
     # Bisection of every shift at once
     low = [clock - span - SEARCH_S for clock in clocks]
     high = [value + 2 * SEARCH_S for value in low]
-    ckv_low = fref_s - clock_offset - SEARCH_S - period
-    ckv_high = ckv_low + 2 * SEARCH_S
     for iteration in range(ITERATIONS):
         shifts = [0.5 * (a + b) for a, b in zip(low, high)]
-        ckv_delay = 0.5 * (ckv_low + ckv_high)
-        sampled, timed = parallel(lambda job: sample(f"sample_{iteration}", shifts) if job == 0
-                                  else retime(f"retime_{iteration}", ckv_delay), [0, 1], workers=WORKERS)
-        fref_a, fref_b, levels = sampled
+        fref_a, fref_b, levels = sample(f"sample_{iteration}", shifts)
         for index in range(count):
             kind = windows[index][1] if index < len(windows) else "rise"
             # A rising crossing before the decision reads high, a falling one reads low.
@@ -458,22 +417,8 @@ def decisions(context, shape):
                 low[index] = shifts[index]
             else:
                 high[index] = shifts[index]
-
-        # ckr follows the clk_out fall after its deciding rise, so that rise is the last one half a
-        # period or more before ckr.
-        fref_s, clock, ckr = timed
-        nearest = min(clock, key=lambda t: abs(t - fref_s))
-        earlier = [t for t in clock if t <= ckr - 0.5 * period]
-        if not earlier:
-            raise BenchError(f"retime run {iteration}: no clk_out rise half a period before ckr")
-        if max(earlier) == nearest:
-            ckv_high = ckv_delay
-        else:
-            ckv_low = ckv_delay
     clocks = [fref_b if kind == "fall" else fref_a for _, kind, _ in windows] + [fref_a]
-    instants = [0.5 * (a + b) + span - clock for a, b, clock in zip(low, high, clocks)]
-    retime_instant = 0.5 * (ckv_low + ckv_high) + period + clock_offset - fref_s
-    return instants, retime_instant
+    return [0.5 * (a + b) + span - clock for a, b, clock in zip(low, high, clocks)]
 
 
 # VBP SETTLING
@@ -797,20 +742,19 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     band, code = settled[max(fcws)]
     nearest = min(level_codes, key=lambda value: abs(value - code))
     shape = geometry(context, words[band], nearest, tuning[band][nearest], vbp, levels, real=True)
-    instants, retime = decisions(context, shape)
+    instants = decisions(context, shape)
 
     # The alignment flop decides through the analog top's matched delay, which the decision deck's bare
-    # flop lacks. ckr is decided on a ckv fall about half a period before fref_s, outside the decision
-    # runs' span, so the loop bench's search gives the retime instant. Both modules import this one, so
-    # they are imported here.
+    # flop lacks, and ckr is decided on a ckv fall about half a period before fref_s, so the loop bench's
+    # search gives the retime instant. Both modules import this one, so they are imported here.
     import bench_loop
     import loop_deck
-    bare, near = instants[-1], retime
+    bare = instants[-1]
     instants = instants[:-1] + [loop_deck.alignment_instant(context)]
     retime = bench_loop.retime_instant(context, shape["period"])
     note("sampler decisions (ps): " + " ".join(f"{value * 1e12:.1f}" for value in instants[:-1])
-         + f"; alignment path {instants[-1] * 1e12:.1f} (bare flop {bare * 1e12:.1f}), retime {retime * 1e12:.1f} "
-         f"(the decision runs' bound {near * 1e12:.1f}), buffer {shape['buffer_delay'] * 1e12:.1f}")
+         + f"; alignment path {instants[-1] * 1e12:.1f} (bare flop {bare * 1e12:.1f}), retime {retime * 1e12:.1f}, "
+         f"buffer {shape['buffer_delay'] * 1e12:.1f}")
     if not bias_has_bypass():
         raise BenchError("bias_mirror has no bypass port")
     settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp, levels)
