@@ -454,8 +454,8 @@ each names the pending row that holds it.
      - CI time
      - The power bench's own short search, one ngspice run at a time in the dco and tdc benches,
        run lengths of the dco bench's windows predicted from three bands, the unit suites side by
-       side and beside signoff, and the CPU time printed. The shorter hold failed
-       (doc/failures/loop_short_hold.md).
+       side and beside signoff, and the CPU time printed. A 2.44 ns hold failed twice, with the uic
+       start and from an operating point (doc/failures/loop_short_hold.md).
      - Power bench: 3.126 mW at 3.0012 GHz in one run, 80 CPU s in ``signoff sim`` at tt (bench of
        462cdc0). dco bench: 643, 1,038 and 873 CPU s at tt, ss and ff with the band figures unchanged
        (standalone at 412dc40). Unit suites side by side: 446 passed in
