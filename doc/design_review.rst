@@ -286,7 +286,8 @@ The landed typical loop was reviewed by reading every block, bench and the logic
        with transistor runs of 1,484, 1,371 and 1,849 s on 1,032 devices (signoff run of f7a27fc), over
        the 30 minutes at every corner (signoff/pending loop_run_time); that run took 62.5 minutes
        (signoff/pending ci_time). ``.ci/run`` installs matplotlib and
-       checks the import; ``make loop`` runs the 48-cycle loop at tt as the ``loop_typical`` bench.
+       checks the import; ``make loop`` runs the 48-cycle loop at tt as the ``loop_typical`` bench, which
+       locked at 189bcd8 in 4,228 CPU seconds (14.5 ps, schematic, ``doc/loop.md``).
    * - B4
      - The lock point is the retime flop's decision point.
      - blocks static_phase_error

@@ -56,8 +56,8 @@ with the deck's own EDGE_ROTATE, and presets the deck of 1,045 kit transistors w
 then holds eight samples in lock and takes a reference phase step. It took 2,036, 1,775 and 2,431 CPU seconds at tt,
 ss and ff in the signoff run of 3a16a5f. That run took 49.5 minutes on eight cores and 197 CPU minutes
 (signoff/pending ci_time). `make loop` runs the whole loop on transistors at tt for 48 cycles: at
-644b9b1 it locked from 9 steps off, with a phase error of 14.4 ps over its last 16 cycles, in 4,142 CPU
-seconds (doc/lock_tt.png, schematic). It was not run again after the alignment path was added.
+189bcd8 it locked from 9 steps off, with a phase error of 14.5 ps and a frequency error of 0.020% over
+its last 16 cycles, in 4,228 CPU seconds (doc/lock_tt.png, schematic, 1,045 devices).
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.

@@ -271,13 +271,17 @@ fcw=12 phase=6 tracking=0`). The lock flag rises at cycle 137 of that run.
 `make loop` runs the whole loop on transistors at tt for 48 reference cycles (loop_typical bench). It
 takes the band run and presets of the loop bench, with the phase offset from the bench's formula,
 starts in the acquisition gear from the held state,
-and takes a 7-step reference phase step after the seed. At 644b9b1 it started 9 steps from lock and
+and takes a 7-step reference phase step after the seed. At 189bcd8 it started 9 steps from lock and
 locked: over the last 16 cycles clk_out ran at 2.99939 GHz (0.020% from 3.0 GHz), \|P\| stayed within
-2 steps, and the phase error was 14.4 ps (schematic, standalone run, 1,032 devices). It took 4,142 CPU
-seconds, 3,639 s of them for the closed-loop run. doc/lock_tt.png shows P and the time from fref_s to
-clk_out in every cycle of that run. It was not run again after the alignment path added 13 devices
-to the deck and the loop bench moved to the model's cold start, and it still takes its phase offset
-from the bench's formula.
+2 steps, and the phase error was 14.5 ps (schematic, standalone run of `make loop`, 1,045 devices). It
+took 4,228 CPU seconds, 3,743 s of them for the closed-loop run. doc/lock_tt.png shows P and the time
+from fref_s to clk_out in every cycle of that run. Over its last 30 cycles clk_out creeps from about 5
+to about 18 ps after fref_s and P reaches +2 steps at the end, at the edge of the lock window, while the
+integral path still bleeds off what the acquisition gear stored. The run still takes its phase offset
+from the bench's formula and not from the product's phase alignment, so it shows acquisition on
+transistors and is no signoff row; lock_typical is judged by the loop bench's two-run scheme.
+The same figures came from 644b9b1 (14.4 ps, 0.020%, 1,032 devices, 4,142 CPU seconds), before the
+alignment path was added.
 
 The same target at ed72138, before the corner ring and bias landed, did not lock: P stood at +1.9 to
 +2.9 steps over the last 16 cycles and clk_out sat 40 ps after fref_s (3,312 CPU seconds, 822
