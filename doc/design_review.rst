@@ -282,9 +282,9 @@ The landed typical loop was reviewed by reading every block, bench and the logic
      - CI time
      - A cheaper loop deck or the two-run scheme, and .ci/run installs what the plots import.
      - Weight DACs of 78 devices instead of 268 (``doc/bias_dac.md``). The loop bench runs the two-run
-       scheme at every corner (``doc/loop.md``): 2,010, 1,889 and 2,456 CPU seconds at tt, ss and ff,
-       with transistor runs of 1,484, 1,371 and 1,849 s on 1,032 devices (signoff run of f7a27fc), over
-       the 30 minutes at every corner (signoff/pending loop_run_time); that run took 62.5 minutes
+       scheme at every corner (``doc/loop.md``): 2,065, 1,926 and 2,310 CPU seconds at tt, ss and ff,
+       with transistor runs of 1,306, 1,184 and 1,607 s on 1,045 devices (signoff run of 7e4d01c), over
+       the 30 minutes at every corner (signoff/pending loop_run_time); that run took 51.3 minutes
        (signoff/pending ci_time). ``.ci/run`` installs matplotlib and
        checks the import; ``make loop`` runs the 48-cycle loop at tt as the ``loop_typical`` bench, which
        locked at 189bcd8 in 4,228 CPU seconds (14.5 ps, schematic, ``doc/loop.md``).
@@ -460,7 +460,8 @@ each names the pending row that holds it.
      - Power bench: 3.126 mW at 3.0012 GHz in one run, 80 CPU s in ``signoff sim`` at tt (bench of
        462cdc0). dco bench: 643, 1,038 and 873 CPU s at tt, ss and ff with the band figures unchanged
        (standalone at 412dc40). Unit suites side by side: 446 passed in
-       about 90 s of wall time. The CI run's time is in signoff/pending ci_time.
+       about 90 s of wall time. A clean-clone CI run of 7e4d01c took 51.3 minutes on eight cores
+       and 222 CPU minutes, over the 150 (signoff/pending ci_time).
    * - A7
      - The real ring driving out_buffer gives a duty cycle of 54.0% at tt, 54.2% at ss and 53.5% at
        ff before mismatch, because the buffer's first inverter trips about 60 mV below the node's

@@ -171,6 +171,9 @@ signoff sim at 775da50:
 
 The band run took 435, 431 and 497 CPU seconds and the retime search 27, 29 and 30 s at tt, ss and ff.
 The deck has 1,045 devices.
+The signoff run of .ci/run in a fresh clone of 7e4d01c gave the same P at the seed, locked, phase_error_ps,
+lock_drift_ps and model_error_pct at every corner, in 2,065, 1,926 and 2,310 CPU seconds (transistor
+runs 1,306, 1,184 and 1,607 s, band runs 486, 468 and 495 s).
 
 At tt the loop now holds lock. P read -1 at the seed where it read +7.62 before, and clk_out stood
 13.5 ps before fref_s, 12.6 ps earlier than the bench's placement aimed. The loop moved P to zero on the
