@@ -279,8 +279,8 @@ locked: over the last 16 cycles clk_out ran at 2.99939 GHz (0.020% from 3.0 GHz)
 2 steps, and the phase error was 14.5 ps (schematic, standalone run of `make loop`, 1,045 devices). It
 took 4,228 CPU seconds, 3,743 s of them for the closed-loop run. doc/lock_tt.png shows P and the time
 from fref_s to clk_out in every cycle of that run. Over its last 30 cycles clk_out creeps from about 5
-to about 18 ps after fref_s and P reaches +2 steps at the end, at the edge of the lock window, while the
-integral path still bleeds off what the acquisition gear stored. The run still takes its phase offset
+to about 18 ps after fref_s and P reaches +2 steps at the end, at the edge of the lock window. The cause of
+that creep was not examined. The run still takes its phase offset
 from the bench's formula and not from the product's phase alignment, so it shows acquisition on
 transistors and is no signoff row; lock_typical is judged by the loop bench's two-run scheme.
 The same figures came from 644b9b1 (14.4 ps, 0.020%, 1,032 devices, 4,142 CPU seconds), before the
