@@ -97,6 +97,7 @@ module caiven_core #(
   logic               take;
   logic               request_pending;
   logic [2:0]         current_level;
+  logic [2:0]         write_level;
   logic               store;
   logic               invalidate;
   logic [3:0]         stored_fcw;
@@ -122,7 +123,7 @@ module caiven_core #(
     .request_pending(request_pending), .take(take),
     .config_write(config_write), .config_level(config_level), .config_fcw(config_fcw),
     .fcw_error(config_error),
-    .store(store), .invalidate(invalidate), .write_level(current_level),
+    .store(store), .invalidate(invalidate), .write_level(write_level),
     .store_fcw(fcw_code), .store_band(band_code), .store_integral(integral),
     .store_gain_integral(gain_integral), .store_gain_proportional(gain_proportional),
     .store_range(range_code), .store_phase_offset(offset_code),
@@ -178,6 +179,7 @@ module caiven_core #(
     .override_fcw(override_fcw), .override_phase_offset(override_phase_offset),
     .override_tracking(override_tracking),
     .request_pending(request_pending), .level(level), .take(take), .current_level(current_level),
+    .write_level(write_level),
     .stored_fcw(stored_fcw), .stored_band(stored_band), .stored_integral(stored_integral),
     .stored_gain_integral(stored_gain_integral), .stored_gain_proportional(stored_gain_proportional),
     .stored_range(stored_range), .stored_phase_offset(stored_phase_offset),
@@ -258,14 +260,18 @@ module caiven_core #(
 
   // FINE PHASE
   // Within half a TDC step of the lock point P can not see the phase, and its fraction is only the
-  // level's offset. There the alignment flop takes over while the level runs in lock: the filter
-  // gets -FINE_STEP sixteenths when clk_out rose before fref_s and +FINE_STEP when after. The
+  // level's offset. There the alignment flop takes over while the level runs in lock: the integral
+  // path gets -FINE_STEP sixteenths when clk_out rose before fref_s and +FINE_STEP when after. The
   // window is open at -8 so that an offset of half a step leaves one TDC step inside it, not two.
+  // The proportional path gets zero inside the window, because half a step is half a load at
+  // g_P = 1 and its sigma-delta would switch a load every other cycle.
   logic               fine;
   logic signed [13:0] phase_filtered;
-  assign fine           = running && lock_flag && !override_enable
-                        && (phase_now <= 14'sd8) && (phase_now > -14'sd8);
-  assign phase_filtered = !fine ? phase_now : align_captured ? -14'(FINE_STEP) : 14'(FINE_STEP);
+  logic signed [13:0] phase_proportional;
+  assign fine               = running && lock_flag && !override_enable
+                            && (phase_now <= 14'sd8) && (phase_now > -14'sd8);
+  assign phase_filtered     = !fine ? phase_now : align_captured ? -14'(FINE_STEP) : 14'(FINE_STEP);
+  assign phase_proportional = fine ? 14'sd0 : phase_now;
 
   // FILTER
   logic [6:0]        integral_code;
@@ -278,7 +284,7 @@ module caiven_core #(
     .clk(clk_ref), .rst_n(reset_n),
     .run(filter_run), .dither(seed || closed), .acquire(acquire), .hold(integral_hold),
     .load(integral_load || (!closed && !seed)), .load_value(integral_word),
-    .phase_error(phase_filtered),
+    .phase_error(phase_filtered), .proportional_error(phase_proportional),
     .gain_integral(gain_integral), .gain_proportional(gain_proportional),
     .integral(integral),
     .integral_code(integral_code), .units(units), .rail(rail), .clamp(clamp)

@@ -15,7 +15,8 @@ module loop_filter #(
   input  logic               hold,             // integral word kept on this edge
   input  logic               load,             // integral word loaded on this edge
   input  logic [18:0]        load_value,       // 7 integer and 12 fractional bits
-  input  logic signed [13:0] phase_error,      // steps, 4 fractional bits
+  input  logic signed [13:0] phase_error,      // integral path, steps, 4 fractional bits
+  input  logic signed [13:0] proportional_error, // proportional path, same format
   input  logic [7:0]         gain_integral,    // g_I, 2 integer and 6 fractional bits
   input  logic [7:0]         gain_proportional,  // g_P, same format
   output logic [18:0]        integral,         // I word
@@ -67,7 +68,7 @@ module loop_filter #(
   // PROPORTIONAL PATH
   // The unit size is set in the ring by the range code, so there is no
   // digital multiplier here.
-  assign proportional_base = 48'(phase_error) * 48'(signed'({1'b0, proportional_scale}));
+  assign proportional_base = 48'(proportional_error) * 48'(signed'({1'b0, proportional_scale}));
   assign proportional_product = acquire ? proportional_base <<< 1 : proportional_base;
   assign proportional_rounded = (proportional_product + 48'sd16384) >>> 15;
   assign proportional_value = !run ? 8'sd0

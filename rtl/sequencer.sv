@@ -36,6 +36,7 @@ module sequencer #(
   input  logic [2:0]         level,
   output logic               take,
   output logic [2:0]         current_level,
+  output logic [2:0]         write_level,      // level that store and invalidate act on
   input  logic [3:0]         stored_fcw,
   input  logic [4:0]         stored_band,
   input  logic [18:0]        stored_integral,
@@ -241,6 +242,7 @@ module sequencer #(
       cycle             <= '0;
       bias_wraps        <= '0;
       current_level     <= '0;
+      write_level       <= '0;
       band_register     <= 5'd16;
       range_register    <= '0;
       loads_register    <= 4'd7;
@@ -283,6 +285,7 @@ module sequencer #(
       invalidate    <= 1'b0;
       integral_load <= 1'b0;
       fcw_change    <= 1'b0;
+      write_level   <= current_level;
       cycle         <= cycle + 12'd1;
 
       if (hold_count != 3'd0)
@@ -459,6 +462,10 @@ module sequencer #(
         // RUNNING
         // A level is taken only once the previous change has settled. Loss of lock, or no lock for
         // LOCK_TIMEOUT cycles, recalibrates the level, except in an override start.
+        // A level left in lock writes back its running integral word and offset, so that it starts
+        // from them when it is revisited after a drift. The store lands on the next edge, at the old
+        // level through write_level, while SELECT reads the new one. A request for the running level
+        // itself is only acknowledged, since SELECT would read the codes from before that store.
         RUN: begin
           if (lock_flag || hold_count != 3'd0)
             cycle <= '0;
@@ -466,10 +473,13 @@ module sequencer #(
             invalidate <= 1'b1;
             recalibrate();
           end else if (!override_enable && request_pending && hold_count == 3'd0) begin
-            take          <= 1'b1;
-            current_level <= level;
-            retries       <= '0;
-            state         <= SELECT;
+            take  <= 1'b1;
+            store <= lock_flag;
+            if (level != current_level || !stored_valid) begin
+              current_level <= level;
+              retries       <= '0;
+              state         <= SELECT;
+            end
           end
         end
 

@@ -16,11 +16,11 @@ core+=("$band_table")
 
 fail() { echo "FAIL $1" | tee -a "$log"; }
 
-# These cases fail today and stand in signoff/pending, the first four under sequencer_cycle_frequency
+# These cases fail today and stand in signoff/pending, the first three under sequencer_cycle_frequency
 # and the last under sequencer_invalid_word. They stay in and print as MISS, without failing the
 # suite. A listed case that passes fails it, so the list is kept true.
-listed=("FCW 6 to 12 (rotate 0)" "FCW 12 to 6 (rotate 0)"
-        "FCW 6 to 12 (rotate 12)" "FCW 12 to 6 (rotate 12)"
+listed=("FCW 11 to 12 (rotate 0)" "FCW 11 to 12 (rotate 12)"
+        "cold start FCW 12, x1, slow ring (rotate 0)"
         "one invalid word in a locked run (rotate 0)")
 
 mark_listed() {

@@ -657,6 +657,96 @@ void lock_cases() {
 }
 
 
+// FINE PHASE TERM
+// Inside the fine window the alignment flop's term goes to the integral path alone. Half a step at
+// g_P = 1 is half a load, which the proportional sigma-delta would turn into a load switched every
+// other cycle, so the dithered proportional code must be zero after every edge with the window open.
+void fine_term_case() {
+  Dco dco;
+  Pll pll(dco);
+  pll.configure(0, 12);
+  bool ready = pll.run_to_lock(start_limit);
+  pll.run(300);
+  long fine_edges = 0;
+  long moved = 0;
+  for (int k = 0; k < 4000; ++k) {
+    auto &root = *pll.core->rootp;
+    int phase = static_cast<int16_t>(root.caiven_core__DOT__phase_now << 2) / 4;
+    bool fine = root.caiven_core__DOT__running && root.caiven_core__DOT__lock_flag && phase <= 8 && phase > -8;
+    pll.tick();
+    if (!fine) continue;
+    ++fine_edges;
+    if (root.caiven_core__DOT__units != 0) ++moved;
+  }
+  report(ready && fine_edges >= 400 && moved == 0, "fine phase term never moves the proportional loads",
+         format("%.0f edges with the fine window open in 4000, proportional code moved on %.0f", fine_edges, moved));
+}
+
+// WRITE-BACK
+// Levels 0 and 1 at FCW 12 and 6 are calibrated, then the ring slows by 0.5% over 12 us while level 0
+// runs and stays locked. Leaving level 0 in lock stores its running integral word, a visit to level 1
+// follows, and level 0 revisited must start from the stored running word, with f within 0.1% and |P|
+// within 2 steps 0.5 us after the request. A request for the running level changes nothing.
+void write_back_case() {
+  Dco dco;
+  Pll pll(dco);
+  pll.configure(0, 12);
+  pll.configure(1, 6);
+  bool ready = pll.run_to_lock(start_limit);
+  ready = ready && pll.request(1) && pll.run_to_lock(20000);
+  ready = ready && pll.request(0) && pll.run_to_lock(20000);
+  pll.run(300);
+  auto &root = *pll.core->rootp;
+  const unsigned calibrated = root.caiven_core__DOT__levels__DOT__integral_table[0];
+
+  bool drifted_lock = true;
+  for (int k = 0; k < 4000; ++k) {
+    pll.dco.offset = -0.005 * std::min(1.0, k / 3000.0);
+    pll.tick();
+    drifted_lock = drifted_lock && pll.core->locked;
+  }
+  double running = 0.0;
+  for (int k = 0; k < 64; ++k) {
+    pll.tick();
+    running += pll.core->integral / 4096.0 / 64;
+  }
+
+  // same level
+  const unsigned before_same = pll.core->integral;
+  ready = ready && pll.request(0);
+  bool same_kept = pll.fcw() == 12 && pll.core->locked
+                   && std::fabs(static_cast<double>(pll.core->integral) - before_same) < 4096.0;
+
+  ready = ready && pll.request(1) && pll.run_to_lock(20000);
+  const unsigned stored = root.caiven_core__DOT__levels__DOT__integral_table[0];
+  pll.run(1000);
+
+  pll.core->level = 0;
+  pll.core->level_request = 1;
+  while (!pll.core->level_ack && pll.cycle < 100000000) pll.tick();
+  long start = pll.cycle;
+  pll.core->level_request = 0;
+  while (pll.compared()) pll.tick();
+  while (!pll.compared()) pll.tick();
+  const unsigned loaded = pll.core->integral;
+  while (pll.cycle < start + 125) pll.tick();
+  double frequency = pll.frequency_error();
+  double worst = 0.0;
+  for (int k = 0; k < 16; ++k) {
+    pll.tick();
+    worst = std::max(worst, std::fabs(pll.phase_error_steps()));
+  }
+  double moved_lsb = (static_cast<double>(stored) - calibrated) / 4096.0;
+  bool good = ready && drifted_lock && same_kept && loaded == stored && std::fabs(stored / 4096.0 - running) < 1.0
+              && moved_lsb > 2.0 && std::fabs(frequency) < 1e-3 && worst <= 2.0;
+  report(good, "level revisited after a 0.5% drift starts from its running word",
+         format("stored word moved %+.2f LSB from calibration (%.2f LSB off the running mean), ",
+                moved_lsb, stored / 4096.0 - running)
+             + (loaded == stored ? "the stored word loaded" : "another word loaded")
+             + (same_kept ? ", same-level request kept the level" : ", same-level request changed it")
+             + format(", at 0.5 us f error %.4f%%, |P| %.2f steps", frequency * 100, worst));
+}
+
 // WATCHDOG
 // A stuck sampler gives no valid word, so a count never starts and the seed never comes. A reference
 // that wobbles by 5 steps every 10 cycles keeps |P| out of the lock window, so the level never locks.
@@ -837,6 +927,8 @@ int main(int argc, char **argv) {
   level_cases();
   handshake_cases();
   lock_cases();
+  fine_term_case();
+  write_back_case();
   watchdog_cases();
   std::printf("sequencer_test: %d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;
