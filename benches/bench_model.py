@@ -31,6 +31,15 @@ LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
 CORNER_SPEED = {"tt": 1.0, "ss": 0.6, "ff": 1.3}
 TILE_LOAD = 20e-15
 WORKERS = 2
+LEVEL_FIGURES = (
+    "relock_freq_error_pct", "relock_phase_error_ps", "level_switches",
+    "level_worst_phase_from_fcw", "level_worst_phase_to_fcw", "level_slowest_settle_ns",
+    "level_during_change_freq_error_pct", "level_during_change_phase_error_ps",
+    "level_uncalibrated_lock_us", "level_drift_word_lsb",
+    "level_drift_stale_freq_error_pct", "level_drift_stale_phase_error_ps",
+    "level_drift_revisit_freq_error_pct", "level_drift_revisit_phase_error_ps",
+    "level_lost_recalibrated", "level_lost_lock_us",
+)
 
 
 # PORTS
@@ -794,10 +803,11 @@ def main(context):
     emit("start_phase_failures", failures)
     emit("start_phase_worst_steps", worst)
 
-    relocks = [run_model(context, parameters, "relock", f"from={a}", f"to={b}", may_refuse=True) for a, b in ((6, 12), (12, 6))]
-    if None not in relocks:
-        emit("relock_freq_error_pct", max(figures["relock_freq_error_pct"] for figures in relocks))
-        emit("relock_phase_error_ps", max(figures["relock_phase_error_ps"] for figures in relocks))
+    # The relock rows are the worst ordered pair of eight levels at FCW 6 to 12, over 16 start phases.
+    levels = run_model(context, parameters, "levels", may_refuse=True)
+    if levels is not None:
+        for name in LEVEL_FIGURES:
+            emit(name, levels[name])
     starts = [run_model(context, parameters, "cold-start", f"fcw={fcw}", may_refuse=True) for fcw in FCWS]
     if None not in starts:
         emit("cold_start_locked", 1 if all(figures["locked"] == 1 for figures in starts) else 0)

@@ -652,3 +652,269 @@ AlignedStart aligned_start(const Parameters &parameters, int fcw, double gain_in
 }
 
 }  // namespace caiven
+
+namespace caiven {
+
+// LEVEL SWITCHING
+
+// Closed walk through every ordered pair of levels exactly once, from the given level (Hierholzer).
+std::vector<int> pair_walk(int levels, int first) {
+  if (levels < 2 || first < 0 || first >= levels) throw std::invalid_argument("a walk needs two levels and a first one among them");
+  std::vector<std::vector<int>> left(levels);
+  for (int from = 0; from < levels; ++from)
+    for (int to = levels - 1; to >= 0; --to)
+      if (to != from) left[from].push_back(to);
+  std::vector<int> stack{first};
+  std::vector<int> walk;
+  while (!stack.empty()) {
+    int level = stack.back();
+    if (left[level].empty()) {
+      walk.push_back(level);
+      stack.pop_back();
+    } else {
+      stack.push_back(left[level].back());
+      left[level].pop_back();
+    }
+  }
+  std::reverse(walk.begin(), walk.end());
+  return walk;
+}
+
+
+// A switch still outside the bar at fref[last] reads one reference period past it.
+double settle_time(const std::vector<double> &fref, const std::vector<double> &clk_out, std::size_t first,
+                   std::size_t last, double target_hz, double bar) {
+  constexpr std::size_t kSpan = 16;
+  if (last >= fref.size() || last < first + kSpan - 1) throw std::out_of_range("the judged span is shorter than one window");
+  if (!(target_hz > 0.0) || !(bar > 0.0)) throw std::invalid_argument("target and bar must be positive");
+  std::size_t settled = last + 1;
+  for (std::size_t end = last; end >= first + kSpan - 1; --end) {
+    double error = window(fref, clk_out, end - (kSpan - 1), end).frequency_hz / target_hz - 1.0;
+    if (std::fabs(error) > bar) break;
+    settled = end;
+    if (end == 0) break;
+  }
+  double period = (fref[last] - fref[first]) / static_cast<double>(last - first);
+  return settled <= last ? fref[settled] - fref[first] : fref[last] - fref[first] + period;
+}
+
+namespace {
+
+constexpr long kLevelLimit = 40000;
+constexpr long kLevelSettle = 600;
+constexpr long kLevelStagger = 37;
+constexpr long kJudgedCycles = 16;
+constexpr double kSwitchTime = 0.5e-6;
+constexpr double kFrequencyBar = 1e-3;
+
+std::vector<double> reference_edges(const Loop &loop) {
+  std::vector<double> fref;
+  fref.reserve(loop.records.size());
+  for (const CycleRecord &record : loop.records) fref.push_back(record.fref);
+  return fref;
+}
+
+// Runs the tile to 0.5 us after the request made before reference edge `first` and judges the switch.
+LevelSwitch judge(Tile &tile, long first, int from, int to) {
+  const double reference_hz = 1.0 / tile.loop.reference_period();
+  const double target = kLevelFcws[to] * reference_hz;
+  long length = static_cast<long>(std::ceil(kSwitchTime * reference_hz)) + 2;
+  if (first + length > tile.cycle()) tile.run(first + length - tile.cycle());
+
+  std::vector<double> fref = reference_edges(tile.loop);
+  const double asked = fref[first];
+  std::size_t last = static_cast<std::size_t>(first);
+  while (last + 1 < fref.size() && fref[last + 1] <= asked + kSwitchTime) ++last;
+  const auto &edges = tile.loop.clk_out_edges;
+
+  LevelSwitch result;
+  result.from = from;
+  result.to = to;
+  Window at = window(fref, edges, last - (kJudgedCycles - 1), last);
+  result.frequency_error_pct = (at.frequency_hz / target - 1.0) * 100.0;
+  result.phase_error_ps = at.phase_s * 1e12;
+  result.settle_s = settle_time(fref, edges, static_cast<std::size_t>(first), last, target, kFrequencyBar);
+  return result;
+}
+
+// A level request through the handshake, judged at 0.5 us; the new level must then lock.
+LevelSwitch switch_level(Tile &tile, int from, int to) {
+  tile.loop.keep_edges = true;
+  long first = tile.cycle();
+  tile.request(to);
+  LevelSwitch result = judge(tile, first, from, to);
+  tile.loop.keep_edges = false;
+  tile.loop.clk_out_edges.clear();
+  if (tile.run_until_locked(kLevelLimit) < 0)
+    throw std::runtime_error("no lock after the switch from level " + std::to_string(from) + " to " + std::to_string(to));
+  return result;
+}
+
+double mean_integral(const Loop &loop, long cycles) {
+  double sum = 0.0;
+  for (std::size_t k = loop.records.size() - cycles; k < loop.records.size(); ++k) sum += loop.records[k].status.integral;
+  return sum / cycles;
+}
+
+// Frequency error over the next 16 cycles.
+double frequency_after(Tile &tile, int fcw) {
+  tile.loop.keep_edges = true;
+  long first = tile.cycle();
+  tile.run(kJudgedCycles + 1);
+  std::vector<double> fref = reference_edges(tile.loop);
+  Window measured = window(fref, tile.loop.clk_out_edges, first, first + kJudgedCycles - 1);
+  tile.loop.keep_edges = false;
+  tile.loop.clk_out_edges.clear();
+  return (measured.frequency_hz / (fcw / tile.loop.reference_period()) - 1.0) * 100.0;
+}
+
+// Every record from `first` on with a count of the gain normalisation in progress: the integral word
+// held at 16 LSB above mid code with seven loads for 256 cycles, which the closed loop never does.
+bool calibrated_since(const Loop &loop, long first) {
+  long run = 0;
+  for (std::size_t k = first; k < loop.records.size(); ++k) {
+    const RingCodes &codes = loop.records[k].codes;
+    run = (codes.wint == kMidCode + 16 && codes.loads == 7) ? run + 1 : 0;
+    if (run >= 256) return true;
+  }
+  return false;
+}
+
+void special_cases(Tile &tile, int level, double drift, double step, LevelSwitching &result) {
+  // Second request in the acquisition gear of the first change
+  tile.run(kLevelSettle);
+  tile.request(0);
+  level = 0;
+  tile.loop.keep_edges = true;
+  long second = tile.cycle();
+  tile.core.request_level(3, true);
+  long waited = 0;
+  while (!tile.status().level_ack) {
+    if (++waited > 64) throw std::runtime_error("a request during a level change was never acknowledged");
+    tile.run(1);
+  }
+  tile.core.request_level(3, false);
+  result.during_change_ack_cycles = waited;
+  result.during_change = judge(tile, second, level, 3);
+  tile.loop.keep_edges = false;
+  tile.loop.clk_out_edges.clear();
+  if (tile.run_until_locked(kLevelLimit) < 0) throw std::runtime_error("no lock after a request during a change");
+  level = 3;
+
+  // Level without stored codes: a configuration write clears them
+  tile.run(kLevelSettle);
+  tile.configure(2, kLevelFcws[2]);
+  long first = tile.cycle();
+  tile.request(2);
+  if (tile.run_until_locked(kLevelLimit) < 0) throw std::runtime_error("a level without codes never locked");
+  result.uncalibrated_lock_cycles = tile.cycle() - first;
+  result.uncalibrated_frequency_pct = frequency_after(tile, kLevelFcws[2]);
+  level = 2;
+
+  // Drift of the ring at level 6, then level 7 at the same FCW with its codes from before the drift,
+  // then level 6 again from its written-back word
+  tile.run(kLevelSettle);
+  switch_level(tile, level, 6);
+  tile.run(1000);
+  double before = mean_integral(tile.loop, 64);
+  constexpr long kRamp = 3000;
+  for (long k = 1; k <= kRamp + 1000; ++k) {
+    tile.loop.dco.disturb(tile.loop.dco.now(), drift * std::min(1.0, static_cast<double>(k) / kRamp));
+    tile.run(1);
+    if (!tile.status().locked) throw std::runtime_error("lock lost while the ring drifted");
+  }
+  result.drift_word_lsb = mean_integral(tile.loop, 64) - before;
+  result.drift_stale = switch_level(tile, 6, 7);
+  tile.run(2000);
+  result.drift_revisit = switch_level(tile, 7, 6);
+
+  // Ring step at a level change
+  tile.run(kLevelSettle);
+  first = tile.cycle();
+  tile.loop.dco.disturb(tile.loop.dco.now(), drift + step);
+  tile.request(0);
+  if (tile.run_until_locked(kLevelLimit) < 0) throw std::runtime_error("no lock again after a ring step at a change");
+  result.lost_lock_cycles = tile.cycle() - first;
+  result.lost_recalibrated = calibrated_since(tile.loop, first);
+  result.lost_frequency_pct = frequency_after(tile, kLevelFcws[0]);
+}
+
+}  // namespace
+
+LevelSwitching level_switching(const Parameters &parameters, int starts, double drift, double step) {
+  if (!Core::has_levels()) throw std::runtime_error("the core has no level registers, so no level switching");
+  if (starts < 1) throw std::invalid_argument("need at least one start");
+  LevelSwitching result;
+  result.starts = starts;
+  for (int start = 0; start < starts; ++start) {
+    ColdTile tile(parameters, kLevelFcws[0], 18.0 * start / starts);
+    if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock at level 0");
+    for (int level = 1; level < kLevels; ++level) tile.configure(level, kLevelFcws[level]);
+    for (int level = 1; level < kLevels; ++level) {
+      tile.request(level);
+      if (tile.run_until_locked(kLevelLimit) < 0) throw std::runtime_error("no lock at level " + std::to_string(level));
+      tile.run(kLevelSettle);
+    }
+
+    // The wait before each request steps through four lengths, so that the switches read the new
+    // level's slow cycle at different points.
+    std::vector<int> walk = pair_walk(kLevels, kLevels - 1);
+    for (std::size_t k = 1; k < walk.size(); ++k) {
+      tile.run(kLevelStagger * static_cast<long>((k + start) % 4));
+      result.switches.push_back(switch_level(tile, walk[k - 1], walk[k]));
+      tile.run(kLevelSettle);
+    }
+    if (start == 0) special_cases(tile, walk.back(), drift, step, result);
+  }
+
+  for (const LevelSwitch &item : result.switches) {
+    if (std::fabs(item.frequency_error_pct) >= std::fabs(result.worst_frequency.frequency_error_pct)) result.worst_frequency = item;
+    if (std::fabs(item.phase_error_ps) >= std::fabs(result.worst_phase.phase_error_ps)) result.worst_phase = item;
+    if (item.settle_s >= result.slowest.settle_s) result.slowest = item;
+  }
+  return result;
+}
+
+// SWITCH TRACE
+
+std::vector<TracePoint> switch_trace(const Parameters &parameters, int from, int to, long before, long after) {
+  if (!Core::has_levels()) throw std::runtime_error("the core has no level registers, so no switch trace");
+  if (before < 1 || after < 1) throw std::invalid_argument("need cycles before and after the request");
+  ColdTile tile(parameters, from, 0.0);
+  if (tile.run_until_locked(kColdStartLimit) < 0) throw std::runtime_error("no lock at the first level");
+  tile.configure(1, to);
+  tile.request(1);
+  if (tile.run_until_locked(kLevelLimit) < 0) throw std::runtime_error("no lock at the second level");
+  tile.run(2000);
+  tile.request(0);
+  if (tile.run_until_locked(kLevelLimit) < 0) throw std::runtime_error("no lock back at the first level");
+  tile.run(2000);
+
+  tile.loop.keep_edges = true;
+  tile.run(before);
+  long first = tile.cycle();
+  tile.request(1);
+  tile.run(first + after + 2 - tile.cycle());
+
+  std::vector<double> fref = reference_edges(tile.loop);
+  const auto &edges = tile.loop.clk_out_edges;
+  std::vector<TracePoint> trace;
+  for (long k = first - before; k < first + after; ++k) {
+    auto begin = std::lower_bound(edges.begin(), edges.end(), fref[k]);
+    auto end = std::lower_bound(edges.begin(), edges.end(), fref[k + 1]);
+    if (end - begin < 2 || end == edges.end()) throw std::runtime_error("too few clk_out rises in a reference cycle");
+    TracePoint point;
+    point.time_s = fref[k] - fref[first];
+    double period = (*(end - 1) - *begin) / static_cast<double>(end - begin - 1);
+    point.frequency_hz = 1.0 / period;
+    double offset = *begin - fref[k];
+    if (offset > 0.5 * period) offset -= period;
+    point.phase_s = offset;
+    point.phase_error_steps = tile.loop.records[k].status.phase_error;
+    point.integral = tile.loop.records[k].status.integral;
+    trace.push_back(point);
+  }
+  return trace;
+}
+
+}  // namespace caiven

@@ -196,3 +196,64 @@ AlignedStart aligned_start(const Parameters &parameters, int fcw, double gain_in
                            double offset_guess, long settle, long window_cycles);
 
 }  // namespace caiven
+
+namespace caiven {
+
+// LEVEL SWITCHING
+// Eight levels, every ordered pair switched from stored codes, and the special cases of a level change.
+// Every switch is timed from the tile's request and judged over the 16 reference cycles that end 0.5 us
+// after it.
+constexpr int kLevels = 8;
+constexpr int kLevelFcws[kLevels] = {6, 7, 8, 9, 10, 11, 12, 12};
+
+struct LevelSwitch {
+  int from = 0;                        // levels
+  int to = 0;
+  double settle_s = 0.0;               // request to the end of the first 16-cycle window within 0.1%
+                                       // after which every window to 0.5 us stays within it
+  double frequency_error_pct = 0.0;    // at 0.5 us, signed
+  double phase_error_ps = 0.0;         // mean over the window at 0.5 us, signed
+};
+
+struct LevelSwitching {
+  int starts = 0;
+  std::vector<LevelSwitch> switches;   // every ordered pair from every start
+  LevelSwitch worst_frequency;
+  LevelSwitch worst_phase;
+  LevelSwitch slowest;
+  LevelSwitch during_change;           // judged from the second request, made in the first change's gear
+  long during_change_ack_cycles = 0;   // second request to its acknowledge
+  long uncalibrated_lock_cycles = 0;   // request of a level without codes to lock, through calibration
+  double uncalibrated_frequency_pct = 0.0;  // over the 16 cycles after that lock
+  double drift_word_lsb = 0.0;         // running word of the drifted level against its calibration
+  LevelSwitch drift_stale;             // to a level at the same FCW not visited since the drift
+  LevelSwitch drift_revisit;           // back to the drifted level, from its written-back word
+  bool lost_recalibrated = false;      // a ring step at a change sent the level through calibration
+  long lost_lock_cycles = 0;           // request to lock again
+  double lost_frequency_pct = 0.0;     // over the 16 cycles after that lock
+};
+
+// Closed walk from `first` through every ordered pair of distinct levels exactly once.
+std::vector<int> pair_walk(int levels, int first);
+
+// Time from fref[first] to the end of the first window of 16 reference cycles whose clk_out frequency is
+// within `bar` of the target and after which every such window up to the one ending at fref[last] is too.
+// A window at fref[last] outside the bar reads one reference period past fref[last].
+double settle_time(const std::vector<double> &fref, const std::vector<double> &clk_out, std::size_t first,
+                   std::size_t last, double target_hz, double bar);
+
+// Levels 0 to 7 at kLevelFcws. The special cases run once, after the pairs of the first start.
+LevelSwitching level_switching(const Parameters &parameters, int starts, double drift, double step);
+
+// One switch traced cycle by cycle from `before` cycles before the request: time from the request,
+// clk_out frequency over each reference cycle, time from fref_s to the next clk_out rise, P and I.
+struct TracePoint {
+  double time_s = 0.0;
+  double frequency_hz = 0.0;
+  double phase_s = 0.0;
+  double phase_error_steps = 0.0;
+  double integral = 0.0;
+};
+std::vector<TracePoint> switch_trace(const Parameters &parameters, int from, int to, long before, long after);
+
+}  // namespace caiven

@@ -26,7 +26,9 @@ const char *kUsage =
     "  step        fcw [band integral gain_i gain_p range offset tracking fraction]\n"
     "              [phase=0] [step=0] [step_cycle=20] [cycles=60]\n"
     "  settle      fcw [band integral gain_i gain_p range offset] [phase=0] [cycles=160]\n"
-    "  aligned     fcw gain_i gain_p [offset=0] [settle=12000] [window=256]\n";
+    "  aligned     fcw gain_i gain_p [offset=0] [settle=12000] [window=256]\n"
+    "  levels      [starts=16] [drift=-0.005] [step=-0.08]\n"
+    "  trace       from to [before=20] [after=200]\n";
 
 class Options {
  public:
@@ -145,6 +147,8 @@ StartState given_start(const Parameters &parameters, Options &options) {
 }
 
 void aligned_command(const Parameters &parameters, Options &options);
+void levels_command(const Parameters &parameters, Options &options);
+void trace_command(const Parameters &parameters, Options &options);
 
 int run(int argc, char **argv) {
   if (argc < 3) throw std::invalid_argument(kUsage);
@@ -232,6 +236,10 @@ int run(int argc, char **argv) {
     print("worst_phase_steps", result.worst_steps);
   } else if (command == "aligned") {
     aligned_command(parameters, options);
+  } else if (command == "levels") {
+    levels_command(parameters, options);
+  } else if (command == "trace") {
+    trace_command(parameters, options);
   } else {
     throw std::invalid_argument("unknown command " + command + "\n" + kUsage);
   }
@@ -275,6 +283,60 @@ void aligned_command(const Parameters &parameters, Options &options) {
   print("offset_steps", result.offset_steps);
   print("override_phase_ps", result.override_phase_s * 1e12);
   print("offset_from_guess", result.from_guess);
+}
+
+}  // namespace
+
+namespace {
+
+void print_switch(const std::string &prefix, const LevelSwitch &item) {
+  print((prefix + "_from_fcw").c_str(), kLevelFcws[item.from]);
+  print((prefix + "_to_fcw").c_str(), kLevelFcws[item.to]);
+  print((prefix + "_freq_error_pct").c_str(), item.frequency_error_pct);
+  print((prefix + "_phase_error_ps").c_str(), item.phase_error_ps);
+  print((prefix + "_settle_ns").c_str(), item.settle_s * 1e9);
+}
+
+// The worst pair gives the relock rows, as magnitudes. Every switch goes to stderr.
+void levels_command(const Parameters &parameters, Options &options) {
+  int starts = static_cast<int>(options.number("starts", 16));
+  double drift = options.number("drift", -0.005);
+  double step = options.number("step", -0.08);
+  options.finish();
+  LevelSwitching result = level_switching(parameters, starts, drift, step);
+  for (const LevelSwitch &item : result.switches)
+    std::fprintf(stderr, "# level %d (FCW %d) to %d (FCW %d): %+.4f%% %+.2f ps, within 0.1%% after %.1f ns\n", item.from,
+                 kLevelFcws[item.from], item.to, kLevelFcws[item.to], item.frequency_error_pct, item.phase_error_ps,
+                 item.settle_s * 1e9);
+  print("level_switches", static_cast<double>(result.switches.size()));
+  print("relock_freq_error_pct", std::fabs(result.worst_frequency.frequency_error_pct));
+  print("relock_phase_error_ps", std::fabs(result.worst_phase.phase_error_ps));
+  print_switch("level_worst_frequency", result.worst_frequency);
+  print_switch("level_worst_phase", result.worst_phase);
+  print_switch("level_slowest", result.slowest);
+  print("level_during_change_ack_cycles", result.during_change_ack_cycles);
+  print_switch("level_during_change", result.during_change);
+  print("level_uncalibrated_lock_us", result.uncalibrated_lock_cycles / parameters.reference_hz * 1e6);
+  print("level_uncalibrated_freq_error_pct", result.uncalibrated_frequency_pct);
+  print("level_drift_word_lsb", result.drift_word_lsb);
+  print_switch("level_drift_stale", result.drift_stale);
+  print_switch("level_drift_revisit", result.drift_revisit);
+  print("level_lost_recalibrated", result.lost_recalibrated ? 1 : 0);
+  print("level_lost_lock_us", result.lost_lock_cycles / parameters.reference_hz * 1e6);
+  print("level_lost_freq_error_pct", result.lost_frequency_pct);
+}
+
+void trace_command(const Parameters &parameters, Options &options) {
+  int from = fcw_of(options, "from");
+  int to = fcw_of(options, "to");
+  long before = static_cast<long>(options.number("before", 20));
+  long after = static_cast<long>(options.number("after", 200));
+  options.finish();
+  std::vector<TracePoint> trace = switch_trace(parameters, from, to, before, after);
+  std::printf("time_s,frequency_hz,phase_s,phase_error_steps,integral\n");
+  for (const TracePoint &point : trace)
+    std::printf("%.6e,%.9e,%.6e,%.4f,%.5f\n", point.time_s, point.frequency_hz, point.phase_s, point.phase_error_steps,
+                point.integral);
 }
 
 }  // namespace

@@ -22,9 +22,10 @@ int passed = 0;
 int failed = 0;
 int missed = 0;
 
-// This case fails today and stands in signoff/pending under model_relock_on_edge. It prints as MISS
-// without failing the suite, and fails it once it passes, so the list is kept true.
-const std::set<std::string> listed = {"codes on the edge, FCW 12 to 6: first P within a step"};
+// These cases fail today and stand in signoff/pending under model_relock_on_edge and level_drift_stale.
+// They print as MISS without failing the suite, and fail it once they pass, so the list is kept true.
+const std::set<std::string> listed = {"codes on the edge, FCW 12 to 6: first P within a step",
+                                      "level not visited during a 0.5% drift, at 0.5 us"};
 
 std::set<std::string> ran;
 
@@ -303,6 +304,79 @@ void phase_window() {
   check(throws([&] { window(fref, late, 17, 2); }), "a reversed window fails");
 }
 
+// SETTLING TIME
+// fref every 4 ns, clk_out at 3 GHz times (1 + offset) up to 40 reference cycles after the request and
+// at 3 GHz after it. A 16-cycle window is within 0.1% once less than half of it runs 0.2% off, so the
+// answer is 48 cycles, about 192 ns, for either sign of the offset.
+std::vector<double> stepped_clock(const std::vector<double> &fref, double offset, double until) {
+  std::vector<double> edges;
+  double time = 0.0;
+  while (time < fref.back() + 1e-9) {
+    edges.push_back(time);
+    time += (time < until ? 1.0 / (3e9 * (1.0 + offset)) : 1.0 / 3e9);
+  }
+  return edges;
+}
+
+void settling_time() {
+  std::vector<double> fref;
+  for (int k = 0; k < 200; ++k) fref.push_back(4e-9 * (k + 1));
+  const std::size_t first = 20;
+  const std::size_t last = 145;
+  double fast = settle_time(fref, stepped_clock(fref, 2e-3, fref[first + 40]), first, last, 3e9, 1e-3);
+  double slow = settle_time(fref, stepped_clock(fref, -2e-3, fref[first + 40]), first, last, 3e9, 1e-3);
+  check(std::fabs(fast - 192e-9) <= 4.1e-9 && std::fabs(slow - 192e-9) <= 4.1e-9, "settling time of a 0.2% step either way",
+        text("%.1f ns fast, %.1f ns slow, 192 expected", fast * 1e9, slow * 1e9));
+  double early = settle_time(fref, stepped_clock(fref, 2e-3, fref[first + 10]), first, last, 3e9, 1e-3);
+  check(early < fast - 100e-9, "a shorter step settles sooner", text("%.1f ns against %.1f ns", early * 1e9, fast * 1e9));
+  double never = settle_time(fref, stepped_clock(fref, 2e-3, 1.0), first, last, 3e9, 1e-3);
+  check(std::fabs(never - (fref[last] - fref[first] + 4e-9)) < 1e-15, "a switch off at the end reads a period past it",
+        text("%.1f ns", never * 1e9));
+  check(throws([&] { settle_time(fref, {}, first, last, 3e9, 1e-3); }), "settling without clk_out fails");
+  check(throws([&] { settle_time(fref, stepped_clock(fref, 0.0, 0.0), first, first + 10, 3e9, 1e-3); }),
+        "settling over less than a window fails");
+}
+
+// LEVEL SWITCHING
+void level_walk() {
+  std::vector<int> walk = pair_walk(8, 7);
+  std::set<std::pair<int, int>> pairs;
+  bool distinct = true;
+  for (std::size_t k = 1; k < walk.size(); ++k) {
+    distinct = distinct && walk[k] != walk[k - 1];
+    pairs.insert({walk[k - 1], walk[k]});
+  }
+  check(walk.size() == 57 && pairs.size() == 56 && distinct && walk.front() == 7 && walk.back() == 7,
+        "walk through every ordered pair of eight levels once", text("%.0f steps, %.0f pairs", walk.size() - 1.0, pairs.size()));
+  check(throws([] { pair_walk(1, 0); }) && throws([] { pair_walk(8, 8); }), "a walk of one level or from no level fails");
+}
+
+// Nominal figures, one start phase. Every ordered pair, a request in the gear of a change, a level whose
+// codes were cleared, a ring drift of 0.5% and a ring step of 8% at a change.
+void level_switching_cases() {
+  LevelSwitching result = level_switching(nominal_parameters(), 1, -0.005, -0.08);
+  auto within = [](const LevelSwitch &item) {
+    return std::fabs(item.frequency_error_pct) < 0.1 && std::fabs(item.phase_error_ps) < 30.0;
+  };
+  auto figures = [](const LevelSwitch &item) {
+    return text("FCW %.0f to %.0f, ", kLevelFcws[item.from], kLevelFcws[item.to])
+           + text("%+.4f%%, %+.1f ps, ", item.frequency_error_pct, item.phase_error_ps)
+           + text("within 0.1%% after %.0f ns", item.settle_s * 1e9);
+  };
+  check(result.switches.size() == 56 && within(result.worst_frequency) && within(result.worst_phase),
+        "every ordered pair of levels, at 0.5 us", figures(result.worst_frequency) + "; " + figures(result.worst_phase));
+  check(within(result.during_change) && result.during_change_ack_cycles <= 8, "request during a level change, at 0.5 us",
+        figures(result.during_change) + text(", acknowledged after %.0f cycles", result.during_change_ack_cycles));
+  check(result.uncalibrated_lock_cycles > 4096 && std::fabs(result.uncalibrated_frequency_pct) < 0.1,
+        "level without stored codes calibrates and locks",
+        text("locked %.1f us after the request, %+.4f%%", result.uncalibrated_lock_cycles / 250.0, result.uncalibrated_frequency_pct));
+  check(result.drift_word_lsb > 2.0 && within(result.drift_revisit), "level revisited after a 0.5% drift, at 0.5 us",
+        text("word moved %+.2f LSB, ", result.drift_word_lsb) + figures(result.drift_revisit));
+  check(within(result.drift_stale), "level not visited during a 0.5% drift, at 0.5 us", figures(result.drift_stale));
+  check(result.lost_recalibrated && std::fabs(result.lost_frequency_pct) < 0.1, "ring step of 8% at a change recalibrates",
+        text("locked again %.1f us after the request, %+.4f%%", result.lost_lock_cycles / 250.0, result.lost_frequency_pct));
+}
+
 // PARAMETER FILE
 
 void parameter_file() {
@@ -488,15 +562,18 @@ int main() {
   dco_phase();
   decisions();
   phase_window();
+  settling_time();
+  level_walk();
   parameter_file();
   loop_step();
   relock_arrival();
   bias_wait();
   figure_spread();
   band_search_start_phase();
+  level_switching_cases();
   for (const std::string &name : listed)
     if (!ran.count(name)) check(false, name + ": listed as a miss but did not run");
-  std::printf("%d listed misses (signoff/pending: model_relock_on_edge)\n", missed);
+  std::printf("%d listed misses (signoff/pending: model_relock_on_edge, level_drift_stale)\n", missed);
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;
 }
