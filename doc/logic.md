@@ -148,6 +148,10 @@ A level with stored codes is loaded through its own strobe: band, range, g_I, g_
 
 During those 32 updates the integral word is held at the stored one, and the proportional path alone pulls the phase. The new codes reach the ring after the fref_s edge (about 90 ps for the switches and 0.8 ns for the weights in the model), so the ring runs part of the first interval at the old frequency, and the new level starts with a phase step of (FCW_old - FCW_new) · f_ref · t_arrival cycles, 3 to 4 TDC steps in the model. An integral path that took this step would be left holding a frequency error that decays with its own time constant of about 110 cycles, and in the model it still held the phase a TDC step off at 0.5 µs. The stored word is already the level's own, so holding it loses nothing.
 
+When a request is taken in RUN with the level in lock, the level's codes are stored as they run before the next level is loaded, so a level revisited after a drift of the ring starts from its own running integral word and phase offset. The store lands on the edge after the request is taken, at the old level through `write_level`, while SELECT reads the new one. A level left out of lock, for example within the gear of a change, keeps the codes it had. A request for the level that is running is only acknowledged, since SELECT would read the codes from before that store (doc/failures/level_write_back.md).
+
+Write-back does not help a level that was not visited during the drift. Its word is as old as its last visit, and after a drift of 0.5% such a level can land 150 ps off at 0.5 µs (doc/failures/level_drift_stale.md).
+
 A new FCW written to the level that is running takes effect at the next request of that level, which then calibrates.
 
 Loss of lock in RUN clears the level's valid bit and calibrates the level again from band search. In an override start loss of lock only clears `locked`, and requests are not taken.
@@ -179,9 +183,9 @@ The phase offset is held in time, in units of T_ref/4608 (0.868 ps at 250 MHz), 
 
 ### Fine phase
 
-Within a TDC step P can not see where the phase is, and its fraction is only the fraction of the level's offset. Without more, a noiseless loop lets the phase drift anywhere across the step around its lock point, and at FCW 6 that step is 37 ps (up to 57 ps with the samplers' uneven decisions in the model). The alignment flop therefore takes over there. While the level runs in lock (RUN, no load settling, not an override start) and P lies in (-1/2, +1/2] step, the filter is given -FINE_STEP sixteenths when `align` reads that clk_out rose before fref_s and +FINE_STEP when it rose after, in place of P. Outside it P is used as it is, so the TDC still decides which step the phase is in. The window is open at one end, so that a level offset of half a step leaves exactly one TDC reading inside it: with both ends closed, P toggling between -1/2 and +1/2 kept the fine term on across two steps, and the relock at ss from FCW 6 to 12 read 34.0 ps (model bench, ss, standalone at 572b99f). P itself, the lock detector and the `phase_error` output are unchanged.
+Within a TDC step P can not see where the phase is, and its fraction is only the fraction of the level's offset. Without more, a noiseless loop lets the phase drift anywhere across the step around its lock point, and at FCW 6 that step is 37 ps (up to 57 ps with the samplers' uneven decisions in the model). The alignment flop therefore takes over there. While the level runs in lock (RUN, no load settling, not an override start) and P lies in (-1/2, +1/2] step, the integral path is given -FINE_STEP sixteenths when `align` reads that clk_out rose before fref_s and +FINE_STEP when it rose after, in place of P, and the proportional path is given zero. Outside it both paths take P as it is, so the TDC still decides which step the phase is in. The window is open at one end, so that a level offset of half a step leaves exactly one TDC reading inside it: with both ends closed, P toggling between -1/2 and +1/2 kept the fine term on across two steps, and the relock at ss from FCW 6 to 12 read 34.0 ps (model bench, ss, standalone at 572b99f). P itself, the lock detector and the `phase_error` output are unchanged.
 
-At the design gains half a step gives a proportional code that rounds to zero, so the fine term acts through the integral path only and adds no proportional kicks. It holds clk_out on the alignment flop's decision instant, which phase alignment found for the level.
+The proportional path is kept out of the window because half a step at g_P = 1 is half a load, which its 3-fraction-bit sigma-delta turns into one load switched every other cycle (doc/failures/fine_term_proportional_kick.md). The fine term holds clk_out on the alignment flop's decision instant, which phase alignment found for the level.
 
 | FCW 6 and 12, after a cold start | tt | ss | ff |
 |---|---|---|---|
@@ -191,6 +195,8 @@ At the design gains half a step gives a proportional code that rounds to zero, s
 | rms wander about the mean, with (ps) | 2.8, 3.3 | 2.6, 6.2 | 2.2, 1.8 |
 
 The figures are from `caiven_model wander` over 8000 cycles after 2000 (noiseless model, block runs of the signoff run of 0baeaad), with the logic of commit 0b37c2a against 4fc30b1. Without the fine term the phase crosses the whole step at FCW 6. At ss at FCW 12 the fine term alone moves the phase across the half step around the lock point in a slow cycle, which doubles the wander there. In trials of the same logic, a fine step of a quarter step gave 5.2 ps there but left the relock at ss at 28.0 ps, and a whole step gave proportional kicks that moved single cycles by 0.16% in the sequencer test.
+
+With the fine term off the proportional path, the committed ss parameter file gives the same wander at FCW 12 as before, 4.82 ps rms about 17.09 ps, and 2.08 against 2.59 ps rms at FCW 6 (`caiven_model wander`, 8000 cycles, logic of f8d6518 against 95c11c3). The real units make g_P far smaller than 1, so the kick was about a sixteenth of a load there, and the slow cycle at ss has another cause (signoff/pending fine_phase_wander).
 
 `EDGE_ROTATE` adds a fixed number of steps to e before the wrap at 18. It moves the point where e wraps relative to the count, and must be set so that the wrap coincides with the DCO edge that ckr selects.
 
@@ -328,6 +334,8 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 | skewed level bits | bit 0 rises with the request and bit 2 a cycle later: only level 5 is read |
 | request during a level change | a request for level 0 made while level 5 is calibrated is acknowledged only after level 5 has locked, then served from stored codes |
 | one invalid word in a locked run | |P| no larger than before it, still locked, no recalibration |
+| fine phase term | over 4000 locked cycles at FCW 12, the dithered proportional code is zero after every edge with the fine window open (at least 400 such edges) |
+| level revisited after a drift | levels 0 and 1 at FCW 12 and 6; the ring slows by 0.5% over 12 µs at level 0 and stays locked; a request for level 0 itself keeps the level; after a visit to level 1, level 0 loads the word it was left with, which lies more than 2 LSB from its calibration word and within 1 LSB of its running mean, and at 0.5 µs f is within 0.1% and |P| within 2 steps |
 | three invalid words | loss of lock, recalibration, lock again |
 | reference phase step of 8 steps | loss of lock, recalibration, lock again |
 | frequency drift of 10 kHz a cycle | the integral word clamps, loss of lock, recalibration, lock with f within 0.1% |
@@ -337,7 +345,9 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 
 The first compared P is whole TDC steps less the fraction of the level's offset, so a phase within one step can read up to one step and that fraction. The case uses a buffer delay of 10 ps. A delay fixed in time makes a change from FCW 6 to 12 move the ring by delay · 1.5 GHz · 18 steps (0.27 step at 10 ps, 0.81 at 30 ps) whatever the logic does. The six sampler skews (0 to 15 steps) put some changes inside the count-slip window at the e wrap. A copy of phase_detector.sv without the priming at the FCW switch fails every change, with a first compared P of 18 to 235 steps (rotate 0, the logic of commit 724eb32).
 
-FCW 6 to 12 and 12 to 6 still fail at both rotations and are listed misses: the frequency of the one reference cycle taken at 0.5 µs is 0.1163% and -0.1019% off (commit 2aeaeb6). The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB. The cold start at FCW 6 with range x9 (rotate 0) passes since the count's line of eight, with 0.0087% against 0.1084% before, because every count now ends three cycles later and the dither stands elsewhere at the cycle read.
+Three cases fail on the frequency of the one reference cycle taken after a start or a change and are listed misses: FCW 11 to 12 at both rotations (0.1163%) and the cold start at FCW 12 on the slow ring (rotate 0, -0.1316%), at commit f8d6518. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB. Which cases land on such a cycle moves with any change of the logic. Before the write-back and the fine term's change the misses were FCW 6 to 12 and 12 to 6 at both rotations, 0.1163% and -0.1019% (commit 2aeaeb6), and those now pass.
+
+Both new cases fail on the logic of 95c11c3: the proportional code moved on 2,132 of 3,927 edges with the window open, and the revisited level loaded its calibration word, 3.93 LSB off, and read 0.43% and |P| of 5.06 steps at 0.5 µs (rotate 0).
 
 One invalid word in a locked run (rotate 0) is a listed miss as well. The invalid word takes the previous increment, which carried a one-step dither of P (0.06 to -0.94 steps), so P reads -1.94 for that one cycle and 0.06 again on the next valid word. The bar of no larger |P| than before asks more than the previous increment can give. The same case at rotate 12 passes, and it passed at rotate 0 before the counts moved by three cycles.
 
