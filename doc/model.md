@@ -134,6 +134,8 @@ is a file written by the model bench, or `nominal`.
 | wander | fcw, settle (2000), cycles (1000) | wander_mean_ps, wander_rms_ps, wander_largest_step_ps of the time from fref_s to the next clk_out rise after a cold start |
 | step | fcw, band, integral, gain_i, gain_p, range, offset, tracking, fraction, phase, step, step_cycle, cycles | CSV of fref_s and clk_out rises |
 | settle | fcw, band, integral, gain_i, gain_p, range, offset, phase (0), cycles (160) | locked (over the last 32 cycles), lock_cycle, released_cycle, integral (mean over the last 32 cycles), mean_phase_steps, worst_phase_steps, from a start in the acquisition gear |
+| levels | starts (16), drift (-0.005), step (-0.08) | the level-switching figures below, and every switch on stderr |
+| trace | from, to, before (20), after (200) | CSV of one change from FCW `from` to `to`, cycle by cycle: time from the request, clk_out frequency over the cycle, time from fref_s to the next clk_out rise, P and I |
 
 Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
 reference is phase modulated one tone at a time (every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz),
@@ -241,14 +243,62 @@ clk_out rise. benches/bench_model.py offers the same as `step_response(context, 
 phase_steps, step_steps, step_cycle, cycles)`, and `measure_blocks(context, fcws=(12,), bands=[band])`
 writes a parameter file from the runs of one band.
 
+### Level switching
+
+`levels` characterises level changes from stored codes. Levels 0 to 7 are written at FCW 6, 7, 8, 9, 10,
+11, 12 and 12, so that one pair changes between two levels at the same FCW. A cold start locks level 0,
+and every other level is then requested once, calibrated and locked. The run then walks through all 56
+ordered pairs of levels, each exactly once, and repeats this from 16 start phases of the cold start
+(clk_out placed 18 s/16 TDC steps after fref_s at the ring's start), so every pair is switched 16 times.
+Before each request the loop waits 600 cycles at the old level and then 0, 37, 74 or 111 cycles more, in
+turn, so that the switches read the new level's slow cycle at different points.
+
+Each switch is timed from the tile's request, made through the handshake, and judged as the relock run
+judges it: the clk_out frequency against FCW x 250 MHz and the mean time from each fref_s rise to the
+next clk_out rise, each wrapped to half a period, over the 16 reference cycles that end 0.5 us after the
+request. The time to frequency is the end of the first 16-cycle window after the request within 0.1%
+after which every window up to 0.5 us stays within it. It can therefore be no less than 15 reference
+cycles (60 ns), and a switch still outside 0.1% at 0.5 us reads one reference period past it. After
+the window the new level must lock.
+
+The special cases run once, after the pairs of the first start:
+
+| Case | What is done | Figures |
+|---|---|---|
+| request during a change | level 0 is requested, and as soon as its handshake ends level 3 is requested, while level 0 runs its acquisition gear | cycles to the second acknowledge, and the switch judged from the second request |
+| level without stored codes | level 2 is written again with its own FCW, which clears its codes, and then requested | time from the request to lock through calibration, and the frequency over the next 16 cycles |
+| drift | level 6 runs while the ring slows by `drift` (0.5%) over 12 us and then 4 us more, and must stay locked; then level 7 (the same FCW, codes from before the drift) and, 2000 cycles later, level 6 again | how far the running word moved, and both switches |
+| ring step at a change | the ring slows by `step` more (8%) at the request for level 0, beyond the reach of its stored codes | whether the level went through calibration (a 256-cycle count at I = 80), time to lock again, and the frequency after it |
+
+A drift is applied to the ring's frequency through the model's disturbance term, which stands for a
+slow change of supply or temperature. The change from level 6 to 7 reads a stale level. The change back
+reads the level that was left in lock after the drift and wrote back its running word (the logic note).
+
+On the committed ss parameter file (model at 442bd88, 11.1 s of CPU) the worst of the 896 switches is
+0.0190% (FCW 6 to 10) and 27.0 ps (FCW 6 to 12), and every switch is within 0.1% by 120 ns. The request
+during a change is acknowledged after 4 cycles and reads 0.0130% and 16.0 ps. The level without codes
+locks 12.2 us after its request. The drift moved the running word by 4.38 LSB; the stale level then
+read +0.032% and -149.8 ps at 0.5 us, and the return to the drifted level +23.0 ps
+(doc/failures/level_drift_stale.md). The ring step of 8% sent the level through calibration, and it
+locked again 20.8 us after the request.
+
+`tools/plot_relock.py PARAMETERS OUTPUT` runs `trace` and plots the frequency error of each cycle and
+the time from fref_s to clk_out against the time from the request. doc/relock_ss.png is generated by it
+from the committed ss parameter file with the model at 442bd88 (FCW 6 to 12). The ring runs the first
+cycle after the request partly at the old codes, so clk_out lands about 6 TDC steps late, and the
+proportional path pulls it in within about 60 ns, with the integral word held through the gear.
+
 ## Model bench
 
 `python3 benches/run.py model --corner CORNER` (signoff bench `model`) runs the block runs above with at
 most two ngspice at once, writes model_parameters.txt in its folder and then runs the model. It prints
 bandwidth_mhz and peaking_db once at FCW 6 and once at FCW 12, start_phase_failures and
-start_phase_worst_steps over both FCWs, relock_freq_error_pct and relock_phase_error_ps (the worse of 6
-to 12 and 12 to 6), cold_start_locked (1 only if the cold starts at FCW 6 and 12 both lock),
-ring_reruns and cpu_seconds.
+start_phase_worst_steps over both FCWs, relock_freq_error_pct and relock_phase_error_ps (the worst pair
+of `levels`, as magnitudes), the level-switching figures that name their case (level_switches, the
+worst pair's FCWs, level_slowest_settle_ns, the request during a change, the level without codes, the
+drift and the ring step), cold_start_locked (1 only if the cold starts at FCW 6 and 12 both lock),
+ring_reruns and cpu_seconds. Up to commit 53d8099 the relock rows were the worse of `relock` from 6 to
+12 and from 12 to 6.
 
 The sweep and the `step` command start from `settled`: the band nearest mid code, g_I = K_nominal/K at
 the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
@@ -405,6 +455,17 @@ wider than the average of 16, and the relock from FCW 6 to 12 must agree within 
 switch and 3 ps for its mean. The case takes about a minute of CPU. `tools/model_spread.py PARAMETERS
 COMMAND [NAME=VALUE ...] --trials N` runs any command on N such copies (the first unshifted, seed 1) and
 prints each figure's range.
+
+The settling time is checked on fref_s every 4 ns and a clock 0.2% off for 40 reference cycles after the
+request and exact after it, for either sign: a 16-cycle window is within 0.1% once less than half of it
+is off, so the answer is 48 cycles (192 ns, within 4 ns). A step of 10 cycles must settle over 100 ns
+sooner, a clock off to the end must read one period past the span, and no clock or a span shorter than
+a window must fail. The walk through the pairs must take 56 steps over 56 distinct ordered pairs and
+end where it began, and a walk of one level must fail. The level-switching run on the nominal figures
+from one start must keep every pair, the request during a change and the drifted level revisited
+within 0.1% and 30 ps at 0.5 us, lock the level without codes, and recalibrate after the ring step.
+The level not visited during the drift reads +0.36% and -16.1 ps there and is a listed miss
+(signoff/pending level_drift_stale).
 
 The change from FCW 12 to 6 with the codes on the edge reads -1.06 steps since the longer wait, against
 -0.06 before, and is a listed miss printed as MISS (signoff/pending model_relock_on_edge). The model
