@@ -261,10 +261,11 @@ module caiven_core #(
   // FINE PHASE
   // Within half a TDC step of the lock point P can not see the phase, and its fraction is only the
   // level's offset. There the alignment flop takes over while the level runs in lock: the integral
-  // path gets -FINE_STEP sixteenths when clk_out rose before fref_s and +FINE_STEP when after. The
-  // window is open at -8 so that an offset of half a step leaves one TDC step inside it, not two.
-  // The proportional path gets zero inside the window, because half a step is half a load at
-  // g_P = 1 and its sigma-delta would switch a load every other cycle.
+  // path gets -FINE_STEP sixteenths when clk_out rose before fref_s and +FINE_STEP when after, both
+  // into its word and as a one-cycle kick of its dither. The window is open at -8 so that an offset of
+  // half a step leaves one TDC step inside it, not two. The proportional path gets zero inside the
+  // window, because half a step is half a load at g_P = 1 and its sigma-delta would switch a load
+  // every other cycle.
   logic               fine;
   logic signed [13:0] phase_filtered;
   logic signed [13:0] phase_proportional;
@@ -285,6 +286,7 @@ module caiven_core #(
     .run(filter_run), .dither(seed || closed), .acquire(acquire), .hold(integral_hold),
     .load(integral_load || (!closed && !seed)), .load_value(integral_word),
     .phase_error(phase_filtered), .proportional_error(phase_proportional),
+    .fine_error(fine ? phase_filtered : 14'sd0),
     .gain_integral(gain_integral), .gain_proportional(gain_proportional),
     .integral(integral),
     .integral_code(integral_code), .units(units), .rail(rail), .clamp(clamp)

@@ -17,6 +17,7 @@ module loop_filter #(
   input  logic [18:0]        load_value,       // 7 integer and 12 fractional bits
   input  logic signed [13:0] phase_error,      // integral path, steps, 4 fractional bits
   input  logic signed [13:0] proportional_error, // proportional path, same format
+  input  logic signed [13:0] fine_error,       // one-cycle term on the integral dither, same format
   input  logic [7:0]         gain_integral,    // g_I, 2 integer and 6 fractional bits
   input  logic [7:0]         gain_proportional,  // g_P, same format
   output logic [18:0]        integral,         // I word
@@ -37,6 +38,7 @@ module loop_filter #(
   localparam int PROPORTIONAL_COEFFICIENT =
     int'((longint'(A_PPM) * longint'(F_REF_KHZ) * 64'd256 + 64'd9 * longint'(UNIT_NOMINAL_KHZ) * 64'd1_000_000)
          / (64'd18 * longint'(UNIT_NOMINAL_KHZ) * 64'd1_000_000));
+  localparam int KICK_RATIO = (8_000_000 + A_PPM / 2) / A_PPM;   // a / r
   localparam int WORD_MIN = I_MIN * 4096;
   localparam int WORD_MAX = I_MAX * 4096 + 4095;
 
@@ -86,6 +88,21 @@ module loop_filter #(
                               : 19'(integral_sum);
   assign integral_next = load ? load_value : (run && !hold) ? integral_sum_clamped : integral;
 
+  // FINE KICK
+  // The fine term also adds a/r times its integral step to the integral dither's input for one cycle,
+  // which is the proportional action of a bang-bang detector taken through the weight DAC. Without it
+  // the fine window has integral action alone and runs a slow limit cycle (8 ps rms at tt, FCW 12).
+  logic signed [47:0] kick_base;
+  logic signed [31:0] kick;
+  logic signed [31:0] dither_sum;
+  logic [18:0]        dither_value;
+  assign kick_base    = 48'(fine_error) * 48'(signed'({1'b0, integral_scale})) * 48'(KICK_RATIO);
+  assign kick         = 32'((kick_base + 48'sd32768) >>> 16);
+  assign dither_sum   = 32'(signed'({1'b0, integral_next})) + ((run && !load) ? kick : 32'sd0);
+  assign dither_value = (dither_sum > WORD_MAX) ? 19'(WORD_MAX)
+                      : (dither_sum < WORD_MIN) ? 19'(WORD_MIN)
+                      : 19'(dither_sum);
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       integral <= '0;
@@ -113,7 +130,7 @@ module loop_filter #(
     .WIDTH(20), .FRACTION(12), .OUT_WIDTH(8), .MINIMUM(I_MIN), .MAXIMUM(I_MAX)
   ) integral_dither (
     .clk(clk), .rst_n(rst_n), .enable(dither),
-    .value(signed'({1'b0, integral_next})), .code(integral_dithered), .rail(rail)
+    .value(signed'({1'b0, dither_value})), .code(integral_dithered), .rail(rail)
   );
 
   assign integral_code = 7'(integral_dithered);

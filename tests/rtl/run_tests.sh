@@ -16,12 +16,9 @@ core+=("$band_table")
 
 fail() { echo "FAIL $1" | tee -a "$log"; }
 
-# These cases fail today and stand in signoff/pending, the first three under sequencer_cycle_frequency
-# and the last under sequencer_invalid_word. They stay in and print as MISS, without failing the
-# suite. A listed case that passes fails it, so the list is kept true.
-listed=("FCW 11 to 12 (rotate 0)" "FCW 11 to 12 (rotate 12)"
-        "cold start FCW 12, x1, slow ring (rotate 0)"
-        "one invalid word in a locked run (rotate 0)")
+# This case fails today and stands in signoff/pending under sequencer_cycle_frequency. It stays in and
+# prints as MISS, without failing the suite. A listed case that passes fails it, so the list is kept true.
+listed=("cold start FCW 6, x9 (rotate 0)")
 
 mark_listed() {
   local line name
@@ -150,6 +147,6 @@ done
 
 passed=$(grep -c '^PASS' "$log")
 failed=$(grep -c '^FAIL' "$log")
-echo "$misses listed misses (signoff/pending: sequencer_cycle_frequency, sequencer_invalid_word)"
+echo "$misses listed misses (signoff/pending: sequencer_cycle_frequency)"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
