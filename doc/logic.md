@@ -183,9 +183,9 @@ The phase offset is held in time, in units of T_ref/4608 (0.868 ps at 250 MHz), 
 
 ### Fine phase
 
-Within a TDC step P can not see where the phase is, and its fraction is only the fraction of the level's offset. Without more, a noiseless loop lets the phase drift anywhere across the step around its lock point, and at FCW 6 that step is 37 ps (up to 57 ps with the samplers' uneven decisions in the model). The alignment flop therefore takes over there. While the level runs in lock (RUN, no load settling, not an override start) and P lies in (-1/2, +1/2] step, the integral path is given -FINE_STEP sixteenths when `align` reads that clk_out rose before fref_s and +FINE_STEP when it rose after, in place of P, and the proportional path is given zero. Outside it both paths take P as it is, so the TDC still decides which step the phase is in. The window is open at one end, so that a level offset of half a step leaves exactly one TDC reading inside it: with both ends closed, P toggling between -1/2 and +1/2 kept the fine term on across two steps, and the relock at ss from FCW 6 to 12 read 34.0 ps (model bench, ss, standalone at 572b99f). P itself, the lock detector and the `phase_error` output are unchanged.
+Within a TDC step P can not see where the phase is, and its fraction is only the fraction of the level's offset. Without more, a noiseless loop lets the phase drift anywhere across the step around its lock point, and at FCW 6 that step is 37 ps (up to 57 ps with the samplers' uneven decisions in the model). The alignment flop therefore takes over there. While the level runs in lock (RUN, no load settling, not an override start) and P lies in (-1/2, +1/2] step, the integral path is given -FINE_STEP sixteenths when `align` reads that clk_out rose before fref_s and +FINE_STEP when it rose after, in place of P, and the proportional path is given zero. The same term, times a/r (111), is also added to the input of the integral sigma-delta for that one cycle and not kept in the word. Outside it both paths take P as it is, so the TDC still decides which step the phase is in. The window is open at one end, so that a level offset of half a step leaves exactly one TDC reading inside it: with both ends closed, P toggling between -1/2 and +1/2 kept the fine term on across two steps, and the relock at ss from FCW 6 to 12 read 34.0 ps (model bench, ss, standalone at 572b99f). P itself, the lock detector and the `phase_error` output are unchanged.
 
-The proportional path is kept out of the window because half a step at g_P = 1 is half a load, which its 3-fraction-bit sigma-delta turns into one load switched every other cycle (doc/failures/fine_term_proportional_kick.md). The fine term holds clk_out on the alignment flop's decision instant, which phase alignment found for the level.
+The proportional path is kept out of the window because half a step at g_P = 1 is half a load, which its 3-fraction-bit sigma-delta turns into one load switched every other cycle. The one-cycle kick of the integral dither gives the bang-bang detector its proportional action through the weight DAC instead. With the integral word alone the window ran a slow limit cycle of 8 ps rms at tt (doc/failures/fine_term_proportional_kick.md). The fine term holds clk_out on the alignment flop's decision instant, which phase alignment found for the level.
 
 | FCW 6 and 12, after a cold start | tt | ss | ff |
 |---|---|---|---|
@@ -196,7 +196,7 @@ The proportional path is kept out of the window because half a step at g_P = 1 i
 
 The figures are from `caiven_model wander` over 8000 cycles after 2000 (noiseless model, block runs of the signoff run of 0baeaad), with the logic of commit 0b37c2a against 4fc30b1. Without the fine term the phase crosses the whole step at FCW 6. At ss at FCW 12 the fine term alone moves the phase across the half step around the lock point in a slow cycle, which doubles the wander there. In trials of the same logic, a fine step of a quarter step gave 5.2 ps there but left the relock at ss at 28.0 ps, and a whole step gave proportional kicks that moved single cycles by 0.16% in the sequencer test.
 
-With the fine term off the proportional path, the committed ss parameter file gives the same wander at FCW 12 as before, 4.82 ps rms about 17.09 ps, and 2.08 against 2.59 ps rms at FCW 6 (`caiven_model wander`, 8000 cycles, logic of f8d6518 against 95c11c3). The real units make g_P far smaller than 1, so the kick was about a sixteenth of a load there, and the slow cycle at ss has another cause (signoff/pending fine_phase_wander).
+With the kick in place of the proportional loads, the wander at FCW 12 on the committed ss parameter file fell from 4.82 to 1.58 ps rms, and at FCW 6 it rose from 2.59 to 3.30 ps rms (`caiven_model wander`, 8000 cycles, logic of 7397c04 against 95c11c3, core at EDGE_ROTATE 12). The table above is from the earlier logic.
 
 `EDGE_ROTATE` adds a fixed number of steps to e before the wrap at 18. It moves the point where e wraps relative to the count, and must be set so that the wrap coincides with the DCO edge that ckr selects.
 
@@ -345,11 +345,11 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 
 The first compared P is whole TDC steps less the fraction of the level's offset, so a phase within one step can read up to one step and that fraction. The case uses a buffer delay of 10 ps. A delay fixed in time makes a change from FCW 6 to 12 move the ring by delay · 1.5 GHz · 18 steps (0.27 step at 10 ps, 0.81 at 30 ps) whatever the logic does. The six sampler skews (0 to 15 steps) put some changes inside the count-slip window at the e wrap. A copy of phase_detector.sv without the priming at the FCW switch fails every change, with a first compared P of 18 to 235 steps (rotate 0, the logic of commit 724eb32).
 
-Three cases fail on the frequency of the one reference cycle taken after a start or a change and are listed misses: FCW 11 to 12 at both rotations (0.1163%) and the cold start at FCW 12 on the slow ring (rotate 0, -0.1316%), at commit f8d6518. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB. Which cases land on such a cycle moves with any change of the logic. Before the write-back and the fine term's change the misses were FCW 6 to 12 and 12 to 6 at both rotations, 0.1163% and -0.1019% (commit 2aeaeb6), and those now pass.
+The cold start at FCW 6 with range x9 (rotate 0) fails on the frequency of the one reference cycle taken after lock, 0.1138% (commit 7397c04), and is a listed miss. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB, and which case lands on such a cycle moves with any change of the logic. Before the write-back and the fine term's kick the misses were FCW 6 to 12 and 12 to 6 at both rotations, 0.1163% and -0.1019% (commit 2aeaeb6), and those now pass.
 
 Both new cases fail on the logic of 95c11c3: the proportional code moved on 2,132 of 3,927 edges with the window open, and the revisited level loaded its calibration word, 3.93 LSB off, and read 0.43% and |P| of 5.06 steps at 0.5 µs (rotate 0).
 
-One invalid word in a locked run (rotate 0) is a listed miss as well. The invalid word takes the previous increment, which carried a one-step dither of P (0.06 to -0.94 steps), so P reads -1.94 for that one cycle and 0.06 again on the next valid word. The bar of no larger |P| than before asks more than the previous increment can give. The same case at rotate 12 passes, and it passed at rotate 0 before the counts moved by three cycles.
+One invalid word in a locked run (rotate 0) was a listed miss up to commit 53d8099, when P carried a one-step dither that the invalid word's previous increment repeated. With the kick P reads 0.94 steps before and after the invalid word, and the case passes at both rotations.
 
 The watchdog cases fail on the logic before the bounds: `cal_fail` never rises and no request is acknowledged (the logic of commit 9bae629 with the test of 2aeaeb6).
 

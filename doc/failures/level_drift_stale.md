@@ -3,10 +3,10 @@
 Write-back keeps the codes of the level that ran during a drift of the ring. Every other level still
 holds the word of its own last visit. In the model's level-switching run the ring slows by 0.5% over
 12 us while level 6 (FCW 12) runs, and the run then changes to level 7, also at FCW 12, whose word is
-from before the drift. On the committed ss parameter file the running word moved 4.38 LSB, and the
-change to level 7 read +0.032% and -149.8 ps at 0.5 us. The return to level 6 from its written-back word
-read -0.0005% and +23.0 ps (`caiven_model levels`, model at 442bd88). On the nominal figures the stale
-level read +0.36% and -16.1 ps, with the frequency outside 0.1% until 504 ns.
+from before the drift. On the committed ss parameter file the running word moved 4.37 LSB, and the
+change to level 7 read +0.058% and -149.2 ps at 0.5 us. The return to level 6 from its written-back word
+read -0.001% and +17.3 ps (`caiven_model levels`, model at 7397c04). On the nominal figures the stale
+level read +0.36% and -16 ps, with the frequency outside 0.1% until about 500 ns.
 
 The cause is that the integral word is held at the stored one for the 32 updates of the gear, and only
 the proportional path pulls against the 0.5% while the phase runs off. The integral path then takes

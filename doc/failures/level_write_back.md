@@ -12,7 +12,7 @@ they run, with the integral word and phase offset, before it loads the next leve
 through write_level, which still names the old level on the edge after the request is taken. A level left
 out of lock, for example during the gear of a change, keeps what it had. A request for the level that is
 running is only acknowledged, because the load would read the codes from before that store. The same
-case now loads the written-back word and reads -0.025% and |P| of 0.06 steps at 0.5 us.
+case now loads the written-back word and reads -0.025% and |P| of 0.94 steps at 0.5 us (7397c04).
 
 The write-back helps only the level that ran during the drift. A level at the same FCW that was not
 visited since still loads a word 0.5% off (doc/failures/level_drift_stale.md).
