@@ -22,10 +22,9 @@ int passed = 0;
 int failed = 0;
 int missed = 0;
 
-// These cases fail today and stand in signoff/pending under model_relock_on_edge and level_drift_stale.
-// They print as MISS without failing the suite, and fail it once they pass, so the list is kept true.
-const std::set<std::string> listed = {"codes on the edge, FCW 12 to 6: first P within a step",
-                                      "level not visited during a 0.5% drift, at 0.5 us"};
+// This case fails today and stands in signoff/pending under level_drift_stale. It prints as MISS without
+// failing the suite, and fails it once it passes, so the list is kept true.
+const std::set<std::string> listed = {"level not visited during a 0.5% drift, at 0.5 us"};
 
 std::set<std::string> ran;
 
@@ -351,6 +350,16 @@ void level_walk() {
   check(throws([] { pair_walk(1, 0); }) && throws([] { pair_walk(8, 8); }), "a walk of one level or from no level fails");
 }
 
+// FINE PHASE WANDER
+// On the ss parameter case the fine window held by the integral word alone cycles at 4.8 ps rms at FCW 12;
+// the one-cycle kick of the integral dither brings it to 1.6 ps.
+void fine_wander() {
+  Parameters parameters = read_parameters_file("tests/cases/model/ss_parameters.txt");
+  Wander result = phase_wander(parameters, 12, 2000, 8000);
+  check(result.rms_ps < 3.0, "ss FCW 12 wander in lock under 3 ps rms",
+        text("%.2f ps rms about %.2f ps", result.rms_ps, result.mean_ps));
+}
+
 // Nominal figures, one start phase. Every ordered pair, a request in the gear of a change, a level whose
 // codes were cleared, a ring drift of 0.5% and a ring step of 8% at a change.
 void level_switching_cases() {
@@ -570,10 +579,11 @@ int main() {
   bias_wait();
   figure_spread();
   band_search_start_phase();
+  fine_wander();
   level_switching_cases();
   for (const std::string &name : listed)
     if (!ran.count(name)) check(false, name + ": listed as a miss but did not run");
-  std::printf("%d listed misses (signoff/pending: model_relock_on_edge, level_drift_stale)\n", missed);
+  std::printf("%d listed misses (signoff/pending: level_drift_stale)\n", missed);
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;
 }

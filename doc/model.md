@@ -467,11 +467,13 @@ within 0.1% and 30 ps at 0.5 us, lock the level without codes, and recalibrate a
 The level not visited during the drift reads +0.36% and -16.1 ps there and is a listed miss
 (signoff/pending level_drift_stale).
 
-The change from FCW 12 to 6 with the codes on the edge reads -1.06 steps since the longer wait, against
--0.06 before, and is a listed miss printed as MISS (signoff/pending model_relock_on_edge). The model
-without the vbp settling gives the same, so the wait alone moved it: band search starts at another ring
-phase, and the level settles one TDC step over. P reads whole steps less the fraction of the level's
-offset, here 1/16 step.
+The wander case runs `wander` at FCW 12 on the ss parameter case, which must stay under 3 ps rms. It read
+4.82 ps rms with the fine term on the integral word alone and reads 1.58 ps with the one-cycle kick of
+the integral dither (doc/failures/fine_term_proportional_kick.md).
+
+The change from FCW 12 to 6 with the codes on the edge read -1.06 steps from the longer bias wait on
+and was a listed miss up to commit 9b8e64f. With the fine term's kick of the integral dither it reads
+-0.06 steps and passes (commit 7397c04).
 
 ## Open points
 
