@@ -464,7 +464,7 @@ a window must fail. The walk through the pairs must take 56 steps over 56 distin
 end where it began, and a walk of one level must fail. The level-switching run on the nominal figures
 from one start must keep every pair, the request during a change and the drifted level revisited
 within 0.1% and 30 ps at 0.5 us, lock the level without codes, and recalibrate after the ring step.
-The level not visited during the drift reads +0.36% and -16.1 ps there and is a listed miss
+The level not visited during the drift reads +0.36% and -23.7 ps there and is a listed miss
 (signoff/pending level_drift_stale).
 
 The wander case runs `wander` at FCW 12 on the ss parameter case, which must stay under 3 ps rms. It read

@@ -6,7 +6,7 @@ holds the word of its own last visit. In the model's level-switching run the rin
 from before the drift. On the committed ss parameter file the running word moved 4.37 LSB, and the
 change to level 7 read +0.058% and -149.2 ps at 0.5 us. The return to level 6 from its written-back word
 read -0.001% and +17.3 ps (`caiven_model levels`, model at 7397c04). On the nominal figures the stale
-level read +0.36% and -16 ps, with the frequency outside 0.1% until about 500 ns.
+level read +0.36% and -23.7 ps, with the frequency outside 0.1% until about 500 ns.
 
 The cause is that the integral word is held at the stored one for the 32 updates of the gear, and only
 the proportional path pulls against the 0.5% while the phase runs off. The integral path then takes
