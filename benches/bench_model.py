@@ -20,6 +20,7 @@ CODES = (0, 64, 127)
 MID_CODE = 64
 FINE_CODES = (32, 48, 80, 96)
 FCWS = (6, 12)
+LEVEL_FCWS = range(6, 13)
 RELEASE_S = 20e-12
 RUN_CYCLES = 3.0
 STEPS_PER_CYCLE = 40
@@ -704,6 +705,16 @@ def measure_blocks(context, fcws=FCWS, bands=None):
             tuning[band].update(points)
             real.setdefault(band, set()).update(codes)
     settled = {fcw: settled_band(tuning, fcw) for fcw in fcws}
+
+    # BANDS OF THE OTHER LEVELS
+    # The level-switching run also locks FCW 7 to 11. The band nearest each at mid code runs at the ends
+    # of its codes on the sources of its mid-code run, so that the model does not hold it flat.
+    others = sorted({nearest_at_mid(tuning, fcw) for fcw in LEVEL_FCWS if fcw not in fcws})
+    others = [band for band in others if band in bands and len(tuning[band]) < 2]
+    ends = tuple(code for code in CODES if code != MID_CODE)
+    for band, points in zip(others, parallel(tune, [(band, ends, 7, 0, f"level{band}", False) for band in others],
+                                             workers=WORKERS)):
+        tuning[band].update(points)
 
     # SETTLED BANDS, FINER
     chosen = sorted({band for band, _ in settled.values()})
