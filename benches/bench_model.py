@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import subprocess
@@ -759,6 +760,10 @@ def measure_blocks(context, fcws=FCWS, bands=None):
         raise BenchError("bias_mirror has no bypass port")
     settling = vbp_settling(context, words[band], nearest, tuning[band][nearest], vbp, levels)
     note(f"vbp settling: {settling[0] * 100:.4f}% of f, time constant {settling[1] * 1e6:.1f} us")
+    setting = {"band": band, "word": words[band], "code": nearest, "hz": tuning[band][nearest], "vbp": vbp,
+               "levels": {str(key): value for key, value in levels.items()}, "dfdvbp": settling[2][2],
+               "tuning": {str(key): value for key, value in tuning[band].items()}}
+    context.path("ring_setting.json").write_text(json.dumps(setting, indent=1) + "\n")
     return write_parameters(context, words, tuning, units, unit_at, exponent, shape, instants, retime, settling), reruns
 
 
@@ -801,6 +806,24 @@ def main(context):
     starts = [run_model(context, parameters, "cold-start", f"fcw={fcw}", may_refuse=True) for fcw in FCWS]
     if None not in starts:
         emit("cold_start_locked", 1 if all(figures["locked"] == 1 for figures in starts) else 0)
+
+    # JITTER
+    # The ISF and noise runs at the settled FCW 12 setting, then the model's phase-noise sum. Every
+    # jitter figure is an estimate from sensitivities and device noise, since ngspice's devices are
+    # silent in transient.
+    import isf
+    spent = context.cpu_seconds
+    setting = json.loads(context.path("ring_setting.json").read_text())
+    setting["levels"] = {int(code): value for code, value in setting["levels"].items()}
+    sources, _, _ = isf.sources(context, setting)
+    figures = run_model(context, parameters, "jitter", f"fcw={max(FCWS)}", f"sources={sources}",
+                        f"spectrum={context.path('phase_noise.csv')}")
+    for name in sorted(figures):
+        if name.startswith("jitter_") and name != "jitter_ps":
+            emit(name, figures[name])
+    emit("supply_ppm_per_mv", abs(figures["supply_ppm_per_mv"]))
+    emit("jitter_block_cpu_seconds", context.cpu_seconds - spent)
+    emit("jitter_ps", figures["jitter_ps"])
 
     emit("ring_reruns", len(reruns))
     emit("cpu_seconds", context.cpu_seconds + time.process_time() - begin)

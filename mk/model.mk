@@ -64,6 +64,9 @@ model-test: build/bin/model_test
 	cat build/test/model.out; \
 	python3 tests/model/test_bench_model.py > build/test/bench_model.out 2>&1 || status=1; \
 	cat build/test/bench_model.out; \
+	python3 tests/model/test_isf.py > build/test/isf.out 2>&1 || status=1; \
+	cat build/test/isf.out; \
 	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
-	     END { if (n < 2) f += 2 - n; print p " passed, " f " failed" }' build/test/model.out build/test/bench_model.out; \
+	     END { if (n < 3) f += 3 - n; print p " passed, " f " failed" }' build/test/model.out build/test/bench_model.out \
+	    build/test/isf.out; \
 	exit $$status

@@ -6,6 +6,7 @@
 #include <string>
 
 #include "experiments.hpp"
+#include "noise.hpp"
 #include "verilated.h"
 
 using namespace caiven;
@@ -26,7 +27,8 @@ const char *kUsage =
     "  step        fcw [band integral gain_i gain_p range offset tracking fraction]\n"
     "              [phase=0] [step=0] [step_cycle=20] [cycles=60]\n"
     "  settle      fcw [band integral gain_i gain_p range offset] [phase=0] [cycles=160]\n"
-    "  aligned     fcw gain_i gain_p [offset=0] [settle=12000] [window=256]\n";
+    "  aligned     fcw gain_i gain_p [offset=0] [settle=12000] [window=256]\n"
+    "  jitter      fcw sources=FILE [spectrum=FILE]\n";
 
 class Options {
  public:
@@ -47,6 +49,13 @@ class Options {
     double value = std::stod(it->second, &end);
     if (end != it->second.size()) throw std::runtime_error(name + "=" + it->second + " is not a number");
     return value;
+  }
+
+  std::string text(const std::string &name, const std::string &fallback) {
+    auto it = values_.find(name);
+    if (it == values_.end()) return fallback;
+    used_[name] = true;
+    return it->second;
   }
 
   double required(const std::string &name) {
@@ -145,6 +154,7 @@ StartState given_start(const Parameters &parameters, Options &options) {
 }
 
 void aligned_command(const Parameters &parameters, Options &options);
+void jitter_command(const Parameters &parameters, Options &options);
 
 int run(int argc, char **argv) {
   if (argc < 3) throw std::invalid_argument(kUsage);
@@ -232,6 +242,8 @@ int run(int argc, char **argv) {
     print("worst_phase_steps", result.worst_steps);
   } else if (command == "aligned") {
     aligned_command(parameters, options);
+  } else if (command == "jitter") {
+    jitter_command(parameters, options);
   } else {
     throw std::invalid_argument("unknown command " + command + "\n" + kUsage);
   }
@@ -275,6 +287,44 @@ void aligned_command(const Parameters &parameters, Options &options) {
   print("offset_steps", result.offset_steps);
   print("override_phase_ps", result.override_phase_s * 1e12);
   print("offset_from_guess", result.from_guess);
+}
+
+}  // namespace
+
+namespace {
+
+// Excess delay spectra by source, as dBc/Hz of single-sideband phase noise, for the plot.
+void jitter_command(const Parameters &parameters, Options &options) {
+  int fcw = fcw_of(options);
+  std::string path = options.text("sources", "");
+  std::string spectrum = options.text("spectrum", "");
+  options.finish();
+  if (path.empty()) throw std::runtime_error("sources=FILE is required");
+  NoiseSources sources = read_noise_sources_file(path);
+  PhaseNoise result = phase_noise(parameters, sources, fcw);
+  double carrier = fcw * parameters.reference_hz;
+  if (!spectrum.empty()) {
+    FILE *stream = std::fopen(spectrum.c_str(), "w");
+    if (!stream) throw std::runtime_error("can not write " + spectrum);
+    std::fprintf(stream, "hz");
+    for (const auto &item : result.spectra) std::fprintf(stream, ",%s", item.first.c_str());
+    std::fprintf(stream, "\n");
+    for (std::size_t k = 0; k < result.hz.size(); k += 10) {
+      std::fprintf(stream, "%.6g", result.hz[k]);
+      for (const auto &item : result.spectra) {
+        double phase = std::pow(2.0 * M_PI * carrier, 2) * item.second[k] / 2.0;
+        std::fprintf(stream, ",%.3f", 10.0 * std::log10(std::max(phase, 1e-30)));
+      }
+      std::fprintf(stream, "\n");
+    }
+    std::fclose(stream);
+  }
+  for (const auto &item : result.jitter_s) print(("jitter_" + item.first + "_ps").c_str(), item.second * 1e12);
+  print("unit_mhz", result.unit_hz / 1e6);
+  print("integral_lsb_mhz", result.integral_lsb_hz / 1e6);
+  print("supply_ppm_per_mv", sources.supply_hz_per_v / sources.carrier_hz * 1e6 * 1e-3);
+  print("jitter_without_flicker_ps", result.without_flicker_s * 1e12);
+  print("jitter_ps", result.total_s * 1e12);
 }
 
 }  // namespace

@@ -12,6 +12,7 @@
 #include "analysis.hpp"
 #include "dco.hpp"
 #include "experiments.hpp"
+#include "noise.hpp"
 #include "parameters.hpp"
 
 using namespace caiven;
@@ -478,6 +479,41 @@ void band_search_start_phase() {
   }
 }
 
+// PHASE NOISE
+// A ring with white delay noise alone: far above the loop's bandwidth the output spectrum is the free
+// ring's W / (2 pi f)^2; doubling W gives sqrt(2) in jitter. TDC quantisation of T/18 at 3.0 GHz through
+// the closed loop against the hand figure of 1.2 ps. Frequency noise of S_f enters as S_f / (f0 2 pi f)^2.
+void phase_noise_sum() {
+  Parameters parameters = nominal_parameters();
+  std::string base = "carrier_hz 3e9\nring_white 1e-21\nring_flicker 0\nsupply_hz_per_v -1e9\n";
+  std::istringstream plain(base);
+  PhaseNoise one = phase_noise(parameters, read_noise_sources(plain), 12);
+  double free_ring = 1e-21 / std::pow(2.0 * M_PI * one.hz.back(), 2);
+  check(std::fabs(one.spectra["ring_white"].back() / free_ring - 1.0) < 0.1, "ring white noise above the loop bandwidth",
+        text("%.3f of the free ring", one.spectra["ring_white"].back() / free_ring));
+  std::istringstream doubled("carrier_hz 3e9\nring_white 2e-21\nring_flicker 0\nsupply_hz_per_v -1e9\n");
+  PhaseNoise two = phase_noise(parameters, read_noise_sources(doubled), 12);
+  check(std::fabs(two.jitter_s["ring_white"] / one.jitter_s["ring_white"] - std::sqrt(2.0)) < 1e-6, "twice the white noise, sqrt(2) the jitter");
+  check(one.jitter_s["tdc"] > 0.9e-12 && one.jitter_s["tdc"] < 1.5e-12, "TDC quantisation near 1.2 ps",
+        text("%.3f ps", one.jitter_s["tdc"] * 1e12));
+  check(one.without_flicker_s == one.total_s, "no flicker, the same total");
+
+  std::istringstream fm(base + "fm vbp 1e5 4e6\nfm vbp 1e8 4e6\n");
+  PhaseNoise bias = phase_noise(parameters, read_noise_sources(fm), 12);
+  double expected = 4e6 / std::pow(3e9 * 2.0 * M_PI * bias.hz.back(), 2);
+  check(std::fabs(bias.spectra["vbp"].back() / expected - 1.0) < 0.1, "frequency noise to delay noise",
+        text("%.3f of S_f / (f0 w)^2", bias.spectra["vbp"].back() / expected));
+
+  std::istringstream negative("carrier_hz 3e9\nring_white -1e-21\nring_flicker 0\nsupply_hz_per_v -1e9\n");
+  check(throws([&] { read_noise_sources(negative); }), "negative white noise fails");
+  std::istringstream missing("carrier_hz 3e9\nring_white 1e-21\nsupply_hz_per_v -1e9\n");
+  check(throws([&] { read_noise_sources(missing); }), "a missing flicker line fails");
+  std::istringstream garbled(base + "fm vbp 1e5\n");
+  check(throws([&] { read_noise_sources(garbled); }), "a garbled fm line fails");
+  std::istringstream falling(base + "fm vbp 1e6 1\nfm vbp 1e5 1\n");
+  check(throws([&] { read_noise_sources(falling); }), "fm frequencies that fall fail");
+}
+
 int main() {
   std::setvbuf(stdout, nullptr, _IOLBF, 0);
   z_domain();
@@ -494,6 +530,7 @@ int main() {
   bias_wait();
   figure_spread();
   band_search_start_phase();
+  phase_noise_sum();
   for (const std::string &name : listed)
     if (!ran.count(name)) check(false, name + ": listed as a miss but did not run");
   std::printf("%d listed misses (signoff/pending: model_relock_on_edge)\n", missed);
