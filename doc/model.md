@@ -134,6 +134,7 @@ is a file written by the model bench, or `nominal`.
 | wander | fcw, settle (2000), cycles (1000) | wander_mean_ps, wander_rms_ps, wander_largest_step_ps of the time from fref_s to the next clk_out rise after a cold start |
 | step | fcw, band, integral, gain_i, gain_p, range, offset, tracking, fraction, phase, step, step_cycle, cycles | CSV of fref_s and clk_out rises |
 | settle | fcw, band, integral, gain_i, gain_p, range, offset, phase (0), cycles (160) | locked (over the last 32 cycles), lock_cycle, released_cycle, integral (mean over the last 32 cycles), mean_phase_steps, worst_phase_steps, from a start in the acquisition gear |
+| jitter | fcw, sources (noise file of the model bench), spectrum (CSV to write) | jitter_ps, jitter_without_flicker_ps and the share of each source, unit_mhz, integral_lsb_mhz, supply_ppm_per_mv (doc/jitter.md) |
 
 Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
 reference is phase modulated one tone at a time (every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz),
@@ -248,7 +249,9 @@ most two ngspice at once, writes model_parameters.txt in its folder and then run
 bandwidth_mhz and peaking_db once at FCW 6 and once at FCW 12, start_phase_failures and
 start_phase_worst_steps over both FCWs, relock_freq_error_pct and relock_phase_error_ps (the worse of 6
 to 12 and 12 to 6), cold_start_locked (1 only if the cold starts at FCW 6 and 12 both lock),
-ring_reruns and cpu_seconds.
+ring_reruns and cpu_seconds. It then runs the ISF and noise runs of benches/isf.py at the settled FCW
+12 setting and the `jitter` command, and prints jitter_ps, the share of each source,
+supply_ppm_per_mv and jitter_block_cpu_seconds (doc/jitter.md).
 
 The sweep and the `step` command start from `settled`: the band nearest mid code, g_I = K_nominal/K at
 the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
@@ -391,6 +394,14 @@ figures a 256-cycle wait moving the ring by -0.083% from band search to lock and
 windows (4000 cycles at 250 kHz, 2000 at 500 and 750 kHz, 1000 from 1 MHz, and a tone off the grid or
 of no depth fails).
 
+The phase-noise sum is checked on a ring of white delay noise alone (its free spectrum W/(2πf)² above
+the loop's bandwidth, and twice W giving √2 in jitter), the TDC quantisation of T/18 at 3.0 GHz through
+the loop (1.17 ps, against the hand figure of 1.2), frequency noise turned into delay noise as
+S_f/(f0 2πf)², and noise files with a negative, missing, garbled or falling line. tests/model/test_isf.py
+checks the ISF fit on edge trains with known kicks of either sign, a wrong period guess and a transient
+inside the excluded span, with kicks or edges out of order and too few edges failing, the crossing and
+phase helpers, the split of white and flicker noise (and the two densities swapped), and the cycle grid.
+
 tests/model/test_bench_model.py checks the bench's own arithmetic: the band nearest at mid code in both
 orders, a band of one code passed over by the settled band, the time constant of 1 Mohm into 50 pF
 (50 us, and twice that with twice the capacitor) with a falling, ragged or flat sweep failing, the vbp
@@ -427,4 +438,5 @@ offset, here 1/16 step.
 - The range input gives 1.6 to 1.7 and 2.4 to 3.1 times the x1 unit over the corners, where its ports'
   description promises 3 and 9.
 - The sampler replay drives each flop through 100 ohm, so the ring node's own kick-back is left out.
-- Mismatch and noise are not in the model.
+- Mismatch is not in the model, and its noise enters only through the `jitter` command's sum, not the
+  event loop.
