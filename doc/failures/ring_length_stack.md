@@ -5,7 +5,7 @@ matched edge. The kit's own cells are drawn at 20 nm only, so a 40 nm gate is a 
 cards, not a device that the kit can draw. The nearest drawable device is two 20 nm gates in series.
 
 We compared the two in benches/stack_noise.sp (tt, 25 °C, 0.7 V, drain held at mid-supply, default
-sparse solver, standalone at the commit that adds it, schematic):
+sparse solver, deck of 867c4fe run standalone, schematic):
 
 | Device | l = 40n | two stacked 20 nm gates | Change |
 |---|---|---|---|

@@ -1,0 +1,82 @@
+# Random jitter estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in transient. The random jitter
+of Caiven is therefore an estimate built from simulated sensitivities and device noise, and every
+figure on this page is one. The noiseless model's own slow cycle (signoff/pending, fine_phase_wander)
+is deterministic and is not counted here as random jitter.
+
+The model bench measures the sources at the settled FCW 12 setting of its corner (band, integral code,
+vbp and both weights from its own bias and DAC run) through benches/isf.py, then the loop model adds
+them up through the loop and integrates the output phase noise from 100 kHz to 100 MHz at 3.0 GHz.
+It prints `jitter_ps`, which the specification's jitter rows read, beside the share of each source.
+
+## Sources
+
+| Source | Run | What the estimate takes from it |
+|---|---|---|
+| Ring devices, ISF | one transient of the ring at 200 steps a cycle with 48 kicks of 0.2 fC, three on each of the 9 main and 7 interpolating nodes | delay added per injected charge, h (s/C), against the kicked node's own phase |
+| Ring devices, noise | .noise with all 16 nodes held at their voltages at 4 instants of the cycle | white level and flicker coefficient of the current into each node |
+| Bias (vbp) | .noise of bias_mirror with both weight_dac, bypass open, loaded by the ring's gates | vbp noise from 100 kHz to 100 MHz, times df/dvbp of the bench's two ring runs |
+| Weight DACs | the same run, vw_int and vw_main | each weight's noise, times df/dvw from two ring runs with the weight moved by ±5 mV |
+| Supply | two ring runs at vdd ± 5 mV | stated as a sensitivity, no supply noise is assumed |
+| TDC quantisation | | a step of T/18, uniform, once a reference cycle |
+| Proportional dither | | one unit of the settled range, uniform over one unit each reference cycle |
+| Integral dither | | one integral LSB at the settled code, the same way |
+
+### ISF
+
+The kicks are 2 ps triangular current pulses into the node. The nodes take turns a whole cycle apart,
+and each of the three rounds comes a twenty-seventh of a cycle later than the one before, so the main
+nodes, which switch a ninth of a cycle apart, together sample their own phase on an even grid. The
+delay of each kick comes from one least-squares fit over the 18 edge classes of the main nodes (an
+offset for each class, one period, and one step for each kick). Edges within half a cycle after a kick
+carry its transient and are left out. The fit leaves a few fs of residual against shifts of 0.1 to
+0.5 ps.
+
+Because the ring's stages are alike, the kicks of the main nodes are pooled into one ISF against the
+node's own phase, and those of the interpolating nodes into another. The same holds for the noise
+points: each of the 4 held instants gives all 16 nodes, and the instants are a thirty-sixth of a cycle
+apart.
+
+The kicked run takes vbp and the weights from sources at the levels of the bench's bias and DAC run,
+as the bench's far bands do, because the real blocks doubled its CPU time. The noise deck holds the
+ring's 9 stages and 7 interpolating gates alone: below 100 MHz the bank and proportional switches
+reach the nodes only through open capacitors, and gates add no channel noise. vbp and the weights are
+sources there too, since their noise is counted through df/dv, so it is counted once.
+
+### Sum
+
+The excess delay of the ring grows at the rate h(t) i(t) for a noise current i into a node. For white
+noise of density S_w(t) the rate has the density ⟨h² S_w⟩, the mean over the cycle, and for flicker
+of density F(t)/f it has ⟨h √F⟩² / f. The nodes are independent, so their terms add.
+
+The noise run gives the sum of a node's devices only. Their flicker upconverts through the mean of h
+over each device's own share, which the sum can not separate, so we take ⟨|h| √F⟩², an upper bound
+for any split of the node's noise among its devices. The flicker figure is therefore a bound, not a
+best estimate.
+
+The model takes the linear loop with the design gains, a = 0.072 and r = a²/8 with two cycles of
+latency (model/analysis.cpp, the transfer that the z-domain unit test checks), as H(f). Noise at the
+ring passes 1 − H, and TDC quantisation passes H. A first-order sigma-delta shapes its error e by
+1 − z⁻¹ in frequency, so the phase it leaves is e itself times the step's phase over one reference
+cycle: U/(f_ref f0) for the proportional unit U, and the same with the integral LSB.
+
+## Assumptions
+
+- The kit's model cards have empty noise sections, so .noise uses BSIM-CMG's default flicker
+  coefficients. We give the figure with and without the ring's flicker. The bias and DAC spectra keep
+  their own flicker in both, which is small against their white part above 100 kHz.
+- The ring devices are drawn at l = 40n. The kit's own cells use 20 nm only, so the ring's noise and
+  speed at 40 nm are a model figure, not a drawn device. The check that two stacked 20 nm gates give
+  the frequency and noise of l = 40n has not been run.
+- Both sigma-delta errors are taken as uniform and white. A first-order modulator with a slow input
+  gives tones rather than white noise, at the same power.
+- The ring runs 0.46% slower while fref_s is high than while it is low
+  (doc/failures/loop_band_run_half_cycle.md). This moves the phase at 250 MHz and its harmonics, above
+  the 100 MHz end of the integral, so it shows as a reference spur and is not in the estimate.
+- The kick size (0.2 fC, about 2% of a node's swing charge) was not varied, so the ISF's linearity at
+  that size is assumed.
+
+## Results
+
+RESULTS
