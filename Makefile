@@ -1,6 +1,6 @@
 -include mk/*.mk
 
-.PHONY: all test unit-test signoff loop loop-behavioural plots tdc
+.PHONY: all test unit-test signoff loop loop-behavioural plots tdc jitter-plot
 
 all: measure rtl
 
@@ -61,3 +61,11 @@ tdc: all
 	python3 benches/run.py tdc --corner tt
 	python3 benches/run.py tdc --corner ss
 	python3 benches/run.py tdc --corner ff
+
+# JITTER PLOT
+# Phase noise by source from the spectrum that a model bench run left, e.g. after
+# signoff sim signoff/caiven.toml model --corner ss --out build/signoff/caiven.sim.model_ss
+JITTER_CORNER ?= tt
+jitter-plot:
+	python3 tools/plot_jitter.py build/signoff/caiven.sim.model_$(JITTER_CORNER)/spec/model/$(JITTER_CORNER)/phase_noise.csv \
+	    doc/phase_noise_$(JITTER_CORNER).png --title "Phase noise at 3.0 GHz by source, $(JITTER_CORNER) (estimate, model)"

@@ -823,6 +823,8 @@ def main(context):
             emit(name, figures[name])
     emit("supply_ppm_per_mv", abs(figures["supply_ppm_per_mv"]))
     emit("jitter_block_cpu_seconds", context.cpu_seconds - spent)
+    note("jitter_ps and its shares are random jitter estimates of the model, fed by the ISF, .noise and df/dv "
+         "of the schematic blocks at this corner, never the jitter of a noisy transient")
     emit("jitter_ps", figures["jitter_ps"])
 
     emit("ring_reruns", len(reruns))
