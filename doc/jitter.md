@@ -63,12 +63,16 @@ cycle: U/(f_ref f0) for the proportional unit U, and the same with the integral 
 
 ## Assumptions
 
-- The kit's model cards have empty noise sections, so .noise uses BSIM-CMG's default flicker
-  coefficients. We give the figure with and without the ring's flicker. The bias and DAC spectra keep
-  their own flicker in both, which is small against their white part above 100 kHz.
+- The kit's model cards (models/ngspice/7nm_TT.pm, _SS and _FF) have empty noise sections, so .noise
+  uses BSIM-CMG's default flicker coefficients. We therefore give the figure with and without the
+  ring's flicker: 7.22 and 6.80 ps at ss, 3.91 and 3.61 ps at tt. The bias and DAC spectra keep their
+  own flicker in both, which is small against their white part above 100 kHz.
 - The ring devices are drawn at l = 40n. The kit's own cells use 20 nm only, so the ring's noise and
-  speed at 40 nm are a model figure, not a drawn device. The check that two stacked 20 nm gates give
-  the frequency and noise of l = 40n has not been run.
+  speed at 40 nm are a model figure, not a drawn device. Two stacked 20 nm gates carry about a quarter
+  less current with a fifth more gate capacitance, and their noise against their own current is the
+  same for flicker and up to 11% higher in the white part (benches/stack_noise.sp,
+  doc/failures/ring_length_stack.md). A drawn ring resized to the same current would therefore move
+  the ring's white share by up to about a tenth.
 - Both sigma-delta errors are taken as uniform and white. A first-order modulator with a slow input
   gives tones rather than white noise, at the same power.
 - The ring runs 0.46% slower while fref_s is high than while it is low
@@ -79,4 +83,44 @@ cycle: U/(f_ref f0) for the proportional unit U, and the same with the integral 
 
 ## Results
 
-RESULTS
+The figures below come from `signoff sim signoff/caiven.toml model --corner CORNER` of the model bench
+at 5206a4a, one run a corner. They are estimates of the model, fed by the schematic block runs of the
+same corner, and none is the jitter of a noisy transient. The setting is FCW 12, in the band that the
+model settles to, at the measured integral code nearest its settled code (66.9 at tt, 76.2 at ss).
+
+| Figure | tt | ss |
+|---|---|---|
+| jitter_ps, ring flicker bound included (ps rms) | 3.91 | 7.22 |
+| jitter_without_flicker_ps, ring flicker left out (ps rms) | 3.61 | 6.80 |
+| Ring devices, thermal (ps) | 2.92 | 5.65 |
+| Ring devices, flicker bound (ps) | 1.51 | 2.43 |
+| Proportional dither (ps) | 1.43 | 3.17 |
+| TDC quantisation (ps) | 1.17 | 1.17 |
+| Integral dither (ps) | 0.89 | 1.30 |
+| Weight DAC, vw_int (ps) | 0.50 | 1.03 |
+| Bias, vbp (ps) | 0.27 | 0.29 |
+| Weight DAC, vw_main (ps) | 0.06 | 0.13 |
+| Ring frequency at the setting (GHz) | 2.993 | 3.015 |
+| Band, bank word, integral code of the runs | 23, 72, 64 | 30, 49, 80 |
+| ISF of the main nodes, rms and peak (s/C) | 917, 2519 | 1986, 4990 |
+| ISF of the interpolating nodes, rms and peak (s/C) | 69, 212 | 237, 696 |
+| ISF fit residual (fs) | 4.1 | 15.9 |
+| Proportional unit, integral LSB (MHz) | 4.05, 2.51 | 9.00, 3.67 |
+| Supply sensitivity, magnitude (ppm/mV) | 3157 | 4730 |
+| CPU of the jitter part, of the whole bench (s) | 202, 761 | 211, 890 |
+
+The shares add in power to the total. The ring's thermal noise leads at both corners, and at ss the
+ISF of the main nodes is twice that of tt, which doubles it. The proportional dither is next at ss,
+because its unit there is 9 MHz where the plan asks about 1 MHz. The unit and LSB rows come from the
+model's `jitter` command on the run's own parameter and sources files, since the bench does not print
+them.
+
+The ss estimate misses the 5 ps row and the 4 ps stretch row (doc/failures/jitter_ss_ring_noise.md).
+tt meets both, the stretch row by 0.09 ps only.
+
+The model bench is allowed 15 CPU minutes (900 s) a corner. The jitter part adds about 210 s, of which
+the kicked ring run takes 140 to 154 s. The ss run stays within the budget by 10 s only. It reran one ring
+run at twice the length (15 s), and a second such rerun would pass the budget.
+
+`make jitter-plot` (JITTER_CORNER=ss for ss) draws the phase noise by source from the spectrum that the
+run left in its folder into doc/phase_noise_CORNER.png, which is not committed.
