@@ -80,6 +80,11 @@ cycle: U/(f_ref f0) for the proportional unit U, and the same with the integral 
   the 100 MHz end of the integral, so it shows as a reference spur and is not in the estimate.
 - The kick size (0.2 fC, about 2% of a node's swing charge) was not varied, so the ISF's linearity at
   that size is assumed.
+- The df/dv runs take the model bench's own 40 steps a cycle and read the frequency over one period.
+  We reran the two vw_int decks of the ss run by hand at 200 steps a cycle over six periods, and df/dvw
+  came to 3.73 GHz/V against the bench's 3.71 GHz/V. The frequency itself read 0.56% higher at the
+  finer step, in both decks alike, so the difference of the two runs is sound while their absolute
+  frequency is not.
 
 ## Results
 
