@@ -13,7 +13,7 @@ It prints `jitter_ps`, which the specification's jitter rows read, beside the sh
 ## Sources
 
 | Source | Run | What the estimate takes from it |
-|---|---|---|
+|---|---|---|---|
 | Ring devices, ISF | one transient of the ring at 200 steps a cycle with 48 kicks of 0.2 fC, three on each of the 9 main and 7 interpolating nodes | delay added per injected charge, h (s/C), against the kicked node's own phase |
 | Ring devices, noise | .noise with all 16 nodes held at their voltages at 4 instants of the cycle | white level and flicker coefficient of the current into each node |
 | Bias (vbp) | .noise of bias_mirror with both weight_dac, bypass open, loaded by the ring's gates | vbp noise from 100 kHz to 100 MHz, times df/dvbp of the bench's two ring runs |
@@ -65,7 +65,7 @@ cycle: U/(f_ref f0) for the proportional unit U, and the same with the integral 
 
 - The kit's model cards (models/ngspice/7nm_TT.pm, _SS and _FF) have empty noise sections, so .noise
   uses BSIM-CMG's default flicker coefficients. We therefore give the figure with and without the
-  ring's flicker: 7.22 and 6.80 ps at ss, 3.91 and 3.61 ps at tt. The bias and DAC spectra keep their
+  ring's flicker: 7.22 and 6.80 ps at ss, 3.91 and 3.61 ps at tt, 2.69 and 2.47 ps at ff. The bias and DAC spectra keep their
   own flicker in both, which is small against their white part above 100 kHz.
 - The ring devices are drawn at l = 40n. The kit's own cells use 20 nm only, so the ring's noise and
   speed at 40 nm are a model figure, not a drawn device. Two stacked 20 nm gates carry about a quarter
@@ -88,31 +88,33 @@ cycle: U/(f_ref f0) for the proportional unit U, and the same with the integral 
 
 ## Results
 
-The figures below come from `signoff sim signoff/caiven.toml model --corner CORNER` of the model bench
-at 5206a4a, one run a corner. They are estimates of the model, fed by the schematic block runs of the
+The figures below come from `signoff sim signoff/caiven.toml model --corner CORNER` of the model bench,
+one run a corner, at 5206a4a for tt and ss and at ae2b903 for ff (the same bench, with one more log
+line). They are estimates of the model, fed by the schematic block runs of the
 same corner, and none is the jitter of a noisy transient. The setting is FCW 12, in the band that the
-model settles to, at the measured integral code nearest its settled code (66.9 at tt, 76.2 at ss).
+model settles to, at the measured integral code nearest its settled code (66.9 at tt, 76.2 at ss, 72.6
+at ff).
 
-| Figure | tt | ss |
-|---|---|---|
-| jitter_ps, ring flicker bound included (ps rms) | 3.91 | 7.22 |
-| jitter_without_flicker_ps, ring flicker left out (ps rms) | 3.61 | 6.80 |
-| Ring devices, thermal (ps) | 2.92 | 5.65 |
-| Ring devices, flicker bound (ps) | 1.51 | 2.43 |
-| Proportional dither (ps) | 1.43 | 3.17 |
-| TDC quantisation (ps) | 1.17 | 1.17 |
-| Integral dither (ps) | 0.89 | 1.30 |
-| Weight DAC, vw_int (ps) | 0.50 | 1.03 |
-| Bias, vbp (ps) | 0.27 | 0.29 |
-| Weight DAC, vw_main (ps) | 0.06 | 0.13 |
-| Ring frequency at the setting (GHz) | 2.993 | 3.015 |
-| Band, bank word, integral code of the runs | 23, 72, 64 | 30, 49, 80 |
-| ISF of the main nodes, rms and peak (s/C) | 917, 2519 | 1986, 4990 |
-| ISF of the interpolating nodes, rms and peak (s/C) | 69, 212 | 237, 696 |
-| ISF fit residual (fs) | 4.1 | 15.9 |
-| Proportional unit, integral LSB (MHz) | 4.05, 2.51 | 9.00, 3.67 |
-| Supply sensitivity, magnitude (ppm/mV) | 3157 | 4730 |
-| CPU of the jitter part, of the whole bench (s) | 202, 761 | 211, 890 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps, ring flicker bound included (ps rms) | 3.91 | 7.22 | 2.69 |
+| jitter_without_flicker_ps, ring flicker left out (ps rms) | 3.61 | 6.80 | 2.47 |
+| Ring devices, thermal (ps) | 2.92 | 5.65 | 1.84 |
+| Ring devices, flicker bound (ps) | 1.51 | 2.43 | 1.08 |
+| Proportional dither (ps) | 1.43 | 3.17 | 0.87 |
+| TDC quantisation (ps) | 1.17 | 1.17 | 1.17 |
+| Integral dither (ps) | 0.89 | 1.30 | 0.64 |
+| Weight DAC, vw_int (ps) | 0.50 | 1.03 | 0.25 |
+| Bias, vbp (ps) | 0.27 | 0.29 | 0.33 |
+| Weight DAC, vw_main (ps) | 0.06 | 0.13 | 0.02 |
+| Ring frequency at the setting (GHz) | 2.993 | 3.015 | 3.013 |
+| Band, bank word, integral code of the runs | 23, 72, 64 | 30, 49, 80 | 14, 114, 80 |
+| ISF of the main nodes, rms and peak (s/C) | 917, 2519 | 1986, 4990 | 522, 1390 |
+| ISF of the interpolating nodes, rms and peak (s/C) | 69, 212 | 237, 696 | 37, 93 |
+| ISF fit residual (fs) | 4.1 | 15.9 | 2.2 |
+| Proportional unit, integral LSB (MHz) | 4.05, 2.51 | 9.00, 3.67 | 2.48, 1.81 |
+| Supply sensitivity, magnitude (ppm/mV) | 3157 | 4730 | 2274 |
+| CPU of the jitter part, of the whole bench (s) | 202, 761 | 211, 890 | 312, 1195 |
 
 The shares add in power to the total. The ring's thermal noise leads at both corners, and at ss the
 ISF of the main nodes is twice that of tt, which doubles it. The proportional dither is next at ss,
@@ -120,12 +122,14 @@ because its unit there is 9 MHz where the plan asks about 1 MHz. The unit and LS
 model's `jitter` command on the run's own parameter and sources files, since the bench does not print
 them.
 
-The ss estimate misses the 5 ps row and the 4 ps stretch row (doc/failures/jitter_ss_ring_noise.md).
-tt meets both, the stretch row by 0.09 ps only.
+ss is the worst corner. Its estimate misses the 5 ps row and the 4 ps stretch row
+(doc/failures/jitter_ss_ring_noise.md). tt meets both, the stretch row by 0.09 ps only, and ff meets
+both.
 
-The model bench is allowed 15 CPU minutes (900 s) a corner. The jitter part adds about 210 s, of which
-the kicked ring run takes 140 to 154 s. The ss run stays within the budget by 10 s only. It reran one ring
-run at twice the length (15 s), and a second such rerun would pass the budget.
+The model bench is allowed 15 CPU minutes (900 s) a corner. The jitter part adds 202 s at tt, 211 s at
+ss and 312 s at ff, most of it in the kicked ring run (140, 154 and 230 s). tt stays within the budget,
+and ss by 10 s only. ff takes 1195 s and misses it, since its block runs alone take 882 s
+(doc/failures/model_bench_cpu_ff.md).
 
 `make jitter-plot` (JITTER_CORNER=ss for ss) draws the phase noise by source from the spectrum that the
 run left in its folder into doc/phase_noise_CORNER.png, which is not committed.
