@@ -8,7 +8,8 @@ is deterministic and is not counted here as random jitter.
 The model bench measures the sources at the settled FCW 12 setting of its corner (band, integral code,
 vbp and both weights from its own bias and DAC run) through benches/isf.py, then the loop model adds
 them up through the loop and integrates the output phase noise from 100 kHz to 100 MHz at 3.0 GHz.
-It prints `jitter_ps`, which the specification's jitter rows read, beside the share of each source.
+It prints `jitter_ps`, which the specification's jitter rows read, beside the share of each source,
+and its log states that these are estimates of the model fed by schematic block runs.
 
 ## Sources
 
@@ -90,8 +91,8 @@ cycle: U/(f_ref f0) for the proportional unit U, and the same with the integral 
 
 The figures below come from `signoff sim signoff/caiven.toml model --corner CORNER` of the model bench,
 one run a corner, at 5206a4a for tt and ss and at ae2b903 for ff (the same bench, with one more log
-line). They are estimates of the model, fed by the schematic block runs of the
-same corner, and none is the jitter of a noisy transient. The setting is FCW 12, in the band that the
+line). They are estimates of the model, fed by the schematic block runs of the same corner, and none
+is the jitter of a noisy transient. The setting is FCW 12, in the band that the
 model settles to, at the measured integral code nearest its settled code (66.9 at tt, 76.2 at ss, 72.6
 at ff).
 
@@ -116,7 +117,7 @@ at ff).
 | Supply sensitivity, magnitude (ppm/mV) | 3157 | 4730 | 2274 |
 | CPU of the jitter part, of the whole bench (s) | 202, 761 | 211, 890 | 312, 1195 |
 
-The shares add in power to the total. The ring's thermal noise leads at both corners, and at ss the
+The shares add in power to the total. The ring's thermal noise leads at every corner, and at ss the
 ISF of the main nodes is twice that of tt, which doubles it. The proportional dither is next at ss,
 because its unit there is 9 MHz where the plan asks about 1 MHz. The unit and LSB rows come from the
 model's `jitter` command on the run's own parameter and sources files, since the bench does not print
@@ -128,7 +129,7 @@ both.
 
 The model bench is allowed 15 CPU minutes (900 s) a corner. The jitter part adds 202 s at tt, 211 s at
 ss and 312 s at ff, most of it in the kicked ring run (140, 154 and 230 s). tt stays within the budget,
-and ss by 10 s only. ff takes 1195 s and misses it, since its block runs alone take 882 s
+and ss by 10 s only. ff takes 1195 s and misses it. Its block runs alone take 882 s
 (doc/failures/model_bench_cpu_ff.md).
 
 `make jitter-plot` (JITTER_CORNER=ss for ss) draws the phase noise by source from the spectrum that the
