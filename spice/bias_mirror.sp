@@ -1,18 +1,18 @@
 .subckt bias_mirror vbp vtop vfloor bypass vdd vss
 
 * MAIN BRANCH REPLICA
-* The replica carries the ring's main pull-down at a fifth of its size, so the load current follows the
+* The replica carries the ring's main pull-down at a fifteenth of its size, so the load current follows the
 * pull-down over process, supply and temperature and the interpolating branch stays below the load.
-Nreplica_in replica vdd replica_mid vss nmos_lvt l=40n nfin=8 $ a fifth of the stage's main input
+Nreplica_in replica vdd replica_mid vss nmos_lvt l=40n nfin=8 $ a fifteenth of the stage's main input
 Nreplica_weight replica_mid vtop vss vss nmos_lvt l=40n nfin=32 $ 4x the input as in the stage, gate at vtop
-Nmaster replica replica vdd vdd pmos_lvt l=40n nfin=16 $ each 48-fin load carries 3x the replica current, about 150 uA
+Nmaster replica replica vdd vdd pmos_lvt l=40n nfin=16 $ each 144-fin load carries 9x the replica current, about 150 uA
 Cwire_replica replica vss {wire_cap}
 Cwire_replica_mid replica_mid vss {wire_cap}
 
 * VBP FILTER
 * The pole sits near 3 kHz, so the replica's noise and the resistor's own noise are cut well before
 * 100 kHz. The capacitor goes to vdd so that the loads' source-gate voltage follows supply steps.
-Rfilter replica vbp {1meg*res_scale} $ 600 fins of load gate leak about 0.5 nA, a drop of 0.5 mV
+Rfilter replica vbp {1meg*res_scale} $ 1800 fins of load gate leak about 1.5 nA, a drop of 1.5 mV
 Cfilter vbp vdd {50p*cap_scale}
 Nbypass replica bypass vbp vss nmos_lvt l=20n nfin=8 $ shorts the resistor while the ring is held, a time constant near 0.1 us
 Cwire_bypass bypass vss {wire_cap}
