@@ -99,8 +99,7 @@ def weight_levels(context, codes):
     lines.append("xdac_int " + " ".join(f"wint{bit}" for bit in range(7)) + " vtop vfloor vw_int vdd 0 weight_dac")
     lines.append("xdac_main " + " ".join(f"wmain{bit}" for bit in range(7)) + " vtop vfloor vw_main vdd 0 weight_dac")
     lines += ["Cwire_vw_int vw_int 0 {wire_cap}", "Cwire_vw_main vw_main 0 {wire_cap}",
-              "* ring weight gates", "Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=144",
-              "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=1728", ".control", f"tran 100p {len(codes) * HOLD_S:.6g}"]
+              "* ring weight gates"] + weight_loads() + [".control", f"tran 100p {len(codes) * HOLD_S:.6g}"]
     for index in range(len(codes)):
         sample = (index + 1) * HOLD_S - 20e-12
         lines += [f"meas tran level_int_{index} find v(vw_int) at={sample:.6g}",
@@ -460,10 +459,26 @@ def vbp_loads():
     return lines
 
 
+def weight_loads(ring=None, stage=None):
+    """Gate devices of every ring stage on vw_int and vw_main, one device a net with the fins of all stages."""
+    ring = ring if ring is not None else (ROOT / "spice" / "dco_ring.sp").read_text()
+    stage = stage if stage is not None else (ROOT / "spice" / "nor_stage.sp").read_text()
+    instances = len(re.findall(r"(?im)^x\S+\s.*\snor_stage\s*$", ring))
+    if not instances:
+        raise BenchError("dco_ring has no nor_stage")
+    lines = []
+    for net, name in (("vw_int", "int"), ("vw_main", "main")):
+        devices = re.findall(rf"(?im)^N\S+\s+\S+\s+{net}\s+\S+\s+\S+\s+nmos_lvt\s+l=(\S+)\s+nfin=(\d+)", stage)
+        if len(devices) != 1:
+            raise BenchError(f"nor_stage needs exactly one nmos_lvt gate on {net}, found {len(devices)}")
+        length, fins = devices[0]
+        lines.append(f"Nload_{name} 0 {net} 0 0 nmos_lvt l={length} nfin={instances * int(fins)}")
+    return lines
+
+
 def bias_deck(context, name, code):
     lines = ["Vdd vdd 0 {vdd}"] + bias_and_weights(context, code) + vbp_loads()
-    lines += ["Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=144", "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=1728",
-              "Iprobe 0 vbp dc 0 ac 1"]
+    lines += weight_loads() + ["Iprobe 0 vbp dc 0 ac 1"]
     control = [".control", "op", "let vbp_closed = v(vbp)", "print vbp_closed",
                f"alter Vbypass_drive dc={context.vdd:.6g}", "op", "let vbp_open = v(vbp)", "print vbp_open",
                f"ac dec {AC_POINTS_PER_DECADE} 1 100meg", "set wr_singlescale", f"wrdata {name}.txt vm(vbp)", ".endc"]

@@ -290,7 +290,7 @@ NOISE_HZ = [1e5 * 10 ** (k / 5) for k in range(16)]
 
 def block_noise(context, setting):
     lines = ["Vdd vdd 0 {vdd}"] + bench_model.bias_and_weights(context, setting["code"]) + bench_model.vbp_loads()
-    lines += ["Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=144", "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=1728"]
+    lines += bench_model.weight_loads()
     lines = [f"Vbypass_drive bypass_drive 0 {context.vdd:.6g}" if line.startswith("Vbypass_drive") else line for line in lines]
     lines += ["Vnoise_input noise_input 0 dc 0 ac 1", "Rnoise_input noise_input 0 1k"]
     control = [".option sparse", ".control", "set noaskquit", "op"]

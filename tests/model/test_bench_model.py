@@ -128,5 +128,18 @@ with tempfile.TemporaryDirectory() as folder:
     check(raises(lambda: bench_model.read_columns(garbled)), "a garbled file fails")
     check(raises(lambda: bench_model.window(columns, 1, 2, 5e-12, span=0.5e-12)), "too few samples in a window fail")
 
+# WEIGHT GATES
+# Two stages of 5 interpolating and 20 main weight fins give 10 and 40, whichever device comes first.
+ring_text = "xstage0 a b c vbp vw_main vw_int vdd vss nor_stage\nxstage1 c d a vbp vw_main vw_int vdd vss nor_stage\n"
+stage_int_first = "Nweight_int int vw_int vss vss nmos_lvt l=40n nfin=5\nNweight_main main vw_main vss vss nmos_lvt l=40n nfin=20 $ note\n"
+stage_main_first = "\n".join(reversed(stage_int_first.strip().split("\n")))
+expected = ["Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=10", "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=40"]
+check(bench_model.weight_loads(ring_text, stage_int_first) == expected, "weight gates, interpolating device first")
+check(bench_model.weight_loads(ring_text, stage_main_first) == expected, "weight gates, main device first")
+check(raises(lambda: bench_model.weight_loads("", stage_int_first)), "a ring without stages fails")
+check(raises(lambda: bench_model.weight_loads(ring_text, "Nweight_int int vw_int vss vss nmos_lvt nfin=5\n")),
+      "a stage without a readable weight device fails")
+check(raises(lambda: bench_model.weight_loads(ring_text, stage_int_first + stage_int_first)), "two devices on one weight fail")
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
