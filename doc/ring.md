@@ -21,34 +21,36 @@ Every stage is a ratioed NOR with a PMOS current-source load at vbp. The main in
 
 | Device | Fins | Length | Reason |
 |---|---|---|---|
-| nor_stage load | 48 | 40 nm | about 0.45 mA at tt, 3 mW of ring power |
-| nor_stage main input | 40 | 40 nm | 2.1 to 2.3 times the load current, so the fall is not much faster than the rise |
-| nor_stage main weight | 160 | 40 nm | four times the input, so the branch is input-limited and hardly follows vw_main |
-| nor_stage interpolating input and weight | 14 each | 40 nm | 0.35 (vfloor) to 0.52 (vtop) of the load current |
-| nor_interp load, input, tied-off input | 24 each | 40 nm | drives one 14-fin gate |
+| nor_stage load | 144 | 40 nm | about 1.35 mA at tt, for a thermal jitter at ss within the jitter row |
+| nor_stage main input | 120 | 40 nm | 2.1 to 2.3 times the load current, so the fall is not much faster than the rise |
+| nor_stage main weight | 480 | 40 nm | four times the input, so the branch is input-limited and hardly follows vw_main |
+| nor_stage interpolating input and weight | 42 each | 40 nm | 0.35 (vfloor) to 0.52 (vtop) of the load current |
+| nor_interp load, input, tied-off input | 72 each | 40 nm | drives one 42-fin gate |
+
+The ring has three times the fins and bank capacitance of its first sizing at the same frequency, because its thermal noise set the random jitter at ss (doc/jitter.md). Every stage, interpolating gate, input dummy, bank gate, bank capacitor, bank complement and hold device was scaled. The wires, the sampler inputs, the out_buffer and its dummies and the proportional switches were not, so the fixed share of a node falls from about 7.5% to about 2.7%, and bias_mirror was kept, so each load now carries nine times the replica current.
 
 The interpolating branch carries about half the load current at vtop, so it never switches a stage on its own and the main input completes every transition (doc/failures/interpolation_mode_jump.md). Because the load is mirrored from a replica of the main branch (doc/bias_dac.md), that ratio holds at every corner: from the operating point with the drain at vdd/2 it is 0.512 at ss, 0.519 at tt and 0.515 at ff.
 
-benches/nor3.sp drives three stages with shorted inputs through two shaping stages, with the full node load on every output, the fastest cap word (46), both weights at their I = 127 values and vbp from the real bias_mirror. At ss it gives a stage delay of 26.0 ps (mean of fall and rise at vdd/2, 40.8 and 11.3 ps), a low level of 0.095 V and a node capacitance of 40.4 fF, of which 3.05 fF (7.5%) is fixed (schematic, run by hand at 9ece71f, about 1 CPU minute). With shorted inputs there is no interpolation, so this bounds the ring's T/18 from above; the ring itself reaches 3.53 GHz at ss in band 31.
+On the first sizing, benches/nor3.sp drove three stages with shorted inputs through two shaping stages, with the full node load on every output, the fastest cap word (46), both weights at their I = 127 values and vbp from the real bias_mirror. At ss it gave a stage delay of 26.0 ps (mean of fall and rise at vdd/2, 40.8 and 11.3 ps), a low level of 0.095 V and a node capacitance of 40.4 fF, of which 3.05 fF (7.5%) was fixed (schematic, run by hand at 9ece71f, about 1 CPU minute). With shorted inputs there is no interpolation, so this bounds the ring's T/18 from above; the ring itself reaches 3.53 GHz at ss in band 31.
 
 ## Node loads
 
-Every main node carries the same fixed loads: the wire, the two sampler inputs, the out_buffer first inverter or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 14-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
+Every main node carries the same fixed loads: the wire, the two sampler inputs, the out_buffer first inverter or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 42-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
 
-Each bank capacitor sits behind a transmission gate, and a 1-fin NMOS holds it at ground while its bit is off. The gates' PMOS halves take the inverted bits from eight static inverters in dco_ring. With an NMOS alone the capacitor dropped out of the top of the swing by an amount that moved with the corner, and the fine range then spread from 4% to 29% over the words at ss (doc/failures/bank_nmos_dropout.md). A floating off capacitor stopped ring runs at ff, which the hold-off device avoids.
+Each bank capacitor sits behind a transmission gate, and a 3-fin NMOS holds it at ground while its bit is off. The gates' PMOS halves take the inverted bits from eight static inverters in dco_ring. With an NMOS alone the capacitor dropped out of the top of the swing by an amount that moved with the corner, and the fine range then spread from 4% to 29% over the words at ss (doc/failures/bank_nmos_dropout.md). A floating off capacitor stopped ring runs at ff, which the hold-off device avoids.
 
 | Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Capacitor (fF, times cap_scale) | 0.55 | 1.1 | 2.2 | 4.4 | 8.8 | 17.6 | 35.2 | 70.4 |
-| Gate fins, NMOS and PMOS each | 1 | 1 | 1 | 2 | 4 | 8 | 16 | 32 |
+| Capacitor (fF, times cap_scale) | 1.65 | 3.3 | 6.6 | 13.2 | 26.4 | 52.8 | 105.6 | 211.2 |
+| Gate fins, NMOS and PMOS each | 3 | 3 | 3 | 6 | 12 | 24 | 48 | 96 |
 
-Each one-fin gate adds its own parasitics when on, so bits 0 to 2 weigh far more than their capacitors (word 47 runs slower than word 48 at tt). The band table takes this into account through its fit (below).
+The 3-fin gates of bits 0 to 2 add their own parasitics when on, so these bits weigh far more than their capacitors (on the first ring, word 47 ran slower than word 48 at tt). The band table takes this into account through its fit (below).
 
 The proportional switch has 2 fins. Behind it one unit (0.19 fF times cap_scale) is always connected, a 1-fin switch at range0 adds two units and a 2-fin switch at range1 adds six. Units go round the ring in the order 0 5 1 6 2 7 3 8 4, so a thermometer code spreads them over the nodes. At range 0 one switch moves the ring by 4.38 MHz at 3.05 GHz at tt (band 23, I = 69, all 15 switches against none, one run of the dco bench's deck, schematic), four times the 1.0 MHz aimed at, because the 2-fin switch's own parasitics outweigh the unit. Ranges 1 and 2 have not been measured.
 
 ## Hold
 
-ring_en low turns on a 16-fin NMOS that pulls n8 low against its load, through a small inverter inside dco_ring. Because the interpolating branch alone can not switch a stage, the ring is logically one nine-stage loop, and one held node stops it at every code. Every dco bench transient starts from the held operating point. A PMOS hold that pulled a node high could not win against the pull-down (doc/failures/hold_pull_up.md).
+ring_en low turns on a 48-fin NMOS that pulls n8 low against its load, through a small inverter inside dco_ring. Because the interpolating branch alone can not switch a stage, the ring is logically one nine-stage loop, and one held node stops it at every code. Every dco bench transient starts from the held operating point. A PMOS hold that pulled a node high could not win against the pull-down (doc/failures/hold_pull_up.md).
 
 The dco bench checks that the held state is static in one run after its band runs. The held ring, with the filter bypass closed as the sequencer holds it, is stepped through 16 settings: bands 0 and 31, I = 0 and 127, and the proportional loads off (at range 0) or all on at ranges 0, 1 and 2. With the loads off a range only switches units behind open switches. Each setting changes one input group through its logic drivers, which moves the held nodes by 0.5 to 5 mV for a load or range step, about 20 mV for a band step and up to 46 mV for a weight step, and lasts 8 ns: 3 ns to settle and a 5 ns window, which covers more than two periods of the slowest band at ss. The bench fails if, in any window,
 
