@@ -4,9 +4,9 @@ The two interpolation weights come from identical resistor-string DACs that shar
 
 ## Bias
 
-The ring's loads take their gate voltage vbp from a replica of the main pull-down. A copy of the stage's main branch at a fifth of its size (8-fin input at vdd over a 32-fin weight at vtop) draws its current through a diode-connected 16-fin pmos_lvt at l=40n, the master of the 48-fin stage loads. Each load therefore carries three times the replica current, and the load current follows the pull-down over process, supply and temperature. The interpolating branch then stays at about half the load current at every corner, so no band leaves its interpolating mode (doc/failures/bias_not_tracking.md). The replica needs no start-up device because it has a single operating point.
+The ring's loads take their gate voltage vbp from a replica of the main pull-down. A copy of the stage's main branch at a fifteenth of its size (8-fin input at vdd over a 32-fin weight at vtop) draws its current through a diode-connected 16-fin pmos_lvt at l=40n, the master of the 144-fin stage loads. Each load therefore carries nine times the replica current, and the load current follows the pull-down over process, supply and temperature. The interpolating branch then stays at about half the load current at every corner, so no band leaves its interpolating mode (doc/failures/bias_not_tracking.md). The replica needs no start-up device because it has a single operating point.
 
-vbp reaches the loads through an RC filter, 1 Mohm into 50 pF (times res_scale and cap_scale), with its pole near 3 kHz. The capacitor goes to vdd, so the loads' source-gate voltage follows a supply step. The filter resistor's own noise dominates vbp above the pole, and the gate leakage of the 600 load fins flows through it. An 8-fin NMOS switch across the resistor (bypass high closes it) shorts it while the ring is held, which gives a time constant of about 0.1 us. Once the switch opens, vbp moves by the leakage drop with the filter's time constant (50 us at tt).
+vbp reaches the loads through an RC filter, 333 kohm into 50 pF (times res_scale and cap_scale), with its pole near 10 kHz. The capacitor goes to vdd, so the loads' source-gate voltage follows a supply step. The filter resistor's own noise dominates vbp above the pole, and the gate leakage of the 1800 load fins flows through it. An 8-fin NMOS switch across the resistor (bypass high closes it) shorts it while the ring is held, which gives a time constant of about 0.1 us. Once the switch opens, vbp moves by the leakage drop with the filter's time constant (24.0 us at ss). The resistor was 1 Mohm for the first ring, whose 600 load fins leaked a third of the current. With the ring scaled by three it dropped 3.4 mV at ss, and the model's cold start failed (doc/failures/bias_leakage_drop_scaled_ring.md).
 
 vtop and vfloor come from a divider from vdd to vss. The two weight strings in parallel (2 kohm each, 1 kohm together) form its middle leg between Rtop (533 ohm) and Rfloor (3.13 kohm), so the string current and both ends are set by resistor ratios and res_scale drops out. vtop and vfloor carry 500 fF of decoupling each.
 
@@ -18,7 +18,7 @@ vtop and vfloor come from a divider from vdd to vss. The two weight strings in p
 | bypass | high closes the switch across the filter resistor |
 | vdd, vss | supply |
 
-The operating point of the bias with the 600 load fins on vbp (drains at vdd/2) and the strings as 1 kohm, from a hand run at each corner (schematic):
+The operating point of the bias with the first ring's 600 load fins on vbp (drains at vdd/2), 1 Mohm of filter and the strings as 1 kohm, from a hand run at each corner (schematic):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -40,13 +40,13 @@ The leakage drop moves vbp up and the ring down once the bypass opens, with the 
 | K in the FCW 12 band (GHz/V) | -18.14 at 2.993 GHz | -22.56 at 3.015 GHz | -18.37 at 3.013 GHz |
 | ring change after the opening (%) | -0.317 | -0.847 | -0.148 |
 
-These are from the model bench at commit 11a15ac (`signoff sim model` at each corner, schematic). The hand figures above (0.52, 1.13 and 0.24 mV, 50 us at tt) agree, and K at ss is 16% above the tt figure that the model took for every corner before.
+These are from the model bench at commit 11a15ac (`signoff sim model` at each corner, schematic), on the first ring with 1 Mohm of filter. The hand figures above (0.52, 1.13 and 0.24 mV, 50 us at tt) agree, and K at ss is 16% above the tt figure that the model took for every corner before.
 
-The sequencer waits 65,536 reference cycles (262 us, BIAS_WAIT_CYCLES) after the bypass opens before band search, which is 3.6 time constants at ss and 5.2 at tt. On the ss parameter file of the model bench a cold start at FCW 12 after that wait sees the ring move by 0.004% from band search to lock, and the integral word moves by 0.11 LSB afterwards, where a wait of 256 cycles gives 0.16% and 5.4 LSB (caiven_model bias-wait, signoff sim model at 11a15ac, model at ca25922).
+The sequencer waits 65,536 reference cycles (262 us, BIAS_WAIT_CYCLES) after the bypass opens before band search, which is about 11 time constants at ss with the 333 kohm resistor (3.6 with the first filter). On the ss parameter file of the model bench a cold start at FCW 12 after that wait sees the ring move by 0.004% from band search to lock, and the integral word moves by 0.11 LSB afterwards, where a wait of 256 cycles gives 0.16% and 5.4 LSB (caiven_model bias-wait, signoff sim model at 11a15ac, model at ca25922).
 
 ### Noise
 
-benches/bias_noise.sp runs .noise of the bias at tt with the 600 load fins on vbp and the bypass open, on ngspice's default solver because KLU breaks .noise (schematic, commit 9ece71f, under a second of CPU). Above the pole the filter resistor's own noise dominates and falls as 1/f:
+benches/bias_noise.sp runs .noise of the first ring's bias (1 Mohm, 600 load fins) at tt with the bypass open, on ngspice's default solver because KLU breaks .noise (schematic, commit 9ece71f, under a second of CPU). Above the pole the filter resistor's own noise dominates and falls as 1/f:
 
 | Frequency | 100 kHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|
