@@ -22,6 +22,7 @@ MID_CODE = 64
 FINE_CODES = (32, 48, 80, 96)
 FCWS = (6, 12)
 LEVEL_FCWS = range(6, 13)
+LEVEL_RING_STEP = -0.085  # drift and step of the model's levels command together
 RELEASE_S = 20e-12
 RUN_CYCLES = 3.0
 STEPS_PER_CYCLE = 40
@@ -542,9 +543,9 @@ def interpolate(points, target):
             return low + (target - points[low]) * (high - low) / (points[high] - points[low])
 
 
-def nearest_at_mid(tuning, fcw):
-    """The band whose mid code is nearest FCW x 250 MHz."""
-    target = fcw * REFERENCE_HZ
+def nearest_at_mid(tuning, fcw, slowed=0.0):
+    """The band whose mid code is nearest FCW x 250 MHz, on a ring slowed by the fraction slowed."""
+    target = fcw * REFERENCE_HZ / (1.0 + slowed)
     measured = [band for band, points in enumerate(tuning) if MID_CODE in points]
     if not measured:
         raise BenchError("no band is measured at mid code")
@@ -725,7 +726,10 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # BANDS OF THE OTHER LEVELS
     # The level-switching run also locks FCW 7 to 11. The band nearest each at mid code runs at the ends
     # of its codes on the sources of its mid-code run, so that the model does not hold it flat.
-    others = sorted({nearest_at_mid(tuning, fcw) for fcw in LEVEL_FCWS if fcw not in fcws})
+    # Its ring step calibrates FCW 6 again on a ring slowed by LEVEL_RING_STEP, in the band nearest that.
+    others = {nearest_at_mid(tuning, fcw) for fcw in LEVEL_FCWS if fcw not in fcws}
+    others.add(nearest_at_mid(tuning, min(LEVEL_FCWS), slowed=LEVEL_RING_STEP))
+    others = sorted(others)
     others = [band for band in others if band in bands and len(tuning[band]) < 2]
     ends = tuple(code for code in CODES if code != MID_CODE)
     for band, points in zip(others, parallel(tune, [(band, ends, 7, 0, f"level{band}", False) for band in others],

@@ -55,6 +55,11 @@ check(bench_model.nearest_at_mid([{64: 2.9e9}, {64: 3.05e9}], 12) == 1, "a band 
 check(bench_model.settled_band([{64: 3.0e9}, far], 12) == (1, bench_model.interpolate(far, 3.0e9)),
       "a band measured at one code is passed over by the settled band")
 check(raises(lambda: bench_model.nearest_at_mid([{0: 3e9, 127: 3.2e9}], 12)), "no band at mid code fails")
+# A ring 8.5% slow needs 3.279 GHz at mid code for FCW 12.
+slow_bands = [{64: 3.0e9}, {64: 3.25e9}, {64: 3.5e9}]
+check(bench_model.nearest_at_mid(slow_bands, 12, slowed=-0.085) == 1
+      and bench_model.nearest_at_mid(slow_bands[::-1], 12, slowed=-0.085) == 1, "slowed ring, both orders")
+check(bench_model.nearest_at_mid(slow_bands, 12) == 0, "unslowed ring keeps the nearest band")
 
 # VBP SETTLING
 # 1 Mohm into 50 pF has its corner at 3.18 kHz, 50 us.
