@@ -89,8 +89,8 @@ cycle: U/(f_ref f0) for the proportional unit U, and the same with the integral 
 
 ## Results
 
-The figures below come from `signoff sim signoff/caiven.toml model --corner CORNER` of the model bench,
-one run a corner, at 5206a4a for tt and ss and at ae2b903 for ff (the same bench, with one more log
+The figures below are those of the first ring, before it was scaled by three (next section). They come
+from `signoff sim signoff/caiven.toml model --corner CORNER` of the model bench, one run a corner, at 5206a4a for tt and ss and at ae2b903 for ff (the same bench, with one more log
 line). They are estimates of the model, fed by the schematic block runs of the same corner, and none
 is the jitter of a noisy transient. The setting is FCW 12, in the band that the
 model settles to, at the measured integral code nearest its settled code (66.9 at tt, 76.2 at ss, 72.6
@@ -123,14 +123,56 @@ because its unit there is 9 MHz where the plan asks about 1 MHz. The unit and LS
 model's `jitter` command on the run's own parameter and sources files, since the bench does not print
 them.
 
-ss is the worst corner. Its estimate misses the 5 ps row and the 4 ps stretch row
-(doc/failures/jitter_ss_ring_noise.md). tt meets both, the stretch row by 0.09 ps only, and ff meets
+ss is the worst corner. On the first ring its estimate missed the 5 ps row and the 4 ps stretch row
+(doc/failures/jitter_ss_ring_noise.md). tt met both, the stretch row by 0.09 ps only, and ff met
 both.
 
 The model bench is allowed 15 CPU minutes (900 s) a corner. The jitter part adds 202 s at tt, 211 s at
 ss and 312 s at ff, most of it in the kicked ring run (140, 154 and 230 s). tt stays within the budget,
 and ss by 10 s only. ff takes 1195 s and misses it. Its block runs alone take 882 s
 (doc/failures/model_bench_cpu_ff.md).
+
+## Scaled ring
+
+The ring now has three times the fins and bank capacitance at the same frequency (doc/ring.md), and
+the vbp filter resistor is a third of its first value (doc/bias_dac.md). The thermal jitter of a ring
+goes about as one over the square root of its power, so this aims at the ring's thermal share, which
+led at ss. The figures come from `signoff sim signoff/caiven.toml model --corner ss` at 0cc8abf, and
+like those above they are estimates of the model fed by the schematic block runs of the corner. The
+setting is FCW 12 in band 29 (word 52) at I = 80, 3.023 GHz, near the settled code of 74.3.
+
+| Figure at ss | First ring | Scaled ring |
+|---|---|---|
+| jitter_ps, ring flicker bound included (ps rms) | 7.22 | 4.74 |
+| jitter_without_flicker_ps (ps rms) | 6.80 | 4.46 |
+| Ring devices, thermal (ps) | 5.65 | 3.69 |
+| Ring devices, flicker bound (ps) | 2.43 | 1.59 |
+| Integral dither (ps) | 1.30 | 1.43 |
+| Proportional dither (ps) | 3.17 | 1.18 |
+| TDC quantisation (ps) | 1.17 | 1.17 |
+| Weight DAC, vw_int (ps) | 1.03 | 1.08 |
+| Bias, vbp (ps) | 0.29 | 0.54 |
+| Weight DAC, vw_main (ps) | 0.13 | 0.15 |
+| ISF of the main nodes, rms (s/C) | 1986 | 771 |
+| ISF of the interpolating nodes, rms (s/C) | 237 | 142 |
+| ISF fit residual (fs) | 15.9 | 3.7 |
+| Proportional unit, integral LSB (MHz) | 9.00, 3.67 | 3.35, 4.06 |
+| Supply sensitivity, magnitude (ppm/mV) | 4730 | 5077 |
+| CPU of the jitter part, of the whole bench (s) | 211, 890 | 196, 996 |
+
+The estimate at ss now meets the 5 ps row and misses the 4 ps stretch row by 0.74 ps. The ring's
+thermal share fell by a factor of 0.65, somewhat less than the 0.58 of the power alone, because the
+setting moved to another band and code. The main nodes' ISF fell by 2.6 times. The proportional unit
+fell by about three as expected, and its dither with it, since the proportional loads were not scaled.
+The integral LSB grew because the setting sits higher in its band. vbp doubled its share
+because the smaller filter resistor puts its pole near 10 kHz, and it remains small. tt and ff were
+not run on the scaled ring.
+
+The loop rows of the same run also moved, all within their limits: bandwidth 4.13 and 4.21 MHz at FCW 6
+and 12, peaking 0.21 and 0.40 dB, relock 0.020% and 2.6 ps (worst pair of the level-switching run), and
+cold_start locked, against 3.85 and 3.79 MHz, 0.47 and 0.81 dB, 0.0175% and 18.3 ps in the signoff
+run of 7e4d01c on the first ring. The bench took 996 CPU s, over its 900 s, where the first ring took
+890 s.
 
 `make jitter-plot` (JITTER_CORNER=ss for ss) draws the phase noise by source from the spectrum that the
 run left in its folder into doc/phase_noise_CORNER.png, which is not committed.
