@@ -31,7 +31,7 @@ The ring has three times the fins and bank capacitance of its first sizing at th
 
 The interpolating branch carries about half the load current at vtop, so it never switches a stage on its own and the main input completes every transition (doc/failures/interpolation_mode_jump.md). Because the load is mirrored from a replica of the main branch (doc/bias_dac.md), that ratio holds at every corner: from the operating point with the drain at vdd/2 it is 0.512 at ss, 0.519 at tt and 0.515 at ff.
 
-On the first sizing, benches/nor3.sp drove three stages with shorted inputs through two shaping stages, with the full node load on every output, the fastest cap word (46), both weights at their I = 127 values and vbp from the real bias_mirror. At ss it gave a stage delay of 26.0 ps (mean of fall and rise at vdd/2, 40.8 and 11.3 ps), a low level of 0.095 V and a node capacitance of 40.4 fF, of which 3.05 fF (7.5%) was fixed (schematic, run by hand at 9ece71f, about 1 CPU minute). With shorted inputs there is no interpolation, so this bounds the ring's T/18 from above; the ring itself reaches 3.53 GHz at ss in band 31.
+On the first sizing, benches/nor3.sp drove three stages with shorted inputs through two shaping stages, with the full node load on every output, the fastest cap word (46), both weights at their I = 127 values and vbp from the real bias_mirror. At ss it gave a stage delay of 26.0 ps (mean of fall and rise at vdd/2, 40.8 and 11.3 ps), a low level of 0.095 V and a node capacitance of 40.4 fF, of which 3.05 fF (7.5%) was fixed (schematic, run by hand at 9ece71f, about 1 CPU minute). With shorted inputs there is no interpolation, so this bounds the ring's T/18 from above; the first ring itself reached 3.53 GHz at ss in band 31.
 
 ## Node loads
 
@@ -46,7 +46,7 @@ Each bank capacitor sits behind a transmission gate, and a 3-fin NMOS holds it a
 
 The 3-fin gates of bits 0 to 2 add their own parasitics when on, so these bits weigh far more than their capacitors (on the first ring, word 47 ran slower than word 48 at tt). The band table takes this into account through its fit (below).
 
-The proportional switch has 2 fins. Behind it one unit (0.19 fF times cap_scale) is always connected, a 1-fin switch at range0 adds two units and a 2-fin switch at range1 adds six. Units go round the ring in the order 0 5 1 6 2 7 3 8 4, so a thermometer code spreads them over the nodes. At range 0 one switch moves the ring by 4.38 MHz at 3.05 GHz at tt (band 23, I = 69, all 15 switches against none, one run of the dco bench's deck, schematic), four times the 1.0 MHz aimed at, because the 2-fin switch's own parasitics outweigh the unit. Ranges 1 and 2 have not been measured.
+The proportional switch has 2 fins. Behind it one unit (0.19 fF times cap_scale) is always connected, a 1-fin switch at range0 adds two units and a 2-fin switch at range1 adds six. Units go round the ring in the order 0 5 1 6 2 7 3 8 4, so a thermometer code spreads them over the nodes. At range 0 one switch moved the first ring by 4.38 MHz at 3.05 GHz at tt (band 23, I = 69, all 15 switches against none, one run of the dco bench's deck, schematic), four times the 1.0 MHz aimed at, because the 2-fin switch's own parasitics outweigh the unit. The switches were not scaled with the ring, so the unit fell by about three. The model bench at ss gives 3.49, 5.42 and 8.47 MHz at ranges 0, 1 and 2 at 3.05 GHz (all 15 switches against none, 0cc8abf, schematic), where its parameter file at 40b0ea5 gave 9.54, 14.9 and 22.8 MHz on the first ring (tests/cases/model/ss_parameters.txt). The loop's range and gain calibration takes the new unit.
 
 ## Hold
 
@@ -109,7 +109,7 @@ The sampler compares adjacent nodes, so the 18 steps of the TDC are even when th
 - the main input was cut from 48 to 40 fins, so the pull-down carries about 2.2 times the load and the fall current (pull-down less load) is closer to the rise current (the load), and
 - the transmission-gate bank loads both halves of the swing alike.
 
-From one run of the dco bench's deck at each corner's preset for 3.0 GHz, with all nine nodes written at a 3 ps step and each adjacent pair compared ideally (schematic, about 1 CPU minute each):
+On the first ring, from one run of the dco bench's deck at each corner's preset for 3.0 GHz, with all nine nodes written at a 3 ps step and each adjacent pair compared ideally (schematic, about 1 CPU minute each):
 
 | Corner (band, I) | f (GHz) | rise at the crossings (mV/ps) | fall (mV/ps) | crossing levels (V) | TDC steps (ps) | DNL before mismatch (step) |
 |---|---|---|---|---|---|---|
@@ -128,14 +128,19 @@ Each run starts from the operating point of the held ring with the filter bypass
 
 | Run (schematic) | Band, I | clk_out (GHz) | power_mw | Runs | CPU (s) |
 |---|---|---|---|---|---|
+| power bench, tt, signoff sim at 0cc8abf (scaled ring) | 23, 36 | 3.0041 | 8.753 | 3 | 286.4 |
 | power bench of 462cdc0, tt, standalone | 23, 60 | 3.0012 | 3.126 | 1 | 59.8 |
 | power bench of 462cdc0, tt, signoff sim at 412dc40 | 23, 60 | 3.0012 | 3.126 | 1 | 80.1 |
 | signoff run of f7a27fc, from the loop bench's band run and held state | 23 | 2.999 | 3.10 | | 779 |
 
+The scaled ring takes 8.75 mW, against 3.13 mW for the first ring (the other rows) and the 30 mW limit. The scaled ring runs 2.6% faster than the first at the bench's first code, so the search took three runs.
+
 
 ## Open points
 
-- At ss the fine range grows from 10.9% in band 0 to 20.8% in band 31, so the integral LSB at 3.0 GHz (band 30) is 4.1 MHz against the 3 MHz aimed at. tt gives 2.6 MHz. A narrower vtop - vfloor span would bring ss down, at the cost of the overlap at ff, where the fine range is smallest.
-- The proportional unit is 4.38 MHz at range 0 (tt, 3.05 GHz), not 1.0 MHz. A smaller switch or a unit that sits in series with the switch's parasitics is needed, and the three ranges must then be measured.
+- At ss the fine range grows from 10.9% in band 0 to 21.8% in band 31, so the integral LSB at 3.0 GHz (band 30) is 4.4 MHz against the 3 MHz aimed at. A narrower vtop - vfloor span would bring ss down, at the cost of the overlap at ff, where the fine range is smallest.
+- The proportional unit is 3.49 MHz at range 0 on the scaled ring (ss, 3.05 GHz), not 1.0 MHz. A smaller switch or a unit that sits in series with the switch's parasitics is needed, and the three ranges must then be measured.
+- The band table was fit on the first ring. The scaled ring runs faster at the same word where the bank is small, because the fixed node loads were not scaled: band 31 tops out 2.3% higher at tt and 4.0% higher at ss, and band 0 starts within 0.5%. The table's typical frequencies, which only set run lengths, are low by that much. The rule that word 236 starts under 1.45 GHz at ff has not been checked on the scaled ring.
+- The tdc, dac, duty and loop benches and every ff run predate the scaled ring. The edge slopes and TDC steps above are those of the first ring.
 - The count of each window starts at the first whole period after the release, which is not yet steady in the fast bands: in band 31 it differs from the second period by up to 0.39% at tt, 2.0% at ss and 0.07% at ff (waveforms of the signoff run of 0baeaad). The length of the detail windows also leaves room for a third period in some of them (2 of 9 at ss and 4 at ff in the runs of 412dc40), so their count covers two or three periods, while every other window counts exactly two. A count that starts one period later and always takes two would make the band ends steady-state figures.
 - The nine node phases are not equally spread, because the two plain stages see other input timing than the interpolated ones. The TDC DNL must be judged on this ring with the real samplers (tdc bench).

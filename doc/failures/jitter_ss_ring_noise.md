@@ -18,7 +18,18 @@ asks about 1 MHz), the ring's flicker bound (2.43 ps), the integral dither (1.30
 3.67 MHz), the TDC (1.17 ps) and vw_int (1.03 ps). Without the proportional dither the estimate would
 still be 6.5 ps, so a smaller unit alone can not close it.
 
-Not fixed yet. The fix needs more charging current at the slow corner at 3.0 GHz: more load and
-pull-down fins with more bank capacitance (ring power from about 3 mW towards 6 to 9 mW), or a bias
-that raises the load current at ss. Either change moves the band plan, the TDC steps and the duty, so
-the dco, tdc and model benches run again afterwards. The smaller proportional unit takes the next share.
+Tried: the ring scaled by three at the same frequency, with every stage, interpolating gate, input
+dummy, bank gate, bank capacitor, bank complement and hold device three times as large, and the
+proportional loads and wire caps unchanged (doc/ring.md). Power at 3.0 GHz at tt went from 3.13 to
+8.75 mW (power bench at 0cc8abf). The larger gate leakage on vbp then needed a third of the filter
+resistor (doc/failures/bias_leakage_drop_scaled_ring.md).
+
+Result: the model bench at ss (0cc8abf, model fed by schematic block runs) gives 4.74 ps with the
+ring's flicker bound and 4.46 ps without it. The ring's thermal share fell from 5.65 to 3.69 ps and the
+proportional dither from 3.17 to 1.18 ps, with a unit of 3.35 MHz. This meets the 5 ps row at ss but
+still misses the 4 ps stretch row by 0.74 ps. tt and ff were not run on the scaled ring.
+
+The remaining shares at ss are the ring's thermal noise (3.69 ps), its flicker bound (1.59 ps), the
+integral dither (1.43 ps), the TDC (1.17 ps), the proportional dither (1.18 ps) and vw_int (1.08 ps).
+Without the ring's thermal share they add to about 2.9 ps, so the stretch row needs both a quieter ring
+and smaller integral and proportional steps.
