@@ -59,13 +59,13 @@ The dco bench checks that the held state is static in one run after its band run
 
 A running ring would swing by several tenths of a volt. A ring resting at its metastable point is static too, but its nodes lie within a few millivolts of each other: with the hold device's gate tied to vss in a scratch copy of dco_ring, the operating point sat at 0.43 to 0.46 V with the closest pair 3.0 mV apart and the run without a disturbance stayed within 1 uV (tt, one setting, by hand).
 
-| Corner | hold_swing_mv | hold_pair_mv | Hold run CPU (s) | Bench CPU (s) |
-|---|---|---|---|---|
-| tt | 0.612 | 111.0 | 22.3 | 759.7 |
-| ss | 0.900 | 87.8 | 22.9 | 954.1 |
-| ff | 0.359 | 144.3 | 24.4 | 963.2 |
+| Corner | hold_swing_mv | hold_pair_mv | Run (schematic) |
+|---|---|---|---|
+| tt | 1.516 | 110.9 | dco bench at 0cc8abf |
+| ss | 1.862 | 87.7 | dco bench at b7ee738 |
+| ff | 0.359 | 144.3 | dco bench at db0731d, first ring |
 
-The figures come from `signoff sim signoff/caiven.toml dco` at commit db0731d (schematic), whose band figures equal those of the README at every corner. The widest swing is the tail of the weight DAC 3 ns after the step from I = 0 to 127 in band 0, and the closest pair is always n7 and n8, the held node and the low node before it. The hold run's CPU comes from its deck rerun alone at the same commit, and the bench's from its cpu_minutes figure. The hold run takes steps of up to 400 ps where nothing moves, and splits every code edge into five 4 ps ramps, because one 20 ps ramp stopped the run at ff (doc/failures/hold_code_edge_ff.md). It starts from the band runs' held point at I = 0 with every sampler latch set to a decided state, because that point leaves them balanced (doc/failures/hold_latch_metastable.md).
+On the scaled ring the widest swing is on n1 in band 0 at I = 127 with the 15 proportional loads at range 2, and the closest pair is n7 and n8, the held node and the low node before it. On the first ring (db0731d) the swing was 0.612 mV at tt and 0.900 mV at ss, the tail of the weight DAC 3 ns after the step from I = 0 to 127 in band 0, and the hold run alone took 22 to 24 CPU s at each corner. The hold run's CPU comes from its deck rerun alone at the same commit, and the bench's from its cpu_minutes figure. The hold run takes steps of up to 400 ps where nothing moves, and splits every code edge into five 4 ps ramps, because one 20 ps ramp stopped the run at ff (doc/failures/hold_code_edge_ff.md). It starts from the band runs' held point at I = 0 with every sampler latch set to a decided state, because that point leaves them balanced (doc/failures/hold_latch_metastable.md).
 
 ## Band table
 
@@ -86,21 +86,23 @@ Newton does not find the held operating point from zero, and gmin stepping took 
 
 | Corner | low_ghz | high_ghz | overlap_pct | least fine range | bands out of mode | CPU (ngspice, minutes) |
 |---|---|---|---|---|---|---|
-| tt | 0.781 | 4.902 | 52.3 | 10.3% | 0 | 11.6 |
-| ss | 0.454 | 3.534 | 49.6 | 10.9% | 0 | 15.5 |
-| ff | 1.370 | 6.725 | 48.0 | 8.8% | 0 | 15.4 |
+| tt | 0.786 | 5.052 | 48.3 | 10.3% | 0 | 10.8 |
+| ss | 0.456 | 3.677 | 46.9 | 10.9% | 0 | 17.1 |
+| ff, first ring | 1.370 | 6.725 | 48.0 | 8.8% | 0 | 15.4 |
 
-The rows come from `signoff sim signoff/caiven.toml dco` on the committed bench (tt at commit e35091b, ss and ff at 47ce813, which changed nothing the dco bench runs). The fine range grows with frequency, from 10.3% (band 0) to 14.0% (band 31) at tt, 10.9% to 20.8% at ss and 8.8% to 9.9% at ff, and f(I) rises at I = 0, 64 and 127 in bands 0, 16 and 31 at every corner.
+The tt and ss rows come from `signoff sim signoff/caiven.toml dco` on the scaled ring (tt at 0cc8abf, ss at b7ee738, which differ only in the model bench), and the ff row from the first ring at 47ce813. The first ring gave 0.781, 4.902 and 52.3% at tt and 0.454, 3.534 and 49.6% at ss. The fine range grows with frequency, from 10.3% (band 0) to 14.1% (band 31) at tt and 10.9% to 21.8% at ss on the scaled ring, and from 8.8% to 9.9% at ff on the first.
 
-The bench runs one ngspice process at a time, because signoff already gives every bench its own core. The bench of 412dc40 (standalone, one worker, on a machine shared with other runs) took 643, 1,038 and 873 CPU s at tt, ss and ff, against 794, 1,158 and 1,042 s in the signoff run of f7a27fc, and gave every band figure above to the digits shown (low_ghz 0.7808, 0.4539 and 1.3697, high_ghz 4.9023, 3.5336 and 6.7250, overlap_pct 52.27, 49.55 and 48.00). No predicted window was run again. The preset at ss moved to I = 70.9 with an integral LSB of 4.04 MHz (70 and 4.09 MHz below), most likely because band 30 now counts two periods at both ends where the estimated length let some windows at ss count three; tt kept its preset within 0.01 codes of a run of the earlier bench on the same day (69.43), and ff gives I = 80.1 with 2.08 MHz. At the step limit the band windows take 10.6%, 13.8% and 20.9% fewer time points than at the estimated length. Two runs of the same deck on the same day differed by up to 50% in CPU on this machine, so the time points are the steadier comparison.
+The bench runs one ngspice process at a time, because signoff already gives every bench its own core. On the first ring, the bench of 412dc40 (standalone, one worker, on a machine shared with other runs) took 643, 1,038 and 873 CPU s at tt, ss and ff, against 794, 1,158 and 1,042 s in the signoff run of f7a27fc, and gave every band figure above to the digits shown (low_ghz 0.7808, 0.4539 and 1.3697, high_ghz 4.9023, 3.5336 and 6.7250, overlap_pct 52.27, 49.55 and 48.00). No predicted window was run again. The preset at ss moved to I = 70.9 with an integral LSB of 4.04 MHz (70 and 4.09 MHz below), most likely because band 30 now counts two periods at both ends where the estimated length let some windows at ss count three; tt kept its preset within 0.01 codes of a run of the earlier bench on the same day (69.43), and ff gives I = 80.1 with 2.08 MHz. At the step limit the band windows take 10.6%, 13.8% and 20.9% fewer time points than at the estimated length. Two runs of the same deck on the same day differed by up to 50% in CPU on this machine, so the time points are the steadier comparison.
 
 Figures are from the schematic. The preset is the band whose centre lies nearest 3.0 GHz and the code there by linear interpolation of its ends.
 
 | Corner | Band | Cap word | I | Integral word (7.12) | Integral LSB at 3.0 GHz |
 |---|---|---|---|---|---|
-| tt | 23 | 72 | 69 | 282624 | 2.70 MHz |
-| ss | 30 | 49 | 70 | 286720 | 4.09 MHz |
-| ff | 14 | 114 | 80 | 327680 | 2.08 MHz |
+| tt | 23 | 72 | 50 | 204800 | 2.77 MHz |
+| ss | 30 | 49 | 46 | 188416 | 4.37 MHz |
+| ff, first ring | 14 | 114 | 80 | 327680 | 2.08 MHz |
+
+The scaled ring's presets are at I = 50.5 at tt and 46.4 at ss (dco bench runs above), where the first ring took 69 and 70.
 
 ## Edge slopes
 
@@ -140,7 +142,7 @@ The scaled ring takes 8.75 mW, against 3.13 mW for the first ring (the other row
 
 - At ss the fine range grows from 10.9% in band 0 to 21.8% in band 31, so the integral LSB at 3.0 GHz (band 30) is 4.4 MHz against the 3 MHz aimed at. A narrower vtop - vfloor span would bring ss down, at the cost of the overlap at ff, where the fine range is smallest.
 - The proportional unit is 3.49 MHz at range 0 on the scaled ring (ss, 3.05 GHz), not 1.0 MHz. A smaller switch or a unit that sits in series with the switch's parasitics is needed, and the three ranges must then be measured.
-- The band table was fit on the first ring. The scaled ring runs faster at the same word where the bank is small, because the fixed node loads were not scaled: band 31 tops out 2.3% higher at tt and 4.0% higher at ss, and band 0 starts within 0.5%. The table's typical frequencies, which only set run lengths, are low by that much. The rule that word 236 starts under 1.45 GHz at ff has not been checked on the scaled ring.
+- The band table was fit on the first ring. The scaled ring runs faster at the same word where the bank is small, because the fixed node loads were not scaled: band 31 tops out 3.1% higher at tt and 4.0% higher at ss, and band 0 starts within 0.7%. The table's typical frequencies, which only set run lengths, are low by that much. The rule that word 236 starts under 1.45 GHz at ff has not been checked on the scaled ring.
 - The tdc, dac, duty and loop benches and every ff run predate the scaled ring. The edge slopes and TDC steps above are those of the first ring.
 - The count of each window starts at the first whole period after the release, which is not yet steady in the fast bands: in band 31 it differs from the second period by up to 0.39% at tt, 2.0% at ss and 0.07% at ff (waveforms of the signoff run of 0baeaad). The length of the detail windows also leaves room for a third period in some of them (2 of 9 at ss and 4 at ff in the runs of 412dc40), so their count covers two or three periods, while every other window counts exactly two. A count that starts one period later and always takes two would make the band ends steady-state figures.
 - The nine node phases are not equally spread, because the two plain stages see other input timing than the interpolated ones. The TDC DNL must be judged on this ring with the real samplers (tdc bench).
