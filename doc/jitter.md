@@ -164,14 +164,16 @@ The estimate at ss now meets the 5 ps row and misses the 4 ps stretch row by 0.7
 thermal share fell by a factor of 0.65, somewhat less than the 0.58 of the power alone, because the
 setting moved to another band and code. The main nodes' ISF fell by 2.6 times. The proportional unit
 fell by about three as expected, and its dither with it, since the proportional loads were not scaled.
-The integral LSB grew because the setting sits higher in its band. vbp doubled its share
-because the smaller filter resistor puts its pole near 10 kHz, and it remains small. tt and ff were
+The integral LSB grew with the slope of band 29 at its code. vbp doubled its share because
+the smaller filter resistor puts its pole near 10 kHz, and it remains small. tt and ff were
 not run on the scaled ring.
 
 The loop rows of the same run also moved, all within their limits: bandwidth 4.13 and 4.21 MHz at FCW 6
 and 12, peaking 0.21 and 0.40 dB, relock 0.020% and 2.6 ps (worst pair of the level-switching run), and
 cold_start locked, against 3.85 and 3.79 MHz, 0.47 and 0.81 dB, 0.0175% and 18.3 ps in the signoff
-run of 7e4d01c on the first ring. The bench took 996 CPU s, over its 900 s, where the first ring took
+run of 7e4d01c on the first ring, which took the relock from 64 switches of one pair. The bench now
+also runs the ends of the band that the level-switching run's ring step calibrates into, which it had
+held flat, so that step ended in cal_fail at ss (two more ring runs). The bench took 996 CPU s, over its 900 s, where the first ring took
 890 s.
 
 `make jitter-plot` (JITTER_CORNER=ss for ss) draws the phase noise by source from the spectrum that the
