@@ -42,6 +42,8 @@ The leakage drop moves vbp up and the ring down once the bypass opens, with the 
 
 These are from the model bench at commit 11a15ac (`signoff sim model` at each corner, schematic), on the first ring with 1 Mohm of filter. The hand figures above (0.52, 1.13 and 0.24 mV, 50 us at tt) agree, and K at ss is 16% above the tt figure that the model took for every corner before.
 
+On the scaled ring with 333 kohm, the model bench at ss (0cc8abf, schematic) gives vbp 201.747 mV with the bypass closed and 202.876 mV open, a drop of 1.129 mV, a time constant of 24.0 us, K = -24.19 GHz/V at 3.023 GHz in band 29, and a ring change of -0.904% after the opening. With 1 Mohm the same ring dropped 3.388 mV with 71.8 us, a change of -2.71% (a846a3b).
+
 The sequencer waits 65,536 reference cycles (262 us, BIAS_WAIT_CYCLES) after the bypass opens before band search, which is about 11 time constants at ss with the 333 kohm resistor (3.6 with the first filter). On the ss parameter file of the model bench a cold start at FCW 12 after that wait sees the ring move by 0.004% from band search to lock, and the integral word moves by 0.11 LSB afterwards, where a wait of 256 cycles gives 0.16% and 5.4 LSB (caiven_model bias-wait, signoff sim model at 11a15ac, model at ca25922).
 
 ### Noise
