@@ -113,6 +113,26 @@ About 0.23 LSB of the INL is an offset common to every code, the drop across the
 
 Settling of a carry or an LSB step takes at most 2.2 ns (vw_main at ss), about half of a reference cycle. A jump of 8 LSB at the middle of the fine string takes up to 4.3 ns (ss), a little over one cycle, because the tap impedance (up to about 1.6 kohm) and the tree drive 330 fF on vw_main. The loop moves the integral word by one LSB a cycle in tracking, and the codes that jump further (calibration steps, level loads) are followed by the latency plus one ignored cycle. The kick on vtop and vfloor at a carry is a spike of under 0.2 ns, and the ends are back within 0.5 mV 0.5 ns after the carry at every corner (dac bench step run, means over 0.2 ns).
 
+### With the scaled ring
+
+The scaled ring puts three times the weight gates on both outputs (378 fins on vw_int, 4320 on vw_main), and the DACs were not resized. The dac bench at 1b5a41d (`signoff sim dac`, schematic) gives:
+
+| Figure | tt | ss |
+|---|---|---|
+| DNL, both DACs (LSB) | -0.23 to +0.20 | -0.23 to +0.37 |
+| largest INL, both DACs (LSB) | 0.50 | 0.60 |
+| monotonic | yes | yes |
+| settling of vw_int, carries and LSB step (ns) | 1.63 | 1.84 |
+| settling of vw_main, carries and LSB step (ns) | 2.43 | 2.85 |
+| settling of vw_int, 8 LSB step (ns) | 2.08 | 2.71 |
+| settling of vw_main, 8 LSB step (ns) | 4.88 | 4.95 |
+| ripple of vw_int at the ring rate (LSB peak to peak) | 2.66 | 1.90 |
+| ripple of vw_main (LSB peak to peak) | 0.74 | 0.64 |
+| largest bias kick in the step run (mV) | 19.4 | 16.2 |
+| CPU of the bench (s) | 530.5 | 551.7 |
+
+A carry or an LSB step still settles within 2.9 ns, under one reference cycle, and both DACs stay monotonic. The ripple of vw_int grew 2.6 times at tt, because the drains of three times the interpolating weight fins kick a node whose 150 fF of decoupling was kept. The model bench's vw_int share at ss stayed at 1.08 ps (doc/jitter.md), and the ring runs on the real DACs carry the ripple. The settling at the end of each reference cycle leaks into the DNL and INL, which grew by up to 0.12 LSB.
+
 The power bench at tt runs with these DACs in caiven_analog: 3.225 mW at 2.996 GHz (power bench, tt, standalone with the weight_dac of 594465a, schematic, 221 s CPU).
 
 
