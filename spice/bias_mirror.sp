@@ -12,9 +12,9 @@ Cwire_replica_mid replica_mid vss {wire_cap}
 * VBP FILTER
 * The pole sits near 10 kHz, so the replica's noise and the resistor's own noise are cut a decade below
 * 100 kHz. The capacitor goes to vdd so that the loads' source-gate voltage follows supply steps.
-* The resistor is a third of the first ring's 1 Mohm because the 1800 fins of load gate leak about 3.4 nA
-* at ss. At 1 Mohm vbp dropped 3.4 mV when the bypass opened and the ring slowed 2.7%, which failed the
-* model's cold start at ss. The capacitor was kept, for its area.
+* The resistor is a third of the first ring's 1 Mohm. There the gate leakage of the 1800 load fins (3.4 nA
+* at ss) dropped vbp 3.4 mV when the bypass opened, and the 2.7% slower ring failed the model's cold start.
+* The capacitor was kept for its area.
 Rfilter replica vbp {333k*res_scale}
 Cfilter vbp vdd {50p*cap_scale}
 Nbypass replica bypass vbp vss nmos_lvt l=20n nfin=8 $ shorts the resistor while the ring is held, a time constant near 0.1 us

@@ -1,7 +1,7 @@
 .subckt nor_stage in_main in_int out vbp vw_main vw_int vdd vss
 
 * LOAD
-Nload out vbp vdd vdd pmos_lvt l=40n nfin=144 $ about 1.35 mA at tt, so the thermal jitter at ss stays under the jitter row; 2x length for flicker noise
+Nload out vbp vdd vdd pmos_lvt l=40n nfin=144 $ about 1.35 mA at tt, three times the first ring, to cut its thermal jitter at ss; 2x length for flicker noise
 
 * MAIN BRANCH
 Nmain out in_main main vss nmos_lvt l=40n nfin=120 $ about 2.2x the load current, which brings the fall slope near the rise
