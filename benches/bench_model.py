@@ -552,6 +552,22 @@ def nearest_at_mid(tuning, fcw, slowed=0.0):
     return min(measured, key=lambda band: abs(tuning[band][MID_CODE] - target))
 
 
+def bracketing_at_mid(tuning, fcw, slowed=0.0):
+    """The bands whose mid codes lie nearest below and above FCW x 250 MHz on a ring slowed by the fraction
+    slowed. Band search can settle in either, since the vbp settling moves every band after the runs."""
+    target = fcw * REFERENCE_HZ / (1.0 + slowed)
+    below = [band for band, points in enumerate(tuning) if MID_CODE in points and points[MID_CODE] <= target]
+    above = [band for band, points in enumerate(tuning) if MID_CODE in points and points[MID_CODE] > target]
+    if not below and not above:
+        raise BenchError("no band is measured at mid code")
+    found = set()
+    if below:
+        found.add(max(below, key=lambda band: tuning[band][MID_CODE]))
+    if above:
+        found.add(min(above, key=lambda band: tuning[band][MID_CODE]))
+    return found
+
+
 def settled_band(tuning, fcw):
     """The band nearest FCW x 250 MHz at mid code whose codes reach it, as band search picks it. Bands
     measured at one code are passed over."""
@@ -726,9 +742,13 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # BANDS OF THE OTHER LEVELS
     # The level-switching run also locks FCW 7 to 11. The band nearest each at mid code runs at the ends
     # of its codes on the sources of its mid-code run, so that the model does not hold it flat.
-    # Its ring step calibrates FCW 6 again on a ring slowed by LEVEL_RING_STEP, in the band nearest that.
-    others = {nearest_at_mid(tuning, fcw) for fcw in LEVEL_FCWS if fcw not in fcws}
-    others.add(nearest_at_mid(tuning, min(LEVEL_FCWS), slowed=LEVEL_RING_STEP))
+    # Both bands around each target run, because the vbp settling can move band search to the farther one
+    # at mid code. Its ring step calibrates FCW 6 again on a ring slowed by LEVEL_RING_STEP.
+    others = set()
+    for fcw in LEVEL_FCWS:
+        if fcw not in fcws:
+            others |= bracketing_at_mid(tuning, fcw)
+    others |= bracketing_at_mid(tuning, min(LEVEL_FCWS), slowed=LEVEL_RING_STEP)
     others = sorted(others)
     others = [band for band in others if band in bands and len(tuning[band]) < 2]
     ends = tuple(code for code in CODES if code != MID_CODE)

@@ -60,6 +60,12 @@ slow_bands = [{64: 3.0e9}, {64: 3.25e9}, {64: 3.5e9}]
 check(bench_model.nearest_at_mid(slow_bands, 12, slowed=-0.085) == 1
       and bench_model.nearest_at_mid(slow_bands[::-1], 12, slowed=-0.085) == 1, "slowed ring, both orders")
 check(bench_model.nearest_at_mid(slow_bands, 12) == 0, "unslowed ring keeps the nearest band")
+# 3.0 GHz lies between the first two bands, whichever order they are listed in.
+check(bench_model.bracketing_at_mid(slow_bands, 12) == {0, 1}
+      and bench_model.bracketing_at_mid(slow_bands[::-1], 12) == {1, 2}, "bands around the target, both orders")
+check(bench_model.bracketing_at_mid(slow_bands, 12, slowed=-0.085) == {1, 2}, "bands around the slowed target")
+check(bench_model.bracketing_at_mid(slow_bands, 20) == {2}, "a target above every band gives the top band")
+check(raises(lambda: bench_model.bracketing_at_mid([{0: 3e9}], 12)), "no band at mid code fails")
 
 # VBP SETTLING
 # 1 Mohm into 50 pF has its corner at 3.18 kHz, 50 us.
