@@ -143,6 +143,6 @@ The scaled ring takes 8.75 mW, against 3.13 mW for the first ring (the other row
 - At ss the fine range grows from 10.9% in band 0 to 21.8% in band 31, so the integral LSB at 3.0 GHz (band 30) is 4.4 MHz against the 3 MHz aimed at. A narrower vtop - vfloor span would bring ss down, at the cost of the overlap at ff, where the fine range is smallest.
 - The proportional unit is 3.49 MHz at range 0 on the scaled ring (ss, 3.05 GHz), not 1.0 MHz. A smaller switch or a unit that sits in series with the switch's parasitics is needed.
 - The band table was fit on the first ring. The scaled ring runs faster at the same word where the bank is small, because the fixed node loads were not scaled: band 31 tops out 3.1% higher at tt and 4.0% higher at ss, and band 0 starts within 0.7%. The table's typical frequencies, which only set run lengths, are low by that much. The rule that word 236 starts under 1.45 GHz at ff has not been checked on the scaled ring.
-- The duty and loop benches and every ff run predate the scaled ring (the dac bench is in doc/bias_dac.md). The edge slopes and TDC steps above are those of the first ring.
+- The duty and loop benches, the tdc bench at ss and ff, and every ff run predate the scaled ring (the dac bench is in doc/bias_dac.md, the tdc bench at tt in doc/tdc_counter.md). The edge slopes and TDC steps above are those of the first ring.
 - The count of each window starts at the first whole period after the release, which is not yet steady in the fast bands: in band 31 it differs from the second period by up to 0.39% at tt, 2.0% at ss and 0.07% at ff (waveforms of the signoff run of 0baeaad). The length of the detail windows also leaves room for a third period in some of them (2 of 9 at ss and 4 at ff in the runs of 412dc40), so their count covers two or three periods, while every other window counts exactly two. A count that starts one period later and always takes two would make the band ends steady-state figures.
 - The nine node phases are not equally spread, because the two plain stages see other input timing than the interpolated ones. The TDC DNL must be judged on this ring with the real samplers (tdc bench).

@@ -59,8 +59,9 @@ The seeds are checked with `benches/tdc_seed_check.py`, which repeats the bench'
 | 1: 2-fin pairs, one tuning run a seed | tt | b171c89 | 0.996 (8) | 0.763 | 0.403 | 579 s |
 | 1: 2-fin pairs, one tuning run a seed | ss | b171c89 | 0.892 (1) | 0.725 | 0.320 | 497 s |
 | 1: 2-fin pairs, one tuning run a seed | ff | b171c89 | 0.963 (8) | 0.724 | 0.385 | 629 s |
+| 1: 2-fin pairs, ring scaled by three | tt | 35239be | 0.938 (8) | 0.735 | 0.375 | 549 s |
 
-- The figures come from signoff sim runs of the bench at each commit. Every seed ran within 1% of 3.0 GHz. The product keeps the 2-fin pair of attempt 1.
+- The figures come from signoff sim runs of the bench at each commit. The last row is the ring with three times the fins and bank capacitance (doc/ring.md), which moved the worst step by 0.06 LSB and left the row missed. Its ss and ff runs have not been made. Every seed ran within 1% of 3.0 GHz. The product keeps the 2-fin pair of attempt 1.
 - At ss the runs of the 2-fin pair at 72474d5 and 6018bb2 stopped at seed 8's third ring run (band 30, I = 126), whose operating point ngspice did not find by gmin or source stepping. The tuning now keeps I within 16 to 111, and seed 8 settles in band 31 (I = 61 at 2ec7b16, 67 at b171c89; doc/failures/tdc_tuning_span_end.md).
 - The ring's crossings alone give the DNL of the 18 crossing instants without the samplers' leads. They reach 0.409 for seed 8 at tt, so the ring's own mismatch exceeds the specification's 0.3 step for that seed whatever the sampler does. Without mismatch they give -0.14 to +0.25.
 - With the skewed pair every seed but 6 and 8 stays within 0.3 at tt. Seed 8's worst step (+0.321) is the ring's own widest step (+0.409), and seed 6's (-0.308) comes from one flop decided 2.8 ps later than nominal. Sampler mismatch moves a lead by about 1.0 ps (one sigma over the 144 leads of seeds 1 to 8 at tt).
