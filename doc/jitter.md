@@ -137,44 +137,52 @@ and ss by 10 s only. ff takes 1195 s and misses it. Its block runs alone take 88
 The ring now has three times the fins and bank capacitance at the same frequency (doc/ring.md), and
 the vbp filter resistor is a third of its first value (doc/bias_dac.md). The thermal jitter of a ring
 goes about as one over the square root of its power, so this aims at the ring's thermal share, which
-led at ss. The figures come from `signoff sim signoff/caiven.toml model --corner ss` at 0cc8abf, and
-like those above they are estimates of the model fed by the schematic block runs of the corner. The
-setting is FCW 12 in band 29 (word 52) at I = 80, 3.023 GHz, near the settled code of 74.3.
+led at ss. The figures come from `signoff sim signoff/caiven.toml model` at 0cc8abf for ss and at
+3351b44 for tt (the same blocks, the bench running two more bands at their ends), and like those above
+they are estimates of the model fed by the schematic block runs of the corner. The setting is FCW 12,
+in band 23 (word 72) at I = 48 and 3.029 GHz at tt, and in band 29 (word 52) at I = 80 and 3.023 GHz
+at ss.
 
-| Figure at ss | First ring | Scaled ring |
-|---|---|---|
-| jitter_ps, ring flicker bound included (ps rms) | 7.22 | 4.74 |
-| jitter_without_flicker_ps (ps rms) | 6.80 | 4.46 |
-| Ring devices, thermal (ps) | 5.65 | 3.69 |
-| Ring devices, flicker bound (ps) | 2.43 | 1.59 |
-| Integral dither (ps) | 1.30 | 1.43 |
-| Proportional dither (ps) | 3.17 | 1.18 |
-| TDC quantisation (ps) | 1.17 | 1.17 |
-| Weight DAC, vw_int (ps) | 1.03 | 1.08 |
-| Bias, vbp (ps) | 0.29 | 0.54 |
-| Weight DAC, vw_main (ps) | 0.13 | 0.15 |
-| ISF of the main nodes, rms (s/C) | 1986 | 771 |
-| ISF of the interpolating nodes, rms (s/C) | 237 | 142 |
-| ISF fit residual (fs) | 15.9 | 3.7 |
-| Proportional unit, integral LSB (MHz) | 9.00, 3.67 | 3.35, 4.06 |
-| Supply sensitivity, magnitude (ppm/mV) | 4730 | 5077 |
-| CPU of the jitter part, of the whole bench (s) | 211, 890 | 196, 996 |
+| Figure | tt, first ring | tt, scaled | ss, first ring | ss, scaled |
+|---|---|---|---|---|
+| jitter_ps, ring flicker bound included (ps rms) | 3.91 | 2.64 | 7.22 | 4.74 |
+| jitter_without_flicker_ps (ps rms) | 3.61 | 2.51 | 6.80 | 4.46 |
+| Ring devices, thermal (ps) | 2.92 | 1.61 | 5.65 | 3.69 |
+| Ring devices, flicker bound (ps) | 1.51 | 0.82 | 2.43 | 1.59 |
+| Integral dither (ps) | 0.89 | 1.17 | 1.30 | 1.43 |
+| Proportional dither (ps) | 1.43 | 0.57 | 3.17 | 1.18 |
+| TDC quantisation (ps) | 1.17 | 1.17 | 1.17 | 1.17 |
+| Weight DAC, vw_int (ps) | 0.50 | 0.63 | 1.03 | 1.08 |
+| Bias, vbp (ps) | 0.27 | 0.49 | 0.29 | 0.54 |
+| Weight DAC, vw_main (ps) | 0.06 | 0.02 | 0.13 | 0.15 |
+| ISF of the main nodes, rms (s/C) | 917 | 311 | 1986 | 771 |
+| ISF of the interpolating nodes, rms (s/C) | 69 | 36 | 237 | 142 |
+| ISF fit residual (fs) | 4.1 | 3.3 | 15.9 | 3.7 |
+| Proportional unit, integral LSB (MHz) | 4.05, 2.51 | 1.61, 3.33 | 9.00, 3.67 | 3.35, 4.06 |
+| Supply sensitivity, magnitude (ppm/mV) | 3157 | 3185 | 4730 | 5077 |
+| CPU of the jitter part, of the whole bench (s) | 202, 761 | 311, 1044 | 211, 890 | 196, 996 |
 
-The estimate at ss now meets the 5 ps row and misses the 4 ps stretch row by 0.74 ps. The ring's
-thermal share fell by a factor of 0.65, somewhat less than the 0.58 of the power alone, because the
-setting moved to another band and code. The main nodes' ISF fell by 2.6 times. The proportional unit
+The estimate now meets the 5 ps row at both corners run. ss misses the 4 ps stretch row by 0.74 ps, and
+tt meets it. The ring's thermal share fell by a factor of 0.55 at tt and 0.65 at ss, near the 0.58 of
+the power alone, and the main nodes' ISF by 2.9 and 2.6 times. The setting moved in both corners,
+to another code at tt and another band at ss, which accounts for the spread. The proportional unit
 fell by about three as expected, and its dither with it, since the proportional loads were not scaled.
-The integral LSB grew with the slope of band 29 at its code. vbp doubled its share because
-the smaller filter resistor puts its pole near 10 kHz, and it remains small. tt and ff were
-not run on the scaled ring.
+The integral LSB grew with the slope of the new setting's band at its code. vbp doubled its share
+because the smaller filter resistor puts its pole near 10 kHz, and it remains small. ff was not run
+on the scaled ring.
 
-The loop rows of the same run also moved, all within their limits: bandwidth 4.13 and 4.21 MHz at FCW 6
-and 12, peaking 0.21 and 0.40 dB, relock 0.020% and 2.6 ps (worst pair of the level-switching run), and
-cold_start locked, against 3.85 and 3.79 MHz, 0.47 and 0.81 dB, 0.0175% and 18.3 ps in the signoff
-run of 7e4d01c on the first ring, which took the relock from 64 switches of one pair. The bench now
-also runs the ends of the band that the level-switching run's ring step calibrates into, which it had
-held flat, so that step ended in cal_fail at ss (two more ring runs). The bench took 996 CPU s, over its 900 s, where the first ring took
-890 s.
+The loop rows moved within their limits. The scaled ring gives bandwidth 3.89 and 4.08 MHz at FCW 6
+and 12 at tt and 4.13 and 4.21 MHz at ss, peaking 0.25 and 0.63 dB at tt and 0.21 and 0.40 dB at ss,
+relock 0.012% and 3.6 ps at tt and 0.020% and 2.6 ps at ss, and cold_start locked at both. The signoff
+run of 7e4d01c on the first ring gave 3.92 and 4.27 MHz, 0.36 and 0.52 dB, 0.0178% and 5.0 ps at tt,
+and 3.85 and 3.79 MHz, 0.47 and 0.81 dB, 0.0175% and 18.3 ps at ss, with the relock then taken from 64
+switches of one pair rather than the worst pair of the level-switching run.
+
+Two gaps of the bench showed up on the scaled ring and were closed: it held flat the band that the
+level-switching run's ring step calibrates into at ss, and the band on the far side of FCW 9's target
+at tt, where the vbp settling sent band search (doc/failures/level_step_flat_band.md). The bench now
+runs the ends of both bands around each level's target. It took 1044 CPU s at tt and 996 s at ss
+against its 900 s, where the first ring took 761 and 890 s.
 
 `make jitter-plot` (JITTER_CORNER=ss for ss) draws the phase noise by source from the spectrum that the
 run left in its folder into doc/phase_noise_CORNER.png, which is not committed.
