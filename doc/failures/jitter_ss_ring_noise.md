@@ -27,7 +27,7 @@ resistor (doc/failures/bias_leakage_drop_scaled_ring.md).
 Result: the model bench at ss (0cc8abf, model fed by schematic block runs) gives 4.74 ps with the
 ring's flicker bound and 4.46 ps without it. The ring's thermal share fell from 5.65 to 3.69 ps and the
 proportional dither from 3.17 to 1.18 ps, with a unit of 3.35 MHz. This meets the 5 ps row at ss but
-still misses the 4 ps stretch row by 0.74 ps. tt and ff were not run on the scaled ring.
+still misses the 4 ps stretch row by 0.74 ps. At tt the scaled ring gives 2.64 ps (model bench at 3351b44), and ff was not run.
 
 The remaining shares at ss are the ring's thermal noise (3.69 ps), its flicker bound (1.59 ps), the
 integral dither (1.43 ps), the TDC (1.17 ps), the proportional dither (1.18 ps) and vw_int (1.08 ps).
