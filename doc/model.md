@@ -76,7 +76,9 @@ one transient of the real bias and DACs. The band nearest each target at I = 64 
 blocks at I = 0, 64 and 127, and its two neighbours, which band search compares it with, at I = 64. A
 neighbour that is nearer after that is run as a settled band, with its own neighbours. The unit, fine
 code, geometry and df/dvbp runs all take the settled bands on the real blocks. The other bands stay on
-the sources. The model holds such a band flat over its
+the sources. For the level-switching run, the two bands around each other level's target at mid code,
+and around FCW 6 on a ring slowed by its ring step, are also run at I = 0 and 127 on the sources
+(doc/failures/level_step_flat_band.md). The model holds a band measured at mid code alone flat over its
 codes. Another code reaches it only between a band switch and its weights (code_delay - switch_delay,
 0.75 ns) at the first step of a level's band search. On the committed ss parameter file with the far
 bands cut to I = 64 the cold starts are unchanged, and the relock from FCW 6 to 12 reads 27.6 ps worst
@@ -92,7 +94,7 @@ third n0 rises: the first period after the release runs about 1% short, and the 
 0.01%. A run that stops is repeated once at half the step, and the bench prints the count of such runs.
 
 The vbp settling comes from the bias block at the corner. bias_mirror and both weight_dac at the FCW 12
-level code drive vbp with the ring's 600 load fins on it (drains at mid-supply, as a running ring
+level code drive vbp with the ring's load gates on it (1800 fins, taken from the netlists, as are the weight gates) (drains at mid-supply, as a running ring
 averages them). Operating points with the bypass closed and open give the leakage drop, and an AC
 current into vbp with the bypass open gives the time constant from the -3 dB point of the filter's
 impedance. Two ring runs of the FCW 12 band on the real blocks, with vbp moved by -2 and +2 mV through a
