@@ -181,8 +181,9 @@ switches of one pair rather than the worst pair of the level-switching run.
 Two gaps of the bench showed up on the scaled ring and were closed: it held flat the band that the
 level-switching run's ring step calibrates into at ss, and the band on the far side of FCW 9's target
 at tt, where the vbp settling sent band search (doc/failures/level_step_flat_band.md). The bench now
-runs the ends of both bands around each level's target. It took 1044 CPU s at tt and 996 s at ss
-against its 900 s, where the first ring took 761 and 890 s.
+runs the ends of both bands around each level's target. The ss run repeated with it at 87928ec gave
+every figure above to the digits printed. The bench took 1044 CPU s at tt, and 996 s at ss before the
+second change and 1357 s after it, against its 900 s, where the first ring took 761 and 890 s.
 
 `make jitter-plot` (JITTER_CORNER=ss for ss) draws the phase noise by source from the spectrum that the
 run left in its folder into doc/phase_noise_CORNER.png, which is not committed.
