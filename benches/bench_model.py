@@ -22,6 +22,7 @@ MID_CODE = 64
 FINE_CODES = (32, 48, 80, 96)
 FCWS = (6, 12)
 LEVEL_FCWS = range(6, 13)
+LEVEL_RING_STEP = -0.085  # drift and step of the model's levels command together
 RELEASE_S = 20e-12
 RUN_CYCLES = 3.0
 STEPS_PER_CYCLE = 40
@@ -99,8 +100,7 @@ def weight_levels(context, codes):
     lines.append("xdac_int " + " ".join(f"wint{bit}" for bit in range(7)) + " vtop vfloor vw_int vdd 0 weight_dac")
     lines.append("xdac_main " + " ".join(f"wmain{bit}" for bit in range(7)) + " vtop vfloor vw_main vdd 0 weight_dac")
     lines += ["Cwire_vw_int vw_int 0 {wire_cap}", "Cwire_vw_main vw_main 0 {wire_cap}",
-              "* ring weight gates", "Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=144",
-              "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=1728", ".control", f"tran 100p {len(codes) * HOLD_S:.6g}"]
+              "* ring weight gates"] + weight_loads() + [".control", f"tran 100p {len(codes) * HOLD_S:.6g}"]
     for index in range(len(codes)):
         sample = (index + 1) * HOLD_S - 20e-12
         lines += [f"meas tran level_int_{index} find v(vw_int) at={sample:.6g}",
@@ -460,10 +460,26 @@ def vbp_loads():
     return lines
 
 
+def weight_loads(ring=None, stage=None):
+    """Gate devices of every ring stage on vw_int and vw_main, one device a net with the fins of all stages."""
+    ring = ring if ring is not None else (ROOT / "spice" / "dco_ring.sp").read_text()
+    stage = stage if stage is not None else (ROOT / "spice" / "nor_stage.sp").read_text()
+    instances = len(re.findall(r"(?im)^x\S+\s.*\snor_stage\s*$", ring))
+    if not instances:
+        raise BenchError("dco_ring has no nor_stage")
+    lines = []
+    for net, name in (("vw_int", "int"), ("vw_main", "main")):
+        devices = re.findall(rf"(?im)^N\S+\s+\S+\s+{net}\s+\S+\s+\S+\s+nmos_lvt\s+l=(\S+)\s+nfin=(\d+)", stage)
+        if len(devices) != 1:
+            raise BenchError(f"nor_stage needs exactly one nmos_lvt gate on {net}, found {len(devices)}")
+        length, fins = devices[0]
+        lines.append(f"Nload_{name} 0 {net} 0 0 nmos_lvt l={length} nfin={instances * int(fins)}")
+    return lines
+
+
 def bias_deck(context, name, code):
     lines = ["Vdd vdd 0 {vdd}"] + bias_and_weights(context, code) + vbp_loads()
-    lines += ["Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=144", "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=1728",
-              "Iprobe 0 vbp dc 0 ac 1"]
+    lines += weight_loads() + ["Iprobe 0 vbp dc 0 ac 1"]
     control = [".control", "op", "let vbp_closed = v(vbp)", "print vbp_closed",
                f"alter Vbypass_drive dc={context.vdd:.6g}", "op", "let vbp_open = v(vbp)", "print vbp_open",
                f"ac dec {AC_POINTS_PER_DECADE} 1 100meg", "set wr_singlescale", f"wrdata {name}.txt vm(vbp)", ".endc"]
@@ -527,13 +543,29 @@ def interpolate(points, target):
             return low + (target - points[low]) * (high - low) / (points[high] - points[low])
 
 
-def nearest_at_mid(tuning, fcw):
-    """The band whose mid code is nearest FCW x 250 MHz."""
-    target = fcw * REFERENCE_HZ
+def nearest_at_mid(tuning, fcw, slowed=0.0):
+    """The band whose mid code is nearest FCW x 250 MHz, on a ring slowed by the fraction slowed."""
+    target = fcw * REFERENCE_HZ / (1.0 + slowed)
     measured = [band for band, points in enumerate(tuning) if MID_CODE in points]
     if not measured:
         raise BenchError("no band is measured at mid code")
     return min(measured, key=lambda band: abs(tuning[band][MID_CODE] - target))
+
+
+def bracketing_at_mid(tuning, fcw, slowed=0.0):
+    """The bands whose mid codes lie nearest below and above FCW x 250 MHz on a ring slowed by the fraction
+    slowed. Band search can settle in either, since the vbp settling moves every band after the runs."""
+    target = fcw * REFERENCE_HZ / (1.0 + slowed)
+    below = [band for band, points in enumerate(tuning) if MID_CODE in points and points[MID_CODE] <= target]
+    above = [band for band, points in enumerate(tuning) if MID_CODE in points and points[MID_CODE] > target]
+    if not below and not above:
+        raise BenchError("no band is measured at mid code")
+    found = set()
+    if below:
+        found.add(max(below, key=lambda band: tuning[band][MID_CODE]))
+    if above:
+        found.add(min(above, key=lambda band: tuning[band][MID_CODE]))
+    return found
 
 
 def settled_band(tuning, fcw):
@@ -710,7 +742,14 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     # BANDS OF THE OTHER LEVELS
     # The level-switching run also locks FCW 7 to 11. The band nearest each at mid code runs at the ends
     # of its codes on the sources of its mid-code run, so that the model does not hold it flat.
-    others = sorted({nearest_at_mid(tuning, fcw) for fcw in LEVEL_FCWS if fcw not in fcws})
+    # Both bands around each target run, because the vbp settling can move band search to the farther one
+    # at mid code. Its ring step calibrates FCW 6 again on a ring slowed by LEVEL_RING_STEP.
+    others = set()
+    for fcw in LEVEL_FCWS:
+        if fcw not in fcws:
+            others |= bracketing_at_mid(tuning, fcw)
+    others |= bracketing_at_mid(tuning, min(LEVEL_FCWS), slowed=LEVEL_RING_STEP)
+    others = sorted(others)
     others = [band for band in others if band in bands and len(tuning[band]) < 2]
     ends = tuple(code for code in CODES if code != MID_CODE)
     for band, points in zip(others, parallel(tune, [(band, ends, 7, 0, f"level{band}", False) for band in others],

@@ -55,6 +55,17 @@ check(bench_model.nearest_at_mid([{64: 2.9e9}, {64: 3.05e9}], 12) == 1, "a band 
 check(bench_model.settled_band([{64: 3.0e9}, far], 12) == (1, bench_model.interpolate(far, 3.0e9)),
       "a band measured at one code is passed over by the settled band")
 check(raises(lambda: bench_model.nearest_at_mid([{0: 3e9, 127: 3.2e9}], 12)), "no band at mid code fails")
+# A ring 8.5% slow needs 3.279 GHz at mid code for FCW 12.
+slow_bands = [{64: 3.0e9}, {64: 3.25e9}, {64: 3.5e9}]
+check(bench_model.nearest_at_mid(slow_bands, 12, slowed=-0.085) == 1
+      and bench_model.nearest_at_mid(slow_bands[::-1], 12, slowed=-0.085) == 1, "slowed ring, both orders")
+check(bench_model.nearest_at_mid(slow_bands, 12) == 0, "unslowed ring keeps the nearest band")
+# 3.0 GHz lies between the first two bands, whichever order they are listed in.
+check(bench_model.bracketing_at_mid(slow_bands, 12) == {0, 1}
+      and bench_model.bracketing_at_mid(slow_bands[::-1], 12) == {1, 2}, "bands around the target, both orders")
+check(bench_model.bracketing_at_mid(slow_bands, 12, slowed=-0.085) == {1, 2}, "bands around the slowed target")
+check(bench_model.bracketing_at_mid(slow_bands, 20) == {2}, "a target above every band gives the top band")
+check(raises(lambda: bench_model.bracketing_at_mid([{0: 3e9}], 12)), "no band at mid code fails")
 
 # VBP SETTLING
 # 1 Mohm into 50 pF has its corner at 3.18 kHz, 50 us.
@@ -127,6 +138,19 @@ with tempfile.TemporaryDirectory() as folder:
     garbled.write_text(good.read_text().replace("0.500", "x"))
     check(raises(lambda: bench_model.read_columns(garbled)), "a garbled file fails")
     check(raises(lambda: bench_model.window(columns, 1, 2, 5e-12, span=0.5e-12)), "too few samples in a window fail")
+
+# WEIGHT GATES
+# Two stages of 5 interpolating and 20 main weight fins give 10 and 40, whichever device comes first.
+ring_text = "xstage0 a b c vbp vw_main vw_int vdd vss nor_stage\nxstage1 c d a vbp vw_main vw_int vdd vss nor_stage\n"
+stage_int_first = "Nweight_int int vw_int vss vss nmos_lvt l=40n nfin=5\nNweight_main main vw_main vss vss nmos_lvt l=40n nfin=20 $ note\n"
+stage_main_first = "\n".join(reversed(stage_int_first.strip().split("\n")))
+expected = ["Nload_int 0 vw_int 0 0 nmos_lvt l=40n nfin=10", "Nload_main 0 vw_main 0 0 nmos_lvt l=40n nfin=40"]
+check(bench_model.weight_loads(ring_text, stage_int_first) == expected, "weight gates, interpolating device first")
+check(bench_model.weight_loads(ring_text, stage_main_first) == expected, "weight gates, main device first")
+check(raises(lambda: bench_model.weight_loads("", stage_int_first)), "a ring without stages fails")
+check(raises(lambda: bench_model.weight_loads(ring_text, "Nweight_int int vw_int vss vss nmos_lvt nfin=5\n")),
+      "a stage without a readable weight device fails")
+check(raises(lambda: bench_model.weight_loads(ring_text, stage_int_first + stage_int_first)), "two devices on one weight fail")
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
