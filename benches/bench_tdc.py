@@ -220,7 +220,7 @@ def interpolate(time, values, at):
 # The real ring with its bias, weights, code drivers, samplers, buffer and retiming, fref_s low so the
 # samplers load the nodes as they do just before a reference edge.
 
-def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDGE_S):
+def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDGE_S, probes=()):
     levels = {"cap": word, "wint": integral, "wmain": CODES - 1 - integral, "prop": (1 << PROPS) - 1}
     lines = ["Vsupply vdd 0 {vdd}", "", "* CODES", "* Each bit leaves the logic inverted and passes one logic_driver."]
     for name, width in BUSES:
@@ -260,7 +260,7 @@ def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDG
 
     # Nodes behind an off bank switch have no DC path of their own at the operating point.
     lines += ["", ".option klu rshunt=1e10", f".tran {step:.3g} {stop:.6g} 0 {step:.3g}"]
-    saved = " ".join(f"v(n{index})" for index in range(9))
+    saved = " ".join([f"v(n{index})" for index in range(9)] + [f"v({net})" for net in probes])
     lines += [f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     lines += mismatch
     lines += ["run", f"wrdata ring.txt {saved.replace('v(', '').replace(')', '')}", ".endc"]
@@ -291,8 +291,9 @@ class Ring:
                 self.crossings[(flop, after)] = inside[0]
 
 
-def run_ring(context, tag, word, integral, mismatch, tuning=False):
-    """A record run, or a shorter tuning run at a longer step that serves only its frequency."""
+def run_ring(context, tag, word, integral, mismatch, tuning=False, periods=RECORD_PERIODS, probes=()):
+    """A record run, or a shorter tuning run at a longer step that serves only its frequency. A record run can
+    run more periods and save more nets."""
     folder = context.path(tag)
     folder.mkdir(exist_ok=True)
     if tuning:
@@ -301,9 +302,10 @@ def run_ring(context, tag, word, integral, mismatch, tuning=False):
         stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * TUNING_SPEED), TUNING_STEP_S
         edge = bench_dco.RELEASE_EDGE_S[context.corner]
     else:
-        stop = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * (1 - TUNE_TOLERANCE)) + REPLAY_MARGIN_S
+        stop = RELEASE_S + periods / (TARGET_HZ * (1 - TUNE_TOLERANCE)) + REPLAY_MARGIN_S
         step, edge = RING_STEP_S, RELEASE_EDGE_S
-    deck = context.write_deck(f"{tag}/ring", ring_body(word, integral, stop, mismatch, step, edge),
+    deck = context.write_deck(f"{tag}/ring", ring_body(word, integral, stop, mismatch, step, edge,
+                                                       () if tuning else probes),
                               include=("dco_ring.sp", "tdc_sampler.sp"))
     context.run_ngspice(deck, minutes=30)
     time, signals = read_wave(folder / "ring.txt")
@@ -534,7 +536,7 @@ def next_setting(tried, band, slopes, typical):
     return nearest, aim(nearest)
 
 
-def tune_ring(context, tag, band, integral, mismatch, tuning_first=True):
+def tune_ring(context, tag, band, integral, mismatch, tuning_first=True, periods=RECORD_PERIODS, probes=()):
     """The ring run, moved in I, and in band where I leaves the span, until it lies within 1% of 3.0 GHz.
     The first run is a tuning run unless tuning_first is off, and record runs follow."""
     if context.corner not in CODE_SLOPES:
@@ -547,7 +549,8 @@ def tune_ring(context, tag, band, integral, mismatch, tuning_first=True):
     tuning = tuning_first
     runs = 0
     while runs < TUNE_RUNS and 0 <= band < len(words):
-        ring = run_ring(context, f"{tag}_{runs}" if runs else tag, words[band], integral, mismatch, tuning)
+        ring = run_ring(context, f"{tag}_{runs}" if runs else tag, words[band], integral, mismatch, tuning,
+                        periods, probes)
         runs += 1
         ring.band, ring.integral = band, integral
         tried[(band, integral)] = ring.frequency
