@@ -4,17 +4,18 @@ from spicerun import BenchError, emit, measure, note, parallel
 SEEDS = bench_tdc.SEEDS
 WORKERS = 1                     # one core per bench under signoff, as the tdc bench
 
-# The tdc bench's record run with one more period, so the buffer output gives two whole cycles after the
-# ring's first period. The first cycle is left out because the ring starts from its held operating point.
-PERIODS = bench_tdc.RECORD_PERIODS + 0.75
+# The tdc bench's record run, whose replay margin leaves one whole buffer cycle after the ring's first period.
+# The first cycle is left out because the ring starts from its held operating point. Two cycles agreed within
+# 0.01% at every corner and seed, so one cycle keeps a corner under 6 CPU minutes.
+PERIODS = bench_tdc.RECORD_PERIODS
 
 
 def duty(context, ring, net, threshold):
     """Duty figures of one net of a ring record, over its cycles that rise after the first n0 period."""
     record = context.path(ring.tag) / "ring.txt"
     figures = measure("duty", record, net, threshold, f"{ring.start:.9e}", f"{ring.record_end:.9e}")
-    if figures.get("cycles", 0) < 2:
-        raise BenchError(f"{ring.tag}: {net} gives {figures.get('cycles', 0):.0f} whole cycles, not two")
+    if figures.get("cycles", 0) < 1:
+        raise BenchError(f"{ring.tag}: {net} gives no whole cycle after the ring's first period")
     return figures
 
 

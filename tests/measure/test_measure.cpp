@@ -407,6 +407,22 @@ void testTool()
     values = run("duty " + file + " 1 mid 0.3e-9 4.5e-9", status);
     check(status == 0 && std::fabs(values["duty_pct"] - 30) < 1e-4 && std::fabs(values["duty_error_pct"] - 20) < 1e-4,
           "tool duty");
+
+    // Named columns and a window that opens mid-cycle, as the duty bench reads a ring record
+    std::string ring = write("toolring.txt", {clock(37e-12, 400e-12, 0.55, 12), clock(0, 400e-12, 0.45, 12)}, 4.9e-9,
+                             false, {"time", "clk_out", "n0"});
+    values = run("duty " + ring + " clk_out 0.35 1.0e-9 1.9e-9", status);
+    check(status == 0 && values["cycles"] == 1 && std::fabs(values["duty_pct"] - 55) < 1e-4 &&
+              std::fabs(values["duty_error_pct"] - 5) < 1e-4, "tool duty, named column, long high");
+    values = run("duty " + ring + " n0 mid 1.0e-9 1.9e-9", status);
+    check(status == 0 && std::fabs(values["duty_pct"] - 45) < 1e-4 && std::fabs(values["duty_error_pct"] - 5) < 1e-4,
+          "tool duty, named column, short high");
+    run("duty " + ring + " clk_out 0.35 1.0e-9 1.5e-9", status);
+    check(status == 1, "tool duty, one rising edge in the window");
+    run("duty " + folder + "/absent.txt clk_out 0.35 0 1e-9", status);
+    check(status == 1, "tool duty, missing file");
+    run("duty " + cases + "/garbled.txt 1 0.35 0 1e-9", status);
+    check(status == 1, "tool duty, garbled file");
     values = run("phase " + file + " 'v(ref)' 'v(clk)' 0.35 0 4.5e-9", status);
     check(status == 0 && std::fabs(values["phase_error_s"] - 37e-12) < 1e-15, "tool phase, lagging clock");
 
