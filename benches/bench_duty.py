@@ -6,7 +6,7 @@ WORKERS = 1                     # one core per bench under signoff, as the tdc b
 
 # The tdc bench's record run, whose replay margin leaves one whole buffer cycle after the ring's first period.
 # The first cycle is left out because the ring starts from its held operating point. Two cycles agreed within
-# 0.01% at every corner and seed, so one cycle keeps a corner under 6 CPU minutes.
+# 0.02% at every corner and seed, so one cycle keeps a corner under 6 CPU minutes.
 PERIODS = bench_tdc.RECORD_PERIODS
 
 
