@@ -28,6 +28,7 @@ RETIME_LEAD = 6e-12             # a ckv fall up to this long before fref_s still
 # Reset is released before the first reference edge, so the synchroniser lets the ring go on the third
 # clk_ref rise and the seed follows LATENCY + 2 rises later. P after clk_ref rise k comes from the
 # sample of fref_s rise k - 1.
+RESET_RELEASE = loop_deck.EARLY_RESET
 RELEASE_CYCLE = loop_deck.RING_RELEASE_CYCLE
 SEED_CYCLE = RELEASE_CYCLE + 4
 LOCKED_SAMPLES = 8              # samples in lock from the seed's on
@@ -234,7 +235,7 @@ def band_run_timing(found):
     first = hold + loop_deck.RING_START
     last = first + loop_deck.MEASURE
     buffer = measure("phase", data, "xtop.n0", "clk_out", "mid", f"{first:g}", f"{last:g}")
-    early = loop_deck.reference_edge(0) + 0.5e-9
+    early = loop_deck.REFERENCE_DELAY + 0.5e-9
     reference = rises(data, "fref_s", 0, early)
     clock = rises(data, "clk_ref", 0, early)
     release = rises(data, "ring_en_b", hold - 0.1e-9, hold + 0.2e-9, "fall")
@@ -333,13 +334,13 @@ def main(context):
     signals = ["ref_in", "fref_s", "clk_out", "clk_ref", "xtop.n0", "ring_en_b", "locked"] + [f"p{bit}" for bit in range(14)]
     body = "\n".join([
         loop_deck.source_lines(STEP_STEPS * step_s, LAST_SAMPLE + 4 - loop_deck.CLOSE_CYCLES, STEP_EDGE, shift,
-                               RELEASE_CYCLE + 1),
+                               RELEASE_CYCLE + 1, RESET_RELEASE),
         loop_deck.analog_top_lines(),
         loop_deck.initial_lines(context, start_bias),
         loop_deck.logic_lines(logic, mask=mask),
         # KLU takes 17% less CPU than the default solver on this deck (24 ns at tt, same iteration count).
         ".option klu",
-        f".tran 2p {stop:g} 0 {max_step:g}",
+        f".tran 2p {stop:g} 0 {max_step:g} uic",
         loop_deck.write_lines(signals),
     ])
     deck = context.write_deck("loop", body, include=loop_deck.INCLUDES)

@@ -25,12 +25,12 @@ def main(context):
 
     signals = ["ref_in", "fref_s", "clk_out", "clk_ref", "xtop.n0", "align"] + [f"p{bit}" for bit in range(14)]
     body = "\n".join([
-        loop_deck.source_lines(PHASE_STEP_STEPS * step_s, CYCLES),
+        loop_deck.source_lines(PHASE_STEP_STEPS * step_s, CYCLES, reset_release=loop_deck.EARLY_RESET),
         loop_deck.analog_top_lines(),
         loop_deck.initial_lines(context, loop_deck.held_state(context, "held_loop", held, bias)),
         loop_deck.logic_lines(logic, mask=mask),
         ".option klu",
-        f".tran 2p {loop_deck.stop_time(CYCLES):g} 0 {max_step:g}",
+        f".tran 2p {loop_deck.stop_time(CYCLES):g} 0 {max_step:g} uic",
         loop_deck.write_lines(signals),
     ])
     deck = context.write_deck("loop", body, include=loop_deck.INCLUDES)
@@ -54,7 +54,7 @@ def main(context):
 
 def initial_error(data):
     """The largest |P| in the three cycles after the phase step."""
-    start = loop_deck.reference_edge(loop_deck.STEP_CYCLE)
+    start = loop_deck.REFERENCE_DELAY + loop_deck.STEP_CYCLE * loop_deck.REFERENCE_PERIOD
     words = measure("word", data, "clk_ref", "mid", f"{start:g}", f"{start + 3 * loop_deck.REFERENCE_PERIOD:g}", "4",
                     *[f"p{bit}" for bit in range(14)])
     return max(words["word_min"], words["word_max"], key=abs)

@@ -67,7 +67,7 @@ def power_run(context, name, band, code, max_step):
     stop = start + WINDOW
     # Nodes behind open bank and load switches need a DC path for the operating point.
     body = "\n".join([
-        loop_deck.source_lines(cycles=2, held=0),  # the ring runs from the start, at the 250 MHz reference
+        loop_deck.source_lines(cycles=2),
         loop_deck.analog_top_lines(),
         static_codes(level),
         ".option klu rshunt=1e10",

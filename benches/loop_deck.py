@@ -6,12 +6,8 @@ import bench_model
 from spicerun import BenchError, measure, note
 
 REFERENCE_PERIOD = 4e-9
-# The logic only counts the reference edges up to the ring's release, and the deck starts from the held
-# state's operating point, so those edges come 1 ns apart from 0.4 ns on and the ring starts at about 2.4 ns.
-HOLD_DELAY = 0.4e-9             # first source edge
-HOLD_PERIOD = 1e-9              # source edges up to the release
-RING_RELEASE_CYCLE = 2          # clk_ref rise that releases the ring, with reset released before the first
-RESET_RELEASE = 0.2e-9          # before the first reference edge
+REFERENCE_DELAY = 1e-9          # first source edge
+RESET_RELEASE = 6e-9            # mid-cycle, away from clk_ref edges
 CYCLES = 48                     # loop cycles after the loop closes
 CLOSE_CYCLES = 8                # reset, release, latency plus one, seed
 STEP_CYCLE = 9                  # reference edge where the phase step starts, after the seed
@@ -35,7 +31,7 @@ def stop_time(cycles=CYCLES):
 
 def window(cycles=CYCLES):
     """The last 16 reference cycles, where locked and the static phase error are taken."""
-    end = reference_edge(CLOSE_CYCLES + cycles)
+    end = REFERENCE_DELAY + (CLOSE_CYCLES + cycles) * REFERENCE_PERIOD
     return end - 16 * REFERENCE_PERIOD, end
 
 
@@ -183,10 +179,7 @@ print bias_vbp bias_vtop bias_vfloor bias_vw_int bias_vw_main
 def initial_lines(context, bias):
     """Start values: every node of the analog top where a held run has them, else the bias nodes alone.
 
-    The supply is on from the start, so each start value is the node's own voltage. A deck that starts
-    from a held run takes them without uic: ngspice then solves the operating point with these nodes held,
-    which sets the devices' internal nodes too. With uic those start at 0 V, and the bias dipped by up
-    to 95 mV and took about 6 ns to recover (doc/failures/loop_short_hold.md)."""
+    The supply is on from the start, so each start value is the node's own voltage."""
     if "nodes" in bias:
         values = [f"v({name})={value:.6g}" for name, value in bias["nodes"].items()]
     else:
@@ -270,17 +263,16 @@ def read_last_voltages(path):
 # SOURCES
 
 def source_lines(step=0.0, cycles=CYCLES, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None,
-                 reset_release=RESET_RELEASE, held=RING_RELEASE_CYCLE):
+                 reset_release=RESET_RELEASE):
     """Supply, reset and the reference through a kit-device driver inverter with real edges.
 
     From reference edge step_cycle on, every edge comes later by step (s), a phase step that the loop must
     follow; from shift_cycle on, later by shift as well, which places the reference against a ring started
-    earlier. The first held edges come HOLD_PERIOD apart. The driver inverts, so the source falls where
-    ref_in rises."""
+    earlier. The driver inverts, so the source falls where ref_in rises."""
     edge, points = 20e-12, ["0 {vdd}"]
     for cycle in range(CLOSE_CYCLES + cycles + 2):
-        start = reference_edge(cycle, step, step_cycle, shift, shift_cycle, held)
-        middle = start + (HOLD_PERIOD if cycle < held else REFERENCE_PERIOD) / 2
+        start = reference_edge(cycle, step, step_cycle, shift, shift_cycle)
+        middle = start + REFERENCE_PERIOD / 2
         points += [f"{start:.6e} {{vdd}}", f"{start + edge:.6e} 0", f"{middle:.6e} 0", f"{middle + edge:.6e} {{vdd}}"]
     return f"""
 * SUPPLY AND REFERENCE
@@ -292,10 +284,9 @@ vreset reset_n 0 pwl(0 0 {reset_release:g} 0 {reset_release + 20e-12:g} {{vdd}})
 """
 
 
-def reference_edge(cycle, step=0.0, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None, held=RING_RELEASE_CYCLE):
-    """Source time of reference edge cycle: HOLD_PERIOD apart up to edge held, REFERENCE_PERIOD after it."""
-    early = min(cycle, held)
-    time = HOLD_DELAY + early * HOLD_PERIOD + (cycle - early) * REFERENCE_PERIOD
+def reference_edge(cycle, step=0.0, step_cycle=STEP_CYCLE, shift=0.0, shift_cycle=None):
+    """Source time of reference edge cycle."""
+    time = REFERENCE_DELAY + cycle * REFERENCE_PERIOD
     if step and cycle >= step_cycle:
         time += step
     if shift_cycle is not None and cycle >= shift_cycle:
@@ -347,12 +338,15 @@ def judge(context, data, fcw, cycles_column="clk_out", reference_column="fref_s"
 
 # OPEN-LOOP RUNS
 
-# The open-loop runs start as the loop run does, from the held state's operating point, and release the
-# ring on the same clk_ref rise, so the ring starts on the same bias in both.
+# The open-loop runs start as the loop run does, from the held state, and release the ring on the same
+# clk_ref rise. The bias is still recovering from the start then, and the ring runs from the same bias in
+# both.
+RING_RELEASE_CYCLE = 2          # clk_ref rise that releases the ring, with reset released before the first
+EARLY_RESET = 0.8e-9
 CLOCK_LAG = 27e-12              # source edge to clk_ref rise
 BRIDGE_DELAY = 21e-12           # clk_ref rise to ring_en_b's midpoint through the logic and its bridges
 RELEASE_EDGE = 20e-12           # bridge edge
-HOLD_END = HOLD_DELAY + RING_RELEASE_CYCLE * HOLD_PERIOD + CLOCK_LAG + BRIDGE_DELAY - RELEASE_EDGE / 2
+HOLD_END = REFERENCE_DELAY + RING_RELEASE_CYCLE * REFERENCE_PERIOD + CLOCK_LAG + BRIDGE_DELAY - RELEASE_EDGE / 2
 RING_START = 1e-9               # ring start transient before the first measured cycle
 LOAD_SETTLE = 0.5e-9            # proportional loads switched alone
 CODE_SETTLE = 2.5e-9            # the weights' tail after a step of 40 codes
@@ -408,12 +402,12 @@ def open_loop(context, name, settings, max_step, bias, signals=("clk_out",)):
     """clk_out frequency at each setting, from one run of the loop's analog top with the codes held."""
     starts = segment_starts(settings)
     body = "\n".join([
-        source_lines(),
+        source_lines(reset_release=EARLY_RESET),
         analog_top_lines(),
         code_sources(settings),
         initial_lines(context, bias),
         ".option klu",
-        f".tran 2p {starts[-1]:g} 0 {max_step:g}",
+        f".tran 2p {starts[-1]:g} 0 {max_step:g} uic",
         write_lines(list(signals), f"{name}.txt"),
     ])
     deck = context.write_deck(name, body, include=INCLUDES)
