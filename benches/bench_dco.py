@@ -110,7 +110,7 @@ def circuit(context, word, code, sources=None):
     lines += ["", "* RING AND ITS LOADS",
               f"xring {bus('n', 9)} {bus('cap', 8)} {bus('prop', 15)} range0 range1 ring_en vbp vw_main vw_int vdd 0 dco_ring",
               f"xsampler {bus('n', 9)} fref_s {bus('state', 9)} vdd 0 tdc_sampler",
-              "xbuffer n0 clk_out vdd 0 out_buffer",
+              "xbuffer n0 n1 n7 n8 clk_out vdd 0 out_buffer",
               f"Ctile clk_out 0 {TILE_LOAD_F:g}"]
     lines += [f"Cwire_state{bit} state{bit} 0 {{wire_cap}}" for bit in range(9)]
     # Nodes behind off switches need a DC path for the operating point. Source stepping alone found it in a

@@ -112,9 +112,9 @@ RETIME_ITERATIONS = 8
 def retime_deck(context, name, period, ckv_delay):
     lines = bench_model.reference_lines(context, RETIME_REFERENCE_EDGE)
     lines += ["xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
-              f"Vckv ckv_source 0 pulse(0 {context.vdd:.6g} {ckv_delay:.6g} 10p 10p {0.5 * period - 10e-12:.6g} {period:.6g})",
-              "Rckv ckv_source ckv_node 1k", "Cckv ckv_node 0 {wire_cap*wire_scale}",
-              "xbuffer ckv_node clk_out vdd 0 out_buffer",
+              *bench_model.buffer_lines(context.vdd, ckv_delay, period, "ckv_node", lambda net, delay: [
+                  f"V{net} {net}_source 0 pulse(0 {context.vdd:.6g} {delay:.6g} 10p 10p {0.5 * period - 10e-12:.6g} {period:.6g})",
+                  f"R{net} {net}_source {net} 1k", f"C{net} {net} 0 {{wire_cap*wire_scale}}"]),
               f"Ctile clk_out 0 {bench_model.TILE_LOAD * context.param('cap_scale'):.4g}", "Cclk_ref clk_ref 0 {wire_cap}"]
     lines += [line.replace(" ckv ", " clk_out ") for line in bench_model.gate_loads("phase_counter", "ckv", "counter_clock")]
     lines += bench_model.gate_loads("phase_counter", "ckr", "counter_capture")

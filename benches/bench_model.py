@@ -178,7 +178,7 @@ def ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers=F
     # NEXT STAGES
     # n0 drives the real out_buffer into the tile clock root. The samplers are real where their crossing
     # instants are taken (fref_s held low keeps them in precharge) and gate dummies elsewhere.
-    lines += ["xbuffer n0 clk_out vdd 0 out_buffer", f"Ctile clk_out 0 {TILE_LOAD * context.param('cap_scale'):.4g}"]
+    lines += ["xbuffer n0 n1 n7 n8 clk_out vdd 0 out_buffer", f"Ctile clk_out 0 {TILE_LOAD * context.param('cap_scale'):.4g}"]
     if samplers:
         lines += ["Vfref fref_s 0 0", f"xsampler {nodes} fref_s " + " ".join(f"s{i}" for i in range(9)) + " vdd 0 tdc_sampler"]
     else:
@@ -342,6 +342,20 @@ def gate_loads(cell, net, prefix):
         lines.append(f"N{prefix}{index} 0 {net} 0 0 {match[1]} {body}")
     if not lines:
         raise BenchError(f"spice/{cell}.sp has no device gated by {net}")
+    return lines
+
+
+def buffer_lines(vdd, first, period, node, source_lines):
+    """out_buffer driven from a pulse on node, with n1, n7 and n8 as the same pulse at their ring phases.
+
+    source_lines(net, delay) gives the deck's own source and network for one phase. The phases wrap into
+    the first period, so the latch settles during the first cycle, as a ring started from rest would.
+    """
+    lines = source_lines(node, first)
+    phases = {"n1": 10, "n7": 16, "n8": 8}    # rising edges in eighteenths of a period after n0
+    for name, eighteenths in phases.items():
+        lines += source_lines(f"{node}_{name}", (first + eighteenths * period / 18) % period)
+    lines.append(f"xbuffer {node} {node}_n1 {node}_n7 {node}_n8 clk_out vdd 0 out_buffer")
     return lines
 
 

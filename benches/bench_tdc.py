@@ -247,7 +247,7 @@ def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDG
     lines += ["", "* RING, SAMPLER AND BUFFER",
               f"xring {ring} {caps} {props} range0 range1 ring_en vbp vw_main vw_int vdd 0 dco_ring",
               f"xsampler {ring} fref_s {states} vdd 0 tdc_sampler",
-              "xbuffer n0 clk_out vdd 0 out_buffer",
+              "xbuffer n0 n1 n7 n8 clk_out vdd 0 out_buffer",
               "xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
               f"Ctile clk_out 0 {TILE_LOAD_F:g}",
               "Cwire_fref_s fref_s 0 {wire_cap*wire_scale}"]

@@ -18,18 +18,15 @@ Xring n0 n1 n2 n3 n4 n5 n6 n7 n8 vbp vdd 0 ring_stand_in
 .ic v(n0)={vsup} v(n1)=0 v(n2)={vsup} v(n3)=0 v(n4)={vsup} v(n5)=0 v(n6)={vsup} v(n7)=0 v(n8)=0
 
 * DEVICE UNDER TEST
-Xbuffer n0 ckv vdd 0 out_buffer
+Xbuffer n0 n1 n7 n8 ckv vdd 0 out_buffer
 
 * NODE DUMMIES
-* every other node carries the buffer's first inverter, as in the ring
-Xdummy1 n1 d1 vdd 0 bench_inverter
+* the nodes that the buffer does not load carry its 2:2 input, as in the ring
 Xdummy2 n2 d2 vdd 0 bench_inverter
 Xdummy3 n3 d3 vdd 0 bench_inverter
 Xdummy4 n4 d4 vdd 0 bench_inverter
 Xdummy5 n5 d5 vdd 0 bench_inverter
 Xdummy6 n6 d6 vdd 0 bench_inverter
-Xdummy7 n7 d7 vdd 0 bench_inverter
-Xdummy8 n8 d8 vdd 0 bench_inverter
 
 * CLOCK ROOT LOAD
 Cclkroot ckv 0 {20f*cap_scale}

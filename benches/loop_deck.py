@@ -502,9 +502,10 @@ def alignment_deck(context, name, rise, path="xalign_path clk_out fref_s align v
     first = rise - period * math.ceil((rise - 0.05e-9) / period)
     lines = bench_model.reference_lines(context, ALIGN_EDGE)
     lines += ["xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
-              f"Vckv ckv_source 0 pulse(0 {vdd:.6g} {first:.6g} 10p 10p {0.5 * period - 10e-12:.6g} {period:.6g})",
-              "Rckv ckv_source n0 1k", "Cn0 n0 0 {wire_cap*wire_scale}",
-              "xbuffer n0 clk_out vdd 0 out_buffer", f"Ctile clk_out 0 {TILE_LOAD:g}",
+              *bench_model.buffer_lines(vdd, first, period, "n0", lambda net, delay: [
+                  f"V{net} {net}_source 0 pulse(0 {vdd:.6g} {delay:.6g} 10p 10p {0.5 * period - 10e-12:.6g} {period:.6g})",
+                  f"R{net} {net}_source {net} 1k", f"C{net} {net} 0 {{wire_cap*wire_scale}}"]),
+              f"Ctile clk_out 0 {TILE_LOAD:g}",
               "Cfref_s fref_s 0 {wire_cap*wire_scale}", "Cckr ckr 0 {wire_cap}"]
     lines += [line.replace(" ckv ", " clk_out ") for line in bench_model.gate_loads("phase_counter", "ckv", "counter_clock")]
     lines += bench_model.gate_loads("phase_counter", "ckr", "counter_capture")

@@ -53,7 +53,7 @@ xring n0 n1 n2 n3 n4 n5 n6 n7 n8 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 prop0 p
 xsampler n0 n1 n2 n3 n4 n5 n6 n7 n8 fref_s state0 state1 state2 state3 state4 state5 state6 state7 state8 vdd vss tdc_sampler
 
 * CLOCK PATH
-xbuffer n0 clk_out vdd vss out_buffer
+xbuffer n0 n1 n7 n8 clk_out vdd vss out_buffer
 xretime ref_in clk_out fref_s ckr clk_ref vdd vss ref_retime
 xcounter clk_out ckr count0 count1 count2 count3 count4 vdd vss phase_counter
 

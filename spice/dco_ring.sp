@@ -632,12 +632,8 @@ Nhold7 n7 vss vss vss nmos_lvt l=20n nfin=16
 Nhold8 n8 hold vss vss nmos_lvt l=20n nfin=16 $ 16 fins hold the node at 0.14 to 0.40 V against the 48-fin load, which is static at every code
 
 * OUTPUT BUFFER DUMMIES
-* n0 drives the real out_buffer outside the ring. Each dummy output carries 12 fins of gate, like the
-* buffer's second inverter, so it switches at a realistic rate and not in a fraction of a picosecond.
-Nbuffer_p1 buffer1 n1 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n1 buffer1 n1 vss vss nmos_lvt l=20n nfin=2
-Nbuffer_load1 vss buffer1 vss vss nmos_lvt l=20n nfin=12
-Cwire_buffer1 buffer1 vss {wire_cap}
+* n0, n1, n7 and n8 drive the real out_buffer outside the ring, 2 fins a side each. Each dummy output carries
+* 12 fins of gate so it switches at a realistic rate and not in a fraction of a picosecond.
 Nbuffer_p2 buffer2 n2 vdd vdd pmos_lvt l=20n nfin=2
 Nbuffer_n2 buffer2 n2 vss vss nmos_lvt l=20n nfin=2
 Nbuffer_load2 vss buffer2 vss vss nmos_lvt l=20n nfin=12
@@ -658,12 +654,4 @@ Nbuffer_p6 buffer6 n6 vdd vdd pmos_lvt l=20n nfin=2
 Nbuffer_n6 buffer6 n6 vss vss nmos_lvt l=20n nfin=2
 Nbuffer_load6 vss buffer6 vss vss nmos_lvt l=20n nfin=12
 Cwire_buffer6 buffer6 vss {wire_cap}
-Nbuffer_p7 buffer7 n7 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n7 buffer7 n7 vss vss nmos_lvt l=20n nfin=2
-Nbuffer_load7 vss buffer7 vss vss nmos_lvt l=20n nfin=12
-Cwire_buffer7 buffer7 vss {wire_cap}
-Nbuffer_p8 buffer8 n8 vdd vdd pmos_lvt l=20n nfin=2
-Nbuffer_n8 buffer8 n8 vss vss nmos_lvt l=20n nfin=2
-Nbuffer_load8 vss buffer8 vss vss nmos_lvt l=20n nfin=12
-Cwire_buffer8 buffer8 vss {wire_cap}
 .ends
