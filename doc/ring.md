@@ -6,7 +6,7 @@ The frequency is set in two ways. An 8-bit binary capacitor bank on every main n
 
 | Port | Role |
 |---|---|
-| n0 ... n8 | main nodes, to the sampler (every node) and the out_buffer (n0) |
+| n0 ... n8 | main nodes, to the sampler (every node) and the out_buffer (n0, n1, n7 and n8) |
 | cap0 ... cap7 | bank word, bit 0 first |
 | prop0 ... prop14 | proportional switches, high connects the load |
 | range0, range1 | thermometer range: both low 1 unit, range0 high 3 units, both high 9 units behind every switch |
@@ -33,7 +33,7 @@ benches/nor3.sp drives three stages with shorted inputs through two shaping stag
 
 ## Node loads
 
-Every main node carries the same fixed loads: the wire, the two sampler inputs, the out_buffer first inverter or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 14-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
+Every main node carries the same fixed loads: the wire, the two sampler inputs, a 2:2 out_buffer input or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 14-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
 
 Each bank capacitor sits behind a transmission gate, and a 1-fin NMOS holds it at ground while its bit is off. The gates' PMOS halves take the inverted bits from eight static inverters in dco_ring. With an NMOS alone the capacitor dropped out of the top of the swing by an amount that moved with the corner, and the fine range then spread from 4% to 29% over the words at ss (doc/failures/bank_nmos_dropout.md). A floating off capacitor stopped ring runs at ff, which the hold-off device avoids.
 
@@ -76,7 +76,7 @@ The frequencies in the comments of the table come from the fit and only set the 
 
 ## DCO bench
 
-benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both weight_dac strings, a logic_driver on every code input, the tdc_sampler on all nine nodes with fref_s held low, and the out_buffer on n0 with 20 fF of clock root. No ideal source sits between two blocks, and the only sources are the supply and the driver inputs. A block that can not be instantiated fails the bench. The filter bypass is open, as in closed loop, and each transient starts from the held operating point, so vbp is settled through the filter resistor with its leakage drop.
+benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both weight_dac strings, a logic_driver on every code input, the tdc_sampler on all nine nodes with fref_s held low, and the out_buffer on n0, n1, n7 and n8 with 20 fF of clock root. No ideal source sits between two blocks, and the only sources are the supply and the driver inputs. A block that can not be instantiated fails the bench. The filter bypass is open, as in closed loop, and each transient starts from the held operating point, so vbp is settled through the filter resistor with its leakage drop.
 
 Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). Bands 0, 16 and 31 run first, for a length taken from the table's typical frequency and a speed estimate for the corner, which leaves room for a third period in some windows. Every other window predicts its period from them, as their frequency over the table's typical one at the same code on a parabola over the band index. On the windows of the runs of a635a1a the parabola came within 2.8% of the ring at every corner, where a line between the neighbouring detail bands put bands 21 to 27 at ss up to 4.5% too fast. A predicted window stops 2.75 predicted periods after the release, with 3% of margin, so its count takes exactly two periods. One that ends before its third rising edge is run again for the estimated length. The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
 
