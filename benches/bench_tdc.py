@@ -536,6 +536,20 @@ def next_setting(tried, band, slopes, typical):
     return nearest, aim(nearest)
 
 
+def bracket_setting(tried, band):
+    """Midpoint of the closest pair of codes in band whose runs lie either side of the target, or (band, None).
+
+    Under mismatch f(I) can step back at a DAC carry, and the slope line then aims at a code already run.
+    """
+    runs = sorted((key[1], frequency) for key, frequency in tried.items() if key[0] == band)
+    pairs = [(high[0] - low[0], low[0], high[0]) for low, high in zip(runs, runs[1:])
+             if (low[1] - TARGET_HZ) * (high[1] - TARGET_HZ) < 0 and high[0] - low[0] > 1]
+    if not pairs:
+        return band, None
+    _, low, high = min(pairs)
+    return band, (low + high) // 2
+
+
 def tune_ring(context, tag, band, integral, mismatch, tuning_first=True, periods=RECORD_PERIODS, probes=()):
     """The ring run, moved in I, and in band where I leaves the span, until it lies within 1% of 3.0 GHz.
     The first run is a tuning run unless tuning_first is off, and record runs follow."""
@@ -564,6 +578,8 @@ def tune_ring(context, tag, band, integral, mismatch, tuning_first=True, periods
                 return ring
         band, integral = next_setting(tried, band, CODE_SLOPES[context.corner], typical)
         if (band, integral) in recorded:
+            band, integral = bracket_setting(tried, band)
+        if integral is None:
             break
         tuning = False
     raise BenchError(f"{tag}: did not come within 1% of 3.0 GHz in {runs} runs "
