@@ -542,6 +542,8 @@ def bracket_setting(tried, band):
     Under mismatch f(I) can step back at a DAC carry, and the slope line then aims at a code already run.
     """
     runs = sorted((key[1], frequency) for key, frequency in tried.items() if key[0] == band)
+    if any(not frequency > 0 for _, frequency in runs):
+        raise BenchError(f"band {band}: a tuning run gave no frequency")
     pairs = [(high[0] - low[0], low[0], high[0]) for low, high in zip(runs, runs[1:])
              if (low[1] - TARGET_HZ) * (high[1] - TARGET_HZ) < 0 and high[0] - low[0] > 1]
     if not pairs:

@@ -401,6 +401,20 @@ raises(lambda: bench_power.next_setting({}, 23), "power search without a run", "
 raises(lambda: bench_power.next_setting({(23, 73): math.nan}, 23), "power search with a garbled frequency", "no frequency")
 raises(lambda: bench_power.next_setting({(22, 73): 2.9e9}, 23), "power search without a run in the band", "band 23")
 
+# TUNING BRACKET
+import bench_tdc  # noqa: E402
+
+stepped = {(23, 69): 2.863e9, (24, 56): 2.931e9, (24, 72): 2.970e9, (24, 78): 3.076e9, (24, 84): 3.045e9}
+check(bench_tdc.bracket_setting(stepped, 24) == (24, 75), "a step back at a carry bisects the closest bracket")
+check(bench_tdc.bracket_setting(dict(reversed(list(stepped.items()))), 24) == (24, 75), "bracket in the other order")
+check(bench_tdc.bracket_setting({(24, 72): 2.97e9, (24, 78): 3.08e9, (24, 90): 2.9e9}, 24) == (24, 75),
+      "the narrower of two brackets")
+check(bench_tdc.bracket_setting({(24, 72): 2.9e9, (24, 73): 3.1e9}, 24) == (24, None), "adjacent codes leave nothing to try")
+check(bench_tdc.bracket_setting({(24, 72): 2.9e9, (24, 80): 2.95e9}, 24) == (24, None), "no bracket")
+check(bench_tdc.bracket_setting(stepped, 23) == (23, None), "runs of another band are left out")
+raises(lambda: bench_tdc.bracket_setting({(24, 72): 2.9e9, (24, 80): math.nan}, 24), "bracket with a garbled frequency",
+       "no frequency")
+
 os.system(f"rm -rf '{scratch}'")
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
