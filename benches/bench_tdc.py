@@ -127,9 +127,12 @@ def devices(cells, instances, prefix=""):
 
 
 def offsets(device_list, seed):
-    """{path: threshold offset} with sigma 20 mV/sqrt(nfin), drawn in sorted order of the paths."""
-    draw = random.Random(seed)
-    return {path: draw.gauss(0.0, SIGMA_ONE_FIN / fins ** 0.5) for path, fins in sorted(device_list)}
+    """{path: threshold offset} with sigma 20 mV/sqrt(nfin).
+
+    Each device draws from its own stream, named by seed and path, so a device added to or taken from the
+    netlist leaves the offsets of every other device as they were.
+    """
+    return {path: random.Random(f"{seed}:{path}").gauss(0.0, SIGMA_ONE_FIN / fins ** 0.5) for path, fins in device_list}
 
 
 def alter_lines(shifts):

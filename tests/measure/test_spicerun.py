@@ -415,6 +415,16 @@ check(bench_tdc.bracket_setting(stepped, 23) == (23, None), "runs of another ban
 raises(lambda: bench_tdc.bracket_setting({(24, 72): 2.9e9, (24, 80): math.nan}, 24), "bracket with a garbled frequency",
        "no frequency")
 
+# MISMATCH DRAW
+devices = [("xring.nstage0", 2), ("xbuffer.nfirst", 2), ("xsampler.nplus0", 8)]
+first = bench_tdc.offsets(devices, 1)
+check(first == bench_tdc.offsets(devices, 1), "one seed gives the same offsets twice")
+check(first == bench_tdc.offsets(list(reversed(devices)), 1), "offsets do not depend on the device order")
+check(all(first[path] != bench_tdc.offsets(devices, 2)[path] for path, _ in devices), "two seeds give different offsets")
+fewer = bench_tdc.offsets([device for device in devices if device[0] != "xbuffer.nfirst"], 1)
+check(all(fewer[path] == first[path] for path in fewer), "removing a device leaves the other offsets")
+check(abs(bench_tdc.offsets([("x.n", 4)] * 1, 3)["x.n"]) < 0.05, "a 4-fin offset within 5 sigma")
+
 os.system(f"rm -rf '{scratch}'")
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
