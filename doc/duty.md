@@ -1,16 +1,31 @@
 # Duty cycle of clk_out
 
-clk_out is n0 buffered by out_buffer, four inverters in fanout three (2, 6, 18 and 54 fins each side) into 20 fF of tile clock root. The first inverter is a 2:2 pair, the same as the dummy that the ring puts on every other node. Its threshold sits below the node's mid-swing, so it sees a rising n0 early and a falling n0 late, and clk_out stays high for more than half a period.
+clk_out takes both of its edges from rising ring nodes, so neither the threshold of a gate nor the shape of a node edge sets its duty cycle. out_buffer sets a latch on the n0 rise and resets it halfway between the n8 and n1 rises, which fall 8 and 10 eighteenths of a period after n0. The latch drives four inverters in fanout three (2, 6, 18 and 54 fins a side) into 20 fF of tile clock root.
+
+| Port | Use |
+|---|---|
+| n0 | set, through a NAND with n7 |
+| n7 | ends the set pulse 7/18 of a period after the n0 rise |
+| n8, n1 | reset, through two inverters with a shared output |
+| out | clk_out |
+
+Each input takes 2 fins a side, the same gate load as the buffer dummy that the ring places on n2 to n6, so the TDC still sees nine evenly loaded nodes.
+
+The set pulse is low while n0 and n7 are both high, and the latch pull-down sits in series with a device gated by the set node, so set and reset never fight. Between the pulses a 1-fin keeper holds the latch.
+
+The shared node of the n8 and n1 inverters does not cross at the midpoint of the two rises, because n1 only falls to about 0.10 V and its PMOS is weaker than the rising n8's NMOS. The set path through the stacked NAND is also slower than the reset path. We balanced the two with two extra inverters in the reset path and a 3-fin set device in the pull-down stack. The balance rests on gate delays, so it must be checked at every corner, and it holds only near 3.0 GHz (a replay of the tt nodes stretched to 1.5 GHz gave 48.6%). doc/failures/buffer_threshold_duty.md describes the inverter chain that this buffer replaced.
 
 ## Duty bench
 
-benches/bench_duty.py reuses the tdc bench's ring run. The real dco_ring runs with bias_mirror, both weight_dac, a logic_driver on every code input, the tdc_sampler on every node, and out_buffer into the tile clock root and ref_retime's clock input. The nominal ring runs at the corner's preset codes, and each of the 8 mismatch seeds (a threshold offset on every device, sigma 20 mV/sqrt(nfin), seeds 1 to 8) is tuned to within 1% of 3.0 GHz from those codes, as the tdc bench tunes it. Nothing is trimmed.
+benches/bench_duty.py reuses the tdc bench's ring run. The real dco_ring runs with bias_mirror, both weight_dac, a logic_driver on every code input, the tdc_sampler on every node, and out_buffer into the tile clock root and ref_retime's clock input. The nominal ring runs at the corner's preset codes. Each of the 8 mismatch seeds (a threshold offset on every device, sigma 20 mV/sqrt(nfin), seeds 1 to 8) is tuned from the nominal codes to within 1% of 3.0 GHz, as the tdc bench tunes it. Nothing is trimmed.
 
-The duty cycle is read by caiven_measure at vdd/2 over the first whole clk_out cycle that rises after the ring's first period, because the ring starts from its held operating point. n0's own duty at its mid-swing is read over the same window for comparison.
+The offsets are drawn in the sorted order of the device paths, so adding a device changes the sample of every seed. The seeds of the two buffers below are therefore different samples and are compared only by their spread.
+
+The ring starts from its held operating point, so the first period is left out. caiven_measure reads the duty cycle of clk_out at vdd/2 over the one whole cycle that follows, and n0's own duty at its mid-swing over the same window. An earlier version of the bench read two cycles, and the two agreed within 0.02% at every corner and seed (commit 3f98772).
 
 | Figure | Meaning |
 |---|---|
-| error_pct | largest \|duty - 50%\| over seeds 1 to 8 (the specification's duty row) |
+| error_pct | largest \|duty - 50%\| over seeds 1 to 8 (the duty row) |
 | worst_seed | the seed that gives it |
 | duty_nominal_pct | clk_out duty of the ring without mismatch |
 | n0_duty_nominal_pct | n0 duty at its own mid-swing, without mismatch |
@@ -18,16 +33,26 @@ The duty cycle is read by caiven_measure at vdd/2 over the first whole clk_out c
 | frequency_ghz | ring frequency of the worst seed |
 | cpu_seconds | ngspice CPU of the bench |
 
-The CPU of every ngspice run is printed as a note, and duty.csv in the run folder holds every seed.
+Every ngspice run prints its CPU time as a note, and duty.csv in the run folder holds every seed.
 
-## Figures of the inverter chain
+## Figures
 
-Duty bench, standalone, schematic, commit 3f98772. That bench read two clk_out cycles, and the two agreed within 0.02% at every corner and seed, so the bench now reads one.
+Duty bench, schematic, latch buffer.
 
-| Corner | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
-|---|---|---|---|---|---|
-| tt | 54.03% at 3.024 GHz | 49.94% | 51.90 to 57.40% | 7.40% (6) | 347 s |
-| ss | 54.22% at 2.990 GHz | 49.78% | 51.61 to 58.08% | 8.08% (6) | 395 s |
-| ff | 53.47% at 3.023 GHz | 49.66% | 51.61 to 56.43% | 6.43% (6) | 378 s |
+| Corner | Commit | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
+|---|---|---|---|---|---|---|
+| tt | 00e4530 | 49.62% at 3.025 GHz | 49.96% | 48.73 to 51.06% | 1.27% (1) | 421 s |
 
-The row asks for at most 3% at every corner, so the chain fails it by a factor of two to three. Mismatch moves clk_out by -2.1% to +4.0% from its nominal figure, about twice as much as it moves n0 itself (-1.1% to +1.5%), because an offset of the first inverter's threshold moves the two edges in opposite directions. Centring that threshold on the mid-swing would leave seed 6 near 53 to 54% at ss, so the chain needs another topology (doc/failures/buffer_threshold_duty.md).
+The row asks for at most 3% at every corner and the stretch row for 1.5%.
+
+A replay of the recorded tt nodes of the nominal ring into the buffer alone, with 20 mismatch draws of its own devices only, gave a sigma of 0.85%. The four 2-fin input devices on n0, n8 and n1 each move the duty by about 0.35% per sigma, because a 14 mV offset shifts their crossing by 1.3 ps on a 10.5 mV/ps node edge. Larger input devices would need larger dummies on every node.
+
+Duty bench, schematic, inverter chain (the previous buffer).
+
+| Corner | Commit | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
+|---|---|---|---|---|---|---|
+| tt | bdf0ac6 | 54.03% at 3.024 GHz | 49.94% | 51.90 to 57.40% | 7.40% (6) | 301 s |
+| ss | 3f98772, two cycles | 54.22% at 2.990 GHz | 49.78% | 51.61 to 58.08% | 8.08% (6) | 395 s |
+| ff | 3f98772, two cycles | 53.47% at 3.023 GHz | 49.66% | 51.61 to 56.43% | 6.43% (6) | 378 s |
+
+At tt mismatch moved clk_out by -2.1% to +3.4% from its nominal figure, more than twice as far as it moved n0 itself (-1.1% to +1.5%).
