@@ -45,7 +45,7 @@ Duty bench, schematic, latch buffer.
 
 The row asks for at most 3% at every corner and the stretch row for 1.5%.
 
-A replay of the recorded tt nodes of the nominal ring into the buffer alone, with 20 mismatch draws of its own devices only, gave a sigma of 0.85%. The four 2-fin input devices on n0, n8 and n1 each move the duty by about 0.35% per sigma, because a 14 mV offset shifts their crossing by 1.3 ps on a 10.5 mV/ps node edge. Larger input devices would need larger dummies on every node.
+Most of the spread comes from the buffer's own inputs. We replayed the recorded tt nodes of the nominal ring into the buffer alone (a scratch deck, not a project bench, schematic of 15dbd6e) with 20 draws of offsets on its own devices, which gave a sigma of 0.85%. The devices that time the edges (the NMOS on n0 and n8 and the PMOS on n1) have 2 fins, and each moves the duty by 0.3 to 0.4% per sigma, because a 14 mV offset shifts its crossing by about 1.3 ps on a 10.5 mV/ps node edge. Larger input devices would need larger dummies on every node.
 
 Duty bench, schematic, inverter chain (the previous buffer).
 
