@@ -13,7 +13,7 @@ Each input takes 2 fins a side, the same gate load as the buffer dummy that the 
 
 The set pulse is low while n0 and n7 are both high, and the latch pull-down sits in series with a device gated by the set node, so set and reset never fight. Between the pulses a 1-fin keeper holds the latch.
 
-The shared node of the n8 and n1 inverters does not cross at the midpoint of the two rises, because n1 only falls to about 0.10 V and its PMOS is weaker than the rising n8's NMOS. The set path through the stacked NAND is also slower than the reset path. We balanced the two with two extra inverters in the reset path and a 3-fin set device in the pull-down stack. The balance rests on gate delays, so it must be checked at every corner, and it holds only near 3.0 GHz (a replay of the tt nodes stretched to 1.5 GHz gave 48.6%). doc/failures/buffer_threshold_duty.md describes the inverter chain that this buffer replaced.
+The shared node of the n8 and n1 inverters does not cross at the midpoint of the two rises, because n1 only falls to about 0.10 V and its PMOS is weaker than the rising n8's NMOS. The set path through the stacked NAND is also slower than the reset path. We balanced the two with two extra inverters in the reset path and a 3-fin set device in the pull-down stack. The balance rests on gate delays, so it must be checked at every corner, and it was set at 3.0 GHz. A replay of the tt ring nodes stretched in time to 1.5 GHz gave 48.6% (a scratch deck, not a project bench). doc/failures/buffer_threshold_duty.md describes the inverter chain that this buffer replaced.
 
 ## Duty bench
 
