@@ -42,6 +42,7 @@ Duty bench, schematic, latch buffer.
 | Corner | Commit | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
 |---|---|---|---|---|---|---|
 | tt | 00e4530 | 49.62% at 3.025 GHz | 49.96% | 48.73 to 51.06% | 1.27% (1) | 421 s |
+| ss | 00e4530 | 49.25% at 2.993 GHz | 49.79% | 48.37 to 50.76% | 1.63% (1) | 449 s |
 
 The row asks for at most 3% at every corner and the stretch row for 1.5%.
 
