@@ -43,8 +43,9 @@ Duty bench, schematic, latch buffer.
 |---|---|---|---|---|---|---|
 | tt | 00e4530 | 49.62% at 3.025 GHz | 49.96% | 48.73 to 51.06% | 1.27% (1) | 421 s |
 | ss | 00e4530 | 49.25% at 2.993 GHz | 49.79% | 48.37 to 50.76% | 1.63% (1) | 449 s |
+| ff | 00e4530 | no figure, the nominal ring found no operating point | | | | |
 
-The row asks for at most 3% at every corner and the stretch row for 1.5%.
+The row asks for at most 3% at every corner and the stretch row for 1.5%. Both tt and ss meet the row, and ss misses the stretch by 0.13%. Without mismatch the buffer sits 0.38% (tt) and 0.75% (ss) below 50%, so a reset about 1 ps later would likely bring ss inside the stretch at a small cost at tt. The ff run is described in doc/failures/duty_ff_operating_point.md.
 
 Most of the spread comes from the buffer's own inputs. We replayed the recorded tt nodes of the nominal ring into the buffer alone (a scratch deck, not a project bench, schematic of 15dbd6e) with 20 draws of offsets on its own devices, which gave a sigma of 0.85%. The devices that time the edges (the NMOS on n0 and n8 and the PMOS on n1) have 2 fins, and each moves the duty by 0.3 to 0.4% per sigma, because a 14 mV offset shifts its crossing by about 1.3 ps on a 10.5 mV/ps node edge. Larger input devices would need larger dummies on every node.
 
