@@ -2,6 +2,14 @@
 
 With the latch buffer the duty bench stopped at ff before its first seed (duty bench, ff, 00e4530, schematic). The nominal ring at the ff preset codes found no operating point: dynamic gmin stepping, true gmin stepping and source stepping all failed, with singular-matrix warnings on the drains of the ring's buffer and in_int dummies and of a weight_dac branch, and the transient stopped on "timestep too small" at cap0. The same bench ran at tt and ss.
 
-The latch is the only bistable loop that this change added, and at the held ring state both of its drives are off. A nodeset of 0 V on the latch node did not help, however (an operating point run of the same deck), so the latch alone does not explain it.
+We ran the operating point of the failing deck alone, varied by hand (scratch decks, ff, schematic):
 
-The cause is not yet found. The next steps are an operating point run of the deck at bdf0ac6 at ff, to see whether the inverter chain passed at this version of the bench, and one with the ring's former dummies on n1, n7 and n8 and the latch left out.
+| Deck | Operating point |
+|---|---|
+| bdf0ac6 ring and inverter chain | found in 7 s |
+| new ring, inverter chain, 2:2 dummies with 12-fin loads on n1, n7 and n8 | found |
+| new ring and latch buffer | not found |
+| the same with a nodeset of 0 V on the latch node | not found |
+| the same without the keeper | not found, stopped by hand in gmin stepping |
+
+So the ring's changed dummies are not the cause, and neither is the keeper's bistable loop. The buffer's other nodes are the next suspects, with a nodeset on every buffer node at its held value (set, reset_b, reset_d2 and b1 high, the others low) as the first try. Until a fix is found the duty row has no ff figure, and every bench that runs the ring at ff with out_buffer is likely to stop the same way.
