@@ -11,5 +11,6 @@ We ran the operating point of the failing deck alone, varied by hand (scratch de
 | new ring and latch buffer | not found |
 | the same with a nodeset of 0 V on the latch node | not found |
 | the same without the keeper | not found, stopped by hand in gmin stepping |
+| the same with a nodeset on every buffer node at its held value | not found, stopped by hand in source stepping |
 
-So the ring's changed dummies are not the cause, and neither is the keeper's bistable loop. The buffer's other nodes are the next suspects, with a nodeset on every buffer node at its held value (set, reset_b, reset_d2 and b1 high, the others low) as the first try. Until a fix is found the duty row has no ff figure, and every bench that runs the ring at ff with out_buffer is likely to stop the same way.
+So the ring's changed dummies are not the cause, and neither is the keeper's bistable loop nor the starting guess of the buffer's nodes. Note that the failing runs warn on nodes outside the buffer, so the buffer may be changing the path that gmin and source stepping take through the whole circuit. Until a fix is found the duty row has no ff figure, and every bench that runs the ring at ff with out_buffer is likely to stop the same way.
