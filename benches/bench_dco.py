@@ -115,7 +115,7 @@ def circuit(context, word, code, sources=None):
     lines += [f"Cwire_state{bit} state{bit} 0 {{wire_cap}}" for bit in range(9)]
     # Nodes behind off switches need a DC path for the operating point. Source stepping alone found it in a
     # fifth of the iterations at tt, but at ff its point stopped the first time step of the transient.
-    lines.append(".option rshunt=1e10")
+    lines += [".option rshunt=1e10", spicerun.latch_start()]
     return lines
 
 
@@ -140,7 +140,7 @@ def reference_point(context, word, code):
         if key not in _references:
             name = f"held_i{code}"
             control = [".control", "op", f"print all > {name}.txt", ".endc"]
-            deck = context.write_deck(name, "\n".join(circuit(context, word, code) + control),
+            deck = context.write_deck(name, "\n".join(circuit(context, word, code) + [spicerun.latch_source()] + control),
                                       include=("dco_ring.sp", "tdc_sampler.sp"))
             context.run_ngspice(deck, minutes=20)
             _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))

@@ -185,7 +185,7 @@ def ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers=F
         fins = input_pair_fins()
         for i in range(9):
             lines += [f"Nsample_plus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}", f"Nsample_minus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}"]
-    lines.append(".option rshunt=1e10")
+    lines += [".option rshunt=1e10", spicerun.latch_start()]
     return lines
 
 
@@ -209,7 +209,7 @@ def held_point(context, word, code, vbp, levels, real=False):
         if key not in _references:
             name = f"held_i{code}" + ("_real" if real else "")
             control = [".control", "op", f"print all > {name}.txt", ".endc"]
-            circuit = ring_circuit(context, word, code, 7, 0, vbp, levels, real=real)
+            circuit = ring_circuit(context, word, code, 7, 0, vbp, levels, real=real) + [spicerun.latch_source()]
             deck = context.write_deck(name, "\n".join(circuit + control), include=("dco_ring.sp",))
             context.run_ngspice(deck, minutes=20)
             _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))

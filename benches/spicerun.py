@@ -344,6 +344,19 @@ def measure(kind, *arguments):
 
 # OPERATING POINTS
 
+# With the ring held, n7, n1 and n8 are low, so neither set nor reset of out_buffer is on and only its keeper
+# holds the latch. The operating point then has three solutions, the middle one with the latch and the whole
+# inverter chain at mid-supply, and at ff gmin and source stepping found none of them. A transient holds the
+# latch high through .ic while ngspice solves its start, and an operating point holds it with a source. High
+# is where gmin stepping left it at tt and ss.
+def latch_start(instance="xbuffer"):
+    return f".ic v({instance}.latch)={{vdd}}"
+
+
+def latch_source(instance="xbuffer"):
+    return f"Vlatch_held {instance}.latch 0 {{vdd}}"
+
+
 def operating_point(path):
     """Node voltages from ngspice 'print all' after op. Device-internal nodes (name#...) are left out."""
     path = Path(path)
