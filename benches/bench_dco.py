@@ -132,18 +132,15 @@ _lock = threading.Lock()
 
 
 def reference_point(context, word, code):
-    """Node voltages of the held ring at one weight code, from one operating point found by gmin stepping."""
+    """Node voltages of the held ring at one weight code, from spicerun.held_point."""
     key = (str(context.folder), code)
     with _lock:
         lock = _reference_locks.setdefault(key, threading.Lock())
     with lock:
         if key not in _references:
             name = f"held_i{code}"
-            control = [".control", "op", f"print all > {name}.txt", ".endc"]
-            deck = context.write_deck(name, "\n".join(circuit(context, word, code) + [spicerun.latch_source()] + control),
-                                      include=("dco_ring.sp", "tdc_sampler.sp"))
-            context.run_ngspice(deck, minutes=20)
-            _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))
+            _references[key] = spicerun.held_point(context, name, circuit(context, word, code),
+                                                   ("dco_ring.sp", "tdc_sampler.sp"))
         return _references[key]
 
 

@@ -208,11 +208,8 @@ def held_point(context, word, code, vbp, levels, real=False):
     with lock:
         if key not in _references:
             name = f"held_i{code}" + ("_real" if real else "")
-            control = [".control", "op", f"print all > {name}.txt", ".endc"]
-            circuit = ring_circuit(context, word, code, 7, 0, vbp, levels, real=real) + [spicerun.latch_source()]
-            deck = context.write_deck(name, "\n".join(circuit + control), include=("dco_ring.sp",))
-            context.run_ngspice(deck, minutes=20)
-            _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))
+            circuit = ring_circuit(context, word, code, 7, 0, vbp, levels, real=real)
+            _references[key] = spicerun.held_point(context, name, circuit, ("dco_ring.sp",))
         return _references[key]
 
 

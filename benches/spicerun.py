@@ -357,6 +357,32 @@ def latch_source(instance="xbuffer"):
     return f"Vlatch_held {instance}.latch 0 {{vdd}}"
 
 
+# out_buffer's nodes with the ring held and the latch high, as fractions of vdd
+HELD_BUFFER = {"set": 1, "reset_b": 1, "reset_d1": 0, "reset_d2": 1, "reset": 0, "latch_stack": 0,
+               "b1": 0, "b2": 1, "b3": 0}
+
+
+def held_point(context, name, circuit, include, output="clk_out"):
+    """Node voltages of a held ring deck whose out_buffer is the top-level instance xbuffer on output.
+
+    At ff gmin and source stepping found no point for some codes even with the latch held. The ring without
+    the buffer converges, so its point and the buffer's held levels start Newton on the whole deck, which
+    then needs no stepping."""
+    bare = [line for line in circuit if "xbuffer" not in line.lower()]
+    if len(bare) == len(circuit):
+        raise BenchError(f"{name}: the deck has no out_buffer instance xbuffer")
+    control = [".control", "op", f"print all > {name}_bare.txt", ".endc"]
+    context.run_ngspice(context.write_deck(f"{name}_bare", "\n".join(bare + control), include=include), minutes=20)
+    guess = operating_point(context.path(f"{name}_bare.txt"))
+    guess.update({f"xbuffer.{net}": level * context.vdd for net, level in HELD_BUFFER.items()})
+    guess[output.lower()] = context.vdd
+    nodeset = [f".nodeset v({net})={value:.7g}" for net, value in guess.items()]
+    control = [".control", "op", f"print all > {name}.txt", ".endc"]
+    deck = context.write_deck(name, "\n".join(circuit + [latch_source()] + nodeset + control), include=include)
+    context.run_ngspice(deck, minutes=20)
+    return operating_point(context.path(f"{name}.txt"))
+
+
 def operating_point(path):
     """Node voltages from ngspice 'print all' after op. Device-internal nodes (name#...) are left out."""
     path = Path(path)
