@@ -19,9 +19,9 @@ The shared node of the n8 and n1 inverters does not cross at the midpoint of the
 
 benches/bench_duty.py reuses the tdc bench's ring run. The real dco_ring runs with bias_mirror, both weight_dac, a logic_driver on every code input, the tdc_sampler on every node, and out_buffer into the tile clock root and ref_retime's clock input. The nominal ring runs at the corner's preset codes. Each of the 8 mismatch seeds (a threshold offset on every device, sigma 20 mV/sqrt(nfin), seeds 1 to 8) is tuned from the nominal codes to within 1% of 3.0 GHz, as the tdc bench tunes it. Nothing is trimmed.
 
-The offsets are drawn in the sorted order of the device paths, so adding a device changes the sample of every seed. The seeds of the two buffers below are therefore different samples and are compared only by their spread.
+Each device draws its offset from its own stream, named by the seed and the device path, so a netlist edit leaves the offsets of the other devices as they were. The inverter chain runs below drew one stream in the sorted order of the paths, so their seeds are different samples from those of the latch buffer and are compared only by their spread.
 
-The ring starts from its held operating point, so the first period is left out. caiven_measure reads the duty cycle of clk_out at vdd/2 over the one whole cycle that follows, and n0's own duty at its mid-swing over the same window. An earlier version of the bench read two cycles, and the two agreed within 0.02% at every corner and seed (commit 3f98772).
+The ring starts from its held operating point, so the first period is left out. While that point is solved the buffer's latch is held high with `.ic`, because the held ring turns off both set and reset and leaves the latch to its keeper (doc/failures/duty_ff_operating_point.md). caiven_measure reads the duty cycle of clk_out at vdd/2 over the one whole cycle that follows, and n0's own duty at its mid-swing over the same window. An earlier version of the bench read two cycles, and the two agreed within 0.02% at every corner and seed (commit 3f98772).
 
 | Figure | Meaning |
 |---|---|
@@ -43,9 +43,9 @@ Duty bench, schematic, latch buffer.
 |---|---|---|---|---|---|---|
 | tt | 00e4530 | 49.62% at 3.025 GHz | 49.96% | 48.73 to 51.06% | 1.27% (1) | 421 s |
 | ss | 00e4530 | 49.25% at 2.993 GHz | 49.79% | 48.37 to 50.76% | 1.63% (1) | 449 s |
-| ff | 00e4530 | no figure, the nominal ring found no operating point | | | | |
+| ff | 53981ba | 49.43% at 3.024 GHz | 49.67% | 48.68 to 50.71% | 1.32% (6) | 508 s |
 
-The row asks for at most 3% at every corner and the stretch row for 1.5%. Both tt and ss meet the row, and ss misses the stretch by 0.13%. Without mismatch the buffer sits 0.38% (tt) and 0.75% (ss) below 50%, so a reset about 1 ps later would likely bring ss inside the stretch at a small cost at tt. The ff run is described in doc/failures/duty_ff_operating_point.md.
+The row asks for at most 3% at every corner and the stretch row for 1.5%. Every corner meets the row, tt and ff also meet the stretch, and ss misses it by 0.13%. Without mismatch the buffer sits 0.38% (tt), 0.75% (ss) and 0.57% (ff) below 50%, so a reset about 1 ps later would likely bring ss inside the stretch at a small cost at tt. The ff run tunes at a 2 ps step where tt and ss tune at 4 ps, and its seeds took codes from I = 25 to 80 in band 14 and I = 31 in band 15.
 
 Most of the spread comes from the buffer's own inputs. We replayed the recorded tt nodes of the nominal ring into the buffer alone (a scratch deck, not a project bench, schematic of 15dbd6e) with 20 draws of offsets on its own devices, which gave a sigma of 0.85%. The devices that time the edges (the NMOS on n0 and n8 and the PMOS on n1) have 2 fins, and each moves the duty by 0.3 to 0.4% per sigma, because a 14 mV offset shifts its crossing by about 1.3 ps on a 10.5 mV/ps node edge. Larger input devices would need larger dummies on every node.
 

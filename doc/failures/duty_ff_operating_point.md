@@ -2,7 +2,13 @@
 
 With the latch buffer the duty bench stopped at ff before its first seed (duty bench, ff, 00e4530, schematic). The nominal ring at the ff preset codes found no operating point: dynamic gmin stepping, true gmin stepping and source stepping all failed, with singular-matrix warnings on the drains of the ring's buffer and in_int dummies and of a weight_dac branch, and the transient stopped on "timestep too small" at cap0. The same bench ran at tt and ss.
 
-We ran the operating point of the failing deck alone, varied by hand (scratch decks, ff, schematic):
+## Cause
+
+With the ring held, n0 is high and n1, n7 and n8 are low (0.13, 0.10 and 0.25 V at ff). The set NAND is then off because n7 is low, and the reset is off because n8 and n1 are both low, so only the 1-fin keeper holds the latch. The held deck therefore has three DC solutions: the latch high, the latch low, and the keeper's balance point with the latch and the whole inverter chain at mid-supply.
+
+We solved the buffer alone at the held node voltages of the ff ring (scratch decks, ff, schematic of 00e4530). With the tile load only it converged at once to the latch high. With ref_retime clocked from ground beside it, gmin stepping ended on the balance point (latch, b1, b2 and b3 all near 0.35 V, clk_out at 0.37 V). In the whole ring deck none of the stepping methods converged. A nodeset does not help, because ngspice drops it once it falls back to stepping. Nodesets on every node, taken from the ring without the buffer and from the buffer alone, had not converged after 4 minutes while the latch was free.
+
+The tries recorded before the cause was known are kept here:
 
 | Deck | Operating point |
 |---|---|
@@ -13,4 +19,15 @@ We ran the operating point of the failing deck alone, varied by hand (scratch de
 | the same without the keeper | not found, stopped by hand in gmin stepping |
 | the same with a nodeset on every buffer node at its held value | not found, stopped by hand in source stepping |
 
-So the ring's changed dummies are not the cause, and neither is the keeper's bistable loop nor the starting guess of the buffer's nodes. Note that the failing runs warn on nodes outside the buffer, so the buffer may be changing the path that gmin and source stepping take through the whole circuit. Until a fix is found the duty row has no ff figure, and every bench that runs the ring at ff with out_buffer is likely to stop the same way.
+Without the keeper the latch node is held by leakage alone, which is no better defined.
+
+## Fix
+
+Every deck that solves the held ring's operating point with out_buffer now holds the latch high while the point is solved. High is where gmin stepping had left it at tt and ss (clk_out at vdd at the start of the tt record of 00e4530), and it is a true DC state, since the keeper holds it. A source on the latch carries 0.45 nA at ff.
+
+- A transient (the tdc and duty ring run, the dco and model ring runs, the power run) sets `.ic v(xbuffer.latch)={vdd}`. Without `uic`, ngspice holds the node there only while it solves the start, then lets it go.
+- An `op` ignores `.ic`, so the held points of the dco and model benches take a source on the latch instead. These points are found in two runs. The ring is first solved without out_buffer, then the whole deck is solved with Newton started from that point and the buffer's held levels. At ff the dco bench's held point at I = 0 had failed in every stepping method with the latch held, and started this way it converged without stepping in 1.3 s.
+
+The ff duty deck of 00e4530 with the `.ic` found its start in 7 s. Once past the start, seed 2's first tuning run stopped with "timestep too small" 0.6 ns after the release at its 4 ps step (duty bench, ff, 9cbde2e). The same deck ran at 3 ps and at 2 ps, so tuning runs at ff now take the 2 ps record step, the step that the dco bench already uses at ff. tt and ss keep 4 ps.
+
+The duty bench then ran at ff (53981ba, schematic). The worst error was 1.32% at seed 6, and doc/duty.md gives the figures.
