@@ -5,7 +5,6 @@ import re
 import sys
 from pathlib import Path
 
-import bench_dco
 import spicerun
 from spicerun import BenchError, emit, measure, note, parallel
 
@@ -49,10 +48,12 @@ RING_STEP_S = 2e-12
 RELEASE_EDGE_S = 10e-12
 # A tuning run gives only a frequency, at a 4 ps step and in half the CPU of a record run. It read 0.06% to
 # 0.10% low against the 2 ps runs at the same codes. 8 ps stopped at tt with a time step too small, and at ff
-# 4 ps stopped as the 10 ps release edge let go, so a tuning run takes the dco bench's release edge. With the
-# latch buffer a 4 ps run at ff also stopped 0.6 ns after the release, so ff tunes at the record step, as the
-# dco bench limits its own ff step.
+# 4 ps stopped as the 10 ps release edge let go, and so did a tt run of duty seed 6 once the buffer's latch
+# was held at the start, so a tuning run lets go over 50 ps, which only delays the ring's first edge. With
+# the latch buffer a 4 ps run at ff also stopped 0.6 ns after the release, so ff tunes at the record step, as
+# the dco bench limits its own ff step.
 TUNING_STEP_S = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+TUNING_EDGE_S = 50e-12
 TUNING_SPEED = 0.9              # a tuning run still takes in its measured period with the ring 10% slow
 TILE_LOAD_F = 20e-15
 REPLAY_MARGIN_S = 160e-12       # ring record needed after the measured period
@@ -302,10 +303,10 @@ def run_ring(context, tag, word, integral, mismatch, tuning=False, periods=RECOR
     folder = context.path(tag)
     folder.mkdir(exist_ok=True)
     if tuning:
-        if context.corner not in bench_dco.RELEASE_EDGE_S or context.corner not in TUNING_STEP_S:
-            raise BenchError(f"no release edge or tuning step for corner {context.corner}")
+        if context.corner not in TUNING_STEP_S:
+            raise BenchError(f"no tuning step for corner {context.corner}")
         stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * TUNING_SPEED), TUNING_STEP_S[context.corner]
-        edge = bench_dco.RELEASE_EDGE_S[context.corner]
+        edge = TUNING_EDGE_S
     else:
         stop = RELEASE_S + periods / (TARGET_HZ * (1 - TUNE_TOLERANCE)) + REPLAY_MARGIN_S
         step, edge = RING_STEP_S, RELEASE_EDGE_S
