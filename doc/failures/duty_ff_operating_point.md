@@ -32,6 +32,6 @@ The ff duty deck of 00e4530 with the `.ic` found its start in 7 s. Once past the
 
 The duty bench then ran at ff (53981ba, schematic). The worst error was 1.32% at seed 6, and doc/duty.md gives the figures.
 
-The held latch also changed the start at tt, although the latch itself started high there before. The samplers' hold latches are bistable in the held ring as well, and the new path through the operating point left flops 5 and 7 in the other state and flop 8 decided where it had been balanced. Seed 6's tuning run then stopped with "timestep too small" at 36 ps, 6 ps into the 10 ps release at its 4 ps step (duty bench, tt, 04c53d4). The same deck ran with a 50 ps release and with a 3 ps step, so tuning runs now release over 50 ps at every corner, as ff already did. This only delays the ring's first edge, and record runs keep the 10 ps release.
+The held latch also changed the start at tt, although the latch itself started high there before. The samplers' hold latches are bistable in the held ring as well. Against the same deck without the `.ic`, the new path through the operating point left flops 5 and 7 in the other state and flop 8 decided where it had been balanced. Seed 6's tuning run then stopped with "timestep too small" at 36 ps, 6 ps into the 10 ps release at its 4 ps step (duty bench, tt, 04c53d4). The same deck ran with a 50 ps release and with a 3 ps step, so tuning runs now release over 50 ps at every corner, as ff already did. This only delays the ring's first edge, and record runs keep the 10 ps release.
 
 In the dco bench, once the held point was found, band 0 at I = 64 stopped 2.2 ns into its ff run at a 4 ps step (dco bench, ff, 2d74a91). It ran at 2 ps by hand, so the dco bench now limits its ff step to 2 ps.
