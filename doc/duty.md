@@ -42,10 +42,10 @@ Duty bench, schematic, latch buffer.
 | Corner | Commit | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
 |---|---|---|---|---|---|---|
 | tt | 712630c | 49.62% at 3.025 GHz | 49.96% | 48.73 to 51.05% | 1.27% (1) | 512 s |
-| ss | 00e4530 | 49.25% at 2.993 GHz | 49.79% | 48.37 to 50.76% | 1.63% (1) | 449 s |
+| ss | 712630c | 49.25% at 2.993 GHz | 49.79% | 48.37 to 50.76% | 1.63% (1) | 417 s |
 | ff | 53981ba | 49.43% at 3.024 GHz | 49.67% | 48.68 to 50.71% | 1.32% (6) | 508 s |
 
-The row asks for at most 3% at every corner and the stretch row for 1.5%. Every corner meets the row, tt and ff also meet the stretch, and ss misses it by 0.13%. Without mismatch the buffer sits 0.38% (tt), 0.75% (ss) and 0.57% (ff) below 50%, so a reset about 1 ps later would likely bring ss inside the stretch at a small cost at tt. The ff run tunes at a 2 ps step where tt and ss tune at 4 ps. The ff decks are the same at 712630c, whose change to the tuning release touched tt and ss only. At tt the start with the latch held and the 50 ps tuning release gave the figures of 00e4530 again, except that seed 2 tuned one code higher (51.05% against 51.06%).
+The row asks for at most 3% at every corner and the stretch row for 1.5%. Every corner meets the row, tt and ff also meet the stretch, and ss misses it by 0.13%. Without mismatch the buffer sits 0.38% (tt), 0.75% (ss) and 0.57% (ff) below 50%, so a reset about 1 ps later would likely bring ss inside the stretch at a small cost at tt. The ff run tunes at a 2 ps step where tt and ss tune at 4 ps. The ff decks are the same at 712630c, whose change to the tuning release touched tt and ss only. At tt and ss the start with the latch held and the 50 ps tuning release gave the figures of 00e4530 again, except that seed 2 at tt tuned one code higher (51.05% against 51.06%).
 
 Most of the spread comes from the buffer's own inputs. We replayed the recorded tt nodes of the nominal ring into the buffer alone (a scratch deck, not a project bench, schematic of 15dbd6e) with 20 draws of offsets on its own devices, which gave a sigma of 0.85%. The devices that time the edges (the NMOS on n0 and n8 and the PMOS on n1) have 2 fins, and each moves the duty by 0.3 to 0.4% per sigma, because a 14 mV offset shifts its crossing by about 1.3 ps on a 10.5 mV/ps node edge. Larger input devices would need larger dummies on every node.
 
