@@ -78,7 +78,7 @@ The frequencies in the comments of the table come from the fit and only set the 
 
 benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both weight_dac strings, a logic_driver on every code input, the tdc_sampler on all nine nodes with fref_s held low, and the out_buffer on n0, n1, n7 and n8 with 20 fF of clock root. No ideal source sits between two blocks, and the only sources are the supply and the driver inputs. A block that can not be instantiated fails the bench. The filter bypass is open, as in closed loop, and each transient starts from the held operating point, so vbp is settled through the filter resistor with its leakage drop.
 
-Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). Bands 0, 16 and 31 run first, for a length taken from the table's typical frequency and a speed estimate for the corner, which leaves room for a third period in some windows. Every other window predicts its period from them, as their frequency over the table's typical one at the same code on a parabola over the band index. On the windows of the runs of a635a1a the parabola came within 2.8% of the ring at every corner, where a line between the neighbouring detail bands put bands 21 to 27 at ss up to 4.5% too fast. A predicted window stops 2.75 predicted periods after the release, with 3% of margin, so its count takes exactly two periods. One that ends before its third rising edge is run again for the estimated length. The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
+Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). Bands 0, 16 and 31 run first, for a length taken from the table's typical frequency and a speed estimate for the corner, which leaves room for a third period in some windows. Every other window predicts its period from them, as their frequency over the table's typical one at the same code on a parabola over the band index. On the windows of the runs of a635a1a the parabola came within 2.8% of the ring at every corner, where a line between the neighbouring detail bands put bands 21 to 27 at ss up to 4.5% too fast. A predicted window stops 2.75 predicted periods after the release, with 3% of margin, so its count takes exactly two periods. One that ends before its third rising edge is run again for the estimated length. The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 2 ps at ff, where 4 ps stopped band 0 at I = 64 once the latch out_buffer was in place.
 
 Newton does not find the held operating point from zero, and gmin stepping took about 800 iterations a transient, a third of the bench's CPU. The bench therefore finds the held point once a corner for each weight code (on band 0) and starts every transient's Newton from it through nodesets, with the bank nodes and bank bits moved to that transient's cap word. Newton then converges in a few iterations. Each point is still solved in full, and ngspice falls back to gmin stepping where Newton fails, so the nodesets change the run time and not the result (doc/failures/held_point_newton.md). Every band frequency came out within 1 ppm of the signoff run of 0baeaad, which found each point by gmin stepping, at all three corners.
 
@@ -88,9 +88,9 @@ Newton does not find the held operating point from zero, and gmin stepping took 
 | ss | 0.454 | 3.534 | 49.6 | 10.9% | 0 | 15.5 |
 | ff | 1.370 | 6.725 | 48.0 | 8.8% | 0 | 15.4 |
 
-With the latch out_buffer the bench limits its ff steps to 2 ps, and finds each held point with the buffer's latch held high (doc/failures/duty_ff_operating_point.md). At ff it then gave 1.370 and 6.764 GHz, an overlap of 47.7%, a least fine range of 8.8% and no band out of mode, with hold_swing_mv 0.359 and hold_pair_mv 144.3, in 23.8 CPU minutes (signoff sim, ff, 04c53d4, schematic).
-
 The rows come from `signoff sim signoff/caiven.toml dco` on the committed bench (tt at commit e35091b, ss and ff at 47ce813, which changed nothing the dco bench runs). The fine range grows with frequency, from 10.3% (band 0) to 14.0% (band 31) at tt, 10.9% to 20.8% at ss and 8.8% to 9.9% at ff, and f(I) rises at I = 0, 64 and 127 in bands 0, 16 and 31 at every corner.
+
+With the latch out_buffer, each held point is found with the buffer's latch held high (doc/failures/duty_ff_operating_point.md). At ff the bench then gave 1.370 and 6.764 GHz, an overlap of 47.7%, a least fine range of 8.8%, no band out of mode and the preset at band 14, I = 78.7, with hold_swing_mv 0.359 and hold_pair_mv 144.3, in 23.8 CPU minutes (signoff sim, ff, 04c53d4, schematic). tt and ss have not been run with this buffer.
 
 The bench runs one ngspice process at a time, because signoff already gives every bench its own core. The bench of 412dc40 (standalone, one worker, on a machine shared with other runs) took 643, 1,038 and 873 CPU s at tt, ss and ff, against 794, 1,158 and 1,042 s in the signoff run of f7a27fc, and gave every band figure above to the digits shown (low_ghz 0.7808, 0.4539 and 1.3697, high_ghz 4.9023, 3.5336 and 6.7250, overlap_pct 52.27, 49.55 and 48.00). No predicted window was run again. The preset at ss moved to I = 70.9 with an integral LSB of 4.04 MHz (70 and 4.09 MHz below), most likely because band 30 now counts two periods at both ends where the estimated length let some windows at ss count three; tt kept its preset within 0.01 codes of a run of the earlier bench on the same day (69.43), and ff gives I = 80.1 with 2.08 MHz. At the step limit the band windows take 10.6%, 13.8% and 20.9% fewer time points than at the estimated length. Two runs of the same deck on the same day differed by up to 50% in CPU on this machine, so the time points are the steadier comparison.
 
