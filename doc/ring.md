@@ -90,7 +90,7 @@ Newton does not find the held operating point from zero, and gmin stepping took 
 
 The rows come from `signoff sim signoff/caiven.toml dco` on the committed bench (tt at commit e35091b, ss and ff at 47ce813, which changed nothing the dco bench runs). The fine range grows with frequency, from 10.3% (band 0) to 14.0% (band 31) at tt, 10.9% to 20.8% at ss and 8.8% to 9.9% at ff, and f(I) rises at I = 0, 64 and 127 in bands 0, 16 and 31 at every corner.
 
-With the latch out_buffer, each held point is found with the buffer's latch held high (doc/failures/duty_ff_operating_point.md). At ff the bench then gave 1.370 and 6.764 GHz, an overlap of 47.7%, a least fine range of 8.8%, no band out of mode and the preset at band 14, I = 78.7, with hold_swing_mv 0.359 and hold_pair_mv 144.3, in 23.8 CPU minutes (signoff sim, ff, 04c53d4, schematic). tt and ss have not been run with this buffer.
+With the latch out_buffer, each held point is found with the buffer's latch held high (doc/failures/duty_ff_operating_point.md). At ff the bench then gave 1.370 and 6.764 GHz, an overlap of 47.7%, a least fine range of 8.8%, no band out of mode and the preset at band 14, I = 78.7, with hold_swing_mv 0.359 and hold_pair_mv 144.3, in 23.8 CPU minutes (signoff sim, ff, 04c53d4, schematic). The tt and ss figures in the table predate this buffer.
 
 The bench runs one ngspice process at a time, because signoff already gives every bench its own core. The bench of 412dc40 (standalone, one worker, on a machine shared with other runs) took 643, 1,038 and 873 CPU s at tt, ss and ff, against 794, 1,158 and 1,042 s in the signoff run of f7a27fc, and gave every band figure above to the digits shown (low_ghz 0.7808, 0.4539 and 1.3697, high_ghz 4.9023, 3.5336 and 6.7250, overlap_pct 52.27, 49.55 and 48.00). No predicted window was run again. The preset at ss moved to I = 70.9 with an integral LSB of 4.04 MHz (70 and 4.09 MHz below), most likely because band 30 now counts two periods at both ends where the estimated length let some windows at ss count three; tt kept its preset within 0.01 codes of a run of the earlier bench on the same day (69.43), and ff gives I = 80.1 with 2.08 MHz. At the step limit the band windows take 10.6%, 13.8% and 20.9% fewer time points than at the estimated length. Two runs of the same deck on the same day differed by up to 50% in CPU on this machine, so the time points are the steadier comparison.
 
