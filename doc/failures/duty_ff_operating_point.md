@@ -34,4 +34,17 @@ The duty bench then ran at ff (53981ba, schematic). The worst error was 1.32% at
 
 The held latch also changed the start at tt, although the latch itself started high there before. The samplers' hold latches are bistable in the held ring as well. Against the same deck without the `.ic`, the new path through the operating point left flops 5 and 7 in the other state and flop 8 decided where it had been balanced. Seed 6's tuning run then stopped with "timestep too small" at 36 ps, 6 ps into the 10 ps release at its 4 ps step (duty bench, tt, 04c53d4). The same deck ran with a 50 ps release and with a 3 ps step, so tuning runs now release over 50 ps at every corner, as ff already did. This only delays the ring's first edge, and record runs keep the 10 ps release.
 
-In the dco bench, once the held point was found, band 0 at I = 64 stopped 2.2 ns into its ff run at a 4 ps step (dco bench, ff, 2d74a91). It ran at 2 ps by hand, so the dco bench now limits its ff step to 2 ps.
+In the dco bench, once the held point was found, band 0 at I = 64 stopped 2.2 ns into its ff run at a 4 ps step (dco bench, ff, 2d74a91). It ran at 2 ps by hand, so the dco bench now limits its ff step to 2 ps. The model bench stopped the same way in band 1 at I = 64 (model bench, ff, bench code of 712630c) and takes 2 ps at ff as well.
+
+## Runs after the fix
+
+| Bench | Corner | Commit | Result | CPU |
+|---|---|---|---|---|
+| duty | ff | 53981ba | 1.32% at seed 6 | 508 s |
+| duty | tt | 712630c | 1.27% at seed 1 | 512 s |
+| duty | ss | 712630c | 1.63% at seed 1 | 417 s |
+| tdc | ff | 53981ba | dnl_lsb 0.878 at seed 2 | 649 s |
+| dco | ff | 04c53d4 | band_low 1.370 GHz, band_high 6.764 GHz, overlap 47.7% | 1426 s |
+| power | ff | bench code of 712630c | 4.94 mW at 3.012 GHz | 259 s |
+
+Every run is a signoff sim of the schematic. The tdc row misses its limit as it did with the inverter chain (doc/tdc_counter.md).
