@@ -122,7 +122,7 @@ The slopes now match within 3% to 9% at every corner, against 7.9 and 19.2 mV/ps
 
 ## Power bench
 
-The power bench (benches/bench_power.py, tt only) takes the supply power of the whole analog top at 3.0 GHz. Its deck is the loop bench's analog top (spice/caiven_analog.sp) with the tile clock root and the logic inputs' gates, fed by the reference through its driver inverter, so the samplers, the counter and the retiming run. In place of the logic, static sources drive the codes through the analog top's own inverters, with 7 proportional loads at range 0.
+The power bench (benches/bench_power.py) takes the supply power of the whole analog top at 3.0 GHz. Its deck is the loop bench's analog top (spice/caiven_analog.sp) with the tile clock root and the logic inputs' gates, fed by the reference through its driver inverter, so the samplers, the counter and the retiming run. In place of the logic, static sources drive the codes through the analog top's own inverters, with 7 proportional loads at range 0.
 
 Each run starts from the operating point of the held ring with the filter bypass closed (`rshunt=1e10` gives the nodes behind open switches a DC path). The ring is released and the bypass opened 0.3 ns in, and the supply current is averaged over one reference cycle from 1 ns after the release. clk_out is measured over the same window, and the bench fails unless it lies within 0.5% of 3.0 GHz. The code comes from a search of at most three runs. The first takes band 23 and I = 60 at tt, and a miss moves I by a step of 0.08% of frequency a code, or along the secant of two runs in the band. A code outside 16 to 111 moves the band by the planned 6.4%. The loop deck's held state is not used, because its bias had not settled (doc/failures/power_held_start_drift.md).
 
