@@ -123,7 +123,7 @@ The buffer adds 0.1% and 0.5% to the node duty cycle. The delay is 1.6 TDC steps
 | buffer.sp | 4 ns of ring | 73 to 86 s |
 | bench_tdc.py | 8 tuning runs, 9 or more record runs and 47 replay runs | 579 s at tt, 497 s at ss and 629 s at ff, which vary with the load of the machine |
 
-The tdc bench runs one ngspice process at a time, because signoff already gives every bench its own core, and a second worker put more runs than cores on the machine in the first minutes of signoff. With one worker it took 378, 538 and 492 CPU s at tt, ss and ff (standalone, bench of a635a1a, schematic, on a machine shared with other runs), with dnl_lsb 0.996, 0.892 and 0.963 for seeds 8, 1 and 8 as before. At tt that was 270 s in 17 ring runs, of which 92 s in the 8 tuning runs, and 108 s in the 47 replays. About 6 s of every ring run is its operating point (720 iterations of gmin stepping in a tuning run of seed 1 that took 14.9 s). The same bench took 535, 582 and 563 s in the signoff run of f7a27fc with two workers a bench. With the latch out_buffer, whose latch is held high while the start is solved, and with tuning runs at a 2 ps step at ff, the bench took 649 CPU s at ff and gave dnl_lsb 0.878 for seed 2, ring_dnl_lsb 0.270 and dnl_nominal_lsb 0.724 (standalone, bench of 53981ba, schematic). Every run is needed by the row as it stands: the replays of the nominal ring give the centres that let each seed search 6 ps in 5 runs, and each seed needs its tuning run before the record run at its own codes.
+The tdc bench runs one ngspice process at a time, because signoff already gives every bench its own core, and a second worker put more runs than cores on the machine in the first minutes of signoff. With one worker it took 378, 538 and 492 CPU s at tt, ss and ff (standalone, bench of a635a1a, schematic, on a machine shared with other runs), with dnl_lsb 0.996, 0.892 and 0.963 for seeds 8, 1 and 8 as before. At tt that was 270 s in 17 ring runs, of which 92 s in the 8 tuning runs, and 108 s in the 47 replays. About 6 s of every ring run is its operating point (720 iterations of gmin stepping in a tuning run of seed 1 that took 14.9 s). The same bench took 535, 582 and 563 s in the signoff run of f7a27fc with two workers a bench. With the latch out_buffer, whose latch is held high while the start is solved, and with tuning runs at a 2 ps step at ff, the bench took 649 CPU s at ff and gave dnl_lsb 0.878 for seed 2, ring_dnl_lsb 0.270 and dnl_nominal_lsb 0.724 (signoff sim, ff, 53981ba, schematic). With tuning runs released over 50 ps it took 645 CPU s at tt and gave dnl_lsb 0.960 for seed 2, ring_dnl_lsb 0.300 and dnl_nominal_lsb 0.765 (signoff sim, tt, dd841f7, schematic). Every run is needed by the row as it stands: the replays of the nominal ring give the centres that let each seed search 6 ps in 5 runs, and each seed needs its tuning run before the record run at its own codes.
 
 ## Open problems
 

@@ -44,6 +44,7 @@ In the dco bench, once the held point was found, band 0 at I = 64 stopped 2.2 ns
 | duty | tt | 712630c | 1.27% at seed 1 | 512 s |
 | duty | ss | 712630c | 1.63% at seed 1 | 417 s |
 | tdc | ff | 53981ba | dnl_lsb 0.878 at seed 2 | 649 s |
+| tdc | tt | dd841f7 | dnl_lsb 0.960 at seed 2 | 645 s |
 | dco | ff | 04c53d4 | band_low 1.370 GHz, band_high 6.764 GHz, overlap 47.7% | 1426 s |
 | power | ff | bench code of 712630c | 4.94 mW at 3.012 GHz | 259 s |
 
