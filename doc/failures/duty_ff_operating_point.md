@@ -28,7 +28,7 @@ Every deck that solves the held ring's operating point with out_buffer now holds
 - A transient (the tdc and duty ring run, the dco and model ring runs, the power run) sets `.ic v(xbuffer.latch)={vdd}`. Without `uic`, ngspice holds the node there only while it solves the start, then lets it go.
 - An `op` ignores `.ic`, so the held points of the dco and model benches take a source on the latch instead. These points are found in two runs. The ring is first solved without out_buffer, then the whole deck is solved with Newton started from that point and the buffer's held levels. At ff the dco bench's held point at I = 0 had failed in every stepping method with the latch held, and started this way it converged without stepping in 1.3 s.
 
-The ff duty deck of 00e4530 with the `.ic` found its start in 7 s. Once past the start, seed 2's first tuning run stopped with "timestep too small" 0.6 ns after the release at its 4 ps step (duty bench, ff, 9cbde2e). The same deck ran at 3 ps and at 2 ps, so tuning runs at ff now take the 2 ps record step, the step that the dco bench already uses at ff. tt and ss keep 4 ps.
+The ff duty deck of 00e4530 with the `.ic` found its start in 7 s. Once past the start, seed 2's first tuning run stopped with "timestep too small" 0.6 ns after the release at its 4 ps step (duty bench, ff, 9cbde2e). The same deck ran at 3 ps and at 2 ps, so tuning runs at ff now take the 2 ps record step, which the dco and model benches also take at ff (below). tt and ss keep 4 ps.
 
 The duty bench then ran at ff (53981ba, schematic). The worst error was 1.32% at seed 6, and doc/duty.md gives the figures.
 
