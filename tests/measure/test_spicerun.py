@@ -425,6 +425,18 @@ fewer = bench_tdc.offsets([device for device in devices if device[0] != "xbuffer
 check(all(fewer[path] == first[path] for path in fewer), "removing a device leaves the other offsets")
 check(abs(bench_tdc.offsets([("x.n", 4)] * 1, 3)["x.n"]) < 0.05, "a 4-fin offset within 5 sigma")
 
+# HELD OUTPUT LATCH
+deck = bench_tdc.ring_body(114, 80, 1e-9, []).splitlines()
+starts = [line for line in deck if line.startswith(".ic")]
+check(starts == [".ic v(xbuffer.latch)={vdd}"], f"the ring run holds the latch once ({starts})")
+check(deck.index(starts[0]) < next(k for k, line in enumerate(deck) if line.startswith(".tran")), "the latch start comes before .tran")
+check(spicerun.latch_start("xtop.xbuffer") == ".ic v(xtop.xbuffer.latch)={vdd}", "latch start inside the analog top")
+check(spicerun.latch_source() == "Vlatch_held xbuffer.latch 0 {vdd}", "latch source for an operating point")
+raises(lambda: spicerun.held_point(context("held"), "held", ["Vdd vdd 0 {vdd}", "xring n0 dco_ring"], ()),
+       "held point of a deck without out_buffer", "no out_buffer")
+check(set(bench_tdc.TUNING_STEP_S) == {"tt", "ss", "ff"} and bench_tdc.TUNING_STEP_S["ff"] <= bench_tdc.RING_STEP_S,
+      "a tuning step for every corner, ff at the record step")
+
 os.system(f"rm -rf '{scratch}'")
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
