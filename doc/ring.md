@@ -131,6 +131,7 @@ Each run starts from the operating point of the held ring with the filter bypass
 | power bench of 462cdc0, tt, standalone | 23, 60 | 3.0012 | 3.126 | 1 | 59.8 |
 | power bench of 462cdc0, tt, signoff sim at 412dc40 | 23, 60 | 3.0012 | 3.126 | 1 | 80.1 |
 | signoff run of f7a27fc, from the loop bench's band run and held state | 23 | 2.999 | 3.10 | | 779 |
+| power bench, tt, signoff sim at baa1035, latch out_buffer | 23, 60 | 3.0025 | 3.136 | 1 | 123.7 |
 | power bench, ff, signoff sim at bench code of 712630c, latch out_buffer | 14, 74 | 3.0119 | 4.935 | 2 | 259.0 |
 
 With the latch out_buffer, the power run holds the buffer's latch high while its start is solved (doc/failures/duty_ff_operating_point.md).

@@ -47,6 +47,7 @@ In the dco bench, once the held point was found, band 0 at I = 64 stopped 2.2 ns
 | tdc | tt | dd841f7 | dnl_lsb 0.960 at seed 2 | 645 s |
 | dco | ff | 04c53d4 | band_low 1.370 GHz, band_high 6.764 GHz, overlap 47.7% | 1426 s |
 | power | ff | bench code of 712630c | 4.94 mW at 3.012 GHz | 259 s |
+| power | tt | baa1035 | 3.14 mW at 3.003 GHz | 124 s |
 | model | ff | dd841f7 | every printed row met, no jitter_ps printed | 1404 s |
 
 Every run is a signoff sim of the schematic. The tdc row misses its limit as it did with the inverter chain (doc/tdc_counter.md).
