@@ -51,3 +51,7 @@ In the dco bench, once the held point was found, band 0 at I = 64 stopped 2.2 ns
 | model | ff | dd841f7 | every printed row met, no jitter_ps printed | 1404 s |
 
 Every run is a signoff sim of the schematic. The tdc row misses its limit as it did with the inverter chain (doc/tdc_counter.md).
+
+## Open
+
+The dco bench at tt stopped in band 0 at I = 0 with "timestep too small" 144 ps into its run at the 8 ps tt step, after its held points had converged (dco bench, tt, baa1035). The same deck also stopped without the `.ic` on the latch, and it ran at 4 ps (by hand). So the latch buffer needs a shorter dco step at tt as well, and most likely at ss. The bench has not been changed or run again for this, and the dco, model and tdc benches have not been run at ss with this buffer.
