@@ -25,9 +25,10 @@ MEASURE_CYCLES = 2.0
 FIRST_EDGE_CYCLES = 0.6
 STEPS_PER_CYCLE = 30
 # Longest step of a ring run. At ff an 8 ps cap stopped ring runs with "Timestep too small" at the bank
-# node (doc/failures/ff_timestep_rerun.md). With the bank nodes held when off, 4 ps holds at ff, while
-# 16 ps at ss still stopped.
-LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
+# node (doc/failures/ff_timestep_rerun.md). With the bank nodes held when off, 4 ps held at ff, while
+# 16 ps at ss still stopped. With the latch out_buffer 4 ps stopped band 0 at I = 64 at ff 2.2 ns into the
+# run, and 2 ps ran it.
+LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
 RELEASE_S = 20e-12
 # At ff a 10 ps release stopped runs with "Timestep too small" at 4 ps steps the moment the hold let go,
 # and at tt a 50 ps release stopped band 0 at 8 ps, so the edge is set by corner.
@@ -110,12 +111,12 @@ def circuit(context, word, code, sources=None):
     lines += ["", "* RING AND ITS LOADS",
               f"xring {bus('n', 9)} {bus('cap', 8)} {bus('prop', 15)} range0 range1 ring_en vbp vw_main vw_int vdd 0 dco_ring",
               f"xsampler {bus('n', 9)} fref_s {bus('state', 9)} vdd 0 tdc_sampler",
-              "xbuffer n0 clk_out vdd 0 out_buffer",
+              "xbuffer n0 n1 n7 n8 clk_out vdd 0 out_buffer",
               f"Ctile clk_out 0 {TILE_LOAD_F:g}"]
     lines += [f"Cwire_state{bit} state{bit} 0 {{wire_cap}}" for bit in range(9)]
     # Nodes behind off switches need a DC path for the operating point. Source stepping alone found it in a
     # fifth of the iterations at tt, but at ff its point stopped the first time step of the transient.
-    lines.append(".option rshunt=1e10")
+    lines += [".option rshunt=1e10", spicerun.latch_start()]
     return lines
 
 
@@ -132,18 +133,15 @@ _lock = threading.Lock()
 
 
 def reference_point(context, word, code):
-    """Node voltages of the held ring at one weight code, from one operating point found by gmin stepping."""
+    """Node voltages of the held ring at one weight code, from spicerun.held_point."""
     key = (str(context.folder), code)
     with _lock:
         lock = _reference_locks.setdefault(key, threading.Lock())
     with lock:
         if key not in _references:
             name = f"held_i{code}"
-            control = [".control", "op", f"print all > {name}.txt", ".endc"]
-            deck = context.write_deck(name, "\n".join(circuit(context, word, code) + control),
-                                      include=("dco_ring.sp", "tdc_sampler.sp"))
-            context.run_ngspice(deck, minutes=20)
-            _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))
+            _references[key] = spicerun.held_point(context, name, circuit(context, word, code),
+                                                   ("dco_ring.sp", "tdc_sampler.sp"))
         return _references[key]
 
 

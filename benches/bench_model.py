@@ -26,9 +26,9 @@ LEVEL_RING_STEP = -0.085  # drift and step of the model's levels command togethe
 RELEASE_S = 20e-12
 RUN_CYCLES = 3.0
 STEPS_PER_CYCLE = 40
-# Longest step of a ring run. At ff an 8 ps step stopped twelve ring runs of the dco bench, and 4 ps has
-# stopped none of this bench's.
-LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
+# Longest step of a ring run. At ff an 8 ps step stopped twelve ring runs of the dco bench, and with the
+# latch out_buffer 4 ps stopped band 1 at I = 64 1.4 ns into its run, so ff takes 2 ps as the dco bench does.
+LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
 # Frequency against the band table's typical one, for the run length only (dco bench: low_ghz 0.78, 0.47
 # and 1.29 at tt, ss and ff). The bench moves it to what the bands measure as it goes.
 CORNER_SPEED = {"tt": 1.0, "ss": 0.6, "ff": 1.3}
@@ -189,14 +189,14 @@ def ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers=F
     # NEXT STAGES
     # n0 drives the real out_buffer into the tile clock root. The samplers are real where their crossing
     # instants are taken (fref_s held low keeps them in precharge) and gate dummies elsewhere.
-    lines += ["xbuffer n0 clk_out vdd 0 out_buffer", f"Ctile clk_out 0 {TILE_LOAD * context.param('cap_scale'):.4g}"]
+    lines += ["xbuffer n0 n1 n7 n8 clk_out vdd 0 out_buffer", f"Ctile clk_out 0 {TILE_LOAD * context.param('cap_scale'):.4g}"]
     if samplers:
         lines += ["Vfref fref_s 0 0", f"xsampler {nodes} fref_s " + " ".join(f"s{i}" for i in range(9)) + " vdd 0 tdc_sampler"]
     else:
         fins = input_pair_fins()
         for i in range(9):
             lines += [f"Nsample_plus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}", f"Nsample_minus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}"]
-    lines.append(".option rshunt=1e10")
+    lines += [".option rshunt=1e10", spicerun.latch_start()]
     return lines
 
 
@@ -219,11 +219,8 @@ def held_point(context, word, code, vbp, levels, real=False):
     with lock:
         if key not in _references:
             name = f"held_i{code}" + ("_real" if real else "")
-            control = [".control", "op", f"print all > {name}.txt", ".endc"]
             circuit = ring_circuit(context, word, code, 7, 0, vbp, levels, real=real)
-            deck = context.write_deck(name, "\n".join(circuit + control), include=("dco_ring.sp",))
-            context.run_ngspice(deck, minutes=20)
-            _references[key] = spicerun.operating_point(context.path(f"{name}.txt"))
+            _references[key] = spicerun.held_point(context, name, circuit, ("dco_ring.sp",))
         return _references[key]
 
 
@@ -353,6 +350,20 @@ def gate_loads(cell, net, prefix):
         lines.append(f"N{prefix}{index} 0 {net} 0 0 {match[1]} {body}")
     if not lines:
         raise BenchError(f"spice/{cell}.sp has no device gated by {net}")
+    return lines
+
+
+def buffer_lines(vdd, first, period, node, source_lines):
+    """out_buffer driven from a pulse on node, with n1, n7 and n8 as the same pulse at their ring phases.
+
+    source_lines(net, delay) gives the deck's own source and network for one phase. The phases wrap into
+    the first period, so the latch settles during the first cycle, as a ring started from rest would.
+    """
+    lines = source_lines(node, first)
+    phases = {"n1": 10, "n7": 16, "n8": 8}    # rising edges in eighteenths of a period after n0
+    for name, eighteenths in phases.items():
+        lines += source_lines(f"{node}_{name}", (first + eighteenths * period / 18) % period)
+    lines.append(f"xbuffer {node} {node}_n1 {node}_n7 {node}_n8 clk_out vdd 0 out_buffer")
     return lines
 
 

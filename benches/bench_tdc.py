@@ -5,7 +5,6 @@ import re
 import sys
 from pathlib import Path
 
-import bench_dco
 import spicerun
 from spicerun import BenchError, emit, measure, note, parallel
 
@@ -49,8 +48,12 @@ RING_STEP_S = 2e-12
 RELEASE_EDGE_S = 10e-12
 # A tuning run gives only a frequency, at a 4 ps step and in half the CPU of a record run. It read 0.06% to
 # 0.10% low against the 2 ps runs at the same codes. 8 ps stopped at tt with a time step too small, and at ff
-# 4 ps stopped as the 10 ps release edge let go, so a tuning run takes the dco bench's release edge.
-TUNING_STEP_S = 4e-12
+# 4 ps stopped as the 10 ps release edge let go, and so did a tt run of duty seed 6 once the buffer's latch
+# was held at the start, so a tuning run lets go over 50 ps, which only delays the ring's first edge. With
+# the latch buffer a 4 ps run at ff also stopped 0.6 ns after the release, so ff tunes at the record step, as
+# the dco bench limits its own ff step.
+TUNING_STEP_S = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+TUNING_EDGE_S = 50e-12
 TUNING_SPEED = 0.9              # a tuning run still takes in its measured period with the ring 10% slow
 TILE_LOAD_F = 20e-15
 REPLAY_MARGIN_S = 160e-12       # ring record needed after the measured period
@@ -127,9 +130,12 @@ def devices(cells, instances, prefix=""):
 
 
 def offsets(device_list, seed):
-    """{path: threshold offset} with sigma 20 mV/sqrt(nfin), drawn in sorted order of the paths."""
-    draw = random.Random(seed)
-    return {path: draw.gauss(0.0, SIGMA_ONE_FIN / fins ** 0.5) for path, fins in sorted(device_list)}
+    """{path: threshold offset} with sigma 20 mV/sqrt(nfin).
+
+    Each device draws from its own stream, named by seed and path, so a device added to or taken from the
+    netlist leaves the offsets of every other device as they were.
+    """
+    return {path: random.Random(f"{seed}:{path}").gauss(0.0, SIGMA_ONE_FIN / fins ** 0.5) for path, fins in device_list}
 
 
 def alter_lines(shifts):
@@ -220,7 +226,7 @@ def interpolate(time, values, at):
 # The real ring with its bias, weights, code drivers, samplers, buffer and retiming, fref_s low so the
 # samplers load the nodes as they do just before a reference edge.
 
-def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDGE_S):
+def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDGE_S, probes=()):
     levels = {"cap": word, "wint": integral, "wmain": CODES - 1 - integral, "prop": (1 << PROPS) - 1}
     lines = ["Vsupply vdd 0 {vdd}", "", "* CODES", "* Each bit leaves the logic inverted and passes one logic_driver."]
     for name, width in BUSES:
@@ -247,7 +253,7 @@ def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDG
     lines += ["", "* RING, SAMPLER AND BUFFER",
               f"xring {ring} {caps} {props} range0 range1 ring_en vbp vw_main vw_int vdd 0 dco_ring",
               f"xsampler {ring} fref_s {states} vdd 0 tdc_sampler",
-              "xbuffer n0 clk_out vdd 0 out_buffer",
+              "xbuffer n0 n1 n7 n8 clk_out vdd 0 out_buffer",
               "xretime ref_in clk_out fref_s ckr clk_ref vdd 0 ref_retime",
               f"Ctile clk_out 0 {TILE_LOAD_F:g}",
               "Cwire_fref_s fref_s 0 {wire_cap*wire_scale}"]
@@ -259,8 +265,8 @@ def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDG
               "xreference_driver ref_drive ref_in vdd 0 logic_driver"]
 
     # Nodes behind an off bank switch have no DC path of their own at the operating point.
-    lines += ["", ".option klu rshunt=1e10", f".tran {step:.3g} {stop:.6g} 0 {step:.3g}"]
-    saved = " ".join(f"v(n{index})" for index in range(9))
+    lines += ["", ".option klu rshunt=1e10", spicerun.latch_start(), f".tran {step:.3g} {stop:.6g} 0 {step:.3g}"]
+    saved = " ".join([f"v(n{index})" for index in range(9)] + [f"v({net})" for net in probes])
     lines += [f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     lines += mismatch
     lines += ["run", f"wrdata ring.txt {saved.replace('v(', '').replace(')', '')}", ".endc"]
@@ -291,19 +297,21 @@ class Ring:
                 self.crossings[(flop, after)] = inside[0]
 
 
-def run_ring(context, tag, word, integral, mismatch, tuning=False):
-    """A record run, or a shorter tuning run at a longer step that serves only its frequency."""
+def run_ring(context, tag, word, integral, mismatch, tuning=False, periods=RECORD_PERIODS, probes=()):
+    """A record run, or a shorter tuning run at a longer step that serves only its frequency. A record run can
+    run more periods and save more nets."""
     folder = context.path(tag)
     folder.mkdir(exist_ok=True)
     if tuning:
-        if context.corner not in bench_dco.RELEASE_EDGE_S:
-            raise BenchError(f"no release edge for corner {context.corner}")
-        stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * TUNING_SPEED), TUNING_STEP_S
-        edge = bench_dco.RELEASE_EDGE_S[context.corner]
+        if context.corner not in TUNING_STEP_S:
+            raise BenchError(f"no tuning step for corner {context.corner}")
+        stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * TUNING_SPEED), TUNING_STEP_S[context.corner]
+        edge = TUNING_EDGE_S
     else:
-        stop = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * (1 - TUNE_TOLERANCE)) + REPLAY_MARGIN_S
+        stop = RELEASE_S + periods / (TARGET_HZ * (1 - TUNE_TOLERANCE)) + REPLAY_MARGIN_S
         step, edge = RING_STEP_S, RELEASE_EDGE_S
-    deck = context.write_deck(f"{tag}/ring", ring_body(word, integral, stop, mismatch, step, edge),
+    deck = context.write_deck(f"{tag}/ring", ring_body(word, integral, stop, mismatch, step, edge,
+                                                       () if tuning else probes),
                               include=("dco_ring.sp", "tdc_sampler.sp"))
     context.run_ngspice(deck, minutes=30)
     time, signals = read_wave(folder / "ring.txt")
@@ -534,7 +542,23 @@ def next_setting(tried, band, slopes, typical):
     return nearest, aim(nearest)
 
 
-def tune_ring(context, tag, band, integral, mismatch, tuning_first=True):
+def bracket_setting(tried, band):
+    """Midpoint of the closest pair of codes in band whose runs lie either side of the target, or (band, None).
+
+    Under mismatch f(I) can step back at a DAC carry, and the slope line then aims at a code already run.
+    """
+    runs = sorted((key[1], frequency) for key, frequency in tried.items() if key[0] == band)
+    if any(not frequency > 0 for _, frequency in runs):
+        raise BenchError(f"band {band}: a tuning run gave no frequency")
+    pairs = [(high[0] - low[0], low[0], high[0]) for low, high in zip(runs, runs[1:])
+             if (low[1] - TARGET_HZ) * (high[1] - TARGET_HZ) < 0 and high[0] - low[0] > 1]
+    if not pairs:
+        return band, None
+    _, low, high = min(pairs)
+    return band, (low + high) // 2
+
+
+def tune_ring(context, tag, band, integral, mismatch, tuning_first=True, periods=RECORD_PERIODS, probes=()):
     """The ring run, moved in I, and in band where I leaves the span, until it lies within 1% of 3.0 GHz.
     The first run is a tuning run unless tuning_first is off, and record runs follow."""
     if context.corner not in CODE_SLOPES:
@@ -547,7 +571,8 @@ def tune_ring(context, tag, band, integral, mismatch, tuning_first=True):
     tuning = tuning_first
     runs = 0
     while runs < TUNE_RUNS and 0 <= band < len(words):
-        ring = run_ring(context, f"{tag}_{runs}" if runs else tag, words[band], integral, mismatch, tuning)
+        ring = run_ring(context, f"{tag}_{runs}" if runs else tag, words[band], integral, mismatch, tuning,
+                        periods, probes)
         runs += 1
         ring.band, ring.integral = band, integral
         tried[(band, integral)] = ring.frequency
@@ -561,6 +586,8 @@ def tune_ring(context, tag, band, integral, mismatch, tuning_first=True):
                 return ring
         band, integral = next_setting(tried, band, CODE_SLOPES[context.corner], typical)
         if (band, integral) in recorded:
+            band, integral = bracket_setting(tried, band)
+        if integral is None:
             break
         tuning = False
     raise BenchError(f"{tag}: did not come within 1% of 3.0 GHz in {runs} runs "

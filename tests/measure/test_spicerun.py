@@ -401,6 +401,42 @@ raises(lambda: bench_power.next_setting({}, 23), "power search without a run", "
 raises(lambda: bench_power.next_setting({(23, 73): math.nan}, 23), "power search with a garbled frequency", "no frequency")
 raises(lambda: bench_power.next_setting({(22, 73): 2.9e9}, 23), "power search without a run in the band", "band 23")
 
+# TUNING BRACKET
+import bench_tdc  # noqa: E402
+
+stepped = {(23, 69): 2.863e9, (24, 56): 2.931e9, (24, 72): 2.970e9, (24, 78): 3.076e9, (24, 84): 3.045e9}
+check(bench_tdc.bracket_setting(stepped, 24) == (24, 75), "a step back at a carry bisects the closest bracket")
+check(bench_tdc.bracket_setting(dict(reversed(list(stepped.items()))), 24) == (24, 75), "bracket in the other order")
+check(bench_tdc.bracket_setting({(24, 72): 2.97e9, (24, 78): 3.08e9, (24, 90): 2.9e9}, 24) == (24, 75),
+      "the narrower of two brackets")
+check(bench_tdc.bracket_setting({(24, 72): 2.9e9, (24, 73): 3.1e9}, 24) == (24, None), "adjacent codes leave nothing to try")
+check(bench_tdc.bracket_setting({(24, 72): 2.9e9, (24, 80): 2.95e9}, 24) == (24, None), "no bracket")
+check(bench_tdc.bracket_setting(stepped, 23) == (23, None), "runs of another band are left out")
+raises(lambda: bench_tdc.bracket_setting({(24, 72): 2.9e9, (24, 80): math.nan}, 24), "bracket with a garbled frequency",
+       "no frequency")
+
+# MISMATCH DRAW
+devices = [("xring.nstage0", 2), ("xbuffer.nfirst", 2), ("xsampler.nplus0", 8)]
+first = bench_tdc.offsets(devices, 1)
+check(first == bench_tdc.offsets(devices, 1), "one seed gives the same offsets twice")
+check(first == bench_tdc.offsets(list(reversed(devices)), 1), "offsets do not depend on the device order")
+check(all(first[path] != bench_tdc.offsets(devices, 2)[path] for path, _ in devices), "two seeds give different offsets")
+fewer = bench_tdc.offsets([device for device in devices if device[0] != "xbuffer.nfirst"], 1)
+check(all(fewer[path] == first[path] for path in fewer), "removing a device leaves the other offsets")
+check(abs(bench_tdc.offsets([("x.n", 4)] * 1, 3)["x.n"]) < 0.05, "a 4-fin offset within 5 sigma")
+
+# HELD OUTPUT LATCH
+deck = bench_tdc.ring_body(114, 80, 1e-9, []).splitlines()
+starts = [line for line in deck if line.startswith(".ic")]
+check(starts == [".ic v(xbuffer.latch)={vdd}"], f"the ring run holds the latch once ({starts})")
+check(deck.index(starts[0]) < next(k for k, line in enumerate(deck) if line.startswith(".tran")), "the latch start comes before .tran")
+check(spicerun.latch_start("xtop.xbuffer") == ".ic v(xtop.xbuffer.latch)={vdd}", "latch start inside the analog top")
+check(spicerun.latch_source() == "Vlatch_held xbuffer.latch 0 {vdd}", "latch source for an operating point")
+raises(lambda: spicerun.held_point(context("held"), "held", ["Vdd vdd 0 {vdd}", "xring n0 dco_ring"], ()),
+       "held point of a deck without out_buffer", "no out_buffer")
+check(set(bench_tdc.TUNING_STEP_S) == {"tt", "ss", "ff"} and bench_tdc.TUNING_STEP_S["ff"] <= bench_tdc.RING_STEP_S,
+      "a tuning step for every corner, ff at the record step")
+
 os.system(f"rm -rf '{scratch}'")
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

@@ -6,7 +6,7 @@ The frequency is set in two ways. An 8-bit binary capacitor bank on every main n
 
 | Port | Role |
 |---|---|
-| n0 ... n8 | main nodes, to the sampler (every node) and the out_buffer (n0) |
+| n0 ... n8 | main nodes, to the sampler (every node) and the out_buffer (n0, n1, n7 and n8) |
 | cap0 ... cap7 | bank word, bit 0 first |
 | prop0 ... prop14 | proportional switches, high connects the load |
 | range0, range1 | thermometer range: both low 1 unit, range0 high 3 units, both high 9 units behind every switch |
@@ -35,7 +35,7 @@ On the first sizing, benches/nor3.sp drove three stages with shorted inputs thro
 
 ## Node loads
 
-Every main node carries the same fixed loads: the wire, the two sampler inputs, the out_buffer first inverter or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 42-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
+Every main node carries the same fixed loads: the wire, the two sampler inputs, a 2:2 out_buffer input or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 42-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
 
 Each bank capacitor sits behind a transmission gate, and a 3-fin NMOS holds it at ground while its bit is off. The gates' PMOS halves take the inverted bits from eight static inverters in dco_ring. With an NMOS alone the capacitor dropped out of the top of the swing by an amount that moved with the corner, and the fine range then spread from 4% to 29% over the words at ss (doc/failures/bank_nmos_dropout.md). A floating off capacitor stopped ring runs at ff, which the hold-off device avoids.
 
@@ -78,9 +78,9 @@ The frequencies in the comments of the table come from the fit and only set the 
 
 ## DCO bench
 
-benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both weight_dac strings, a logic_driver on every code input, the tdc_sampler on all nine nodes with fref_s held low, and the out_buffer on n0 with 20 fF of clock root. No ideal source sits between two blocks, and the only sources are the supply and the driver inputs. A block that can not be instantiated fails the bench. The filter bypass is open, as in closed loop, and each transient starts from the held operating point, so vbp is settled through the filter resistor with its leakage drop.
+benches/bench_dco.py runs the ring with its real neighbours: bias_mirror, both weight_dac strings, a logic_driver on every code input, the tdc_sampler on all nine nodes with fref_s held low, and the out_buffer on n0, n1, n7 and n8 with 20 fF of clock root. No ideal source sits between two blocks, and the only sources are the supply and the driver inputs. A block that can not be instantiated fails the bench. The filter bypass is open, as in closed loop, and each transient starts from the held operating point, so vbp is settled through the filter resistor with its leakage drop.
 
-Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). Bands 0, 16 and 31 run first, for a length taken from the table's typical frequency and a speed estimate for the corner, which leaves room for a third period in some windows. Every other window predicts its period from them, as their frequency over the table's typical one at the same code on a parabola over the band index. On the windows of the runs of a635a1a the parabola came within 2.8% of the ring at every corner, where a line between the neighbouring detail bands put bands 21 to 27 at ss up to 4.5% too fast. A predicted window stops 2.75 predicted periods after the release, with 3% of margin, so its count takes exactly two periods. One that ends before its third rising edge is run again for the estimated length. The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 4 ps at ff.
+Every band is run at I = 0 and 127, and bands 0, 16 and 31 also at I = 64. Each code setting is a deck of its own with one transient. It releases ring_en with a 10 ps edge (50 ps at ff) and counts two periods of n0 from 0.3 of a period on (doc/failures/ff_release_timestep.md gives the reason for the slower release at ff). Bands 0, 16 and 31 run first, for a length taken from the table's typical frequency and a speed estimate for the corner, which leaves room for a third period in some windows. Every other window predicts its period from them, as their frequency over the table's typical one at the same code on a parabola over the band index. On the windows of the runs of a635a1a the parabola came within 2.8% of the ring at every corner, where a line between the neighbouring detail bands put bands 21 to 27 at ss up to 4.5% too fast. A predicted window stops 2.75 predicted periods after the release, with 3% of margin, so its count takes exactly two periods. One that ends before its third rising edge is run again for the estimated length. The bench fails on a band whose f(I) does not rise, on a stopped or failed ngspice run and on a transient with fewer than three rising edges. A band whose f(127)/f(0) exceeds 1.4 has left the interpolating mode and is left out of the coverage. The overlap of two bands is taken against the spacing of their centres, each the geometric mean of its ends. The longest step is 8 ps at tt and ss and 2 ps at ff, where 4 ps stopped band 0 at I = 64 once the latch out_buffer was in place.
 
 Newton does not find the held operating point from zero, and gmin stepping took about 800 iterations a transient, a third of the bench's CPU. The bench therefore finds the held point once a corner for each weight code (on band 0) and starts every transient's Newton from it through nodesets, with the bank nodes and bank bits moved to that transient's cap word. Newton then converges in a few iterations. Each point is still solved in full, and ngspice falls back to gmin stepping where Newton fails, so the nodesets change the run time and not the result (doc/failures/held_point_newton.md). Every band frequency came out within 1 ppm of the signoff run of 0baeaad, which found each point by gmin stepping, at all three corners.
 
@@ -92,7 +92,9 @@ Newton does not find the held operating point from zero, and gmin stepping took 
 
 The tt and ss rows come from `signoff sim signoff/caiven.toml dco` on the scaled ring (tt at 0cc8abf, ss at b7ee738, which differ only in the model bench), and the ff row from the first ring at 47ce813. The first ring gave 0.781, 4.902 and 52.3% at tt and 0.454, 3.534 and 49.6% at ss. The fine range grows with frequency, from 10.3% (band 0) to 14.1% (band 31) at tt and 10.9% to 21.8% at ss on the scaled ring, and from 8.8% to 9.9% at ff on the first.
 
-The bench runs one ngspice process at a time, because signoff already gives every bench its own core. On the first ring, the bench of 412dc40 (standalone, one worker, on a machine shared with other runs) took 643, 1,038 and 873 CPU s at tt, ss and ff, against 794, 1,158 and 1,042 s in the signoff run of f7a27fc, and gave every band figure above to the digits shown (low_ghz 0.7808, 0.4539 and 1.3697, high_ghz 4.9023, 3.5336 and 6.7250, overlap_pct 52.27, 49.55 and 48.00). No predicted window was run again. The preset at ss moved to I = 70.9 with an integral LSB of 4.04 MHz (70 and 4.09 MHz below), most likely because band 30 now counts two periods at both ends where the estimated length let some windows at ss count three; tt kept its preset within 0.01 codes of a run of the earlier bench on the same day (69.43), and ff gives I = 80.1 with 2.08 MHz. At the step limit the band windows take 10.6%, 13.8% and 20.9% fewer time points than at the estimated length. Two runs of the same deck on the same day differed by up to 50% in CPU on this machine, so the time points are the steadier comparison.
+With the latch out_buffer, each held point of the first ring is found with the buffer's latch held high (doc/failures/duty_ff_operating_point.md). At ff the bench then gave 1.370 and 6.764 GHz, an overlap of 47.7%, a least fine range of 8.8%, no band out of mode and the preset at band 14, I = 78.7, with hold_swing_mv 0.359 and hold_pair_mv 144.3, in 23.8 CPU minutes (signoff sim, ff, 04c53d4, schematic). The tt and ss rows of the table were run before this buffer.
+
+The bench runs one ngspice process at a time, because signoff already gives every bench its own core. The bench of 412dc40 (standalone, one worker, on a machine shared with other runs) took 643, 1,038 and 873 CPU s at tt, ss and ff, against 794, 1,158 and 1,042 s in the signoff run of f7a27fc, and gave every band figure above to the digits shown (low_ghz 0.7808, 0.4539 and 1.3697, high_ghz 4.9023, 3.5336 and 6.7250, overlap_pct 52.27, 49.55 and 48.00). No predicted window was run again. The preset at ss moved to I = 70.9 with an integral LSB of 4.04 MHz (70 and 4.09 MHz below), most likely because band 30 now counts two periods at both ends where the estimated length let some windows at ss count three; tt kept its preset within 0.01 codes of a run of the earlier bench on the same day (69.43), and ff gives I = 80.1 with 2.08 MHz. At the step limit the band windows take 10.6%, 13.8% and 20.9% fewer time points than at the estimated length. Two runs of the same deck on the same day differed by up to 50% in CPU on this machine, so the time points are the steadier comparison.
 
 Figures are from the schematic. The preset is the band whose centre lies nearest 3.0 GHz and the code there by linear interpolation of its ends.
 
@@ -124,7 +126,7 @@ The slopes now match within 3% to 9% at every corner, against 7.9 and 19.2 mV/ps
 
 ## Power bench
 
-The power bench (benches/bench_power.py, tt only) takes the supply power of the whole analog top at 3.0 GHz. Its deck is the loop bench's analog top (spice/caiven_analog.sp) with the tile clock root and the logic inputs' gates, fed by the reference through its driver inverter, so the samplers, the counter and the retiming run. In place of the logic, static sources drive the codes through the analog top's own inverters, with 7 proportional loads at range 0.
+The power bench (benches/bench_power.py) takes the supply power of the whole analog top at 3.0 GHz. Its deck is the loop bench's analog top (spice/caiven_analog.sp) with the tile clock root and the logic inputs' gates, fed by the reference through its driver inverter, so the samplers, the counter and the retiming run. In place of the logic, static sources drive the codes through the analog top's own inverters, with 7 proportional loads at range 0.
 
 Each run starts from the operating point of the held ring with the filter bypass closed (`rshunt=1e10` gives the nodes behind open switches a DC path). The ring is released and the bypass opened 0.3 ns in, and the supply current is averaged over one reference cycle from 1 ns after the release. clk_out is measured over the same window, and the bench fails unless it lies within 0.5% of 3.0 GHz. The code comes from a search of at most three runs. The first takes band 23 and I = 60 at tt, and a miss moves I by a step of 0.08% of frequency a code, or along the secant of two runs in the band. A code outside 16 to 111 moves the band by the planned 6.4%. The loop deck's held state is not used, because its bias had not settled (doc/failures/power_held_start_drift.md).
 
@@ -134,6 +136,10 @@ Each run starts from the operating point of the held ring with the filter bypass
 | power bench of 462cdc0, tt, standalone | 23, 60 | 3.0012 | 3.126 | 1 | 59.8 |
 | power bench of 462cdc0, tt, signoff sim at 412dc40 | 23, 60 | 3.0012 | 3.126 | 1 | 80.1 |
 | signoff run of f7a27fc, from the loop bench's band run and held state | 23 | 2.999 | 3.10 | | 779 |
+| power bench, tt, signoff sim at baa1035, latch out_buffer | 23, 60 | 3.0025 | 3.136 | 1 | 123.7 |
+| power bench, ff, signoff sim at bench code of 712630c, latch out_buffer | 14, 74 | 3.0119 | 4.935 | 2 | 259.0 |
+
+With the latch out_buffer, the power run holds the buffer's latch high while its start is solved (doc/failures/duty_ff_operating_point.md).
 
 The scaled ring takes 8.75 mW, against 3.13 mW for the first ring (the other rows) and the 30 mW limit. The scaled ring runs 2.6% faster than the first at the bench's first code, so the search took three runs.
 
