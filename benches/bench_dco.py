@@ -64,10 +64,10 @@ def bus(name, width):
     return " ".join(f"{name}{bit}" for bit in range(width))
 
 
-def _driver(name, source):
+def _driver(name, source, wire="{wire_cap}"):
     """A logic input through one logic_driver. The driver inverts, so the source carries the complement."""
     return [f"V{name}_b {name}_b 0 {source}", f"xdrive_{name} {name}_b {name} vdd 0 logic_driver",
-            f"Cwire_{name} {name} 0 {{wire_cap}}"]
+            f"Cwire_{name} {name} 0 {wire}"]
 
 
 def _complement(high, vdd):
@@ -96,7 +96,7 @@ def circuit(context, word, code, sources=None):
     lines += _driver("range0", sources.get("range0", "dc {vdd}")) + _driver("range1", sources.get("range1", "dc {vdd}"))
     # The filter bypass is open as in closed loop, and the operating point settles vbp through the resistor.
     lines += _driver("bypass", sources.get("bypass", "dc {vdd}"))
-    lines += _driver("fref_s", "dc {vdd}")
+    lines += _driver("fref_s", "dc {vdd}", wire="{wire_cap*wire_scale}")
     edge = RELEASE_EDGE_S.get(context.corner)
     if edge is None:
         raise BenchError(f"no release edge for corner {context.corner}")
@@ -112,7 +112,7 @@ def circuit(context, word, code, sources=None):
               f"xsampler {bus('n', 9)} fref_s {bus('state', 9)} vdd 0 tdc_sampler",
               "xbuffer n0 n1 n7 n8 clk_out vdd 0 out_buffer",
               f"Ctile clk_out 0 {TILE_LOAD_F:g}"]
-    lines += [f"Cwire_state{bit} state{bit} 0 {{wire_cap}}" for bit in range(9)]
+    lines += [f"Cwire_state{bit} state{bit} 0 {{wire_cap*wire_scale}}" for bit in range(9)]
     # Nodes behind off switches need a DC path for the operating point. Source stepping alone found it in a
     # fifth of the iterations at tt, but at ff its point stopped the first time step of the transient.
     lines.append(".option rshunt=1e10")

@@ -63,7 +63,7 @@ Nn node on b vss nmos_lvt l=20n nfin={fins}
 Np node off b vdd pmos_lvt l=20n nfin={fins}
 Nrest b off vss vss nmos_lvt l=20n nfin=1
 Cb b vss {cap*cap_scale}
-Cw b vss {wire_cap}
+Cw b vss {wire_cap*wire_scale}
 .ends
 .subckt bank node cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 cap_b0 cap_b1 cap_b2 cap_b3 cap_b4 cap_b5 cap_b6 cap_b7 vdd vss
 x0 node cap0 cap_b0 vdd vss bank_bit cap={1*cap_unit} fins=1

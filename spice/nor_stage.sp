@@ -11,6 +11,6 @@ Nweight_main main vw_main vss vss nmos_lvt l=40n nfin=160 $ 4x the input, so the
 Nint out in_int int vss nmos_lvt l=40n nfin=14 $ 0.35 to 0.52 of the load from vfloor to vtop, so it never switches the stage alone
 Nweight_int int vw_int vss vss nmos_lvt l=40n nfin=14 $ 1:1 with its input, so vw_int sets the branch current
 
-Cmain main vss {wire_cap}
-Cint int vss {wire_cap}
+Cmain main vss {wire_cap*wire_scale}
+Cint int vss {wire_cap*wire_scale}
 .ends
