@@ -1,0 +1,332 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import hashlib
+import json
+import math
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# Benches whose figures do not come from the schematic alone.
+SOURCES = {"model": "model, from block runs on the schematic", "logic": "model, typed-in nominal figures",
+           "reset": "RTL"}
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    low: float | None
+    high: float | None
+    unit: str
+    corners: list
+    stretch: bool
+
+
+@dataclass
+class Run:
+    """Figures of one report, {(row, corner): [values]}, with where they came from."""
+    label: str
+    values: dict = field(default_factory=dict)
+    netlists: dict = field(default_factory=dict)
+    commit: str = ""
+    command: str = ""
+
+
+# CONFIGURATION
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: {error}") from None
+
+
+def read_config(path):
+    """The benches {name: sees wire_scale} and the rows of a configuration and the files it includes."""
+    path = Path(path)
+    root = path.resolve().parent.parent
+    config = read_toml(path)
+    parts = [config]
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        parts.append(read_toml(root / include))
+
+    corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
+    benches = {bench["name"]: "no_corners" not in bench for part in parts for bench in part.get("bench", [])}
+    rows = []
+    for part in parts:
+        for spec in part.get("spec", []):
+            figure = spec.get("figure", "")
+            if "." not in figure:
+                raise TableError(f"row {spec.get('name')}: figure '{figure}' names no bench")
+            rows.append(Row(name=spec["name"], bench=figure.split(".")[0], low=spec.get("min"), high=spec.get("max"),
+                            unit=spec.get("unit", ""), corners=spec.get("corners", corners),
+                            stretch=bool(spec.get("stretch", False))))
+    if not rows:
+        raise TableError(f"{path}: no [[spec]] row")
+    return benches, rows
+
+
+# REPORTS
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise TableError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{where}: '{text}' is not a finite number")
+    return value
+
+
+def read_values(path, run):
+    """Add the rows of a signoff spec/values.csv to run."""
+    if not path.is_file():
+        raise TableError(f"{path}: no such report")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: not a values table (header {reader.fieldnames})")
+        for line, entry in enumerate(reader, start=2):
+            if None in entry.values() or None in entry:
+                raise TableError(f"{path}:{line}: ragged line")
+            key = (entry["row"], entry["where"])
+            run.values.setdefault(key, []).append(number(entry["value"], f"{path}:{line}"))
+            run.netlists[key] = entry.get("netlist") or ""
+
+
+def read_provenance(path):
+    if not path.is_file():
+        return None
+    fields = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            fields[name.strip()] = value.strip()
+    if not fields.get("commit") or not fields.get("command"):
+        raise TableError(f"{path}: no commit or command")
+    return fields
+
+
+def git(*arguments):
+    try:
+        return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        return ""
+
+
+def cells_commit(report):
+    """HEAD, when every cell that the report hashed is unchanged since, else a note that it is unknown."""
+    head = git("rev-parse", "--short", "HEAD").strip()
+    inputs = report.get("inputs") or {}
+    if not head or not inputs:
+        return "not recorded"
+    for name, digest in inputs.items():
+        try:
+            if hashlib.sha256(Path(name).read_bytes()).hexdigest() != digest:
+                return f"not recorded, cells differ from {head}"
+        except OSError:
+            return f"not recorded, {name} is missing"
+    if git("status", "--porcelain", "--untracked-files=no", *inputs):
+        return f"not recorded, cells differ from {head}"
+    return f"not recorded, cells as at {head}"
+
+
+def read_signoff_run(path):
+    """A signoff run's report.json with the spec/values.csv beside it."""
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such report") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: not JSON ({error})") from None
+    if not isinstance(report, dict) or "spec" not in (report.get("checks") or {}):
+        raise TableError(f"{path}: the report has no spec check")
+    run = Run(label="wire_scale 1")
+    read_values(path.parent / "spec" / "values.csv", run)
+    provenance = read_provenance(path.parent / "run.txt")
+    if provenance:
+        run.commit, run.command = provenance["commit"], provenance["command"]
+    else:
+        run.commit, run.command = cells_commit(report), "signoff run"
+    return run, report.get("figures") or {}
+
+
+def read_sims(folder, benches, label):
+    """One signoff sim folder a bench, each with spec/values.csv and run.txt."""
+    runs = {}
+    for bench in benches:
+        run = Run(label=label)
+        read_values(folder / bench / "spec" / "values.csv", run)
+        provenance = read_provenance(folder / bench / "run.txt")
+        if provenance is None:
+            raise TableError(f"{folder / bench / 'run.txt'}: no such file, so the run is not known")
+        run.commit, run.command = provenance["commit"], provenance["command"]
+        runs[bench] = run
+    return runs
+
+
+# TABLE
+
+def worst(row, values):
+    if row.high is not None and row.low is None:
+        return max(values)
+    if row.low is not None and row.high is None:
+        return min(values)
+    return min(values, key=lambda value: margin(row, value))
+
+
+def margin(row, value):
+    margins = []
+    if row.high is not None:
+        margins.append(row.high - value)
+    if row.low is not None:
+        margins.append(value - row.low)
+    return min(margins)
+
+
+def limit_text(row):
+    parts = []
+    if row.low is not None:
+        parts.append(f"at least {row.low:g}")
+    if row.high is not None:
+        parts.append(f"at most {row.high:g}")
+    return " and ".join(parts)
+
+
+def figure(run, row, corner):
+    values = run.values.get((row.name, corner))
+    if not values:
+        raise TableError(f"{run.label}: no figure for {row.name} at {corner}")
+    return worst(row, values)
+
+
+def source(run, row, corner):
+    return SOURCES.get(row.bench) or run.netlists.get((row.name, corner)) or "not stated"
+
+
+def check_figures(base, figures, rows):
+    """The report's worst figure of each row must be among the values beside it."""
+    for row in rows:
+        reported = figures.get(f"spec.{row.name}")
+        if reported is None:
+            continue
+        values = [value for (name, _), entries in base.values.items() if name == row.name for value in entries]
+        if not any(math.isclose(reported, value, rel_tol=1e-6, abs_tol=1e-12) for value in values):
+            raise TableError(f"report figure spec.{row.name} = {reported:g} is not among its values {values}")
+
+
+def write_table(rows, benches, base, study, corners, left_out):
+    lines = ["Generated by tools/wire_table.py (make wire-study). Edit the script or rerun it, never this file.", "",
+             "# Margins with the ring and TDC wire loads doubled", "",
+             "Every row is read at wire_scale 1 and 2 at each of its corners. The margin is the distance to the "
+             "limit in the row's unit, negative where the row is not met, and the move is the change of the figure "
+             "from wire_scale 1 to 2. The runs that made each figure are listed below the table.", "",
+             "| Row | Corner | Limit | Unit | wire_scale 1 | Margin | wire_scale 2 | Margin | Move | Source | Note |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        for corner in [corner for corner in row.corners if corner in corners]:
+            first = figure(base, row, corner)
+            second = figure(study[row.bench], row, corner)
+            origin = source(base, row, corner)
+            if source(study[row.bench], row, corner) != origin:
+                origin += " / " + source(study[row.bench], row, corner)
+            notes = []
+            if not benches[row.bench]:
+                notes.append("the bench does not see wire_scale")
+            if row.stretch:
+                notes.append("stretch row")
+            lines.append(f"| {row.name} | {corner} | {limit_text(row)} | {row.unit} | {first:.4g} | "
+                         f"{margin(row, first):.4g} | {second:.4g} | {margin(row, second):.4g} | "
+                         f"{second - first:+.4g} | {origin} | {', '.join(notes)} |")
+
+    lines += ["", "## Runs", "", "| Bench | wire_scale | Commit | Command |", "|---|---|---|---|"]
+    for bench in dict.fromkeys(row.bench for row in rows):
+        lines.append(f"| {bench} | 1 | {base.commit} | `{base.command}` |")
+        lines.append(f"| {bench} | 2 | {study[bench].commit} | `{study[bench].command}` |")
+    if left_out:
+        lines += ["", "Left out of this run: " + ", ".join(left_out) + "."]
+    return "\n".join(lines) + "\n"
+
+
+def build(arguments):
+    benches, rows = read_config(arguments.config)
+    corners = [corner for corner in arguments.corners.split(",") if corner]
+    chosen = arguments.benches.split(",") if arguments.benches else None
+
+    left_out = []
+    for bench in chosen or []:
+        if bench not in benches:
+            raise TableError(f"--benches names {bench}, which is no bench of {arguments.config}")
+    selected = []
+    for row in rows:
+        if chosen is not None and row.bench not in chosen:
+            left_out.append(f"{row.name} (bench {row.bench})")
+        elif row.bench not in benches:
+            raise TableError(f"row {row.name}: no bench {row.bench} in {arguments.config}")
+        elif not any(corner in corners for corner in row.corners):
+            left_out.append(f"{row.name} (corners {', '.join(row.corners)})")
+        else:
+            selected.append(row)
+    if not selected:
+        raise TableError("no row is left to tabulate")
+
+    used = list(dict.fromkeys(row.bench for row in selected))
+    base_path = Path(arguments.base)
+    if base_path.is_dir():
+        base_runs = read_sims(base_path, used, "wire_scale 1")
+        base = Run(label="wire_scale 1")
+        for bench in used:
+            base.values.update({key: value for key, value in base_runs[bench].values.items()})
+            base.netlists.update(base_runs[bench].netlists)
+        commits = {(run.commit, run.command) for run in base_runs.values()}
+        base.commit = "; ".join(sorted({commit for commit, _ in commits}))
+        base.command = "; ".join(sorted({command for _, command in commits}))
+    else:
+        base, figures = read_signoff_run(base_path)
+        check_figures(base, figures, selected)
+    study = read_sims(Path(arguments.study), used, "wire_scale 2")
+    return write_table(selected, benches, base, study, corners, left_out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tabulate every row at wire_scale 1 and 2.")
+    parser.add_argument("--config", default="signoff/caiven.toml")
+    parser.add_argument("--base", default="build/signoff/caiven/report.json",
+                        help="a signoff run's report.json, or a folder of signoff sim folders, at wire_scale 1")
+    parser.add_argument("--study", default="build/wire", help="the signoff sim folders at wire_scale 2")
+    parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--benches", help="only the rows of these benches, the others named as left out")
+    parser.add_argument("--out", help="Markdown file to write; standard output without it")
+    parser.add_argument("--list-benches", action="store_true", help="print the configuration's benches and stop")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.list_benches:
+            print(" ".join(read_config(arguments.config)[0]))
+            return 0
+        text = build(arguments)
+    except TableError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if arguments.out:
+        Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.out).write_text(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
