@@ -33,7 +33,7 @@ test: all
 	signoff run signoff/caiven.toml > build/test/signoff.out 2>&1 & signoff_run=$$!; \
 	$(MAKE) --no-print-directory unit-test || status=1; \
 	wait $$signoff_run || status=1; \
-	mkdir -p build/signoff/caiven; 	printf 'commit = %s\ncommand = signoff run signoff/caiven.toml\n' "$$commit" > build/signoff/caiven/run.txt; \
+	mkdir -p build/signoff/caiven; printf 'commit = %s\ncommand = signoff run signoff/caiven.toml\n' "$$commit" > build/signoff/caiven/run.txt; \
 	times > build/test/times.out; \
 	tail -n 1 build/test/times.out | tr 'ms' '  ' | \
 	awk 'NF != 4 { print "error: no CPU time from times"; exit 1 } \
@@ -46,7 +46,7 @@ test: all
 signoff: all
 	@commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')"; \
 	status=0; signoff run signoff/caiven.toml || status=$$?; \
-	mkdir -p build/signoff/caiven; 	printf 'commit = %s\ncommand = signoff run signoff/caiven.toml\n' "$$commit" > build/signoff/caiven/run.txt; \
+	mkdir -p build/signoff/caiven; printf 'commit = %s\ncommand = signoff run signoff/caiven.toml\n' "$$commit" > build/signoff/caiven/run.txt; \
 	exit $$status
 
 # TYPICAL LOOP
