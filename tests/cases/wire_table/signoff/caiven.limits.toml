@@ -1,0 +1,27 @@
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss"
+
+[[corner]]
+name = "ff"
+
+[[spec]]
+name = "band_high"
+figure = "dco.high_ghz"
+min = 3.0
+unit = "GHz"
+
+[[spec]]
+name = "power"
+figure = "power.power_mw"
+max = 30
+unit = "mW"
+corners = ["tt"]
+
+[[spec]]
+name = "logic_reset"
+figure = "reset.unknown_outputs"
+max = 0
+corners = ["tt"]

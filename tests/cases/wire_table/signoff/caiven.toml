@@ -1,0 +1,14 @@
+include = "signoff/caiven.limits.toml"
+
+[[bench]]
+name = "dco"
+command = "python3 benches/run.py dco"
+
+[[bench]]
+name = "power"
+command = "python3 benches/run.py power"
+
+[[bench]]
+name = "reset"
+command = "python3 benches/run.py reset"
+no_corners = "an RTL run"
