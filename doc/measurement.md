@@ -53,9 +53,17 @@ Outside signoff, `python3 benches/run.py NAME --corner ss` builds its own header
 
 Note that signoff reads stdout and stderr together. A bench prints figures only through `emit`, and progress only through `note`, which starts its lines with `#` so that they are never read as figures.
 
+## Wire-load study
+
+Nothing analog is drawn, so every net carries the estimated load wire_cap, and the ring and TDC nets carry wire_cap times wire_scale. These are the ring nodes and interpolating nodes, the stage source nodes (main and int of nor_stage), the bank nodes and their select complements, the hold node, every net of sample_flop, fref_s, and the state outputs where a bench gives them a wire. The proportional and range loads of spice/dco_ring.sp do not carry wire_scale yet. Nor do the routes from the logic drivers to the ring (cap, prop, range, ring_en), the out_buffer and its dummies on the other ring nodes, which are kept alike, or the bias and weight nets. At wire_scale = 1 every netlist is the circuit it was before wire_scale was added to these nets.
+
+`make wire-study` runs every bench of signoff/caiven.toml at tt, ss and ff with `--at wire_scale=2` through `signoff sim`, one folder a bench under build/wire/, at most WIRE_JOBS (default 8) at once, and writes the commit and command of each beside its report. tools/wire_table.py then writes doc/wire_loads.md from those reports and the last `signoff run` (build/signoff/caiven/report.json with the spec/values.csv beside it): every row at each of its corners, the figure and margin at wire_scale 1 and 2, the move, and the runs. A missing report, figure or run record, or a figure that is not a finite number, stops it with an error. WIRE_BENCHES and WIRE_CORNERS narrow a trial, and WIRE_TABLE, WIRE_OUT and WIRE_BASE move its files. The rows of benches left out are then named under the table.
+
+The kit's device cards give no junction capacitance unless the instance geometry is set (doc/junction_capacitance.md), so the netlists carry no junction areas yet.
+
 ## Tests
 
-`make measure-test` runs both suites and ends with the total. The waveforms are written at run time into a scratch folder. They are trapezoidal clocks with 20 ps ramps sampled every picosecond, so every threshold crossing at the ramp centre is exact. They cover:
+`make measure-test` runs its suites and ends with the total. The waveforms are written at run time into a scratch folder. They are trapezoidal clocks with 20 ps ramps sampled every picosecond, so every threshold crossing at the ramp centre is exact. They cover:
 
 - a 2.5 GHz clock at 30% and at 70% duty, in both file layouts, so a factor of 2 or a swapped rise and fall fails;
 - a 250 MHz reference against a clock that leads by 30 ps or 70 ps and lags by 30 ps or 70 ps, alternating lead and lag in both orders and mirrored, and a lag of 0.45 and 0.55 clock period for the wrap;
@@ -64,3 +72,5 @@ Note that signoff reads stdout and stderr together. A bench prints figures only 
 - the dnl command on case files in tests/cases/measure: 18 transitions over many periods and out of order with three unequal steps (26, 11 and 23 ps against a 20 ps LSB, the last one the wrapping step), a garbled time, a single transition, a missing file and a zero period.
 
 The spicerun suite uses the small logs in tests/cases/spicerun and a stand-in ngspice script put on PATH at run time, so it needs no simulation. It covers an abort that exits with 0, a failed measure, an error line, a non-zero exit, a time-out, a missing netlist, a leaf cell included twice, and the runner's handling of an unknown or failing bench.
+
+The wire_table suite (tests/wire/test_wire_table.py) uses the reports in tests/cases/wire_table. It covers a known pair of reports read in both orders, a partial run, a missing bench report, run record, figure or base report, a figure the report states but its values do not hold, and garbled, non-finite and ragged figures.
