@@ -41,4 +41,4 @@ wire-sim-%:
 
 wire-table:
 	python3 tools/wire_table.py --config $(WIRE_CONFIG) --base $(WIRE_BASE) --study $(WIRE_OUT) \
-	    --corners $(WIRE_CORNERS) $(WIRE_SELECTION) --out $(WIRE_TABLE)
+	    --scale $(WIRE_SCALE) --corners $(WIRE_CORNERS) $(WIRE_SELECTION) --out $(WIRE_TABLE)

@@ -47,15 +47,21 @@ def fails(name, text, *arguments):
     check(status != 0 and not output and text in errors, f"{name} (status {status}, error {errors.strip()!r})")
 
 
-def sims_from(values, folder):
-    """A signoff sim folder a bench, from one values table that holds every bench's rows."""
-    lines = values.read_text().splitlines()
+def sims_from(tables, folder, scale):
+    """A signoff sim folder a bench at wire_scale scale, from values tables that hold every bench's rows."""
+    lines = [tables[0].read_text().splitlines()[0]]
+    lines += [line for table in tables for line in table.read_text().splitlines()[1:]]
     benches = {"band_high": "dco", "power": "power", "logic_reset": "reset"}
     for bench in set(benches.values()):
-        rows = [line for line in lines[1:] if benches[line.split(",")[0]] == bench]
+        rows = []
+        for line in lines[1:]:
+            cells = line.split(",")
+            if benches[cells[0]] == bench:
+                cells[1] = f"{cells[1].split()[0]} wire_scale={scale}"
+                rows.append(",".join(cells))
         (folder / bench / "spec").mkdir(parents=True)
         (folder / bench / "spec" / "values.csv").write_text("\n".join([lines[0], *rows]) + "\n")
-        (folder / bench / "run.txt").write_text("commit = 1111111\ncommand = signoff sim at wire_scale 1\n")
+        (folder / bench / "run.txt").write_text(f"commit = 3333333\ncommand = signoff sim at wire_scale {scale}\n")
 
 
 # KNOWN PAIR
@@ -73,13 +79,28 @@ check("| dco | 2 | 2222222 |" in output and "| dco | 1 | 1111111 |" in output, "
 
 # BOTH ORDERS
 with tempfile.TemporaryDirectory() as temporary:
-    first = Path(temporary) / "first"
-    sims_from(CASES / "base" / "spec" / "values.csv", first)
-    status, output, errors = run("--base", CASES / "study", "--study", first)
+    low, high = Path(temporary) / "low", Path(temporary) / "high"
+    sims_from([CASES / "study" / bench / "spec" / "values.csv" for bench in ("dco", "power", "reset")], low, 1.0)
+    sims_from([CASES / "base" / "spec" / "values.csv"], high, 2.0)
+    status, output, errors = run("--base", low, "--study", high)
     swapped = table_rows(output)
     check(status == 0, f"swapped pair runs ({errors.strip()})")
     check(swapped.get(("band_high", "ss"), [""] * 9)[8] == "+0.3", "swapped move is the negative")
     check(swapped.get(("power", "tt"), [""] * 9)[8] == "-0.25", "swapped power move")
+    check("| power | 1 | 3333333 |" in output, "a base of sim folders names its runs")
+
+# WRONG SCALE
+with tempfile.TemporaryDirectory() as temporary:
+    study = Path(temporary) / "study"
+    shutil.copytree(CASES / "study", study)
+    values = study / "dco" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("ss wire_scale=2.0", "ss wire_scale=1.0"))
+    fails("a study run at wire_scale 1", "at wire_scale 1, not 2", "--base", CASES / "base" / "report.json",
+          "--study", study)
+    values.write_text(values.read_text().replace("ss wire_scale=1.0", "ss vdd=0.6"))
+    fails("a study run at another supply", "sets more than wire_scale", "--base", CASES / "base" / "report.json",
+          "--study", study)
+    fails("a base at wire_scale 2", "at wire_scale 2, not 1", "--base", CASES / "study", "--study", CASES / "study")
 
 # PARTIAL RUN
 status, output, errors = run("--base", CASES / "base" / "report.json", "--study", CASES / "study",
@@ -102,7 +123,7 @@ with tempfile.TemporaryDirectory() as temporary:
 
     shutil.copy(CASES / "study" / "dco" / "run.txt", study / "dco" / "run.txt")
     lines = (study / "dco" / "spec" / "values.csv").read_text().splitlines()
-    (study / "dco" / "spec" / "values.csv").write_text("\n".join(line for line in lines if ",tt," not in line) + "\n")
+    (study / "dco" / "spec" / "values.csv").write_text("\n".join(line for line in lines if ",tt " not in line) + "\n")
     fails("a missing figure", "no figure for band_high at tt", "--base", CASES / "base" / "report.json", "--study", study)
 
 fails("a missing base report", "no such report", "--base", CASES / "none" / "report.json", "--study", CASES / "study")

@@ -1,11 +1,14 @@
 [[corner]]
 name = "tt"
+params = { wire_scale = 1.0 }
 
 [[corner]]
 name = "ss"
+params = { wire_scale = 1.0 }
 
 [[corner]]
 name = "ff"
+params = { wire_scale = 1.0 }
 
 [[spec]]
 name = "band_high"
