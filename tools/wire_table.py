@@ -267,9 +267,9 @@ def write_table(rows, benches, base, study, corners, left_out, scale):
                 notes.append("the bench does not see wire_scale")
             if row.stretch:
                 notes.append("stretch row")
-            lines.append(f"| {row.name} | {corner} | {limit_text(row)} | {row.unit} | {first:.4g} | "
-                         f"{margin(row, first):.4g} | {second:.4g} | {margin(row, second):.4g} | "
-                         f"{second - first:+.4g} | {origin} | {', '.join(notes)} |")
+            lines.append(f"| {row.name} | {corner} | {limit_text(row)} | {row.unit} | {first:.5g} | "
+                         f"{margin(row, first):.5g} | {second:.5g} | {margin(row, second):.5g} | "
+                         f"{second - first:+.5g} | {origin} | {', '.join(notes)} |")
 
     lines += ["", "## Runs", "", "| Bench | wire_scale | Commit | Command |", "|---|---|---|---|"]
     for bench in dict.fromkeys(row.bench for row in rows):
