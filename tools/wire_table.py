@@ -257,9 +257,9 @@ def write_table(rows, benches, base, study, corners, left_out, scale):
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         for corner in [corner for corner in row.corners if corner in corners]:
-            first = figure(base, row, corner)
+            first = figure(base[row.bench], row, corner)
             second = figure(study[row.bench], row, corner)
-            origin = source(base, row, corner)
+            origin = source(base[row.bench], row, corner)
             if source(study[row.bench], row, corner) != origin:
                 origin += " / " + source(study[row.bench], row, corner)
             notes = []
@@ -273,7 +273,7 @@ def write_table(rows, benches, base, study, corners, left_out, scale):
 
     lines += ["", "## Runs", "", "| Bench | wire_scale | Commit | Command |", "|---|---|---|---|"]
     for bench in dict.fromkeys(row.bench for row in rows):
-        lines.append(f"| {bench} | 1 | {base.commit} | `{base.command}` |")
+        lines.append(f"| {bench} | 1 | {base[bench].commit} | `{base[bench].command}` |")
         lines.append(f"| {bench} | {scale:g} | {study[bench].commit} | `{study[bench].command}` |")
     if left_out:
         lines += ["", "Left out of this run: " + ", ".join(left_out) + "."]
@@ -305,17 +305,11 @@ def build(arguments):
     used = list(dict.fromkeys(row.bench for row in selected))
     base_path = Path(arguments.base)
     if base_path.is_dir():
-        base_runs = read_sims(base_path, used, scales, 1.0)
-        base = Run(label="wire_scale 1")
-        for bench in used:
-            base.values.update({key: value for key, value in base_runs[bench].values.items()})
-            base.netlists.update(base_runs[bench].netlists)
-        commits = {(run.commit, run.command) for run in base_runs.values()}
-        base.commit = "; ".join(sorted({commit for commit, _ in commits}))
-        base.command = "; ".join(sorted({command for _, command in commits}))
+        base = read_sims(base_path, used, scales, 1.0)
     else:
-        base, figures = read_signoff_run(base_path, scales)
-        check_figures(base, figures, selected)
+        run, figures = read_signoff_run(base_path, scales)
+        check_figures(run, figures, selected)
+        base = {bench: run for bench in used}
     study = read_sims(Path(arguments.study), used, scales, arguments.scale)
     return write_table(selected, benches, base, study, corners, left_out, arguments.scale)
 
