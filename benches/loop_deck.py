@@ -135,7 +135,8 @@ adac_phase [{bus("d_p", 14)} {" ".join(f"d_{name}" for name in STATUS)}] [{bus("
 def analog_top_lines():
     """caiven_analog with the tile clock root on clk_out and the logic's input gate on every logic input."""
     codes = " ".join(bus(f"{name}_b", width) for name, width in WIDTHS)
-    pins = "\n".join(f"xpin_{name} {name} vdd 0 logic_input" for name in LOGIC_INPUTS)
+    pins = "\n".join(f"xpin_{name} {name} vdd 0 logic_input" + (" route={wire_scale}" if name.startswith("state") else "")
+                     for name in LOGIC_INPUTS)
     return f"""
 * ANALOG TOP
 xtop ref_in clk_out fref_s {bus("state", 9)} {bus("count", 5)} clk_ref align
