@@ -55,7 +55,7 @@ Note that signoff reads stdout and stderr together. A bench prints figures only 
 
 ## Wire-load study
 
-Nothing analog is drawn, so every net carries the estimated load wire_cap, and the ring and TDC nets carry wire_cap times wire_scale. These are the ring nodes and interpolating nodes, the stage source nodes (main and int of nor_stage), the bank nodes and their select complements, the hold node, every net of sample_flop, fref_s, and the route of the nine state outputs to the logic (the logic_input route in the analog top's deck, the state wires in the dco bench). The proportional and range loads of spice/dco_ring.sp do not carry wire_scale yet. Nor do the routes from the logic drivers to the ring (cap, prop, range, ring_en), the out_buffer and its dummies on the other ring nodes, which are kept alike, or the bias and weight nets. Three bench nets carry no wire at all and so stay unscaled: the sampler clocks fref_a and fref_b of the model bench's decision deck, fref_s of the sampler aperture deck, and the 1 fF state loads of the tdc bench. At wire_scale = 1 every netlist is the circuit it was before wire_scale was added to these nets.
+Nothing analog is drawn, so every net carries the estimated load wire_cap, and the ring and TDC nets carry wire_cap times wire_scale. These are the ring nodes and interpolating nodes, the stage source nodes (main and int of nor_stage), the bank nodes and their select complements, the hold node, every net of sample_flop, fref_s, and the route of the nine state outputs to the logic (the logic_input route in the analog top's deck, the state wires in the dco bench). The proportional and range loads of spice/dco_ring.sp do not carry wire_scale yet. Nor do the routes from the logic drivers to the ring (cap, prop, range, ring_en), the out_buffer and its dummies on the other ring nodes, which are kept alike, or the bias and weight nets. Three bench nets carry no wire at all and so stay unscaled: the sampler clocks fref_a and fref_b of the model bench's decision deck, fref_s of the sampler aperture deck, and the 1 fF state loads of the tdc bench. At wire_scale = 1 every netlist is the circuit it was before wire_scale was added to these nets. The power bench's first deck at tt (signoff sim at 7120a9b, schematic, 96 s CPU) wrote a clk_out waveform byte for byte equal to that of the same deck on the dco_ring and nor_stage of 254082e.
 
 `make wire-study` runs every bench of signoff/caiven.toml at tt, ss and ff with `--at wire_scale=2` through `signoff sim`, one folder a bench under build/wire/, at most WIRE_JOBS (default 8) at once, and writes the commit and command of each beside its report. tools/wire_table.py then writes doc/wire_loads.md from those reports and the last `signoff run` (build/signoff/caiven/report.json with the spec/values.csv beside it): every row at each of its corners, the figure and margin at wire_scale 1 and 2, the move, and the runs. A missing report, figure or run record, or a figure that is not a finite number, stops it with an error. WIRE_BENCHES and WIRE_CORNERS narrow a trial, and WIRE_TABLE, WIRE_OUT and WIRE_BASE move its files. The rows of benches left out are then named under the table.
 
