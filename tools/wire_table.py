@@ -94,7 +94,7 @@ def number(text, where):
 
 def corner_of(where, scales, scale, place):
     """The corner of a values entry ("tt", or "tt wire_scale=2.0" under --at), which must be at scale."""
-    corner, *settings = where.split()
+    corner, *settings = where.split() or [""]
     if corner not in scales:
         raise TableError(f"{place}: '{where}' names no corner")
     found = scales[corner]
