@@ -22,6 +22,9 @@ MID_CODE = 64
 FINE_CODES = (32, 48, 80, 96)
 FCWS = (6, 12)
 LEVEL_FCWS = range(6, 13)
+# Ring drift at FCW 12 and ring step at the change to FCW 6 of the level-switching run, as fractions
+RING_DRIFT = -0.005
+RING_STEP = -0.08
 RELEASE_S = 20e-12
 RUN_CYCLES = 3.0
 STEPS_PER_CYCLE = 40
@@ -40,7 +43,7 @@ LEVEL_FIGURES = (
     "level_uncalibrated_lock_us", "level_drift_word_lsb",
     "level_drift_stale_freq_error_pct", "level_drift_stale_phase_error_ps",
     "level_drift_revisit_freq_error_pct", "level_drift_revisit_phase_error_ps",
-    "level_lost_recalibrated", "level_lost_lock_us",
+    "level_lost_recalibrated", "level_lost_band", "level_lost_band_tuned", "level_lost_locked", "level_lost_cal_fail",
 )
 
 
@@ -708,9 +711,11 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     settled = {fcw: settled_band(tuning, fcw) for fcw in fcws}
 
     # BANDS OF THE OTHER LEVELS
-    # The level-switching run also locks FCW 7 to 11. The band nearest each at mid code runs at the ends
-    # of its codes on the sources of its mid-code run, so that the model does not hold it flat.
-    others = sorted({nearest_at_mid(tuning, fcw) for fcw in LEVEL_FCWS if fcw not in fcws})
+    # The level-switching run also locks FCW 7 to 11, and FCW 6 again after its ring step, where band
+    # search reads the band nearest FCW 6 / (1 + drift + step). The band nearest each at mid code runs at
+    # the ends of its codes on the sources of its mid-code run, so that the model does not hold it flat.
+    stepped = min(LEVEL_FCWS) / (1 + RING_DRIFT + RING_STEP)
+    others = sorted({nearest_at_mid(tuning, fcw) for fcw in [*LEVEL_FCWS, stepped] if fcw not in fcws})
     others = [band for band in others if band in bands and len(tuning[band]) < 2]
     ends = tuple(code for code in CODES if code != MID_CODE)
     for band, points in zip(others, parallel(tune, [(band, ends, 7, 0, f"level{band}", False) for band in others],
@@ -820,10 +825,13 @@ def main(context):
     emit("start_phase_worst_steps", worst)
 
     # The relock rows are the worst ordered pair of eight levels at FCW 6 to 12, over 16 start phases.
-    levels = run_model(context, parameters, "levels", may_refuse=True)
+    # A level that does not lock again after the ring step prints no lock time, and the bench goes on.
+    levels = run_model(context, parameters, "levels", f"drift={RING_DRIFT}", f"step={RING_STEP}", may_refuse=True)
     if levels is not None:
         for name in LEVEL_FIGURES:
             emit(name, levels[name])
+        if levels["level_lost_locked"] == 1:
+            emit("level_lost_lock_us", levels["level_lost_lock_us"])
     starts = [run_model(context, parameters, "cold-start", f"fcw={fcw}", may_refuse=True) for fcw in FCWS]
     if None not in starts:
         emit("cold_start_locked", 1 if all(figures["locked"] == 1 for figures in starts) else 0)

@@ -768,19 +768,21 @@ double frequency_after(Tile &tile, int fcw) {
   return (measured.frequency_hz / (fcw / tile.loop.reference_period()) - 1.0) * 100.0;
 }
 
-// Every record from `first` on with a count of the gain normalisation in progress: the integral word
-// held at 16 LSB above mid code with seven loads for 256 cycles, which the closed loop never does.
-bool calibrated_since(const Loop &loop, long first) {
+// Band of the last count of the gain normalisation from `first` on, or -1: the integral word held at
+// 16 LSB above mid code with seven loads for 256 cycles, which the closed loop never does.
+int gain_count_band(const Loop &loop, long first) {
   long run = 0;
+  int band = -1;
   for (std::size_t k = first; k < loop.records.size(); ++k) {
     const RingCodes &codes = loop.records[k].codes;
     run = (codes.wint == kMidCode + 16 && codes.loads == 7) ? run + 1 : 0;
-    if (run >= 256) return true;
+    if (run >= 256) band = codes.band;
   }
-  return false;
+  return band;
 }
 
-void special_cases(Tile &tile, int level, double drift, double step, LevelSwitching &result) {
+void special_cases(const Parameters &parameters, Tile &tile, int level, double drift, double step,
+                   LevelSwitching &result) {
   // Second request in the acquisition gear of the first change
   tile.run(kLevelSettle);
   tile.request(0);
@@ -829,13 +831,20 @@ void special_cases(Tile &tile, int level, double drift, double step, LevelSwitch
   result.drift_revisit = switch_level(tile, 7, 6);
 
   // Ring step at a level change
+  // This case ends the run, so a level that never locks again is reported rather than thrown. A band
+  // that the parameters measure at mid code alone is held flat, and its gain count must then fail.
   tile.run(kLevelSettle);
   first = tile.cycle();
   tile.loop.dco.disturb(tile.loop.dco.now(), drift + step);
   tile.request(0);
-  if (tile.run_until_locked(kLevelLimit) < 0) throw std::runtime_error("no lock again after a ring step at a change");
+  long taken = tile.run_until_locked(kLevelLimit);
+  result.lost_band = gain_count_band(tile.loop, first);
+  result.lost_recalibrated = result.lost_band >= 0;
+  result.lost_band_tuned = result.lost_recalibrated && parameters.bands[result.lost_band].size() > 1;
+  result.lost_cal_fail = tile.status().cal_fail;
+  result.lost_locked = taken >= 0;
+  if (!result.lost_locked) return;
   result.lost_lock_cycles = tile.cycle() - first;
-  result.lost_recalibrated = calibrated_since(tile.loop, first);
   result.lost_frequency_pct = frequency_after(tile, kLevelFcws[0]);
 }
 
@@ -864,7 +873,7 @@ LevelSwitching level_switching(const Parameters &parameters, int starts, double 
       result.switches.push_back(switch_level(tile, walk[k - 1], walk[k]));
       tile.run(kLevelSettle);
     }
-    if (start == 0) special_cases(tile, walk.back(), drift, step, result);
+    if (start == 0) special_cases(parameters, tile, walk.back(), drift, step, result);
   }
 
   for (const LevelSwitch &item : result.switches) {

@@ -229,7 +229,11 @@ struct LevelSwitching {
   LevelSwitch drift_stale;             // to a level at the same FCW not visited since the drift
   LevelSwitch drift_revisit;           // back to the drifted level, from its written-back word
   bool lost_recalibrated = false;      // a ring step at a change sent the level through calibration
-  long lost_lock_cycles = 0;           // request to lock again
+  int lost_band = -1;                  // band of its last gain count
+  bool lost_band_tuned = false;        // that band has tuning points beyond mid code
+  bool lost_locked = false;            // locked again within 40,000 cycles
+  bool lost_cal_fail = false;
+  long lost_lock_cycles = 0;           // request to lock again, when it locked
   double lost_frequency_pct = 0.0;     // over the 16 cycles after that lock
 };
 

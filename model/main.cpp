@@ -334,6 +334,11 @@ void levels_command(const Parameters &parameters, Options &options) {
   print_switch("level_drift_stale", result.drift_stale);
   print_switch("level_drift_revisit", result.drift_revisit);
   print("level_lost_recalibrated", result.lost_recalibrated ? 1 : 0);
+  print("level_lost_band", result.lost_band);
+  print("level_lost_band_tuned", result.lost_band_tuned ? 1 : 0);
+  print("level_lost_locked", result.lost_locked ? 1 : 0);
+  print("level_lost_cal_fail", result.lost_cal_fail ? 1 : 0);
+  if (!result.lost_locked) return;
   print("level_lost_lock_us", result.lost_lock_cycles / parameters.reference_hz * 1e6);
   print("level_lost_freq_error_pct", result.lost_frequency_pct);
 }
