@@ -23,9 +23,11 @@ int passed = 0;
 int failed = 0;
 int missed = 0;
 
-// This case fails today and stands in signoff/pending under level_drift_stale. It prints as MISS without
-// failing the suite, and fails it once it passes, so the list is kept true.
-const std::set<std::string> listed = {"level not visited during a 0.5% drift, at 0.5 us"};
+// These cases fail today. The first stands in signoff/pending under level_drift_stale, and the second in
+// the failure note on the ring step onto a flat band. Each prints as MISS without failing the suite, and
+// fails it once it passes, so the list is kept true.
+const std::set<std::string> listed = {"level not visited during a 0.5% drift, at 0.5 us",
+                                      "ring step of 8% onto a band held flat locks again"};
 
 std::set<std::string> ran;
 
@@ -383,8 +385,42 @@ void level_switching_cases() {
   check(result.drift_word_lsb > 2.0 && within(result.drift_revisit), "level revisited after a 0.5% drift, at 0.5 us",
         text("word moved %+.2f LSB, ", result.drift_word_lsb) + figures(result.drift_revisit));
   check(within(result.drift_stale), "level not visited during a 0.5% drift, at 0.5 us", figures(result.drift_stale));
-  check(result.lost_recalibrated && std::fabs(result.lost_frequency_pct) < 0.1, "ring step of 8% at a change recalibrates",
-        text("locked again %.1f us after the request, %+.4f%%", result.lost_lock_cycles / 250.0, result.lost_frequency_pct));
+  check(result.lost_recalibrated && result.lost_locked && !result.lost_cal_fail && std::fabs(result.lost_frequency_pct) < 0.1,
+        "ring step of 8% at a change recalibrates",
+        text("band %.0f, locked again %.1f us after the request, ", result.lost_band, result.lost_lock_cycles / 250.0)
+            + text("%+.4f%%", result.lost_frequency_pct));
+}
+
+// The same ring step with the band that band search then reads cut to mid code, as the model bench
+// leaves a band it does not run at the ends of its codes. The flat band's gain count reads no change,
+// so the level ends in cal_fail although another band reaches the target. That is reported as
+// figures and the run goes on to its end.
+void level_step_flat_band() {
+  Parameters parameters = nominal_parameters();
+  const double stepped = kLevelFcws[0] * 250e6 / (1.0 - 0.005 - 0.08);
+  int nearest = 0;
+  for (int band = 1; band < kBands; ++band)
+    if (std::fabs(parameters.band_hz(band, kMidCode) - stepped) < std::fabs(parameters.band_hz(nearest, kMidCode) - stepped))
+      nearest = band;
+  double middle = parameters.band_hz(nearest, kMidCode);
+  parameters.bands[nearest] = {{kMidCode, middle}};
+  const double target = kLevelFcws[0] * 250e6;
+  int reaching = -1;
+  for (int band = 0; band < kBands; ++band)
+    if (band != nearest && parameters.band_hz(band, 0) * (1.0 - 0.085) <= target
+        && parameters.band_hz(band, 127) * (1.0 - 0.085) >= target)
+      reaching = band;
+
+  LevelSwitching result;
+  bool thrown = throws([&] { result = level_switching(parameters, 1, -0.005, -0.08); });
+  std::string figures = text("band %.0f at %.4f GHz held flat, ", nearest, middle / 1e9)
+                        + text("gain count on band %.0f, tuned %.0f, ", result.lost_band, result.lost_band_tuned)
+                        + text("locked %.0f, cal_fail %.0f", result.lost_locked, result.lost_cal_fail);
+  check(!thrown && result.lost_recalibrated && result.lost_band == nearest && !result.lost_band_tuned
+            && !result.lost_locked && result.lost_cal_fail && reaching >= 0,
+        "ring step onto a band held flat is reported as cal_fail", figures + text(", band %.0f reaches the target", reaching));
+  check(!thrown && result.lost_locked && std::fabs(result.lost_frequency_pct) < 0.1,
+        "ring step of 8% onto a band held flat locks again", figures);
 }
 
 // PARAMETER FILE
@@ -617,10 +653,11 @@ int main() {
   band_search_start_phase();
   fine_wander();
   level_switching_cases();
+  level_step_flat_band();
   phase_noise_sum();
   for (const std::string &name : listed)
     if (!ran.count(name)) check(false, name + ": listed as a miss but did not run");
-  std::printf("%d listed misses (signoff/pending: level_drift_stale)\n", missed);
+  std::printf("%d listed misses (signoff/pending: level_drift_stale; doc/failures/level_step_flat_band.md)\n", missed);
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;
 }
