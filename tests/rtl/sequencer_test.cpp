@@ -89,6 +89,7 @@ struct Dco {
   double delay_s = 30e-12;      // clk_out behind the ring edge
   double offset = 0.0;          // relative frequency offset
   double skew_steps = 0.0;      // sampler and counter ahead of clk_out, TDC steps
+  int flat_band = -1;           // band with no fine range
 
   double k_integral(int band) const;
 
@@ -96,6 +97,7 @@ struct Dco {
 };
 
 double Dco::k_integral(int band) const {
+  if (band == flat_band) return 0.0;
   double middle_hz = 3.0e9;
   double position = std::log(bands[band].hz / middle_hz);
   double fine = position < 0
@@ -138,6 +140,8 @@ struct Pll {
     core->eval();
     for (int k = 0; k < 2; ++k) tick();
   }
+
+  int locked_band() const { return core->rootp->caiven_core__DOT__band_code; }
 
   int band() const {
     auto found = cap_to_band.find(core->cap);
@@ -533,6 +537,79 @@ void level_cases() {
                         result.worst, result.edge_ps));
 }
 
+// RING STEP AT A LEVEL CHANGE
+// Levels 0 and 1 at FCW 6 and 12 are calibrated, and the ring steps by -8.5% at the request for
+// level 0. Its stored codes can not reach the target, so the level must time out of LOCK_WAIT, run
+// band search again and lock on another band. With the band that search then picks given no fine
+// range, the gain count reads no change and the level must end in cal_fail with the ring held.
+struct StepResult {
+  bool ready = false;
+  bool searched = false;
+  bool locked = false;
+  long cycles = 0;
+  int stored_band = -1;
+  int band = -1;
+  int failed_step = -1;
+};
+
+StepResult ring_step(Dco dco, double step) {
+  StepResult result;
+  Pll pll(dco);
+  pll.configure(1, 12);
+  result.ready = pll.run_to_lock(start_limit) && pll.request(1) && pll.run_to_lock(20000);
+  if (!result.ready) return result;
+  pll.run(600);
+  pll.request(0);
+  pll.run(2);
+  result.stored_band = pll.band();
+  pll.dco.offset = step;
+  long start = pll.cycle;
+  while (pll.cycle < start + 40000 && !pll.core->cal_fail) {
+    pll.tick();
+    result.searched = result.searched || pll.state() == count_state;
+    if (result.searched && pll.core->locked) break;
+  }
+  result.locked = pll.core->locked && !pll.core->cal_fail;
+  result.cycles = pll.cycle - start;
+  result.band = pll.locked_band();
+  result.failed_step = pll.core->cal_fail ? pll.core->rootp->caiven_core__DOT__control__DOT__step : -1;
+  if (result.locked) {
+    pll.run(256);
+    result.locked = pll.core->locked && std::fabs(pll.frequency_error()) < 1e-3;
+  }
+  return result;
+}
+
+// Band that band search reads nearest the target at mid code, with the ring stepped.
+int stepped_band(const Dco &dco, double step, int fcw) {
+  int nearest = 0;
+  for (int band = 1; band < 32; ++band)
+    if (std::fabs(dco.scale * bands[band].hz * (1.0 + step) - fcw * reference_hz)
+        < std::fabs(dco.scale * bands[nearest].hz * (1.0 + step) - fcw * reference_hz))
+      nearest = band;
+  return nearest;
+}
+
+void ring_step_cases() {
+  constexpr double step = -0.085;
+  constexpr int integral_low_step = 3;  // INTEGRAL_LOW in the sequencer's step order
+  Dco dco;
+  StepResult tuned = ring_step(dco, step);
+  report(tuned.ready && tuned.searched && tuned.locked && tuned.band != tuned.stored_band,
+         "ring step of -8.5% at a level change",
+         format("ready %.0f, band search %.0f, band %.0f to %.0f, ", tuned.ready, tuned.searched, tuned.stored_band, tuned.band)
+             + format("locked within 0.1%% %.0f, %.0f cycles after the step", tuned.locked, tuned.cycles));
+
+  Dco flat;
+  flat.flat_band = stepped_band(flat, step, 6);
+  StepResult held = ring_step(flat, step);
+  report(held.ready && held.searched && !held.locked && held.failed_step == integral_low_step && held.cycles < 20000,
+         "ring step of -8.5% onto a band with no fine range",
+         format("band %.0f flat, band search %.0f, cal_fail after the gain count %.0f, ", flat.flat_band, held.searched,
+                held.failed_step == integral_low_step)
+             + format("%.0f cycles after the step", held.cycles));
+}
+
 // HANDSHAKE
 // The level bits change one at a time around the request, within the synchroniser's two cycles,
 // and a second request arrives while the first level is still being calibrated. Only the final
@@ -925,6 +1002,7 @@ int main(int argc, char **argv) {
   fail_case("integral range narrower than the gap to the nearest band", narrow_dco(12), 12);
 
   level_cases();
+  ring_step_cases();
   handshake_cases();
   lock_cases();
   fine_term_case();
