@@ -539,6 +539,13 @@ def nearest_at_mid(tuning, fcw):
     return min(measured, key=lambda band: abs(tuning[band][MID_CODE] - target))
 
 
+def level_bands(tuning, fcws):
+    """The bands nearest at mid code to FCW 7 to 11, which the level-switching run also locks, and to
+    FCW 6 / (1 + drift + step), where band search goes after its ring step. FCWs in fcws are left out."""
+    stepped = min(LEVEL_FCWS) / (1 + RING_DRIFT + RING_STEP)
+    return sorted({nearest_at_mid(tuning, fcw) for fcw in [*LEVEL_FCWS, stepped] if fcw not in fcws})
+
+
 def settled_band(tuning, fcw):
     """The band nearest FCW x 250 MHz at mid code whose codes reach it, as band search picks it. Bands
     measured at one code are passed over."""
@@ -711,12 +718,9 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     settled = {fcw: settled_band(tuning, fcw) for fcw in fcws}
 
     # BANDS OF THE OTHER LEVELS
-    # The level-switching run also locks FCW 7 to 11, and FCW 6 again after its ring step, where band
-    # search reads the band nearest FCW 6 / (1 + drift + step). The band nearest each at mid code runs at
-    # the ends of its codes on the sources of its mid-code run, so that the model does not hold it flat.
-    stepped = min(LEVEL_FCWS) / (1 + RING_DRIFT + RING_STEP)
-    others = sorted({nearest_at_mid(tuning, fcw) for fcw in [*LEVEL_FCWS, stepped] if fcw not in fcws})
-    others = [band for band in others if band in bands and len(tuning[band]) < 2]
+    # Each runs at the ends of its codes on the sources of its mid-code run, so that the model does not
+    # hold it flat.
+    others = [band for band in level_bands(tuning, fcws) if band in bands and len(tuning[band]) < 2]
     ends = tuple(code for code in CODES if code != MID_CODE)
     for band, points in zip(others, parallel(tune, [(band, ends, 7, 0, f"level{band}", False) for band in others],
                                              workers=WORKERS)):

@@ -56,6 +56,19 @@ check(bench_model.settled_band([{64: 3.0e9}, far], 12) == (1, bench_model.interp
       "a band measured at one code is passed over by the settled band")
 check(raises(lambda: bench_model.nearest_at_mid([{0: 3e9, 127: 3.2e9}], 12)), "no band at mid code fails")
 
+# BANDS OF THE OTHER LEVELS
+# Mid-code frequencies of a tt model bench run, 1.25 to 3.05 GHz. After the ring step of -8.5% band
+# search at FCW 6 reads band 12 (1.620 GHz against 1.639 GHz).
+middles = [1.296e9, 1.373e9, 1.457e9, 1.536e9, 1.620e9, 1.716e9, 1.811e9, 1.926e9, 2.014e9, 2.158e9, 2.249e9,
+           2.396e9, 2.522e9, 2.678e9, 2.821e9, 2.993e9]
+tuning = [{} for _ in range(8)] + [{64: hz} for hz in middles]
+found = bench_model.level_bands(tuning, (6, 12))
+check(found == [12, 13, 16, 18, 20, 22], "bands of FCW 7 to 11 and of FCW 6 after the ring step", str(found))
+check(bench_model.level_bands(tuning[::-1], (6, 12)) == sorted(len(tuning) - 1 - band for band in found),
+      "bands of the other levels, bands in reverse order")
+check(12 not in bench_model.level_bands(tuning[:12] + [{}] + tuning[13:], (6, 12)),
+      "a band not run at mid code is not chosen")
+
 # VBP SETTLING
 # 1 Mohm into 50 pF has its corner at 3.18 kHz, 50 us.
 hz = [10 ** (k / 40) for k in range(0, 321)]
