@@ -76,9 +76,11 @@ one transient of the real bias and DACs. The band nearest each target at I = 64 
 blocks at I = 0, 64 and 127, and its two neighbours, which band search compares it with, at I = 64. A
 neighbour that is nearer after that is run as a settled band, with its own neighbours. The unit, fine
 code, geometry and df/dvbp runs all take the settled bands on the real blocks. The other bands stay on
-the sources. The model holds such a band flat over its
-codes. Another code reaches it only between a band switch and its weights (code_delay - switch_delay,
-0.75 ns) at the first step of a level's band search. On the committed ss parameter file with the far
+the sources. The band nearest each of FCW 7 to 11 at I = 64, and the one nearest FCW 6 after the
+level-switching run's ring step, are also run at I = 0 and 127 on the sources, since the run calibrates
+and locks them. The model holds every other band flat over its codes. Another code reaches it only
+between a band switch and its weights (code_delay - switch_delay, 0.75 ns) at the first step of a
+level's band search. On the committed ss parameter file with the far
 bands cut to I = 64 the cold starts are unchanged, and the relock from FCW 6 to 12 reads 27.6 ps worst
 and 17.4 ps mean against 28.0 and 21.1 ps (model at 857e711). The mean moved further than the 3 ps
 that shifts of 1e-7 in the band points give in the model test, so the 0.75 ns can move which point of
@@ -493,9 +495,10 @@ and was a listed miss up to commit 9b8e64f. With the fine term's kick of the int
 
 ## Open points
 
-- Only the settled bands and their neighbours run on the real bias and DACs. The other bands are read
-  at I = 64 alone on sources and held flat in the model, which the 0.75 ns between a band switch and
-  its weights sees at the first step of a level's band search.
+- Only the settled bands and their neighbours run on the real bias and DACs. The bands that no level
+  locks are read at I = 64 alone on sources and held flat in the model, which the 0.75 ns between a
+  band switch and its weights sees at the first step of a level's band search. A calibration that lands
+  on such a band ends in `cal_fail` (doc/failures/level_step_flat_band.md).
 - clock_delay, switch_delay and code_delay are estimates, not measured by the bench: it writes 40 ps,
   50 ps and 0.8 ns at every corner (benches/bench_model.py). The relock depends on them little since
   commit 724eb32. With all three doubled (code_delay 1.4 ns, the largest the parameter file takes) or
