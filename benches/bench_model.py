@@ -22,7 +22,9 @@ MID_CODE = 64
 FINE_CODES = (32, 48, 80, 96)
 FCWS = (6, 12)
 LEVEL_FCWS = range(6, 13)
-LEVEL_RING_STEP = -0.085  # drift and step of the model's levels command together
+# Ring drift at FCW 12 and ring step at the change to FCW 6 of the level-switching run, as fractions
+RING_DRIFT = -0.005
+RING_STEP = -0.08
 RELEASE_S = 20e-12
 RUN_CYCLES = 3.0
 STEPS_PER_CYCLE = 40
@@ -41,7 +43,7 @@ LEVEL_FIGURES = (
     "level_uncalibrated_lock_us", "level_drift_word_lsb",
     "level_drift_stale_freq_error_pct", "level_drift_stale_phase_error_ps",
     "level_drift_revisit_freq_error_pct", "level_drift_revisit_phase_error_ps",
-    "level_lost_recalibrated", "level_lost_lock_us",
+    "level_lost_recalibrated", "level_lost_band", "level_lost_band_tuned", "level_lost_locked", "level_lost_cal_fail",
 )
 
 
@@ -579,6 +581,18 @@ def bracketing_at_mid(tuning, fcw, slowed=0.0):
     return found
 
 
+def level_bands(tuning, fcws):
+    """The bands around FCW 7 to 11 at mid code, which the level-switching run also locks, and around
+    FCW 6 on the ring slowed by its drift and step, where band search goes after the step. FCWs in fcws
+    are left out."""
+    found = set()
+    for fcw in LEVEL_FCWS:
+        if fcw not in fcws:
+            found |= bracketing_at_mid(tuning, fcw)
+    found |= bracketing_at_mid(tuning, min(LEVEL_FCWS), slowed=RING_DRIFT + RING_STEP)
+    return sorted(found)
+
+
 def settled_band(tuning, fcw):
     """The band nearest FCW x 250 MHz at mid code whose codes reach it, as band search picks it. Bands
     measured at one code are passed over."""
@@ -751,17 +765,11 @@ def measure_blocks(context, fcws=FCWS, bands=None):
     settled = {fcw: settled_band(tuning, fcw) for fcw in fcws}
 
     # BANDS OF THE OTHER LEVELS
-    # The level-switching run also locks FCW 7 to 11. The band nearest each at mid code runs at the ends
-    # of its codes on the sources of its mid-code run, so that the model does not hold it flat.
-    # Both bands around each target run, because the vbp settling can move band search to the farther one
-    # at mid code. Its ring step calibrates FCW 6 again on a ring slowed by LEVEL_RING_STEP.
-    others = set()
-    for fcw in LEVEL_FCWS:
-        if fcw not in fcws:
-            others |= bracketing_at_mid(tuning, fcw)
-    others |= bracketing_at_mid(tuning, min(LEVEL_FCWS), slowed=LEVEL_RING_STEP)
-    others = sorted(others)
-    others = [band for band in others if band in bands and len(tuning[band]) < 2]
+    # The level-switching run also locks FCW 7 to 11, and its ring step calibrates FCW 6 again on a
+    # slowed ring. Both bands around each target run at the ends of their codes on the sources of their
+    # mid-code runs, so that the model does not hold them flat, because the vbp settling can move band
+    # search to the farther one at mid code.
+    others = [band for band in level_bands(tuning, fcws) if band in bands and len(tuning[band]) < 2]
     ends = tuple(code for code in CODES if code != MID_CODE)
     for band, points in zip(others, parallel(tune, [(band, ends, 7, 0, f"level{band}", False) for band in others],
                                              workers=WORKERS)):
@@ -870,10 +878,13 @@ def main(context):
     emit("start_phase_worst_steps", worst)
 
     # The relock rows are the worst ordered pair of eight levels at FCW 6 to 12, over 16 start phases.
-    levels = run_model(context, parameters, "levels", may_refuse=True)
+    # A level that does not lock again after the ring step prints no lock time, and the bench goes on.
+    levels = run_model(context, parameters, "levels", f"drift={RING_DRIFT}", f"step={RING_STEP}", may_refuse=True)
     if levels is not None:
         for name in LEVEL_FIGURES:
             emit(name, levels[name])
+        if levels["level_lost_locked"] == 1:
+            emit("level_lost_lock_us", levels["level_lost_lock_us"])
     starts = [run_model(context, parameters, "cold-start", f"fcw={fcw}", may_refuse=True) for fcw in FCWS]
     if None not in starts:
         emit("cold_start_locked", 1 if all(figures["locked"] == 1 for figures in starts) else 0)

@@ -23,3 +23,27 @@ from runs with the bypass closed, but the model applies the vbp settling (-0.33%
 which makes band 18 the nearer for band search. With band 18's ends added by hand FCW 9 locked, and it
 also locked with band 18's mid point moved to 2.35 GHz. The bench now runs both bands around each
 level's target and around the slowed target of the ring step (3351b44).
+
+## The same case on the tt file of the first ring
+
+Band search after the step picked band 12, the band nearest 1.5 GHz at mid code once the ring is 8.5% slower. The bench of that run ran band 12 at I = 64 alone, and the model holds such a band flat over its codes. The integral count at I = 80 then read 27230 steps and the count at I = 48 read 27231, so the sequencer saw no gain and gave up through the band's tuning check, as it must for a ring without fine range. No ring behaves like this, and band 13 (1.468 to 1.629 GHz after the step) reaches the target. The same holds for steps of -6% (band 12) and +8% (band 9). Steps of -2%, -4% and +4% stay within band 11 and relock without calibration.
+
+The logic is not at fault. In the Verilator sequencer test, with a behavioural ring whose bands all tune, the same step at the same change times out, searches again and locks on band 12.
+
+## Fix
+
+- The model bench passes the drift and step to the model (RING_DRIFT and RING_STEP), and runs both bands around the slowed target at the ends of their codes, as above.
+- The ring step case no longer throws. It prints `level_lost_band`, `level_lost_band_tuned`, `level_lost_locked` and `level_lost_cal_fail`, and the lock time and frequency error only when it locked. The bench emits them and goes on.
+- The model test keeps the step onto a band cut to mid code (nominal figures, band 12 as at tt). That it ends in `cal_fail` on the flat band is checked, and its relock is a listed miss.
+
+## Results
+
+| Run (model, 16 starts) | Gain count band | Tuned | Locked again | cal_fail | Lock time | Frequency error |
+|---|---|---|---|---|---|---|
+| tt bench file, rotate 3 | 12 | 0 | 0 | 1 | | |
+| tt bench file with band 12 given ends, rotate 3 | 12 | 1 | 1 | 0 | 21.62 us | +0.0071% |
+| committed ss file, rotate 12 | 21 | 1 | 1 | 0 | 21.76 us | +0.0034% |
+
+The second row is a check of the cause and not a bench figure. It gives band 12 ends at 0.9356 and 1.0371 of its mid-code frequency, the mean of the ends of bands 11 and 13 in the same file. All rows are from `caiven_model levels` at 7143e23 (parameter files from schematic block runs).
+
+With the case reported, the tt run gives every other figure. Its relock reads 0.0148% and 134.0 ps. The phase comes from one start phase (start 4), where every change into level 7 (FCW 12) reads +132.6 to +134.0 ps at 0.5 us. In that start level 7 stored a phase offset of 0, against 209 to 215 (units of T_ref / 4608) for levels 6 and 7 in every other start. This is a separate fault of phase alignment and is not fixed here.
