@@ -479,26 +479,40 @@ each names the pending row that holds it.
    * - L8
      - The fine phase term reaches the proportional loads and switches one load every other cycle.
      - jitter, relock_phase margin
-     - The fine term acts on the integral path only.
-     - Not built yet (signoff/pending fine_phase_wander).
+     - The fine term acts on the integral path only, with a one-cycle kick of the integral
+       sigma-delta for its proportional action.
+     - Sequencer test: no proportional code on any edge with the fine window open, at both rotations.
+       Model: the wander at FCW 12 on the committed ss file fell from 4.82 to 1.58 ps rms
+       (doc/failures/fine_term_proportional_kick.md); the relock rows are read from the worst pair of
+       the level-switching run in the model bench.
    * - A9
      - The jitter budget does not close with margin at ss, and the kit's cards give no flicker
        parameters.
      - jitter
-     - The flicker assumption stated, the figure with and without it, stacked 20 nm gates checked.
-     - Not built yet: the ISF and noise benches (signoff/pending jitter and isf_bench).
+     - The flicker assumption stated, the figure with and without it, stacked 20 nm gates checked;
+       the ring scaled by three in fins and capacitors.
+     - Model bench (ISF kicks, .noise at bias points, the model's sum): on the first ring 3.91, 7.22
+       and 2.69 ps at tt, ss and ff; on the scaled ring 2.64 ps at tt and 4.74 ps at ss (4.46 ps
+       without the ring's flicker), estimates of the model fed by schematic block runs
+       (doc/jitter.md). benches/stack_noise.sp compares l = 40n with two stacked 20 nm gates.
    * - A10
      - The proportional, range, bank and hold nets ignore wire_scale, and no device has junction
        areas, so the doubled-load study would miss a unit about 30% larger.
      - wire-load study
      - wire_scale on every ring-side net, junction areas on every device.
-     - Not built yet (signoff/pending wire_load_study).
+     - wire_scale now multiplies the bank, complement, hold, stage, proportional and range nets and
+       the state wires. benches/junction.sp shows that the kit's cards give no junction capacitance
+       without instance geometry, and only the model's default coefficients with it
+       (doc/junction_capacitance.md). The study itself, ``make wire-study``, is not run yet
+       (signoff/pending wire_load_study and junction_areas).
    * - L9
      - A level's running integral word is never written back, so a level revisited after a drift
        starts from its calibration-time word.
      - relock after drift
      - Store the running word and phase offset when a level is left.
-     - Not built yet (signoff/pending level_write_back).
+     - Sequencer test: the return to a level after a 0.5% drift reads -0.025% and 0.94 steps at
+       0.5 us (doc/failures/level_write_back.md). Model: the level-switching run's drift case. A level
+       not visited during the drift still loads its old word (signoff/pending level_drift_stale).
    * - L4
      - The datapath can not close 250 MHz at the slow RVT corner, even with a whole cycle
        (-4.68 ns from the falling-edge capture to the integral sigma-delta).
