@@ -225,7 +225,8 @@ module sequencer #(
 
   // ALIGNMENT ARITHMETIC
   // Ones mean clk_out rose before fref_s, so the offset grows and the output moves later. The step
-  // halves at each reversal, which settles on the rising edge of clk_out.
+  // halves at each reversal, which settles on the rising edge of clk_out. The falling edge also reads
+  // as centred, and every step leads away from it, so a centred window counts only after a step.
   assign ones_total      = ones + 6'(align);
   assign centred         = (7'(ones_total) * 7'd2 >= 7'(ALIGN_WINDOW - ALIGN_WINDOW / 4))
                         && (7'(ones_total) * 7'd2 <= 7'(ALIGN_WINDOW + ALIGN_WINDOW / 4));
@@ -437,7 +438,8 @@ module sequencer #(
           else begin
             ones <= ones_total;
             if (cycle >= 12'(ALIGN_WINDOW - 1)) begin
-              if (centred || (reversed && align_step == 7'd1) || align_count == 6'(ALIGN_LIMIT - 1))
+              if ((centred && align_started) || (reversed && align_step == 7'd1)
+                  || align_count == 6'(ALIGN_LIMIT - 1))
                 state <= STORE;
               else begin
                 phase_offset   <= (offset_next > 12'sd1023) ? 11'sd1023

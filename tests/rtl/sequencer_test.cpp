@@ -28,6 +28,7 @@ constexpr int waiting_state = 1;      // BIAS_WAIT in the sequencer's state orde
 constexpr int count_state = 3;
 constexpr int close_state = 5;
 constexpr int lock_state = 6;
+constexpr int align_count_state = 8;
 constexpr int fail_state = 12;
 constexpr long wait_limit = Vcaiven_core___024root::caiven_core__DOT__WAIT_LIMIT;
 constexpr long retry_limit = Vcaiven_core___024root::caiven_core__DOT__RETRY_LIMIT;
@@ -304,6 +305,60 @@ void cold_start_case(const std::string &name, const Dco &dco, int fcw) {
                       pll.frequency_error() * 100)
              + format("|P| %.2f steps, clk_out edge %.1f ps (step %.1f ps)", worst_p, edge_ps,
                       step_ps));
+}
+
+// FALLING EDGE AT THE FIRST WINDOW
+// Alignment starts at offset 0. A buffer delay that puts the falling edge of clk_out on fref_s there
+// reads about half ones in the first window, and the search must still end on the rising edge. The
+// first run finds where clk_out sits in that window; the delay only reaches align, so the second run
+// is the same loop with the falling edge moved onto the reference edge.
+void falling_edge_case(const std::string &name, const Dco &dco, int fcw) {
+  auto first_window = [&](Pll &pll, double &sine, double &cosine, int &ones) {
+    bool seen = false;
+    for (long k = 0; k < start_limit; ++k) {
+      bool counting = pll.state() == align_count_state;
+      if (seen && !counting) return true;
+      pll.tick();
+      if (!counting) continue;
+      seen = true;
+      double edge = pll.sampled - pll.dco.delay_s * pll.frequency_hz;
+      sine += std::sin(2 * M_PI * edge);
+      cosine += std::cos(2 * M_PI * edge);
+      ones += pll.core->align;
+    }
+    return false;
+  };
+
+  // Two Verilated models alive at once deadlock on destruction, so the probe goes first.
+  double sine = 0.0, cosine = 0.0;
+  int ones = 0;
+  bool reached;
+  {
+    Pll probe(dco);
+    if (fcw != 6) probe.configure(0, fcw);
+    reached = first_window(probe, sine, cosine, ones);
+  }
+  double at_zero = std::atan2(sine, cosine) / (2 * M_PI);
+
+  Dco moved = dco;
+  moved.delay_s += (at_zero - 0.5) / (fcw * reference_hz);
+  Pll pll(moved);
+  if (fcw != 6) pll.configure(0, fcw);
+  sine = cosine = 0.0;
+  ones = 0;
+  reached = reached && first_window(pll, sine, cosine, ones);
+  bool locked = pll.run_to_lock(start_limit);
+  pll.run(256);
+  double edge_ps = 0.0;
+  for (int k = 0; k < 64; ++k) {
+    pll.tick();
+    edge_ps += pll.edge_error_s() * 1e12 / 64;
+  }
+  double step_ps = 1e12 / (18.0 * fcw * reference_hz);
+  int offset = static_cast<int16_t>(pll.core->rootp->caiven_core__DOT__control__DOT__phase_offset << 5) >> 5;
+  report(reached && locked && std::fabs(edge_ps) <= step_ps, "falling edge at the first window, " + name,
+         format("%.0f ones of 63 at offset 0, ", ones) + format("stored offset %.0f, ", offset)
+             + format("clk_out edge %.1f ps (step %.1f ps)", edge_ps, step_ps));
 }
 
 // BIAS WAIT
@@ -990,6 +1045,9 @@ int main(int argc, char **argv) {
   large_unit.scale = 0.8;
   large_unit.delay_s = 45e-12;
   cold_start_case("FCW 12, x1, slow ring", large_unit, 12);
+
+  falling_edge_case("FCW 12", middle_unit, 12);
+  falling_edge_case("FCW 6", slow_unit, 6);
 
   miscount_cases();
 
