@@ -29,12 +29,10 @@ module phase_detector #(
   localparam phase_t ROTATE = phase_t'(EDGE_ROTATE % 18);
   localparam phase_t STEPS = 18;
   localparam phase_t SIXTEENTHS = 16;
-  localparam phase_t WRAP_WINDOW = 3;          // steps each side of the e wrap
 
   logic [13:0] reference_phase;                // R_R
   logic [13:0] variable_phase;                 // R_V
   logic [13:0] measured_previous;
-  logic [4:0]  edge_previous;
   phase_t      increment_previous;
   phase_t      offset_previous;
 
@@ -53,7 +51,6 @@ module phase_detector #(
   phase_t      offset_cycles;
   phase_t      seed_error;
   logic [13:0] seed_phase;
-  logic        near_wrap;
 
   // True modulo of a cycle, into -144..143 sixteenths, for |value| up to 48
   // cycles. The division by 18 is a multiply by 3641/2^16, which is exact
@@ -96,25 +93,19 @@ module phase_detector #(
   assign measured_phase = SIXTEENTHS * phase_t'(measured);
 
   // VARIABLE PHASE
-  // Near the retime decision point, where e wraps, the count can already hold a DCO edge that the
-  // TDC still reports ahead. There, and only there, an increment more than half a cycle from the
-  // predicted one is moved by whole cycles. The prediction is the previous increment, or on the
+  // Near the retime decision point the count can already hold a DCO edge that the TDC still reports
+  // ahead. That point sits a few steps from the e wrap, by an amount that EDGE_ROTATE matches at one
+  // buffer delay and one FCW only, so every increment more than half a cycle from the predicted one
+  // is moved by whole cycles, wherever e lies. The prediction is the previous increment, or on the
   // first interval at a new FCW that FCW's, because the old increment differs from it by whole
   // cycles. The codes reach the ring after the fref_s edge, so that interval also carries a few
   // steps at the old frequency, which pass. An invalid word takes the prediction.
-  assign near_wrap       = (edge_steps <= WRAP_WINDOW) || (edge_steps >= STEPS - WRAP_WINDOW)
-                         || (edge_previous <= 5'(WRAP_WINDOW)) || (edge_previous >= 5'(18 - WRAP_WINDOW));
   assign predicted_increment = fcw_switch ? CYCLE * phase_t'(fcw) : increment_previous;
   assign predicted_phase = modulo_turn(phase_t'(measured_previous) + predicted_increment);
   assign increment_raw   = nearest_turn(measured_phase - phase_t'(measured_previous));
 
-  always_comb
-    if (invalid)
-      increment = predicted_increment;
-    else if (!near_wrap)
-      increment = increment_raw;
-    else
-      increment = predicted_increment + nearest_cycle(increment_raw - predicted_increment);
+  assign increment = invalid ? predicted_increment
+                   : predicted_increment + nearest_cycle(increment_raw - predicted_increment);
 
   assign variable_next = modulo_turn(phase_t'(variable_phase) + increment);
 
@@ -142,22 +133,18 @@ module phase_detector #(
       measured_previous  <= '0;
       increment_previous <= 0;
       offset_previous    <= 0;
-      edge_previous      <= '0;
     end else if (seed) begin
       reference_phase    <= seed_phase;
       variable_phase     <= 14'(measured_phase);
       measured_previous  <= 14'(measured_phase);
       increment_previous <= CYCLE * phase_t'(fcw);
       offset_previous    <= offset;
-      edge_previous      <= 5'(edge_steps);
     end else if (run) begin
       reference_phase    <= 14'(reference_next);
       variable_phase     <= 14'(variable_next);
       measured_previous  <= 14'(invalid ? predicted_phase : measured_phase);
       increment_previous <= fcw_switch ? predicted_increment : increment;
       offset_previous    <= offset;
-      if (!invalid)
-        edge_previous    <= 5'(edge_steps);
     end
 
   assign phase_error = seed ? 14'(seed_error)

@@ -1,12 +1,11 @@
-// Count slips at the retime decision point must not reach the phase error, and the window that
-// holds them back moves with EDGE_ROTATE. Run once for each case of run_tests.sh:
-//   ROTATE 0,  STATE e = 17 (rotated 17): inside the wrap window, every slip is held back;
-//   ROTATE 12, STATE e = 6  (rotated 0):  inside the wrap window, every slip is held back;
-//   ROTATE 12, STATE e = 17 (rotated 11): away from the window, a one-cycle slip reaches P.
+// Count slips must not reach the phase error, wherever the retime decision point lies against the
+// e wrap. Run once for each case of run_tests.sh:
+//   ROTATE 0,  STATE e = 17 (rotated 17): beside the wrap;
+//   ROTATE 12, STATE e = 6  (rotated 0):  at the wrap;
+//   ROTATE 12, STATE e = 17 (rotated 11): seven steps from the wrap.
 module count_slip_test #(
   parameter int         ROTATE = 0,
-  parameter logic [8:0] STATE = 9'b101010100,  // e = 17 (Table 3.4, Portable design of ADPLL for TV applications)
-  parameter bit         HELD = 1'b1           // 1: P must stay within 1 step; 0: P must move by over half a cycle
+  parameter logic [8:0] STATE = 9'b101010100   // e = 17 (Table 3.4, Portable design of ADPLL for TV applications)
 );
 
   logic               clk_ref = 1'b0;
@@ -54,13 +53,12 @@ module count_slip_test #(
   always @(posedge clk_ref)
     count <= count + 5'd12;
 
-  // Takes P and applies a count slip for some cycles (0 = for good). Held: P stays within 1 step in
-  // each of the next six cycles. Not held: P moves by more than half a cycle in one of them.
+  // Takes P and applies a count slip for some cycles (0 = for good). P must stay within 1 step in
+  // each of the next six cycles.
   task automatic check_slip(string name, logic [4:0] amount, int cycles);
     int reference;
     int largest = 0;
     logic good;
-    string mode;
     @(posedge clk_ref);
     #1 reference = int'(phase_error);
     @(negedge clk_ref) slip = amount;
@@ -74,12 +72,8 @@ module count_slip_test #(
       if (cycles > 0 && --cycles == 0)
         @(negedge clk_ref) slip = 5'd0;
     end
-    good = HELD ? largest <= 16 : largest > 9 * 16;
-    if (HELD)
-      mode = "held";
-    else
-      mode = "reaches P";
-    name = $sformatf("%s (rotate %0d, e word %b, %s)", name, ROTATE, STATE, mode);
+    good = largest <= 16;
+    name = $sformatf("%s (rotate %0d, e word %b)", name, ROTATE, STATE);
     if (good) begin
       passed++;
       $display("PASS count slip: %s", name);
@@ -95,8 +89,7 @@ module count_slip_test #(
     repeat (3) @(posedge clk_ref);
     check_slip("one cycle, count high", 5'd1, 1);
     check_slip("one cycle, count low", 5'd31, 1);
-    if (HELD)
-      check_slip("lasting slip", 5'd1, 0);
+    check_slip("lasting slip", 5'd1, 0);
     $finish;
   end
 

@@ -69,7 +69,7 @@ icarus fcw tests/rtl/fcw_test.sv "${core[@]}"
 icarus count_slip tests/rtl/count_slip_test.sv "${core[@]}"
 icarus count_slip_rotated -Pcount_slip_test.ROTATE=12 -Pcount_slip_test.STATE=9\'b010101101 \
   tests/rtl/count_slip_test.sv "${core[@]}"
-icarus count_slip_away -Pcount_slip_test.ROTATE=12 -Pcount_slip_test.HELD=0 \
+icarus count_slip_away -Pcount_slip_test.ROTATE=12 \
   tests/rtl/count_slip_test.sv "${core[@]}"
 icarus reset tests/rtl/reset_test.sv rtl/caiven_cosim.sv "${core[@]}"
 

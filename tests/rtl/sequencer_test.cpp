@@ -90,6 +90,7 @@ struct Dco {
   double delay_s = 30e-12;      // clk_out behind the ring edge
   double offset = 0.0;          // relative frequency offset
   double skew_steps = 0.0;      // sampler and counter ahead of clk_out, TDC steps
+  double count_lead_steps = 0.0;  // count step ahead of the rotated e wrap, TDC steps
   int flat_band = -1;           // band with no fine range
 
   double k_integral(int band) const;
@@ -167,7 +168,7 @@ struct Pll {
       double toggled = (cycle / 10) % 2 ? wobble : 0.0;
       sampled = phase - step - toggled + jitter * normal(random);
       double seen = sampled + dco.skew_steps / 18.0;
-      double shift = ((18 - rotate) % 18) / 18.0;
+      double shift = ((18 - rotate) % 18 + dco.count_lead_steps) / 18.0;
       long whole = static_cast<long>(std::floor(seen + shift)) + count_error;
       int slot = static_cast<int>(std::floor(18.0 * (seen - std::floor(seen))));
       double edge = sampled - dco.delay_s * frequency_hz;
@@ -549,7 +550,7 @@ void level_cases() {
       while (!pll.core->level_ack) pll.tick();
       long start = pll.cycle;
       while (pll.compared()) pll.tick();
-      int edge = pll.core->rootp->caiven_core__DOT__detector__DOT__edge_previous;
+      int edge = pll.core->rootp->caiven_core__DOT__detector__DOT__edge_steps;
       result.near_wrap += (edge <= 3 || edge >= 15);
       while (!pll.compared()) pll.tick();
       pll.core->level_request = 0;
@@ -586,7 +587,7 @@ void level_cases() {
          format("%.0f changes, ", held_changes) + (held_all ? "held for 30 cycles after the first compared one" : "moved"));
   for (const ChangeResult &result : results)
     report(result.good && ready_all, format("FCW %.0f to %.0f", result.from, result.to),
-           format("worst over six skews (%.0f inside the wrap window): first compared P %.2f steps, ",
+           format("worst over six skews (%.0f within three steps of the e wrap): first compared P %.2f steps, ",
                   result.near_wrap, result.first)
                + format("at 0.5 us f error %.4f%%, |P| %.2f steps, clk_out edge %.1f ps", result.frequency * 100,
                         result.worst, result.edge_ps));
@@ -1045,6 +1046,17 @@ int main(int argc, char **argv) {
   large_unit.scale = 0.8;
   large_unit.delay_s = 45e-12;
   cold_start_case("FCW 12, x1, slow ring", large_unit, 12);
+
+  // The count step seven steps from the e wrap, as a rotation chosen for another buffer delay or
+  // FCW leaves it
+  for (double lead : {7.0, -7.0}) {
+    Dco moved = middle_unit;
+    moved.count_lead_steps = lead;
+    cold_start_case(format("FCW 12, x3, count step %+.0f steps from the e wrap", lead), moved, 12);
+    moved = slow_unit;
+    moved.count_lead_steps = lead;
+    cold_start_case(format("FCW 6, x9, count step %+.0f steps from the e wrap", lead), moved, 6);
+  }
 
   falling_edge_case("FCW 12", middle_unit, 12);
   falling_edge_case("FCW 6", slow_unit, 6);
