@@ -136,7 +136,7 @@ The sum of the eight raw differences is the phase advance from the first sample 
 
 ### Phase alignment
 
-With the loop locked, the sequencer steps the phase offset of the level, starting at 0 with steps of ALIGN_STEP units. More than half ones in the window means clk_out rose before fref_s, so the offset grows and the output moves later. The step halves at each reversal. Alignment ends when the window reads between 3/8 and 5/8 ones, at a reversal with a step of one unit, or after 48 steps. Because the search only settles where ones turn into zeros as the offset grows, it always ends on a rising edge of clk_out.
+With the loop locked, the sequencer steps the phase offset of the level, starting at 0 with steps of ALIGN_STEP units. More than half ones in the window means clk_out rose before fref_s, so the offset grows and the output moves later. The step halves at each reversal. Alignment ends when a window after the first step reads between 3/8 and 5/8 ones, at a reversal with a step of one unit, or after 48 steps. The steps only lead towards a rising edge of clk_out, where ones turn into zeros as the offset grows, and away from a falling edge. A falling edge also reads about half ones, so the first window, which no step has led to, never ends alignment. Before this rule a start with the falling edge on fref_s at offset 0 stored that offset, and its level read 134 ps after every change into it (doc/failures/alignment_falling_edge.md).
 
 The settling time and the window are long against the slow cycle of the locked loop, which at ss repeats every 20 to 30 reference cycles. With 64 settling cycles and a window of 32 the count read about one period of that cycle, so the offset stored depended on where the window fell, and the offset decides the level's limit cycle later on. The relock at ss from FCW 6 to 12 then read 33.8 ps on its worst switch, and reads 28.0 ps with 128 and 63 (doc/failures/relock_phase_alignment_window.md). The ones count is 6 bits wide, which limits the window to 63 cycles.
 
@@ -171,7 +171,7 @@ Lock is declared when |P| stays within 2 steps for 32 compared cycles. Once lock
 Phases are held in sixteenths of a TDC step modulo 32 DCO cycles (576 steps), the span of the 5-bit counter.
 
 - The measured phase is 18·count - e. R_V is the running sum of its increments, each taken modulo 32 cycles. R_V uses -e because e falls as the DCO phase advances.
-- Within three steps of the e wrap, an increment more than half a cycle away from the one before is moved by whole cycles, with a true modulo. Near the retime decision point the count can already hold a DCO edge that the TDC still reports ahead, and this takes that slip out of R_V (tests/rtl/count_slip_test.sv).
+- An increment more than half a cycle away from the one before is moved by whole cycles, with a true modulo, at any e. Near the retime decision point the count can already hold a DCO edge that the TDC still reports ahead, and this takes that slip out of R_V (tests/rtl/count_slip_test.sv). The correction used to act only within three steps of the e wrap, and a count stepping seven steps away kept a level from ever locking (doc/failures/count_slip_away_from_wrap.md).
 - On the first interval at a new FCW the increment is corrected against the new FCW's increment, 18·FCW steps, instead of the one before, which differs from it by whole cycles, and the previous increment is primed with it. The few steps that the codes' arrival adds to that interval pass. Skipping the correction there let a slip through whenever the first interval ended at the wrap (doc/failures/level_change_slip_at_switch.md). The correction holds while the arrival moves the ring by less than half a cycle, which from FCW 12 to 6 means codes that arrive within 330 ps.
 - An invalid word (not one of the 18 states after repair) advances R_V by the previous increment, or by the new FCW on a switch, and counts towards loss of lock. It is never used as e = 0.
 - R_R advances by 18·FCW steps a cycle.
@@ -198,7 +198,7 @@ The figures are from `caiven_model wander` over 8000 cycles after 2000 (noiseles
 
 With the kick in place of the proportional loads, the wander at FCW 12 on the committed ss parameter file fell from 4.82 to 1.58 ps rms, and at FCW 6 it rose from 2.59 to 3.30 ps rms (`caiven_model wander`, 8000 cycles, logic of 7397c04 against 95c11c3, core at EDGE_ROTATE 12). The table above is from the earlier logic.
 
-`EDGE_ROTATE` adds a fixed number of steps to e before the wrap at 18. It moves the point where e wraps relative to the count, and must be set so that the wrap coincides with the DCO edge that ckr selects.
+`EDGE_ROTATE` adds a fixed number of steps to e before the wrap at 18. It moves the point where e wraps relative to the count. Since slips are taken out at any e, it no longer has to match the DCO edge that ckr selects, and it only moves the lock point at offset 0, which alignment then moves.
 
 ### TDC decode
 
@@ -314,7 +314,7 @@ The `delay` must be given, because d_cosim otherwise delays every output by 1 ns
 | sigma_delta | Icarus | mean, saturation at 0 and 127 and at ±7 with the rail flag, no wrap |
 | frequency_counter | Icarus | a count slip of either sign on each of samples 0 to 5, on two early samples, on the last sample, over a run of samples, alternating from sample 10, and alternating high from sample 1 and low from sample 0; on every third sample and on two samples in three, of either sign; opposite slips on samples 0 and 8; an invalid word early and late: total unchanged |
 | fcw | Icarus | override FCW 13 and 5 refused with `fcw_error` and 6 used, R_R advance; level writes of 13, 5, 0, 15 and 4 refused, 6, 7, 9 and 12 kept; reset FCW 6 on every level |
-| count_slip | Icarus | one-cycle and lasting slips at the wrap with EDGE_ROTATE 0 and 12, and a slip away from the wrap that must reach P |
+| count_slip | Icarus | one-cycle and lasting slips beside the wrap (EDGE_ROTATE 0), at it and seven steps from it (EDGE_ROTATE 12): P unchanged |
 | reset | Icarus | no unknown output from the first reset on, for an override start and a cold start on the same inputs; held codes, bypass and range while held; a second reset |
 | cosim smoke | ngspice d_cosim with Icarus | port order, inversion, presets, range, bypass, ring release edge |
 | loop | Verilator | seed within half a cycle, a tracking start from a settled state (locked from the seed, first P moved by exactly the R_R fraction), frequency offsets, step response and bandwidth against the z-domain model |
@@ -328,6 +328,8 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 | preset start timing | an override start releases the ring on the third rise after the reset is released, with the bypass open, seeds LATENCY + 1 rises later and never enters BIAS_WAIT |
 | miscount at start | the first band-search count with the count one high or one low on each of its first nine samples gives the clean total |
 | cold start at FCW 6 (x9), at FCW 12 (x3) and at FCW 12 on a ring 20% slow (x1) | locked, nearest band, g_I within 3% and g_P within 4% of the ring's own values (g_I 0.81 to 2.27, g_P 0.69 to 1.48), the expected range and thermometer, f within 0.1%, |P| within 2 steps, clk_out within one step of the reference edge |
+| cold start at FCW 12 (x3) and FCW 6 (x9) with the count stepping 7 steps before or after the rotated e wrap | as the cold starts above |
+| falling edge of clk_out on fref_s at offset 0, at FCW 12 and 6 | clk_out within one step of the reference edge after alignment |
 | ring too slow for FCW 12, too fast for FCW 6, integral range narrower than the gap to the nearest band | `cal_fail`, ring held, bypass closed, band 0, I = 64, never locked |
 | FCW 11 to 12, 12 to 6, 6 to 12, 12 to 11 from stored codes, at six sampler skews | the first compared P reads within one whole step, and at 0.5 µs f within 0.1%, |P| within 2 steps and clk_out within one step of the reference edge |
 | the same 24 changes | the integral word stays at the loaded one for 30 cycles after the first compared cycle, through the gear (a copy of loop_filter.sv that ignores the hold fails it) |
@@ -343,7 +345,7 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 | a level that never locks (reference phase toggled by 5 steps every 10 cycles) | `cal_fail` after exactly RETRY_LIMIT + 1 waits for lock, ring held, never locked |
 | a request for level 1 (FCW 6) during each of the four faults | acknowledged within 16 cycles of `cal_fail`, then with the fault gone level 1 locks at FCW 6 with a mean frequency within 0.1% over 64 cycles |
 
-The first compared P is whole TDC steps less the fraction of the level's offset, so a phase within one step can read up to one step and that fraction. The case uses a buffer delay of 10 ps. A delay fixed in time makes a change from FCW 6 to 12 move the ring by delay · 1.5 GHz · 18 steps (0.27 step at 10 ps, 0.81 at 30 ps) whatever the logic does. The six sampler skews (0 to 15 steps) put some changes inside the count-slip window at the e wrap. A copy of phase_detector.sv without the priming at the FCW switch fails every change, with a first compared P of 18 to 235 steps (rotate 0, the logic of commit 724eb32).
+The first compared P is whole TDC steps less the fraction of the level's offset, so a phase within one step can read up to one step and that fraction. The case uses a buffer delay of 10 ps. A delay fixed in time makes a change from FCW 6 to 12 move the ring by delay · 1.5 GHz · 18 steps (0.27 step at 10 ps, 0.81 at 30 ps) whatever the logic does. The six sampler skews (0 to 15 steps) put some changes within three steps of the e wrap, where the count slips. A copy of phase_detector.sv without the priming at the FCW switch fails every change, with a first compared P of 18 to 235 steps (rotate 0, the logic of commit 724eb32).
 
 The cold start at FCW 6 with range x9 (rotate 0) fails on the frequency of the one reference cycle taken after lock, 0.1138% (commit 7397c04), and is a listed miss. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB, and which case lands on such a cycle moves with any change of the logic. Before the write-back and the fine term's kick the misses were FCW 6 to 12 and 12 to 6 at both rotations, 0.1163% and -0.1019% (commit 2aeaeb6), and those now pass.
 
