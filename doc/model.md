@@ -285,6 +285,11 @@ read +0.058% and -149.2 ps at 0.5 us, and the return to the drifted level +17.3 
 (doc/failures/level_drift_stale.md). The ring step of 8% sent the level through calibration, and it
 locked again 21.8 us after the request.
 
+On cores at EDGE_ROTATE 3 and 4, the bench's rotations at tt and ss, the same file stopped in the setup
+with no lock at level 4 until the phase detector took count slips out at any e
+(doc/failures/count_slip_away_from_wrap.md). With the logic of 8a3dfa0 it reads 0.0183% and 19.2 ps at
+rotation 3, and 0.0191% and 18.9 ps at rotation 4, and the figures at rotation 12 are unchanged.
+
 The ring step case is the last of the run and never stops it. A level that does not lock again is
 reported with level_lost_locked 0 and its `cal_fail` state. The gain count of a band that the
 parameters hold flat reads no change, so the step must land on a band run over its codes
