@@ -10,7 +10,7 @@ Where the count steps against e depends on the buffer delay and on the retime in
 
 ## Fix
 
-The increment is now corrected against the prediction by whole cycles at every e, not only near the wrap (rtl/phase_detector.sv). The prediction is the previous increment, or the new FCW's on a switch. In lock the increment moves by a fraction of a step from one cycle to the next, so a difference of half a cycle or more can only come from the count. A step of more than 9 steps in one cycle is aliased to the other sign, as it already was near the wrap, and a whole DCO cycle of phase does not matter to clk_out. EDGE_ROTATE now only moves the lock point at offset 0, which alignment moves again.
+The increment is now corrected against the prediction by whole cycles at every e, not only near the wrap (rtl/phase_detector.sv). The prediction is the previous increment, or the new FCW's on a switch. In closed loop the increment moves by a step or two from one cycle to the next, jitter included, so a difference of half a cycle or more can only come from the count. A step of more than 9 steps in one cycle is aliased to the other sign, as it already was near the wrap, and a whole DCO cycle of phase does not matter to clk_out. EDGE_ROTATE now only moves the lock point at offset 0, which alignment moves again.
 
 Tests that keep the case:
 
@@ -18,6 +18,8 @@ Tests that keep the case:
 - The Verilator sequencer test has cold starts at FCW 12 (x3) and FCW 6 (x9) with the count stepping 7 steps either side of the rotated wrap. With the old detector both -7 cases end in `cal_fail` (rotation 12).
 
 The sequencer test's level changes used to report how many fell inside the wrap window. They now report how many fell within three steps of the wrap.
+
+The transistor loop bench was not run with this logic (no ngspice here).
 
 ## Results
 
