@@ -28,8 +28,8 @@ module fcw_test;
 
   always #2 clk_ref = !clk_ref;
 
-  // State and count stay fixed, so P advances by exactly 18 * FCW steps a cycle. The state puts e at 9,
-  // away from the wrap where the phase detector takes out count slips.
+  // State and count stay fixed. R_R must advance by exactly 18 * FCW steps a cycle, and it is read
+  // inside the phase detector because the count-slip correction makes R_V follow it.
   caiven_core core (
     .clk_ref(clk_ref), .rst_n(rst_n), .state(9'b010101010), .count(5'd0), .align(1'b0),
     .cap(cap), .wint(wint), .wmain(wmain), .prop(prop), .range(range),
@@ -63,12 +63,12 @@ module fcw_test;
     #5 rst_n = 1'b1;
     wait (core.closed);
     @(posedge clk_ref);
-    #1 previous = int'(phase_error);
+    #1 previous = int'(core.detector.reference_phase);
     repeat (4) begin
       @(posedge clk_ref);
       #1;
-      advance = (int'(phase_error) - previous + 2 * 9216) % 9216;
-      previous = int'(phase_error);
+      advance = (int'(core.detector.reference_phase) - previous + 9216) % 9216;
+      previous = int'(core.detector.reference_phase);
       if (advance != 288 * expected_fcw || fcw_error !== expected_error)
         good = 1'b0;
     end

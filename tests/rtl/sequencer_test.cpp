@@ -1053,9 +1053,9 @@ int main(int argc, char **argv) {
     Dco moved = middle_unit;
     moved.count_lead_steps = lead;
     cold_start_case(format("FCW 12, x3, count step %+.0f steps from the e wrap", lead), moved, 12);
-    moved = slow_unit;
+    moved = large_unit;
     moved.count_lead_steps = lead;
-    cold_start_case(format("FCW 6, x9, count step %+.0f steps from the e wrap", lead), moved, 6);
+    cold_start_case(format("FCW 12, x1, slow ring, count step %+.0f steps from the e wrap", lead), moved, 12);
   }
 
   falling_edge_case("FCW 12", middle_unit, 12);

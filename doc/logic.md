@@ -328,7 +328,7 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 | preset start timing | an override start releases the ring on the third rise after the reset is released, with the bypass open, seeds LATENCY + 1 rises later and never enters BIAS_WAIT |
 | miscount at start | the first band-search count with the count one high or one low on each of its first nine samples gives the clean total |
 | cold start at FCW 6 (x9), at FCW 12 (x3) and at FCW 12 on a ring 20% slow (x1) | locked, nearest band, g_I within 3% and g_P within 4% of the ring's own values (g_I 0.81 to 2.27, g_P 0.69 to 1.48), the expected range and thermometer, f within 0.1%, |P| within 2 steps, clk_out within one step of the reference edge |
-| cold start at FCW 12 (x3) and FCW 6 (x9) with the count stepping 7 steps before or after the rotated e wrap | as the cold starts above |
+| cold start at FCW 12, x3 and x1 on the slow ring, with the count stepping 7 steps before or after the rotated e wrap | as the cold starts above |
 | falling edge of clk_out on fref_s at offset 0, at FCW 12 and 6 | clk_out within one step of the reference edge after alignment |
 | ring too slow for FCW 12, too fast for FCW 6, integral range narrower than the gap to the nearest band | `cal_fail`, ring held, bypass closed, band 0, I = 64, never locked |
 | FCW 11 to 12, 12 to 6, 6 to 12, 12 to 11 from stored codes, at six sampler skews | the first compared P reads within one whole step, and at 0.5 µs f within 0.1%, |P| within 2 steps and clk_out within one step of the reference edge |
