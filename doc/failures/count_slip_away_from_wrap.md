@@ -15,7 +15,7 @@ The increment is now corrected against the prediction by whole cycles at every e
 Tests that keep the case:
 
 - The count slip test holds every slip back seven steps from the wrap (rotation 12, e word for 17). The old detector let 288 sixteenths through.
-- The Verilator sequencer test has cold starts at FCW 12 (x3, and x1 on the slow ring) with the count stepping 7 steps either side of the rotated wrap.
+- The Verilator sequencer test has cold starts at FCW 12 (x3, and x1 on the slow ring) with the count stepping 7 steps either side of the rotated wrap. With the old detector both -7 cases end in `cal_fail` (rotation 12).
 
 The fcw test read the advance of R_R from P with the ring frozen, which the correction now hides, so it reads R_R inside the phase detector. The sequencer test's level changes used to report how many fell inside the wrap window. They now report how many fell within three steps of the wrap.
 
