@@ -5,21 +5,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import bench_loop  # noqa: E402
 from spicerun import BenchError  # noqa: E402
-
-passed = 0
-failed = 0
-
-
-def check(condition, name):
-    global passed, failed
-    if condition:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAIL {name}")
+from checks import check, finish  # noqa: E402
 
 
 def raises(function, name):
@@ -137,5 +127,4 @@ for lead in (6e-12, -20e-12, 40e-12):
           f"retime {found * 1e12:.2f} ps for a fall that decides up to {lead * 1e12:.0f} ps before fref_s")
 raises(lambda: retime_search(100e-12), "a retime decision beyond the search")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

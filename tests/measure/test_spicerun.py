@@ -12,21 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases" / "spicerun"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import spicerun  # noqa: E402
 from spicerun import BenchError  # noqa: E402
-
-passed = 0
-failed = 0
-
-
-def check(condition, name):
-    global passed, failed
-    if condition:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAIL {name}")
+from checks import check, finish  # noqa: E402
 
 
 def raises(action, name, text=""):
@@ -438,5 +428,4 @@ check(set(bench_tdc.TUNING_STEP_S) == {"tt", "ss", "ff"} and bench_tdc.TUNING_ST
       "a tuning step for every corner, ff at the record step")
 
 os.system(f"rm -rf '{scratch}'")
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

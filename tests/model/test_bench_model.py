@@ -6,21 +6,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import bench_model  # noqa: E402
 from spicerun import BenchError  # noqa: E402
-
-passed = 0
-failed = 0
-
-
-def check(good, name, detail=""):
-    global passed, failed
-    if good:
-        passed += 1
-    else:
-        failed += 1
-    print(f"{'PASS' if good else 'FAIL'} {name}{': ' + detail if detail else ''}")
+from checks import check, finish  # noqa: E402
 
 
 def raises(action):
@@ -165,5 +155,4 @@ check(raises(lambda: bench_model.weight_loads(ring_text, "Nweight_int int vw_int
       "a stage without a readable weight device fails")
 check(raises(lambda: bench_model.weight_loads(ring_text, stage_int_first + stage_int_first)), "two devices on one weight fail")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

@@ -4,21 +4,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import isf  # noqa: E402
 from spicerun import BenchError  # noqa: E402
-
-passed = 0
-failed = 0
-
-
-def check(good, name, detail=""):
-    global passed, failed
-    if good:
-        passed += 1
-    else:
-        failed += 1
-    print(f"{'PASS' if good else 'FAIL'} {name}{': ' + detail if detail else ''}")
+from checks import check, finish  # noqa: E402
 
 
 def raises(action):
@@ -95,5 +85,4 @@ check(abs(isf.on_grid(shuffled) - isf.on_grid(points)).max() < 1e-12, "points in
 check(abs(isf.on_grid([(0.9, 1.0), (0.1, 0.0), (0.5, 0.0)], 10)[0] - 0.5) < 1e-9, "the grid wraps round the cycle")
 check(raises(lambda: isf.on_grid(points[:2])), "two points fail")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

@@ -8,20 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 CASES = ROOT / "tests" / "cases" / "wire_table"
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import wire_table  # noqa: E402
-
-passed = 0
-failed = 0
-
-
-def check(condition, name):
-    global passed, failed
-    if condition:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAIL {name}")
+from checks import check, finish  # noqa: E402
 
 
 def run(*arguments):
@@ -154,5 +144,4 @@ with tempfile.TemporaryDirectory() as temporary:
     fails("a report figure that its values do not hold", "spec.power", "--base", base / "report.json",
           "--study", CASES / "study")
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

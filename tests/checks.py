@@ -1,0 +1,19 @@
+import sys
+
+passed = 0
+failed = 0
+
+
+def check(good, name, detail=""):
+    global passed, failed
+    if good:
+        passed += 1
+    else:
+        failed += 1
+    print(f"{'PASS' if good else 'FAIL'} {name}{': ' + detail if detail else ''}")
+    return good
+
+
+def finish():
+    print(f"{passed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)
