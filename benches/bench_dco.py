@@ -116,7 +116,7 @@ def circuit(context, word, code, sources=None):
     lines += [f"Cwire_state{bit} state{bit} 0 {{wire_cap*wire_scale}}" for bit in range(9)]
     # Nodes behind off switches need a DC path for the operating point. Source stepping alone found it in a
     # fifth of the iterations at tt, but at ff its point stopped the first time step of the transient.
-    lines += [".option rshunt=1e10", spicerun.latch_start()]
+    lines.append(".option rshunt=1e10")
     return lines
 
 

@@ -198,7 +198,7 @@ def ring_circuit(context, word, code, loads, unit_range, vbp, levels, samplers=F
         fins = input_pair_fins()
         for i in range(9):
             lines += [f"Nsample_plus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}", f"Nsample_minus{i} 0 n{i} 0 0 nmos_lvt l=20n nfin={fins}"]
-    lines += [".option rshunt=1e10", spicerun.latch_start()]
+    lines.append(".option rshunt=1e10")
     return lines
 
 
@@ -359,7 +359,7 @@ def buffer_lines(vdd, first, period, node, source_lines):
     """out_buffer driven from a pulse on node, with n1, n7 and n8 as the same pulse at their ring phases.
 
     source_lines(net, delay) gives the deck's own source and network for one phase. The phases wrap into
-    the first period, so the latch settles during the first cycle, as a ring started from rest would.
+    the first period, so the dummy inputs switch during the first cycle, as in a ring started from rest.
     """
     lines = source_lines(node, first)
     phases = {"n1": 10, "n7": 16, "n8": 8}    # rising edges in eighteenths of a period after n0

@@ -72,7 +72,6 @@ def power_run(context, name, band, code, max_step):
         loop_deck.analog_top_lines(),
         static_codes(level),
         ".option klu rshunt=1e10",
-        spicerun.latch_start("xtop.xbuffer"),
         f".tran 2p {stop:g} 0 {max_step:g}",
         f".meas tran supply_current avg i(vsupply) from={start:g} to={stop:g}",
         ".save i(vsupply)",

@@ -265,7 +265,7 @@ def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDG
               "xreference_driver ref_drive ref_in vdd 0 logic_driver"]
 
     # Nodes behind an off bank switch have no DC path of their own at the operating point.
-    lines += ["", ".option klu rshunt=1e10", spicerun.latch_start(), f".tran {step:.3g} {stop:.6g} 0 {step:.3g}"]
+    lines += ["", ".option klu rshunt=1e10", f".tran {step:.3g} {stop:.6g} 0 {step:.3g}"]
     saved = " ".join([f"v(n{index})" for index in range(9)] + [f"v({net})" for net in probes])
     lines += [f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     lines += mismatch

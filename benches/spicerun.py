@@ -344,30 +344,16 @@ def measure(kind, *arguments):
 
 # OPERATING POINTS
 
-# With the ring held, n7, n1 and n8 are low, so neither set nor reset of out_buffer is on and only its keeper
-# holds the latch. The operating point then has three solutions, the middle one with the latch and the whole
-# inverter chain at mid-supply, and at ff gmin and source stepping found none of them. A transient holds the
-# latch high through .ic while ngspice solves its start, and an operating point holds it with a source. High
-# is where gmin stepping left it at tt and ss.
-def latch_start(instance="xbuffer"):
-    return f".ic v({instance}.latch)={{vdd}}"
-
-
-def latch_source(instance="xbuffer"):
-    return f"Vlatch_held {instance}.latch 0 {{vdd}}"
-
-
-# out_buffer's nodes with the ring held and the latch high, as fractions of vdd
-HELD_BUFFER = {"set": 1, "reset_b": 1, "reset_d1": 0, "reset_d2": 1, "reset": 0, "latch_stack": 0,
-               "b1": 0, "b2": 1, "b3": 0}
+# out_buffer's nodes with the ring held (n0 high, n1, n7 and n8 low), as fractions of vdd
+HELD_BUFFER = {"b1": 0, "b2": 1, "b3": 0, "dummy1": 1, "dummy7": 1, "dummy8": 1}
 
 
 def held_point(context, name, circuit, include, output="clk_out"):
     """Node voltages of a held ring deck whose out_buffer is the top-level instance xbuffer on output.
 
-    At ff gmin and source stepping found no point for some codes even with the latch held. The ring without
-    the buffer converges, so its point and the buffer's held levels start Newton on the whole deck, which
-    then needs no stepping."""
+    At ff gmin and source stepping found no point for some codes of the whole deck. The ring without the
+    buffer converges, so its point and the buffer's held levels start Newton on the whole deck, which then
+    needs no stepping."""
     bare = [line for line in circuit if "xbuffer" not in line.lower()]
     if len(bare) == len(circuit):
         raise BenchError(f"{name}: the deck has no out_buffer instance xbuffer")
@@ -378,7 +364,7 @@ def held_point(context, name, circuit, include, output="clk_out"):
     guess[output.lower()] = context.vdd
     nodeset = [f".nodeset v({net})={value:.7g}" for net, value in guess.items()]
     control = [".control", "op", f"print all > {name}.txt", ".endc"]
-    deck = context.write_deck(name, "\n".join(circuit + [latch_source()] + nodeset + control), include=include)
+    deck = context.write_deck(name, "\n".join(circuit + nodeset + control), include=include)
     context.run_ngspice(deck, minutes=20)
     return operating_point(context.path(f"{name}.txt"))
 

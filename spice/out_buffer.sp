@@ -1,54 +1,40 @@
 .subckt out_buffer n0 n1 n7 n8 out vdd vss
 
-* SET ON THE N0 RISE
-* n7 is high when n0 rises and falls 7/18 of a period later, so set is low for 7/18 of a period and
-* has gone high again well before reset begins. Each input gets 2 fins a side, the ring's dummy load.
-Nset_n0 set n0 set_stack vss nmos_lvt l=20n nfin=2 $ late input next to the output
-Nset_n7 set_stack n7 vss vss nmos_lvt l=20n nfin=2 $ ring dummy load on n7
-Npset_n0 set n0 vdd vdd pmos_lvt l=20n nfin=2 $ ring dummy load on n0
-Npset_n7 set n7 vdd vdd pmos_lvt l=20n nfin=2 $ ring dummy load on n7
+* FIRST INVERTER ON N0
+* The ring nodes swing from about 0.11 V to vdd, so their mid-swing (0.399 V at tt, 0.377 V at ss, 0.421 V
+* at ff) follows vdd across corners. An rvt NMOS against an slvt PMOS trips at 0.395, 0.383 and 0.407 V.
+* An lvt pair skewed by fins alone moves three times less from ss to ff and misses by up to 20 mV.
+Nfirst b1 n0 vss vss nmos_rvt l=20n nfin=6 $ 6 and 5 fins set the trip and hold its mismatch to about 6 mV
+Npfirst b1 n0 vdd vdd pmos_slvt l=20n nfin=5
 
-* RESET HALF A PERIOD LATER
-* Two inverters on n8 and n1 share their output. n8 rises 1/18 of a period before the half period and
-* n1 as long after. The shared node crosses nearer the n8 rise, because n1 only falls to about 0.10 V and
-* its PMOS loses to n8's NMOS, and the delay inverters below make up the difference.
-Nreset_n8 reset_b n8 vss vss nmos_lvt l=20n nfin=2 $ equal pair, 1:1 interpolation
-Npreset_n8 reset_b n8 vdd vdd pmos_lvt l=20n nfin=2 $ ring dummy load on n8
-Nreset_n1 reset_b n1 vss vss nmos_lvt l=20n nfin=2 $ ring dummy load on n1
-Npreset_n1 reset_b n1 vdd vdd pmos_lvt l=20n nfin=2 $ ring dummy load on n1
-Nreset_delay1 reset_d1 reset_b vss vss nmos_lvt l=20n nfin=2 $ two inverters match the slower set path
-Npreset_delay1 reset_d1 reset_b vdd vdd pmos_lvt l=20n nfin=2
-Nreset_delay2 reset_d2 reset_d1 vss vss nmos_lvt l=20n nfin=2
-Npreset_delay2 reset_d2 reset_d1 vdd vdd pmos_lvt l=20n nfin=2
-Nreset reset reset_d2 vss vss nmos_lvt l=20n nfin=2
-Npreset reset reset_d2 vdd vdd pmos_lvt l=20n nfin=2
-
-* OUTPUT LATCH
-* set pulls the latch up directly. The pull-down needs set high as well, so it never fights the set edge.
-Npull_up latch set vdd vdd pmos_lvt l=20n nfin=4 $ twice the first inverter and keeper
-Npull_down latch reset latch_stack vss nmos_lvt l=20n nfin=4 $ late input next to the output
-Npull_down_set latch_stack set vss vss nmos_lvt l=20n nfin=3 $ 3 fins centre the duty at tt, 2 gave 50.8% and 4 gave 48.9% on replayed nodes
-Nkeep latch b1 vss vss nmos_lvt l=20n nfin=1 $ holds the latch between the two pulses
-Npkeep latch b1 vdd vdd pmos_lvt l=20n nfin=1 $ smallest device, loses to either drive
+* DUMMY INPUTS
+* n1, n7 and n8 carry the same input pair as n0 and the ring's dummies on n2 to n6.
+Ndummy_n1 dummy1 n1 vss vss nmos_rvt l=20n nfin=6 $ same pair as the first inverter
+Npdummy_n1 dummy1 n1 vdd vdd pmos_slvt l=20n nfin=5
+Ndummy_load1 vss dummy1 vss vss nmos_lvt l=20n nfin=12 $ about the gate of the second inverter, as in the ring
+Ndummy_n7 dummy7 n7 vss vss nmos_rvt l=20n nfin=6
+Npdummy_n7 dummy7 n7 vdd vdd pmos_slvt l=20n nfin=5
+Ndummy_load7 vss dummy7 vss vss nmos_lvt l=20n nfin=12
+Ndummy_n8 dummy8 n8 vss vss nmos_rvt l=20n nfin=6
+Npdummy_n8 dummy8 n8 vdd vdd pmos_slvt l=20n nfin=5
+Ndummy_load8 vss dummy8 vss vss nmos_lvt l=20n nfin=12
 
 * INVERTER CHAIN
-Nfirst b1 latch vss vss nmos_lvt l=20n nfin=2 $ fanout three of the chain from 54 fins
-Npfirst b1 latch vdd vdd pmos_lvt l=20n nfin=2
-Nsecond b2 b1 vss vss nmos_lvt l=20n nfin=6 $ fanout three
-Npsecond b2 b1 vdd vdd pmos_lvt l=20n nfin=6
+* The second inverter repeats the skewed pair. Its early crossing of the slow b1 fall (rvt pull-down, worst at
+* ss) makes up for that fall. With an lvt 6:6 pair the ring at its presets gave 49.84, 48.85 and 50.15% at
+* tt, ss and ff, and with this pair 50.41, 49.76 and 50.51%.
+Nsecond b2 b1 vss vss nmos_rvt l=20n nfin=6 $ same pair as the first inverter
+Npsecond b2 b1 vdd vdd pmos_slvt l=20n nfin=5
 Nthird b3 b2 vss vss nmos_lvt l=20n nfin=18 $ fanout three
 Npthird b3 b2 vdd vdd pmos_lvt l=20n nfin=18
 Nlast out b3 vss vss nmos_lvt l=20n nfin=54 $ about 22 fF of clock root
 Nplast out b3 vdd vdd pmos_lvt l=20n nfin=54
 
 * WIRE LOAD
-Cwset set vss {wire_cap}
-Cwreset_b reset_b vss {wire_cap}
-Cwreset_d1 reset_d1 vss {wire_cap}
-Cwreset_d2 reset_d2 vss {wire_cap}
-Cwreset reset vss {wire_cap}
-Cwlatch latch vss {wire_cap}
 Cwb1 b1 vss {wire_cap}
 Cwb2 b2 vss {wire_cap}
 Cwb3 b3 vss {wire_cap}
+Cwdummy1 dummy1 vss {wire_cap}
+Cwdummy7 dummy7 vss {wire_cap}
+Cwdummy8 dummy8 vss {wire_cap}
 .ends

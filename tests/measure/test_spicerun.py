@@ -425,13 +425,39 @@ fewer = bench_tdc.offsets([device for device in devices if device[0] != "xbuffer
 check(all(fewer[path] == first[path] for path in fewer), "removing a device leaves the other offsets")
 check(abs(bench_tdc.offsets([("x.n", 4)] * 1, 3)["x.n"]) < 0.05, "a 4-fin offset within 5 sigma")
 
-# HELD OUTPUT LATCH
+# HELD OUTPUT BUFFER
+def held_levels(text, inputs):
+    """Levels of a static inverter netlist from its held inputs, as fractions of vdd."""
+    levels = dict(inputs, vdd=1, vss=0)
+    gates = {}
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0] in "Nn" and len(fields) > 5 and fields[1] != "vss":
+            gates.setdefault(fields[1], set()).add((fields[2], fields[5][:4]))
+    for _ in gates:
+        for drain, pairs in gates.items():
+            inputs_of = {gate for gate, _ in pairs}
+            if len(inputs_of) != 1 or {kind for _, kind in pairs} != {"nmos", "pmos"}:
+                raise ValueError(f"{drain} is not driven by one inverter")
+            gate = inputs_of.pop()
+            if gate in levels:
+                levels[drain] = 1 - levels[gate]
+    return {net: level for net, level in levels.items() if net not in inputs and net not in ("vdd", "vss", "out")}
+
+
+held_inputs = {"n0": 1, "n1": 0, "n7": 0, "n8": 0}
+buffer_text = (ROOT / "spice" / "out_buffer.sp").read_text()
+check(spicerun.HELD_BUFFER == held_levels(buffer_text, held_inputs),
+      f"held levels of out_buffer's own nodes ({held_levels(buffer_text, held_inputs)})")
+check(held_levels("Na x a vss vss nmos_lvt\nNb x a vdd vdd pmos_lvt\nNc y x vss vss nmos_lvt\nNd y x vdd vdd pmos_lvt",
+                  {"a": 1}) == {"x": 0, "y": 1}, "held levels of a two-inverter chain")
+try:
+    held_levels("Na x a vss vss nmos_lvt\nNb x c vdd vdd pmos_lvt", {"a": 1})
+    check(False, "a split gate is not an inverter")
+except ValueError:
+    check(True, "a split gate is not an inverter")
 deck = bench_tdc.ring_body(114, 80, 1e-9, []).splitlines()
-starts = [line for line in deck if line.startswith(".ic")]
-check(starts == [".ic v(xbuffer.latch)={vdd}"], f"the ring run holds the latch once ({starts})")
-check(deck.index(starts[0]) < next(k for k, line in enumerate(deck) if line.startswith(".tran")), "the latch start comes before .tran")
-check(spicerun.latch_start("xtop.xbuffer") == ".ic v(xtop.xbuffer.latch)={vdd}", "latch start inside the analog top")
-check(spicerun.latch_source() == "Vlatch_held xbuffer.latch 0 {vdd}", "latch source for an operating point")
+check(not any(line.startswith(".ic") for line in deck), "the ring run starts from its operating point alone")
 raises(lambda: spicerun.held_point(context("held"), "held", ["Vdd vdd 0 {vdd}", "xring n0 dco_ring"], ()),
        "held point of a deck without out_buffer", "no out_buffer")
 check(set(bench_tdc.TUNING_STEP_S) == {"tt", "ss", "ff"} and bench_tdc.TUNING_STEP_S["ff"] <= bench_tdc.RING_STEP_S,
