@@ -451,6 +451,8 @@ check(spicerun.HELD_BUFFER == held_levels(buffer_text, held_inputs),
       f"held levels of out_buffer's own nodes ({held_levels(buffer_text, held_inputs)})")
 check(held_levels("Na x a vss vss nmos_lvt\nNb x a vdd vdd pmos_lvt\nNc y x vss vss nmos_lvt\nNd y x vdd vdd pmos_lvt",
                   {"a": 1}) == {"x": 0, "y": 1}, "held levels of a two-inverter chain")
+check(held_levels("\n".join(reversed(buffer_text.splitlines())), held_inputs) == spicerun.HELD_BUFFER,
+      "held levels with the netlist lines reversed")
 try:
     held_levels("Na x a vss vss nmos_lvt\nNb x c vdd vdd pmos_lvt", {"a": 1})
     check(False, "a split gate is not an inverter")

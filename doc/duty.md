@@ -1,27 +1,38 @@
 # Duty cycle of clk_out
 
-clk_out takes both of its edges from rising ring nodes, so neither the threshold of a gate nor the shape of a node edge sets its duty cycle. out_buffer sets a latch on the n0 rise and resets it halfway between the n8 and n1 rises, which fall 8 and 10 eighteenths of a period after n0. The latch drives four inverters in fanout three (2, 6, 18 and 54 fins a side) into 20 fF of tile clock root.
+out_buffer is a static inverter chain on n0 into 20 fF of tile clock root. Its duty cycle is set by where the first inverter trips on the n0 edges, so that inverter is skewed to trip at the ring node's mid-swing at every corner. The first two inverters are an rvt NMOS of 6 fins against an slvt PMOS of 5 fins, and the last two are lvt pairs of 18 and 54 fins a side in fanout three.
 
 | Port | Use |
 |---|---|
-| n0 | set, through a NAND with n7 |
-| n7 | ends the set pulse 7/18 of a period after the n0 rise |
-| n8, n1 | reset, through two inverters with a shared output |
+| n0 | input of the chain |
+| n1, n7, n8 | dummy inputs, the same pair as on n0 |
 | out | clk_out |
 
-Each input takes 2 fins a side, the same gate load as the buffer dummy that the ring places on n2 to n6, so the TDC still sees nine evenly loaded nodes.
+The ring places the same input pair, loaded by 12 fins of gate, on n2 to n6, and out_buffer places it on n1, n7 and n8. Every node therefore carries the same buffer load, and the TDC still sees nine evenly loaded nodes. n1, n7 and n8 are kept as ports so that the ring's load stays balanced. They were the set and reset inputs of the latch buffer that this chain replaced (doc/failures/latch_buffer_timestep.md).
 
-The set pulse is low while n0 and n7 are both high, and the latch pull-down sits in series with a device gated by the set node, so set and reset never fight. Between the pulses a 1-fin keeper holds the latch.
+## Trip point
 
-The shared node of the n8 and n1 inverters does not cross at the midpoint of the two rises, because n1 only falls to about 0.10 V and its PMOS is weaker than the rising n8's NMOS. The set path through the stacked NAND is also slower than the reset path. We balanced the two with two extra inverters in the reset path and a 3-fin set device in the pull-down stack. The balance rests on gate delays, so it must be checked at every corner, and it was set at 3.0 GHz. A replay of the tt ring nodes stretched in time to 1.5 GHz gave 48.6% (a scratch deck, not a project bench). doc/failures/buffer_threshold_duty.md describes the inverter chain that this buffer replaced.
+A ring node swings from about 0.11 V to vdd, so its mid-swing follows vdd across corners. At about 10.5 mV/ps on the node edge, every 10 mV between the trip point and the mid-swing costs about 0.6% of duty. An lvt pair skewed by fins alone tracks the corners poorly, because its trip point moves 7 mV from ss to ff (2:9 fins) where the mid-swing moves 43 mV. The rvt NMOS against the slvt PMOS moves 24 mV. We chose the fins from a DC sweep of the inverter alone at each corner's process, supply and temperature, and the mid-swing from the nominal ring record of the duty bench's ring at 3.0 GHz.
+
+| Corner | n0 mid-swing | 6:5 rvt/slvt trip | 2:2 lvt trip (first chain) |
+|---|---|---|---|
+| tt | 0.399 V | 0.395 V | 0.337 V |
+| ss | 0.377 V | 0.383 V | 0.326 V |
+| ff | 0.421 V | 0.407 V | 0.350 V |
+
+The mid-swings come from ring records at the preset codes tuned to 3.0 GHz with the latch buffer in place (standalone tdc ring run, schematic, at 8524501). The trip points are DC sweeps of the inverter alone (scratch decks, schematic). The 6 and 5 fins hold the trip point's mismatch to about 6 mV (sigma).
+
+The second inverter repeats the skewed pair. The rvt pull-down gives b1 a slow fall, worst at ss, and an lvt 6:6 second inverter crossed that fall late. On ring records at the preset codes (about 3.07 to 3.11 GHz, standalone, schematic) an lvt 6:6 second inverter gave 49.84, 48.85 and 50.15% at tt, ss and ff, and the skewed pair gave 50.41, 49.76 and 50.51%.
+
+The chain holds no state, so the held ring's operating point and the 8 ps ring runs of the dco and model benches need no help from the benches. The dco bench's band 0, I = 0 deck at tt, on which the latch buffer stopped at 143.6 ps, runs through at 8 ps with this buffer.
 
 ## Duty bench
 
 benches/bench_duty.py reuses the tdc bench's ring run. The real dco_ring runs with bias_mirror, both weight_dac, a logic_driver on every code input, the tdc_sampler on every node, and out_buffer into the tile clock root and ref_retime's clock input. The nominal ring runs at the corner's preset codes. Each of the 8 mismatch seeds (a threshold offset on every device, sigma 20 mV/sqrt(nfin), seeds 1 to 8) is tuned from the nominal codes to within 1% of 3.0 GHz, as the tdc bench tunes it. Nothing is trimmed.
 
-Each device draws its offset from its own stream, named by the seed and the device path, so a netlist edit leaves the offsets of the other devices as they were. The inverter chain runs below drew one stream in the sorted order of the paths, so their seeds are different samples from those of the latch buffer and are compared only by their spread.
+Each device draws its offset from its own stream, named by the seed and the device path, so a netlist edit leaves the offsets of the other devices as they were. The first inverter chain's runs below drew one stream in the sorted order of the paths, so their seeds are different samples from those of the later buffers and are compared only by their spread.
 
-The ring starts from its held operating point, so the first period is left out. While that point is solved the buffer's latch is held high with `.ic`, because the held ring turns off both set and reset and leaves the latch to its keeper (doc/failures/duty_ff_operating_point.md). caiven_measure reads the duty cycle of clk_out at vdd/2 over the one whole cycle that follows, and n0's own duty at its mid-swing over the same window. An earlier version of the bench read two cycles, and the two agreed within 0.02% at every corner and seed (commit 3f98772).
+The ring starts from its held operating point, so the first period is left out. caiven_measure reads the duty cycle of clk_out at vdd/2 over the one whole cycle that follows, and n0's own duty at its mid-swing over the same window. An earlier version of the bench read two cycles, and the two agreed within 0.02% at every corner and seed (commit 3f98772).
 
 | Figure | Meaning |
 |---|---|

@@ -335,8 +335,8 @@ phase failed a few of its 72 starts at every corner, all at FCW 6, because the m
 instant fixed in time. It now keeps it as a lead on half the ring's period
 (doc/failures/model_retime_fixed_in_time.md).
 
-With the latch out_buffer, the held points are found with the buffer's latch held high and ring runs at
-ff take 2 ps steps (doc/failures/duty_ff_operating_point.md). The bench then gave at ff bandwidths of 3.97
+With the latch out_buffer (since replaced by a static chain), the held points were found with the buffer's
+latch held high and ring runs at ff take 2 ps steps (doc/failures/duty_ff_operating_point.md). The bench then gave at ff bandwidths of 3.97
 and 4.21 MHz, peaking of 0.38 and 0.47 dB, a relock error of 0.0109% and 2.3 ps, EDGE_ROTATE 3, a locked
 cold start and no failed start phase (worst 1 step), with no ring rerun, in 1404 CPU s (`signoff sim`, ff,
 dd841f7, schematic block runs, model). The bench prints no jitter_ps, so the two jitter rows had no figure.

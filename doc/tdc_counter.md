@@ -94,9 +94,9 @@ The times are read from the bench's waveforms at 0.35 V. At power-up with `uic`,
 
 ## Output buffer
 
-out_buffer is four inverters in fanout three (2, 6, 18 and 54 fins each side) into 20 fF of clock root plus the ckv inputs of ref_retime and phase_counter. The first inverter keeps the two-fin pair that the ring has as a dummy on every other node. Its threshold is 0.34 V at tt, so the node duty cycle that matters is the one measured at 0.34 V.
+out_buffer drives 20 fF of clock root plus the ckv inputs of ref_retime and phase_counter. It is now a static chain whose first inverter trips near the node's mid-swing (doc/duty.md). The figures below belong to the first chain, four lvt inverters in fanout three (2, 6, 18 and 54 fins each side), whose first inverter tripped at 0.34 V at tt, so the node duty cycle that mattered was the one measured at 0.34 V. They were not run again for the present chain.
 
-| Figure (buffer bench, tt, schematic) | 2.79 GHz | 3.12 GHz |
+| Figure (buffer bench, tt, schematic, first chain) | 2.79 GHz | 3.12 GHz |
 |---|---|---|
 | delay n0 to out, rising | 30.3 ps | 29.6 ps |
 | delay n0 to out, falling | 30.6 ps | 31.2 ps |

@@ -8,3 +8,5 @@ The latch out_buffer of 15dbd6e is the most likely cause. That commit ran no ben
 - with the latch buffer as it stands, at a 4 ps limit.
 
 The fix is not made here. Either the bench takes a 4 ps limit at tt, as ff already does, at about twice the CPU of its band runs, or the node of the latch buffer that stiffens the run is found and eased. The dco bench must then run again at every corner, because ss also runs at 8 ps and was not tried.
+
+The latch buffer was then replaced by a static inverter chain, and the band 0, I = 0 deck ran at 8 ps (doc/failures/latch_buffer_timestep.md).

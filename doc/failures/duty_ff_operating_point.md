@@ -55,3 +55,7 @@ Every run is a signoff sim of the schematic. The tdc row misses its limit as it 
 ## Open
 
 The dco bench at tt stopped in band 0 at I = 0 with "timestep too small" 144 ps into its run at the 8 ps tt step, after its held points had converged (dco bench, tt, baa1035). The same deck also stopped without the `.ic` on the latch, and it ran at 4 ps (by hand). So the latch buffer needs a shorter dco step at tt as well, and most likely at ss. The bench has not been changed or run again for this, and the dco, model and tdc benches have not been run at ss with this buffer.
+
+## After the latch
+
+The latch buffer was replaced by a static inverter chain (doc/failures/latch_buffer_timestep.md). The chain has one DC state with the ring held, so the `.ic` and the latch source were removed. The held points of the dco and model benches are still found in two runs, with the chain's held levels as the start of the buffer, because the whole deck at ff had failed in every stepping method for some codes and this was not tried again without the two runs.
