@@ -48,7 +48,17 @@ Every ngspice run prints its CPU time as a note, and duty.csv in the run folder 
 
 ## Figures
 
-Duty bench, schematic, latch buffer.
+Duty bench, schematic, skewed inverter chain (signoff sim of 74ea7fa).
+
+| Corner | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
+|---|---|---|---|---|---|
+| tt | 50.52% at 2.999 GHz | 50.15% | 49.29 to 51.33% | 1.33% (2) | 466 s |
+| ss | 49.89% at 3.002 GHz | 50.01% | 48.64 to 50.76% | 1.36% (5) | 457 s |
+| ff | 50.61% at 3.000 GHz | 49.83% | 49.42 to 51.34% | 1.34% (2) | 526 s |
+
+The row asks for at most 3% at every corner and the stretch row for 1.5%, and every corner meets both. Without mismatch clk_out sits 0.37% (tt), -0.12% (ss) and 0.78% (ff) from n0's own duty cycle at its mid-swing. The worst seeds are the ones whose n0 already sits furthest from 50% (50.82% for seed 2 at tt, 49.24% for seed 5 at ss), so the ring's own mismatch now sets most of the spread. A trip point 5 to 10 mV higher would centre tt and ff, but it would move ss the other way, because the pair's trip point moves 24 mV from ss to ff where the mid-swing moves 43 mV.
+
+Duty bench, schematic, latch buffer (replaced, doc/failures/latch_buffer_timestep.md).
 
 | Corner | Commit | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
 |---|---|---|---|---|---|---|
@@ -60,7 +70,7 @@ The row asks for at most 3% at every corner and the stretch row for 1.5%. Every 
 
 Most of the spread comes from the buffer's own inputs. We replayed the recorded tt nodes of the nominal ring into the buffer alone (a scratch deck, not a project bench, schematic of 15dbd6e) with 20 draws of offsets on its own devices, which gave a sigma of 0.85%. The devices that time the edges (the NMOS on n0 and n8 and the PMOS on n1) have 2 fins, and each moves the duty by 0.3 to 0.4% per sigma, because a 14 mV offset shifts its crossing by about 1.3 ps on a 10.5 mV/ps node edge. Larger input devices would need larger dummies on every node.
 
-Duty bench, schematic, inverter chain (the previous buffer).
+Duty bench, schematic, first inverter chain (2:2 lvt first inverter).
 
 | Corner | Commit | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
 |---|---|---|---|---|---|---|
