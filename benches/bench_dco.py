@@ -26,9 +26,8 @@ FIRST_EDGE_CYCLES = 0.6
 STEPS_PER_CYCLE = 30
 # Longest step of a ring run. At ff an 8 ps cap stopped ring runs with "Timestep too small" at the bank
 # node (doc/failures/ff_timestep_rerun.md). With the bank nodes held when off, 4 ps held at ff, while
-# 16 ps at ss still stopped. With the latch out_buffer 4 ps stopped band 0 at I = 64 at ff 2.2 ns into the
-# run, and 2 ps ran it.
-LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
+# 16 ps at ss still stopped. The latch out_buffer, since replaced, needed 2 ps at ff.
+LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
 RELEASE_S = 20e-12
 # At ff a 10 ps release stopped runs with "Timestep too small" at 4 ps steps the moment the hold let go,
 # and at tt a 50 ps release stopped band 0 at 8 ps, so the edge is set by corner.

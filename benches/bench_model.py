@@ -28,9 +28,9 @@ RING_STEP = -0.08
 RELEASE_S = 20e-12
 RUN_CYCLES = 3.0
 STEPS_PER_CYCLE = 40
-# Longest step of a ring run. At ff an 8 ps step stopped twelve ring runs of the dco bench, and with the
-# latch out_buffer 4 ps stopped band 1 at I = 64 1.4 ns into its run, so ff takes 2 ps as the dco bench does.
-LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 2e-12}
+# Longest step of a ring run. At ff an 8 ps step stopped twelve ring runs of the dco bench, so ff takes 4 ps
+# as the dco bench does. The latch out_buffer, since replaced, needed 2 ps there.
+LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
 # Frequency against the band table's typical one, for the run length only (dco bench: low_ghz 0.78, 0.47
 # and 1.29 at tt, ss and ff). The bench moves it to what the bands measure as it goes.
 CORNER_SPEED = {"tt": 1.0, "ss": 0.6, "ff": 1.3}

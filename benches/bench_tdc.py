@@ -49,10 +49,9 @@ RELEASE_EDGE_S = 10e-12
 # A tuning run gives only a frequency, at a 4 ps step and in half the CPU of a record run. It read 0.06% to
 # 0.10% low against the 2 ps runs at the same codes. 8 ps stopped at tt with a time step too small, and at ff
 # 4 ps stopped as the 10 ps release edge let go, and so did a tt run of duty seed 6 once the buffer's latch
-# was held at the start, so a tuning run lets go over 50 ps, which only delays the ring's first edge. With
-# the latch buffer a 4 ps run at ff also stopped 0.6 ns after the release, so ff tunes at the record step, as
-# the dco bench limits its own ff step.
-TUNING_STEP_S = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
+# was held at the start, so a tuning run lets go over 50 ps, which only delays the ring's first edge. The
+# latch buffer, since replaced, also needed the record step at ff.
+TUNING_STEP_S = {"tt": 4e-12, "ss": 4e-12, "ff": 4e-12}
 TUNING_EDGE_S = 50e-12
 TUNING_SPEED = 0.9              # a tuning run still takes in its measured period with the ring 10% slow
 TILE_LOAD_F = 20e-15

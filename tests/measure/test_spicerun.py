@@ -452,8 +452,7 @@ deck = bench_tdc.ring_body(114, 80, 1e-9, []).splitlines()
 check(not any(line.startswith(".ic") for line in deck), "the ring run starts from its operating point alone")
 raises(lambda: spicerun.held_point(context("held"), "held", ["Vdd vdd 0 {vdd}", "xring n0 dco_ring"], ()),
        "held point of a deck without out_buffer", "no out_buffer")
-check(set(bench_tdc.TUNING_STEP_S) == {"tt", "ss", "ff"} and bench_tdc.TUNING_STEP_S["ff"] <= bench_tdc.RING_STEP_S,
-      "a tuning step for every corner, ff at the record step")
+check(set(bench_tdc.TUNING_STEP_S) == {"tt", "ss", "ff"}, "a tuning step for every corner")
 
 os.system(f"rm -rf '{scratch}'")
 finish()
