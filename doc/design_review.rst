@@ -467,8 +467,12 @@ each names the pending row that holds it.
        ff before mismatch, because the buffer's first inverter trips about 60 mV below the node's
        mid-swing.
      - blocks duty
-     - Both output edges taken from rising node edges (set on n0, reset half a period later).
-     - Not built yet: the duty bench with 8 seeds (signoff/pending duty).
+     - The first two inverters of the chain are an rvt NMOS against an slvt PMOS, which trip at the
+       node's mid-swing at every corner; n1, n7 and n8 carry the same input pair. A set/reset latch
+       taking both edges from rising node edges gave 1.27 to 1.63%, but its transients stopped the
+       dco, model and loop benches (doc/failures/latch_buffer_timestep.md).
+     - Duty bench, the real ring into out_buffer under 8 mismatch seeds: 1.33, 1.36 and 1.34% at tt,
+       ss and ff (signoff sim of 74ea7fa, schematic; doc/duty.md).
    * - A8
      - One proportional unit is 0.46 fF of switch parasitics against a 0.19 fF capacitor and drops
        out above about 0.6 V, so it moves a cycle by 0.146% and dithers 1.7 to 2.3 ps rms.
