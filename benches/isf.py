@@ -263,9 +263,11 @@ def sensitivities(context, setting):
             lines = [re.sub(rf"\b{target}\b", f"{target}_dac", line) if line.startswith(("xdac_", "Cwire_")) else line
                      for line in lines]
             lines.append(f"Vshift_{target} {target} {target}_dac dc {shift:.6g}")
+        # The bench's own step limit holds, since 40 steps a cycle (8.3 ps) stopped the scaled ring at ff.
+        step = min(period / bench_model.STEPS_PER_CYCLE, bench_model.longest_step(context))
         control = [".control", "set noaskquit", "set wr_singlescale",
-                   f"tran {period / bench_model.STEPS_PER_CYCLE:.4g} {bench_model.run_stop(period):.4g} 0 "
-                   f"{period / bench_model.STEPS_PER_CYCLE:.4g}", f"wrdata {tag}.txt v(n0)", ".endc"]
+                   f"tran {step:.4g} {bench_model.run_stop(period):.4g} 0 {step:.4g}", f"wrdata {tag}.txt v(n0)",
+                   ".endc"]
         deck = context.write_deck(tag, "\n".join(lines + control), include=(str(exposed_ring(context)),))
         context.run_ngspice(deck, minutes=20)
         columns = bench_model.read_columns(context.path(f"{tag}.txt"))
