@@ -22,7 +22,9 @@ A ring node swings from about 0.11 V to vdd, so its mid-swing follows vdd across
 
 The mid-swings come from ring records at the preset codes tuned to 3.0 GHz with the latch buffer in place (standalone tdc ring run, schematic, at 8524501). The trip points are DC sweeps of the inverter alone (scratch decks, schematic). The 6 and 5 fins hold the trip point's mismatch to about 6 mV (sigma).
 
-The second inverter repeats the skewed pair. The rvt pull-down gives b1 a slow fall, worst at ss, and an lvt 6:6 second inverter crossed that fall late. On ring records at the preset codes (about 3.07 to 3.11 GHz, standalone, schematic) an lvt 6:6 second inverter gave 49.84, 48.85 and 50.15% at tt, ss and ff, and the skewed pair gave 50.41, 49.76 and 50.51%.
+The second inverter repeats the skewed pair, because an lvt 6:6 second inverter left ss about 1% low. The rvt pull-down gives b1 its slower edge, and the skewed second inverter crosses that edge earlier. On ring records at the preset codes (about 3.07 to 3.11 GHz, standalone, schematic) an lvt 6:6 second inverter gave 49.84, 48.85 and 50.15% at tt, ss and ff, and the skewed pair gave 50.41, 49.76 and 50.51%.
+
+Each node now carries 11 fins of buffer input where it carried 4, which lowered the ring at the preset codes from 3.099 to 3.078 GHz at tt, 3.147 to 3.106 GHz at ss and 3.081 to 3.067 GHz at ff (the same runs). The duty and tdc benches tune every seed to 3.0 GHz, so the presets were left as they are.
 
 The chain holds no state, so the held ring's operating point and the 8 ps ring runs of the dco and model benches need no help from the benches. The dco bench's band 0, I = 0 deck at tt, on which the latch buffer stopped at 143.6 ps, runs through at 8 ps with this buffer.
 
