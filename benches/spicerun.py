@@ -351,9 +351,10 @@ HELD_BUFFER = {"b1": 0, "b2": 1, "b3": 0, "dummy1": 1, "dummy7": 1, "dummy8": 1}
 def held_point(context, name, circuit, include, output="clk_out"):
     """Node voltages of a held ring deck whose out_buffer is the top-level instance xbuffer on output.
 
-    At ff gmin and source stepping found no point for some codes of the whole deck. The ring without the
-    buffer converges, so its point and the buffer's held levels start Newton on the whole deck, which then
-    needs no stepping."""
+    With the latch buffer, gmin and source stepping found no point at ff for some codes of the whole deck.
+    The ring without the buffer converges, so its point and the buffer's held levels start Newton on the
+    whole deck, which then needs no stepping. With the chain the whole deck also converges at ff by gmin
+    stepping, but more slowly than the two runs together."""
     bare = [line for line in circuit if "xbuffer" not in line.lower()]
     if len(bare) == len(circuit):
         raise BenchError(f"{name}: the deck has no out_buffer instance xbuffer")

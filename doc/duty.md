@@ -26,7 +26,7 @@ The second inverter repeats the skewed pair, because an lvt 6:6 second inverter 
 
 Each node now carries 11 fins of buffer input where it carried 4, which lowered the ring at the preset codes from 3.099 to 3.078 GHz at tt, 3.147 to 3.106 GHz at ss and 3.081 to 3.067 GHz at ff (the same runs). The duty and tdc benches tune every seed to 3.0 GHz, so the presets were left as they are.
 
-The chain holds no state, so the held ring's operating point and the 8 ps ring runs of the dco and model benches need no help from the benches. The dco bench's band 0, I = 0 deck at tt, on which the latch buffer stopped at 143.6 ps, runs through at 8 ps with this buffer.
+The chain holds no state, so the held ring's operating point and the 8 ps ring runs of the dco and model benches need no help from the benches. The dco bench at tt, which stopped in band 0 at I = 0 with the latch buffer, ran through at its 8 ps limit with this buffer (signoff sim, tt, 74ea7fa, schematic, 13.5 CPU minutes).
 
 ## Duty bench
 
