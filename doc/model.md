@@ -341,6 +341,12 @@ and 4.21 MHz, peaking of 0.38 and 0.47 dB, a relock error of 0.0109% and 2.3 ps,
 cold start and no failed start phase (worst 1 step), with no ring rerun, in 1404 CPU s (`signoff sim`, ff,
 dd841f7, schematic block runs, model). The bench prints no jitter_ps, so the two jitter rows had no figure.
 
+With the skewed inverter chain in place of the latch buffer (doc/duty.md), the bench ran through at tt with
+its ring runs at the 8 ps limit and no ring rerun. It gave bandwidths of 4.09 and 4.12 MHz, peaking of 0.23
+and 0.61 dB, a relock error of 0.0155% and 4.15 ps, EDGE_ROTATE 3, a locked cold start, no failed start
+phase (worst 1 step) and jitter_ps 2.62 (2.48 without flicker), in 1208 CPU s (`signoff sim`, tt, 74ea7fa,
+schematic block runs, model).
+
 The figures below are from the bench at commit 11a15ac, before these three changes (`signoff sim`,
 schematic block runs, model), with the bare flop's alignment instant, the retime instant on the bound
 and the core at rotation 12. The range beside each loop figure is its spread over five copies of that
