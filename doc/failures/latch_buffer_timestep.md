@@ -35,4 +35,4 @@ Only the decks without the pull-down's action ran. The rc deck ran as well, but 
 
 out_buffer is now a static inverter chain whose first two inverters are an rvt NMOS of 6 fins against an slvt PMOS of 5 fins (doc/duty.md). Its first inverter trips within 4 to 13 mV of the ring node's mid-swing at every corner, which the 2:2 inverter of the first chain missed by 51 to 71 mV. With the latch gone, the `.ic` that held it during the start and the source that held it in the held-point runs were removed from the benches.
 
-The same hand deck with the new buffer inlined in cells.spice ran through to 3.98 ns at the 8 ps limit in 31 s of CPU (/work/exp/chain_trials/wire.sp, tt, schematic of out_buffer at 74ea7fa). The dco bench then ran through at tt at its 8 ps limit, band 0 at I = 0 in 21.8 s of CPU, and gave band_low 0.785 GHz, band_high 4.990 GHz and an overlap of 49.0% in 13.5 CPU minutes (signoff sim, tt, 74ea7fa, schematic).
+The same hand deck with the new buffer inlined in cells.spice ran through to 3.98 ns at the 8 ps limit in 31 s of CPU (/work/exp/chain_trials/wire.sp, tt, schematic of out_buffer at 74ea7fa). The dco bench then ran through at tt at its 8 ps limit, band 0 at I = 0 in 21.8 s of CPU, and gave band_low 0.785 GHz, band_high 4.990 GHz and an overlap of 49.0% in 13.5 CPU minutes (signoff sim, tt, 74ea7fa, schematic). The model bench ran through at tt as well, at the same limit and with no ring rerun, in 1208 CPU s (signoff sim, tt, 74ea7fa).
