@@ -94,7 +94,7 @@ The tt and ss rows come from `signoff sim signoff/caiven.toml dco` on the scaled
 
 With the latch out_buffer, each held point of the first ring is found with the buffer's latch held high (doc/failures/duty_ff_operating_point.md). At ff the bench then gave 1.370 and 6.764 GHz, an overlap of 47.7%, a least fine range of 8.8%, no band out of mode and the preset at band 14, I = 78.7, with hold_swing_mv 0.359 and hold_pair_mv 144.3, in 23.8 CPU minutes (signoff sim, ff, 04c53d4, schematic). The tt and ss rows of the table were run before this buffer.
 
-With the skewed inverter chain that replaced the latch buffer (doc/duty.md), every node carries 11 fins of buffer input. The bench then ran through at tt at its 8 ps limit and gave 0.785 and 4.990 GHz, an overlap of 49.0%, a least fine range of 10.3%, no band out of mode and the preset at band 23, I = 57.4, with hold_swing_mv 1.516 and hold_pair_mv 110.9, in 13.5 CPU minutes (signoff sim, tt, 74ea7fa, schematic).
+With the skewed inverter chain that replaced the latch buffer (doc/duty.md), every node carries 11 fins of buffer input. The bench then ran through at tt at its 8 ps limit and gave 0.785 and 4.990 GHz, an overlap of 49.0%, a least fine range of 10.3%, no band out of mode and the preset at band 23, I = 57.4, with hold_swing_mv 1.516 and hold_pair_mv 110.9, in 13.5 CPU minutes (signoff sim, tt, 74ea7fa, schematic). At ss it gave 0.456 and 3.616 GHz, an overlap of 47.1%, a least fine range of 10.9%, no band out of mode and the preset at band 30, I = 54.7, with hold_swing_mv 1.862 and hold_pair_mv 87.7, in 19.0 CPU minutes at its 8 ps limit (signoff sim, ss, 74ea7fa, schematic).
 
 The bench runs one ngspice process at a time, because signoff already gives every bench its own core. The bench of 412dc40 (standalone, one worker, on a machine shared with other runs) took 643, 1,038 and 873 CPU s at tt, ss and ff, against 794, 1,158 and 1,042 s in the signoff run of f7a27fc, and gave every band figure above to the digits shown (low_ghz 0.7808, 0.4539 and 1.3697, high_ghz 4.9023, 3.5336 and 6.7250, overlap_pct 52.27, 49.55 and 48.00). No predicted window was run again. The preset at ss moved to I = 70.9 with an integral LSB of 4.04 MHz (70 and 4.09 MHz below), most likely because band 30 now counts two periods at both ends where the estimated length let some windows at ss count three; tt kept its preset within 0.01 codes of a run of the earlier bench on the same day (69.43), and ff gives I = 80.1 with 2.08 MHz. At the step limit the band windows take 10.6%, 13.8% and 20.9% fewer time points than at the estimated length. Two runs of the same deck on the same day differed by up to 50% in CPU on this machine, so the time points are the steadier comparison.
 
