@@ -4,7 +4,7 @@ The latch out_buffer (set on the n0 rise, reset from an interpolation of the n8 
 
 ## Cause
 
-The transient stops with a time step of 1e-23 s exactly when the reset pulls the latch down, and cutting the step does not get it past that point. Every deck in which the pull-down could still act stopped, and every deck in which it could not ran, so the stiff point is the latch fall through its two-device stack. Integration method, iteration limits, gmin, xmu, the keeper and the stack wire caps did not change that. We did not find which model term makes the point stiff.
+The transient stops with a time step of 1e-23 s exactly when the reset pulls the latch down, and cutting the step does not get it past that point. Every deck in which the pull-down could still act stopped, except one whose reset edge was slowed by added capacitance, and every deck in which it could not ran. The stiff point is therefore the latch fall through its two-device stack. Integration method, iteration limits, gmin, xmu, the keeper and the stack wire caps did not change that. We did not find which model term makes the point stiff.
 
 ## Hand runs
 
@@ -22,17 +22,17 @@ The dco bench's band 0, I = 0 deck at tt was run by hand at its 8 ps limit (`ngs
 | n8only | reset from n8 alone | stopped at 1.358 ns |
 | pd4 | 4-fin set device in the pull-down stack | stopped at 852 ps |
 | nochain | no inverter chain behind the latch | stopped at 856 ps |
-| noset | set tied off | stopped at 143.6 ps |
+| noset | set held high, its NAND removed | stopped at 143.6 ps |
 | sc | 1 fF on set, reset_b and the latch | stopped at 2.712 ns |
 | nopd | no latch pull-down | ran through |
 | noreset | no reset path | ran through |
 | rc | 1 fF on the three reset delay nodes | ran through |
-| old | the earlier inverter chain in place of the latch | ran through |
+| old | the first inverter chain in place of the latch, on main's ring | ran through |
 
-Only the decks without the pull-down's action ran. The rc deck ran as well, but its slower reset moves the edge that sets the duty cycle, so it is no fix. A shorter step worked (4 ps at tt, 2 ps at ff), at two to four times the CPU of each ring run.
+Only the decks without the pull-down's action ran. The rc deck ran as well, but its slower reset moves the edge that sets the duty cycle, so it is no fix. A shorter step worked (4 ps at tt, 2 ps at ff), at a higher CPU cost for every ring run.
 
 ## Fix
 
 out_buffer is now a static inverter chain whose first two inverters are an rvt NMOS of 6 fins against an slvt PMOS of 5 fins (doc/duty.md). Its first inverter trips within 4 to 13 mV of the ring node's mid-swing at every corner, which the 2:2 inverter of the first chain missed by 51 to 71 mV. With the latch gone, the `.ic` that held it during the start and the source that held it in the held-point runs were removed from the benches.
 
-The same hand deck with the new buffer inlined in cells.spice ran through to 3.98 ns at the 8 ps limit in 31 s of CPU (/work/exp/chain_trials/wire.sp, tt, schematic of out_buffer at 74ea7fa). The dco bench then ran through at tt at its 8 ps limit, band 0 at I = 0 in 21.8 s of CPU, and gave band_low 0.785 GHz, band_high 4.990 GHz and an overlap of 49.0% in 13.5 CPU minutes (signoff sim, tt, 74ea7fa, schematic). The model bench ran through at tt as well, at the same limit and with no ring rerun, in 1208 CPU s (signoff sim, tt, 74ea7fa).
+The same hand deck with the new buffer inlined in cells.spice ran through to 3.98 ns at the 8 ps limit in 37 s of CPU, with n0 at the 1.28 ns period of the first chain's run (/work/exp/chain_trials/wire.sp, tt, schematic of out_buffer at 74ea7fa). The dco bench then ran through at tt at its 8 ps limit, band 0 at I = 0 in 21.8 s of CPU, and gave band_low 0.785 GHz, band_high 4.990 GHz and an overlap of 49.0% in 13.5 CPU minutes (signoff sim, tt, 74ea7fa, schematic). The model bench ran through at tt as well, at the same limit and with no ring rerun, in 1208 CPU s (signoff sim, tt, 74ea7fa).
