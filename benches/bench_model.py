@@ -581,14 +581,12 @@ def bracketing_at_mid(tuning, fcw, slowed=0.0):
     return found
 
 
-def level_bands(tuning, fcws):
-    """The bands around FCW 7 to 11 at mid code, which the level-switching run also locks, and around
-    FCW 6 on the ring slowed by its drift and step, where band search goes after the step. FCWs in fcws
-    are left out."""
+def level_bands(tuning):
+    """The bands around every level's FCW at mid code, and around FCW 6 on the ring slowed by the
+    level-switching run's drift and step, where band search goes after the step."""
     found = set()
     for fcw in LEVEL_FCWS:
-        if fcw not in fcws:
-            found |= bracketing_at_mid(tuning, fcw)
+        found |= bracketing_at_mid(tuning, fcw)
     found |= bracketing_at_mid(tuning, min(LEVEL_FCWS), slowed=RING_DRIFT + RING_STEP)
     return sorted(found)
 
@@ -764,12 +762,13 @@ def measure_blocks(context, fcws=FCWS, bands=None):
             real.setdefault(band, set()).update(codes)
     settled = {fcw: settled_band(tuning, fcw) for fcw in fcws}
 
-    # BANDS OF THE OTHER LEVELS
+    # BANDS AROUND EVERY LEVEL
     # The level-switching run also locks FCW 7 to 11, and its ring step calibrates FCW 6 again on a
     # slowed ring. Both bands around each target run at the ends of their codes on the sources of their
     # mid-code runs, so that the model does not hold them flat, because the vbp settling can move band
-    # search to the farther one at mid code.
-    others = [band for band in level_bands(tuning, fcws) if band in bands and len(tuning[band]) < 2]
+    # search to the farther one at mid code. That holds for FCW 6 and 12 as well: at ss, with band 29
+    # settled for FCW 12, band search went to band 30, measured at mid code alone, and ended in cal_fail.
+    others = [band for band in level_bands(tuning) if band in bands and len(tuning[band]) < 2]
     ends = tuple(code for code in CODES if code != MID_CODE)
     for band, points in zip(others, parallel(tune, [(band, ends, 7, 0, f"level{band}", False) for band in others],
                                              workers=WORKERS)):

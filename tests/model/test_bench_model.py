@@ -63,11 +63,12 @@ check(raises(lambda: bench_model.bracketing_at_mid([{0: 3e9}], 12)), "no band at
 middles = [1.296e9, 1.373e9, 1.457e9, 1.536e9, 1.620e9, 1.716e9, 1.811e9, 1.926e9, 2.014e9, 2.158e9, 2.249e9,
            2.396e9, 2.522e9, 2.678e9, 2.821e9, 2.993e9]
 tuning = [{} for _ in range(8)] + [{64: hz} for hz in middles]
-found = bench_model.level_bands(tuning, (6, 12))
-check(found == [12, 13, 14, 15, 16, 18, 19, 20, 21, 22], "bands around FCW 7 to 11 and FCW 6 after the ring step", str(found))
-check(bench_model.level_bands(tuning[::-1], (6, 12)) == sorted(len(tuning) - 1 - band for band in found),
+found = bench_model.level_bands(tuning)
+check(found == [10, 11, 12, 13, 14, 15, 16, 18, 19, 20, 21, 22, 23], "bands around FCW 6 to 12 and FCW 6 after the ring step",
+      str(found))
+check(bench_model.level_bands(tuning[::-1]) == sorted(len(tuning) - 1 - band for band in found),
       "bands of the other levels, bands in reverse order")
-check(12 not in bench_model.level_bands(tuning[:12] + [{}] + tuning[13:], (6, 12)),
+check(12 not in bench_model.level_bands(tuning[:12] + [{}] + tuning[13:]),
       "a band not run at mid code is not chosen")
 
 # VBP SETTLING

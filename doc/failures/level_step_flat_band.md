@@ -47,3 +47,12 @@ The logic is not at fault. In the Verilator sequencer test, with a behavioural r
 The second row is a check of the cause and not a bench figure. It gives band 12 ends at 0.9356 and 1.0371 of its mid-code frequency, the mean of the ends of bands 11 and 13 in the same file. All rows are from `caiven_model levels` at 7143e23 (parameter files from schematic block runs).
 
 With the case reported, the tt run gives every other figure. Its relock reads 0.0148% and 134.0 ps. The phase comes from one start phase (start 4), where every change into level 7 (FCW 12) reads +132.6 to +134.0 ps at 0.5 us. In that start level 7 stored a phase offset of 0, against 209 to 215 (units of T_ref / 4608) for levels 6 and 7 in every other start. This was a separate fault of phase alignment, which stopped on the falling edge of clk_out, and with it fixed the run reads -4.1 ps (doc/failures/alignment_falling_edge.md).
+
+## The settled band's neighbour at ss
+
+With the static out_buffer the ring at ss runs about 1% slower, and FCW 12 settles in band 29 (2.922 GHz
+at mid code) with band 30 (3.081 GHz) measured at mid code alone. The model applies the vbp settling to
+every band, which makes band 30 the nearer one for band search, and every cold start at FCW 12 ended in
+cal_fail (`signoff sim model --corner ss` at a59433a, schematic block runs; the same with the logic of
+8524501). Given ends in band 29's shape by hand, band 30 locked from start phases 0 and 9. The bench now
+runs both bands around every level's target at the ends of their codes, FCW 6 and 12 included.
