@@ -44,7 +44,7 @@ def main():
     hz, columns = read(arguments.spectrum)
     total = [10 * math.log10(sum(10 ** (columns[name][k] / 10) for name in columns)) for k in range(len(hz))]
 
-    figure, axis = plt.subplots(figsize=(8, 5))
+    figure, axis = plt.subplots(figsize=(6.4, 4.4))
     for name, values in sorted(columns.items(), key=lambda item: -max(item[1])):
         axis.semilogx(hz, values, label=LABELS.get(name, name))
     axis.semilogx(hz, total, "k", linewidth=2, label="sum")
@@ -55,7 +55,7 @@ def main():
     axis.legend(fontsize=8)
     axis.set_title(arguments.title)
     figure.tight_layout()
-    figure.savefig(arguments.output, dpi=110)
+    figure.savefig(arguments.output, dpi=80)
 
 
 if __name__ == "__main__":

@@ -186,4 +186,6 @@ every figure above to the digits printed. The bench took 1044 CPU s at tt, and 9
 second change and 1357 s after it, against its 900 s, where the first ring took 761 and 890 s.
 
 `make jitter-plot` (JITTER_CORNER=ss for ss) draws the phase noise by source from the spectrum that the
-run left in its folder into doc/phase_noise_CORNER.png, which is not committed.
+run left in its folder into doc/phase_noise_CORNER.png. doc/phase_noise_ss.png is generated so from the
+model bench run at ss of acbacd1 (`signoff sim`, schematic block runs, model, static out_buffer), whose
+jitter_ps is 4.53 ps (4.28 ps without the ring's flicker), in 1,254 CPU s.
