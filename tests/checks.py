@@ -14,6 +14,14 @@ def check(good, name, detail=""):
     return good
 
 
+def raised(action, error):
+    try:
+        action()
+    except error:
+        return True
+    return False
+
+
 def finish():
     print(f"{passed} passed, {failed} failed")
     sys.exit(1 if failed else 0)

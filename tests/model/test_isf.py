@@ -8,15 +8,11 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 import isf  # noqa: E402
 from spicerun import BenchError  # noqa: E402
-from checks import check, finish  # noqa: E402
+from checks import check, finish, raised  # noqa: E402
 
 
 def raises(action):
-    try:
-        action()
-    except BenchError:
-        return True
-    return False
+    return raised(action, BenchError)
 
 
 # KICKED EDGE TRAINS
