@@ -496,9 +496,10 @@ each names the pending row that holds it.
      - The flicker assumption stated, the figure with and without it, stacked 20 nm gates checked;
        the ring scaled by three in fins and capacitors.
      - Model bench (ISF kicks, .noise at bias points, the model's sum): on the first ring 3.91, 7.22
-       and 2.69 ps at tt, ss and ff; on the scaled ring 2.64 ps at tt and 4.74 ps at ss (4.46 ps
-       without the ring's flicker), estimates of the model fed by schematic block runs
-       (doc/jitter.md). benches/stack_noise.sp compares l = 40n with two stacked 20 nm gates.
+       and 2.69 ps at tt, ss and ff; on the scaled ring with the static buffer 2.62, 4.53 (4.28 ps
+       without the ring's flicker) and 1.99 ps (signoff sim at 74ea7fa, acbacd1 and 2033c3f),
+       estimates of the model fed by schematic block runs (doc/jitter.md). benches/stack_noise.sp
+       compares l = 40n with two stacked 20 nm gates.
    * - A10
      - The proportional, range, bank and hold nets ignore wire_scale, and no device has junction
        areas, so the doubled-load study would miss a unit about 30% larger.
