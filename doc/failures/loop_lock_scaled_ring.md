@@ -18,5 +18,8 @@ where the model puts the lock point. The bench's phase offset formula carries ty
 (E_TO_N0_STEPS and RETIME_LEAD in benches/bench_loop.py, review finding B5), and the scaled ring and the new
 buffer move the instants behind them. That is the first suspect. It is not confirmed.
 
-Not fixed. The loop bench at tt was rerun with the logic from before the alignment and count-slip fixes, to
-split the cause between the logic and the circuits.
+Not fixed. We reran the loop bench at tt on the same circuits and bench with the logic from before both
+fixes, before the count-slip fix alone and before the alignment fix alone (signoff sim at a59433a with
+rtl/ or one file of it from 8524501). All three read the same P, sample for sample (+7.25 steps from the
+seed, lock lost after four samples), so the logic fixes are not the cause. The cause lies in the scaled
+ring, the static buffer or the bench's placement of the deck.
