@@ -41,4 +41,27 @@ Response response(const std::vector<double> &hz, const std::vector<double> &gain
   throw std::runtime_error("the gain never falls through -3 dB in the swept range");
 }
 
+double wrapped_difference(double a, double b, double period) {
+  if (!(period > 0.0)) throw std::invalid_argument("the period must be positive");
+  double difference = std::fmod(a - b, period);
+  if (difference >= 0.5 * period) difference -= period;
+  if (difference < -0.5 * period) difference += period;
+  return difference;
+}
+
+WrappedMean wrapped_mean(const std::vector<double> &phase, double period) {
+  if (phase.empty()) throw std::invalid_argument("no phases to average");
+  if (!(period > 0.0)) throw std::invalid_argument("the period must be positive");
+  double sum = 0.0;
+  for (double value : phase) sum += wrapped_difference(value, phase.front(), period);
+  WrappedMean result;
+  result.mean = wrapped_difference(phase.front() + sum / phase.size(), 0.0, period);
+  for (double value : phase) {
+    double deviation = wrapped_difference(value, result.mean, period);
+    result.rms += deviation * deviation / phase.size();
+  }
+  result.rms = std::sqrt(result.rms);
+  return result;
+}
+
 }  // namespace caiven

@@ -572,6 +572,7 @@ struct PhaseWindow {
   double rms_s = 0.0;
   double integral = 0.0;
   double worst_steps = 0.0;
+  double period_s = 0.0;
   bool locked = true;
 };
 
@@ -586,9 +587,15 @@ PhaseWindow last_window(const Loop &loop, long cycles) {
     result.worst_steps = std::max(result.worst_steps, std::fabs(records[k].status.phase_error));
     result.locked = result.locked && records[k].status.locked;
   }
-  for (double value : phase) result.mean_s += value / phase.size();
-  for (double value : phase) result.rms_s += (value - result.mean_s) * (value - result.mean_s) / phase.size();
-  result.rms_s = std::sqrt(result.rms_s);
+  // The DCO period over the window, for the wrap
+  const auto &edges = loop.clk_out_edges;
+  auto first = std::lower_bound(edges.begin(), edges.end(), records[records.size() - cycles - 1].fref);
+  if (edges.end() - first < 2) throw std::runtime_error("too few clk_out rises in the window");
+  double period = (edges.back() - *first) / static_cast<double>(edges.end() - first - 1);
+  WrappedMean around = wrapped_mean(phase, period);
+  result.mean_s = around.mean;
+  result.rms_s = around.rms;
+  result.period_s = period;
   return result;
 }
 
@@ -639,7 +646,7 @@ AlignedStart aligned_start(const Parameters &parameters, int fcw, double gain_in
     session.loop.keep_edges = true;
     session.run(kOverrideSettle + window_cycles);
     PhaseWindow held = last_window(session.loop, window_cycles);
-    double miss = std::fabs(held.mean_s - result.phase_s);
+    double miss = std::fabs(wrapped_difference(held.mean_s, result.phase_s, held.period_s));
     if (held.locked && miss < best) {
       best = miss;
       result.offset_steps = start.phase_offset;

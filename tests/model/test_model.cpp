@@ -120,6 +120,28 @@ void response_summary() {
 // RING STATE
 // The 18 states of Table 3.4 of Portable design of ADPLL for TV applications, as tdc_decode reads them
 // (bit i is state[i]), with e = 9 - s modulo 18 at n0 phase s/18.
+// Phases either side of the half-period wrap, as clk_out after fref_s with the lock point half a DCO
+// period away: a plain mean of these reads about -3 ps.
+void wrapped_phases() {
+  const double period = 333.33e-12;
+  const std::vector<double> straddling = {-168e-12, 162e-12, -166e-12, 160e-12};
+  WrappedMean around = wrapped_mean(straddling, period);
+  check(std::fabs(wrapped_difference(around.mean, -169.665e-12, period)) < 0.01e-12 && std::fabs(around.mean) > 160e-12,
+        "mean across the wrap", text("%.2f ps", around.mean * 1e12));
+  check(std::fabs(around.rms - 2.848e-12) < 0.01e-12, "spread across the wrap", text("%.3f ps", around.rms * 1e12));
+  WrappedMean reversed = wrapped_mean({160e-12, -166e-12, 162e-12, -168e-12}, period);
+  check(std::fabs(wrapped_difference(reversed.mean, around.mean, period)) < 1e-15, "mean across the wrap, other order",
+        text("%.2f ps", reversed.mean * 1e12));
+  WrappedMean plain = wrapped_mean({1e-12, 3e-12}, period);
+  check(std::fabs(plain.mean - 2e-12) < 1e-16 && std::fabs(plain.rms - 1e-12) < 1e-16, "mean away from the wrap",
+        text("%.3f ps, %.3f ps", plain.mean * 1e12, plain.rms * 1e12));
+  check(std::fabs(wrapped_difference(170e-12, -170e-12, period) - 6.67e-12) < 0.01e-12 &&
+            std::fabs(wrapped_difference(-170e-12, 170e-12, period) + 6.67e-12) < 0.01e-12,
+        "difference across the wrap, both orders");
+  check(throws([] { wrapped_mean({}, 333e-12); }), "no phases fail");
+  check(throws([] { wrapped_mean({1e-12}, 0.0); }), "a period of zero fails");
+}
+
 void ring_states() {
   Parameters parameters = nominal_parameters();
   const char *rows[18] = {"101010101", "101010100", "101010110", "101010010", "101011010", "101001010",
@@ -638,6 +660,7 @@ int main() {
   z_domain();
   tone_fit();
   response_summary();
+  wrapped_phases();
   ring_states();
   dco_law();
   dco_phase();
