@@ -18,7 +18,8 @@ def run(*arguments):
     """Exit status, table and error text of one call."""
     output, errors = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-        status = wire_table.main(["--config", str(CASES / "signoff" / "caiven.toml"), *map(str, arguments)])
+        status = wire_table.main(["--config", str(CASES / "signoff" / "caiven.toml"), "--pending", str(CASES / "pending"),
+                                  *map(str, arguments)])
     return status, output.getvalue(), errors.getvalue()
 
 
@@ -66,6 +67,18 @@ check(rows[("power", "tt")][4:9] == ["3", "27", "3.25", "26.75", "+0.25"], f"pow
 check("does not see wire_scale" in rows[("logic_reset", "tt")][10], "a no_corners bench says so")
 check("schematic" == rows[("power", "tt")][9], "source")
 check("| dco | 2 | 2222222 |" in output and "| dco | 1 | 1111111 |" in output, "runs with their commits")
+
+# ROWS WITH NO BENCH
+check("No bench yet, so no figure at either wire_scale (open in signoff/pending): flow_slack (bench flow)." in output,
+      "a row with no bench is named with its pending entry")
+check(not any(name == "flow_slack" for name, _ in rows), "a row with no bench has no line in the table")
+with tempfile.TemporaryDirectory() as temporary:
+    listless = Path(temporary) / "pending"
+    listless.write_text((CASES / "pending").read_text().replace("caiven:spec:flow_slack", "caiven:spec:flow_other"))
+    fails("a row with no bench and no pending entry", "does not list it", "--base", CASES / "base" / "report.json",
+          "--study", CASES / "study", "--pending", listless)
+    fails("no pending list", "no such pending list", "--base", CASES / "base" / "report.json", "--study",
+          CASES / "study", "--pending", Path(temporary) / "none")
 
 # BOTH ORDERS
 with tempfile.TemporaryDirectory() as temporary:

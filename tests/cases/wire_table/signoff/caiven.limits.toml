@@ -28,3 +28,10 @@ name = "logic_reset"
 figure = "reset.unknown_outputs"
 max = 0
 corners = ["tt"]
+
+[[spec]]
+name = "flow_slack"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
+corners = ["ss"]
