@@ -1,4 +1,4 @@
-# Transistor loop off its lock point with the scaled ring and the static buffer
+# Transistor loop preset half a DCO period from its lock point
 
 The loop bench stopped with "the lock flag fell during the transistor run" at tt and ss once the ring was
 scaled by three, the static out_buffer replaced the latch, and the alignment and count-slip fixes were in
@@ -12,14 +12,22 @@ P read from the deck's logic after each clk_ref rise:
 | tt | +7.25 from the seed, lock lost after four samples | |
 | ss | -1.94 for eight samples | -7.94, pulled in by about one step every three cycles, lock lost three samples after the step |
 
-The model's cold start in the same runs locked 1.9 ps (tt) and 0.3 ps (ss) from fref_s, and the bench placed
-clk_out within 4.4 ps of the seed's fref_s rise, so the deck's logic reads the phase several steps away from
-where the model puts the lock point. The bench's phase offset formula carries typed-in tt constants of the first ring
-(E_TO_N0_STEPS and RETIME_LEAD in benches/bench_loop.py, review finding B5), and the scaled ring and the new
-buffer move the instants behind them. That is the first suspect. It is not confirmed.
+## Cause
 
-Not fixed. We reran the loop bench at tt on the same circuits and bench with the logic from before both
-fixes, before the count-slip fix alone and before the alignment fix alone (signoff sim at a59433a with
-rtl/ or one file of it from 8524501). All three read the same P, sample for sample (+7.25 steps from the
-seed, lock lost after four samples), so the logic fixes are not the cause. The cause lies in the scaled
-ring, the static buffer or the bench's placement of the deck.
+The bench presets the deck's PHASE_OFFSET from the model's aligned start, which searches the override
+offsets for the one whose lock point comes nearest the cold start's (clk_out 1.9 ps before fref_s at tt).
+It judged each offset by the plain mean of clk_out after fref_s over a window, each phase wrapped to within
+half a DCO period of zero. An offset whose lock point lies half a period away gives phases of about -168
+and +162 ps in turn, whose mean reads a few ps, so the search took offset +1.73 steps ("holds +3.85 ps")
+at tt. From the deck's own start, the model with that offset reads P = +8.25 at the seed, within a step of
+the transistors' +7.25, and the loop then pulls clk_out towards -168 ps, as the deck did. The logic, the
+ring and the buffer were not at fault: the logic from before both fixes read the same P sample for sample
+(signoff sim at a59433a with rtl/ from 8524501).
+
+## Fix
+
+The model's window now takes its mean and spread across the wrap (each phase within half a period of the
+first, `wrapped_mean` in model/analysis.cpp, with its cases in tests/model/test_model.cpp), and the search
+compares lock points by their wrapped difference. On the tt band run of a59433a the search now takes
+offset -8.02 steps, which holds +4.39 ps, and the model from the deck's start reads P = 0 at the seed and
+pulls the 5-step reference step in (caiven_model at 905f728, hand run on the bench's parameter file).
