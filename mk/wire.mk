@@ -1,8 +1,9 @@
 # WIRE-LOAD STUDY
-# Every bench of the configuration at the three corners with the ring and TDC wire loads doubled, one
-# signoff sim a bench into build/wire/BENCH, then the table against the last signoff run. Each sim takes
-# one core; the model bench runs two ngspice processes of its own, so WIRE_JOBS can be exceeded by one.
-WIRE_JOBS ?= 8
+# Every bench that a row names, at the three corners with the ring and TDC wire loads doubled, one
+# signoff sim a bench into build/wire/BENCH, then the table against the last signoff run. A sim runs its
+# corners side by side, so WIRE_JOBS sims take up to three times as many cores, and the model bench adds one.
+WIRE_JOBS ?= 3
+WIRE_CORNER_JOBS ?= 3
 WIRE_SCALE ?= 2
 WIRE_CORNERS ?= tt,ss,ff
 WIRE_OUT ?= build/wire
@@ -10,7 +11,7 @@ WIRE_BASE ?= build/signoff/caiven/report.json
 WIRE_TABLE ?= doc/wire_loads.md
 WIRE_CONFIG := signoff/caiven.toml
 
-# An empty WIRE_BENCHES is every bench of the configuration, and the table then covers every row.
+# An empty WIRE_BENCHES is every bench that a row names, and the table then covers every row.
 WIRE_BENCHES ?=
 WIRE_RUN_BENCHES = $(or $(WIRE_BENCHES),$(shell python3 tools/wire_table.py --list-benches --config $(WIRE_CONFIG)))
 WIRE_SELECTION = $(if $(WIRE_BENCHES),--benches $(subst $(wire_space),$(wire_comma),$(strip $(WIRE_BENCHES))))
@@ -31,7 +32,7 @@ wire-sims: $(addprefix wire-sim-,$(WIRE_RUN_BENCHES))
 wire-sim-%:
 	@mkdir -p $(WIRE_OUT)
 	@rm -rf $(WIRE_OUT)/$*
-	@command="signoff sim $(WIRE_CONFIG) $* --corner $(WIRE_CORNERS) --at wire_scale=$(WIRE_SCALE) -j 1 --out $(WIRE_OUT)/$*"; \
+	@command="signoff sim $(WIRE_CONFIG) $* --corner $(WIRE_CORNERS) --at wire_scale=$(WIRE_SCALE) -j $(WIRE_CORNER_JOBS) --out $(WIRE_OUT)/$*"; \
 	commit="$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')"; \
 	echo "$$command"; \
 	$$command > $(WIRE_OUT)/$*.log 2>&1; status=$$?; \

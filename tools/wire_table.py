@@ -341,12 +341,13 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending", help="the pending list that holds rows with no bench")
     parser.add_argument("--benches", help="only the rows of these benches, the others named as left out")
     parser.add_argument("--out", help="Markdown file to write; standard output without it")
-    parser.add_argument("--list-benches", action="store_true", help="print the configuration's benches and stop")
+    parser.add_argument("--list-benches", action="store_true", help="print the benches that the rows name and stop")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.list_benches:
-            print(" ".join(read_config(arguments.config)[0]))
+            benches, rows, _ = read_config(arguments.config)
+            print(" ".join(bench for bench in benches if any(row.bench == bench for row in rows)))
             return 0
         text = build(arguments)
     except TableError as error:

@@ -80,6 +80,10 @@ with tempfile.TemporaryDirectory() as temporary:
     fails("no pending list", "no such pending list", "--base", CASES / "base" / "report.json", "--study",
           CASES / "study", "--pending", Path(temporary) / "none")
 
+# BENCH LIST
+status, output, errors = run("--list-benches")
+check(status == 0 and output.split() == ["dco", "power", "reset"], f"benches that rows name ({output.strip()!r})")
+
 # BOTH ORDERS
 with tempfile.TemporaryDirectory() as temporary:
     low, high = Path(temporary) / "low", Path(temporary) / "high"
