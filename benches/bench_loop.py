@@ -193,8 +193,9 @@ def corner_instants(context, found):
 # FITTED MODEL
 
 def model_parameters(context, found, instants):
-    """The model's parameter file: the band run's parabola for the settled band, written at every code of
-    its span, and the decision instants measured at this corner.
+    """The model's parameter file: the band run's parabola for the settled band with the residual of the
+    codes near the target, written at every code of its span, and the decision instants measured at this
+    corner.
 
     Band search in the model's cold start needs every band. The others take the settled band's curve
     scaled by the band table's typical ratios, so only the search sees them. Only range x1 runs, so
@@ -205,7 +206,9 @@ def model_parameters(context, found, instants):
         raise BenchError("the band table gives no typical frequency for a band, or another word for the settled band")
     low, high = min(found["points"]), max(found["points"])
     lines = ["reference_hz 250e6",
-             "source tuning parabola through the loop bench's open-loop codes " + ", ".join(map(str, sorted(found["points"])))
+             "source tuning parabola through the loop bench's open-loop codes " + ", ".join(map(str, loop_deck.SEARCH_CODES))
+             + " with the residual of codes " + ", ".join(str(code) for code in sorted(found["points"])
+                                                   if code not in loop_deck.SEARCH_CODES)
              + "; other bands scaled from it by the band table's typical ratios",
              "source instants sampler, retime and alignment path measured at the corner; buffer and clock delays from the band run"]
     for band in range(32):
@@ -294,6 +297,7 @@ def main(context):
     max_step = loop_deck.MAX_STEP[context.corner]
     found = loop_deck.settled_band(context, TARGET_HZ, loop_deck.BAND_GUESS[context.corner], max_step, bias)
     band_run_timing(found)
+    found = loop_deck.refine_near_target(context, found, max_step, bias)
     if found["unit_hz"] <= 0 or found["k_hz"] <= 0:
         raise BenchError(f"the band run gives a unit of {found['unit_hz'] / 1e6:.3f} MHz and K of "
                          f"{found['k_hz'] / 1e6:.3f} MHz: more loads or a higher code must slow or speed the ring")

@@ -352,6 +352,7 @@ RING_START = 1e-9               # ring start transient before the first measured
 LOAD_SETTLE = 0.5e-9            # proportional loads switched alone
 CODE_SETTLE = 2.5e-9            # the weights' tail after a step of 40 codes
 WIDE_SETTLE = 3e-9              # and after 80 codes
+NEAR_SETTLE = 1.5e-9            # and after 2 codes
 # Each setting is measured over one whole reference cycle: the ring runs about 0.4% slower while fref_s is
 # high than while it is low, and the loop sees the cycle's mean.
 MEASURE = 4e-9
@@ -457,11 +458,42 @@ def settled_band(context, target_hz, guess, max_step, bias):
 
 
 def fitted(points, code):
-    """f at code on the parabola through the three measured codes."""
-    (x0, x1, x2), (y0, y1, y2) = sorted(points), [points[c] for c in sorted(points)]
+    """f at code on the parabola through the three search codes, plus the residual that any other measured
+    code shows against it, taken linearly between the measured codes either side."""
+    if not all(search in points for search in SEARCH_CODES):
+        raise BenchError(f"the tuning points {sorted(points)} lack a search code of {SEARCH_CODES}")
+    (x0, x1, x2), (y0, y1, y2) = SEARCH_CODES, [points[c] for c in SEARCH_CODES]
     first = (y1 - y0) / (x1 - x0)
     second = ((y2 - y1) / (x2 - x1) - first) / (x2 - x0)
-    return y0 + first * (code - x0) + second * (code - x0) * (code - x1)
+    parabola = lambda at: y0 + first * (at - x0) + second * (at - x0) * (at - x1)
+
+    knots = sorted((at, points[at] - parabola(at)) for at in points)
+    residual = 0.0
+    for (left, low), (right, high) in zip(knots, knots[1:]):
+        if left <= code <= right:
+            residual = low + (high - low) * (code - left) / (right - left)
+            break
+    return parabola(code) + residual
+
+
+# TUNING NEAR THE TARGET
+# f(I) bends away from the parabola through the search codes by up to 0.13% near 3.0 GHz (ss, band 30:
+# 3.0020 GHz at I = 52 against 2.9982 on the parabola, a hand run of the band run's deck at 905f728), which
+# is a loop preset that drifts a picosecond a cycle and a deck placed a step early. The codes either side
+# of the parabola's target are therefore run too, and the model's table carries their residual.
+def refine_near_target(context, found, max_step, bias):
+    """found with its points extended by the codes one either side of its integral code."""
+    centre = round(found["integral"])
+    codes = (centre - 1, centre + 1)
+    settings = [setting(found["word"], codes[0]), setting(found["word"], codes[1], settle=NEAR_SETTLE)]
+    state = held_state(context, f"held_near{found['band']}", settings[0], bias)
+    frequencies, _, _ = open_loop(context, f"near{found['band']}", settings, max_step, state)
+    note(f"band {found['band']} near the target: " + ", ".join(
+        f"{f / 1e9:.5f} GHz at I = {code} ({(f / fitted(found['points'], code) - 1) * 100:+.3f}% from the parabola)"
+        for code, f in zip(codes, frequencies)))
+    points = dict(found["points"])
+    points.update(zip(codes, frequencies))
+    return dict(found, points=points)
 
 
 def code_for(codes, frequencies, target_hz):

@@ -8,6 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import bench_loop  # noqa: E402
+import loop_deck  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 from checks import check, finish  # noqa: E402
 
@@ -126,5 +127,19 @@ for lead in (6e-12, -20e-12, 40e-12):
     check(abs(found - (-0.5 * PERIOD - lead)) <= resolution,
           f"retime {found * 1e12:.2f} ps for a fall that decides up to {lead * 1e12:.0f} ps before fref_s")
 raises(lambda: retime_search(100e-12), "a retime decision beyond the search")
+
+# TUNING FIT
+# A known parabola through the search codes, then measured residuals of +3 and +4 MHz at codes 51 and 53.
+curve = lambda code: 3.0e9 + 4.6e6 * (code - 64) - 1.0e3 * (code - 64) ** 2
+search = {code: curve(code) for code in (24, 64, 104)}
+check(all(abs(loop_deck.fitted(search, code) - curve(code)) < 1e-3 for code in (0, 24, 40, 52, 64, 90, 127)),
+      "the parabola through the search codes")
+near = {**search, 51: curve(51) + 3e6, 53: curve(53) + 4e6}
+expected = {51: 3e6, 52: 3.5e6, 53: 4e6, 30: 3e6 * 6 / 27, 58: 4e6 * 6 / 11, 64: 0.0, 80: 0.0, 10: 0.0}
+misses = [code for code, residual in expected.items() if abs(loop_deck.fitted(near, code) - curve(code) - residual) > 1e-3]
+check(not misses, f"residuals of the codes near the target, taken linearly to the search codes (off at {misses})")
+reordered = {code: near[code] for code in (53, 104, 24, 51, 64)}
+check(all(loop_deck.fitted(reordered, code) == loop_deck.fitted(near, code) for code in range(128)), "any order of the points")
+raises(lambda: loop_deck.fitted({24: 2.9e9, 64: 3.0e9, 51: 2.98e9}, 52), "tuning points without a search code fail")
 
 finish()
