@@ -352,7 +352,7 @@ RING_START = 1e-9               # ring start transient before the first measured
 LOAD_SETTLE = 0.5e-9            # proportional loads switched alone
 CODE_SETTLE = 2.5e-9            # the weights' tail after a step of 40 codes
 WIDE_SETTLE = 3e-9              # and after 80 codes
-NEAR_SETTLE = 1.5e-9            # and after 2 codes
+NEAR_SETTLE = 1.5e-9            # and after one code
 # Each setting is measured over one whole reference cycle: the ring runs about 0.4% slower while fref_s is
 # high than while it is low, and the loop sees the cycle's mean.
 MEASURE = 4e-9
@@ -479,13 +479,14 @@ def fitted(points, code):
 # TUNING NEAR THE TARGET
 # f(I) bends away from the parabola through the search codes by up to 0.13% near 3.0 GHz (ss, band 30:
 # 3.0020 GHz at I = 52 against 2.9982 on the parabola, a hand run of the band run's deck at 905f728), which
-# is a loop preset that drifts a picosecond a cycle and a deck placed a step early. The codes either side
-# of the parabola's target are therefore run too, and the model's table carries their residual.
+# is a loop preset that drifts a picosecond a cycle and a deck placed a step early. The weight DACs' steps
+# differ from code to code (8.1 MHz from 51 to 52 and 4.7 from 52 to 53 there), so the parabola's target
+# code and the codes either side of it are run too, and the model's table carries their residual.
 def refine_near_target(context, found, max_step, bias):
-    """found with its points extended by the codes one either side of its integral code."""
+    """found with its points extended by the code nearest its integral code and the codes either side."""
     centre = round(found["integral"])
-    codes = (centre - 1, centre + 1)
-    settings = [setting(found["word"], codes[0]), setting(found["word"], codes[1], settle=NEAR_SETTLE)]
+    codes = (centre - 1, centre, centre + 1)
+    settings = [setting(found["word"], codes[0])] + [setting(found["word"], code, settle=NEAR_SETTLE) for code in codes[1:]]
     state = held_state(context, f"held_near{found['band']}", settings[0], bias)
     frequencies, _, _ = open_loop(context, f"near{found['band']}", settings, max_step, state)
     note(f"band {found['band']} near the target: " + ", ".join(
