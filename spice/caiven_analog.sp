@@ -143,9 +143,10 @@ rmid_low vmid vss {100k*res_scale}
 cmid vmid vss {5f*cap_scale} $ holds vmid against the flop's kickback
 
 * WIRE LOADS
-cwire_late_b late_b vss {wire_cap}
-cwire_starve starve vss {wire_cap}
-cwire_late late vss {wire_cap}
+* The path sits beside the samplers, so its clk_out wires scale with theirs.
+cwire_late_b late_b vss {wire_cap*wire_scale}
+cwire_starve starve vss {wire_cap*wire_scale}
+cwire_late late vss {wire_cap*wire_scale}
 cwire_vstarve vstarve vss {wire_cap}
 cwire_vmid vmid vss {wire_cap}
 .ends
