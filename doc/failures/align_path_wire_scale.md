@@ -17,8 +17,8 @@ relock phase are read.
 
 The path's matched delay sits on clk_out ahead of a sample_flop clocked by fref_s, beside the samplers.
 fref_s and the samplers' nets carried wire_cap times wire_scale, but the matched delay's own nets kept
-wire_cap. With fref_s slower, the flop decides later, and the matched delay, which should track it, did not
-grow with it.
+wire_cap, so the study doubled the flop's side of the path and not the delay's. Why the path moved about
+three times as far as the bare flop at ss was not traced.
 
 ## Fix
 
