@@ -478,8 +478,13 @@ each names the pending row that holds it.
        out above about 0.6 V, so it moves a cycle by 0.146% and dithers 1.7 to 2.3 ps rms.
      - jitter, relock_frequency margin, range calibration
      - A switched MOS varactor, or a switch that conducts at every node voltage.
-     - Not built yet (signoff/pending proportional_unit, proportional_range and
-       sequencer_cycle_frequency).
+     - Not in the product yet (signoff/pending proportional_unit, proportional_range and
+       sequencer_cycle_frequency). A complementary MOS varactor unit of 3 fins a type, with range groups
+       of 6 and 18 fins and its lines from static gates, was built on the scaled ring and run but not
+       taken: its probe gives a 289 aF mean step at tt with ratios 3.000 and 9.00 at tt, ss and ff, and
+       the ring 1.31 MHz a unit at tt with ratios 2.85 and 8.20 (schematic, fbea82c and fc4ec4f, not
+       landed). It adds 23 to 40% to a ring run's CPU and moves the tt preset from I = 57 to 93, so
+       every preset, the loop and model benches and the wire-load study must be rerun with it.
    * - L8
      - The fine phase term reaches the proportional loads and switches one load every other cycle.
      - jitter, relock_phase margin
