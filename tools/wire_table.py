@@ -4,6 +4,7 @@ import csv
 import hashlib
 import json
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -38,6 +39,7 @@ class Run:
     netlists: dict = field(default_factory=dict)
     commit: str = ""
     command: str = ""
+    failures: dict = field(default_factory=dict)
 
 
 # CONFIGURATION
@@ -193,8 +195,34 @@ def read_sims(folder, benches, scales, scale):
         if provenance is None:
             raise TableError(f"{folder / bench / 'run.txt'}: no such file, so the run is not known")
         run.commit, run.command = provenance["commit"], provenance["command"]
+        run.failures = read_failures(folder / f"{bench}.log", scales, scale)
         runs[bench] = run
     return runs
+
+
+# A run that gave no figure, as signoff sim reports it:
+# row power, not measured: 1 of 3 runs gave no value: at ss wire_scale=2.0, the command of bench power exited
+# with 1: error: bench power: ...; see ...
+FAILED_ROW = re.compile(r"^row (\S+), not measured: ")
+FAILED_RUN = re.compile(r"at (\S+ wire_scale=\S+), the command of bench \S+ exited with \d+: error: (.*?)(?:; see |$)")
+
+
+def read_failures(path, scales, scale):
+    """{(row, corner): reason} of the rows that a sim's log reports as not measured; none without a log."""
+    failures = {}
+    if not path.is_file():
+        return failures
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        row = FAILED_ROW.match(line)
+        if not row:
+            continue
+        runs = FAILED_RUN.findall(line)
+        if not runs:
+            raise TableError(f"{path}:{number}: a row not measured without a run that failed")
+        for where, reason in runs:
+            corner = corner_of(where, scales, scale, f"{path}:{number}")
+            failures[(row[1], corner)] = reason.strip().replace("|", "/")
+    return failures
 
 
 def pending_keys(path):
@@ -267,15 +295,21 @@ def write_table(rows, benches, base, study, corners, left_out, unbuilt, scale):
     for row in rows:
         for corner in [corner for corner in row.corners if corner in corners]:
             first = figure(base[row.bench], row, corner)
-            second = figure(study[row.bench], row, corner)
             origin = source(base[row.bench], row, corner)
-            if source(study[row.bench], row, corner) != origin:
-                origin += " / " + source(study[row.bench], row, corner)
             notes = []
             if not benches[row.bench]:
                 notes.append("the bench does not see wire_scale")
             if row.stretch:
                 notes.append("stretch row")
+            failed = study[row.bench].failures.get((row.name, corner))
+            if failed is not None and not study[row.bench].values.get((row.name, corner)):
+                notes.append(f"no figure at wire_scale {scale:g}: {failed}")
+                lines.append(f"| {row.name} | {corner} | {limit_text(row)} | {row.unit} | {first:.5g} | "
+                             f"{margin(row, first):.5g} | not measured | | | {origin} | {', '.join(notes)} |")
+                continue
+            second = figure(study[row.bench], row, corner)
+            if source(study[row.bench], row, corner) != origin:
+                origin += " / " + source(study[row.bench], row, corner)
             lines.append(f"| {row.name} | {corner} | {limit_text(row)} | {row.unit} | {first:.5g} | "
                          f"{margin(row, first):.5g} | {second:.5g} | {margin(row, second):.5g} | "
                          f"{second - first:+.5g} | {origin} | {', '.join(notes)} |")

@@ -84,6 +84,34 @@ with tempfile.TemporaryDirectory() as temporary:
 status, output, errors = run("--list-benches")
 check(status == 0 and output.split() == ["dco", "power", "reset"], f"benches that rows name ({output.strip()!r})")
 
+# RUNS THAT GAVE NO FIGURE
+# signoff sim's line for a corner whose bench stopped, as in the power bench at ss with the loads doubled
+FAILED = ("row band_high, not measured: 1 of 3 runs gave no value: at ss wire_scale=2.0, the command of bench dco "
+          "exited with 1: error: bench dco: band2.sp: ngspice failed: Error: Transient op failed, timestep too small; "
+          "see /tmp/band2.log; see build/wire/dco/spec/dco/ss_wire_scale_2.0/command.log\n")
+with tempfile.TemporaryDirectory() as temporary:
+    study = Path(temporary) / "study"
+    shutil.copytree(CASES / "study", study)
+    values = study / "dco" / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if ",ss " not in line) + "\n")
+    (study / "dco.log").write_text("signoff sim signoff/caiven.toml dco\n" + FAILED)
+    status, output, errors = run("--base", CASES / "base" / "report.json", "--study", study)
+    cells = table_rows(output).get(("band_high", "ss"), [""] * 11)
+    check(status == 0 and cells[6] == "not measured" and cells[4] == "3.2",
+          f"a failed run reads not measured beside the wire_scale 1 figure ({errors.strip()})")
+    check("no figure at wire_scale 2: bench dco: band2.sp: ngspice failed: Error: Transient op failed, timestep too small"
+          in cells[10], f"the failed run's reason ({cells[10]!r})")
+    check(table_rows(output).get(("band_high", "tt"), [""] * 11)[6] == "3.3", "the other corners keep their figures")
+    (study / "dco.log").write_text("row band_high, not measured: the log line is cut here\n")
+    fails("a not-measured line without its run", "without a run that failed", "--base", CASES / "base" / "report.json",
+          "--study", study)
+    (study / "dco.log").write_text(FAILED.replace("at ss wire_scale=2.0", "at ss wire_scale=1.0"))
+    fails("a failed run at another scale", "at wire_scale 1, not 2", "--base", CASES / "base" / "report.json",
+          "--study", study)
+    (study / "dco.log").unlink()
+    fails("a missing figure with no log", "no figure for band_high at ss", "--base", CASES / "base" / "report.json",
+          "--study", study)
+
 # BOTH ORDERS
 with tempfile.TemporaryDirectory() as temporary:
     low, high = Path(temporary) / "low", Path(temporary) / "high"
