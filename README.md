@@ -29,35 +29,39 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low | at most 1.5 GHz | 0.781 | 0.454 | 1.370 | dco bench, the signoff run of 7e4d01c |
-| band_high | at least 3.0 GHz | 4.902 | 3.534 | 6.725 | as above |
-| band_overlap | at least 20% | 52.3 | 49.6 | 48.0 | as above |
-| tdc_dnl | at most 0.3 LSB | 0.996 (seed 8), open | 0.892 (seed 1), open | 0.963 (seed 8), open | tdc bench, worst of seeds 1 to 8, the signoff run of 7e4d01c; a sampler not in the product gave 0.321, 0.558 and 0.421 (doc/tdc_counter.md) |
-| duty | at most 3% | open | open | open | no duty bench yet |
-| power | at most 30 mW at tt | 3.13 at 3.001 GHz | | | power bench, tt, the signoff run of 7e4d01c |
-| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, the signoff run of 7e4d01c |
-| lock | locked | 1 | 1 | 1 | loop bench, two-run scheme, the signoff run of 7e4d01c |
-| static_phase_error | at most 20 ps | 8.0 | 9.0 | 1.0 | as above, mean over eight samples in lock (drift 6.4, 19.1 and 6.3 ps) |
-| model_agreement | at most 20% | 12.9 | 37.3, open | 13.1 | as above, model against schematic, share of the model's own correction |
-| bandwidth_low, bandwidth_high | 3 to 5 MHz | 3.92 / 4.27 | 3.85 / 3.79 | 4.04 / 4.24 | model bench, FCW 6 / 12, the signoff run of 7e4d01c |
-| peaking | at most 2 dB | 0.36 / 0.52 | 0.47 / 0.81 | 0.51 / 0.43 | as above |
-| relock_frequency | at most 0.1% | 0.0178 | 0.0175 | 0.0145 | as above, worst of 64 switches in the worse direction |
-| relock_phase | at most 30 ps | 5.0 | 18.3 | 2.5 | as above |
+| band_low | at most 1.5 GHz | 0.785 | 0.456 | 1.378 | dco bench, the CI run of ece42a6 |
+| band_high | at least 3.0 GHz | 4.990 | 3.616 | 6.840 | as above |
+| band_overlap | at least 20% | 49.0 | 47.1 | 44.6 | as above |
+| tdc_dnl | at most 0.3 LSB | 0.918 (seed 2), open | 0.922 (seed 5), open | 0.851 (seed 2), open | tdc bench, worst of seeds 1 to 8, as above (doc/tdc_counter.md) |
+| duty | at most 3% | 1.33 | 1.36 | 1.34 | duty bench, worst of seeds 1 to 8, as above (doc/duty.md) |
+| duty_stretch | at most 1.5% | 1.33 | 1.36 | 1.34 | as above |
+| power | at most 30 mW at tt | 8.77 at 3.0 GHz | | | power bench, tt, as above |
+| lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, as above |
+| lock | locked | 1 | 1 | 1 | loop bench, two-run scheme, as above |
+| static_phase_error | at most 20 ps | 16.4 | 17.8 | 5.3 | as above, mean over eight samples in lock (drift 11.3, 9.8 and 2.8 ps) |
+| model_agreement | at most 20% | 8.5 | 75.3, open | 4.2 | as above, model against schematic, share of the model's own correction |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.09 / 4.12 | 4.15 / 3.90 | 3.12 / 4.13 | model bench, FCW 6 / 12, as above |
+| peaking | at most 2 dB | 0.23 / 0.61 | 0.21 / 0.71 | 0.41 / 0.53 | as above |
+| relock_frequency | at most 0.1% | 0.0159 | 0.0151 | 0.0161 | as above, worst pair of eight levels from FCW 6 to 12 |
+| relock_phase | at most 30 ps | 3.9 | 2.2 | 3.1 | as above |
 | cold_start | locked at FCW 6 and 12 | 1 | 1 | 1 | as above |
-| jitter | at most 5 ps | open | open | open | no noise benches yet |
-| logic_bench | no failure | 2, open | | | logic bench, the signoff run of 7e4d01c (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
-| logic_reset | no unknown output | 0 | | | reset bench (Icarus), the signoff run of 7e4d01c |
+| jitter | at most 5 ps | 2.61 | 4.53 | 1.99 | model bench, an estimate from ISF and .noise runs of the schematic (doc/jitter.md), as above |
+| jitter_stretch | at most 4 ps | 2.61 | 4.53, missed | 1.99 | as above |
+| logic_bench | no failure | 2, open | | | logic bench, as above (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
+| logic_reset | no unknown output | 0 | | | reset bench (Icarus), as above |
 | flow rows | routed, no negative slack | open | | | no flow script yet |
 
 The loop bench judges the loop by the specification's two-run scheme at every corner (doc/loop.md). It
-measures the sampler, retime and alignment-path instants at the corner, runs the model's cold start with
-phase alignment on an oscillator fitted from open-loop runs of the transistor deck and on a core built
-with the deck's own EDGE_ROTATE, and presets the deck of 1,045 kit transistors with that state, which
-then holds eight samples in lock and takes a reference phase step. It took 2,065, 1,926 and 2,310 CPU seconds at tt,
-ss and ff in the signoff run of 7e4d01c. That run took 51.3 minutes on eight cores and 222 CPU minutes
+measures the sampler, retime and alignment-path instants at the corner, runs the ring at the codes around
+its preset, runs the model's cold start with phase alignment on an oscillator fitted from those open-loop
+runs of the transistor deck and on a core built with the deck's own EDGE_ROTATE, and presets the deck of
+1,025 kit transistors with that state, which then holds eight samples in lock and takes a reference phase
+step. It took 2,575, 2,370 and 3,027 CPU seconds at tt, ss and ff in the CI run of ece42a6. That run took
+64.4 minutes on eight cores and 270.6 CPU minutes, with other benches on the machine for part of it
 (signoff/pending ci_time). `make loop` runs the whole loop on transistors at tt for 48 cycles: at
-189bcd8 it locked from 9 steps off, with a phase error of 14.5 ps and a frequency error of 0.020% over
-its last 16 cycles, in 4,228 CPU seconds (doc/lock_tt.png, schematic, 1,045 devices).
+189bcd8, on the first ring, it locked from 9 steps off, with a phase error of 14.5 ps and a frequency
+error of 0.020% over its last 16 cycles, in 4,228 CPU seconds (doc/lock_tt.png, schematic, 1,045
+devices). It has not been run on the scaled ring.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
