@@ -44,6 +44,13 @@ g_I = 2 MHz / K and g_P = 1 MHz / unit. The unit is taken over the loads that th
 lock. The ring's frequency still drifts in the first nanoseconds after the release, which the unit
 takes in (doc/failures/loop_unit_over_seven_loads.md). The power bench searches its own code from the held ring's operating point (doc/ring.md).
 
+A second open-loop run holds the code nearest the parabola's 3.0 GHz point and the codes either side of
+it, from a held point at the lowest of them, each measured over a reference cycle after 1 ns (the first)
+or 1.5 ns. On the scaled ring f(I) sits up to 0.15% above the parabola there, and the weight DACs' steps
+differ from code to code (8.1 MHz from 51 to 52 and 4.7 MHz from 52 to 53 at ss), which had left the deck
+0.1% faster than the model at the preset (doc/failures/loop_lock_scaled_ring.md). The model's table carries
+the residual of these codes against the parabola, taken linearly to the search codes either side.
+
 ## Start of every run
 
 Every run of the deck starts from a held state. A 30 ns run of the analog top with the ring held at
@@ -159,6 +166,21 @@ schematic).
 Every figure is from the schematic, from `signoff sim signoff/caiven.toml loop --corner C` or standalone
 runs of `python3 benches/run.py loop --corner C` at the commit named, or from the signoff run of .ci/run
 in a fresh clone where it says so.
+
+On the ring scaled by three with the static out_buffer, the CI run of ece42a6 in a fresh clone:
+
+| Corner | Band, I | Codes near the preset (GHz) | Model cold start: clk_out after fref_s, offset | P in lock (steps) | phase_error_ps | lock_drift_ps | model_error_pct | CPU (bench, transistor run) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 23, 54.90 | 2.99657, 3.00039, 3.00413 at 54, 55, 56 | -2.19 ps, -8.02 steps (holds -10.13 ps) | -2 to 0 | 16.4 | 11.3 | 8.5 | 2,575 s, 1,610 s |
+| ss | 30, 51.72 | 2.99401, 3.00230, 3.00734 at 51, 52, 53 | +0.58 ps, -8.06 steps (holds -2.77 ps) | -1.94 | 17.8 | 9.8 | 75.3 | 2,370 s, 1,429 s |
+| ff | 14, 67.91 | 2.99817, 3.00016, 3.00244 at 67, 68, 69 | -1.54 ps, -8.95 steps (holds +0.38 ps) | -0.06 | 5.3 | 2.8 | 4.2 | 3,027 s, 1,907 s |
+
+The deck has 1,025 devices. That run shared the machine with other runs, and the same bench alone at
+6cde7b5 took 1,939, 1,795 and 2,289 CPU seconds with the same figures. At tt and ss the deck still
+starts 17 and 24 ps earlier than the bench's placement aims, so the eight samples in lock start a step
+or two off and drift to the lock point. The model, started from the deck's measured phase, comes within
+4 ps of the transistors at the seed at tt, so it could place the deck; that is not done yet. The tables
+below are of the first ring.
 
 The model on a core built with the deck's own EDGE_ROTATE and fed the bench's own retime instant,
 signoff sim at 775da50:
