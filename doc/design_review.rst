@@ -388,7 +388,12 @@ each names the pending row that holds it.
        the fref_s rise at tt, ss and ff (standalone at 1788595). Loop bench (``signoff sim`` at
        775da50, schematic): locked at every corner, static phase error 8.0, 9.0 and 1.0 ps with a
        drift of 6.4, 19.1 and 6.3 ps over the eight samples. At ss the deck still starts about a step
-       from its lock point.
+       from its lock point. On the ring scaled by three the offset search took a lock point half a
+       period away, whose phases averaged to a few ps, and the deck ran 0.1% fast at ss from the
+       band run's parabola; the search now averages across the wrap and the bench runs the codes near
+       the preset (doc/failures/loop_lock_scaled_ring.md). CI run of ece42a6: locked at every corner,
+       16.4, 17.8 and 5.3 ps with a drift of 11.3, 9.8 and 2.8 ps, the deck still placed 17 to 24 ps
+       early at tt and ss.
    * - B6
      - The model's ring runs on ideal bias and weight sources, and its bias settling is typed in.
        Scaling the ss band points by 0.9987, about what the real blocks give, moved the bandwidth at
