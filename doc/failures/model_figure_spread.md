@@ -31,3 +31,7 @@ Over 10 shifted files (seed 1, the first unshifted) the figures read as follows,
 | relock_phase_mean_ps, 6 to 12 | 14.3 to 15.2 | 21.5 to 24.3 |
 
 The new bandwidth and relock runs take about 12 s and 7 s of CPU each, against 0.8 s and 0.3 s. The worst still spreads by 8 ps, because a file whose starts never reach the worst stored offset reads lower. At ss it is over 30 ps in most files, so the miss that one switch hid is the design's (fine_phase_wander in signoff/pending).
+
+## Still open
+
+Over five copies of each corner's parameter file shifted by up to 1e-7 (tools/model_spread.py, signoff sim model at 11a15ac) the relock from FCW 6 to 12 reads 17.8 to 18.3, 27.6 to 28.4 and 12.2 to 12.8 ps at tt, ss and ff, and bandwidth and peaking at FCW 12 spread by at most 0.06 MHz and 0.03 dB. Scaling every band point of the committed ss file by 0.9987 still moves the relock from 28.0 to 17.5 ps and the bandwidth at FCW 12 from 4.18 to 4.71 MHz (model at fe8cb43), against real-block differences of 0.02% to 0.13%. Peaking at FCW 12 moves with the depth of the tones below 1 MHz: 0.26, 1.04 and 0.13 dB at 74 ps against 0.41, 0.53 and 0.34 dB at 148 ps (doc/failures/bandwidth_low_tone_gain.md). The cold starts at tt that ended in cal_fail on three shifted files were the count's unwrap, and they lock since 85cea47 (doc/failures/band_search_start_phase_tt.md).
