@@ -1,5 +1,6 @@
 """Power of the analog and DCO-rate circuits at 3.0 GHz, with the sampler and counter running."""
 import math
+import re
 
 import loop_deck
 import spicerun
@@ -23,6 +24,18 @@ RELEASE = 0.3e-9
 RELEASE_EDGE = 20e-12
 SETTLE = 1e-9                   # release to window
 WINDOW = loop_deck.REFERENCE_PERIOD
+
+# SUPPLY GROUPS
+# Each group of caiven_analog takes its supply through its own 0 V ammeter from vdd, so the groups add up to
+# the current of vsupply. The logic's input pins and the reference driver go with the logic drivers.
+GROUPS = {
+    "ring": ("xring", "xbias", "xdac_int", "xdac_main"),
+    "tdc": ("xsampler", "xcounter", "xretime", "xalign_path"),
+    "buffer": ("xbuffer",),
+    "drivers": ("xdrive_",),
+}
+SPLIT_TOP = "caiven_analog_split"
+SUM_TOLERANCE = 1e-3            # the groups must add up to the supply current within 0.1%
 
 
 def static_codes(level):
@@ -61,25 +74,96 @@ def next_setting(tried, band, guess_code=64, step=CODE_STEP, span=SPAN, ratio=lo
     return band + (shift or (1 if code > span[1] else -1)), guess_code
 
 
+def group_of(instance):
+    found = [group for group, prefixes in GROUPS.items()
+             if any(instance == prefix or (prefix.endswith("_") and instance.startswith(prefix)) for prefix in prefixes)]
+    if len(found) != 1:
+        raise BenchError(f"instance {instance} of caiven_analog belongs to {len(found)} supply groups")
+    return found[0]
+
+
+def split_top(text):
+    """caiven_analog with one supply port a group in place of vdd, from the text of spice/caiven_analog.sp."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    supplies = " ".join(f"vdd_{group}" for group in GROUPS)
+    out, inside, seen = [], False, set()
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "caiven_analog"]:
+            if words.count("vdd") != 1:
+                raise BenchError("caiven_analog has no single vdd port")
+            out.append(" ".join([".subckt", SPLIT_TOP] + [supplies if word == "vdd" else word for word in words[2:]]))
+            inside = True
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and "vdd" in words:
+            if not words[0].lower().startswith("x"):
+                raise BenchError(f"caiven_analog ties {words[0]} to vdd outside any block")
+            group = group_of(words[0].lower())
+            seen.add(group)
+            words = [f"vdd_{group}" if word == "vdd" else word for word in words]
+            line = " ".join(words)
+        out.append(line)
+    if inside or len(seen) != len(GROUPS):
+        raise BenchError(f"caiven_analog gave the supply groups {sorted(seen)}, not {list(GROUPS)}")
+    return "\n".join(out) + "\n"
+
+
+def replaced(text, old, new):
+    if text.count(old) != 1:
+        raise BenchError(f"the loop deck's lines hold '{old}' {text.count(old)} times, not once")
+    return text.replace(old, new)
+
+
+def split_lines():
+    """The loop deck's supply, reference and analog top, with the groups on their own ammeters."""
+    supplies = " ".join(f"vdd_{group}" for group in GROUPS)
+    sources = replaced(loop_deck.source_lines(cycles=2), "ref_drive ref_in vdd 0 logic_driver",
+                       "ref_drive ref_in vdd_drivers 0 logic_driver")
+    top = replaced(loop_deck.analog_top_lines(), "ring_en_b vdd 0 caiven_analog",
+                   f"ring_en_b {supplies} 0 {SPLIT_TOP}")
+    top, pins = re.subn(r"(?m)^(xpin_\w+ \w+) vdd 0 logic_input", r"\1 vdd_drivers 0 logic_input", top)
+    if pins != len(loop_deck.LOGIC_INPUTS) or re.search(r"(?m)\svdd\s", top):
+        raise BenchError("the loop deck's analog top ties a pin to vdd outside the supply groups")
+    meters = "\n".join(f"vmeter_{group} vdd vdd_{group} 0" for group in GROUPS)
+    return f"{sources}\n* SUPPLY GROUPS\n{meters}\n{top}"
+
+
 def power_run(context, name, band, code, max_step):
-    """clk_out frequency (Hz) and supply current (A) over the window, from the held ring's operating point."""
+    """clk_out frequency (Hz), supply current (A) and the current of each group over the window."""
     level = loop_deck.setting(loop_deck.band_word(context, band), code)
     start = RELEASE + SETTLE
     stop = start + WINDOW
+    top = context.path(f"{SPLIT_TOP}.sp")
+    top.write_text(split_top((context.root / "spice" / "caiven_analog.sp").read_text()))
+    includes = [item for item in loop_deck.INCLUDES if item != "caiven_analog.sp"]
+    if len(includes) != len(loop_deck.INCLUDES) - 1:
+        raise BenchError("the loop deck no longer includes caiven_analog.sp")
     # Nodes behind open bank and load switches need a DC path for the operating point.
     body = "\n".join([
-        loop_deck.source_lines(cycles=2),
-        loop_deck.analog_top_lines(),
+        split_lines(),
         static_codes(level),
         ".option klu rshunt=1e10",
         f".tran 2p {stop:g} 0 {max_step:g}",
         f".meas tran supply_current avg i(vsupply) from={start:g} to={stop:g}",
-        ".save i(vsupply)",
+        *[f".meas tran current_{group} avg i(vmeter_{group}) from={start:g} to={stop:g}" for group in GROUPS],
+        ".save i(vsupply) " + " ".join(f"i(vmeter_{group})" for group in GROUPS),
         loop_deck.write_lines(["clk_out"], f"{name}.txt"),
     ])
-    run = context.run_ngspice(context.write_deck(name, body, include=loop_deck.INCLUDES), minutes=20)
+    run = context.run_ngspice(context.write_deck(name, body, include=[*includes, str(top)]), minutes=20)
     frequency = measure("freq", str(context.path(f"{name}.txt")), "clk_out", "mid", f"{start:g}", f"{stop:g}")
-    return frequency["frequency_hz"], -run.need("supply_current")
+    total = -run.need("supply_current")
+    groups = {group: run.need(f"current_{group}") for group in GROUPS}
+    if not math.isclose(sum(groups.values()), total, rel_tol=SUM_TOLERANCE):
+        raise BenchError(f"the supply groups draw {sum(groups.values()) * 1e3:.4f} mA against "
+                         f"{total * 1e3:.4f} mA from the supply")
+    return frequency["frequency_hz"], total, groups
 
 
 def main(context):
@@ -90,13 +174,15 @@ def main(context):
     for attempt in range(RUNS):
         if not 0 <= band <= 31:
             raise BenchError(f"no band reaches {TARGET_HZ / 1e9:.1f} GHz (runs so far: {tried})")
-        frequency, current = power_run(context, f"power{attempt}", band, code, loop_deck.MAX_STEP[context.corner])
+        frequency, current, groups = power_run(context, f"power{attempt}", band, code, loop_deck.MAX_STEP[context.corner])
         tried[(band, code)] = frequency
         error = frequency / TARGET_HZ - 1
         note(f"band {band}, I = {code}: clk_out at {frequency / 1e9:.4f} GHz ({error * 100:+.3f}%), "
              f"supply current {current * 1e3:.3f} mA")
         if abs(error) <= TOLERANCE:
             emit("power_mw", current * context.vdd * 1e3)
+            for group, group_current in groups.items():
+                emit(f"power_{group}_mw", group_current * context.vdd * 1e3)
             emit("frequency_ghz", frequency / 1e9)
             emit("band", band)
             emit("integral", code)
