@@ -145,11 +145,13 @@ def power_run(context, name, band, code, max_step):
     includes = [item for item in loop_deck.INCLUDES if item != "caiven_analog.sp"]
     if len(includes) != len(loop_deck.INCLUDES) - 1:
         raise BenchError("the loop deck no longer includes caiven_analog.sp")
-    # Nodes behind open bank and load switches need a DC path for the operating point.
+    # Nodes behind open bank and load switches need a DC path for the operating point. The deck runs on the
+    # sparse solver, because KLU stopped it on a time step too small 0.16 ns in once the group ammeters were
+    # added (doc/failures/power_split_klu_timestep.md).
     body = "\n".join([
         split_lines(),
         static_codes(level),
-        ".option klu rshunt=1e10",
+        ".option rshunt=1e10",
         f".tran 2p {stop:g} 0 {max_step:g}",
         f".meas tran supply_current avg i(vsupply) from={start:g} to={stop:g}",
         *[f".meas tran current_{group} avg i(vmeter_{group}) from={start:g} to={stop:g}" for group in GROUPS],
