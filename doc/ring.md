@@ -134,6 +134,7 @@ Each run starts from the operating point of the held ring with the filter bypass
 
 | Run (schematic) | Band, I | clk_out (GHz) | power_mw | Runs | CPU (s) |
 |---|---|---|---|---|---|
+| power bench, tt, signoff sim at dd6a4e0 (scaled ring, supply split, sparse solver) | 23, 41 | 3.0014 | 8.767 | 3 | 162.9 |
 | power bench, tt, signoff sim at 0cc8abf (scaled ring) | 23, 36 | 3.0041 | 8.753 | 3 | 286.4 |
 | power bench of 462cdc0, tt, standalone | 23, 60 | 3.0012 | 3.126 | 1 | 59.8 |
 | power bench of 462cdc0, tt, signoff sim at 412dc40 | 23, 60 | 3.0012 | 3.126 | 1 | 80.1 |
@@ -144,6 +145,8 @@ Each run starts from the operating point of the held ring with the filter bypass
 With the latch out_buffer, the power run holds the buffer's latch high while its start is solved (doc/failures/duty_ff_operating_point.md).
 
 The scaled ring takes 8.75 mW, against 3.13 mW for the first ring (the other rows) and the 30 mW limit. The scaled ring runs 2.6% faster than the first at the bench's first code, so the search took three runs.
+
+The bench also splits the supply by group. In its deck the analog top's blocks take their supply through four 0 V sources from vdd, one for the ring with bias_mirror and both weight_dac, one for the samplers, counter, retiming and alignment path, one for out_buffer and one for the 41 logic drivers, which also feeds the 16 logic input pins and the reference driver. The bench builds that copy of caiven_analog from spice/caiven_analog.sp at every run and fails on a block it can not place in a group, or when the groups miss the supply current by more than 0.1%. It prints power_ring_mw, power_tdc_mw, power_buffer_mw and power_drivers_mw beside power_mw, which still reads vsupply. At dd6a4e0 (signoff sim, tt, schematic) they were 8.690, 0.0182, 0.0590 and 0.00056 mW of 8.767 mW. The deck runs on the sparse solver because KLU stopped it with the ammeters in place (doc/failures/power_split_klu_timestep.md). Each run took 45 to 63 s there.
 
 
 ## Open points

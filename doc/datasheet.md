@@ -1,0 +1,313 @@
+# Caiven datasheet
+
+Caiven is a clock generator IP for one compute tile on ASAP7. It is an all-digital PLL that multiplies a
+shared 250 MHz reference by an integer FCW from 6 to 12, so the tile clock runs from 1.5 to 3.0 GHz with
+no divider. The oscillator is an interpolative ring of nine main NOR stages and seven interpolating NOR
+gates, after Portable design of ADPLL for TV applications (W. Altabban, 2009). Its sampled state is the
+TDC, with a step of 1/18 of the period (18.5 ps at 3.0 GHz, 37 ps at 1.5 GHz), so the TDC needs no gain
+calibration. Eight level registers hold the calibrated codes of eight voltage-frequency levels, and a
+tile moves between them by a request and acknowledge handshake.
+
+The analog blocks are hand-written SPICE on the kit's low-threshold FinFETs, and the loop logic is
+synthesisable SystemVerilog. The design is pre-layout. Every figure below is from the schematic, from the
+C++ loop model fed by block runs of the schematic at the same corner, or from a hand calculation, and
+says which.
+
+| Condition | Range |
+|---|---|
+| Supply | 0.665 to 0.735 V (ss at 0.665 V and 125 °C, tt at 0.70 V and 25 °C, ff at 0.735 V and -40 °C) |
+| Junction temperature | -40 to 125 °C |
+| Reference | 250 MHz |
+| Output | FCW x 250 MHz, FCW 6 to 12 |
+| Load on clk_out | 20 fF of tile clock root |
+
+## Block diagram
+
+```
+ ref_in ──► ref_retime ──fref_s──► tdc_sampler ──state[8:0]──┐
+ 250 MHz        │  └──ckr──► phase_counter ──count[4:0]──────┤
+                │                 ▲ ckv                      ▼
+                └──clk_ref──────────────────────────► caiven_core (SystemVerilog, clk_ref)
+                                  │                          │ cap[7:0] wint/wmain[6:0] prop range ring_en
+   bias_mirror ──vbp, vtop, vfloor──► weight_dac ×2 ──vw_int, vw_main─┤
+                                  │                          ▼
+                                  └────────────── dco_ring (9 main + 7 interpolating NOR) ──► out_buffer ──► clk_out
+```
+
+The analog top (spice/caiven_analog.sp) holds the bias mirror, both weight DACs, the ring, the nine
+samplers, the phase counter, the reference retiming, the output buffer, the phase alignment flop and one
+kit inverter for each logic output. The loop is a type-II dual-path filter. The proportional path
+switches small loads on the ring nodes every reference cycle, and the integral path moves the two
+interpolation weights. New codes reach the ring two reference cycles after the fref_s edge that measured
+them. The design loop has a bandwidth of 4.0 MHz with 0.8 dB of peaking, and two calibrations (integral
+gain and proportional unit) normalise its gain over bands and corners.
+
+## Ports
+
+The IP's ports to the tile are those of the analog top and of caiven_core. `clk_ref` is the buffered
+reference out of ref_retime, and every port of the logic is synchronous to it unless stated.
+
+| Port | Dir | Width | Timing | Meaning |
+|---|---|---|---|---|
+| ref_in | in | 1 | 250 MHz | shared reference, driven by a kit-size inverter (the benches use 20 ps edges through 100 ohm) |
+| clk_out | out | 1 | FCW x 250 MHz | tile clock into 20 fF of clock root |
+| clk_ref | out | 1 | 250 MHz | clock of the logic and of the configuration port |
+| vdd, vss | | | | one supply for the whole IP (see Supply sensitivity) |
+| rst_n | in | 1 | asynchronous assertion, released on a rising clk_ref edge | reset, active low |
+| level_request | in | 1 | asynchronous, two-flop synchroniser | request for the level on `level` |
+| level | in | 3 | stable from before the request until level_ack rises | requested level |
+| level_ack | out | 1 | registered | the level was read; falls after the request has fallen |
+| config_write | in | 1 | synchronous | writes config_fcw to level config_level |
+| config_level | in | 3 | synchronous | level written |
+| config_fcw | in | 4 | synchronous | FCW of that level, 6 to 12 |
+| locked, cal_fail, fcw_error, rail, clamp, bubble | out | 1 each | registered | status bits (below) |
+| integral | out | 19 | registered | integral word I, unsigned 7.12 |
+| phase_error | out | 14 | registered | P, signed, 4 fractional bits, in TDC steps |
+| override_* | in | | static | start from given codes instead of calibrating, for test; tied low in use |
+
+Inside the IP the logic reads `state[8:0]`, `count[4:0]` and `align` on the falling clk_ref edge, 2 ns
+after fref_s, which is the one timing exception of the logic. It drives `cap[7:0]`, `wint[6:0]`,
+`wmain[6:0]`, `prop[14:0]`, `range[1:0]`, `ring_en` and `bias_bypass`, each through one kit inverter.
+
+### Status bits
+
+| Bit | High when |
+|---|---|
+| locked | \|P\| stayed within 2 TDC steps for 32 compared cycles, the sequencer runs the level and no load settles |
+| cal_fail | a calibration failed or a wait ran past its bound; the ring is held and level requests are still taken |
+| fcw_error | the last FCW written was outside 6 to 12 and was refused |
+| rail | the integral sigma-delta clipped on its last update |
+| clamp | the integral word sits at a limit of its span |
+| bubble | the last TDC word was repaired or invalid |
+
+Lock is lost when \|P\| exceeds 6 steps for 4 compared cycles, when the integral word reaches a clamp,
+or after three invalid TDC words without 32 valid ones between them.
+
+## Level registers
+
+Each of the eight levels holds the fields below. Reset leaves every level at FCW 6 without codes.
+
+| Field | Width | Format | Written by |
+|---|---|---|---|
+| FCW | 4 | 6 to 12 | config_write; clears the valid bit |
+| band | 5 | 0 to 31 | calibration |
+| integral word | 19 | unsigned 7.12 | calibration, and the running word when the level is left in lock |
+| g_I | 8 | unsigned 2.6 | integral gain normalisation |
+| g_P | 8 | unsigned 2.6 | proportional unit normalisation |
+| range | 2 | 0 is x1, 1 is x3, 2 and 3 are x9 | proportional unit normalisation |
+| phase offset | 11 | signed, units of T_ref/4608 (0.868 ps) | phase alignment, and the running offset when the level is left in lock |
+| valid | 1 | | set when the codes are stored; cleared by a new FCW or by loss of lock |
+
+## Start-up
+
+After reset the sequencer brings up level 0 (FCW 6) in these steps:
+
+1. The ring is held by ring_en with the preset codes (band 16, I = 64, 7 loads at x1) and the vbp filter's bypass closed, for 16 cycles.
+2. The bypass opens and the sequencer waits 65,536 reference cycles (262 us), at least 3.6 time constants of the vbp filter at ss, so calibration sees a settled ring.
+3. Band search counts the ring over 64 reference cycles at each step of a binary search and picks the band nearest the target.
+4. Gain normalisation steps I by ±16 LSB and counts 256 cycles at each end, which gives g_I. The proportional unit is counted the same way with 0 and 14 loads and picks the range and g_P.
+5. The loop closes in the acquisition gear for 32 cycles, then waits for lock.
+6. Phase alignment steps the level's phase offset until the alignment flop reads clk_out on the fref_s rise.
+7. The codes are stored for the level, and the sequencer runs it.
+
+Every wait has a bound in reference cycles, and each level has three retries. A level that can not
+lock ends in FAIL with `cal_fail` high after about 60 us of tries, and a request still brings it back to
+step 1. In the model on the ss parameter file a level without codes locks 12.2 us after its request (model
+at 7397c04), so a cold start takes about 275 us, most of it the bias wait.
+
+## Level changes
+
+1. The tile sets `level`, then raises `level_request`.
+2. The sequencer takes the request in RUN or FAIL, at the earliest two cycles later, and raises `level_ack`. The tile may change `level` once it sees the acknowledge.
+3. The level left in lock writes back its running integral word and phase offset.
+4. The new level's stored codes are loaded. They reach the ring on the second clk_ref edge after the load (D + 2), R_R takes the new FCW on edge D + 4, and the first compared update is on edge D + 5.
+5. A level without stored codes goes through steps 3 to 7 of the start-up instead.
+
+The specification asks for 0.1% in frequency and 30 ps of mean phase error 0.5 us after a change between
+FCW 6 and 12 (rows relock_frequency and relock_phase below). In the model's level run on the ss
+parameter file, the worst of 896 changes between all pairs of eight levels was 0.0181% and 19.1 ps, and
+every change was within 0.1% by 120 ns (model at 7397c04). A level not visited while the ring drifted
+loads stale codes (Known limits, level_drift_stale).
+
+## Performance
+
+The rows of the specification, at the three corners, with the margin of each figure. A row open in
+signoff/pending is listed under Known limits with what it needs.
+
+<!-- generated part specification -->
+Not generated yet. No signoff run's report was on the machine when this datasheet was written, so the
+table waits for `make datasheet REPORT=build/signoff/caiven/report.json` after the next `make test` or
+`make signoff`. Until then the README's results table, from the CI run of ece42a6, holds the last figures.
+<!-- end of generated part specification -->
+
+The transistor loop rows (lock, static_phase_error, model_agreement) come from the specification's
+two-run scheme at FCW 12: the model's cold start at the corner places a transistor deck of the whole
+analog top in lock, which holds eight samples and then follows a reference phase step. The jitter rows
+are estimates of the model from the ISF and .noise runs of the schematic blocks, because ngspice has no
+periodic noise analysis.
+
+### Doubled wire loads
+
+Nothing is drawn yet, so every net carries the estimated 0.15 fF. The study below reruns every row with
+the ring and TDC wire loads doubled.
+
+<!-- generated part wire-loads -->
+The study with the ring and TDC wire loads doubled is not run yet. `make wire-study` writes doc/wire_loads.md, and `make datasheet` then copies its table here.
+<!-- end of generated part wire-loads -->
+
+### Corner crossings
+
+The block benches at the crossings of the specification's ranges (slow and cold, fast and hot at low
+supply, passives against transistors) are not run yet.
+
+## Supply sensitivity
+
+The ring runs from the IP's own supply, and the vbp filter capacitor goes to vdd, so a supply change
+reaches the ring's load current directly. The model bench measures the sensitivity from two ring runs at
+vdd ± 5 mV: 4998 ppm/mV at ss (model bench, CI run of 7002b45, schematic), and 3185 ppm/mV at tt on the
+scaled ring (signoff sim at 3351b44). One millivolt moves the ring by 0.5% at ss, five times the relock
+row's 0.1%.
+
+Supply noise reaches the ring as frequency modulation, and the loop removes it below its bandwidth.
+We take the output's time jitter as
+
+    sigma_t^2 = (K_s / f_0)^2 * integral of |1 - H(f)|^2 S_v(f) / (2 pi f)^2 df, from 100 kHz to 100 MHz
+
+with K_s/f_0 the relative sensitivity (4.998 /V at ss), S_v the supply noise density and H the design
+loop (a = 0.072, r = a^2/8, two cycles of latency, the transfer of the model's analysis). For white
+supply noise over 100 kHz to 100 MHz the integral of |1 - H|^2/(2 pi f)^2 is 1.67e-8 s^2, 6.6% of that
+of the open ring. The table is a hand calculation from the model bench's figure, not a simulation with
+supply noise.
+
+| Corner | Jitter allowed for the supply | White supply noise | rms over 100 kHz to 100 MHz |
+|---|---|---|---|
+| ss, supply alone at 5 ps | 5.0 ps | 7.7 nV/sqrt(Hz) | 77 uV |
+| ss, beside the 4.53 ps estimate | 2.1 ps | 3.3 nV/sqrt(Hz) | 33 uV |
+| tt, supply alone at 5 ps | 5.0 ps | 12.1 nV/sqrt(Hz) | 121 uV |
+| tt, beside the 2.61 ps estimate | 4.3 ps | 10.4 nV/sqrt(Hz) | 104 uV |
+
+Slow changes matter as well. In the same linear loop at ss, a supply step of 1 mV moves clk_out by up to
+236 ps (30 reference cycles after the step), and a step of 0.47 mV reaches the 111 ps (6 steps at
+3.0 GHz) at which lock is lost. A supply ramp of 1 mV/us holds the phase 123 ps off while it lasts, so
+the static phase error row's 20 ps allows about 0.16 mV/us. A tile's supply therefore needs its own
+filter or regulator for the IP, to tens of microvolts, or the ring needs a supply-insensitive bias.
+
+## Power by block
+
+The power bench runs the analog top at 3.0 GHz with the samplers, counter and retiming running on the
+reference and clk_out, static codes in place of the logic and 7 proportional loads at x1. Each group takes its
+supply from vdd through its own 0 V ammeter, so the groups add up to the supply current that the power
+row reads. The logic drivers group also holds the logic's 16 input pins and the reference driver.
+
+<!-- generated part power -->
+Power bench at tt, 3.001 GHz (band 23, I = 41), run of dd6a4e0 (`signoff sim signoff/caiven.toml power --corner tt --out build/signoff/sim_power_tt`), schematic, generated by tools/datasheet.py.
+
+| Group | Blocks | mW | Share |
+|---|---|---|---|
+| ring, bias and weight DACs | dco_ring, bias_mirror, both weight_dac | 8.69 | 99.11% |
+| samplers, counter and retiming | tdc_sampler, phase_counter, ref_retime, align_path | 0.01821 | 0.21% |
+| output buffer | out_buffer into the 20 fF tile clock root | 0.05902 | 0.67% |
+| logic drivers | 41 logic_driver, 16 logic_input pins and the reference driver | 0.0005598 | 0.01% |
+| total (power_mw) | | 8.767 | 100% |
+<!-- end of generated part power -->
+
+The ring group's 8.69 mW is almost all ring. Each of the 16 stages and gates draws a static current
+through its current-source load while its pull-down is on, and the ring was scaled to three times its
+first fins for the jitter row at ss. The bias mirror and the two weight strings take about 300 uA
+(0.2 mW, hand operating point of the first ring's bias, doc/bias_dac.md). The codes are static in this bench, so the drivers
+show only their leakage, and a running loop adds the switching of the proportional loads once a
+reference cycle.
+
+## Device count
+
+tools/device_count.py counts the kit transistors of the analog top by expanding spice/ from
+caiven_analog down to the devices. Dummies (input loads and buffer dummies, with source and drain tied)
+are kit transistors and are counted. Ideal resistors and capacitors are not. Count of the netlists at
+a0eb587:
+
+| Group | Blocks | Transistors | Of them dummies |
+|---|---|---|---|
+| ring | dco_ring, bias_mirror, 2 weight_dac | 547 | 18 |
+| samplers, counter and retiming | tdc_sampler, ref_retime, phase_counter, align_path | 365 | 0 |
+| output buffer | out_buffer | 17 | 9 |
+| logic drivers | 41 logic_driver | 82 | 0 |
+| caiven_analog | | 1,011 | 27 |
+
+| Block | Instances | Transistors each |
+|---|---|---|
+| dco_ring | 1 | 387 (nine nor_stage of 5, seven nor_interp of 3, banks, switches, hold and dummies) |
+| weight_dac | 2 | 78 |
+| bias_mirror | 1 | 4 |
+| tdc_sampler | 1 | 171 (nine sample_flop of 19) |
+| phase_counter | 1 | 132 |
+| ref_retime | 1 | 30 |
+| align_path | 1 | 32 (one sample_flop and its matched delay) |
+| out_buffer | 1 | 17 |
+| logic_driver | 41 | 2 |
+
+By model the top holds 537 nmos_lvt, 454 pmos_lvt, 10 nmos_rvt and 10 pmos_slvt. The loop bench's deck
+adds the 16 logic input pins (2 each) and the reference driver (2), 1,045 transistors. The loop bench
+prints 1,025 for it, because its count takes the lvt devices alone and leaves out the 20 rvt and slvt
+devices of the output buffer and its dummies. The logic is not counted, since its flow has not run.
+
+## Plots
+
+Tuning curves f(I) of every band at tt (dco bench, tt, 88cf0b6, first ring, schematic; not redrawn on
+the scaled ring):
+
+![Tuning curves at tt](tuning_tt.png)
+
+Lock transient of the whole loop on transistors at tt for 48 cycles (`make loop` at 189bcd8, first ring,
+schematic, 1,045 devices), locked from 9 steps off:
+
+![Lock transient at tt](lock_tt.png)
+
+Phase noise at 3.0 GHz by source at ss (model bench at acbacd1, estimate of the model fed by schematic
+block runs, 4.53 ps):
+
+![Phase noise by source at ss](phase_noise_ss.png)
+
+The layout of the logic is not made yet, since the OpenROAD flow has not run.
+
+## Known limits
+
+Every open item of signoff/pending, in one line each.
+
+| Item | Limit |
+|---|---|
+| `caiven:spec:tdc_dnl` | TDC DNL of 0.85 to 0.92 step against 0.3 at every corner; needs a sampler whose decision instant holds over common mode and corners |
+| `caiven:spec:logic_bench` | the logic bench fails the level changes 6 to 12 and 12 to 6, which read 3.9 and 3.1 steps on the first compared cycle against 1 |
+| `caiven:spec:model_agreement` | model and transistors differ by 75.3% at ss on the phase-step response (tt 8.5%, ff 4.2%), because the deck starts away from the model's lock point |
+| `caiven:spec:flow_setup_slack` | no OpenROAD flow of the logic yet, so no setup slack |
+| `caiven:spec:flow_hold_slack` | no OpenROAD flow of the logic yet, so no hold slack |
+| `caiven:spec:flow_violations` | no OpenROAD flow of the logic yet, so no routing result |
+| `jitter_stretch` | the jitter estimate of 4.53 ps at ss misses the 4 ps stretch row |
+| `sequencer_cycle_frequency` | one dithered cycle after a cold start at FCW 6 reads 0.114% against 0.1% in the sequencer test |
+| `logic_timing` | the logic's longest path is 6.9 ns in ABC's estimate against 2 ns from the falling-edge capture, so it does not meet 250 MHz yet |
+| `model_code_delays` | the model's clock, switch and code delays are typed-in estimates, not block runs |
+| `level_drift_stale` | a level not visited during a drift of 0.5% lands up to 149 ps off at 0.5 us |
+| `wire_load_study` | the doubled-wire-load study is not run yet |
+| `junction_areas` | no device carries junction areas, about 3.4 fF a ring node by hand estimate |
+| `integral_lsb` | the integral LSB at 3.0 GHz is 4.10 MHz at ss against about 3 MHz |
+| `proportional_unit` | one proportional unit moves the ring by 0.84 to 3.37 MHz against about 1.0 MHz |
+| `dco_monotonic_codes` | the dco bench checks monotonic tuning at a few codes, not all 128 |
+| `corner_crossings` | the crossings of the specification's ranges are not run yet |
+| `flow` | the stock ASAP7 OpenROAD flow of the logic is not run yet |
+| `datasheet` | the specification table of this datasheet is not generated from a signoff run yet |
+| `fault_circuit_model` | the circuit fault that moves a row of the model is not built yet |
+| `fault_circuit` | the second circuit fault is not built yet |
+| `fault_logic` | the logic fault is not built yet |
+| `fault_layout` | the layout fault waits for the flow's layout |
+| `loop_run_time` | the loop bench takes 2,370 to 3,027 CPU s a corner against 30 CPU minutes |
+| `model_bench_sources` | the model bench runs bands away from the settled ones on sources held at the blocks' levels |
+| `proportional_range` | ranges x3 and x9 give 1.6 to 1.8 and 2.5 to 3.2 times the unit against 3 and 9 |
+| `model_ring_step` | the dco and model benches run the ring at 8 ps steps, which reads band 30 at ss 0.49% low |
+| `model_figure_spread` | relock and bandwidth at ss move with a scaling of the band points by 0.13% |
+| `bench_run_times` | the model, duty and power benches run over their CPU budgets |
+| `ci_time` | CI took 64.4 minutes on eight cores and 270.6 CPU minutes against 60 minutes |
+
+The supply sensitivity above is not a pending row yet. Further limits of the design as it stands:
+
+- The ring's supply sensitivity asks for a quiet supply, to tens of microvolts (Supply sensitivity).
+- Fractional FCW is not supported.
+- Nothing is drawn, so wire loads are estimates and every figure is pre-layout.
