@@ -32,8 +32,12 @@ def read_report(path, benches, rows, scales):
     path = Path(path)
     used = list(dict.fromkeys(row.bench for row in rows))
     if path.is_dir():
-        return read_sims(path, used, scales, 1.0), None
+        runs = read_sims(path, used, scales, 1.0)
+        for bench, run in runs.items():
+            run.label = str(path / bench)
+        return runs, None
     run, figures = read_signoff_run(path, scales)
+    run.label = str(path)
     if not (path.parent / "run.txt").is_file():
         raise TableError(f"{path.parent / 'run.txt'}: no such file, so the run is not known")
     check_figures(run, figures, rows)
