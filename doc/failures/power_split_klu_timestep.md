@@ -12,5 +12,9 @@ step limit (0.164 ns), each time on another node. On the sparse solver the split
 reads 12.59225 mA, equal to the KLU figure without the split to all printed digits, and the four groups
 add up to it (hand runs of the generated deck, 51 s CPU against 39 s on KLU).
 
-The bench now runs its decks on the sparse solver. The cause inside KLU was not found. A later change
+On KLU the deck ran through with any one of the ammeters alone (the ring's or the drivers', the other
+groups tied to vdd through 1 uohm), and it stopped again at 0.158 ns with all four and a 1 pF capacitor
+on vdd. The failure needs several 0 V sources on vdd together, and its cause inside KLU was not found.
+
+The bench now runs its decks on the sparse solver, which costs about a third more CPU a run. A later change
 back to KLU should be rerun against the sum of the groups, which the bench checks to 0.1%.
