@@ -103,7 +103,7 @@ Each of the eight levels holds the fields below. Reset leaves every level at FCW
 After reset the sequencer brings up level 0 (FCW 6) in these steps:
 
 1. The ring is held by ring_en with the preset codes (band 16, I = 64, 7 loads at x1) and the vbp filter's bypass closed, for 16 cycles.
-2. The bypass opens and the sequencer waits 65,536 reference cycles (262 us), at least 3.6 time constants of the vbp filter at ss, so calibration sees a settled ring.
+2. The bypass opens and the sequencer waits 65,536 reference cycles (262 us), about 11 time constants of the vbp filter at ss, so calibration sees a settled ring.
 3. Band search counts the ring over 64 reference cycles at each step of a binary search and picks the band nearest the target.
 4. Gain normalisation steps I by ±16 LSB and counts 256 cycles at each end, which gives g_I. The proportional unit is counted the same way with 0 and 14 loads and picks the range and g_P.
 5. The loop closes in the acquisition gear for 32 cycles, then waits for lock.
@@ -175,8 +175,8 @@ We take the output's time jitter as
 
 with K_s/f_0 the relative sensitivity (4.998 /V at ss), S_v the supply noise density and H the design
 loop (a = 0.072, r = a^2/8, two cycles of latency, the transfer of the model's analysis). For white
-supply noise over 100 kHz to 100 MHz the integral of |1 - H|^2/(2 pi f)^2 is 1.67e-8 s^2, 6.6% of that
-of the open ring. The table is a hand calculation from the model bench's figure, not a simulation with
+supply noise over 100 kHz to 100 MHz the integral of |1 - H|^2/(2 pi f)^2 is 1.67e-8 s^2 Hz, 6.6% of
+that of the open ring. The table is a hand calculation from the model bench's figure, not a simulation with
 supply noise.
 
 | Corner | Jitter allowed for the supply | White supply noise | rms over 100 kHz to 100 MHz |
@@ -214,9 +214,9 @@ Power bench at tt, 3.001 GHz (band 23, I = 41), run of dd6a4e0 (`signoff sim sig
 The ring group's 8.69 mW is almost all ring. Each of the 16 stages and gates draws a static current
 through its current-source load while its pull-down is on, and the ring was scaled to three times its
 first fins for the jitter row at ss. The bias mirror and the two weight strings take about 300 uA
-(0.2 mW, hand operating point of the first ring's bias, doc/bias_dac.md). The codes are static in this bench, so the drivers
-show only their leakage, and a running loop adds the switching of the proportional loads once a
-reference cycle.
+(0.2 mW, hand operating point of the first ring's bias, doc/bias_dac.md). The codes are static in this
+bench, so the drivers show only their leakage, and a running loop adds the switching of the
+proportional loads once a reference cycle.
 
 ## Device count
 
@@ -248,7 +248,7 @@ a0eb587:
 By model the top holds 537 nmos_lvt, 454 pmos_lvt, 10 nmos_rvt and 10 pmos_slvt. The loop bench's deck
 adds the 16 logic input pins (2 each) and the reference driver (2), 1,045 transistors. The loop bench
 prints 1,025 for it, because its count takes the lvt devices alone and leaves out the 20 rvt and slvt
-devices of the output buffer and its dummies. The logic is not counted, since its flow has not run.
+devices of the output buffer and of its dummies on the ring nodes. The logic is not counted, since its flow has not run.
 
 ## Plots
 
