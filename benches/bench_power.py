@@ -102,7 +102,7 @@ def split_top(text):
             continue
         if inside and words and words[0].lower() == ".ends":
             inside = False
-        elif inside and "vdd" in words:
+        elif inside and "vdd" in words and not words[0].startswith("*"):
             if not words[0].lower().startswith("x"):
                 raise BenchError(f"caiven_analog ties {words[0]} to vdd outside any block")
             group = group_of(words[0].lower())
