@@ -94,8 +94,8 @@ def ring_lines(ring_en_source):
         lines.append(f"Nsample_minus{node} 0 n{node} 0 0 nmos_lvt l=20n nfin=2")
     # out_buffer's input pair on n0, n1, n7 and n8
     for node in (0, 1, 7, 8):
-        lines += [f"Nbuffer_p{node} buffer{node} n{node} vdd_ring vdd_ring pmos_slvt l=20n nfin=5",
-                  f"Nbuffer_n{node} buffer{node} n{node} 0 0 nmos_rvt l=20n nfin=6",
+        lines += [f"Nbuffer_p{node} buffer{node} n{node} vdd_ring vdd_ring pmos_lvt l=20n nfin=9",
+                  f"Nbuffer_n{node} buffer{node} n{node} 0 0 nmos_lvt l=20n nfin=2",
                   f"Nbuffer_load{node} 0 buffer{node} 0 0 nmos_lvt l=20n nfin=12", f"Cbuffer{node} buffer{node} 0 {{wire_cap}}"]
     # The shunt gives the nodes behind off switches (bank capacitors, unselected tree branches) a DC path
     # for the operating point.

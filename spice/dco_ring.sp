@@ -632,27 +632,27 @@ Nhold7 n7 vss vss vss nmos_lvt l=20n nfin=48
 Nhold8 n8 hold vss vss nmos_lvt l=20n nfin=48 $ 48 fins hold the node at 0.14 to 0.40 V against the 144-fin load, which is static at every code
 
 * OUTPUT BUFFER DUMMIES
-* n0, n1, n7 and n8 drive the real out_buffer outside the ring, whose inputs are the same rvt/slvt pair.
+* n0, n1, n7 and n8 drive the real out_buffer outside the ring, whose inputs are the same 2:9 lvt pair.
 * Each dummy output carries 12 fins of gate so it switches at a realistic rate and not in a fraction of a
 * picosecond.
-Nbuffer_p2 buffer2 n2 vdd vdd pmos_slvt l=20n nfin=5
-Nbuffer_n2 buffer2 n2 vss vss nmos_rvt l=20n nfin=6
+Nbuffer_p2 buffer2 n2 vdd vdd pmos_lvt l=20n nfin=9
+Nbuffer_n2 buffer2 n2 vss vss nmos_lvt l=20n nfin=2
 Nbuffer_load2 vss buffer2 vss vss nmos_lvt l=20n nfin=12
 Cwire_buffer2 buffer2 vss {wire_cap}
-Nbuffer_p3 buffer3 n3 vdd vdd pmos_slvt l=20n nfin=5
-Nbuffer_n3 buffer3 n3 vss vss nmos_rvt l=20n nfin=6
+Nbuffer_p3 buffer3 n3 vdd vdd pmos_lvt l=20n nfin=9
+Nbuffer_n3 buffer3 n3 vss vss nmos_lvt l=20n nfin=2
 Nbuffer_load3 vss buffer3 vss vss nmos_lvt l=20n nfin=12
 Cwire_buffer3 buffer3 vss {wire_cap}
-Nbuffer_p4 buffer4 n4 vdd vdd pmos_slvt l=20n nfin=5
-Nbuffer_n4 buffer4 n4 vss vss nmos_rvt l=20n nfin=6
+Nbuffer_p4 buffer4 n4 vdd vdd pmos_lvt l=20n nfin=9
+Nbuffer_n4 buffer4 n4 vss vss nmos_lvt l=20n nfin=2
 Nbuffer_load4 vss buffer4 vss vss nmos_lvt l=20n nfin=12
 Cwire_buffer4 buffer4 vss {wire_cap}
-Nbuffer_p5 buffer5 n5 vdd vdd pmos_slvt l=20n nfin=5
-Nbuffer_n5 buffer5 n5 vss vss nmos_rvt l=20n nfin=6
+Nbuffer_p5 buffer5 n5 vdd vdd pmos_lvt l=20n nfin=9
+Nbuffer_n5 buffer5 n5 vss vss nmos_lvt l=20n nfin=2
 Nbuffer_load5 vss buffer5 vss vss nmos_lvt l=20n nfin=12
 Cwire_buffer5 buffer5 vss {wire_cap}
-Nbuffer_p6 buffer6 n6 vdd vdd pmos_slvt l=20n nfin=5
-Nbuffer_n6 buffer6 n6 vss vss nmos_rvt l=20n nfin=6
+Nbuffer_p6 buffer6 n6 vdd vdd pmos_lvt l=20n nfin=9
+Nbuffer_n6 buffer6 n6 vss vss nmos_lvt l=20n nfin=2
 Nbuffer_load6 vss buffer6 vss vss nmos_lvt l=20n nfin=12
 Cwire_buffer6 buffer6 vss {wire_cap}
 .ends
