@@ -20,10 +20,10 @@ Npdummy_n8 dummy8 n8 vdd vdd pmos_lvt l=20n nfin=9
 Ndummy_load8 vss dummy8 vss vss nmos_lvt l=20n nfin=12
 
 * INVERTER CHAIN
-* The second inverter repeats the skewed pair. Its high trip crosses the slow b1 fall (2-fin pull-down)
-* early and makes up for that fall.
-Nsecond b2 b1 vss vss nmos_lvt l=20n nfin=2 $ same pair as the first inverter
-Npsecond b2 b1 vdd vdd pmos_lvt l=20n nfin=9
+* The first inverter's 2-fin pull-down makes the b1 fall slow, and a weak pull-down here would stretch the
+* high phase again. 3:8 centres the duty between ss and ff on the ring's records.
+Nsecond b2 b1 vss vss nmos_lvt l=20n nfin=3
+Npsecond b2 b1 vdd vdd pmos_lvt l=20n nfin=8
 Nthird b3 b2 vss vss nmos_lvt l=20n nfin=18 $ fanout three
 Npthird b3 b2 vdd vdd pmos_lvt l=20n nfin=18
 Nlast out b3 vss vss nmos_lvt l=20n nfin=54 $ about 22 fF of clock root

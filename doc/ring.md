@@ -35,7 +35,7 @@ On the first sizing, benches/nor3.sp drove three stages with shorted inputs thro
 
 ## Node loads
 
-Every main node carries the same fixed loads: the wire, the two sampler inputs, an out_buffer input pair (rvt NMOS of 6 fins, slvt PMOS of 5 fins) or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 42-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
+Every main node carries the same fixed loads: the wire, the two sampler inputs, an out_buffer input pair (lvt NMOS of 2 fins, lvt PMOS of 9 fins) or its dummy, the hold device or its dummy, one interpolating gate input (real or a dummy on n0 and n5), one 42-fin in_int gate (real on n3 and n8, which feed the plain stages, a dummy on the other seven), two proportional switches (dummies with their switch off on n3, n4 and n8), and the eight bank gates.
 
 Each bank capacitor sits behind a transmission gate, and a 3-fin NMOS holds it at ground while its bit is off. The gates' PMOS halves take the inverted bits from eight static inverters in dco_ring. With an NMOS alone the capacitor dropped out of the top of the swing by an amount that moved with the corner, and the fine range then spread from 4% to 29% over the words at ss (doc/failures/bank_nmos_dropout.md). A floating off capacitor stopped ring runs at ff, which the hold-off device avoids.
 
