@@ -1,6 +1,6 @@
 # Duty cycle of clk_out
 
-out_buffer is a static inverter chain on n0 into 20 fF of tile clock root. Its duty cycle is set by where the first inverter trips on the n0 edges, so that inverter is skewed to trip at the ring node's mid-swing at every corner. The first two inverters are an rvt NMOS of 6 fins against an slvt PMOS of 5 fins, and the last two are lvt pairs of 18 and 54 fins a side in fanout three.
+out_buffer is a static inverter chain on n0 into 20 fF of tile clock root. Its duty cycle is set by where the first inverter trips on the n0 edges, so that inverter is skewed to trip near the ring node's mid-swing. Every device is a low-threshold device of the kit (nmos_lvt, pmos_lvt). The first inverter is a 2-fin NMOS against a 9-fin PMOS, the second a 3:8 pair, and the last two are pairs of 18 and 54 fins a side in fanout three.
 
 | Port | Use |
 |---|---|
@@ -8,29 +8,29 @@ out_buffer is a static inverter chain on n0 into 20 fF of tile clock root. Its d
 | n1, n7, n8 | dummy inputs, the same pair as on n0 |
 | out | clk_out |
 
-The ring places the same input pair, loaded by 12 fins of gate, on n2 to n6, and out_buffer places it on n1, n7 and n8. Every node therefore carries the same buffer load, and the TDC still sees nine evenly loaded nodes. n1, n7 and n8 are kept as ports so that the ring's load stays balanced. They were the set and reset inputs of the latch buffer that this chain replaced (doc/failures/latch_buffer_timestep.md).
+The ring places the same 2:9 input pair, loaded by 12 fins of gate, on n2 to n6, and out_buffer places it on n1, n7 and n8. Every node therefore carries the same buffer load, and the TDC still sees nine evenly loaded nodes. The pair has 11 fins of gate, as the rvt/slvt pair that it replaced, so the ring's presets were left as they are. n1, n7 and n8 are kept as ports so that the ring's load stays balanced. They were the set and reset inputs of the latch buffer that this chain replaced (doc/failures/latch_buffer_timestep.md).
 
 ## Trip point
 
-A ring node swings from about 0.11 V to vdd, so its mid-swing follows vdd across corners. At about 10.5 mV/ps on the node edge, every 10 mV between the trip point and the mid-swing costs about 0.6% of duty. An lvt pair skewed by fins alone tracks the corners poorly, because its trip point moves 7 mV from ss to ff (2:9 fins) where the mid-swing moves 43 mV. The rvt NMOS against the slvt PMOS moves 24 mV. We chose the fins from a DC sweep of the inverter alone at each corner's process, supply and temperature, and the mid-swing from the nominal ring record of the duty bench's ring at 3.0 GHz.
+A ring node swings from about 0.11 V to vdd, so its mid-swing follows vdd across corners. At about 10.5 mV/ps on the node edge, every 10 mV between the trip point and the mid-swing costs about 0.6% of duty. An lvt pair skewed by fins alone tracks the corners poorly. The trip point of the 2:9 pair moves 8 mV from ss to ff where the mid-swing moves 42 mV, and it falls 37 mV from 125 to -40 °C at the ss process where the mid-swing moves 3 mV. The ratio of 2 to 9 splits the miss evenly between ss (high) and ff (low). Channel length does not help, since pairs at 20, 30 and 40 nm showed the same spread.
 
-| Corner | n0 mid-swing | 6:5 rvt/slvt trip | 2:2 lvt trip (first chain) |
-|---|---|---|---|
-| tt | 0.399 V | 0.395 V | 0.337 V |
-| ss | 0.377 V | 0.383 V | 0.326 V |
-| ff | 0.421 V | 0.407 V | 0.350 V |
+| Condition | n0 mid-swing | 2:9 lvt trip | 6:5 rvt/slvt trip (replaced) | 2:2 lvt trip (first chain) |
+|---|---|---|---|---|
+| tt, 0.70 V, 25 °C | 0.399 V | 0.394 V | 0.395 V | 0.337 V |
+| ss, 0.665 V, 125 °C | 0.378 V | 0.396 V | 0.383 V | 0.326 V |
+| ff, 0.735 V, -40 °C | 0.420 V | 0.402 V | 0.407 V | 0.350 V |
+| ss, 0.665 V, -40 °C | 0.375 V | 0.359 V | 0.382 V | 0.322 V |
+| ff, 0.665 V, 125 °C | 0.382 V (2.21 GHz) | 0.395 V | 0.378 V | 0.322 V |
 
-The mid-swings come from ring records at the preset codes tuned to 3.0 GHz with the latch buffer in place (standalone tdc ring run, schematic, at 8524501). The trip points are DC sweeps of the inverter alone (scratch decks, schematic). The 6 and 5 fins hold the trip point's mismatch to about 6 mV (sigma).
+The trip points are DC sweeps of the inverter alone (scratch decks, schematic). The mid-swings come from the nominal ring records of the duty bench at 2411c74 (tt, ss, ff) and 38839f1 (ss cold), schematic. The ff hot mid-swing comes from the ring at the ff preset codes, which runs at 2.21 GHz there (see below).
 
-The second inverter repeats the skewed pair, because an lvt 6:6 second inverter left ss about 1% low. The rvt pull-down gives b1 its slower edge, and the skewed second inverter crosses that edge earlier. On ring records at the preset codes (about 3.07 to 3.11 GHz, standalone, schematic) an lvt 6:6 second inverter gave 49.84, 48.85 and 50.15% at tt, ss and ff, and the skewed pair gave 50.41, 49.76 and 50.51%.
+The second inverter sets the balance of the chain. The first inverter's 2-fin pull-down gives b1 a slow fall, and a second inverter with the same 2:9 pair left clk_out 2.4% above n0 at tt (doc/failures/buffer_lvt_second_inverter.md). We replayed each corner's nominal n0 record into the chain alone (a PWL source on n0, schematic) and chose the 3:8 pair, which puts ss and ff about equally far from 50%. A stronger second inverter lowers ss more than ff, so no second inverter closes the gap that the input pair leaves.
 
-Each node now carries 11 fins of buffer input where it carried 4, which lowered the ring at the preset codes from 3.099 to 3.078 GHz at tt, 3.147 to 3.106 GHz at ss and 3.081 to 3.067 GHz at ff (the same runs). The duty and tdc benches tune every seed to 3.0 GHz, so the presets were left as they are.
-
-The chain holds no state, so the held ring's operating point and the 8 ps ring runs of the dco and model benches need no help from the benches. The dco bench at tt, which stopped in band 0 at I = 0 with the latch buffer, ran through at its 8 ps limit with this buffer (signoff sim, tt, 74ea7fa, schematic, 13.5 CPU minutes).
+The chain holds no state, so the held ring's operating point and the 8 ps ring runs of the dco and model benches need no help from the benches.
 
 ## Duty bench
 
-benches/bench_duty.py reuses the tdc bench's ring run. The real dco_ring runs with bias_mirror, both weight_dac, a logic_driver on every code input, the tdc_sampler on every node, and out_buffer into the tile clock root and ref_retime's clock input. The nominal ring runs at the corner's preset codes. Each of the 8 mismatch seeds (a threshold offset on every device, sigma 20 mV/sqrt(nfin), seeds 1 to 8) is tuned from the nominal codes to within 1% of 3.0 GHz, as the tdc bench tunes it. Nothing is trimmed.
+benches/bench_duty.py reuses the tdc bench's ring run. The real dco_ring runs with bias_mirror, both weight_dac, a logic_driver on every code input, the tdc_sampler on every node, and out_buffer into the tile clock root and ref_retime's clock input. The nominal ring starts at the corner's preset codes and is moved off them only when it lies more than 1% from 3.0 GHz. Each of the 8 mismatch seeds (a threshold offset on every device, sigma 20 mV/sqrt(nfin), seeds 1 to 8) is tuned from the nominal codes to within 1% of 3.0 GHz, as the tdc bench tunes it. Nothing is trimmed.
 
 Each device draws its offset from its own stream, named by the seed and the device path, so a netlist edit leaves the offsets of the other devices as they were. The first inverter chain's runs below drew one stream in the sorted order of the paths, so their seeds are different samples from those of the later buffers and are compared only by their spread.
 
@@ -50,7 +50,32 @@ Every ngspice run prints its CPU time as a note, and duty.csv in the run folder 
 
 ## Figures
 
-Duty bench, schematic, skewed inverter chain (signoff sim of 74ea7fa).
+Duty bench, schematic, 2:9 and 3:8 lvt chain (signoff sim of 38839f1).
+
+| Corner | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
+|---|---|---|---|---|---|
+| tt | 50.90% at 3.001 GHz | 50.15% | 49.60 to 51.76% | 1.76% (2) | 183 s |
+| ss | 49.28% at 2.999 GHz | 50.00% | 47.94 to 50.22% | 2.06% (5) | 187 s |
+| ff | 51.29% at 2.999 GHz | 49.83% | 50.05 to 52.05% | 2.05% (2) | 184 s |
+
+The row asks for at most 3% at every corner and the stretch row for 1.5%. Every corner meets the row and misses the stretch. Without mismatch clk_out sits 0.76% (tt), -0.72% (ss) and 1.47% (ff) from n0's own duty cycle at its mid-swing, which is about what the trip point's miss at each corner gives.
+
+### Crossings
+
+The duty bench was run once at the crossings of the specification's supply and temperature ranges (signoff sim of 38839f1, schematic).
+
+| Crossing | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
+|---|---|---|---|---|---|
+| ss, 0.665 V, -40 °C | 52.81% at 3.001 GHz | 51.70% | 51.26 to 53.82% | 3.82% (2) | 242 s |
+| ff, 0.665 V, 125 °C | not measured | | | | 18 s |
+
+The slow cold crossing misses the row by 0.82% (doc/failures/buffer_lvt_cold_crossing.md). The ring's own n0 sits 1.70% high there, and the lvt pair's trip point is 16 mV below the mid-swing and adds another 1.1%. Replaying the same n0 record into the replaced rvt/slvt chain gave 51.54% against 52.78% for the lvt chain (scratch deck, schematic), because that pair's trip point hardly moves with temperature.
+
+At the fast hot crossing the bench stopped. The nominal ring runs at the ff preset codes, which give 2.21 GHz at 0.665 V and 125 °C, and its record window holds fewer than two periods at that rate. Replaying that n0 record into the chain gave 49.03% with n0 at 49.24% (scratch deck, schematic, one cycle at 2.21 GHz, not a bench figure).
+
+### Earlier buffers
+
+Duty bench, schematic, rvt/slvt chain, a 6-fin rvt NMOS against a 5-fin slvt PMOS in the first two inverters (replaced because the specification names the kit's low-threshold devices; signoff sim of 74ea7fa).
 
 | Corner | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
 |---|---|---|---|---|---|
@@ -58,7 +83,13 @@ Duty bench, schematic, skewed inverter chain (signoff sim of 74ea7fa).
 | ss | 49.89% at 3.002 GHz | 50.01% | 48.64 to 50.76% | 1.36% (5) | 457 s |
 | ff | 50.61% at 3.000 GHz | 49.83% | 49.42 to 51.34% | 1.34% (2) | 526 s |
 
-The row asks for at most 3% at every corner and the stretch row for 1.5%, and every corner meets both. Without mismatch clk_out sits 0.37% (tt), -0.12% (ss) and 0.78% (ff) from n0's own duty cycle at its mid-swing. The worst seeds are the ones whose n0 already sits furthest from 50% (50.82% for seed 2 at tt, 49.24% for seed 5 at ss), so the ring's own mismatch now sets most of the spread. A trip point 5 to 10 mV higher would centre tt and ff, but it would move ss the other way, because the pair's trip point moves 24 mV from ss to ff where the mid-swing moves 43 mV.
+Duty bench, schematic, 2:9 lvt pair in both of the first two inverters (signoff sim of 2411c74, doc/failures/buffer_lvt_second_inverter.md).
+
+| Corner | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
+|---|---|---|---|---|---|
+| tt | 52.56% at 3.001 GHz | 50.14% | 51.31 to 53.50% | 3.50% (2) | 157 s |
+| ss | 51.37% at 2.999 GHz | 50.00% | 50.10 to 52.43% | 2.43% (2) | 176 s |
+| ff | 52.67% at 2.999 GHz | 49.83% | 51.46 to 53.48% | 3.48% (2) | 163 s |
 
 Duty bench, schematic, latch buffer (replaced, doc/failures/latch_buffer_timestep.md).
 
