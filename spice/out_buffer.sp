@@ -3,8 +3,9 @@
 * FIRST INVERTER ON N0
 * The ring nodes swing from about 0.11 V to vdd, so their mid-swing (0.399 V at tt, 0.377 V at ss, 0.421 V
 * at ff) follows vdd across corners. The 2:9 lvt pair trips at 0.394, 0.396 and 0.402 V, which splits its
-* 19 mV miss evenly between ss (high) and ff (low).
-Nfirst b1 n0 vss vss nmos_lvt l=20n nfin=2 $ 2 and 9 fins set the trip, and their 11 fins match the old node load
+* 19 mV miss evenly between ss (high) and ff (low). Its trip falls 37 mV from 125 to -40 C at ss while the
+* mid-swing stays put, so the slow cold crossing runs about 1% high.
+Nfirst b1 n0 vss vss nmos_lvt l=20n nfin=2 $ 2 and 9 fins set the trip and keep the node load at 11 fins
 Npfirst b1 n0 vdd vdd pmos_lvt l=20n nfin=9
 
 * DUMMY INPUTS
