@@ -12,7 +12,7 @@ The ring places the same 2:9 input pair, loaded by 12 fins of gate, on n2 to n6,
 
 ## Trip point
 
-A ring node swings from about 0.11 V to vdd, so its mid-swing follows vdd across corners. At about 10.5 mV/ps on the node edge, every 10 mV between the trip point and the mid-swing costs about 0.6% of duty. An lvt pair skewed by fins alone tracks the corners poorly. The trip point of the 2:9 pair moves 8 mV from ss to ff where the mid-swing moves 42 mV, and it falls 37 mV from 125 to -40 °C at the ss process where the mid-swing moves 3 mV. The ratio of 2 to 9 splits the miss evenly between ss (high) and ff (low). Channel length does not help, since pairs at 20, 30 and 40 nm showed the same spread.
+A ring node swings from about 0.11 V to vdd, so its mid-swing follows vdd across corners. At about 10.5 mV/ps on the node edge, every 10 mV between the trip point and the mid-swing costs about 0.6% of duty. An lvt pair skewed by fins alone tracks the corners poorly. The trip point of the 2:9 pair moves 6 mV from ss to ff where the mid-swing moves 42 mV, and it falls 37 mV from 125 to -40 °C at the ss process where the mid-swing moves 3 mV. The ratio of 2 to 9 splits the miss evenly between ss (high) and ff (low). Channel length does not help. Pairs of 40 nm devices that trip near 0.39 V at tt showed the same 4 to 6 mV from ss to ff and the same 35 to 39 mV over temperature.
 
 | Condition | n0 mid-swing | 2:9 lvt trip | 6:5 rvt/slvt trip (replaced) | 2:2 lvt trip (first chain) |
 |---|---|---|---|---|

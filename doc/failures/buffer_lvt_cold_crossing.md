@@ -8,7 +8,7 @@ Two shares add up. The ring's own n0 sits at 51.70% at its mid-swing at that cro
 
 ## Attempts
 
-Replays of the four nominal records (tt, ss, ff and the slow cold crossing) into 12 lvt chains, with 2:9 to 2:12 input pairs and 2:9, 3:8, 3:9 and 4:8 second inverters, left 3.5 to 4.2% between ss at 125 °C and ss at -40 °C without mismatch. Mismatch adds about 1.3% below and 1.0% above the nominal figure, so no chain of that family puts both within 3% with any margin. Channel lengths of 30 and 40 nm moved the trip point by the same 37 mV over temperature.
+Replays of the four nominal records (tt, ss, ff and the slow cold crossing) into 12 lvt chains, with 2:9 to 2:12 input pairs and 2:9, 3:8, 3:9 and 4:8 second inverters, left 3.5 to 4.2% between ss at 125 °C and ss at -40 °C without mismatch. Mismatch adds about 1.3% below and 1.0% above the nominal figure, so no chain of that family puts both within 3% with any margin. Pairs of 40 nm devices that trip near 0.39 V at tt fell by the same 35 to 39 mV over temperature.
 
 ## Open
 
