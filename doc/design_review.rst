@@ -545,3 +545,43 @@ each names the pending row that holds it.
      - The notes ``doc/failures/sampler_latch_state.md`` and ``sampler_unboosted_hold.md`` now say
        that their fixes belong to the sampler of 7378d33, which was not kept. The row stays open with
        three recorded attempts (signoff/pending tdc_dnl).
+
+Findings of the review after the corner loop
+--------------------------------------------
+
+The landed corner loop with the duty and jitter benches was read in a clean-clone CI run: the loop
+bench's logs at tt, ss and ff, the output buffer and the duty, model and jitter figures. Each finding
+below has its repair and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A11
+     - out_buffer's first two inverters and the ring's buffer dummies paired nmos_rvt with pmos_slvt
+       to put the trip point at mid-swing, outside the kit's low-threshold models that the design
+       uses, and the trip point was checked at tt, ss and ff alone.
+     - duty
+     - A 2:9 lvt input pair on n0 and as the dummy on every other main node (11 fins of gate, as
+       before), and a 3:8 lvt second inverter. A 2:9 second inverter stretched the duty to 3.50%
+       (doc/failures/buffer_lvt_second_inverter.md).
+     - Duty bench, 8 seeds: 1.76, 2.06 and 2.05% at tt, ss and ff (signoff sim of 38839f1,
+       schematic). At the slow cold crossing (ss, -40 °C) 3.82%, a miss, because the lvt trip point
+       falls 37 mV from 125 to -40 °C (doc/failures/buffer_lvt_cold_crossing.md, signoff/pending
+       duty_cold_crossing). The fast hot crossing at 0.665 V is not measured, since the ring at the
+       ff presets runs at 2.21 GHz there.
+   * - A12
+     - The model bench prints 4998 ppm/mV of supply sensitivity at ss, so 1 mV of supply moves the
+       ring by 0.5% against a 70 mV supply range.
+     - datasheet, crossings
+     - State it in the datasheet with the supply noise a tile may have.
+     - doc/datasheet.md, Supply sensitivity: a hand calculation through the loop's high-pass from the
+       model bench's figure gives 7.7 nV/sqrt(Hz) of white supply noise alone for 5 ps, 3.3 nV/sqrt(Hz)
+       beside the 4.53 ps estimate, and a 0.47 mV step that loses lock (signoff/pending
+       supply_sensitivity). Band coverage over the supply range waits for the crossings
+       (signoff/pending corner_crossings).

@@ -33,8 +33,8 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 | band_high | at least 3.0 GHz | 4.990 | 3.616 | 6.840 | as above |
 | band_overlap | at least 20% | 49.0 | 47.1 | 44.6 | as above |
 | tdc_dnl | at most 0.3 LSB | 0.918 (seed 2), open | 0.922 (seed 5), open | 0.851 (seed 2), open | tdc bench, worst of seeds 1 to 8, as above (doc/tdc_counter.md) |
-| duty | at most 3% | 1.33 | 1.36 | 1.34 | duty bench, worst of seeds 1 to 8, as above (doc/duty.md) |
-| duty_stretch | at most 1.5% | 1.33 | 1.36 | 1.34 | as above |
+| duty | at most 3% | 1.76 | 2.06 | 2.05 | duty bench, worst of seeds 1 to 8, signoff sim of 38839f1 with the lvt buffer (doc/duty.md) |
+| duty_stretch | at most 1.5% | 1.76, missed | 2.06, missed | 2.05, missed | as above |
 | power | at most 30 mW at tt | 8.77 at 3.0 GHz | | | power bench, tt, as above |
 | lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, as above |
 | lock | locked | 1 | 1 | 1 | loop bench, two-run scheme, as above |

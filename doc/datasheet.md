@@ -291,7 +291,9 @@ Every open item of signoff/pending, in one line each.
 | `integral_lsb` | the integral LSB at 3.0 GHz is 4.10 MHz at ss against about 3 MHz |
 | `proportional_unit` | one proportional unit moves the ring by 0.84 to 3.37 MHz against about 1.0 MHz |
 | `dco_monotonic_codes` | the dco bench checks monotonic tuning at a few codes, not all 128 |
-| `corner_crossings` | the crossings of the specification's ranges are not run yet |
+| `corner_crossings` | the crossings of the specification's ranges are not run yet, except the duty bench |
+| `duty_cold_crossing` | the duty error reaches 3.82% at ss and -40 °C against 3% |
+| `supply_sensitivity` | 1 mV of supply moves the ring by 0.5% at ss, so the supply must be quiet to tens of microvolts |
 | `flow` | the stock ASAP7 OpenROAD flow of the logic is not run yet |
 | `datasheet` | the specification table of this datasheet is not generated from a signoff run yet |
 | `fault_circuit_model` | the circuit fault that moves a row of the model is not built yet |
@@ -306,8 +308,7 @@ Every open item of signoff/pending, in one line each.
 | `bench_run_times` | the model, duty and power benches run over their CPU budgets |
 | `ci_time` | CI took 64.4 minutes on eight cores and 270.6 CPU minutes against 60 minutes |
 
-The supply sensitivity above is not a pending row yet. Further limits of the design as it stands:
+Further limits of the design as it stands:
 
-- The ring's supply sensitivity asks for a quiet supply, to tens of microvolts (Supply sensitivity).
 - Fractional FCW is not supported.
 - Nothing is drawn, so wire loads are estimates and every figure is pre-layout.
