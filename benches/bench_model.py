@@ -43,6 +43,7 @@ LEVEL_FIGURES = (
     "level_uncalibrated_lock_us", "level_drift_word_lsb",
     "level_drift_stale_freq_error_pct", "level_drift_stale_phase_error_ps",
     "level_drift_revisit_freq_error_pct", "level_drift_revisit_phase_error_ps",
+    "level_drift_other_freq_error_pct", "level_drift_other_phase_error_ps",
     "level_lost_recalibrated", "level_lost_band", "level_lost_band_tuned", "level_lost_locked", "level_lost_cal_fail",
 )
 
@@ -876,7 +877,8 @@ def main(context):
     emit("start_phase_failures", failures)
     emit("start_phase_worst_steps", worst)
 
-    # The relock rows are the worst ordered pair of eight levels at FCW 6 to 12, over 16 start phases.
+    # The relock rows are the worst switch of eight levels at FCW 6 to 12, every ordered pair over 16
+    # start phases and the special cases.
     # A level that does not lock again after the ring step prints no lock time, and the bench goes on.
     levels = run_model(context, parameters, "levels", f"drift={RING_DRIFT}", f"step={RING_STEP}", may_refuse=True)
     if levels is not None:

@@ -821,7 +821,7 @@ void special_cases(const Parameters &parameters, Tile &tile, int level, double d
   level = 2;
 
   // Drift of the ring at level 6, then level 7 at the same FCW with its codes from before the drift,
-  // then level 6 again from its written-back word
+  // level 6 again from its written-back word, and level 1 at FCW 7, also from before the drift
   tile.run(kLevelSettle);
   switch_level(tile, level, 6);
   tile.run(1000);
@@ -836,6 +836,8 @@ void special_cases(const Parameters &parameters, Tile &tile, int level, double d
   result.drift_stale = switch_level(tile, 6, 7);
   tile.run(2000);
   result.drift_revisit = switch_level(tile, 7, 6);
+  tile.run(2000);
+  result.drift_other = switch_level(tile, 6, 1);
 
   // Ring step at a level change
   // This case ends the run, so a level that never locks again is reported rather than thrown. A band
@@ -883,7 +885,10 @@ LevelSwitching level_switching(const Parameters &parameters, int starts, double 
     if (start == 0) special_cases(parameters, tile, walk.back(), drift, step, result);
   }
 
-  for (const LevelSwitch &item : result.switches) {
+  // The relock rows take every judged switch, the special cases' too.
+  std::vector<LevelSwitch> judged = result.switches;
+  judged.insert(judged.end(), {result.during_change, result.drift_stale, result.drift_revisit, result.drift_other});
+  for (const LevelSwitch &item : judged) {
     if (std::fabs(item.frequency_error_pct) >= std::fabs(result.worst_frequency.frequency_error_pct)) result.worst_frequency = item;
     if (std::fabs(item.phase_error_ps) >= std::fabs(result.worst_phase.phase_error_ps)) result.worst_phase = item;
     if (item.settle_s >= result.slowest.settle_s) result.slowest = item;

@@ -218,7 +218,7 @@ struct LevelSwitch {
 struct LevelSwitching {
   int starts = 0;
   std::vector<LevelSwitch> switches;   // every ordered pair from every start
-  LevelSwitch worst_frequency;
+  LevelSwitch worst_frequency;         // over the pairs and the judged special cases
   LevelSwitch worst_phase;
   LevelSwitch slowest;
   LevelSwitch during_change;           // judged from the second request, made in the first change's gear
@@ -228,6 +228,7 @@ struct LevelSwitching {
   double drift_word_lsb = 0.0;         // running word of the drifted level against its calibration
   LevelSwitch drift_stale;             // to a level at the same FCW not visited since the drift
   LevelSwitch drift_revisit;           // back to the drifted level, from its written-back word
+  LevelSwitch drift_other;             // then to a level at another FCW not visited since the drift
   bool lost_recalibrated = false;      // a ring step at a change sent the level through calibration
   int lost_band = -1;                  // band of its last gain count
   bool lost_band_tuned = false;        // that band has tuning points beyond mid code

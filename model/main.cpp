@@ -309,7 +309,7 @@ void print_switch(const std::string &prefix, const LevelSwitch &item) {
   print((prefix + "_settle_ns").c_str(), item.settle_s * 1e9);
 }
 
-// The worst pair gives the relock rows, as magnitudes. Every switch goes to stderr.
+// The worst judged switch gives the relock rows, as magnitudes. Every switch goes to stderr.
 void levels_command(const Parameters &parameters, Options &options) {
   int starts = static_cast<int>(options.number("starts", 16));
   double drift = options.number("drift", -0.005);

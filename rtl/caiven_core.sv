@@ -108,6 +108,10 @@ module caiven_core #(
   logic [1:0]         stored_range;
   logic signed [10:0] stored_phase_offset;
   logic               stored_valid;
+  logic [17:0]        stored_drift_gain;
+  logic [25:0]        stored_drift_mark;
+  logic [17:0]        store_drift_gain;
+  logic [25:0]        store_drift_mark;
   logic               config_error;
 
   logic [4:0]         band_code;
@@ -127,10 +131,12 @@ module caiven_core #(
     .store_fcw(fcw_code), .store_band(band_code), .store_integral(integral),
     .store_gain_integral(gain_integral), .store_gain_proportional(gain_proportional),
     .store_range(range_code), .store_phase_offset(offset_code),
+    .store_drift_gain(store_drift_gain), .store_drift_mark(store_drift_mark),
     .read_level(current_level),
     .fcw(stored_fcw), .band(stored_band), .integral(stored_integral),
     .gain_integral(stored_gain_integral), .gain_proportional(stored_gain_proportional),
-    .range_code(stored_range), .phase_offset(stored_phase_offset), .valid(stored_valid)
+    .range_code(stored_range), .phase_offset(stored_phase_offset),
+    .drift_gain(stored_drift_gain), .drift_mark(stored_drift_mark), .valid(stored_valid)
   );
 
   assign fcw_error = config_error
@@ -170,7 +176,8 @@ module caiven_core #(
     .REACH(REACH), .LOCK_TIMEOUT(LOCK_TIMEOUT), .WAIT_LIMIT(WAIT_LIMIT), .RETRY_LIMIT(RETRY_LIMIT),
     .ACQUIRE_CYCLES(ACQUIRE_CYCLES),
     .ALIGN_SETTLE(ALIGN_SETTLE), .ALIGN_WINDOW(ALIGN_WINDOW), .ALIGN_STEP(ALIGN_STEP),
-    .F_REF_KHZ(F_REF_KHZ), .K_NOMINAL_KHZ(K_NOMINAL_KHZ), .UNIT_NOMINAL_KHZ(UNIT_NOMINAL_KHZ)
+    .F_REF_KHZ(F_REF_KHZ), .K_NOMINAL_KHZ(K_NOMINAL_KHZ), .UNIT_NOMINAL_KHZ(UNIT_NOMINAL_KHZ),
+    .I_MIN(I_MIN), .I_MAX(I_MAX)
   ) control (
     .clk(clk_ref), .rst_n(reset_n),
     .override_enable(override_enable), .override_band(override_band),
@@ -183,12 +190,15 @@ module caiven_core #(
     .stored_fcw(stored_fcw), .stored_band(stored_band), .stored_integral(stored_integral),
     .stored_gain_integral(stored_gain_integral), .stored_gain_proportional(stored_gain_proportional),
     .stored_range(stored_range), .stored_phase_offset(stored_phase_offset),
-    .stored_valid(stored_valid), .store(store), .invalidate(invalidate),
+    .stored_valid(stored_valid), .stored_drift_gain(stored_drift_gain),
+    .stored_drift_mark(stored_drift_mark), .store(store), .invalidate(invalidate),
+    .store_drift_gain(store_drift_gain), .store_drift_mark(store_drift_mark),
     .word_invalid(word_invalid), .align(align_captured),
     .counter_done(counter_done), .counter_total(counter_total),
     .counter_start(counter_start), .counter_long(counter_long),
     .lock_flag(lock_flag), .lock_lost(lock_lost), .lock_clear(lock_clear), .lock_fill(lock_fill),
     .ring_en(ring_en), .bias_bypass(bias_bypass), .band(band_code), .range_code(range_code),
+    .running_integral(integral),
     .loads(loads_open), .integral_word(integral_word), .integral_load(integral_load),
     .closed(closed), .seed(seed), .filter_run(filter_run), .acquire(acquire),
     .integral_hold(integral_hold),

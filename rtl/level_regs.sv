@@ -26,6 +26,8 @@ module level_regs (
   input  logic [7:0]         store_gain_proportional,
   input  logic [1:0]         store_range,
   input  logic signed [10:0] store_phase_offset,
+  input  logic [17:0]        store_drift_gain, // word to fractional drift, calibration's own
+  input  logic [25:0]        store_drift_mark, // ring drift at the store
 
   // READ
   input  logic [2:0]         read_level,
@@ -36,6 +38,8 @@ module level_regs (
   output logic [7:0]         gain_proportional,
   output logic [1:0]         range_code,
   output logic signed [10:0] phase_offset,
+  output logic [17:0]        drift_gain,
+  output logic [25:0]        drift_mark,
   output logic               valid
 );
 
@@ -46,6 +50,8 @@ module level_regs (
   logic [7:0]         gain_proportional_table [8];
   logic [1:0]         range_table [8];
   logic signed [10:0] offset_table [8];
+  logic [17:0]        drift_gain_table [8];
+  logic [25:0]        drift_mark_table [8];
   logic [7:0]         valid_bits;
   logic [1:0]         request_sync;
   logic               config_good;
@@ -95,6 +101,8 @@ module level_regs (
         gain_proportional_table[i] <= '0;
         range_table[i]             <= '0;
         offset_table[i]            <= '0;
+        drift_gain_table[i]        <= '0;
+        drift_mark_table[i]        <= '0;
       end
     end else begin
       if (store && store_fcw == fcw_table[write_level]) begin
@@ -104,6 +112,8 @@ module level_regs (
         gain_proportional_table[write_level] <= store_gain_proportional;
         range_table[write_level]             <= store_range;
         offset_table[write_level]            <= store_phase_offset;
+        drift_gain_table[write_level]        <= store_drift_gain;
+        drift_mark_table[write_level]        <= store_drift_mark;
         valid_bits[write_level]              <= 1'b1;
       end else if (invalidate)
         valid_bits[write_level] <= 1'b0;
@@ -120,6 +130,8 @@ module level_regs (
   assign gain_proportional = gain_proportional_table[read_level];
   assign range_code        = range_table[read_level];
   assign phase_offset      = offset_table[read_level];
+  assign drift_gain        = drift_gain_table[read_level];
+  assign drift_mark        = drift_mark_table[read_level];
   assign valid             = valid_bits[read_level];
 
 endmodule

@@ -15,7 +15,9 @@ module sequencer #(
   parameter int ALIGN_LIMIT = 48,        // offset steps before alignment gives up
   parameter int F_REF_KHZ = 250000,
   parameter int K_NOMINAL_KHZ = 2000,
-  parameter int UNIT_NOMINAL_KHZ = 1000
+  parameter int UNIT_NOMINAL_KHZ = 1000,
+  parameter int I_MIN = 0,               // integral code range, for a drift-carried word
+  parameter int I_MAX = 127
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -45,8 +47,12 @@ module sequencer #(
   input  logic [1:0]         stored_range,
   input  logic signed [10:0] stored_phase_offset,
   input  logic               stored_valid,
+  input  logic [17:0]        stored_drift_gain,
+  input  logic [25:0]        stored_drift_mark,
   output logic               store,
   output logic               invalidate,
+  output logic [17:0]        store_drift_gain,
+  output logic [25:0]        store_drift_mark,
 
   // MEASUREMENTS
   input  logic               word_invalid,
@@ -61,6 +67,7 @@ module sequencer #(
   output logic               lock_fill,
 
   // CODES AND LOOP
+  input  logic [18:0]        running_integral, // filter's integral word
   output logic               ring_en,
   output logic               bias_bypass,
   output logic [4:0]         band,
@@ -102,6 +109,14 @@ module sequencer #(
   localparam int BIAS_WRAPS = BIAS_LAST / 4096;
   localparam int BIAS_WRAP_BITS = (BIAS_WRAPS > 0) ? $clog2(BIAS_WRAPS + 1) : 1;
   localparam int RETRY_BITS = (RETRY_LIMIT > 0) ? $clog2(RETRY_LIMIT + 1) : 1;
+  // Ring drift D is kept in units of K_nominal / (64 f_ref 2^16) of the ring's frequency, so that a
+  // level's word moves by (D - its mark) FCW g_I / 2^16 word units. A word change goes back into D
+  // through the level's measured integral count, as Delta word count_change DRIFT_NUMERATOR / FCW / 2^16.
+  localparam longint DRIFT_NUMERATOR =
+    ((64'd1 << 32) * REFERENCE + 64'd2 * INTEGRAL_STEP * STEPS_256 * 64 * longint'(K_NOMINAL_KHZ) / 2)
+    / (64'd2 * INTEGRAL_STEP * STEPS_256 * 64 * longint'(K_NOMINAL_KHZ));
+  localparam int WORD_MIN = I_MIN * 4096;
+  localparam int WORD_MAX = I_MAX * 4096 + 4095;
 
   typedef enum logic [3:0] {
     HOLD, BIAS_WAIT, CODE_WAIT, COUNT, DIVIDE, CLOSE_WAIT, LOCK_WAIT,
@@ -167,6 +182,27 @@ module sequencer #(
   logic signed [11:0] offset_next;
 
   logic               override_good;
+
+  // drift carried between levels
+  logic signed [25:0] drift;            // D, wraps
+  logic [18:0]        reference_word;   // word the running level started from
+  logic [17:0]        level_drift_gain; // running level's word to D, 8 fractional bits
+  logic [17:0]        integral_change;  // count change of the last integral step count
+  logic [17:0]        drift_gain_new;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [41:0]        drift_gain_product;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic signed [19:0] word_change;
+  logic signed [39:0] drift_product;
+  logic signed [31:0] drift_step;
+  logic signed [25:0] drift_step_clamped;
+  logic signed [25:0] drift_since;
+  logic [11:0]        word_scale;       // FCW times g_I of the level being loaded
+  logic signed [38:0] carry_product;
+  logic signed [22:0] carry;
+  logic signed [23:0] carried_sum;
+  logic [18:0]        carried_word;
+  logic [18:0]        load_word;
 
   assign override_good = (override_fcw >= 4'd6) && (override_fcw <= 4'd12);
 
@@ -236,6 +272,31 @@ module sequencer #(
   assign offset_next     = later ? 12'(phase_offset) + 12'(align_step_next)
                                  : 12'(phase_offset) - 12'(align_step_next);
 
+  // DRIFT ARITHMETIC
+  // A level left in lock adds its word's move since its start to D. A level loaded from its codes
+  // takes the drift since its own store, so that a level not visited while the ring drifted starts
+  // near its new code rather than from a word the gear would hold for 32 cycles.
+  assign drift_gain_product = 42'(integral_change) * 42'(fcw_reciprocal(fcw));
+  assign drift_gain_new     = (drift_gain_product[41:16] > 26'h3ffff) ? 18'h3ffff : drift_gain_product[33:16];
+  assign word_change        = 20'(running_integral) - 20'(reference_word);
+  assign drift_product      = 40'(word_change) * 40'(signed'({1'b0, level_drift_gain}));
+  assign drift_step         = 32'((drift_product + 40'sd128) >>> 8);
+  assign drift_step_clamped = (drift_step > 32'sd33554431) ? 26'sd33554431
+                            : (drift_step < -32'sd33554431) ? -26'sd33554431 : 26'(drift_step);
+  assign drift_since        = drift - signed'(stored_drift_mark);
+  assign word_scale         = 12'(stored_fcw) * 12'(stored_gain_integral);
+  assign carry_product      = 39'(drift_since) * 39'(signed'({1'b0, word_scale}));
+  assign carry              = 23'((carry_product + 39'sd32768) >>> 16);
+  assign carried_sum        = 24'(signed'({1'b0, stored_integral})) + 24'(carry);
+  assign carried_word       = (carried_sum > 24'(WORD_MAX)) ? 19'(WORD_MAX)
+                            : (carried_sum < 24'(WORD_MIN)) ? 19'(WORD_MIN) : 19'(carried_sum);
+  // A carry under a quarter LSB is the spread of the written-back words (the fine window's cycle and the
+  // dither), not a drift, so the level loads its own word. Its reference still takes the carry, so
+  // that the drift is not counted again when the level writes back.
+  assign load_word          = (carry < 23'sd1024 && carry > -23'sd1024) ? stored_integral : carried_word;
+  assign store_drift_gain   = level_drift_gain;
+  assign store_drift_mark   = drift;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state             <= HOLD;
@@ -280,6 +341,10 @@ module sequencer #(
       later_previous    <= 1'b0;
       align_started     <= 1'b0;
       align_count       <= '0;
+      drift             <= '0;
+      reference_word    <= MID_WORD;
+      level_drift_gain  <= '0;
+      integral_change   <= '0;
     end else begin
       take          <= 1'b0;
       store         <= 1'b0;
@@ -355,11 +420,13 @@ module sequencer #(
                 count_high <= counter_total;
                 measure(band_register, MID_WORD - 19'(INTEGRAL_STEP * 4096), 4'd7, 2'd0, INTEGRAL_LOW);
               end
-              INTEGRAL_LOW:
+              INTEGRAL_LOW: begin
+                integral_change <= (count_change > 19'sd0) ? 18'(count_change) : 18'd0;
                 if (out_of_tuning)
                   give_up();
                 else
                   divide(1'b0);
+              end
               UNIT_FAST: begin
                 count_high <= counter_total;
                 measure(band_register, MID_WORD, 4'd14, range_register, UNIT_SLOW);
@@ -455,8 +522,10 @@ module sequencer #(
           end
 
         STORE: begin
-          store   <= 1'b1;
-          retries <= '0;
+          store            <= 1'b1;
+          reference_word   <= running_integral;
+          level_drift_gain <= drift_gain_new;
+          retries          <= '0;
           state   <= RUN;
           cycle   <= '0;
         end
@@ -477,6 +546,10 @@ module sequencer #(
           end else if (!override_enable && request_pending && hold_count == 3'd0) begin
             take  <= 1'b1;
             store <= lock_flag;
+            if (lock_flag) begin
+              drift          <= drift + drift_step_clamped;
+              reference_word <= running_integral;
+            end
             if (level != current_level || !stored_valid) begin
               current_level <= level;
               retries       <= '0;
@@ -492,7 +565,9 @@ module sequencer #(
           if (stored_valid) begin
             band_register     <= stored_band;
             range_register    <= stored_range;
-            word_register     <= stored_integral;
+            word_register     <= load_word;
+            reference_word    <= carried_word;
+            level_drift_gain  <= stored_drift_gain;
             gain_integral     <= stored_gain_integral;
             gain_proportional <= stored_gain_proportional;
             phase_offset      <= stored_phase_offset;
@@ -521,6 +596,19 @@ module sequencer #(
 
       endcase
     end
+
+  // DRIFT_NUMERATOR / FCW, 8 fractional bits
+  function automatic logic [23:0] fcw_reciprocal(input logic [3:0] value);
+    unique case (value)
+      4'd6:    return 24'((DRIFT_NUMERATOR * 256 + 3) / 6);
+      4'd7:    return 24'((DRIFT_NUMERATOR * 256 + 3) / 7);
+      4'd8:    return 24'((DRIFT_NUMERATOR * 256 + 4) / 8);
+      4'd9:    return 24'((DRIFT_NUMERATOR * 256 + 4) / 9);
+      4'd10:   return 24'((DRIFT_NUMERATOR * 256 + 5) / 10);
+      4'd11:   return 24'((DRIFT_NUMERATOR * 256 + 5) / 11);
+      default: return 24'((DRIFT_NUMERATOR * 256 + 6) / 12);
+    endcase
+  endfunction
 
   // Codes for one count, applied on this edge.
   task automatic measure(input logic [4:0] band_value, input logic [18:0] word_value,

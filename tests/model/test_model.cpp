@@ -23,11 +23,9 @@ int passed = 0;
 int failed = 0;
 int missed = 0;
 
-// These cases fail today. The first stands in signoff/pending under level_drift_stale, and the second in
-// the failure note on the ring step onto a flat band. Each prints as MISS without failing the suite, and
-// fails it once it passes, so the list is kept true.
-const std::set<std::string> listed = {"level not visited during a 0.5% drift, at 0.5 us",
-                                      "ring step of 8% onto a band held flat locks again"};
+// This case fails today, as the failure note on the ring step onto a flat band says. It prints as MISS
+// without failing the suite, and fails it once it passes, so the list is kept true.
+const std::set<std::string> listed = {"ring step of 8% onto a band held flat locks again"};
 
 std::set<std::string> ran;
 
@@ -407,6 +405,13 @@ void level_switching_cases() {
   check(result.drift_word_lsb > 2.0 && within(result.drift_revisit), "level revisited after a 0.5% drift, at 0.5 us",
         text("word moved %+.2f LSB, ", result.drift_word_lsb) + figures(result.drift_revisit));
   check(within(result.drift_stale), "level not visited during a 0.5% drift, at 0.5 us", figures(result.drift_stale));
+  check(within(result.drift_other), "level at another FCW not visited during a 0.5% drift, at 0.5 us",
+        figures(result.drift_other));
+  bool covered = true;
+  for (const LevelSwitch &item : {result.during_change, result.drift_stale, result.drift_revisit, result.drift_other})
+    covered = covered && std::fabs(item.frequency_error_pct) <= std::fabs(result.worst_frequency.frequency_error_pct)
+              && std::fabs(item.phase_error_ps) <= std::fabs(result.worst_phase.phase_error_ps);
+  check(covered, "relock worst takes the special cases too", figures(result.worst_frequency) + "; " + figures(result.worst_phase));
   check(result.lost_recalibrated && result.lost_locked && !result.lost_cal_fail && std::fabs(result.lost_frequency_pct) < 0.1,
         "ring step of 8% at a change recalibrates",
         text("band %.0f, locked again %.1f us after the request, ", result.lost_band, result.lost_lock_cycles / 250.0)

@@ -815,11 +815,39 @@ void fine_term_case() {
          format("%.0f edges with the fine window open in 4000, proportional code moved on %.0f", fine_edges, moved));
 }
 
-// WRITE-BACK
+// WRITE-BACK AND DRIFT CARRY
 // Levels 0 and 1 at FCW 12 and 6 are calibrated, then the ring slows by 0.5% over 12 us while level 0
-// runs and stays locked. Leaving level 0 in lock stores its running integral word, a visit to level 1
-// follows, and level 0 revisited must start from the stored running word, with f within 0.1% and |P|
-// within 2 steps 0.5 us after the request. A request for the running level changes nothing.
+// runs and stays locked. Leaving level 0 in lock stores its running integral word and carries its move
+// into the ring drift. Level 1, not visited during the drift, must start from its own word moved by that
+// drift through its FCW and g_I, and level 0 revisited from its stored running word, each with f within
+// 0.1% and |P| within 2 steps 0.5 us after the request. A request for the running level changes nothing.
+struct Switch {
+  unsigned loaded = 0;     // integral word on the first compared cycle
+  double frequency = 0.0;  // one cycle at 0.5 us
+  double mean = 0.0;       // mean of the 16 cycles after it
+  double worst = 0.0;      // |P| over those cycles, steps
+};
+
+Switch judged_switch(Pll &pll, int level) {
+  Switch result;
+  pll.core->level = level;
+  pll.core->level_request = 1;
+  while (!pll.core->level_ack && pll.cycle < 100000000) pll.tick();
+  long start = pll.cycle;
+  pll.core->level_request = 0;
+  while (pll.compared()) pll.tick();
+  while (!pll.compared()) pll.tick();
+  result.loaded = pll.core->integral;
+  while (pll.cycle < start + 125) pll.tick();
+  result.frequency = pll.frequency_error();
+  for (int k = 0; k < 16; ++k) {
+    pll.tick();
+    result.mean += pll.frequency_error() / 16;
+    result.worst = std::max(result.worst, std::fabs(pll.phase_error_steps()));
+  }
+  return result;
+}
+
 void write_back_case() {
   Dco dco;
   Pll pll(dco);
@@ -831,6 +859,7 @@ void write_back_case() {
   pll.run(300);
   auto &root = *pll.core->rootp;
   const unsigned calibrated = root.caiven_core__DOT__levels__DOT__integral_table[0];
+  const unsigned other_stored = root.caiven_core__DOT__levels__DOT__integral_table[1];
 
   bool drifted_lock = true;
   for (int k = 0; k < 4000; ++k) {
@@ -850,34 +879,29 @@ void write_back_case() {
   bool same_kept = pll.fcw() == 12 && pll.core->locked
                    && std::fabs(static_cast<double>(pll.core->integral) - before_same) < 4096.0;
 
-  ready = ready && pll.request(1) && pll.run_to_lock(20000);
+  Switch other = judged_switch(pll, 1);
+  ready = ready && pll.run_to_lock(20000);
   const unsigned stored = root.caiven_core__DOT__levels__DOT__integral_table[0];
   pll.run(1000);
+  Switch back = judged_switch(pll, 0);
 
-  pll.core->level = 0;
-  pll.core->level_request = 1;
-  while (!pll.core->level_ack && pll.cycle < 100000000) pll.tick();
-  long start = pll.cycle;
-  pll.core->level_request = 0;
-  while (pll.compared()) pll.tick();
-  while (!pll.compared()) pll.tick();
-  const unsigned loaded = pll.core->integral;
-  while (pll.cycle < start + 125) pll.tick();
-  double frequency = pll.frequency_error();
-  double worst = 0.0;
-  for (int k = 0; k < 16; ++k) {
-    pll.tick();
-    worst = std::max(worst, std::fabs(pll.phase_error_steps()));
-  }
   double moved_lsb = (static_cast<double>(stored) - calibrated) / 4096.0;
-  bool good = ready && drifted_lock && same_kept && loaded == stored && std::fabs(stored / 4096.0 - running) < 1.0
-              && moved_lsb > 2.0 && std::fabs(frequency) < 1e-3 && worst <= 2.0;
-  report(good, "level revisited after a 0.5% drift starts from its running word",
+  double other_lsb = (static_cast<double>(other.loaded) - other_stored) / 4096.0;
+  bool back_good = ready && drifted_lock && same_kept && std::fabs((static_cast<double>(back.loaded) - stored) / 4096.0) < 0.25
+                   && std::fabs(stored / 4096.0 - running) < 1.0 && moved_lsb > 2.0 && std::fabs(back.frequency) < 1e-3
+                   && back.worst <= 2.0;
+  report(back_good, "level revisited after a 0.5% drift starts from its running word",
          format("stored word moved %+.2f LSB from calibration (%.2f LSB off the running mean), ",
                 moved_lsb, stored / 4096.0 - running)
-             + (loaded == stored ? "the stored word loaded" : "another word loaded")
+             + format("loaded %+.3f LSB from it", (static_cast<double>(back.loaded) - stored) / 4096.0)
              + (same_kept ? ", same-level request kept the level" : ", same-level request changed it")
-             + format(", at 0.5 us f error %.4f%%, |P| %.2f steps", frequency * 100, worst));
+             + format(", at 0.5 us f error %.4f%% (%.4f%% over the next 16 cycles), |P| %.2f steps", back.frequency * 100,
+                      back.mean * 100, back.worst));
+  bool other_good = ready && other_lsb > 0.5 && std::fabs(other.frequency) < 1e-3 && other.worst <= 2.0;
+  report(other_good, "level at FCW 6 not visited during the drift starts from its word moved by it",
+         format("loaded %+.2f LSB from its stored word, at 0.5 us f error %.4f%% (%.4f%% over the next 16 cycles), ", other_lsb,
+                other.frequency * 100, other.mean * 100)
+             + format("|P| %.2f steps", other.worst));
 }
 
 // WATCHDOG
