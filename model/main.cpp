@@ -333,6 +333,7 @@ void levels_command(const Parameters &parameters, Options &options) {
   print("level_drift_word_lsb", result.drift_word_lsb);
   print_switch("level_drift_stale", result.drift_stale);
   print_switch("level_drift_revisit", result.drift_revisit);
+  print_switch("level_drift_other", result.drift_other);
   print("level_lost_recalibrated", result.lost_recalibrated ? 1 : 0);
   print("level_lost_band", result.lost_band);
   print("level_lost_band_tuned", result.lost_band_tuned ? 1 : 0);
@@ -364,8 +365,13 @@ void jitter_command(const Parameters &parameters, Options &options) {
   options.finish();
   if (path.empty()) throw std::runtime_error("sources=FILE is required");
   NoiseSources sources = read_noise_sources_file(path);
-  PhaseNoise result = phase_noise(parameters, sources, fcw);
   double carrier = fcw * parameters.reference_hz;
+
+  // Lock point: n0 phase at the fref_s rise, from the time to the next clk_out rise after a cold start
+  Wander held = phase_wander(parameters, fcw, 2000, 1000);
+  double lock_phase = (parameters.buffer_delay - held.mean_ps * 1e-12) * carrier;
+  lock_phase -= std::floor(lock_phase);
+  PhaseNoise result = phase_noise(parameters, sources, fcw, lock_phase);
   if (!spectrum.empty()) {
     FILE *stream = std::fopen(spectrum.c_str(), "w");
     if (!stream) throw std::runtime_error("can not write " + spectrum);
@@ -383,6 +389,12 @@ void jitter_command(const Parameters &parameters, Options &options) {
     std::fclose(stream);
   }
   for (const auto &item : result.jitter_s) print(("jitter_" + item.first + "_ps").c_str(), item.second * 1e12);
+  print("jitter_tdc_lock_phase", lock_phase);
+  print("jitter_tdc_lock_step_ps", result.tdc_lock_step_s * 1e12);
+  print("jitter_tdc_widest_step_ps", result.tdc_widest_step_s * 1e12);
+  print("jitter_tdc_narrowest_step_ps", result.tdc_narrowest_step_s * 1e12);
+  print("jitter_tdc_uniform_rms_ps", result.tdc_uniform_s * 1e12);
+  print("jitter_tdc_sample_rms_ps", result.tdc_rms_s * 1e12);
   print("unit_mhz", result.unit_hz / 1e6);
   print("integral_lsb_mhz", result.integral_lsb_hz / 1e6);
   print("supply_ppm_per_mv", sources.supply_hz_per_v / sources.carrier_hz * 1e6 * 1e-3);

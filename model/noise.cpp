@@ -1,5 +1,6 @@
 #include "noise.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <fstream>
@@ -89,7 +90,50 @@ double quantisation_density(double lsb_s, double reference_hz) {
   return lsb_s * lsb_s / 12.0 * 2.0 / reference_hz;
 }
 
-PhaseNoise phase_noise(const Parameters &parameters, const NoiseSources &sources, int fcw, int points) {
+TdcSteps tdc_steps(const Parameters &parameters, double hz) {
+  if (!(hz > 0.0) || !std::isfinite(hz)) throw std::invalid_argument("TDC steps need a ring frequency");
+  std::vector<double> flips;
+  for (int node = 0; node < kNodes; ++node) {
+    double rising = parameters.crossing_rising[node] - hz * parameters.sampler_rising[node];
+    double falling = parameters.crossing_falling[node] - hz * parameters.sampler_falling[node];
+    if (!std::isfinite(rising) || !std::isfinite(falling)) throw std::invalid_argument("a sampler crossing or decision is not a number");
+    flips.push_back(rising - std::floor(rising));
+    flips.push_back(falling - std::floor(falling));
+  }
+  std::sort(flips.begin(), flips.end());
+  TdcSteps steps;
+  steps.starts = flips;
+  for (std::size_t k = 0; k < flips.size(); ++k) {
+    double next = k + 1 < flips.size() ? flips[k + 1] : flips.front() + 1.0;
+    steps.widths_s.push_back((next - flips[k]) / hz);
+  }
+  return steps;
+}
+
+double step_width_at(const TdcSteps &steps, double phase) {
+  if (steps.starts.size() < 2 || steps.starts.size() != steps.widths_s.size() || !std::isfinite(phase))
+    throw std::invalid_argument("no TDC steps or no phase to look up");
+  double x = phase - std::floor(phase);
+  // Below the first start the phase is still in the last step, which wraps through zero.
+  std::size_t held = steps.starts.size() - 1;
+  for (std::size_t k = 0; k < steps.starts.size(); ++k)
+    if (steps.starts[k] <= x) held = k;
+  return steps.widths_s[held];
+}
+
+double step_variance(const std::vector<double> &widths_s) {
+  if (widths_s.size() < 2) throw std::invalid_argument("a TDC has two steps or more");
+  double cubes = 0.0, sum = 0.0;
+  for (double width : widths_s) {
+    if (!(width >= 0.0) || !std::isfinite(width)) throw std::invalid_argument("a TDC step width is negative or not a number");
+    cubes += width * width * width;
+    sum += width;
+  }
+  if (!(sum > 0.0)) throw std::invalid_argument("the TDC steps add up to nothing");
+  return cubes / (12.0 * sum);
+}
+
+PhaseNoise phase_noise(const Parameters &parameters, const NoiseSources &sources, int fcw, double lock_phase, int points) {
   if (points < 10) throw std::invalid_argument("too few frequency points");
   const double reference = parameters.reference_hz;
   const double carrier = fcw * reference;
@@ -106,7 +150,18 @@ PhaseNoise phase_noise(const Parameters &parameters, const NoiseSources &sources
   if (!(result.unit_hz > 0.0) || !(result.integral_lsb_hz > 0.0))
     throw std::runtime_error("the settled codes give no proportional unit or integral LSB");
 
-  const double tdc = quantisation_density(1.0 / carrier / 18.0, reference);
+  // TDC quantisation
+  // The steps come from the measured crossings and decision instants at the carrier. A phase spread
+  // over the cycle sees sum(w^3) / (12 sum(w)); a phase held in one step by a dither smaller than it sees
+  // that step's w^2 / 12. The ring's own noise and the fine window's slow cycle are a few ps, about a
+  // step, so neither holds alone and the larger is taken.
+  TdcSteps steps = tdc_steps(parameters, carrier);
+  result.tdc_uniform_s = std::sqrt(step_variance(steps.widths_s));
+  result.tdc_lock_step_s = step_width_at(steps, lock_phase);
+  result.tdc_widest_step_s = *std::max_element(steps.widths_s.begin(), steps.widths_s.end());
+  result.tdc_narrowest_step_s = *std::min_element(steps.widths_s.begin(), steps.widths_s.end());
+  result.tdc_rms_s = std::max(result.tdc_uniform_s, result.tdc_lock_step_s / std::sqrt(12.0));
+  const double tdc = 2.0 * result.tdc_rms_s * result.tdc_rms_s / reference;
   const double proportional = quantisation_density(result.unit_hz / (reference * carrier), reference);
   const double integral = quantisation_density(result.integral_lsb_hz / (reference * carrier), reference);
 

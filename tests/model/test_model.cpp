@@ -631,21 +631,23 @@ void band_search_start_phase() {
 // the closed loop against the hand figure of 1.2 ps. Frequency noise of S_f enters as S_f / (f0 2 pi f)^2.
 void phase_noise_sum() {
   Parameters parameters = nominal_parameters();
+  parameters.sampler_rising.fill(8e-12);
+  parameters.sampler_falling.fill(8e-12);
   std::string base = "carrier_hz 3e9\nring_white 1e-21\nring_flicker 0\nsupply_hz_per_v -1e9\n";
   std::istringstream plain(base);
-  PhaseNoise one = phase_noise(parameters, read_noise_sources(plain), 12);
+  PhaseNoise one = phase_noise(parameters, read_noise_sources(plain), 12, 0.5);
   double free_ring = 1e-21 / std::pow(2.0 * M_PI * one.hz.back(), 2);
   check(std::fabs(one.spectra["ring_white"].back() / free_ring - 1.0) < 0.1, "ring white noise above the loop bandwidth",
         text("%.3f of the free ring", one.spectra["ring_white"].back() / free_ring));
   std::istringstream doubled("carrier_hz 3e9\nring_white 2e-21\nring_flicker 0\nsupply_hz_per_v -1e9\n");
-  PhaseNoise two = phase_noise(parameters, read_noise_sources(doubled), 12);
+  PhaseNoise two = phase_noise(parameters, read_noise_sources(doubled), 12, 0.5);
   check(std::fabs(two.jitter_s["ring_white"] / one.jitter_s["ring_white"] - std::sqrt(2.0)) < 1e-6, "twice the white noise, sqrt(2) the jitter");
   check(one.jitter_s["tdc"] > 0.9e-12 && one.jitter_s["tdc"] < 1.5e-12, "TDC quantisation near 1.2 ps",
         text("%.3f ps", one.jitter_s["tdc"] * 1e12));
   check(one.without_flicker_s == one.total_s, "no flicker, the same total");
 
   std::istringstream fm(base + "fm vbp 1e5 4e6\nfm vbp 1e8 4e6\n");
-  PhaseNoise bias = phase_noise(parameters, read_noise_sources(fm), 12);
+  PhaseNoise bias = phase_noise(parameters, read_noise_sources(fm), 12, 0.5);
   double expected = 4e6 / std::pow(3e9 * 2.0 * M_PI * bias.hz.back(), 2);
   check(std::fabs(bias.spectra["vbp"].back() / expected - 1.0) < 0.1, "frequency noise to delay noise",
         text("%.3f of S_f / (f0 w)^2", bias.spectra["vbp"].back() / expected));
@@ -658,6 +660,63 @@ void phase_noise_sum() {
   check(throws([&] { read_noise_sources(garbled); }), "a garbled fm line fails");
   std::istringstream falling(base + "fm vbp 1e6 1\nfm vbp 1e5 1\n");
   check(throws([&] { read_noise_sources(falling); }), "fm frequencies that fall fail");
+}
+
+// TDC STEPS
+// The nominal samplers decide 4 ps after a rising crossing and 12 ps after a falling one, so at 3.0 GHz the
+// steps alternate T/18 - 8 ps and T/18 + 8 ps (10.52 and 26.52 ps). Spread over the cycle the error is
+// sum(w^3) / (12 sum(w)), 6.68 ps rms; held in the wide step it is 26.52 / sqrt(12), 7.66 ps.
+void tdc_step_widths() {
+  const double step = 1.0 / 3e9 / 18.0;
+  Parameters parameters = nominal_parameters();
+  TdcSteps steps = tdc_steps(parameters, 3e9);
+  double widest = *std::max_element(steps.widths_s.begin(), steps.widths_s.end());
+  double narrowest = *std::min_element(steps.widths_s.begin(), steps.widths_s.end());
+  check(steps.widths_s.size() == 18 && std::fabs(widest - step - 8e-12) < 0.05e-12 && std::fabs(narrowest - step + 8e-12) < 0.05e-12,
+        "TDC steps of 4 and 12 ps decisions at 3.0 GHz", text("%.0f steps, ", steps.widths_s.size())
+            + text("%.2f to %.2f ps", narrowest * 1e12, widest * 1e12));
+  double hand = std::sqrt((std::pow(step - 8e-12, 3) + std::pow(step + 8e-12, 3)) / (12.0 * 2.0 * step));
+  check(std::fabs(std::sqrt(step_variance(steps.widths_s)) / hand - 1.0) < 1e-3, "uneven steps spread over the cycle",
+        text("%.3f ps rms against %.3f", std::sqrt(step_variance(steps.widths_s)) * 1e12, hand * 1e12));
+
+  double forward = std::sqrt(step_variance({8e-12, 29e-12}));
+  double backward = std::sqrt(step_variance({29e-12, 8e-12}));
+  check(std::fabs(forward - 7.489e-12) < 0.005e-12 && forward == backward, "steps of 8 and 29 ps in both orders",
+        text("%.3f and %.3f ps rms", forward * 1e12, backward * 1e12));
+  check(std::fabs(step_variance({18e-12, 18e-12, 18e-12}) - 27e-24) < 1e-30, "even steps give w^2 / 12");
+
+  TdcSteps two{{0.2, 0.6}, {10e-12, 30e-12}};
+  TdcSteps swapped{{0.2, 0.6}, {30e-12, 10e-12}};
+  check(step_width_at(two, 0.3) == 10e-12 && step_width_at(two, 0.7) == 30e-12 && step_width_at(two, 0.1) == 30e-12
+            && step_width_at(two, 1.3) == 10e-12 && step_width_at(swapped, 0.3) == 30e-12 && step_width_at(swapped, 0.1) == 10e-12,
+        "step holding a phase, across the wrap and with the widths swapped");
+
+  std::istringstream plain("carrier_hz 3e9\nring_white 1e-21\nring_flicker 0\nsupply_hz_per_v -1e9\n");
+  NoiseSources sources = read_noise_sources(plain);
+  std::size_t wide = std::max_element(steps.widths_s.begin(), steps.widths_s.end()) - steps.widths_s.begin();
+  std::size_t narrow = std::min_element(steps.widths_s.begin(), steps.widths_s.end()) - steps.widths_s.begin();
+  double middle_wide = steps.starts[wide] + 0.5 * steps.widths_s[wide] * 3e9;
+  double middle_narrow = steps.starts[narrow] + 0.5 * steps.widths_s[narrow] * 3e9;
+  PhaseNoise held = phase_noise(parameters, sources, 12, middle_wide);
+  PhaseNoise spread = phase_noise(parameters, sources, 12, middle_narrow);
+  Parameters even = nominal_parameters();
+  even.sampler_rising.fill(8e-12);
+  even.sampler_falling.fill(8e-12);
+  PhaseNoise plain_steps = phase_noise(even, sources, 12, 0.5);
+  double ratio_held = held.jitter_s["tdc"] / plain_steps.jitter_s["tdc"];
+  double ratio_spread = spread.jitter_s["tdc"] / plain_steps.jitter_s["tdc"];
+  check(std::fabs(ratio_held - (step + 8e-12) / step) < 1e-3 && std::fabs(ratio_spread - hand / (step / std::sqrt(12.0))) < 1e-3,
+        "TDC share from the lock point's step or the spread, whichever is larger",
+        text("%.3f and %.3f times the even steps' share", ratio_held, ratio_spread));
+
+  check(throws([] { step_variance({}); }) && throws([] { step_variance({-1e-12, 20e-12}); })
+            && throws([] { step_variance({std::nan(""), 20e-12}); }) && throws([] { step_variance({0.0, 0.0}); }),
+        "no, negative, garbled or empty steps fail");
+  Parameters garbled = nominal_parameters();
+  garbled.sampler_falling[3] = std::nan("");
+  check(throws([&] { tdc_steps(garbled, 3e9); }) && throws([&] { tdc_steps(parameters, 0.0); })
+            && throws([&] { step_width_at(TdcSteps{{0.1}, {1e-12, 2e-12}}, 0.2); }),
+        "a garbled decision, no frequency or unmatched steps fail");
 }
 
 int main() {
@@ -683,9 +742,10 @@ int main() {
   level_switching_cases();
   level_step_flat_band();
   phase_noise_sum();
+  tdc_step_widths();
   for (const std::string &name : listed)
     if (!ran.count(name)) check(false, name + ": listed as a miss but did not run");
-  std::printf("%d listed misses (signoff/pending: level_drift_stale; doc/failures/level_step_flat_band.md)\n", missed);
+  std::printf("%d listed misses (doc/failures/level_step_flat_band.md)\n", missed);
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;
 }
