@@ -20,7 +20,7 @@ and its log states that these are estimates of the model fed by schematic block 
 | Bias (vbp) | .noise of bias_mirror with both weight_dac, bypass open, loaded by the ring's gates | vbp noise from 100 kHz to 100 MHz, times df/dvbp of the bench's two ring runs |
 | Weight DACs | the same run, vw_int and vw_main | each weight's noise, times df/dvw from two ring runs with the weight moved by ±5 mV |
 | Supply | two ring runs at vdd ± 5 mV | stated as a sensitivity, no supply noise is assumed |
-| TDC quantisation | | a step of T/18, uniform, once a reference cycle |
+| TDC quantisation | the model's sampler crossings and decision instants (doc/model.md) | the step widths at the carrier and the step that holds the lock point, once a reference cycle |
 | Proportional dither | | one unit of the settled range, uniform over one unit each reference cycle |
 | Integral dither | | one integral LSB at the settled code, the same way |
 
@@ -61,6 +61,27 @@ latency (model/analysis.cpp, the transfer that the z-domain unit test checks), a
 ring passes 1 − H, and TDC quantisation passes H. A first-order sigma-delta shapes its error e by
 1 − z⁻¹ in frequency, so the phase it leaves is e itself times the step's phase over one reference
 cycle: U/(f_ref f0) for the proportional unit U, and the same with the integral LSB.
+
+### TDC steps
+
+Sampler i flips where the n0 phase at the fref_s rise equals its crossing less f0 times its decision
+instant for that crossing. The 18 flips of the parameter file, taken at the carrier, bound 18 steps
+of unequal width w_i, because the samplers decide later after a falling crossing than after a rising
+one. At ss on the scaled ring they decide 8.2 and 18.5 ps after the crossing, so the steps alternate
+about 8 and 29 ps.
+
+For a phase spread evenly over the cycle the error of one sample has the variance
+Σw_i³/(12 Σw_i). A phase held inside one step by a dither smaller than that step sees w²/12 of the
+step that holds it. The loop holds the phase at its lock point, but the ring's own noise (several ps
+rms) and the slow cycle of the fine window move it over about a step, so neither case holds alone. We
+take the larger of the two. The lock point is the n0 phase at the fref_s rise after a cold start at
+FCW 12 in the noiseless model, from the mean time to the next clk_out rise over 1000 cycles and the
+buffer delay. The bench prints the lock step, the widest and narrowest steps, the spread figure and
+the figure taken (jitter_tdc_lock_step_ps, jitter_tdc_widest_step_ps, jitter_tdc_narrowest_step_ps,
+jitter_tdc_uniform_rms_ps and jitter_tdc_sample_rms_ps).
+
+The steps are those of the samplers without mismatch, since the model bench has no mismatch runs.
+The tdc bench's worst seed widens a step further (below).
 
 ## Assumptions
 
@@ -189,3 +210,35 @@ second change and 1357 s after it, against its 900 s, where the first ring took 
 run left in its folder into doc/phase_noise_CORNER.png. doc/phase_noise_ss.png is generated so from the
 model bench run at ss of acbacd1 (`signoff sim`, schematic block runs, model, static out_buffer), whose
 jitter_ps is 4.53 ps (4.28 ps without the ring's flicker), in 1,254 CPU s.
+
+## Measured TDC steps
+
+Up to commit 7002b45 the estimate took the TDC quantisation as even steps of T/18, 1.17 ps at every
+corner in the tables above. With the steps taken from the crossings and decision instants (TDC steps,
+above) the bench gave the figures below (`signoff sim signoff/caiven.toml model --corner tt,ss,ff` at
+917e0a0, estimates of the model fed by the schematic block runs of each corner). The other sources
+are those of the scaled ring.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps, ring flicker bound included (ps rms) | 2.97 | 4.71 | 2.45 |
+| jitter_without_flicker_ps (ps rms) | 2.85 | 4.46 | 2.37 |
+| TDC quantisation share (ps) | 1.83 | 1.73 | 1.84 |
+| Step holding the lock point (ps) | 29.0 | 27.3 | 29.2 |
+| Widest and narrowest step (ps) | 33.6, 5.7 | 33.4, 6.7 | 33.1, 5.7 |
+| Error of one sample, spread over the cycle and taken (ps rms) | 8.28, 8.37 | 7.88, 7.89 | 8.20, 8.43 |
+| Ring devices, thermal and flicker bound (ps) | 1.60, 0.84 | 3.52, 1.50 | 0.99, 0.59 |
+| Integral and proportional dither (ps) | 1.14, 0.50 | 1.33, 1.18 | 0.84, 0.29 |
+| Weight DAC vw_int, bias vbp (ps) | 0.65, 0.48 | 1.06, 0.51 | 0.36, 0.57 |
+| CPU of the jitter part, of the whole bench (s) | 112, 490 | 112, 512 | 122, 605 |
+
+The lock point sits in a wide step at every corner, and the spread figure is within 3% of the lock
+step's, so the choice between them moves the share little here. The TDC share is 1.5 to 1.6 times the
+even-step figure, and the ss total rose from 4.53 ps (acbacd1) to 4.71 ps. The 5 ps row is met at
+every corner, and the 4 ps stretch row is missed at ss by 0.71 ps.
+
+These are the steps without mismatch. The tdc bench's worst seed at ss (seed 5, DNL 0.922, CI run of
+ece42a6) would, if that figure is its widest step, give a step of 1.922 T/18, about 35.4 ps. Taken as
+the lock step it gives 10.2 ps rms a sample, a TDC share of about 2.24 ps and an ss total of about
+4.92 ps, still inside 5 ps by 0.08 ps. The model bench can not run that seed without the tdc bench's
+mismatch runs (about 490 CPU s a corner).

@@ -150,7 +150,13 @@ During those 32 updates the integral word is held at the stored one, and the pro
 
 When a request is taken in RUN with the level in lock, the level's codes are stored as they run before the next level is loaded, so a level revisited after a drift of the ring starts from its own running integral word and phase offset. The store lands on the edge after the request is taken, at the old level through `write_level`, while SELECT reads the new one. A level left out of lock, for example within the gear of a change, keeps the codes it had. A request for the level that is running is only acknowledged, since SELECT would read the codes from before that store (doc/failures/level_write_back.md).
 
-Write-back does not help a level that was not visited during the drift. Its word is as old as its last visit, and after a drift of 0.5% such a level can land 150 ps off at 0.5 µs (doc/failures/level_drift_stale.md).
+Write-back alone does not help a level that was not visited during the drift, whose word is as old as its last visit. The sequencer therefore keeps the ring's drift D, a fraction of its frequency, and every store marks the level with the D of that moment. A level left in lock adds the move of its running word since its start to D, through its own measured integral step: ΔD = Δword · K/f, where K/f is the count change of the 32-LSB step of its calibration over 32 and over the count of FCW · 4608 that 256 cycles give. A level loaded from its codes takes the drift since its mark, Δword = (D - mark) · f/K, with f/K = FCW · g_I · f_ref/K_nominal. Its start, for the next write-back, is that carried word. A carry under a quarter LSB is the spread of the written-back words (the fine window's cycle and the dither), so the level then loads its own stored word and only its start takes the carry. A drift at one level therefore reaches every other level at the same fraction of its frequency (doc/failures/level_drift_stale.md).
+
+| Drift register | Width | Format |
+|---|---|---|
+| D | 26, wraps | K_nominal/(64 · f_ref · 2^16) of f a unit, ±6.4% in all |
+| word to D gain of the running level | 18 | count change · 2^24 f_ref/(32 · 4608 · 64 · K_nominal · FCW) (222.2/FCW a count), 8 fractional bits |
+| start word of the running level | 19 | as the integral word |
 
 A new FCW written to the level that is running takes effect at the next request of that level, which then calibrates.
 
@@ -232,6 +238,8 @@ The integral increment is r · g_I · P · f_ref/(18·K_nominal) LSB, which is 0
 | g_P | 8 | 0 | STORE |
 | range code | 2 | 0 | STORE |
 | phase offset | 11 | 0 | STORE |
+| drift gain | 18 | 0 | STORE, from the calibration's integral count |
+| drift mark | 26 | 0 | STORE, D at the store |
 | valid | 1 | 0 | set by STORE, cleared by a new FCW or by loss of lock |
 
 STORE keeps the codes only if the level's FCW did not change while they were found.
@@ -337,7 +345,8 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 | request during a level change | a request for level 0 made while level 5 is calibrated is acknowledged only after level 5 has locked, then served from stored codes |
 | one invalid word in a locked run | |P| no larger than before it, still locked, no recalibration |
 | fine phase term | over 4000 locked cycles at FCW 12, the dithered proportional code is zero after every edge with the fine window open (at least 400 such edges) |
-| level revisited after a drift | levels 0 and 1 at FCW 12 and 6; the ring slows by 0.5% over 12 µs at level 0 and stays locked; a request for level 0 itself keeps the level; after a visit to level 1, level 0 loads the word it was left with, which lies more than 2 LSB from its calibration word and within 1 LSB of its running mean, and at 0.5 µs f is within 0.1% and |P| within 2 steps |
+| level revisited after a drift | levels 0 and 1 at FCW 12 and 6; the ring slows by 0.5% over 12 µs at level 0 and stays locked; a request for level 0 itself keeps the level; after a visit to level 1, level 0 loads the word it was left with within a quarter LSB, which lies more than 2 LSB from its calibration word and within 1 LSB of its running mean, and at 0.5 µs f is within 0.1% and |P| within 2 steps |
+| level not visited during a drift | in the same run, level 1 (FCW 6) loads its stored word moved by more than half an LSB, and at 0.5 µs f is within 0.1% and |P| within 2 steps |
 | three invalid words | loss of lock, recalibration, lock again |
 | reference phase step of 8 steps | loss of lock, recalibration, lock again |
 | frequency drift of 10 kHz a cycle | the integral word clamps, loss of lock, recalibration, lock with f within 0.1% |
@@ -347,7 +356,7 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 
 The first compared P is whole TDC steps less the fraction of the level's offset, so a phase within one step can read up to one step and that fraction. The case uses a buffer delay of 10 ps. A delay fixed in time makes a change from FCW 6 to 12 move the ring by delay · 1.5 GHz · 18 steps (0.27 step at 10 ps, 0.81 at 30 ps) whatever the logic does. The six sampler skews (0 to 15 steps) put some changes within three steps of the e wrap, where the count slips. A copy of phase_detector.sv without the priming at the FCW switch fails every change, with a first compared P of 18 to 235 steps (rotate 0, the logic of commit 724eb32).
 
-The cold start at FCW 6 with range x9 (rotate 0) fails on the frequency of the one reference cycle taken after lock, 0.1138% (commit 7397c04), and is a listed miss. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB, and which case lands on such a cycle moves with any change of the logic. Before the write-back and the fine term's kick the misses were FCW 6 to 12 and 12 to 6 at both rotations, 0.1163% and -0.1019% (commit 2aeaeb6), and those now pass.
+The cold start at FCW 6 with range x9 (rotate 0) fails on the frequency of the one reference cycle taken after lock, 0.1138% (commit 7397c04), and is a listed miss. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB, and which case lands on such a cycle moves with any change of the logic. Before the write-back and the fine term's kick the misses were FCW 6 to 12 and 12 to 6 at both rotations, 0.1163% and -0.1019% (commit 2aeaeb6), and those now pass. With the drift carry the revisited level of the drift case reads 0.1025% on that cycle at both rotations and -0.0009% and -0.0089% as the mean of the next 16, with its stored word loaded exactly, and it is listed as well (commit 2513dfa).
 
 Both new cases fail on the logic of 95c11c3: the proportional code moved on 2,132 of 3,927 edges with the window open, and the revisited level loaded its calibration word, 3.93 LSB off, and read 0.43% and |P| of 5.06 steps at 0.5 µs (rotate 0).
 

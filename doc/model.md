@@ -138,7 +138,7 @@ is a file written by the model bench, or `nominal`.
 | settle | fcw, band, integral, gain_i, gain_p, range, offset, phase (0), cycles (160) | locked (over the last 32 cycles), lock_cycle, released_cycle, integral (mean over the last 32 cycles), mean_phase_steps, worst_phase_steps, from a start in the acquisition gear |
 | levels | starts (16), drift (-0.005), step (-0.08) | the level-switching figures below, and every switch on stderr |
 | trace | from, to, before (20), after (200) | CSV of one change from FCW `from` to `to`, cycle by cycle: time from the request, clk_out frequency over the cycle, time from fref_s to the next clk_out rise, P and I |
-| jitter | fcw, sources (noise file of the model bench), spectrum (CSV to write) | jitter_ps, jitter_without_flicker_ps and the share of each source, unit_mhz, integral_lsb_mhz, supply_ppm_per_mv (doc/jitter.md) |
+| jitter | fcw, sources (noise file of the model bench), spectrum (CSV to write) | jitter_ps, jitter_without_flicker_ps and the share of each source, the TDC steps and lock point, unit_mhz, integral_lsb_mhz, supply_ppm_per_mv (doc/jitter.md) |
 
 Bandwidth and peaking are taken after a cold start, so the trims are the calibration's own. The
 reference is phase modulated one tone at a time (every 250 kHz to 10 MHz, then every 1 MHz to 40 MHz),
@@ -270,20 +270,28 @@ The special cases run once, after the pairs of the first start:
 |---|---|---|
 | request during a change | level 0 is requested, and as soon as its handshake ends level 3 is requested, while level 0 runs its acquisition gear | cycles to the second acknowledge, and the switch judged from the second request |
 | level without stored codes | level 2 is written again with its own FCW, which clears its codes, and then requested | time from the request to lock through calibration, and the frequency over the next 16 cycles |
-| drift | level 6 runs while the ring slows by `drift` (0.5%) over 12 us and then 4 us more, and must stay locked; then level 7 (the same FCW, codes from before the drift) and, 2000 cycles later, level 6 again | how far the running word moved, and both switches |
+| drift | level 6 runs while the ring slows by `drift` (0.5%) over 12 us and then 4 us more, and must stay locked; then level 7 (the same FCW, codes from before the drift), 2000 cycles later level 6 again, and 2000 cycles after that level 1 (FCW 7, codes from before the drift) | how far the running word moved, and the three switches |
 | ring step at a change | the ring slows by `step` more (8%) at the request for level 0, beyond the reach of its stored codes | whether the level went through calibration (a 256-cycle count at I = 80) and on which band, whether that band has tuning points beyond mid code, whether it locked again or ended in `cal_fail`, and once locked the time to lock and the frequency after it |
 
 A drift is applied to the ring's frequency through the model's disturbance term, which stands for a
-slow change of supply or temperature. The change from level 6 to 7 reads a stale level. The change back
-reads the level that was left in lock after the drift and wrote back its running word (the logic note).
+slow change of supply or temperature. The changes from level 6 to 7 and later to 1 read levels that
+were not visited during the drift, whose words the drift carry of the logic moves by the drift that
+level 6 wrote back. The change back to 6 reads the level that was left in lock after the drift and wrote
+back its running word (the logic note).
 
-On the committed ss parameter file (model at 7397c04, 13.2 s of CPU) the worst of the 896 switches is
-0.0181% (FCW 10 to 9) and 19.1 ps (FCW 6 to 9), and every switch is within 0.1% by 120 ns. The request
-during a change is acknowledged after 4 cycles and reads -0.0096% and 17.1 ps. The level without codes
-locks 12.2 us after its request. The drift moved the running word by 4.37 LSB. The stale level then
-read +0.058% and -149.2 ps at 0.5 us, and the return to the drifted level +17.3 ps
+The relock rows are the worst of every judged switch: the ordered pairs of every start, the request
+during a change and the three switches of the drift case. Up to commit 7002b45 they were the worst of
+the pairs alone.
+
+On the committed ss parameter file (model at 917e0a0, 5.2 s of CPU) the worst of the 896 pair switches
+is -0.0182% (FCW 12 to 9) and +19.1 ps (FCW 6 to 9), and every switch is within 0.1% by 120 ns. The
+request during a change is acknowledged after 4 cycles and reads -0.0096% and 17.1 ps. The level without
+codes locks 12.2 us after its request. The drift moved the running word by 4.37 LSB. The level at the
+same FCW not visited during it then read -0.0005% and +17.4 ps at 0.5 us, the return to the drifted
+level -0.0011% and +17.3 ps, and the level at FCW 7 -0.0007% and +24.0 ps, which is the worst phase of
+the run. At 7397c04, without the drift carry, the stale level read +0.058% and -149.2 ps
 (doc/failures/level_drift_stale.md). The ring step of 8% sent the level through calibration, and it
-locked again 21.8 us after the request.
+locked again 20.7 us after the request.
 
 On cores at EDGE_ROTATE 3 and 4, the bench's rotations at tt and ss, the same file stopped in the setup
 with no lock at level 4 until the phase detector took count slips out at any e
@@ -306,8 +314,8 @@ proportional path pulls it in within about 60 ns, with the integral word held th
 `python3 benches/run.py model --corner CORNER` (signoff bench `model`) runs the block runs above with at
 most two ngspice at once, writes model_parameters.txt in its folder and then runs the model. It prints
 bandwidth_mhz and peaking_db once at FCW 6 and once at FCW 12, start_phase_failures and
-start_phase_worst_steps over both FCWs, relock_freq_error_pct and relock_phase_error_ps (the worst pair
-of `levels`, as magnitudes), the level-switching figures that name their case (level_switches, the
+start_phase_worst_steps over both FCWs, relock_freq_error_pct and relock_phase_error_ps (the worst judged
+switch of `levels`, as magnitudes), the level-switching figures that name their case (level_switches, the
 worst pair's FCWs, level_slowest_settle_ns, the request during a change, the level without codes, the
 drift and the ring step, with level_lost_lock_us only when the level locked again), cold_start_locked (1 only if the cold starts at FCW 6 and 12 both lock),
 ring_reruns and cpu_seconds. Up to commit 53d8099 the relock rows were the worse of `relock` from 6 to
@@ -317,6 +325,33 @@ jitter_block_cpu_seconds (doc/jitter.md).
 
 The sweep and the `step` command start from `settled`: the band nearest mid code, g_I = K_nominal/K at
 the settled code, the range whose unit is nearest 1 MHz, and g_P = U_nominal/U.
+
+With the drift carry of the logic and the relock rows over every judged switch, we ran the bench at
+commit 917e0a0 at every corner (`signoff sim signoff/caiven.toml model --corner tt,ss,ff -j 3`,
+schematic block runs, model). The pair figures come from `levels` on the run's own parameter files and
+cores.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| EDGE_ROTATE of the core | 3 | 4 | 3 |
+| bandwidth_mhz, FCW 6 / 12 | 4.09 / 4.12 | 4.15 / 3.91 | 3.12 / 4.13 |
+| peaking_db, FCW 6 / 12 | 0.23 / 0.61 | 0.21 / 0.71 | 0.41 / 0.53 |
+| worst pair, frequency (%) and phase (ps) | 0.0142, 3.8 | 0.0139, 2.5 | 0.0165, 2.7 |
+| request during a change (%, ps) | -0.0065, -1.0 | 0.0013, 0.2 | 0.0006, -0.9 |
+| drift: running word moved (LSB) | 5.00 | 3.10 | 6.90 |
+| drift: level at the same FCW not visited (%, ps) | 0.0020, -2.4 | 0.0119, 1.3 | -0.0042, -1.4 |
+| drift: level revisited (%, ps) | 0.0011, -1.9 | -0.0065, 0.6 | 0.0004, -1.1 |
+| drift: level at FCW 7 not visited (%, ps) | 0.0100, 69.7 | -0.0186, -8.9 | -0.0721, -215.7 |
+| relock_freq_error_pct, relock_phase_error_ps (printed) | 0.0148, 69.7 | 0.0186, 8.9 | 0.0721, 215.7 |
+| cold_start_locked, start_phase_failures, start_phase_worst_steps | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 |
+| ring_reruns, cpu_seconds | 0, 490 | 2, 512 | 0, 605 |
+
+The relock_phase row is missed at tt and ff on the level at FCW 7, and met by every pair. At tt the carry
+moved that level's word by 5.6 LSB where it settled 8.6 LSB from its store, because the carry takes K
+from the calibration's count at mid code while the level runs at codes 75 to 84, and the model holds
+that band piecewise linear through I = 0, 64 and 127. At ff the level's stored word was 121.9, and the
+drift needed about 7 LSB more than the band holds, so the carried word stopped at I = 127, the level
+lost lock and calibrated again onto another band (doc/failures/level_drift_stale.md).
 
 We ran the bench at commit 1e168bf at every corner (`signoff sim`, schematic block runs, model), with
 the alignment path's instant, the retime instant searched half a period before fref_s and the core at
@@ -470,8 +505,13 @@ of no depth fails).
 
 The phase-noise sum is checked on a ring of white delay noise alone (its free spectrum W/(2πf)² above
 the loop's bandwidth, and twice W giving √2 in jitter), the TDC quantisation of T/18 at 3.0 GHz through
-the loop (1.17 ps, against the hand figure of 1.2), frequency noise turned into delay noise as
-S_f/(f0 2πf)², and noise files with a negative, missing, garbled or falling line. tests/model/test_isf.py
+the loop (1.17 ps, against the hand figure of 1.2, with even decisions of 8 ps), frequency noise turned into delay noise as
+S_f/(f0 2πf)², and noise files with a negative, missing, garbled or falling line. The TDC steps are
+checked on the nominal decisions of 4 and 12 ps at 3.0 GHz (steps of 10.52 and 26.52 ps, 6.68 ps rms
+spread over the cycle), on steps of 8 and 29 ps in both orders (7.49 ps rms) and on even steps (w²/12).
+The step that holds a phase is found across the wrap and with the widths swapped, the TDC share follows
+the wide step with the lock point in it and the spread figure with the lock point in the narrow one,
+and no, negative, garbled or empty steps, a garbled decision and no frequency fail. tests/model/test_isf.py
 checks the ISF fit on edge trains with known kicks of either sign, a wrong period guess and a transient
 inside the excluded span, with kicks or edges out of order and too few edges failing, the crossing and
 phase helpers, the split of white and flicker noise (and the two densities swapped), and the cycle grid.
@@ -497,10 +537,12 @@ is off, so the answer is 48 cycles (192 ns, within 4 ns). A step of 10 cycles mu
 sooner, a clock off to the end must read one period past the span, and no clock or a span shorter than
 a window must fail. The walk through the pairs must take 56 steps over 56 distinct ordered pairs and
 end where it began, and a walk of one level must fail. The level-switching run on the nominal figures
-from one start must keep every pair, the request during a change and the drifted level revisited
-within 0.1% and 30 ps at 0.5 us, lock the level without codes, and recalibrate after the ring step.
-The level not visited during the drift reads +0.36% and -23.7 ps there and is a listed miss
-(signoff/pending level_drift_stale).
+from one start must keep every pair, the request during a change, the drifted level revisited and
+both levels not visited during the drift within 0.1% and 30 ps at 0.5 us, take the relock rows over
+those cases too, lock the level without codes, and recalibrate after the ring step. The level at the
+same FCW not visited during the drift reads +0.0047% and +8.6 ps there and the one at FCW 7 -0.0052%
+and +9.5 ps (commit 2513dfa). Without the drift carry the first read +0.36% and -23.7 ps and was a
+listed miss.
 
 The wander case runs `wander` at FCW 12 on the ss parameter case, which must stay under 3 ps rms. It read
 4.82 ps rms with the fine term on the integral word alone and reads 1.58 ps with the one-cycle kick of

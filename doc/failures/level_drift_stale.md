@@ -1,19 +1,47 @@
 # Stale codes of a level not visited during a drift
 
-Write-back keeps the codes of the level that ran during a drift of the ring. Every other level still
-holds the word of its own last visit. In the model's level-switching run the ring slows by 0.5% over
-12 us while level 6 (FCW 12) runs, and the run then changes to level 7, also at FCW 12, whose word is
-from before the drift. On the committed ss parameter file the running word moved 4.37 LSB, and the
-change to level 7 read +0.058% and -149.2 ps at 0.5 us. The return to level 6 from its written-back word
-read -0.001% and +17.3 ps (`caiven_model levels`, model at 7397c04). On the nominal figures the stale
-level read +0.36% and -23.7 ps, with the frequency outside 0.1% until about 500 ns.
+Write-back keeps the codes of the level that ran during a drift of the ring. Every other level held
+the word of its own last visit. In the model's level-switching run the ring slows by 0.5% over 12 us
+while level 6 (FCW 12) runs, and the run then changes to level 7, also at FCW 12, whose word is from
+before the drift. On the committed ss parameter file the running word moved 4.37 LSB, and the change to
+level 7 read +0.058% and -149.2 ps at 0.5 us (`caiven_model levels`, model at 7397c04). On the nominal
+figures it read +0.36% and -23.7 ps, with the frequency outside 0.1% until about 500 ns. The model
+bench printed 0.154% and 99.6 ps at tt, 0.047% and 97.7 ps at ss and 0.433% at ff (CI run of 7002b45),
+while its relock rows took the worst of the plain switches alone and read 0.016% and 2 to 4 ps.
 
 The cause is that the integral word is held at the stored one for the 32 updates of the gear, and only
 the proportional path pulls against the 0.5% while the phase runs off. The integral path then takes
 the rest with its own time constant of about 110 cycles.
 
-This is not fixed. One way is to carry the drift of the level that is left over to the others when its
-word is written back, scaled by each level's FCW and g_I, since a drift of the ring moves every level by
-about the same fraction of its frequency. Another is to let the integral path run through the gear when
-the stored word is older than a bound. Either needs its own review. The case stays in the model test as a
-listed miss (signoff/pending level_drift_stale).
+We fixed it by carrying the drift into every level (the logic note, Level changes). The sequencer keeps
+the ring's drift D as a fraction of its frequency. A level left in lock adds its word's move since its
+start to D, through its own integral step as its calibration measured it, and a level loaded from its
+codes takes the drift since its own store through its FCW and g_I. Loading the stored word of a level
+not visited since is then close to what that level would have written back. The integral word is still
+held through the gear, so the plain switches keep their figures.
+
+A carry of every write-back at first moved the plain switches too. In the Verilator sequencer test the
+written-back words spread by up to 0.03 LSB about their start with no drift at all, from the fine
+window's cycle and the dither, and the change from FCW 11 to 12 then read 0.1163% on its one cycle at
+0.5 us against -0.0115%. A carry under a quarter LSB is now left out of the loaded word but kept in the
+level's start, so a drift below it is neither loaded nor counted twice. The drift revisit of that test
+still reads 0.1025% on its one cycle with the stored word loaded exactly, against -0.0009% as the mean
+of the next 16 cycles, which is the single-cycle reading of signoff/pending sequencer_cycle_frequency.
+
+With the carry (model at 2513dfa) the nominal figures read +0.0047% and +8.6 ps for the level at the
+same FCW and -0.0052% and +9.5 ps for a level at FCW 7, and the committed ss file -0.0005% and +17.4 ps
+and -0.0007% and +24.0 ps. The relock rows now take every judged switch, the drift case's included.
+
+In the model bench at 917e0a0 the level at the same FCW reads 2.4, 1.3 and 1.4 ps at tt, ss and ff, but
+the change to the level at FCW 7 misses the 30 ps row at two corners. At tt it reads 69.7 ps: the carry
+moved its word by 5.6 LSB where the level settled 8.6 LSB from its store. The carry takes each level's
+K from the calibration's count at mid code (I = 48 to 80), while that level runs at codes 75 to 84 of a
+band that the model holds piecewise linear through I = 0, 64 and 127, so its local K is well below the
+secant. At ff it reads 215.7 ps: the level's stored word was 121.9 and the drift needed about 7 LSB
+more, beyond the band's last code, so the word stopped at I = 127, the level lost lock and calibrated
+again onto another band. Letting the integral path run through the gear after a carried load brought
+tt to 57.9 ps and left ff unchanged (trial, not kept).
+
+The remaining miss needs K at the level's own code (for example a count of ±16 LSB about the locked
+code at the end of the calibration) and a band change, or headroom in the band choice, for a carried
+word beyond the codes.
