@@ -158,6 +158,10 @@ Write-back alone does not help a level that was not visited during the drift, wh
 | word to D gain of the running level | 18 | count change · 2^24 f_ref/(32 · 4608 · 64 · K_nominal · FCW) (222.2/FCW a count), 8 fractional bits |
 | start word of the running level | 19 | as the integral word |
 
+The carry's registers and its three multipliers take caiven_core from about 10,800 to 17,900 gates in
+ABC's map onto the kit's SS RVT libraries (yosys synth -flatten, abc -D 4000, no wires), and its longest
+path from 6.26 to 6.20 ns in the same estimate (commits 7002b45 and 73f0f4e), so the carry does not lengthen it.
+
 A new FCW written to the level that is running takes effect at the next request of that level, which then calibrates.
 
 Loss of lock in RUN clears the level's valid bit and calibrates the level again from band search. In an override start loss of lock only clears `locked`, and requests are not taken.
