@@ -28,7 +28,9 @@ measure-test: build/bin/caiven_measure build/bin/measure_test
 	cat build/test/loop_figures.out; \
 	python3 tests/wire/test_wire_table.py > build/test/wire_table.out 2>&1 || status=1; \
 	cat build/test/wire_table.out; \
+	python3 tests/measure/test_flow_reports.py > build/test/flow_reports.out 2>&1 || status=1; \
+	cat build/test/flow_reports.out; \
 	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
-	     END { if (n < 4) f += 4 - n; print p " passed, " f " failed" }' build/test/measure.out build/test/spicerun.out \
-	    build/test/loop_figures.out build/test/wire_table.out; \
+	     END { if (n < 5) f += 5 - n; print p " passed, " f " failed" }' build/test/measure.out build/test/spicerun.out \
+	    build/test/loop_figures.out build/test/wire_table.out build/test/flow_reports.out; \
 	exit $$status
