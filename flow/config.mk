@@ -26,7 +26,7 @@ export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.60
 
 # REPAIR
-# Setup repair after the clock tree and after global routing took about 25 CPU minutes and moved the worst
+# Setup repair after the clock tree and after global routing took about 20 CPU minutes and moved the worst
 # path by 0.03 ns of its 4.5 ns overrun, so setup is repaired at floorplan and placement only. The tree gets
 # hold repair alone, with margin for the routes.
 export HOLD_SLACK_MARGIN       = 40

@@ -5,13 +5,14 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-# Routing layers of the kit's GDS map (layer, datatype 0) and their colours.
-METALS = [("M1", 19, 0x3060ff), ("M2", 20, 0xff4040), ("M3", 30, 0x30c030), ("M4", 40, 0xe0a000),
-          ("M5", 50, 0xc040c0), ("M6", 60, 0x00b0b0), ("M7", 70, 0x808080)]
+# Routing layers of the kit's GDS map (layer, datatype 0) and their colours, lowest first. M1 holds the
+# cells' own wiring and is left out.
+METALS = [("M2", 20, 0x4a7fd0), ("M3", 30, 0x55b055), ("M4", 40, 0xe8a030),
+          ("M5", 50, 0xc05090), ("M6", 60, 0x40b8b8), ("M7", 70, 0x909090)]
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="PNG of a routed GDS, metals only.")
+    parser = argparse.ArgumentParser(description="PNG of a routed GDS, routing metals only.")
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--size", type=int, default=640, help="pixels a side")
@@ -38,7 +39,6 @@ def main(arguments=None):
         properties.fill_color = colour
         properties.frame_color = colour
         properties.dither_pattern = 0
-        properties.transparent = True
         view.insert_layer(view.end_layers(), properties)
 
     view.max_hier()

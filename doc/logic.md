@@ -69,7 +69,7 @@ in TDC steps. With a = 0.072 and r = a^2/8 its closed loop has a -3 dB bandwidth
 
 The gains enter the filter as g_I and g_P times their coefficients, registered, so a new gain takes effect one cycle after it changes. That cycle always falls within the cycles the loop ignores after a code change.
 
-The datapath does not meet 250 MHz yet. ABC's estimate of the longest path at the kit's SS RVT library is 6.9 ns against the 2 ns of the half cycle (yosys synth and abc map without wires, commit 32ad20e), and the item stands in signoff/pending as logic_timing.
+The datapath does not meet 250 MHz yet. ABC's estimate of the longest path at the kit's SS RVT library is 6.9 ns against the 2 ns of the half cycle (yosys synth and abc map without wires, commit 32ad20e), and the item stands in signoff/pending as logic_timing. Routed by the stock flow on LVT cells, the logic has a worst setup slack of -4.261 ns at the slow corner and -1.210 ns at the fast one (flow bench at e3ebbb6, doc/flow.md).
 
 A code chosen by the sequencer on edge D passes one register (the filter's integral word, or the applied band, range and loads) and the output registers, so it reaches the DCO on edge D + 2, the same latency as the loop. After any change of codes the loop and the counts ignore the latency plus one cycle:
 
