@@ -534,7 +534,9 @@ each names the pending row that holds it.
      - blocks flow_setup_slack
      - A bare retime on the falling edge, the decoded and measured phases registered, P saturated
        before an 8-bit gain multiply, the integral path one cycle later.
-     - Not built yet (signoff/pending logic_timing and flow_setup_slack).
+     - Flow bench, the stock ASAP7 flow on lvt cells (doc/flow.md): routed with no violation and hold
+       met, setup -4.261 ns at the slow corner and -1.210 ns at fast (signoff sim at e3ebbb6, routed
+       layout). The restructuring is not built yet (signoff/pending flow_setup_slack).
    * - A6
      - tdc_dnl reads 0.996 LSB at tt (seed 8). The sampler's common-mode lag is the largest share
        (about ±0.51 LSB), and two failure notes described sampler fixes that the product's
@@ -585,3 +587,13 @@ below has its repair and the test or run that covers it.
        beside the 4.53 ps estimate, and a 0.47 mV step that loses lock (signoff/pending
        supply_sensitivity). Band coverage over the supply range waits for the crossings
        (signoff/pending corner_crossings).
+   * - A13
+     - The jitter estimate took the TDC quantisation as uniform over T/18, while at ss the sampler
+       decisions make steps of about 8 and 29 ps.
+     - jitter
+     - The quantisation from the step widths that the model's sampler crossings and decision instants
+       give at the lock point, the larger of w_lock^2/12 and sum(w^3)/(12 sum(w)).
+     - Model test of the step widths (known steps, both orders, garbled input). Model bench: TDC share
+       1.83, 1.73 and 1.84 ps, jitter 2.97, 4.71 and 2.45 ps at tt, ss and ff (signoff sim at 917e0a0,
+       estimate of the model fed by schematic block runs). The steps carry no mismatch; the widest
+       step of the tdc bench's worst seed at ss would give about 4.92 ps (doc/jitter.md).
