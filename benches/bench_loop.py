@@ -31,7 +31,11 @@ RETIME_LEAD = 6e-12             # a ckv fall up to this long before fref_s still
 RESET_RELEASE = loop_deck.EARLY_RESET
 RELEASE_CYCLE = loop_deck.RING_RELEASE_CYCLE
 SEED_CYCLE = RELEASE_CYCLE + 4
-LOCKED_SAMPLES = 8              # samples in lock from the seed's on
+LOCKED_SAMPLES = 11             # samples in lock from the seed's on
+# The ring runs on the preset's integer code until the seed's codes arrive, which the fifth sample from the
+# seed's on is the first to show (model at every corner), so the static phase error is judged after them.
+OPEN_SAMPLES = 5
+DRIFT_BOUND = 3e-12             # judged samples: mean of the second half less the first, at most
 STEP_SAMPLES = 10               # samples from the reference phase step on
 STEP_STEPS = 5.0
 COUNT_TOLERANCE = 1.5           # steps of P against the reference step
@@ -232,44 +236,55 @@ def model_parameters(context, found, instants):
 
 
 def band_run_timing(found):
-    """Buffer delay, fref_s to clk_ref, and the ring's start from ring_en_b, all from the band run."""
+    """Buffer delay and fref_s to clk_ref, from the band run."""
     data = found["data"]
-    hold = loop_deck.HOLD_END
-    first = hold + loop_deck.RING_START
-    last = first + loop_deck.MEASURE
-    buffer = measure("phase", data, "xtop.n0", "clk_out", "mid", f"{first:g}", f"{last:g}")
+    first = loop_deck.HOLD_END + loop_deck.RELEASE_SETTLE
+    buffer = measure("phase", data, "xtop.n0", "clk_out", "mid", f"{first:g}", f"{first + loop_deck.MEASURE:g}")
     early = loop_deck.REFERENCE_DELAY + 0.5e-9
     reference = rises(data, "fref_s", 0, early)
     clock = rises(data, "clk_ref", 0, early)
-    release = rises(data, "ring_en_b", hold - 0.1e-9, hold + 0.2e-9, "fall")
-    if len(reference) != 1 or len(clock) != 1 or len(release) != 1:
-        raise BenchError("the band run shows no single first fref_s rise, clk_ref rise or ring release")
-
-    # The ring's start, as the time its steady rises extrapolate back to
-    ring = rises(data, "xtop.n0", release[0], last)
-    period = 1 / found["first_hz"]
-    steady = [(index, time) for index, time in enumerate(ring) if time >= first]
-    if len(steady) < 4:
-        raise BenchError("the band run has too few ring cycles after the start")
-    origin = sum(time - index * period for index, time in steady) / len(steady)
-    found.update(buffer_s=buffer["phase_signed_s"], clock_s=max(clock[0] - reference[0], 0.0),
-                 fref_s0=reference[0], clk_ref0=clock[0], start_s=origin - release[0])
-    note(f"band run: buffer {found['buffer_s'] * 1e12:.1f} ps, clk_ref {(clock[0] - reference[0]) * 1e12:+.1f} ps "
-         f"from fref_s, first ring rise {found['start_s'] * 1e12:.1f} ps after ring_en_b")
+    if len(reference) != 1 or len(clock) != 1:
+        raise BenchError("the band run shows no single first fref_s or clk_ref rise")
+    found.update(buffer_s=buffer["phase_signed_s"], clock_s=max(clock[0] - reference[0], 0.0))
+    note(f"band run: buffer {found['buffer_s'] * 1e12:.1f} ps, clk_ref {(clock[0] - reference[0]) * 1e12:+.1f} ps from fref_s")
 
 
-def placement(found, integral, target):
-    """Reference shift from edge RELEASE_CYCLE + 1 on that puts a clk_out rise target (s) after the seed's
-    fref_s rise.
+# START OF THE TRANSISTOR RUN
+# The deck starts where the model's own override start, from the cold start's codes and offset, holds clk_out
+# nearest the cold start's lock point once the seed's codes drive the ring. The ring runs on the preset's
+# integer code until then, so that start lies a few picoseconds a cycle away from the lock point.
 
-    The ring runs from its release to the seed at the integer part of the preset word with the centre
-    loads, and its start delay scales with its period from the band run's start at the middle code."""
-    period = 1 / loop_deck.fitted(found["points"], math.floor(integral))
-    since = lambda cycle: loop_deck.reference_edge(cycle) - loop_deck.reference_edge(0)
-    release = found["clk_ref0"] + since(RELEASE_CYCLE) + loop_deck.BRIDGE_DELAY
-    origin = release + found["start_s"] * period * found["first_hz"]
-    reference = found["fref_s0"] + since(FIRST_SAMPLE)
-    return (origin + found["buffer_s"] - reference - target) % period
+def phases_after(fref, clk_out, period):
+    """Time from each fref_s rise to the next clk_out rise (s), taken within half a period of zero."""
+    phases = []
+    for reference in fref:
+        following = next((time for time in clk_out if time >= reference), None)
+        if following is None:
+            raise BenchError("a run has no clk_out rise after a compared fref_s rise")
+        error = following - reference
+        phases.append(error - period if error > period / 2 else error)
+    return phases
+
+
+def wrapped(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def best_start(trials, lock_point, period):
+    """Index of the trial whose samples in lock after the open ones stay nearest lock_point (rms)."""
+    if not trials or any(len(trial) <= OPEN_SAMPLES for trial in trials):
+        raise BenchError("the model's start trials hold no sample after the open ones")
+    scores = [sum(wrapped(phase - lock_point, period) ** 2 for phase in trial[OPEN_SAMPLES:]) for trial in trials]
+    return min(range(len(trials)), key=scores.__getitem__)
+
+
+def placement(rises, fref, target, period):
+    """Shift of the reference from edge RELEASE_CYCLE + 1 on that puts a clk_out rise target after the fref_s
+    rise of the first sample, from the clk_out rises and that fref_s rise of a run without the shift."""
+    following = [time for time in rises if time >= fref + target]
+    if not following or following[0] - fref - target >= period * 1.05:
+        raise BenchError("the run before the seed shows no clk_out rise within a period after the planned one")
+    return following[0] - fref - target
 
 
 # STEP RESPONSE AGREEMENT
@@ -325,28 +340,28 @@ def main(context):
                    PHASE_OFFSET=round(aligned["offset_steps"] * OFFSET_UNITS_PER_STEP),
                    TRACKING=1)
 
-    # PLACEMENT AND RUN
-    target = aligned["override_phase_ps"] * 1e-12
-    shift = placement(found, aligned["integral"], target)
-    note(f"reference shifted by {shift * 1e12:.1f} ps from edge {RELEASE_CYCLE + 1} on, for clk_out "
-         f"{target * 1e12:+.1f} ps after the seed's fref_s rise")
+    # START FROM THE MODEL
     held = loop_deck.setting(found["word"], math.floor(aligned["integral"]))
     logic, mask = loop_deck.held_logic(context, presets, held)
     start_bias = loop_deck.held_state(context, "held_loop", held, bias)
+    start = dict(fcw=FCW, band=found["band"], integral=presets["INTEGRAL_PRESET"] / 4096, range=0,
+                 offset=aligned["offset_steps"], tracking=1, **gains)
+    offset = model_offset(context, parameters, start)
+    lock_point = aligned["override_phase_ps"] * 1e-12
+    trials = [model_samples(context, parameters, start, offset, index / 4)[0][:LOCKED_SAMPLES] for index in range(72)]
+    planned = trials[best_start(trials, lock_point, 1 / TARGET_HZ)]
+    note("model start: clk_out after fref_s " + " ".join(f"{phase * 1e12:+.1f}" for phase in planned)
+         + f" ps over the samples in lock, for the override start's lock point {lock_point * 1e12:+.2f} ps")
+    rises_before, fref_first = run_before_seed(context, logic, mask, start_bias, max_step)
+    shift = placement(rises_before, fref_first, planned[0], 1 / TARGET_HZ)
+    note(f"reference shifted by {shift * 1e12:.1f} ps from edge {RELEASE_CYCLE + 1} on, for clk_out "
+         f"{planned[0] * 1e12:+.1f} ps after the seed's fref_s rise")
+
+    # TRANSISTOR RUN
     edge = lambda cycle: loop_deck.reference_edge(cycle, STEP_STEPS * step_s, STEP_EDGE, shift, RELEASE_CYCLE + 1)
     stop = edge(LAST_SAMPLE + 1) + loop_deck.REFERENCE_PERIOD / 2 + 0.3e-9
     signals = ["ref_in", "fref_s", "clk_out", "clk_ref", "xtop.n0", "ring_en_b", "locked"] + [f"p{bit}" for bit in range(14)]
-    body = "\n".join([
-        loop_deck.source_lines(STEP_STEPS * step_s, LAST_SAMPLE + 4 - loop_deck.CLOSE_CYCLES, STEP_EDGE, shift,
-                               RELEASE_CYCLE + 1, RESET_RELEASE),
-        loop_deck.analog_top_lines(),
-        loop_deck.initial_lines(context, start_bias),
-        loop_deck.logic_lines(logic, mask=mask),
-        # KLU takes 17% less CPU than the default solver on this deck (24 ns at tt, same iteration count).
-        ".option klu",
-        f".tran 2p {stop:g} 0 {max_step:g} uic",
-        loop_deck.write_lines(signals),
-    ])
+    body = loop_body(context, logic, mask, start_bias, max_step, stop, STEP_STEPS * step_s, shift, signals)
     deck = context.write_deck("loop", body, include=loop_deck.INCLUDES)
     run = context.run_ngspice(deck, minutes=60)
     data = str(context.path("loop.txt"))
@@ -354,32 +369,29 @@ def main(context):
     note(f"transistor run: {devices} devices, {run.cpu_seconds:.0f} s CPU")
 
     phases, words = judge_run(data, edge)
-    static = phases[:LOCKED_SAMPLES]
     in_lock = words[:LOCKED_SAMPLES]
     jump = words[LOCKED_SAMPLES] - words[LOCKED_SAMPLES - 1]
     pulled = words[-1] - words[LOCKED_SAMPLES]
     count_right = abs(jump + STEP_STEPS) <= COUNT_TOLERANCE
     correction_right = pulled >= 1.0 and abs(words[-1]) < abs(words[LOCKED_SAMPLES])
     in_window = max(abs(word) for word in in_lock) <= LOCK_WINDOW
-    half = LOCKED_SAMPLES // 2
-    drift = sum(static[half:]) / (LOCKED_SAMPLES - half) - sum(static[:half]) / half
+    static, drift = settled_phase(phases)
     note("P after each sample: " + " ".join(f"{word:+.2f}" for word in words))
     note("clk_out after fref_s: " + " ".join(f"{phase * 1e12:+.1f}" for phase in phases) + " ps")
-    note(f"in lock: |P| worst {max(abs(word) for word in in_lock):.3f} steps, mean phase of the second half less the "
-         f"first {drift * 1e12:+.2f} ps; step: P moved {jump:+.2f} steps against {-STEP_STEPS:+.1f}, then "
-         f"{pulled:+.2f} steps over {STEP_SAMPLES - 1} cycles")
+    note(f"in lock: |P| worst {max(abs(word) for word in in_lock):.3f} steps; first sample {phases[0] * 1e12:+.1f} ps "
+         f"against {planned[0] * 1e12:+.1f} planned; samples {OPEN_SAMPLES + 1} to {LOCKED_SAMPLES} mean "
+         f"{static * 1e12:+.2f} ps, drift {drift * 1e12:+.2f} ps; step: P moved {jump:+.2f} steps against "
+         f"{-STEP_STEPS:+.1f}, then {pulled:+.2f} steps over {STEP_SAMPLES - 1} cycles")
 
     # MODEL FROM THE SAME START
-    start = dict(fcw=FCW, band=found["band"], integral=presets["INTEGRAL_PRESET"] / 4096, range=0,
-                 offset=aligned["offset_steps"], tracking=1, **gains)
-    model, model_seed = model_phases(context, parameters, start, data, edge, step_s)
+    model, model_seed = model_phases(context, parameters, start, offset, phases[0])
     note("model clk_out after fref_s: " + " ".join(f"{phase * 1e12:+.1f}" for phase in model)
          + f" ps; P at the seed {model_seed:+.2f} steps in the model, {words[0]:+.2f} on transistors")
 
     emit("locked", 1 if in_window and count_right and correction_right else 0)
-    emit("phase_error_ps", abs(sum(static) / len(static)) * 1e12)
     emit("model_error_pct", agreement(phases, model, LOCKED_SAMPLES - 1, STEP_STEPS * step_s))
     emit("lock_drift_ps", abs(drift) * 1e12)
+    emit("start_miss_ps", abs(phases[0] - planned[0]) * 1e12)
     emit("cold_lock_cycle", aligned["lock_cycle"])
     emit("model_phase_ps", aligned["phase_ps"])
     emit("lock_worst_steps", max(abs(word) for word in in_lock))
@@ -389,6 +401,54 @@ def main(context):
     emit("loop_cpu_seconds", run.cpu_seconds)
     emit("model_build_cpu_seconds", build_cpu)
     emit("cpu_seconds", context.cpu_seconds)
+    # A deck that still moves leaves no static phase error to judge.
+    if abs(drift) > DRIFT_BOUND:
+        raise BenchError(f"clk_out moved {drift * 1e12:+.2f} ps between the halves of samples {OPEN_SAMPLES + 1} to "
+                         f"{LOCKED_SAMPLES} in lock, over the {DRIFT_BOUND * 1e12:.0f} ps bound")
+    emit("phase_error_ps", abs(static) * 1e12)
+
+
+def settled_phase(phases):
+    """Mean clk_out after fref_s over the judged samples in lock, those after the open ones, and their drift:
+    the mean of the second half less that of the first (s)."""
+    judged = phases[OPEN_SAMPLES:LOCKED_SAMPLES]
+    if len(phases) < LOCKED_SAMPLES or len(judged) < 4:
+        raise BenchError(f"{len(phases)} samples hold too few in lock after the {OPEN_SAMPLES} open ones")
+    half = len(judged) // 2
+    drift = sum(judged[-half:]) / half - sum(judged[:half]) / half
+    return sum(judged) / len(judged), drift
+
+
+def loop_body(context, logic, mask, start_bias, max_step, stop, step, shift, signals, name="loop.txt"):
+    """The transistor deck from the held state, with the reference shifted from edge RELEASE_CYCLE + 1 on and
+    stepped on STEP_EDGE."""
+    return "\n".join([
+        loop_deck.source_lines(step, LAST_SAMPLE + 4 - loop_deck.CLOSE_CYCLES, STEP_EDGE, shift,
+                               RELEASE_CYCLE + 1, RESET_RELEASE),
+        loop_deck.analog_top_lines(),
+        loop_deck.initial_lines(context, start_bias),
+        loop_deck.logic_lines(logic, mask=mask),
+        # KLU takes 17% less CPU than the default solver on this deck (24 ns at tt, same iteration count).
+        ".option klu",
+        f".tran 2p {stop:g} 0 {max_step:g} uic",
+        loop_deck.write_lines(signals, name),
+    ])
+
+
+def run_before_seed(context, logic, mask, start_bias, max_step):
+    """clk_out rises around the first sample and that sample's fref_s rise (s), from the transistor deck
+    without the shift up to just after it. The ring runs on the preset's codes there, as in the loop run."""
+    fref = loop_deck.reference_edge(FIRST_SAMPLE)
+    stop = fref + 0.7e-9
+    body = loop_body(context, logic, mask, start_bias, max_step, stop, 0.0, 0.0, ["fref_s", "clk_out", "ring_en_b"],
+                     "before_seed.txt")
+    run = context.run_ngspice(context.write_deck("before_seed", body, include=loop_deck.INCLUDES), minutes=20)
+    note(f"run before the seed: {run.cpu_seconds:.0f} s CPU")
+    data = str(context.path("before_seed.txt"))
+    reference = rises(data, "fref_s", fref - 0.2e-9, fref + 0.2e-9)
+    if len(reference) != 1:
+        raise BenchError("the run before the seed shows no single fref_s rise at the first sample")
+    return rises(data, "clk_out", fref - 0.5e-9, stop), reference[0]
 
 
 def judge_run(data, edge):
@@ -419,27 +479,31 @@ def judge_run(data, edge):
     return phases, [found[f"word_{k + 1}"] for k in range(count)]
 
 
-def model_phases(context, parameters, start, data, edge, step_s):
-    """clk_out after fref_s from the model, started from the transistor run's state with its ring phase at
-    the first fref_s rise after the release, with the same step on the same rise, and the model's P at
-    the seed."""
-    first = RELEASE_CYCLE + 1
-    placed = measure("phase-cycles", data, "fref_s", "clk_out", "mid", f"{edge(first) - 0.2e-9:g}", f"{edge(first) + 0.2e-9:g}")
-    if placed["cycles"] != 1:
-        raise BenchError("no clk_out rise around the first fref_s rise after the release")
-    period = 1 / TARGET_HZ
-    phase_steps = 18 * (placed["error_1"] % period) / period
+def model_offset(context, parameters, start):
+    """The model's cycle of the first fref_s rise after the release, less the deck's."""
     arguments = [f"{name}={value}" for name, value in start.items() if name != "tracking"]
-    released = bench_model.run_model(context, parameters, "settle", *arguments, f"phase={phase_steps:.4f}", "cycles=64")
-    offset = int(released["released_cycle"]) - first
-    fref, clk_out, steps = bench_model.step_response(context, parameters, start, f"{phase_steps:.4f}", STEP_STEPS,
+    released = bench_model.run_model(context, parameters, "settle", *arguments, "phase=0", "cycles=64")
+    return int(released["released_cycle"]) - (RELEASE_CYCLE + 1)
+
+
+def model_samples(context, parameters, start, offset, phase_steps, step_steps=0.0):
+    """clk_out after fref_s at every sample from the seed's to the last (s) and P at the seed, from the model
+    with clk_out phase_steps after the first fref_s rise after the release and the deck's reference step."""
+    fref, clk_out, steps = bench_model.step_response(context, parameters, start, f"{phase_steps:.4f}", step_steps,
                                                      STEP_EDGE + offset, LAST_SAMPLE + offset + 2)
-    phases = []
-    for cycle in range(FIRST_SAMPLE, LAST_SAMPLE + 1):
-        reference = fref[cycle + offset]
-        following = min((time for time in clk_out if time >= reference), default=None)
-        if following is None:
-            raise BenchError("the model run has no clk_out rise after a compared fref_s rise")
-        error = following - reference
-        phases.append(error - period if error > period / 2 else error)
-    return phases, steps[SEED_CYCLE + offset]
+    if len(fref) <= LAST_SAMPLE + offset:
+        raise BenchError("the model run ends before the last sample")
+    samples = fref[FIRST_SAMPLE + offset:LAST_SAMPLE + offset + 1]
+    return phases_after(samples, clk_out, 1 / TARGET_HZ), steps[SEED_CYCLE + offset]
+
+
+def model_phases(context, parameters, start, offset, first):
+    """clk_out after fref_s from the model, started from the transistor run's state with clk_out first after
+    the fref_s rise of the first sample, with the same step on the same rise, and the model's P at the seed.
+
+    The ring runs open on the preset's code up to that sample, so the phase at the release follows from a
+    run placed at zero."""
+    period = 1 / TARGET_HZ
+    probe, _ = model_samples(context, parameters, start, offset, 0.0)
+    phase_steps = 18 * ((first - probe[0]) % period) / period
+    return model_samples(context, parameters, start, offset, phase_steps, STEP_STEPS)

@@ -637,6 +637,9 @@ def step_response(context, parameters, start, phase_steps, step_steps, step_cycl
     arguments = [f"{name}={value}" for name, value in start.items()]
     arguments += [f"phase={phase_steps}", f"step={step_steps}", f"step_cycle={step_cycle}", f"cycles={cycles}"]
     done = subprocess.run([str(MODEL), str(parameters), "step", *arguments], capture_output=True, text=True)
+    cpu = re.findall(r"caiven_model: ([\d.]+) s CPU", done.stderr)
+    if cpu:
+        context._add_cpu(float(cpu[-1]))
     if done.returncode != 0:
         raise BenchError(f"caiven_model step failed: {done.stderr.strip()[-300:]}")
     fref, clk_out, phase_error = [], [], []

@@ -349,6 +349,11 @@ BRIDGE_DELAY = 21e-12           # clk_ref rise to ring_en_b's midpoint through t
 RELEASE_EDGE = 20e-12           # bridge edge
 HOLD_END = REFERENCE_DELAY + RING_RELEASE_CYCLE * REFERENCE_PERIOD + CLOCK_LAG + BRIDGE_DELAY - RELEASE_EDGE / 2
 RING_START = 1e-9               # ring start transient before the first measured cycle
+# The ring speeds up by about 0.15% over the first three reference cycles after its release (transistor run
+# at ss), so the first setting of the loop bench's open-loop runs is measured from 9 ns on, where the loop
+# run's ring stands before the seed, and the proportional unit after it is not read against a ring that is
+# still speeding up.
+RELEASE_SETTLE = 9e-9
 LOAD_SETTLE = 0.5e-9            # proportional loads switched alone
 CODE_SETTLE = 2.5e-9            # the weights' tail after a step of 40 codes
 WIDE_SETTLE = 3e-9              # and after 80 codes
@@ -437,7 +442,8 @@ def settled_band(context, target_hz, guess, max_step, bias):
         if not 0 <= band <= 31:
             raise BenchError(f"no band reaches {target_hz / 1e9:.3f} GHz")
         word = band_word(context, band)
-        settings = [setting(word, middle), setting(word, middle, CENTRE_UNITS + UNIT_STEP, LOAD_SETTLE),
+        settings = [setting(word, middle, settle=RELEASE_SETTLE),
+                    setting(word, middle, CENTRE_UNITS + UNIT_STEP, LOAD_SETTLE),
                     setting(word, low, settle=CODE_SETTLE), setting(word, high, settle=WIDE_SETTLE)]
         state = held_state(context, f"held{band}", settings[0], bias)
         signals = ("clk_out", "xtop.n0", "fref_s", "clk_ref", "ring_en_b")
@@ -486,7 +492,8 @@ def refine_near_target(context, found, max_step, bias):
     """found with its points extended by the code nearest its integral code and the codes either side."""
     centre = round(found["integral"])
     codes = (centre - 1, centre, centre + 1)
-    settings = [setting(found["word"], codes[0])] + [setting(found["word"], code, settle=NEAR_SETTLE) for code in codes[1:]]
+    settings = [setting(found["word"], codes[0], settle=RELEASE_SETTLE)]
+    settings += [setting(found["word"], code, settle=NEAR_SETTLE) for code in codes[1:]]
     state = held_state(context, f"held_near{found['band']}", settings[0], bias)
     frequencies, _, _ = open_loop(context, f"near{found['band']}", settings, max_step, state)
     note(f"band {found['band']} near the target: " + ", ".join(

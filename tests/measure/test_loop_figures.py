@@ -52,6 +52,51 @@ raises(lambda: bench_loop.agreement(model[:-1], model, 7, STEP), "responses of u
 raises(lambda: bench_loop.agreement(model, model, 17, STEP), "no sample after the step")
 raises(lambda: bench_loop.agreement(model, response(10e-12, [0.0] * 10), 7, STEP), "a model that does not correct")
 
+# JUDGED SAMPLES IN LOCK
+# Open samples ramp 8 ps a cycle towards the lock point at -3 ps, and the judged ones hold it.
+OPEN = bench_loop.OPEN_SAMPLES
+JUDGED = bench_loop.LOCKED_SAMPLES - OPEN
+ramp = [-3e-12 - 8e-12 * (OPEN - k) for k in range(OPEN)]
+after_step = [-90e-12] * 10
+held = ramp + [-3e-12] * JUDGED + after_step
+mean, drift = bench_loop.settled_phase(held)
+check(abs(mean + 3e-12) < 1e-18 and abs(drift) < 1e-18, "a held lock point reads its own mean and no drift")
+half = JUDGED // 2
+creeping = ramp + [-3e-12 + 1e-12 * k for k in range(JUDGED)] + after_step
+mean, drift = bench_loop.settled_phase(creeping)
+check(abs(drift - half * 1e-12) < 1e-18, f"1 ps a sample reads {half} ps of drift ({drift * 1e12:.3f})")
+falling = ramp + [-3e-12 - 1e-12 * k for k in range(JUDGED)] + after_step
+check(abs(bench_loop.settled_phase(falling)[1] + half * 1e-12) < 1e-18, "a falling phase reads a negative drift")
+check(abs(bench_loop.settled_phase(creeping)[0] + 3e-12 - (JUDGED - 1) * 0.5e-12) < 1e-18, "the mean is over the judged samples only")
+raises(lambda: bench_loop.settled_phase(held[:bench_loop.LOCKED_SAMPLES - 1]), "too few samples in lock")
+
+# START FROM THE MODEL
+PERIOD_OUT = 1 / 3.0e9
+near = [-30e-12] * OPEN + [-2e-12, -4e-12, -3e-12, -1e-12, -5e-12, -3e-12][:JUDGED] + [0.0] * (JUDGED - 6)
+far = [-3e-12] * OPEN + [12e-12] * JUDGED
+check(bench_loop.best_start([far, near], -3e-12, PERIOD_OUT) == 1, "the trial nearest the lock point after the open samples")
+check(bench_loop.best_start([near, far], -3e-12, PERIOD_OUT) == 0, "the same trial listed first")
+wrapped_trial = [0.0] * OPEN + [-PERIOD_OUT / 2 + 1e-12] * JUDGED
+other = [0.0] * OPEN + [150e-12] * JUDGED
+check(bench_loop.best_start([other, wrapped_trial], PERIOD_OUT / 2 - 1e-12, PERIOD_OUT) == 1, "nearness taken across the wrap")
+raises(lambda: bench_loop.best_start([[0.0] * OPEN], 0.0, PERIOD_OUT), "trials without samples after the open ones")
+raises(lambda: bench_loop.best_start([], 0.0, PERIOD_OUT), "no trial")
+
+# Rises every period from 10 ps after an fref_s rise at 21 ns: a target of -3 ps needs the rise at +10 ps (shift
+# 13 ps), and one of +20 ps the next rise (shift 323.3 ps).
+FREF = 21e-9
+edges = [FREF - 2 * PERIOD_OUT + 10e-12 + k * PERIOD_OUT for k in range(5)]
+check(abs(bench_loop.placement(edges, FREF, -3e-12, PERIOD_OUT) - 13e-12) < 1e-18, "placement on the next rise")
+check(abs(bench_loop.placement(edges, FREF, 20e-12, PERIOD_OUT) - (PERIOD_OUT - 10e-12)) < 1e-18,
+      "placement on the rise after a late target")
+raises(lambda: bench_loop.placement(edges[:2], FREF, -3e-12, PERIOD_OUT), "no rise after the target")
+raises(lambda: bench_loop.placement([edges[0], edges[4]], FREF, -3e-12, PERIOD_OUT), "a missing rise")
+
+# clk_out after fref_s, taken within half a period of zero
+found = bench_loop.phases_after([1e-9, 2e-9], [0.99e-9, 1.005e-9, 2.3e-9], PERIOD_OUT)
+check(abs(found[0] - 5e-12) < 1e-18 and abs(found[1] - (0.3e-9 - PERIOD_OUT)) < 1e-18, "phases after fref_s, wrapped")
+raises(lambda: bench_loop.phases_after([3e-9], [1e-9], PERIOD_OUT), "no clk_out rise after fref_s")
+
 # MODEL BUILD
 # A tree without the model's makefile must fail the build
 class Folder:
