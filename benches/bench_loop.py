@@ -31,10 +31,11 @@ RETIME_LEAD = 6e-12             # a ckv fall up to this long before fref_s still
 RESET_RELEASE = loop_deck.EARLY_RESET
 RELEASE_CYCLE = loop_deck.RING_RELEASE_CYCLE
 SEED_CYCLE = RELEASE_CYCLE + 4
-LOCKED_SAMPLES = 11             # samples in lock from the seed's on
+LOCKED_SAMPLES = 15             # samples in lock from the seed's on
 # The ring runs on the preset's integer code until the seed's codes arrive, which the fifth sample from the
-# seed's on is the first to show (model at every corner), so the static phase error is judged after them.
-OPEN_SAMPLES = 5
+# seed's on is the first to show, and the proportional kick of a start two steps off settles over two more
+# (model and transistors at ss), so the static phase error is judged after them.
+OPEN_SAMPLES = 7
 DRIFT_BOUND = 3e-12             # judged samples: mean of the second half less the first, at most
 STEP_SAMPLES = 10               # samples from the reference phase step on
 STEP_STEPS = 5.0
