@@ -27,12 +27,14 @@ corner and at the loop's own step. Every run of the deck takes a step limit of 3
 (doc/failures/loop_ff_timestep.md). The ring is held, the reference runs, and the ring is released on
 the same clk_ref rise and with the same 20 ps edge as in the transistor run, so that the bias has the
 same history when the ring starts. The ring is released at 9.04 ns. A shorter hold left the ring
-speeding up over the first settings' windows (doc/failures/loop_short_hold.md). The run holds one band
-at four settings:
+speeding up over the first settings' windows (doc/failures/loop_short_hold.md). The ring still speeds up
+by about 0.15% over the first three reference cycles after the release, so the first setting is measured
+from 9 ns on, where the transistor run's ring stands before the seed (doc/failures/loop_start_placement.md).
+The run holds one band at four settings:
 
 | Setting | Integral code | Loads on | Settling, then one reference cycle measured | Gives |
 |---|---|---|---|---|
-| 1 | 64 | 7 | 1 ns after the release | f(64), the ring's start delay, the buffer delay |
+| 1 | 64 | 7 | 9 ns after the release | f(64), the buffer delay |
 | 2 | 64 | 9 | 0.5 ns | the proportional unit, from settings 1 and 2 |
 | 3, 4 | 24, 104 | 7 | 2.5 and 3 ns | f(I) on the parabola through three codes, the code for 3.0 GHz and K there |
 
@@ -45,7 +47,7 @@ lock. The ring's frequency still drifts in the first nanoseconds after the relea
 takes in (doc/failures/loop_unit_over_seven_loads.md). The power bench searches its own code from the held ring's operating point (doc/ring.md).
 
 A second open-loop run holds the code nearest the parabola's 3.0 GHz point and the codes either side of
-it, from a held point at the lowest of them, each measured over a reference cycle after 1 ns (the first)
+it, from a held point at the lowest of them, each measured over a reference cycle after 9 ns (the first)
 or 1.5 ns. On the scaled ring f(I) sits up to 0.15% above the parabola there, and the weight DACs' steps
 differ from code to code (8.1 MHz from 51 to 52 and 4.7 MHz from 52 to 53 at ss), which had left the deck
 0.1% faster than the model at the preset (doc/failures/loop_lock_scaled_ring.md). The model's table carries
@@ -92,8 +94,7 @@ The stored offset is not an output of the core, and an override start runs witho
 flop's fine term, so its lock point moves with the offset in runs about a TDC step long with gaps of
 up to a step between them. The command therefore runs override starts at the cold start's codes at
 every offset a sixteenth of a step apart over a whole cycle and takes the one whose mean phase comes
-nearest the cold start's. The transistor run gets that offset as it is and places clk_out at the
-override start's own lock point.
+nearest the cold start's. The transistor run gets that offset as it is.
 
 The rotation is a parameter of the Verilated core, and the default build has 12. The bench therefore
 builds the core and caiven_model again in its run folder, emptied first, with the rotation that the
@@ -107,22 +108,38 @@ The logic is preloaded through the override start (PRESET 1) with the cold start
 the offset found above, the band run's gain trims, the tracking gear and a full lock count (TRACKING 1),
 and the R_R fraction at zero. The ring is released on the third clk_ref rise and the seed follows four
 rises later. With an integer FCW the seed sets R_R from the sampled phase, so P at the seed reads where
-the ring stands against the offset's lock point. The bench places the ring there: from the band run's
-start delay, scaled to the ring's period at the preset code, it predicts the clk_out rises and delays
-every reference edge after the release so that a clk_out rise comes the model's lock point after the
-seed's fref_s rise.
+the ring stands against the offset's lock point.
 
-The run then holds eight samples in lock, from the seed's on, so that a start away from the loop's own
-lock point shows as a drift. From the next reference edge every edge comes 5 TDC steps (92.6 ps)
-later, and ten more samples follow. The bench fails when the ring is not released, or the seed not
-taken, on the planned clk_ref rise, or when the lock flag falls.
+The ring runs on the preset word's integer code until the seed's codes reach it, so clk_out moves a few
+picoseconds a cycle over the first five samples (about 2 ps a cycle at ss). The
+start therefore comes from the model. From the cold start's codes and offset, the model's override start
+is run from 72 phases a quarter step apart, and the one whose samples after the first seven stay nearest
+the override start's lock point (least squares) is taken. Its clk_out after the seed's fref_s rise is the
+deck's planned start.
+
+The deck is then placed on that start by a run of itself: the same deck, logic and held state without the
+reference shift, up to just after the seed's fref_s rise. The shift that every reference edge from the
+first after the release on takes is the time from the planned start to the next clk_out rise of that run.
+The shift moves the windows where fref_s is high, in which the ring runs slower, by up to a period, which
+moves the start by less than a picosecond.
+
+The run then holds fifteen samples in lock, from the seed's on. From the next reference edge every edge
+comes 5 TDC steps (92.6 ps) later, and ten more samples follow. The bench fails when the ring is not
+released, or the seed not taken, on the planned clk_ref rise, or when the lock flag falls.
+
+The seed's codes reach the ring on the fifth sample, and the proportional kick of a start up to two
+steps off settles over two more. The static phase error is therefore the mean over the last eight
+samples in lock. Their drift, the mean of the last four less the mean of the first four, must stay
+within 3 ps, about a sixth of a TDC step. A run that drifts more emits every other figure with its drift and then fails, and no
+phase_error_ps is printed.
 
 | Figure | Definition |
 |---|---|
-| locked | 1 when \|P\| stays within 2 steps over the eight samples in lock, P moves by the step within 1.5 steps (no count slip), and over the ten samples after it P comes back by at least one step toward zero |
-| phase_error_ps | magnitude of the mean time from each fref_s rise to the next clk_out rise over the eight samples in lock |
+| locked | 1 when \|P\| stays within 2 steps over the fifteen samples in lock, P moves by the step within 1.5 steps (no count slip), and over the ten samples after it P comes back by at least one step toward zero |
+| phase_error_ps | magnitude of the mean time from each fref_s rise to the next clk_out rise over samples 8 to 15 in lock, printed only when lock_drift_ps is within 3 ps |
 | model_error_pct | largest difference over the ten samples after the step between the transistor run's and the model's clk_out after fref_s, each taken from its value on the last sample before the step, as a share of the model's own correction (its largest departure over the window from a loop that does not correct) |
-| lock_drift_ps | mean phase over the last four samples in lock less that over the first four, magnitude |
+| lock_drift_ps | mean phase over samples 12 to 15 in lock less that over samples 8 to 11, magnitude |
+| start_miss_ps | the deck's clk_out after the seed's fref_s rise less the planned start, magnitude |
 | cold_lock_cycle, model_phase_ps | cycle of the model's cold start where the lock flag rose, and its mean clk_out after fref_s after alignment |
 | lock_worst_steps, step_jump_steps, step_pull_steps | largest \|P\| in lock, the move of P at the step, and its return over the nine cycles after |
 | devices, loop_cpu_seconds, model_build_cpu_seconds, cpu_seconds | kit transistors in the deck, CPU time of the transistor run, of the model's build and of the whole bench |
@@ -131,14 +148,19 @@ P is read from the logic's phase_error bus, bridged to the analog side, at each 
 The phases come from the clk_out and fref_s waveforms.
 
 The model run for model_agreement starts from the transistor run's state (codes, integral word,
-gains and offset) with the instants measured at the corner, its ring placed at the phase that the
-transistor run shows on the first fref_s rise after the release, and takes the same step on the same
-reference edge. Each step response is taken from its own phase on the last sample before the step, so
-the comparison holds the proportional path and the latency and leaves out the frequency that each run
-had before the step. The share is of the model's own correction and not of the step: about 2.3 of the 5
-steps are corrected in ten samples, so a share of the step let loop gains from about 0.55 to 1.6 times
-nominal pass and gave a dead loop 47%, where a share of the correction gives about ±22% of loop gain
-for 20% and a dead loop 100%.
+gains and offset) with the instants measured at the corner, its ring placed so that clk_out after the
+seed's fref_s rise is the deck's, and takes the same step on the same reference edge. The model's ring
+runs open up to that sample, so its phase at the release follows from one run placed at zero. Each step
+response is taken from its own phase on the last sample before the step, so the comparison holds the
+proportional path and the latency and leaves out the frequency that each run had before the step. The
+share is of the model's own correction and not of the step: about 2.3 of the 5 steps are corrected in ten
+samples, so a share of the step let loop gains from about 0.55 to 1.6 times nominal pass and gave a dead
+loop 47%, where a share of the correction gives about ±22% of loop gain for 20% and a dead loop 100%.
+
+The model's tuning curve carries the measured codes either side of the preset, so its integral path
+sees the same local K as the deck (8.3 and 5.0 MHz a code around the ss preset against the parabola's
+4.6 MHz) and the same g_I trim. What the model took apart from the deck was the proportional unit, read
+from a ring that was still speeding up (doc/failures/loop_unit_after_release.md).
 
 ## Lock point and alignment
 
@@ -167,6 +189,38 @@ Every figure is from the schematic, from `signoff sim signoff/caiven.toml loop -
 runs of `python3 benches/run.py loop --corner C` at the commit named, or from the signoff run of .ci/run
 in a fresh clone where it says so.
 
+The deck started from the model's plan and placed by a run of itself, the open-loop runs' first setting
+measured from 9 ns, fifteen samples in lock and the last eight judged, signoff sim at 5dba4d2 (tt and ss
+with -j 2, ff alone, with other benches on the machine). The band runs, codes, gains and cold starts are
+those of 873b519 below.
+
+| Corner | Start: planned, deck | P in lock (steps) | Judged samples: mean, drift | phase_error_ps | model_error_pct | CPU (bench, transistor run, run before the seed) |
+|---|---|---|---|---|---|---|
+| tt | -22.4, -23.0 ps | -2 to 0 | -8.0 ps, -0.2 ps | 8.0 | 7.1 | 1,462 s, 810 s, 131 s |
+| ss | -32.9, -33.8 ps | -1.94 to +0.06 | -2.4 ps, +5.8 ps | none, the run fails its drift bound | 7.8 (printed, the run fails) | 1,361 s, 730 s, 120 s |
+| ff | -0.4, -0.8 ps | -0.06 | +4.8 ps, +0.8 ps | 4.8 | 11.1 | 1,711 s, 961 s, 142 s |
+
+At ss the deck crept about 1.2 ps a cycle across the TDC step while P stood at -0.94, and the model from
+the same start crept 2.8 ps over the judged samples (doc/failures/loop_override_wander_ss.md). The model
+now follows the step response within 11% of its own correction at every corner, where it differed by
+75% at ss before. Every bench run stayed within 30 CPU minutes, ff by 89 s.
+
+The deck started from the model's plan, placed by a run of itself, and the open-loop runs' first setting
+measured from 9 ns, with eleven samples in lock judged after the first five, signoff sim at 873b519
+with -j 3 and other benches on the machine:
+
+| Corner | Band, I | Codes near the preset (GHz) | K, unit | Model cold start: clk_out after fref_s, offset | Start: planned, deck | P in lock (steps) | phase_error_ps | lock_drift_ps | model_error_pct | CPU (bench, transistor run, run before the seed) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 23, 54.78 | 2.99806, 3.00056, 3.00418 at 54, 55, 56 | 3.00, 1.51 MHz | -2.05 ps, -8.02 steps (holds -12.17 ps) | -22.4, -23.0 ps | -2 to 0 | 8.2 | 0.2 | 8.0 | 1,487 s, 772 s, 127 s |
+| ss | 30, 51.34 | 2.99851, 3.00287, 3.00738 at 51, 52, 53 | 4.65, 3.45 MHz | +0.30 ps, -8.06 steps (holds -4.13 ps) | -23.6, -24.6 ps | -1.94 to +0.06 | failed, mean -2.5 | 8.2 | 17.2 | 1,402 s, 712 s, 115 s |
+| ff | 14, 67.86 | 2.99848, 3.00022, 3.00245 at 67, 68, 69 | 2.06, 0.86 MHz | -1.20 ps, -8.95 steps (holds +0.19 ps) | -5.0, -5.4 ps | -0.06 | 0.2 | 0.8 | 13.5 | 1,744 s, 911 s, 162 s |
+
+Every deck landed within 1 ps of its plan. At ss the deck followed the model within 3 ps over the eleven
+samples, but both were still settling from the proportional kick of P = -1.94 at the seed: the deck read
+-12.3, -5.1, -2.4, +4.3, -1.1 and +1.5 ps over the judged samples and the model -10.5 to -2.9 ps, so the
+drift bound failed the run. The unit at ss is now 3.45 MHz against 2.41 before, and the codes around the
+preset step by 4.36 and 4.51 MHz against 8.29 and 5.04 before (doc/failures/loop_unit_after_release.md).
+
 On the ring scaled by three with the static out_buffer, the CI run of ece42a6 in a fresh clone:
 
 | Corner | Band, I | Codes near the preset (GHz) | Model cold start: clk_out after fref_s, offset | P in lock (steps) | phase_error_ps | lock_drift_ps | model_error_pct | CPU (bench, transistor run) |
@@ -178,9 +232,9 @@ On the ring scaled by three with the static out_buffer, the CI run of ece42a6 in
 The deck has 1,025 devices. That run shared the machine with other runs, and the same bench alone at
 6cde7b5 took 1,939, 1,795 and 2,289 CPU seconds with the same figures. At tt and ss the deck still
 starts 17 and 24 ps earlier than the bench's placement aims, so the eight samples in lock start a step
-or two off and drift to the lock point. The model, started from the deck's measured phase, comes within
-4 ps of the transistors at the seed at tt, so it could place the deck; that is not done yet. The tables
-below are of the first ring.
+or two off and drift to the lock point (doc/failures/loop_start_placement.md). `signoff sim loop` at ss
+at 7002b45, on a nearly idle machine, repeated that run's figures (17.8 ps, 9.8 ps of drift, 75.3%) in 1,129
+CPU seconds, 655 s of them for the transistor run. The tables below are of the first ring.
 
 The model on a core built with the deck's own EDGE_ROTATE and fed the bench's own retime instant,
 signoff sim at 775da50:
