@@ -159,7 +159,7 @@ loop 47%, where a share of the correction gives about ±22% of loop gain for 20%
 
 The model's tuning curve carries the measured codes either side of the preset, so its integral path
 sees the same local K as the deck (8.3 and 5.0 MHz a code around the ss preset against the parabola's
-4.6 MHz) and the same g_I trim. What the model took apart from the deck was the proportional unit, read
+4.6 MHz) and the same g_I trim. Where the model differed from the deck was the proportional unit, read
 from a ring that was still speeding up (doc/failures/loop_unit_after_release.md).
 
 ## Lock point and alignment
