@@ -402,10 +402,13 @@ def main(context):
     emit("loop_cpu_seconds", run.cpu_seconds)
     emit("model_build_cpu_seconds", build_cpu)
     emit("cpu_seconds", context.cpu_seconds)
-    # A deck that still moves leaves no static phase error to judge.
+    # A deck that still moves leaves no static phase error to judge. The figure is left out, so that
+    # signoff fails the row as unmeasured, while lock and the agreement keep their own figures.
     if abs(drift) > DRIFT_BOUND:
-        raise BenchError(f"clk_out moved {drift * 1e12:+.2f} ps between the halves of samples {OPEN_SAMPLES + 1} to "
-                         f"{LOCKED_SAMPLES} in lock, over the {DRIFT_BOUND * 1e12:.0f} ps bound")
+        note(f"clk_out moved {drift * 1e12:+.2f} ps between the halves of samples {OPEN_SAMPLES + 1} to "
+             f"{LOCKED_SAMPLES} in lock, over the {DRIFT_BOUND * 1e12:.0f} ps bound, so phase_error_ps is not "
+             "printed")
+        return
     emit("phase_error_ps", abs(static) * 1e12)
 
 
