@@ -54,6 +54,10 @@ RELEASE_EDGE_S = 10e-12
 TUNING_STEP_S = {"tt": 4e-12, "ss": 4e-12, "ff": 4e-12}
 TUNING_EDGE_S = 50e-12
 TUNING_SPEED = 0.9              # a tuning run still takes in its measured period with the ring 10% slow
+# Away from the three corners the preset codes can leave the ring far from 3.0 GHz (2.21 GHz at ff with
+# 0.665 V and 125 °C), too slow for a record window. The tuning then starts again from one tuning run long
+# enough for a ring at half speed.
+SEARCH_SPEED = 0.5
 TILE_LOAD_F = 20e-15
 REPLAY_MARGIN_S = 160e-12       # ring record needed after the measured period
 
@@ -272,6 +276,10 @@ def ring_body(word, integral, stop, mismatch, step=RING_STEP_S, edge=RELEASE_EDG
     return "\n".join(lines)
 
 
+class ShortRecord(BenchError):
+    pass
+
+
 class Ring:
     """One ring run: its record, the n0 rises and the 18 pair crossings of the measured period."""
 
@@ -279,7 +287,7 @@ class Ring:
         self.tag, self.time, self.signals = tag, time, signals
         rises = [edge for edge in level_crossings(time, signals["n0"], 0.5 * vdd, True) if edge > RELEASE_S]
         if len(rises) < 3:
-            raise BenchError(f"{tag}: the ring made fewer than two periods after its release")
+            raise ShortRecord(f"{tag}: the ring made fewer than two periods after its release")
         self.start, self.stop = rises[1], rises[2]
         self.period = self.stop - self.start
         self.frequency = 1.0 / self.period
@@ -296,7 +304,8 @@ class Ring:
                 self.crossings[(flop, after)] = inside[0]
 
 
-def run_ring(context, tag, word, integral, mismatch, tuning=False, periods=RECORD_PERIODS, probes=()):
+def run_ring(context, tag, word, integral, mismatch, tuning=False, periods=RECORD_PERIODS, probes=(),
+             speed=TUNING_SPEED):
     """A record run, or a shorter tuning run at a longer step that serves only its frequency. A record run can
     run more periods and save more nets."""
     folder = context.path(tag)
@@ -304,7 +313,7 @@ def run_ring(context, tag, word, integral, mismatch, tuning=False, periods=RECOR
     if tuning:
         if context.corner not in TUNING_STEP_S:
             raise BenchError(f"no tuning step for corner {context.corner}")
-        stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * TUNING_SPEED), TUNING_STEP_S[context.corner]
+        stop, step = RELEASE_S + RECORD_PERIODS / (TARGET_HZ * speed), TUNING_STEP_S[context.corner]
         edge = TUNING_EDGE_S
     else:
         stop = RELEASE_S + periods / (TARGET_HZ * (1 - TUNE_TOLERANCE)) + REPLAY_MARGIN_S
@@ -568,10 +577,18 @@ def tune_ring(context, tag, band, integral, mismatch, tuning_first=True, periods
         raise BenchError("the band table gives no typical frequency for every band")
     tried, recorded = {}, set()
     tuning = tuning_first
+    searched = False
     runs = 0
     while runs < TUNE_RUNS and 0 <= band < len(words):
-        ring = run_ring(context, f"{tag}_{runs}" if runs else tag, words[band], integral, mismatch, tuning,
-                        periods, probes)
+        try:
+            ring = run_ring(context, f"{tag}_{runs}" if runs else tag, words[band], integral, mismatch, tuning,
+                            periods, probes)
+        except ShortRecord as error:
+            if searched:
+                raise
+            note(f"{error}, so a search run at band {band}, I = {integral} follows")
+            searched, tuning = True, True
+            ring = run_ring(context, f"{tag}_search", words[band], integral, mismatch, True, speed=SEARCH_SPEED)
         runs += 1
         ring.band, ring.integral = band, integral
         tried[(band, integral)] = ring.frequency

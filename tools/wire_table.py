@@ -112,8 +112,10 @@ def corner_of(where, scales, scale, place):
     return corner
 
 
-def read_values(path, run, scales, scale):
-    """Add the rows of a signoff spec/values.csv, all at wire_scale scale, to run."""
+def read_values(path, run, scales, scale, locate=None):
+    """Add the rows of a signoff spec/values.csv, all at wire_scale scale, to run. locate(where, place) can
+    replace the check of the where column, and returns the key that the values go under."""
+    locate = locate or (lambda where, place: corner_of(where, scales, scale, place))
     if not path.is_file():
         raise TableError(f"{path}: no such report")
     with open(path, newline="") as handle:
@@ -123,7 +125,7 @@ def read_values(path, run, scales, scale):
         for line, entry in enumerate(reader, start=2):
             if None in entry.values() or None in entry:
                 raise TableError(f"{path}:{line}: ragged line")
-            key = (entry["row"], corner_of(entry["where"], scales, scale, f"{path}:{line}"))
+            key = (entry["row"], locate(entry["where"], f"{path}:{line}"))
             run.values.setdefault(key, []).append(number(entry["value"], f"{path}:{line}"))
             run.netlists[key] = entry.get("netlist") or ""
 
@@ -207,8 +209,9 @@ FAILED_ROW = re.compile(r"^row (\S+), not measured: ")
 FAILED_RUN = re.compile(r"at (\S+ wire_scale=\S+), the command of bench \S+ exited with \d+: error: (.*?)(?:; see |$)")
 
 
-def read_failures(path, scales, scale):
+def read_failures(path, scales, scale, locate=None, pattern=FAILED_RUN):
     """{(row, corner): reason} of the rows that a sim's log reports as not measured; none without a log."""
+    locate = locate or (lambda where, place: corner_of(where, scales, scale, place))
     failures = {}
     if not path.is_file():
         return failures
@@ -216,11 +219,11 @@ def read_failures(path, scales, scale):
         row = FAILED_ROW.match(line)
         if not row:
             continue
-        runs = FAILED_RUN.findall(line)
+        runs = pattern.findall(line)
         if not runs:
             raise TableError(f"{path}:{number}: a row not measured without a run that failed")
         for where, reason in runs:
-            corner = corner_of(where, scales, scale, f"{path}:{number}")
+            corner = locate(where, f"{path}:{number}")
             failures[(row[1], corner)] = reason.strip().replace("|", "/")
     return failures
 
