@@ -28,9 +28,11 @@ measure-test: build/bin/caiven_measure build/bin/measure_test
 	cat build/test/loop_figures.out; \
 	python3 tests/wire/test_wire_table.py > build/test/wire_table.out 2>&1 || status=1; \
 	cat build/test/wire_table.out; \
+	python3 tests/crossings/test_crossing_table.py > build/test/crossing_table.out 2>&1 || status=1; \
+	cat build/test/crossing_table.out; \
 	python3 tests/datasheet/test_datasheet.py > build/test/datasheet.out 2>&1 || status=1; \
 	cat build/test/datasheet.out; \
 	awk '/^[0-9]+ passed, [0-9]+ failed$$/ { p += $$1; f += $$3; n++ } \
-	     END { if (n < 5) f += 5 - n; print p " passed, " f " failed" }' build/test/measure.out build/test/spicerun.out \
-	    build/test/loop_figures.out build/test/wire_table.out build/test/datasheet.out; \
+	     END { if (n < 6) f += 6 - n; print p " passed, " f " failed" }' build/test/measure.out build/test/spicerun.out \
+	    build/test/loop_figures.out build/test/wire_table.out build/test/crossing_table.out build/test/datasheet.out; \
 	exit $$status
