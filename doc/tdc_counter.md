@@ -32,7 +32,7 @@ Each seed takes three kinds of run:
 
 A transition is its pair's crossing plus its lead, and `caiven_measure dnl` turns the 18 transitions into the DNL over the record run's period.
 
-- Codes. The nominal ring runs at the dco bench's preset for 3.0 GHz at the corner (band 23, 30 or 14 at tt, ss or ff), and every seed starts from the nominal ring's codes. Mismatch moves the ring by up to 6%, so each seed is tuned on its own to within 1% of 3.0 GHz, as the loop would tune it. The first run of a seed is a tuning run, and record runs follow until one lies within 1%.
+- Codes. The nominal ring runs at the dco bench's preset for 3.0 GHz at the corner (band 23, 30 or 14 at tt, ss or ff), and every seed starts from the nominal ring's codes. Mismatch moves the ring by up to 6%, so each seed is tuned on its own to within 1% of 3.0 GHz, as the loop would tune it. The first run of a seed is a tuning run, and record runs follow until one lies within 1%. Where the first run holds fewer than two periods, as at ff with 0.665 V and 125 °C, where the preset gives 2.21 GHz, one tuning run long enough for a ring at 1.5 GHz takes its place and the tuning goes on from it. At tt, ss and ff that run is never taken, so their codes and figures are those of the bench before it.
 - Code steps. ln f bends down with I, from 0.13% a code at I = 15 to 0.07% at I = 88 at tt, so the next code comes from a slope line per corner, fitted to the tuning runs of the signoff run of 6018bb2, and from the secant through two runs of the band. I stays within 16 to 111, the span of the loop's band search, because the ring's operating point under mismatch was hard or impossible to find near the ends of the span (doc/failures/tdc_tuning_span_end.md). Where the end of the span would leave the ring more than 0.5% off, the band moves by the ratio of the band table's typical frequencies.
 - Mismatch. Every kit transistor of the ring run (847 devices) gets a delvtrand drawn from a Gaussian of sigma 20 mV/sqrt(nfin) by Python's random.Random(seed) in sorted order of the device names, set by alter before the run. The replay gives the sampler and ref_retime devices the same values under their own names.
 - Search. The nominal ring, without mismatch, is searched over leads from -24 to +24 ps in 7 runs, and each seed within 6 ps of the nominal leads in 5 runs, so every lead is known within 0.19 ps (0.01 step). A lead outside its range fails the bench.
