@@ -186,11 +186,14 @@ def predicted_period(detail, typical, band, code):
     return 1.0 / (typical[band] * ratio)
 
 
-def run_window(context, tag, word, code, period, step=None, predicted=False):
+def run_window(context, tag, word, code, period, step=None, predicted=False, longer=False):
     """Frequency (Hz) of one window, counted over two periods from 0.3 of a period after the release.
 
-    A predicted window that ends before its third rising edge runs again at the estimated length."""
+    A predicted window that ends before its third rising edge runs again at the estimated length, and an
+    estimated window runs again twice as long."""
     stop = run_length(period, predicted)
+    if longer:
+        stop = RELEASE_S + 2 * (stop - RELEASE_S)
     # BSIM-CMG through OSDI has no voltage limiting, so a long step can stop the run with "Timestep too
     # small" where an inverter swings within one step.
     step = step or min(period / STEPS_PER_CYCLE, longest_step(context))
@@ -209,9 +212,14 @@ def run_window(context, tag, word, code, period, step=None, predicted=False):
     if predicted and edges.get("count", 0) < MEASURE_CYCLES + 1:
         note(f"{tag}: {edges.get('count', 0):.0f} rising edges in the predicted length, run again at the estimated length")
         return None
+    # The corner speeds hold at the three corners only. A crossing such as ff at 0.665 V and 125 °C runs the
+    # ring about 25% below the ff estimate, so a short window runs once more at twice the length.
+    if edges.get("count", 0) < MEASURE_CYCLES + 1 and not longer:
+        note(f"{tag}: {edges.get('count', 0):.0f} rising edges in the estimated length, run again twice as long")
+        return run_window(context, f"{tag}_long", word, code, period, step, longer=True)
     if edges.get("count", 0) < MEASURE_CYCLES + 1:
         raise BenchError(f"{tag}: word {word}, code {code} gave {edges.get('count', 0):.0f} rising edges, fewer "
-                         f"than {MEASURE_CYCLES + 1:.0f}, so the corner is slower than its estimate")
+                         f"than {MEASURE_CYCLES + 1:.0f} in twice the estimated length")
     return spicerun.measure("freq", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}")["frequency_hz"]
 
 
