@@ -11,8 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wire_table import (Run, TableError, limit_text, margin, number, read_config, read_failures,  # noqa: E402
                         read_provenance, read_toml, read_values, worst)
 
-# signoff sim's line for a run that gave no value, with any settings of --at after the corner
-FAILED_AT = re.compile(r"at (\S+(?: [^\s,=]+=[^\s,]+)*), the command of bench \S+ exited with \d+: error: (.*?)(?:; see |$)")
+# signoff sim's reason for a run that gave no value, with any settings of --at after the corner: a bench that
+# stopped, or one that printed no line for the row's figure
+FAILED_AT = re.compile(r"at (\S+(?: [^\s,=]+=[^\s,]+)*), ((?:the command of bench \S+ exited with \d+: error: )?.*?)(?:; see |$)")
+STOPPED = re.compile(r"^the command of bench \S+ exited with \d+: error: ")
 RUN_NAME = re.compile(r"^(\w+)\.(\w+)$")
 
 
@@ -136,8 +138,10 @@ def write_table(crossings, rows, runs, unrun):
                 if values:
                     value = worst(row, values)
                     cells = [f"{value:.4g}", limit_text(row), row.unit, f"{margin(row, value):.4g}", result(row, value)]
+                elif STOPPED.match(stopped):
+                    cells = ["none", limit_text(row), row.unit, "", f"stopped: {STOPPED.sub('', stopped)}"]
                 else:
-                    cells = ["none", limit_text(row), row.unit, "", f"stopped: {stopped}"]
+                    cells = ["none", limit_text(row), row.unit, "", f"not measured: {stopped.split(' (only: ')[0]}"]
                 lines.append(f"| {crossing.name} | {bench} | {row.name} | " + " | ".join(cells) + f" | {run.label} |")
 
     lines += ["", "## Crossings", "", "| Crossing | Corner | Settings | Conditions |", "|---|---|---|---|"]

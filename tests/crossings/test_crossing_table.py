@@ -64,6 +64,20 @@ stopped = rows[("fast_hot", "duty")]
 check(stopped[3] == "none" and stopped[7].startswith("stopped: bench duty: seed0: the ring made fewer than two periods"),
       f"a stopped bench gives its reason ({stopped})")
 
+# A FIGURE THAT THE BENCH DID NOT PRINT
+with tempfile.TemporaryDirectory() as temporary:
+    runs = copied(temporary)
+    values = runs / "slow_cold.duty" / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if "stretch" not in line) + "\n")
+    (runs / "slow_cold.duty.log").write_text(
+        "row duty_stretch, not measured: 1 of 1 runs gave no value: at ss temp=-40.0, no line 'error_pct = number' "
+        "was printed (only: duty_nominal_pct and 3 more); see build/crossings/slow_cold.duty/spec/duty/ss/command.log\n")
+    status, output, errors = run(runs=runs)
+    cells = table_rows(output).get(("slow_cold", "duty_stretch"), [""] * 9)
+    check(status == 0 and cells[7] == "not measured: no line 'error_pct = number' was printed",
+          f"a figure not printed is not measured ({cells[7]!r}, {errors.strip()!r})")
+    check(table_rows(output).get(("slow_cold", "duty"), [""] * 9)[3] == "3.82", "the run's other row keeps its figure")
+
 # RUN LIST
 status, output, _ = run("--list")
 check(output.split() == ["slow_cold.dco", "slow_cold.duty", "fast_hot.duty"], f"runs in bench order ({output.strip()!r})")
