@@ -28,6 +28,10 @@ STEPS_PER_CYCLE = 30
 # node (doc/failures/ff_timestep_rerun.md). With the bank nodes held when off, 4 ps held at ff, while
 # 16 ps at ss still stopped. The latch out_buffer, since replaced, needed 2 ps at ff.
 LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
+# At the top of the supply range tt stopped in the same way at 8 ps (band 0, I = 0, 0.735 V), and passed at
+# 4 ps, so every corner takes the ff limit there.
+FAST_SUPPLY_V = 0.735
+FAST_SUPPLY_STEP_S = 4e-12
 RELEASE_S = 20e-12
 # At ff a 10 ps release stopped runs with "Timestep too small" at 4 ps steps the moment the hold let go,
 # and at tt a 50 ps release stopped band 0 at 8 ps, so the edge is set by corner.
@@ -147,6 +151,8 @@ def reference_point(context, word, code):
 def longest_step(context):
     if context.corner not in LONGEST_STEP_S:
         raise BenchError(f"no step limit for corner {context.corner}")
+    if context.vdd >= FAST_SUPPLY_V - 1e-9:
+        return min(LONGEST_STEP_S[context.corner], FAST_SUPPLY_STEP_S)
     return LONGEST_STEP_S[context.corner]
 
 
