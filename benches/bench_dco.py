@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import threading
 from pathlib import Path
@@ -15,6 +16,7 @@ import bench_dac  # noqa: E402
 CODES = 128
 BITS = 7
 DETAIL_CODES = [0, 64, 127]
+MIDDLE_CODE = 64
 WIDEST_FINE_RANGE = 1.4
 TARGET_HZ = 3.0e9
 # The first rising edge of n0 comes about 0.6 of a period after the release. The count starts at 0.3 of a
@@ -143,8 +145,20 @@ def reference_point(context, word, code):
     with lock:
         if key not in _references:
             name = f"held_i{code}"
-            _references[key] = spicerun.held_point(context, name, circuit(context, word, code),
-                                                   ("dco_ring.sp", "tdc_sampler.sp"))
+            try:
+                _references[key] = spicerun.held_point(context, name, circuit(context, word, code),
+                                                       ("dco_ring.sp", "tdc_sampler.sp"))
+            except BenchError as error:
+                if code == MIDDLE_CODE:
+                    raise
+                # At ff with resistors and capacitors 20% high, gmin and source stepping found no point at
+                # I = 0, while Newton from the point at I = 64 did. Only the weight codes differ.
+                note(f"{name}: {error}; the ring starts again from the point at I = {MIDDLE_CODE}")
+                middle = reference_point(context, word, MIDDLE_CODE)
+                start = {net: value for net, value in middle.items()
+                         if not net.startswith("xbuffer.") and not re.match(r"(wint|wmain)\d", net)}
+                _references[key] = spicerun.held_point(context, f"{name}_again", circuit(context, word, code),
+                                                       ("dco_ring.sp", "tdc_sampler.sp"), start=start)
         return _references[key]
 
 

@@ -348,7 +348,7 @@ def measure(kind, *arguments):
 HELD_BUFFER = {"b1": 0, "b2": 1, "b3": 0, "dummy1": 1, "dummy7": 1, "dummy8": 1}
 
 
-def held_point(context, name, circuit, include, output="clk_out"):
+def held_point(context, name, circuit, include, output="clk_out", start=None):
     """Node voltages of a held ring deck whose out_buffer is the top-level instance xbuffer on output.
 
     With the latch buffer, gmin and source stepping found no point at ff for some codes of the whole deck.
@@ -358,8 +358,10 @@ def held_point(context, name, circuit, include, output="clk_out"):
     bare = [line for line in circuit if "xbuffer" not in line.lower()]
     if len(bare) == len(circuit):
         raise BenchError(f"{name}: the deck has no out_buffer instance xbuffer")
+    # start: node voltages that the ring without the buffer starts Newton from, where stepping alone failed
+    start = [f".nodeset v({net})={value:.7g}" for net, value in (start or {}).items()]
     control = [".control", "op", f"print all > {name}_bare.txt", ".endc"]
-    context.run_ngspice(context.write_deck(f"{name}_bare", "\n".join(bare + control), include=include), minutes=20)
+    context.run_ngspice(context.write_deck(f"{name}_bare", "\n".join(bare + start + control), include=include), minutes=20)
     guess = operating_point(context.path(f"{name}_bare.txt"))
     guess.update({f"xbuffer.{net}": level * context.vdd for net, level in HELD_BUFFER.items()})
     guess[output.lower()] = context.vdd
