@@ -62,16 +62,18 @@ The row asks for at most 3% at every corner and the stretch row for 1.5%. Every 
 
 ### Crossings
 
-The duty bench was run once at the crossings of the specification's supply and temperature ranges (signoff sim of 38839f1, schematic).
+The duty bench was run once at each crossing of the specification's ranges (make crossings, schematic; every crossing figure is in doc/crossings.md). The slow cold figure matches the earlier run of 38839f1.
 
-| Crossing | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | CPU |
-|---|---|---|---|---|---|
-| ss, 0.665 V, -40 °C | 52.81% at 3.001 GHz | 51.70% | 51.26 to 53.82% | 3.82% (2) | 242 s |
-| ff, 0.665 V, 125 °C | not measured | | | | 18 s |
+| Crossing | Nominal clk_out | n0 at its mid-swing | Seeds 1 to 8 | error_pct (seed) | Commit | CPU |
+|---|---|---|---|---|---|---|
+| ss, 0.665 V, -40 °C | 52.81% at 3.005 GHz | 51.70% | 51.26 to 53.82% | 3.82% (2) | 1637ca2 | 189 s |
+| ff, 0.665 V, 125 °C | 49.39% at 3.003 GHz | 49.50% | 48.18 to 50.20% | 1.82% (5) | ad1ea6e | 157 s |
+| ss, passives 20% low | 49.37% at 2.991 GHz | 49.77% | 48.23 to 50.25% | 1.77% (5) | 1637ca2 | 176 s |
+| ff, passives 20% high | 51.47% at 3.005 GHz | 49.99% | 50.12 to 52.29% | 2.29% (2) | 1637ca2 | 169 s |
 
 The slow cold crossing misses the row by 0.82% (doc/failures/buffer_lvt_cold_crossing.md). The ring's own n0 sits 1.70% high there, and the lvt pair's trip point is 16 mV below the mid-swing and adds another 1.1%. Replaying the same n0 record into the replaced rvt/slvt chain gave 51.54% against 52.78% for the lvt chain (scratch deck, schematic), because that pair's trip point hardly moves with temperature.
 
-At the fast hot crossing the bench stopped. The nominal ring runs at the ff preset codes, which give 2.21 GHz at 0.665 V and 125 °C, and its record window holds fewer than two periods at that rate. Replaying that n0 record into the chain gave 49.03% with n0 at 49.24% (scratch deck, schematic, one cycle at 2.21 GHz, not a bench figure).
+At the fast hot crossing the ff preset codes give 2.21 GHz, so the bench first tunes the ring from one long tuning run (doc/failures/crossing_bench_starts.md) and reaches 3.0 GHz in band 21 at I = 38.
 
 ### Earlier buffers
 

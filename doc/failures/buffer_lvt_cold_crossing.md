@@ -14,4 +14,4 @@ Replays of the four nominal records (tt, ss, ff and the slow cold crossing) into
 
 The crossing stays listed as a miss. A buffer that takes both edges of clk_out from rising node edges (set on the n0 rise, reset on the n8/n1 interpolation) does not depend on a trip point, but its latch stopped ngspice at the step limits of the dco, model and loop benches (doc/failures/latch_buffer_timestep.md). The ring's own 1.7% at the crossing needs a look in the ring as well.
 
-The fast hot crossing (ff with 0.665 V and 125 °C) was not measured. The ring at the ff preset codes runs at 2.21 GHz there, and the bench's record window, sized for a ring within 10% of 3.0 GHz, held fewer than two periods, so the bench stopped. It needs a nominal start tuned for that crossing.
+The crossings run by make crossings gave the same 3.82% at the slow cold crossing (signoff sim at 1637ca2, 189 CPU s). The fast hot crossing (ff with 0.665 V and 125 °C) first stopped because the ring at the ff preset codes runs at 2.21 GHz there (doc/failures/crossing_bench_starts.md). Tuned from a longer first run it gives 1.82% (seed 5, signoff sim at ad1ea6e, schematic), within the row.
