@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import threading
 from pathlib import Path
@@ -15,6 +16,7 @@ import bench_dac  # noqa: E402
 CODES = 128
 BITS = 7
 DETAIL_CODES = [0, 64, 127]
+MIDDLE_CODE = 64
 WIDEST_FINE_RANGE = 1.4
 TARGET_HZ = 3.0e9
 # The first rising edge of n0 comes about 0.6 of a period after the release. The count starts at 0.3 of a
@@ -28,6 +30,10 @@ STEPS_PER_CYCLE = 30
 # node (doc/failures/ff_timestep_rerun.md). With the bank nodes held when off, 4 ps held at ff, while
 # 16 ps at ss still stopped. The latch out_buffer, since replaced, needed 2 ps at ff.
 LONGEST_STEP_S = {"tt": 8e-12, "ss": 8e-12, "ff": 4e-12}
+# At the top of the supply range tt stopped in the same way at 8 ps (band 0, I = 0, 0.735 V), and passed at
+# 4 ps, so every corner takes the ff limit there.
+FAST_SUPPLY_V = 0.735
+FAST_SUPPLY_STEP_S = 4e-12
 RELEASE_S = 20e-12
 # At ff a 10 ps release stopped runs with "Timestep too small" at 4 ps steps the moment the hold let go,
 # and at tt a 50 ps release stopped band 0 at 8 ps, so the edge is set by corner.
@@ -139,14 +145,28 @@ def reference_point(context, word, code):
     with lock:
         if key not in _references:
             name = f"held_i{code}"
-            _references[key] = spicerun.held_point(context, name, circuit(context, word, code),
-                                                   ("dco_ring.sp", "tdc_sampler.sp"))
+            try:
+                _references[key] = spicerun.held_point(context, name, circuit(context, word, code),
+                                                       ("dco_ring.sp", "tdc_sampler.sp"))
+            except BenchError as error:
+                if code == MIDDLE_CODE:
+                    raise
+                # At ff with resistors and capacitors 20% high, gmin and source stepping found no point at
+                # I = 0, while Newton from the point at I = 64 did. Only the weight codes differ.
+                note(f"{name}: {error}; the ring starts again from the point at I = {MIDDLE_CODE}")
+                middle = reference_point(context, word, MIDDLE_CODE)
+                start = {net: value for net, value in middle.items()
+                         if not net.startswith("xbuffer.") and not re.match(r"(wint|wmain)\d", net)}
+                _references[key] = spicerun.held_point(context, f"{name}_again", circuit(context, word, code),
+                                                       ("dco_ring.sp", "tdc_sampler.sp"), start=start)
         return _references[key]
 
 
 def longest_step(context):
     if context.corner not in LONGEST_STEP_S:
         raise BenchError(f"no step limit for corner {context.corner}")
+    if context.vdd >= FAST_SUPPLY_V - 1e-9:
+        return min(LONGEST_STEP_S[context.corner], FAST_SUPPLY_STEP_S)
     return LONGEST_STEP_S[context.corner]
 
 
@@ -186,11 +206,14 @@ def predicted_period(detail, typical, band, code):
     return 1.0 / (typical[band] * ratio)
 
 
-def run_window(context, tag, word, code, period, step=None, predicted=False):
+def run_window(context, tag, word, code, period, step=None, predicted=False, longer=False):
     """Frequency (Hz) of one window, counted over two periods from 0.3 of a period after the release.
 
-    A predicted window that ends before its third rising edge runs again at the estimated length."""
+    A predicted window that ends before its third rising edge runs again at the estimated length, and an
+    estimated window runs again twice as long."""
     stop = run_length(period, predicted)
+    if longer:
+        stop = RELEASE_S + 2 * (stop - RELEASE_S)
     # BSIM-CMG through OSDI has no voltage limiting, so a long step can stop the run with "Timestep too
     # small" where an inverter swings within one step.
     step = step or min(period / STEPS_PER_CYCLE, longest_step(context))
@@ -209,9 +232,14 @@ def run_window(context, tag, word, code, period, step=None, predicted=False):
     if predicted and edges.get("count", 0) < MEASURE_CYCLES + 1:
         note(f"{tag}: {edges.get('count', 0):.0f} rising edges in the predicted length, run again at the estimated length")
         return None
+    # The corner speeds hold at the three corners only. A crossing such as ff at 0.665 V and 125 °C runs the
+    # ring about 25% below the ff estimate, so a short window runs once more at twice the length.
+    if edges.get("count", 0) < MEASURE_CYCLES + 1 and not longer:
+        note(f"{tag}: {edges.get('count', 0):.0f} rising edges in the estimated length, run again twice as long")
+        return run_window(context, f"{tag}_long", word, code, period, step, longer=True)
     if edges.get("count", 0) < MEASURE_CYCLES + 1:
         raise BenchError(f"{tag}: word {word}, code {code} gave {edges.get('count', 0):.0f} rising edges, fewer "
-                         f"than {MEASURE_CYCLES + 1:.0f}, so the corner is slower than its estimate")
+                         f"than {MEASURE_CYCLES + 1:.0f} in twice the estimated length")
     return spicerun.measure("freq", wave, 1, "mid", f"{start:.6g}", f"{stop:.6g}")["frequency_hz"]
 
 
