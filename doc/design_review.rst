@@ -585,8 +585,10 @@ below has its repair and the test or run that covers it.
      - doc/datasheet.md, Supply sensitivity: a hand calculation through the loop's high-pass from the
        model bench's figure gives 7.7 nV/sqrt(Hz) of white supply noise alone for 5 ps, 3.3 nV/sqrt(Hz)
        beside the 4.53 ps estimate, and a 0.47 mV step that loses lock (signoff/pending
-       supply_sensitivity). Band coverage over the supply range waits for the crossings
-       (signoff/pending corner_crossings).
+       supply_sensitivity). At the crossings (dco bench, ``make crossings``, doc/crossings.md,
+       schematic) the bands reach 3.0 GHz with margin at tt at 0.665 and 0.735 V (4.800 and 5.207 GHz),
+       at ff at 0.665 V and 125 °C (4.969 GHz) and at ss at -40 °C (4.155 GHz), where bands 29 to 31
+       leave their mode (signoff/pending band_overlap_slow_cold).
    * - A13
      - The jitter estimate took the TDC quantisation as uniform over T/18, while at ss the sampler
        decisions make steps of about 8 and 29 ps.
@@ -597,3 +599,25 @@ below has its repair and the test or run that covers it.
        1.83, 1.73 and 1.84 ps, jitter 2.97, 4.71 and 2.45 ps at tt, ss and ff (signoff sim at 917e0a0,
        estimate of the model fed by schematic block runs). The steps carry no mismatch; the widest
        step of the tdc bench's worst seed at ss would give about 4.92 ps (doc/jitter.md).
+   * - B10
+     - The loop bench judged the static phase error while the transistor deck still settled: it landed
+       10.7 to 24.3 ps from its planned clk_out and moved up to 11.3 ps over the judged samples.
+     - static_phase_error, model_agreement
+     - The deck starts on the model's override start nearest its lock point, placed by a run of the
+       deck itself up to the seed. The cause of the placement error was three early errors: the
+       bridge delay, the start scaled from another code, and the ring's speed-up after its release
+       (doc/failures/loop_start_placement.md). The mean is taken over the last eight of fifteen samples
+       in lock, and a run whose halves differ by more than 3 ps prints no static phase error.
+     - Loop bench (doc/loop.md): the start lands within 1 ps of its plan at every corner (signoff sim
+       at 5dba4d2, schematic). At ss the override start has no fine phase term, and clk_out creeps
+       within a TDC step over the bound, so the row is open there (signoff/pending
+       static_phase_error, doc/failures/loop_override_wander_ss.md).
+   * - B11
+     - At ss the transistor loop corrected about 1.4 times faster than the model after the reference
+       step.
+     - model_agreement
+     - The proportional unit is measured on a settled ring. The local K was already in the model's
+       tuning curve, and the uneven DAC steps came from the same speed-up after the release.
+     - Loop bench at 5dba4d2: the unit at ss reads 3.45 MHz against 2.41 before, the codes around the
+       preset step by 4.36 and 4.51 MHz, and model_error_pct reads 7.1, 7.8 and 11.1% at tt, ss and ff
+       against 75.3% at ss (doc/failures/loop_unit_after_release.md).
