@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from pathlib import Path
 
@@ -106,8 +107,12 @@ def exposed_ring(context):
         if not re.search(rf"(?im)^\S+\s.*\b{node}\b", text):
             raise BenchError(f"dco_ring has no node {node}")
     text = text.replace(match[0], f".subckt dco_ring_exposed {match[1]} {' '.join(INTERP_NODES)}")
+    # Decks of this run may be reading the file while another deck is written, so it is replaced whole.
     path = context.path("dco_ring_exposed.sp")
-    path.write_text(text)
+    if not path.exists() or path.read_text() != text:
+        partial = path.with_name(path.name + f".{os.getpid()}.part")
+        partial.write_text(text)
+        os.replace(partial, path)
     return path
 
 
