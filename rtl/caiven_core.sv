@@ -112,6 +112,8 @@ module caiven_core #(
   logic [25:0]        stored_drift_mark;
   logic [17:0]        store_drift_gain;
   logic [25:0]        store_drift_mark;
+  logic [7:0]         stored_carry_gain;
+  logic [7:0]         store_carry_gain;
   logic               config_error;
 
   logic [4:0]         band_code;
@@ -132,11 +134,13 @@ module caiven_core #(
     .store_gain_integral(gain_integral), .store_gain_proportional(gain_proportional),
     .store_range(range_code), .store_phase_offset(offset_code),
     .store_drift_gain(store_drift_gain), .store_drift_mark(store_drift_mark),
+    .store_carry_gain(store_carry_gain),
     .read_level(current_level),
     .fcw(stored_fcw), .band(stored_band), .integral(stored_integral),
     .gain_integral(stored_gain_integral), .gain_proportional(stored_gain_proportional),
     .range_code(stored_range), .phase_offset(stored_phase_offset),
-    .drift_gain(stored_drift_gain), .drift_mark(stored_drift_mark), .valid(stored_valid)
+    .drift_gain(stored_drift_gain), .drift_mark(stored_drift_mark), .carry_gain(stored_carry_gain),
+    .valid(stored_valid)
   );
 
   assign fcw_error = config_error
@@ -191,8 +195,10 @@ module caiven_core #(
     .stored_gain_integral(stored_gain_integral), .stored_gain_proportional(stored_gain_proportional),
     .stored_range(stored_range), .stored_phase_offset(stored_phase_offset),
     .stored_valid(stored_valid), .stored_drift_gain(stored_drift_gain),
-    .stored_drift_mark(stored_drift_mark), .store(store), .invalidate(invalidate),
+    .stored_drift_mark(stored_drift_mark), .stored_carry_gain(stored_carry_gain),
+    .store(store), .invalidate(invalidate),
     .store_drift_gain(store_drift_gain), .store_drift_mark(store_drift_mark),
+    .store_carry_gain(store_carry_gain),
     .word_invalid(word_invalid), .align(align_captured),
     .counter_done(counter_done), .counter_total(counter_total),
     .counter_start(counter_start), .counter_long(counter_long),

@@ -28,6 +28,7 @@ module level_regs (
   input  logic signed [10:0] store_phase_offset,
   input  logic [17:0]        store_drift_gain, // word to fractional drift, calibration's own
   input  logic [25:0]        store_drift_mark, // ring drift at the store
+  input  logic [7:0]         store_carry_gain, // drift to word, at the level's own side of mid code
 
   // READ
   input  logic [2:0]         read_level,
@@ -40,6 +41,7 @@ module level_regs (
   output logic signed [10:0] phase_offset,
   output logic [17:0]        drift_gain,
   output logic [25:0]        drift_mark,
+  output logic [7:0]         carry_gain,
   output logic               valid
 );
 
@@ -52,6 +54,7 @@ module level_regs (
   logic signed [10:0] offset_table [8];
   logic [17:0]        drift_gain_table [8];
   logic [25:0]        drift_mark_table [8];
+  logic [7:0]         carry_gain_table [8];
   logic [7:0]         valid_bits;
   logic [1:0]         request_sync;
   logic               config_good;
@@ -103,6 +106,7 @@ module level_regs (
         offset_table[i]            <= '0;
         drift_gain_table[i]        <= '0;
         drift_mark_table[i]        <= '0;
+        carry_gain_table[i]        <= '0;
       end
     end else begin
       if (store && store_fcw == fcw_table[write_level]) begin
@@ -114,6 +118,7 @@ module level_regs (
         offset_table[write_level]            <= store_phase_offset;
         drift_gain_table[write_level]        <= store_drift_gain;
         drift_mark_table[write_level]        <= store_drift_mark;
+        carry_gain_table[write_level]        <= store_carry_gain;
         valid_bits[write_level]              <= 1'b1;
       end else if (invalidate)
         valid_bits[write_level] <= 1'b0;
@@ -132,6 +137,7 @@ module level_regs (
   assign phase_offset      = offset_table[read_level];
   assign drift_gain        = drift_gain_table[read_level];
   assign drift_mark        = drift_mark_table[read_level];
+  assign carry_gain        = carry_gain_table[read_level];
   assign valid             = valid_bits[read_level];
 
 endmodule

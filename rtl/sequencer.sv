@@ -17,7 +17,8 @@ module sequencer #(
   parameter int K_NOMINAL_KHZ = 2000,
   parameter int UNIT_NOMINAL_KHZ = 1000,
   parameter int I_MIN = 0,               // integral code range, for a drift-carried word
-  parameter int I_MAX = 127
+  parameter int I_MAX = 127,
+  parameter int HEADROOM = 40            // predicted lock code offset from mid that tries the neighbour band
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -49,10 +50,12 @@ module sequencer #(
   input  logic               stored_valid,
   input  logic [17:0]        stored_drift_gain,
   input  logic [25:0]        stored_drift_mark,
+  input  logic [7:0]         stored_carry_gain,
   output logic               store,
   output logic               invalidate,
   output logic [17:0]        store_drift_gain,
   output logic [25:0]        store_drift_mark,
+  output logic [7:0]         store_carry_gain,
 
   // MEASUREMENTS
   input  logic               word_invalid,
@@ -154,12 +157,21 @@ module sequencer #(
   logic [15:0]        target;
   logic               out_of_reach;
   logic               out_of_tuning;
+  logic [17:0]        best_count;       // short count of the best band at mid code
+  logic [17:0]        count_below;      // nearest band below the target
+  logic [17:0]        count_above;      // nearest band above it
+  logic [4:0]         band_below;
+  logic [4:0]         band_above;
+  logic               below_seen;
+  logic               above_seen;
+  logic [17:0]        best_count_next;
 
   // gain normalisation
   logic [17:0]        count_high;
   logic signed [18:0] count_change;
   logic               range_trial;
-  logic               divide_unit;
+  logic [1:0]         divide_kind;
+  logic               carry_dividing;   // carry gain division beside the unit counts
   logic [27:0]        remainder;
   logic [17:0]        divisor;
   logic [8:0]         quotient;
@@ -167,6 +179,22 @@ module sequencer #(
   logic [1:0]         range_choice;
   logic [27:0]        shifted_divisor;
   logic [7:0]         gain_result;
+
+  // lock code side and band headroom
+  logic               band_slow;        // best band below the target, so the level locks above mid code
+  logic signed [20:0] count_up;         // mid code to 16 LSB above, long count
+  logic signed [20:0] count_down;       // 16 LSB below to mid code
+  logic signed [20:0] count_side;
+  logic signed [20:0] count_other_side;
+  logic signed [20:0] target_offset;
+  logic signed [20:0] other_offset;
+  logic               crowded;
+  logic               other_nearer;
+  logic               other_seen;
+  logic [17:0]        other_count;
+  logic [4:0]         other_band;
+  logic               band_moved;       // the neighbour band was taken once in this calibration
+  logic [17:0]        side_change;      // 32 LSB count of the side the level locks on
 
   // phase alignment
   logic [5:0]         ones;
@@ -189,6 +217,7 @@ module sequencer #(
   logic [17:0]        level_drift_gain; // running level's word to D, 8 fractional bits
   logic [17:0]        integral_change;  // count change of the last integral step count
   logic [17:0]        drift_gain_new;
+  logic [7:0]         level_carry_gain; // running level's drift to word, 2.6 format
   /* verilator lint_off UNUSEDSIGNAL */
   logic [41:0]        drift_gain_product;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -197,7 +226,7 @@ module sequencer #(
   logic signed [31:0] drift_step;
   logic signed [25:0] drift_step_clamped;
   logic signed [25:0] drift_since;
-  logic [11:0]        word_scale;       // FCW times g_I of the level being loaded
+  logic [11:0]        word_scale;       // FCW times the carry gain of the level being loaded
   logic signed [38:0] carry_product;
   logic signed [22:0] carry;
   logic signed [23:0] carried_sum;
@@ -247,6 +276,7 @@ module sequencer #(
   assign best_error_next  = (search_magnitude < best_error) ? search_magnitude : best_error;
   assign accepted_next    = (step == SEARCH && counter_total <= 18'(target)) ? band_register : accepted;
   assign out_of_reach     = 28'(best_error_next) * 28'd256 > 28'(REACH) * 28'(target);
+  assign best_count_next  = (search_magnitude < best_error) ? counter_total : best_count;
 
   // GAIN ARITHMETIC
   assign count_change    = 19'(count_high) - 19'(counter_total);
@@ -258,6 +288,29 @@ module sequencer #(
   assign out_of_tuning   = (count_change <= 19'sd0)
                         || (32'(best_error) * 32'd128 > 32'(unsigned'(count_change)) * 32'd60);
   assign gain_result     = (quotient > 9'd255) ? 8'd255 : (quotient == 9'd0) ? 8'd1 : quotient[7:0];
+
+  // SIDE AND HEADROOM ARITHMETIC
+  // The band search count at mid code, four times over for the long window, splits the gain counts
+  // into the slopes above and below mid code. The tuning curve bends at mid code, so the drift carry
+  // takes the slope of the side that the level locks on. A band whose lock code lies more than
+  // HEADROOM from mid code leaves too little range for a drift, and the neighbour band across the
+  // target is taken instead when its lock code lies nearer mid.
+  assign band_slow        = best_count <= 18'(target);
+  assign count_up         = 21'(count_high) - 21'({best_count, 2'b00});
+  assign count_down       = 21'({best_count, 2'b00}) - 21'(counter_total);
+  assign count_side       = band_slow ? count_up : count_down;
+  assign count_other_side = band_slow ? count_down : count_up;
+  assign other_seen       = band_slow ? above_seen : below_seen;
+  assign other_count      = band_slow ? count_above : count_below;
+  assign other_band       = band_slow ? band_above : band_below;
+  assign target_offset    = band_slow ? 21'({target, 2'b00}) - 21'({best_count, 2'b00})
+                                      : 21'({best_count, 2'b00}) - 21'({target, 2'b00});
+  assign other_offset     = band_slow ? 21'({other_count, 2'b00}) - 21'({target, 2'b00})
+                                      : 21'({target, 2'b00}) - 21'({other_count, 2'b00});
+  assign crowded          = 42'(target_offset) * 42'sd16 > 42'(count_side) * 42'(HEADROOM);
+  assign other_nearer     = 42'(other_offset) * 42'(count_side) < 42'(target_offset) * 42'(count_other_side);
+  assign side_change      = (count_side > 21'sd0 && count_side < 21'sd131072) ? 18'(count_side) << 1
+                          : (count_change > 19'sd0) ? 18'(count_change) : 18'd0;
 
   // ALIGNMENT ARITHMETIC
   // Ones mean clk_out rose before fref_s, so the offset grows and the output moves later. The step
@@ -284,7 +337,7 @@ module sequencer #(
   assign drift_step_clamped = (drift_step > 32'sd33554431) ? 26'sd33554431
                             : (drift_step < -32'sd33554431) ? -26'sd33554431 : 26'(drift_step);
   assign drift_since        = drift - signed'(stored_drift_mark);
-  assign word_scale         = 12'(stored_fcw) * 12'(stored_gain_integral);
+  assign word_scale         = 12'(stored_fcw) * 12'(stored_carry_gain);
   assign carry_product      = 39'(drift_since) * 39'(signed'({1'b0, word_scale}));
   assign carry              = 23'((carry_product + 39'sd32768) >>> 16);
   assign carried_sum        = 24'(signed'({1'b0, stored_integral})) + 24'(carry);
@@ -296,6 +349,7 @@ module sequencer #(
   assign load_word          = (carry < 23'sd1024 && carry > -23'sd1024) ? stored_integral : carried_word;
   assign store_drift_gain   = level_drift_gain;
   assign store_drift_mark   = drift;
+  assign store_carry_gain   = level_carry_gain;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -331,7 +385,8 @@ module sequencer #(
       best_error        <= '1;
       count_high        <= '0;
       range_trial       <= 1'b0;
-      divide_unit       <= 1'b0;
+      divide_kind       <= '0;
+      carry_dividing    <= 1'b0;
       remainder         <= '0;
       divisor           <= '0;
       quotient          <= '0;
@@ -345,6 +400,15 @@ module sequencer #(
       reference_word    <= MID_WORD;
       level_drift_gain  <= '0;
       integral_change   <= '0;
+      level_carry_gain  <= 8'd64;
+      best_count        <= '0;
+      count_below       <= '0;
+      count_above       <= '0;
+      band_below        <= '0;
+      band_above        <= '0;
+      below_seen        <= 1'b0;
+      above_seen        <= 1'b0;
+      band_moved        <= 1'b0;
     end else begin
       take          <= 1'b0;
       store         <= 1'b0;
@@ -356,6 +420,15 @@ module sequencer #(
 
       if (hold_count != 3'd0)
         hold_count <= hold_count - 3'd1;
+
+      // The carry gain is divided while the unit counts run, so the calibration takes no longer.
+      if (carry_dividing) begin
+        if (divide_bit == 4'd15) begin
+          level_carry_gain <= gain_result;
+          carry_dividing   <= 1'b0;
+        end else
+          divide_step();
+      end
       if (filter_run && !seed && acquire_count != 6'd0)
         acquire_count <= acquire_count - 6'd1;
 
@@ -405,7 +478,17 @@ module sequencer #(
               SEARCH, SEARCH_ZERO: begin
                 best_band  <= best_band_next;
                 best_error <= best_error_next;
+                best_count <= best_count_next;
                 accepted   <= accepted_next;
+                if (counter_total <= 18'(target)) begin
+                  count_below <= counter_total;
+                  band_below  <= band_register;
+                  below_seen  <= 1'b1;
+                end else begin
+                  count_above <= counter_total;
+                  band_above  <= band_register;
+                  above_seen  <= 1'b1;
+                end
                 if (step == SEARCH && bit_index != 3'd0) begin
                   bit_index <= bit_index - 3'd1;
                   measure(accepted_next | (5'd1 << (bit_index - 3'd1)), word_register, 4'd7, 2'd0, SEARCH);
@@ -420,13 +503,21 @@ module sequencer #(
                 count_high <= counter_total;
                 measure(band_register, MID_WORD - 19'(INTEGRAL_STEP * 4096), 4'd7, 2'd0, INTEGRAL_LOW);
               end
-              INTEGRAL_LOW: begin
-                integral_change <= (count_change > 19'sd0) ? 18'(count_change) : 18'd0;
-                if (out_of_tuning)
-                  give_up();
-                else
-                  divide(1'b0);
-              end
+              INTEGRAL_LOW:
+                if (!band_moved && other_seen && other_band != band_register && count_up > 21'sd0
+                    && count_down > 21'sd0 && crowded && other_nearer) begin
+                  band_moved <= 1'b1;
+                  best_count <= other_count;
+                  best_error <= 18'((other_count > 18'(target)) ? other_count - 18'(target)
+                                                                : 18'(target) - other_count);
+                  measure(other_band, MID_WORD + 19'(INTEGRAL_STEP * 4096), 4'd7, 2'd0, INTEGRAL_HIGH);
+                end else begin
+                  integral_change <= side_change;
+                  if (out_of_tuning)
+                    give_up();
+                  else
+                    divide(2'd0, 20'(count_change));
+                end
               UNIT_FAST: begin
                 count_high <= counter_total;
                 measure(band_register, MID_WORD, 4'd14, range_register, UNIT_SLOW);
@@ -436,7 +527,7 @@ module sequencer #(
                   range_trial <= 1'b0;
                   measure(band_register, MID_WORD, 4'd0, range_choice, UNIT_FAST);
                 end else
-                  divide(1'b1);
+                  divide(2'd1, 20'(count_change));
             endcase
           else if (cycle >= 12'(WAIT_LIMIT - 1))
             give_up();
@@ -445,8 +536,9 @@ module sequencer #(
         // Nine quotient bits, one a cycle, then g is clipped to 1..255.
         DIVIDE:
           if (divide_bit == 4'd15) begin
-            if (!divide_unit) begin
+            if (divide_kind == 2'd0) begin
               gain_integral <= gain_result;
+              divide(2'd2, 20'(integral_change));
               range_trial   <= 1'b1;
               measure(band_register, MID_WORD, 4'd0, 2'd0, UNIT_FAST);
             end else begin
@@ -456,13 +548,8 @@ module sequencer #(
               state             <= CLOSE_WAIT;
               cycle             <= '0;
             end
-          end else begin
-            if (shifted_divisor <= remainder) begin
-              remainder            <= remainder - shifted_divisor;
-              quotient[divide_bit] <= 1'b1;
-            end
-            divide_bit <= (divide_bit == 4'd0) ? 4'd15 : divide_bit - 4'd1;
-          end
+          end else
+            divide_step();
 
         // CLOSED LOOP
         CLOSE_WAIT:
@@ -568,6 +655,7 @@ module sequencer #(
             word_register     <= load_word;
             reference_word    <= carried_word;
             level_drift_gain  <= stored_drift_gain;
+            level_carry_gain  <= stored_carry_gain;
             gain_integral     <= stored_gain_integral;
             gain_proportional <= stored_gain_proportional;
             phase_offset      <= stored_phase_offset;
@@ -623,14 +711,25 @@ module sequencer #(
     cycle          <= '0;
   endtask
 
-  task automatic divide(input logic unit);
-    divide_unit <= unit;
-    divisor     <= (count_change > 19'sd0) ? 18'(count_change) : 18'd0;
-    remainder   <= 28'(unit ? UNIT_NUMERATOR : INTEGRAL_NUMERATOR)
-                 + ((count_change > 19'sd0) ? 28'(count_change >>> 1) : 28'd0);
-    quotient    <= (count_change > 19'sd0) ? 9'd0 : 9'd511;
-    divide_bit  <= (count_change > 19'sd0) ? 4'd8 : 4'd15;
-    state       <= DIVIDE;
+  task automatic divide(input logic [1:0] kind, input logic signed [19:0] value);
+    divide_kind <= kind;
+    divisor     <= (value > 20'sd0) ? 18'(value) : 18'd0;
+    remainder   <= 28'((kind == 2'd1) ? UNIT_NUMERATOR : INTEGRAL_NUMERATOR)
+                 + ((value > 20'sd0) ? 28'(value >>> 1) : 28'd0);
+    quotient    <= (value > 20'sd0) ? 9'd0 : 9'd511;
+    divide_bit  <= (value > 20'sd0) ? 4'd8 : 4'd15;
+    if (kind == 2'd2)
+      carry_dividing <= 1'b1;
+    else
+      state <= DIVIDE;
+  endtask
+
+  task automatic divide_step();
+    if (shifted_divisor <= remainder) begin
+      remainder            <= remainder - shifted_divisor;
+      quotient[divide_bit] <= 1'b1;
+    end
+    divide_bit <= (divide_bit == 4'd0) ? 4'd15 : divide_bit - 4'd1;
   endtask
 
   // A level that loses lock or never locks is calibrated again at most RETRY_LIMIT times.
@@ -662,6 +761,9 @@ module sequencer #(
     accepted      <= '0;
     best_band     <= 5'd16;
     best_error    <= '1;
+    below_seen    <= 1'b0;
+    above_seen    <= 1'b0;
+    band_moved    <= 1'b0;
     range_trial   <= 1'b0;
     acquire_count <= '0;
     level_load    <= 1'b0;

@@ -19,9 +19,7 @@ fail() { echo "FAIL $1" | tee -a "$log"; }
 # These cases fail today on the frequency of one reference cycle and stand in signoff/pending under
 # sequencer_cycle_frequency. They stay in and print as MISS, without failing the suite. A listed case that
 # passes fails it, so the list is kept true.
-listed=("cold start FCW 6, x9 (rotate 0)"
-        "level revisited after a 0.5% drift starts from its running word (rotate 0)"
-        "level revisited after a 0.5% drift starts from its running word (rotate 12)")
+listed=("cold start FCW 6, x9 (rotate 0)")
 
 mark_listed() {
   local line name

@@ -92,8 +92,14 @@ struct Dco {
   double skew_steps = 0.0;      // sampler and counter ahead of clk_out, TDC steps
   double count_lead_steps = 0.0;  // count step ahead of the rotated e wrap, TDC steps
   int flat_band = -1;           // band with no fine range
+  double upper = 1.0;           // slope above mid code, relative to k
+  double lower = 1.0;           // slope below it
 
   double k_integral(int band) const;
+  double tuning(int band, int integral) const {
+    double offset = integral - 64;
+    return 1.0 + k_integral(band) * offset * (offset > 0 ? upper : lower);
+  }
 
   void fixed_lsb(double k) { fine_slowest = fine_middle = fine_fastest = 127.0 * k; }
 };
@@ -155,7 +161,7 @@ struct Pll {
     int loads = __builtin_popcount(core->prop & 0x7fff);
     int capacitors = core->range == 0 ? 1 : core->range == 1 ? 3 : 9;
     return dco.scale * bands[band()].hz * (1.0 + dco.offset)
-           * (1.0 + dco.k_integral(band()) * (core->wint - 64)) * (1.0 - dco.unit * capacitors * loads);
+           * dco.tuning(band(), core->wint) * (1.0 - dco.unit * capacitors * loads);
   }
 
   // One reference cycle: sample at the rising edge, then the codes change.
@@ -251,7 +257,7 @@ Expected expect(const Dco &dco, int fcw) {
   double target = fcw * reference_hz;
   double best = 1e30;
   auto frequency = [&](int band, int integral, int loads, int capacitors) {
-    return dco.scale * bands[band].hz * (1.0 + dco.offset) * (1.0 + dco.k_integral(band) * (integral - 64))
+    return dco.scale * bands[band].hz * (1.0 + dco.offset) * dco.tuning(band, integral)
            * (1.0 - dco.unit * capacitors * loads);
   };
   for (int band = 0; band < 32; ++band) {
@@ -904,6 +910,85 @@ void write_back_case() {
              + format("|P| %.2f steps", other.worst));
 }
 
+// BENT TUNING CURVE
+// The slope above mid code is 0.6 k and below it 1.4 k, about as the tuning points of the model bench
+// bend. Level 0 at FCW 12 locks below mid code and level 1 at FCW 7 above it. After a 0.5% drift at
+// level 0, level 1 must load a word within 0.5 LSB of the one it then settles on, with the mean f of
+// the 16 cycles after 0.5 us within 0.1% and |P| within 2 steps. The secant of the gain counts would
+// carry about 3 LSB too little.
+void bent_carry_case() {
+  Dco dco;
+  dco.upper = 0.6;
+  dco.lower = 1.4;
+  Pll pll(dco);
+  pll.configure(0, 12);
+  pll.configure(1, 7);
+  bool ready = pll.run_to_lock(start_limit);
+  ready = ready && pll.request(1) && pll.run_to_lock(20000);
+  pll.run(300);
+  const int level_one_code = pll.core->wint;
+  ready = ready && pll.request(0) && pll.run_to_lock(20000);
+  pll.run(300);
+  const int level_zero_code = pll.core->wint;
+  auto &root = *pll.core->rootp;
+  const unsigned other_stored = root.caiven_core__DOT__levels__DOT__integral_table[1];
+
+  bool drifted_lock = true;
+  for (int k = 0; k < 4000; ++k) {
+    pll.dco.offset = -0.005 * std::min(1.0, k / 3000.0);
+    pll.tick();
+    drifted_lock = drifted_lock && pll.core->locked;
+  }
+
+  Switch other = judged_switch(pll, 1);
+  ready = ready && pll.run_to_lock(20000);
+  pll.run(1000);
+  double settled = 0.0;
+  for (int k = 0; k < 256; ++k) {
+    pll.tick();
+    settled += pll.core->integral / 4096.0 / 256;
+  }
+  double loaded_lsb = (static_cast<double>(other.loaded) - other_stored) / 4096.0;
+  double needed_lsb = settled - other_stored / 4096.0;
+  bool good = ready && drifted_lock && level_zero_code < 64 && level_one_code > 64
+              && std::fabs(loaded_lsb - needed_lsb) < 0.5 && std::fabs(other.mean) < 1e-3 && other.worst <= 2.0;
+  report(good, "level above mid code after a drift at a level below it takes its own slope",
+         format("codes %.0f and %.0f, loaded %+.2f LSB from its stored word where it settles %+.2f LSB from it, ",
+                level_zero_code, level_one_code, loaded_lsb, needed_lsb)
+             + format("at 0.5 us f error %.4f%% (%.4f%% over the next 16 cycles), |P| %.2f steps", other.frequency * 100,
+                      other.mean * 100, other.worst));
+}
+
+// A band whose lock code would lie near the end of the codes gives way to the neighbour across the
+// target. With the bent curve and the ring 1% slow, the nearest band at mid code for FCW 7 would lock
+// near code 106 and the next one up near code 46.
+void headroom_case() {
+  Dco dco;
+  dco.upper = 0.6;
+  dco.lower = 1.4;
+  dco.scale = 0.99;
+  Pll pll(dco);
+  pll.configure(0, 7);
+  bool locked = pll.run_to_lock(start_limit);
+  pll.run(1000);
+  double frequency = 0.0;
+  for (int k = 0; k < 64; ++k) {
+    pll.tick();
+    frequency += pll.frequency_error() / 64;
+  }
+  double target = 7 * reference_hz;
+  int nearest = 0;
+  for (int band = 0; band < 32; ++band)
+    if (std::fabs(dco.scale * bands[band].hz - target) < std::fabs(dco.scale * bands[nearest].hz - target)) nearest = band;
+  int band = pll.locked_band();
+  int code = pll.core->wint;
+  bool good = locked && !pll.core->cal_fail && band == nearest + 1 && code >= 24 && code <= 104
+              && std::fabs(frequency) < 1e-3;
+  report(good, "band with its lock code near the end of the codes gives way to its neighbour",
+         format("band %.0f (nearest at mid code %.0f), code %.0f, mean f error over 64 cycles %.4f%%", band, nearest,
+                code, frequency * 100));
+}
+
 // WATCHDOG
 // A stuck sampler gives no valid word, so a count never starts and the seed never comes. A reference
 // that wobbles by 5 steps every 10 cycles keeps |P| out of the lock window, so the level never locks.
@@ -1101,6 +1186,8 @@ int main(int argc, char **argv) {
   lock_cases();
   fine_term_case();
   write_back_case();
+  bent_carry_case();
+  headroom_case();
   watchdog_cases();
   std::printf("sequencer_test: %d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;
