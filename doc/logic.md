@@ -122,11 +122,14 @@ The counts within COUNT are these steps, each on its own codes:
 |---|---|---|---|
 | band search | binary search from band 16, I = 64, 7 loads, x1 | 64 cycles | highest band at or below the target, and the nearest band measured |
 | band 0 | only when no band was at or below the target | 64 cycles | band 0 measured, since the search never tries it |
-| integral high and low | nearest band, I = 80 and 48 | 256 cycles | K from the difference, g_I = K_nominal / K |
+| integral high and low | nearest band, I = 80 and 48 | 256 cycles | K from the difference, g_I = K_nominal / K, and with the search count at I = 64 the slope of each side of mid code |
+| neighbour band | the band across the target, I = 80 and 48, once | 256 cycles | as above, when the nearest band would lock more than HEADROOM from mid code |
 | unit fast and slow | nearest band, I = 64, 0 and 14 loads at x1 | 256 cycles | unit size U, the range, and g_P = U_nominal / U |
 | unit at the range | the same at x3 or x9 when the range is not x1 | 256 cycles | g_P at the chosen range |
 
 The band search target is 64 · 18 · FCW steps. A search fails, with `cal_fail` and the ring held at band 0, when the nearest band is more than REACH/256 of the target away, or when it is further than 60 integral LSB from the target by the LSB just counted. The range is x1 when U is at least U_nominal/sqrt(3), x3 when it is at least U_nominal/(3 sqrt(3)), and x9 below that, so g_P stays between 0.58 and 1.73 for any unit within the 13:1 spread. Both gains are clipped to 1/64 to 255/64.
+
+The band nearest the target at mid code can still lock near the end of the codes, because the tuning curve bends at mid code and flattens above it. The calibration predicts the lock code from the band's search count and the slope of the side it lies on (the band's count at I = 64, four times over, against the counts at 80 and 48). When the prediction lies more than HEADROOM (40) LSB from mid code and the neighbour band across the target predicts a code nearer mid by the same slopes, the gain counts are taken again on the neighbour, once. Band search has always counted that neighbour, since a binary search tries the band above the highest one at or below the target. Where a neighbour allows it, a level therefore keeps about 24 LSB of range for a drift of the ring.
 
 ### Frequency count
 
@@ -150,17 +153,20 @@ During those 32 updates the integral word is held at the stored one, and the pro
 
 When a request is taken in RUN with the level in lock, the level's codes are stored as they run before the next level is loaded, so a level revisited after a drift of the ring starts from its own running integral word and phase offset. The store lands on the edge after the request is taken, at the old level through `write_level`, while SELECT reads the new one. A level left out of lock, for example within the gear of a change, keeps the codes it had. A request for the level that is running is only acknowledged, since SELECT would read the codes from before that store (doc/failures/level_write_back.md).
 
-Write-back alone does not help a level that was not visited during the drift, whose word is as old as its last visit. The sequencer therefore keeps the ring's drift D, a fraction of its frequency, and every store marks the level with the D of that moment. A level left in lock adds the move of its running word since its start to D, through its own measured integral step: ΔD = Δword · K/f, where K/f is the count change of the 32-LSB step of its calibration over 32 and over the count of FCW · 4608 that 256 cycles give. A level loaded from its codes takes the drift since its mark, Δword = (D - mark) · f/K, with f/K = FCW · g_I · f_ref/K_nominal. Its start, for the next write-back, is that carried word. A carry under a quarter LSB is the spread of the written-back words (the fine window's cycle and the dither), so the level then loads its own stored word and only its start takes the carry. A drift at one level therefore reaches every other level at the same fraction of its frequency (doc/failures/level_drift_stale.md).
+Write-back alone does not help a level that was not visited during the drift, whose word is as old as its last visit. The sequencer therefore keeps the ring's drift D, a fraction of its frequency, and every store marks the level with the D of that moment. A level left in lock adds the move of its running word since its start to D, through its own measured integral step: ΔD = Δword · K/f, where K/f is the count change of 16 LSB on the side of mid code where the level locks, doubled, over 32 and over the count of FCW · 4608 that 256 cycles give. A level loaded from its codes takes the drift since its mark, Δword = (D - mark) · f/K, with f/K = FCW · g_c · f_ref/K_nominal and the carry gain g_c = K_nominal/K of that side. Both use the side's slope rather than the secant of g_I, because a band's slope above mid code can be half of that below it. g_c is divided while the unit counts run, so the calibration takes no longer. Its start, for the next write-back, is that carried word. A carry under a quarter LSB is the spread of the written-back words (the fine window's cycle and the dither), so the level then loads its own stored word and only its start takes the carry. A drift at one level therefore reaches every other level at the same fraction of its frequency (doc/failures/level_drift_stale.md).
 
 | Drift register | Width | Format |
 |---|---|---|
 | D | 26, wraps | K_nominal/(64 · f_ref · 2^16) of f a unit, ±6.4% in all |
 | word to D gain of the running level | 18 | count change · 2^24 f_ref/(32 · 4608 · 64 · K_nominal · FCW) (222.2/FCW a count), 8 fractional bits |
 | start word of the running level | 19 | as the integral word |
+| carry gain g_c of the running level | 8 | 2.6, as g_I |
 
 The carry's registers and its three multipliers take caiven_core from about 10,800 to 17,900 gates in
 ABC's map onto the kit's SS RVT libraries (yosys synth -flatten, abc -D 4000, no wires), and its longest
 path from 6.26 to 6.20 ns in the same estimate (commits 7002b45 and 73f0f4e), so the carry does not lengthen it.
+The side slopes, the carry gain and the headroom test (commit 79d62e2) add about 140 flip-flops (64 of them
+in the level registers) and two multipliers of 21 by 21 bits in the calibration, and the count and path above have not been taken again with them.
 
 A new FCW written to the level that is running takes effect at the next request of that level, which then calibrates.
 
@@ -351,6 +357,8 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 | fine phase term | over 4000 locked cycles at FCW 12, the dithered proportional code is zero after every edge with the fine window open (at least 400 such edges) |
 | level revisited after a drift | levels 0 and 1 at FCW 12 and 6; the ring slows by 0.5% over 12 µs at level 0 and stays locked; a request for level 0 itself keeps the level; after a visit to level 1, level 0 loads the word it was left with within a quarter LSB, which lies more than 2 LSB from its calibration word and within 1 LSB of its running mean, and at 0.5 µs f is within 0.1% and |P| within 2 steps |
 | level not visited during a drift | in the same run, level 1 (FCW 6) loads its stored word moved by more than half an LSB, and at 0.5 µs f is within 0.1% and |P| within 2 steps |
+| drift carried across a bent tuning curve | slope 0.6 K above mid code and 1.4 K below; level 0 (FCW 12) locks below mid code and level 1 (FCW 7) above it; after the 0.5% drift at level 0, level 1 loads a word within 0.5 LSB of the one it settles on, and the mean f of the 16 cycles after 0.5 µs is within 0.1% and |P| within 2 steps |
+| band with too little headroom | the same curve on a ring 1% slow, FCW 7: the nearest band at mid code would lock near code 106, and the level must lock on the next band up at a code from 24 to 104, with the mean f over 64 cycles within 0.1% |
 | three invalid words | loss of lock, recalibration, lock again |
 | reference phase step of 8 steps | loss of lock, recalibration, lock again |
 | frequency drift of 10 kHz a cycle | the integral word clamps, loss of lock, recalibration, lock with f within 0.1% |
@@ -360,7 +368,7 @@ The sequencer test closes the loop around a behavioural ring whose frequency fol
 
 The first compared P is whole TDC steps less the fraction of the level's offset, so a phase within one step can read up to one step and that fraction. The case uses a buffer delay of 10 ps. A delay fixed in time makes a change from FCW 6 to 12 move the ring by delay · 1.5 GHz · 18 steps (0.27 step at 10 ps, 0.81 at 30 ps) whatever the logic does. The six sampler skews (0 to 15 steps) put some changes within three steps of the e wrap, where the count slips. A copy of phase_detector.sv without the priming at the FCW switch fails every change, with a first compared P of 18 to 235 steps (rotate 0, the logic of commit 724eb32).
 
-The cold start at FCW 6 with range x9 (rotate 0) fails on the frequency of the one reference cycle taken after lock, 0.1138% (commit 7397c04), and is a listed miss. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB, and which case lands on such a cycle moves with any change of the logic. Before the write-back and the fine term's kick the misses were FCW 6 to 12 and 12 to 6 at both rotations, 0.1163% and -0.1019% (commit 2aeaeb6), and those now pass. With the drift carry the revisited level of the drift case reads 0.1025% on that cycle at both rotations and -0.0009% and -0.0089% as the mean of the next 16, with its stored word loaded exactly, and it is listed as well (commit 2513dfa).
+The cold start at FCW 6 with range x9 (rotate 0) fails on the frequency of the one reference cycle taken after lock, 0.1138% (commit 7397c04), and is a listed miss. The test's ring has an integral LSB of 0.127% of f in band 23 and 0.103% in band 11, so the integral sigma-delta alone moves one cycle's frequency by up to an LSB, and which case lands on such a cycle moves with any change of the logic. Before the write-back and the fine term's kick the misses were FCW 6 to 12 and 12 to 6 at both rotations, 0.1163% and -0.1019% (commit 2aeaeb6), and those now pass. With the drift carry the revisited level of the drift case read 0.1025% on that cycle at both rotations and -0.0009% and -0.0089% as the mean of the next 16, with its stored word loaded exactly (commit 2513dfa). With the carry through each side's slope it reads -0.0248% on that cycle and passes (commit 79d62e2). The two cases of the bent curve judge the mean of the cycles after 0.5 µs for the same reason. On the logic of 79d62e2 the level above mid code reads -0.1179% on its one cycle at rotate 0 and 0.0068% over the next 16. On the logic of 2022688 both fail: the level above mid code loads 3.40 LSB where it settles 7.99 LSB from its store and reads |P| of 3.31 steps, and the slow ring locks on the nearest band at code 116 (rotate 0).
 
 Both new cases fail on the logic of 95c11c3: the proportional code moved on 2,132 of 3,927 edges with the window open, and the revisited level loaded its calibration word, 3.93 LSB off, and read 0.43% and |P| of 5.06 steps at 0.5 µs (rotate 0).
 

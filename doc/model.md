@@ -353,6 +353,28 @@ that band piecewise linear through I = 0, 64 and 127. At ff the level's stored w
 drift needed about 7 LSB more than the band holds, so the carried word stopped at I = 127, the level
 lost lock and calibrated again onto another band (doc/failures/level_drift_stale.md).
 
+With the carry through the slope of each level's own side of mid code and the neighbour band for a
+lock code with too little headroom (the logic note, Level changes), we ran the bench at commit 79d62e2
+(`signoff sim signoff/caiven.toml model --corner tt,ss,ff -j 3`, schematic block runs, model). ss
+stopped on a half-written exposed ring deck (shift_vdd_low.sp) and was run again alone.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_mhz, FCW 6 / 12 | 4.04 / 4.12 | 4.21 / 3.93 | 3.12 / 4.11 |
+| request during a change (%, ps) | -0.0040, -2.1 | -0.0012, 0.4 | 0.0042, -0.8 |
+| drift: running word moved (LSB) | 5.06 | 3.10 | 6.91 |
+| drift: level at the same FCW not visited (%, ps) | 0.0001, -3.3 | 0.0017, 1.6 | 0.0018, -1.1 |
+| drift: level revisited (%, ps) | 0.0001, -2.4 | -0.0029, 1.1 | 0.0066, -1.5 |
+| drift: level at FCW 7 not visited (%, ps) | 0.0045, -0.7 | -0.0095, 0.1 | 0.0083, -2.1 |
+| relock_freq_error_pct, relock_phase_error_ps (printed) | 0.0157, 3.7 | 0.0162, 2.1 | 0.0146, 3.0 |
+| cold_start_locked, start_phase_failures, start_phase_worst_steps | 1, 0, 1 | 1, 0, 1 | 1, 0, 1 |
+| ring_reruns, cpu_seconds | 0, 412 | 2, 410 | 0, 517 |
+
+Both relock rows are met at every corner over every judged switch. The bandwidth at FCW 6 at ff moved
+from 3.118 to 3.117 MHz against the run of 2022688 before it, and the logic of 2022688 gives the same
+3.117 MHz on this run's parameter file, so the change comes from the block runs' spread
+(signoff/pending model_figure_spread).
+
 We ran the bench at commit 1e168bf at every corner (`signoff sim`, schematic block runs, model), with
 the alignment path's instant, the retime instant searched half a period before fref_s and the core at
 the deck's rotation.

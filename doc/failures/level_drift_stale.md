@@ -42,6 +42,25 @@ more, beyond the band's last code, so the word stopped at I = 127, the level los
 again onto another band. Letting the integral path run through the gear after a carried load brought
 tt to 57.9 ps and left ff unchanged (trial, not kept).
 
-The remaining miss needs K at the level's own code (for example a count of ±16 LSB about the locked
-code at the end of the calibration) and a band change, or headroom in the band choice, for a carried
-word beyond the codes.
+We repaired both in the calibration (commit 79d62e2). Band search already counts the chosen band at
+mid code, so that count, taken four times over for the long window, splits the gain counts into the
+slope from 48 to 64 and the slope from 64 to 80. A level whose band is below the target locks above mid
+code and takes the upper slope, the others the lower. Both the word-to-D gain and the carry use that
+slope, the carry through its own gain g_c = K_nominal/K_side, which the divider works out while the unit
+counts run, so the calibration takes no longer. g_I still comes from the whole step, so the loop gain and
+the plain switches are unchanged.
+
+The calibration also predicts the lock code from the mid-code count and the slope of its side. When it
+lies more than 40 LSB from mid code and the neighbour band across the target, which band search always
+counted, predicts a code nearer mid, the gain counts are taken again on the neighbour. By the bench's
+tuning points this takes the level at FCW 7 at ff from band 3 (code 116 predicted, 122 in lock) to band 4
+(about code 30), and no other level of the bench lies beyond 40 LSB at any corner.
+A band change at the carry itself would need the band step at the lock code and g_I of the other band.
+
+In the model bench at 79d62e2 (signoff sim, schematic block runs, model) the level at FCW 7 after the
+drift reads +0.0045% and -0.7 ps at tt, -0.0095% and +0.1 ps at ss and +0.0083% and -2.1 ps at ff, the
+level at the same FCW -3.3, +1.6 and -1.1 ps, and the revisit -2.4, +1.1 and -1.5 ps. The relock rows
+read 0.0157%, 0.0162% and 0.0146% and 3.7, 2.1 and 3.0 ps at tt, ss and ff, every judged switch within
+them. A bench run of 2022688 just before, with the same command, read 74.1, 24.2 and 134.0 ps for the
+level at FCW 7. The carry is still exact only where a band is straight on each side of mid code, as the model's
+bands are, and a band that bends elsewhere would need a count about the level's own lock code.

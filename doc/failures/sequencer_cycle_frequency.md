@@ -12,6 +12,7 @@ the cold start at FCW 6 with range x9 (rotate 0), which reads 0.1138%. The level
 
 With the drift carry the drift case of the test also visits the stale level before the revisit, and
 the revisited level loads its stored word exactly but reads 0.1025% on its cycle at both rotations,
-against -0.0009% and -0.0089% as the mean of the next 16 cycles (commit 2513dfa). The three cases stay
-in the suite as listed misses. The bar needs an integral LSB under 0.1% near 1.5 GHz, or a reading over
+against -0.0009% and -0.0089% as the mean of the next 16 cycles (commit 2513dfa). With the carry
+through each side's slope it reads -0.0248% and passes (commit 79d62e2), so the cold start alone stays
+in the suite as a listed miss. The bar needs an integral LSB under 0.1% near 1.5 GHz, or a reading over
 a stated window, as the model's relock rows take the mean of 16 cycles.
