@@ -563,7 +563,8 @@ from one start must keep every pair, the request during a change, the drifted le
 both levels not visited during the drift within 0.1% and 30 ps at 0.5 us, take the relock rows over
 those cases too, lock the level without codes, and recalibrate after the ring step. The level at the
 same FCW not visited during the drift reads +0.0047% and +8.6 ps there and the one at FCW 7 -0.0052%
-and +9.5 ps (commit 2513dfa). Without the drift carry the first read +0.36% and -23.7 ps and was a
+and +9.5 ps (commit 2513dfa), and -0.0019% and +8.5 ps and -0.0042% and +8.2 ps with the carry through
+each side's slope (commit 79d62e2). Without the drift carry the first read +0.36% and -23.7 ps and was a
 listed miss.
 
 The wander case runs `wander` at FCW 12 on the ss parameter case, which must stay under 3 ps rms. It read
