@@ -621,3 +621,16 @@ below has its repair and the test or run that covers it.
      - Loop bench at 5dba4d2: the unit at ss reads 3.45 MHz against 2.41 before, the codes around the
        preset step by 4.36 and 4.51 MHz, and model_error_pct reads 7.1, 7.8 and 11.1% at tt, ss and ff
        against 75.3% at ss (doc/failures/loop_unit_after_release.md).
+   * - L10
+     - The relock rows took their worst over the plain switches alone, while the model's level run read
+       0.154% and 99.6 ps at 0.5 us at tt for a level not visited during a 0.5% drift.
+     - relock_frequency, relock_phase
+     - The sequencer keeps the ring's drift and carries it into every stored word through each level's
+       slope on its own side of mid code. A level whose lock code would lie more than 40 LSB from mid
+       code is calibrated on the neighbour band. The rows take their worst over every judged switch,
+       the drift switches included.
+     - Model bench, signoff sim at 79d62e2 (model fed by schematic block runs): 0.0157%, 0.0162% and
+       0.0146% and 3.7, 2.1 and 3.0 ps at tt, ss and ff, the level at FCW 7 not visited during the
+       drift reading -0.7, 0.1 and -2.1 ps. A first carry through the mid-code gain read 69.7 and
+       215.7 ps at tt and ff (917e0a0, doc/failures/level_drift_stale.md). Sequencer test cases for the
+       slope and the neighbour band.
