@@ -277,35 +277,32 @@ Every open item of signoff/pending, in one line each.
 |---|---|
 | `caiven:spec:tdc_dnl` | TDC DNL of 0.85 to 0.92 step against 0.3 at every corner; needs a sampler whose decision instant holds over common mode and corners |
 | `caiven:spec:logic_bench` | the logic bench fails the level changes 6 to 12 and 12 to 6, which read 3.9 and 3.1 steps on the first compared cycle against 1 |
-| `caiven:spec:model_agreement` | model and transistors differ by 75.3% at ss on the phase-step response (tt 8.5%, ff 4.2%), because the deck starts away from the model's lock point |
-| `caiven:spec:flow_setup_slack` | no OpenROAD flow of the logic yet, so no setup slack |
-| `caiven:spec:flow_hold_slack` | no OpenROAD flow of the logic yet, so no hold slack |
-| `caiven:spec:flow_violations` | no OpenROAD flow of the logic yet, so no routing result |
-| `jitter_stretch` | the jitter estimate of 4.53 ps at ss misses the 4 ps stretch row |
+| `caiven:spec:model_agreement` | at ss the agreement (7.8% printed) is not taken, because the run fails its drift bound |
+| `caiven:spec:static_phase_error` | at ss the transistor run still creeps within a TDC step over the loop bench's 3 ps drift bound, so it gives no static phase error there |
+| `caiven:spec:lock` | at ss the transistor run locks, but the run is not taken because it fails its drift bound |
+| `caiven:spec:flow_setup_slack` | the routed logic misses 250 MHz by 4.26 ns at the slow corner and 1.21 ns at fast, so the datapath needs restructuring |
+| `jitter_stretch` | the jitter estimate of 4.69 ps at ss misses the 4 ps stretch row |
 | `sequencer_cycle_frequency` | one dithered cycle after a cold start at FCW 6 reads 0.114% against 0.1% in the sequencer test |
-| `logic_timing` | the logic's longest path is 6.9 ns in ABC's estimate against 2 ns from the falling-edge capture, so it does not meet 250 MHz yet |
 | `model_code_delays` | the model's clock, switch and code delays are typed-in estimates, not block runs |
-| `level_drift_stale` | a level not visited during a drift of 0.5% lands up to 149 ps off at 0.5 us |
 | `wire_load_study` | the doubled-wire-load study is not run yet |
 | `junction_areas` | no device carries junction areas, about 3.4 fF a ring node by hand estimate |
 | `integral_lsb` | the integral LSB at 3.0 GHz is 4.10 MHz at ss against about 3 MHz |
 | `proportional_unit` | one proportional unit moves the ring by 0.84 to 3.37 MHz against about 1.0 MHz |
 | `dco_monotonic_codes` | the dco bench checks monotonic tuning at a few codes, not all 128 |
-| `corner_crossings` | the crossings of the specification's ranges are not run yet, except the duty bench |
+| `corner_crossings` | phase_counter and ref_retime have no short bench at the crossings |
 | `duty_cold_crossing` | the duty error reaches 3.82% at ss and -40 °C against 3% |
+| `band_overlap_slow_cold` | at ss and -40 °C bands 29 to 31 leave the interpolating mode, so their overlap has no figure |
+| `tdc_dnl_crossings` | the TDC DNL misses 0.3 step at every crossing, as at the corners |
 | `supply_sensitivity` | 1 mV of supply moves the ring by 0.5% at ss, so the supply must be quiet to tens of microvolts |
-| `flow` | the stock ASAP7 OpenROAD flow of the logic is not run yet |
 | `datasheet` | the specification table of this datasheet is not generated from a signoff run yet |
-| `fault_circuit_model` | the circuit fault that moves a row of the model is not built yet |
-| `fault_circuit` | the second circuit fault is not built yet |
-| `fault_logic` | the logic fault is not built yet |
-| `fault_layout` | the layout fault waits for the flow's layout |
+| `fault_layout` | the layout fault is not built yet |
 | `loop_run_time` | the loop bench takes 2,370 to 3,027 CPU s a corner against 30 CPU minutes |
 | `model_bench_sources` | the model bench runs bands away from the settled ones on sources held at the blocks' levels |
 | `proportional_range` | ranges x3 and x9 give 1.6 to 1.8 and 2.5 to 3.2 times the unit against 3 and 9 |
 | `model_ring_step` | the dco and model benches run the ring at 8 ps steps, which reads band 30 at ss 0.49% low |
 | `model_figure_spread` | relock and bandwidth at ss move with a scaling of the band points by 0.13% |
 | `bench_run_times` | the model, duty and power benches run over their CPU budgets |
+| `flow_run_time` | the flow bench takes 2,683 CPU s against the 20 CPU minutes of the logic benches |
 | `ci_time` | CI took 64.4 minutes on eight cores and 270.6 CPU minutes against 60 minutes |
 
 Further limits of the design as it stands:
