@@ -157,8 +157,11 @@ The study with the ring and TDC wire loads doubled is not run yet. `make wire-st
 
 ### Corner crossings
 
-The block benches at the crossings of the specification's ranges (slow and cold, fast and hot at low
-supply, passives against transistors) are not run yet.
+The dco, tdc and duty benches ran once at six crossings of the specification's ranges, outside CI
+(`make crossings`, schematic, doc/crossings.md). The bands reach 3.0 GHz with margin at every crossing
+and overlap by at least 31.3% wherever measured. At ss and -40 °C bands 29 to 31 leave their mode and
+the duty error reaches 3.82%, and the TDC DNL misses at every crossing, as at the corners. phase_counter
+and ref_retime are judged in the loop bench alone.
 
 ## Supply sensitivity
 
@@ -245,10 +248,10 @@ a0eb587:
 | out_buffer | 1 | 17 |
 | logic_driver | 41 | 2 |
 
-By model the top holds 537 nmos_lvt, 454 pmos_lvt, 10 nmos_rvt and 10 pmos_slvt. The loop bench's deck
-adds the 16 logic input pins (2 each) and the reference driver (2), 1,045 transistors. The loop bench
-prints 1,025 for it, because its count takes the lvt devices alone and leaves out the 20 rvt and slvt
-devices of the output buffer and of its dummies on the ring nodes. The logic is not counted, since its flow has not run.
+By model the top holds 547 nmos_lvt and 464 pmos_lvt (tools/device_count.py at the lvt buffer), and the
+loop bench's deck adds the 16 logic input pins (2 each) and the reference driver (2). The logic is placed
+and routed as 16,487 cells of the stock ASAP7 library, fillers left out (flow bench, signoff sim at
+e3ebbb6, doc/flow.md).
 
 ## Plots
 
@@ -267,7 +270,10 @@ block runs, 4.53 ps):
 
 ![Phase noise by source at ss](phase_noise_ss.png)
 
-The layout of the logic is not made yet, since the OpenROAD flow has not run.
+The logic's routed layout, from the stock ASAP7 OpenROAD flow (flow bench, signoff sim at e3ebbb6,
+routed layout, doc/flow.md):
+
+![Layout of the logic](flow_layout.png)
 
 ## Known limits
 
