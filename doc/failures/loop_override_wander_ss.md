@@ -20,3 +20,11 @@ cycles earlier, read 8.2 ps for the same reason mixed with the settling from the
 Not done. Either the run holds enough samples to span a whole limit cycle at ss (several tens of
 cycles, at about 25 CPU seconds a cycle), or the transistor run starts with the fine term, which the
 logic's override start does not offer.
+
+## Attempts
+
+1. Eleven samples in lock after the open ones (873b519): 8.2 ps at ss, with the settling from the seed in it.
+2. Fifteen samples, the last eight judged (5dba4d2, the rvt/slvt buffer): 5.8 ps of drift, mean -2.4 ps.
+3. The same bench with the lvt buffer and the drift carry in the logic (afd1e22): 7.6 ps of drift at ss, while tt and ff read 2.6 and 0.8 ps with 0.6 and 0.9 ps of drift (signoff sim loop, schematic). With the ring and TDC wire loads doubled the ss run drifts over the bound as well (`make wire-study`).
+
+The bench now leaves phase_error_ps out where the drift bound fails, so lock (1 at every corner) and model_agreement (10.9, 16.8 and 4.7% at tt, ss and ff at afd1e22) are still judged there.
