@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from wire_table import (Run, TableError, limit_text, margin, number, read_config, read_failures,  # noqa: E402
-                        read_provenance, read_toml, read_values, worst)
+                        read_provenance, read_toml, read_values, worst, write_output)
 
 # signoff sim's reason for a run that gave no value, with any settings of --at after the corner: a bench that
 # stopped, or one that printed no line for the row's figure
@@ -200,11 +200,7 @@ def main(argv=None):
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if arguments.out:
-        Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.out).write_text(text)
-    else:
-        sys.stdout.write(text)
+    write_output(text, arguments.out)
     return 0
 
 

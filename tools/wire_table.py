@@ -390,12 +390,17 @@ def main(argv=None):
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if arguments.out:
-        Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.out).write_text(text)
+    write_output(text, arguments.out)
+    return 0
+
+
+def write_output(text, out):
+    """The table into the file out, or to standard output without one."""
+    if out:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(text)
     else:
         sys.stdout.write(text)
-    return 0
 
 
 if __name__ == "__main__":
