@@ -21,3 +21,9 @@ the larger hold margin added 782 hold buffers. Detailed routing stays as the pla
 most of what is left. The run time comes down only with fewer cells, which the restructured datapath of
 design review L4 may bring, or with a router given more threads than the two that each run may take
 here.
+
+## Synthesis with the drift carry
+
+The drift carry added to the sequencer (two 42-bit products compared against each other to choose the neighbour band, and the carry's FCW times gain) made ABC's mapping the longest step of the flow. In the clean-clone CI run of 591c485 synthesis took 25 minutes 44 seconds, 1,479 CPU s of it in ABC, against 95 s for the whole synthesis at e3ebbb6. ABC's area script was no faster on a hand run of the same logic (stopped after 5 minutes). Which of the new products sets the time was not isolated.
+
+Fix: none yet. The flow bench's time-out was raised from 60 to 90 minutes so that the routed figures are still read. The products can be built as sequential shift-and-add steps during calibration, where the sequencer waits anyway.
