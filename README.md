@@ -29,39 +29,46 @@ commit. A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_low | at most 1.5 GHz | 0.785 | 0.456 | 1.378 | dco bench, the CI run of ece42a6 |
-| band_high | at least 3.0 GHz | 4.990 | 3.616 | 6.840 | as above |
-| band_overlap | at least 20% | 49.0 | 47.1 | 44.6 | as above |
-| tdc_dnl | at most 0.3 LSB | 0.918 (seed 2), open | 0.922 (seed 5), open | 0.851 (seed 2), open | tdc bench, worst of seeds 1 to 8, as above (doc/tdc_counter.md) |
-| duty | at most 3% | 1.76 | 2.06 | 2.05 | duty bench, worst of seeds 1 to 8, signoff sim of 38839f1 with the lvt buffer (doc/duty.md) |
+| band_low | at most 1.5 GHz | 0.785 | 0.456 | 1.378 | dco bench, the CI run of 591c485 |
+| band_high | at least 3.0 GHz | 4.996 | 3.620 | 6.851 | as above |
+| band_overlap | at least 20% | 48.9 | 47.1 | 44.7 | as above |
+| tdc_dnl | at most 0.3 LSB | 0.916 (seed 2), open | 0.918 (seed 5), open | 0.849 (seed 2), open | tdc bench, worst of seeds 1 to 8, as above (doc/tdc_counter.md) |
+| duty | at most 3% | 1.76 | 2.06 | 2.05 | duty bench, worst of seeds 1 to 8, lvt buffer, as above (doc/duty.md) |
 | duty_stretch | at most 1.5% | 1.76, missed | 2.06, missed | 2.05, missed | as above |
-| power | at most 30 mW at tt | 8.77 at 3.0 GHz | | | power bench, tt, as above |
+| power | at most 30 mW at tt | 8.77 at 3.0 GHz | | | power bench, tt, as above (ring, bias and DACs 8.69 mW) |
 | lock_typical | locked | 1 | | | loop bench, tt, two-run scheme, as above |
 | lock | locked | 1 | 1 | 1 | loop bench, two-run scheme, as above |
-| static_phase_error | at most 20 ps | 16.4 | 17.8 | 5.3 | as above, mean over eight samples in lock (drift 11.3, 9.8 and 2.8 ps) |
-| model_agreement | at most 20% | 8.5 | 75.3, open | 4.2 | as above, model against schematic, share of the model's own correction |
-| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.09 / 4.12 | 4.15 / 3.90 | 3.12 / 4.13 | model bench, FCW 6 / 12, as above |
-| peaking | at most 2 dB | 0.23 / 0.61 | 0.21 / 0.71 | 0.41 / 0.53 | as above |
-| relock_frequency | at most 0.1% | 0.0159 | 0.0151 | 0.0161 | as above, worst pair of eight levels from FCW 6 to 12 |
-| relock_phase | at most 30 ps | 3.9 | 2.2 | 3.1 | as above |
+| static_phase_error | at most 20 ps | 2.6 | open | 0.8 | as above, mean over the last eight of fifteen samples in lock (drift 0.6, 7.6 and 0.9 ps against a 3 ps bound) |
+| model_agreement | at most 20% | 10.9 | 16.8 | 4.7 | as above, model against schematic, share of the model's own correction |
+| bandwidth_low, bandwidth_high | 3 to 5 MHz | 4.04 / 4.12 | 4.21 / 3.92 | 3.12 / 4.11 | model bench, FCW 6 / 12, as above |
+| peaking | at most 2 dB | 0.25 / 0.61 | 0.15 / 0.54 | 0.50 / 0.51 | as above |
+| relock_frequency | at most 0.1% | 0.0157 | 0.0160 | 0.0165 | as above, worst judged switch of eight levels from FCW 6 to 12, drift switches included |
+| relock_phase | at most 30 ps | 3.7 | 2.5 | 3.2 | as above |
 | cold_start | locked at FCW 6 and 12 | 1 | 1 | 1 | as above |
-| jitter | at most 5 ps | 2.61 | 4.53 | 1.99 | model bench, an estimate from ISF and .noise runs of the schematic (doc/jitter.md), as above |
-| jitter_stretch | at most 4 ps | 2.61 | 4.53, missed | 1.99 | as above |
+| jitter | at most 5 ps | 2.97 | 4.69 | 2.45 | model bench, an estimate from ISF and .noise runs of the schematic, TDC steps measured at the lock point (doc/jitter.md), as above |
+| jitter_stretch | at most 4 ps | 2.97 | 4.69, missed | 2.45 | as above |
 | logic_bench | no failure | 2, open | | | logic bench, as above (level changes 6 to 12 and 12 to 6 read the codes' arrival step) |
 | logic_reset | no unknown output | 0 | | | reset bench (Icarus), as above |
-| flow rows | routed, no negative slack | open | | | no flow script yet |
+| flow_setup_slack | at least 0 ns, slow and fast | -4.261 (fast -1.210), open | | | flow bench, stock ASAP7 flow on lvt cells, signoff sim at e3ebbb6, routed layout (doc/flow.md) |
+| flow_hold_slack | at least 0 ns | 0.036 (slow 0.067) | | | as above |
+| flow_violations | none | 0 | | | as above |
 
 The loop bench judges the loop by the specification's two-run scheme at every corner (doc/loop.md). It
 measures the sampler, retime and alignment-path instants at the corner, runs the ring at the codes around
 its preset, runs the model's cold start with phase alignment on an oscillator fitted from those open-loop
-runs of the transistor deck and on a core built with the deck's own EDGE_ROTATE, and presets the deck of
-1,025 kit transistors with that state, which then holds eight samples in lock and takes a reference phase
-step. It took 2,575, 2,370 and 3,027 CPU seconds at tt, ss and ff in the CI run of ece42a6. That run took
-64.4 minutes on eight cores and 270.6 CPU minutes, with other benches on the machine for part of it
-(signoff/pending ci_time). `make loop` runs the whole loop on transistors at tt for 48 cycles: at
-189bcd8, on the first ring, it locked from 9 steps off, with a phase error of 14.5 ps and a frequency
-error of 0.020% over its last 16 cycles, in 4,228 CPU seconds (doc/lock_tt.png, schematic, 1,045
-devices). It has not been run on the scaled ring.
+runs of the transistor deck, starts the deck of 1,045 kit transistors where the model's override start
+holds the lock point, placed by a run of the deck itself up to the seed, holds fifteen samples in lock and
+takes a reference phase step. It took 1,512, 1,418 and 1,782 CPU seconds at tt, ss and ff in the CI run
+of 591c485. At ss the deck still creeps within a TDC step over the last eight samples, so the bench gives
+no static phase error there (signoff/pending static_phase_error). `make loop` runs the whole loop on
+transistors at tt for 48 cycles: at 189bcd8, on the first ring, it locked from 9 steps off, with a phase
+error of 14.5 ps and a frequency error of 0.020% over its last 16 cycles, in 4,228 CPU seconds
+(doc/lock_tt.png, schematic). It has not been run on the scaled ring.
+
+Four faults show that the benches catch a designer's slips, each a patch applied to a copy
+(tests/faults): the integral path's sign swapped (the RTL suite), the output buffer's first inverter
+with its fins swapped (duty bench) and the vbp filter resistor a hundred times too small (the model
+bench's jitter row). The layout fault is not built yet.
 
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
