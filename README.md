@@ -65,7 +65,7 @@ transistors at tt for 48 cycles: at 189bcd8, on the first ring, it locked from 9
 error of 14.5 ps and a frequency error of 0.020% over its last 16 cycles, in 4,228 CPU seconds
 (doc/lock_tt.png, schematic). It has not been run on the scaled ring.
 
-Four faults show that the benches catch a designer's slips, each a patch applied to a copy
+Three of the four faults are built, each a designer's slip planted as a patch in a copy
 (tests/faults): the integral path's sign swapped (the RTL suite), the output buffer's first inverter
 with its fins swapped (duty bench) and the vbp filter resistor a hundred times too small (the model
 bench's jitter row). The layout fault is not built yet.
