@@ -284,7 +284,7 @@ Every open item of signoff/pending, in one line each.
 | `caiven:spec:tdc_dnl` | TDC DNL of 0.85 to 0.92 step against 0.3 at every corner; needs a sampler whose decision instant holds over common mode and corners |
 | `caiven:spec:logic_bench` | the logic bench fails the level changes 6 to 12 and 12 to 6, which read 3.9 and 3.1 steps on the first compared cycle against 1 |
 | `caiven:spec:static_phase_error` | at ss the transistor run still creeps within a TDC step over the loop bench's 3 ps drift bound, so it gives no static phase error there |
-| `caiven:spec:flow_setup_slack` | the routed logic misses 250 MHz by 4.26 ns at the slow corner and 1.21 ns at fast, so the datapath needs restructuring |
+| `caiven:spec:flow_*` | the routed logic misses 250 MHz by 4.26 ns at the slow corner and 1.21 ns at fast, so the datapath needs restructuring |
 | `jitter_stretch` | the jitter estimate of 4.69 ps at ss misses the 4 ps stretch row |
 | `sequencer_cycle_frequency` | one dithered cycle after a cold start at FCW 6 reads 0.114% against 0.1% in the sequencer test |
 | `model_code_delays` | the model's clock, switch and code delays are typed-in estimates, not block runs |
