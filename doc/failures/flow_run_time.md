@@ -26,4 +26,6 @@ here.
 
 The drift carry added to the sequencer (two 42-bit products compared against each other to choose the neighbour band, and the carry's FCW times gain) made ABC's mapping the longest step of the flow. In the clean-clone CI run of 591c485 synthesis took 25 minutes 44 seconds, 1,479 CPU s of it in ABC, against 95 s for the whole synthesis at e3ebbb6. ABC's area script was no faster on a hand run of the same logic (stopped after 5 minutes). Which of the new products sets the time was not isolated.
 
-Fix: none yet. The flow bench's time-out was raised from 60 to 90 minutes so that the routed figures are still read. The products can be built as sequential shift-and-add steps during calibration, where the sequencer waits anyway.
+The flow bench stops the flow after 3,000 s, and in that run detailed routing was still going when it did, so the CI run read no flow figure. The routed figures of the flow note are from the logic before the drift carry (e3ebbb6).
+
+Fix: none yet. The products can be built as sequential shift-and-add steps during calibration, where the sequencer waits anyway.
