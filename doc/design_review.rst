@@ -518,8 +518,9 @@ each names the pending row that holds it.
      - wire_scale now multiplies the bank, complement, hold, stage, proportional and range nets and
        the state wires. benches/junction.sp shows that the kit's cards give no junction capacitance
        without instance geometry, and only the model's default coefficients with it
-       (doc/junction_capacitance.md). The study itself, ``make wire-study``, is not run yet
-       (signoff/pending wire_load_study and junction_areas).
+       (doc/junction_capacitance.md). ``make wire-study`` ran every row's bench at wire_scale 2
+       (doc/wire_loads.md against the CI run of 591c485): every met row stays met, tdc_dnl grows by
+       0.03 to 0.10 LSB and the jitter at ss by 0.14 ps (signoff/pending junction_areas).
    * - L9
      - A level's running integral word is never written back, so a level revisited after a drift
        starts from its calibration-time word.

@@ -179,6 +179,15 @@ def read_signoff_run(path, scales):
         raise TableError(f"{path}: the report has no spec check")
     run = Run(label="wire_scale 1")
     read_values(path.parent / "spec" / "values.csv", run, scales, 1.0)
+    for item in report["checks"]["spec"].get("items") or []:
+        text = item.get("text") or ""
+        if item.get("status") in ("fail", "error") and "gave no value" in text:
+            for corner, reason in FAILED_ITEM.findall(text):
+                if corner not in scales:
+                    raise TableError(f"{path}: item {item.get('name')} names no corner in '{text}'")
+                run.failures[(item.get("name"), corner)] = reason.strip().replace("|", "/")
+            if not any(name == item.get("name") for name, _ in run.failures):
+                raise TableError(f"{path}: item {item.get('name')} gave no value, and no run that failed is named")
     provenance = read_provenance(path.parent / "run.txt")
     if provenance:
         run.commit, run.command = provenance["commit"], provenance["command"]
@@ -206,7 +215,11 @@ def read_sims(folder, benches, scales, scale):
 # row power, not measured: 1 of 3 runs gave no value: at ss wire_scale=2.0, the command of bench power exited
 # with 1: error: bench power: ...; see ...
 FAILED_ROW = re.compile(r"^row (\S+), not measured: ")
-FAILED_RUN = re.compile(r"at (\S+ wire_scale=\S+), the command of bench \S+ exited with \d+: error: (.*?)(?:; see |$)")
+FAILED_RUN = re.compile(r"at (\S+ wire_scale=\S+), (?:the command of bench \S+ exited with \d+: error: )?"
+                        r"((?:(?<=error: ).*?)|no line '[^']*' was printed)(?:; see | \(only|$)")
+# The same in a report's item, where the corner carries no settings.
+FAILED_ITEM = re.compile(r"at (\S+), (?:the command of bench \S+ exited with \d+: error: )?"
+                         r"((?:(?<=error: ).*?)|no line '[^']*' was printed)(?:; see | \(only|$)")
 
 
 def read_failures(path, scales, scale, locate=None, pattern=FAILED_RUN):
@@ -272,6 +285,19 @@ def figure(run, row, corner):
     return worst(row, values)
 
 
+def not_measured(run, row, corner):
+    """Why run has no figure of row at corner, or None where it has one. signoff keeps no value of a row
+    whose run gave none at some corner, so the other corners of that row are not measured either."""
+    if run.values.get((row.name, corner)):
+        return None
+    if (row.name, corner) in run.failures:
+        return run.failures[(row.name, corner)]
+    failed = [where for name, where in run.failures if name == row.name]
+    if failed:
+        return f"signoff keeps no value of a row that gave none at {', '.join(failed)}"
+    return None
+
+
 def source(run, row, corner):
     return SOURCES.get(row.bench) or run.netlists.get((row.name, corner)) or "not stated"
 
@@ -297,6 +323,16 @@ def write_table(rows, benches, base, study, corners, left_out, unbuilt, scale):
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         for corner in [corner for corner in row.corners if corner in corners]:
+            unmeasured = [(label, reason) for label, run in (("1", base[row.bench]), (f"{scale:g}", study[row.bench]))
+                          if (reason := not_measured(run, row, corner)) is not None]
+            if unmeasured:
+                cells = [f"{figure(run, row, corner):.5g} | {margin(row, figure(run, row, corner)):.5g}"
+                         if not_measured(run, row, corner) is None else "not measured | "
+                         for run in (base[row.bench], study[row.bench])]
+                notes = [f"no figure at wire_scale {label}: {reason}" for label, reason in unmeasured]
+                lines.append(f"| {row.name} | {corner} | {limit_text(row)} | {row.unit} | {cells[0]} | {cells[1]} | | "
+                             f"{source(base[row.bench], row, corner)} | {', '.join(notes)} |")
+                continue
             first = figure(base[row.bench], row, corner)
             origin = source(base[row.bench], row, corner)
             notes = []
@@ -304,12 +340,6 @@ def write_table(rows, benches, base, study, corners, left_out, unbuilt, scale):
                 notes.append("the bench does not see wire_scale")
             if row.stretch:
                 notes.append("stretch row")
-            failed = study[row.bench].failures.get((row.name, corner))
-            if failed is not None and not study[row.bench].values.get((row.name, corner)):
-                notes.append(f"no figure at wire_scale {scale:g}: {failed}")
-                lines.append(f"| {row.name} | {corner} | {limit_text(row)} | {row.unit} | {first:.5g} | "
-                             f"{margin(row, first):.5g} | not measured | | | {origin} | {', '.join(notes)} |")
-                continue
             second = figure(study[row.bench], row, corner)
             if source(study[row.bench], row, corner) != origin:
                 origin += " / " + source(study[row.bench], row, corner)

@@ -1,5 +1,6 @@
 import contextlib
 import io
+import json
 import shutil
 import sys
 import tempfile
@@ -111,6 +112,43 @@ with tempfile.TemporaryDirectory() as temporary:
     (study / "dco.log").unlink()
     fails("a missing figure with no log", "no figure for band_high at ss", "--base", CASES / "base" / "report.json",
           "--study", study)
+
+# A ROW WITH NO PRINTED FIGURE
+# signoff keeps no value of a row whose run printed none at one corner, so tt goes with ss.
+PRINTED = ("row band_high, not measured: 1 of 3 runs gave no value: at ss wire_scale=2.0, no line 'high_ghz = number' "
+           "was printed (only: low_ghz and 2 more); see build/wire/dco/spec/dco/ss_wire_scale_2.0/command.log\n")
+with tempfile.TemporaryDirectory() as temporary:
+    study = Path(temporary) / "study"
+    shutil.copytree(CASES / "study", study)
+    values = study / "dco" / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if "band_high" not in line) + "\n")
+    (study / "dco.log").write_text(PRINTED)
+    status, output, errors = run("--base", CASES / "base" / "report.json", "--study", study)
+    rows = table_rows(output)
+    check(status == 0 and rows.get(("band_high", "ss"), [""] * 11)[6] == "not measured"
+          and "no line 'high_ghz = number' was printed" in rows[("band_high", "ss")][10],
+          f"a row with no printed figure reads not measured with its reason ({errors.strip()})")
+    check(rows.get(("band_high", "tt"), [""] * 11)[6] == "not measured" and "gave none at ss" in rows[("band_high", "tt")][10],
+          "the row's other corners are not measured either")
+
+    # The same on the side of a signoff run's report.
+    base = Path(temporary) / "base"
+    shutil.copytree(CASES / "base", base)
+    values = base / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if "band_high" not in line) + "\n")
+    report = json.loads((base / "report.json").read_text())
+    report["figures"].pop("spec.band_high")
+    report["checks"]["spec"]["items"].append({"name": "band_high", "status": "fail", "text":
+                                              "1 of 3 runs " + PRINTED.split("runs ", 1)[1].replace(" wire_scale=2.0", "")})
+    (base / "report.json").write_text(json.dumps(report))
+    status, output, errors = run("--base", base / "report.json", "--study", CASES / "study")
+    cells = table_rows(output).get(("band_high", "ss"), [""] * 11)
+    check(status == 0 and cells[4] == "not measured" and cells[6] == "2.9" and "wire_scale 1: no line" in cells[10],
+          f"a report's row with no printed figure reads not measured at wire_scale 1 ({errors.strip()})")
+    report["checks"]["spec"]["items"][-1]["text"] = "1 of 3 runs gave no value"
+    (base / "report.json").write_text(json.dumps(report))
+    fails("a report's row that gave no value without its run", "no run that failed is named",
+          "--base", base / "report.json", "--study", CASES / "study")
 
 # BOTH ORDERS
 with tempfile.TemporaryDirectory() as temporary:

@@ -70,6 +70,22 @@ Three of the four faults are built, each a designer's slip planted as a patch in
 with its fins swapped (duty bench) and the vbp filter resistor a hundred times too small (the model
 bench's jitter row). The layout fault is not built yet.
 
+## Doubled wire loads
+
+Nothing analog is drawn, so `make wire-study` reruns every bench that a row names at tt, ss and ff with
+the ring and TDC wire loads doubled (wire_scale 2) and writes `doc/wire_loads.md` against the CI run of
+591c485 (schematic, and the model fed by schematic block runs). Every row that is met at wire_scale 1
+stays met at 2. The moves that matter are these:
+
+- band_high falls by 0.025 GHz at ss, to 3.594 GHz, and band_overlap rises by about 1%.
+- tdc_dnl grows by 0.03 to 0.10 LSB, to 0.95 to 0.98 LSB (still open).
+- jitter at ss rises from 4.69 to 4.83 ps, 0.17 ps inside the 5 ps row.
+- relock_phase reads 9.2 to 10.4 ps against 2.5 to 3.7 ps at wire_scale 1, and model_agreement stays under 13.1%.
+- static_phase_error at ss has no figure at either wire_scale, since the deck still creeps there.
+
+The flow rows have no ring or TDC net and are left out. The wire_scale 2 runs are at 95a5786 (dco, tdc,
+duty, power, on the same circuits as 591c485), afd1e22 (loop) and 1f0f15f (model, logic, reset).
+
 Figures not yet met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
 

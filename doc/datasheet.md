@@ -288,7 +288,6 @@ Every open item of signoff/pending, in one line each.
 | `jitter_stretch` | the jitter estimate of 4.69 ps at ss misses the 4 ps stretch row |
 | `sequencer_cycle_frequency` | one dithered cycle after a cold start at FCW 6 reads 0.114% against 0.1% in the sequencer test |
 | `model_code_delays` | the model's clock, switch and code delays are typed-in estimates, not block runs |
-| `wire_load_study` | the doubled-wire-load study is not run yet |
 | `junction_areas` | no device carries junction areas, about 3.4 fF a ring node by hand estimate |
 | `integral_lsb` | the integral LSB at 3.0 GHz is 4.10 MHz at ss against about 3 MHz |
 | `proportional_unit` | one proportional unit moves the ring by 0.84 to 3.37 MHz against about 1.0 MHz |
