@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 import argparse
+import fnmatch
 import re
 import sys
 from pathlib import Path
 
 from wire_table import (TableError, figure, limit_text, margin, pending_keys, read_config, read_provenance,
-                        read_signoff_run, read_sims, check_figures, source)
+                        read_signoff_run, read_sims, check_figures, not_measured, source)
 
 CORNERS = ("tt", "ss", "ff")
 
@@ -22,6 +23,11 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 # FIGURES
+
+def is_pending(key, pending):
+    """Whether a key of the pending list, which may hold *, covers key."""
+    return any(fnmatch.fnmatchcase(key, entry) for entry in pending)
+
 
 def cell(value, row):
     return f"{value:.4g} ({margin(row, value):+.4g})"
@@ -53,7 +59,7 @@ def specification_part(arguments):
     for row in rows:
         if row.bench in benches:
             built.append(row)
-        elif key_prefix + row.name in pending:
+        elif is_pending(key_prefix + row.name, pending):
             unbuilt.append(row)
         else:
             raise TableError(f"row {row.name}: no bench {row.bench} in {arguments.config}, and "
@@ -80,6 +86,10 @@ def specification_part(arguments):
             if corner not in row.corners:
                 cells.append("not judged")
                 continue
+            if not_measured(runs[row.bench], row, corner) is not None:
+                cells.append("not measured")
+                met = False
+                continue
             value = figure(runs[row.bench], row, corner)
             cells.append(cell(value, row))
             met = met and margin(row, value) >= 0
@@ -94,7 +104,7 @@ def specification_part(arguments):
             status = "met"
         elif row.stretch:
             status = "missed"
-        elif key_prefix + row.name in pending:
+        elif is_pending(key_prefix + row.name, pending):
             status = "not met, open"
         else:
             status = "not met"

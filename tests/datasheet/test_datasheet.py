@@ -1,5 +1,6 @@
 import contextlib
 import io
+import json
 import shutil
 import sys
 import tempfile
@@ -73,6 +74,29 @@ with tempfile.TemporaryDirectory() as temporary:
 
     status, again, errors = run(temporary)
     check(status == 0 and again == output, "a second run gives the same file")
+
+# A ROW WITH NO FIGURE, UNDER A PENDING KEY WITH *
+with tempfile.TemporaryDirectory() as temporary:
+    report = Path(temporary) / "report"
+    shutil.copytree(CASES / "report", report)
+    values = report / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if "band_high" not in line) + "\n")
+    data = json.loads((report / "report.json").read_text())
+    data["figures"].pop("spec.band_high")
+    data["checks"]["spec"]["items"].append({"name": "band_high", "status": "fail", "text":
+                                            "1 of 3 runs gave no value: at ss, no line 'high_ghz = number' was "
+                                            "printed (only: low_ghz); see build/command.log"})
+    (report / "report.json").write_text(json.dumps(data))
+    pending = Path(temporary) / "pending"
+    pending.write_text((CASES / "pending").read_text().replace("caiven:spec:band_high", "caiven:spec:band_*"))
+    status, output, errors = run(temporary, report=report / "report.json", pending=pending)
+    check(status != 0 and "Known limits" in errors, f"the datasheet's limits must name the key with * ({errors.strip()!r})")
+    datasheet_text = (CASES / "datasheet.md").read_text().replace("`caiven:spec:band_high`", "`caiven:spec:band_*`")
+    (Path(temporary) / "datasheet.md").write_text(datasheet_text)
+    status, output, errors = run(temporary, report=report / "report.json", pending=pending)
+    check(status == 0 and table_rows(output).get("band_high", [""] * 8)[3:6] == ["not measured"] * 3
+          and table_rows(output)["band_high"][7] == "not met, open",
+          f"a row with no figure reads not measured at every corner, open under band_* ({errors.strip()!r})")
 
 # POWER FROM ITS OWN RUN
 with tempfile.TemporaryDirectory() as temporary:
