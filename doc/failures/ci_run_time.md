@@ -24,3 +24,7 @@ Both holds are described in doc/failures/loop_short_hold.md.
 ## Cause
 
 The loop bench's transistor run takes about 11 ms of CPU a Newton iteration on 1,025 devices at 3.5 iterations a time point, and its step limit is held by the time-step failures of doc/failures/loop_ff_timestep.md.
+
+## CI run of 591c485
+
+The clean-clone run of 591c485 took 70.3 minutes on eight cores, 0.6 CPU minutes for the set-up and build and 229.3 for the unit suites and signoff. The loop bench took 1,512, 1,418 and 1,782 CPU s at tt, ss and ff, the model bench 432, 459 and 551 s, the duty bench 185, 188 and 158 s and the power bench 140 s. The flow bench ran until its own 3,000 s stop (doc/failures/flow_run_time.md), and the three faults took 769 s after the benches.
