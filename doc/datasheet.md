@@ -389,7 +389,6 @@ Every open item of signoff/pending, in one line each.
 | `supply_sensitivity` | 1 mV of supply moves the ring by 0.5% at ss, so the supply must be quiet to tens of microvolts |
 | `datasheet` | the specification table of this datasheet is not generated from a signoff run yet |
 | `fault_layout` | the layout fault is not built yet |
-| `loop_run_time` | the loop bench takes 2,370 to 3,027 CPU s a corner against 30 CPU minutes |
 | `model_bench_sources` | the model bench runs bands away from the settled ones on sources held at the blocks' levels |
 | `proportional_range` | ranges x3 and x9 give 1.6 to 1.8 and 2.5 to 3.2 times the unit against 3 and 9 |
 | `model_ring_step` | the dco and model benches run the ring at 8 ps steps, which reads band 30 at ss 0.49% low |
