@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import fnmatch
 import re
 import sys
 from pathlib import Path
 
-from wire_table import (TableError, figure, limit_text, margin, pending_keys, read_config, read_provenance,
+from wire_table import (TableError, figure, is_pending, limit_text, margin, pending_keys, read_config, read_provenance,
                         read_signoff_run, read_sims, check_figures, not_measured, source)
 
 CORNERS = ("tt", "ss", "ff")
@@ -23,11 +22,6 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 # FIGURES
-
-def is_pending(key, pending):
-    """Whether a key of the pending list, which may hold *, covers key."""
-    return any(fnmatch.fnmatchcase(key, entry) for entry in pending)
-
 
 def cell(value, row):
     return f"{value:.4g} ({margin(row, value):+.4g})"

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import fnmatch
 import hashlib
 import json
 import math
@@ -215,11 +216,11 @@ def read_sims(folder, benches, scales, scale):
 # row power, not measured: 1 of 3 runs gave no value: at ss wire_scale=2.0, the command of bench power exited
 # with 1: error: bench power: ...; see ...
 FAILED_ROW = re.compile(r"^row (\S+), not measured: ")
-FAILED_RUN = re.compile(r"at (\S+ wire_scale=\S+), (?:the command of bench \S+ exited with \d+: error: )?"
-                        r"((?:(?<=error: ).*?)|no line '[^']*' was printed)(?:; see | \(only|$)")
+FAILED_REASON = (r", (?:the command of bench \S+ exited with \d+: error: )?"
+                 r"((?:(?<=error: ).*?)|no line '[^']*' was printed)(?:; see | \(only|$)")
+FAILED_RUN = re.compile(r"at (\S+ wire_scale=\S+)" + FAILED_REASON)
 # The same in a report's item, where the corner carries no settings.
-FAILED_ITEM = re.compile(r"at (\S+), (?:the command of bench \S+ exited with \d+: error: )?"
-                         r"((?:(?<=error: ).*?)|no line '[^']*' was printed)(?:; see | \(only|$)")
+FAILED_ITEM = re.compile(r"at (\S+)" + FAILED_REASON)
 
 
 def read_failures(path, scales, scale, locate=None, pattern=FAILED_RUN):
@@ -239,6 +240,11 @@ def read_failures(path, scales, scale, locate=None, pattern=FAILED_RUN):
             corner = locate(where, f"{path}:{number}")
             failures[(row[1], corner)] = reason.strip().replace("|", "/")
     return failures
+
+
+def is_pending(key, pending):
+    """Whether a key of the pending list, which may hold *, covers key."""
+    return any(fnmatch.fnmatchcase(key, entry) for entry in pending)
 
 
 def pending_keys(path):
@@ -323,13 +329,14 @@ def write_table(rows, benches, base, study, corners, left_out, unbuilt, scale):
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         for corner in [corner for corner in row.corners if corner in corners]:
-            unmeasured = [(label, reason) for label, run in (("1", base[row.bench]), (f"{scale:g}", study[row.bench]))
-                          if (reason := not_measured(run, row, corner)) is not None]
-            if unmeasured:
-                cells = [f"{figure(run, row, corner):.5g} | {margin(row, figure(run, row, corner)):.5g}"
-                         if not_measured(run, row, corner) is None else "not measured | "
-                         for run in (base[row.bench], study[row.bench])]
-                notes = [f"no figure at wire_scale {label}: {reason}" for label, reason in unmeasured]
+            reasons = [(label, not_measured(run, row, corner))
+                       for label, run in (("1", base[row.bench]), (f"{scale:g}", study[row.bench]))]
+            if any(reason is not None for _, reason in reasons):
+                cells = []
+                for (_, reason), run in zip(reasons, (base[row.bench], study[row.bench])):
+                    value = None if reason is not None else figure(run, row, corner)
+                    cells.append("not measured | " if value is None else f"{value:.5g} | {margin(row, value):.5g}")
+                notes = [f"no figure at wire_scale {label}: {reason}" for label, reason in reasons if reason is not None]
                 lines.append(f"| {row.name} | {corner} | {limit_text(row)} | {row.unit} | {cells[0]} | {cells[1]} | | "
                              f"{source(base[row.bench], row, corner)} | {', '.join(notes)} |")
                 continue
@@ -372,7 +379,7 @@ def build(arguments):
     selected = []
     for row in rows:
         if row.bench not in benches:
-            if f"{Path(arguments.config).stem}:spec:{row.name}" not in pending_keys(arguments.pending):
+            if not is_pending(f"{Path(arguments.config).stem}:spec:{row.name}", pending_keys(arguments.pending)):
                 raise TableError(f"row {row.name}: no bench {row.bench} in {arguments.config}, and "
                                  f"{arguments.pending} does not list it")
             unbuilt.append(f"{row.name} (bench {row.bench})")
