@@ -583,13 +583,12 @@ below has its repair and the test or run that covers it.
        ring by 0.5% against a 70 mV supply range.
      - datasheet, crossings
      - State it in the datasheet with the supply noise a tile may have.
-     - doc/datasheet.md, Supply sensitivity: a hand calculation through the loop's high-pass from the
-       model bench's figure gives 7.7 nV/sqrt(Hz) of white supply noise alone for 5 ps, 3.3 nV/sqrt(Hz)
-       beside the 4.53 ps estimate, and a 0.47 mV step that loses lock (signoff/pending
-       supply_sensitivity). At the crossings (dco bench, ``make crossings``, doc/crossings.md,
-       schematic) the bands reach 3.0 GHz with margin at tt at 0.665 and 0.735 V (4.800 and 5.207 GHz),
-       at ff at 0.665 V and 125 °C (4.969 GHz) and at ss at -40 °C (4.155 GHz), where bands 29 to 31
-       leave their mode (signoff/pending band_overlap_slow_cold).
+     - doc/datasheet.md, Supply sensitivity: the model bench's figure holds the ring's code drives at
+       the nominal supply while vdd moves, which overstates the IP's sensitivity, and the analog top's
+       own figure is not measured (signoff/pending supply_sensitivity). At the crossings (dco bench,
+       ``make crossings``, doc/crossings.md, schematic) the bands reach 3.0 GHz with margin at tt at
+       0.665 and 0.735 V (4.800 and 5.207 GHz), at ff at 0.665 V and 125 °C (4.969 GHz) and at ss at
+       -40 °C (4.155 GHz), where bands 29 to 31 leave their mode (signoff/pending band_overlap_slow_cold).
    * - A13
      - The jitter estimate took the TDC quantisation as uniform over T/18, while at ss the sampler
        decisions make steps of about 8 and 29 ps.

@@ -11,7 +11,7 @@ Cwire_replica_mid replica_mid vss {wire_cap}
 
 * VBP FILTER
 * The pole sits near 10 kHz, so the replica's noise and the resistor's own noise are cut a decade below
-* 100 kHz. The capacitor goes to vdd so that the loads' source-gate voltage follows supply steps.
+* 100 kHz. The capacitor to vdd carries vbp with a fast supply step, so the loads' source-gate voltage holds.
 * The resistor is a third of the first ring's 1 Mohm. There the gate leakage of the 1800 load fins (3.4 nA
 * at ss) dropped vbp 3.4 mV when the bypass opened, and the 2.7% slower ring failed the model's cold start.
 * The capacitor was kept for its area.

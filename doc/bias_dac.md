@@ -6,7 +6,7 @@ The two interpolation weights come from identical resistor-string DACs that shar
 
 The ring's loads take their gate voltage vbp from a replica of the main pull-down. A copy of the stage's main branch at a fifteenth of its size (8-fin input at vdd over a 32-fin weight at vtop) draws its current through a diode-connected 16-fin pmos_lvt at l=40n, the master of the 144-fin stage loads. Each load therefore carries nine times the replica current, and the load current follows the pull-down over process, supply and temperature. The interpolating branch then stays at about half the load current at every corner, so no band leaves its interpolating mode (doc/failures/bias_not_tracking.md). The replica needs no start-up device because it has a single operating point.
 
-vbp reaches the loads through an RC filter, 333 kohm into 50 pF (times res_scale and cap_scale), with its pole near 10 kHz. The capacitor goes to vdd, so the loads' source-gate voltage follows a supply step. The filter resistor's own noise dominates vbp above the pole, and the gate leakage of the 1800 load fins flows through it. An 8-fin NMOS switch across the resistor (bypass high closes it) shorts it while the ring is held, which gives a time constant of about 0.1 us. Once the switch opens, vbp moves by the leakage drop with the filter's time constant (24.0 us at ss). The resistor was 1 Mohm for the first ring, whose 600 load fins leaked a third of the current. With the ring scaled by three it dropped 3.4 mV at ss, and the model's cold start failed (doc/failures/bias_leakage_drop_scaled_ring.md).
+vbp reaches the loads through an RC filter, 333 kohm into 50 pF (times res_scale and cap_scale), with its pole near 10 kHz. The capacitor goes to vdd, so vbp moves with a fast supply step and the loads' source-gate voltage holds across it. The filter resistor's own noise dominates vbp above the pole, and the gate leakage of the 1800 load fins flows through it. An 8-fin NMOS switch across the resistor (bypass high closes it) shorts it while the ring is held, which gives a time constant of about 0.1 us. Once the switch opens, vbp moves by the leakage drop with the filter's time constant (24.0 us at ss). The resistor was 1 Mohm for the first ring, whose 600 load fins leaked a third of the current. With the ring scaled by three it dropped 3.4 mV at ss, and the model's cold start failed (doc/failures/bias_leakage_drop_scaled_ring.md).
 
 vtop and vfloor come from a divider from vdd to vss. The two weight strings in parallel (2 kohm each, 1 kohm together) form its middle leg between Rtop (533 ohm) and Rfloor (3.13 kohm), so the string current and both ends are set by resistor ratios and res_scale drops out. vtop and vfloor carry 500 fF of decoupling each.
 

@@ -16,7 +16,7 @@ says which.
 | Condition | Range |
 |---|---|
 | Supply | 0.665 to 0.735 V (ss at 0.665 V and 125 °C, tt at 0.70 V and 25 °C, ff at 0.735 V and -40 °C) |
-| Junction temperature | -40 to 125 °C |
+| Junction temperature | -40 to 125 °C (a calibrated level follows part of it, see Level changes) |
 | Reference | 250 MHz |
 | Output | FCW x 250 MHz, FCW 6 to 12 |
 | Load on clk_out | 20 fF of tile clock root |
@@ -67,7 +67,10 @@ reference out of ref_retime, and every port of the logic is synchronous to it un
 
 Inside the IP the logic reads `state[8:0]`, `count[4:0]` and `align` on the falling clk_ref edge, 2 ns
 after fref_s, which is the one timing exception of the logic. It drives `cap[7:0]`, `wint[6:0]`,
-`wmain[6:0]`, `prop[14:0]`, `range[1:0]`, `ring_en` and `bias_bypass`, each through one kit inverter.
+`wmain[6:0]`, `prop[14:0]`, `range[1:0]`, `ring_en` and `bias_bypass` high for on. Each code input of
+the analog top (`cap_b*`, `wint_b*`, `wmain_b*`, `prop_b*`, `range_b0`, `range_b1`, `ring_en_b` and
+`bypass_b`) passes one kit inverter before its block and takes the complement of caiven_core's bit, so
+the tile inverts every code line, as the cosim wrapper (rtl/caiven_cosim.sv) does for the benches.
 
 ### Status bits
 
@@ -126,8 +129,14 @@ at 7397c04), so a cold start takes about 275 us, most of it the bias wait.
 The specification asks for 0.1% in frequency and 30 ps of mean phase error 0.5 us after a change between
 FCW 6 and 12 (rows relock_frequency and relock_phase below). In the model's level run on the ss
 parameter file, the worst of 896 changes between all pairs of eight levels was 0.0181% and 19.1 ps, and
-every change was within 0.1% by 120 ns (model at 7397c04). A level not visited while the ring drifted
-loads stale codes (Known limits, level_drift_stale).
+every change was within 0.1% by 120 ns (model at 7397c04).
+
+A level not visited while the ring drifted takes the drift carried from the running level when it is
+loaded (doc/logic.md). A calibrated level follows a drift of about 24 integral LSB, about 3% of the
+frequency near 3.0 GHz (integral LSB of 3.33 and 4.06 MHz at tt and ss, model bench at 3351b44 and
+0cc8abf), and a larger drift clamps the integral word, drops lock and calibrates the level again. At ss
+the bands run 13 to 15% slower at 125 °C than at -40 °C (dco bench, CI run of 591c485 and
+`make crossings` at ad1ea6e, schematic), so lock is not held while the die warms across the whole range.
 
 ## Performance
 
@@ -255,35 +264,22 @@ and ref_retime are judged in the loop bench alone.
 
 ## Supply sensitivity
 
-The ring runs from the IP's own supply, and the vbp filter capacitor goes to vdd, so a supply change
-reaches the ring's load current directly. The model bench measures the sensitivity from two ring runs at
-vdd ± 5 mV: 4998 ppm/mV at ss (model bench, CI run of 7002b45, schematic), and 3185 ppm/mV at tt on the
-scaled ring (signoff sim at 3351b44). One millivolt moves the ring by 0.5% at ss, five times the relock
-row's 0.1%.
+The ring, the bias mirror and the weight DACs run from the IP's own supply. The vbp filter capacitor
+goes to vdd, so vbp moves with a fast supply step and the loads' source-gate voltage holds across it.
+
+The model bench reads 4998 ppm/mV at ss (CI run of 7002b45) and 3185 ppm/mV at tt (signoff sim at
+3351b44) from two ring runs at vdd ± 5 mV (schematic). Those runs hold the ring's code drives at the
+nominal supply while vdd moves, which overstates the IP's sensitivity, and the analog top's own figure,
+with its logic drivers on vdd, is not measured.
 
 Supply noise reaches the ring as frequency modulation, and the loop removes it below its bandwidth.
-We take the output's time jitter as
+With K_s/f_0 the relative sensitivity and S_v the supply noise density, the output's time jitter is
 
     sigma_t^2 = (K_s / f_0)^2 * integral of |1 - H(f)|^2 S_v(f) / (2 pi f)^2 df, from 100 kHz to 100 MHz
 
-with K_s/f_0 the relative sensitivity (4.998 /V at ss), S_v the supply noise density and H the design
-loop (a = 0.072, r = a^2/8, two cycles of latency, the transfer of the model's analysis). For white
-supply noise over 100 kHz to 100 MHz the integral of |1 - H|^2/(2 pi f)^2 is 1.67e-8 s^2 Hz, 6.6% of
-that of the open ring. The table is a hand calculation from the model bench's figure, not a simulation with
-supply noise.
-
-| Corner | Jitter allowed for the supply | White supply noise | rms over 100 kHz to 100 MHz |
-|---|---|---|---|
-| ss, supply alone at 5 ps | 5.0 ps | 7.7 nV/sqrt(Hz) | 77 uV |
-| ss, beside the 4.53 ps estimate | 2.1 ps | 3.3 nV/sqrt(Hz) | 33 uV |
-| tt, supply alone at 5 ps | 5.0 ps | 12.1 nV/sqrt(Hz) | 121 uV |
-| tt, beside the 2.61 ps estimate | 4.3 ps | 10.4 nV/sqrt(Hz) | 104 uV |
-
-Slow changes matter as well. In the same linear loop at ss, a supply step of 1 mV moves clk_out by up to
-236 ps (30 reference cycles after the step), and a step of 0.47 mV reaches the 111 ps (6 steps at
-3.0 GHz) at which lock is lost. A supply ramp of 1 mV/us holds the phase 123 ps off while it lasts, so
-the static phase error row's 20 ps allows about 0.16 mV/us. A tile's supply therefore needs its own
-filter or regulator for the IP, to tens of microvolts, or the ring needs a supply-insensitive bias.
+with H the design loop (a = 0.072, r = a^2/8, two cycles of latency, the transfer of the model's
+analysis). For white supply noise over 100 kHz to 100 MHz the integral of |1 - H|^2/(2 pi f)^2 is
+1.67e-8 s^2 Hz, 6.6% of that of the open ring (hand calculation).
 
 ## Power by block
 
@@ -386,7 +382,7 @@ Every open item of signoff/pending, in one line each.
 | `duty_cold_crossing` | the duty error reaches 3.82% at ss and -40 °C against 3% |
 | `band_overlap_slow_cold` | at ss and -40 °C bands 29 to 31 leave the interpolating mode, so their overlap has no figure |
 | `tdc_dnl_crossings` | the TDC DNL misses 0.3 step at every crossing, as at the corners |
-| `supply_sensitivity` | 1 mV of supply moves the ring by 0.5% at ss, so the supply must be quiet to tens of microvolts |
+| `supply_sensitivity` | the model bench's 4998 ppm/mV at ss holds the ring's code drives at the nominal supply, which overstates the sensitivity, and the analog top's own figure is not measured |
 | `datasheet` | the specification table of this datasheet is not generated from a signoff run yet |
 | `fault_layout` | the layout fault is not built yet |
 | `model_bench_sources` | the model bench runs bands away from the settled ones on sources held at the blocks' levels |

@@ -19,7 +19,7 @@ and its log states that these are estimates of the model fed by schematic block 
 | Ring devices, noise | .noise with all 16 nodes held at their voltages at 4 instants of the cycle | white level and flicker coefficient of the current into each node |
 | Bias (vbp) | .noise of bias_mirror with both weight_dac, bypass open, loaded by the ring's gates | vbp noise from 100 kHz to 100 MHz, times df/dvbp of the bench's two ring runs |
 | Weight DACs | the same run, vw_int and vw_main | each weight's noise, times df/dvw from two ring runs with the weight moved by ±5 mV |
-| Supply | two ring runs at vdd ± 5 mV | stated as a sensitivity, no supply noise is assumed |
+| Supply | two ring runs at vdd ± 5 mV, the ring's code drives held at the nominal supply | stated as a sensitivity, which overstates the IP's own (the analog top's figure is not measured), no supply noise is assumed |
 | TDC quantisation | the model's sampler crossings and decision instants (doc/model.md) | the step widths at the carrier and the step that holds the lock point, once a reference cycle |
 | Proportional dither | | one unit of the settled range, uniform over one unit each reference cycle |
 | Integral dither | | one integral LSB at the settled code, the same way |
@@ -135,7 +135,7 @@ at ff).
 | ISF of the interpolating nodes, rms and peak (s/C) | 69, 212 | 237, 696 | 37, 93 |
 | ISF fit residual (fs) | 4.1 | 15.9 | 2.2 |
 | Proportional unit, integral LSB (MHz) | 4.05, 2.51 | 9.00, 3.67 | 2.48, 1.81 |
-| Supply sensitivity, magnitude (ppm/mV) | 3157 | 4730 | 2274 |
+| Supply sensitivity with the code drives at the nominal supply, magnitude (ppm/mV) | 3157 | 4730 | 2274 |
 | CPU of the jitter part, of the whole bench (s) | 202, 761 | 211, 890 | 312, 1195 |
 
 The shares add in power to the total. The ring's thermal noise leads at every corner, and at ss the
@@ -180,7 +180,7 @@ at ss.
 | ISF of the interpolating nodes, rms (s/C) | 69 | 36 | 237 | 142 |
 | ISF fit residual (fs) | 4.1 | 3.3 | 15.9 | 3.7 |
 | Proportional unit, integral LSB (MHz) | 4.05, 2.51 | 1.61, 3.33 | 9.00, 3.67 | 3.35, 4.06 |
-| Supply sensitivity, magnitude (ppm/mV) | 3157 | 3185 | 4730 | 5077 |
+| Supply sensitivity with the code drives at the nominal supply, magnitude (ppm/mV) | 3157 | 3185 | 4730 | 5077 |
 | CPU of the jitter part, of the whole bench (s) | 202, 761 | 311, 1044 | 211, 890 | 196, 996 |
 
 The estimate now meets the 5 ps row at both corners run. ss misses the 4 ps stretch row by 0.74 ps, and
