@@ -134,9 +134,10 @@ every change was within 0.1% by 120 ns (model at 7397c04).
 A level not visited while the ring drifted takes the drift carried from the running level when it is
 loaded (doc/logic.md). A calibrated level follows a drift of about 24 integral LSB, about 3% of the
 frequency near 3.0 GHz (integral LSB of 3.33 and 4.06 MHz at tt and ss, model bench at 3351b44 and
-0cc8abf), and a larger drift clamps the integral word, drops lock and calibrates the level again. At ss
-the bands run 13 to 15% slower at 125 °C than at -40 °C (dco bench, CI run of 591c485 and
-`make crossings` at ad1ea6e, schematic), so lock is not held while the die warms across the whole range.
+0cc8abf, model fed by schematic block runs), and a larger drift clamps the integral word, drops lock
+and calibrates the level again. At ss the bands run 13 to 15% slower at 125 °C than at -40 °C (dco
+bench, CI run of 591c485 and `make crossings` at ad1ea6e, schematic), so lock is not held while the die
+warms across the whole range.
 
 ## Performance
 
